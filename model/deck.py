@@ -216,7 +216,8 @@ def loop_deck(setup, start, folder, stop=None, fine=True):
     lines += reference_lines(start, stop) + [""]
     lines += logic_lines(setup, start) + [""]
     lines += [
-        f"xpll vdd 0 ref en oe qen p0 p1 p2 c0 c1 c2 {names('m', 7)}",
+        # the tracking core has one enable, so the bias shares it
+        f"xpll vdd 0 ref en en oe qen p0 p1 p2 c0 c1 c2 {names('m', 7)}",
         f"+ {names('f', FINE_LINES)}",
         f"+ {names('t', 16)} lead q0 q1 fb clk_out paltick",
         "cload clk_out 0 {20f*cfactor}",
