@@ -114,9 +114,34 @@ The tuning curve at typical is ``doc/plots/tuning_tt.png`` (``bench/dco/tuning_p
 Logic
 -----
 
-The logic is SystemVerilog in ``rtl/``, clocked by the reference. ``dlf`` is a trapezoidal PI filter that takes the TDC code as +(t + ½) when lead is high and −(t + ½) when it is low. Its integral is clamped to the fine range, and its word has 6 integer and 4 fraction bits. ``dsm`` is a first-order 4-bit modulator whose carry is added to the fine integer, saturating at 63. The TDC code is registered on the falling reference edge and the lines are loaded on the next rising edge, so a code measured at edge k first moves the error at edge k + 2. ``paltick_core`` is the tracking top: it takes ratio, band and the preset word from inputs, loads the preset while rst_n is low, holds the filter while track is low and runs it while track is high. The testbenches and the co-simulation wrapper are described in ``tb/README.md``.
+The logic is SystemVerilog in ``rtl/`` (file list ``rtl/logic.f``), clocked by the reference except for an 11-bit counter of q1 edges. The top is ``paltick_logic``, and every output comes from a flop. The TDC code is registered on the falling reference edge and the lines are loaded on the next rising edge, so a code measured at edge k first moves the error at edge k + 2. The testbenches and the co-simulation wrappers are described in ``tb/README.md``.
 
-.. list-table:: Gains, ``python3 model/zdomain.py``
+.. list-table:: Modules
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Module
+     - Function
+   * - ``seq``
+     - Sequencer: start-up, ratio change, stop, loss and relock, and the line sources in each state. Drives ben, en, oe, p and locked. oe falls at once on reset and at the edge that clears enable, and en and ben fall two rising edges later, so the gate closes while ck still runs.
+   * - ``band``
+     - Successive approximation over the 32 bands at fine code 32, one count of 64 cycles a trial, target 64·N. The last passing and the last failing trial bracket the target, and the nearer of the two is taken (the lower on a tie). A sixth count is made only when every trial failed, because band 0 is then the one band not counted.
+   * - ``kcal``
+     - Count-step calibration: counts at fine codes 16 and 48 over 256 cycles (COUNT_STEP), the word they predict for the target 256·N, and both neighbouring bands at code 32 over 128 cycles (BAND_STEP). A word outside codes 6 to 57 moves one band, shifted by the measured step, and the new band's far neighbour is counted. Then a first gain scale from the count step and N, and the loop-gain calibration.
+   * - ``lock``
+     - Lock after 32 cycles with \|t\| ≤ 2. While locked: loss after 8 saturated cycles, a band step after 16 cycles with the integral within 6 codes of a rail, and loss at a rail with no band left.
+   * - ``regs``
+     - Register port in the reference domain.
+   * - ``fmeter``, ``qcount``
+     - Frequency counter: qen, the q1-edge counter and the count arithmetic.
+   * - ``divide``
+     - Restoring divider shared by kcal, 12 quotient bits in 13 cycles.
+   * - ``dlf``, ``dsm``
+     - Loop filter with a run-time gain scale, and the modulator.
+
+``dlf`` is a trapezoidal PI filter that takes the TDC code as +(t + ½) when lead is high and −(t + ½) when it is low, so there is no dead zone. Its integral is clamped to 0 to 63.0, because the modulator sends any word from 63.0 up to code 63 and a higher clamp winds up. Its word has 6 integer and 4 fraction bits. ``dsm`` is a first-order 4-bit modulator whose carry is added to the fine integer, saturating at 63. Kp and Ki are the nominal gains below times the gain scale GAIN_NOW/256.
+
+.. list-table:: Nominal gains, ``python3 model/zdomain.py``
    :header-rows: 1
 
    * - Gain
@@ -129,13 +154,161 @@ The logic is SystemVerilog in ``rtl/``, clocked by the reference. ``dlf`` is a t
      - 0.008194 fine codes per TDC LSB and cycle
      - Q0.16, 537
 
-The gains give a proportional crossover of 5.11 MHz with the integral zero at a sixth of it, and 7.50 MHz closed-loop bandwidth with 1.04 dB of peaking on the z-domain model with the typical corner's measured blocks (1.90 MHz a fine code, 7.56 ps LSB, N = 12). The loop gain goes with the fine step over the TDC LSB, which is 0.40 of its typical value at the slow corner (1.05 MHz, 10.40 ps) and 1.95 times it at the fast corner (2.86 MHz, 5.87 ps). Until the loop-gain calibration scales the gains, the z-domain model puts the closed-loop bandwidth at 3.1 MHz at the slow corner and 19.1 MHz at the fast corner, both outside the 5 to 12 MHz row.
+The nominal gains give a proportional crossover of 5.11 MHz with the integral zero at a sixth of it, and 7.50 MHz closed-loop bandwidth with 1.04 dB of peaking on the z-domain model, at a loop gain of 0.3351 TDC LSB per fine code held one cycle (the typical corner's 1.90 MHz a fine code and 7.56 ps LSB at N = 12). The loop gain is K_fine / (N · f_ref² · t_lsb). It is 0.40 of nominal at the slow corner and 1.95 times nominal at the fast corner at N = 12, and at N = 8 near 2.0 GHz the fine step is about 1.7 times the one near 3.0 GHz, so the fast corner reaches about 4.4 times nominal. The calibration removes this spread.
 
-The band search, the calibration, the sequencer, the lock detector and the registers are not built yet. The rules below are part of their description, because a review of the plan found cases that fail without them.
+Calibration
+~~~~~~~~~~~
 
-- The loop-gain calibration must scale Kp and Ki at every ratio, because N = 8 with the N = 12 gains gives 12.7 MHz on the z-domain model.
-- While locked, an integral within 6 codes of a rail steps one band and is shifted by the band step in fine codes. That step must be measured: calibration counts both neighbouring bands at fine code 32 and stores each band step in fine codes, and refreshes them after a band change. A nominal step of 48 codes against a real 38 leaves the oscillator 10 codes off, which a saturated TDC corrects at 5.6 codes a cycle while loss is declared after 8 saturated cycles.
-- On reset, oe falls at once and en two reference cycles later, so the gate closes while ck still runs.
+The count-step calibration gives a first gain scale, 256 · (62.26 counts / COUNT_STEP) · (N / 12), which removes the spread of the fine step and the ratio before acquisition. Once the loop holds (16 cycles with \|t\| ≤ 2), the loop-gain calibration sends 32 kicks of ±8 fine codes, one reference cycle each, alternating in sign, four cycles a kick. The response of a kick is e(j+2) − e(j), and the gain is Σ s·(e(j+2) − e(j)) / Σ s·(F(j) + F(j+1)), with F the fine codes actually sent, so the loop's own correction and the lock code drop out. Each kick is led one cycle earlier by an offset kick of the other sign (0 to 7 codes), which spreads the phase at which the quantiser is read. Without it the slow corner, where 8 codes move the phase by 1.07 LSB, reads exactly one LSB and the gain comes out 5 to 12 % low. The new scale is 256 · 0.3351 / G in Q4.8.
+
+On the z-domain model (80 trials a case, lock code random in 20 to 44, start phase within ±50 ps) 32 kicks give a worst error of 7.1 % at typical, 6.9 % at the slow corner and 4.1 % at the fast corner at N = 12, and 2.3, 5.7 and 1.1 % at N = 8. 16 kicks gave up to 13.9 % at the slow corner. The window is a scale of 47 to 1024, a loop gain of 0.25 to 5.45 times nominal, against a measured spread of 0.40 to 4.4.
+
+cal_fail is set when the count step lies outside 15 to 320 counts, a band step outside 20 to 63.75 codes, the loop does not hold within 1023 cycles of tracking, a kick's response saturates the TDC or has the wrong sign, the gain scale falls outside 47 to 1024, or lock is not reached within 1023 cycles after the loop-gain calibration. no_band is set when the word lies outside codes 0 to 63 in the last band that may be tried. Either failure turns en and ben off and leaves the output off. A RATIO write or clearing enable starts again, and there is no relock loop.
+
+Band steps in lock
+~~~~~~~~~~~~~~~~~~
+
+While locked, 16 cycles with the integral within 6 codes of a rail step one band, and the integral is shifted by that band's step measured at calibration, never by a nominal one. The neighbouring bands cannot be counted while locked without moving the oscillator off frequency with the output on. After a band change the step back is the step just taken, and 65 cycles later both stored steps are set to the step actually taken, measured as the change of the settled integral. The onward step is therefore carried over from the last step and not measured. The fine-code band steps are nearly equal by design (the fine span is 1.46 band steps at every corner), and the logic bench's drift case steps twice across a coarse boundary of 30 and 43 codes and holds lock with the TDC saturated for 6 samples, against the 8 that declare a loss. Counting two bands on each side at calibration would remove this margin question for 1.1 µs more start-up.
+
+Sequences
+~~~~~~~~~
+
+.. list-table:: Cold start, reference cycles at 250 MHz
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Step
+     - Cycles
+     - Notes
+   * - Bias
+     - 16
+     - ben only, because vbn settles in 30 to 52 ns and a stalled ring would leave clkbuf's input at mid-rail
+   * - DCO start
+     - 8
+     - en, band 16, code 32
+   * - Band search
+     - 359 (5 counts of 71), 430 with the sixth
+     - one count is 3.9 MHz
+   * - Count-step calibration
+     - 858, plus 149 after a band step
+     - 2 counts of 263, 2 of 133, five divisions
+   * - Acquisition
+     - 17 to about 210
+     - until 16 cycles with \|t\| ≤ 2, fails after 1023
+   * - Loop-gain calibration
+     - 146
+     - 32 kicks of 4 cycles and a division
+   * - Lock detection
+     - 33
+     - fails after 1023
+   * - Total from the CTRL write
+     - 1447 to 1599 measured, about 1850 worst
+     - 5.8 to 6.4 µs, 7.4 µs worst
+
+The measured totals are from ``tb/corner_tb.sv`` (behavioural oscillator and TDC) with the slow, typical and fast corners' fine steps and TDC LSBs at N = 8 and 12.
+
+A RATIO write of a new N while running is a ratio change: oe falls at the edge after the write, p moves two edges later, and the band search and both calibrations run again (about 1,500 cycles) before oe rises at lock. A write of the running N changes nothing, and a write outside 8 to 12 is refused and sets ratio_refused, leaving RATIO, the running ratio and the output untouched. A loss clears locked and sets lost. With relock set, the band search runs again with en kept on; without it the loop holds with oe low.
+
+Manual mode (CTRL.manual) powers up as usual, puts BAND and WORD on the lines one edge before en, and tracks with the GAIN scale and no search or calibration. With a write of CTRL = 0x000B at rising edge w, ben rises at edge w+3, the lines are loaded at w+18, en rises at w+19, the integral is loaded with WORD again at w+26 and the filter tracks from w+27. The transistor loop bench starts this way from the calibrated state.
+
+The frequency counter is the one clock crossing. qen rises and falls on rising reference edges, and the q1-domain count and {q1, q0} are read two rising edges after qen falls, when they are static, so the paths from ``qcount`` and from q0 and q1 into the reference domain are false paths. ``qcount`` is cleared by rst_n directly, which is released only while qen is low. The q1 domain holds 11 flops and an 11-bit incrementer, and q1 reaches 1.2 GHz at the fast corner. The divider's counter has no reset, so the count of DCO cycles is 4 times the q1 edges plus the change of {q1, q0}, taken modulo 4 from the value 2.
+
+Registers
+~~~~~~~~~
+
+The registers are 16 bits wide in the reference domain. A write holds reg_we, reg_addr and reg_wdata over a rising edge, and reg_rdata shows the register at reg_addr one rising edge later.
+
+.. list-table:: Register map
+   :header-rows: 1
+   :widths: 8 18 8 8 58
+
+   * - Address
+     - Field
+     - Reset
+     - Access
+     - Meaning
+   * - 0x0
+     - CTRL[0] enable
+     - 0
+     - rw
+     - runs the sequence; clearing it drops oe at once and en two edges later
+   * - 0x0
+     - CTRL[1] relock
+     - 1
+     - rw
+     - after a loss, run the search and calibrations again
+   * - 0x0
+     - CTRL[2] band_override
+     - 0
+     - rw
+     - use BAND instead of searching, calibrate as usual
+   * - 0x0
+     - CTRL[3] manual
+     - 0
+     - rw
+     - after power-up load BAND, WORD and GAIN and track, with no search or calibration
+   * - 0x1
+     - RATIO[3:0]
+     - 12
+     - rw
+     - N; a write outside 8 to 12 is refused and sets ratio_refused; a new N while running is a ratio change
+   * - 0x2
+     - BAND[4:0]
+     - 16
+     - rw
+     - band for band_override and manual
+   * - 0x3
+     - WORD[9:0]
+     - 512
+     - rw
+     - fine word for manual, 6 integer and 4 fraction bits
+   * - 0x4
+     - GAIN[11:0]
+     - 256
+     - rw
+     - gain scale for manual, Q4.8
+   * - 0x8
+     - STATUS[0] locked
+     - 0
+     - ro
+     - the loop is locked and oe is high
+   * - 0x8
+     - STATUS[1] lost, [2] cal_fail, [3] no_band, [4] ratio_refused
+     - 0
+     - w1c
+     - sticky; writing 1 clears, and an event at the same edge wins
+   * - 0x8
+     - STATUS[5] busy, [11:8] state
+     - 0
+     - ro
+     - state 0 off, 1 bias, 2 start, 3 search, 4 count-step calibration, 5 acquisition, 6 loop-gain calibration, 7 lock detection, 8 locked, 9 holding after a loss, 10 failed, 11 ratio change, 12 stopping
+   * - 0x9
+     - BAND_NOW[4:0]
+     - 16
+     - ro
+     - band on the lines
+   * - 0xA
+     - WORD_NOW[9:0]
+     - 512
+     - ro
+     - integral, 6 integer and 4 fraction bits
+   * - 0xB
+     - COUNT_STEP[15:0]
+     - 0
+     - ro
+     - counts over 256 cycles between fine codes 16 and 48
+   * - 0xC
+     - GAIN_NOW[11:0]
+     - 256
+     - ro
+     - gain scale in use, Q4.8
+   * - 0xD
+     - BAND_STEP[7:0], [15:8]
+     - 0
+     - ro
+     - steps to the bands below and above in fine codes, Q6.2; 0 where there is no band or no measurement
+
+A generic Yosys synthesis (``read_slang`` of ``rtl/logic.f``, ``synth -top paltick_logic``) maps the logic to 7,598 cells with 749 flops, 17 of them on the falling edge and 11 in the q1 domain. It has not been timed against the ASAP7 libraries, and the half-cycle path from the falling-edge TDC sample through the scaled filter to the fine lines is the one to watch in the flow.
 
 Closed loop
 -----------

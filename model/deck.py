@@ -1,6 +1,9 @@
+import json
 import os
 import re
 import subprocess
+import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,14 +13,38 @@ BLOCKS = ("bdco", "pfd", "tdc", "div", "bias", "clkbuf", "clkgate")
 LEAVES = {"bdco": ("btro", "wtrn")}
 
 REF_PERIOD = 4e-9
-REF_FIRST = 1e-9
 REF_EDGE = 20e-12
-RESET_END = 1.5e-9
-SUPPLY_RAMP = 0.2e-9
+LINE_EDGE = 20e-12
+SUPPLY_RAMP = 200e-12
 FINE_LINES = 63
+TDC_LINES = 16
+BANDS = 32
+KNOTS = (16, 32, 48)
 
-# typical figures of the plan, replaced by measured ones where a bench has them
-MODEL_DEFAULTS = {"dco_f0": 1.4e9, "dco_fband": 106e6, "dco_kfine": 2.2e6, "tdc_lsb": 8e-12, "bias_vbn": 0.45}
+# network weights in fine elements: an always-on base, coarse and medium elements
+BASE_UNITS, COARSE_UNITS, MEDIUM_UNITS = 187.5, 336, 42
+
+# stand-in for the clock inputs of the divider and the output gate on ck, about 30 fins
+CK_LOAD = 2e-15
+
+# register map of paltick_logic
+CTRL, RATIO, BAND, WORD, GAIN = 0x0, 0x1, 0x2, 0x3, 0x4
+STATUS, BAND_NOW, WORD_NOW, COUNT_STEP, GAIN_NOW, BAND_STEP = 0x8, 0x9, 0xA, 0xB, 0xC, 0xD
+ENABLE, RELOCK, BAND_OVERRIDE, MANUAL = 0x1, 0x2, 0x4, 0x8
+READ_BACK = (STATUS, BAND_NOW, WORD_NOW, COUNT_STEP, GAIN_NOW, BAND_STEP)
+
+
+def plan_table():
+    """Stand-in band table of the plan's typical figures, 1.4 GHz + 106 MHz a band + 2.2 MHz a code."""
+    return {f"{name}{band}": 1.4e9 + 106e6 * band + 2.2e6 * code
+            for band in range(BANDS) for name, code in zip("lmh", KNOTS)}
+
+
+# stand-in figures; the model bench replaces them with the blocks' own at the corner
+MODEL_DEFAULTS = {**plan_table(), "dco_tau": 0.0, "dco_sharp": 40.0, "div_delay": 13e-12, "clkbuf_delay": 16e-12,
+                  "pfd_delay": 17e-12, "pfd_reset": 75e-12,
+                  **{f"tdc_late{k}": 8e-12 for k in range(TDC_LINES)},
+                  **{f"tdc_early{k}": 8e-12 for k in range(TDC_LINES)}, "tdc_flip": 0.0}
 
 
 class SimulationError(RuntimeError):
@@ -30,9 +57,9 @@ class Setup:
     netlist: Path | None = None
     models: frozenset = frozenset()
     params: dict = field(default_factory=lambda: dict(MODEL_DEFAULTS))
-    cosim: Path = ROOT / "build" / "cosim" / "paltick_cosim.so"
+    cosim: Path = ROOT / "build" / "cosim" / "paltick_logic.so"
     osdi: Path = ROOT / "build" / "model" / "dco.osdi"
-    max_step: float = 2e-12
+    max_step: float = 4e-12
 
     def __post_init__(self):
         unknown = set(self.models) - set(BLOCKS)
@@ -42,39 +69,25 @@ class Setup:
             raise ValueError("the signoff netlist holds every block as transistors, so nothing can be swapped")
 
 
-@dataclass
-class Start:
-    """Codes, reference phase and length of one loop run.
-
-    The second and third reference cycles are each shortened by half of `advance`, which moves
-    every later reference edge earlier against the oscillator while the filter holds its preset.
-    With the advance between T/2 and 3T/2, the second short cycle holds no divider edge, so the
-    pfd leaves it in its ref-first state whatever state it was in before.
-    """
-    ratio: int = 12
-    band: int = 16
-    preset: int = 32 * 16
-    advance: float = 0.0
-    track_edge: int = 4
-    cycles: int = 40
-    bias: dict = field(default_factory=dict)
-
-    def edge(self, index):
-        nominal = REF_FIRST + index * REF_PERIOD
-        return nominal - (self.advance / 2 if index == 2 else self.advance if index > 2 else 0.0)
-
-    @property
-    def track_time(self):
-        return self.edge(self.track_edge)
-
-    @property
-    def stop(self):
-        return self.edge(self.track_edge + self.cycles) + 0.3e-9
+def units(band, fine):
+    coarse, medium = divmod(band, 8)
+    return BASE_UNITS + COARSE_UNITS * coarse + MEDIUM_UNITS * medium + fine
 
 
-def advance_for(lag, target):
-    """Advance that turns a lag on the nominal grid into `target`, kept within [T/2, 3T/2)."""
-    return (target - lag - REF_PERIOD / 2) % REF_PERIOD + REF_PERIOD / 2
+def line_levels(band, fine):
+    coarse, medium = divmod(band, 8)
+    levels = {f"c{i}": i < coarse for i in range(3)}
+    levels.update({f"m{i}": i < medium for i in range(7)})
+    levels.update({f"f{i}": i < fine for i in range(FINE_LINES)})
+    return levels
+
+
+def names(stem, count):
+    return " ".join(f"{stem}{i}" for i in range(count))
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
 
 
 def strip_includes(path):
@@ -102,41 +115,90 @@ def block_lines(setup, folder, blocks):
     return lines
 
 
-def model_lines(setup):
-    return [f".param {name}={value:.6g}" for name, value in setup.params.items()]
+def param_lines(setup):
+    return [f".param {name}={value:.9g}" for name, value in setup.params.items()]
 
 
-def bits(value, width):
-    return [(value >> i) & 1 for i in range(width)]
+def options():
+    return [".option reltol=1e-3"]
 
 
-def names(stem, count):
-    return " ".join(f"{stem}{i}" for i in range(count))
+def initial_lines(voltages):
+    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in voltages.items())] if voltages else []
 
 
-def supply(name, node):
-    # supplies ramp up from zero because the dynamic pfd has no operating point of its own
-    return f"{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})"
+def control_lines(setup, stop, vectors, folder, events=(), stop_on_lock=None):
+    """Transient, then the analog vectors to wave.txt and the event nodes to logic0.vcd, logic1.vcd and so on.
+
+    With stop_on_lock = (level, extra), the run ends `extra` seconds after locked rises, or at stop.
+    """
+    folder = Path(folder).resolve()
+    lines = [".control"]
+    if "bdco" in setup.models:
+        lines.append(f"pre_osdi {setup.osdi}")
+    lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    if stop_on_lock:
+        level, extra = stop_on_lock
+        lines.append(f"stop when v(locked) > {level:.6g}")
+    lines.append(f"tran {setup.max_step:.3g} {stop:.9g} 0 {setup.max_step:.3g}")
+    if stop_on_lock:
+        lines += ["let last = time[length(time) - 1]", f"if last < {stop * (1 - 1e-9):.9g}",
+                  f"let next = last + {extra:.6g}", "delete all", "stop when time > $&next", "resume", "end"]
+    lines.append("rusage all")
+    if vectors:
+        lines.append(f"wrdata {folder / 'wave.txt'} {' '.join(vectors)}")
+    # eprvcd takes at most 93 nodes, so the event nodes go to files of 60
+    for part in range(0, len(events), 60):
+        lines.append(f"eprvcd {' '.join(events[part:part + 60])} > {folder / f'logic{part // 60}.vcd'}")
+    lines += ["quit", ".endc"]
+    return lines
 
 
-def initial_lines(bias, prefix=""):
-    # the bias settles in tens of ns from zero, so its nodes start at their operating point
-    return [".ic " + " ".join(f"v({prefix}{node})={value:.6g}" for node, value in bias.items())] if bias else []
+@dataclass
+class Schedule:
+    """Reference edges and register traffic of one loop run.
+
+    edges are the rising reference edges. rst_n is low for the first `reset` of them. writes maps an edge
+    index to (address, data), sampled at that edge. From `reads_from` on, the address steps through
+    READ_BACK, one register a cycle.
+    """
+    edges: list
+    writes: dict = field(default_factory=dict)
+    reset: int = 2
+    reads_from: int | None = None
+    bias_hold: float = 0.0
+
+    def address(self, index):
+        if index in self.writes:
+            return self.writes[index][0]
+        if self.reads_from is not None and index >= self.reads_from:
+            return READ_BACK[(index - self.reads_from) % len(READ_BACK)]
+        return STATUS
+
+    def high(self, index):
+        after = self.edges[index + 1] if index + 1 < len(self.edges) else self.edges[index] + REF_PERIOD
+        return min(REF_PERIOD, after - self.edges[index]) / 2
+
+    def change(self, index):
+        """Time at which inputs sampled at edge `index` are set: the falling edge before it."""
+        if index == 0:
+            return self.edges[0] - REF_PERIOD / 2
+        return self.edges[index - 1] + self.high(index - 1)
 
 
-def reference_lines(start, stop):
+def reference_lines(schedule, buffered=True):
     points = ["0 0"]
-    index = 0
-    while start.edge(index) < stop:
-        rise = start.edge(index) - REF_EDGE / 2
-        high = min(REF_PERIOD, start.edge(index + 1) - start.edge(index)) / 2
+    for index, edge in enumerate(schedule.edges):
+        rise = edge - REF_EDGE / 2
+        high = schedule.high(index)
         points += [f"{rise:.12g} 0", f"{rise + REF_EDGE:.12g} {{vdd}}", f"{rise + high:.12g} {{vdd}}",
                    f"{rise + high + REF_EDGE:.12g} 0"]
-        index += 1
+    lines = ["vrefsrc refsrc 0 pwl(" + " ".join(points) + ")"]
+    if not buffered:
+        return lines + ["rref refsrc ref {100*rfactor}", "Cwref ref 0 {cwire*cfactor}"]
     # source behind a resistor and two kit inverters on the bench's own supply
-    return [
+    return lines + [
         supply("vbench", "vbench"),
-        "vrefsrc refsrc 0 pwl(" + " ".join(points) + ")",
         "rref refsrc refin {100*rfactor}",
         "Nrefp1 refmid refin vbench vbench pmos_lvt l=20n nfin=4",
         "Nrefn1 refmid refin 0 0 nmos_lvt l=20n nfin=4",
@@ -148,99 +210,142 @@ def reference_lines(start, stop):
     ]
 
 
-def logic_lines(setup, start):
-    # din[k] and dout[k] sit at position k of the d_cosim vectors
-    din = ["dref", "drstn"] + [f"dt{i}" for i in range(16)] + ["dlead"]
-    din += ["hi" if bit else "lo" for bit in bits(start.ratio, 4)]
-    din += ["hi" if bit else "lo" for bit in bits(start.band, 5)]
-    din += ["hi" if bit else "lo" for bit in bits(start.preset, 10)]
-    din += ["dtrack", "hi"]
-    analog_out = ["c0", "c1", "c2"] + names("m", 7).split() + names("f", FINE_LINES).split()
-    analog_out += ["p0", "p1", "p2", "en", "oe", "qen"]
-    dout = ["l" + name for name in analog_out]
-    track = start.track_time - REF_PERIOD / 4
-    return [
+def supply(name, node):
+    # supplies ramp up from zero because the dynamic pfd has no operating point of its own. the ramp is
+    # short because the bias nodes, started at their operating point, sag while the supply is low
+    return f"{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})"
+
+
+def register_source(schedule, folder):
+    """rst_n and the register port as a digital source, each change at the falling edge before its sample."""
+    folder = Path(folder)
+    release = schedule.change(schedule.reset) if schedule.reset < len(schedule.edges) else schedule.edges[-1]
+
+    def port(index):
+        data = schedule.writes.get(index, (0, 0))[1]
+        return [int(index in schedule.writes)] + bits(schedule.address(index), 4) + bits(data, 16)
+
+    changes = {0.0: port(0)}
+    for index in range(1, len(schedule.edges)):
+        if port(index) != port(index - 1):
+            changes[schedule.change(index)] = port(index)
+    times = sorted(set(changes) | {release, schedule.bias_hold})
+    rows, current = [], port(0)
+    for time in times:
+        current = changes.get(time, current)
+        rows.append(f"{time:.15e} {int(time >= release)}s {int(time < schedule.bias_hold)}s "
+                    + " ".join(f"{bit}s" for bit in current))
+    (folder / "registers.txt").write_text("\n".join(rows) + "\n")
+    outputs = ["drstn", "dhold", "dwe"] + [f"daddr{i}" for i in range(4)] + [f"dwdata{i}" for i in range(16)]
+    return [f"aregisters [{' '.join(outputs)}] registers",
+            f".model registers d_source input_file=\"{(folder / 'registers.txt').resolve()}\""]
+
+
+LOGIC_OUT = (["c0", "c1", "c2"] + [f"m{i}" for i in range(7)] + [f"f{i}" for i in range(FINE_LINES)]
+             + ["p0", "p1", "p2", "ben", "en", "oe", "qen"])
+LOGIC_IN = [f"t{i}" for i in range(TDC_LINES)] + ["lead", "q0", "q1"]
+
+
+def logic_lines(setup, schedule, folder, behavioural):
+    """paltick_logic in d_cosim with its register port driven from the schedule.
+
+    In the behavioural loop the stand-ins talk to the logic in logic levels. On transistors the logic's
+    inputs pass through adc_bridge at half the supply and its lines through dac_bridge and 100 ohm.
+    """
+    inputs = LOGIC_IN if behavioural else ["d" + name for name in LOGIC_IN]
+    outputs = LOGIC_OUT if behavioural else ["l" + name for name in LOGIC_OUT]
+    din = ["dref", "drstn"] + inputs[:TDC_LINES + 3] + ["dwe"] + [f"daddr{i}" for i in range(4)]
+    din += [f"dwdata{i}" for i in range(16)]
+    dout = outputs + ["dlocked"] + [f"drdata{i}" for i in range(16)]
+    lines = [
         f".model logic d_cosim simulation=\"{setup.cosim}\" delay=10p",
-        f"acore [{' '.join(din)}] [{' '.join(dout)}] logic",
-        "ahi hi logichi",
-        ".model logichi d_pullup load=0",
-        "alo lo logiclo",
-        ".model logiclo d_pulldown load=0",
-        f"aread [ref {names('t', 16)} lead rstn track] [dref {names('dt', 16)} dlead drstn dtrack] logicin",
+        f"alogic [{' '.join(din)}] [{' '.join(dout)}] logic",
+        "arefin [ref] [dref] logicin",
         ".model logicin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        f"alines [{' '.join(dout)}] [{' '.join('x' + name for name in analog_out)}] logicout",
-        ".model logicout dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p input_load=0",
-    ] + [f"r{name} x{name} {name} {{100*rfactor}}" for name in analog_out] + [
-        f"vrstn rstn 0 pwl(0 0 {RESET_END:.6g} 0 {RESET_END + 20e-12:.6g} {{vdd}})",
-        f"vtrack track 0 pwl(0 0 {track:.9g} 0 {track + 20e-12:.9g} {{vdd}})",
+        "alocked [dlocked] [locked] logicout",
+        f".model logicout dac_bridge out_low=0 out_high={{vdd}} t_rise={LINE_EDGE:.3g} t_fall={LINE_EDGE:.3g}"
+        " input_load=0",
     ]
-
-
-def fine_expression():
-    # summed line voltages, divided by the supply when read
-    return " + ".join(f"v(f{i})" for i in range(FINE_LINES))
-
-
-def control_lines(setup, stop, vectors, folder, fine=False):
-    lines = [".control"]
-    if "bdco" in setup.models:
-        lines.append(f"pre_osdi {setup.osdi}")
-    lines += [
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"tran {setup.max_step:.3g} {stop:.9g} 0 {setup.max_step:.3g}",
-    ]
-    if fine:
-        lines.append(f"let fine = {fine_expression()}")
-        vectors = list(vectors) + ["fine"]
-    lines += ["rusage all", f"wrdata {Path(folder).resolve() / 'wave.txt'} {' '.join(vectors)}", "quit", ".endc"]
+    lines += register_source(schedule, folder)
+    if not behavioural:
+        # one bridge a line, because a bridge's cost grows with the square of its ports
+        lines += [f"ain{name} [{name}] [d{name}] logicin" for name in LOGIC_IN]
+        # the bench holds ben high until bias_hold, so the bias stays at its operating point
+        lines += ["abenhold [lben dhold] lbenheld logicor",
+                  ".model logicor d_or rise_delay=1p fall_delay=1p input_load=0"]
+        lines += [f"aout{name} [l{name}{'held' if name == 'ben' else ''}] [x{name}] logicout" for name in LOGIC_OUT]
+        lines += [f"r{name} x{name} {name} {{100*rfactor}}" for name in LOGIC_OUT]
     return lines
 
 
-def options():
-    return [".option reltol=1e-3"]
+# event nodes kept in logic.vcd
+def events(behavioural):
+    stem = "" if behavioural else "d"
+    return (["dref", "dlocked", stem + "lead"] + (["fb"] if behavioural else []) + [f"{stem}t{i}" for i in range(TDC_LINES)]
+            + [f"drdata{i}" for i in range(16)] + [("" if behavioural else "l") + name for name in LOGIC_OUT])
 
 
-def loop_deck(setup, start, folder, stop=None, fine=True):
-    """The closed loop: reference, paltick and the logic in d_cosim."""
+BEHAVIOURAL_TOP = [
+    "xbias vdd 0 ben vbn bias",
+    f"xdco vdd 0 vbn en c0 c1 c2 {names('m', 7)}",
+    f"+ {names('f', FINE_LINES)} tap bdco",
+    "xbuf vdd 0 en tap ck clkbuf",
+    "xdiv vdd 0 en ck p0 p1 p2 qen fb q0 q1 div",
+    "xpfd vdd 0 ref fb up dn pfd",
+    f"xtdc vdd 0 up dn {names('t', TDC_LINES)} lead tdc",
+    "xgate vdd 0 en ck oe clk_out clkgate",
+]
+
+
+def loop_deck(setup, schedule, folder, stop, bias=None, vectors=("v(ref)", "v(fb)"), stop_on_lock=None):
+    """The closed loop: reference, the analog top or its stand-ins, and paltick_logic."""
     folder = Path(folder)
-    stop = start.stop if stop is None else stop
+    behavioural = set(setup.models) == set(BLOCKS)
+    if setup.models and not behavioural:
+        raise ValueError("the stand-ins talk in logic levels, so either every block is a stand-in or none")
     lines = ["* paltick closed loop", f".include {Path(setup.header).resolve()}"]
     lines += block_lines(setup, folder, BLOCKS)
-    (folder / "paltick.sp").write_text(strip_includes(ROOT / "spice" / "paltick.sp"))
-    lines.append(f".include {(folder / 'paltick.sp').resolve()}")
-    lines += model_lines(setup)
-    lines += ["", supply("vip", "vdd"), ""]
-    lines += reference_lines(start, stop) + [""]
-    lines += logic_lines(setup, start) + [""]
-    lines += [
-        # the tracking core has one enable, so the bias shares it
-        f"xpll vdd 0 ref en en oe qen p0 p1 p2 c0 c1 c2 {names('m', 7)}",
-        f"+ {names('f', FINE_LINES)}",
-        f"+ {names('t', 16)} lead q0 q1 fb clk_out paltick",
-        "cload clk_out 0 {20f*cfactor}",
-        "",
-    ]
-    lines += initial_lines(start.bias, "xpll.") + options()
-    lines += control_lines(setup, stop, ["v(ref)", "v(fb)", "i(vip)"], folder, fine=fine)
+    if not behavioural:
+        (folder / "paltick.sp").write_text(strip_includes(ROOT / "spice" / "paltick.sp"))
+        lines.append(f".include {(folder / 'paltick.sp').resolve()}")
+    lines += param_lines(setup)
+    lines += ["", "vip vdd 0 {vdd}" if behavioural else supply("vip", "vdd"), ""]
+    lines += reference_lines(schedule, buffered=not behavioural) + [""]
+    lines += logic_lines(setup, schedule, folder, behavioural) + [""]
+    if behavioural:
+        lines += BEHAVIOURAL_TOP
+    else:
+        lines += [
+            f"xpll vdd 0 ref ben en oe qen p0 p1 p2 c0 c1 c2 {names('m', 7)}",
+            f"+ {names('f', FINE_LINES)}",
+            f"+ {names('t', TDC_LINES)} lead q0 q1 fb clk_out paltick",
+            "cload clk_out 0 {20f*cfactor}",
+        ]
+    lines.append("")
+    lines += initial_lines({f"xpll.{node}": value for node, value in (bias or {}).items()}) + options()
+    lines += control_lines(setup, stop, list(vectors), folder, events(behavioural), stop_on_lock)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def dco_deck(setup, band, fine, folder, stop, bias):
-    """Oscillator with its bias and its tap load, the clock restorer, started as in the loop."""
+def ring_start(vreg, vgnd):
+    """Ring nodes mid-cycle with the boost nodes restored, so that the ring runs from the first step."""
+    ring = {"xdco.xring.n1": 0, "xdco.xring.n2": vreg, "xdco.xring.n3": 0, "xdco.xring.n4": vreg, "tap": 0}
+    ring.update({f"xdco.xring.b{k}": vreg for k in range(1, 6)})
+    ring.update({f"xdco.xring.c{k}": 0 for k in range(1, 6)})
+    ring.update({"xdco.vreg": vreg, "xdco.xring.vgnd": vgnd})
+    return ring
+
+
+def dco_deck(setup, band, fine, folder, stop, bias, start):
+    """Oscillator with the bias block on vbn and the clock restorer on the tap, lines held from sources."""
     folder = Path(folder)
     lines = ["* paltick oscillator at fixed codes", f".include {Path(setup.header).resolve()}"]
     lines += block_lines(setup, folder, ("bdco", "bias", "clkbuf"))
-    lines += model_lines(setup)
-    coarse, medium = divmod(band, 8)
-    levels = {f"c{i}": i < coarse for i in range(3)}
-    levels.update({f"m{i}": i < medium for i in range(7)})
-    levels.update({f"f{i}": i < fine for i in range(FINE_LINES)})
-    lines += ["", supply("vip", "vdd"), supply("ven", "en")]
-    lines += [f"v{name} {name} 0 {'{vdd}' if high else '0'}" for name, high in levels.items()]
+    lines += param_lines(setup)
+    lines += ["", "vip vdd 0 {vdd}", "vhigh high 0 {vdd}", "ren high en {100*rfactor}"]
+    lines += [f"r{name} {'high' if high else '0'} {name} {{100*rfactor}}"
+              for name, high in line_levels(band, fine).items()]
     lines += [
         "xbias vdd 0 en vbn bias",
         f"xdco vdd 0 vbn en c0 c1 c2 {names('m', 7)}",
@@ -249,10 +354,11 @@ def dco_deck(setup, band, fine, folder, stop, bias):
         "Cwvbn vbn 0 {cwire*cfactor}",
         "Cwtap tap 0 {cwire*cfactor}",
         "Cwck ck 0 {cwire*cfactor}",
+        f"Cck ck 0 {CK_LOAD:.3g}",
         "",
     ]
-    lines += initial_lines(bias) + options()
-    lines += control_lines(setup, stop, ["v(ck)"], folder)
+    lines += initial_lines({**bias, **ring_start(*start)}) + options()
+    lines += control_lines(setup, stop, ["v(ck)", "v(xdco.vreg)", "v(xdco.xring.vgnd)"], folder)
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -264,7 +370,7 @@ def bias_deck(setup, folder):
     """Operating point of the bias block, enabled."""
     lines = ["* paltick bias operating point", f".include {Path(setup.header).resolve()}"]
     lines += block_lines(setup, folder, ("bias",))
-    lines += model_lines(setup)
+    lines += param_lines(setup)
     lines += ["vip vdd 0 {vdd}", "ven en 0 {vdd}", "xbias vdd 0 en vbn bias", "Cwvbn vbn 0 {cwire*cfactor}",
               ".control", "op"]
     lines += [f"print v({node})" for node in BIAS_NODES]
@@ -274,7 +380,7 @@ def bias_deck(setup, folder):
 
 def bias_point(setup, folder, timeout=300):
     if "bias" in setup.models:
-        return {"vbn": setup.params["bias_vbn"]}
+        return {}
     folder = Path(folder)
     run(bias_deck(setup, folder), folder, timeout, "bias", wave=False)
     text = (folder / "bias.log").read_text(errors="replace")
@@ -290,24 +396,42 @@ def bias_point(setup, folder, timeout=300):
 
 
 def run(deck, folder, timeout, name="run", wave=True):
-    """Run one deck in its folder with one thread. Raises SimulationError on any failure."""
+    """Run one deck in its folder with one thread. Raises SimulationError on any failure.
+
+    The CPU time of the ngspice process, its timepoints and the machine's load go to NAME.cost.json.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
     (folder / "wave.txt").unlink(missing_ok=True)
+    for old in folder.glob("logic*.vcd"):
+        old.unlink()
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(folder))
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{path} ran past {timeout:.0f} s") from error
+    load = os.getloadavg()[0]
+    started = time.monotonic()
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - started
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} on {path}, see {log}")
+    points = re.search(r"^Accepted timepoints = (\d+)", text, re.MULTILINE)
+    (folder / f"{name}.cost.json").write_text(json.dumps({
+        "cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": wall, "timepoints": int(points.group(1)) if points else None,
+        "load": load, "load_after": os.getloadavg()[0]}))
+    if wall >= timeout:
+        raise SimulationError(f"{path} ran past {timeout:.0f} s")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {path}, see {log}")
     failed = re.search(r"^(Error|.*\baborted\b|.*[Tt]imestep too small).*$", text, re.MULTILINE)
     if failed:
         raise SimulationError(f"{path}: {failed.group(0).strip()}")
@@ -316,6 +440,10 @@ def run(deck, folder, timeout, name="run", wave=True):
     return folder / "wave.txt"
 
 
-def cpu_seconds(log):
-    found = re.search(r"^Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"), re.MULTILINE)
-    return float(found.group(1)) if found else None
+def cost(log):
+    """CPU seconds and accepted timepoints of a run, from the record that run() leaves beside its log."""
+    record = Path(log).with_suffix(".cost.json")
+    if not record.is_file():
+        return None, None
+    found = json.loads(record.read_text())
+    return found["cpu_s"], found["timepoints"]

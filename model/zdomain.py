@@ -11,13 +11,16 @@ KI_FRACTION = 16
 KI_WIDTH = 16
 ACC_FRACTION = 18
 WORD_FRACTION = 4
-ACC_MAX = (64 << ACC_FRACTION) - 1
+ACC_MAX = 63 << ACC_FRACTION
+SUM_MAX = (64 << ACC_FRACTION) - 1
+SCALE_FRACTION = 8
 FINE_MAX = 63
 TDC_LINES = 16
 
 # typical corner: loop bench oscillator runs at band 12 near 3.0 GHz, and the TDC bench
 K_FINE_TYPICAL = 1.90e6
 T_LSB_TYPICAL = 7.56e-12
+FIRST_STEP_TYPICAL = 9.1e-12
 
 
 @dataclass(frozen=True)
@@ -137,17 +140,30 @@ def from_fixed(kp_code, ki_code):
 
 
 class Logic:
-    """Integer arithmetic of dlf and dsm, one call per rising reference edge."""
+    """Integer arithmetic of dlf and dsm, one call per rising reference edge.
 
-    def __init__(self, kp_code, ki_code, preset):
+    scale is the loop-gain scale register (Q4.8). The filter registers its scaled gains,
+    so a new scale acts from the second edge after it is set, as in the logic.
+    """
+
+    def __init__(self, kp_code, ki_code, preset, scale=1 << SCALE_FRACTION):
         if not 0 <= preset < (64 << WORD_FRACTION):
             raise ValueError(f"preset word out of range: {preset}")
+        if not 0 <= scale < (1 << 12):
+            raise ValueError(f"gain scale out of range: {scale}")
         self.kp_code = kp_code
         self.ki_code = ki_code
         self.preset = preset
+        self.scale = scale
+        self.kp_gain, self.ki_gain = self.scaled_gains()
         self.integral = preset << (ACC_FRACTION - WORD_FRACTION)
         self.previous = 0
         self.sigma = 0
+
+    def scaled_gains(self):
+        half = 1 << (SCALE_FRACTION - 1)
+        return ((self.kp_code * self.scale + half) >> SCALE_FRACTION,
+                (self.ki_code * self.scale + half) >> SCALE_FRACTION)
 
     def step(self, count, lead, reset=False, track=True):
         """Word and dithered fine code loaded at this edge from the sample of the last falling edge."""
@@ -159,10 +175,11 @@ class Logic:
             error = 2 * min(count, TDC_LINES) + 1
             if not lead:
                 error = -error
-            self.integral = min(max(self.integral + self.ki_code * (error + self.previous), 0), ACC_MAX)
-            total = self.integral + (self.kp_code * error << (ACC_FRACTION - KP_FRACTION - 1))
-            word = min(max(total, 0), ACC_MAX) >> (ACC_FRACTION - WORD_FRACTION)
+            self.integral = min(max(self.integral + self.ki_gain * (error + self.previous), 0), ACC_MAX)
+            total = self.integral + (self.kp_gain * error << (ACC_FRACTION - KP_FRACTION - 1))
+            word = min(max(total, 0), SUM_MAX) >> (ACC_FRACTION - WORD_FRACTION)
             self.previous = error
+        self.kp_gain, self.ki_gain = self.scaled_gains()
 
         fraction = word & ((1 << WORD_FRACTION) - 1)
         carry = 0 if reset else (self.sigma + fraction) >> WORD_FRACTION
@@ -176,7 +193,43 @@ def tdc(theta, t_lsb):
     return count, theta >= 0
 
 
-def simulate(loop, cycles, phase_step, preset=32.0, lock_code=None, dither=True):
+@dataclass(frozen=True)
+class Quantiser:
+    """TDC with measured step positions.
+
+    late[k] and early[k] are the time errors (s, both positive) from which code k + 1 is read when fb
+    comes late (lead high) and early (lead low), and lead rises once theta exceeds flip.
+    """
+    late: tuple
+    early: tuple
+    flip: float = 0.0
+
+    def __post_init__(self):
+        for name in ("late", "early"):
+            steps = np.asarray(getattr(self, name), dtype=float)
+            if steps.shape != (TDC_LINES,) or not np.all(np.isfinite(steps)) or steps[0] <= 0 \
+                    or np.any(np.diff(steps) <= 0):
+                raise ValueError(f"{name} must hold {TDC_LINES} rising positive step positions")
+        if not math.isfinite(self.flip) or abs(self.flip) >= min(self.late[0], self.early[0]):
+            raise ValueError(f"lead flip {self.flip!r} must lie inside the first step")
+
+    @classmethod
+    def uniform(cls, first, t_lsb, flip=0.0):
+        steps = tuple(first + k * t_lsb for k in range(TDC_LINES))
+        return cls(steps, steps, flip)
+
+    @property
+    def lsb(self):
+        """Mean step over both signs, first step left out."""
+        return float(np.mean([(steps[-1] - steps[0]) / (TDC_LINES - 1) for steps in (self.late, self.early)]))
+
+    def __call__(self, theta):
+        lead = theta > self.flip
+        steps = self.late if lead else self.early
+        return int(np.searchsorted(steps, abs(theta), side="right")), lead
+
+
+def simulate(loop, cycles, phase_step, preset=32.0, lock_code=None, dither=True, quantiser=None):
     """Time error at each reference edge after a phase step, with the preset word loaded."""
     if cycles <= 0 or not math.isfinite(phase_step):
         raise ValueError("need a positive cycle count and a finite phase step")
@@ -193,7 +246,7 @@ def simulate(loop, cycles, phase_step, preset=32.0, lock_code=None, dither=True)
     errors = np.empty(cycles)
     for k in range(cycles):
         errors[k] = theta
-        count, lead = tdc(theta, loop.t_lsb)
+        count, lead = quantiser(theta) if quantiser else tdc(theta, loop.t_lsb)
 
         # the code loaded at this edge sets the dco over the next cycle
         frequency = loop.n * loop.f_ref + loop.k_fine * (code - lock_code)
@@ -204,6 +257,29 @@ def simulate(loop, cycles, phase_step, preset=32.0, lock_code=None, dither=True)
         word, fine = logic.step(count, lead)
         code = fine if dither else word / (1 << WORD_FRACTION)
     return errors
+
+
+def tone_response(loop, freq, amplitude, cycles, quantiser=None, lock_code=31.5, settle=512):
+    """Gain from a reference phase tone (amplitude in s) to the divided clock's phase, quantised loop."""
+    if not (0 < freq < loop.f_ref / 2 and amplitude > 0 and cycles > 0):
+        raise ValueError("need a tone inside the first Nyquist zone, a positive amplitude and cycles")
+    period = 1 / loop.f_ref
+    logic = Logic(*to_fixed(loop.kp, loop.ki), round(lock_code * (1 << WORD_FRACTION)))
+    _, code = logic.step(0, True, reset=True)
+    fb = 0.0
+    total = settle + cycles
+    phase = np.empty(total)
+    for k in range(total):
+        ref = k * period + amplitude * math.sin(2 * math.pi * freq * k * period)
+        phase[k] = fb - k * period
+        count, lead = quantiser(fb - ref) if quantiser else tdc(fb - ref, loop.t_lsb)
+        fb += loop.n / (loop.n * loop.f_ref + loop.k_fine * (code - lock_code))
+        _, code = logic.step(count, lead)
+    k = np.arange(settle, total)
+    rotation = np.exp(-2j * np.pi * freq * k * period)
+    output = np.sum((phase[settle:] - np.mean(phase[settle:])) * rotation)
+    reference = np.sum(amplitude * np.sin(2 * np.pi * freq * k * period) * rotation)
+    return float(abs(output / reference))
 
 
 def linear_step(loop, cycles):
@@ -282,8 +358,23 @@ def report(args):
               f"{1e12 * np.max(np.abs(errors[30:40])):.1f} |")
 
 
+def hold(args):
+    """Error held at the end of a tracking run that starts with the preset word on the lock code."""
+    kp, ki = from_fixed(args.kp_code, args.ki_code)
+    loop = Loop(kp, ki, args.n, args.f_ref * 1e6, args.k_fine * 1e6, args.t_lsb * 1e-12)
+    late = Quantiser.uniform(args.first_step * 1e-12, args.t_lsb * 1e-12).late
+    early = Quantiser.uniform((args.first_step_early or args.first_step) * 1e-12, args.t_lsb * 1e-12).late
+    quantiser = Quantiser(late, early, args.flip * 1e-12)
+    errors = simulate(loop, args.cycles, args.step * 1e-12, preset=args.preset, quantiser=quantiser)
+    tail = errors[-args.tail:]
+    print(f"hold_ps = {1e12 * np.mean(tail):.2f}")
+    print(f"hold_spread_ps = {1e12 * np.ptp(tail):.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="z-domain model of the Paltick loop and its gains")
+    parser.add_argument("--hold", action="store_true",
+                        help="print the error held over the last cycles of a tracking run instead of the gain tables")
     parser.add_argument("--n", type=int, default=12)
     parser.add_argument("--f-ref", type=float, default=250.0, help="MHz")
     parser.add_argument("--k-fine", type=float, default=K_FINE_TYPICAL / 1e6, help="MHz per fine code")
@@ -291,8 +382,23 @@ def main(argv=None):
     parser.add_argument("--target", type=float, default=7.5, help="closed-loop bandwidth, MHz")
     parser.add_argument("--zero-ratio", type=float, default=6.0)
     parser.add_argument("--step", type=float, default=110.0, help="phase step, ps")
-    parser.add_argument("--cycles", type=int, default=200)
-    report(parser.parse_args(argv))
+    parser.add_argument("--cycles", type=int, default=None, help="cycles simulated, 200 (tables) or 40 (--hold)")
+    parser.add_argument("--kp-code", type=int, default=1569, help="Kp in the filter's Q2.12, for --hold")
+    parser.add_argument("--ki-code", type=int, default=537, help="Ki in the filter's Q0.16, for --hold")
+    parser.add_argument("--first-step", type=float, default=FIRST_STEP_TYPICAL * 1e12,
+                        help="time error of the TDC's first step, ps, for --hold")
+    parser.add_argument("--first-step-early", type=float, default=None,
+                        help="the same for fb early, ps, for --hold (default: --first-step)")
+    parser.add_argument("--flip", type=float, default=0.0, help="time error at which lead flips, ps, for --hold")
+    parser.add_argument("--preset", type=float, default=48.0, help="preset word, also the lock code, for --hold")
+    parser.add_argument("--tail", type=int, default=16, help="last cycles averaged, for --hold")
+    args = parser.parse_args(argv)
+    if args.hold:
+        args.cycles = args.cycles or 40
+        hold(args)
+    else:
+        args.cycles = args.cycles or 200
+        report(args)
 
 
 if __name__ == "__main__":

@@ -24,6 +24,7 @@ module paltick_core #(
     logic lead_sample;
     logic [4:0] count;
     logic [9:0] word;
+    logic [9:0] integral_unused;
     logic [5:0] fine;
     logic [1:0] band_coarse;
     logic [2:0] band_medium;
@@ -48,7 +49,9 @@ module paltick_core #(
         .count(count),
         .lead(lead_sample),
         .preset(preset),
-        .word(word)
+        .scale(12'd256),
+        .word(word),
+        .integral_word(integral_unused)
     );
 
     dsm modulator (

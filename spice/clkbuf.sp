@@ -1,22 +1,101 @@
-* ring clock restorer
+* ring clock restorer with an averaging loop from ck
 .subckt clkbuf vdd vss en tap ck
 
-* ac coupling and self-biased first stage
-Cc tap x {2f*cfactor}                     $ five times the load at x, so x keeps most of the swing
-Rf x y {500k*rfactor}                     $ settles in about 3 ns, no droop at 1.4 ghz
-Np1 y x vdd vdd pmos_lvt l=20n nfin=2     $ small, keeps the tap load near 0.5 ff
-Nn1 y x vss vss nmos_lvt l=20n nfin=2
+* input low-pass and coupling
+R1 tap p {10k*rfactor}                     $ with c1 and cc a pole near 2 ghz: x is never flat for long, even on the square tap of low bands
+C1 p vss {4f*cfactor}
+Cc p x {6f*cfactor}                        $ about 60 mv peak to peak at x at 3 ghz: the loop then cuts the ring's duty error 10 to 20 times
 
-* output stage
-Np2 ck y vdd vdd pmos_lvt l=20n nfin=4     $ drives the divider and the output gate
-Nn2 ck y vss vss nmos_lvt l=20n nfin=5     $ one fin over np2 centres the duty cycle
+* averaging loop
+Rf ck x {100k*rfactor}                     $ holds the mean of x at the mean of ck and settles in three to six periods
 
-* input clamp
-Npe enb en vdd vdd pmos_lvt l=20n nfin=1
+* first stage, 32 unit inverters in parallel
+* the units are separate devices so that the trip point averages 64 threshold shifts (2.5 mv sigma).
+* 24 of them have 2 nmos fins and 8 have 3, which puts the trip within 3 mv of vdd/2 at every corner.
+Np1u0 y1 x vdd vdd pmos_lvt l=40n nfin=1   $ lvt against rvt at 40 nm: centred trip and high gain
+Nn1u0 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u1 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u1 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u2 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u2 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u3 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u3 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u4 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u4 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u5 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u5 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u6 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u6 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u7 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u7 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u8 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u8 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u9 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u9 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u10 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u10 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u11 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u11 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u12 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u12 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u13 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u13 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u14 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u14 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u15 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u15 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u16 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u16 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u17 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u17 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u18 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u18 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u19 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u19 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u20 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u20 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u21 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u21 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u22 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u22 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u23 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u23 y1 x vss vss nmos_rvt l=40n nfin=2
+Np1u24 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u24 y1 x vss vss nmos_rvt l=40n nfin=3
+Np1u25 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u25 y1 x vss vss nmos_rvt l=40n nfin=3
+Np1u26 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u26 y1 x vss vss nmos_rvt l=40n nfin=3
+Np1u27 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u27 y1 x vss vss nmos_rvt l=40n nfin=3
+Np1u28 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u28 y1 x vss vss nmos_rvt l=40n nfin=3
+Np1u29 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u29 y1 x vss vss nmos_rvt l=40n nfin=3
+Np1u30 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u30 y1 x vss vss nmos_rvt l=40n nfin=3
+Np1u31 y1 x vdd vdd pmos_lvt l=40n nfin=1
+Nn1u31 y1 x vss vss nmos_rvt l=40n nfin=3
+
+* second stage
+Np2 y2 y1 vdd vdd pmos_lvt l=20n nfin=2    $ restores y1 to full swing for the output stage
+Nn2 y2 y1 vss vss nmos_lvt l=20n nfin=2
+
+* output stage, a nor with enb so that ck rests low and the loop draws nothing while disabled
+Np5 o enb vdd vdd pmos_lvt l=20n nfin=8     $ stacked pair, 8 fins each, matches the 5-fin pull-down
+Np4 ck y2 o vdd pmos_lvt l=20n nfin=8
+Nn4 ck y2 vss vss nmos_lvt l=20n nfin=5      $ divider, output gate and rf on ck
+Nn5 ck enb vss vss nmos_lvt l=20n nfin=1      $ only holds ck low while disabled
+
+* enable and input clamp
+Npe enb en vdd vdd pmos_lvt l=20n nfin=1      $ enb is static while running
 Nne enb en vss vss nmos_lvt l=20n nfin=1
-Ncl x enb vss vss nmos_lvt l=20n nfin=1    $ holds ck low while the ring is stopped
+Ncl x enb vss vss nmos_lvt l=20n nfin=2      $ holds x low while the ring is stopped
 
-Cw1 x vss {cwire*cfactor}
-Cw2 y vss {cwire*cfactor}
-Cw3 enb vss {cwire*cfactor}
+Cw1 p vss {cwire*cfactor}
+Cw2 x vss {cwire*cfactor}
+Cw3 y1 vss {cwire*cfactor}
+Cw4 y2 vss {cwire*cfactor}
+Cw5 o vss {cwire*cfactor}
+Cw6 enb vss {cwire*cfactor}
 .ends clkbuf

@@ -68,12 +68,12 @@ Ngp g lb vdd vdd pmos_lvt l=20n nfin=1
 Ngn g lb vss vss nmos_lvt l=20n nfin=1
 
 * gate and driver
-Nanp1 ob ck vdd vdd pmos_lvt l=20n nfin=3
-Nanp2 ob g vdd vdd pmos_lvt l=20n nfin=3
-Nann1 ob ck a4 vss nmos_lvt l=20n nfin=5   $ ck on top, stacked pair sized for equal edges
-Nann2 a4 g vss vss nmos_lvt l=20n nfin=5
-Ndp clk_out ob vdd vdd pmos_lvt l=20n nfin=10  $ 20 ff load, edges near 30 ps
-Ndn clk_out ob vss vss nmos_lvt l=20n nfin=9
+Nanp1 ob ck vdd vdd pmos_lvt l=20n nfin=4
+Nanp2 ob g vdd vdd pmos_lvt l=20n nfin=4
+Nann1 ob ck a4 vss nmos_lvt l=20n nfin=7   $ ck on top, stacked pair sized with the driver
+Nann2 a4 g vss vss nmos_lvt l=20n nfin=7
+Ndp clk_out ob vdd vdd pmos_lvt l=20n nfin=14  $ 20 ff load, ratio keeps the duty shift within -0.2 to +0.3 %
+Ndn clk_out ob vss vss nmos_lvt l=20n nfin=12
 
 Cw1 r vss {cwire*cfactor}
 Cw2 cb vss {cwire*cfactor}

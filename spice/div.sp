@@ -1,5 +1,5 @@
 * programmable divider and gated frequency counter
-.subckt div vdd vss ck p0 p1 p2 qen fb q0 q1
+.subckt div vdd vss en ck p0 p1 p2 qen fb q0 q1
 
 * each flop is a positive-edge tspc flop (x, y, inverted output). the clocked pmos of x must sit next to x.
 * in the other order x shares charge with the pull-up stack while the clock is high, and the flop fails to toggle.
@@ -113,6 +113,19 @@ Nqfn1 fq ck tf vss nmos_lvt l=20n nfin=2               $ fb rise is two gates af
 Nqfn2 tf yf vss vss nmos_lvt l=20n nfin=2
 Nifp fb fq vdd vdd pmos_lvt l=20n nfin=2               $ fast rise into the pfd
 Nifn fb fq vss vss nmos_lvt l=20n nfin=1
+
+* reset while en is low
+* ck rests low while en is low, and an0 and an1 are set high, so every flop has its clock low and its output
+* afloat. the state set here sends the first fb edge on the fifth ck edge after en rises, for every n.
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=1
+Nenn enb en vss vss nmos_lvt l=20n nfin=1
+Nra0 an0 en vdd vdd pmos_rvt l=40n nfin=1              $ weak, so little load on the ck rate nodes
+Nre0 en0 en vdd vdd pmos_rvt l=40n nfin=1
+Nra1 an1 en vdd vdd pmos_rvt l=40n nfin=1
+Nre1 en1 en vdd vdd pmos_rvt l=40n nfin=1
+Nra2 an2 en vdd vdd pmos_rvt l=40n nfin=1
+Nre2 en2 en vdd vdd pmos_rvt l=40n nfin=1
+Nrf fq enb vss vss nmos_rvt l=40n nfin=1               $ holds fb high
 
 * counter clock gate, latch open while ck is low
 Nickp ckn ck vdd vdd pmos_lvt l=20n nfin=1
@@ -253,5 +266,6 @@ Cw81 s1 vss {cwire*cfactor}
 Cw82 ds1 vss {cwire*cfactor}
 Cw83 vs1 vss {cwire*cfactor}
 Cw84 ws1 vss {cwire*cfactor}
+Cw85 enb vss {cwire*cfactor}
 
 .ends div

@@ -18,7 +18,7 @@ xdco vdd vss vbn en c0 c1 c2 m0 m1 m2 m3 m4 m5 m6
 xbuf vdd vss en tap ck clkbuf
 
 * feedback and detector
-xdiv vdd vss ck p0 p1 p2 qen fb q0 q1 div
+xdiv vdd vss en ck p0 p1 p2 qen fb q0 q1 div
 xpfd vdd vss ref fb up dn pfd
 xtdc vdd vss up dn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 lead tdc
 

@@ -21,6 +21,20 @@ Nbd3 kd ad vss vss nmos_lvt l=20n nfin=2
 Nod1 dn bd vdd vdd pmos_lvt l=20n nfin=2
 Nod2 dn bd vss vss nmos_lvt l=20n nfin=2
 
+* keepers
+* a divider stop holds fb high for as long as en is low, and the armed and output nodes would leak into a false
+* edge. au and ad are held at both levels while their clock is high, bu and bd at both levels at all times.
+Nku1 au bu vdd vdd pmos_rvt l=40n nfin=1       $ weak, the reset and the stack win
+Nku2 au bu ju vss nmos_rvt l=40n nfin=1        $ weak, off while ref is low so it never fights the rearm
+Nku3 ju ref vss vss nmos_rvt l=40n nfin=1
+Nku4 bu up vdd vdd pmos_rvt l=40n nfin=1       $ weak inverter back from up
+Nku5 bu up vss vss nmos_rvt l=40n nfin=1
+Nkd1 ad bd vdd vdd pmos_rvt l=40n nfin=1
+Nkd2 ad bd jd vss nmos_rvt l=40n nfin=1
+Nkd3 jd fb vss vss nmos_rvt l=40n nfin=1
+Nkd4 bd dn vdd vdd pmos_rvt l=40n nfin=1
+Nkd5 bd dn vss vss nmos_rvt l=40n nfin=1
+
 * reset when both outputs are high
 Nr1 mr bu vdd vdd pmos_lvt l=20n nfin=2
 Nr2 rs1 bd mr vdd pmos_lvt l=20n nfin=2
@@ -66,4 +80,6 @@ Cw17 rs6 vss {cwire*cfactor}
 Cw18 rs7 vss {cwire*cfactor}
 Cw19 rs8 vss {cwire*cfactor}
 Cw20 rst vss {cwire*cfactor}
+Cw21 ju vss {cwire*cfactor}
+Cw22 jd vss {cwire*cfactor}
 .ends pfd

@@ -14,8 +14,8 @@ Nd2p sd2 sd1 vdd vdd pmos_rvt l=40n nfin=1
 Nd2n sd2 sd1 vss vss nmos_rvt l=40n nfin=1
 Nd3p sd3 sd2 vdd vdd pmos_rvt l=40n nfin=1
 Nd3n sd3 sd2 vss vss nmos_rvt l=40n nfin=1
-Nd4p sd4 sd3 vdd vdd pmos_lvt l=40n nfin=1      $ lvt, trims the first step to one lsb
-Nd4n sd4 sd3 vss vss nmos_lvt l=40n nfin=1
+Nd4p sd4 sd3 vdd vdd pmos_lvt l=20n nfin=1      $ short lvt stage, so the start delay grows little with wire load
+Nd4n sd4 sd3 vss vss nmos_lvt l=20n nfin=1
 Nd5p l0 sd4 vdd vdd pmos_lvt l=40n nfin=2       $ drives the first stage
 Nd5n l0 sd4 vss vss nmos_lvt l=40n nfin=2
 
@@ -47,7 +47,7 @@ Nk2n k2 k1 vss vss nmos_lvt l=20n nfin=2
 Np1 vp k2 vdd vdd pmos_lvt l=20n nfin=6         $ drives 17 footers
 Np2 p q5 vp vdd pmos_lvt l=20n nfin=6
 Np3 p k2 vss vss nmos_lvt l=20n nfin=2
-Np4 p q5 vss vss nmos_lvt l=20n nfin=4          $ closing edge sets the sampling instant
+Np4 p q5 vss vss nmos_lvt l=20n nfin=6          $ closing edge sets the sampling instant, six fins centre the first step
 
 * direction, a mutual-exclusion latch
 Nm1 ma up vdd vdd pmos_lvt l=20n nfin=1

@@ -2,7 +2,7 @@ paltick logic through d_cosim, bit map and build check
 
 .param vdd=0.7
 
-* stimulus: t has 12 lines high, ratio 12, band 21, preset 32.5 (520)
+* stimulus: t has 12 lines high, ratio 12, band 22 (not a palindrome), preset 32.5 (520)
 vhi hi 0 {vdd}
 vlo lo 0 0
 vref ref 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
@@ -12,7 +12,7 @@ vlead lead 0 pwl(0 {vdd} 164n {vdd} 164.02n 0)
 venable enable 0 pwl(0 0 52n 0 52.02n {vdd})
 
 * input bridge, position k of the vector is din[k]
-ain [ ref rst_n hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lead lo lo hi hi hi lo hi lo hi
+ain [ ref rst_n hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lead lo lo hi hi lo hi hi lo hi
 + lo lo lo hi lo lo lo lo lo hi track enable ]
 + [ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24
 + d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 ] bridge_in

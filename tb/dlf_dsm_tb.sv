@@ -5,6 +5,7 @@ module dlf_dsm_tb;
     localparam real KP = 1569.0 / 4096.0;
     localparam real KI = 537.0 / 65536.0;
     localparam int WORD_MAX = 1023;
+    localparam logic [23:0] INTEGRAL_TOP = 24'd63 << 18;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -12,7 +13,9 @@ module dlf_dsm_tb;
     logic lead = 1'b1;
     logic [4:0] count = '0;
     logic [9:0] preset = 10'd512;
+    logic [11:0] scale = 12'd256;
     logic [9:0] word;
+    logic [9:0] integral_word;
     logic [9:0] dsm_word = '0;
     logic [5:0] fine;
     int passed = 0;
@@ -25,7 +28,9 @@ module dlf_dsm_tb;
         .count(count),
         .lead(lead),
         .preset(preset),
-        .word(word)
+        .scale(scale),
+        .word(word),
+        .integral_word(integral_word)
     );
 
     dsm modulator (
@@ -151,13 +156,20 @@ module dlf_dsm_tb;
         // integral clamps at the top and the word saturates
         restart(1000);
         repeat (400) cycle(0, 1, 1, 16);
-        check("integral clamps at 64", filter.integral == 24'hffffff);
+        check("integral clamps at 63", filter.integral == INTEGRAL_TOP);
+        check("integral word reads 63.0", integral_word == 10'd1008);
         check("word saturates at 63 15/16", word == 10'(WORD_MAX));
         cycle(0, 1, 0, 0);
         check("proportional leaves the top rail at once", word < 10'(WORD_MAX));
         cycle(0, 1, 0, 0);
         @(posedge clk) #0.5;
-        check("integral leaves the top rail next", filter.integral < 24'hffffff);
+        check("integral leaves the top rail next", filter.integral < INTEGRAL_TOP);
+
+        // no wind-up above 63, one lag of 4 brings the word below code 63 at once
+        restart(1000);
+        repeat (400) cycle(0, 1, 1, 16);
+        cycle(0, 1, 0, 4);
+        check("no wind-up at the top rail", word < 10'd1008);
 
         // and at the bottom
         restart(20);
@@ -183,6 +195,25 @@ module dlf_dsm_tb;
         @(posedge clk) #0.5;
         expected = (32.0 + 63.5 * KI * 2.5) * 262144.0;
         check("integral slope", $abs(real'(filter.integral) - expected) < 1.0);
+
+        // gain scale, Q4.8, acts on both paths from the second edge after it changes
+        for (int k = 0; k < 3; k++) begin
+            scale = k == 0 ? 12'd256 : k == 1 ? 12'd512 : 12'd64;
+            restart(512);
+            cycle(0, 1, 1, 4);
+            expected = 512.0 + 16.0 * (KP * 4.5 + KI * 4.5 / 2.0) * real'(scale) / 256.0;
+            check($sformatf("proportional step at scale %0d", scale), $abs(real'(word) - expected) <= 1.0);
+        end
+        scale = 12'd256;
+        restart(512);
+        scale = 12'd1024;
+        cycle(0, 1, 1, 4);
+        expected = 512.0 + 16.0 * (KP * 4.5 + KI * 4.5 / 2.0) * 4.0;
+        check("a new scale acts after the next edge", $abs(real'(word) - expected) <= 1.0);
+        scale = 12'd256;
+        restart(512);
+        @(posedge clk) #0.5;
+        check("integral word is the integral's top ten bits", integral_word == 10'd512);
 
         $display("dlf_dsm_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "dlf_dsm_tb failed");

@@ -4,8 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "clkbuf"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench" / "clkbuf"))
+sys.path.insert(0, str(ROOT / "bench" / "duty"))
 import clkbuf  # noqa: E402
+import dutycycle  # noqa: E402
 import waves  # noqa: E402
 
 
@@ -59,27 +62,63 @@ def test_read_table_rejects_missing_and_garbled(tmp_path):
     assert list(waves.read_table(good)["v(ck)"]) == [0.1, 0.3]
 
 
-def synthetic(freq, duty_share, delay, load):
-    vdd = 0.7
-    period = 1 / freq
-    t_off = clkbuf.T_ON + clkbuf.SETTLE + (clkbuf.PERIODS + 1) * period
-    t_stop = t_off + 1.5e-9
-    t = np.arange(0, t_stop, 0.5e-12)
-    tap = 0.35 - 0.55 * np.cos(2 * np.pi * freq * (t - clkbuf.T_ON))
-    tap[t < clkbuf.T_ON] = 0
-    edge = 5e-12
-    ck = square(t, period, duty_share, clkbuf.T_ON + period / 4 + delay - edge / 2, edge)
-    ck[(t < clkbuf.T_ON) | (t > t_off + 0.2e-9)] = 0
-    data = {"time": t, "v(tap)": tap, "v(ck)": ck, "v(xdut.x)": tap,
-            "i(vtap)": load * np.gradient(tap, t), "i(vdd)": np.full_like(t, -10e-6)}
-    return data, vdd, t_off, t_stop
+def enabled_clock(shares, period=1 / 3e9, on=2.0e-9, off=20.0e-9, step=1e-12, vdd=0.7, edge=10e-12):
+    """ck that starts at on + period / 2 and runs whole periods with the given high shares until off."""
+    time = np.arange(0, 22e-9 + step, step)
+    ck = np.zeros_like(time)
+    first = on + period / 2
+    for k in range(int((off - first) / period)):
+        rise = first + k * period
+        share = shares[min(k, len(shares) - 1)]
+        ck += vdd * (np.clip((time - rise) / edge, 0, 1) - np.clip((time - rise - share * period) / edge, 0, 1))
+    en = vdd * (np.clip((time - on) / 20e-12 + 0.5, 0, 1) - np.clip((time - off) / 20e-12 + 0.5, 0, 1))
+    return time, ck, en
 
 
-@pytest.mark.parametrize("duty_share, delay", [(0.45, 20e-12), (0.55, -20e-12)])
-def test_clkbuf_figures(duty_share, delay):
-    data, vdd, t_off, t_stop = synthetic(3e9, duty_share, delay, 0.8e-15)
-    figures = clkbuf.measure(data, 3e9, vdd, t_off, t_stop)
-    assert figures["duty_pct"] == pytest.approx(100 * duty_share, abs=0.2)
-    assert figures["delay_ps"] == pytest.approx(1e12 * delay, abs=1.0)
-    assert figures["tap_load_ff"] == pytest.approx(0.8, rel=0.02)
-    assert figures["power_uw"] == pytest.approx(7.0, rel=1e-3)
+def ring_wave(shares, load_ff=2.0, loss_us=50.0, current_ua=70.0):
+    time, ck, en = enabled_clock(shares)
+    omega = 2 * np.pi * 3e9
+    tap = 0.15 + 0.25 * np.sin(omega * time) * (en > 0.35)
+    wave = {"time": time, "v(ck)": ck, "v(en)": en, "v(tap)": tap,
+            "i(vtap)": 1e-15 * load_ff * np.gradient(tap, time) + 1e-6 * loss_us * (tap - 0.15),
+            "i(vbuf)": np.full_like(time, -1e-6 * current_ua)}
+    return wave
+
+
+def test_restorer_figures():
+    # duty 45 % for the first 6 periods, then 50.3 %
+    wave = ring_wave([0.45] * 6 + [0.503])
+    figures = clkbuf.measure(wave, 0.7)
+    period = 1 / 3e9
+    assert figures["freq_ghz"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["duty_pct"] == pytest.approx(50.3, abs=0.05)
+    assert figures["settle_ns"] == pytest.approx(1e9 * (period / 2 + 6 * period), abs=0.02)
+    assert figures["power_uw"] == pytest.approx(49.0, rel=1e-3)
+    assert figures["tap_load_ff"] == pytest.approx(2.0, rel=0.03)
+    assert figures["tap_load_us"] == pytest.approx(50.0, rel=0.03)
+    assert figures["off_max_v"] < 1e-3
+    assert figures["rest_max_v"] < 1e-3
+
+
+def test_restorer_high_share_and_late_settling():
+    early = clkbuf.measure(ring_wave([0.40] * 2 + [0.46]), 0.7)
+    late = clkbuf.measure(ring_wave([0.40] * 20 + [0.46]), 0.7)
+    assert early["duty_pct"] == pytest.approx(46.0, abs=0.05)
+    assert late["settle_ns"] - early["settle_ns"] == pytest.approx(18 / 3, abs=0.02)
+
+
+def test_restorer_catches_a_stuck_high_ck_after_en():
+    wave = ring_wave([0.5])
+    wave["v(ck)"][wave["time"] > 20.1e-9] = 0.7
+    assert clkbuf.measure(wave, 0.7)["rest_max_v"] == pytest.approx(0.7)
+
+
+def test_restorer_needs_one_en_pulse_and_a_running_ck():
+    wave = ring_wave([0.5])
+    wave["v(en)"] = np.full_like(wave["time"], 0.7)
+    with pytest.raises(dutycycle.MeasureError):
+        clkbuf.measure(wave, 0.7)
+    wave = ring_wave([0.5])
+    wave["v(ck)"] = np.zeros_like(wave["time"])
+    with pytest.raises(dutycycle.MeasureError):
+        clkbuf.measure(wave, 0.7)

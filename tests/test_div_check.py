@@ -24,15 +24,23 @@ def level(time, moves, first=0.0):
     return np.interp(time, points, values)
 
 
-def synthetic(ratio=12, fb_every=None, delay=13e-12, q0_in_hold=False, invert_fb=False):
-    """Divider and counter waveforms with known timing."""
-    run = dict(tck=TCK, tstart=START, tstop=START + check.TSTOP * TCK, vdd=VDD)
+def synthetic(ratio=12, fb_every=None, delay=13e-12, q0_in_hold=False, invert_fb=False, first_count=None,
+              ck_in_stop=False, fb_in_stop=False):
+    """Divider and counter waveforms with known timing, stopped by en and restarted."""
+    run = dict(tck=TCK, tstart=START, tstop=START + check.TEND * TCK, vdd=VDD)
     time = np.arange(0, run["tstop"] + 1e-12, 1e-12)
-    rises = START + TCK * np.arange(check.TSTOP + 1)
+    index = np.arange(int(check.TEND) + 1)
+    stopped = (index > check.EN_OFF) & (index < check.EN_ON)
+    rises = START + TCK * index[~stopped | ck_in_stop]
     ck = level(time, np.sort(np.concatenate([rises, rises + TCK / 2])))
 
     every = fb_every or ratio
-    launch = rises[5::every] + delay
+    before = START + TCK * index[(index >= 5) & (index < check.EN_OFF)][::every]
+    after_first = int(np.ceil(check.EN_ON)) - 1 + (first_count or check.FIRST_COUNT)
+    after = START + TCK * np.arange(after_first, check.TEND, every)
+    launch = np.concatenate([before, after]) + delay
+    if fb_in_stop:
+        launch = np.sort(np.append(launch, START + TCK * (check.EN_OFF + 10) + delay))
     fb_moves = np.sort(np.concatenate([launch - TCK, launch]))
     fb = level(time, fb_moves, first=0.0 if invert_fb else VDD)
 
@@ -119,3 +127,33 @@ def test_counter_half_rate_fails():
     waves["q0"] = level(time, moves)
     with pytest.raises(check.CheckError):
         check.check_counter(waves, run)
+
+
+def test_known_restart():
+    run, waves = synthetic(ratio=9)
+    assert check.check_restart(waves, run, 9)[:3] == [check.FIRST_COUNT, 9, 9]
+
+
+@pytest.mark.parametrize("first", [check.FIRST_COUNT - 1, check.FIRST_COUNT + 1, 12])
+def test_restart_wrong_first_count_fails(first):
+    run, waves = synthetic(first_count=first)
+    with pytest.raises(check.CheckError, match="expected"):
+        check.check_restart(waves, run, 12)
+
+
+def test_restart_wrong_ratio_fails():
+    run, waves = synthetic(ratio=10)
+    with pytest.raises(check.CheckError):
+        check.check_restart(waves, run, 11)
+
+
+def test_fb_edge_while_stopped_fails():
+    run, waves = synthetic(fb_in_stop=True)
+    with pytest.raises(check.CheckError, match="while en was low"):
+        check.check_restart(waves, run, 12)
+
+
+def test_ck_running_while_stopped_fails():
+    run, waves = synthetic(ck_in_stop=True)
+    with pytest.raises(check.CheckError, match="ck ran"):
+        check.check_restart(waves, run, 12)

@@ -105,3 +105,123 @@ def test_mean_frequency():
     whole, first, second = measure.mean_frequency(time, value, 0.35, 1e-9)
     assert whole == pytest.approx(3e9, rel=1e-5)
     assert first == pytest.approx(second, rel=1e-5)
+
+
+def test_drift_is_the_slope_of_the_last_cycles():
+    errors = [90.0, 40.0, 10.0] + [5.0 + 0.5 * k for k in range(10)]
+    assert measure.drift(errors) == pytest.approx(0.5)
+    assert measure.drift([-error for error in errors]) == pytest.approx(0.5)
+    assert measure.drift([5.0 + 1.0 * k for k in range(10)]) == pytest.approx(1.0)
+
+
+def test_drift_of_a_held_error_is_zero():
+    assert measure.drift([-13.9] * 10) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("errors", [[1.0] * 9, [1.0] * 9 + [float("nan")]])
+def test_drift_needs_ten_finite_cycles(errors):
+    with pytest.raises(measure.MeasureError):
+        measure.drift(errors)
+
+
+def test_step_error_known_answer():
+    model = 100e-12 * 0.7 ** np.arange(20)
+    assert measure.step_error(model, model, 100e-12) == pytest.approx(0.0)
+    assert measure.step_error(model, model + 5e-12, 100e-12) == pytest.approx(0.05)
+    assert measure.step_error(model, model - 5e-12, -100e-12) == pytest.approx(0.05)
+
+
+def test_step_error_takes_the_first_twelve_cycles():
+    model = np.zeros(40)
+    late = np.zeros(40)
+    late[12:] = 1.0
+    assert measure.step_error(model, late, 1.0) == 0.0
+    early = np.zeros(40)
+    early[11] = 1.0
+    assert measure.step_error(model, early, 1.0) == pytest.approx(np.sqrt(1 / 12))
+
+
+def test_step_error_catches_a_swapped_sign():
+    model = 100e-12 * 0.7 ** np.arange(12)
+    assert measure.step_error(model, -model, 100e-12) > 0.5
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_step_error_catches_a_loop_gain_wrong_by_two(scale):
+    sys.path.insert(0, str(ROOT / "model"))
+    import zdomain
+
+    planned = zdomain.design(5e6)
+    model = zdomain.linear_step(planned, 12)
+    transistors = zdomain.linear_step(planned.scaled(k_fine=scale), 12)
+    assert measure.step_error(model, transistors, 1.0) > 0.20
+
+
+@pytest.mark.parametrize("model,transistors,step", [(np.zeros(11), np.zeros(12), 1.0), (np.zeros(12), np.zeros(12), 0.0),
+                                                    (np.full(12, np.nan), np.zeros(12), 1.0)])
+def test_step_error_refuses_bad_input(model, transistors, step):
+    with pytest.raises(measure.MeasureError):
+        measure.step_error(model, transistors, step)
+
+
+def clock(tones_dbc, cycles=24, ratio=12, f_ref=250e6, drift=0.0):
+    """Rising edges of a clock at ratio f_ref carrying phase tones {offset Hz: dBc}."""
+    period = 1 / (ratio * f_ref)
+    index = np.arange(-ratio, (cycles + 1) * ratio)
+    ideal = index * period * (1 + drift)
+    phase = sum(2 * 10 ** (level / 20) * np.sin(2 * np.pi * offset * ideal + 0.3)
+                for offset, level in tones_dbc.items())
+    return ideal + phase * period / (2 * np.pi)
+
+
+@pytest.mark.parametrize("spur,other", [(-40.0, -30.0), (-30.0, -40.0)])
+def test_tones_known_levels_in_both_orders(spur, other):
+    (spur_offset, spur_level), (other_offset, other_level) = measure.tones(
+        clock({250e6: spur, 250e6 / 6: other}, drift=1e-4), 4e-9, 24)
+    assert spur_offset == pytest.approx(250e6)
+    assert spur_level == pytest.approx(spur, abs=0.2)
+    assert other_offset == pytest.approx(250e6 / 6)
+    assert other_level == pytest.approx(other, abs=0.2)
+
+
+def test_tones_twice_the_amplitude_is_six_db():
+    (_, single), _ = measure.tones(clock({250e6: -40.0, 250e6 / 6: -50.0}), 4e-9, 24)
+    (_, double), _ = measure.tones(clock({250e6: -40.0 + 20 * np.log10(2), 250e6 / 6: -50.0}), 4e-9, 24)
+    assert double - single == pytest.approx(6.02, abs=0.1)
+
+
+def test_tones_refuse_short_or_garbled_edges():
+    edges = clock({250e6: -40.0})
+    with pytest.raises(measure.MeasureError):
+        measure.tones(edges[-100:], 4e-9, 24)
+    with pytest.raises(measure.MeasureError):
+        measure.tones(edges[::-1], 4e-9, 24)
+    garbled = edges.copy()
+    garbled[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.tones(garbled, 4e-9, 24)
+
+
+def test_vcd_levels_and_words():
+    signals = measure.read_vcd(CASES / "logic_events.vcd", ["dlocked", "drdata0", "drdata1"])
+    assert measure.level_at(signals["dlocked"], [4.9e-9, 5e-9]).tolist() == [0, 1]
+    assert measure.word_at(signals, "drdata", 2, [0.5e-9, 1.5e-9, 2.5e-9]).tolist() == [-1, 1, 2]
+
+
+def test_vcd_refuses_garbled_or_missing_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_vcd(CASES / "logic_garbled.vcd", ["dlocked"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_vcd(CASES / "logic_events.vcd", ["dlocked", "oe"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_vcd(tmp_path / "absent.vcd", ["dlocked"])
+    signals = measure.read_vcd(CASES / "logic_events.vcd", ["dlocked"])
+    with pytest.raises(measure.MeasureError):
+        measure.level_at(signals["dlocked"], [-1e-9])
+
+
+def test_period_is_the_least_squares_slope():
+    edges = 1e-9 + np.arange(20) * 333e-12 + np.tile([0.2e-12, -0.2e-12], 10)
+    assert measure.period(edges) == pytest.approx(333e-12, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.period(edges[::-1])

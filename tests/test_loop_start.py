@@ -5,59 +5,75 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+for path in (ROOT, ROOT / "bench" / "loop", ROOT / "bench" / "model"):
+    sys.path.insert(0, str(path))
 
+import measure  # noqa: E402
+import track  # noqa: E402
 from model import deck  # noqa: E402
 
 PERIOD = deck.REF_PERIOD
-TARGET = 110e-12
-
-# tri-state pfd: next state after a ref or an fb edge
-ON_REF = {"idle": "up", "up": "up", "down": "idle"}
-ON_FB = {"idle": "down", "up": "idle", "down": "down"}
 
 
-def pfd_after(start, lag, state):
-    """fb edges keep the nominal grid at `lag`; returns the lag and the pfd state after the tracking edge."""
-    refs = [start.edge(index) for index in range(start.track_edge + 3)]
-    fbs = [deck.REF_FIRST + lag + index * PERIOD for index in range(-2, start.track_edge + 4)]
-    events = sorted([(time, "ref") for time in refs] + [(time, "fb") for time in fbs if time > 0])
-    track = start.track_time
-    after = None
-    for time, kind in events:
-        state = (ON_REF if kind == "ref" else ON_FB)[state]
-        if kind == "ref" and time == track:
-            after = state
-    nearest = min(fbs, key=lambda fb: abs(fb - track))
-    return nearest - track, after
+def fast_edges():
+    return np.array(track.manual_schedule(12, 512, 256, cycles=0).edges[:track.TRACK_EDGE])
 
 
-@pytest.mark.parametrize("state", ["idle", "up", "down"])
-def test_advance_gives_target_lag_with_ref_first(state):
-    for lag in np.linspace(-PERIOD / 2, PERIOD / 2, 401):
-        start = deck.Start(advance=deck.advance_for(lag, TARGET))
-        reached, after = pfd_after(start, lag, state)
-        assert reached == pytest.approx(TARGET, abs=1e-15)
-        assert after == "up"
+@pytest.mark.parametrize("offset", np.linspace(-0.9, 3.9, 49) * 1e-9)
+def test_tracking_edge_finds_the_pfd_idle_and_the_lag(offset):
+    fast = fast_edges()
+    fb = fast[-1] + offset + PERIOD * np.arange(-4, 4)
+    fb = fb[fb > fast[0]]
+    chosen = track.tracking_edge(fast, fb, fast[-1])
+    following = fb[fb > chosen][0]
+    assert following - chosen == pytest.approx(track.TARGET_LAG)
+    assert track.pfd_state(fast, fb, chosen) == "idle"
+    assert chosen > fast[-1]
 
 
-def test_shortened_cycles_stay_between_quarter_and_three_quarter_period():
-    for lag in np.linspace(-PERIOD / 2, PERIOD / 2, 101):
-        start = deck.Start(advance=deck.advance_for(lag, TARGET))
-        cycles = np.diff([start.edge(index) for index in range(6)])
-        assert cycles[0] == pytest.approx(PERIOD)
-        assert PERIOD / 4 <= cycles[1] <= 3 * PERIOD / 4
-        assert PERIOD / 4 <= cycles[2] <= 3 * PERIOD / 4
-        assert cycles[3:] == pytest.approx([PERIOD, PERIOD])
+def test_pfd_state_follows_the_edges():
+    assert track.pfd_state([1.0], [2.0], 3.0) == "idle"
+    assert track.pfd_state([1.0, 2.0], [], 3.0) == "up"
+    assert track.pfd_state([], [1.0, 2.0], 3.0) == "down"
+    assert track.pfd_state([2.0], [1.0], 3.0) == "idle"
+    assert track.pfd_state([1.0], [2.0, 2.5], 3.0) == "down"
 
 
-def test_advance_direction():
-    # a divider edge 200 ps late needs the reference to move later, not earlier, by 90 ps modulo a period
-    assert deck.advance_for(200e-12, TARGET) == pytest.approx(PERIOD - 90e-12)
-    assert deck.advance_for(0.0, TARGET) == pytest.approx(PERIOD + 110e-12)
+def test_no_divider_edge_fails():
+    with pytest.raises(measure.MeasureError):
+        track.tracking_edge(fast_edges(), np.array([]), fast_edges()[-1])
 
 
-def test_stop_covers_the_tracking_cycles():
-    start = deck.Start(advance=3e-9, cycles=40)
-    assert start.stop > start.edge(start.track_edge + 40)
-    assert start.stop < start.edge(start.track_edge + 40) + PERIOD / 2
+def test_manual_schedule_writes_the_calibrated_state():
+    schedule = track.manual_schedule(band=13, word=698, gain=301, track_time=20e-9)
+    assert schedule.writes[track.CTRL_EDGE] == (deck.CTRL, deck.ENABLE | deck.RELOCK | deck.MANUAL)
+    assert schedule.writes[track.CTRL_EDGE + 1] == (deck.BAND, 13)
+    assert schedule.writes[track.CTRL_EDGE + 2] == (deck.WORD, 698)
+    assert schedule.writes[track.CTRL_EDGE + 3] == (deck.GAIN, 301)
+    edges = np.array(schedule.edges)
+    assert edges[track.TRACK_EDGE] == pytest.approx(20e-9)
+    assert np.diff(edges[track.TRACK_EDGE:]) == pytest.approx(PERIOD)
+    assert np.diff(edges[:track.TRACK_EDGE]) == pytest.approx(track.FAST_PERIOD)
+    with pytest.raises(ValueError):
+        track.manual_schedule(13, 698, 301, track_time=edges[track.TRACK_EDGE - 1])
+
+
+def test_register_source_changes_between_edges(tmp_path):
+    schedule = track.manual_schedule(band=13, word=698, gain=301, track_time=20e-9)
+    deck.register_source(schedule, tmp_path)
+    rows = [line.split() for line in (tmp_path / "registers.txt").read_text().splitlines()]
+    times = np.array([float(row[0]) for row in rows])
+    assert np.all(np.diff(times) > 0)
+    edges = np.array(schedule.edges)
+    assert np.min(np.abs(times[1:, None] - edges[None, :])) >= track.FAST_PERIOD / 4
+    write = [row for row in rows if row[3] == "1s"]
+    assert len(write) >= 1
+
+
+def test_tracking_edge_allows_for_the_reference_buffer():
+    fast = fast_edges()
+    fb = fast[-1] + 1.3e-9 + PERIOD * np.arange(0, 3)
+    delay = 8e-12
+    chosen = track.tracking_edge(fast + delay, fb, fast[-1], delay)
+    following = fb[fb > chosen + delay][0]
+    assert following - (chosen + delay) == pytest.approx(track.TARGET_LAG)

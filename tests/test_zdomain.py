@@ -205,3 +205,52 @@ def test_garbled_run_raises():
         zdomain.design(-5e6)
     with pytest.raises(ValueError):
         zdomain.design(5e6, float("nan"))
+
+
+def test_quantiser_reads_measured_positions():
+    quantiser = zdomain.Quantiser.uniform(9e-12, 7.5e-12, flip=1e-12)
+    assert quantiser(8.9e-12) == (0, True)
+    assert quantiser(9.1e-12) == (1, True)
+    assert quantiser(9e-12 + 14.9 * 7.5e-12) == (15, True)
+    assert quantiser(1e-9) == (16, True)
+    assert quantiser(0.5e-12) == (0, False)
+    assert quantiser(-17e-12) == (2, False)
+    assert quantiser.lsb == pytest.approx(7.5e-12)
+
+
+def test_quantiser_keeps_the_signs_apart():
+    late = tuple(6e-12 + 7e-12 * k for k in range(16))
+    early = tuple(9e-12 + 8e-12 * k for k in range(16))
+    quantiser = zdomain.Quantiser(late, early)
+    assert quantiser(8e-12) == (1, True)
+    assert quantiser(-8e-12) == (0, False)
+    assert zdomain.Quantiser(early, late)(-8e-12) == (1, False)
+
+
+@pytest.mark.parametrize("late,flip", [((1e-12,) * 16, 0.0), (tuple(range(16, 0, -1)), 0.0),
+                                       (tuple(8e-12 * (k + 1) for k in range(15)), 0.0),
+                                       (tuple(8e-12 * (k + 1) for k in range(16)), 9e-12)])
+def test_garbled_quantiser_raises(late, flip):
+    with pytest.raises(ValueError):
+        zdomain.Quantiser(late, tuple(8e-12 * (k + 1) for k in range(16)), flip)
+
+
+def test_tone_response_follows_the_transfer_for_a_large_tone():
+    loop = zdomain.choose()
+    for freq in (2e6, 7.5e6, 20e6):
+        measured = zdomain.tone_response(loop, freq, 8 * loop.t_lsb, 4096)
+        assert measured == pytest.approx(abs(zdomain.transfer(loop, freq)), rel=0.1)
+
+
+def test_tone_response_catches_twice_the_gain():
+    loop = zdomain.choose()
+    twice = zdomain.Loop(2 * loop.kp, 2 * loop.ki, loop.n, loop.f_ref, loop.k_fine, loop.t_lsb)
+    assert zdomain.tone_response(twice, 15e6, 8 * loop.t_lsb, 4096) > 1.3 * zdomain.tone_response(
+        loop, 15e6, 8 * loop.t_lsb, 4096)
+
+
+def test_hold_figure_is_printed(capsys):
+    zdomain.main(["--hold"])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["hold_ps"]) < -5
+    assert float(lines["hold_spread_ps"]) >= 0

@@ -19,9 +19,11 @@ import corner as corners  # noqa: E402
 FMAX_GHZ = {"tt_0p70v_25c": 5.0, "ff_0p735v_m40c": 6.0, "ss_0p665v_125c": 4.0}
 STATE_NODES = ["an0", "en0", "an1", "en1", "an2", "en2", "fq", "qn0", "m1", "s1"]
 
-# qen schedule in ck periods after the clock starts
+# qen and en schedule in ck periods after the clock starts, en edges within the low half of the ck source
 TON1, TOFF1, TON2, TSTOP = 40.37, 76.81, 100.63, 120.0
+EN_OFF, EN_ON, TEND = 120.75, 150.75, 192.0
 SETTLE = 3                 # ck periods allowed after a qen edge
+FIRST_COUNT = 5            # ck edges from en rising to the first fb edge, set by the reset state
 TIMEOUT_S = 1800
 HEADING = (f"{'corner':16} {'N':>3} {'GHz':>5} {'start':>6} {'delay ps':>8} {'spread':>7} {'low ck':>6} "
            f"{'fb mV':>6} {'qen0 mW':>8} {'qen1 mW':>8} {'cpu s':>6}  result")
@@ -59,7 +61,8 @@ def write_run(folder, corner, ratio, freq_ghz, max_step, seed, netlist, override
              f".param tck={tck:.6e} tedge={0.08 * tck:.4e} tramp={tramp:.3e} tstart={tstart:.3e}",
              f".param bit0={bits & 1} bit1={(bits >> 1) & 1} bit2={(bits >> 2) & 1}",
              f".param ton1={tstart + TON1 * tck:.6e} toff1={tstart + TOFF1 * tck:.6e} "
-             f"ton2={tstart + TON2 * tck:.6e}"]
+             f"ton2={tstart + TON2 * tck:.6e}",
+             f".param toff={tstart + EN_OFF * tck:.6e} ton={tstart + EN_ON * tck:.6e}"]
 
     # random start states hold the supply at vdd, so the operating point keeps them
     if seed is None:
@@ -68,7 +71,7 @@ def write_run(folder, corner, ratio, freq_ghz, max_step, seed, netlist, override
         lines.append(f".param vstart={vdd}")
         pick = random.Random(seed)
         lines += [f".ic v(xdiv.{node})={vdd * pick.randint(0, 1)}" for node in STATE_NODES]
-    tstop = tstart + TSTOP * tck
+    tstop = tstart + TEND * tck
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {tstop:.6e} 0 {max_step:.3e}",
               "wrdata waves.txt v(ck) v(fb) v(q0) v(q1) i(vdd)", ".endc"]
@@ -110,6 +113,9 @@ def check_divider(waves, run, ratio):
     ck = crossings(time, waves["ck"], half)
     fb_rise = crossings(time, waves["fb"], half)
     fb_fall = crossings(time, waves["fb"], half, rising=False)
+    stop = run["tstart"] + EN_OFF * tck
+    ck, fb_rise, fb_fall = ck[ck < stop], fb_rise[fb_rise < stop], fb_fall[fb_fall < stop]
+    time, fb = time[time < stop], waves["fb"][time < stop]
 
     # the first two fb edges are start-up
     edges = fb_rise[2:]
@@ -128,7 +134,7 @@ def check_divider(waves, run, ratio):
     nearest = np.clip(np.searchsorted(moves, time[settled]), 1, len(moves) - 1)
     gap = np.minimum(np.abs(time[settled] - moves[nearest - 1]), np.abs(time[settled] - moves[nearest]))
     quiet = settled[gap > 0.25 * tck]
-    level = waves["fb"][quiet]
+    level = fb[quiet]
     glitch = float(np.max(np.minimum(np.abs(level), np.abs(run["vdd"] - level))))
     if glitch > 0.15 * run["vdd"]:
         raise CheckError(f"fb strays {1e3 * glitch:.0f} mV from its rail")
@@ -151,9 +157,9 @@ def check_counter(waves, run):
     q0_fall = crossings(time, waves["q0"], half, rising=False)
     on1, off1, on2, stop = (start + tck * mark for mark in (TON1, TOFF1, TON2, TSTOP))
 
-    # counting windows
-    for low, high in ((on1, off1), (on2, stop)):
-        toggles = np.sum((q0 > low) & (q0 <= high + SETTLE * tck))
+    # counting windows, the second closed by en falling rather than by qen
+    for low, high, settle in ((on1, off1, SETTLE), (on2, stop, 0)):
+        toggles = np.sum((q0 > low) & (q0 <= high + settle * tck))
         clocks = np.sum((ck > low) & (ck <= high))
         if abs(toggles - clocks) > 1:
             raise CheckError(f"q0 toggled {toggles} times for {clocks} ck edges while qen was high")
@@ -173,6 +179,33 @@ def check_counter(waves, run):
             level = waves[name][np.searchsorted(time, high)]
             if min(level, vdd - level) > 0.1 * vdd:
                 raise CheckError(f"{name} sits at {level:.3f} V at the end of a hold")
+
+
+def check_restart(waves, run, ratio):
+    """fb holds high while en is low, and counts FIRST_COUNT and then ratio ck edges after en rises."""
+    time, half, tck, vdd = waves["time"], run["vdd"] / 2, run["tck"], run["vdd"]
+    off, on = (run["tstart"] + mark * tck for mark in (EN_OFF, EN_ON))
+    ck = crossings(time, waves["ck"], half)
+    fb_rise = crossings(time, waves["fb"], half)
+    fb_fall = crossings(time, waves["fb"], half, rising=False)
+
+    stopped = (time > off + SETTLE * tck) & (time < on)
+    if np.any((ck > off + tck) & (ck < on)):
+        raise CheckError("ck ran while en was low")
+    if np.any((fb_fall > off + SETTLE * tck) & (fb_fall < on)):
+        raise CheckError("fb fell while en was low")
+    if not stopped.any() or np.min(waves["fb"][stopped]) < 0.9 * vdd:
+        raise CheckError("fb did not hold high while en was low")
+
+    clocks = ck[ck > on]
+    edges = fb_rise[fb_rise > on]
+    if len(edges) < 3:
+        raise CheckError(f"only {len(edges)} fb edges after en rose")
+    counts = [int(np.sum((clocks > a) & (clocks <= b))) for a, b in zip([on] + list(edges[:-1]), edges)]
+    expected = [FIRST_COUNT] + [ratio] * (len(edges) - 1)
+    if counts != expected:
+        raise CheckError(f"ck edges to each fb edge after en rose {counts}, expected {expected}")
+    return counts
 
 
 def power_mw(waves, run, edges):
@@ -228,6 +261,7 @@ def main(argv=None):
             waves = load(folder, run)
             divider = check_divider(waves, run, ratio)
             check_counter(waves, run)
+            check_restart(waves, run, ratio)
             power = power_mw(waves, run, divider["edges"])
             print(f"{label} {divider['delay_ps']:8.1f} {divider['delay_spread_ps']:7.2f} "
                   f"{divider['low_ck']:6.2f} {divider['glitch_mv']:6.0f} {power['qen_low']:8.4f} "

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -80,6 +81,64 @@ def settled_error(errors, last=10):
     return float(np.max(np.abs(errors[-last:])))
 
 
+def drift(errors, last=10):
+    """Size of the slope (s per cycle) of a least-squares line through the last errors."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < last or last < 3:
+        raise MeasureError(f"{len(errors)} cycles, {max(last, 3)} needed for a slope")
+    tail = errors[-last:]
+    if not np.all(np.isfinite(tail)):
+        raise MeasureError("errors that are not finite")
+    return float(abs(np.polyfit(np.arange(last), tail, 1)[0]))
+
+
+def step_error(model, transistors, step, cycles=12):
+    """rms difference of two time-error sequences over their first cycles, as a share of the step."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if len(model) < cycles or len(transistors) < cycles:
+        raise MeasureError(f"{min(len(model), len(transistors))} cycles, {cycles} needed")
+    if not (math.isfinite(step) and step != 0):
+        raise MeasureError(f"step {step!r} must be finite and not zero")
+    difference = model[:cycles] - transistors[:cycles]
+    if not np.all(np.isfinite(difference)):
+        raise MeasureError("errors that are not finite")
+    return float(np.sqrt(np.mean(difference ** 2)) / abs(step))
+
+
+def tones(edges, period, cycles):
+    """Phase tones of a clock over its last `cycles` reference periods.
+
+    Returns the sideband at the reference offset and the largest other one, each as (offset Hz, dBc).
+    The edges are fitted with a straight line, so a steady frequency error is not a tone, and the
+    window holds whole reference periods, so the reference offset and its harmonics fall on bins.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 16 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{len(edges)} clock edges, rising and finite ones needed")
+    stop = edges[-1]
+    start = stop - cycles * period
+    inside = edges[edges > start]
+    if edges[0] > start or len(inside) < 4 * cycles:
+        raise MeasureError(f"clock edges do not cover {cycles} reference periods")
+    index = np.arange(len(inside))
+    slope, offset = np.polyfit(index, inside, 1)
+    phase = 2 * np.pi * (inside - (offset + slope * index)) / slope
+
+    # a sideband of 20 log(beta / 2) for a phase tone of beta radians
+    bins = np.arange(1, len(inside) // 2)
+    offsets = bins / (cycles * period)
+    kernel = np.exp(-2j * np.pi * np.outer(offsets, inside - inside[0]))
+    amplitude = 2 * np.abs(kernel @ phase) / len(inside)
+    level = 20 * np.log10(np.maximum(amplitude / 2, 1e-30))
+    reference = int(np.argmin(np.abs(offsets - 1 / period)))
+    if abs(offsets[reference] * period - 1) > 1e-6:
+        raise MeasureError("the reference offset falls between bins")
+    others = np.delete(np.arange(len(bins)), reference)
+    other = others[np.argmax(level[others])]
+    return (float(offsets[reference]), float(level[reference])), (float(offsets[other]), float(level[other]))
+
+
 def mean_power(time, current, supply, start, stop):
     """Mean power drawn from a source whose branch current is `current` (ngspice sign)."""
     time = np.asarray(time, dtype=float)
@@ -112,6 +171,14 @@ def figures(wave, supply, first, cycles, period, last=10):
     return result, edges, errors
 
 
+def period(edges):
+    """Least-squares period of a run of edges."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{len(edges)} edges, three or more rising ones needed for a period")
+    return float(np.polyfit(np.arange(len(edges)), edges, 1)[0])
+
+
 def mean_frequency(time, value, level, start):
     """Mean frequency of the rising edges after `start`, and of each half of them."""
     edges = rising_edges(time, value, level)
@@ -123,3 +190,81 @@ def mean_frequency(time, value, level, start):
     first = half / (edges[half] - edges[0])
     second = (len(edges) - 1 - half) / (edges[-1] - edges[half])
     return whole, first, second
+
+
+def read_vcds(paths, names):
+    """read_vcd over several files, each signal taken from the file that holds it."""
+    found = {}
+    for path in paths:
+        text = Path(path).read_text(errors="replace") if Path(path).is_file() else ""
+        held = [name for name in names if re.search(rf"^\$var wire 1 \S+ {re.escape(name)} \$end", text, re.M)]
+        found.update(read_vcd(path, held))
+    missing = [name for name in names if name not in found]
+    if missing or not paths:
+        raise MeasureError(f"no signal {', '.join(missing)} in {', '.join(str(path) for path in paths)}")
+    return found
+
+
+def read_vcd(path, names):
+    """Changes of one-bit signals in a VCD file, {name: (times s, levels)}; x and z read as -1."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no event file")
+    codes, scale, time = {}, None, 0.0
+    changes = {}
+    body = False
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        line = line.strip()
+        if not line:
+            continue
+        if not body:
+            if line.startswith("$timescale"):
+                found = re.match(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", line)
+                if not found:
+                    raise MeasureError(f"{path}:{number}: unreadable timescale")
+                scale = int(found.group(1)) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12,
+                                               "fs": 1e-15}[found.group(2)]
+            elif line.startswith("$var"):
+                fields = line.split()
+                if len(fields) < 6 or fields[2] != "1":
+                    raise MeasureError(f"{path}:{number}: only one-bit variables are read")
+                codes[fields[3]] = fields[4]
+                changes[fields[4]] = []
+            elif line.startswith("$enddefinitions"):
+                body = True
+            continue
+        if line.startswith("$"):
+            continue
+        if line.startswith("#"):
+            try:
+                time = int(line[1:]) * scale
+            except (ValueError, TypeError) as error:
+                raise MeasureError(f"{path}:{number}: bad time {line!r}") from error
+            continue
+        level, code = line[0], line[1:]
+        if code not in codes or level not in "01xzXZ":
+            raise MeasureError(f"{path}:{number}: unreadable change {line!r}")
+        changes[codes[code]].append((time, 1 if level == "1" else 0 if level == "0" else -1))
+    if scale is None or not body:
+        raise MeasureError(f"{path}: no timescale or no definitions")
+    missing = [name for name in names if name not in changes]
+    if missing:
+        raise MeasureError(f"{path}: no signal {', '.join(missing)}")
+    return {name: (np.array([t for t, _ in changes[name]], dtype=float),
+                   np.array([v for _, v in changes[name]], dtype=int)) for name in names}
+
+
+def level_at(signal, time):
+    """Level of a signal from read_vcd at each given time (the last change at or before it)."""
+    times, levels = signal
+    index = np.searchsorted(times, np.asarray(time, dtype=float), side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("a level is asked for before the signal's first change")
+    return levels[index]
+
+
+def word_at(signals, stem, width, time):
+    """Unsigned word from one-bit signals stem0 .. stem(width-1) at the given times; -1 where any bit is x."""
+    levels = np.array([level_at(signals[f"{stem}{bit}"], time) for bit in range(width)])
+    value = np.sum([(levels[bit] == 1).astype(int) << bit for bit in range(width)], axis=0)
+    return np.where(np.any(levels < 0, axis=0), -1, value)

@@ -1,4 +1,5 @@
 * bias stand-in, vbn follows en
 .subckt bias vdd vss en vbn
-Bvbn vbn vss v={bias_vbn} * min(max(v(en, vss) / {vdd}, 0), 1)
+abias en vbn biasfollow
+.model biasfollow d_buffer rise_delay=1p fall_delay=1p input_load=0
 .ends bias

@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+"""Output gate driven by the ring through clkbuf: enable and disable phases, fault, restart and reset."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "bench" / "common"))
+import corner  # noqa: E402
+import pulses  # noqa: E402
+
+CELLS = ("btro", "wtrn", "bias", "clkbuf", "clkgate")
+RATIO = 12
+REF_PERIOD = 4e-9
+TARGET = RATIO / REF_PERIOD
+
+# schedule: reference cycles where the logic sets the time, ck periods elsewhere
+RAMP = 0.5e-9
+REF_FIRST = 1e-9
+BIAS_CYCLES = 16
+PHASES = 16
+SPACING = 4
+PHASE_STEP = 1 / 30
+FAULT_CYCLES = 6.5
+RUN_CYCLES = 8
+TAIL = 3e-9
+EDGE = 20e-12
+RESET_CODE = (16, 32)
+
+# tuning runs start from the bias operating point with vreg near its running level
+TUNE_SETTLE = 4.5e-9
+TUNE_STOP = 8e-9
+TUNE_VREG = 0.29
+TUNE_RUNS = 6
+BAND_CODES = 43
+
+# first guesses of band, fine code and MHz a code at 3.0 GHz; the runs correct them
+START = {"tt": (12, 49, 1.9), "ss": (20, 26, 1.05), "ff": (8, 40, 2.86)}
+
+MAX_STEP = "10p"
+TIMEOUT = 1500
+TUNE_TIMEOUT = 300
+
+VECTORS = ["v(ck)", "v(oe)", "v(en)", "v(clk_out)", "v(vbn)", "v(tap)"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner of signoff/paltick.limits.toml, outside signoff")
+    parser.add_argument("--at", default="", help="corner overrides such as cwire=0.3e-15,temp=-40")
+    parser.add_argument("--runs", type=Path, help="run folder outside signoff")
+    parser.add_argument("--code", help="band and fine code, BAND:FINE, in place of the tuning runs")
+    return parser.parse_args(argv)
+
+
+def setup(args):
+    """Run folder, include lines, supply and process letter, under signoff or from a corner name."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        if args.corner or args.at:
+            raise BenchError("under signoff the corner comes from the environment")
+        ratio = int(float(os.environ.get("SIGNOFF_RATIO", RATIO)))
+        if ratio != RATIO:
+            raise BenchError(f"the gate bench runs at N = {RATIO} only, not {ratio}")
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        files = [Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])]
+        vdd, process = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_PROCESS"]
+    else:
+        name = args.corner or "tt_0p70v_25c"
+        overrides = [part.split("=", 1) for part in args.at.split(",") if part]
+        case = name + "".join("_" + part.replace("=", "") for part in args.at.split(",") if part)
+        folder = (args.runs or ROOT / "runs" / "local" / "gate" / case).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "corner.spice").write_text(corner.header(name, overrides))
+        files = [folder / "corner.spice"] + [ROOT / "spice" / f"{cell}.sp" for cell in CELLS]
+        table = corner.corners()[name]
+        vdd, process = float(dict(overrides).get("vdd", table["vdd"])), table["process"]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise BenchError(f"missing {', '.join(missing)}")
+    subckt = re.compile(r"^\s*\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+    defined = {name for path in files[1:] for name in subckt.findall(path.read_text(errors="replace"))}
+    absent = [cell for cell in CELLS if cell not in defined]
+    if absent:
+        raise BenchError(f"the netlist lacks {', '.join(absent)}")
+
+    # signoff leaves its own start-up file in the run folder
+    init = folder / ".spiceinit"
+    if not init.is_file() or "num_threads=1" not in init.read_text():
+        init.write_text(corner.spiceinit())
+    return folder, [f".include {path.resolve()}" for path in files], vdd, process
+
+
+def run(folder, name, deck, stop, names=VECTORS, timeout=TIMEOUT):
+    """One ngspice run in folder; returns its table and CPU seconds."""
+    (folder / f"{name}.sp").write_text(deck)
+    table = folder / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    code = os.waitstatus_to_exitcode(status)
+    if code < 0:
+        raise BenchError(f"{folder / name}.sp: ngspice stopped by signal {-code}, limit {timeout} s")
+    if code != 0:
+        raise BenchError(f"{folder / name}.sp: ngspice exit code {code}, see {log}")
+    text = log.read_text(errors="replace")
+    failed = re.search(r"^(error.*|.*\baborted\b.*|.*timestep too small.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if failed:
+        raise BenchError(f"{folder / name}.sp: {failed.group(0).strip()}")
+    return pulses.read_table(table, names, stop), usage.ru_utime + usage.ru_stime
+
+
+def names(stem, count):
+    return " ".join(f"{stem}{k}" for k in range(count))
+
+
+def code_levels(band, fine):
+    if not (0 <= band <= 31 and 0 <= fine <= 63):
+        raise BenchError(f"code out of range: band {band}, fine {fine}")
+    coarse, medium = divmod(band, 8)
+    high = {f"c{k}": k < coarse for k in range(3)}
+    high.update({f"m{k}": k < medium for k in range(7)})
+    high.update({f"f{k}": k < fine for k in range(63)})
+    return high
+
+
+def codes(band, fine, changes=(), stop=None):
+    """Network lines from the logic: band and fine from the start, then (time, band, fine) changes."""
+    start = code_levels(band, fine)
+    later = [(time, code_levels(b, f)) for time, b, f in changes]
+    lines = []
+    for line, on in start.items():
+        edges = [(time, high[line]) for time, high in later]
+        if all(level == on for _, level in edges):
+            lines.append(f"R{line} {'vdd' if on else '0'} {line} {{100*rfactor}}")
+        else:
+            lines += levels(line, edges, stop, initial=on, wire=False)
+    return lines
+
+
+def levels(name, edges, stop, initial=False, wire=True):
+    """A logic output: a PWL with 20 ps edges behind the output resistance."""
+    level = int(initial)
+    points = [(0.0, 0), (RAMP, 1)] if initial else [(0.0, 0)]
+    for time, high in edges:
+        points += [(time, level), (time + EDGE, int(high))]
+        level = int(high)
+    points.append((stop, level))
+    wave = " ".join(f"{time:.12g} {'{vdd}' if value else '0'}" for time, value in points)
+    lines = [f"V{name} {name}s 0 pwl({wave})", f"R{name} {name}s {name} {{100*rfactor}}"]
+    return lines + ([f"Cw{name} {name} 0 {{cwire*cfactor}}"] if wire else [])
+
+
+def circuit(gate=True):
+    lines = [
+        "* oscillator with its bias",
+        "Xbias vdd 0 ben vbn bias",
+        f"Xnet vdd 0 vreg en c0 c1 c2 {names('m', 7)}",
+        f"+ {names('f', 63)} wtrn",
+        "Xring vreg 0 vbn en tap btro",
+        "Cwvbn vbn 0 {cwire*cfactor}",
+        "Cwtap tap 0 {cwire*cfactor}",
+        "",
+        "* restorer, divider load and gate",
+        "Xbuf vdd 0 en tap ck clkbuf",
+    ]
+    # the charge that div draws at its ck pin over half a 3 ghz period at typical
+    lines += [
+        "Cdiv ck 0 {1.1f*cfactor}",
+        "Cwck ck 0 {cwire*cfactor}",
+    ]
+    if gate:
+        lines += ["Xgate vdd 0 en ck oe clk_out clkgate",
+                  "Cload clk_out 0 {20f*cfactor}",
+                  "Cwout clk_out 0 {cwire*cfactor}"]
+    return lines
+
+
+def control(stop, vectors, table):
+    # a tight truncation tolerance lets the running ring set 2 to 3 ps steps and the bias wait run
+    # at the 10 ps cap; a 50 ps cap stopped at the ring start with a time step too small
+    return [".options method=trap reltol=1e-3 trtol=0.3", ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran {MAX_STEP} {stop:.12g} 0 {MAX_STEP}", "rusage all",
+            f"wrdata {table} {' '.join(vectors)}", "quit", ".endc", ".end"]
+
+
+def bias_point(folder, includes):
+    deck = ["* gate bench bias point", *includes,
+            "Vdd vdd 0 {vdd}", "Vben ben 0 {vdd}", "Xbias vdd 0 ben vbn bias", "Cwvbn vbn 0 {cwire*cfactor}",
+            ".control", "op", "print v(vbn)", "quit", ".endc", ".end"]
+    (folder / "bias.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    found = re.search(r"^v\(vbn\) = (\S+)$", result.stdout, re.MULTILINE)
+    if result.returncode != 0 or not found:
+        raise BenchError(f"{folder / 'bias.sp'}: no operating point")
+    vbn = float(found.group(1))
+    if not 0.1 < vbn < 0.7:
+        raise BenchError(f"bias operating point at vbn = {vbn:.4g} V, not started")
+    return vbn
+
+
+def frequency(folder, includes, band, fine, vbn, vdd):
+    """ck frequency and CPU seconds of a short run at one code."""
+    deck = [f"* gate bench tuning, band {band}, fine {fine}", *includes,
+            "Vdd vdd 0 {vdd}", "Rben vdd ben {100*rfactor}",
+            *levels("en", [(10e-12, True)], TUNE_STOP), *codes(band, fine), "", *circuit(gate=False),
+            f".ic v(vbn)={vbn:.6g} v(vreg)={TUNE_VREG}", *control(TUNE_STOP, ["v(ck)"], f"tune_b{band}_f{fine}.txt")]
+    waves, cpu = run(folder, f"tune_b{band}_f{fine}", "\n".join(deck) + "\n", TUNE_STOP, ["v(ck)"], TUNE_TIMEOUT)
+    edges = pulses.rising_edges(waves["time"], waves["v(ck)"], vdd / 2)
+    edges = edges[edges > TUNE_SETTLE]
+    if len(edges) < 7:
+        raise BenchError(f"band {band}, fine {fine}: only {len(edges)} ck edges after settling")
+    half = len(edges) // 2
+    first = (edges[half] - edges[0]) / half
+    second = (edges[-1] - edges[half]) / (len(edges) - 1 - half)
+    if abs(second / first - 1) > 2e-3:
+        raise BenchError(f"band {band}, fine {fine}: period still moving, {first:.5g} then {second:.5g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0]), cpu
+
+
+def tune(folder, includes, process, vdd):
+    """Band and fine code nearest TARGET, from short runs at the corner."""
+    band, fine, step = START.get(process.lower(), (13, 32, 2.0))
+    slope = step * 1e6
+    vbn = bias_point(folder, includes)
+    measured, cpu = {}, 0.0
+    for _ in range(TUNE_RUNS):
+        value, seconds = frequency(folder, includes, band, fine, vbn, vdd)
+        measured[(band, fine)] = value
+        cpu += seconds
+        same = sorted((code, f) for (b, code), f in measured.items() if b == band)
+        if len(same) > 1:
+            nearest = sorted(same, key=lambda point: abs(point[0] - fine))[:2]
+            (c0, f0), (c1, f1) = sorted(nearest)
+            if f1 <= f0:
+                raise BenchError(f"fine codes {c0} and {c1} of band {band} do not raise the frequency")
+            slope = (f1 - f0) / (c1 - c0)
+        estimate = fine + (TARGET - value) / slope
+        if estimate > 63:
+            shift = int(np.ceil((estimate - 63) / BAND_CODES))
+        elif estimate < 0:
+            shift = -int(np.ceil(-estimate / BAND_CODES))
+        else:
+            shift = 0
+        next_band = int(np.clip(band + shift, 0, 31))
+        best = int(np.clip(round(estimate - (next_band - band) * BAND_CODES), 0, 63))
+        if (next_band, best) in measured:
+            break
+        band, fine = next_band, best
+    else:
+        raise BenchError(f"tuning did not settle within {TUNE_RUNS} runs: {measured}")
+    band, fine = min(measured, key=lambda point: abs(measured[point] - TARGET))
+    return band, fine, measured[(band, fine)], len(measured), cpu
+
+
+def plan(period):
+    """Edges of ben, en and oe for a ck period, and the bounds of each case."""
+    ref = [REF_FIRST + k * REF_PERIOD for k in range(BIAS_CYCLES + 2)]
+    ben = [(ref[0], True)]
+    en_on = ref[BIAS_CYCLES]
+
+    # enable and disable phases; a step a little over 1/32 keeps a whole period covered when
+    # the ring runs slightly off its tuned frequency
+    spacing = (SPACING + PHASE_STEP) * period
+    sweep_start = ref[BIAS_CYCLES + 1]
+    oe = [(sweep_start + k * spacing, k % 2 == 0) for k in range(2 * PHASES)]
+
+    # fault: en falls with oe high, then oe falls while the ring is stopped
+    fault_on = sweep_start + 2 * PHASES * spacing
+    fault_off = fault_on + FAULT_CYCLES * period
+    oe += [(fault_on, True), (fault_off + REF_PERIOD / 2, False)]
+
+    # restart with oe low, then a reset. oe falls with rst_n and the lines return to band 16,
+    # fine 32 at the next reference edge, which can come at once; en and ben fall two cycles later
+    restart = fault_off + REF_PERIOD
+    reset = restart + REF_PERIOD + RUN_CYCLES * period
+    oe += [(restart + REF_PERIOD, True), (reset, False)]
+    en_off = reset + 2 * REF_PERIOD
+    ben.append((en_off, False))
+    en = [(en_on, True), (fault_off, False), (restart, True), (en_off, False)]
+    stop = en_off + TAIL
+    return pulses.Schedule(ben=ben, en=en, oe=oe, sweep=(sweep_start, fault_on), fault=(fault_on, restart),
+                           stopped=(fault_off, restart), restart=(restart, stop), reset=reset, stop=stop)
+
+
+def main_deck(includes, band, fine, schedule):
+    lines = ["* output gate on the ring", *includes, "",
+             "* supply and logic lines", f"Vdd vdd 0 pwl(0 0 {RAMP:.6g} {{vdd}})"]
+    for name in ("ben", "en", "oe"):
+        lines += levels(name, getattr(schedule, name), schedule.stop)
+    lines += codes(band, fine, [(schedule.reset, *RESET_CODE)], schedule.stop) + [""] + circuit(gate=True)
+    lines += control(schedule.stop, VECTORS, "gate.txt")
+    return "\n".join(lines) + "\n"
+
+
+def bias_settling(waves, schedule, window=2e-9, band=0.01):
+    """vbn before en rises, and the time from ben until it stays within 10 mV of that."""
+    time, vbn = waves["time"], waves["v(vbn)"]
+    ben, en = schedule.ben[0][0], schedule.en[0][0]
+    keep = (time >= en - window) & (time < en)
+    final = float(vbn[keep].mean())
+    away = np.nonzero((time >= ben) & (time < en) & (np.abs(vbn - final) > band))[0]
+    settled = time[away[-1] + 1] if len(away) else ben
+    return final, 1e9 * (settled - ben), 1e9 * (en - settled)
+
+
+def main(argv=None):
+    args = arguments(argv)
+    try:
+        folder, includes, vdd, process = setup(args)
+        if args.code:
+            band, fine = (int(part) for part in args.code.split(":"))
+            tuned, runs, tune_cpu = TARGET, 0, 0.0
+        else:
+            band, fine, tuned, runs, tune_cpu = tune(folder, includes, process, vdd)
+        schedule = plan(1 / tuned)
+        waves, cpu = run(folder, "gate", main_deck(includes, band, fine, schedule), schedule.stop)
+        result = pulses.figures(waves, schedule, vdd)
+        vbn, settle, margin = bias_settling(waves, schedule)
+    except (BenchError, pulses.MeasureError, subprocess.TimeoutExpired, OSError, KeyError) as error:
+        print(f"gate: {error}", file=sys.stderr)
+        return 1
+    result.update({"band": band, "fine": fine, "tuning_runs": runs, "vbn_v": vbn, "vbn_settle_ns": settle,
+                   "en_after_settle_ns": margin, "tuning_cpu_s": tune_cpu, "gate_cpu_s": cpu, "cpu_s": tune_cpu + cpu})
+    if runs:
+        result["tuned_ghz"] = 1e-9 * tuned
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

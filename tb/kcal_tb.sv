@@ -1,0 +1,407 @@
+`timescale 1ns / 1ps
+
+module kcal_tb;
+
+    logic clk = 1'b0;
+    logic reset = 1'b1;
+    logic start = 1'b0;
+    logic [4:0] band_start = 5'd16;
+    logic gain_start = 1'b0;
+    logic [3:0] ratio = 4'd12;
+    logic count_done = 1'b0;
+    logic [12:0] count = '0;
+    logic count_start;
+    logic [1:0] window;
+    logic signed [6:0] error = 7'sd1;
+    logic [5:0] fine_sent = 6'd32;
+    logic [4:0] band;
+    logic [9:0] preset;
+    logic signed [4:0] kick;
+    logic [11:0] scale;
+    logic [15:0] count_step;
+    logic [7:0] step_down;
+    logic [7:0] step_up;
+    logic moved_up = 1'b0;
+    logic moved_down = 1'b0;
+    logic refresh = 1'b0;
+    logic [7:0] refresh_step = '0;
+    logic [4:0] band_now = 5'd16;
+    logic done;
+    logic gain_done;
+    logic fail;
+    logic no_band;
+    int passed = 0;
+    int failed = 0;
+
+    kcal dut (
+        .clk(clk),
+        .reset(reset),
+        .abort(1'b0),
+        .start(start),
+        .band_start(band_start),
+        .gain_start(gain_start),
+        .ratio(ratio),
+        .count_done(count_done),
+        .count(count),
+        .count_start(count_start),
+        .window(window),
+        .error(error),
+        .fine_sent(fine_sent),
+        .moved_up(moved_up),
+        .moved_down(moved_down),
+        .refresh(refresh),
+        .refresh_step(refresh_step),
+        .clear_steps(1'b0),
+        .band_now(band_now),
+        .band(band),
+        .preset(preset),
+        .kick(kick),
+        .scale(scale),
+        .count_step(count_step),
+        .step_down(step_down),
+        .step_up(step_up),
+        .done(done),
+        .gain_done(gain_done),
+        .fail(fail),
+        .no_band(no_band)
+    );
+
+    always #2 clk = ~clk;
+
+    // oscillator: f = 3 GHz at (centre band, centre code), band_hz a band and fine_hz a code
+    real fine_hz = 1.9e6;
+    real band_hz = 81.7e6;
+    real centre_hz = 3.0e9;
+    int centre_band = 16;
+    real centre_code = 40.0;
+    int counts_made;
+    int counted[$];
+
+    real bend_hz = 0.0;
+
+    // bend_hz shortens the step from band 17 to 18
+    function automatic real oscillator(input int b, input int code);
+        return centre_hz + (b - centre_band) * band_hz + (code - centre_code) * fine_hz - (b >= 18 ? bend_hz : 0.0);
+    endfunction
+
+    function automatic int cycles(input logic [1:0] choice);
+        return choice == 2'd0 ? 64 : choice == 2'd1 ? 128 : 256;
+    endfunction
+
+    // counter stand-in, the count of the lines at the start over the window
+    task automatic answer(input int b, input int code, input int length);
+        repeat (length + 4) @(posedge clk);
+        count <= 13'(int'($floor(length * 4.0e-9 * oscillator(b, code))));
+        count_done <= 1'b1;
+        @(posedge clk);
+        count_done <= 1'b0;
+    endtask
+
+    always @(posedge clk) begin
+        if (count_start) begin
+            counts_made++;
+            counted.push_back(int'(band));
+            fork
+                answer(int'(band), int'(preset) >> 4, cycles(window));
+            join_none
+        end
+    end
+
+    task automatic check(input string name, input bit ok);
+        if (ok) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL %s (band %0d, preset %0d, count step %0d, steps %0d %0d, scale %0d)",
+                     name, band, preset, count_step, step_down, step_up, scale);
+        end
+    endtask
+
+    typedef enum {DONE, FAILED, NO_BAND} outcome_t;
+
+    task automatic calibrate(input int first_band, output outcome_t outcome);
+        counts_made = 0;
+        counted.delete();
+        band_start = 5'(first_band);
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        while (!(done || fail || no_band)) @(posedge clk);
+        if (done) outcome = DONE;
+        else if (fail) outcome = FAILED;
+        else outcome = NO_BAND;
+        @(negedge clk);
+    endtask
+
+    function automatic int count_of(input int b, input int code, input int length);
+        return int'($floor(length * 4.0e-9 * oscillator(b, code)));
+    endfunction
+
+    // the word and steps that the integer counts give
+    real slope;
+    real word_expected;
+    real down_expected;
+    real up_expected;
+    real down2_expected;
+    real up2_expected;
+    int low;
+    int high;
+    outcome_t outcome;
+
+    task automatic expect_counts(input int b, input int n);
+        low = count_of(b, 16, 256);
+        high = count_of(b, 48, 256);
+        slope = high - low;
+        word_expected = 256.0 + 512.0 * (256 * n - low) / slope;
+        down_expected = b == 0 ? 0.0 : 64.0 * (low + high - 4 * count_of(b - 1, 32, 128)) / slope;
+        up_expected = b == 31 ? 0.0 : 64.0 * (4 * count_of(b + 1, 32, 128) - low - high) / slope;
+        down2_expected = b < 2 ? 0.0 : 256.0 * (count_of(b - 1, 32, 128) - count_of(b - 2, 32, 128)) / slope;
+        up2_expected = b > 29 ? 0.0 : 256.0 * (count_of(b + 2, 32, 128) - count_of(b + 1, 32, 128)) / slope;
+    endtask
+
+    // one band change in lock, seen by kcal as a one-cycle pulse with the old band on band_now
+    task automatic move(input bit up, input int from_band);
+        band_now = 5'(from_band);
+        @(negedge clk);
+        if (up) moved_up = 1'b1;
+        else moved_down = 1'b1;
+        @(negedge clk);
+        moved_up = 1'b0;
+        moved_down = 1'b0;
+        band_now = 5'(up ? from_band + 1 : from_band - 1);
+    endtask
+
+    task automatic refresh_with(input int step);
+        @(negedge clk);
+        refresh = 1'b1;
+        refresh_step = 8'(step);
+        @(negedge clk);
+        refresh = 1'b0;
+    endtask
+
+    // oscillator whose count step gives the first scale that a loop gain of estimate predicts,
+    // 256 * 0.3351 / estimate, at ratio n; the target lies at band 16, code 40
+    task automatic first_scale_for(input real estimate, input int n);
+        fine_hz = 472431.0 * n * estimate;
+        band_hz = 43.0 * fine_hz;
+        centre_hz = n * 250.0e6;
+        centre_band = 16;
+        centre_code = 40.0;
+        ratio = 4'(n);
+        calibrate(16, outcome);
+    endtask
+
+    // open-loop phase for the kicks, moved by fine_sent and read by the quantiser on the falling edge.
+    // It drifts by 0.012 lsb a cycle, as the closed loop wanders, so the quantiser is read at many points.
+    real gain;
+    real theta;
+    real scale_expected;
+    int code_now;
+
+    always @(posedge clk) fine_sent <= 6'(32 + int'(kick));
+
+    always @(negedge clk) begin
+        code_now = int'($floor(theta < 0 ? -theta : theta));
+        if (code_now > 16) code_now = 16;
+        error <= theta >= 0 ? 7'(2 * code_now + 1) : -7'(2 * code_now + 1);
+        theta = theta - gain * (int'(fine_sent) - 32) + 0.012;
+    end
+
+    task automatic measure(input real loop_gain, input real phase, output outcome_t result);
+        gain = loop_gain;
+        theta = phase;
+        repeat (4) @(posedge clk);
+        @(negedge clk) gain_start = 1'b1;
+        @(negedge clk) gain_start = 1'b0;
+        while (!(gain_done || fail)) @(posedge clk);
+        if (gain_done) result = DONE;
+        else result = FAILED;
+        @(negedge clk);
+    endtask
+
+    int kick_values[$];
+    real gains[5] = '{0.134, 0.335, 0.65, 1.47, 1.75};
+
+    initial begin
+        repeat (2) @(negedge clk);
+        reset = 1'b0;
+
+        // typical, the target at band 16 word 40
+        expect_counts(16, 12);
+        calibrate(16, outcome);
+        check("typical calibrates", outcome == DONE && band == 16);
+        check("typical count step", count_step == 16'(high - low));
+        check("typical word", $abs(real'(preset) - word_expected) <= 1.0);
+        check("typical word near 40", $abs(real'(preset) / 16.0 - 40.0) < 0.6);
+        check("typical step down", $abs(real'(step_down) - down_expected) <= 1.0);
+        check("typical step up", $abs(real'(step_up) - up_expected) <= 1.0);
+        check("typical steps near 43 codes", $abs(step_down / 4.0 - 43.0) < 1.0 && $abs(step_up / 4.0 - 43.0) < 1.0);
+        check("typical six counts, neighbours at code 32",
+              counts_made == 6 && counted[2] == 15 && counted[3] == 17 && counted[4] == 14 && counted[5] == 18);
+        check("typical second step down", $abs(real'(dut.step_down2) - down2_expected) <= 1.0);
+        check("typical second step up", $abs(real'(dut.step_up2) - up2_expected) <= 1.0);
+        check("typical first scale", $abs(real'(scale) - 1328.0 * 12.0 / slope) <= 1.0);
+
+        // target at word 60, one band up to word 17
+        centre_code = 60.0;
+        calibrate(16, outcome);
+        check("word 60 steps up", outcome == DONE && band == 17);
+        check("word 60 shifted by the measured step", $abs(real'(preset) / 16.0 - 17.0) < 1.0);
+        check("word 60 seven counts, far neighbour 19", counts_made == 7 && counted[6] == 19);
+        check("word 60 step down is the old step up", $abs(step_down / 4.0 - 43.0) < 1.0);
+        check("word 60 steps above and second steps from the counts", $abs(step_up / 4.0 - 43.0) < 1.0
+              && $abs(dut.step_down2 / 4.0 - 43.0) < 1.0 && $abs(dut.step_up2 / 4.0 - 43.0) < 1.0);
+
+        // target at word 3, one band down to word 46
+        centre_code = 3.0;
+        calibrate(16, outcome);
+        check("word 3 steps down", outcome == DONE && band == 15 && counts_made == 7 && counted[6] == 13);
+        check("word 3 shifted by the measured step", $abs(real'(preset) / 16.0 - 46.0) < 1.0);
+
+        // band 31 with the target at word 60 is kept, at word 70 there is no band
+        centre_band = 31;
+        centre_code = 60.0;
+        calibrate(31, outcome);
+        check("band 31 keeps word 60", outcome == DONE && band == 31 && step_up == 0 && dut.step_up2 == 0);
+        check("band 31 counts 30 and 29", counts_made == 4 && counted[2] == 30 && counted[3] == 29);
+        centre_band = 30;
+        centre_code = 40.0;
+        calibrate(30, outcome);
+        check("band 30 has no second band above", outcome == DONE && step_up != 0 && dut.step_up2 == 0
+              && counts_made == 5 && counted[4] == 28);
+        centre_band = 31;
+        centre_code = 60.0;
+        centre_code = 70.0;
+        calibrate(31, outcome);
+        check("no band above band 31", outcome == NO_BAND);
+        centre_band = 0;
+        centre_code = -10.0;
+        calibrate(0, outcome);
+        check("no band below band 0", outcome == NO_BAND);
+
+        // calibration failures
+        centre_band = 16;
+        centre_code = 40.0;
+        fine_hz = 0.2e6;
+        band_hz = 43.0 * fine_hz;
+        calibrate(16, outcome);
+        check("count step too small fails", outcome == FAILED);
+        fine_hz = 12.0e6;
+        band_hz = 43.0 * fine_hz;
+        calibrate(16, outcome);
+        check("count step too large fails", outcome == FAILED);
+        fine_hz = 1.9e6;
+        band_hz = 10.0 * fine_hz;
+        calibrate(16, outcome);
+        check("band step of 10 codes fails", outcome == FAILED);
+        band_hz = 70.0 * fine_hz;
+        calibrate(16, outcome);
+        check("band step of 70 codes fails", outcome == FAILED);
+
+        // N = 8 at the fast corner's step, first scale near 0.3
+        band_hz = 43.0 * 4.3e6;
+        fine_hz = 4.3e6;
+        centre_hz = 2.0e9;
+        ratio = 4'd8;
+        expect_counts(16, 8);
+        calibrate(16, outcome);
+        check("N = 8 calibrates", outcome == DONE && band == 16);
+        check("N = 8 word", $abs(real'(preset) - word_expected) <= 1.0);
+        check("N = 8 first scale", $abs(real'(scale) - 1328.0 * 8.0 / slope) <= 1.0);
+
+        // the kick and its offsets follow the first scale above 1.5 times nominal: at 75, 8 x 1.5 x 75 / 256
+        fork
+            measure(0.335 * 256.0 / 75.0, 0.3, outcome);
+            begin
+                kick_values.delete();
+                @(posedge gain_start);
+                repeat (140) begin
+                    @(posedge clk) #0.5;
+                    kick_values.push_back(int'(kick));
+                end
+            end
+        join
+        check("fast first scale kick 1 is +4", kick_values[1] == 4 && kick_values[2] == 0 && kick_values[3] == 0);
+        check("fast first scale kick 2 is -4", kick_values[4] == 0 && kick_values[5] == -4);
+        check("fast first scale offsets 2 1 3 0 2 1 3", kick_values[8] == -2 && kick_values[16] == -1
+              && kick_values[24] == -3 && kick_values[32] == 0 && kick_values[40] == -2 && kick_values[48] == -1
+              && kick_values[56] == -3);
+
+        // at a nominal first scale: +8 then -8, each led by an offset of the other sign, 0 4 2 6 1 5 3 7
+        first_scale_for(0.3351, 12);
+        check("nominal first scale", scale >= 255 && scale <= 257);
+        fork
+            measure(0.335, 0.3, outcome);
+            begin
+                kick_values.delete();
+                @(posedge gain_start);
+                repeat (140) begin
+                    @(posedge clk) #0.5;
+                    kick_values.push_back(int'(kick));
+                end
+            end
+        join
+        check("kick 1 is +8", kick_values[1] == 8 && kick_values[2] == 0 && kick_values[3] == 0);
+        check("kick 2 is -8 after no offset", kick_values[4] == 0 && kick_values[5] == -8);
+        check("kick 3 is +8 after an offset of -4", kick_values[8] == -4 && kick_values[9] == 8);
+        check("kick 4 is -8 after an offset of +4", kick_values[12] == 4 && kick_values[13] == -8);
+        check("kick 5 offset -2", kick_values[16] == -2);
+        check("kick 7 offset -6", kick_values[24] == -6);
+        check("kick 31 offset -7", kick_values[120] == -7);
+        check("no kick after the last", kick_values[128] == 0 && kick_values[131] == 0);
+
+        // loop gain from 0.4 to 5.2 times nominal, open loop, at several phases, each after the
+        // count step that predicts it, and the fast corner's 1.29 times more than predicted
+        foreach (gains[i]) begin
+            scale_expected = 256.0 * 0.3351 / gains[i];
+            for (int k = 0; k < 4; k++) begin
+                first_scale_for(gains[i] / (gains[i] > 1.0 ? 1.29 : 1.0), gains[i] > 0.5 ? 8 : 12);
+                measure(gains[i], 0.1 + 0.25 * k, outcome);
+                check($sformatf("gain %0.3f phase %0d measured", gains[i], k),
+                      outcome == DONE && $abs(real'(scale) / scale_expected - 1.0) < 0.06);
+            end
+        end
+        first_scale_for(0.3351, 12);
+        measure(0.05, 0.3, outcome);
+        check("gain 0.15 of nominal fails", outcome == FAILED);
+        first_scale_for(0.3351, 12);
+        measure(2.6, 0.3, outcome);
+        check("gain 7.8 times the first scale's saturates and fails", outcome == FAILED);
+
+        // band steps in lock: the onward step is the counted second step, then carried over
+        centre_hz = 3.0e9;
+        ratio = 4'd12;
+        fine_hz = 1.9e6;
+        centre_band = 16;
+        centre_code = 40.0;
+        band_hz = 43.0 * fine_hz;
+        bend_hz = 13.0 * fine_hz;
+        expect_counts(16, 12);
+        calibrate(16, outcome);
+        check("unequal steps calibrate", outcome == DONE && $abs(step_up / 4.0 - 43.0) < 1.0
+              && $abs(dut.step_up2 / 4.0 - 30.0) < 1.0 && $abs(dut.step_down2 / 4.0 - 43.0) < 1.0);
+        move(1'b1, 16);
+        @(negedge clk);
+        check("up: step back is the step taken", $abs(step_down / 4.0 - 43.0) < 1.0);
+        check("up: onward step is the counted 30 codes", $abs(step_up / 4.0 - 30.0) < 1.0);
+        refresh_with(172);
+        @(negedge clk);
+        check("refresh sets the step back and keeps the counted onward step",
+              step_down == 8'd172 && $abs(step_up / 4.0 - 30.0) < 1.0);
+        move(1'b1, 17);
+        @(negedge clk);
+        check("second move up: back 30, onward carried over",
+              $abs(step_down / 4.0 - 30.0) < 1.0 && $abs(step_up / 4.0 - 30.0) < 1.0);
+        refresh_with(122);
+        @(negedge clk);
+        check("refresh after a carried step sets both", step_down == 8'd122 && step_up == 8'd122);
+        move(1'b0, 18);
+        @(negedge clk);
+        check("move back down: onward below is the counted one", step_up == 8'd122 && step_down == 8'd172);
+        bend_hz = 0.0;
+
+        $display("kcal_tb: %0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "kcal_tb failed");
+        $finish;
+    end
+
+endmodule

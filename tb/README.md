@@ -1,6 +1,8 @@
 # Loop logic and its testbenches
 
-The loop logic runs on the reference clock. The TDC lines and the lead flag are registered on the falling reference edge, half a cycle after the PFD starts. The loop filter and the modulator then settle within the half cycle, and the 63 fine lines are loaded from flops at the next rising edge. A time error measured at reference edge k therefore sets the DCO from edge k+1 and first moves the error at edge k+2. The band and divider lines and the enables are decoded from their inputs without a clock.
+The loop logic (`rtl/paltick_logic.sv` and the modules listed in `rtl/logic.f`) runs on the reference clock, except for an 11-bit counter of q1 rising edges. The TDC lines and the lead flag are registered on the falling reference edge, half a cycle after the PFD starts. The loop filter and the modulator then settle within the half cycle, and the 63 fine lines are loaded from flops at the next rising edge. A time error measured at reference edge k therefore sets the DCO from edge k+1 and first moves the error at edge k+2. Every output comes from a flop.
+
+The old tracking top `rtl/paltick_core.sv` with its wrapper `rtl/paltick_cosim.sv` is kept for the transistor loop bench. It uses the same filter and modulator at a fixed gain scale of 1.0.
 
 ## Loop filter and modulator
 
@@ -15,11 +17,12 @@ with the integral clamped to the fine range and the word saturated.
 |---|---|---|
 | Kp (parameter KP) | unsigned Q2.12 | 1569, 0.38306 fine codes per TDC LSB |
 | Ki (parameter KI) | unsigned Q0.16 | 537, 0.0081940 fine codes per TDC LSB and cycle |
-| Integral | 6.18, clamped to 0 to 64 − 2⁻¹⁸ | 14 guard bits below the word |
+| Gain scale (input scale) | unsigned Q4.8 | Kp and Ki are multiplied by it, rounded, and registered |
+| Integral | 6.18, clamped to 0 and 63.0 | 14 guard bits below the word |
 | Word | 6.4, saturating at 0 and 63 + 15/16 | |
 | Modulator | first order, 4 bits | its carry is added to the word's integer part, saturating at 63 |
 
-Both gain formats hold every value from a quarter to four times the nominal gains within 1 %, which is the range that the loop-gain calibration may scale them over.
+The integral stops at 63.0 because the modulator already sends every word from 63.0 up to code 63, so anything above would wind up. The scaled gains are registered, so a new scale acts from the second rising edge after it is set. Over the calibration's scale window (47 to 1024) the scaled gains stay within 0.6 % of the exact product.
 
 | Input at the rising edge | Filter | Modulator |
 |---|---|---|
@@ -29,42 +32,56 @@ Both gain formats hold every value from a quarter to four times the nominal gain
 
 ## Gains
 
-The gains come from `model/zdomain.py`, a model of the loop at the reference rate with the latency above, the ±(t + ½) quantiser, TDC saturation at 16 and the logic's own integer arithmetic. The proportional crossover is 5.11 MHz with the integral zero at a sixth of it, which puts the closed-loop −3 dB bandwidth of the phase transfer at 7.5 MHz with N = 12, 250 MHz reference and the typical corner's measured blocks: 1.90 MHz per fine code (the loop bench's oscillator runs at band 12 near 3.0 GHz) and a 7.56 ps TDC LSB (the TDC bench). `python3 model/zdomain.py` prints the table below with these defaults, and its options take other values of the DCO step and TDC LSB.
+The gains come from `model/zdomain.py`, a model of the loop at the reference rate with the latency above, the ±(t + ½) quantiser, TDC saturation at 16 and the logic's own integer arithmetic (its `Logic` class, scale included). The proportional crossover is 5.11 MHz with the integral zero at a sixth of it, which puts the closed-loop −3 dB bandwidth of the phase transfer at 7.5 MHz with N = 12, 250 MHz reference and the typical corner's measured blocks: 1.90 MHz per fine code and a 7.56 ps TDC LSB. The loop gain G = K_fine / (N · f_ref² · t_lsb) is then 0.3351 TDC LSB per fine code held one cycle, and the loop-gain calibration scales Kp and Ki to bring every corner and ratio to that value.
 
-| Case | Bandwidth (MHz) | Peaking (dB) | Cycles for a 110 ps step to stay under 30 ps |
-|---|---|---|---|
-| nominal | 7.50 | 1.04 | 9 |
-| K_fine +30 % | 10.38 | 0.86 | 7 |
-| K_fine −30 % | 5.11 | 1.34 | 12 |
-| t_lsb +30 % | 5.63 | 1.25 | 11 |
-| t_lsb −30 % | 11.82 | 0.80 | 7 |
-| N = 8, same gains | 12.68 | 0.77 | 6 |
+## Frequency counter
 
-The N = 8 case and a TDC LSB more than about 30 % short leave the 5 to 12 MHz range, so the loop-gain calibration must scale the gains at every ratio.
+A count opens qen on a rising reference edge for 64, 128 or 256 cycles and closes it on another. The divider's gated two-bit counter {q1,q0} counts ck while qen is high, and `qcount` counts q1 rising edges. Two reference edges after qen falls, the q1-domain count and {q1,q0} are static and are read in the reference domain. The count in ck cycles is four times the change of the q1 count plus the change of ({q1,q0} + 2) mod 4, both taken against the values read before qen rose, so neither counter needs a reset between counts. One count over 64 cycles is 3.9 MHz.
+
+This is the logic's only clock crossing: the paths from the `qcount` flops, q0 and q1 into the reference domain are read only while static and must be declared as false paths. `qcount` is cleared by rst_n directly, which is released only while qen is low.
 
 ## Co-simulation
 
-`make cosim` builds `build/cosim/paltick_cosim.so` from the four sources with ngspice's vlnggen and Verilator on one core, in about 15 s, and rebuilds when a source or `COSIM_FLAGS` changes (for example `make cosim COSIM_FLAGS="-GKP=1500 -GKI=520"`).
+`make cosim` builds two libraries with ngspice's vlnggen and Verilator on one core, in about 45 s each, and rebuilds when a source or `COSIM_FLAGS` changes (for example `make cosim COSIM_FLAGS="-GKP=1500 -GKI=520"`).
 
-The wrapper has one input vector of 40 bits and one output vector of 79 bits. Position k of the instance's input vector is din[k] and position k of its output vector is dout[k], with the bit map in the wrapper's header table. Its ports are bytes because the vlnggen shim handles at most 32 bits a port.
+| Library | Top | Inputs | Outputs |
+|---|---|---|---|
+| `build/cosim/paltick_logic.so` | `rtl/paltick_logic_cosim.sv` | 42 | 97 |
+| `build/cosim/paltick_cosim.so` | `rtl/paltick_cosim.sv` | 40 | 79 |
 
-The output delay is the `delay` of the d_cosim model, and the bridge delays are set on the bridge models, as in `tb/cosim_smoke.cir`:
+Position k of the instance's input vector is din[k] and position k of its output vector is dout[k], with the bit maps in the wrappers' header tables. Their ports are bytes because the vlnggen shim handles at most 32 bits a port.
 
-    .model paltick_logic d_cosim simulation="build/cosim/paltick_cosim.so" delay=10p
+The output delay is the `delay` of the d_cosim model, and the bridge delays are set on the bridge models, as in the smoke decks:
+
+    .model logic d_cosim simulation="build/cosim/paltick_logic.so" delay=10p
     .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
     .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p
 
-Verilator starts with every flop at zero, so the fine lines are all low until the first rising reference edge. A deck must give one rising edge with rst_n low before it relies on the fine lines.
+Verilator starts with every flop at zero. A deck must hold rst_n low over two rising reference edges before it relies on the outputs, and can write registers from the third rising edge after rst_n rises. A register is written by holding reg_we, reg_addr and reg_wdata over a rising edge, and reg_rdata shows the register at reg_addr one rising edge later.
 
 ## Testbenches
 
-Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing.
+Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing. The Icarus benches print `NAME: P passed, F failed`.
 
 | Bench | Tool | Checks | Result |
 |---|---|---|---|
-| `dlf_dsm_tb.sv` | Icarus | modulator mean over 16 cycles for 64 words and from any state, saturation at 63, reset and track loading the preset, sign and size of the proportional step, no dead zone, trapezoid start, both integral clamps, word saturation, integral slope | 103 passed |
-| `core_tb.sv` | Icarus | no unknown output after one reset edge with the TDC undriven, band and divider lines for every code, enables, falling-edge sampling and the one-cycle latency, bubbles, track low dithering the preset, fine-line saturation | 96 passed |
-| `core_vectors_tb.sv` | Icarus | word and fine lines against the model's integer arithmetic, 3000 edges of resets, holds, rails and random TDC codes, for the chosen gains, four times and a quarter of them | 3000 passed in each |
-| `cosim_smoke.cir` | ngspice with d_cosim | band, divider and enable lines, preset in reset, dither mean while track is low, rise on a lead, fall on a lag, and every fine-line change within 100 ps of a rising reference edge | passed |
+| `dlf_dsm_tb.sv` | Icarus | modulator mean over 16 cycles for 64 words and from any state, saturation at 63, reset and track loading the preset, sign and size of the proportional step, no dead zone, trapezoid start, both integral clamps and no wind-up at 63, word saturation, integral slope, gain scale on both paths and its one-edge delay | 110 passed |
+| `dlf_vectors_tb.sv` | Icarus | word and fine code against `zdomain.Logic`, 4000 edges of resets, holds, rails and random TDC codes with the gain scale changed every segment (47 to 4095) | 4000 passed |
+| `core_tb.sv` | Icarus | the old tracking top: no unknown output after one reset edge with the TDC undriven, band and divider lines, enables, falling-edge sampling and the one-cycle latency, bubbles, track low dithering the preset, fine-line saturation | 96 passed |
+| `core_vectors_tb.sv` | Icarus | the old top's word and fine lines against the model, 3000 edges, for the chosen gains, four times and a quarter of them | 3000 passed in each |
+| `band_tb.sv` | Icarus | band search against 300 random monotonic count tables and ratios 8 to 12 (nearest bracketing band, first trial at 16, five or six counts), exact hits, a tie, targets below band 0 and above band 31 | 906 passed |
+| `kcal_tb.sv` | Icarus | count step, predicted word and band steps against the integer counts of a linear oscillator, a band step up and down with the far neighbour counted, band 31 kept at word 60, no band above 31 or below 0, the four failure windows, the first scale at N = 8 and 12, the kick and offset pattern, and the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, with failure below and above the window | 55 passed |
+| `lock_tb.sv` | Icarus | hold at 16 and lock at 32 cycles with \|t\| ≤ 2, restart on \|t\| = 3, loss on the eighth saturated cycle, band steps up and down after 16 cycles near a rail with the integral shifted by the measured step, refresh of the steps 65 cycles later, no step without a measured step or band, loss at a rail with no band | 21 passed |
+| `regs_tb.sv` | Icarus | reset values, field widths, read-only and unmapped addresses, enable_next, every ratio 0 to 15 taken or refused, sticky bits set, cleared by writing one, and a set winning over a clear | 61 passed |
+| `fmeter_tb.sv` | Icarus | 60 counts at ck rates from 1.4 to 4.9 GHz and all three windows, equal to the gated ck edges exactly, qen open for exactly the window, and counts across the wrap of the q1 counter | 183 passed |
+| `sequence_tb.sv` | Icarus with `plant.sv` | cold start at N = 12 (band, word, count step, band steps, gain scale within 10 %, status), refused ratios, a ratio change to N = 8 with oe before p, the reset order of oe, en and ben, manual mode, enable cleared, band override, a drift band step with lock held and the steps refreshed, a 150 MHz jump with loss and relock, hold without relock, a ratio change during calibration, a stop during the search, no band, and cal_fail | 45 passed |
+| `corner_tb.sv` | Icarus with `plant.sv` | cold start with a corner's fine step, TDC LSB and ratio given as plusargs, prints lock time and the calibration's results | slow corner at N = 12 and fast at N = 8 in the tests |
+| `reset_tb.sv` | Icarus | every flop unknown, rst_n from unknown to low for four edges, released with the logic disabled, each address read; prints `unknown_outputs = N` | run by `make -s logic-reset` |
+| `cosim_smoke.cir` | ngspice with d_cosim | the old library: band 22, divider and enable lines, preset in reset, dither mean while track is low, rise on a lead, fall on a lag, and every fine-line change within 100 ps of a rising reference edge | passed |
+| `logic_smoke.cir` | ngspice with d_cosim | the new library with an oscillator stand-in (`d_osc` driven by the lines) and a gated two-bit counter: register writes and reads, sequencer states, bias 16 cycles ahead of en, the nine counts and their windows, band 12 at N = 11, count step, band steps, and cal_fail without a TDC | passed, 15 s |
 
-Verilator lint with `-Wall` is clean. A generic Yosys synthesis (`read_slang`, `synth`) maps the core to about 1,100 cells with 115 flops. It was not timed against the ASAP7 libraries here, and the half-cycle path from the falling-edge sample to the fine lines is the one to watch in the flow.
+`plant.sv` is a behavioural oscillator, divider, gated counter and TDC: the frequency is linear in band and fine code, the TDC quantises the time between the reference edge and the last divider edge into 16 steps, and the phase of the ring carries over every line change.
+
+The kcal bench drives the kicks open loop with a phase that drifts by 0.012 LSB a cycle, as the closed loop's own wander does, because without any wander a kick of near one LSB reads as exactly one LSB at a fixed phase.
+
+Verilator lint with `-Wall` is clean for both wrappers and everything below them. A generic Yosys synthesis (`read_slang`, `synth -top paltick_logic`) maps the logic to 7,598 cells with 749 flops. It was not timed against the ASAP7 libraries here, and the half-cycle path from the falling-edge sample through the scaled filter to the fine lines is the one to watch in the flow.

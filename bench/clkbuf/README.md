@@ -1,76 +1,69 @@
 # Clock restorer
 
-`clkbuf` turns the boosted ring output at tap (about −0.2 to 0.9 V) into a full-swing clock ck. The tap is coupled through a 2 fF capacitor into node x, which is the input of an inverter biased at its own trip point by a 500 kΩ feedback resistor. The bias therefore follows the trip point over process, supply and temperature, and the ring's DC level does not matter. A second inverter drives ck.
+`clkbuf` turns the ring's tap into the full-swing clock ck and holds the duty cycle of ck near 50 % whatever the duty cycle of the tap. The tap passes a low-pass (R1, C1) and a coupling capacitor (Cc) into node x. x drives an array of 32 unit inverters (y1), a second inverter (y2) and an output NOR (ck). A resistor Rf from ck back to x closes an averaging loop. Cc blocks DC, so in steady state the mean of x equals the mean of ck. The chain switches where x crosses the trip point of the array, and x only swings about 60 mV, so x stays close to that trip point. The loop therefore drives the mean of ck to the trip point, and the duty cycle of ck to the trip point over vdd.
 
-The feedback also holds the mean of x equal to the mean of the first inverter's output, so a duty-cycle error at ck shifts the bias of x in the direction that corrects it. This reduces the duty-cycle error from a trip-point offset by about a third.
-
-While en is low, x is clamped to vss, so ck rests low when the ring stops. Without the clamp, x would drift to the trip point and ck would sit near mid-rail. The clamp draws about 1.4 µA through the feedback resistor while the block is disabled.
+The trip point of the array lies within 3 mV of vdd/2 at every corner (DC sweep of the array: +1.3 mV at tt, +3.1 mV at ss, −2.5 mV at ff). Each unit is a one-fin pmos_lvt against an nmos_rvt, both 40 nm long; 24 units have two nmos fins and 8 have three. The 64 transistors are separate devices, so the offset of the trip point is the average of 64 threshold shifts, about 2.5 mV sigma at 20 mV a transistor. Note that the mismatch testbenches give every transistor instance the same threshold spread whatever its width, so one wide inverter would be simulated with the offset of a single fin. Written as units, the array is simulated with the averaging that its area gives in silicon.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | |
-| en | input | high to run, low clamps x and holds ck low |
-| tap | input | ring output, 1.4 to 6 GHz |
+| en | input | high to run; low clamps x, holds ck low and stops the loop current |
+| tap | input | ring output, 1.4 to 4.8 GHz |
 | ck | output | full-swing clock to the divider and `clkgate` |
 
-The cell has 7 transistors, one capacitor and one resistor. Its load on tap is about 0.5 fF. After en rises, the bias of x settles to within 1 % of duty cycle in about 3 ns.
+| Element | Value | Reason |
+|---|---|---|
+| R1, C1 | 10 kΩ, 4 fF | with Cc a pole near 2 GHz, so x is never flat for long |
+| Cc | 6 fF | about 60 mV peak to peak at x at 3 GHz (tt) |
+| Rf | 100 kΩ | loop from ck to x, settling in three to six periods |
+| first stage | 32 units, pmos_lvt 1 fin, nmos_rvt 2 or 3 fins, 40 nm | centred trip point, offset averaged over 64 devices |
+| second stage | lvt 2/2 fins | restores y1 to full swing |
+| output NOR | pmos 8 + 8 fins stacked, nmos 5 fins | drives the divider, the gate and Rf |
+| Ncl | nmos 2 fins | holds x low while en is low |
+
+The swing at x is kept small on purpose. A shift of 1 mV in the mean of x then moves the duty cycle by several percent, so the loop has a large gain and cuts a duty error of the tap 10 to 20 times. A larger swing would make the restorer pass more of the ring's own duty error, which under threshold mismatch spreads the tap's duty cycle by about 1.9 % sigma (30 seeds are given in the duty bench's README).
+
+The low-pass is needed because on low bands the tap is nearly square. With a flat x, Rf walks x back through the trip point within one half-period and ck toggles twice. This was seen at the slow corner at 2 GHz in a version without R1 and C1, where ck alternated between 45.6 % and 58.6 % duty.
+
+The output stage is a NOR of y2 and the inverted enable. While en is low, x is clamped to vss and ck is held low, and because both ends of Rf are low, the loop draws no current. When en rises, ck goes high at once, Rf charges x to the trip point in about 1 ns and ck starts to toggle. The duty cycle is within 0.5 % of its final value 3.4 to 5.3 ns after en rises, far inside the start-up step of the sequencer, which enables the ring only after vbn has settled.
+
+The array sits at its trip point through most of every period, so it draws 70 to 105 µA continuously (DC, at the trip point). This is most of the restorer's 43 to 74 µW. The cell has 73 transistors, three capacitors and two resistors. It loads the tap with about 2.2 fF at 3 GHz and 3.7 fF at 2 GHz at the typical corner, against about 0.5 fF for the earlier single-inverter restorer.
+
+Because x moves slowly (about 0.6 mV/ps at 3 GHz), a step on vdd shifts the trip point against the signal and moves the ck edges by roughly 1 ps a millivolt until the loop recovers. This figure is an estimate from the slope at x. Supply noise is not simulated by any bench here.
 
 ## Testbench
 
-`clkbuf.py` drives tap from a ring stand-in, a sine from −0.2 to 0.9 V behind 2 kΩ, and loads ck with 2 fF for the divider and the output gate. en rises at 1 ns and the stand-in starts with it. The figures are taken over 20 periods, starting 6 ns after en. en then falls and the stand-in stops 0.1 ns later. The run uses a 1 ps maximum step. The script runs 1.4, 2, 3 and 5 GHz at the typical and slow corners and 2, 3, 5 and 6 GHz at the fast corner. It fails when ngspice fails or stops short, or when an edge or a whole period is missing.
+`clkbuf.py` runs the restorer on the ring. The deck holds the bias block, the oscillator (`bdco`) at fixed codes, `clkbuf` on its own supply, `clkgate` with oe high, 1.05 fF for the divider's input on ck (its charge over swing at typical) and 20 fF on clk_out. The supplies ramp from zero in 0.2 ns with the bias nodes at their operating point. en rises at 2 ns through 100 Ω, as the logic drives it, and falls at 20 ns. The run ends at 22 ns with a 2 ps maximum step. The codes are those that the duty bench's search found near 2.0 and 3.0 GHz at each corner. The script fails when ngspice fails or stops short, when en does not rise and fall once, or when ck has fewer than 20 rising edges while enabled.
 
 ```
-python3 bench/clkbuf/clkbuf.py --corner tt_0p70v_25c --runs /tmp/runs [--at cwire=0.3e-15]
+python3 bench/clkbuf/clkbuf.py [--corner tt_0p70v_25c] [--runs runs/local/clkbuf] [--at cwire=0.3e-15]
 ```
 
-Every figure carries the frequency as a suffix (duty_pct_3ghz).
+Every figure carries a suffix for the frequency (duty_pct_3ghz).
 
 | Figure | Meaning |
 |---|---|
-| ck_high_v, ck_low_v | extremes of ck |
-| duty_pct | duty cycle of ck at vdd/2 |
-| delay_ps | tap rising through 0.35 V to the nearest ck rising edge |
-| power_uw | supply power |
-| tap_load_ff | charge drawn from tap over a rising half period, divided by the swing |
+| freq_ghz | ck frequency over the last 10 periods before en falls |
+| duty_pct | duty cycle of ck at vdd/2 over those periods |
+| settle_ns | from en crossing vdd/2 to the start of the first period after which every period's duty cycle stays within 0.5 % of duty_pct |
+| power_uw | restorer supply power over those periods |
+| tap_load_ff, tap_load_us | capacitance and conductance seen at the tap, from the fundamental of the tap current |
+| tap_low_v, tap_high_v | extremes of the tap |
+| off_max_v | highest ck after the supply ramp and before en rises |
 | rest_max_v | highest ck from 0.3 ns after en falls |
-| off_max_v | highest ck before en rises |
-| cpu_s | ngspice CPU time |
-
-The delay falls at low frequency because the coupling network leads in phase.
+| cpu_min | ngspice CPU time of the whole run |
 
 ## Results
 
-Schematic. The 2 GHz fast-corner delay is near zero because of that phase lead.
+Schematic, run on 2026-12-20 (`python3 bench/clkbuf/clkbuf.py`, runs/duty/cb_e3b), with the restorer as in `spice/clkbuf.sp` except that 16 of the units then had three nmos fins. That version's ck duty cycle was about 0.4 % lower, and its start-up, power and tap load were the same within a few percent.
 
-| Corner | Frequency (GHz) | duty_pct | delay_ps | power_uw | tap_load_ff | ck_high_v |
-|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 1.4 | 50.25 | 2.2 | 3.07 | 0.51 | 0.705 |
-| tt_0p70v_25c | 2 | 50.16 | 11.9 | 3.93 | 0.48 | 0.706 |
-| tt_0p70v_25c | 3 | 50.01 | 15.9 | 5.39 | 0.47 | 0.707 |
-| tt_0p70v_25c | 5 | 49.71 | 16.7 | 8.35 | 0.46 | 0.709 |
-| ss_0p665v_125c | 1.4 | 50.07 | 16.3 | 2.77 | 0.53 | 0.668 |
-| ss_0p665v_125c | 2 | 49.96 | 21.6 | 3.55 | 0.51 | 0.669 |
-| ss_0p665v_125c | 3 | 49.76 | 23.2 | 4.86 | 0.50 | 0.671 |
-| ss_0p665v_125c | 5 | 49.35 | 22.5 | 7.53 | 0.50 | 0.672 |
-| ff_0p735v_m40c | 2 | 50.44 | 0.1 | 4.66 | 0.47 | 0.742 |
-| ff_0p735v_m40c | 3 | 50.32 | 8.4 | 6.27 | 0.45 | 0.743 |
-| ff_0p735v_m40c | 5 | 50.09 | 11.7 | 9.57 | 0.43 | 0.745 |
-| ff_0p735v_m40c | 6 | 49.98 | 11.9 | 11.23 | 0.43 | 0.747 |
+| Corner | GHz | duty_pct | settle_ns | power_uw | tap_load_ff | tap_load_us | rest_max_v |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 2.00 | 50.10 | 5.34 | 47.5 | 3.73 | 56.6 | |
+| tt_0p70v_25c | 3.00 | 50.14 | 4.26 | 50.7 | 2.22 | 73.6 | |
+| ss_0p665v_125c | 2.00 | 50.28 | 5.19 | 43.0 | 2.81 | 58.1 | 0.0014 |
+| ss_0p665v_125c | 3.00 | 50.43 | 3.74 | 44.8 | | | 0.0027 |
+| ff_0p735v_m40c | 2.00 | 49.76 | 3.95 | 70.7 | | | 0.0003 |
+| ff_0p735v_m40c | 3.00 | 49.72 | 3.41 | 73.7 | | | 0.0002 |
 
-ck stayed below 1 mV before en rose and from 0.3 ns after en fell in every run.
-
-The same bench at the crossings and with doubled wire loads (`--at`), 3 GHz:
-
-| Case | duty_pct | delay_ps | power_uw |
-|---|---|---|---|
-| ss_0p665v_125c, temp=-40 | 49.94 | 22.3 | 4.43 |
-| ff_0p735v_m40c, vdd=0.665, temp=125 | 50.01 | 11.6 | 5.65 |
-| ss_0p665v_125c, rfactor=cfactor=0.8 | 49.63 | 18.2 | 4.88 |
-| ff_0p735v_m40c, rfactor=cfactor=1.2 | 50.29 | 13.5 | 6.25 |
-| tt_0p70v_25c, cwire=0.3e-15 | 49.98 | 19.0 | 5.82 |
-| ss_0p665v_125c, cwire=0.3e-15 | 49.62 | 27.6 | 5.34 |
-| ff_0p735v_m40c, cwire=0.3e-15 | 50.31 | 10.5 | 6.66 |
-
-## Mismatch
-
-Ten seeds of 20 mV threshold mismatch on every transistor of `clkbuf` and `clkgate`, typical corner, 3 GHz, from an ideal sine, gave a ck duty cycle of 50.2 % mean, 0.86 % standard deviation, 49.0 to 51.7 %, and a clk_out duty cycle of 50.0 % mean, 0.97 % standard deviation, 48.9 to 51.7 %. This was a one-off check outside the testbench. The duty bench, which includes the ring, holds the row.
+ck stayed below 1 mV before en rose in every run.

@@ -4,7 +4,9 @@ The phase detector of Paltick is a dynamic PFD followed by a 16-stage delay-line
 
 ## PFD
 
-Each side of the PFD has an armed node (`au`, `ad`) that is precharged while its clock is low, and a dynamic output node (`bu`, `bd`) that discharges on the rising clock edge while the side is armed. The output inverters drive `up` and `dn`. When both outputs are high, a NOR of `bu` and `bd`, delayed by seven long-channel rvt inverters, discharges both armed nodes and ends both pulses. The delay holds `up` and `dn` high for about 90 ps at zero phase error at typical, so both reach full swing and there is no dead zone. It also outlasts the TDC sampling window at every corner, which the TDC relies on.
+Each side of the PFD has an armed node (`au`, `ad`) that is precharged while its clock is low, and a dynamic output node (`bu`, `bd`) that discharges on the rising clock edge while the side is armed. The output inverters drive `up` and `dn`. When both outputs are high, a NOR of `bu` and `bd`, delayed by seven long-channel rvt inverters, discharges both armed nodes and ends both pulses. The delay holds `up` and `dn` high for about 100 ps at zero phase error at typical, so both reach full swing and there is no dead zone. It also outlasts the TDC sampling window at every corner, which the TDC relies on.
+
+Weak keepers (rvt, 40 nm, one fin) hold every dynamic node. The output nodes `bu` and `bd` each have a weak inverter back from `up` and `dn`. The armed nodes are held high by a PMOS gated by the output node and held low by an NMOS stack gated by the output node and the side's own clock, so the low keeper is off while the node is precharged. The keepers matter when the divider stops: fb then stays high for as long as en is low, and without them `ad` leaked up after its last reset until `dn` reached 0.18 V in 40 ns (fast process, 125 °C), enough for the next reference edge to reset the detector with no fb edge. With them the detector holds its ref-first state through the stop, and the first fb edge after the restart ends that comparison.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -16,7 +18,7 @@ Each side of the PFD has an armed node (`au`, `ad`) that is precharged while its
 
 ## TDC
 
-A NOR of `up` and `dn` starts the line on the first edge through a five-inverter start delay. Each of the 16 stages has two inverters, so every tap rises and the LSB is one stage delay. A NAND of `up` and `dn` marks the later edge and starts a five-inverter window chain. The sampling window `p` opens on the first edge and closes at the end of the window chain. Each tap has a latch that is written through a clocked footer by the tap and by its complement, which is the internal node of the next stage. The window opens on the first edge so that every latch is cleared before the line runs. Without this, the latches that flip from the last code load the line differently and the transfer shows hysteresis of about half an LSB. A mutual-exclusion latch on `up` and `dn` decides `lead`, and its outputs are sampled by a latch of the same kind. The start delay and the window chain use the same rvt long-channel inverters, so they track over corners.
+A NOR of `up` and `dn` starts the line on the first edge through a five-inverter start delay (three long-channel rvt inverters, a short lvt inverter and the line driver). Each of the 16 stages has two inverters, so every tap rises and the LSB is one stage delay. A NAND of `up` and `dn` marks the later edge and starts a five-inverter window chain. The sampling window `p` opens on the first edge and closes at the end of the window chain. Each tap has a latch that is written through a clocked footer by the tap and by its complement, which is the internal node of the next stage. The window opens on the first edge so that every latch is cleared before the line runs. Without this, the latches that flip from the last code load the line differently and the transfer shows hysteresis of about half an LSB. A mutual-exclusion latch on `up` and `dn` decides `lead`, and its outputs are sampled by a latch of the same kind. The start delay and the window chain use the same rvt long-channel inverters, so they track over corners.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -29,7 +31,7 @@ The code and `lead` change only after the next first edge and are valid within 1
 
 | Block | Devices |
 |---|---|
-| pfd | 36 |
+| pfd | 46 |
 | tdc | 268 (line 66, samplers 16 × 9 and 10 for lead, start, stop and window 40, mutual exclusion 8) |
 
 ## Testbench
@@ -40,7 +42,7 @@ The code and `lead` change only after the next first edge and are valid within 1
 python3 bench/tdc/transfer.py tt_0p70v_25c                  # full sweep, -150 to 150 ps, 2 ps steps within 40 ps
 python3 bench/tdc/transfer.py ss_0p665v_125c --short        # -250 to 250 ps, 4 ps steps on the positive side
 python3 bench/tdc/transfer.py tt_0p70v_25c --short --at cwire=0.3e-15
-python3 -m pytest bench/tdc/test_transfer.py
+python3 -m pytest tests/test_tdc_transfer.py
 ```
 
 The script prints the transfer, the step positions and LSB of each sign, the PFD pulses at zero error, the time after the later edge at which every output is within a tenth of the supply of its final level, and the power. It exits with 1 when a check fails (non-monotonic code, bubbles, wrong `lead` sign beyond 2 ps, a first step outside 0.5 to 1.5 LSB, an output that moves within 1 ns of the sampling edge, `up` or `dn` under 95 % of the supply, power over 0.5 mW) and with 2 when ngspice fails, the run stops short or an edge is missing.
@@ -49,13 +51,22 @@ The run starts from zero with `uic` and ramps the supplies, because the operatin
 
 ## Results
 
-Schematic, ngspice with one thread, all from the commands above. The step positions are those of both signs of dt, which agreed within the sweep's resolution.
+Schematic, ngspice with one thread, all from the commands above, run on 2026-12-20 between 16:10 and 17:02 UTC with the machine's load near 8. The step positions are those of both signs of dt, which agreed within the sweep's resolution.
 
 | Corner | Sweep | LSB (ps) | Code 1 from (ps) | First step (LSB) | Code 16 from (ps) | Valid after (ps) | Pulse at dt = 0 (ps) | Power (µW) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | full | 7.56 | 9.1 | 1.20 | 122.5 | 96 | 92 | 7.7 | 409 |
-| ss_0p665v_125c | short | 10.40 | 14.1 | 1.36 | 170 | 155 | 143 | 7.7 | 395 |
-| ff_0p735v_m40c | short | 5.87 | 6.0 | 1.02 | 94 | 74 | 62 | 8.5 | 527 |
-| tt_0p70v_25c, cwire doubled | short | 8.80 | 14.0 | 1.60 | 146 | 128 | 129 | 10.1 | 432 |
+| tt_0p70v_25c | full | 7.70 | 7.0 ± 1.0 | 0.91 | 122.5 | 112 | 103 | 7.9 | 662 |
+| ss_0p665v_125c | short | 10.40 | 10.1 ± 2.1 | 0.97 | 166 | 153 | 156 | 7.4 | 670 |
+| ff_0p735v_m40c | short | 5.60 | 6.0 ± 2.0 | 1.07 | 90 | 67 | 71 | 9.0 | 715 |
+| tt_0p70v_25c, cwire doubled | short | 9.07 | 10.0 ± 2.0 | 1.10 | 146 | 138 | 142 | 9.5 | 717 |
 
-The three corners pass every check. With the wire loads doubled the run fails the first-step check, at 1.6 LSB against the limit of 1.5. The sampler's aperture grows by about 3 ps and the start delay by 2 ps more than the window chain, so the centre code covers about ±14 ps instead of ±9 ps. The power is the mean over the cycles within 5 ps of zero error, against a budget of 0.5 mW. The crossings of the corners, mismatch and device noise were not run on this bench.
+Every run passes every check. The short sweeps place the first step to ±2 ps only, so it was also swept in 1 ps steps on both signs with `--points`:
+
+| Corner | Code 1 from, fb late (ps) | Code 1 from, fb early (ps) | First step (LSB) |
+|---|---|---|---|
+| tt_0p70v_25c | 7.5 | 7.5 | 0.97 |
+| ss_0p665v_125c | 11.5 | 11.5 | 1.11 |
+| ff_0p735v_m40c | 5.5 | 4.5 | 0.80 to 0.98 |
+| tt_0p70v_25c, cwire doubled | 11.5 | 10.5 | 1.16 to 1.27 |
+
+Each position is the midpoint of the last point with code 0 and the first with code 1, ±0.5 ps. The first step was at 1.20, 1.36 and 1.02 LSB at the three corners and at 1.60 LSB with the wire loads doubled, over the 1.5 LSB limit. The sampler's aperture grew by about 3 ps with the wire loads, and the start delay by 2 ps more than the window chain, because its fourth inverter (lvt, 40 nm, one fin) drove the line driver's long-channel gates and its own wire. That inverter is now 20 nm long, which takes 2.5 to 4.6 ps off the first step, and the window's closing NMOS has six fins in place of four, which closes the window earlier and puts the first step back near one LSB. With both changes the first step grows by 3 to 4 ps when the wire loads are doubled, against 5 ps before. The power is the mean over the cycles within 5 ps of zero error, against a budget of 0.5 mW. The crossings of the corners, mismatch and device noise were not run on this bench.

@@ -1,0 +1,59 @@
+# Bands
+
+The bands testbench measures the oscillator as the loop runs it. `bdco` (the ring `btro` supplied through the network `wtrn`) takes vbn from the bias block, its tap is loaded by `clkbuf`, and ck is loaded by the inputs that follow it in the loop. Every band is run at fine codes 0 and 63, which gives the range, the overlap of adjacent bands and the fine step of each band. The band and fine word for 3.0 GHz are then found, and the supply pushing is measured there.
+
+## Testbench
+
+`bands.sp` is the deck of one point. Its parts are listed below.
+
+| Part | Circuit |
+|---|---|
+| supply | one source at {vdd + dv}, with dv = 0 except for the pushing |
+| bias | `bias`, ben high through 100 Ω |
+| oscillator | `bdco`, en high through 100 Ω, every c, m and f line from the supply or ground through 100 Ω |
+| restorer | `clkbuf` on tap, enabled |
+| ck load | one inverter of 12 p and 12 n fins for the gate fins on ck in `div`, one of 6 p and 9 n fins for those in `clkgate` (nmos_lvt and pmos_lvt, 20 nm) |
+| wire loads | cwire·cfactor on vbn, tap, ck, en, ben and both load outputs |
+
+The ck load is made of kit transistors in place of the divider and the gate themselves, because those two blocks are not cells of this bench and the divider's ports are about to change. Its gate fins are those of the devices on ck in `spice/div.sp` and `spice/clkgate.sp`.
+
+The bias nodes start at their operating point, which an `op` run of `bias` and `clkbuf` gives at each supply. The first point of a corner starts the ring mid-cycle from a typical table of vreg and the ring ground. Every later point starts from the final state of the nearest point already run, with vreg and the ring ground set from a quadratic fit in the square root of the network weight through the four nearest points of the same coarse group. vbn is carried over from that point as well, because it settles through the large footer gate with a time constant of tens of nanoseconds. The points run in order of network weight, two at a time, and each pair starts only from the pairs before it, so the figures do not depend on which run ends first.
+
+A run lasts 1.0 ns of settling and a window of at least 1.5 ns and 4.2 expected periods. The frequency is the mean over the rising tap crossings of its mid level inside the window. The drift is the change of the mean period from the first half of the window to the second. A point whose drift exceeds 2e-5 is continued from its own final state for another window, at most five runs in all. The time step is capped at 2 ps with trap integration, as in the loop bench, because the simulated frequency depends on that cap.
+
+A point fails when ngspice exits with an error or prints one, when its waves stop short of the stop time or are missing or garbled, when tap swings less than 0.1 V, when fewer than four tap periods fall in the window, when ck does not reach 80 % and 20 % of the supply, when a ring period holds other than one ck rising edge, or when the drift persists over five runs. The bench then exits with 1.
+
+## Running
+
+| Where | Command |
+|---|---|
+| signoff | `signoff sim signoff/paltick.toml bands --corner tt_0p70v_25c --out build/signoff-NAME` |
+| outside signoff | `python3 bench/bands/bands.py --corner tt_0p70v_25c [--at cwire=0.3e-15]` |
+| tables for the logic bench | `python3 bench/bands/bands.py --table tt_0p70v_25c` |
+| tuning plots | `python3 bench/bands/plot.py` |
+
+Outside signoff the header comes from `bench/common/corner.py`, the leaves from `spice/`, and the run folders go under `runs/bands/` (`--folder`). At most two ngspice runs go at once (`--workers 1` for one). Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the start-up file of `$SPICE_USERINIT_DIR`, works in `$SIGNOFF_DIR`, and refuses `--corner`, `--table` and `--at`.
+
+`--table CORNER` runs every band at fine codes 0, 16, 32, 48 and 63 and writes `tests/cases/tables/dco_CORNER.csv`. Its first line names the command, and its rows are `band,fine,frequency_hz`. `plot.py` draws `doc/plots/tuning_CORNER.png` from each table.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| fmin_ghz | band 0 at fine 0 |
+| fmax_ghz | band 31 at fine 63 |
+| overlap_pct | least (f_high(b) − f_low(b+1)) / (f_high(b) − f_low(b)) over adjacent bands that touch 2.0 to 3.0 GHz, f_low and f_high at fine 0 and 63 |
+| overlap_band | the band b of that pair |
+| fine_step_mhz_bNN | (f_high − f_low) / 63 of band NN |
+| band_2ghz, band_3ghz | band that holds the frequency with its fine word nearest 31.5, from fine 0 and 63 |
+| fine_word_3ghz | fine word with its fraction that puts band_3ghz at 3.0 GHz, between two adjacent codes that bracket it |
+| fine_step_3ghz_mhz | step between those two codes |
+| pushing_code_3ghz | the fine code nearest fine_word_3ghz |
+| pushing_mhz_per_mv | frequency change from vdd − 5 mV to vdd + 5 mV at band_3ghz and pushing_code_3ghz, over 10 mV |
+| runs, cpu_minutes, wall_minutes | points run, and the ngspice CPU time and elapsed time of the whole bench |
+
+A pair of bands touches 2.0 to 3.0 GHz when band b reaches 2.0 GHz at fine 63 and band b + 1 starts below 3.0 GHz at fine 0.
+
+## Results
+
+Schematic.

@@ -1,0 +1,65 @@
+# Logic bench
+
+The logic bench closes `paltick_logic` around a behavioural loop in SystemVerilog and checks its sequences at every corner. The loop runs in real-valued time, and its oscillator, detector and divider take their figures from tables that the block benches measured at each corner. The testbench counts every failed check and prints `failures = N`. The bench script also runs the logic's Icarus reset test and prints `unknown_outputs = N` from it.
+
+## Behavioural loop
+
+The loop is `tb/logic/loop_model.sv`, with one module a block. The reference is 250 MHz.
+
+| Model | File | Behaviour | Figures |
+|---|---|---|---|
+| bias | `bias_model.sv` | vbn counts as settled 52 ns after ben rises and drops at once when ben falls. An en rising before that, or ben falling while en is high, is counted as an order violation. | slowest start of the bias bench over the corners and crossings (51.9 ns) |
+| DCO | `dco_model.sv` | Runs while en is high and the bias has settled, and stops with ck low otherwise. The band is 8 times the c lines high plus the m lines high, and the fine code is the number of f lines high. The frequency is the table's value for that band and code, plus an optional drift term, and it follows a code change with a first-order lag. | `dco_<corner>.csv`, linear between the measured fine codes; lag 0.40, 0.66 and 0.27 ns at tt, ss and ff (vreg step response of the DCO bench) |
+| divider | `divider_model.sv` | fb idles high, falls one ck period before each rising edge and rises every 8 + p ck cycles, with p read at every reload. en low holds it with fb high, and the first rising edge after en comes on the 5th ck edge, as in the transistor divider. q0 toggles on every rising ck edge while qen is high and q1 on every falling q0 edge. The counter has no reset and starts at q0 = 0, q1 = 1. | ck-to-fb delay from `div_<corner>.csv`, linear in frequency; counter delay 15 ps |
+| PFD and TDC | `detector_model.sv` | The first rising edge of ref or fb opens the window and clears t. The code follows the measured step positions of the first edge's side, saturates at 16 and freezes at the later edge, and lead is the first edge's side. An edge during the 90 ps reset is lost, and an edge of a side that is already set is ignored. | `tdc_<corner>.csv` and `detector_<corner>.csv` |
+| output gate | `gate_model.sv` | Two flops on ck synchronise oe, a latch transparent while ck is low holds it, and clk_out is ck AND the latch. en low clears it. | |
+
+The detector follows the transistor TDC, whose samplers are written for as long as the window is open, from the first edge to the later edge plus the window chain. Bit k therefore rises at the first edge plus the step position of code k plus the settling time, unless the later edge has closed the window before the line got there. A sample taken before the later edge reads the line as it runs, which is 16 once the line has saturated, and a sample taken just after a first edge reads the cleared samplers with the previous lead.
+
+`tb/logic/models_tb.sv` checks the blocks on their own with known answers: codes and lead for fb late and early on sides with unequal steps, a sample before the later edge, the band decode with unequal coarse and medium counts, the frequency against ck edges over 100 ns, the first fb edge on the 5th ck edge after en, the fb period at N = 12 and 8, the counter holding with qen low and counting 13 edges, en low stopping the ring and holding the divider, and the bias order flags.
+
+## Cases
+
+Every case starts from a reset with all enables low. Each check is an assertion on the logic's ports, its registers or the loop's state, and a failed check prints the case, what was expected, what was seen, the time and the reference cycle. The checks below hold in every case as well: the bias order, no unknown network line while the DCO runs, no unknown output from the third reference edge after reset, oe rising only with locked high, oe low within two reference cycles of locked falling, and p moving only while oe is low and the output gate is shut.
+
+| Case | Runs | Checked |
+|---|---|---|
+| cold_start | tt, ss and ff at N = 8 and 12 | register reset values; lock within 10 µs of the CTRL write; oe within 2 µs of lock; clk_out edges over 256 reference cycles equal to N · 256 ± 1; the band in use spans the target; the fine word in use within one code of the table's; COUNT_STEP within 3 counts of the table's; both band steps within 3 codes of the table's; GAIN_NOW within 35 % of the value that makes the loop gain nominal; STATUS shows locked alone; lock held for 500 more cycles |
+| band_edge | tt at N = 12 with the target 60 and 90 MHz above a band's code 32, ss at N = 10 and ff at N = 8 with 75 MHz | as cold start, and the lock word lies inside codes 6 to 57 |
+| out_of_range | typical table scaled by 0.70 at N = 12 and by 1.45 at N = 8 | no_band within 10 µs; STATUS shows no_band alone and the sequencer state holds for 5 µs; no band line or qen change in those 5 µs; locked and oe never rise and clk_out never toggles |
+| cal_window | typical table with the fine slope scaled by 1/16 and by 16 about code 32 | as out_of_range with cal_fail, and COUNT_STEP reads the table's out-of-window count |
+| drift | typical table with the step from band 15 to 16 set to 30 codes (lock in band 16, drift up) and to 50 codes (lock in band 15, drift down), 1.5 fine codes a microsecond | lock in the named band; the step across the boundary measured within 3 codes; one band step across the boundary; the oscillator's move at the step equal to the move that the step read from BAND_STEP gives, within 1.5 codes (mean code on the lines over the 8 cycles before the change against the table frequency over the 2 cycles after it, before the loop can answer); no TDC code of 16 within 64 cycles of the step or during the drift; lock held; clk_out edges over the whole drift equal to N per cycle ± 1; the fine word after the step within 1.5 codes of the drifted table's |
+| lost | a jump of every band by 20 % of the target, at tt N = 12 with relock and at ss N = 8 without | locked falls within 2 µs, oe three cycles later, lost set; with relock, a new lock within 10 µs of the loss in another band, output count, lost cleared by a write of 1; without relock, the output stays off, locked stays low and the band lines hold for 10 µs, and a new enable locks |
+| ratio_change | tt 8 to 12 to 8, ff 12 to 8 to 12 | oe falls after the RATIO write and before p moves, p moves once, lock within 10 µs of the write, oe after lock, RATIO reads back, the locked checks of cold start at the new ratio |
+| reset_during | tt during the band search, ss during the count at fine code 16 | STATUS busy before the reset; oe and locked low 0.5 ns into the reset; en, ben and qen low four cycles in; register reset values; a new enable locks as in cold start |
+| ratio_refused | tt, writes of 13 while disabled, and 7, 13, 0 and 15 in lock | ratio_refused set and cleared by a write of 1; RATIO reads 12; p stays 4; locked and oe never fall; output count after the writes |
+| start_and_reset_order | tt at N = 12 | ben after the enable write, en at least 52 ns after ben, lock after en, oe not before lock; on reset oe low within 0.2 ns, en high then and falling one to three reference cycles later with the gate shut, ben not before en; on a CTRL disable oe falls at least a cycle before en and ben not before en |
+
+## Tables
+
+The tables live in `tests/cases/tables/`, one file of each kind a corner. Each begins with a comment line naming the command that generated it and the run, then a header.
+
+| File | Header | Source |
+|---|---|---|
+| `dco_<corner>.csv` | band,fine,frequency_hz | `bench/bands/bands.py`, every band at fine codes 0, 16, 32, 48 and 63 at least |
+| `tdc_<corner>.csv` | side,code,threshold_ps | `bench/logic/tables.py` from `bench/tdc/transfer.py` |
+| `detector_<corner>.csv` | side,valid_ps | the same run |
+| `div_<corner>.csv` | ratio,frequency_ghz,ck_to_fb_ps | `bench/logic/tables.py` from `bench/div/check.py` |
+
+In the TDC table, side `late` is fb after ref (lead high) and `early` is fb before ref. A step position is the midpoint of the two swept time errors between which the code steps. The sweep runs in 2 ps steps within ±40 ps, 4 ps steps to ±120 ps and 6 ps steps to ±204 ps, so the positions are good to ±1, ±2 and ±3 ps. valid_ps is the latest time after the later edge at which any output still moved, over the side's points.
+
+```
+python3 bench/logic/tables.py                          # every corner, TDC then divider
+python3 bench/logic/tables.py --corner ss_0p665v_125c --only tdc
+```
+
+## Use
+
+```
+python3 bench/logic/logic.py                           # both runs, prints failures and unknown_outputs
+python3 bench/logic/logic.py --run /tmp/logic          # another run folder
+```
+
+The script reads and checks every corner's tables and writes them as `tables.txt` into the run folder (`$SIGNOFF_DIR` under signoff). It runs `models_tb` first and stops if a behavioural block fails its own checks. It then builds `tb/logic/*.sv` with the sources listed in `rtl/logic.f` in Icarus (`iverilog -g2012`), runs it, then builds and runs `tb/reset_tb.sv` the same way. It fails with a non-zero exit when a tool or table is missing or garbled, a build fails, a run exits with an error or runs out of its time, or a line that it expects is missing or unreadable. Every case must print its line, and the totals must agree with the case lines. The testbench takes `+case=GROUP` (for example `+case=drift`) and `+trace` when it is run by hand.
+
+Icarus is used because it is fast enough: 100 µs of a 3 GHz oscillator with its divider and counter take 2.7 s on one core.
