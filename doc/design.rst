@@ -3,7 +3,7 @@ Design
 
 Paltick multiplies a 250 MHz reference by N = 8 to 12. A dynamic PFD compares the reference with the divided clock, and a 16-stage delay-line TDC turns the PFD pulse into a thermometer code with a lead flag. The logic, clocked by the reference, filters the code and drives the thermometer lines of a PMOS resistor network (wtrn), which sets the supply vreg of a five-stage bootstrapped ring (btro). A first-order modulator dithers the fine LSB. The ring's tap is restored to full swing (clkbuf), divided back to the PFD (div) and passed through a glitch-free gate to the output (clkgate). A beta-multiplier bias (bias) sets the ring's light footer.
 
-Every analog block is a hand-written SPICE subcircuit in ``spice/``, one block a file. Ideal resistors and capacitors are scaled by ``rfactor`` and ``cfactor``, and every net that a block owns carries ``cwire·cfactor``. The figures below are from the schematic, with the bench and corner named. The block benches were run outside signoff with ``bench/common/corner.py`` headers.
+Every analog block is a hand-written SPICE subcircuit in ``spice/``, one block a file. Ideal resistors and capacitors are scaled by ``rfactor`` and ``cfactor``, and every net that a block owns carries ``cwire·cfactor``. The figures below are from the schematic, with the bench and corner named. The block benches in ``bench/dco``, ``bench/tdc``, ``bench/div``, ``bench/bias`` and ``bench/clkbuf`` run outside signoff with ``bench/common/corner.py`` headers, and the ``bands``, ``gate``, ``duty``, ``model``, ``loop`` and ``logic`` benches are signoff benches (``signoff/paltick.toml``).
 
 Blocks
 ------
@@ -26,28 +26,28 @@ Blocks
      - vreg time constant 0.40 / 0.66 / 0.27 ns at tt / ss / ff after an 8-code step (``bench/dco``)
    * - pfd
      - vdd vss ref fb up dn
-     - 36
-     - up and dn 92 ps wide and at full swing at zero error (``bench/tdc``, tt)
+     - 46
+     - up and dn 103 ps wide and at full swing at zero error, keepers on the dynamic nodes (``bench/tdc``, tt)
    * - tdc
      - vdd vss up dn t0..t15 lead
      - 268
-     - LSB 7.56 / 10.40 / 5.87 ps at tt / ss / ff, saturating at 16 from 122.5 ps at tt, pfd and tdc 7.7 µW (``bench/tdc``)
+     - LSB 7.70 / 10.40 / 5.60 ps at tt / ss / ff, first step 0.97 / 1.11 / 0.80 to 0.98 LSB, saturating at 16 from 122.5 ps at tt, pfd and tdc 7.9 µW (``bench/tdc``)
    * - div
-     - vdd vss ck p0 p1 p2 qen fb q0 q1
-     - 140
-     - N = 8 to 12 exact up to 5 / 4 / 6 GHz at tt / ss / ff, ck to fb 13.2 ps at tt, 0.011 mW at 3 GHz with the counter running (``bench/div``)
+     - vdd vss en ck p0 p1 p2 qen fb q0 q1
+     - 149
+     - N = 8 to 12 exact up to 5 / 4 / 6 GHz at tt / ss / ff, ck to fb 13.4 ps at tt, first fb edge on the 5th ck edge after en, 0.011 mW at 3 GHz with the counter running (``bench/div``)
    * - bias
      - vdd vss en vbn
      - 13
      - vbn 0.459 / 0.455 / 0.447 V at tt / ss / ff, 18.2 µW at tt (``bench/bias``)
    * - clkbuf
      - vdd vss en tap ck
-     - 7
-     - ck duty 50.01 % and delay 15.9 ps at 3 GHz, 5.4 µW (``bench/clkbuf``, tt)
+     - 73
+     - ck duty 50.06 to 51.01 % driven by the ring, within 0.5 % of final 3.4 to 5.2 ns after en, 41 to 69 µW, tap load 2.2 fF at 3 GHz and tt (``bench/clkbuf``, every corner, 2 and 3 GHz)
    * - clkgate
      - vdd vss en ck oe clk_out
      - 62
-     - shortest output pulse 166.4 / 163.8 / 165.0 ps at tt / ss / ff over 16 enable and 16 disable phases, power-up and reset (``bench/clkgate``)
+     - shortest output pulse 163.7 / 163.3 / 165.3 ps at tt / ss / ff over 16 enable and 16 disable phases, a reset, a restart and power-up, driven by the ring through clkbuf (``gate`` bench); own duty shift −0.19 to +0.28 %, 39 to 41 µW at 3 GHz
 
 The devices count transistors only. The wtrn port list carries vss, which the element drivers and the decoupling capacitor need.
 
@@ -77,7 +77,7 @@ The ring follows "A Near-Threshold 480 MHz 78 µW All-Digital PLL With a Bootstr
 
 Band b is 8·(coarse lines high) + (medium lines high), and the fine code is the number of f lines high. A line high turns its element on.
 
-.. list-table:: Tuning, ``python3 bench/dco/dco.py CORNER --fine 0,32,63``, with a 3 fF tap load and vbn from 0.45 V through 10 kΩ
+.. list-table:: Tuning as the loop runs the ring (``bands`` bench: bias block on vbn, clkbuf on the tap, ck loaded by the divider's and the gate's inputs)
    :header-rows: 1
 
    * - Figure
@@ -85,31 +85,39 @@ Band b is 8·(coarse lines high) + (medium lines high), and the fine code is the
      - ss
      - ff
    * - range (GHz)
-     - 1.430 to 4.094
-     - 1.379 to 3.425
-     - 1.562 to 4.837
-   * - band steps within 2.0 to 3.0 GHz (MHz)
-     - 82 to 138
-     - 46 to 101
-     - 130 to 195
-   * - fine span over the largest band step
-     - 1.46
-     - 1.46
-     - 1.47
-   * - least overlap within 2.0 to 3.0 GHz
-     - 32.1 %
-     - 32.1 %
-     - 31.9 %
-   * - fine step near 3.0 GHz (MHz a code)
-     - 1.89
+     - 1.429 to 4.104
+     - 1.378 to 3.431
+     - 1.560 to 4.839
+   * - least overlap of adjacent bands
+     - 32.1 % (band 3)
+     - 32.1 % (band 4)
+     - 31.9 % (band 1)
+   * - bands for 2.0 and 3.0 GHz
+     - 3, 12
+     - 4, 20
+     - 1, 8
+   * - fine word for 3.0 GHz
+     - 49.15
+     - 26.20
+     - 39.89
+   * - fine step at 3.0 GHz (MHz a code)
+     - 1.91
      - 1.05
      - 2.86
-   * - supply power at 3.0 GHz, btro with wtrn (mW)
+   * - supply pushing at 3.0 GHz (MHz a mV)
+     - 3.76
+     - 3.73
+     - 3.72
+   * - supply power at 3.0 GHz, btro with wtrn (mW, ``bench/dco``)
      - 5.18
      - 4.74
      - 5.82
 
-The tuning curve at typical is ``doc/plots/tuning_tt.png`` (``bench/dco/tuning_plot.py``). At the tightest crossing run (fast transistors at 125 °C and 0.665 V) the range is 1.79 to 4.18 GHz. Doubling the wire loads moved the frequency by 1 to 2 MHz.
+The ``bands`` figures are from ``signoff sim signoff/paltick.toml bands --corner CORNER`` on 2026-12-20 (tt 19:33 to 19:46, ss 19:46 to 19:59, ff 19:59 to 20:07 UTC). The bench runs every band at fine codes 0 and 63, finds the band and fine word for 3.0 GHz, and measures the pushing between vdd − 5 mV and vdd + 5 mV at that band and the nearest fine code. Its tables of every band at fine codes 0, 16, 32, 48 and 63 (``tests/cases/tables/dco_CORNER.csv``, written by ``python3 bench/bands/bands.py --table CORNER``) feed the logic bench, and the tuning curves are ``doc/plots/tuning_CORNER.png``.
+
+``bench/dco`` loads the tap with 3 fF and feeds vbn from an ideal 0.45 V through 10 kΩ. It puts 3.0 GHz at the slow corner at band 20, fine word 30.4, where the ``bands`` bench finds 26.2, so the model is fitted to runs with the loop's own load and bias and not to ``bench/dco``. At the tightest crossing run with ``bench/dco`` (fast transistors at 125 °C and 0.665 V) the range is 1.79 to 4.18 GHz. Doubling the wire loads moved the frequency by 1 to 2 MHz there.
+
+The pushing, about 3.7 MHz a mV at every corner, comes from the network, which is mostly resistor, so vreg is a divider of vdd. A 10 mV supply step moves the output by about 37 MHz, 19 fine codes at the slow corner, and the loop must absorb it through the integral path. The DCO has no regulated supply.
 
 Logic
 -----
@@ -123,13 +131,13 @@ The logic is SystemVerilog in ``rtl/`` (file list ``rtl/logic.f``), clocked by t
    * - Module
      - Function
    * - ``seq``
-     - Sequencer: start-up, ratio change, stop, loss and relock, and the line sources in each state. Drives ben, en, oe, p and locked. oe falls at once on reset and at the edge that clears enable, and en and ben fall two rising edges later, so the gate closes while ck still runs.
+     - Sequencer: start-up, ratio change, stop, loss and relock, and the line sources in each state. Drives ben, en, oe, p and locked. oe falls at once on reset and at the edge that clears enable, and en and ben fall two rising edges later, so the gate closes while ck still runs. The network lines keep their code at the first rising edge after oe falls and at the edge before en falls. The search and the calibration take their start one edge after the sequencer enters them, so for that cycle the sequencer puts their first band (16, or the chosen band) and code 32 on the lines itself.
    * - ``band``
      - Successive approximation over the 32 bands at fine code 32, one count of 64 cycles a trial, target 64·N. The last passing and the last failing trial bracket the target, and the nearer of the two is taken (the lower on a tie). A sixth count is made only when every trial failed, because band 0 is then the one band not counted.
    * - ``kcal``
-     - Count-step calibration: counts at fine codes 16 and 48 over 256 cycles (COUNT_STEP), the word they predict for the target 256·N, and both neighbouring bands at code 32 over 128 cycles (BAND_STEP). A word outside codes 6 to 57 moves one band, shifted by the measured step, and the new band's far neighbour is counted. Then a first gain scale from the count step and N, and the loop-gain calibration.
+     - Count-step calibration: counts at fine codes 16 and 48 over 256 cycles (COUNT_STEP), the word they predict for the target 256·N, and the neighbouring bands at code 32 over 128 cycles, first one band on each side (BAND_STEP) and then the second band on each side. Each division runs while the next count does. A word outside codes 6 to 57 moves one band, shifted by the measured step, and the new band's far side is counted. Then a first gain scale from the count step and N, and the loop-gain calibration.
    * - ``lock``
-     - Lock after 32 cycles with \|t\| ≤ 2. While locked: loss after 8 saturated cycles, a band step after 16 cycles with the integral within 6 codes of a rail, and loss at a rail with no band left.
+     - Hold after 16 and lock after 32 cycles with \|t\| ≤ 2 in which the lead flag has taken both signs. While locked: loss after 8 saturated cycles, a band step after 16 cycles with the integral within 6 codes of a rail, and loss at a rail with no band left.
    * - ``regs``
      - Register port in the reference domain.
    * - ``fmeter``, ``qcount``
@@ -159,16 +167,20 @@ The nominal gains give a proportional crossover of 5.11 MHz with the integral ze
 Calibration
 ~~~~~~~~~~~
 
-The count-step calibration gives a first gain scale, 256 · (62.26 counts / COUNT_STEP) · (N / 12), which removes the spread of the fine step and the ratio before acquisition. Once the loop holds (16 cycles with \|t\| ≤ 2), the loop-gain calibration sends 32 kicks of ±8 fine codes, one reference cycle each, alternating in sign, four cycles a kick. The response of a kick is e(j+2) − e(j), and the gain is Σ s·(e(j+2) − e(j)) / Σ s·(F(j) + F(j+1)), with F the fine codes actually sent, so the loop's own correction and the lock code drop out. Each kick is led one cycle earlier by an offset kick of the other sign (0 to 7 codes), which spreads the phase at which the quantiser is read. Without it the slow corner, where 8 codes move the phase by 1.07 LSB, reads exactly one LSB and the gain comes out 5 to 12 % low. The new scale is 256 · 0.3351 / G in Q4.8.
+The count-step calibration gives a first gain scale S = 256 · (62.26 counts / COUNT_STEP) · (N / 12), which removes the spread of the fine step and the ratio before acquisition.
 
-On the z-domain model (80 trials a case, lock code random in 20 to 44, start phase within ±50 ps) 32 kicks give a worst error of 7.1 % at typical, 6.9 % at the slow corner and 4.1 % at the fast corner at N = 12, and 2.3, 5.7 and 1.1 % at N = 8. 16 kicks gave up to 13.9 % at the slow corner. The window is a scale of 47 to 1024, a loop gain of 0.25 to 5.45 times nominal, against a measured spread of 0.40 to 4.4.
+Once the loop holds, the loop-gain calibration sends 32 kicks, one reference cycle each, alternating in sign, four cycles a kick. The response of a kick is e(j+2) − e(j), and the gain is Σ s·(e(j+2) − e(j)) / Σ s·(F(j) + F(j+1)), with F the fine codes actually sent, so the loop's own correction and the lock code drop out. Each kick is led one cycle earlier by an offset kick of the other sign, which spreads the phase at which the quantiser is read. Without it the slow corner, where 8 codes move the phase by 1.07 LSB, reads exactly one LSB and the gain comes out 5 to 12 % low. The kick is 8 codes and the offsets 0 to 7 codes (0, 4, 2, 6, 1, 5, 3, 7, one value a pair) while S predicts a loop gain of at most 1.5 times nominal. Above that both are scaled by 1.5·S/256 and rounded, so that the phase kick stays near 4 LSB and the TDC does not saturate (at the fast corner at N = 8, ±8 codes and an offset of 7 read 16). The phase kick is not taken down to the nominal 2.7 LSB, because that reads up to 12.8 % off at the typical corner at N = 8. The new scale is 256 · 0.3351 / G in Q4.8.
+
+On the z-domain model (80 trials a case, lock code random in 20 to 44, start phase within ±50 ps) the worst error is 7.4 % at typical, 8.1 % at the slow corner and 4.1 % at the fast corner at N = 12, and 5.0, 6.1 and 3.1 % at N = 8, with the TDC at code 9 at most. At 4.8 and 5.6 times nominal loop gain it is 3.3 and 3.7 %. 16 kicks gave up to 13.9 % at the slow corner. The window is a scale of 47 to 1024, a loop gain of 0.25 to 5.45 times nominal, against a measured spread of 0.40 to 4.4.
+
+The TDC has a blind spot about half a reference period from lock. When the divider edge comes 80 to 173 ps (fast to slow corner) ahead of the falling reference edge at which t is sampled, it opens the next pair and clears the samplers, and t reads 0 with an unchanged lead flag for as long as the phase takes to cross that window. Hold and lock therefore also need both lead signs in their run of small codes. A loop in lock dithers across zero with the ±(t + ½) quantiser, while a cleared code keeps one sign. On the z-domain model (200 trials at each corner and ratio, random phase, preset within ±1.5 codes) every acquisition held, in at most 277 cycles against 216 without the sign condition, and lock detection after the kicks took 32 to 36 cycles.
 
 cal_fail is set when the count step lies outside 15 to 320 counts, a band step outside 20 to 63.75 codes, the loop does not hold within 1023 cycles of tracking, a kick's response saturates the TDC or has the wrong sign, the gain scale falls outside 47 to 1024, or lock is not reached within 1023 cycles after the loop-gain calibration. no_band is set when the word lies outside codes 0 to 63 in the last band that may be tried. Either failure turns en and ben off and leaves the output off. A RATIO write or clearing enable starts again, and there is no relock loop.
 
 Band steps in lock
 ~~~~~~~~~~~~~~~~~~
 
-While locked, 16 cycles with the integral within 6 codes of a rail step one band, and the integral is shifted by that band's step measured at calibration, never by a nominal one. The neighbouring bands cannot be counted while locked without moving the oscillator off frequency with the output on. After a band change the step back is the step just taken, and 65 cycles later both stored steps are set to the step actually taken, measured as the change of the settled integral. The onward step is therefore carried over from the last step and not measured. The fine-code band steps are nearly equal by design (the fine span is 1.46 band steps at every corner), and the logic bench's drift case steps twice across a coarse boundary of 30 and 43 codes and holds lock with the TDC saturated for 6 samples, against the 8 that declare a loss. Counting two bands on each side at calibration would remove this margin question for 1.1 µs more start-up.
+While locked, 16 cycles with the integral within 6 codes of a rail step one band, and the integral is shifted by that band's step measured at calibration, never by a nominal one. The neighbouring bands cannot be counted while locked without moving the oscillator off frequency with the output on, so the calibration counts two bands on each side. After a band change the step back is the step just taken and the onward step is the counted second step, and 65 cycles later the step back is set to the step actually taken, measured as the change of the settled integral. From the third band change in one direction the onward step is carried over from the last change. On the logic bench's drift table (a 30-code step between bands 15 and 16, 43 codes elsewhere), continuing the drift to a second band change left the largest TDC code at 4 with lock held, where a carried-over step had lost lock.
 
 Sequences
 ~~~~~~~~~
@@ -190,11 +202,11 @@ Sequences
      - 359 (5 counts of 71), 430 with the sixth
      - one count is 3.9 MHz
    * - Count-step calibration
-     - 858, plus 149 after a band step
-     - 2 counts of 263, 2 of 133, five divisions
+     - 1103, plus 152 after a band step
+     - 2 counts of 263 and 4 of 133, the divisions run during the counts
    * - Acquisition
-     - 17 to about 210
-     - until 16 cycles with \|t\| ≤ 2, fails after 1023
+     - 26 to 363 measured
+     - until 16 cycles with \|t\| ≤ 2 and both lead signs, fails after 1023
    * - Loop-gain calibration
      - 146
      - 32 kicks of 4 cycles and a division
@@ -202,12 +214,14 @@ Sequences
      - 33
      - fails after 1023
    * - Total from the CTRL write
-     - 1447 to 1599 measured, about 1850 worst
-     - 5.8 to 6.4 µs, 7.4 µs worst
+     - 1693 to 1903 on ``tb/corner_tb.sv``, up to 2028 on the logic bench, about 2180 worst
+     - 6.8 to 8.1 µs measured, 8.7 µs worst
 
-The measured totals are from ``tb/corner_tb.sv`` (behavioural oscillator and TDC) with the slow, typical and fast corners' fine steps and TDC LSBs at N = 8 and 12.
+The measured totals are from ``tb/corner_tb.sv`` (behavioural oscillator and TDC) with the slow, typical and fast corners' fine steps and TDC LSBs at N = 8 and 12, and from the logic bench's cold starts. The worst total adds the longest acquisition seen (363 cycles) to a calibration with a band step. The neighbouring bands take 2.1 µs of it.
 
-A RATIO write of a new N while running is a ratio change: oe falls at the edge after the write, p moves two edges later, and the band search and both calibrations run again (about 1,500 cycles) before oe rises at lock. A write of the running N changes nothing, and a write outside 8 to 12 is refused and sets ratio_refused, leaving RATIO, the running ratio and the output untouched. A loss clears locked and sets lost. With relock set, the band search runs again with en kept on; without it the loop holds with oe low.
+A RATIO write of a new N while running is a ratio change: oe falls at the edge after the write, p and the lines move two edges later, and the band search and both calibrations run again (about 1,700 to 1,950 cycles on the logic bench) before oe rises at lock. A write of the running N changes nothing, and a write outside 8 to 12 is refused and sets ratio_refused, leaving RATIO, the running ratio and the output untouched. A loss clears locked and sets lost. With relock set, the band search runs again with en kept on; without it the loop holds with oe low.
+
+When oe falls with the ring running, the lines keep their code until the second rising edge after the fall. clkgate passes ck for about 1 ns after oe falls, through its two-flop synchroniser, and vreg follows a new code within that time (0.27 ns time constant at the fast corner), so a faster band would shorten the last output pulses. On a stop or a reset the lines load band 16 and code 32 at the edge where en and ben fall, the second rising edge after rst_n falls on a reset. On a ratio change p and the lines move at the same second edge, and on a loss the search or the filter takes the lines over there.
 
 Manual mode (CTRL.manual) powers up as usual, puts BAND and WORD on the lines one edge before en, and tracks with the GAIN scale and no search or calibration. With a write of CTRL = 0x000B at rising edge w, ben rises at edge w+3, the lines are loaded at w+18, en rises at w+19, the integral is loaded with WORD again at w+26 and the filter tracks from w+27. The transistor loop bench starts this way from the calibrated state.
 
@@ -308,14 +322,139 @@ The registers are 16 bits wide in the reference domain. A write holds reg_we, re
      - ro
      - steps to the bands below and above in fine codes, Q6.2; 0 where there is no band or no measurement
 
-A generic Yosys synthesis (``read_slang`` of ``rtl/logic.f``, ``synth -top paltick_logic``) maps the logic to 7,598 cells with 749 flops, 17 of them on the falling edge and 11 in the q1 domain. It has not been timed against the ASAP7 libraries, and the half-cycle path from the falling-edge TDC sample through the scaled filter to the fine lines is the one to watch in the flow.
+A generic Yosys synthesis (``read_slang`` of ``rtl/logic.f``, ``synth -top paltick_logic``) maps the logic to 8,314 cells with 802 flops, 17 of them on the falling edge and 11 in the q1 domain. It has not been timed against the ASAP7 libraries, and the half-cycle path from the falling-edge TDC sample through the scaled filter to the fine lines is the one to watch in the flow.
+
+Model
+-----
+
+The ``model`` bench (``bench/model/pll.py model``, ``model/README.md``) measures the blocks at the corner through the netlist that signoff gives it: the oscillator as the loop runs it (bias block on vbn, clkbuf on the tap, ck loaded), the TDC's step positions of each sign and its lead flip, and the divider's delay and restart. It fits the Verilog-A oscillator and the XSPICE stand-ins to them and runs the behavioural loop with the same SystemVerilog (d_cosim, Verilator) from a cold start with every enable low. The quantiser takes the measured step positions, not ideal ones. The bandwidth and peaking are those of the z-domain model with the gain scale that calibration chose, and a second figure from a reference phase tone of 4 LSB through the quantised z-domain loop stands beside them.
+
+.. list-table:: ``signoff sim signoff/paltick.toml model --corner CORNER`` on 2026-12-20
+   :header-rows: 1
+
+   * - Corner, N
+     - lock (µs)
+     - bandwidth (MHz)
+     - peaking (dB)
+     - band, fine word, gain scale
+     - run (UTC)
+   * - tt, 8
+     - 7.99
+     - 7.73
+     - 1.02
+     - 3, 22.88, 100
+     - 20:41 to 20:59
+   * - tt, 12
+     - 7.30
+     - 7.03
+     - 1.08
+     - 12, 49.25, 243
+     - 20:41 to 20:59
+   * - ss, 8
+     - 6.78
+     - 8.21
+     - 0.98
+     - 4, 46.06, 204
+     - 20:41 to 20:58
+   * - ss, 12
+     - 7.65
+     - 8.41
+     - 0.97
+     - 20, 26.76, 684
+     - 20:41 to 20:58
+   * - ff, 8
+     - 6.39
+     - 6.64
+     - 1.12
+     - 1, 49.13, 50
+     - 20:59 to 21:12
+   * - ff, 12
+     - 7.64
+     - 6.88
+     - 1.09
+     - 8, 40.00, 117
+     - 20:59 to 21:12
+
+The slowest cold start, 7.99 µs at typical and N = 8, keeps 2.0 µs to the 10 µs row. The calibrated gain scales hold the bandwidth at 6.6 to 8.4 MHz over corners and ratios, where the loop gain before calibration spreads from 0.40 to 4.4 times nominal.
+
+Jitter
+------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``). The ring's impulse sensitivity is read from 62 small charge kicks in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle. The impulse sensitivity function ("A General Theory of Phase Noise in Electrical Oscillators", section III) turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply. At the slow corner and 3.0 GHz the model bench gives 1.20 ps rms from 10 kHz to 100 MHz against the 5 ps row. ``doc/plots/phase_noise_ss.png`` shows the spectrum by source (``python3 model/plot_noise.py``).
+
+.. list-table:: Budget at 3.0 GHz, 10 kHz to 100 MHz, ps rms (``python3 model/ring_noise.py CORNER`` and ``python3 model/noise.py``, 17:38 to 17:51 UTC)
+   :header-rows: 1
+
+   * - Source
+     - ss
+     - tt
+     - ff
+   * - ring thermal
+     - 0.521
+     - 0.501
+     - 0.443
+   * - ring flicker
+     - 0.023
+     - 0.019
+     - 0.021
+   * - footer and bias
+     - 0.309
+     - 0.236
+     - 0.233
+   * - network (vreg)
+     - 0.115
+     - 0.110
+     - 0.101
+   * - DCO after the loop's high-pass
+     - 0.617
+     - 0.565
+     - 0.511
+   * - TDC quantisation
+     - 0.892
+     - 0.649
+     - 0.504
+   * - modulator quantisation
+     - 0.338
+     - 0.612
+     - 0.921
+   * - divider, PFD and TDC devices
+     - 0.245
+     - 0.146
+     - 0.096
+   * - clkbuf and clkgate
+     - 0.142
+     - 0.085
+     - 0.055
+   * - reference (−150 dBc/Hz)
+     - 0.095
+     - 0.095
+     - 0.095
+   * - random, sum of squares
+     - 1.175
+     - 1.073
+     - 1.176
+
+The limit cycle of the ±½-code centre bin and the modulator's idle tone are deterministic and are counted apart. On the noise-free z-domain loop at the slow corner's gains, over 32 lock codes between 32 and 33, the worst in-band deterministic jitter is 0.99 ps rms and the largest line −39.9 dBc at 39.1 MHz (lock code 32.656), with the idle tone at f_ref/16 at −47.6 dBc. At the fast corner the limit cycle reaches −35.5 dBc at 41.7 MHz. A check of the impulse sensitivity against white current injected into one ring node put its period jitter 6 % high, so the DCO lines err high. The ring's figure of merit at the slow corner is 162.9 dB for about 2.1 mW in btro.
 
 Closed loop
 -----------
 
-The loop bench (``bench/loop``) runs every analog block as transistors with the logic in d_cosim at N = 12. It finds the band and the whole fine word for its corner from short oscillator runs to 1/16 code, places the start so that fb lags the reference by 100 to 120 ps at the first tracking edge, and tracks for 40 reference cycles. ``bench/loop/README.md`` gives its sequence and its figures. With the gains above it settles to 15.9 ps at typical (``signoff sim``), 7.1 ps at the slow corner and 7.2 ps at the fast corner (``bench/loop/loop.py --corner``), from starts of 107.7 to 111.6 ps, and the IP draws 5.24 mW at typical. At typical the error holds at about −15 ps and at the fast corner it dithers between −4 and −9 ps. This is the slow tail of the integral path (its zero is at f_c/6) under the TDC's coarse code, and the z-domain model with the quantiser shows the same tail (−11.5 ps at typical). The PFD and TDC flip their lead flag within 0.6 to 1.7 ps of zero when driven with the divider's fb shape and the loop's reference buffer, in copies of the TDC bench's deck run outside the repository. The slow corner's acquisition has not finished after 40 cycles, because its loop gain is 0.40 of the typical one before calibration.
+The ``loop`` bench (``bench/model/pll.py loop``, ``bench/loop/README.md``) makes the model bench's block runs and cold start at N = 12, and goes on from the calibrated state (band, whole fine word and gain scale read from the logic) to the whole transistor deck: every analog block as transistors and the logic in d_cosim, started in manual mode with fb 100 to 120 ps behind the reference at the first tracking edge, for 40 reference cycles. The behavioural loop then takes the same start and phase step, and ``step_error_pct`` is the rms difference of the two time-error sequences over the first 12 cycles after the step, as a share of the step.
 
-The agreement row compares the model's and the transistors' responses to the same phase step. Its rms difference must be taken over the first 12 reference cycles after the step, where the responses move. Over 30 cycles, a transistor loop with twice the model's loop gain differs by 18 % of the step and would pass the 20 % row, while over 12 cycles it differs by 27 % (``python3 model/zdomain.py``, a linear step response with a 5 MHz crossover, the zero at f_c/6 and a code acting two samples later).
+.. list-table:: ``signoff sim signoff/paltick.toml loop --corner CORNER`` (tt: ``python3 bench/model/pll.py loop``), 2026-12-20
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+@LOOP_ROWS@
+
+The bench holds ben high from the start with the bias at its operating point (an OR with the logic's ben), because the manual start would otherwise empty vbn in the 2 ns before ben rises and leave the ring 30 MHz slow at the first tracking edge. The logic's own ben and en order is checked by the logic bench and by the gate bench's power-up.
+
+At typical the error holds near −14 ps over the last cycles with the fine code dithering between 49 and 50, the slow tail of the integral path (its zero is at f_c/6) under the TDC's coarse code. The z-domain model with the measured steps and the calibrated gain holds at −13.0 ps (``python3 model/zdomain.py --hold``, spread 4.4 ps). The PFD and TDC flip their lead flag within 0.4 to 1.5 ps of zero with the loop's own edges (``python3 bench/tdc/leadflip.py CORNER``: −0.36, −1.47 and +0.69 ps at tt, ss and ff), so the hold is not a detector offset.
+
+Agreement must be judged over the first 12 cycles after the step, where the responses move. Over 30 cycles a transistor loop with twice the model's loop gain differs by 18 % of the step and would pass the 20 % row, while over 12 it differs by 27 % (``python3 model/zdomain.py``, 5 MHz crossover, zero at f_c/6, a code acting two samples later). ``tests/test_loop_measure.py`` checks that the bench's figure fails a loop gain of twice and of half the model's.
 
 Departures from the plan
 ------------------------
@@ -336,6 +475,12 @@ Departures from the plan
      - The ring reaches 3.0 GHz at vreg near 0.28 V, so the network drops the rest of the supply. The total stays far under the 30 mW row.
    * - Network elements are PMOS switches with ideal resistors, not stacked PMOS devices.
      - Stacked single-fin elements spread 1.76 times from typical to fast.
+   * - clkbuf is an RC low-pass, a coupling capacitor, an array of 32 unit inverters, a second inverter and a NOR output, with a 100 kΩ averaging loop from ck, not one self-biased inverter.
+     - The single inverter passed about 0.7 of the ring's own duty error (1.84 % sigma under mismatch) to ck. The units are separate instances because the mismatch benches give every transistor the same threshold sigma whatever its width, so one wide device would be simulated with the offset of a small one.
+   * - The transistor loop bench holds ben high from the start.
+     - The manual start raises ben three edges after the CTRL write, and in the 2 ns before that vbn empties and takes about 40 ns to return. The logic's own ben order is simulated by the logic bench and by the gate bench's power-up.
+   * - The TDC's blind spot is handled in the logic.
+     - A first edge clears the samplers before the falling reference edge at which the logic reads them. Hold and lock need both lead signs, so a cleared code cannot pass for lock. The TDC could hold its outputs until the later edge instead.
    * - The co-simulation wrapper has byte-wide ports.
      - ngspice's Verilator shim carries at most 32 bits a port. Position k of the instance's vectors is still bit k of din and dout.
    * - fb idles high and falls for one ck period before each rising edge.

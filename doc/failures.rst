@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first transistor loop is kept here with its cause and the fix taken. Figures are from the block benches named in each section, on the schematic.
+Each failure met while building the blocks, the logic and the loop is kept here with its cause and the fix taken. Figures are from the block benches named in each section, on the schematic.
 
 DCO (btro, wtrn)
 ----------------
@@ -25,6 +25,15 @@ DCO (btro, wtrn)
    * - At the slow corner a low band had not settled within the 3 ns settling window.
      - The vreg time constant there is about 0.8 ns.
      - A point whose frequency still moves is run again from its own final levels, and the word search starts from the levels of its own band-end runs.
+   * - The bands bench's first table run stopped at band 24: a point still drifted by 1.5e-5 after five runs.
+     - With a fixed 2 ps step the ring period beats with the time grid, by up to 1.7e-5 from one period to the next with crossings interpolated linearly.
+     - Crossings on a cubic through four samples, and settling judged on the mean of vreg over each half of the window, with the period drift kept as a coarse check.
+   * - At the fast corner, band 0, the bands bench counted six ck edges over five ring cycles.
+     - The restored ck can rise a few ps before the tap crosses its own mid level, so an edge moved into the next cycle.
+     - Each cycle for the ck count ends half a period after its tap crossing.
+   * - A bands point at the fast corner (band 18, fine 16) stopped on "timestep too small" at its start.
+     - The operating point under ``.ic`` settled on a false solution with the network's head node near ground and the base element's inner node thousands of volts below it.
+     - A ``.nodeset`` on those two nodes from the nearest run. A ``.nodeset`` on every element node made another point fail to converge.
 
 PFD and TDC
 -----------
@@ -66,6 +75,15 @@ PFD and TDC
    * - The PFD reset outlasted the TDC window by only 7.5 ps at the fast corner.
      - Too short a reset delay.
      - Two more inverters in the reset delay.
+   * - After a divider stop with fb held high, dn rose to 0.18 V within 40 ns at the fast process and 125 °C, and the next reference edge reset the PFD with no fb edge.
+     - After a reset the armed node ad floats low while fb stays high, and leaks up through the off PMOS of its precharge stack. bu and bd float as well while their clock is low.
+     - Weak keepers (rvt, 40 nm, one fin) on au, ad, bu and bd. With them dn stays under 1.2 mV through a 1 µs stop (``bench/restart``, ff at 125 °C).
+   * - With the wire loads doubled the first code step moved to 1.60 LSB at typical, over the TDC bench's 1.5 LSB.
+     - The start delay's fourth inverter (lvt, 40 nm, one fin) drove the line driver's long-channel gates and its own wire, so the start delay grew about 2 ps more than the window chain, and the samplers' aperture about 3 ps.
+     - That inverter is 20 nm long and the window's closing NMOS has 6 fins instead of 4. The first step is 0.97, 1.11 and 0.80 to 0.98 LSB at tt, ss and ff, and 1.16 to 1.27 LSB at typical with the wire loads doubled (1 ps point sweeps of ``bench/tdc``).
+   * - The restart deck stopped on "timestep too small" at the idle reference buffer with a 50 or 100 ps step cap, with gear, or with the default tolerances.
+     - Not found. It is numerical, at quiet nodes.
+     - A 20 ps cap with the TDC bench's ``chgtol=1e-16 trtol=1``, so a 1 µs stop costs about 70,000 timepoints.
 
 Divider
 -------
@@ -92,6 +110,9 @@ Divider
    * - The transient aborted with qen driven straight from a source.
      - An ideal edge into a clocked gate.
      - qen is driven through 1 kΩ, as every bench input is.
+   * - After a stop the divider restarted from whatever its floating nodes held, and fb's source node floated while ck was clamped low.
+     - TSPC nodes float while their clock is low, and the divider had no reset.
+     - A port en. While it is low, weak PMOS devices set the first stages' internal nodes high and an NMOS pulls fb's source node low, so every flop rests with its clock low. The first fb edge comes on the 5th ck edge after en rises for every N (``bench/div`` at every corner, ``bench/restart``).
 
 Bias, clock restorer and output gate
 ------------------------------------
@@ -115,6 +136,27 @@ Bias, clock restorer and output gate
    * - The tap-to-ck delay wrapped a period (498 ps at the fast corner, 2 GHz).
      - The bench paired each input edge with the next output edge.
      - The bench takes the nearest edge.
+   * - Under 20 mV threshold mismatch the first restorer spread clk_out's duty by 1.06 % sigma (tt, 3 GHz, 4 seeds), of which 1.41 % came from the ring alone.
+     - A self-biased inverter behind a coupling capacitor corrects only about a third of a duty error, and the ring's tap spreads by 1.84 % sigma.
+     - An averaging loop from ck back to the restorer's input (100 kΩ), which cuts the tap's error 8 to 15 times.
+   * - With the averaging loop fed from the third inverter and no input filter, ck alternated between 45.6 and 58.6 % at the slow corner and 2 GHz.
+     - The nearly square tap of the low bands leaves the input flat for half a period, and the feedback walked it back through the trip point.
+     - An RC low-pass (10 kΩ, 4 fF) in front of the coupling capacitor.
+   * - The mean duty moved by 1.5 % between corners.
+     - The trip point of a plain inverter moves with the corner, and the output inverter sat outside the loop.
+     - A first stage of lvt and rvt unit inverters with its trip within 3 mV of vdd/2, and the loop closed from ck itself.
+   * - One wide first-stage inverter would have been simulated with the 14 mV offset of a single device.
+     - The mismatch benches give every transistor the same vt_sigma whatever its width.
+     - The first stage is written as 32 separate unit inverters (2.2 mV sigma over 30 seeds).
+   * - ck rested high with the loop closed and the input clamped low, and 7 µA flowed through the loop while disabled.
+     - An odd number of inversions from the input to ck.
+     - A NOR output with the inverted enable, so ck rests low and no current flows.
+   * - clkgate shortened clk_out's high phase by 1.18 % at the slow corner and 3 GHz.
+     - The output driver's pull-up (10 fins into 24 fF) rose about 3.5 ps slower than its 9-fin pull-down fell.
+     - Driver 14/12 fins and NAND 4/7 fins. The gate's own duty shift is −0.19 to +0.28 % at every corner at 2 and 3 GHz.
+   * - The gate bench stopped on "timestep too small" at the ring start at the fast corner with the final clkbuf.
+     - The truncation error control (trtol 0.3, 10 ps cap) let the ring take 7 to 10 ps steps at its start.
+     - The run is split where en is about to rise. The bias start runs at a 20 ps step, and the ring runs from its saved node voltages at a fixed 2 ps step, with the join checked to 1 mV.
 
 Logic and co-simulation
 -----------------------
@@ -135,6 +177,21 @@ Logic and co-simulation
    * - ngspice exited 0 when vlnggen failed.
      - vlnggen is an ngspice script, and ngspice does not pass on its failure.
      - ``rtl/build.mk`` fails when no library appears.
+   * - Hold passed half a reference period off lock, the gain kicks then read 16 and calibration failed (logic bench: a band edge at the slow corner, a ratio change from 12 to 8 at typical, a drift case).
+     - The TDC's samplers are cleared when the first edge of the next pair opens the window. A divider edge 80 to 173 ps before the falling reference edge makes the logic read 0 with the previous lead flag.
+     - Hold and lock also need both lead signs in their run of small codes. ``tb/sequence_tb.sv`` places the divider edge in the blind spot at the start of acquisition and in manual mode.
+   * - At the fast corner at N = 8 the loop-gain kicks saturated the TDC and calibration failed.
+     - Before calibration the loop gain there is 1.5 to 1.9 TDC LSB a fine code, and ±8 codes led by an offset of 7 read 16.
+     - The kick and its offsets are scaled by min(1, 1.5·S/256), S the first scale from the count step (``tb/kcal_tb.sv``).
+   * - Band 16 appeared on the lines for one cycle between the band search and the calibration, and the last search's trial for two cycles at the start of a relock.
+     - kcal and band take their start one edge after the sequencer enters their state, and until then the lines showed their registers' old values.
+     - The sequencer puts the state's first band and code 32 on the lines for that cycle (``tb/sequence_tb.sv`` checks the band order).
+   * - A second band change in lock across a 30/43-code boundary lost lock (81 saturated TDC samples).
+     - The onward step after a band change was carried over from the step just taken.
+     - Calibration counts the second band on each side, and after a change the onward step is the counted one.
+   * - A reset at the fast corner left an output pulse of 134.5 ps, under the 150 ps of ``gate_pulse``.
+     - oe fell at once, but the lines loaded band 16 and code 32 at the next reference edge. The gate passes ck for about 1 ns after oe falls, while vreg moved towards band 16 (3.79 GHz) with a 0.27 ns time constant.
+     - The line flops keep their code from the fall of oe until en falls, two reference edges later (``tb/line_hold_tb.sv``). The gate bench then gave 165.3 ps at the fast corner.
 
 Closed loop
 -----------
@@ -173,3 +230,24 @@ Closed loop
    * - A 4 ps step cap cut the loop deck's CPU time from 37 to 22 minutes, but the oscillator runs at that cap failed at the fast corner ("timestep too small" on en) and drifted by 1.06e-4 at typical, and at 4 ps the ring runs 0.39 fine code slower than at 2 ps, so the preset must be found at the loop's own cap.
      - The cap is too coarse for the oscillator runs as they stand.
      - The cap stays at 2 ps in both.
+   * - The oscillator runs of the model bench stopped on "timestep too small" at a 4 ps cap at the fast corner.
+     - ck carried only its wire load, so its edges were shorter than a step.
+     - ck is loaded with the clock inputs of the divider and the gate (about 30 fins, 2 fF).
+   * - A behavioural cold start would have taken 14 CPU minutes at a 1 ps cap.
+     - Every analog bridge is evaluated at every iteration, a bridge costs the square of its ports, and 73 line bridges fed the Verilog-A oscillator.
+     - One bridge a line, stand-ins that talk in logic levels, and the lines folded into 11 binary levels by parity gates.
+   * - With a free time step the behavioural loop's calibration read a third of the loop gain.
+     - An adc_bridge sees a crossing only at the time point after it, and with 50 to 70 ps steps the divider edge stayed on one time point.
+     - A 4 ps cap for the cold start and 1 ps for the step response, with a sharper tap edge.
+   * - In manual start on transistors the oscillator was 30 MHz slow at the tracking edge.
+     - ben stayed low until edge w+3 and vbn emptied (0.46 to 0.26 V in 2 ns), then took about 40 ns to return.
+     - The loop bench holds ben high from the start (an OR with the logic's ben) with the bias at its operating point. The logic's own ben order is checked by the logic bench.
+   * - The behavioural step run ran away (error +105 to +976 ps).
+     - The tracking edge was placed after a divider edge that came 30 ps before the last fast reference edge, so the next divider edge found the PFD idle and left dn pending.
+     - A three-state model of the PFD over the placement run's edges picks the first divider edge that finds it idle, and the last fast edge is moved clear of a divider edge that would fall in the PFD's reset (``tests/test_loop_start.py``).
+   * - At the fast corner the transistor loop stopped on "timestep too small" 0.2 ns after a comparison in the first tracking cycles at a 3 ps cap.
+     - Not found beyond the PFD and TDC's fast edges at −40 °C.
+     - Every transistor deck at the fast process runs at a 2 ps cap, the others at 3 ps.
+   * - eprvcd refused the event list.
+     - ngspice takes at most 93 nodes an eprvcd.
+     - Files of 60 nodes.

@@ -15,7 +15,7 @@ LEAVES = {"bdco": ("btro", "wtrn")}
 REF_PERIOD = 4e-9
 REF_EDGE = 20e-12
 LINE_EDGE = 20e-12
-SUPPLY_RAMP = 200e-12
+SUPPLY_RISE = 30e-12
 FINE_LINES = 63
 TDC_LINES = 16
 BANDS = 32
@@ -59,7 +59,7 @@ class Setup:
     params: dict = field(default_factory=lambda: dict(MODEL_DEFAULTS))
     cosim: Path = ROOT / "build" / "cosim" / "paltick_logic.so"
     osdi: Path = ROOT / "build" / "model" / "dco.osdi"
-    max_step: float = 4e-12
+    max_step: float = 3e-12
 
     def __post_init__(self):
         unknown = set(self.models) - set(BLOCKS)
@@ -211,9 +211,10 @@ def reference_lines(schedule, buffered=True):
 
 
 def supply(name, node):
-    # supplies ramp up from zero because the dynamic pfd has no operating point of its own. the ramp is
-    # short because the bias nodes, started at their operating point, sag while the supply is low
-    return f"{name} {node} 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})"
+    # supplies rise from zero because the dynamic pfd has no operating point of its own. the rise is
+    # exponential and short: a linear ramp stopped the fast corner at its corner point, and a slow one
+    # sags the bias, whose nodes start at their operating point
+    return f"{name} {node} 0 exp(0 {{vdd}} 0 {SUPPLY_RISE:.3g} 1 1)"
 
 
 def register_source(schedule, folder):

@@ -171,14 +171,19 @@ def oscillator(setup, band, fine, title, buffer=True):
     return lines
 
 
-def start_lines(bias, vreg, vgnd):
+def start_lines(bias, vreg, vgnd, vdd):
     # ring started mid-cycle with its boost nodes restored and the bias at its own operating point
     nodes = {f"{RING}.n1": 0, f"{RING}.n2": vreg, f"{RING}.n3": 0, f"{RING}.n4": vreg, "tap": 0}
     nodes.update({f"{RING}.b{k}": vreg for k in range(1, 6)})
     nodes.update({f"{RING}.c{k}": 0 for k in range(1, 6)})
     nodes.update({"xdco.vreg": vreg, f"{RING}.vgnd": vgnd})
     nodes.update({f"xbias.{name}" if name != "vbn" else name: value for name, value in bias.items()})
-    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
+
+    # without a guess on the network's head nodes the operating point under .ic found no solution at the
+    # fast corner (singular matrix at a medium element's gate)
+    guess = {"xdco.xnet.vsw": vdd, "xdco.xnet.xb": vdd - 0.1 * (vdd - vreg)}
+    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items()),
+            ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items())]
 
 
 def wave_nodes():
@@ -287,7 +292,7 @@ def frequency(waves, start):
 def run_oscillator(setup, bias, band, fine, start, step, stop=SEARCH_STOP):
     folder = setup.folder / "search" / f"b{band}_f{fine}"
     lines = oscillator(setup, band, fine, "paltick ring at fixed codes")
-    lines += start_lines(bias, *start)
+    lines += start_lines(bias, *start, setup.vdd)
     control = ["wrdata waves.txt v(tap) v(xdco.vreg) v(xdco.xring.vgnd)"]
     retried(setup, folder, lines, control, "search", step, stop)
     waves = read_table(folder / "waves.txt", stop)
@@ -391,7 +396,7 @@ def run_kicks(setup, bias, band, fine, start, period):
     kicks, stop = schedule(period)
     folder = setup.folder / "kicks"
     lines = oscillator(setup, band, fine, "paltick ring with charge kicks")
-    lines += kick_lines(kicks) + start_lines(bias, *start)
+    lines += kick_lines(kicks) + start_lines(bias, *start, setup.vdd)
     control = ["wrdata waves.txt " + " ".join(f"v({node})" for node in wave_nodes()) + " i(vip)"]
     text, cap = retried(setup, folder, lines, control, "kicks", period / STEPS_A_CYCLE, stop)
     found = re.search(r"^Transient timepoints = (\d+)", text, re.MULTILINE)
@@ -878,9 +883,9 @@ def injection_check(header, folder, record, node="n1", current=70e-6, step=5e-12
     times = np.arange(SETTLE, stop, step)
     lines = oscillator(setup, record["band"], record["fine"], "paltick ring with injected white current")
     lines += injection_lines(node, times, current * rng.standard_normal(len(times)))
-    lines += start_lines(bias, START_VREG, START_VGND)
+    lines += start_lines(bias, START_VREG, START_VGND, setup.vdd)
     quiet = oscillator(setup, record["band"], record["fine"], "paltick ring without injection")
-    quiet += start_lines(bias, START_VREG, START_VGND)
+    quiet += start_lines(bias, START_VREG, START_VGND, setup.vdd)
     edges = []
     for name, deck in (("inject", lines), ("quiet", quiet)):
         retried(setup, setup.folder / name, deck, ["wrdata waves.txt v(tap)"], name, period / STEPS_A_CYCLE, stop)

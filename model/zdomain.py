@@ -20,7 +20,14 @@ TDC_LINES = 16
 # typical corner: loop bench oscillator runs at band 12 near 3.0 GHz, and the TDC bench
 K_FINE_TYPICAL = 1.90e6
 T_LSB_TYPICAL = 7.56e-12
-FIRST_STEP_TYPICAL = 9.1e-12
+
+# nominal gains of the loop filter (rtl/dlf.sv), Q2.12 and Q0.16
+KP_NOMINAL, KI_NOMINAL = 1569, 537
+
+# typical corner as the loop bench ran it (runs/model-loop/final_loop_tt): measured tdc steps and lead
+# flip, fine step at the lock point, the word and the gain scale of the behavioural cold start
+HOLD = {"first_step": 6.94e-12, "first_step_early": 7.89e-12, "flip": 1.43e-12, "t_lsb": 7.46e-12,
+        "k_fine": 1.867e6, "preset": 49.25, "gain": 243}
 
 
 @dataclass(frozen=True)
@@ -360,10 +367,13 @@ def report(args):
 
 def hold(args):
     """Error held at the end of a tracking run that starts with the preset word on the lock code."""
-    kp, ki = from_fixed(args.kp_code, args.ki_code)
-    loop = Loop(kp, ki, args.n, args.f_ref * 1e6, args.k_fine * 1e6, args.t_lsb * 1e-12)
-    late = Quantiser.uniform(args.first_step * 1e-12, args.t_lsb * 1e-12).late
-    early = Quantiser.uniform((args.first_step_early or args.first_step) * 1e-12, args.t_lsb * 1e-12).late
+    kp_code = (KP_NOMINAL * args.gain + 128) >> 8
+    ki_code = (KI_NOMINAL * args.gain + 128) >> 8
+    kp, ki = from_fixed(kp_code, ki_code)
+    lsb = (args.t_lsb or HOLD["t_lsb"] * 1e12) * 1e-12
+    loop = Loop(kp, ki, args.n, args.f_ref * 1e6, (args.k_fine or HOLD["k_fine"] / 1e6) * 1e6, lsb)
+    late = Quantiser.uniform(args.first_step * 1e-12, lsb).late
+    early = Quantiser.uniform(args.first_step_early * 1e-12, lsb).late
     quantiser = Quantiser(late, early, args.flip * 1e-12)
     errors = simulate(loop, args.cycles, args.step * 1e-12, preset=args.preset, quantiser=quantiser)
     tail = errors[-args.tail:]
@@ -377,20 +387,21 @@ def main(argv=None):
                         help="print the error held over the last cycles of a tracking run instead of the gain tables")
     parser.add_argument("--n", type=int, default=12)
     parser.add_argument("--f-ref", type=float, default=250.0, help="MHz")
-    parser.add_argument("--k-fine", type=float, default=K_FINE_TYPICAL / 1e6, help="MHz per fine code")
-    parser.add_argument("--t-lsb", type=float, default=T_LSB_TYPICAL * 1e12, help="ps")
+    parser.add_argument("--k-fine", type=float, default=None, help="MHz per fine code (1.90, or 1.867 for --hold)")
+    parser.add_argument("--t-lsb", type=float, default=None, help="ps (7.56, or 7.46 for --hold)")
     parser.add_argument("--target", type=float, default=7.5, help="closed-loop bandwidth, MHz")
     parser.add_argument("--zero-ratio", type=float, default=6.0)
     parser.add_argument("--step", type=float, default=110.0, help="phase step, ps")
     parser.add_argument("--cycles", type=int, default=None, help="cycles simulated, 200 (tables) or 40 (--hold)")
-    parser.add_argument("--kp-code", type=int, default=1569, help="Kp in the filter's Q2.12, for --hold")
-    parser.add_argument("--ki-code", type=int, default=537, help="Ki in the filter's Q0.16, for --hold")
-    parser.add_argument("--first-step", type=float, default=FIRST_STEP_TYPICAL * 1e12,
-                        help="time error of the TDC's first step, ps, for --hold")
-    parser.add_argument("--first-step-early", type=float, default=None,
-                        help="the same for fb early, ps, for --hold (default: --first-step)")
-    parser.add_argument("--flip", type=float, default=0.0, help="time error at which lead flips, ps, for --hold")
-    parser.add_argument("--preset", type=float, default=48.0, help="preset word, also the lock code, for --hold")
+    parser.add_argument("--gain", type=int, default=HOLD["gain"], help="gain scale (Q4.8), for --hold")
+    parser.add_argument("--first-step", type=float, default=HOLD["first_step"] * 1e12,
+                        help="time error of the TDC's first step with fb late, ps, for --hold")
+    parser.add_argument("--first-step-early", type=float, default=HOLD["first_step_early"] * 1e12,
+                        help="the same with fb early, ps, for --hold")
+    parser.add_argument("--flip", type=float, default=HOLD["flip"] * 1e12,
+                        help="time error at which lead flips, ps, for --hold")
+    parser.add_argument("--preset", type=float, default=HOLD["preset"],
+                        help="preset word, also the lock code, for --hold")
     parser.add_argument("--tail", type=int, default=16, help="last cycles averaged, for --hold")
     args = parser.parse_args(argv)
     if args.hold:
@@ -398,6 +409,8 @@ def main(argv=None):
         hold(args)
     else:
         args.cycles = args.cycles or 200
+        args.k_fine = args.k_fine or K_FINE_TYPICAL / 1e6
+        args.t_lsb = args.t_lsb or T_LSB_TYPICAL * 1e12
         report(args)
 
 

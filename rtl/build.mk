@@ -1,5 +1,4 @@
 COSIM_DIR := build/cosim
-COSIM_SOURCES := rtl/dlf.sv rtl/dsm.sv rtl/paltick_core.sv rtl/paltick_cosim.sv
 LOGIC_SOURCES := $(shell cat rtl/logic.f)
 LOGIC_COSIM_SOURCES := $(LOGIC_SOURCES) rtl/paltick_logic_cosim.sv
 COSIM_FLAGS ?=
@@ -7,7 +6,7 @@ NGSPICE ?= ngspice
 
 .PHONY: cosim logic-reset FORCE
 
-cosim: $(COSIM_DIR)/paltick_cosim.so $(COSIM_DIR)/paltick_logic.so
+cosim: $(COSIM_DIR)/paltick_logic.so
 
 # extra verilator flags (for example -GKP=1500) are kept in a file so that a change rebuilds
 $(COSIM_DIR)/flags: FORCE
@@ -16,15 +15,6 @@ $(COSIM_DIR)/flags: FORCE
 
 # vlnggen names its output after the first .v argument and so writes .so for .sv
 # sources, which is why the library is found and renamed here
-$(COSIM_DIR)/paltick_cosim.so: $(COSIM_SOURCES) rtl/build.mk $(COSIM_DIR)/flags
-	rm -rf $(COSIM_DIR)/work $@
-	mkdir -p $(COSIM_DIR)/work
-	cd $(COSIM_DIR)/work && $(NGSPICE) vlnggen -- -j 1 --top-module paltick_cosim $(COSIM_FLAGS) \
-		$(abspath $(COSIM_SOURCES)) > ../build.log 2>&1
-	@library=$$(find $(COSIM_DIR)/work -maxdepth 1 -name '*.so' | head -n 1); \
-	if [ -z "$$library" ]; then tail -n 40 $(COSIM_DIR)/build.log; echo "vlnggen made no library"; exit 1; fi; \
-	mv "$$library" $@
-
 $(COSIM_DIR)/paltick_logic.so: $(LOGIC_COSIM_SOURCES) rtl/logic.f rtl/build.mk $(COSIM_DIR)/flags
 	rm -rf $(COSIM_DIR)/work_logic $@
 	mkdir -p $(COSIM_DIR)/work_logic

@@ -55,7 +55,7 @@ module kcal (
 
     localparam int KICKS = 32;
 
-    // kick reach, Q0.8 of the 8-code kick and its 0 to 7 code offsets
+    // kick reach in Q0.8, full reach being the 8-code kick with offsets of 0 to 7 codes
     localparam logic [12:0] REACH_FULL = 13'd256;
 
     typedef enum logic [4:0] {
@@ -125,7 +125,7 @@ module kcal (
     assign target_offset = $signed({2'd0, target}) - $signed({1'b0, count_low});
     assign magnitude = target_offset < 0 ? 14'(-target_offset) : 14'(target_offset);
 
-    // neighbour band of this side, and the counts, in 128-cycle units times 4, on both sides of its step
+    // neighbour of this side, and the counts on both sides of its step (4 x 128-cycle counts)
     assign upward = side == ABOVE || side == SECOND_ABOVE;
     assign last_side = stepped || side == SECOND_ABOVE;
     always_comb begin
@@ -169,10 +169,9 @@ module kcal (
     assign next_slot = slot + 5'd1;
     assign offset = {next_slot[1], next_slot[2], next_slot[3]};
 
-    // The kick and its offsets shrink with the first scale once the loop gain it predicts
-    // exceeds 1.5 times nominal, so that the kicks stay clear of tdc saturation. They are
-    // not shrunk further because a phase kick of one nominal kick (2.7 lsb) reads up to
-    // 13 % off at N = 8, and they do not grow because the fine range would not hold them.
+    // The kick and its offsets shrink with the first scale where it predicts a loop gain above
+    // 1.5 times nominal, so that the kicks stay clear of tdc saturation. They are not shrunk to
+    // the nominal phase kick of 2.7 lsb because that reads up to 13 % off at N = 8.
     assign reach_wanted = 13'(scale) + 13'(scale[11:1]);
     assign reach = reach_wanted > REACH_FULL ? 9'd256 : reach_wanted[8:0];
     assign kick_size = 5'((reach + 9'd16) >> 5);

@@ -81,6 +81,7 @@ module paltick_logic #(
     logic [4:0] band_select;
     logic [9:0] preset_select;
     logic [11:0] scale_select;
+    logic keep_lines;
     logic track;
     logic counting;
     logic locked_state;
@@ -200,6 +201,7 @@ module paltick_logic #(
         .ben(ben),
         .en(en),
         .oe(oe),
+        .keep_lines(keep_lines),
         .locked(locked),
         .state_code(state_code),
         .busy(busy),
@@ -320,17 +322,20 @@ module paltick_logic #(
     assign fine_kicked = $signed({2'b00, fine}) + 8'(kick);
     assign fine_next = fine_kicked < 0 ? 6'd0 : fine_kicked > 8'sd63 ? 6'd63 : 6'(fine_kicked);
 
+    // network lines, held while the gate closes
     always_ff @(posedge ref_clk) begin
-        if (reset) begin
-            fine_sent <= 6'd32;
-            f <= 63'((64'd1 << 32) - 64'd1);
-            c <= 3'b011;
-            m <= 7'd0;
-        end else begin
-            fine_sent <= fine_next;
-            for (int i = 0; i < 63; i++) f[i] <= fine_next > 6'(i);
-            for (int i = 0; i < 3; i++) c[i] <= band_select[4:3] > 2'(i);
-            for (int i = 0; i < 7; i++) m[i] <= band_select[2:0] > 3'(i);
+        if (!keep_lines) begin
+            if (reset) begin
+                fine_sent <= 6'd32;
+                f <= 63'((64'd1 << 32) - 64'd1);
+                c <= 3'b011;
+                m <= 7'd0;
+            end else begin
+                fine_sent <= fine_next;
+                for (int i = 0; i < 63; i++) f[i] <= fine_next > 6'(i);
+                for (int i = 0; i < 3; i++) c[i] <= band_select[4:3] > 2'(i);
+                for (int i = 0; i < 7; i++) m[i] <= band_select[2:0] > 3'(i);
+            end
         end
     end
 

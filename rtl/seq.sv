@@ -49,6 +49,7 @@ module seq (
     output logic        ben,
     output logic        en,
     output logic        oe,
+    output logic        keep_lines,
     output logic        locked,
     output logic [3:0]  state_code,
     output logic        busy,
@@ -81,6 +82,7 @@ module seq (
     logic en_request;
     logic [1:0] ben_delay;
     logic [1:0] en_delay;
+    logic oe_last;
     logic manual_run;
     logic tracking;
 
@@ -264,6 +266,13 @@ module seq (
 
     assign ben = ben_delay[1];
     assign en = en_delay[1];
+
+    // the lines keep their code at the first edge after oe falls and at the edge before en falls,
+    // because the gate passes ck for about 1 ns after oe falls and a faster code would shorten
+    // its last pulses
+    always_ff @(posedge clk) oe_last <= oe;
+
+    assign keep_lines = (oe_last && !oe) || (en_delay[0] && !en_request);
 
     // line sources for each state
     always_comb begin

@@ -4,13 +4,13 @@
 * input low-pass and coupling
 R1 tap p {10k*rfactor}                     $ with c1 and cc a pole near 2 ghz: x is never flat for long, even on the square tap of low bands
 C1 p vss {4f*cfactor}
-Cc p x {6f*cfactor}                        $ about 60 mv peak to peak at x at 3 ghz: the loop then cuts the ring's duty error 10 to 20 times
+Cc p x {6f*cfactor}                        $ about 60 mv peak to peak at x at 3 ghz: the loop then cuts the ring's duty error 8 to 15 times
 
 * averaging loop
 Rf ck x {100k*rfactor}                     $ holds the mean of x at the mean of ck and settles in three to six periods
 
 * first stage, 32 unit inverters in parallel
-* the units are separate devices so that the trip point averages 64 threshold shifts (2.5 mv sigma).
+* the units are separate devices so that the trip point averages 64 threshold shifts (2.2 mv sigma).
 * 24 of them have 2 nmos fins and 8 have 3, which puts the trip within 3 mv of vdd/2 at every corner.
 Np1u0 y1 x vdd vdd pmos_lvt l=40n nfin=1   $ lvt against rvt at 40 nm: centred trip and high gain
 Nn1u0 y1 x vss vss nmos_rvt l=40n nfin=2

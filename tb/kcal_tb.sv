@@ -178,8 +178,8 @@ module kcal_tb;
         refresh = 1'b0;
     endtask
 
-    // oscillator whose count step gives the first scale that a loop gain of estimate predicts,
-    // 256 * 0.3351 / estimate, at ratio n; the target lies at band 16, code 40
+    // oscillator whose count step at ratio n gives the first scale 256 * 0.3351 / estimate,
+    // with the target at band 16, code 40
     task automatic first_scale_for(input real estimate, input int n);
         fine_hz = 472431.0 * n * estimate;
         band_hz = 43.0 * fine_hz;

@@ -2,17 +2,19 @@ paltick logic through d_cosim, bit map, register port and frequency counter
 
 .param vdd=0.7
 
-* no tdc response (t all low, lead high), so the loop-gain calibration must fail after the counts.
+* no tdc response: t all low and lead alternating every cycle, as a loop dithering at zero, so the
+* loop holds and the loop-gain calibration fails after the counts.
 * RATIO 11 is written over the edge at 21 ns and CTRL 3 over the edge at 29 ns. STATUS is read
-* throughout, then BAND_NOW, COUNT_STEP and BAND_STEP from 6.60 us.
+* throughout, then BAND_NOW, COUNT_STEP and BAND_STEP from 6.80 us.
 vhi hi 0 {vdd}
 vlo lo 0 0
 vref ref 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+vlead lead 0 pulse(0 {vdd} 1n 20p 20p 3.98n 8n)
 vrst rst_n 0 pwl(0 0 10n 0 10.02n {vdd})
 vwe we 0 pwl(0 0 19n 0 19.02n {vdd} 23n {vdd} 23.02n 0 27n 0 27.02n {vdd} 31n {vdd} 31.02n 0)
-va0 a0 0 pwl(0 0 19n 0 19.02n {vdd} 23n {vdd} 23.02n 0 6.60u 0 6.6002u {vdd} 6.72u {vdd} 6.7202u 0)
-va1 a1 0 pwl(0 0 6.64u 0 6.6402u {vdd} 6.68u {vdd} 6.6802u 0)
-va2 a2 0 pwl(0 0 6.68u 0 6.6802u {vdd} 6.72u {vdd} 6.7202u 0)
+va0 a0 0 pwl(0 0 19n 0 19.02n {vdd} 23n {vdd} 23.02n 0 6.80u 0 6.8002u {vdd} 6.92u {vdd} 6.9202u 0)
+va1 a1 0 pwl(0 0 6.84u 0 6.8402u {vdd} 6.88u {vdd} 6.8802u 0)
+va2 a2 0 pwl(0 0 6.88u 0 6.8802u {vdd} 6.92u {vdd} 6.9202u 0)
 va3 a3 0 pwl(0 0 31n 0 31.02n {vdd})
 vw0 w0 0 pwl(0 0 19n 0 19.02n {vdd} 31n {vdd} 31.02n 0)
 vw1 w1 0 pwl(0 0 19n 0 19.02n {vdd} 31n {vdd} 31.02n 0)
@@ -20,7 +22,7 @@ vw2 w2 0 0
 vw3 w3 0 pwl(0 0 19n 0 19.02n {vdd} 23n {vdd} 23.02n 0)
 
 * input bridge, position k of the vector is din[k]; q0 and q1 come straight from the counter below
-ain [ ref rst_n lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi we a0 a1 a2 a3 w0 w1 w2 w3 lo
+ain [ ref rst_n lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lead we a0 a1 a2 a3 w0 w1 w2 w3 lo
 + lo lo lo lo lo lo lo lo lo lo lo ]
 + [ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d21 d22 d23 d24 d25 d26
 + d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 ] bridge_in
@@ -72,7 +74,7 @@ aq1 one q0b null null q1 q1n counter
 .model inverter d_inverter rise_delay=5p fall_delay=5p
 
 .control
-tran 0.5n 6.76u
+tran 0.5n 6.96u
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -34,6 +34,7 @@ module plant #(
     real stretch_ns = 0.0;
     real error_ns = 0.0;
     real frequency;
+    real half_period;
     realtime reference_edge;
     realtime feedback_edge = -1.0e6;
     logic ck = 1'b0;
@@ -69,9 +70,9 @@ module plant #(
             end
             frequency = dco_frequency();
             if (frequency < 1.0e8) frequency = 1.0e8;
-            #(0.5e9 / frequency + stretch_ns);
+            half_period = 0.5e9 / frequency + stretch_ns;
             stretch_ns = 0.0;
-            ck = ~ck;
+            #(half_period) ck = ~ck;
         end
     end
 
@@ -99,8 +100,9 @@ module plant #(
             t = '0;
             lead = 1'b0;
         end else begin
-            // with a blind spot the edge after the sample pairs with this reference edge
-            if (feedback_edge >= reference_edge - (blind_ns > 0.0 ? 2.1 : 2.0))
+            // with a blind spot a divider edge just after the sample pairs with the next reference
+            // edge and reads early at the next sample, as the edge opens that pair
+            if (feedback_edge >= reference_edge - (blind_ns > 0.0 ? 2.3 : 2.0))
                 theta = (feedback_edge - reference_edge) * 1.0e-9;
             else theta = 1.0e-9;
             error_ns = theta * 1.0e9;

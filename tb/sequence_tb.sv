@@ -46,8 +46,13 @@ module sequence_tb;
     real gain_expected;
     real error_at_lock;
     bit recording = 1'b0;
-    int bands_seen[$];
+    string bands_seen;
+    int band_last;
     int band_on_lines;
+    int oe_falls = 0;
+    int lines_moved = 0;
+    logic [72:0] lines_held;
+    realtime oe_fall_time;
 
     paltick_logic dut (
         .ref_clk(ref_clk),
@@ -94,23 +99,48 @@ module sequence_tb;
     always @(posedge ref_clk) begin
         #0.1;
         band_on_lines = 8 * ($countones(c)) + $countones(m);
-        if (recording && (bands_seen.size() == 0 || bands_seen[$] != band_on_lines))
-            bands_seen.push_back(band_on_lines);
+        if (recording && band_on_lines != band_last) bands_seen = {bands_seen, $sformatf(" %0d", band_on_lines)};
+        band_last = band_on_lines;
     end
 
-    function automatic string listed(input int values[$]);
-        string text = "";
-        foreach (values[i]) text = {text, $sformatf(" %0d", values[i])};
-        return text;
-    endfunction
+    // lines at every rising edge within two reference cycles of a fall of oe, until en falls
+    always @(negedge oe) begin
+        if (en === 1'b1) begin
+            oe_falls++;
+            oe_fall_time = $realtime;
+            #0.1 lines_held = {c, m, f};
+            forever begin
+                @(posedge ref_clk);
+                if ($realtime - oe_fall_time > 7.9) break;
+                #0.1;
+                if (en !== 1'b1) break;
+                if ({c, m, f} !== lines_held) lines_moved++;
+            end
+        end
+    end
 
-    // delay the ring so that the divider edges fall in the middle of the tdc blind spot
+    task automatic record_bands;
+        bands_seen = "";
+        band_last = -1;
+        recording = 1'b1;
+    endtask
+
+    // delay the ring so that the divider edges enter the tdc blind spot at the side away from
+    // their drift, where they stay longest
     task automatic place_in_blind_spot;
+        real first;
         real since;
+        real drift;
         @(posedge ref_clk);
         #2.5;
+        first = oscillator.feedback_edge - oscillator.reference_edge;
+        repeat (4) @(posedge ref_clk);
+        #2.5;
         since = oscillator.feedback_edge - oscillator.reference_edge;
-        oscillator.stretch_ns = 1.9 - oscillator.blind_ns / 2.0 - since;
+        drift = since - first;
+        if (drift > 2.0) drift = drift - 4.0;
+        if (drift < -2.0) drift = drift + 4.0;
+        oscillator.stretch_ns = 1.9 - (drift > 0.0 ? 0.8 : 0.2) * oscillator.blind_ns - since;
         while (oscillator.stretch_ns < 0.0) oscillator.stretch_ns = oscillator.stretch_ns + 4.0;
         while (oscillator.stretch_ns >= 4.0) oscillator.stretch_ns = oscillator.stretch_ns - 4.0;
     endtask
@@ -164,14 +194,13 @@ module sequence_tb;
         // cold start at N = 12, the target 3.0 GHz lies at band 14, fine word 51.0
         restart();
         counts = 0;
-        bands_seen.delete();
-        recording = 1'b1;
+        record_bands();
         write(CTRL, ENABLE | RELOCK);
         wait_lock(5000, cycles);
         recording = 1'b0;
-        $display("cold start N = 12: %0d cycles, %0d counts, bands%s", cycles, counts, listed(bands_seen));
+        $display("cold start N = 12: %0d cycles, %0d counts, bands%s", cycles, counts, bands_seen);
         check("bands on the lines: search, then band 14 and its neighbours",
-              listed(bands_seen) == " 16 8 12 14 15 14 13 15 12 16 14");
+              bands_seen == " 16 8 12 14 15 14 13 15 12 16 14");
         check("locks at N = 12", locked && oe);
         check("cold start within 10 us", cycles < 2500);
         read(BAND_NOW, value);
@@ -207,8 +236,7 @@ module sequence_tb;
         check("ratio_refused clears", (value & 16'h0010) == 0);
 
         // ratio change to N = 8, oe drops before p moves
-        bands_seen.delete();
-        recording = 1'b1;
+        record_bands();
         write(RATIO, 16'd8);
         @(posedge ref_clk);
         #0.1 check("oe low one edge after a ratio write", !oe && !locked);
@@ -219,8 +247,8 @@ module sequence_tb;
         counts = 0;
         wait_lock(5000, cycles);
         recording = 1'b0;
-        $display("relock N = 8: %0d cycles, %0d counts, bands%s", cycles, counts, listed(bands_seen));
-        check("bands on the lines after a ratio change", listed(bands_seen) == " 14 16 8 4 2 3 2 4 1 5 3");
+        $display("relock N = 8: %0d cycles, %0d counts, bands%s", cycles, counts, bands_seen);
+        check("bands on the lines after a ratio change", bands_seen == " 14 16 8 4 2 3 2 4 1 5 3");
         check("locks at N = 8", locked && oe);
         read(BAND_NOW, value);
         check("band 3 at N = 8", value == 3);
@@ -335,7 +363,7 @@ module sequence_tb;
         check("stopped and idle", value == 16'h0000 && !en && !ben && !qen);
 
         // a divider edge in the tdc blind spot at the start of acquisition is no hold
-        oscillator.blind_ns = 0.111;
+        oscillator.blind_ns = 0.173;
         restart();
         write(CTRL, ENABLE | RELOCK);
         while (dut.sequencer.state != 4'd5) @(posedge ref_clk);
@@ -355,6 +383,7 @@ module sequence_tb;
         write(GAIN, 16'd232);
         write(CTRL, ENABLE | RELOCK | MANUAL);
         @(posedge en);
+        repeat (3) @(posedge ref_clk);
         place_in_blind_spot();
         wait_lock(3000, cycles);
         error_at_lock = oscillator.error_ns;
@@ -383,6 +412,9 @@ module sequence_tb;
         read(STATUS, value);
         check("cal_fail reported", (value & 16'h0004) != 0 && !oe);
         oscillator.fine_hz = 2.1e6;
+
+        $display("oe fell %0d times with the ring running, the lines moved at %0d edges", oe_falls, lines_moved);
+        check("lines keep their code while the gate closes", oe_falls >= 8 && lines_moved == 0);
 
         $display("sequence_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "sequence_tb failed");

@@ -179,9 +179,10 @@ def test_schedule_follows_the_sequencer(schedule):
     assert [high for _, high in oe[:2 * gate.PHASES]] == [True, False] * gate.PHASES
     assert schedule.en[0][0] - schedule.ben[0][0] == pytest.approx(gate.BIAS_CYCLES * gate.REF_PERIOD)
     assert oe[0][0] - schedule.en[0][0] == pytest.approx(gate.REF_PERIOD)
-    # the fault drops en with oe high; the reset drops oe two reference cycles before en
+    # the fault drops en with oe high; the reset drops oe one reference cycle before en, ben and the lines
     assert schedule.en[1] == (schedule.stopped[0], False) and oe[-4][1] and oe[-4][0] < schedule.en[1][0]
-    assert schedule.en[3][0] - oe[-1][0] == pytest.approx(2 * gate.REF_PERIOD)
+    assert schedule.en[3][0] - oe[-1][0] == pytest.approx(gate.REF_PERIOD)
+    assert schedule.ben[1] == (schedule.en[3][0], False) and schedule.line_reset == schedule.en[3][0]
     steps = np.diff([t for t, _ in oe[:2 * gate.PHASES]]) / PERIOD
     assert np.allclose(steps, gate.SPACING + gate.PHASE_STEP)
 
@@ -303,14 +304,28 @@ def test_unknown_corner_fails(monkeypatch, tmp_path):
 
 
 def test_reset_returns_the_lines_to_band_16(schedule):
-    deck = gate.main_deck(["* models"], 12, 47, schedule)
+    split = schedule.en[0][0] - gate.EN_LEAD
+    deck = gate.part_deck(["* models"], 12, 47, schedule, split, schedule.stop, {"v(vbn)": 0.45})
     switched = sorted(line.split()[0][1:] for line in deck.splitlines()
                       if line.startswith(("Vc", "Vm", "Vf")))
     expected = ["c1"] + [f"m{k}" for k in range(4)] + [f"f{k}" for k in range(32, 47)]
     assert switched == sorted(expected)
     c1 = next(line for line in deck.splitlines() if line.startswith("Vc1 "))
-    assert f"{schedule.reset:.12g} 0 {schedule.reset + gate.EDGE:.12g} {{vdd}}" in c1
-    assert "Rf31 vdd f31" in deck and "Rf47 0 f47" in deck and "Rc0 vdd c0" in deck
+    reset = schedule.line_reset - split
+    assert f"pwl(0 0 {reset:.12g} 0 {reset + gate.EDGE:.12g} {{vdd}}" in c1
+    assert "Rf31 vdd f31 {1k*rfactor}" in deck and "Rf47 0 f47" in deck and "Rc0 vdd c0" in deck
+    assert "Ren ens en {100*rfactor}" in deck and "Roe oes oe {1k*rfactor}" in deck
+    assert "Vdd vdd 0 {vdd}" in deck and ".ic v(vbn)=0.45" in deck and "tran 2p" in deck
+
+
+def test_bias_start_keeps_the_ring_stopped(schedule):
+    split = schedule.en[0][0] - gate.EN_LEAD
+    deck = gate.part_deck(["* models"], 12, 47, schedule, 0.0, split)
+    assert not any(line.startswith(("Vc", "Vm", "Vf")) for line in deck.splitlines())
+    assert "Ven ens 0 pwl(0 0 " in deck and f"pwl(0 0 {schedule.ben[0][0]:.12g} 0" in deck
+    en = next(line for line in deck.splitlines() if line.startswith("Ven "))
+    assert "{vdd}" not in en and "tran 20p" in deck and "pwl(0 0 5e-10 {vdd})" in deck
+    assert "write state.raw" in deck and ".ic" not in deck
 
 
 def test_netlist_without_the_gate_fails(monkeypatch, tmp_path):
@@ -326,3 +341,54 @@ def test_netlist_without_the_gate_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_RATIO", "8")
     with pytest.raises(gate.BenchError, match="N = 12"):
         gate.setup(gate.arguments([]))
+
+
+def test_runs_join_where_en_rises(monkeypatch, schedule, tmp_path):
+    split = schedule.en[0][0] - gate.EN_LEAD
+    tables = []
+
+    def fake(folder, name, deck, stop, names=gate.VECTORS, timeout=gate.TIMEOUT):
+        time = np.linspace(0.0, stop, 5)
+        start = 0.45 if name == "start" else tables[0]
+        table = {"time": time, **{vector: np.full(5, start) for vector in gate.VECTORS}}
+        if name == "start":
+            table["v(vbn)"] = np.linspace(0.40, 0.45, 5)
+            (folder / "state.raw").write_text("")
+        return table, 1.0
+
+    monkeypatch.setattr(gate, "run", fake)
+    monkeypatch.setattr(gate, "read_state", lambda path: {"v(vbn)": 0.45})
+    tables.append(0.45)
+    waves, first, second = gate.main_run(tmp_path, [], 12, 47, schedule)
+    assert waves["time"][4] == pytest.approx(split) and waves["time"][-1] == pytest.approx(schedule.stop)
+    assert np.all(np.diff(waves["time"]) > 0) and len(waves["time"]) == 9
+    tables[0] = 0.452
+    with pytest.raises(gate.BenchError, match="second run"):
+        gate.main_run(tmp_path, [], 12, 47, schedule)
+
+
+def raw_file(path, names, rows, flags="real"):
+    header = (f"Title: * deck\nFlags: {flags}\nNo. Variables: {len(names)}\nNo. Points: {len(rows)}\n"
+              "Variables:\n" + "".join(f"\t{k}\t{name}\tvoltage\n" for k, name in enumerate(names)) + "Binary:\n")
+    path.write_bytes(header.encode() + np.array(rows, dtype=np.float64).tobytes())
+    return path
+
+
+def test_state_is_the_last_point(tmp_path):
+    names = ["time", "v(vbn)", "v(n.xbias.nn1#di)", "i(vdd)"]
+    path = raw_file(tmp_path / "a.raw", names, [[0, 0.1, 0.2, -1e-6], [1e-9, 0.45, 0.7, -2e-6]])
+    assert gate.read_state(path) == {"v(vbn)": 0.45, "v(n.xbias.nn1#di)": 0.7}
+
+
+def test_broken_state_fails(tmp_path):
+    names = ["time", "v(vbn)"]
+    with pytest.raises(gate.BenchError, match="missing"):
+        gate.read_state(tmp_path / "none.raw")
+    path = raw_file(tmp_path / "b.raw", names, [[0, 0.1], [1e-9, 0.45]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(gate.BenchError, match="bytes"):
+        gate.read_state(path)
+    with pytest.raises(gate.BenchError, match="not a real"):
+        gate.read_state(raw_file(tmp_path / "c.raw", names, [[0, 0.1]], flags="complex"))
+    with pytest.raises(gate.BenchError, match="finite"):
+        gate.read_state(raw_file(tmp_path / "d.raw", names, [[0, float("nan")]]))

@@ -99,14 +99,6 @@ def test_missing_column():
         measure.read_wave(CASES / "loop_lock.txt", ["v(ck)"])
 
 
-def test_mean_frequency():
-    time = np.arange(0, 20001) * 1e-12
-    value = 0.35 + 0.35 * np.sin(2 * np.pi * 3e9 * time)
-    whole, first, second = measure.mean_frequency(time, value, 0.35, 1e-9)
-    assert whole == pytest.approx(3e9, rel=1e-5)
-    assert first == pytest.approx(second, rel=1e-5)
-
-
 def test_drift_is_the_slope_of_the_last_cycles():
     errors = [90.0, 40.0, 10.0] + [5.0 + 0.5 * k for k in range(10)]
     assert measure.drift(errors) == pytest.approx(0.5)

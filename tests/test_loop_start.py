@@ -24,11 +24,35 @@ def test_tracking_edge_finds_the_pfd_idle_and_the_lag(offset):
     fast = fast_edges()
     fb = fast[-1] + offset + PERIOD * np.arange(-4, 4)
     fb = fb[fb > fast[0]]
-    chosen = track.tracking_edge(fast, fb, fast[-1])
+    if np.any((fb > fast[-1] - track.GUARD) & (fb <= fast[-1])):
+        with pytest.raises(measure.MeasureError):
+            track.tracking_edge(fast, fb)
+        return
+    chosen = track.tracking_edge(fast, fb)
     following = fb[fb > chosen][0]
     assert following - chosen == pytest.approx(track.TARGET_LAG)
     assert track.pfd_state(fast, fb, chosen) == "idle"
     assert chosen > fast[-1]
+
+
+@pytest.mark.parametrize("offset", np.linspace(-0.29, 0.0, 7) * 1e-9)
+def test_last_fast_edge_moves_clear_of_a_divider_edge(offset):
+    schedule = track.manual_schedule(12, 512, 256, cycles=0)
+    en, nominal = schedule.edges[track.EN_EDGE], schedule.edges[track.TRACK_EDGE - 1]
+    fb = nominal + offset + PERIOD * np.arange(0, 4)
+    last = track.last_fast_edge(fb, en, nominal)
+    assert last == pytest.approx(fb[0] - track.CLEARANCE)
+    fast = np.array(track.manual_schedule(12, 512, 256, last_fast=last, cycles=0).edges[:track.TRACK_EDGE])
+    assert fast[-1] == pytest.approx(last)
+    assert np.all(np.diff(fast) > 0)
+    chosen = track.tracking_edge(fast, fb)
+    assert fb[fb > chosen][0] - chosen == pytest.approx(track.TARGET_LAG)
+
+
+def test_last_fast_edge_stays_when_clear():
+    schedule = track.manual_schedule(12, 512, 256, cycles=0)
+    en, nominal = schedule.edges[track.EN_EDGE], schedule.edges[track.TRACK_EDGE - 1]
+    assert track.last_fast_edge(nominal + 0.05e-9 + PERIOD * np.arange(3), en, nominal) == nominal
 
 
 def test_pfd_state_follows_the_edges():
@@ -41,7 +65,7 @@ def test_pfd_state_follows_the_edges():
 
 def test_no_divider_edge_fails():
     with pytest.raises(measure.MeasureError):
-        track.tracking_edge(fast_edges(), np.array([]), fast_edges()[-1])
+        track.tracking_edge(fast_edges(), np.array([]))
 
 
 def test_manual_schedule_writes_the_calibrated_state():
@@ -54,6 +78,9 @@ def test_manual_schedule_writes_the_calibrated_state():
     assert edges[track.TRACK_EDGE] == pytest.approx(20e-9)
     assert np.diff(edges[track.TRACK_EDGE:]) == pytest.approx(PERIOD)
     assert np.diff(edges[:track.TRACK_EDGE]) == pytest.approx(track.FAST_PERIOD)
+    moved = track.manual_schedule(band=13, word=698, gain=301, track_time=20e-9,
+                                  last_fast=edges[track.TRACK_EDGE - 1] - 0.3e-9).edges
+    assert moved[:track.EN_EDGE + 1] == pytest.approx(list(edges[:track.EN_EDGE + 1]))
     with pytest.raises(ValueError):
         track.manual_schedule(13, 698, 301, track_time=edges[track.TRACK_EDGE - 1])
 
@@ -74,6 +101,38 @@ def test_tracking_edge_allows_for_the_reference_buffer():
     fast = fast_edges()
     fb = fast[-1] + 1.3e-9 + PERIOD * np.arange(0, 3)
     delay = 8e-12
-    chosen = track.tracking_edge(fast + delay, fb, fast[-1], delay)
+    chosen = track.tracking_edge(fast, fb, delay)
     following = fb[fb > chosen + delay][0]
     assert following - (chosen + delay) == pytest.approx(track.TARGET_LAG)
+
+
+def test_register_rows_carry_the_writes(tmp_path):
+    schedule = track.manual_schedule(band=13, word=698, gain=301, track_time=20e-9)
+    deck.register_source(schedule, tmp_path)
+    rows = [line.split() for line in (tmp_path / "registers.txt").read_text().splitlines()]
+    times = np.array([float(row[0]) for row in rows])
+    found = {}
+    for index, (address, data) in schedule.writes.items():
+        row = rows[int(np.searchsorted(times, schedule.edges[index], side="right")) - 1]
+        levels = [int(field[0]) for field in row[1:]]
+        assert levels[0] == 1 and levels[2] == 1
+        found[index] = (sum(bit << k for k, bit in enumerate(levels[3:7])),
+                        sum(bit << k for k, bit in enumerate(levels[7:23])))
+    assert found == schedule.writes
+
+
+def test_decks_bridge_each_line_once(tmp_path):
+    schedule = track.manual_schedule(band=13, word=698, gain=301, track_time=20e-9)
+    header = tmp_path / "header.spice"
+    header.write_text("")
+    transistors = deck.loop_deck(deck.Setup(header=header), schedule, tmp_path / "t", 30e-9)
+    lines = transistors.splitlines()
+    assert sum(line.startswith("aout") for line in lines) == len(deck.LOGIC_OUT)
+    assert any(line.startswith("abenhold [lben dhold]") for line in lines)
+    assert any(line.startswith("xpll vdd 0 ref ben en") for line in lines)
+    behavioural = deck.loop_deck(deck.Setup(header=header, models=frozenset(deck.BLOCKS)), schedule,
+                                 tmp_path / "b", 30e-9)
+    assert "aout" not in behavioural and "xpll" not in behavioural
+    assert all(line in behavioural for line in deck.BEHAVIOURAL_TOP)
+    with pytest.raises(ValueError):
+        deck.loop_deck(deck.Setup(header=header, models=frozenset({"bdco"})), schedule, tmp_path / "m", 30e-9)

@@ -13,8 +13,6 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import zdomain  # noqa: E402
 
-CORE = ["rtl/dlf.sv", "rtl/dsm.sv", "rtl/paltick_core.sv"]
-WRAPPER = "rtl/paltick_cosim.sv"
 LOGIC = (ROOT / "rtl/logic.f").read_text().split()
 LOGIC_WRAPPER = "rtl/paltick_logic_cosim.sv"
 FILTER = ["rtl/dlf.sv", "rtl/dsm.sv"]
@@ -32,7 +30,7 @@ def chosen_codes():
     return zdomain.to_fixed(loop.kp, loop.ki)
 
 
-def compile_bench(tmp_path, benches, top, sources=CORE, defines=()):
+def compile_bench(tmp_path, benches, top, sources, defines=()):
     binary = tmp_path / top
     files = [str(ROOT / name) for name in [*benches, *sources]]
     compiled = subprocess.run([tool("iverilog"), "-g2012", "-o", str(binary), *defines, *files],
@@ -41,7 +39,7 @@ def compile_bench(tmp_path, benches, top, sources=CORE, defines=()):
     return binary
 
 
-def run_bench(tmp_path, benches, top, sources=CORE, defines=(), plusargs=(), timeout=300):
+def run_bench(tmp_path, benches, top, sources, defines=(), plusargs=(), timeout=300):
     binary = compile_bench(tmp_path, benches, top, sources, defines)
     result = subprocess.run([tool("vvp"), "-n", str(binary), *plusargs],
                             capture_output=True, text=True, timeout=timeout)
@@ -54,10 +52,6 @@ def run_bench(tmp_path, benches, top, sources=CORE, defines=(), plusargs=(), tim
 
 def test_filter_and_modulator_bench(tmp_path):
     assert run_bench(tmp_path, ["tb/dlf_dsm_tb.sv"], "dlf_dsm_tb", FILTER) >= 110
-
-
-def test_core_bench(tmp_path):
-    assert run_bench(tmp_path, ["tb/core_tb.sv"], "core_tb") >= 90
 
 
 def vectors(kp_code, ki_code, cycles, seed, scales=(256,)):
@@ -91,22 +85,21 @@ def vectors(kp_code, ki_code, cycles, seed, scales=(256,)):
     return "\n".join(rows) + "\n"
 
 
-@pytest.mark.parametrize("scale", [1.0, 4.0, 0.25], ids=["chosen", "four_times", "quarter"])
-def test_core_matches_model(tmp_path, scale):
-    gains = tuple(round(scale * code) for code in chosen_codes())
-    path = tmp_path / "vectors.txt"
-    path.write_text(vectors(*gains, cycles=3000, seed=11))
-    parameters = [f"-Pcore_vectors_tb.KP={gains[0]}", f"-Pcore_vectors_tb.KI={gains[1]}"]
-    passed = run_bench(tmp_path, ["tb/core_vectors_tb.sv"], "core_vectors_tb", CORE, parameters,
-                       [f"+vectors={path}"])
-    assert passed == 3000
-
-
 def test_scaled_filter_matches_model(tmp_path):
     path = tmp_path / "vectors.txt"
     path.write_text(vectors(*chosen_codes(), cycles=4000, seed=5, scales=(47, 64, 200, 256, 333, 700, 1024, 4095)))
     assert run_bench(tmp_path, ["tb/dlf_vectors_tb.sv"], "dlf_vectors_tb", FILTER,
                      plusargs=[f"+vectors={path}"]) == 4000
+
+
+@pytest.mark.parametrize("scale", [4.0, 0.25], ids=["four_times", "quarter"])
+def test_filter_with_other_gains_matches_model(tmp_path, scale):
+    gains = tuple(round(scale * code) for code in chosen_codes())
+    path = tmp_path / "vectors.txt"
+    path.write_text(vectors(*gains, cycles=3000, seed=11, scales=(64, 256, 1024)))
+    parameters = [f"-Pdlf_vectors_tb.KP={gains[0]}", f"-Pdlf_vectors_tb.KI={gains[1]}"]
+    assert run_bench(tmp_path, ["tb/dlf_vectors_tb.sv"], "dlf_vectors_tb", FILTER, parameters,
+                     [f"+vectors={path}"]) == 3000
 
 
 def test_vectors_reach_both_rails():
@@ -136,20 +129,17 @@ def test_model_scale_acts_one_edge_late():
     assert logic.step(4, True)[0] - first > 4 * (second - first) - 2
 
 
-@pytest.mark.parametrize("bench,top,fields", [("tb/core_vectors_tb.sv", "core_vectors_tb", 7),
-                                              ("tb/dlf_vectors_tb.sv", "dlf_vectors_tb", 8)])
 @pytest.mark.parametrize("text", ["short", "letter", "empty", None], ids=["short", "letter", "empty", "missing"])
-def test_vector_bench_rejects_a_garbled_file(tmp_path, bench, top, fields, text):
+def test_vector_bench_rejects_a_garbled_file(tmp_path, text):
     path = tmp_path / "vectors.txt"
-    row = ["0", "1", "3", "1", "520", "523", "32"] if fields == 7 else ["0", "1", "3", "1", "520", "256", "523", "32"]
+    row = ["0", "1", "3", "1", "520", "256", "523", "32"]
     if text == "short":
         path.write_text(" ".join(row[:-1]) + "\n")
     elif text == "letter":
         path.write_text(" ".join(row[:3] + ["q"] + row[4:]) + "\n")
     elif text == "empty":
         path.write_text("")
-    sources = CORE if fields == 7 else FILTER
-    binary = compile_bench(tmp_path, [bench], top, sources)
+    binary = compile_bench(tmp_path, ["tb/dlf_vectors_tb.sv"], "dlf_vectors_tb", FILTER)
     result = subprocess.run([tool("vvp"), "-n", str(binary), f"+vectors={path}"],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0 and " 0 failed" not in result.stdout
@@ -157,8 +147,7 @@ def test_vector_bench_rejects_a_garbled_file(tmp_path, bench, top, fields, text)
 
 def test_default_gains_are_the_chosen_ones():
     expected = chosen_codes()
-    for name in ["rtl/dlf.sv", "rtl/paltick_core.sv", WRAPPER, "rtl/paltick_logic.sv", LOGIC_WRAPPER,
-                 "tb/core_vectors_tb.sv", "tb/dlf_vectors_tb.sv"]:
+    for name in ["rtl/dlf.sv", "rtl/paltick_logic.sv", LOGIC_WRAPPER, "tb/dlf_vectors_tb.sv"]:
         text = (ROOT / name).read_text()
         found = [re.search(rf"parameter int {gain} = (\d+)", text) for gain in ("KP", "KI")]
         assert all(found), f"no KP or KI default in {name}"
@@ -167,8 +156,8 @@ def test_default_gains_are_the_chosen_ones():
 
 @pytest.mark.parametrize("bench,top,sources,least", [
     ("tb/band_tb.sv", "band_tb", ["rtl/band.sv"], 900),
-    ("tb/kcal_tb.sv", "kcal_tb", ["rtl/kcal.sv", "rtl/divide.sv"], 55),
-    ("tb/lock_tb.sv", "lock_tb", ["rtl/lock.sv"], 21),
+    ("tb/kcal_tb.sv", "kcal_tb", ["rtl/kcal.sv", "rtl/divide.sv"], 71),
+    ("tb/lock_tb.sv", "lock_tb", ["rtl/lock.sv"], 28),
     ("tb/regs_tb.sv", "regs_tb", ["rtl/regs.sv"], 61),
     ("tb/fmeter_tb.sv", "fmeter_tb", ["rtl/fmeter.sv", "rtl/qcount.sv"], 183),
 ], ids=["band", "kcal", "lock", "regs", "fmeter"])
@@ -177,7 +166,11 @@ def test_unit_bench(tmp_path, bench, top, sources, least):
 
 
 def test_sequence_bench(tmp_path):
-    assert run_bench(tmp_path, ["tb/sequence_tb.sv", "tb/plant.sv"], "sequence_tb", LOGIC, timeout=900) >= 45
+    assert run_bench(tmp_path, ["tb/sequence_tb.sv", "tb/plant.sv"], "sequence_tb", LOGIC, timeout=900) >= 51
+
+
+def test_line_hold_bench(tmp_path):
+    assert run_bench(tmp_path, ["tb/line_hold_tb.sv", "tb/plant.sv"], "line_hold_tb", LOGIC, timeout=300) >= 23
 
 
 def corner_run(tmp_path, ratio, fine_hz, lsb_s):
@@ -227,12 +220,9 @@ def test_reset_test_runs_on_the_logic():
     assert len(re.findall(r"^unknown_outputs = \d+$", result.stdout, re.MULTILINE)) == 1, result.stdout
 
 
-@pytest.mark.parametrize("top,sources", [("paltick_cosim", [*CORE, WRAPPER]),
-                                         ("paltick_logic_cosim", [*LOGIC, LOGIC_WRAPPER])],
-                         ids=["core", "logic"])
-def test_lint(top, sources):
-    files = [str(ROOT / source) for source in sources]
-    result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top, *files],
+def test_lint():
+    files = [str(ROOT / source) for source in [*LOGIC, LOGIC_WRAPPER]]
+    result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "paltick_logic_cosim", *files],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
 
@@ -265,51 +255,9 @@ def run_deck(deck, output, stop):
     return {name: index for index, name in enumerate(names)}, data[:, 0], data > 0.35
 
 
-def test_cosim_deck():
-    build_cosim()
-    column, time, high = run_deck("tb/cosim_smoke.cir", "build/cosim/smoke.txt", 239.9e-9)
-
-    def sample(moment, name):
-        return bool(high[np.searchsorted(time, moment), column[name]])
-
-    def code(moment, prefix, width):
-        return sum(sample(moment, f"{prefix}{i}") << i for i in range(width))
-
-    def lines(moment):
-        return sum(sample(moment, f"f{i}") for i in range(63))
-
-    # band 22 (10110, so a reversed field shows) and ratio 12 are constant
-    for moment in (3e-9, 120e-9, 239e-9):
-        assert code(moment, "c", 3) == 0b011
-        assert code(moment, "m", 7) == 0b0111111
-        assert code(moment, "p", 3) == 4
-        assert not sample(moment, "qen")
-
-    # enable rises at 52 ns
-    assert not sample(50e-9, "en") and not sample(50e-9, "oe")
-    assert sample(54e-9, "en") and sample(54e-9, "oe")
-
-    # reset to 10 ns, track from 84 ns, lead low from 164 ns; codes load 1 ns after each rising edge
-    edges = [1e-9 + 4e-9 * k + 1e-9 for k in range(60)]
-    codes = [lines(moment) for moment in edges]
-    assert codes[:3] == [32, 32, 32]
-    assert sum(codes[4:20]) == 520
-    assert codes[21] - codes[20] >= 3
-    assert codes[41] >= codes[21] + 1
-    assert codes[42] <= codes[41] - 6
-    assert codes[-1] < codes[42]
-
-    # every change of f follows a rising reference edge within 100 ps
-    changes = np.nonzero(np.any(np.diff(high[:, [column[f"f{i}"] for i in range(63)]], axis=0), axis=1))[0]
-    assert changes.size >= 30
-    for index in changes:
-        since_edge = (time[index + 1] - 1e-9) % 4e-9
-        assert since_edge < 100e-12, f"f changed at {time[index + 1]}"
-
-
 def test_logic_cosim_deck():
     build_cosim()
-    column, time, high = run_deck("tb/logic_smoke.cir", "build/cosim/logic_smoke.txt", 6.75e-6)
+    column, time, high = run_deck("tb/logic_smoke.cir", "build/cosim/logic_smoke.txt", 6.95e-6)
 
     def value(moment, prefix, width):
         index = np.searchsorted(time, moment)
@@ -323,29 +271,29 @@ def test_logic_cosim_deck():
     assert value(34e-9, "p", 3) == 3
 
     # sequencer states in STATUS[11:8], bias 16 cycles ahead of en
-    states = [value(moment, "r", 16) >> 8 & 15 for moment in np.arange(34e-9, 6.59e-6, 1e-9)]
+    states = [value(moment, "r", 16) >> 8 & 15 for moment in np.arange(34e-9, 6.79e-6, 1e-9)]
     order = [state for k, state in enumerate(states) if k == 0 or state != states[k - 1]]
     assert order == [0, 1, 2, 3, 4, 5, 6, 10], order
     ben_rise = time[np.argmax(high[:, column["ben"]])]
     en_rise = time[np.argmax(high[:, column["en"]])]
     assert abs(en_rise - ben_rise - 64e-9) < 1e-9
 
-    # nine counts: five of 64 cycles, two of 256 and two of 128
+    # eleven counts: five of 64 cycles, two of 256 and four of 128
     qen = high[:, column["qen_a"]].astype(int)
     rises, falls = np.nonzero(np.diff(qen) == 1)[0], np.nonzero(np.diff(qen) == -1)[0]
     widths = np.round((time[falls + 1] - time[rises + 1]) / 4e-9).astype(int).tolist()
-    assert widths == [64] * 5 + [256] * 2 + [128] * 2, widths
+    assert widths == [64] * 5 + [256] * 2 + [128] * 4, widths
 
     # band 12 (01100) at N = 11, on the lines and in BAND_NOW
-    assert value(6.5e-6, "c", 3) == 0b001 and value(6.5e-6, "m", 7) == 0b0001111
-    assert value(6.63e-6, "r", 16) == 12
+    assert value(6.7e-6, "c", 3) == 0b001 and value(6.7e-6, "m", 7) == 0b0001111
+    assert value(6.83e-6, "r", 16) == 12
 
     # 32 fine codes of 2.1 MHz over 1.024 us, bands 43 codes apart
-    assert value(6.67e-6, "r", 16) in (68, 69)
-    steps = value(6.71e-6, "r", 16)
+    assert value(6.87e-6, "r", 16) in (68, 69)
+    steps = value(6.91e-6, "r", 16)
     assert 168 <= steps & 255 <= 176 and 168 <= steps >> 8 <= 176
 
     # no tdc, so the loop-gain calibration fails, and the output never turns on
-    assert value(6.75e-6, "r", 16) == 0x0A04
-    assert not level(6.7e-6, "en") and not level(6.7e-6, "ben")
+    assert value(6.95e-6, "r", 16) == 0x0A04
+    assert not level(6.9e-6, "en") and not level(6.9e-6, "ben")
     assert not np.any(high[:, column["oe"]]) and not np.any(high[:, column["locked"]])

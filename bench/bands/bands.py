@@ -318,7 +318,7 @@ def band_figures(freq):
 
 def tune(bench, freq, target):
     """Band and fine word (with fraction) that put the oscillator on target."""
-    band, estimate = tuning.band_for(freq, target)
+    band, _ = tuning.band_for(freq, target)
     curve = {code: freq[(band, code)] for b, code in freq if b == band}
     for _ in range(RUNS):
         code = tuning.next_code(curve, target)

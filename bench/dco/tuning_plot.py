@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", type=Path)
-    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "tuning_tt.png")
+    parser.add_argument("--out", type=Path, default=ROOT / "runs" / "dco" / "tuning.png")
     parser.add_argument("--title", default="bdco at tt_0p70v_25c, schematic")
     args = parser.parse_args(argv)
     data = json.loads(args.table.read_text())

@@ -32,9 +32,14 @@ SPACING = 4
 PHASE_STEP = 1 / 30
 FAULT_CYCLES = 6.5
 RUN_CYCLES = 8
+RESET_CYCLES = 1
 TAIL = 3e-9
 EDGE = 20e-12
 RESET_CODE = (16, 32)
+
+# a logic output leaves through about 1k, and en, which drives the ring's 4680-fin enable device,
+# through a strong buffer
+DRIVE = {"en": "100"}
 
 # tuning runs start from the bias operating point with vreg near its running level
 TUNE_SETTLE = 4.5e-9
@@ -46,7 +51,12 @@ BAND_CODES = 43
 # first guesses of band, fine code and MHz a code at 3.0 GHz; the runs correct them
 START = {"tt": (12, 49, 1.9), "ss": (20, 26, 1.05), "ff": (8, 40, 2.86)}
 
-MAX_STEP = "10p"
+# a fixed 2 ps step wherever the ring runs. With truncation error control and a 10 ps cap the ring
+# took 7 to 10 ps steps at the fast corner, and the run stopped with a time step too small.
+STEP = "2p"
+QUIET_STEP = "20p"
+EN_LEAD = 0.2e-9
+JOIN_TOLERANCE = 1e-3
 TIMEOUT = 1500
 TUNE_TIMEOUT = 300
 
@@ -144,30 +154,39 @@ def code_levels(band, fine):
     return high
 
 
-def codes(band, fine, changes=(), stop=None):
-    """Network lines from the logic: band and fine from the start, then (time, band, fine) changes."""
-    start = code_levels(band, fine)
+def codes(band, fine, changes, start, stop):
+    """Network lines over [start, stop): band and fine, then (time, band, fine) changes."""
+    first = code_levels(band, fine)
     later = [(time, code_levels(b, f)) for time, b, f in changes]
     lines = []
-    for line, on in start.items():
-        edges = [(time, high[line]) for time, high in later]
-        if all(level == on for _, level in edges):
-            lines.append(f"R{line} {'vdd' if on else '0'} {line} {{100*rfactor}}")
+    for line, on in first.items():
+        level, edges = on, []
+        for time, high in later:
+            if high[line] != level:
+                edges.append((time, high[line]))
+                level = high[line]
+        if any(start <= time < stop for time, _ in edges):
+            lines += levels(line, edges, start, stop, initial=on, wire=False)
         else:
-            lines += levels(line, edges, stop, initial=on, wire=False)
+            now = ([on] + [high for time, high in edges if time < start])[-1]
+            lines.append(f"R{line} {'vdd' if now else '0'} {line} {{1k*rfactor}}")
     return lines
 
 
-def levels(name, edges, stop, initial=False, wire=True):
-    """A logic output: a PWL with 20 ps edges behind the output resistance."""
+def levels(name, edges, start, stop, initial=False, wire=True):
+    """A logic output over [start, stop): a PWL with 20 ps edges behind a logic cell's output resistance."""
     level = int(initial)
-    points = [(0.0, 0), (RAMP, 1)] if initial else [(0.0, 0)]
     for time, high in edges:
-        points += [(time, level), (time + EDGE, int(high))]
-        level = int(high)
-    points.append((stop, level))
+        if time < start:
+            level = int(high)
+    points = [(0.0, level)]
+    for time, high in edges:
+        if start <= time < stop:
+            points += [(time - start, level), (time - start + EDGE, int(high))]
+            level = int(high)
+    points.append((stop - start, level))
     wave = " ".join(f"{time:.12g} {'{vdd}' if value else '0'}" for time, value in points)
-    lines = [f"V{name} {name}s 0 pwl({wave})", f"R{name} {name}s {name} {{100*rfactor}}"]
+    lines = [f"V{name} {name}s 0 pwl({wave})", f"R{name} {name}s {name} {{{DRIVE.get(name, '1k')}*rfactor}}"]
     return lines + ([f"Cw{name} {name} 0 {{cwire*cfactor}}"] if wire else [])
 
 
@@ -196,23 +215,21 @@ def circuit(gate=True):
     return lines
 
 
-def control(stop, vectors, table):
-    # a tight truncation tolerance lets the running ring set 2 to 3 ps steps and the bias wait run
-    # at the 10 ps cap; a 50 ps cap stopped at the ring start with a time step too small
-    return [".options method=trap reltol=1e-3 trtol=0.3", ".control", "set wr_singlescale", "set wr_vecnames",
-            f"tran {MAX_STEP} {stop:.12g} 0 {MAX_STEP}", "rusage all",
-            f"wrdata {table} {' '.join(vectors)}", "quit", ".endc", ".end"]
+def control(stop, vectors, table, step=STEP, state=None):
+    lines = [".options method=trap reltol=1e-3", ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {step} {stop:.12g} 0 {step}", "rusage all", f"wrdata {table} {' '.join(vectors)}"]
+    return lines + ([f"write {state}"] if state else []) + ["quit", ".endc", ".end"]
 
 
 def bias_point(folder, includes):
     deck = ["* gate bench bias point", *includes,
             "Vdd vdd 0 {vdd}", "Vben ben 0 {vdd}", "Xbias vdd 0 ben vbn bias", "Cwvbn vbn 0 {cwire*cfactor}",
             ".control", "op", "print v(vbn)", "quit", ".endc", ".end"]
-    (folder / "bias.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "bias_op.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "bias_op.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     found = re.search(r"^v\(vbn\) = (\S+)$", result.stdout, re.MULTILINE)
     if result.returncode != 0 or not found:
-        raise BenchError(f"{folder / 'bias.sp'}: no operating point")
+        raise BenchError(f"{folder / 'bias_op.sp'}: no operating point")
     vbn = float(found.group(1))
     if not 0.1 < vbn < 0.7:
         raise BenchError(f"bias operating point at vbn = {vbn:.4g} V, not started")
@@ -222,8 +239,9 @@ def bias_point(folder, includes):
 def frequency(folder, includes, band, fine, vbn, vdd):
     """ck frequency and CPU seconds of a short run at one code."""
     deck = [f"* gate bench tuning, band {band}, fine {fine}", *includes,
-            "Vdd vdd 0 {vdd}", "Rben vdd ben {100*rfactor}",
-            *levels("en", [(10e-12, True)], TUNE_STOP), *codes(band, fine), "", *circuit(gate=False),
+            "Vdd vdd 0 {vdd}", "Rben vdd ben {1k*rfactor}",
+            *levels("en", [(10e-12, True)], 0.0, TUNE_STOP), *codes(band, fine, [], 0.0, TUNE_STOP), "",
+            *circuit(gate=False),
             f".ic v(vbn)={vbn:.6g} v(vreg)={TUNE_VREG}", *control(TUNE_STOP, ["v(ck)"], f"tune_b{band}_f{fine}.txt")]
     waves, cpu = run(folder, f"tune_b{band}_f{fine}", "\n".join(deck) + "\n", TUNE_STOP, ["v(ck)"], TUNE_TIMEOUT)
     edges = pulses.rising_edges(waves["time"], waves["v(ck)"], vdd / 2)
@@ -290,27 +308,82 @@ def plan(period):
     fault_off = fault_on + FAULT_CYCLES * period
     oe += [(fault_on, True), (fault_off + REF_PERIOD / 2, False)]
 
-    # restart with oe low, then a reset. oe falls with rst_n and the lines return to band 16,
-    # fine 32 at the next reference edge, which can come at once; en and ben fall two cycles later
+    # restart with oe low, then a reset. oe falls with rst_n, and en, ben and the lines (to band 16,
+    # fine 32) follow at the second reference edge, which comes one cycle later when rst_n falls just
+    # before an edge
     restart = fault_off + REF_PERIOD
     reset = restart + REF_PERIOD + RUN_CYCLES * period
     oe += [(restart + REF_PERIOD, True), (reset, False)]
-    en_off = reset + 2 * REF_PERIOD
+    en_off = reset + RESET_CYCLES * REF_PERIOD
     ben.append((en_off, False))
     en = [(en_on, True), (fault_off, False), (restart, True), (en_off, False)]
     stop = en_off + TAIL
     return pulses.Schedule(ben=ben, en=en, oe=oe, sweep=(sweep_start, fault_on), fault=(fault_on, restart),
-                           stopped=(fault_off, restart), restart=(restart, stop), reset=reset, stop=stop)
+                           stopped=(fault_off, restart), restart=(restart, stop), line_reset=en_off, stop=stop)
 
 
-def main_deck(includes, band, fine, schedule):
-    lines = ["* output gate on the ring", *includes, "",
-             "* supply and logic lines", f"Vdd vdd 0 pwl(0 0 {RAMP:.6g} {{vdd}})"]
+def part_deck(includes, band, fine, schedule, start, stop, state=None):
+    """The main run from start to stop, with its own time starting at zero."""
+    cold = state is None
+    title = "bias start with the ring stopped" if cold else "ring, gate and logic from the end of the bias start"
+    lines = [f"* output gate on the ring, {title}", *includes, "", "* supply and logic lines",
+             f"Vdd vdd 0 pwl(0 0 {RAMP:.6g} {{vdd}})" if cold else "Vdd vdd 0 {vdd}"]
     for name in ("ben", "en", "oe"):
-        lines += levels(name, getattr(schedule, name), schedule.stop)
-    lines += codes(band, fine, [(schedule.reset, *RESET_CODE)], schedule.stop) + [""] + circuit(gate=True)
-    lines += control(schedule.stop, VECTORS, "gate.txt")
+        lines += levels(name, getattr(schedule, name), start, stop)
+    lines += codes(band, fine, [(schedule.line_reset, *RESET_CODE)], start, stop) + [""] + circuit(gate=True)
+    if cold:
+        lines += control(stop - start, VECTORS, "start.txt", QUIET_STEP, state="state.raw")
+    else:
+        # every node, device nodes included, is held at the end of the bias start for the operating
+        # point, which does not converge at the fast corner from the circuit alone
+        nodes = sorted(state.items())
+        lines += [".ic " + " ".join(f"{name}={value:.9g}" for name, value in nodes[k:k + 6])
+                  for k in range(0, len(nodes), 6)]
+        lines += control(stop - start, VECTORS, "gate.txt", STEP)
     return "\n".join(lines) + "\n"
+
+
+def read_state(path):
+    """Node voltages at the last point of an ngspice binary raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    head, found, body = path.read_bytes().partition(b"Binary:\n")
+    text = head.decode(errors="replace")
+    count = re.search(r"^No\. Variables: (\d+)$", text, re.MULTILINE)
+    points = re.search(r"^No\. Points: (\d+)$", text, re.MULTILINE)
+    if not found or not count or not points or "Variables:\n" not in text or "Flags: real" not in text:
+        raise BenchError(f"{path}: not a real binary raw file")
+    names = [line.split()[1] for line in text.split("Variables:\n", 1)[1].splitlines() if line.strip()]
+    count, points = int(count.group(1)), int(points.group(1))
+    if len(names) != count or len(body) < 8 * count * points or points < 1:
+        raise BenchError(f"{path}: {len(names)} names, {len(body)} bytes for {count} variables and {points} points")
+    last = np.frombuffer(body, dtype=np.float64, count=count * points).reshape(points, count)[-1]
+    if not np.isfinite(last).all():
+        raise BenchError(f"{path}: the last point is not finite")
+    return {name: float(value) for name, value in zip(names, last) if name.startswith("v(")}
+
+
+def main_run(folder, includes, band, fine, schedule):
+    """The whole schedule in two runs joined where en is about to rise.
+
+    Until then only the bias moves, so the first run takes large steps. The second starts with every
+    node where the first ended.
+    """
+    split = schedule.en[0][0] - EN_LEAD
+    (folder / "state.raw").unlink(missing_ok=True)
+    bias, bias_cpu = run(folder, "start", part_deck(includes, band, fine, schedule, 0.0, split), split)
+    state = read_state(folder / "state.raw")
+    (folder / "state.raw").unlink()
+    rest, rest_cpu = run(folder, "gate", part_deck(includes, band, fine, schedule, split, schedule.stop, state),
+                         schedule.stop - split)
+    rest["time"] = rest["time"] + split
+    for name in VECTORS:
+        if abs(rest[name][0] - bias[name][-1]) > JOIN_TOLERANCE:
+            raise BenchError(f"{name} starts the second run at {rest[name][0]:.4g} V, "
+                             f"the first ended at {bias[name][-1]:.4g} V")
+    waves = {name: np.concatenate((bias[name], rest[name][1:])) for name in ["time", *VECTORS]}
+    return waves, bias_cpu, rest_cpu
 
 
 def bias_settling(waves, schedule, window=2e-9, band=0.01):
@@ -334,14 +407,15 @@ def main(argv=None):
         else:
             band, fine, tuned, runs, tune_cpu = tune(folder, includes, process, vdd)
         schedule = plan(1 / tuned)
-        waves, cpu = run(folder, "gate", main_deck(includes, band, fine, schedule), schedule.stop)
+        waves, bias_cpu, cpu = main_run(folder, includes, band, fine, schedule)
         result = pulses.figures(waves, schedule, vdd)
         vbn, settle, margin = bias_settling(waves, schedule)
     except (BenchError, pulses.MeasureError, subprocess.TimeoutExpired, OSError, KeyError) as error:
         print(f"gate: {error}", file=sys.stderr)
         return 1
     result.update({"band": band, "fine": fine, "tuning_runs": runs, "vbn_v": vbn, "vbn_settle_ns": settle,
-                   "en_after_settle_ns": margin, "tuning_cpu_s": tune_cpu, "gate_cpu_s": cpu, "cpu_s": tune_cpu + cpu})
+                   "en_after_settle_ns": margin, "tuning_cpu_s": tune_cpu, "start_cpu_s": bias_cpu,
+                   "gate_cpu_s": cpu, "cpu_s": tune_cpu + bias_cpu + cpu})
     if runs:
         result["tuned_ghz"] = 1e-9 * tuned
     for name, value in result.items():

@@ -138,7 +138,7 @@ class Schedule:
 
     sweep runs from the first oe rise to the fault case's oe rise. fault runs from there to the
     restart, and the ring is stopped from the fault's en fall until then. restart runs to the end
-    and holds the reset, which drops oe at reset.
+    and holds the reset. The network lines return to band 16 at line_reset.
     """
     ben: list
     en: list
@@ -147,7 +147,7 @@ class Schedule:
     fault: tuple
     stopped: tuple
     restart: tuple
-    reset: float
+    line_reset: float
     stop: float
 
 

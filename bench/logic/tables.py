@@ -17,8 +17,7 @@ ROOT = HERE.parents[1]
 CORNERS = ["tt_0p70v_25c", "ss_0p665v_125c", "ff_0p735v_m40c"]
 TIMEOUT_S = 3600
 
-# ratios and ck frequencies of the divider runs; the delay comes from the last cell alone, and ratios
-# 8 and 12 gave the same 13.4 ps at typical
+# one ratio is enough because the delay comes from the last cell alone (8 and 12 gave 13.4 ps at typical)
 DIVIDER_RATIOS = [12]
 DIVIDER_FREQUENCIES_GHZ = [2.0, 3.0]
 

@@ -179,19 +179,6 @@ def period(edges):
     return float(np.polyfit(np.arange(len(edges)), edges, 1)[0])
 
 
-def mean_frequency(time, value, level, start):
-    """Mean frequency of the rising edges after `start`, and of each half of them."""
-    edges = rising_edges(time, value, level)
-    edges = edges[edges >= start]
-    if len(edges) < 9:
-        raise MeasureError(f"{len(edges)} edges after {start:.6g} s, too few for a frequency")
-    half = len(edges) // 2
-    whole = (len(edges) - 1) / (edges[-1] - edges[0])
-    first = half / (edges[half] - edges[0])
-    second = (len(edges) - 1 - half) / (edges[-1] - edges[half])
-    return whole, first, second
-
-
 def read_vcds(paths, names):
     """read_vcd over several files, each signal taken from the file that holds it."""
     found = {}

@@ -30,10 +30,13 @@ REF_FREQUENCY = 1 / deck.REF_PERIOD
 COLD_STEP = 4e-12
 BEHAVIOURAL_STEP = 1e-12
 
-# nominal gains of the loop filter (rtl/dlf.sv), Q2.12 and Q0.16
-KP_CODE, KI_CODE = 1569, 537
 LOOP_RATIO = 12
 STIMULUS_LSB = 4
+
+# time step cap of every transistor run: at the fast process the pfd and tdc stop on "timestep too
+# small" at 3 ps (during tracking) and at 4 ps (at the start)
+MAX_STEP = {"ff": 2e-12}
+DEFAULT_STEP = 3e-12
 
 # tones over the last 16 cycles, which put the reference offset and every tone of the modulator
 # (multiples of f_ref/16) on bins
@@ -47,7 +50,7 @@ def arguments(argv):
     parser.add_argument("--ratio", type=int, help="division ratio outside signoff (model: 8 to 12, loop: 12)")
     parser.add_argument("--folder", type=Path, help="run folder outside signoff")
     parser.add_argument("--cosim", type=Path, default=ROOT / "build" / "cosim" / "paltick_logic.so")
-    parser.add_argument("--max-step", type=float, default=4e-12, help="time step cap of the transistor runs")
+    parser.add_argument("--max-step", type=float, help="time step cap of the transistor runs (3 ps, 2 ps at ff)")
     parser.add_argument("--workers", type=int, choices=(1, 2),
                         help="ngspice runs at once; 2, or 1 for the model bench under signoff, which runs its two "
                              "ratios side by side")
@@ -62,8 +65,9 @@ def environment(args):
             raise SystemExit("under signoff the corner and the folder come from the environment")
         ratio = int(float(os.environ.get("SIGNOFF_RATIO", LOOP_RATIO)))
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        step = args.max_step or MAX_STEP.get(os.environ.get("SIGNOFF_PROCESS", ""), DEFAULT_STEP)
         setup = deck.Setup(header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-                           cosim=args.cosim, max_step=args.max_step)
+                           cosim=args.cosim, max_step=step)
         return setup, folder, float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"), ratio
     if not args.corner:
         raise SystemExit("give --corner outside signoff")
@@ -73,8 +77,10 @@ def environment(args):
     (folder / "header.spice").write_text(corners.header(args.corner))
     (folder / ".spiceinit").write_text(corners.spiceinit())
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    setup = deck.Setup(header=folder / "header.spice", cosim=args.cosim, max_step=args.max_step)
-    return setup, folder, float(corners.corners()[args.corner]["vdd"]), args.corner, ratio
+    corner = corners.corners()[args.corner]
+    step = args.max_step or MAX_STEP.get(corner["process"], DEFAULT_STEP)
+    setup = deck.Setup(header=folder / "header.spice", cosim=args.cosim, max_step=step)
+    return setup, folder, float(corner["vdd"]), args.corner, ratio
 
 
 def check_inputs(setup, bench, ratio):
@@ -136,7 +142,7 @@ def t_lsb(found):
 
 def calibrated_loop(found, gain, ratio, k_fine=None):
     """The loop with the gains that a scale register of `gain` (Q4.8) puts in the filter."""
-    kp, ki = zdomain.from_fixed((KP_CODE * gain + 128) >> 8, (KI_CODE * gain + 128) >> 8)
+    kp, ki = zdomain.from_fixed((zdomain.KP_NOMINAL * gain + 128) >> 8, (zdomain.KI_NOMINAL * gain + 128) >> 8)
     return zdomain.Loop(kp, ki, ratio, REF_FREQUENCY, k_fine or found["k_fine"], t_lsb(found))
 
 
@@ -199,31 +205,31 @@ def loop_figures(setup, model_setup, found, cold, folder, vdd):
 
     # transistors
     runner = transistor_runner(setup, found["bias"], vdd, track.TIMEOUT)
-    track_time, fb_period = track.place(runner, folder / "place", band, word, gain, vdd)
+    track_time, last_fast, fb_period = track.place(runner, folder / "place", band, word, gain, vdd)
     vectors = ("v(ref)", "v(fb)", "i(vip)", "v(xpll.ck)")
-    run, schedule, edges, errors = track.run_tracking(runner, folder / "track", band, word, gain, vdd, track_time,
-                                                      vectors)
+    run, schedule, edges, errors = track.run_tracking(runner, folder / "track", band, word, gain, track_time,
+                                                      last_fast, vectors)
     wave = run["wave"]
+    result = measure.figures(wave, vdd, track_time, track.CYCLES, deck.REF_PERIOD)[0]
     following = schedule.edges[track.TRACK_EDGE + track.CYCLES]
-    power = measure.mean_power(wave["time"], wave["i(vip)"], vdd, edges[-10], following)
     ck = measure.rising_edges(wave["time"], wave["v(xpll.ck)"], vdd / 2)
     (_, spur), (tone_offset, tone) = measure.tones(ck[ck < following], deck.REF_PERIOD, TONE_CYCLES)
 
     # the same start and phase step on the behavioural loop
     model_runner = behavioural_runner(model_setup, vdd, track.TIMEOUT)
-    model_track, _ = track.place(model_runner, folder / "model_place", band, word, gain, vdd)
+    model_track, model_last, _ = track.place(model_runner, folder / "model_place", band, word, gain, vdd)
     model_track += track.TARGET_LAG - errors[0]
-    _, _, _, model_errors = track.run_tracking(model_runner, folder / "model_track", band, word, gain, vdd,
-                                               model_track, ("v(ref)", "v(fb)"))
-    figures = {"start_error_ps": errors[0] * 1e12, "settled_error_ps": measure.settled_error(errors) * 1e12,
-               "drift_ps": measure.drift(errors) * 1e12, "power_mw": power * 1e3,
+    _, _, _, model_errors = track.run_tracking(model_runner, folder / "model_track", band, word, gain, model_track,
+                                               model_last, ("v(ref)", "v(fb)"))
+    figures = {**result, "drift_ps": measure.drift(errors) * 1e12,
                "step_error_pct": 100 * measure.step_error(model_errors, errors, errors[0]),
                "spur_dbc": spur, "tone_dbc": tone, "tone_mhz": tone_offset / 1e6}
     lines = measure.read_vcds(sorted((folder / "track").glob("logic*.vcd")), [f"lf{i}" for i in range(deck.FINE_LINES)])
     fine = sum(measure.level_at(lines[f"lf{i}"], edges + 0.5e-9) for i in range(deck.FINE_LINES))
     record = {"edges": list(edges), "errors": list(errors), "model_errors": list(model_errors),
               "fine": [int(code) for code in fine], "word": word / 16, "track_time": track_time,
-              "model_track_time": model_track, "fb_period": fb_period}
+              "last_fast": last_fast, "model_track_time": model_track, "model_last_fast": model_last,
+              "fb_period": fb_period}
     return figures, record
 
 

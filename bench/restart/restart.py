@@ -238,10 +238,10 @@ def analyse(waves, vdd, timing, figures):
     expected = [FIRST_COUNT] + [RATIO] * (len(edges) - 1)
     if counts != expected:
         failures.append(f"ck edges to each fb edge after en rose {counts}, expected {expected}")
-    running = clocks[clocks > edges[0]]
-    report["ck_first_ns"] = float((clocks[0] - on) * 1e9) if len(clocks) else float("nan")
-    if len(running) >= 2:
-        report["ck_ghz"] = float(1e-9 * (len(running) - 1) / (running[-1] - running[0]))
+    settled = clocks[clocks > clocks[-1] - 3e-9]
+    report["ck_first_ns"] = float((clocks[0] - on) * 1e9)
+    report["ck_shortest_ps"] = float(np.min(np.diff(clocks)) * 1e12)
+    report["ck_ghz"] = float(1e-9 * (len(settled) - 1) / (settled[-1] - settled[0]))
 
     # detector edges against a three-state detector on the measured inputs, from its first reset
     resets = [t for t in falling["up"] if np.any(np.abs(falling["dn"] - t) < 50e-12)]
@@ -298,6 +298,7 @@ def main(argv=None):
     parser.add_argument("--stop-length", type=float, default=1e-6, help="time en is low, s")
     parser.add_argument("--max-step", type=float, default=20e-12, help="largest time step, s")
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--no-run", action="store_true", help="analyse the waveforms already in the folder")
     args = parser.parse_args(argv)
 
     table = corners.corners()
@@ -314,13 +315,17 @@ def main(argv=None):
 
     timing = plan(args.stop_length)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bias = bias_point(folder)
-    (folder / "restart.sp").write_text(restart_deck(folder, timing, band, fine, bias, args.max_step))
-    (folder / "wave.txt").unlink(missing_ok=True)
-    log = simulate(folder, "restart", TIMEOUT_S)
+    if not args.no_run:
+        bias = bias_point(folder)
+        (folder / "restart.sp").write_text(restart_deck(folder, timing, band, fine, bias, args.max_step))
+        (folder / "wave.txt").unlink(missing_ok=True)
+        simulate(folder, "restart", TIMEOUT_S)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    log = (folder / "restart.log").read_text(errors="replace") if (folder / "restart.log").is_file() else ""
     points = [line.split("=")[1].strip() for line in log.splitlines() if line.startswith("Accepted timepoints")]
+    seconds = [line.split("=")[1].strip() for line in log.splitlines()
+               if line.startswith("Total analysis time")]
 
     waves = load(folder / "wave.txt", timing["stop"])
     figures = TDC_FIGURES.get((args.corner, args.at))
@@ -336,12 +341,16 @@ def main(argv=None):
         wanted = "-" if row["expected"] is None else str(row["expected"])
         print(f"{row['dt'] * 1e12:12.1f} {code:>5} {lead:>5} {wanted:>9}  "
               f"{'after restart' if row['after_restart'] else 'before stop'}")
-    print(f"ck_ghz = {report.get('ck_ghz', float('nan')):.4f}")
+    print(f"ck_ghz = {report['ck_ghz']:.4f}")
     print(f"first_ck_ns = {report['ck_first_ns']:.3f}")
+    print(f"shortest_ck_period_ps = {report['ck_shortest_ps']:.1f}")
     print(f"first_count = {report['counts'][0]}")
     print(f"fb_sag_mv = {report['fb_low_v'] * 1e3:.1f}")
     print(f"dn_stop_mv = {report['dn_stop_v'] * 1e3:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
+    if not args.no_run:
+        print(f"cpu_s = {cpu:.1f}")
+    if seconds:
+        print(f"ngspice_analysis_s = {seconds[-1]}")
     if points:
         print(f"timepoints = {points[-1]}")
     for failure in failures:

@@ -28,10 +28,8 @@ module detector_model (
         lead = 1'b0;
     end
 
-    // The window opens on the first edge, clears the samplers and lets them follow the line, so a
-    // sample taken before the later edge reads the line as it runs. The later edge closes the window
-    // and freezes the code, which is why bit k rises at the first edge plus its step position plus
-    // the settling time, unless the window closed before the line got there.
+    // the samplers follow the line from the first edge until the later edge closes the window, so bit k
+    // rises at the first edge plus its step position and the settling time unless the window closed first
     real wake;
 
     always begin

@@ -41,8 +41,8 @@ module divider_model #(
         q1 = Q1_START;
     end
 
-    // program read at every reload; en low holds the divider with fb idle high, and from that state the
-    // first fb rising edge comes on the 5th rising ck edge for every N, as in the transistor divider
+    // en low holds fb high, and the first rising edge after en comes on the 5th ck edge for every N as in
+    // the transistor divider
     always @(posedge ck or negedge en) begin
         if (en !== 1'b1) begin
             ratio = 8 + p;

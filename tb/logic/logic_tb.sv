@@ -13,8 +13,8 @@ module logic_tb;
     localparam real NOMINAL_FINE_HZ = 1.90e6;
     localparam real NOMINAL_LSB_PS = 7.56;
     localparam real NOMINAL_RATIO = 12.0;
-    // the first TDC step is 1.2 to 1.5 LSB wide, which the kicks of the gain calibration read as a lower
-    // gain than the mean LSB gives, so GAIN is held to a factor and not to a percentage
+    // the first TDC step at the slow corner is 1.3 LSB wide, which the kicks of the gain calibration read
+    // as a gain 1.3 times lower than the mean LSB gives, so GAIN is held to a factor and not to a percentage
     localparam real GAIN_FACTOR = 1.6;
 
     localparam logic [3:0] CTRL = 4'h0, RATIO = 4'h1, BAND = 4'h2, WORD = 4'h3, GAIN = 4'h4;
@@ -141,12 +141,14 @@ module logic_tb;
     int clk_out_edges, qen_changes, band_changes, locked_rises, locked_falls, oe_rises, oe_falls;
     int saturated, largest_code, p_changes;
     int count_band = -1;
+    int tracked_cycles = 0;
     int oe_loss_run;
     real first_x, ben_rise, ben_fall, en_rise, en_fall, oe_rise, oe_fall, locked_rise, locked_fall, p_change;
 
     task automatic clear_monitors();
         x_events = 0;
         count_band = -1;
+        tracked_cycles = 0;
         oe_unlocked_rises = 0;
         oe_after_loss = 0;
         p_open_moves = 0;
@@ -197,9 +199,8 @@ module logic_tb;
         end
     end
 
-    // Fine code on the lines, sampled after each rising edge. At the first band change the mean code
-    // over the 8 cycles before it and the table frequency over the 2 cycles after it, which come before
-    // the loop can answer, are kept, so the frequency jump of the band step itself can be judged.
+    // the mean fine code over the 8 cycles before the first band change and the table frequency over the
+    // 2 cycles after it are kept, because the loop cannot answer within those 2 cycles
     real line_fine [0:7];
     int line_band = -1;
     int line_samples = 0;
@@ -236,6 +237,13 @@ module logic_tb;
 
     // band of the last count at fine code 48, for COUNT_STEP after a failure has reset the band lines
     always @(posedge ref_clk) if (monitoring && qen === 1'b1 && loop.dco.fine == 48) count_band = loop.dco.band;
+
+    // search and count-step calibration set only fine codes 16, 32 and 48, so any other code means tracking
+    always @(posedge ref_clk) begin
+        #0.5;
+        if (monitoring && en === 1'b1 && loop.dco.fine != 16 && loop.dco.fine != 32 && loop.dco.fine != 48)
+            tracked_cycles++;
+    end
 
     always @(posedge clk_out) if (monitoring) clk_out_edges++;
     always @(qen) if (monitoring) qen_changes++;
@@ -624,7 +632,7 @@ module logic_tb;
         repeat (4) @(posedge ref_clk);
     endtask
 
-    // case 1
+    // case 1: cold start
     task automatic cold_start(input string corner_label, input int ratio);
         real lock_ns;
         begin_case($sformatf("cold_start_%s_n%0d", corner_label, ratio));
@@ -687,6 +695,9 @@ module logic_tb;
         check(band_changes == bands && qen_changes == gates,
               $sformatf("%0d band line and %0d qen changes in 5 us after the failure, expected none",
                         band_changes - bands, qen_changes - gates));
+        check(tracked_cycles == 0,
+              $sformatf("the loop tracked for %0d cycles (fine codes other than 16, 32 and 48) before failing",
+                        tracked_cycles));
         check(locked_rises == 0 && oe_rises == 0 && clk_out_edges == 0,
               $sformatf("locked rose %0d times, oe %0d times, %0d output edges, expected none", locked_rises,
                         oe_rises, clk_out_edges));
@@ -853,7 +864,7 @@ module logic_tb;
         end_case();
     endtask
 
-    // case 7
+    // case 7: ratio change in both directions
     task automatic ratio_change(input string corner_label, input int first, input int second);
         real lock_ns, start, oe_ns;
         logic [15:0] value;
@@ -940,7 +951,7 @@ module logic_tb;
         end_case();
     endtask
 
-    // case 9
+    // case 9: refused ratio writes
     task automatic ratio_refused();
         real lock_ns;
         logic [15:0] value;
@@ -980,7 +991,7 @@ module logic_tb;
         end_case();
     endtask
 
-    // case 10
+    // case 10: order of ben, en and oe
     task automatic start_and_reset_order();
         real lock_ns, asserted, enabled;
         int edges;

@@ -34,14 +34,55 @@ The tap edge is sharp (`dco_sharp` 40, an edge of about 1 % of a cycle), because
 | Block | Runs | Fitted |
 |---|---|---|
 | bias | operating point | initial conditions of the oscillator and transistor decks |
-| oscillator | bias, bdco and clkbuf as transistors, ck loaded with 2 fF for the divider's and gate's clock inputs, lines held through 100 Ω, 3 ns to settle and 8 ns measured, at the transistor loop's 4 ps cap | the curve and each band's three frequencies |
+| oscillator | bias, bdco and clkbuf as transistors, ck loaded with 2 fF for the divider's and gate's clock inputs, lines held through 100 Ω, 4 ns to settle and 7 ns measured, at the transistor loop's cap (3 ps, 2 ps at the fast corner) | the curve and each band's three frequencies |
 | pfd and tdc | one run of 20 set time errors at a 2.5 ns period, with the divider's output inverter driving fb | step positions of each sign and the lead flip |
 | div | a ck source at the ratio's rate, en raised once, the pfd as the load | ck to fb delay, first fb edge after en, division ratio |
 
-The oscillator runs measure band 16 at code 32 (where the band search starts) and the band that the typical curve puts nearest the target, then codes 16, 32 and 48 of the band nearest the target on the curve so far, until that band has all three. The frequency is the least-squares slope of the ck edges. Between measured points the curve is a monotone cubic, and outside them it follows the typical corner's shape.
+The oscillator runs measure band 16 at code 32 (where the band search starts), then code 32 of the band nearest the target on the curve so far, until the nearest band has been run, and then codes 16 and 48 of that band. This takes four to six runs. The frequency is the least-squares slope of the ck edges over the window, and a run whose two halves differ by more than 2e-4 is run again from its own final levels with twice the settling. Between measured points the curve is a monotone cubic, and outside them it follows the typical corner's shape. The ring starts mid-cycle from initial conditions on its nodes, with vreg and vgnd taken from the runs made so far, and the bias nodes start at their operating point.
 
 The tdc's step positions come from its line: in every cycle the run records when each tap rises after the first edge and when the sampling window closes after the later edge. Each coded cycle bounds the latch's offset between the last tap counted and the first one not counted, and the offset common to all cycles of a sign places every step. The set errors are spread so that the offset is bound within about 1 ps for any LSB from 5.5 to 11 ps. A bisection of the steps on the same deck would have taken about 5 cycles a step.
 
 ## Cold start
 
 The deck resets the logic, writes RATIO and CTRL (enable and relock) through the register port, and runs until `locked` rises, then 48 cycles more. The register port then cycles through STATUS, BAND_NOW, WORD_NOW, COUNT_STEP, GAIN_NOW and BAND_STEP, one a cycle, and the bench reads them after lock. `lock_us` is taken from the CTRL write to the rise of `locked`.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| lock_us | CTRL write to the rise of `locked` in the behavioural cold start |
+| bw_mhz, peaking_db | closed-loop −3 dB bandwidth and peaking of the phase transfer on the z-domain model, with the gains of GAIN_NOW, the fine step of the curve at the band and word the cold start locked at, and the mean LSB of the measured steps |
+| bw_check_mhz | the same bandwidth from the z-domain loop with the measured quantiser and the logic's arithmetic, driven by a reference phase tone of 4 LSB, because within ±1 LSB the ±½ code acts as a bang-bang detector |
+| jitter_ps | random jitter from 10 kHz to 100 MHz at N = 12 from the noise budget (`noise.py`, `ring_noise.py`), estimated from simulated sensitivities and device noise |
+| band, fine_word, gain | BAND_NOW, the mean of WORD_NOW and GAIN_NOW read through the port after lock |
+| k_fine_mhz, t_lsb_ps | the fine step at the lock point and the mean LSB |
+| cpu_min | CPU minutes of the bench's ngspice runs (the noise budget's runs apart) |
+
+`bench/model/pll.py model` exits non-zero when a run fails or stops short, a waveform or event file is missing or garbled, the oscillator does not settle or cannot reach the target, the tdc's codes do not fit a delay line, or the cold start does not lock within 12 µs. `model.json` in the run folder keeps the oscillator points, the step positions, the cold start's registers, and the CPU seconds, time points and load of every run.
+
+## Results
+
+Schematic, final circuits and logic, `signoff sim signoff/paltick.toml model --corner CORNER` on 2026-12-20 (UTC). The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
+
+| Corner | N | lock_us | bw_mhz | peaking_db | bw_check_mhz | band, fine_word, gain | k_fine_mhz | t_lsb_ps | jitter_ps (DCO) | run (UTC) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 8 | 7.992 | 7.727 | 1.018 | 7.876 | 3, 22.875, 100 | 3.281 | 7.457 |  | 20:41 to 20:59 |
+| tt_0p70v_25c | 12 | 7.300 | 7.033 | 1.080 | 7.067 | 12, 49.250, 243 | 1.867 | 7.457 | 1.061 (0.586) | 20:41 to 20:59 |
+| ss_0p665v_125c | 8 | 6.776 | 8.208 | 0.980 | 7.654 | 4, 46.062, 204 | 2.312 | 10.184 |  | 20:41 to 20:58 |
+| ss_0p665v_125c | 12 | 7.652 | 8.410 | 0.966 | 7.717 | 20, 26.758, 684 | 1.055 | 10.184 | 1.195 (0.611) | 20:41 to 20:58 |
+| ff_0p735v_m40c | 8 | 6.388 | 6.637 | 1.123 | 7.283 | 1, 49.125, 50 | 4.418 | 5.731 |  | 20:59 to 21:12 |
+| ff_0p735v_m40c | 12 | 7.640 | 6.883 | 1.093 | 7.744 | 8, 40.000, 117 | 2.924 | 5.731 | 1.187 (0.535) | 20:59 to 21:12 |
+
+The cold start at the slow corner is `doc/plots/lock_ss.png` (`python3 bench/model/plot_cold.py RUN --out doc/plots/lock_ss.png`): the band search, the counts at fine codes 16 and 48, the neighbouring bands, acquisition, the 32 loop-gain kicks and lock.
+
+## Simulation cost
+
+The runs above were `signoff sim signoff/paltick.toml model --corner CORNER`, both ratios side by side. CPU minutes are the user and system time of the whole bench at one corner, both ratios, with the one-minute load of the machine at the start and end of the run.
+
+| Corner | CPU min | wall min | load |
+|---|---|---|---|
+| tt_0p70v_25c | 24.6 | 17.3 | 1.0 to 4.6 |
+| ss_0p665v_125c | 27.0 | 17.1 | 1.0 to 4.9 |
+| ff_0p735v_m40c | 22.2 | 12.6 | 3.1 to 3.5 |
+
+The load rose to about 11 within two minutes of the start of the first two, with eight ngspice runs on the machine. The noise budget's runs are part of the N = 12 run at every corner (about 4 CPU minutes), although the jitter rows are set at the slow corner only. At the fast corner a first run of the noise budget's kick transient found no operating point (singular matrix at a medium element's gate), and the bench exited 1. A guess on the network's head nodes, as the bands bench gives them, cured it, and the fast corner was run again.

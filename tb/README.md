@@ -2,7 +2,7 @@
 
 The loop logic (`rtl/paltick_logic.sv` and the modules listed in `rtl/logic.f`) runs on the reference clock, except for an 11-bit counter of q1 rising edges. The TDC lines and the lead flag are registered on the falling reference edge, half a cycle after the PFD starts. The loop filter and the modulator then settle within the half cycle, and the 63 fine lines are loaded from flops at the next rising edge. A time error measured at reference edge k therefore sets the DCO from edge k+1 and first moves the error at edge k+2. Every output comes from a flop.
 
-The old tracking top `rtl/paltick_core.sv` with its wrapper `rtl/paltick_cosim.sv` is kept for the transistor loop bench. It uses the same filter and modulator at a fixed gain scale of 1.0.
+When oe falls with the ring running, the network lines keep their code until the second rising edge after the fall, which is the edge at which en falls on a stop or a reset. They are also held at the edge before en falls when oe is already low (a failure). clkgate passes ck for about 1 ns after oe falls, and a faster code on the lines would shorten its last pulses. On a reset the lines therefore load band 16 and code 32 together with en and ben at the second rising edge after rst_n falls, and at power-up from unknown flops they are known from that edge on.
 
 ## Loop filter and modulator
 
@@ -42,16 +42,15 @@ This is the logic's only clock crossing: the paths from the `qcount` flops, q0 a
 
 ## Co-simulation
 
-`make cosim` builds two libraries with ngspice's vlnggen and Verilator on one core, in about 45 s each, and rebuilds when a source or `COSIM_FLAGS` changes (for example `make cosim COSIM_FLAGS="-GKP=1500 -GKI=520"`).
+`make cosim` builds the library with ngspice's vlnggen and Verilator on one core, in about 45 s, and rebuilds when a source or `COSIM_FLAGS` changes (for example `make cosim COSIM_FLAGS="-GKP=1500 -GKI=520"`).
 
 | Library | Top | Inputs | Outputs |
 |---|---|---|---|
 | `build/cosim/paltick_logic.so` | `rtl/paltick_logic_cosim.sv` | 42 | 97 |
-| `build/cosim/paltick_cosim.so` | `rtl/paltick_cosim.sv` | 40 | 79 |
 
-Position k of the instance's input vector is din[k] and position k of its output vector is dout[k], with the bit maps in the wrappers' header tables. Their ports are bytes because the vlnggen shim handles at most 32 bits a port.
+Position k of the instance's input vector is din[k] and position k of its output vector is dout[k], with the bit map in the wrapper's header table. Its ports are bytes because the vlnggen shim handles at most 32 bits a port.
 
-The output delay is the `delay` of the d_cosim model, and the bridge delays are set on the bridge models, as in the smoke decks:
+The output delay is the `delay` of the d_cosim model, and the bridge delays are set on the bridge models, as in the smoke deck:
 
     .model logic d_cosim simulation="build/cosim/paltick_logic.so" delay=10p
     .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -66,22 +65,20 @@ Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing. T
 | Bench | Tool | Checks | Result |
 |---|---|---|---|
 | `dlf_dsm_tb.sv` | Icarus | modulator mean over 16 cycles for 64 words and from any state, saturation at 63, reset and track loading the preset, sign and size of the proportional step, no dead zone, trapezoid start, both integral clamps and no wind-up at 63, word saturation, integral slope, gain scale on both paths and its one-edge delay | 110 passed |
-| `dlf_vectors_tb.sv` | Icarus | word and fine code against `zdomain.Logic`, 4000 edges of resets, holds, rails and random TDC codes with the gain scale changed every segment (47 to 4095) | 4000 passed |
-| `core_tb.sv` | Icarus | the old tracking top: no unknown output after one reset edge with the TDC undriven, band and divider lines, enables, falling-edge sampling and the one-cycle latency, bubbles, track low dithering the preset, fine-line saturation | 96 passed |
-| `core_vectors_tb.sv` | Icarus | the old top's word and fine lines against the model, 3000 edges, for the chosen gains, four times and a quarter of them | 3000 passed in each |
+| `dlf_vectors_tb.sv` | Icarus | word and fine code against `zdomain.Logic`, 4000 edges of resets, holds, rails and random TDC codes with the gain scale changed every segment (47 to 4095), then 3000 edges with Kp and Ki set to four times and a quarter of the chosen gains (scales 64, 256 and 1024) | 4000 passed, 3000 in each of the others |
 | `band_tb.sv` | Icarus | band search against 300 random monotonic count tables and ratios 8 to 12 (nearest bracketing band, first trial at 16, five or six counts), exact hits, a tie, targets below band 0 and above band 31 | 906 passed |
-| `kcal_tb.sv` | Icarus | count step, predicted word and band steps against the integer counts of a linear oscillator, a band step up and down with the far neighbour counted, band 31 kept at word 60, no band above 31 or below 0, the four failure windows, the first scale at N = 8 and 12, the kick and offset pattern, and the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, with failure below and above the window | 55 passed |
-| `lock_tb.sv` | Icarus | hold at 16 and lock at 32 cycles with \|t\| ≤ 2, restart on \|t\| = 3, loss on the eighth saturated cycle, band steps up and down after 16 cycles near a rail with the integral shifted by the measured step, refresh of the steps 65 cycles later, no step without a measured step or band, loss at a rail with no band | 21 passed |
+| `kcal_tb.sv` | Icarus | count step, predicted word, band steps and second band steps against the integer counts of a linear oscillator, six counts in their order, a band step up and down with the new band's far side counted, band 30 and 31 without a second band above, no band above 31 or below 0, the four failure windows, the first scale at N = 8 and 12, the kick pattern at a nominal first scale (±8, offsets 0 to 7) and at the fast corner's (±4, offsets 0 to 3), the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, each after the count step that predicts it or 1.29 times less, failure below and above the window, and the band steps after moves in lock across an unequal step (onward step counted, then carried over, refresh) | 71 passed |
+| `lock_tb.sv` | Icarus | hold at 16 and lock at 32 cycles with \|t\| ≤ 2 and both lead signs, restart on \|t\| = 3, no hold or lock on 40 cycles of code 0 with one lead sign or 32 of code 1, hold at the first sign change, signs before \|t\| = 3 not counted, loss on the eighth saturated cycle, band steps up and down after 16 cycles near a rail with the integral shifted by the measured step, refresh of the steps 65 cycles later, no step without a measured step or band, loss at a rail with no band | 28 passed |
 | `regs_tb.sv` | Icarus | reset values, field widths, read-only and unmapped addresses, enable_next, every ratio 0 to 15 taken or refused, sticky bits set, cleared by writing one, and a set winning over a clear | 61 passed |
 | `fmeter_tb.sv` | Icarus | 60 counts at ck rates from 1.4 to 4.9 GHz and all three windows, equal to the gated ck edges exactly, qen open for exactly the window, and counts across the wrap of the q1 counter | 183 passed |
-| `sequence_tb.sv` | Icarus with `plant.sv` | cold start at N = 12 (band, word, count step, band steps, gain scale within 10 %, status), refused ratios, a ratio change to N = 8 with oe before p, the reset order of oe, en and ben, manual mode, enable cleared, band override, a drift band step with lock held and the steps refreshed, a 150 MHz jump with loss and relock, hold without relock, a ratio change during calibration, a stop during the search, no band, and cal_fail | 45 passed |
+| `sequence_tb.sv` | Icarus with `plant.sv` | cold start at N = 12 (band, word, count step, band steps, gain scale within 10 %, status, and the exact order of bands on the lines), refused ratios, a ratio change to N = 8 with oe before p and the order of bands on the lines, the reset order of oe, en and ben, manual mode, enable cleared, band override, a drift band step with lock held and the steps refreshed, a 150 MHz jump with loss and relock, hold without relock, a ratio change during calibration, a stop during the search, divider edges placed in the TDC blind spot at the start of acquisition and in manual mode (lock on the reference edge, no cal_fail), no band, cal_fail, and the lines unchanged at every edge after each of the eight falls of oe with the ring running until en falls or two edges have passed | 51 passed |
+| `line_hold_tb.sv` | Icarus with `plant.sv` | lines unchanged from the fall of oe until en falls or two edges have passed, from a manual lock, on enable cleared, on a reset between edges, on a ratio change with the integral 5 codes from WORD, on a loss with relock (BAND and WORD reloaded) and without it (the filter tracking), and from the entry to the failed state until en falls after a cal_fail; oe, en, ben and p at their edges, and band 16 and code 32 once en falls | 23 passed |
 | `corner_tb.sv` | Icarus with `plant.sv` | cold start with a corner's fine step, TDC LSB and ratio given as plusargs, prints lock time and the calibration's results | slow corner at N = 12 and fast at N = 8 in the tests |
 | `reset_tb.sv` | Icarus | every flop unknown, rst_n from unknown to low for four edges, released with the logic disabled, each address read; prints `unknown_outputs = N` | run by `make -s logic-reset` |
-| `cosim_smoke.cir` | ngspice with d_cosim | the old library: band 22, divider and enable lines, preset in reset, dither mean while track is low, rise on a lead, fall on a lag, and every fine-line change within 100 ps of a rising reference edge | passed |
-| `logic_smoke.cir` | ngspice with d_cosim | the new library with an oscillator stand-in (`d_osc` driven by the lines) and a gated two-bit counter: register writes and reads, sequencer states, bias 16 cycles ahead of en, the nine counts and their windows, band 12 at N = 11, count step, band steps, and cal_fail without a TDC | passed, 15 s |
+| `logic_smoke.cir` | ngspice with d_cosim | the library with an oscillator stand-in (`d_osc` driven by the lines) and a gated two-bit counter: register writes and reads, sequencer states, bias 16 cycles ahead of en, the eleven counts and their windows, band 12 at N = 11, count step, band steps, and cal_fail when the TDC reads 0 with a lead that alternates every cycle | passed, 17 s |
 
-`plant.sv` is a behavioural oscillator, divider, gated counter and TDC: the frequency is linear in band and fine code, the TDC quantises the time between the reference edge and the last divider edge into 16 steps, and the phase of the ring carries over every line change.
+`plant.sv` is a behavioural oscillator, divider, gated counter and TDC: the frequency is linear in band and fine code, the TDC quantises the time between the reference edge and the last divider edge into 16 steps, and the phase of the ring carries over every line change. With `blind_ns` set, a divider edge that comes less than `blind_ns` ahead of the sample reads 0 with lead low, as the transistor TDC does when the first edge of the next pair clears its samplers, and an edge just after the sample pairs with the next reference edge and reads early. `stretch_ns` delays the ring once, which the sequence bench uses to place the divider phase.
 
 The kcal bench drives the kicks open loop with a phase that drifts by 0.012 LSB a cycle, as the closed loop's own wander does, because without any wander a kick of near one LSB reads as exactly one LSB at a fixed phase.
 
-Verilator lint with `-Wall` is clean for both wrappers and everything below them. A generic Yosys synthesis (`read_slang`, `synth -top paltick_logic`) maps the logic to 7,598 cells with 749 flops. It was not timed against the ASAP7 libraries here, and the half-cycle path from the falling-edge sample through the scaled filter to the fine lines is the one to watch in the flow.
+Verilator lint with `-Wall` is clean for the wrapper and everything below it. A generic Yosys synthesis (`read_slang`, `synth -top paltick_logic`) maps the logic to 8,314 cells with 802 flops. It was not timed against the ASAP7 libraries here, and the half-cycle path from the falling-edge sample through the scaled filter to the fine lines is the one to watch in the flow.

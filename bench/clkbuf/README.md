@@ -2,12 +2,12 @@
 
 `clkbuf` turns the ring's tap into the full-swing clock ck and holds the duty cycle of ck near 50 % whatever the duty cycle of the tap. The tap passes a low-pass (R1, C1) and a coupling capacitor (Cc) into node x. x drives an array of 32 unit inverters (y1), a second inverter (y2) and an output NOR (ck). A resistor Rf from ck back to x closes an averaging loop. Cc blocks DC, so in steady state the mean of x equals the mean of ck. The chain switches where x crosses the trip point of the array, and x only swings about 60 mV, so x stays close to that trip point. The loop therefore drives the mean of ck to the trip point, and the duty cycle of ck to the trip point over vdd.
 
-The trip point of the array lies within 3 mV of vdd/2 at every corner (DC sweep of the array: +1.3 mV at tt, +3.1 mV at ss, −2.5 mV at ff). Each unit is a one-fin pmos_lvt against an nmos_rvt, both 40 nm long; 24 units have two nmos fins and 8 have three. The 64 transistors are separate devices, so the offset of the trip point is the average of 64 threshold shifts, about 2.5 mV sigma at 20 mV a transistor. Note that the mismatch testbenches give every transistor instance the same threshold spread whatever its width, so one wide inverter would be simulated with the offset of a single fin. Written as units, the array is simulated with the averaging that its area gives in silicon.
+The trip point of the array lies within 3 mV of vdd/2 at every corner (DC sweep of the array: +1.3 mV at tt, +3.1 mV at ss, −2.5 mV at ff). Each unit is a one-fin pmos_lvt against an nmos_rvt, both 40 nm long. Of the 32 units, 24 have two nmos fins and 8 have three. The 64 transistors are separate devices, so the offset of the trip point is the average of 64 threshold shifts. A DC sweep of the array alone gave 2.2 mV sigma over 30 seeds of 20 mV a transistor at the typical corner. Note that the mismatch testbenches give every transistor instance the same threshold spread whatever its width, so one wide inverter would be simulated with the offset of a single fin. Written as units, the array is simulated with the averaging that its area gives in silicon.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | |
-| en | input | high to run; low clamps x, holds ck low and stops the loop current |
+| en | input | high to run, low clamps x, holds ck low and stops the loop current |
 | tap | input | ring output, 1.4 to 4.8 GHz |
 | ck | output | full-swing clock to the divider and `clkgate` |
 
@@ -21,13 +21,13 @@ The trip point of the array lies within 3 mV of vdd/2 at every corner (DC sweep 
 | output NOR | pmos 8 + 8 fins stacked, nmos 5 fins | drives the divider, the gate and Rf |
 | Ncl | nmos 2 fins | holds x low while en is low |
 
-The swing at x is kept small on purpose. A shift of 1 mV in the mean of x then moves the duty cycle by several percent, so the loop has a large gain and cuts a duty error of the tap 10 to 20 times. A larger swing would make the restorer pass more of the ring's own duty error, which under threshold mismatch spreads the tap's duty cycle by about 1.9 % sigma (30 seeds are given in the duty bench's README).
+The swing at x is kept small on purpose. A shift of 1 mV in the mean of x then moves the duty cycle by about 1 %, so the loop has a large gain. With the ring's tap waveform replayed with its duty cycle moved by ±2 %, ck moved by ±0.13 % for a 3 GHz typical tap and by ±0.25 % for a 2 GHz slow-corner tap (typical models). A larger swing would pass more of the ring's own duty error. Under threshold mismatch of the ring, the network and the bias alone, the tap's duty cycle at its mean level spreads by 1.84 % sigma (8 seeds, typical, 3 GHz), and ck by 0.18 %. The earlier single-inverter restorer let 1.38 % through on the same seeds.
 
 The low-pass is needed because on low bands the tap is nearly square. With a flat x, Rf walks x back through the trip point within one half-period and ck toggles twice. This was seen at the slow corner at 2 GHz in a version without R1 and C1, where ck alternated between 45.6 % and 58.6 % duty.
 
-The output stage is a NOR of y2 and the inverted enable. While en is low, x is clamped to vss and ck is held low, and because both ends of Rf are low, the loop draws no current. When en rises, ck goes high at once, Rf charges x to the trip point in about 1 ns and ck starts to toggle. The duty cycle is within 0.5 % of its final value 3.4 to 5.3 ns after en rises, far inside the start-up step of the sequencer, which enables the ring only after vbn has settled.
+The output stage is a NOR of y2 and the inverted enable. While en is low, x is clamped to vss and ck is held low, and because both ends of Rf are low, the loop draws no current. When en rises, ck goes high at once, Rf charges x to the trip point in about 1 ns and ck starts to toggle. The duty cycle is within 0.5 % of its final value 3.4 to 5.2 ns after en rises, far inside the start-up step of the sequencer, which enables the ring only after vbn has settled.
 
-The array sits at its trip point through most of every period, so it draws 70 to 105 µA continuously (DC, at the trip point). This is most of the restorer's 43 to 74 µW. The cell has 73 transistors, three capacitors and two resistors. It loads the tap with about 2.2 fF at 3 GHz and 3.7 fF at 2 GHz at the typical corner, against about 0.5 fF for the earlier single-inverter restorer.
+The array sits at its trip point through most of every period, so it draws 70 to 105 µA continuously (DC, at the trip point). This is most of the restorer's 41 to 69 µW. The cell has 73 transistors, three capacitors and two resistors. It loads the tap with 1.6 to 4.6 fF (2.2 fF at 3 GHz and 3.7 fF at 2 GHz at the typical corner), against about 0.5 fF for the earlier single-inverter restorer.
 
 Because x moves slowly (about 0.6 mV/ps at 3 GHz), a step on vdd shifts the trip point against the signal and moves the ck edges by roughly 1 ps a millivolt until the loop recovers. This figure is an estimate from the slope at x. Supply noise is not simulated by any bench here.
 
@@ -55,15 +55,15 @@ Every figure carries a suffix for the frequency (duty_pct_3ghz).
 
 ## Results
 
-Schematic, run on 2026-12-20 (`python3 bench/clkbuf/clkbuf.py`, runs/duty/cb_e3b), with the restorer as in `spice/clkbuf.sp` except that 16 of the units then had three nmos fins. That version's ck duty cycle was about 0.4 % lower, and its start-up, power and tap load were the same within a few percent.
+Schematic, `python3 bench/clkbuf/clkbuf.py --runs runs/duty/cb_final`, 2026-12-20, 13.6 CPU minutes for the six runs at a load of 5.7 to 9.0.
 
 | Corner | GHz | duty_pct | settle_ns | power_uw | tap_load_ff | tap_load_us | rest_max_v |
 |---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 2.00 | 50.10 | 5.34 | 47.5 | 3.73 | 56.6 | |
-| tt_0p70v_25c | 3.00 | 50.14 | 4.26 | 50.7 | 2.22 | 73.6 | |
-| ss_0p665v_125c | 2.00 | 50.28 | 5.19 | 43.0 | 2.81 | 58.1 | 0.0014 |
-| ss_0p665v_125c | 3.00 | 50.43 | 3.74 | 44.8 | | | 0.0027 |
-| ff_0p735v_m40c | 2.00 | 49.76 | 3.95 | 70.7 | | | 0.0003 |
-| ff_0p735v_m40c | 3.00 | 49.72 | 3.41 | 73.7 | | | 0.0002 |
+| tt_0p70v_25c | 2.00 | 50.46 | 5.04 | 44.7 | 3.71 | 56.0 | 0.0009 |
+| tt_0p70v_25c | 3.00 | 50.56 | 3.96 | 48.2 | 2.23 | 72.9 | 0.0010 |
+| ss_0p665v_125c | 2.00 | 50.79 | 5.19 | 41.0 | 2.81 | 57.4 | 0.0014 |
+| ss_0p665v_125c | 3.00 | 51.01 | 3.74 | 43.1 | 1.55 | 68.3 | 0.0026 |
+| ff_0p735v_m40c | 2.00 | 50.06 | 3.43 | 66.1 | 4.57 | 47.2 | 0.0003 |
+| ff_0p735v_m40c | 3.00 | 50.06 | 3.42 | 69.4 | 3.17 | 70.5 | 0.0002 |
 
-ck stayed below 1 mV before en rose in every run.
+ck stayed below 0.7 mV before en rose in every run (off_max_v). The tap swung −0.10 to 0.33 V at 2 GHz and −0.11 to 0.40 V at 3 GHz at the typical corner.

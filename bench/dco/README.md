@@ -48,7 +48,7 @@ python3 bench/dco/dco.py tt_0p70v_25c --fine 0,32,63 --json /tmp/pt/dco/tt.json
 python3 bench/dco/tuning_plot.py /tmp/pt/dco/tt.json
 ```
 
-The command runs all 32 bands at the given fine codes, then the fine curve of the band that holds 3 GHz, and prints the table and a summary. The plot `doc/plots/tuning_tt.png` is drawn from the typical table.
+The command runs all 32 bands at the given fine codes, then the fine curve of the band that holds 3 GHz, and prints the table and a summary. `tuning_plot.py` draws such a table (by default into `runs/dco/`). The tuning plots in `doc/plots/` come from the bands testbench (`bench/bands/plot.py`), which loads and biases the oscillator as the loop does.
 
 | Function | Use |
 |---|---|

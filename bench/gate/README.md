@@ -18,9 +18,9 @@ The cell has 62 transistors. The output starts or stops at the third rising edge
 
 ## Testbench
 
-`gate.py` drives the gate from the ring as the IP does: `bias` sets vbn, `wtrn` supplies `btro` at the band and fine code that give 3.0 GHz (N = 12), and `clkbuf` restores the tap to ck. Besides the gate, ck carries 1.1 fF for the divider (the charge that `div` draws at its ck pin over half a 3 GHz period at typical) and a wire load. clk_out is loaded with 20 fF. Every capacitor scales with cfactor. The logic's outputs (ben, en, oe and the 73 network lines) are sources with 20 ps edges behind 100 Ω, as in the loop bench. The supply ramps from zero in 0.5 ns.
+`gate.py` drives the gate from the ring as the IP does: `bias` sets vbn, `wtrn` supplies `btro` at the band and fine code that give 3.0 GHz (N = 12), and `clkbuf` restores the tap to ck. Besides the gate, ck carries 1.1 fF for the divider (the charge that `div` draws at its ck pin over half a 3 GHz period at typical) and a wire load. clk_out is loaded with 20 fF. Every capacitor scales with cfactor. The logic's outputs (ben, oe and the 73 network lines) are sources with 20 ps edges behind 1 kΩ, about the output resistance of a small logic cell. en drives the ring's enable device of 4680 fins and comes through 100 Ω. The supply ramps from zero in 0.5 ns.
 
-The band and fine code are found at the corner by short runs of the same circuit without the gate. Each run starts from the bias block's operating point with vreg at 0.29 V and en rising at once, and takes the ck frequency from 4.5 to 8 ns. A secant on the fine code, stepping a band where the code would leave 0 to 63, picks the code nearest 3.0 GHz, usually in one or two runs. The first guess depends only on the process letter.
+The band and fine code are found at the corner by short runs of the same circuit without the gate, at the same fixed step as the main run. Each run starts from the bias block's operating point with vreg at 0.29 V and en rising at once, and takes the ck frequency from 4.5 to 8 ns. A secant on the fine code, stepping a band where the code would leave 0 to 63, picks the code nearest 3.0 GHz, usually in one or two runs. The first guess depends only on the process letter.
 
 The main run starts cold and follows the sequencer's timing on the reference grid (4 ns).
 
@@ -30,9 +30,9 @@ The main run starts cold and follows the sequencer's timing on the reference gri
 | Enable and disable | oe rises one reference cycle after en and then changes 32 times, 4 + 1/30 ck periods apart, so that 16 rising and 16 falling edges of oe step across the ck period. Each edge finds the gate settled. |
 | Fault | oe rises once more, and en falls 6.5 periods later with oe still high, which the sequencer never does. oe falls while the ring is stopped. |
 | Restart | en rises one reference cycle after the fault with oe low, and oe rises one reference cycle later. |
-| Reset | Eight periods later oe falls and the network lines return to band 16, fine 32 at the same time. en and ben fall two reference cycles after oe. The run ends 3 ns later. |
+| Reset | Eight periods later oe falls. One reference cycle after it en and ben fall and the network lines return to band 16, fine 32. The run ends 3 ns later. |
 
-On reset the logic drops oe as soon as rst_n falls and returns the lines to band 16, fine 32 at the next reference edge, which can follow at once, so the bench moves both together. The first enable comes one reference cycle after en, while `clkbuf` is still settling, which is earlier than the sequencer allows and gives the shortest pulses of the sweep. The oe edges are placed from the tuned period. Their actual phase is measured against the preceding ck edge at the gate, and the widest gap between the 16 phases of each kind is reported, because a ring a little off its tuned frequency stretches or shrinks the sweep.
+On reset the logic drops oe as soon as rst_n falls, and drops en and ben and returns the lines to band 16, fine 32 at the second reference edge after that. The bench takes the shortest spacing, one reference cycle, which occurs when rst_n falls just before an edge. The first enable comes one reference cycle after en, while `clkbuf` may still be settling, which is earlier than the sequencer allows. The oe edges are placed from the tuned period. Their actual phase is measured against the preceding ck edge at the gate, and the widest gap between the 16 phases of each kind is reported, because a ring a little off its tuned frequency stretches or shrinks the sweep.
 
 ### Measurement
 
@@ -40,7 +40,7 @@ A pulse is the time between two successive crossings of half the supply at clk_o
 
 The script exits non-zero, printing no figures, when a file or a cell of the netlist is missing, when ngspice fails, stops on a signal or its time limit, prints an error, an abort or a time step too small, or writes a table that stops short of the stop time or cannot be read. It does the same when an oe edge goes missing, when the gate does not open within five ck cycles of an oe rise or still runs five cycles after an oe fall, when a tuning run has not settled, and when no code is found within six tuning runs.
 
-The runs use trap integration with a truncation tolerance of 0.3 and a 10 ps cap. While the ring runs, the tolerance sets steps of 2 to 3 ps, and the 64 ns wait for the bias runs at the cap. Against a fixed 2 ps step at typical, min_pulse_ps moved by 0.15 ps. A 50 ps cap stopped at the ring start with a time step too small.
+The main run is split where en is about to rise. Until then only the bias moves, so the first part takes 20 ps steps. It writes the voltage of every node, device nodes included, and the second part holds all of them for its operating point and goes on with a fixed 2 ps step, which matched a 1 ps step to 0.03 ps in ck's high time in a 10 ns run at typical. An operating point from the circuit alone does not converge at the fast corner, because the cleared flops of the gate leave stack nodes that only leakage defines at −40 °C. The two parts must agree at the join within 1 mV on every recorded node. The truncation error control of ngspice was tried first. With a 10 ps cap it let the ring take 7 to 10 ps steps at the fast corner, and the run stopped with a time step too small. The tuning runs use the same fixed 2 ps step.
 
 ```
 python3 bench/gate/gate.py --corner tt_0p70v_25c [--at cwire=0.3e-15] [--runs FOLDER] [--code 12:48]
@@ -64,26 +64,28 @@ signoff sim signoff/paltick.toml gate --corner tt_0p70v_25c --out build/signoff-
 | ck_ghz | ck frequency over the sweep |
 | band, fine, tuning_runs, tuned_ghz | the code used and how it was found |
 | vbn_v, vbn_settle_ns, en_after_settle_ns | vbn before en rises, the time from ben until vbn stays within 10 mV of it, and the margin before en |
-| tuning_cpu_s, gate_cpu_s, cpu_s | ngspice CPU time of the tuning runs, the main run and both |
+| tuning_cpu_s, start_cpu_s, gate_cpu_s, cpu_s | ngspice CPU time of the tuning runs, of the two parts of the main run, and of all |
 
 A latency of 2 means that oe crossed half supply between a ck edge at the gate and the flops' own clock two inverters later, so that edge still sampled it.
 
 ## Results
 
-Schematic, N = 12, from `signoff sim signoff/paltick.toml gate --corner CORNER --out build/signoff-gate`.
+Schematic, N = 12, from `signoff sim signoff/paltick.toml gate --corner CORNER --out build/signoff-gate`, with the final `clkbuf` (73 transistors) and the gate as sized above, 19:32 to 20:00 UTC on 2026-12-20.
 
 | Corner | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | runts | band, fine | ck_ghz | CPU (min) | Load |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 156.25 | 164.73 | 156.25 | 115.18 | 0 | 12, 48 | 2.9996 | 9.7 | 7 to 10 |
-| ss_0p665v_125c | 161.16 | 161.16 | 161.56 | 0 (one runt) | 0 | 20, 25 | 2.9992 | 6.9 | 6 |
-| ff_0p735v_m40c | 134.53 | 166.23 | 134.53 | 166.38 | 0 | 8, 39 | 2.9997 | 11.3 | 6 to 9 |
+| tt_0p70v_25c | 158.94 | 163.72 | 158.94 | 163.86 | 0 | 12, 49 | 3.0000 | 8.8 | 6 |
+| ss_0p665v_125c | 163.30 | 163.30 | 163.65 | 146.30 | 0 | 20, 25 | 2.9992 | 8.5 | 5 to 6 |
+| ff_0p735v_m40c | 133.73 | 165.27 | 133.73 | 141.77 | 0 | 8, 40 | 3.0004 | 10.3 | 5 to 6 |
 
-The specification's limit is 150 ps, and the fast corner misses it. Every enable and disable through oe gives whole ck pulses, 161.2 ps or longer at every corner. The short pulses come from the reset. The gate passes ck for about 1 ns after oe falls, while vreg already moves towards band 16 with a time constant of 0.3 to 0.7 ns. Band 16 at fine 32 runs at 3.27 GHz at typical and 3.79 GHz at the fast corner, where the last output pulses were 141.5 ps high and 134.5 ps low. At the slow corner band 16 is slower than 3.0 GHz. With the lines held until en falls and nothing else changed, the fast corner gave 166.23 ps, so the fix belongs in the logic (`doc/attempts/gate_pulse-1.rst`).
+The specification's limit is 150 ps, and the fast corner misses it. Every enable and disable through oe gives whole ck pulses, 163.3 ps or longer at every corner. The short pulses come from the reset. The gate passes ck for about 1 ns after oe falls, while vreg already moves towards band 16 with a time constant of 0.3 to 0.7 ns. Band 16 at fine 32 runs at 3.27 GHz at typical and 3.79 GHz at the fast corner, so the last pulses through the gate shrink towards 152 ps and 131 ps. At the slow corner band 16 is slower than 3.0 GHz. With the lines held until en falls and nothing else changed, the fast corner gave 166.23 ps (first `clkbuf` and gate sizes), so the fix belongs in the logic (`doc/attempts/gate_pulse-1.rst`).
 
-In the fault case en falls while the gate is open, and the gate cuts the pulse in flight. At typical that left 115.2 ps, at the slow corner a runt that reached 32 % of the supply, and at the fast corner en fell while ck was low and the pulse was whole. The cut depends only on the phase of en.
+In the fault case en falls while the gate is open, and the gate cuts the pulse in flight. The cut depends only on the phase of en. It left 146.3 ps at the slow corner and 141.8 ps at the fast corner, and at typical en fell while ck was low. With the first `clkbuf` the slow corner showed a runt that reached 32 % of the supply.
+
+The same runs with the first `clkbuf` and gate sizes gave 156.25, 161.16 and 134.53 ps at typical, slow and fast, and doubling the wire loads (`--at cwire=0.3e-15`) moved them by +0.23, +0.09 and −0.11 ps.
 
 ### Cost
 
-The plan allows 3 CPU minutes a corner, and the bench takes 6.9 to 11.3, with the machine loaded to 6 to 10 runs on 8 cores. One or two tuning runs take 0.4 to 1.8 minutes. The main run simulates 135.9 ns of a circuit of 338 transistors in 6.5 to 9.4 minutes. About 65 ns of that has the ring running at 2 to 3 ps a step, of which the sweep is 43 ns, and the 64 ns wait for the bias costs about 1.2 minutes at the 10 ps cap.
+The plan allows 3 CPU minutes a corner, and the bench takes 8.5 to 10.3 with the machine loaded to 5 or 6 runs on 8 cores. One or two tuning runs take 0.6 to 1.5 minutes and the bias start 0.4 to 0.5. The rest simulates 71 ns of a circuit of 404 transistors at a fixed 2 ps step in 6.5 to 8.8 minutes, of which the 43 ns sweep is about 60 %.
 
-Not run: the crossings and doubled wire loads, threshold mismatch (the duty bench covers the gate under mismatch), and a metastability analysis of the synchroniser.
+Not run: the crossings, threshold mismatch (the duty bench covers the gate under mismatch), and a metastability analysis of the synchroniser.

@@ -24,9 +24,9 @@ Every case starts from a reset with all enables low. Each check is an assertion 
 
 | Case | Runs | Checked |
 |---|---|---|
-| cold_start | tt, ss and ff at N = 8 and 12 | register reset values; lock within 10 µs of the CTRL write; oe within 2 µs of lock; clk_out edges over 256 reference cycles equal to N · 256 ± 1; the band in use spans the target; the fine word in use within one code of the table's; COUNT_STEP within 3 counts of the table's; both band steps within 3 codes of the table's; GAIN_NOW within 35 % of the value that makes the loop gain nominal; STATUS shows locked alone; lock held for 500 more cycles |
+| cold_start | tt, ss and ff at N = 8 and 12 | register reset values; lock within 10 µs of the CTRL write; oe within 2 µs of lock; clk_out edges over 256 reference cycles equal to N · 256 ± 1; the band in use spans the target; the fine word in use within one code of the table's; COUNT_STEP within 3 counts of the table's; both band steps within 3 codes of the table's; GAIN_NOW within a factor of 1.6 of the value that makes the loop gain nominal with the mean LSB (at the slow corner the first TDC step is 1.3 LSB wide, and the gain calibration reads the loop gain 1.3 times lower than the mean LSB gives); STATUS shows locked alone; lock held for 500 more cycles |
 | band_edge | tt at N = 12 with the target 60 and 90 MHz above a band's code 32, ss at N = 10 and ff at N = 8 with 75 MHz | as cold start, and the lock word lies inside codes 6 to 57 |
-| out_of_range | typical table scaled by 0.70 at N = 12 and by 1.45 at N = 8 | no_band within 10 µs; STATUS shows no_band alone and the sequencer state holds for 5 µs; no band line or qen change in those 5 µs; locked and oe never rise and clk_out never toggles |
+| out_of_range | typical table scaled by 0.70 at N = 12 and by 1.45 at N = 8 | no_band within 10 µs; STATUS shows no_band alone and the sequencer state holds for 5 µs; no band line or qen change in those 5 µs; no fine code other than 16, 32 and 48 on the lines, so the loop never tracked; locked and oe never rise and clk_out never toggles |
 | cal_window | typical table with the fine slope scaled by 1/16 and by 16 about code 32 | as out_of_range with cal_fail, and COUNT_STEP reads the table's out-of-window count |
 | drift | typical table with the step from band 15 to 16 set to 30 codes (lock in band 16, drift up) and to 50 codes (lock in band 15, drift down), 1.5 fine codes a microsecond | lock in the named band; the step across the boundary measured within 3 codes; one band step across the boundary; the oscillator's move at the step equal to the move that the step read from BAND_STEP gives, within 1.5 codes (mean code on the lines over the 8 cycles before the change against the table frequency over the 2 cycles after it, before the loop can answer); no TDC code of 16 within 64 cycles of the step or during the drift; lock held; clk_out edges over the whole drift equal to N per cycle ± 1; the fine word after the step within 1.5 codes of the drifted table's |
 | lost | a jump of every band by 20 % of the target, at tt N = 12 with relock and at ss N = 8 without | locked falls within 2 µs, oe three cycles later, lost set; with relock, a new lock within 10 µs of the loss in another band, output count, lost cleared by a write of 1; without relock, the output stays off, locked stays low and the band lines hold for 10 µs, and a new enable locks |
@@ -63,3 +63,24 @@ python3 bench/logic/logic.py --run /tmp/logic          # another run folder
 The script reads and checks every corner's tables and writes them as `tables.txt` into the run folder (`$SIGNOFF_DIR` under signoff). It runs `models_tb` first and stops if a behavioural block fails its own checks. It then builds `tb/logic/*.sv` with the sources listed in `rtl/logic.f` in Icarus (`iverilog -g2012`), runs it, then builds and runs `tb/reset_tb.sv` the same way. It fails with a non-zero exit when a tool or table is missing or garbled, a build fails, a run exits with an error or runs out of its time, or a line that it expects is missing or unreadable. Every case must print its line, and the totals must agree with the case lines. The testbench takes `+case=GROUP` (for example `+case=drift`) and `+trace` when it is run by hand.
 
 Icarus is used because it is fast enough: 100 µs of a 3 GHz oscillator with its divider and counter take 2.7 s on one core.
+
+## Results
+
+Run of `python3 bench/logic/logic.py` on 2026-12-20 at 19:41 UTC, with the DCO tables of the bands bench (18:44 to 19:33 UTC), the TDC tables of 18:17 and 18:28 UTC (tt, ss) and 16:34 UTC (ff) and the divider tables of 15:48 to 16:47 UTC, all made from the final `pfd`, `tdc` and `div` schematics, and the logic of 19:26 UTC. It printed `failures = 0` and `unknown_outputs = 0` over 24 runs and 670 checks, and took 41 CPU seconds on one core with a machine load near 7. `signoff sim signoff/paltick.toml logic --corner tt_0p70v_25c` at 19:39 UTC gave the same figures and met both rows.
+
+| Run | Checks | Failed | Lock (µs from the write) |
+|---|---|---|---|
+| cold_start tt, N = 8 and 12 | 28, 28 | 0, 0 | 8.11, 7.57 |
+| cold_start ss, N = 8 and 12 | 28, 28 | 0, 0 | 7.79, 7.91 |
+| cold_start ff, N = 8 and 12 | 28, 28 | 0, 0 | 6.85, 7.67 |
+| band_edge, four runs | 21 each | 0 | |
+| out_of_range, two runs | 14 each | 0 | |
+| cal_window, two runs | 16 each | 0 | |
+| drift, 30 and 50 code steps | 31 each | 0 | band step after 12.7 and 12.3 µs of drift |
+| lost, with and without relock | 35, 39 | 0, 0 | relock 7.59 after the loss |
+| ratio_change tt (8 to 12, 12 to 8) and ff (12 to 8, 8 to 12) | 50 each | 0 | 8.32, 7.30 and 6.90, 6.70 |
+| reset_during search and calibration | 30 each | 0 | |
+| ratio_refused | 37 | 0 | |
+| start_and_reset_order | 25 | 0 | |
+
+The bench was also run against copies of the logic with one slip each. A band step in lock by a fixed 43 codes failed both drift runs, p following RATIO at once failed both ratio changes, en without its two-edge delay failed the order case, an accepted ratio of 13 failed the refusal case, and a failed state that restarts at once failed both out-of-range runs. With the count-step window removed from the calibration both cal_window runs still passed, because the same tables also miss the band-step window of 20 to 63.75 codes and the calibration fails there before the loop tracks.

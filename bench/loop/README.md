@@ -22,9 +22,13 @@ Outside signoff the header comes from `bench/common/corner.py` and the blocks fr
 | Tracking | transistor deck, 40 cycles | time errors, power, tones |
 | Model step | behavioural deck, 1 ps cap, placement and tracking | the same start error, the model's time errors |
 
-Both tracking decks run the logic's manual start. Two reference edges with rst_n low reset the logic, and from the fifth edge the port writes CTRL (enable, relock and manual), BAND, WORD and GAIN. ben rises three edges after the CTRL write, en nineteen after it with BAND and WORD on the lines, and the filter tracks from the twenty-seventh edge on the comparison of the twenty-sixth, which is the first tracking edge. Until then the logic only counts and the filter holds its preset, so every reference edge before the first tracking edge comes at 0.25 ns, and the cycle into that edge is stretched so that it holds one divider edge. The ring therefore runs for about 6 ns before tracking, which settles vreg (0.3 to 0.8 ns).
+Both tracking decks run the logic's manual start. Two reference edges with rst_n low reset the logic, and from the fifth edge the port writes CTRL (enable, relock and manual), BAND, WORD and GAIN. ben rises three edges after the CTRL write, en nineteen after it with BAND and WORD on the lines, and the filter tracks from the twenty-seventh edge on the comparison of the twenty-sixth, which is the first tracking edge. Until then the logic only counts and the filter holds its preset, so the reference edges before the first tracking edge come 0.2 ns apart, and the cycle into that edge is stretched so that it holds one divider edge. The ring therefore runs for about 5 ns before tracking, which settles vreg (0.3 to 0.8 ns).
 
-The bench holds ben high from the start with the bias nodes at their operating point, and ORs its hold with the logic's ben. With ben from the logic alone, vbn fell from 0.46 to 0.26 V in the 2 ns before ben rose, was still 60 mV low 12 ns later, and the oscillator ran 30 MHz slow. The supplies ramp from zero in 20 ps, because the dynamic PFD has no operating point of its own, and a longer ramp sags the bias. A placement run up to the tracking edge has the same history as the tracking run, so the ring, which starts from its stopped state when en rises, reaches the tracking edge alike in both.
+A divider edge that falls within the PFD's reset pulse just before a reference edge makes that reference edge lost, and the PFD then leaves a divider edge pending into the first tracking cycle. The placement run therefore finds the first divider edges after en, and when one lies within 0.3 ns before the last fast edge, the six edges after en are drawn closer so that the last one comes 0.1 ns before it. The edges up to en are the same in every run, and the ring, which starts from its stopped state when en rises, reaches the tracking edge alike in the placement and the tracking run. The tracking edge is then put 110 ps before the first divider edge that a tri-state model of the PFD finds idle, less the reference buffer's delay (8 ps at typical).
+
+The bench holds ben high from the start with the bias nodes at their operating point, and ORs its hold with the logic's ben. With ben from the logic alone, vbn fell from 0.46 to 0.26 V in the 2 ns before ben rose, was still 60 mV low 12 ns later, and the oscillator ran 30 MHz slow. The supplies rise from zero with a 30 ps time constant, because the dynamic PFD has no operating point of its own. A 0.2 ns linear ramp sagged vbn by 6 mV, and a linear ramp of any length stopped the fast corner at its end; the exponential rise sags vbn by 2 mV, which recovers to 0.8 mV by 10 ns.
+
+The time step of every transistor run is capped at 3 ps, and at 2 ps at the fast corner, the oscillator runs included, because the oscillator's simulated frequency depends on the cap (0.39 of a fine code between 2 and 4 ps) and the preset is found on the same cap. At the fast corner the PFD and TDC stopped on "timestep too small" at 4 ps at the start and at 3 ps in the first tracking cycles, with no node named. A 3 ps cap costs about 5 % more Newton iterations a nanosecond than 4 ps (3.4 against 4.3 an accepted point), and 2 ps about 50 % more.
 
 The reference is a PWL source with 20 ps edges behind 100 Ω and two kit inverters on a supply of their own. The logic's lines leave d_cosim through dac_bridge (20 ps edges) and 100 Ω, one bridge a line, and its inputs enter through adc_bridge at half the supply. The output gate drives 20 fF.
 
@@ -44,3 +48,38 @@ The reference is a PWL source with 20 ps edges behind 100 Ω and two kit inverte
 The phase of ck is the time of each rising edge less a least-squares line through them, so a steady frequency error is not a tone. A window of 16 cycles puts the reference offset and every tone of the modulator (multiples of f_ref/16, 15.6 MHz) on bins. The limit cycle near f_ref/6 falls between bins and can read up to about 4 dB low, and a loop still settling in the window shows as a tone at the first bin. Over 24 cycles at typical the first bin read −32 dBc, from the last of the settling, against −48 dBc over 16.
 
 The bench exits non-zero when ngspice fails or stops short, when a waveform or event file is missing or garbled, when an edge it needs is missing, when the oscillator runs do not settle or do not bracket the target, or when the cold start does not lock. `loop.json` in the run folder keeps the per-cycle errors of both loops, the fine codes, the block figures and the CPU seconds, time points and load of every run.
+
+## Results
+
+Schematic, final circuits, `python3 bench/model/pll.py loop --corner CORNER --workers 1` on 2026-12-20 (UTC), run folders under `runs/model-loop/` (not kept in the repository).
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| band, fine_word, gain | 12, 49.25, 243 | SS_CAL | FF_CAL |
+| start_error_ps | 110.0 | SS_START | FF_START |
+| settled_error_ps | 14.9 | SS_SETTLED | FF_SETTLED |
+| drift_ps | 0.03 | SS_DRIFT | FF_DRIFT |
+| power_mw | 5.26 | SS_POWER | FF_POWER |
+| step_error_pct | 1.5 | SS_STEP | FF_STEP |
+| spur_dbc | −70.5 | SS_SPUR | FF_SPUR |
+| tone_dbc (tone_mhz) | −45.5 (78.1) | SS_TONE | FF_TONE |
+| run | 19:14 to 19:59, `final_loop_tt` | SS_RUN | FF_RUN |
+
+The error holds near −14 ps at typical over the last cycles with the fine code dithering between 49 and 50. The behavioural loop, started the same way with the same step, holds at −12 to −13 ps and follows the transistors within 2.5 ps over the first 12 cycles (`doc/plots/lock_tt.png`). The z-domain model with the typical corner's measured steps, fine step and calibrated gain holds at −13.0 ps over the last 16 of 40 cycles (`python3 model/zdomain.py --hold`), against −13.6 ps on transistors.
+
+## Simulation cost
+
+CPU seconds are the ngspice child's user and system time, with the machine's one-minute load at the start of the run. The machine was shared, and its load roughly doubles the time an iteration takes: the tracking deck ran at 9.9 ms an iteration here, against about 5.1 ms in the CI run of the first loop (24.3 minutes for 288,413 iterations).
+
+| Run | tt (load) | ss (load) | ff (load) |
+|---|---|---|---|
+| oscillator runs | 167 s, 4 runs (9.4 to 10.1) | SS_DCO | FF_DCO |
+| tdc run | 147 s, 11,582 points (9.6) | SS_TDC | FF_TDC |
+| divider run | 16 s (8.2) | SS_DIV | FF_DIV |
+| behavioural cold start | 92 s, 1.90 M points (7.9) | SS_COLD | FF_COLD |
+| transistor placement | 168 s, 6,028 points, 20,109 iterations (7.3) | SS_PLACE | FF_PLACE |
+| transistor tracking | 2,064 s, 57,710 points, 208,575 iterations (6.1) | SS_TRACK | FF_TRACK |
+| behavioural placement and step | 10 s (5.8) | SS_STEP_CPU | FF_STEP_CPU |
+| whole bench | 44.4 CPU min, 45.2 min wall | SS_TOTAL | FF_TOTAL |
+
+The transistor deck needs 229,000 Newton iterations at typical for placement and tracking, against 288,413 for the first loop's tracking deck alone at a 2 ps cap, because the edges before tracking come every 0.2 ns while the logic only counts, and the cap is 3 ps. At the CI run's cost an iteration, the whole bench would take about 23 CPU minutes at typical; on this machine at its load of the day it took 44. A two-run form (a settling run with behavioural oscillator and divider, and ten transistor cycles started in lock) was estimated from its device counts and run lengths at about 34 CPU minutes on the same machine and was not built, because it would not reach 25 minutes either and shows less than the whole loop.

@@ -70,3 +70,23 @@ Every run passes every check. The short sweeps place the first step to ±2 ps on
 | tt_0p70v_25c, cwire doubled | 11.5 | 10.5 | 1.16 to 1.27 |
 
 Each position is the midpoint of the last point with code 0 and the first with code 1, ±0.5 ps. The first step was at 1.20, 1.36 and 1.02 LSB at the three corners and at 1.60 LSB with the wire loads doubled, over the 1.5 LSB limit. The sampler's aperture grew by about 3 ps with the wire loads, and the start delay by 2 ps more than the window chain, because its fourth inverter (lvt, 40 nm, one fin) drove the line driver's long-channel gates and its own wire. That inverter is now 20 nm long, which takes 2.5 to 4.6 ps off the first step, and the window's closing NMOS has six fins in place of four, which closes the window earlier and puts the first step back near one LSB. With both changes the first step grows by 3 to 4 ps when the wire loads are doubled, against 5 ps before. The power is the mean over the cycles within 5 ps of zero error, against a budget of 0.5 mW. The crossings of the corners, mismatch and device noise were not run on this bench.
+
+## Lead flip with the loop's edges
+
+`leadflip.py` finds the time error at which `lead` flips when the PFD sees the edges it sees in the loop. `leadflip.sp` is the deck of `tran.sp` with two changes. `ref` comes from the loop's reference buffer (`reference_lines` of `model/deck.py`, a source with 20 ps edges through 100 Ω and two kit inverters), and `fb` comes straight from the transistor divider (`spice/div.sp`, N = 12) clocked at 3 GHz by a source through a NAND with en and an inverter sized like clkbuf's output stage. The divider is held by en through the supply ramp, so its first fb edge is the fifth ck edge after en rises, and every later one is 12 ck periods on.
+
+The reference edges are moved against the fixed fb edges, one time error a reference cycle after two cycles at zero. The first run sweeps −60 to 60 ps in 10 ps steps, and each of the next two puts eight points evenly between the last time error with lead low and the first with lead high, found over all runs so far. dt is measured at half the supply at the PFD inputs, as in the transfer sweep, and `lead` is read at the falling reference edge. The run fails when `lead` is not a single low-to-high step in dt.
+
+```
+python3 bench/tdc/leadflip.py tt_0p70v_25c --run runs/local/leadflip
+```
+
+It prints every point, then `lead_offset_ps`, the midpoint of the final bracket (lead is high for dt above it), and `lead_offset_uncertainty_ps`, half the bracket.
+
+| Corner | lead_offset_ps | Points | CPU (s) |
+|---|---|---|---|
+| tt_0p70v_25c | −0.36 ± 0.04 | 29 | 1001 |
+| ss_0p665v_125c | −1.47 ± 0.06 | 29 | 861 |
+| ff_0p735v_m40c | +0.69 ± 0.07 | 29 | 1283 |
+
+These runs were made on 2026-12-20 between 18:55 and 19:48 UTC with the command above, one thread each and the machine's load near 7. The PFD and TDC therefore flip their lead flag within 0.4 to 1.5 ps of zero with the loop's own edge shapes. Every point of the three runs reads code 0 within 4 ps of zero on both signs.
