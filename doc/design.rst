@@ -448,7 +448,42 @@ The ``loop`` bench (``bench/model/pll.py loop``, ``bench/loop/README.md``) makes
      - tt
      - ss
      - ff
-@LOOP_ROWS@
+   * - band, fine word, gain scale
+     - 12, 49.25, 243
+     - 20, 26.76, 684
+     - 8, 40.00, 117
+   * - start error (ps)
+     - 110.0
+     - 110.0
+     - 110.0
+   * - settled error, last ten cycles (ps)
+     - 14.9
+     - 15.9
+     - 16.1
+   * - slope, last ten cycles (ps a cycle)
+     - 0.03
+     - 0.35
+     - 0.14
+   * - power (mW)
+     - 5.26
+     - 4.81
+     - 5.93
+   * - model agreement, first 12 cycles (%)
+     - 1.5
+     - 1.5
+     - @FF_STEP@
+   * - reference spur (dBc)
+     - −70.5
+     - −70.4
+     - −70.4
+   * - largest other tone (dBc, MHz)
+     - −45.5, 78.1
+     - −39.0, 31.3
+     - −39.7, 31.3
+   * - run (UTC)
+     - 19:14 to 19:59
+     - 20:41 to 21:28
+     - @FF_RUN@
 
 The bench holds ben high from the start with the bias at its operating point (an OR with the logic's ben), because the manual start would otherwise empty vbn in the 2 ns before ben rises and leave the ring 30 MHz slow at the first tracking edge. The logic's own ben and en order is checked by the logic bench and by the gate bench's power-up.
 

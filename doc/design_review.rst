@@ -58,7 +58,7 @@ Each finding below is kept with its failing case, its severity, the fix taken an
      - The agreement row takes the rms over 30 reference cycles. With the transistors at twice the model's loop gain (5 MHz crossover, zero at f_c/6, a code that acts two samples later), the errors after a unit step differ by 38 % of the step at worst, yet most of the 30 cycles come after both have settled, so the rms difference is 18 % and the 20 % row passes.
      - lets a wrong model pass ``model_agreement``
      - The rms is taken over the first 12 reference cycles after the step, where the response moves.
-     - The ``loop`` bench's ``step_error_pct`` takes the rms over the first 12 cycles after the step (@STEP_RANGE@ % at the three corners). ``tests/test_loop_measure.py`` drives the bench's measurement with the planned loop's linear step response and a copy at twice and at half its loop gain, and both fail the 20 % row, while the same pair over 30 cycles gives 18.1 % (``python3 model/zdomain.py``).
+     - The ``loop`` bench's ``step_error_pct`` takes the rms over the first 12 cycles after the step (1.5, 1.5 and @FF_STEP@ % at tt, ss and ff). ``tests/test_loop_measure.py`` drives the bench's measurement with the planned loop's linear step response and a copy at twice and at half its loop gain, and both fail the 20 % row, while the same pair over 30 cycles gives 18.1 % (``python3 model/zdomain.py``).
    * - 10
      - A band change in lock subtracts a band step in fine codes that was never measured. With the nominal 48 codes against a real 38, the DCO is 10 codes off, a saturated TDC corrects 5.6 codes and the integrator 0.12 codes a cycle, so the TDC stays saturated for over 30 cycles and loss is declared after 8.
      - loses lock on ordinary drift
@@ -68,7 +68,7 @@ Each finding below is kept with its failing case, its severity, the fix taken an
      - The slow corner's lock figure was read mid-acquisition. Its loop gain before calibration is 0.40 of nominal, and 7.1 ps was the error crossing zero at cycle 34.
      - ``lock_every_corner`` met on a loop that had not settled
      - The transistor loop starts with the gain scale that calibration chose, and the row ``lock_settled`` bounds the slope over the last ten cycles at 1 ps a cycle.
-     - The ``loop`` bench at every corner: ``drift_ps`` @DRIFT_RANGE@ ps a cycle with gain scales @GAINS@ (tt, ss, ff).
+     - The ``loop`` bench at every corner: ``drift_ps`` 0.03, 0.35 and 0.14 ps a cycle with gain scales 243, 684 and 117 (tt, ss, ff).
    * - 12
      - The clkbuf and clkgate benches drove the restorer with a −0.2 to 0.9 V sine, where the ring's tap swings −0.11 to 0.40 V. At the real swing the duty spread under mismatch reached about 1 % sigma.
      - ``duty`` at risk, ``gate_pulse`` evidence void

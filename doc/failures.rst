@@ -248,6 +248,9 @@ Closed loop
    * - At the fast corner the transistor loop stopped on "timestep too small" 0.2 ns after a comparison in the first tracking cycles at a 3 ps cap.
      - Not found beyond the PFD and TDC's fast edges at −40 °C.
      - Every transistor deck at the fast process runs at a 2 ps cap, the others at 3 ps.
+   * - At the fast corner the loop bench stopped after its tracking deck: two divider edges within half a period of the first tracking edge.
+     - After en the ring at the fast corner ran at up to 8.7 GHz for about 1.5 ns (ck edges 115 ps apart) before it settled near 3.0 GHz, so the second divider edge came only 1.95 ns after the first. The divider edge that followed the last fast reference edge therefore lay 1.84 ns ahead of the first tracking edge, and the measurement took every divider edge within half a period.
+     - A divider edge belongs to its nearest reference edge (``tests/test_loop_measure.py``).
    * - eprvcd refused the event list.
      - ngspice takes at most 93 nodes an eprvcd.
      - Files of 60 nodes.

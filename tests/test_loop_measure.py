@@ -217,3 +217,38 @@ def test_period_is_the_least_squares_slope():
     assert measure.period(edges) == pytest.approx(333e-12, rel=1e-4)
     with pytest.raises(measure.MeasureError):
         measure.period(edges[::-1])
+
+
+def test_cycle_errors_known_answer():
+    ref = 1e-9 + 4e-9 * np.arange(6)
+    fb = ref + np.array([110, 80, -30, 12, -5, 2]) * 1e-12
+    edges, errors = measure.cycle_errors(ref, fb, 1e-9, 6, 4e-9)
+    assert np.allclose(edges, ref)
+    assert np.allclose(errors * 1e12, [110, 80, -30, 12, -5, 2])
+
+
+def test_cycle_errors_leave_the_last_fast_edge_its_own_divider_edge():
+    # fast edges 0.2 ns apart, the last one 0.1 ns ahead of a divider edge 1.84 ns before the first
+    # tracking edge, which the next divider edge lags by 110 ps
+    fast = 5.0e-9 + 0.2e-9 * np.arange(7)
+    track = 8.12e-9 + 4e-9 * np.arange(4)
+    fb = np.array([fast[-1] + 0.1e-9, *(track + 110e-12)])
+    edges, errors = measure.cycle_errors(np.concatenate([fast, track]), fb, track[0], 4, 4e-9)
+    assert np.allclose(edges, track)
+    assert np.allclose(errors * 1e12, 110)
+
+
+def test_cycle_errors_refuse_two_divider_edges_of_one_reference_edge():
+    ref = 1e-9 + 4e-9 * np.arange(4)
+    fb = np.sort(np.concatenate([ref + 100e-12, [ref[1] - 300e-12]]))
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_errors(ref, fb, 1e-9, 4, 4e-9)
+
+
+def test_cycle_errors_refuse_a_missing_divider_edge():
+    ref = 1e-9 + 4e-9 * np.arange(4)
+    fb = np.delete(ref + 100e-12, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_errors(ref, fb, 1e-9, 4, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_errors(ref, np.array([]), 1e-9, 4, 4e-9)

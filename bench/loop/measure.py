@@ -65,9 +65,14 @@ def cycle_errors(ref_edges, fb_edges, first, count, period):
     chosen = ref_edges[ref_edges >= first - period / 4][:count]
     if len(chosen) < count:
         raise MeasureError(f"{len(chosen)} reference edges from {first:.6g} s, {count} needed")
+    # a divider edge belongs to its nearest reference edge: after a fast start the edge paired with the
+    # last fast reference edge can lie within half a period before the first tracking edge
+    if not len(fb_edges):
+        raise MeasureError("no divider edge")
+    owner = ref_edges[np.argmin(np.abs(fb_edges[:, None] - ref_edges[None, :]), axis=1)]
     errors = []
     for edge in chosen:
-        near = fb_edges[np.abs(fb_edges - edge) < period / 2]
+        near = fb_edges[(np.abs(fb_edges - edge) < period / 2) & (owner == edge)]
         if len(near) != 1:
             raise MeasureError(f"{len(near)} divider edges within half a period of the reference edge at {edge:.6g} s")
         errors.append(near[0] - edge)

@@ -40,12 +40,12 @@ Every figure is from the schematic, on 2026-12-20 (UTC). The runs are `signoff s
 | gate_pulse | at least 150 ps | 163.7, 163.3, 165.3 ps | `gate`, 20:04 to 20:26 | met |
 | duty | 47 to 53 %, 30 seeds, N = 8 and 12 | 48.59 to 52.11 % over all 180 | `duty`, 18:19 to 18:57 | met |
 | lock_typical | at most 30 ps over the last ten cycles | 14.9 ps | `python3 bench/model/pll.py loop --corner tt_0p70v_25c`, 19:14 to 19:59 | met |
-| lock_every_corner | at most 30 ps | 14.9, @SS_SETTLED@, @FF_SETTLED@ ps | `loop` (tt as above), @LOOP_RUN@ | met |
-| lock_settled | slope at most 1 ps a cycle | @DRIFTS@ ps | as above | met |
-| lock_start | at least 100 ps | @STARTS@ ps | as above | met |
+| lock_every_corner | at most 30 ps | 14.9, 15.9, 16.1 ps | `loop` (tt as above), ss 20:41 to 21:28, ff @FF_RUN@ | met |
+| lock_settled | slope at most 1 ps a cycle | 0.03, 0.35, 0.14 ps | as above | met |
+| lock_start | at least 100 ps | 110.0, 110.0, 110.0 ps | as above | met |
 | power | at most 30 mW at typical, 3.0 GHz | 5.26 mW, logic not included | `loop`, tt | met |
-| model_agreement | at most 20 % over the first 12 cycles | @STEPS@ % | `loop` | met |
-| spur_stretch | at most −35 dBc (stretch) | @SPURS@ dBc | `loop` | met |
+| model_agreement | at most 20 % over the first 12 cycles | 1.5, 1.5, @FF_STEP@ % | `loop` | met |
+| spur_stretch | at most −35 dBc (stretch) | −70.5, −70.4, −70.4 dBc | `loop` | met |
 | logic_bench | no failure | 0 failures | `logic`, 21:00 to 21:01 | met |
 | logic_reset | no unknown output after reset | 0 | `logic`, as above | met |
 | setup_slack, hold_slack, route_violations | | | the logic's flow is not built | open |
@@ -54,7 +54,7 @@ The power figure is the mean drawn from the IP's supply over the last ten cycles
 
 The DCO's supply pushing at 3.0 GHz is 3.76, 3.73 and 3.72 MHz a mV at tt, ss and ff (`bands`). The network is mostly resistor, so vreg is a divider of vdd, and a 10 mV step on the supply moves the output by about 37 MHz, which the loop must absorb. A regulated ring supply would be a mode beyond this design.
 
-The jitter is an estimate from simulated impulse sensitivities and `.noise` of the devices (the kit's modelcards carry no noise parameters, so BSIM-CMG's defaults apply), shaped by the z-domain loop. The limit cycle and the modulator's tone are counted apart from it. The loop's largest tone besides the reference spur is @TONES@.
+The jitter is an estimate from simulated impulse sensitivities and `.noise` of the devices (the kit's modelcards carry no noise parameters, so BSIM-CMG's defaults apply), shaped by the z-domain loop. The limit cycle and the modulator's tone are counted apart from it. The loop's largest tone besides the reference spur is −45.5 dBc at 78.1 MHz at typical and −39.0 and −39.7 dBc at 31.3 MHz (twice f_ref/16, a modulator tone) at the slow and fast corners.
 
 At typical the transistor loop holds near −14 ps with the fine code dithering between 49 and 50. This is the slow tail of the integral path under the TDC's coarse code, and the z-domain model with the typical corner's measured steps holds at −13.0 ps (`python3 model/zdomain.py --hold`). The PFD and TDC flip their lead flag within 0.4 to 1.5 ps of zero with the loop's own edges (`python3 bench/tdc/leadflip.py CORNER`).
 
@@ -86,7 +86,7 @@ CPU minutes are user and system time of one bench at one corner, both ratios whe
 | `gate` | 7.0 (7.0) | 7.3 (7.4) | 7.0 (7.0) | 4.0 to 5.9 | 20:04 to 20:26 |
 | `duty`, 30 seeds, N = 8 + 12 | 11.4 + 9.3 (11.5) | 12.3 + 8.8 (12.2) | 12.3 + 9.1 (12.2) | 5.2 to 7.4 | 18:19 to 18:57 |
 | `model`, N = 8 and 12 | 24.6 (17.3) | 27.0 (17.1) | 22.2 (12.6) | 1.0 to 11 | 20:41 to 21:12 |
-| `loop` | 44.4 (45.2) | @SS_LOOP_CPU@ | @FF_LOOP_CPU@ | @LOOP_LOAD@ | tt 19:14 to 19:59, @LOOP_RUN@ |
+| `loop` | 44.4 (45.2) | 48.0 (46.7) | 66.4 (64.3) | 1.0 to 11 | tt 19:14 to 19:59, ss and ff 20:41 to 21:46 |
 | `logic`, no corner | 0.9 (0.9) | | | 5.0 to 5.4 | 21:00 to 21:01 |
 
 The wall time of `.ci/run` is under Continuous integration below. The loop bench is over the 25 CPU minutes a corner that it should take, and `signoff/pending` keeps it open (`loop_cpu`). Its transistor deck needs about 229,000 Newton iterations at typical for placement and tracking at a 3 ps step cap (2 ps at the fast process), against 288,413 for the first loop's deck at 2 ps. At the 5.1 ms an iteration of the first loop's CI run it would take about 23 minutes, but it took 9.9 ms an iteration here at a load of 6 to 10. The benches `bands` and `gate` are also over their planned 4 and 3 minutes a corner, and `model` over its 8 minutes a ratio, because every point of the ring needs about 2.5 ns of simulated time at 5 to 7 CPU seconds a nanosecond, and the gate bench's 32 phases each need the ring running. The plan put the whole of CI at 40 minutes on 8 cores.

@@ -51,19 +51,19 @@ The bench exits non-zero when ngspice fails or stops short, when a waveform or e
 
 ## Results
 
-Schematic, final circuits, `python3 bench/model/pll.py loop --corner CORNER --workers 1` on 2026-12-20 (UTC), run folders under `runs/model-loop/` (not kept in the repository).
+Schematic, final circuits and logic, on 2026-12-20 (UTC): at typical `python3 bench/model/pll.py loop --corner tt_0p70v_25c --workers 1` with its run folder outside the repository, at the slow and fast corners `signoff sim signoff/paltick.toml loop --corner CORNER`.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| band, fine_word, gain | 12, 49.25, 243 | SS_CAL | FF_CAL |
-| start_error_ps | 110.0 | SS_START | FF_START |
-| settled_error_ps | 14.9 | SS_SETTLED | FF_SETTLED |
-| drift_ps | 0.03 | SS_DRIFT | FF_DRIFT |
-| power_mw | 5.26 | SS_POWER | FF_POWER |
-| step_error_pct | 1.5 | SS_STEP | FF_STEP |
-| spur_dbc | −70.5 | SS_SPUR | FF_SPUR |
-| tone_dbc (tone_mhz) | −45.5 (78.1) | SS_TONE | FF_TONE |
-| run | 19:14 to 19:59, `final_loop_tt` | SS_RUN | FF_RUN |
+| band, fine_word, gain | 12, 49.25, 243 | 20, 26.76, 684 | FF_CAL |
+| start_error_ps | 110.0 | 110.0 | FF_START |
+| settled_error_ps | 14.9 | 15.9 | FF_SETTLED |
+| drift_ps | 0.03 | 0.35 | FF_DRIFT |
+| power_mw | 5.26 | 4.81 | FF_POWER |
+| step_error_pct | 1.5 | 1.5 | FF_STEP |
+| spur_dbc | −70.5 | −70.4 | FF_SPUR |
+| tone_dbc (tone_mhz) | −45.5 (78.1) | −39.0 (31.3) | FF_TONE |
+| run | 19:14 to 19:59, `final_loop_tt` | 20:41 to 21:28, `signoff sim` | FF_RUN |
 
 The error holds near −14 ps at typical over the last cycles with the fine code dithering between 49 and 50. The behavioural loop, started the same way with the same step, holds at −12 to −13 ps and follows the transistors within 2.5 ps over the first 12 cycles (`doc/plots/lock_tt.png`). The z-domain model with the typical corner's measured steps, fine step and calibrated gain holds at −13.0 ps over the last 16 of 40 cycles (`python3 model/zdomain.py --hold`), against −13.6 ps on transistors.
 
@@ -73,13 +73,13 @@ CPU seconds are the ngspice child's user and system time, with the machine's one
 
 | Run | tt (load) | ss (load) | ff (load) |
 |---|---|---|---|
-| oscillator runs | 167 s, 4 runs (9.4 to 10.1) | SS_DCO | FF_DCO |
-| tdc run | 147 s, 11,582 points (9.6) | SS_TDC | FF_TDC |
-| divider run | 16 s (8.2) | SS_DIV | FF_DIV |
-| behavioural cold start | 92 s, 1.90 M points (7.9) | SS_COLD | FF_COLD |
-| transistor placement | 168 s, 6,028 points, 20,109 iterations (7.3) | SS_PLACE | FF_PLACE |
-| transistor tracking | 2,064 s, 57,710 points, 208,575 iterations (6.1) | SS_TRACK | FF_TRACK |
-| behavioural placement and step | 10 s (5.8) | SS_STEP_CPU | FF_STEP_CPU |
-| whole bench | 44.4 CPU min, 45.2 min wall | SS_TOTAL | FF_TOTAL |
+| oscillator runs | 167 s, 4 runs (9.4 to 10.1) | 276 s, 5 runs (1.5 to 11.1) | FF_DCO |
+| tdc run | 147 s, 11,582 points (9.6) | 198 s, 10,787 points (1.5) | FF_TDC |
+| divider run | 16 s (8.2) | 27 s (11.2) | FF_DIV |
+| behavioural cold start | 92 s, 1.90 M points (7.9) | 143 s, 1.99 M points (10.5) | FF_COLD |
+| transistor placement | 168 s, 6,028 points, 20,109 iterations (7.3) | 217 s, 6,021 points (9.2) | FF_PLACE |
+| transistor tracking | 2,064 s, 57,710 points, 208,575 iterations (6.1) | 2,009 s, 58,051 points (8.6 to 2.0) | FF_TRACK |
+| behavioural placement and step | 10 s (5.8) | 9 s (2.0) | FF_STEP_CPU |
+| whole bench | 44.4 CPU min, 45.2 min wall | 48.0 CPU min, 46.7 min wall | FF_TOTAL |
 
 The transistor deck needs 229,000 Newton iterations at typical for placement and tracking, against 288,413 for the first loop's tracking deck alone at a 2 ps cap, because the edges before tracking come every 0.2 ns while the logic only counts, and the cap is 3 ps. At the CI run's cost an iteration, the whole bench would take about 23 CPU minutes at typical; on this machine at its load of the day it took 44. A two-run form (a settling run with behavioural oscillator and divider, and ten transistor cycles started in lock) was estimated from its device counts and run lengths at about 34 CPU minutes on the same machine and was not built, because it would not reach 25 minutes either and shows less than the whole loop.
