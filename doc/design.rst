@@ -380,7 +380,7 @@ The slowest cold start, 7.99 µs at typical and N = 8, keeps 2.0 µs to the 10 �
 Jitter
 ------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``). The ring's impulse sensitivity is read from 62 small charge kicks in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle. The impulse sensitivity function ("A General Theory of Phase Noise in Electrical Oscillators", section III) turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply. At the slow corner and 3.0 GHz the model bench gives 1.20 ps rms from 10 kHz to 100 MHz against the 5 ps row. ``doc/plots/phase_noise_ss.png`` shows the spectrum by source (``python3 model/plot_noise.py``).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``). The ring's impulse sensitivity is read from 62 small charge kicks in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle. The impulse sensitivity function turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply. At the slow corner and 3.0 GHz the model bench gives 1.20 ps rms from 10 kHz to 100 MHz against the 5 ps row. ``doc/plots/phase_noise_ss.png`` shows the spectrum by source (``python3 model/plot_noise.py``).
 
 .. list-table:: Budget at 3.0 GHz, 10 kHz to 100 MHz, ps rms (``python3 model/ring_noise.py CORNER`` and ``python3 model/noise.py``, 17:38 to 17:51 UTC)
    :header-rows: 1
@@ -471,7 +471,7 @@ The ``loop`` bench (``bench/model/pll.py loop``, ``bench/loop/README.md``) makes
    * - model agreement, first 12 cycles (%)
      - 1.5
      - 1.5
-     - @FF_STEP@
+     - 4.2
    * - reference spur (dBc)
      - −70.5
      - −70.4
@@ -483,7 +483,7 @@ The ``loop`` bench (``bench/model/pll.py loop``, ``bench/loop/README.md``) makes
    * - run (UTC)
      - 19:14 to 19:59
      - 20:41 to 21:28
-     - @FF_RUN@
+     - 22:30 to 23:33, the ``signoff run`` of ``.ci/run``
 
 The bench holds ben high from the start with the bias at its operating point (an OR with the logic's ben), because the manual start would otherwise empty vbn in the 2 ns before ben rises and leave the ring 30 MHz slow at the first tracking edge. The logic's own ben and en order is checked by the logic bench and by the gate bench's power-up.
 

@@ -58,7 +58,7 @@ Each finding below is kept with its failing case, its severity, the fix taken an
      - The agreement row takes the rms over 30 reference cycles. With the transistors at twice the model's loop gain (5 MHz crossover, zero at f_c/6, a code that acts two samples later), the errors after a unit step differ by 38 % of the step at worst, yet most of the 30 cycles come after both have settled, so the rms difference is 18 % and the 20 % row passes.
      - lets a wrong model pass ``model_agreement``
      - The rms is taken over the first 12 reference cycles after the step, where the response moves.
-     - The ``loop`` bench's ``step_error_pct`` takes the rms over the first 12 cycles after the step (1.5, 1.5 and @FF_STEP@ % at tt, ss and ff). ``tests/test_loop_measure.py`` drives the bench's measurement with the planned loop's linear step response and a copy at twice and at half its loop gain, and both fail the 20 % row, while the same pair over 30 cycles gives 18.1 % (``python3 model/zdomain.py``).
+     - The ``loop`` bench's ``step_error_pct`` takes the rms over the first 12 cycles after the step (1.5, 1.5 and 4.2 % at tt, ss and ff). ``tests/test_loop_measure.py`` drives the bench's measurement with the planned loop's linear step response and a copy at twice and at half its loop gain, and both fail the 20 % row, while the same pair over 30 cycles gives 18.1 % (``python3 model/zdomain.py``).
    * - 10
      - A band change in lock subtracts a band step in fine codes that was never measured. With the nominal 48 codes against a real 38, the DCO is 10 codes off, a saturated TDC corrects 5.6 codes and the integrator 0.12 codes a cycle, so the TDC stays saturated for over 30 cycles and loss is declared after 8.
      - loses lock on ordinary drift

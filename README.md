@@ -25,7 +25,7 @@ The loop finds its own band, calibrates its fine step and loop gain, and locks f
 
 ## Results
 
-Every figure is from the schematic, on 2026-12-20 (UTC). The runs are `signoff sim signoff/paltick.toml BENCH --corner CORNER` unless another command is named, and the same figures came from the `signoff run` of `.ci/run` named under Run cost.
+Every figure is from the schematic, on 2026-12-20 (UTC). The runs are `signoff sim signoff/paltick.toml BENCH --corner CORNER` unless another command is named, and the `signoff run` of `.ci/run` under Continuous integration gave the same figures.
 
 | Row | Limit | Figure (tt, ss, ff) | Run | Status |
 |---|---|---|---|---|
@@ -40,11 +40,11 @@ Every figure is from the schematic, on 2026-12-20 (UTC). The runs are `signoff s
 | gate_pulse | at least 150 ps | 163.7, 163.3, 165.3 ps | `gate`, 20:04 to 20:26 | met |
 | duty | 47 to 53 %, 30 seeds, N = 8 and 12 | 48.59 to 52.11 % over all 180 | `duty`, 18:19 to 18:57 | met |
 | lock_typical | at most 30 ps over the last ten cycles | 14.9 ps | `python3 bench/model/pll.py loop --corner tt_0p70v_25c`, 19:14 to 19:59 | met |
-| lock_every_corner | at most 30 ps | 14.9, 15.9, 16.1 ps | `loop` (tt as above), ss 20:41 to 21:28, ff @FF_RUN@ | met |
+| lock_every_corner | at most 30 ps | 14.9, 15.9, 16.1 ps | `loop` (tt as above), ss 20:41 to 21:28, ff in the CI run, 22:30 to 23:33 | met |
 | lock_settled | slope at most 1 ps a cycle | 0.03, 0.35, 0.14 ps | as above | met |
 | lock_start | at least 100 ps | 110.0, 110.0, 110.0 ps | as above | met |
 | power | at most 30 mW at typical, 3.0 GHz | 5.26 mW, logic not included | `loop`, tt | met |
-| model_agreement | at most 20 % over the first 12 cycles | 1.5, 1.5, @FF_STEP@ % | `loop` | met |
+| model_agreement | at most 20 % over the first 12 cycles | 1.5, 1.5, 4.2 % | `loop` | met |
 | spur_stretch | at most −35 dBc (stretch) | −70.5, −70.4, −70.4 dBc | `loop` | met |
 | logic_bench | no failure | 0 failures | `logic`, 21:00 to 21:01 | met |
 | logic_reset | no unknown output after reset | 0 | `logic`, as above | met |
@@ -78,7 +78,7 @@ The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator, Ic
 
 ## Run cost
 
-CPU minutes are user and system time of one bench at one corner, both ratios where the bench runs two, on this machine of 8 cores, with the one-minute load while it ran. Other runs shared the machine, and the cost of a Newton iteration roughly doubles from an idle machine to a load of 8.
+CPU minutes are user and system time of one bench at one corner, both ratios where the bench runs two, on this machine of 8 cores, with the one-minute load while it ran. Other runs shared the machine, which raises the cost of a Newton iteration: the loop's tracking deck took 9.9 ms an iteration at typical at a load of 6 to 10, against 5.1 ms in the first loop's CI run.
 
 | Bench | tt | ss | ff | Load | Run |
 |---|---|---|---|---|---|
@@ -86,14 +86,14 @@ CPU minutes are user and system time of one bench at one corner, both ratios whe
 | `gate` | 7.0 (7.0) | 7.3 (7.4) | 7.0 (7.0) | 4.0 to 5.9 | 20:04 to 20:26 |
 | `duty`, 30 seeds, N = 8 + 12 | 11.4 + 9.3 (11.5) | 12.3 + 8.8 (12.2) | 12.3 + 9.1 (12.2) | 5.2 to 7.4 | 18:19 to 18:57 |
 | `model`, N = 8 and 12 | 24.6 (17.3) | 27.0 (17.1) | 22.2 (12.6) | 1.0 to 11 | 20:41 to 21:12 |
-| `loop` | 44.4 (45.2) | 48.0 (46.7) | 66.4 (64.3) | 1.0 to 11 | tt 19:14 to 19:59, ss and ff 20:41 to 21:46 |
+| `loop` | 44.4 (45.2) | 48.0 (46.7) | 64.8 (62.3) | 1.0 to 11 | tt 19:14 to 19:59, ss 20:41 to 21:28, ff in the CI run |
 | `logic`, no corner | 0.9 (0.9) | | | 5.0 to 5.4 | 21:00 to 21:01 |
 
-The wall time of `.ci/run` is under Continuous integration below. The loop bench is over the 25 CPU minutes a corner that it should take, and `signoff/pending` keeps it open (`loop_cpu`). Its transistor deck needs about 229,000 Newton iterations at typical for placement and tracking at a 3 ps step cap (2 ps at the fast process), against 288,413 for the first loop's deck at 2 ps. At the 5.1 ms an iteration of the first loop's CI run it would take about 23 minutes, but it took 9.9 ms an iteration here at a load of 6 to 10. The benches `bands` and `gate` are also over their planned 4 and 3 minutes a corner, and `model` over its 8 minutes a ratio, because every point of the ring needs about 2.5 ns of simulated time at 5 to 7 CPU seconds a nanosecond, and the gate bench's 32 phases each need the ring running. The plan put the whole of CI at 40 minutes on 8 cores.
+The wall time of `.ci/run` is under Continuous integration below. The loop bench is over the 25 CPU minutes a corner that it should take, and `signoff/pending` keeps it open (`loop_cpu`). Its transistor deck needs about 229,000 Newton iterations at typical for placement and tracking at a 3 ps step cap (2 ps at the fast process), against 288,413 for the first loop's deck at 2 ps. At the 5.1 ms an iteration of the first loop's CI run it would take about 23 minutes at typical. The benches `bands` and `gate` are also over their planned 4 and 3 minutes a corner, and `model` over its 8 minutes a ratio, because every point of the ring needs about 2.5 ns of simulated time at 5 to 7 CPU seconds a nanosecond, and the gate bench's 32 phases each need the ring running. The plan put the whole of CI at 40 minutes on 8 cores.
 
 ## Continuous integration
 
-`.ci/run` installs the system packages it uses, builds the Python environment and the co-simulation library, runs the tests, then `signoff run` of every configuration in `signoff/`, and prints `signoff/pending`. @CI_RUN@
+`.ci/run` installs the system packages it uses, builds the Python environment and the co-simulation library, runs the tests, then `signoff run` of every configuration in `signoff/`, and prints `signoff/pending`. On a clean clone with an empty HOME, on 2026-12-20 from 22:00 to 23:33 UTC on this machine, it took 93.0 minutes of wall time and 377 CPU minutes. The 452 tests passed, and the sign-off ended SIGNOFF OPEN with 17 of its 20 rows met and the three rows of the flow open. signoff started the loop runs 22 to 26 minutes in, after the bands and model runs had taken the cores, and the fast corner's loop (62.3 minutes of wall time) set the end. In that run the loop took 43.2, 43.4 and 64.8 CPU minutes at tt, ss and ff, and every figure of the results table came out as listed.
 
 ## Repository
 

@@ -55,31 +55,31 @@ Schematic, final circuits and logic, on 2026-12-20 (UTC): at typical `python3 be
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| band, fine_word, gain | 12, 49.25, 243 | 20, 26.76, 684 | FF_CAL |
-| start_error_ps | 110.0 | 110.0 | FF_START |
-| settled_error_ps | 14.9 | 15.9 | FF_SETTLED |
-| drift_ps | 0.03 | 0.35 | FF_DRIFT |
-| power_mw | 5.26 | 4.81 | FF_POWER |
-| step_error_pct | 1.5 | 1.5 | FF_STEP |
-| spur_dbc | −70.5 | −70.4 | FF_SPUR |
-| tone_dbc (tone_mhz) | −45.5 (78.1) | −39.0 (31.3) | FF_TONE |
-| run | 19:14 to 19:59, `final_loop_tt` | 20:41 to 21:28, `signoff sim` | FF_RUN |
+| band, fine_word, gain | 12, 49.25, 243 | 20, 26.76, 684 | 8, 40.00, 117 |
+| start_error_ps | 110.0 | 110.0 | 110.0 |
+| settled_error_ps | 14.9 | 15.9 | 16.1 |
+| drift_ps | 0.03 | 0.35 | 0.14 |
+| power_mw | 5.26 | 4.81 | 5.93 |
+| step_error_pct | 1.5 | 1.5 | 4.2 |
+| spur_dbc | −70.5 | −70.4 | −70.4 |
+| tone_dbc (tone_mhz) | −45.5 (78.1) | −39.0 (31.3) | −39.7 (31.3) |
+| run | 19:14 to 19:59, `final_loop_tt` | 20:41 to 21:28, `signoff sim` | 22:30 to 23:33, the `signoff run` of `.ci/run` |
 
 The error holds near −14 ps at typical over the last cycles with the fine code dithering between 49 and 50. The behavioural loop, started the same way with the same step, holds at −12 to −13 ps and follows the transistors within 2.5 ps over the first 12 cycles (`doc/plots/lock_tt.png`). The z-domain model with the typical corner's measured steps, fine step and calibrated gain holds at −13.0 ps over the last 16 of 40 cycles (`python3 model/zdomain.py --hold`), against −13.6 ps on transistors.
 
 ## Simulation cost
 
-CPU seconds are the ngspice child's user and system time, with the machine's one-minute load at the start of the run. The machine was shared, and its load roughly doubles the time an iteration takes: the tracking deck ran at 9.9 ms an iteration here, against about 5.1 ms in the CI run of the first loop (24.3 minutes for 288,413 iterations).
+CPU seconds are the ngspice child's user and system time, with the machine's one-minute load at the start of the run. The machine was shared. At typical the tracking deck ran at 9.9 ms an iteration, against about 5.1 ms in the CI run of the first loop (24.3 minutes for 288,413 iterations).
 
-| Run | tt (load) | ss (load) | ff (load) |
+| Run | tt (load) | ss (load) | ff, CI run (load) |
 |---|---|---|---|
-| oscillator runs | 167 s, 4 runs (9.4 to 10.1) | 276 s, 5 runs (1.5 to 11.1) | FF_DCO |
-| tdc run | 147 s, 11,582 points (9.6) | 198 s, 10,787 points (1.5) | FF_TDC |
-| divider run | 16 s (8.2) | 27 s (11.2) | FF_DIV |
-| behavioural cold start | 92 s, 1.90 M points (7.9) | 143 s, 1.99 M points (10.5) | FF_COLD |
-| transistor placement | 168 s, 6,028 points, 20,109 iterations (7.3) | 217 s, 6,021 points (9.2) | FF_PLACE |
-| transistor tracking | 2,064 s, 57,710 points, 208,575 iterations (6.1) | 2,009 s, 58,051 points (8.6 to 2.0) | FF_TRACK |
-| behavioural placement and step | 10 s (5.8) | 9 s (2.0) | FF_STEP_CPU |
-| whole bench | 44.4 CPU min, 45.2 min wall | 48.0 CPU min, 46.7 min wall | FF_TOTAL |
+| oscillator runs | 167 s, 4 runs (9.4 to 10.1) | 276 s, 5 runs (1.5 to 11.1) | 247 s, 4 runs (6.8 to 10.0) |
+| tdc run | 147 s, 11,582 points (9.6) | 198 s, 10,787 points (1.5) | 170 s, 12,980 points (9.8) |
+| divider run | 16 s (8.2) | 27 s (11.2) | 20 s (8.9) |
+| behavioural cold start | 92 s, 1.90 M points (7.9) | 143 s, 1.99 M points (10.5) | 100 s, 1.99 M points (6.8) |
+| transistor placement | 168 s, 6,028 points, 20,109 iterations (7.3) | 217 s, 6,021 points (9.2) | 255 s, 8,769 points (5.4) |
+| transistor tracking | 2,064 s, 57,710 points, 208,575 iterations (6.1) | 2,009 s, 58,051 points (8.6 to 2.0) | 3,087 s, 85,137 points (3.4 to 1.0) |
+| behavioural placement and step | 10 s (5.8) | 9 s (2.0) | 9 s (1.0) |
+| whole bench | 44.4 CPU min, 45.2 min wall | 48.0 CPU min, 46.7 min wall | 64.8 CPU min, 62.3 min wall |
 
 The transistor deck needs 229,000 Newton iterations at typical for placement and tracking, against 288,413 for the first loop's tracking deck alone at a 2 ps cap, because the edges before tracking come every 0.2 ns while the logic only counts, and the cap is 3 ps. At the CI run's cost an iteration, the whole bench would take about 23 CPU minutes at typical; on this machine at its load of the day it took 44. A two-run form (a settling run with behavioural oscillator and divider, and ten transistor cycles started in lock) was estimated from its device counts and run lengths at about 34 CPU minutes on the same machine and was not built, because it would not reach 25 minutes either and shows less than the whole loop.

@@ -38,3 +38,12 @@ python3 bench/restart/restart.py tt_0p70v_25c --stop-length 20e-9      # a short
 The run folder defaults to `runs/local/restart/CORNER`. The time step is capped at 20 ps with the TDC bench's tolerances (`chgtol=1e-16`, `trtol=1`). With a cap of 50 ps or more, or with the default tolerances, the run stopped with a time step too small at the reference buffer while it idled, so the stop is paid for at 50 steps a nanosecond.
 
 ## Results
+
+Schematic, final blocks, on 2026-12-20 (UTC), one thread each, with the default 1 µs stop. Every check passed at both conditions, and the bench exited 0.
+
+| Condition | Command | ck after restart (GHz) | shortest ck period (ps) | first count | fb sag (mV) | dn during the stop (mV) | timepoints | ngspice analysis (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | `python3 bench/restart/restart.py tt_0p70v_25c`, ended 20:21 | 2.998 | 146.3 | 5 | 0.0 | 0.9 | 79,578 | 2,003 |
+| ff_0p735v_m40c at 125 °C | `python3 bench/restart/restart.py ff_0p735v_m40c --at temp=125`, ended 18:55 | 3.130 | 113.6 | 5 | 0.1 | 1.2 | 77,245 | 1,912 |
+
+The slow corner's run was not finished. The shortest ck period comes from the first cycles after en, before the ring has slowed to its running frequency, and the divider counted those edges right (5, then 12) at both conditions.
