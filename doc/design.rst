@@ -380,9 +380,9 @@ The slowest cold start, 7.99 µs at typical and N = 8, keeps 2.0 µs to the 10 �
 Jitter
 ------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``). The ring's impulse sensitivity is read from 62 small charge kicks in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle. The impulse sensitivity function turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply. At the slow corner and 3.0 GHz the model bench gives 1.20 ps rms from 10 kHz to 100 MHz against the 5 ps row. ``doc/plots/phase_noise_ss.png`` shows the spectrum by source (``python3 model/plot_noise.py``).
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``). The ring's impulse sensitivity is read from small charge kicks in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle. The impulse sensitivity function turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply. At the slow corner and 3.0 GHz the model bench gives 1.20 ps rms from 10 kHz to 100 MHz against the 5 ps row.
 
-.. list-table:: Budget at 3.0 GHz, 10 kHz to 100 MHz, ps rms (``python3 model/ring_noise.py CORNER`` and ``python3 model/noise.py``, 17:38 to 17:51 UTC)
+.. list-table:: Budget at 3.0 GHz, 10 kHz to 100 MHz, ps rms, from the ring records of the ``model`` runs in the ``signoff run`` of ``.ci/run`` (22:05 to 22:30 UTC), with each corner's calibrated gain scale, fine step and mean LSB (``python3 model/noise.py RING --kp KP --ki KI --k-fine MHZ --t-lsb PS``)
    :header-rows: 1
 
    * - Source
@@ -390,51 +390,51 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - tt
      - ff
    * - ring thermal
-     - 0.521
-     - 0.501
-     - 0.443
+     - 0.523
+     - 0.529
+     - 0.454
    * - ring flicker
-     - 0.023
+     - 0.022
      - 0.019
-     - 0.021
+     - 0.023
    * - footer and bias
-     - 0.309
-     - 0.236
-     - 0.233
+     - 0.296
+     - 0.227
+     - 0.263
    * - network (vreg)
-     - 0.115
-     - 0.110
-     - 0.101
+     - 0.111
+     - 0.112
+     - 0.103
    * - DCO after the loop's high-pass
-     - 0.617
-     - 0.565
-     - 0.511
-   * - TDC quantisation
-     - 0.892
-     - 0.649
-     - 0.504
-   * - modulator quantisation
-     - 0.338
      - 0.612
-     - 0.921
+     - 0.586
+     - 0.535
+   * - TDC quantisation
+     - 0.919
+     - 0.622
+     - 0.473
+   * - modulator quantisation
+     - 0.342
+     - 0.599
+     - 0.937
    * - divider, PFD and TDC devices
-     - 0.245
-     - 0.146
-     - 0.096
+     - 0.252
+     - 0.140
+     - 0.090
    * - clkbuf and clkgate
-     - 0.142
-     - 0.085
-     - 0.055
+     - 0.139
+     - 0.084
+     - 0.054
    * - reference (−150 dBc/Hz)
-     - 0.095
-     - 0.095
-     - 0.095
-   * - random, sum of squares
-     - 1.175
-     - 1.073
-     - 1.176
+     - 0.099
+     - 0.092
+     - 0.091
+   * - random, sum of squares (``jitter_ps``)
+     - 1.195
+     - 1.061
+     - 1.187
 
-The limit cycle of the ±½-code centre bin and the modulator's idle tone are deterministic and are counted apart. On the noise-free z-domain loop at the slow corner's gains, over 32 lock codes between 32 and 33, the worst in-band deterministic jitter is 0.99 ps rms and the largest line −39.9 dBc at 39.1 MHz (lock code 32.656), with the idle tone at f_ref/16 at −47.6 dBc. At the fast corner the limit cycle reaches −35.5 dBc at 41.7 MHz. A check of the impulse sensitivity against white current injected into one ring node put its period jitter 6 % high, so the DCO lines err high. The ring's figure of merit at the slow corner is 162.9 dB for about 2.1 mW in btro.
+The limit cycle of the ±½-code centre bin and the modulator's idle tone are deterministic and are counted apart. On the noise-free z-domain loop with the slow corner's calibrated gains, over the lock codes between 32 and 33, the worst in-band deterministic jitter is 1.02 ps rms and the largest line −39.1 dBc at 39.0 MHz, with the idle tone at f_ref/16 at −50.1 dBc. At the fast corner the limit cycle reaches −36.8 dBc at 41.7 MHz and the deterministic jitter 2.10 ps. A check of the impulse sensitivity against white current injected into one ring node (an earlier clkbuf, 17:54 UTC) put its period jitter 6 % high, so the DCO lines err high. ``doc/plots/phase_noise_ss.png`` is drawn from the slow corner's record of the same run (``python3 model/plot_noise.py RING --k-fine 1.0552 --t-lsb 10.184``), with the z-domain model's own calibrated gains, so its total (1.17 ps) differs slightly from the bench's.
 
 Closed loop
 -----------

@@ -113,7 +113,7 @@ Each finding below is kept with its failing case, its severity, the fix taken an
      - Tones in lock: the centre bin's limit cycle near f_ref/6 and the modulator's idle tone, which the vreg time constant does not filter.
      - ``spur_stretch`` and the jitter budget
      - Count both apart in the budget, and print the largest tone beside the reference spur.
-     - The ``loop`` bench's ``spur_dbc`` and ``tone_dbc`` (table of ``doc/design.rst``), and ``model/noise.py``, which reports the limit cycle (−39.9 dBc at 39.1 MHz at the slow corner's gains) apart from ``jitter_ps``.
+     - The ``loop`` bench's ``spur_dbc`` and ``tone_dbc`` (table of ``doc/design.rst``), and ``model/noise.py``, which reports the limit cycle (−39.1 dBc at 39.0 MHz with the slow corner's calibrated gains) apart from ``jitter_ps``.
    * - 21
      - The DCO bench loads the tap with 3 fF and biases vbn from an ideal 0.45 V, which puts 3.0 GHz at the slow corner at fine word 30.4 where the loop finds about 25.
      - model fitted to the wrong oscillator

@@ -251,6 +251,9 @@ Closed loop
    * - At the fast corner the loop bench stopped after its tracking deck: two divider edges within half a period of the first tracking edge.
      - After en the ring at the fast corner ran at up to 8.7 GHz for about 1.5 ns (ck edges 115 ps apart) before it settled near 3.0 GHz, so the second divider edge came only 1.95 ns after the first. The divider edge that followed the last fast reference edge therefore lay 1.84 ns ahead of the first tracking edge, and the measurement took every divider edge within half a period.
      - A divider edge belongs to its nearest reference edge (``tests/test_loop_measure.py``).
+   * - At the fast corner the model bench's noise run found no operating point for its kick transient (singular matrix at a medium element's gate), and the bench exited 1.
+     - The start under ``.ic`` set the ring and bias nodes but left the network's head nodes free, and after clkbuf changed the operating point found no solution there.
+     - A ``.nodeset`` on the network's head nodes (vsw at vdd, the base element's node just below it), as the bands bench gives them.
    * - eprvcd refused the event list.
      - ngspice takes at most 93 nodes an eprvcd.
      - Files of 60 nodes.
