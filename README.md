@@ -93,7 +93,7 @@ The wall time of `.ci/run` is under Continuous integration below. The loop bench
 
 ## Continuous integration
 
-`.ci/run` installs the system packages it uses, builds the Python environment and the co-simulation library, runs the tests, then `signoff run` of every configuration in `signoff/`, and prints `signoff/pending`. On a clean clone with an empty HOME, on 2026-12-20 from 22:00 to 23:33 UTC on this machine, it took 93.0 minutes of wall time and 377 CPU minutes. The 452 tests passed, and the sign-off ended SIGNOFF OPEN with 17 of its 20 rows met and the three rows of the flow open. signoff started the loop runs 22 to 26 minutes in, after the bands and model runs had taken the cores, and the fast corner's loop (62.3 minutes of wall time) set the end. In that run the loop took 43.2, 43.4 and 64.8 CPU minutes at tt, ss and ff, and every figure of the results table came out as listed.
+`.ci/run` installs the system packages it uses, builds the Python environment and the co-simulation library, runs the tests, then `signoff run` of every configuration in `signoff/`, and prints `signoff/pending`. On a clean clone with an empty HOME, on 2026-12-20 from 22:00 to 23:33 UTC on this machine, it took 93.0 minutes of wall time and 377 CPU minutes. The 452 tests passed, and the sign-off ended SIGNOFF OPEN with 17 of its 20 rows met and the three rows of the flow open. signoff started the loop runs 22 to 26 minutes in, after the bands and model runs had taken the cores, and the fast corner's loop (62.3 minutes of wall time) set the end. In that run the loop took 43.2, 43.4 and 64.8 CPU minutes at tt, ss and ff, and every figure of the results table came out as listed. A second run on a clean clone after the jitter budget was moved to the final blocks, from 23:36 to 01:15 UTC, took 98.4 minutes of wall time and 406 CPU minutes. It ended the same way with the same figures.
 
 ## Repository
 
