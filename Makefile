@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test sim lock signoff clean
+.PHONY: all venv test sim lock signoff wires crossings clean
 
 all: venv cosim model
 
@@ -30,6 +30,13 @@ lock: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# longer sweeps, outside CI; the table takes the nominal figures from the last `make signoff`
+JOBS ?= 4
+
+wires crossings: all
+	$(PYTHON) bench/margins/sweep.py $@ --jobs $(JOBS); status=$$?; \
+	$(PYTHON) bench/margins/table.py && exit $$status
 
 clean:
 	rm -rf build

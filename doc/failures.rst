@@ -81,6 +81,12 @@ PFD and TDC
    * - With the wire loads doubled the first code step moved to 1.60 LSB at typical, over the TDC bench's 1.5 LSB.
      - The start delay's fourth inverter (lvt, 40 nm, one fin) drove the line driver's long-channel gates and its own wire, so the start delay grew about 2 ps more than the window chain, and the samplers' aperture about 3 ps.
      - That inverter is 20 nm long and the window's closing NMOS has 6 fins instead of 4. The first step is 0.97, 1.11 and 0.80 to 0.98 LSB at tt, ss and ff, and 1.16 to 1.27 LSB at typical with the wire loads doubled (1 ps point sweeps of ``bench/tdc``).
+   * - With the wire loads doubled the model bench's detector run put the early side's first step at 1.63 LSB at the slow corner (20.4 ps against a 12.6 ps LSB). Over the corners and both wire loads the first step spread from 0.63 to 1.63 LSB.
+     - The first step is the start delay, one stage and the samplers' setup, less the window chain. The setup scales with the line and grows with the wire load (4.8 ps at ff to 13.4 ps at ss with doubled loads), while the window ended in a six-fin NMOS into a fixed gate load, which slowed least of all stages (1.74 times from ff to ss with doubled loads, against 3.3 to 3.7 times for the rvt inverters). The early side is larger because fb reaches the PFD with an 8.2 ps edge against 3.4 ps from the reference buffer there, so dn lags up by about 1.8 ps.
+     - The window chain's first inverter is rvt (20 nm) and q5's PMOS is rvt with three fins, so that the window grows with the corner and the load as the setup does, and the closing NMOS has ten fins. The first step is 0.72 to 1.31 LSB on both sides at tt, ss and ff with nominal and doubled wire loads (detector runs of the model bench on the changed block, 03:50 to 04:05 UTC). Input buffers on the PFD cut dn's lag only to 1.0 ps and added 14 to 20 ps of detector delay, so the PFD is unchanged.
+   * - After that change the model bench's detector run stopped at the slow corner with doubled loads, because lead did not flip once among its rows near zero.
+     - fb lags the reference buffer by 7 ps there, so every row near zero lay on one side of the flip.
+     - Rows at −9.5 and −12 ps were added to the run.
    * - The restart deck stopped on "timestep too small" at the idle reference buffer with a 50 or 100 ps step cap, with gear, or with the default tolerances.
      - Not found. It is numerical, at quiet nodes.
      - A 20 ps cap with the TDC bench's ``chgtol=1e-16 trtol=1``, so a 1 µs stop costs about 70,000 timepoints.
@@ -257,3 +263,23 @@ Closed loop
    * - eprvcd refused the event list.
      - ngspice takes at most 93 nodes an eprvcd.
      - Files of 60 nodes.
+
+Wire loads, crossings and supply
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the doubled-load sweep the ``duty`` runs at ss and ff stopped at signoff's 40-minute limit after 23 CPU minutes, at a load of 13 to 18 on 8 cores.
+     - The limit was under twice the wall time that a shared machine gives these benches.
+     - ``duty`` and ``model`` have 70 minutes and ``bands`` 60.
+   * - A 10 mV supply step with a 1 ns edge loses lock at tt, ss and ff, in both directions (largest error 361 to 432 ps before the loss, relock in 6.7 to 7.6 µs). A limitation of the design, not fixed.
+     - The network is mostly resistor, so the DCO moves by 37 MHz, which saturates the TDC in the third cycle, and lock is dropped after eight saturated cycles.
+     - None. The largest step that holds with a 1 ns edge is 2.5 to 3.75 mV at tt, 5 to 7.5 mV at ss and at least 2.5 mV at ff (``bench/supply``). A regulated ring supply would be a mode beyond this design.
+   * - A supply ramp of 5 mV a µs across 0.665 to 0.735 V lost lock at ff at its second band step (16.97 µs, 0.693 V). It held at tt and ss.
+     - kcal counts the second band step on each side at fine code 32, and those counts were 5 to 8.5 codes off the step that the band change needs (36.0 codes against about 42 at ff). A step refreshed during the ramp also reads 2.5 to 5 codes short, because the integral's drift over the 65 counting cycles is counted with it.
+     - None yet. The first band step on each side, which calibration counts directly, lands within 2.3 codes. Open in ``signoff/pending`` (drift_ramp).

@@ -51,20 +51,27 @@ module paltick_dco(vdd, vss, en, b, f, tap);
     parameter real sharp = 4.0 from (0:inf);
     parameter real rout = 100 from (0:inf);
 
-    real supply, run, band, fine, freq;
+    // supply pushing as a share of the frequency a volt, about the supply vnom. with vnom set the lines
+    // and en are read against it and not against the supply pin, because the logic's lines do not
+    // follow this pin
+    parameter real push = 0;
+    parameter real vnom = 0 from [0:inf);
+
+    real supply, level, run, band, fine, freq;
     genvar i;
 
     analog begin
         supply = max(V(vdd, vss), 1e-3);
-        run = 0.5 * (1 + tanh(40 * (V(en, vss) / supply - 0.5)));
+        level = vnom > 0 ? vnom : supply;
+        run = 0.5 * (1 + tanh(40 * (V(en, vss) / level - 0.5)));
 
         // band and fine code in binary, read by level, so a code in transition moves the frequency smoothly
         band = 0;
         for (i = 0; i < 5; i = i + 1)
-            band = band + (1 << i) * min(max(V(b[i], vss) / supply, 0), 1);
+            band = band + (1 << i) * min(max(V(b[i], vss) / level, 0), 1);
         fine = 0;
         for (i = 0; i < 6; i = i + 1)
-            fine = fine + (1 << i) * min(max(V(f[i], vss) / supply, 0), 1);
+            fine = fine + (1 << i) * min(max(V(f[i], vss) / level, 0), 1);
         freq = 0
             `BAND(0, l0, m0, h0)
             `BAND(1, l1, m1, h1)
@@ -99,6 +106,7 @@ module paltick_dco(vdd, vss, en, b, f, tap);
             `BAND(30, l30, m30, h30)
             `BAND(31, l31, m31, h31)
             ;
+        freq = freq * (1 + push * (supply - level));
 
         // the ring supply follows the network with the time constant tau, in GHz on an internal node
         I(speed) <+ V(speed) - 1e-9 * run * freq + tau * ddt(V(speed));

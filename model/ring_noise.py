@@ -15,6 +15,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from bench.common.waves import crossing_index  # noqa: E402
 LEAVES = ("btro", "wtrn", "bias", "clkbuf")
 STAGES = 5
 RING = "xdco.xring"
@@ -258,8 +260,7 @@ def bias_point(setup):
 
 def crossings(time, value, level, rising=True):
     """Times where value crosses level, from a cubic through the four nearest points."""
-    above = value >= level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    index = crossing_index(value, level, rising)
     out = np.empty(len(index))
     for position, k in enumerate(index):
         low, high = max(k - 1, 0), min(k + 3, len(time))

@@ -26,15 +26,15 @@ Nb3 qb up ub vss nmos_lvt l=20n nfin=1          $ both stack orders again
 Nb4 ub dn vss vss nmos_lvt l=20n nfin=1
 Nb5 qb dn vb vss nmos_lvt l=20n nfin=1
 Nb6 vb up vss vss nmos_lvt l=20n nfin=1
-Nq1p q1 qb vdd vdd pmos_lvt l=20n nfin=1
-Nq1n q1 qb vss vss nmos_lvt l=20n nfin=1
+Nq1p q1 qb vdd vdd pmos_rvt l=20n nfin=1        $ rvt, so the window grows at slow corners and with wire load as the samplers' setup does
+Nq1n q1 qb vss vss nmos_rvt l=20n nfin=1
 Nq2p q2 q1 vdd vdd pmos_rvt l=40n nfin=1        $ same kind as the start delay
 Nq2n q2 q1 vss vss nmos_rvt l=40n nfin=1
 Nq3p q3 q2 vdd vdd pmos_rvt l=40n nfin=1
 Nq3n q3 q2 vss vss nmos_rvt l=40n nfin=1
 Nq4p q4 q3 vdd vdd pmos_rvt l=40n nfin=1
 Nq4n q4 q3 vss vss nmos_rvt l=40n nfin=1
-Nq5p q5 q4 vdd vdd pmos_lvt l=20n nfin=2        $ sharp closing edge
+Nq5p q5 q4 vdd vdd pmos_rvt l=20n nfin=3        $ sharp closing edge into 16 fins, rvt as q1
 Nq5n q5 q4 vss vss nmos_lvt l=20n nfin=2
 
 * sampling window
@@ -47,7 +47,7 @@ Nk2n k2 k1 vss vss nmos_lvt l=20n nfin=2
 Np1 vp k2 vdd vdd pmos_lvt l=20n nfin=6         $ drives 17 footers
 Np2 p q5 vp vdd pmos_lvt l=20n nfin=6
 Np3 p k2 vss vss nmos_lvt l=20n nfin=2
-Np4 p q5 vss vss nmos_lvt l=20n nfin=6          $ closing edge sets the sampling instant, six fins centre the first step
+Np4 p q5 vss vss nmos_lvt l=20n nfin=10         $ closing edge sets the sampling instant, ten fins centre the first step
 
 * direction, a mutual-exclusion latch
 Nm1 ma up vdd vdd pmos_lvt l=20n nfin=1

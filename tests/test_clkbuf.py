@@ -7,9 +7,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench" / "clkbuf"))
 sys.path.insert(0, str(ROOT / "bench" / "duty"))
+# clkbuf's own waves, taken before clkbuf puts bench/common (and its waves) ahead on the path
+import waves  # noqa: E402
 import clkbuf  # noqa: E402
 import dutycycle  # noqa: E402
-import waves  # noqa: E402
 
 
 def square(time, period, high_share, delay=0.0, edge=5e-12, vdd=0.7):
@@ -122,3 +123,29 @@ def test_restorer_needs_one_en_pulse_and_a_running_ck():
     wave["v(ck)"] = np.zeros_like(wave["time"])
     with pytest.raises(dutycycle.MeasureError):
         clkbuf.measure(wave, 0.7)
+
+
+def test_codes_from_a_bands_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("fmax_ghz = 4.1\nband_2ghz = 3\nband_3ghz = 21\nfine_word_3ghz = 39.62\n")
+    assert clkbuf.bands_codes(str(tmp_path / "*.log")) == {"2ghz": (3, 32), "3ghz": (21, 40)}
+    log.write_text("band_2ghz = 21\nband_3ghz = 3\nfine_word_3ghz = 12.4\n")
+    assert clkbuf.bands_codes(str(log)) == {"2ghz": (21, 32), "3ghz": (3, 12)}
+
+
+@pytest.mark.parametrize("text", ["", "band_2ghz = 3\nband_3ghz = 21\n", "band_2ghz = 3\nband_3ghz = 21\nfine_word_3ghz = x\n",
+                                  "band_2ghz = 3\nband_3ghz = 40\nfine_word_3ghz = 20\n"])
+def test_codes_from_a_bad_bands_log_fail(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(clkbuf.duty.BenchError):
+        clkbuf.bands_codes(str(log))
+
+
+def test_codes_need_exactly_one_log(tmp_path):
+    with pytest.raises(clkbuf.duty.BenchError, match="matches 0"):
+        clkbuf.bands_codes(str(tmp_path / "*.log"))
+    for name in ("a.log", "b.log"):
+        (tmp_path / name).write_text("band_2ghz = 3\nband_3ghz = 21\nfine_word_3ghz = 39\n")
+    with pytest.raises(clkbuf.duty.BenchError, match="matches 2"):
+        clkbuf.bands_codes(str(tmp_path / "*.log"))

@@ -157,3 +157,53 @@ def test_ck_running_while_stopped_fails():
     run, waves = synthetic(ck_in_stop=True)
     with pytest.raises(check.CheckError, match="ck ran"):
         check.check_restart(waves, run, 12)
+
+
+def test_known_counts():
+    run, waves = synthetic()
+    counted = check.count_errors(waves, run, 12)
+    assert counted["first_count"] == check.FIRST_COUNT
+    assert counted["count_errors"] == 0
+    assert counted["counts"] > 8
+
+
+@pytest.mark.parametrize("first", [4, 6])
+def test_wrong_first_count_is_one_error(first):
+    run, waves = synthetic(first_count=first)
+    counted = check.count_errors(waves, run, 12)
+    assert counted["first_count"] == first
+    assert counted["count_errors"] == 1
+
+
+def test_every_count_wrong_at_another_ratio():
+    run, waves = synthetic(ratio=12, fb_every=11)
+    counted = check.count_errors(waves, run, 12)
+    assert counted["count_errors"] == counted["counts"] - 1
+    assert check.count_errors(waves, run, 11)["count_errors"] == 0
+
+
+def test_counts_need_fb_edges():
+    run, waves = synthetic()
+    waves["fb"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(check.CheckError, match="too few"):
+        check.count_errors(waves, run, 12)
+
+
+def test_top_frequency_from_a_bands_log(tmp_path):
+    log = tmp_path / "job.log"
+    log.write_text("bands ss_0p665v_125c: fmin_ghz=1.42, fmax_ghz=4.125, overlap_pct=30.1\n"
+                   "fmax_ghz = 4.125\n")
+    assert check.top_frequency(log) == pytest.approx(4.125)
+
+
+@pytest.mark.parametrize("text", ["", "fmin_ghz=1.4\n", "fmax_ghz=4.1\nfmax_ghz = 4.3\n", "fmax_ghz=fast\n"])
+def test_top_frequency_needs_one_value(tmp_path, text):
+    log = tmp_path / "job.log"
+    log.write_text(text)
+    with pytest.raises(check.CheckError):
+        check.top_frequency(log)
+
+
+def test_top_frequency_needs_the_log(tmp_path):
+    with pytest.raises(check.CheckError, match="no bands log"):
+        check.top_frequency(tmp_path / "missing.log")

@@ -1,9 +1,13 @@
 """Frequency, overlap, fine step, word and pushing figures of the DCO from its runs and tables."""
 
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from bench.common.waves import crossing_index, interpolate, mean_between, rising  # noqa: E402
 
 BANDS = 32
 FINE_TOP = 63
@@ -48,15 +52,6 @@ def read_waves(path, stop, columns=()):
     return waves
 
 
-def rising(time, value, level):
-    """Times at which value rises through level, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float) - level
-    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
-    share = -value[index] / (value[index + 1] - value[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def rising_cubic(time, value, level):
     """Rising crossings of level on the cubic through the two samples either side of each crossing.
 
@@ -64,13 +59,12 @@ def rising_cubic(time, value, level):
     (about 2e-5 at 3.7 GHz and 2 ps), which the cubic halves.
     """
     time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float) - level
-    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    value = np.asarray(value, dtype=float)
+    index = crossing_index(value, level, rising=True)
     index = index[(index >= 1) & (index <= len(value) - 3)]
     nodes = np.stack([time[index + k] for k in (-1, 0, 1, 2)])
-    values = np.stack([value[index + k] for k in (-1, 0, 1, 2)])
-    share = -values[1] / (values[2] - values[1])
-    guess = nodes[1] + share * (nodes[2] - nodes[1])
+    values = np.stack([value[index + k] - level for k in (-1, 0, 1, 2)])
+    guess = interpolate(time, value, level, index)
     for _ in range(4):
         total, slope = np.zeros_like(guess), np.zeros_like(guess)
         for j in range(4):
@@ -81,13 +75,6 @@ def rising_cubic(time, value, level):
             slope += weight * (terms[0] * terms[1] + terms[0] * terms[2] + terms[1] * terms[2])
         guess = np.clip(guess - total / slope, nodes[1], nodes[2])
     return guess
-
-
-def mean_between(time, value, first, last):
-    """Time average of value from first to last."""
-    inside = (time > first) & (time < last)
-    grid = np.concatenate(([first], time[inside], [last]))
-    return float(np.trapezoid(np.interp(grid, time, value), grid) / (last - first))
 
 
 def frequency(time, tap, ck, vdd, start, periods=4, supply=None):

@@ -2,6 +2,7 @@
 """Clock restorer on the ring: start-up after en, duty cycle, power, tap load and the clamp."""
 
 import argparse
+import glob
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -46,6 +47,28 @@ class Bench:
         self.cells = "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in duty.CELLS)
         self.cpu = 0.0
         self.lock = threading.Lock()
+
+
+def bands_codes(pattern):
+    """Codes near 2.0 and 3.0 GHz from the log of a bands run, the 2 GHz band at mid fine code."""
+    paths = glob.glob(pattern)
+    if len(paths) != 1:
+        raise duty.BenchError(f"{pattern} matches {len(paths)} files, one bands log expected")
+    figures = {}
+    for line in Path(paths[0]).read_text(errors="replace").splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("band_2ghz", "band_3ghz", "fine_word_3ghz"):
+            try:
+                figures[name] = float(value)
+            except ValueError as error:
+                raise duty.BenchError(f"{paths[0]}: unreadable {name}") from error
+    if len(figures) != 3:
+        raise duty.BenchError(f"{paths[0]} lacks band_2ghz, band_3ghz or fine_word_3ghz")
+    codes = {"2ghz": (int(figures["band_2ghz"]), 32),
+             "3ghz": (int(figures["band_3ghz"]), int(round(figures["fine_word_3ghz"])))}
+    if not all(0 <= band <= 31 and 0 <= fine <= 63 for band, fine in codes.values()):
+        raise duty.BenchError(f"{paths[0]} gives codes {codes} outside the network")
+    return codes
 
 
 def deck(band, fine, bias):
@@ -122,10 +145,20 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=ROOT / "runs" / "local" / "clkbuf")
     parser.add_argument("--at", default="", help="corner overrides such as cwire=0.3e-15,temp=-40")
     parser.add_argument("--workers", type=int, choices=(1, 2), default=2)
+    parser.add_argument("--codes-from", help="log of a bands run at the same conditions, a glob matching one file")
     args = parser.parse_args(argv)
     names = args.corner or list(CODES)
+    codes = {name: CODES[name] for name in names}
+    if args.codes_from:
+        if len(names) != 1:
+            parser.error("--codes-from takes exactly one --corner")
+        try:
+            codes[names[0]] = bands_codes(args.codes_from)
+        except duty.BenchError as error:
+            print(f"error: {error}")
+            return 1
     tag = "".join("_" + part.replace("=", "") for part in args.at.split(",") if part)
-    cases = [(name, label) for name in names for label in CODES[name]]
+    cases = [(name, label) for name in names for label in codes[name]]
     benches = {name: Bench(name, args.runs / (name + tag), args.at) for name in names}
     try:
         bias = {name: duty.bias_point(bench) for name, bench in benches.items()}
@@ -136,7 +169,7 @@ def main(argv=None):
     def run(case):
         name, label = case
         bench = benches[name]
-        band, fine = CODES[name][label]
+        band, fine = codes[name][label]
         folder = bench.folder / label
         duty.ngspice(bench, folder, deck(band, fine, bias[name]), bench.cells)
         wave = dutycycle.read_wave(folder / "waves.txt", ["v(ck)", "v(en)", "v(tap)", "i(vbuf)", "i(vtap)"])
@@ -153,7 +186,7 @@ def main(argv=None):
                 print(f"error: {name} {label}: {error}")
                 failed = True
                 continue
-            print(f"# {name}{tag} {label}")
+            print(f"# {name}{tag} {label}, band {codes[name][label][0]} fine {codes[name][label][1]}")
             for key, value in figures.items():
                 print(f"{key}_{label} = {value:.5g}")
     print(f"cpu_min = {sum(bench.cpu for bench in benches.values()) / 60:.2f}")

@@ -11,7 +11,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench" / "common"))
+sys.path.insert(0, str(ROOT))
 import corner  # noqa: E402
+from bench.common.waves import WaveError, crossings, whole_periods  # noqa: E402
+from bench.common.waves import average as window_average  # noqa: E402
 
 
 class BenchError(Exception):
@@ -135,17 +138,6 @@ def read_table(path):
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
-def crossings(time, value, level):
-    """Times where value crosses level, with True for a rising crossing."""
-    time = np.asarray(time, float)
-    value = np.asarray(value, float)
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0), above[index + 1]
-
-
 def pulses(time, value, level):
     """Complete pulses as (start, width, high) between successive crossings."""
     times, rising = crossings(time, value, level)
@@ -153,28 +145,19 @@ def pulses(time, value, level):
 
 
 def duty(time, value, level, start, stop):
-    """Mean high share over the whole periods between start and stop, rising edge to rising edge."""
-    times, rising = crossings(time, value, level)
-    keep = (times >= start) & (times <= stop)
-    times, rising = times[keep], rising[keep]
-    rises = times[rising]
-    if len(rises) < 3:
-        raise BenchError("fewer than three rising edges in the duty window")
-    falls = times[~rising]
-    highs = []
-    for k in range(len(rises) - 1):
-        inside = falls[(falls > rises[k]) & (falls < rises[k + 1])]
-        if len(inside) != 1:
-            raise BenchError(f"period at {rises[k]:.4g} s has {len(inside)} falling edges")
-        highs.append((inside[0] - rises[k]) / (rises[k + 1] - rises[k]))
-    return 100.0 * float(np.mean(highs)), float(np.mean(np.diff(rises)))
+    """Mean of the high shares of the whole periods between start and stop, rising edge to rising edge."""
+    try:
+        _, periods, highs = whole_periods(time, value, level, start, stop, least=2)
+    except WaveError as error:
+        raise BenchError(f"duty window: {error}") from None
+    return 100.0 * float(np.mean(highs / periods)), float(np.mean(periods))
 
 
 def average(time, value, start, stop):
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 2:
-        raise BenchError("empty averaging window")
-    return float(np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+    try:
+        return window_average(time, value, start, stop)
+    except WaveError as error:
+        raise BenchError(f"averaging window: {error}") from None
 
 
 def report(figures):

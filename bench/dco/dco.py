@@ -16,7 +16,9 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "bench" / "common"))
+sys.path.insert(0, str(ROOT))
 import corner  # noqa: E402
+from bench.common.waves import rising  # noqa: E402
 
 TEMPLATE = HERE / "dco.sp"
 LEAVES = [ROOT / "spice" / "btro.sp", ROOT / "spice" / "wtrn.sp"]
@@ -165,13 +167,6 @@ def read_waves(path, stop):
         reached = waves.get("time", [0])[-1]
         raise DcoError(f"{path}: run stopped at {reached:.4g} s before {stop:.4g} s")
     return waves
-
-
-def rising(time, value, level):
-    below = value[:-1] < level
-    index = np.where(below & (value[1:] >= level))[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def evaluate(waves, vdd, settle=SETTLE, cycles=CYCLES):

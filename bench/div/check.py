@@ -3,6 +3,7 @@
 import argparse
 import os
 import random
+import re
 import resource
 import subprocess
 import sys
@@ -14,7 +15,10 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "bench" / "common"))
+sys.path.insert(0, str(ROOT))
 import corner as corners  # noqa: E402
+from bench.common.waves import WaveError, edges as crossings  # noqa: E402
+from bench.common.waves import average as window_average  # noqa: E402
 
 FMAX_GHZ = {"tt_0p70v_25c": 5.0, "ff_0p735v_m40c": 6.0, "ss_0p665v_125c": 4.0}
 STATE_NODES = ["an0", "en0", "an1", "en1", "an2", "en2", "fq", "qn0", "m1", "s1"]
@@ -33,18 +37,11 @@ class CheckError(Exception):
     pass
 
 
-def crossings(time, value, level, rising=True):
-    above = value >= level
-    index = np.where(~above[:-1] & above[1:])[0] if rising else np.where(above[:-1] & ~above[1:])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def average(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 10:
-        raise CheckError(f"no samples to average between {start:.3e} and {stop:.3e}")
-    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    try:
+        return window_average(time, value, start, stop, least=10)
+    except WaveError as error:
+        raise CheckError(f"averaging window: {error}") from None
 
 
 def write_run(folder, corner, ratio, freq_ghz, max_step, seed, netlist, overrides):
@@ -208,6 +205,34 @@ def check_restart(waves, run, ratio):
     return counts
 
 
+def count_errors(waves, run, ratio):
+    """First count after en rises and the number of wrong counts, before the stop and after the restart."""
+    time, half, tck = waves["time"], run["vdd"] / 2, run["tck"]
+    off, on = (run["tstart"] + mark * tck for mark in (EN_OFF, EN_ON))
+    ck = crossings(time, waves["ck"], half)
+    fb_rise = crossings(time, waves["fb"], half)
+    before = fb_rise[fb_rise < off][2:]
+    after = np.concatenate([[on], fb_rise[fb_rise > on]])
+    if len(before) < 3 or len(after) < 3:
+        raise CheckError(f"too few fb edges to count, {len(before)} before the stop and {len(after) - 1} after")
+    counts = [int(np.sum((ck > a) & (ck <= b))) for edges in (before, after) for a, b in zip(edges[:-1], edges[1:])]
+    first = counts[len(before) - 1]
+    expected = [ratio] * (len(before) - 1) + [FIRST_COUNT] + [ratio] * (len(after) - 2)
+    return dict(first_count=first, count_errors=sum(c != e for c, e in zip(counts, expected)), counts=len(counts))
+
+
+def top_frequency(path):
+    """fmax_ghz of a bands run, from its log."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise CheckError(f"no bands log: {error}") from error
+    found = {float(value) for value in re.findall(r"\bfmax_ghz\s*=\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)", text)}
+    if len(found) != 1:
+        raise CheckError(f"{path} gives {len(found)} values of fmax_ghz, one expected")
+    return found.pop()
+
+
 def power_mw(waves, run, edges):
     tck, start = run["tck"], run["tstart"]
     windows = {"qen_low": (start + 8 * tck, start + TON1 * tck),
@@ -227,6 +252,7 @@ def main(argv=None):
     parser.add_argument("corner", choices=sorted(FMAX_GHZ))
     parser.add_argument("--ratios", default="8,9,10,11,12")
     parser.add_argument("--freqs", default="", help="ck frequencies in GHz or max, default 3,max")
+    parser.add_argument("--top-log", type=Path, help="bands log whose fmax_ghz raises max when it is higher")
     parser.add_argument("--seeds", default="", help="random start states, run at N = 12 and the maximum")
     parser.add_argument("--at", default="", help="overrides such as cwire=0.3e-15,temp=125")
     parser.add_argument("--max-step", type=float, default=2e-12)
@@ -236,17 +262,24 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     overrides = [part.split("=", 1) for part in args.at.split(",") if part]
-    freqs = [FMAX_GHZ[args.corner] if f == "max" else float(f) for f in args.freqs.split(",") if f]
-    freqs = freqs or [3.0, FMAX_GHZ[args.corner]]
+    top = FMAX_GHZ[args.corner]
+    if args.top_log:
+        try:
+            top = max(top, top_frequency(args.top_log))
+        except CheckError as error:
+            print(f"FAIL {error}")
+            return 1
+    freqs = [top if f == "max" else float(f) for f in args.freqs.split(",") if f]
+    freqs = freqs or [3.0, top]
     if min(freqs) <= 0:
         parser.error("frequencies must be positive")
     ratios = [int(n) for n in args.ratios.split(",") if n]
     if not ratios or min(ratios) < 8 or max(ratios) > 15:
         parser.error("ratios must lie in 8 to 15")
     cases = [(n, f, None) for f in freqs for n in ratios]
-    cases += [(12, FMAX_GHZ[args.corner], int(s)) for s in args.seeds.split(",") if s]
+    cases += [(12, top, int(s)) for s in args.seeds.split(",") if s]
 
-    failures, cpu_total = 0, 0.0
+    failures, cpu_total, figures = 0, 0.0, {"top_ghz": top, "count_errors": 0}
     print(HEADING)
     for ratio, freq, seed in cases:
         name = f"n{ratio}_f{freq:g}" + ("" if seed is None else f"_s{seed}")
@@ -259,6 +292,10 @@ def main(argv=None):
             cpu = simulate(folder)
             cpu_total += cpu
             waves = load(folder, run)
+            counted = count_errors(waves, run, ratio)
+            figures[f"first_count_{name}"] = counted["first_count"]
+            figures[f"count_errors_{name}"] = counted["count_errors"]
+            figures["count_errors"] += counted["count_errors"]
             divider = check_divider(waves, run, ratio)
             check_counter(waves, run)
             check_restart(waves, run, ratio)
@@ -270,6 +307,9 @@ def main(argv=None):
             failures += 1
             print(f"{label} {'':58}  FAIL {error}")
     print(f"cpu seconds {cpu_total:.1f}, failures {failures}")
+    figures |= {"failures": failures, "cpu_s": cpu_total}
+    for key, value in figures.items():
+        print(f"{key.replace('.', 'p')} = {value:g}")
     return 1 if failures else 0
 
 

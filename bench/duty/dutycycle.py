@@ -1,7 +1,11 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from bench.common.waves import WaveError, crossings, duty as window_duty  # noqa: E402,F401
 
 
 class MeasureError(ValueError):
@@ -46,46 +50,27 @@ def check_stop(wave, stop, path="waveform"):
         raise MeasureError(f"{path}: ends at {end:.6g} s, short of its stop time {stop:.6g} s")
 
 
-def crossings(time, value, level):
-    """Times where value crosses level, and True where the crossing rises."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float) - level
-    above = value >= 0
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    share = -value[index] / (value[index + 1] - value[index])
-    return time[index] + share * (time[index + 1] - time[index]), above[index + 1]
-
-
 def duty(time, value, level, start, stop, period=None, least=3):
     """High share in percent over the whole periods between start and stop, rising edge to rising edge.
 
-    Returns the duty cycle, the mean period and the number of periods. Every period must hold exactly
-    one falling edge, and every period must lie within 5 % of the given period, or of the median
-    period when none is given.
+    Returns the duty cycle, the mean period and the number of periods. Every period must lie within
+    5 % of the given period, or of the median period when none is given, so a missing pulse or a runt
+    fails.
     """
     if not stop > start:
         raise MeasureError(f"empty window {start:.6g} to {stop:.6g} s")
     time = np.asarray(time, dtype=float)
     if len(time) < 2 or time[0] > start or time[-1] < stop - 1e-6 * (stop - start):
         raise MeasureError(f"waveform does not span {start:.6g} to {stop:.6g} s")
-    edges, rising = crossings(time, value, level)
-    inside = (edges >= start) & (edges <= stop)
-    edges, rising = edges[inside], rising[inside]
-    rises = edges[rising]
-    falls = edges[~rising]
-    if len(rises) < least + 1:
-        raise MeasureError(f"{max(len(rises) - 1, 0)} whole periods between {start:.6g} and {stop:.6g} s, {least} needed")
-    highs, periods = [], np.diff(rises)
-    for first, last in zip(rises[:-1], rises[1:]):
-        within = falls[(falls > first) & (falls < last)]
-        if len(within) != 1:
-            raise MeasureError(f"the period from {first:.6g} s holds {len(within)} falling edges")
-        highs.append(within[0] - first)
+    try:
+        share, periods = window_duty(time, value, level, start, stop, least)
+    except WaveError as error:
+        raise MeasureError(str(error)) from None
     expected = float(np.median(periods)) if period is None else period
     wrong = np.abs(periods / expected - 1) > 0.05
     if np.any(wrong):
         raise MeasureError(f"a period of {periods[wrong][0]:.6g} s where {expected:.6g} s was expected")
-    return 100.0 * float(np.sum(highs) / np.sum(periods)), float(np.mean(periods)), len(periods)
+    return share, float(np.mean(periods)), len(periods)
 
 
 def statistics(values):

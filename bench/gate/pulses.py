@@ -1,9 +1,13 @@
 """Edges, pulses and runts of the gated clock, and the figures of each gate case."""
 
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from bench.common.waves import crossings, rising as rising_edges  # noqa: E402
 
 # a runt is an excursion past this share of the supply that turns back before half supply
 RUNT_LEVEL = 0.1
@@ -37,22 +41,6 @@ def read_table(path, names, stop):
     if time[-1] < stop * (1 - 1e-9):
         raise MeasureError(f"{path}: run stopped at {time[-1]:.6g} s, short of {stop:.6g} s")
     return columns
-
-
-def crossings(time, value, level):
-    """Times where value crosses level, and True where it rises."""
-    time = np.asarray(time, float)
-    value = np.asarray(value, float)
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0), above[index + 1]
-
-
-def rising_edges(time, value, level):
-    times, rising = crossings(time, value, level)
-    return times[rising]
 
 
 def rebound(excursion):

@@ -1,8 +1,12 @@
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from bench.common.waves import WaveError, integral, rising as rising_edges  # noqa: E402
 
 
 class MeasureError(ValueError):
@@ -45,17 +49,6 @@ def check_stop(wave, stop, path="waveform"):
     end = wave["time"][-1]
     if end < stop * (1 - 1e-6):
         raise MeasureError(f"{path}: ends at {end:.6g} s, short of its stop time {stop:.6g} s")
-
-
-def rising_edges(time, value, level):
-    """Times at which value rises through level, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float) - level
-    below = value[:-1] < 0
-    above = value[1:] >= 0
-    index = np.nonzero(below & above)[0]
-    share = -value[index] / (value[index + 1] - value[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def cycle_errors(ref_edges, fb_edges, first, count, period):
@@ -146,14 +139,10 @@ def tones(edges, period, cycles):
 
 def mean_power(time, current, supply, start, stop):
     """Mean power drawn from a source whose branch current is `current` (ngspice sign)."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"power window {start:.6g} to {stop:.6g} s lies outside the waveform")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, current)
-    charge = np.trapezoid(values, grid) if hasattr(np, "trapezoid") else np.trapz(values, grid)
+    try:
+        charge = integral(time, current, start, stop)
+    except WaveError as error:
+        raise MeasureError(f"power {error}") from None
     return -supply * charge / (stop - start)
 
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench" / "common"))
 
 import corner as corners  # noqa: E402
+from bench.common.waves import edges as crossings  # noqa: E402
 from model import deck  # noqa: E402
 
 RATIO = 12
@@ -43,14 +44,6 @@ TDC_FIGURES = {
 
 class BenchError(Exception):
     pass
-
-
-def crossings(time, wave, level, rising):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def plan(stop_length=1e-6):

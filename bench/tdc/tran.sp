@@ -55,6 +55,6 @@ Cw4 fb 0 {cwire*cfactor}
 .control
 set filetype=binary
 run
-write tran.raw v(ref) v(fb) v(up) v(dn) v(lead) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) i(vdut)
+write tran.raw v(ref) v(fb) v(up) v(dn) v(xtdc.p) v(lead) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) i(vdut)
 .endc
 .end

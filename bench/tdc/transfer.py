@@ -11,11 +11,14 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+from bench.common.waves import edges as crossings  # noqa: E402
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
 EDGE = 18e-12
 WARMUP = 2
 OUTPUTS = [f"t{i}" for i in range(16)] + ["lead"]
+WINDOW = "v(xtdc.p)"
 
 
 class BenchError(Exception):
@@ -70,14 +73,6 @@ def read_raw(path):
     return {name: table[:, i] for i, name in enumerate(names)}
 
 
-def crossings(time_axis, wave, level, rising):
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    t0, t1, v0, v1 = time_axis[index], time_axis[index + 1], wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def at(time_axis, wave, instant):
     return float(np.interp(instant, time_axis, wave))
 
@@ -102,8 +97,11 @@ def analyse(waves, delays, vdd, stop):
     if time_axis[-1] < stop * (1 - 1e-6):
         raise BenchError(f"run stopped at {time_axis[-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     half = vdd / 2
+    if WINDOW not in waves:
+        raise BenchError(f"no {WINDOW} in the waves")
     rising = {name: crossings(time_axis, waves[f"v({name})"], half, True) for name in ("ref", "fb", "up", "dn")}
     falling = {name: crossings(time_axis, waves[f"v({name})"], half, False) for name in ("ref", "up", "dn")}
+    closing = crossings(time_axis, waves[WINDOW], half, False)
     inside = lambda found, low, high: found[(found > low) & (found < high)]
     supply = -waves["i(vdut)"]
     rows = []
@@ -116,11 +114,16 @@ def analyse(waves, delays, vdd, stop):
         next_delay = delays[n + 1 - WARMUP] if n + 1 - WARMUP < len(delays) else 0.0
         window_end = min(nominal + PERIOD + min(next_delay, 0.0), stop) - 20e-12
 
-        widths = {}
+        widths, edges = {}, {}
         for name in ("up", "dn"):
             rise = single(inside(rising[name], first - 20e-12, late + 300e-12), f"{name} rising", n)
             fall = single(inside(falling[name], rise, late + 400e-12), f"{name} falling", n)
             widths[name] = fall - rise
+            edges[name] = (rise, fall)
+
+        # the window must close while both pulses are still high
+        later = max(edges["up"][0], edges["dn"][0])
+        close = single(inside(closing, later, late + 400e-12), "window closing", n)
         pulse = (time_axis > first - 20e-12) & (time_axis < late + 400e-12)
         rest = (time_axis > late + 400e-12) & (time_axis < window_end)
         swing = {name: (waves[f"v({name})"][pulse].max(), waves[f"v({name})"][rest].max()) for name in ("up", "dn")}
@@ -145,6 +148,7 @@ def analyse(waves, delays, vdd, stop):
         energy = np.trapezoid(supply[span], time_axis[span]) * vdd
         rows.append(dict(dt=fb_edge - ref_edge, code=sum(code_bits), lead=bits["lead"], bubbles=bubbles,
                          valid_after=valid_after, steady=steady, swing=swing, widths=widths,
+                         window=close - later, window_margin=min(edges["up"][1], edges["dn"][1]) - close,
                          power=energy / (time_axis[span][-1] - time_axis[span][0])))
     return rows
 
@@ -152,6 +156,7 @@ def analyse(waves, delays, vdd, stop):
 def summarise(rows, vdd):
     failures = []
     sides = []
+    figures = {}
     for sign, name in [(1, "fb late, lead high"), (-1, "fb early, lead low")]:
         points = sorted((abs(row["dt"]), row["code"]) for row in rows if sign * row["dt"] > 0)
         codes = [c for _, c in points]
@@ -166,10 +171,14 @@ def summarise(rows, vdd):
         print(f"{name}: code 1 from {first * 1e12:.1f} +- {first_error * 1e12:.1f} ps, 16 from "
               f"{full * 1e12:.1f} +- {full_error * 1e12:.1f} ps, lsb {lsb * 1e12:.2f} +- {lsb_error * 1e12:.2f} ps")
         sides.append((name, first, first_error, lsb, lsb_error))
+        figures["code16_ps"] = max(figures.get("code16_ps", 0.0), full * 1e12)
     fine = [lsb for _, _, _, lsb, lsb_error in sides if lsb_error < 0.05 * lsb]
     if fine:
         lsb = float(np.mean(fine))
         print(f"mean lsb {lsb * 1e12:.2f} ps, from the finely swept signs")
+        figures["lsb_ps"] = lsb * 1e12
+        figures["code1_ps"] = max(first for _, first, _, _, _ in sides) * 1e12
+        figures["first_step_lsb"] = figures["code1_ps"] * 1e-12 / lsb
         # the logic reads code t as t + 1/2 lsb, so the first step belongs near one lsb
         for name, first, first_error, _, _ in sides:
             if first_error < 0.3 * lsb and not 0.5 < first / lsb < 1.5:
@@ -202,6 +211,17 @@ def summarise(rows, vdd):
           f"{max(row['power'] for row in rows) * 1e3:.4f} mW at most")
     if max(row["power"] for row in rows) > 0.5e-3:
         failures.append("power over 0.5 mW")
+
+    margin = min(rows, key=lambda row: row["window_margin"])
+    if margin["window_margin"] <= 0:
+        failures.append(f"up or dn falls {-margin['window_margin'] * 1e12:.1f} ps before the sampling window "
+                        f"closes at dt {margin['dt'] * 1e12:.1f} ps")
+    figures |= {"pulse_ps": min(zero["widths"].values()) * 1e12, "window_ps": zero["window"] * 1e12,
+                "window_margin_ps": margin["window_margin"] * 1e12,
+                "valid_ps": max(row["valid_after"] for row in rows) * 1e12,
+                "power_uw": np.mean(near) * 1e6, "failures": len(failures)}
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
     return failures
 
 

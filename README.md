@@ -74,6 +74,9 @@ The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator, Ic
 | `make test` | set-up, then the tests (`pytest tests`) |
 | `make sim BENCH=loop CORNER=ss_0p665v_125c` | one bench at one corner |
 | `make signoff` | `signoff run signoff/paltick.toml`, every row at every corner |
+| `make wires` | every signoff bench at every corner with the wire loads doubled, then `doc/margins.rst` (outside CI, about 6 CPU hours) |
+| `make crossings` | each block's shortest bench at the four crossings, then `doc/margins.rst` (outside CI, about 3 CPU hours) |
+| `python3 bench/supply/supply.py --corner CORNER` | the behavioural loop through a 10 mV supply step and a slow supply ramp |
 | `bash .ci/run` | what CI runs: packages, build, tests, sign-off, and the open items |
 
 ## Run cost
@@ -101,9 +104,9 @@ The wall time of `.ci/run` is under Continuous integration below. The loop bench
 |---|---|
 | `spice/` | one analog block a file; `bdco.sp` and `paltick.sp` include the leaves |
 | `rtl/` | the loop's logic, one module a file, and its d_cosim wrapper |
-| `bench/` | block testbenches and the signoff benches (`bands`, `gate`, `duty`, `model`, `loop`, `logic`) |
+| `bench/` | block testbenches, the signoff benches (`bands`, `gate`, `duty`, `model`, `loop`, `logic`), the supply bench, the wire and crossing sweeps (`bench/margins`) and the shared waveform and corner modules (`bench/common`) |
 | `model/` | the z-domain loop model, the noise budget, the behavioural stand-ins and the loop deck |
 | `tb/` | logic testbenches |
 | `tests/` | pytest tests, with inputs in `tests/cases/` |
 | `signoff/` | configuration, locked limits and the open items |
-| `doc/` | design description, design review, design failures and plots |
+| `doc/` | design description, design review, design failures, margins at doubled wire loads and crossings, and plots |

@@ -59,3 +59,16 @@ A pair of bands touches 2.0 to 3.0 GHz when band b reaches 2.0 GHz at fine 63 an
 ## Results
 
 Schematic.
+
+### Crossings
+
+The same bench at the crossings of the corners, run through `python3 bench/margins/sweep.py crossings --only bands-CROSSING` (`signoff sim signoff/paltick.toml bands --corner CORNER --at ...`) on 2026-12-21 between 03:00 and 04:02 UTC, one crossing at a time with two ngspice runs each, while the doubled-wire sweep kept the machine's load at 10 to 13. The conditions of each crossing are those of `CROSSINGS` in `bench/margins/sweep.py`.
+
+| Crossing | Corner and changes | fmin_ghz | fmax_ghz | overlap_pct (band) | band_2ghz | band_3ghz | fine_word_3ghz | pushing_mhz_per_mv | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | ss_0p665v_125c, temp=-40 | 1.136 | 3.719 | 32.39 (7) | 6 | 18 | 26.02 | 4.49 | 28.3 |
+| fast_hot | ff_0p735v_m40c, temp=125, vdd=0.665 | 1.785 | 4.180 | 31.36 (0) | 0 | 9 | 41.65 | 3.39 | 19.9 |
+| slow_passives_low | ss_0p665v_125c, rfactor=0.8, cfactor=0.8 | 1.637 | 3.825 | 31.55 (1) | 2 | 12 | 47.04 | 3.89 | 22.4 |
+| fast_passives_high | ff_0p735v_m40c, rfactor=1.2, cfactor=1.2 | 1.211 | 4.029 | 32.38 (4) | 5 | 15 | 28.34 | 3.57 | 26.7 |
+
+The bands cover 2.0 to 3.0 GHz with at least 31 % overlap at every crossing. The fast transistors at 125 °C and 0.665 V leave the least room below 2.0 GHz, where band 0 starts at 1.785 GHz.

@@ -40,18 +40,23 @@ Schematic.
 | ss_0p665v_125c | 0.455 | 39.6 | 39.5 | 4.2 | 0.068 | 13.6 | 486 |
 | ff_0p735v_m40c | 0.447 | 42.6 | 42.8 | 2.5 | 0.015 | 23.1 | 227 |
 
-The same bench at the crossings and with doubled wire loads (`--at`):
+The crossings of the corners were run through `python3 bench/margins/sweep.py crossings --only bias-CROSSING` (`bias.py --corner CORNER --at ... --runs FOLDER`) on 2026-12-21 between 04:02 and 04:08 UTC, one run at a time with the machine's load at 12 to 14. Each took 0.9 to 1.3 CPU minutes. The bias starts and settles at every crossing.
+
+| Crossing | Corner and changes | vbn_v | start_ns | restart_ns | ripple_mv | off_v | power_uw | supply_mv_per_v |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold | ss_0p665v_125c, temp=-40 | 0.447 | 51.9 | 52.1 | 3.6 | 0.031 | 11.9 | 312 |
+| fast_hot | ff_0p735v_m40c, temp=125, vdd=0.665 | 0.448 | 33.0 | 33.1 | 3.1 | 0.026 | 21.7 | 477 |
+| slow_passives_low | ss_0p665v_125c, rfactor=0.8, cfactor=0.8 | 0.476 | 29.9 | 29.8 | 4.2 | 0.061 | 16.3 | 580 |
+| fast_passives_high | ff_0p735v_m40c, rfactor=1.2, cfactor=1.2 | 0.384 | 36.3 | 35.8 | 3.2 | 0.013 | 13.0 | 83 |
+
+The same bench with doubled wire loads:
 
 | Case | vbn_v | start_ns | power_uw |
 |---|---|---|---|
-| ss_0p665v_125c, temp=-40 | 0.447 | 51.9 | 11.9 |
-| ff_0p735v_m40c, vdd=0.665, temp=125 | 0.448 | 33.0 | 21.7 |
-| ss_0p665v_125c, rfactor=0.8, cfactor=0.8 | 0.476 | 29.9 | 16.3 |
-| ff_0p735v_m40c, rfactor=1.2, cfactor=1.2 | 0.384 | 36.3 | 13.0 |
 | tt_0p70v_25c, cwire=0.3e-15 | 0.459 | 42.3 | 18.2 |
 | ss_0p665v_125c, cwire=0.3e-15 | 0.455 | 39.3 | 13.6 |
 | ff_0p735v_m40c, cwire=0.3e-15 | 0.447 | 42.5 | 23.1 |
 
-vbn follows the resistor, because the branch current scales with the inverse square of it. With fast transistors and resistors 20 % high, vbn falls to 0.384 V and the supply power to 13.0 µW, against 23.1 µW at the fast corner. The ring's band plan must allow for this spread.
+vbn follows the resistor, because the branch current scales with the inverse square of it. With fast transistors and resistors 20 % high, vbn falls to 0.384 V and the supply power to 13.0 µW, against 23.1 µW at the fast corner. The bands testbench runs the ring on the bias block, and at this crossing its bands still cover 2.0 to 3.0 GHz with 32 % overlap, so this vbn is usable.
 
 off_v includes kickback from the footer drain, which keeps moving in the testbench while en is low, although the ring itself stops.

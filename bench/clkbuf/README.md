@@ -25,9 +25,9 @@ The swing at x is kept small on purpose. A shift of 1 mV in the mean of x then m
 
 The low-pass is needed because on low bands the tap is nearly square. With a flat x, Rf walks x back through the trip point within one half-period and ck toggles twice. This was seen at the slow corner at 2 GHz in a version without R1 and C1, where ck alternated between 45.6 % and 58.6 % duty.
 
-The output stage is a NOR of y2 and the inverted enable. While en is low, x is clamped to vss and ck is held low, and because both ends of Rf are low, the loop draws no current. When en rises, ck goes high at once, Rf charges x to the trip point in about 1 ns and ck starts to toggle. The duty cycle is within 0.5 % of its final value 3.4 to 5.2 ns after en rises, far inside the start-up step of the sequencer, which enables the ring only after vbn has settled.
+The output stage is a NOR of y2 and the inverted enable. While en is low, x is clamped to vss and ck is held low, and because both ends of Rf are low, the loop draws no current. When en rises, ck goes high at once, Rf charges x to the trip point in about 1 ns and ck starts to toggle. The duty cycle is within 0.5 % of its final value 3.4 to 5.2 ns after en rises at the corners and 2.1 to 8.3 ns at the crossings, far inside the start-up step of the sequencer, which enables the ring only after vbn has settled.
 
-The array sits at its trip point through most of every period, so it draws 70 to 105 µA continuously (DC, at the trip point). This is most of the restorer's 41 to 69 µW. The cell has 73 transistors, three capacitors and two resistors. It loads the tap with 1.6 to 4.6 fF (2.2 fF at 3 GHz and 3.7 fF at 2 GHz at the typical corner), against about 0.5 fF for the earlier single-inverter restorer.
+The array sits at its trip point through most of every period, so it draws 70 to 105 µA continuously (DC, at the trip point). This is most of the restorer's 41 to 69 µW at the corners. At the crossings it ranges from 12 µW (slow and cold) to 79 µW (fast and hot). The cell has 73 transistors, three capacitors and two resistors. It loads the tap with 1.6 to 4.6 fF (2.2 fF at 3 GHz and 3.7 fF at 2 GHz at the typical corner), against about 0.5 fF for the earlier single-inverter restorer.
 
 Because x moves slowly (about 0.6 mV/ps at 3 GHz), a step on vdd shifts the trip point against the signal and moves the ck edges by roughly 1 ps a millivolt until the loop recovers. This figure is an estimate from the slope at x. Supply noise is not simulated by any bench here.
 
@@ -37,7 +37,10 @@ Because x moves slowly (about 0.6 mV/ps at 3 GHz), a step on vdd shifts the trip
 
 ```
 python3 bench/clkbuf/clkbuf.py [--corner tt_0p70v_25c] [--runs runs/local/clkbuf] [--at cwire=0.3e-15]
+python3 bench/clkbuf/clkbuf.py --corner CORNER --at ... --codes-from 'BANDS_RUN/spec/bands/*/command.log'
 ```
+
+`--codes-from` takes the codes from the output of a bands run at the same conditions, band_2ghz at fine code 32 and band_3ghz at the fine code nearest fine_word_3ghz. The path may be a glob, which must match exactly one file.
 
 Every figure carries a suffix for the frequency (duty_pct_3ghz).
 
@@ -67,3 +70,20 @@ Schematic, `python3 bench/clkbuf/clkbuf.py --runs runs/duty/cb_final`, 2026-12-2
 | ff_0p735v_m40c | 3.00 | 50.06 | 3.42 | 69.4 | 3.17 | 70.5 | 0.0002 |
 
 ck stayed below 0.7 mV before en rose in every run (off_max_v). The tap swung −0.10 to 0.33 V at 2 GHz and −0.11 to 0.40 V at 3 GHz at the typical corner.
+
+### Crossings
+
+The crossings of the corners were run through `python3 bench/margins/sweep.py crossings --only clkbuf-CROSSING` (`clkbuf.py --corner CORNER --at ... --workers 1 --codes-from ...`) on 2026-12-21 between 04:08 and 04:36 UTC, with the codes from the bands run of the same crossing and the machine's load at 13 to 17. Each took 4.6 to 7.1 CPU minutes for its two runs.
+
+| Crossing | Band, fine | GHz | duty_pct | settle_ns | power_uw | tap_load_ff | tap_load_us | rest_max_v |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold (ss_0p665v_125c, temp=-40) | 6, 32 | 2.032 | 51.66 | 8.27 | 12.1 | 2.79 | 56.9 | 0.0007 |
+| slow_cold | 18, 26 | 3.001 | 51.92 | 6.06 | 15.2 | 1.56 | 68.1 | 0.0015 |
+| fast_hot (ff_0p735v_m40c, temp=125, vdd=0.665) | 0, 32 | 1.923 | 49.87 | 2.87 | 79.3 | 4.64 | 45.9 | 0.0012 |
+| fast_hot | 9, 42 | 3.001 | 49.94 | 2.14 | 78.1 | 3.13 | 69.5 | 0.0005 |
+| slow_passives_low (ss_0p665v_125c, rfactor=cfactor=0.8) | 2, 32 | 2.064 | 50.77 | 3.39 | 39.7 | 4.23 | 46.8 | 0.0021 |
+| slow_passives_low | 12, 47 | 3.000 | 50.90 | 2.33 | 39.3 | 3.09 | 65.7 | 0.0036 |
+| fast_passives_high (ff_0p735v_m40c, rfactor=cfactor=1.2) | 5, 32 | 2.047 | 49.98 | 6.81 | 68.0 | 2.73 | 61.2 | 0.0003 |
+| fast_passives_high | 15, 28 | 3.000 | 49.99 | 5.13 | 74.6 | 1.48 | 71.1 | 0.0003 |
+
+The restorer starts and holds ck between 49.9 and 51.9 % at every crossing, and ck stayed below 0.6 mV before en rose. Band 0 at the fast and hot crossing runs at 1.92 GHz at its middle code, so that crossing's low case is slightly under 2.0 GHz. Slow transistors at −40 °C settle slowest, draw the least power and leave ck at 51.9 % at 3 GHz. This slow start also shows in the gate testbench at that crossing, whose first oe rise comes about 5 ns after en.

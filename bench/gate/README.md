@@ -88,4 +88,19 @@ The same runs with the first `clkbuf` and gate sizes gave 156.25, 161.16 and 134
 
 The plan allows 3 CPU minutes a corner, and the bench takes 8.5 to 10.3 with the machine loaded to 5 or 6 runs on 8 cores. One or two tuning runs take 0.6 to 1.5 minutes and the bias start 0.4 to 0.5. The rest simulates 71 ns of a circuit of 404 transistors at a fixed 2 ps step in 6.5 to 8.8 minutes, of which the 43 ns sweep is about 60 %.
 
-Not run: the crossings, threshold mismatch (the duty bench covers the gate under mismatch), and a metastability analysis of the synchroniser.
+### Crossings
+
+The crossings of the corners were run through `python3 bench/margins/sweep.py crossings --only gate-CROSSING` (`signoff sim signoff/paltick.toml gate --corner CORNER --at ...`) on 2026-12-21 between 04:02 and 04:57 UTC, one at a time with the machine's load at 10 to 19. The conditions of each crossing are those of `CROSSINGS` in `bench/margins/sweep.py`.
+
+| Crossing | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | runts | band, fine | ck_ghz | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold (ss_0p665v_125c, temp=-40) | 142.44 | 142.44 | 159.33 | 130.05 | 0 | 18, 24 | 3.0055 | 10.7 |
+| fast_hot (ff_0p735v_m40c, temp=125, vdd=0.665) | 166.03 | 166.03 | 166.05 | 96.89 | 0 | 9, 41 | 2.9988 | 11.5 |
+| slow_passives_low (ss_0p665v_125c, rfactor=cfactor=0.8) | 163.24 | 163.24 | 163.27 | 163.29 | 0 | 12, 47 | 3.0001 | 13.4 |
+| fast_passives_high (ff_0p735v_m40c, rfactor=cfactor=1.2) | 163.36 | 163.36 | 165.36 | 78.14 | 0 | 15, 27 | 2.9989 | 12.4 |
+
+The slow and cold crossing misses the 150 ps limit. Its three short pulses (142.4, 150.3 and 154.7 ps, all low phases) are the first three after the first oe rise, which the testbench places one reference cycle after en. At that crossing ck is still settling 5 ns after en. Its period grows from 318 to 333 ps and its low phase from 143 to 160 ps between 5.0 and 6.6 ns after en, as the ring's supply and the restorer settle (the restorer alone takes 6.1 ns at 3 GHz there). Every later pulse of the sweep is 159.25 ps or longer, and the gate passes whole ck pulses throughout. A copy of the testbench with the first oe rise two reference cycles later, at the same code (`--code 18:24`, 8.9 CPU minutes), gave 159.33 ps with no runt. The sequencer raises oe only in lock, long after ck has settled, so the short pulses need the testbench's early enable.
+
+The fault case cuts the pulse in flight wherever en happens to fall, down to 78.1 ps at the fast crossing with passives high.
+
+Not run: threshold mismatch (the duty bench covers the gate under mismatch), and a metastability analysis of the synchroniser.

@@ -4,7 +4,7 @@ The phase detector of Paltick is a dynamic PFD followed by a 16-stage delay-line
 
 ## PFD
 
-Each side of the PFD has an armed node (`au`, `ad`) that is precharged while its clock is low, and a dynamic output node (`bu`, `bd`) that discharges on the rising clock edge while the side is armed. The output inverters drive `up` and `dn`. When both outputs are high, a NOR of `bu` and `bd`, delayed by seven long-channel rvt inverters, discharges both armed nodes and ends both pulses. The delay holds `up` and `dn` high for about 100 ps at zero phase error at typical, so both reach full swing and there is no dead zone. It also outlasts the TDC sampling window at every corner, which the TDC relies on.
+Each side of the PFD has an armed node (`au`, `ad`) that is precharged while its clock is low, and a dynamic output node (`bu`, `bd`) that discharges on the rising clock edge while the side is armed. The output inverters drive `up` and `dn`. When both outputs are high, a NOR of `bu` and `bd`, delayed by seven long-channel rvt inverters, discharges both armed nodes and ends both pulses. The delay holds `up` and `dn` high for about 100 ps at zero phase error at typical, so both reach full swing and there is no dead zone. It also outlasts the TDC sampling window, by at least 35 ps at every crossing and at every corner with doubled wire loads, which the TDC relies on.
 
 Weak keepers (rvt, 40 nm, one fin) hold every dynamic node. The output nodes `bu` and `bd` each have a weak inverter back from `up` and `dn`. The armed nodes are held high by a PMOS gated by the output node and held low by an NMOS stack gated by the output node and the side's own clock, so the low keeper is off while the node is precharged. The keepers matter when the divider stops: fb then stays high for as long as en is low, and without them `ad` leaked up after its last reset until `dn` reached 0.18 V in 40 ns (fast process, 125 °C), enough for the next reference edge to reset the detector with no fb edge. With them the detector holds its ref-first state through the stop, and the first fb edge after the restart ends that comparison.
 
@@ -27,7 +27,7 @@ A NOR of `up` and `dn` starts the line on the first edge through a five-inverter
 | t0 to t15 | out | thermometer code, t_i high when the line has passed stage i + 1 |
 | lead | out | high when up rose first (ref early, the DCO must speed up) |
 
-The code and `lead` change only after the next first edge and are valid within 160 ps of the later edge at every corner. The logic reads code t as (t + 1/2) LSB, so the first step is placed near one LSB.
+The code and `lead` change only after the next first edge and are valid within 160 ps of the later edge at every corner and crossing, and within 208 ps at the slow corner with doubled wire loads. The logic reads code t as (t + 1/2) LSB, so the first step is placed near one LSB.
 
 | Block | Devices |
 |---|---|
@@ -45,7 +45,21 @@ python3 bench/tdc/transfer.py tt_0p70v_25c --short --at cwire=0.3e-15
 python3 -m pytest tests/test_tdc_transfer.py
 ```
 
-The script prints the transfer, the step positions and LSB of each sign, the PFD pulses at zero error, the time after the later edge at which every output is within a tenth of the supply of its final level, and the power. It exits with 1 when a check fails (non-monotonic code, bubbles, wrong `lead` sign beyond 2 ps, a first step outside 0.5 to 1.5 LSB, an output that moves within 1 ns of the sampling edge, `up` or `dn` under 95 % of the supply, power over 0.5 mW) and with 2 when ngspice fails, the run stops short or an edge is missing.
+The script prints the transfer, the step positions and LSB of each sign, the PFD pulses at zero error, the time after the later edge at which every output is within a tenth of the supply of its final level, and the power. The sampling window is read from the TDC's internal node `p`, whose falling edge closes it. The script exits with 1 when a check fails (non-monotonic code, bubbles, wrong `lead` sign beyond 2 ps, a first step outside 0.5 to 1.5 LSB, an output that moves within 1 ns of the sampling edge, `up` or `dn` under 95 % of the supply, `up` or `dn` falling before the window closes, power over 0.5 mW) and with 2 when ngspice fails, the run stops short or an edge is missing. It ends with these figures.
+
+| Figure | Meaning |
+|---|---|
+| lsb_ps | mean LSB over the finely swept signs |
+| code1_ps, first_step_lsb | the later of the two signs' code 1 positions, and that position in LSB |
+| code16_ps | the later of the two signs' code 16 positions |
+| pulse_ps | the shorter of `up` and `dn` at the point nearest zero error |
+| window_ps | from the later of the `up` and `dn` rising edges to the window closing, at the same point |
+| window_margin_ps | least time from the window closing to the earlier end of `up` and `dn`, over the sweep |
+| valid_ps | latest time after the later edge at which an output settles, over the sweep |
+| power_uw | supply power near zero error |
+| failures | checks failed |
+
+With `--short` the negative side is swept coarsely above 30 ps, so its code 16 position carries ±25 ps and code16_ps can be that side's midpoint.
 
 The run starts from zero with `uic` and ramps the supplies, because the operating point either fails or leaves the TDC latches at their metastable point, and the PFD nodes `bu` and `bd` float while `ref` and `fb` are low. A larger deck that includes these blocks needs the same start or initial conditions on those nodes. The time step is capped at 20 ps with `chgtol=1e-16` and `trtol=1`. With the default tolerances the run stops with a time step too small on a floating stack node, and the measured edges move by up to 1 ps against a run capped at 1 ps.
 
@@ -69,7 +83,23 @@ Every run passes every check. The short sweeps place the first step to ±2 ps on
 | ff_0p735v_m40c | 5.5 | 4.5 | 0.80 to 0.98 |
 | tt_0p70v_25c, cwire doubled | 11.5 | 10.5 | 1.16 to 1.27 |
 
-Each position is the midpoint of the last point with code 0 and the first with code 1, ±0.5 ps. The first step was at 1.20, 1.36 and 1.02 LSB at the three corners and at 1.60 LSB with the wire loads doubled, over the 1.5 LSB limit. The sampler's aperture grew by about 3 ps with the wire loads, and the start delay by 2 ps more than the window chain, because its fourth inverter (lvt, 40 nm, one fin) drove the line driver's long-channel gates and its own wire. That inverter is now 20 nm long, which takes 2.5 to 4.6 ps off the first step, and the window's closing NMOS has six fins in place of four, which closes the window earlier and puts the first step back near one LSB. With both changes the first step grows by 3 to 4 ps when the wire loads are doubled, against 5 ps before. The power is the mean over the cycles within 5 ps of zero error, against a budget of 0.5 mW. The crossings of the corners, mismatch and device noise were not run on this bench.
+Each position is the midpoint of the last point with code 0 and the first with code 1, ±0.5 ps. The first step was at 1.20, 1.36 and 1.02 LSB at the three corners and at 1.60 LSB with the wire loads doubled, over the 1.5 LSB limit. The sampler's aperture grew by about 3 ps with the wire loads, and the start delay by 2 ps more than the window chain, because its fourth inverter (lvt, 40 nm, one fin) drove the line driver's long-channel gates and its own wire. That inverter is now 20 nm long, which takes 2.5 to 4.6 ps off the first step, and the window's closing NMOS has six fins in place of four, which closes the window earlier and puts the first step back near one LSB. With both changes the first step grows by 3 to 4 ps at typical when the wire loads are doubled, against 5 ps before, and by 6 to 7 ps at the slow corner (below). The power is the mean over the cycles within 5 ps of zero error, against a budget of 0.5 mW. Mismatch and device noise were not run on this bench.
+
+### Crossings and doubled wire loads
+
+The short sweep at the crossings of the corners and with doubled wire loads at each corner, through `python3 bench/margins/sweep.py crossings --only tdc-CROSSING` and `python3 bench/margins/sweep.py wires --only tdc-CORNER` (`transfer.py CORNER --short --at ... --run FOLDER`). They ran on 2026-12-21 between 03:03 and 04:37 UTC, one at a time, with the machine's load at 11 to 16. The conditions of each crossing are those of `CROSSINGS` in `bench/margins/sweep.py`. Code 16 is the position on the finely swept side (fb late).
+
+| Case | LSB (ps) | Code 1 from (ps) | First step (LSB) | Code 16 from (ps) | Pulse at dt = 0 (ps) | Window (ps) | Window margin (ps) | Valid after (ps) | Power (µW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold (ss_0p665v_125c, temp=-40) | 9.07 | 10.0 ± 2.0 | 1.11 | 146 | 131 | 69 | 59 | 134 | 6.4 | 10.9 |
+| fast_hot (ff_0p735v_m40c, temp=125, vdd=0.665) | 7.20 | 6.0 ± 2.0 | 0.83 | 114 | 96 | 52 | 41 | 90 | 8.8 | 10.1 |
+| slow_passives_low (ss_0p665v_125c, rfactor=cfactor=0.8) | 9.60 | 10.0 ± 2.0 | 1.05 | 154 | 132 | 71 | 58 | 133 | 6.7 | 8.9 |
+| fast_passives_high (ff_0p735v_m40c, rfactor=cfactor=1.2) | 6.13 | 6.0 ± 2.0 | 0.98 | 98 | 82 | 43 | 36 | 84 | 9.9 | 13.6 |
+| tt_0p70v_25c, cwire=0.3e-15 | 9.07 | 10.0 ± 2.0 | 1.11 | 146 | 142 | 74 | 65 | 138 | 9.5 | 11.6 |
+| ss_0p665v_125c, cwire=0.3e-15 | 12.53 | 18.0 ± 2.0 | 1.44 | 206 | 228 | 116 | 107 | 208 | 9.5 | 10.1 |
+| ff_0p735v_m40c, cwire=0.3e-15 | 6.67 | 6.0 ± 2.0 | 0.90 | 106 | 92 | 48 | 41 | 84 | 10.8 | 13.4 |
+
+Every run passes every check, and every one reaches code 16 well inside the sweep. The PFD pulse outlasts the window by 36 ps or more, and every output settles more than 1 ns before the sampling edge. The slow corner with doubled wire loads comes closest to the first-step limit, so its first step was also swept in 1 ps steps with `--points` (3.0 CPU minutes). Code 1 starts at 18.5 ps with fb late and at 17.5 ps with fb early (±0.5 ps), which is 1.48 and 1.40 LSB of that run's 12.53 ± 0.27 ps LSB, and up to 1.51 LSB within the LSB's own uncertainty. The same sweep at the fast corner with doubled wire loads (2.5 CPU minutes) puts code 1 at 6.5 ps with fb late and 5.5 ps with fb early, 0.97 and 0.82 LSB.
 
 ## Lead flip with the loop's edges
 
