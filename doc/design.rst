@@ -31,7 +31,7 @@ Blocks
    * - tdc
      - vdd vss up dn t0..t15 lead
      - 268
-     - LSB 7.70 / 10.40 / 5.60 ps at tt / ss / ff, first step 0.97 / 1.11 / 0.80 to 0.98 LSB, saturating at 16 from 122.5 ps at tt, pfd and tdc 7.9 µW (``bench/tdc``)
+     - LSB 7.70 / 10.40 / 5.60 ps at tt / ss / ff, saturating at 16 from 122.5 ps at tt, pfd and tdc 7.9 µW (``bench/tdc``). First step 0.72 to 1.31 LSB on both sides at every corner with nominal and doubled wire loads (the model bench's detector run, ``doc/margins.rst``)
    * - div
      - vdd vss en ck p0 p1 p2 qen fb q0 q1
      - 149
@@ -329,7 +329,7 @@ Model
 
 The ``model`` bench (``bench/model/pll.py model``, ``model/README.md``) measures the blocks at the corner through the netlist that signoff gives it: the oscillator as the loop runs it (bias block on vbn, clkbuf on the tap, ck loaded), the TDC's step positions of each sign and its lead flip, and the divider's delay and restart. It fits the Verilog-A oscillator and the XSPICE stand-ins to them and runs the behavioural loop with the same SystemVerilog (d_cosim, Verilator) from a cold start with every enable low. The quantiser takes the measured step positions, not ideal ones. The bandwidth and peaking are those of the z-domain model with the gain scale that calibration chose, and a second figure from a reference phase tone of 4 LSB through the quantised z-domain loop stands beside them.
 
-.. list-table:: ``signoff sim signoff/paltick.toml model --corner CORNER`` on 2026-12-20
+.. list-table:: The ``model`` runs of the ``signoff run`` of ``.ci/run`` on 2026-12-21 (05:21 to 06:04 UTC)
    :header-rows: 1
 
    * - Corner, N
@@ -337,50 +337,43 @@ The ``model`` bench (``bench/model/pll.py model``, ``model/README.md``) measures
      - bandwidth (MHz)
      - peaking (dB)
      - band, fine word, gain scale
-     - run (UTC)
    * - tt, 8
-     - 7.99
-     - 7.73
-     - 1.02
-     - 3, 22.88, 100
-     - 20:41 to 20:59
+     - 8.00
+     - 7.19
+     - 1.06
+     - 3, 22.88, 94
    * - tt, 12
      - 7.30
-     - 7.03
+     - 7.04
      - 1.08
      - 12, 49.25, 243
-     - 20:41 to 20:59
    * - ss, 8
      - 6.78
-     - 8.21
-     - 0.98
-     - 4, 46.06, 204
-     - 20:41 to 20:58
+     - 7.41
+     - 1.04
+     - 4, 46.06, 187
    * - ss, 12
-     - 7.65
-     - 8.41
-     - 0.97
-     - 20, 26.76, 684
-     - 20:41 to 20:58
+     - 7.67
+     - 8.16
+     - 0.98
+     - 20, 26.76, 667
    * - ff, 8
      - 6.39
-     - 6.64
-     - 1.12
-     - 1, 49.13, 50
-     - 20:59 to 21:12
+     - 7.10
+     - 1.07
+     - 1, 49.13, 53
    * - ff, 12
      - 7.64
-     - 6.88
-     - 1.09
-     - 8, 40.00, 117
-     - 20:59 to 21:12
+     - 7.30
+     - 1.05
+     - 8, 40.00, 123
 
-The slowest cold start, 7.99 µs at typical and N = 8, keeps 2.0 µs to the 10 µs row. The calibrated gain scales hold the bandwidth at 6.6 to 8.4 MHz over corners and ratios, where the loop gain before calibration spreads from 0.40 to 4.4 times nominal.
+The slowest cold start, 8.00 µs at typical and N = 8, keeps 2.0 µs to the 10 µs row. The calibrated gain scales hold the bandwidth at 7.0 to 8.2 MHz over corners and ratios, where the loop gain before calibration spreads from 0.40 to 4.4 times nominal. The figures before the TDC's window was trimmed (2026-12-20) were within 0.8 MHz of these.
 
 Jitter
 ------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``). The ring's impulse sensitivity is read from small charge kicks in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle. The impulse sensitivity function turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply. At the slow corner and 3.0 GHz the model bench gives 1.20 ps rms from 10 kHz to 100 MHz against the 5 ps row.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``). The ring's impulse sensitivity is read from small charge kicks in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle. The impulse sensitivity function turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply. At the slow corner and 3.0 GHz the model bench gives 1.19 ps rms from 10 kHz to 100 MHz against the 5 ps row.
 
 .. list-table:: Budget at 3.0 GHz, 10 kHz to 100 MHz, ps rms, from the ring records of the ``model`` runs in the ``signoff run`` of ``.ci/run`` (22:05 to 22:30 UTC), with each corner's calibrated gain scale, fine step and mean LSB (``python3 model/noise.py RING --kp KP --ki KI --k-fine MHZ --t-lsb PS``)
    :header-rows: 1
@@ -441,7 +434,7 @@ Closed loop
 
 The ``loop`` bench (``bench/model/pll.py loop``, ``bench/loop/README.md``) makes the model bench's block runs and cold start at N = 12, and goes on from the calibrated state (band, whole fine word and gain scale read from the logic) to the whole transistor deck: every analog block as transistors and the logic in d_cosim, started in manual mode with fb 100 to 120 ps behind the reference at the first tracking edge, for 40 reference cycles. The behavioural loop then takes the same start and phase step, and ``step_error_pct`` is the rms difference of the two time-error sequences over the first 12 cycles after the step, as a share of the step.
 
-.. list-table:: ``signoff sim signoff/paltick.toml loop --corner CORNER`` (tt: ``python3 bench/model/pll.py loop``), 2026-12-20
+.. list-table:: The ``loop`` runs of the ``signoff run`` of ``.ci/run`` on a clean clone of a00bdcb, 2026-12-21 (the run ended at 07:08 UTC)
    :header-rows: 1
 
    * - Figure
@@ -450,44 +443,46 @@ The ``loop`` bench (``bench/model/pll.py loop``, ``bench/loop/README.md``) makes
      - ff
    * - band, fine word, gain scale
      - 12, 49.25, 243
-     - 20, 26.76, 684
-     - 8, 40.00, 117
+     - 20, 26.76, 667
+     - 8, 40.00, 123
    * - start error (ps)
      - 110.0
      - 110.0
      - 110.0
    * - settled error, last ten cycles (ps)
-     - 14.9
-     - 15.9
-     - 16.1
+     - 13.7
+     - 13.6
+     - 15.1
    * - slope, last ten cycles (ps a cycle)
-     - 0.03
-     - 0.35
-     - 0.14
+     - 0.07
+     - 0.19
+     - 0.21
    * - power (mW)
-     - 5.26
+     - 5.25
      - 4.81
      - 5.93
    * - model agreement, first 12 cycles (%)
-     - 1.5
-     - 1.5
-     - 4.2
+     - 1.0
+     - 1.1
+     - 2.9
    * - reference spur (dBc)
      - −70.5
-     - −70.4
-     - −70.4
+     - −85.9
+     - −68.0
    * - largest other tone (dBc, MHz)
-     - −45.5, 78.1
-     - −39.0, 31.3
-     - −39.7, 31.3
-   * - run (UTC)
-     - 19:14 to 19:59
-     - 20:41 to 21:28
-     - 22:30 to 23:33, the ``signoff run`` of ``.ci/run``
+     - −45.4, 15.6
+     - −40.2, 31.3
+     - −41.2, 31.3
+   * - CPU minutes
+     - 48.4
+     - 48.4
+     - 65.8
+
+With the wire loads doubled the same bench gives 13.6, 19.8 and 16.2 ps settled, slopes of 0.19, 0.06 and 0.19 ps a cycle and agreement within 1.3 to 2.0 % (``doc/margins.rst``).
 
 The bench holds ben high from the start with the bias at its operating point (an OR with the logic's ben), because the manual start would otherwise empty vbn in the 2 ns before ben rises and leave the ring 30 MHz slow at the first tracking edge. The logic's own ben and en order is checked by the logic bench and by the gate bench's power-up.
 
-At typical the error holds near −14 ps over the last cycles with the fine code dithering between 49 and 50, the slow tail of the integral path (its zero is at f_c/6) under the TDC's coarse code. The z-domain model with the measured steps and the calibrated gain holds at −13.0 ps (``python3 model/zdomain.py --hold``, spread 4.4 ps). The PFD and TDC flip their lead flag within 0.4 to 1.5 ps of zero with the loop's own edges (``python3 bench/tdc/leadflip.py CORNER``: −0.36, −1.47 and +0.69 ps at tt, ss and ff), so the hold is not a detector offset.
+In the run of 2026-12-20 at typical the error held near −14 ps over the last cycles with the fine code dithering between 49 and 50, the slow tail of the integral path (its zero is at f_c/6) under the TDC's coarse code. The z-domain model with the measured steps and the calibrated gain holds at −13.0 ps (``python3 model/zdomain.py --hold``, spread 4.4 ps). The PFD and TDC flip their lead flag within 0.4 to 1.5 ps of zero with the loop's own edges (``python3 bench/tdc/leadflip.py CORNER``: −0.36, −1.47 and +0.69 ps at tt, ss and ff), so the hold is not a detector offset.
 
 Agreement must be judged over the first 12 cycles after the step, where the responses move. Over 30 cycles a transistor loop with twice the model's loop gain differs by 18 % of the step and would pass the 20 % row, while over 12 it differs by 27 % (``python3 model/zdomain.py``, 5 MHz crossover, zero at f_c/6, a code acting two samples later). ``tests/test_loop_measure.py`` checks that the bench's figure fails a loop gain of twice and of half the model's.
 

@@ -18,7 +18,7 @@ Each finding below is kept with its failing case, its severity, the fix taken an
      - The bandwidth target was set on the proportional crossover, while the row is the closed-loop −3 dB bandwidth. A 7.5 MHz crossover with the zero at a quarter of it and 1.5 cycles of latency gives 13.4 MHz at typical and 22 MHz at the fast corner.
      - blocks ``bandwidth``
      - Crossover near 5 MHz with the zero at f_c/6, chosen on the z-domain model with the real latency, for 7.5 MHz closed-loop. The loop-gain calibration scales Kp and Ki to the measured whole-loop gain.
-     - The ``model`` bench at every corner and both ratios: bandwidth 6.6 to 8.4 MHz and peaking 0.97 to 1.12 dB with the calibrated gains. ``tests/test_zdomain.py`` checks the z-domain model against a second-order loop with a known −3 dB point. Open: the doubled wire load run.
+     - The ``model`` bench at every corner and both ratios: bandwidth 6.6 to 8.4 MHz and peaking 0.97 to 1.12 dB with the calibrated gains. ``tests/test_zdomain.py`` checks the z-domain model against a second-order loop with a known −3 dB point. With the wire loads doubled (``make wires``, ``doc/margins.rst``) the bandwidth is 7.40 / 7.80, 8.58 / 7.07 and 6.99 / 7.03 MHz and the peaking at most 1.08 dB at tt, ss and ff, N = 8 / 12.
    * - 2
      - A fine span of 1.05 band steps gives 4.8 % overlap. At N = 12 with band b at 2.940 GHz and b+1 at 3.030 GHz (fine 32), a five-step search keeps b, the preset clamps at code 63 and the loop relocks forever.
      - blocks ``bands_overlap``, ``cold_lock``
@@ -28,12 +28,12 @@ Each finding below is kept with its failing case, its severity, the fix taken an
      - Stopping the DCO left the output gate open, so a truncated high phase reached clk_out, and the AC-coupled restorer input drifted to mid-rail.
      - blocks ``gate_pulse`` on reset and power-up
      - clkbuf clamps its input low while en is low, clkgate is cleared while en is low, and the sequencer drops oe two reference cycles before en.
-     - The ``gate`` bench drives clkgate from the ring through clkbuf with 16 enable and 16 disable phases, a reset, a restart and power-up: shortest pulse 163.7, 163.3 and 165.3 ps at tt, ss and ff. ``tb/line_hold_tb.sv`` and ``tb/sequence_tb.sv`` check that oe falls at once, en two edges later, and that the lines keep their code in between. The logic bench's start_and_reset_order case checks the order against the bias and gate models.
+     - The ``gate`` bench drives clkgate from the ring through clkbuf with 16 enable and 16 disable phases, a reset, a restart and power-up: shortest pulse 163.7, 163.3 and 165.3 ps at tt, ss and ff. ``tb/line_hold_tb.sv`` and ``tb/sequence_tb.sv`` check that oe falls at once, en two edges later, and that the lines keep their code in between. The logic bench's start_and_reset_order case checks the order against the bias and gate models. At the slow process and −40 °C the bench's shortest pulse is 142.4 ps: ck's own low phases while the ring and clkbuf settle within 6.6 ns of en, where the bench raises oe 4.2 ns after en and the logic no sooner than 32 reference cycles after tracking starts. It stands in ``signoff/pending`` (crossing_gate_slow_cold).
    * - 4
      - Nothing tracked drift after lock. A 5 mV supply drift or a die warming after a cold start rails the fine code, and the output is gated for a whole relock.
      - degrades availability
      - While locked, an integrator within 6 codes of a rail steps one band and is shifted by the measured band step. Loss only when no band is left.
-     - ``tb/lock_tb.sv``, ``tb/sequence_tb.sv`` and the logic bench's drift_up_step30 and drift_down_step50 cases (lock held across a coarse boundary, integral moved by the measured step). Open: a behavioural loop run through a supply step and a slow supply ramp.
+     - ``tb/lock_tb.sv``, ``tb/sequence_tb.sv`` and the logic bench's drift_up_step30 and drift_down_step50 cases (lock held across a coarse boundary, integral moved by the measured step). ``bench/supply`` runs the behavioural loop with the measured pushing through a 5 mV a µs ramp across 0.665 to 0.735 V: lock holds at tt and ss through 5 and 10 band steps, each of which moves the integral by exactly the step in use, and at ff it is lost at the second band step, whose counted step is 36.0 codes against about 42 needed. Open in ``signoff/pending`` (drift_ramp).
    * - 5
      - The transistor loop's 40 cycles barely settle. A half-code error in the preset leaves 31.6 ps over the last ten cycles.
      - blocks ``lock_typical``, ``lock_every_corner``
@@ -78,7 +78,7 @@ Each finding below is kept with its failing case, its severity, the fix taken an
      - The DCO moves about 3.3 MHz per mV of vdd, and no bench measured it.
      - unstated weakness for SoC clocking
      - Measure and report the pushing at every corner.
-     - The ``bands`` bench prints ``pushing_mhz_per_mv`` at 3.0 GHz: 3.76, 3.73 and 3.72 at tt, ss and ff. The README reports it. Open: the behavioural loop through a supply step.
+     - The ``bands`` bench prints ``pushing_mhz_per_mv`` at 3.0 GHz: 3.76, 3.73 and 3.72 at tt, ss and ff. The README reports it. ``bench/supply`` puts that pushing into the behavioural loop: a 10 mV step with a 1 ns edge loses lock at every corner (361 to 432 ps, relock in 6.7 to 7.6 µs), and the largest step that holds is 2.5 to 3.75 mV at tt, 5 to 7.5 mV at ss and at least 2.5 mV at ff. It stands as a limitation in ``signoff/pending`` (supply_step).
    * - 14
      - One en started the bias, the ring and clkbuf together, and vbn takes 30 to 52 ns to settle, so ck was undefined at start-up.
      - start-up hazard
@@ -92,8 +92,8 @@ Each finding below is kept with its failing case, its severity, the fix taken an
    * - 16
      - With doubled wire loads the TDC's first step was at 1.6 LSB, over its own 1.5 LSB, and the z-domain model's quantiser had an ideal first step.
      - model fidelity, wire margin
-     - The start delay's fourth inverter shortened and the window's closing NMOS widened. The model takes the measured step positions of each sign at each corner.
-     - ``bench/tdc``: first step 0.97, 1.11 and 0.80 to 0.98 LSB at tt, ss and ff, and 1.16 to 1.27 LSB at typical with the wire loads doubled. The ``model`` bench measures the step positions from its own TDC run. Recorded in ``doc/failures.rst``. Open: the TDC at doubled loads at the other corners.
+     - The start delay's fourth inverter shortened, and the window chain made to track the samplers' setup over corners and wire load (an rvt first inverter, q5's PMOS rvt with three fins, a ten-fin closing NMOS). The model takes the measured step positions of each sign at each corner.
+     - With the six-fin window the doubled-load sweep found 1.63 LSB on the fb-early side at ss (``model`` bench). With the ten-fin window the model bench's detector run gives 0.72 to 1.31 LSB on both sides at tt, ss and ff with nominal and doubled wire loads, and ``bench/tdc`` 0.97 and 1.07 LSB at ss and ff and 1.14 and 1.12 LSB at tt and ss with doubled loads. ``doc/margins.rst`` gives the model bench's figure at each corner and load. Recorded in ``doc/failures.rst``.
    * - 17
      - The lead-flag offset was closed on runs kept outside the repository, and the README's hold figure was printed by no command.
      - evidence not reproducible

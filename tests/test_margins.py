@@ -103,3 +103,19 @@ def test_sweep_commands():
     crossing = {job.name: job for job in sweep.crossing_jobs()}["gate-fast_hot"].argv(Path("/runs/y"))
     assert crossing[crossing.index("--corner") + 1] == "ff_0p735v_m40c"
     assert {"temp=125", "vdd=0.665"} <= set(crossing)
+
+
+def test_block_runs_of_other_circuits_are_refused(tmp_path):
+    folder = tmp_path / "tdc-slow_cold"
+    folder.mkdir()
+    (folder / "job.log").write_text("first_step_lsb = 1.1\n")
+    record = {"exit": 0, "command": "x", "start_utc": "2026-12-21 05:00:00", "end_utc": "2026-12-21 05:10:00",
+              "load_start": 1.0, "load_end": 1.0, "cpu_s": 60, "sources": {"tdc.sp": "0" * 16}}
+    (folder / "job.json").write_text(json.dumps(record))
+    job = sweep.Job("tdc-slow_cold", "tdc", "ss_0p665v_125c", {"temp": "-40"}, command=["true"])
+    with pytest.raises(table.TableError):
+        table.block_tables([job], tmp_path)
+    record["sources"] = sweep.sources()
+    (folder / "job.json").write_text(json.dumps(record))
+    lines, failed = table.block_tables([job], tmp_path)
+    assert failed == [] and any("1.1" in line for line in lines)

@@ -6,12 +6,14 @@ shows exit 0 is not run again unless --again is given.
 """
 
 import argparse
+import hashlib
 import json
 import os
 import shlex
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -105,6 +107,17 @@ def load():
     return os.getloadavg()[0]
 
 
+def cells(bench):
+    with open(ROOT / CONFIG, "rb") as stream:
+        entries = {entry["name"]: entry for entry in tomllib.load(stream).get("bench", [])}
+    return entries.get(bench, {}).get("cell", [])
+
+
+def sources():
+    """Digest of every block file, so that a table can refuse runs of other circuits."""
+    return {path.name: hashlib.sha256(path.read_bytes()).hexdigest()[:16] for path in sorted((ROOT / "spice").glob("*.sp"))}
+
+
 def run(job, base, again):
     folder = base / job.name
     record_path = folder / "job.json"
@@ -116,7 +129,7 @@ def run(job, base, again):
     argv = job.argv(folder)
     record = {"name": job.name, "bench": job.bench, "corner": job.corner, "at": job.at,
               "command": shlex.join(argv), "start_utc": time.strftime("%Y-%m-%d %H:%M:%S", time.gmtime()),
-              "load_start": load()}
+              "load_start": load(), "sources": sources()}
     started = time.monotonic()
     with open(folder / "job.log", "w") as log:
         child = subprocess.Popen(argv, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)

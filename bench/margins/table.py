@@ -105,10 +105,10 @@ def worst(row, values):
     return min(values, key=lambda pair: margin(row, pair[0]))
 
 
-def netlists(folder):
+def netlists(folder, required=True):
     path = folder / "netlists"
     files = sorted(path.glob("*.spice"))
-    if not files:
+    if not files and required:
         raise TableError(f"{path} holds no netlist")
     return {one.name: one.read_bytes() for one in files}
 
@@ -173,7 +173,7 @@ def signoff_runs(jobs, base, nets):
             failed.append(job.name)
         if record["exit"] != 0 and not (out / "spec" / "values.csv").exists():
             continue
-        if any(nets.get(name) != text for name, text in netlists(out).items()):
+        if any(nets.get(name) != text for name, text in netlists(out, required=bool(sweep.cells(job.bench))).items()):
             raise TableError(f"{out}/netlists differ from the nominal run's: the runs are of other circuits")
         for (row, corner), found in read_values(out).items():
             values[(row, job.name)].extend(found)
@@ -191,6 +191,9 @@ def wires_table(rows, nominal_values, values, status, jobs):
             here = nominal_values.get((row["name"], corner))
             if row["bench"] not in configured_benches():
                 body.append([row["name"], limit_text(row), CORNER_NAMES[corner], f"its bench ({row['bench']}) is not built", "", "", "", "", ""])
+                continue
+            if here is None and PARTIAL:
+                body.append([row["name"], limit_text(row), CORNER_NAMES[corner], "not run", "", "", "", "", ""])
                 continue
             if here is None:
                 raise TableError(f"the nominal run has no value of {row['name']} at {corner}")
@@ -243,6 +246,8 @@ def block_tables(jobs, base):
         for job in group:
             folder = base / job.name
             record = job_record(folder)
+            if record["exit"] != "not run" and record.get("sources") != sweep.sources():
+                raise TableError(f"{folder} ran on other block files than spice/ holds now; run it again (--again)")
             found = figures((folder / "job.log").read_text(), folder) if (folder / "job.log").exists() and record["exit"] != "not run" else []
             if record["exit"] not in (0, "not run"):
                 failed.append(job.name)

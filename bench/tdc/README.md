@@ -4,7 +4,7 @@ The phase detector of Paltick is a dynamic PFD followed by a 16-stage delay-line
 
 ## PFD
 
-Each side of the PFD has an armed node (`au`, `ad`) that is precharged while its clock is low, and a dynamic output node (`bu`, `bd`) that discharges on the rising clock edge while the side is armed. The output inverters drive `up` and `dn`. When both outputs are high, a NOR of `bu` and `bd`, delayed by seven long-channel rvt inverters, discharges both armed nodes and ends both pulses. The delay holds `up` and `dn` high for about 100 ps at zero phase error at typical, so both reach full swing and there is no dead zone. It also outlasts the TDC sampling window, by at least 35 ps at every crossing and at every corner with doubled wire loads, which the TDC relies on.
+Each side of the PFD has an armed node (`au`, `ad`) that is precharged while its clock is low, and a dynamic output node (`bu`, `bd`) that discharges on the rising clock edge while the side is armed. The output inverters drive `up` and `dn`. When both outputs are high, a NOR of `bu` and `bd`, delayed by seven long-channel rvt inverters, discharges both armed nodes and ends both pulses. The delay holds `up` and `dn` high for about 100 ps at zero phase error at typical, so both reach full swing and there is no dead zone. It also outlasts the TDC sampling window, by at least 35 ps at every crossing and at every corner with doubled wire loads (crossings and wires table below), which the TDC relies on.
 
 Weak keepers (rvt, 40 nm, one fin) hold every dynamic node. The output nodes `bu` and `bd` each have a weak inverter back from `up` and `dn`. The armed nodes are held high by a PMOS gated by the output node and held low by an NMOS stack gated by the output node and the side's own clock, so the low keeper is off while the node is precharged. The keepers matter when the divider stops: fb then stays high for as long as en is low, and without them `ad` leaked up after its last reset until `dn` reached 0.18 V in 40 ns (fast process, 125 °C), enough for the next reference edge to reset the detector with no fb edge. With them the detector holds its ref-first state through the stop, and the first fb edge after the restart ends that comparison.
 
@@ -27,7 +27,7 @@ A NOR of `up` and `dn` starts the line on the first edge through a five-inverter
 | t0 to t15 | out | thermometer code, t_i high when the line has passed stage i + 1 |
 | lead | out | high when up rose first (ref early, the DCO must speed up) |
 
-The code and `lead` change only after the next first edge and are valid within 160 ps of the later edge at every corner and crossing, and within 208 ps at the slow corner with doubled wire loads. The logic reads code t as (t + 1/2) LSB, so the first step is placed near one LSB.
+The code and `lead` change only after the next first edge and are valid within 160 ps of the later edge at every corner and crossing, and were valid within 208 ps at the slow corner with doubled wire loads on the 6-fin TDC. The logic reads code t as (t + 1/2) LSB, so the first step is placed near one LSB.
 
 | Block | Devices |
 |---|---|
@@ -83,23 +83,38 @@ Every run passes every check. The short sweeps place the first step to ±2 ps on
 | ff_0p735v_m40c | 5.5 | 4.5 | 0.80 to 0.98 |
 | tt_0p70v_25c, cwire doubled | 11.5 | 10.5 | 1.16 to 1.27 |
 
-Each position is the midpoint of the last point with code 0 and the first with code 1, ±0.5 ps. The first step was at 1.20, 1.36 and 1.02 LSB at the three corners and at 1.60 LSB with the wire loads doubled, over the 1.5 LSB limit. The sampler's aperture grew by about 3 ps with the wire loads, and the start delay by 2 ps more than the window chain, because its fourth inverter (lvt, 40 nm, one fin) drove the line driver's long-channel gates and its own wire. That inverter is now 20 nm long, which takes 2.5 to 4.6 ps off the first step, and the window's closing NMOS has six fins in place of four, which closes the window earlier and puts the first step back near one LSB. With both changes the first step grows by 3 to 4 ps at typical when the wire loads are doubled, against 5 ps before, and by 6 to 7 ps at the slow corner (below). The power is the mean over the cycles within 5 ps of zero error, against a budget of 0.5 mW. Mismatch and device noise were not run on this bench.
+Each position is the midpoint of the last point with code 0 and the first with code 1, ±0.5 ps. The first step was at 1.20, 1.36 and 1.02 LSB at the three corners and at 1.60 LSB with the wire loads doubled, over the 1.5 LSB limit. The sampler's aperture grew by about 3 ps with the wire loads, and the start delay by 2 ps more than the window chain, because its fourth inverter (lvt, 40 nm, one fin) drove the line driver's long-channel gates and its own wire. That inverter is now 20 nm long, which takes 2.5 to 4.6 ps off the first step, and the window's closing NMOS has six fins in place of four, which closes the window earlier and puts the first step back near one LSB. With both changes the first step grows by 3 to 4 ps at typical when the wire loads are doubled, against 5 ps before, and by 6 to 7 ps at the slow corner (6-fin TDC, below). The power is the mean over the cycles within 5 ps of zero error, against a budget of 0.5 mW. Mismatch and device noise were not run on this bench.
+
+The figures above are of the six-fin window. With the wire loads doubled the model bench's detector run then put the first step at 1.63 LSB on the fb-early side at the slow corner, and the first step spread from 0.63 to 1.63 LSB over the corners and both loads. The first step is the start delay, one stage and the samplers' setup, less the window chain. The setup grows like the line at slow corners, and more than the line with the wire load, because the latch nodes are driven by one fin. The window chain ended in the fall of `p`, a strong driver on 54 fins of fixed gate load, which slows least of all stages, so the window chain less the start delay stayed near 7 ps from ff to ss with doubled loads. The window's first inverter is now rvt (20 nm), which adds delay mostly at slow corners and with the wire load, q5's PMOS is rvt with three fins, and the closing NMOS has ten fins. The fb-early side stays a little larger, because fb reaches the PFD with a slower edge than the reference buffer gives (8.2 against 3.4 ps at ss with doubled loads), so dn lags up by about 1.8 ps there. With the ten-fin window, on 2026-12-21 between 04:00 and 04:40 UTC at a load of 12 to 16:
+
+| Corner | Sweep | LSB (ps) | Code 1 from (ps) | First step (LSB) | Code 16 from (ps) | Valid after (ps) | Pulse at dt = 0 (ps) | Power (µW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665v_125c | short | 10.40 | 10.1 ± 2.1 | 0.97 | 166 | 152 | 156 | 7.5 | 532 |
+| ff_0p735v_m40c | short | 5.60 | 6.0 ± 2.0 | 1.07 | 90 | 67 | 71 | 9.1 | 646 |
+| tt_0p70v_25c, cwire doubled | short | 8.80 | 10.0 ± 2.0 | 1.14 | 142 | 151 | 142 | 9.6 | 748 |
+| ss_0p665v_125c, cwire doubled | short | 12.53 | 14.1 ± 2.0 | 1.12 | 202 | 229 | 228 | 9.5 | 633 |
+
+The model bench's detector run, which drives the PFD from the loop's reference buffer and an fb driver sized as the divider's, puts the first step at 0.72 to 1.31 LSB on both sides at tt, ss and ff with nominal and doubled wire loads (`doc/margins.rst` gives each corner). At the slow corner with doubled loads the valid time is 194 to 229 ps on the fb-late side, because the latch whose tap meets the window's close resolves slowly there. That is far inside the 2 ns before the logic reads the code. The lead flip at typical is −0.34 ps (`leadflip.py`, 1238 CPU s), against −0.36 ps with the six-fin window. The full sweep at typical and the 1 ps sweeps of the first step were not repeated with the ten-fin window.
 
 ### Crossings and doubled wire loads
 
-The short sweep at the crossings of the corners and with doubled wire loads at each corner, through `python3 bench/margins/sweep.py crossings --only tdc-CROSSING` and `python3 bench/margins/sweep.py wires --only tdc-CORNER` (`transfer.py CORNER --short --at ... --run FOLDER`). They ran on 2026-12-21 between 03:03 and 04:37 UTC, one at a time, with the machine's load at 11 to 16. The conditions of each crossing are those of `CROSSINGS` in `bench/margins/sweep.py`. Code 16 is the position on the finely swept side (fb late).
+The short sweep at the crossings of the corners, through `python3 bench/margins/sweep.py crossings --only tdc-CROSSING` (`transfer.py CORNER --short --at ... --run FOLDER`). The conditions of each crossing are those of `CROSSINGS` in `bench/margins/sweep.py`. Code 16 is the position on the finely swept side (fb late). The rows marked 6 fins ran on the TDC before its window chain changed (q1 and the pull-up of q5 in lvt, closing NMOS of six fins), between 03:03 and 04:37 UTC on 2026-12-21 at a load of 11 to 16. The rows marked 10 fins ran on the present `spice/tdc.sp` between 05:02 and 05:25 UTC at a load near 7.
 
-| Case | LSB (ps) | Code 1 from (ps) | First step (LSB) | Code 16 from (ps) | Pulse at dt = 0 (ps) | Window (ps) | Window margin (ps) | Valid after (ps) | Power (µW) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold (ss_0p665v_125c, temp=-40) | 9.07 | 10.0 ± 2.0 | 1.11 | 146 | 131 | 69 | 59 | 134 | 6.4 | 10.9 |
-| fast_hot (ff_0p735v_m40c, temp=125, vdd=0.665) | 7.20 | 6.0 ± 2.0 | 0.83 | 114 | 96 | 52 | 41 | 90 | 8.8 | 10.1 |
-| slow_passives_low (ss_0p665v_125c, rfactor=cfactor=0.8) | 9.60 | 10.0 ± 2.0 | 1.05 | 154 | 132 | 71 | 58 | 133 | 6.7 | 8.9 |
-| fast_passives_high (ff_0p735v_m40c, rfactor=cfactor=1.2) | 6.13 | 6.0 ± 2.0 | 0.98 | 98 | 82 | 43 | 36 | 84 | 9.9 | 13.6 |
-| tt_0p70v_25c, cwire=0.3e-15 | 9.07 | 10.0 ± 2.0 | 1.11 | 146 | 142 | 74 | 65 | 138 | 9.5 | 11.6 |
-| ss_0p665v_125c, cwire=0.3e-15 | 12.53 | 18.0 ± 2.0 | 1.44 | 206 | 228 | 116 | 107 | 208 | 9.5 | 10.1 |
-| ff_0p735v_m40c, cwire=0.3e-15 | 6.67 | 6.0 ± 2.0 | 0.90 | 106 | 92 | 48 | 41 | 84 | 10.8 | 13.4 |
+| Case | TDC | LSB (ps) | Code 1 from (ps) | First step (LSB) | Code 16 from (ps) | Pulse at dt = 0 (ps) | Window (ps) | Window margin (ps) | Valid after (ps) | Power (µW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold (ss_0p665v_125c, temp=-40) | 10 fins | 8.80 | 10.0 ± 2.0 | 1.14 | 142 | 131 | 71 | 57 | 128 | 6.5 | 9.7 |
+| fast_hot (ff_0p735v_m40c, temp=125, vdd=0.665) | 10 fins | 7.20 | 6.0 ± 2.0 | 0.83 | 114 | 96 | 52 | 41 | 90 | 8.8 | 9.9 |
+| slow_passives_low (ss_0p665v_125c, rfactor=cfactor=0.8) | 10 fins | 9.33 | 10.0 ± 2.0 | 1.08 | 150 | 132 | 72 | 57 | 134 | 6.8 | 8.5 |
+| fast_passives_high (ff_0p735v_m40c, rfactor=cfactor=1.2) | 10 fins | 6.13 | 6.0 ± 2.0 | 0.98 | 98 | 82 | 43 | 36 | 83 | 10.0 | 11.1 |
+| slow_cold | 6 fins | 9.07 | 10.0 ± 2.0 | 1.11 | 146 | 131 | 69 | 59 | 134 | 6.4 | 10.9 |
+| fast_hot | 6 fins | 7.20 | 6.0 ± 2.0 | 0.83 | 114 | 96 | 52 | 41 | 90 | 8.8 | 10.1 |
+| slow_passives_low | 6 fins | 9.60 | 10.0 ± 2.0 | 1.05 | 154 | 132 | 71 | 58 | 133 | 6.7 | 8.9 |
+| fast_passives_high | 6 fins | 6.13 | 6.0 ± 2.0 | 0.98 | 98 | 82 | 43 | 36 | 84 | 9.9 | 13.6 |
+| tt_0p70v_25c, cwire=0.3e-15 | 6 fins | 9.07 | 10.0 ± 2.0 | 1.11 | 146 | 142 | 74 | 65 | 138 | 9.5 | 11.6 |
+| ss_0p665v_125c, cwire=0.3e-15 | 6 fins | 12.53 | 18.0 ± 2.0 | 1.44 | 206 | 228 | 116 | 107 | 208 | 9.5 | 10.1 |
+| ff_0p735v_m40c, cwire=0.3e-15 | 6 fins | 6.67 | 6.0 ± 2.0 | 0.90 | 106 | 92 | 48 | 41 | 84 | 10.8 | 13.4 |
 
-Every run passes every check, and every one reaches code 16 well inside the sweep. The PFD pulse outlasts the window by 36 ps or more, and every output settles more than 1 ns before the sampling edge. The slow corner with doubled wire loads comes closest to the first-step limit, so its first step was also swept in 1 ps steps with `--points` (3.0 CPU minutes). Code 1 starts at 18.5 ps with fb late and at 17.5 ps with fb early (±0.5 ps), which is 1.48 and 1.40 LSB of that run's 12.53 ± 0.27 ps LSB, and up to 1.51 LSB within the LSB's own uncertainty. The same sweep at the fast corner with doubled wire loads (2.5 CPU minutes) puts code 1 at 6.5 ps with fb late and 5.5 ps with fb early, 0.97 and 0.82 LSB.
+The doubled-wire rows come from `python3 bench/margins/sweep.py wires --only tdc-CORNER`. Every run passes every check, and every one reaches code 16 well inside the sweep. The PFD pulse outlasts the window by 36 ps or more, and every output settles more than 1 ns before the sampling edge. The slow corner with doubled wire loads came closest to the first-step limit, so its first step was also swept in 1 ps steps with `--points` on the 6-fin TDC (3.0 CPU minutes). Code 1 started at 18.5 ps with fb late and at 17.5 ps with fb early (±0.5 ps), which is 1.48 and 1.40 LSB of that run's 12.53 ± 0.27 ps LSB, and up to 1.51 LSB within the LSB's own uncertainty. The same sweep at the fast corner with doubled wire loads (2.5 CPU minutes) put code 1 at 6.5 ps with fb late and 5.5 ps with fb early, 0.97 and 0.82 LSB. With the ten-fin window the same doubled-load sweeps (2026-12-21, 05:25 to 06:39 UTC, load 9 to 18) give a first step of 1.14, 1.12 and 0.90 LSB at tt, ss and ff, with the PFD pulse outlasting the window by 64, 104 and 41 ps, and every check passes. `doc/margins.rst` lists their figures.
 
 ## Lead flip with the loop's edges
 
