@@ -283,3 +283,9 @@ Wire loads, crossings and supply
    * - A supply ramp of 5 mV a µs across 0.665 to 0.735 V lost lock at ff at its second band step (16.97 µs, 0.693 V). It held at tt and ss.
      - kcal counts the second band step on each side at fine code 32, and those counts were 5 to 8.5 codes off the step that the band change needs (36.0 codes against about 42 at ff). A step refreshed during the ramp also reads 2.5 to 5 codes short, because the integral's drift over the 65 counting cycles is counted with it.
      - None yet. The first band step on each side, which calibration counts directly, lands within 2.3 codes. Open in ``signoff/pending`` (drift_ramp).
+   * - At the slow process and −40 °C the gate bench's shortest clk_out pulse was 142.4 ps, against the 150 ps row (``make crossings``). The other three crossings gave 163.2 to 166.0 ps.
+     - The short pulses are ck's own low phases in the first 6.6 ns after en, while the ring's period grows from 318 to 333 ps and clkbuf's duty loop settles (6.1 ns at 3 GHz at this crossing against 3.7 ns at ss). The bench raises oe 4.2 ns after en, and the gate passes those whole pulses. The logic raises oe no sooner than 32 reference cycles after tracking starts.
+     - None yet. A copy of the bench with the first oe two reference cycles later gave 159.3 ps. Neither the bench nor clkbuf was changed, and the case stands in ``signoff/pending`` (crossing_gate_slow_cold).
+   * - The supply bench's first ramp at ff printed a 1664 ps error for its second band step.
+     - The error window of that band step ran past the loss of lock.
+     - The window ends at the loss, and the rerun gave 100 ps with every other figure the same.
