@@ -77,7 +77,7 @@ The bench exits non-zero when ngspice fails or stops short, an event file or sig
 
 ## Results
 
-Behavioural loop at N = 12 with the oscillator model of `runs/supply/dco.va` (the patched model, through `--osdi`), blocks and cold start from the `model` bench's CI run of 2026-12-20 (`build/signoff/paltick/spec/model/CORNER_ratio_12/model.json`), on 2026-12-21 (UTC) from 03:04 to 04:24. The runs are deterministic, and a second fast-corner ramp gave the same figures.
+Behavioural loop at N = 12 with the oscillator model of `runs/supply/dco.va` (the patched model, through `--osdi`), blocks and cold start from the `model` bench's CI run of 2026-12-20 (`build/signoff/paltick/spec/model/CORNER_ratio_12/model.json`), on 2026-12-21 (UTC) from 03:04 to 04:24. Those records are of the six-fin TDC window, before the window was trimmed, so the TDC steps of these runs are the earlier ones (first step up to 1.22 LSB at ss against 1.06 now). The runs were not repeated with the trimmed TDC. The runs are deterministic, and a second fast-corner ramp gave the same figures.
 
 ### Supply step of 10 mV
 
