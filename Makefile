@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test sim lock signoff wires crossings clean
+.PHONY: all venv test sim lock loop signoff wires crossings clean
 
 all: venv cosim model
 
@@ -26,6 +26,9 @@ sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 lock: all
+	$(PYTHON) bench/model/lock.py
+
+loop: all
 	signoff sim $(CONFIG) loop --corner tt_0p70v_25c
 
 signoff: all
