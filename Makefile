@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test sim lock loop signoff wires crossings clean
+.PHONY: all venv test sim lock loop signoff wires crossings flow clean
 
 all: venv cosim model
 
@@ -33,6 +33,10 @@ loop: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the logic through the stock asap7 flow, into build/flow
+flow:
+	python3 bench/flow/flow.py
 
 # longer sweeps, outside CI; the table takes the nominal figures from the last `make signoff`
 JOBS ?= 4

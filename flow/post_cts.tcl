@@ -1,0 +1,7 @@
+# the sdc is read again so that the port delays count from the built tree
+set ::clock_tree_built 1
+source $::env(PALTICK_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
