@@ -289,3 +289,26 @@ Wire loads, crossings and supply
    * - The supply bench's first ramp at ff printed a 1664 ps error for its second band step.
      - The error window of that band step ran past the loss of lock.
      - The window ends at the loss, and the rerun gave 100 ps with every other figure the same.
+
+Logic flow
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the platform's regular-Vt cells and defaults, the synthesised logic missed setup at the slow library by 2.40 ns (ideal clocks), and the floorplan's timing repair stalled at −2.32 ns.
+     - The TDC code is sampled on the falling reference edge, and the ones count, both multiplies of the PI filter, the clamps, the modulator and the calibration kick must settle within the half period before the fine lines load, through about 110 gate levels. Most of them were ripple chains of full adders from the platform's adder mapping.
+     - Super-low-Vt cells (``ASAP7_USE_VT = SLVT``) and no adder mapping (``ADDER_MAP_FILE`` empty), so ABC maps the arithmetic itself: +0.30 ns at the slow library on the synthesis netlist. Super-low-Vt cells with the adder mapping still missed by 0.68 ns. The RTL is unchanged.
+   * - The first routed run kept only 21.5 ps of setup slack after global routing.
+     - The repair stops at its setup margin, 20 ps by default, and the step from the global router's estimate to the extracted routing can take more.
+     - ``SETUP_SLACK_MARGIN = 100``. The routed block has 0.1455 ns at the slow library.
+   * - OpenSTA warned that q1 at 826 ps and ref_clk at 4000 ps have no common period (STA-1010).
+     - 826 ps does not divide 4000 ps.
+     - q1 is constrained at 800 ps, faster than the fastest q1 of any corner, so five q1 periods fill one reference period.
+   * - On one thread the detailed router's first pass took 24 minutes, and the whole flow over 90 minutes.
+     - About 10,000 cells on ASAP7, with 1,668 violations left after the first pass to be repaired.
+     - The bench runs the flow on four threads (37.4 minutes wall, 107.5 CPU minutes).

@@ -58,7 +58,7 @@ def main():
     view.set_config("text-visible", "false")
     view.zoom_fit()
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(args.out), args.size, args.size, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(str(args.out), args.size, args.size, 0, 0, 0, db.DBox(), False)
     print(f"{args.out}: {args.out.stat().st_size // 1024} KB")
     return 0
 

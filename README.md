@@ -42,7 +42,7 @@ On 2026-12-21 it took 1 min 56 s of wall time and 1.93 CPU minutes with the buil
 
 ## Status
 
-The loop finds its own band, calibrates its fine step and loop gain, and locks from a cold start at every corner and ratio on the behavioural loop, which runs the same SystemVerilog as the chip. The transistor loop, started from the state that calibration chose, locks and settles at every corner, with nominal and with doubled wire loads. Every row of the specification is met except the three rows of the logic's flow, which is not built yet. The planted faults and the datasheet are not built either. `signoff/pending` lists every open row and part with its reason, and CI prints it.
+The loop finds its own band, calibrates its fine step and loop gain, and locks from a cold start at every corner and ratio on the behavioural loop, which runs the same SystemVerilog as the chip. The transistor loop, started from the state that calibration chose, locks and settles at every corner, with nominal and with doubled wire loads. The logic is placed and routed by the stock ASAP7 flow with positive setup and hold slack at the slow and fast libraries and no routing violation. Every row of the specification is met. Four planted faults, a circuit slip, a TDC slip that moves the model's bandwidth, a logic slip and a flow slip, are each caught by their row. `doc/datasheet.rst` is the IP's reference manual. `signoff/pending` lists what stays open, a gate case at one crossing, the supply step and ramp, and the loop bench's cost, each with its reason, and CI prints it.
 
 ## Results
 
@@ -64,14 +64,16 @@ Every figure is from the schematic, from the `signoff run` of `.ci/run` on a cle
 | lock_every_corner | at most 30 ps | 13.7, 13.6, 15.1 ps | `loop` | met |
 | lock_settled | slope at most 1 ps a cycle | 0.07, 0.19, 0.21 ps | `loop` | met |
 | lock_start | at least 100 ps | 110.0, 110.0, 110.0 ps | `loop` | met |
-| power | at most 30 mW at typical, 3.0 GHz | 5.25 mW, logic not included | `loop`, tt | met |
+| power | at most 30 mW at typical, 3.0 GHz | 5.25 mW analog, 13.3 mW with the logic's 8.04 mW | `loop`, tt, and `flow` | met |
 | model_agreement | at most 20 % over the first 12 cycles | 1.0, 1.1, 2.9 % | `loop` | met |
 | spur_stretch | at most −35 dBc (stretch) | −70.5, −85.9, −68.0 dBc | `loop` | met |
 | logic_bench | no failure | 0 failures | `logic` | met |
 | logic_reset | no unknown output after reset | 0 | `logic` | met |
-| setup_slack, hold_slack, route_violations | | | the logic's flow is not built | open |
+| setup_slack | at least 0 ns, SS and FF libraries, 5 % derate | 0.1455 ns (SS 0.1455, FF 0.5554) | `flow`, see below | met |
+| hold_slack | at least 0 ns, as above | 0.0185 ns (SS 0.0477, FF 0.0185) | `flow`, see below | met |
+| route_violations | none | 0 | `flow`, see below | met |
 
-The power figure is the mean drawn from the IP's supply over the last ten cycles of the transistor loop at typical: ring, network, bias, PFD, TDC, divider, clkbuf and clkgate into 20 fF. The logic's power is not in it yet, because the logic has not been through the flow.
+The analog power is the mean drawn from the IP's supply over the last ten cycles of the transistor loop at typical: ring, network, bias, PFD, TDC, divider, clkbuf and clkgate into 20 fF. The logic's 8.04 mW is the flow's vectorless estimate at the typical library (0.70 V), with every data input toggling 0.1 times a reference cycle and q1 at 1.25 GHz throughout. It was not compared with the switching of a simulated lock. The flow figures are from `python3 bench/flow/flow.py --cores 4` on a clone of commit 51ec27f with the flow files of commit 864514c, on 2026-12-21 from 10:33 to 11:10 UTC (37.4 minutes wall, 107.5 CPU minutes, load 2 to 6).
 
 The DCO's supply pushing at 3.0 GHz is 3.76, 3.73 and 3.72 MHz a mV at tt, ss and ff (`bands`). The network is mostly resistor, so vreg is a divider of vdd, and a 10 mV step on the supply moves the output by about 37 MHz, which the loop must absorb. A regulated ring supply would be a mode beyond this design.
 
@@ -80,6 +82,23 @@ The jitter is an estimate from simulated impulse sensitivities and `.noise` of t
 At typical the transistor loop holds near −14 ps with the fine code dithering between 49 and 50 (the run of 2026-12-20). This is the slow tail of the integral path under the TDC's coarse code, and the z-domain model with the typical corner's measured steps holds at −13.0 ps (`python3 model/zdomain.py --hold`). The PFD and TDC flip their lead flag within 0.4 to 1.5 ps of zero with the loop's own edges (`python3 bench/tdc/leadflip.py CORNER`).
 
 Block figures, with the bench and corner of each, are in `doc/design.rst`. The tuning curves are `doc/plots/tuning_CORNER.png`, the lock transient at typical is `doc/plots/lock_tt.png` (drawn by `bench/loop/plot_lock.py` from the typical loop run of the CI run of a00bdcb), the behavioural cold start at the slow corner is `doc/plots/lock_ss.png`, and the phase noise by source at the slow corner is `doc/plots/phase_noise_ss.png`.
+
+## Logic flow
+
+`make flow` takes every module of `rtl/` through the stock OpenROAD-flow-scripts on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, and times the routed block at the SS and FF libraries with a 5 % derate. The reference domain is constrained at 250 MHz and the frequency counter's q1 domain at 800 ps, faster than the 826 ps that the fastest DCO of any corner (4.839 GHz at ff) gives at q1, with the crossing from q1 to the reference declared. Synthesis uses the super-low-Vt cells and leaves the arithmetic to ABC, because the filter's half-cycle path from the falling-edge TDC sample to the fine lines misses the slow library otherwise. The logic has 10104 cells in 1312 µm² on a 60 µm square die. The same script is the `flow` bench. `bench/flow/README.md` has the constraints and the runs, and `doc/plots/logic_layout.png` the routed block.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. It must turn a row that passes into one that fails.
+
+| Fault | Slip | Row caught | Figure on the patched copy |
+|---|---|---|---|
+| `clkgate_latch_phase` | the enable latch of clkgate clocked on the wrong phase | gate_pulse | 59.2 ps at tt, against at least 150 ps |
+| `tdc_start_delay_rvt` | the TDC's last start-delay stages written rvt like the stages before them | bandwidth | 16.39 MHz at tt, N = 12, and 14.10 at N = 8, against at most 12 MHz |
+| `seq_oe_in_hold` | the sequencer keeps oe high in HOLD after a loss of lock | logic_bench | 3 failures in the lost case without relock |
+| `flow_adder_map` | the override of the platform's full-adder mapping misspelt in the flow configuration | setup_slack | worst slack −0.67 ns after global routing |
+
+The figures are from `signoff sim` of the row's bench at one corner on a patched clone of commit 5a2909a on 2026-12-21 (gate 09:14 to 09:24, logic 09:16 to 09:17, model 09:53 to 10:06 UTC), and for the flow from the global router's repair log of a patched flow run. Only the tt run was made under signoff for the TDC slip. Cold starts with the patched TDC's steps measured at ss and ff, outside signoff, gave 12.21 and 9.28 MHz at ss (N = 8 and 12) and 10.51 and 10.23 MHz at ff, so the calibration keeps the bandwidth inside its limit at ff and at ss with N = 12.
 
 ## Margins
 
@@ -102,6 +121,7 @@ The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator, Ic
 | `make lock` | set-up, then a cold start of the behavioural loop at typical, N = 12 (about 2 minutes) |
 | `make loop` | set-up, then the transistor loop at typical under `signoff sim` (about 48 CPU minutes) |
 | `make test` | set-up, then the tests (`pytest tests`) |
+| `make flow` | the logic through the stock ASAP7 flow, then its slack, violations and power (about 37 minutes on four threads) |
 | `make sim BENCH=loop CORNER=ss_0p665v_125c` | one bench at one corner |
 | `make signoff` | `signoff run signoff/paltick.toml`, every row at every corner |
 | `make wires` | every signoff bench at every corner with the wire loads doubled, then `doc/margins.rst` (outside CI, 452 CPU minutes in the last sweep) |
@@ -121,6 +141,8 @@ CPU minutes are user and system time of one bench at one corner, both ratios whe
 | `model`, N = 8 + 12 | 9.2 + 8.9 | 11.4 + 9.8 | 11.6 + 10.4 | 7 to 18 | as above |
 | `loop` | 48.4 | 48.4 | 65.8 | 7 to 18 | as above |
 | `logic`, no corner | 0.9 (0.9) | | | 5.0 to 5.4 | 2026-12-20, 21:00 to 21:01 |
+| `flow`, no corner, four threads | 107.5 (37.4 wall) | | | 2 to 6 | 2026-12-21, 10:33 to 11:10 |
+| `make lock`, behavioural cold start | 1.93 (1.93 wall) | | | 4 | 2026-12-21, 09:23 |
 | `make wires`, every bench with doubled loads | 48.5 loop, 22.4 model, 25.0 duty, 21.5 bands, 9.8 gate, 11.9 tdc | 46.9, 25.6, 27.4, 25.0, 9.9, 11.2 | 67.7, 28.5, 26.5, 20.7, 9.3, 13.6 | 9 to 18 | 2026-12-21, 02:58 to 07:00 (`doc/margins.rst`) |
 | `make crossings`, 24 jobs | | | | 7 to 20 | 226 CPU minutes in all, 03:00 to 06:50 (`doc/margins.rst`) |
 | `bench/supply`, step and ramp | 10.3 + 16.2 | 11.5 + 17.0 | 10.7 + 14.6 | 9 to 17 | 2026-12-21, 03:04 to 04:32 (`bench/supply/README.md`) |
@@ -140,6 +162,7 @@ The wall time of `.ci/run` is under Continuous integration below. The loop bench
 | `bench/` | block testbenches, the signoff benches (`bands`, `gate`, `duty`, `model`, `loop`, `logic`), the supply bench, the wire and crossing sweeps (`bench/margins`) and the shared waveform and corner modules (`bench/common`) |
 | `model/` | the z-domain loop model, the noise budget, the behavioural stand-ins and the loop deck |
 | `tb/` | logic testbenches |
-| `tests/` | pytest tests, with inputs in `tests/cases/` |
+| `tests/` | pytest tests, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | configuration, locked limits and the open items |
-| `doc/` | design description, design review, design failures, margins at doubled wire loads and crossings, and plots |
+| `flow/` | the logic's flow configuration, constraints and timing scripts |
+| `doc/` | datasheet, design description, design review, design failures, margins at doubled wire loads and crossings, and plots |
