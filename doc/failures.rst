@@ -309,6 +309,6 @@ Logic flow
    * - OpenSTA warned that q1 at 826 ps and ref_clk at 4000 ps have no common period (STA-1010).
      - 826 ps does not divide 4000 ps.
      - q1 is constrained at 800 ps, faster than the fastest q1 of any corner, so five q1 periods fill one reference period.
-   * - On one thread the detailed router's first pass took 24 minutes, and the whole flow over 90 minutes.
+   * - On one thread the detailed router took 73 minutes, 24 of them in its first pass, and the whole flow 92 minutes.
      - About 10,000 cells on ASAP7, with 1,668 violations left after the first pass to be repaired.
      - The bench runs the flow on four threads (37.4 minutes wall, 107.5 CPU minutes).

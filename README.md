@@ -96,9 +96,9 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `clkgate_latch_phase` | the enable latch of clkgate clocked on the wrong phase | gate_pulse | 59.2 ps at tt, against at least 150 ps |
 | `tdc_start_delay_rvt` | the TDC's last start-delay stages written rvt like the stages before them | bandwidth | 16.39 MHz at tt, N = 12, and 14.10 at N = 8, against at most 12 MHz |
 | `seq_oe_in_hold` | the sequencer keeps oe high in HOLD after a loss of lock | logic_bench | 3 failures in the lost case without relock |
-| `flow_adder_map` | the override of the platform's full-adder mapping misspelt in the flow configuration | setup_slack | worst slack −0.67 ns after global routing |
+| `flow_adder_map` | the override of the platform's full-adder mapping misspelt in the flow configuration | setup_slack | −0.5308 ns at the SS library |
 
-The figures are from `signoff sim` of the row's bench at one corner on a patched clone of commit 5a2909a on 2026-12-21 (gate 09:14 to 09:24, logic 09:16 to 09:17, model 09:53 to 10:06 UTC), and for the flow from the global router's repair log of a patched flow run. Only the tt run was made under signoff for the TDC slip. Cold starts with the patched TDC's steps measured at ss and ff, outside signoff, gave 12.21 and 9.28 MHz at ss (N = 8 and 12) and 10.51 and 10.23 MHz at ff, so the calibration keeps the bandwidth inside its limit at ff and at ss with N = 12.
+The figures are from `signoff sim` of the row's bench at one corner on a patched clone of commit 5a2909a on 2026-12-21 (gate 09:14 to 09:24, logic 09:16 to 09:17, model 09:53 to 10:06 UTC), and for the flow from the flow bench on a patched clone (one thread, 09:55 to 11:18 UTC), which ran to its end. Only the tt run was made under signoff for the TDC slip. Cold starts with the patched TDC's steps measured at ss and ff, outside signoff, gave 12.21 and 9.28 MHz at ss (N = 8 and 12) and 10.51 and 10.23 MHz at ff, so the calibration keeps the bandwidth inside its limit at ff and at ss with N = 12.
 
 ## Margins
 

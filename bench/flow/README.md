@@ -13,7 +13,7 @@
 
 ## Synthesis
 
-Yosys reads the SystemVerilog with its built-in slang frontend (`SYNTH_HDL_FRONTEND = slang`) and maps to the slow library (`CORNER = WC`), because the platform's default corner is the fast one. The cells are the super-low-Vt library (`ASAP7_USE_VT = SLVT`), and the platform's full-adder mapping is turned off (`ADDER_MAP_FILE` empty) so that ABC maps the arithmetic itself. Both are needed for the filter's half-cycle path. The TDC code is sampled on the falling reference edge, and the ones count, both multiplies of the PI filter, the clamps, the modulator and the calibration kick must settle before the next rising edge, where the fine lines load. With regular-Vt cells that path took 6.3 ns at the slow library against 1.95 ns available, and with super-low-Vt cells and ripple full adders it still missed by 0.68 ns.
+Yosys reads the SystemVerilog with its built-in slang frontend (`SYNTH_HDL_FRONTEND = slang`) and maps to the slow library (`CORNER = WC`), because the platform's default corner is the fast one. The cells are the super-low-Vt library (`ASAP7_USE_VT = SLVT`), and the platform's full-adder mapping is turned off (`ADDER_MAP_FILE` empty) so that ABC maps the arithmetic itself. Both are needed for the filter's half-cycle path. The TDC code is sampled on the falling reference edge, and the ones count, both multiplies of the PI filter, the clamps, the modulator and the calibration kick must settle before the next rising edge, where the fine lines load. With regular-Vt cells that path took 6.3 ns at the slow library against 1.95 ns available, and with super-low-Vt cells and ripple full adders it still missed by 0.68 ns (synthesis netlists with ideal clocks).
 
 ## Floorplan and routing
 
@@ -76,7 +76,9 @@ The bench fails when the flow fails, when a report or a section of it is missing
 | Run | Cores | Wall | CPU | Load | setup_slack_ns | hold_slack_ns | violations | power_mw | cells | area_um2 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | `python3 bench/flow/flow.py --cores 4` in a clean clone with these flow files, 2026-12-21, 10:33 to 11:10 UTC | 4 | 37.4 min | 107.5 min | 2 to 6 | 0.1455 | 0.0185 | 0 | 8.035 | 10104 | 1312.0 |
+| `FLOW_CORES=1 signoff sim signoff/paltick.toml flow --out build/signoff-flow`, 2026-12-21, 09:55 to 11:27 UTC | 1 | 92.0 min | 90.7 min | 3.8 to 11.8 | 0.1455 | 0.0185 | 0 | 8.035 | 10104 | 1312.0 |
+| the planted fault `flow_adder_map` on a clean clone, `FLOW_CORES=1 python3 bench/flow/flow.py`, 2026-12-21, 09:55 to 11:18 UTC | 1 | 83.4 min | 81.9 min | 3.8 to 11 | −0.5308 | 0.0174 | 0 | 8.567 | 8931 | 1113.0 |
 
-At the slow corner the setup slack is 0.1455 ns and the hold slack 0.0477 ns, and at the fast corner 0.5554 and 0.0185 ns. The detailed router took 19.5 min of wall time and 72 CPU minutes of it, and left no violation and no antenna violation. On one thread the detailed router's first pass alone took 24 minutes, so the bench runs the flow on four threads unless FLOW_CORES says otherwise.
+At the slow corner the setup slack is 0.1455 ns and the hold slack 0.0477 ns, and at the fast corner 0.5554 and 0.0185 ns. The detailed router took 19.5 min of wall time and 72 CPU minutes of it, and left no violation and no antenna violation. On one thread the detailed router took 73 of the 92 minutes, 24 of them in its first pass, so the bench runs the flow on four threads unless FLOW_CORES says otherwise. The three runs of the same sources gave the same figures. The worst setup path runs from the falling-edge TDC sample through the filter to fine line f[10] at the slow library, and the worst hold path ends at meter.phase_before[1] at the fast library, at the 20 ps repair margin.
 
 The power is a vectorless estimate from the activities above, which OpenSTA propagates through the logic. It has not been compared with the switching of a simulated lock, so it is an estimate of the logic's power and not a measurement.
