@@ -70,6 +70,14 @@ A latency of 2 means that oe crossed half supply between a ck edge at the gate a
 
 ## Results
 
+In the sign-off run of commit a00bdcb (CI, 2026-12-21), with the logic holding the network lines until en falls, the bench gave the figures below. The tables further down are the runs of 2026-12-20 before that change of the logic, which the text after them explains.
+
+| Corner | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | runts | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 163.73 | 163.73 | 163.84 | 163.86 | 0 | 8.4 |
+| ss_0p665v_125c | 163.30 | 163.30 | 163.65 | 146.30 | 0 | 9.3 |
+| ff_0p735v_m40c | 165.27 | 165.27 | 165.28 | 141.77 | 0 | 9.5 |
+
 Schematic, N = 12, from `signoff sim signoff/paltick.toml gate --corner CORNER --out build/signoff-gate`, with the final `clkbuf` (73 transistors) and the gate as sized above, 19:32 to 20:00 UTC on 2026-12-20.
 
 | Corner | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | runts | band, fine | ck_ghz | CPU (min) | Load |
