@@ -46,7 +46,7 @@ The loop finds its own band, calibrates its fine step and loop gain, and locks f
 
 ## Results
 
-Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit a00bdcb, on 2026-12-21 from 05:10 to 07:08 UTC, unless another run is named. Figures at doubled wire loads and at the crossings are in `doc/margins.rst`.
+Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit a00bdcb, on 2026-12-21 from 05:10 to 07:08 UTC, unless another run is named. The CI run of commit 864514c (11:11 to 13:47 UTC, SIGNOFF PASS) gave the same figures for every row and the flow's figures below. Figures at doubled wire loads and at the crossings are in `doc/margins.rst`.
 
 | Row | Limit | Figure (tt, ss, ff) | Run | Status |
 |---|---|---|---|---|
@@ -151,7 +151,7 @@ The wall time of `.ci/run` is under Continuous integration below. The loop bench
 
 ## Continuous integration
 
-`.ci/run` installs the system packages it uses, builds the Python environment and the co-simulation library, runs the tests, then `signoff run` of every configuration in `signoff/`, and prints `signoff/pending`. On a clean clone of a00bdcb with an empty HOME, on 2026-12-21 from 05:10 to 07:08 UTC on this machine, it took 118 minutes of wall time, with the doubled-load and crossing sweeps running beside it at a lower priority (load 7 to 18). The 536 tests passed, and the sign-off ended SIGNOFF OPEN with 17 of its 20 rows met and the three rows of the flow open. The fast corner's loop (65.8 CPU minutes) set the end. The runs of 2026-12-20 at a load of 1 to 11, before the TDC's window was trimmed, took 93.0 and 98.4 minutes.
+`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, runs the tests, then `signoff run` of every configuration in `signoff/`, and prints `signoff/pending`. On a clean clone of commit 864514c with an empty HOME, on 2026-12-21 from 11:11 to 13:47 UTC on this machine (load 1 to 12), it took 155 minutes of wall time. The 578 tests passed, all 20 rows were met (6038 s), the four planted faults were each caught (3002 s), and the sign-off ended SIGNOFF PASS. Every figure of the rows that ran in the CI run of a00bdcb came out the same, and the loop took 51.7, 50.5 and 69.2 CPU minutes at tt, ss and ff. The faults run after the rows, and the flow fault (a second flow on four threads) and the model fault at three corners set the end. The commits after 864514c change the flow bench's time limit (150 to 200 minutes), one test input of the flow's report reader, and documents.
 
 ## Repository
 
