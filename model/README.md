@@ -58,7 +58,7 @@ The deck resets the logic, writes RATIO and CTRL (enable and relock) through the
 | k_fine_mhz, t_lsb_ps | the fine step at the lock point and the mean LSB |
 | cpu_min | CPU minutes of the bench's ngspice runs (the noise budget's runs apart) |
 
-`bench/model/pll.py model` exits non-zero when a run fails or stops short, a waveform or event file is missing or garbled, the oscillator does not settle or cannot reach the target, the tdc's codes do not fit a delay line, or the cold start does not lock within 12 µs. `model.json` in the run folder keeps the oscillator points, the step positions, the cold start's registers, and the CPU seconds, time points and load of every run.
+`bench/model/pll.py model` exits non-zero when a run fails or stops short, a waveform or event file is missing or garbled, the oscillator does not settle or cannot reach the target, the tdc's codes do not fit a delay line, or the cold start does not lock within 12 µs. `model.json` in the run folder keeps the oscillator points, the step positions, the cold start's registers, and the CPU seconds, time points and load of every run. The bench also stores its block measurements and cold start in `build/store/blocks/` for the `loop` bench (`bench/loop/README.md`), and always makes its own runs.
 
 ## Results
 

@@ -12,6 +12,17 @@ The loop bench closes the Paltick loop at N = 12 (3.0 GHz) with every analog blo
 
 Outside signoff the header comes from `bench/common/corner.py` and the blocks from `spice/`, and the run folder defaults to `runs/local/loop/CORNER_n12`. Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`, and drops the `.include` lines of `spice/bdco.sp` and `spice/paltick.sp`. Its entry in `signoff/paltick.toml` lists all eight leaves in `cell`, because the netlist holds only the listed cells. `make` must have built the logic (`cosim`) and the Verilog-A oscillator (`model`). At most two ngspice runs go at once (`--workers 1` for one).
 
+## Stored block measurements
+
+The bench takes its block measurements and cold start from a `model` run of the same inputs when one has stored them. Both modes of `bench/model/pll.py` write `build/store/blocks/KEY.json` once the cold start has locked, and only the loop mode reads it, so the `model` bench measures at every run. Under signoff a loop run finds the record of the `model` run at N = 12 and the same corner, when that run has stored it before the loop run starts. KEY is a sha256 over these inputs:
+
+- the header and the netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) with their comment lines left out, and the files they include
+- every `spice/*.sp`, `model/dco.va`, the files in `model/blocks/`, and the Python files under `bench/model`, `bench/common`, `bench/loop` and `model`
+- the logic library and `dco.osdi` as built, and `$SPICE_USERINIT_DIR/.spiceinit`
+- N, the supply, the time step cap and the output of `ngspice -v`
+
+The comment lines are left out because signoff starts both files with one that names the bench and the point. The number of workers is not part of the key, since each ngspice run gives the same result whichever run goes beside it. When any input differs, or the record cannot be parsed, lacks a field or holds steps that make no quantiser, the loop makes the runs itself and stores its own record. `loop.json` names the run that measured the blocks in `blocks_from`, and `cpu_min` then counts only the loop's own runs. Deleting `build/store` makes the next loop run measure.
+
 ## Sequence
 
 | Step | Runs | What is done |
