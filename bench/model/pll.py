@@ -34,9 +34,9 @@ BEHAVIOURAL_STEP = 1e-12
 LOOP_RATIO = 12
 STIMULUS_LSB = 4
 
-# time step cap of every transistor run: at the fast process the pfd and tdc stop on "timestep too
-# small" at 3 ps (during tracking) and at 4 ps (at the start)
-MAX_STEP = {"ff": 2e-12}
+# time step cap of every transistor run: at the fast process the loop deck stops on "timestep too
+# small" at 4 ps and at 3 ps (0.12 ns into the run, and 10.5 ns in with gear)
+MAX_STEP = {"ff": 2.5e-12}
 DEFAULT_STEP = 3e-12
 
 # tones over the last 16 cycles, which put the reference offset and every tone of the modulator
@@ -52,9 +52,8 @@ def arguments(argv):
     parser.add_argument("--folder", type=Path, help="run folder outside signoff")
     parser.add_argument("--cosim", type=Path, default=ROOT / "build" / "cosim" / "paltick_logic.so")
     parser.add_argument("--max-step", type=float, help="time step cap of the transistor runs (3 ps, 2 ps at ff)")
-    parser.add_argument("--workers", type=int, choices=(1, 2),
-                        help="ngspice runs at once; 2, or 1 for the model bench under signoff, which runs its two "
-                             "ratios side by side")
+    parser.add_argument("--workers", type=int, choices=(1, 2), default=2,
+                        help="ngspice runs at once (the tdc and divider beside the oscillator runs)")
     parser.add_argument("--no-jitter", action="store_true", help="leave out the noise budget")
     return parser.parse_args(argv)
 
@@ -284,8 +283,6 @@ def cost_table(folder):
 def main(argv=None):
     args = arguments(argv)
     setup, folder, vdd, corner_name, ratio = environment(args)
-    if args.workers is None:
-        args.workers = 1 if args.bench == "model" and "SIGNOFF_HEADER" in os.environ else 2
     started = time.time()
     try:
         check_inputs(setup, args.bench, ratio)

@@ -39,7 +39,7 @@ A divider edge that falls within the PFD's reset pulse just before a reference e
 
 The bench holds ben high from the start with the bias nodes at their operating point, and ORs its hold with the logic's ben. With ben from the logic alone, vbn fell from 0.46 to 0.26 V in the 2 ns before ben rose, was still 60 mV low 12 ns later, and the oscillator ran 30 MHz slow. The supplies rise from zero with a 30 ps time constant, because the dynamic PFD has no operating point of its own. A 0.2 ns linear ramp sagged vbn by 6 mV, and a linear ramp of any length stopped the fast corner at its end; the exponential rise sags vbn by 2 mV, which recovers to 0.8 mV by 10 ns.
 
-The time step of every transistor run is capped at 3 ps, and at 2 ps at the fast corner, the oscillator runs included, because the oscillator's simulated frequency depends on the cap (0.39 of a fine code between 2 and 4 ps) and the preset is found on the same cap. At the fast corner the PFD and TDC stopped on "timestep too small" at 4 ps at the start and at 3 ps in the first tracking cycles, with no node named. A 3 ps cap costs about 5 % more Newton iterations a nanosecond than 4 ps (3.4 against 4.3 an accepted point), and 2 ps about 50 % more.
+The time step of every transistor run is capped at 3 ps, and at 2.5 ps at the fast corner, the oscillator runs included, because the oscillator's simulated frequency depends on the cap (0.39 of a fine code between 2 and 4 ps) and the preset is found on the same cap. At the fast corner the loop deck stopped on "timestep too small" at 4 ps at the start and at 3 ps in the first tracking cycles, with no node named. With the present blocks a 3 ps cap stops 0.12 ns into the placement run, also with `gmin=1e-15`, and 10.5 ns in with gear integration. A 3 ps cap costs about 5 % more Newton iterations a nanosecond than 4 ps (3.4 against 4.3 an accepted point), and 2 ps about 50 % more. At the fast corner the tracking run takes 68,397 points at 2.5 ps against 85,137 at 2 ps.
 
 The reference is a PWL source with 20 ps edges behind 100 Ω and two kit inverters on a supply of their own. The logic's lines leave d_cosim through dac_bridge (20 ps edges) and 100 Ω, one bridge a line, and its inputs enter through adc_bridge at half the supply. The output gate drives 20 fF.
 
