@@ -89,7 +89,7 @@ Block figures, with the bench and corner of each, are in `doc/design.rst`. The t
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. It must turn a row that passes into one that fails.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. It must turn a row that passes into one that fails. `signoff run` plants `clkgate_latch_phase` and `seq_oe_in_hold` in every CI run. `tdc_start_delay_rvt` and `flow_adder_map` are planted only by `signoff run signoff/paltick.toml --release`, because on the two cores that signoff gives each fault they take about half an hour each (the model bench at six points and a second flow), which took CI past its two hours. `signoff/pending` lists them (`faults_at_release`).
 
 | Fault | Slip | Row caught | Figure on the patched copy |
 |---|---|---|---|
@@ -124,6 +124,7 @@ The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator, Ic
 | `make flow` | the logic through the stock ASAP7 flow, then its slack, violations and power (about 37 minutes on four threads) |
 | `make sim BENCH=loop CORNER=ss_0p665v_125c` | one bench at one corner |
 | `make signoff` | `signoff run signoff/paltick.toml`, every row at every corner |
+| `signoff run signoff/paltick.toml --release` | the release run, with all four planted faults; it fails while `signoff/pending` holds open rows |
 | `make wires` | every signoff bench at every corner with the wire loads doubled, then `doc/margins.rst` (outside CI, 452 CPU minutes in the last sweep) |
 | `make crossings` | each block's shortest bench at the four crossings, then `doc/margins.rst` (outside CI, 226 CPU minutes in the last sweep) |
 | `python3 bench/supply/supply.py --corner CORNER` | the behavioural loop through a 10 mV supply step and a slow supply ramp |
@@ -147,7 +148,7 @@ CPU minutes are user and system time of one bench at one corner, both ratios whe
 | `make crossings`, 24 jobs | | | | 7 to 20 | 226 CPU minutes in all, 03:00 to 06:50 (`doc/margins.rst`) |
 | `bench/supply`, step and ramp | 10.3 + 16.2 | 11.5 + 17.0 | 10.7 + 14.6 | 9 to 17 | 2026-12-21, 03:04 to 04:32 (`bench/supply/README.md`) |
 
-The wall time of `.ci/run` is under Continuous integration below. The loop bench is over the 25 CPU minutes a corner that it should take, and `signoff/pending` keeps it open (`loop_cpu`). Its transistor deck needs about 229,000 Newton iterations at typical for placement and tracking at a 3 ps step cap (2 ps at the fast process), against 288,413 for the first loop's deck at 2 ps. At the 5.1 ms an iteration of the first loop's CI run it would take about 23 minutes at typical. The benches `bands` and `gate` are also over their planned 4 and 3 minutes a corner, and `model` over its 8 minutes a ratio, because every point of the ring needs about 2.5 ns of simulated time at 5 to 7 CPU seconds a nanosecond, and the gate bench's 32 phases each need the ring running. The plan put the whole of CI at 40 minutes on 8 cores.
+The wall time of `.ci/run` is under Continuous integration below. The loop bench is over the 25 CPU minutes a corner that it should take, and `signoff/pending` keeps it open (`loop_cpu`). Its transistor deck needs about 229,000 Newton iterations at typical for placement and tracking at a 3 ps step cap (2.5 ps at the fast process), against 288,413 for the first loop's deck at 2 ps. At the 5.1 ms an iteration of the first loop's CI run it would take about 23 minutes at typical. The benches `bands` and `gate` are also over their planned 4 and 3 minutes a corner, and `model` over its 8 minutes a ratio, because every point of the ring needs about 2.5 ns of simulated time at 5 to 7 CPU seconds a nanosecond, and the gate bench's 32 phases each need the ring running. The plan put the whole of CI at 40 minutes on 8 cores.
 
 ## Continuous integration
 
