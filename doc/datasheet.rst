@@ -147,7 +147,7 @@ The crossings of these ranges are run for each block's shortest bench: slow proc
 Electrical characteristics
 --------------------------
 
-The tt, ss and ff columns are from the sign-off run of commit a00bdcb (``.ci/run`` on a clean clone, CI, 2026-12-21, 05:10 to 07:08 UTC). The doubled column is from ``make wires`` (every local net at 0.30 fF, 2026-12-21, 02:58 to 07:00 UTC), in the order tt, ss, ff, and the crossings column is from ``make crossings`` (2026-12-21, 03:00 to 06:50 UTC), both as recorded in ``doc/margins.rst``. Figures are in the unit of the limit, and the margin is the least distance to the limit over the three corners at nominal wire loads. Two figures separated by a slash are N = 8 / N = 12. The run column names the bench and whether its figure comes from the schematic or from the model, the behavioural loop fitted to the block benches at the corner. A dash marks a corner at which the row does not run.
+The tt, ss and ff columns are from the sign-off run of commit 2754bdd (``.ci/run`` on a clean clone, 2026-12-21, from 17:28 UTC). Its tt and ss figures equal those of the sign-off run of a00bdcb. The ff transistor runs take a 2.5 ps step cap since 2754bdd, against 2 ps in the doubled and crossings runs. The doubled column is from ``make wires`` (every local net at 0.30 fF, 2026-12-21, 02:58 to 07:00 UTC), in the order tt, ss, ff, and the crossings column is from ``make crossings`` (2026-12-21, 03:00 to 06:50 UTC), both as recorded in ``doc/margins.rst``. Figures are in the unit of the limit, and the margin is the least distance to the limit over the three corners at nominal wire loads. Two figures separated by a slash are N = 8 / N = 12. The run column names the bench and whether its figure comes from the schematic or from the model, the behavioural loop fitted to the block benches at the corner. A dash marks a corner at which the row does not run.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +198,7 @@ The tt, ss and ff columns are from the sign-off run of commit a00bdcb (``.ci/run
      - ≤ 10 µs
      - 8.00 / 7.30
      - 6.78 / 7.67
-     - 6.39 / 7.64
+     - 6.23 / 7.51
      - 7.48, 7.53, 8.03 (worst of both N)
      - not run
      - 2.00
@@ -208,20 +208,20 @@ The tt, ss and ff columns are from the sign-off run of commit a00bdcb (``.ci/run
      - 5 to 12 MHz
      - 7.19 / 7.04
      - 7.41 / 8.16
-     - 7.10 / 7.30
+     - 6.95 / 7.23
      - 7.40 / 7.80, 8.58 / 7.07, 6.99 / 7.03
      - not run
-     - 2.035
+     - 1.954
      - ``model``, model
    * - ``peaking``, closed-loop peaking after calibration
      - N = 8, 12
      - ≤ 3 dB
      - 1.06 / 1.08
      - 1.04 / 0.98
-     - 1.07 / 1.05
+     - 1.09 / 1.06
      - 1.04, 1.08, 1.08 (worst of both N)
      - not run
-     - 1.92
+     - 1.915
      - ``model``, model
    * - ``jitter``, random jitter 10 kHz to 100 MHz at 3.0 GHz, estimate
      - N = 12
@@ -278,27 +278,27 @@ The tt, ss and ff columns are from the sign-off run of commit a00bdcb (``.ci/run
      - ≤ 30 ps
      - 13.7
      - 13.6
-     - 15.1
+     - 14.2
      - 13.6, 19.8, 16.2
      - not run
-     - 14.9
+     - 15.8
      - ``loop``, schematic
    * - ``lock_settled``, slope of the time error over the last 10 cycles
      - N = 12
      - ≤ 1 ps a cycle
      - 0.07
      - 0.19
-     - 0.21
+     - 0.27
      - 0.19, 0.06, 0.19
      - not run
-     - 0.79
+     - 0.73
      - ``loop``, schematic
    * - ``lock_start``, time error at the first tracking edge
      - N = 12
      - ≥ 100 ps
      - 110.0
      - 110.0
-     - 110.0
+     - 110.3
      - 110.0, 110.0, 110.0
      - not run
      - 9.98
@@ -318,20 +318,20 @@ The tt, ss and ff columns are from the sign-off run of commit a00bdcb (``.ci/run
      - ≤ 20 %
      - 1.0
      - 1.1
-     - 2.9
+     - 3.2
      - 1.3, 1.8, 2.0
      - not run
-     - 17.1
+     - 16.8
      - ``loop``, schematic and model
    * - ``spur_stretch`` (stretch), reference spur of the locked transistor loop
      - N = 12
      - ≤ −35 dBc
      - −70.5
      - −85.9
-     - −68.0
+     - −73.7
      - −69.7, −69.3, −64.5
      - not run
-     - 33.0
+     - 35.5
      - ``loop``, schematic
    * - ``logic_bench``, failed checks of the logic testbench (24 runs, 670 checks, tables of every corner)
      -
@@ -411,7 +411,7 @@ Total, CTRL write to locked                                   1693 to 1903 (tb/c
 
 The count-step calibration is over its budget because it also counts the two bands on each side of the lock band (2.1 µs), which the band steps in lock need. The worst total adds the longest acquisition seen to a calibration with a band step.
 
-The whole cold start, in µs from the CTRL write to the rise of locked, was measured in the sign-off run of a00bdcb by the ``model`` bench (the behavioural loop on the blocks measured at the corner) and by the ``logic`` bench (the logic closed around the corners' block tables, 06:07 to 06:09 UTC).
+The whole cold start, in µs from the CTRL write to the rise of locked, was measured in the sign-off run of a00bdcb by the ``model`` bench (ff in the sign-off run of 2754bdd) (the behavioural loop on the blocks measured at the corner) and by the ``logic`` bench (the logic closed around the corners' block tables, 06:07 to 06:09 UTC).
 
 ======  ===  ===========  ===========
 Corner  N    model bench  logic bench
@@ -420,8 +420,8 @@ tt      8    8.00         8.11
 tt      12   7.30         7.57
 ss      8    6.78         7.77
 ss      12   7.67         7.86
-ff      8    6.39         6.85
-ff      12   7.64         7.67
+ff      8    6.23         6.85
+ff      12   7.51         7.67
 ======  ===  ===========  ===========
 
 oe rises at the same reference edge as locked, and clk_out starts on the second or third rising ck edge after oe at the gate (``gate`` bench, latency 2 to 3 cycles, sign-off run of a00bdcb). In the same logic run a ratio change relocked in 6.70 to 8.29 µs from the RATIO write, and a loss of lock with relock set relocked in 7.59 µs.
@@ -456,8 +456,8 @@ The power at 3.0 GHz (N = 12) is given below for the whole IP and by block.
 ==============  ====================================  ========================================
 Part            Power                                 Run
 ==============  ====================================  ========================================
-Whole IP        5.25 mW at tt (4.81 at ss, 5.93 at    ``loop`` bench, sign-off run of a00bdcb,
-                ff), locked, logic excluded, clk_out  mean over the last ten cycles
+Whole IP        5.25 mW at tt (4.81 at ss, 5.93 at    ``loop`` bench, sign-off runs of a00bdcb
+                ff), locked, logic excluded, clk_out  and 2754bdd, mean over the last ten cycles
                 into 20 fF
 btro with wtrn  5.18, 4.74, 5.82 mW at tt, ss, ff     ``bench/dco``
 btro alone      2.07, 2.20, 2.14 mW                   ``bench/dco``
@@ -541,10 +541,10 @@ The items below stand open in ``signoff/pending``, each a figure that is not met
      - A 5 mV a µs supply ramp loses lock at ff at its second band step, because the counted second band step was 36.0 codes against about 42 needed.
      - held at tt and ss through 5 and 10 band steps
    * - loop_cpu
-     - The ``loop`` bench took 48.4, 48.4 and 65.8 CPU minutes at tt, ss and ff in the sign-off run of a00bdcb (load 7 to 18), over the 25 minutes a corner it should take.
-     - 43.2, 43.4 and 64.8 CPU minutes at tt, ss and ff at a load of 1 to 11 (2026-12-20)
+     - The ``loop`` bench took 42.0, 41.9 and 52.0 CPU minutes at tt, ss and ff in the sign-off run of 2754bdd (load 1 to 8), with its block measurements taken from the ``model`` runs, over the 25 minutes a corner it should take.
+     - 48.4, 48.4 and 65.8 CPU minutes with its own block runs and a 2 ps cap at ff (sign-off run of a00bdcb, load 7 to 18)
 
-The loop-gain calibration accepts a gain scale of 47 to 1024, which is 5.45 to 0.25 times the nominal loop gain before scaling. At ff and N = 8 the sign-off run of a00bdcb chose a scale of 53, so a loop gain 1.13 times higher there would fail calibration and leave the output off with STATUS.cal_fail. The other corners and ratios chose 94 to 667. Mismatch was not run on this margin.
+The loop-gain calibration accepts a gain scale of 47 to 1024, which is 5.45 to 0.25 times the nominal loop gain before scaling. At ff and N = 8 the sign-off run of 2754bdd chose a scale of 52 (53 at the former 2 ps step cap), so a loop gain 1.11 times higher there would fail calibration and leave the output off with STATUS.cal_fail. The other corners and ratios chose 94 to 667. Mismatch was not run on this margin.
 
 The following were not simulated:
 

@@ -42,31 +42,31 @@ On 2026-12-21 it took 1 min 56 s of wall time and 1.93 CPU minutes with the buil
 
 ## Status
 
-The loop finds its own band, calibrates its fine step and loop gain, and locks from a cold start at every corner and ratio on the behavioural loop, which runs the same SystemVerilog as the chip. The transistor loop, started from the state that calibration chose, locks and settles at every corner, with nominal and with doubled wire loads. The logic is placed and routed by the stock ASAP7 flow with positive setup and hold slack at the slow and fast libraries and no routing violation. Every row of the specification is met. Four planted faults, a circuit slip, a TDC slip that moves the model's bandwidth, a logic slip and a flow slip, are each caught by their row. `doc/datasheet.rst` is the IP's reference manual. `signoff/pending` lists what stays open, a gate case at one crossing, the supply step and ramp, and the loop bench's cost, each with its reason, and CI prints it.
+The loop finds its own band, calibrates its fine step and loop gain, and locks from a cold start at every corner and ratio on the behavioural loop, which runs the same SystemVerilog as the chip. The transistor loop, started from the state that calibration chose, locks and settles at every corner, with nominal and with doubled wire loads. The logic is placed and routed by the stock ASAP7 flow with positive setup and hold slack at the slow and fast libraries and no routing violation. Every row of the specification is met. Four planted faults, a circuit slip, a TDC slip that moves the model's bandwidth, a logic slip and a flow slip, are each caught by their row. CI plants the circuit and logic slips, and the TDC and flow slips are planted at a release. `doc/datasheet.rst` is the IP's reference manual. `signoff/pending` lists what stays open, a gate case at one crossing, the supply step and ramp, the two faults planted only at a release, and the loop bench's cost, each with its reason, and CI prints it.
 
 ## Results
 
-Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit a00bdcb, on 2026-12-21 from 05:10 to 07:08 UTC, unless another run is named. The CI run of commit 864514c (11:11 to 13:47 UTC, SIGNOFF PASS) gave the same figures for every row and the flow's figures below. Figures at doubled wire loads and at the crossings are in `doc/margins.rst`.
+Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit 2754bdd, on 2026-12-21 from 17:28 UTC, unless another run is named. The fast corner's transistor runs take a 2.5 ps step cap since that commit, against 2 ps before, and its `model` and `loop` figures moved (in the CI run of 864514c they were 6.39 / 7.64 µs, 7.10 / 7.30 MHz, 1.07 / 1.05 dB, 15.1 ps settled, 0.21 ps a cycle, 110.0 ps, 2.9 % and −68.0 dBc). Every other row gave the same figure as in the CI runs of a00bdcb and 864514c. Figures at doubled wire loads and at the crossings are in `doc/margins.rst`.
 
 | Row | Limit | Figure (tt, ss, ff) | Run | Status |
 |---|---|---|---|---|
 | bands_low | at most 2.0 GHz | 1.429, 1.378, 1.560 GHz | `bands` | met |
 | bands_high | at least 3.0 GHz | 4.104, 3.431, 4.839 GHz | `bands` | met |
 | bands_overlap | at least 5 % | 32.1, 32.1, 31.9 % | `bands` | met |
-| cold_lock | at most 10 µs, N = 8 and 12 | 8.00 / 7.30, 6.78 / 7.67, 6.39 / 7.64 µs | `model` | met |
-| bandwidth | 5 to 12 MHz, N = 8 and 12 | 7.19 / 7.04, 7.41 / 8.16, 7.10 / 7.30 MHz | `model` | met |
-| peaking | at most 3 dB, N = 8 and 12 | 1.06 / 1.08, 1.04 / 0.98, 1.07 / 1.05 dB | `model` | met |
+| cold_lock | at most 10 µs, N = 8 and 12 | 8.00 / 7.30, 6.78 / 7.67, 6.23 / 7.51 µs | `model` | met |
+| bandwidth | 5 to 12 MHz, N = 8 and 12 | 7.19 / 7.04, 7.41 / 8.16, 6.95 / 7.23 MHz | `model` | met |
+| peaking | at most 3 dB, N = 8 and 12 | 1.06 / 1.08, 1.04 / 0.98, 1.09 / 1.06 dB | `model` | met |
 | jitter | at most 5 ps at the slow corner, 3.0 GHz | 1.19 ps (estimate) | `model`, ss | met |
 | jitter_stretch | at most 4 ps (stretch) | 1.19 ps (estimate) | as above | met |
 | gate_pulse | at least 150 ps | 163.7, 163.3, 165.3 ps | `gate` | met |
 | duty | 47 to 53 %, 30 seeds, N = 8 and 12 | 48.59 to 52.11 % over all 180 | `duty` | met |
 | lock_typical | at most 30 ps over the last ten cycles | 13.7 ps | `loop`, tt | met |
-| lock_every_corner | at most 30 ps | 13.7, 13.6, 15.1 ps | `loop` | met |
-| lock_settled | slope at most 1 ps a cycle | 0.07, 0.19, 0.21 ps | `loop` | met |
-| lock_start | at least 100 ps | 110.0, 110.0, 110.0 ps | `loop` | met |
+| lock_every_corner | at most 30 ps | 13.7, 13.6, 14.2 ps | `loop` | met |
+| lock_settled | slope at most 1 ps a cycle | 0.07, 0.19, 0.27 ps | `loop` | met |
+| lock_start | at least 100 ps | 110.0, 110.0, 110.3 ps | `loop` | met |
 | power | at most 30 mW at typical, 3.0 GHz | 5.25 mW analog, 13.3 mW with the logic's 8.04 mW | `loop`, tt, and `flow` | met |
-| model_agreement | at most 20 % over the first 12 cycles | 1.0, 1.1, 2.9 % | `loop` | met |
-| spur_stretch | at most −35 dBc (stretch) | −70.5, −85.9, −68.0 dBc | `loop` | met |
+| model_agreement | at most 20 % over the first 12 cycles | 1.0, 1.1, 3.2 % | `loop` | met |
+| spur_stretch | at most −35 dBc (stretch) | −70.5, −85.9, −73.7 dBc | `loop` | met |
 | logic_bench | no failure | 0 failures | `logic` | met |
 | logic_reset | no unknown output after reset | 0 | `logic` | met |
 | setup_slack | at least 0 ns, SS and FF libraries, 5 % derate | 0.1455 ns (SS 0.1455, FF 0.5554) | `flow`, see below | met |
@@ -77,7 +77,7 @@ The analog power is the mean drawn from the IP's supply over the last ten cycles
 
 The DCO's supply pushing at 3.0 GHz is 3.76, 3.73 and 3.72 MHz a mV at tt, ss and ff (`bands`). The network is mostly resistor, so vreg is a divider of vdd, and a 10 mV step on the supply moves the output by about 37 MHz, which the loop must absorb. A regulated ring supply would be a mode beyond this design.
 
-The jitter is an estimate from simulated impulse sensitivities and `.noise` of the devices (the kit's modelcards carry no noise parameters, so BSIM-CMG's defaults apply), shaped by the z-domain loop. The limit cycle and the modulator's tone are counted apart from it. The loop's largest tone besides the reference spur is −45.4 dBc at 15.6 MHz at typical and −40.2 and −41.2 dBc at 31.3 MHz (twice f_ref/16, a modulator tone) at the slow and fast corners.
+The jitter is an estimate from simulated impulse sensitivities and `.noise` of the devices (the kit's modelcards carry no noise parameters, so BSIM-CMG's defaults apply), shaped by the z-domain loop. The limit cycle and the modulator's tone are counted apart from it. The loop's largest tone besides the reference spur is −45.4 dBc at 15.6 MHz (f_ref/16, a modulator tone) at typical, −40.2 dBc at 31.3 MHz (twice f_ref/16) at the slow corner and −38.9 dBc at 15.6 MHz at the fast corner.
 
 At typical the transistor loop holds near −14 ps with the fine code dithering between 49 and 50 (the run of 2026-12-20). This is the slow tail of the integral path under the TDC's coarse code, and the z-domain model with the typical corner's measured steps holds at −13.0 ps (`python3 model/zdomain.py --hold`). The PFD and TDC flip their lead flag within 0.4 to 1.5 ps of zero with the loop's own edges (`python3 bench/tdc/leadflip.py CORNER`).
 
@@ -139,8 +139,8 @@ CPU minutes are user and system time of one bench at one corner, both ratios whe
 | `bands` | 25.1 (27.3 wall) | 28.9 (31.3) | 21.4 (23.5) | 7 to 18 | the CI run of a00bdcb |
 | `gate` | 8.4 | 9.3 | 9.5 | 7 to 18 | as above |
 | `duty`, 30 seeds, N = 8 + 12 | 13.8 + 11.2 | 15.1 + 10.4 | 15.1 + 12.0 | 7 to 18 | as above |
-| `model`, N = 8 + 12 | 9.2 + 8.9 | 11.4 + 9.8 | 11.6 + 10.4 | 7 to 18 | as above |
-| `loop` | 48.4 | 48.4 | 65.8 | 7 to 18 | as above |
+| `model`, N = 8 + 12, tdc and divider beside the oscillator runs | 9.4 + 9.6 | 11.9 + 10.1 | 11.5 + 9.6 | 8 to 17 | the CI run of 2754bdd |
+| `loop`, blocks and cold start from the `model` runs | 42.0 | 41.9 | 52.0 | 1 to 8 | as above |
 | `logic`, no corner | 0.9 (0.9) | | | 5.0 to 5.4 | 2026-12-20, 21:00 to 21:01 |
 | `flow`, no corner, four threads | 107.5 (37.4 wall) | | | 2 to 6 | 2026-12-21, 10:33 to 11:10 |
 | `make lock`, behavioural cold start | 1.93 (1.93 wall) | | | 4 | 2026-12-21, 09:23 |
@@ -152,7 +152,9 @@ The wall time of `.ci/run` is under Continuous integration below. The loop bench
 
 ## Continuous integration
 
-`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, runs the tests, then `signoff run` of every configuration in `signoff/`, and prints `signoff/pending`. On a clean clone of commit 864514c with an empty HOME, on 2026-12-21 from 11:11 to 13:47 UTC on this machine (load 1 to 12), it took 155 minutes of wall time. The 578 tests passed, all 20 rows were met (6038 s), the four planted faults were each caught (3002 s), and the sign-off ended SIGNOFF PASS. Every figure of the rows that ran in the CI run of a00bdcb came out the same, and the loop took 51.7, 50.5 and 69.2 CPU minutes at tt, ss and ff. The faults run after the rows, and the flow fault (a second flow on four threads) and the model fault at three corners set the end. The commits after 864514c change the flow bench's time limit (150 to 200 minutes), one test input of the flow's report reader, and documents.
+`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, then runs the tests beside `signoff run` of every configuration in `signoff/`, and prints the tests' log and `signoff/pending`. On a clean clone of commit 2754bdd with an empty HOME, on 2026-12-21 from 17:28 to 19:10 UTC on this machine (load 0 to 17), it took 102 minutes of wall time. The 587 tests passed (641 s beside the sign-off), all 20 rows were met (4947 s), the two faults planted in CI were caught (1144 s: gate_pulse 43.7 to 66.0 ps at the three corners, and 3 logic failures), and the sign-off ended SIGNOFF PASS. The three loop runs took their block measurements and cold start from the model runs and started 25 to 30 minutes into the rows, and the loop at the fast corner set the end of the rows at 52.3 minutes wall.
+
+The CI run of commit 864514c (11:11 to 13:47 UTC, 155 minutes, SIGNOFF PASS) planted all four faults and caught each of them (bandwidth 16.394 MHz at tt, N = 12, for `tdc_start_delay_rvt`, and setup slack −0.5308 ns for `flow_adder_map`), but the project's CI stops at two hours, and it stopped that run in its faults. `doc/failures.rst` gives the causes and what was changed. The commits after 2754bdd change only documents and a line of `signoff/pending` that signoff does not read (`loop_cpu`).
 
 ## Repository
 

@@ -62,22 +62,22 @@ The deck resets the logic, writes RATIO and CTRL (enable and relock) through the
 
 ## Results
 
-Schematic, final circuits and logic, `signoff sim signoff/paltick.toml model --corner CORNER` on 2026-12-20 (UTC). The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
+Schematic, final circuits and logic, the `signoff run` of `.ci/run` on a clean clone of commit 2754bdd, 2026-12-21 from 17:29 to 17:55 UTC, with the fast corner's transistor runs at a 2.5 ps step cap. The jitter is an estimate from simulated sensitivities and device noise, not from a noisy transient.
 
 | Corner | N | lock_us | bw_mhz | peaking_db | bw_check_mhz | band, fine_word, gain | k_fine_mhz | t_lsb_ps | jitter_ps (DCO) | run (UTC) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 8 | 7.992 | 7.727 | 1.018 | 7.876 | 3, 22.875, 100 | 3.281 | 7.457 |  | 20:41 to 20:59 |
-| tt_0p70v_25c | 12 | 7.300 | 7.033 | 1.080 | 7.067 | 12, 49.250, 243 | 1.867 | 7.457 | 1.061 (0.586) | 20:41 to 20:59 |
-| ss_0p665v_125c | 8 | 6.776 | 8.208 | 0.980 | 7.654 | 4, 46.062, 204 | 2.312 | 10.184 |  | 20:41 to 20:58 |
-| ss_0p665v_125c | 12 | 7.652 | 8.410 | 0.966 | 7.717 | 20, 26.758, 684 | 1.055 | 10.184 | 1.195 (0.611) | 20:41 to 20:58 |
-| ff_0p735v_m40c | 8 | 6.388 | 6.637 | 1.123 | 7.283 | 1, 49.125, 50 | 4.418 | 5.731 |  | 20:59 to 21:12 |
-| ff_0p735v_m40c | 12 | 7.640 | 6.883 | 1.093 | 7.744 | 8, 40.000, 117 | 2.924 | 5.731 | 1.187 (0.535) | 20:59 to 21:12 |
+| tt_0p70v_25c | 8 | 7.996 | 7.191 | 1.063 | 7.311 | 3, 22.875, 94 | 3.281 | 7.455 |  | 11.4 min wall |
+| tt_0p70v_25c | 12 | 7.300 | 7.035 | 1.080 | 7.606 | 12, 49.250, 243 | 1.867 | 7.455 | 1.060 (0.586) | 17.0 min wall |
+| ss_0p665v_125c | 8 | 6.776 | 7.409 | 1.043 | 7.772 | 4, 46.062, 187 | 2.312 | 10.184 |  | 14.5 min wall |
+| ss_0p665v_125c | 12 | 7.668 | 8.159 | 0.983 | 8.585 | 20, 26.758, 667 | 1.055 | 10.184 | 1.188 (0.618) | 17.0 min wall |
+| ff_0p735v_m40c | 8 | 6.232 | 6.954 | 1.085 | 7.553 | 1, 49.125, 52 | 4.418 | 5.726 |  | 12.6 min wall |
+| ff_0p735v_m40c | 12 | 7.508 | 7.233 | 1.060 | 7.933 | 8, 40.000, 122 | 2.925 | 5.726 | 1.188 (0.524) | 11.7 min wall |
 
 The cold start at the slow corner is `doc/plots/lock_ss.png` (`python3 bench/model/plot_cold.py RUN --out doc/plots/lock_ss.png`): the band search, the counts at fine codes 16 and 48, the neighbouring bands, acquisition, the 32 loop-gain kicks and lock.
 
 ## Simulation cost
 
-The runs above were `signoff sim signoff/paltick.toml model --corner CORNER`, both ratios side by side. CPU minutes are the user and system time of the whole bench at one corner, both ratios, with the one-minute load of the machine at the start and end of the run.
+The runs below were `signoff sim signoff/paltick.toml model --corner CORNER` on 2026-12-20 (UTC), both ratios side by side, with the fast corner at a 2 ps step cap and one ngspice run at a time in each bench run. Since commit d373643 the tdc and divider runs go beside the oscillator runs. CPU minutes are the user and system time of the whole bench at one corner, both ratios, with the one-minute load of the machine at the start and end of the run.
 
 | Corner | CPU min | wall min | load |
 |---|---|---|---|

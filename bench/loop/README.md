@@ -93,4 +93,15 @@ CPU seconds are the ngspice child's user and system time, with the machine's one
 | behavioural placement and step | 10 s (5.8) | 9 s (2.0) | 9 s (1.0) |
 | whole bench | 44.4 CPU min, 45.2 min wall | 48.0 CPU min, 46.7 min wall | 64.8 CPU min, 62.3 min wall |
 
+In the `signoff run` of `.ci/run` on a clean clone of 2754bdd (2026-12-21, loop runs from 17:54 to 18:51 UTC) every loop run took its block measurements and cold start from the `model` run at N = 12 of its corner, and the fast corner ran at the 2.5 ps cap.
+
+| Figure or run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| band, fine_word, gain | 12, 49.25, 243 | 20, 26.76, 667 | 8, 40.00, 122 |
+| start_error_ps, settled_error_ps, drift_ps | 110.0, 13.7, 0.07 | 110.0, 13.6, 0.19 | 110.3, 14.2, 0.27 |
+| power_mw, step_error_pct, spur_dbc | 5.25, 1.0, −70.5 | 4.81, 1.1, −85.9 | 5.93, 3.2, −73.7 |
+| transistor placement | 207 s, 6,028 points (8.1) | 223 s, 6,021 points (8.1) | 285 s, 7,129 points (8.1) |
+| transistor tracking | 2,303 s, 57,700 points, 208,508 iterations (8.1) | 2,281 s, 58,045 points, 201,834 iterations (8.0) | 2,827 s, 68,397 points, 254,392 iterations (7.3) |
+| whole bench | 42.0 CPU min, 42.2 min wall | 41.9 CPU min, 42.1 min wall | 52.0 CPU min, 52.3 min wall |
+
 The transistor deck needs 229,000 Newton iterations at typical for placement and tracking, against 288,413 for the first loop's tracking deck alone at a 2 ps cap, because the edges before tracking come every 0.2 ns while the logic only counts, and the cap is 3 ps. At the CI run's cost an iteration, the whole bench would take about 23 CPU minutes at typical; on this machine at its load of the day it took 44. A two-run form (a settling run with behavioural oscillator and divider, and ten transistor cycles started in lock) was estimated from its device counts and run lengths at about 34 CPU minutes on the same machine and was not built, because it would not reach 25 minutes either and shows less than the whole loop.
