@@ -51,7 +51,7 @@ def arguments(argv):
     parser.add_argument("--ratio", type=int, help="division ratio outside signoff (model: 8 to 12, loop: 12)")
     parser.add_argument("--folder", type=Path, help="run folder outside signoff")
     parser.add_argument("--cosim", type=Path, default=ROOT / "build" / "cosim" / "paltick_logic.so")
-    parser.add_argument("--max-step", type=float, help="time step cap of the transistor runs (3 ps, 2 ps at ff)")
+    parser.add_argument("--max-step", type=float, help="time step cap of the transistor runs (3 ps, 2.5 ps at ff)")
     parser.add_argument("--workers", type=int, choices=(1, 2), default=2,
                         help="ngspice runs at once (the tdc and divider beside the oscillator runs)")
     parser.add_argument("--no-jitter", action="store_true", help="leave out the noise budget")
