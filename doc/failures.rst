@@ -321,8 +321,8 @@ Continuous integration
    :widths: 34 33 33
 
    * - The project's CI stopped the run of 864514c at its limit of 7200 s. The rows had taken 5823 s, and the planted faults were cut off. The same run on the design machine took 155 minutes, 50 of them in the faults.
-     - signoff starts the runs in the order of the rows, so the three loop runs start only after about 30 minutes of band, model, gate and duty runs, and the loop at the fast corner then took 69 CPU minutes. The faults are planted side by side on two cores each. There the model fault runs the model bench at six points, one after another in pairs (about 27 minutes), and the flow fault runs a second flow (37 minutes on four threads).
+     - signoff starts the runs in the order of the rows, so the three loop runs start only after about 30 minutes of band, model, gate and duty runs, and the loop at the fast corner then took 69 CPU minutes. The faults are planted side by side on two cores each. There the model fault runs the model bench at six points, two at a time (about 27 minutes, estimated from the model runs' 11 to 17 minutes each), and the flow fault runs a second flow (37 minutes on four threads when run alone). The faults check took 3002 s in that run on the design machine.
      - The loop takes its block measurements and cold start from the model run of the same inputs (``bench/loop/README.md``). The model bench runs its tdc and divider beside the oscillator runs, the fast corner's step cap is 2.5 ps, and the tests run beside the sign-off. The model and flow faults are planted only by ``signoff run --release``, and ``signoff/pending`` says so.
    * - At the fast corner the loop deck stopped on "timestep too small" 0.12 ns into the placement run with a 3 ps cap. With ``gmin=1e-15`` it stopped at the same time, and with gear integration 10.5 ns in.
      - Not found. It is numerical and falls at fixed times of the step grid, with no node named.
-     - A 2.5 ps cap, which ran the whole bench (68,397 tracking points against 85,137 at 2 ps). It settled at 14.2 ps against 15.1 ps at 2 ps, and the model bench's rows moved by under 3 % (``python3 bench/model/pll.py`` at ff, 2026-12-21).
+     - A 2.5 ps cap, which ran the whole bench (68,397 tracking points against 85,137 at 2 ps). It settled at 14.2 ps against 15.1 ps at 2 ps, and the model bench's rows moved by under 3 % (``python3 bench/model/pll.py loop`` and ``model`` at ff with ``--max-step 2.5e-12``, 2026-12-21, 16:35 to 17:28 UTC, and the same figures in the CI run of 2754bdd).
