@@ -46,7 +46,7 @@ The loop finds its own band, calibrates its fine step and loop gain, and locks f
 
 ## Results
 
-Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit 2754bdd, on 2026-12-21 from 17:28 UTC, unless another run is named. The fast corner's transistor runs take a 2.5 ps step cap since that commit, against 2 ps before, and its `model` and `loop` figures moved (in the CI run of 864514c they were 6.39 / 7.64 µs, 7.10 / 7.30 MHz, 1.07 / 1.05 dB, 15.1 ps settled, 0.21 ps a cycle, 110.0 ps, 2.9 % and −68.0 dBc). Every other row gave the same figure as in the CI runs of a00bdcb and 864514c. Figures at doubled wire loads and at the crossings are in `doc/margins.rst`.
+Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit 2754bdd, on 2026-12-21 from 17:28 to 19:10 UTC, unless another run is named. The fast corner's transistor runs take a 2.5 ps step cap since that commit, against 2 ps before, and its `model` and `loop` figures moved (in the CI run of 864514c they were 6.39 / 7.64 µs, 7.10 / 7.30 MHz, 1.07 / 1.05 dB, 15.1 ps settled, 0.21 ps a cycle, 110.0 ps, 2.9 % and −68.0 dBc). Every other row gave the same figure as in the CI runs of a00bdcb and 864514c. Figures at doubled wire loads and at the crossings are in `doc/margins.rst`.
 
 | Row | Limit | Figure (tt, ss, ff) | Run | Status |
 |---|---|---|---|---|
@@ -154,7 +154,7 @@ The wall time of `.ci/run` is under Continuous integration below. The loop bench
 
 `.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, then runs the tests beside `signoff run` of every configuration in `signoff/`, and prints the tests' log and `signoff/pending`. On a clean clone of commit 2754bdd with an empty HOME, on 2026-12-21 from 17:28 to 19:10 UTC on this machine (load 0 to 17), it took 102 minutes of wall time. The 587 tests passed (641 s beside the sign-off), all 20 rows were met (4947 s), the two faults planted in CI were caught (1144 s: gate_pulse 43.7 to 66.0 ps at the three corners, and 3 logic failures), and the sign-off ended SIGNOFF PASS. The three loop runs took their block measurements and cold start from the model runs and started 25 to 30 minutes into the rows, and the loop at the fast corner set the end of the rows at 52.3 minutes wall.
 
-The CI run of commit 864514c (11:11 to 13:47 UTC, 155 minutes, SIGNOFF PASS) planted all four faults and caught each of them (bandwidth 16.394 MHz at tt, N = 12, for `tdc_start_delay_rvt`, and setup slack −0.5308 ns for `flow_adder_map`), but the project's CI stops at two hours, and it stopped that run in its faults. `doc/failures.rst` gives the causes and what was changed. The commits after 2754bdd change only documents and a line of `signoff/pending` that signoff does not read (`loop_cpu`).
+The CI run of commit 864514c (11:11 to 13:47 UTC, 155 minutes, SIGNOFF PASS) planted all four faults and caught each of them (bandwidth 16.394 MHz at tt, N = 12, for `tdc_start_delay_rvt`, and setup slack −0.5308 ns for `flow_adder_map`), but the project's CI stops at two hours, and it stopped that run in its faults. `doc/failures.rst` gives the causes and what was changed. The commits after 2754bdd change only documents, the wording of two lines of `signoff/pending` that signoff does not read (`faults_at_release`, `loop_cpu`), a comment of `signoff/paltick.toml` and a help string of `bench/model/pll.py`. `.ci/run` was not repeated on them, and `make test` on a clean clone of 587b17b passed the 587 tests.
 
 ## Repository
 
