@@ -20,6 +20,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "bench" / "common"))
 sys.path.insert(0, str(HERE))
 import corner as corners  # noqa: E402
+import ratio  # noqa: E402
 import tuning  # noqa: E402
 
 TEMPLATE = HERE / "bands.sp"
@@ -40,6 +41,7 @@ RUNS = 5
 BATCH = 2
 PUSH = 10e-3
 TIMEOUT = 900
+RATIO_TIMEOUT = 120
 TARGETS = (2.0e9, 3.0e9)
 BENCH_CODES = (0, 63)
 TABLE_CODES = (0, 16, 32, 48, 63)
@@ -87,9 +89,11 @@ def lines(band, fine):
 class Corner:
     """Header, netlist, supply and run folder of one corner, and every point run there."""
 
-    def __init__(self, folder, header, netlists, vdd, workers=2):
+    def __init__(self, folder, header, netlists, vdd, workers=2, sigma=0.0, seeds=0):
         self.folder = Path(folder)
         self.vdd = vdd
+        self.sigma = sigma
+        self.seeds = list(range(1, seeds + 1))
         self.workers = max(1, min(workers, 2))
         self.results = {}
         self.bias = {}
@@ -107,6 +111,7 @@ class Corner:
         found = [path for path in given if path.is_file()]
         self.spiceinit = found[0].read_text() if found else corners.spiceinit()
         self.cpu = 0.0
+        self.iterations = 0
 
     def prepare(self, folder):
         if folder.exists():
@@ -129,10 +134,12 @@ class Corner:
             finally:
                 timer.cancel()
         seconds = usage.ru_utime + usage.ru_stime
-        with self.lock:
-            self.cpu += seconds
         code = os.waitstatus_to_exitcode(status)
         text = (folder / "run.log").read_text(errors="replace")
+        counted = re.search(r"^Total iterations = (\d+)", text, re.MULTILINE)
+        with self.lock:
+            self.cpu += seconds
+            self.iterations += int(counted.group(1)) if counted else 0
         if code != 0:
             raise BenchError(f"{folder}: ngspice exit code {code}, see run.log")
         failed = FAILURE.search(text)
@@ -283,6 +290,24 @@ class Corner:
         (self.folder / "runs" / f"{name}.json").write_text(json.dumps(result, indent=1))
         return result
 
+    def mismatch(self, vreg):
+        """Band steps of the network from its element currents with vreg held, nominal and for every seed."""
+        if not self.seeds or not self.sigma > 0:
+            raise BenchError(f"{len(self.seeds)} mismatch seeds of {self.sigma} V, none to run")
+        source = "".join(path.read_text(errors="replace") for path in self.netlist)
+        try:
+            network = ratio.block(source, "wtrn")
+            currents = {}
+            for seed in [None] + self.seeds:
+                folder = self.folder / "mismatch" / ("nominal" if seed is None else f"seed{seed:02d}")
+                self.prepare(folder)
+                text, _ = self.ngspice(folder, ratio.deck(network, self.vdd, vreg, seed, self.sigma), RATIO_TIMEOUT)
+                currents[seed] = ratio.read_currents(text, seed)
+            result = ratio.figures(currents)
+        except ratio.RatioError as error:
+            raise BenchError(str(error)) from None
+        return {"mc_vreg_v": vreg, "mc_sigma_mv": self.sigma * 1e3, **result}
+
     def measure(self, points):
         """Frequencies at (band, fine) or (band, fine, dv) points, run in batches of two.
 
@@ -310,6 +335,12 @@ def band_figures(freq):
     figures.update(overlap_pct=share, overlap_band=worst)
     for band, step in enumerate(tuning.fine_steps(freq)):
         figures[f"fine_step_mhz_b{band:02d}"] = step / 1e6
+    steps = tuning.band_steps(freq)
+    for band, step in enumerate(steps):
+        figures[f"band_step_codes_b{band:02d}"] = step
+    low, high, difference, shared = tuning.step_spread(steps)
+    figures.update(band_step_min_codes=low, band_step_max_codes=high, band_step_difference_codes=difference,
+                   band_step_difference_band=shared)
     for target in TARGETS:
         band, _ = tuning.band_for(freq, target)
         figures[f"band_{target / 1e9:.0f}ghz"] = band
@@ -333,6 +364,15 @@ def tune(bench, freq, target):
     return band, word, curve[below + 1] - curve[below]
 
 
+def vreg_at(bench, band, word):
+    """vreg at a fine word with its fraction, on the line through the two codes that bracket it."""
+    below = min(int(word), tuning.FINE_TOP - 1)
+    points = [bench.results.get((band, code, 0.0)) for code in (below, below + 1)]
+    if None in points:
+        raise BenchError(f"band {band}, fine {below} and {below + 1} not run, no vreg for fine word {word:.3f}")
+    return points[0]["vreg"] + (word - below) * (points[1]["vreg"] - points[0]["vreg"])
+
+
 def figures(bench):
     freq = bench.measure(grid(BENCH_CODES))
     result = band_figures(freq)
@@ -343,6 +383,7 @@ def figures(bench):
     low, high = pushed[(band, code, -PUSH / 2)], pushed[(band, code, PUSH / 2)]
     result["pushing_code_3ghz"] = code
     result["pushing_mhz_per_mv"] = tuning.pushing(low, high, PUSH) / 1e9
+    result.update(bench.mismatch(vreg_at(bench, band, word)))
     return result
 
 
@@ -354,7 +395,8 @@ def signoff_corner(workers):
     absent = [leaf for leaf in LEAVES if leaf not in defined]
     if absent:
         raise BenchError(f"{netlist} lacks {', '.join(absent)}; the bench's cell must list every leaf")
-    return Corner(folder, os.environ["SIGNOFF_HEADER"], [netlist], float(os.environ["SIGNOFF_VDD"]), workers)
+    return Corner(folder, os.environ["SIGNOFF_HEADER"], [netlist], float(os.environ["SIGNOFF_VDD"]), workers,
+                  float(os.environ["SIGNOFF_VT_SIGMA"]), int(float(os.environ["SIGNOFF_MC_SEEDS"])))
 
 
 def local_corner(name, at, folder, workers):
@@ -362,9 +404,11 @@ def local_corner(name, at, folder, workers):
     folder = Path(folder) / (name + "".join("_" + part.replace("=", "") for part in at.split(",") if part))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corners.header(name, overrides))
-    vdd = dict(overrides).get("vdd", corners.corners()[name]["vdd"])
+    settings = dict(corners.corners()[name].get("params", {}), **corners.corners()[name])
+    settings.update(overrides)
     leaves = [ROOT / "spice" / f"{leaf}.sp" for leaf in LEAVES]
-    return Corner(folder / "points", folder / "header.spice", leaves, float(vdd), workers)
+    return Corner(folder / "points", folder / "header.spice", leaves, float(settings["vdd"]), workers,
+                  float(settings["vt_sigma"]), int(float(settings["mc_seeds"])))
 
 
 def report(result):
@@ -378,12 +422,17 @@ def main(argv=None):
     parser.add_argument("--table", metavar="CORNER", help="write tests/cases/tables/dco_CORNER.csv instead")
     parser.add_argument("--at", default="", help="corner overrides outside signoff, such as cwire=0.3e-15")
     parser.add_argument("--folder", type=Path, default=ROOT / "runs" / "bands")
-    parser.add_argument("--workers", type=int, choices=(1, 2), default=2, help="ngspice runs at once")
+    parser.add_argument("--mismatch", type=float, metavar="VREG",
+                        help="outside signoff, only the network's band steps under mismatch with vreg held at VREG")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("BANDS_WORKERS", "2")),
+                        help="ngspice runs at once, 1 or 2 (default $BANDS_WORKERS or 2)")
     args = parser.parse_args(argv)
+    if args.workers not in (1, 2):
+        parser.error(f"--workers {args.workers}: 1 or 2")
     began = time.time()
     try:
         if "SIGNOFF_DIR" in os.environ:
-            if args.corner or args.table or args.at:
+            if args.corner or args.table or args.at or args.mismatch is not None:
                 raise SystemExit("under signoff the corner comes from the environment")
             bench = signoff_corner(args.workers)
         elif args.table or args.corner:
@@ -391,7 +440,11 @@ def main(argv=None):
         else:
             raise SystemExit("give --corner or --table outside signoff")
 
-        if args.table:
+        if args.mismatch is not None:
+            if args.table:
+                raise SystemExit("give --mismatch with --corner, not --table")
+            result = bench.mismatch(args.mismatch)
+        elif args.table:
             freq = bench.measure(grid(TABLE_CODES))
             command = f"python3 bench/bands/bands.py --table {args.table}" + (f" --at {args.at}" if args.at else "")
             path = TABLES / f"dco_{args.table}.csv" if not args.at else bench.folder.parent / f"dco_{args.table}.csv"
@@ -405,6 +458,9 @@ def main(argv=None):
         return 1
     result["runs"] = len(bench.results)
     result["cpu_minutes"] = bench.cpu / 60
+    result["iterations"] = bench.iterations
+    if bench.iterations:
+        result["ms_per_iteration"] = 1e3 * bench.cpu / bench.iterations
     result["wall_minutes"] = (time.time() - began) / 60
     report(result)
     return 0

@@ -164,6 +164,31 @@ def fine_steps(freq):
     return [span / FINE_TOP for span in spans(freq)]
 
 
+def band_steps(freq):
+    """Fine-code shift that holds the frequency when the loop moves from band b at a rail to band b + 1, for every b.
+
+    The mean gap between the two bands at fine 0 and 63 over their mean fine slope, which is 63 less the
+    overlap over that slope. It is exact where the frequency is a quadratic of the network's weight.
+    """
+    width = spans(freq)
+    steps = []
+    for band in range(BANDS - 1):
+        gap = (freq[(band + 1, 0)] - freq[(band, 0)] + freq[(band + 1, FINE_TOP)] - freq[(band, FINE_TOP)]) / 2
+        slope = (width[band] + width[band + 1]) / (2 * FINE_TOP)
+        steps.append(gap / slope)
+    return steps
+
+
+def step_spread(steps):
+    """Smallest and largest step, and the largest difference between two adjacent steps with the band they share."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 1 or len(steps) < 2 or not np.isfinite(steps).all():
+        raise TuningError(f"band steps {steps!r} are not a row of finite numbers")
+    differences = np.abs(np.diff(steps))
+    worst = int(np.argmax(differences))
+    return float(steps.min()), float(steps.max()), float(differences[worst]), worst + 1
+
+
 def band_for(freq, target, middle=FINE_TOP / 2):
     """Band that holds target with its fine word, from fine 0 and 63 alone, nearest the middle of the range."""
     spans(freq)
