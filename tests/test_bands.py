@@ -295,3 +295,124 @@ def test_generated_tables_are_whole(name):
     for band in range(32):
         curve = [freq[(band, code)] for code in bands.TABLE_CODES]
         assert np.all(np.diff(curve) > 0), f"band {band} of {name} does not rise with the fine code"
+
+
+def curve_table(curve, medium=42, codes=(0, 63)):
+    """Bands of one frequency curve of the network's weight, with medium fine elements to a band."""
+    def weight(band, code):
+        coarse, rest = divmod(band, 8)
+        return 187.5 + 8 * medium * coarse + medium * rest + code
+
+    return {(band, code): curve(weight(band, code)) for band in range(32) for code in codes}
+
+
+def test_band_step_of_an_ideal_network_is_its_ratio():
+    def quadratic(weight):
+        return 1.0e9 + 3.1e6 * weight - 0.6e3 * weight ** 2
+
+    for medium in (42, 40):
+        steps = tuning.band_steps(curve_table(quadratic, medium))
+        assert len(steps) == 31
+        assert steps == pytest.approx([medium] * 31, abs=1e-6)
+
+
+def test_band_step_of_a_curved_network_is_near_its_ratio():
+    def root(weight):
+        return 0.105e9 * np.sqrt(weight)
+
+    steps = tuning.band_steps(curve_table(root))
+    assert max(abs(step - 42) for step in steps) < 0.15
+    assert steps[0] > steps[-1]
+
+
+def test_band_step_of_a_known_table():
+    steps = tuning.band_steps(linear_table(step=60e6, span=80e6))
+    assert steps == pytest.approx([60 / (80 / 63)] * 31)
+    freq = linear_table(step=60e6, span=80e6)
+    share, _ = tuning.overlap(freq)
+    assert steps[12] == pytest.approx(63 * (1 - share / 100))
+
+
+def test_band_step_takes_the_mean_slope_of_both_bands():
+    freq = linear_table(step=60e6, span=80e6)
+    for code in (0, 63):
+        freq[(13, code)] += 40e6 * code / 63
+    for code in (0, 63):
+        for band in range(14, 32):
+            freq[(band, code)] += 40e6
+    steps = tuning.band_steps(freq)
+    assert steps[12] == pytest.approx(80e6 / ((80e6 + 120e6) / 2 / 63))
+    assert steps[13] == pytest.approx(80e6 / ((120e6 + 80e6) / 2 / 63))
+    assert steps[11] == steps[14] == pytest.approx(47.25)
+
+
+def test_band_step_of_a_band_below_the_last_is_negative():
+    freq = linear_table(step=60e6, span=80e6)
+    for code in (0, 63):
+        freq[(20, code)] -= 200e6
+    steps = tuning.band_steps(freq)
+    assert steps[19] < 0 < steps[20]
+
+
+def test_band_steps_of_a_missing_or_garbled_table_fail():
+    freq = linear_table()
+    del freq[(30, 63)]
+    with pytest.raises(tuning.TuningError, match="missing"):
+        tuning.band_steps(freq)
+    freq = linear_table()
+    freq[(4, 0)] = float("inf")
+    with pytest.raises(tuning.TuningError, match="band 4"):
+        tuning.band_steps(freq)
+
+
+def test_step_spread_takes_the_worst_pair_in_either_order():
+    for first, second in ((9, 20), (20, 9)):
+        steps = [42.0] * 31
+        steps[first] = 45.0
+        steps[second] = 40.5
+        low, high, difference, band = tuning.step_spread(steps)
+        assert (low, high) == (40.5, 45.0)
+        assert difference == pytest.approx(3.0)
+        assert band == first
+    steps = [42.0] * 31
+    steps[5] = 39.0
+    assert tuning.step_spread(steps)[2:] == (pytest.approx(3.0), 5)
+    steps[5] = 42.0
+    steps[30] = 44.5
+    assert tuning.step_spread(steps)[2:] == (pytest.approx(2.5), 30)
+
+
+def test_step_spread_of_garbled_steps_fails():
+    for steps in ([42.0], [42.0, float("nan"), 42.0], [[42.0, 42.0]]):
+        with pytest.raises(tuning.TuningError):
+            tuning.step_spread(steps)
+
+
+def test_band_figures_give_the_band_steps():
+    figures = bands.band_figures(linear_table(step=60e6, span=80e6))
+    assert figures["band_step_codes_b00"] == pytest.approx(47.25)
+    assert figures["band_step_codes_b30"] == pytest.approx(47.25)
+    assert "band_step_codes_b31" not in figures
+    assert figures["band_step_min_codes"] == pytest.approx(47.25)
+    assert figures["band_step_difference_codes"] == pytest.approx(0, abs=1e-9)
+
+
+def test_vreg_is_read_between_the_codes_that_bracket_the_word():
+    fake = FakeBench(None)
+    fake.results = {(13, 40, 0.0): {"vreg": 0.280}, (13, 41, 0.0): {"vreg": 0.284}, (13, 41, 0.005): {"vreg": 0.3}}
+    assert bands.vreg_at(fake, 13, 40.25) == pytest.approx(0.281)
+    assert bands.vreg_at(fake, 13, 41.0) == pytest.approx(0.284)
+    with pytest.raises(bands.BenchError, match="no two adjacent codes"):
+        bands.vreg_at(fake, 13, 41.5)
+    with pytest.raises(bands.BenchError, match="no two adjacent codes"):
+        bands.vreg_at(fake, 12, 40.5)
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_generated_tables_give_band_steps_near_the_ratio(name):
+    path = TABLES / f"dco_{name}.csv"
+    if not path.is_file():
+        pytest.fail(f"{path} has not been generated")
+    steps = tuning.band_steps(tuning.read_table(path))
+    assert max(abs(step - 42) for step in steps) < 1
+    assert tuning.step_spread(steps)[2] <= 2

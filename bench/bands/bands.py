@@ -365,12 +365,12 @@ def tune(bench, freq, target):
 
 
 def vreg_at(bench, band, word):
-    """vreg at a fine word with its fraction, on the line through the two codes that bracket it."""
-    below = min(int(word), tuning.FINE_TOP - 1)
-    points = [bench.results.get((band, code, 0.0)) for code in (below, below + 1)]
-    if None in points:
-        raise BenchError(f"band {band}, fine {below} and {below + 1} not run, no vreg for fine word {word:.3f}")
-    return points[0]["vreg"] + (word - below) * (points[1]["vreg"] - points[0]["vreg"])
+    """vreg at a fine word with its fraction, on the line through two adjacent codes run that bracket it."""
+    for below in (int(word), int(word) - 1):
+        points = [bench.results.get((band, code, 0.0)) for code in (below, below + 1)]
+        if below <= word <= below + 1 and None not in points:
+            return points[0]["vreg"] + (word - below) * (points[1]["vreg"] - points[0]["vreg"])
+    raise BenchError(f"no two adjacent codes run in band {band} bracket fine word {word:.3f}, no vreg for it")
 
 
 def figures(bench):

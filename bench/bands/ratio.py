@@ -48,7 +48,10 @@ def seeded(text, seed, sigma):
 
     The shifts are the duty bench's for the same seed, so a seed means the same network in both benches.
     """
-    shifted, count = duty.with_mismatch(text, seed, sigma, {"wtrn"})
+    try:
+        shifted, count = duty.with_mismatch(text, seed, sigma, {"wtrn"})
+    except duty.BenchError as error:
+        raise RatioError(str(error)) from None
     name = f"wtrn_s{seed:02d}"
     shifted = re.sub(r"^(\s*\.subckt\s+)wtrn\b", rf"\g<1>{name}", shifted, count=1, flags=re.M | re.I)
     shifted = re.sub(r"^(\s*\.ends)(\s+wtrn)?\s*$", rf"\g<1> {name}", shifted, flags=re.M | re.I)
