@@ -416,3 +416,20 @@ def test_generated_tables_give_band_steps_near_the_ratio(name):
     steps = tuning.band_steps(tuning.read_table(path))
     assert max(abs(step - 42) for step in steps) < 1
     assert tuning.step_spread(steps)[2] <= 2
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_band_step_agrees_with_a_quartic_through_five_codes(name):
+    path = TABLES / f"dco_{name}.csv"
+    if not path.is_file():
+        pytest.fail(f"{path} has not been generated")
+    freq = tuning.read_table(path)
+    steps = tuning.band_steps(freq)
+    codes = np.array(bands.TABLE_CODES, dtype=float)
+    grid = np.linspace(0, 63, 6301)
+    for band in range(31):
+        upper = np.polyval(np.polyfit(codes, [freq[(band + 1, code)] for code in bands.TABLE_CODES], 4), grid)
+        lower = np.polyval(np.polyfit(codes, [freq[(band, code)] for code in bands.TABLE_CODES], 4), grid)
+        top = 63 - grid[np.argmin(np.abs(upper - freq[(band, 63)]))]
+        bottom = grid[np.argmin(np.abs(lower - freq[(band + 1, 0)]))]
+        assert abs(steps[band] - top) < 0.11 and abs(steps[band] - bottom) < 0.11, f"band {band} of {name}"

@@ -1,6 +1,6 @@
 # Bands
 
-The bands testbench measures the oscillator as the loop runs it. `bdco` (the ring `btro` supplied through the network `wtrn`) takes vbn from the bias block, its tap is loaded by `clkbuf`, and ck is loaded by the inputs that follow it in the loop. Every band is run at fine codes 0 and 63, which gives the range, the overlap of adjacent bands and the fine step of each band. The band and fine word for 3.0 GHz are then found, and the supply pushing is measured there.
+The bands testbench measures the oscillator as the loop runs it. `bdco` (the ring `btro` supplied through the network `wtrn`) takes vbn from the bias block, its tap is loaded by `clkbuf`, and ck is loaded by the inputs that follow it in the loop. Every band is run at fine codes 0 and 63, which gives the range, the overlap of adjacent bands, the fine step of each band and the band step at the rail. The band and fine word for 3.0 GHz are then found, and the supply pushing is measured there. Last, an operating point of the network alone, with vreg held at its 3.0 GHz level, gives the band step from the element currents, nominal and under threshold mismatch.
 
 ## Testbench
 
@@ -23,7 +23,25 @@ A run lasts 1.0 ns of settling and a window of at least 1.5 ns and 4.2 expected 
 
 The head node of the network (vsw) and the base element's inner node (xb) get a `.nodeset` from the nearest run. Without it the operating point under `.ic` once settled on a false solution with vsw near ground and xb thousands of volts below it (fast corner, band 18, fine 16). A `.nodeset` on every element node made one continuation fail to converge, so only these two are set.
 
-A point fails when ngspice exits with an error or prints one, when its waves stop short of the stop time or are missing or garbled, when tap swings less than 0.1 V, when fewer than four tap periods fall in the window, when ck does not reach 80 % and 20 % of the supply, when a ring period holds other than one ck rising edge, or when the drift persists over five runs. The bench then exits with 1.
+## Band step at the rail
+
+When the loop drifts to a rail of the fine range, the logic moves one band and shifts the integrator by the network's ratio, 42 fine codes. The band step S(b) between bands b and b + 1 is the fine-code shift that keeps the frequency across that move. Band b at fine 63 matches band b + 1 at fine 63 − S(b), and band b + 1 at fine 0 matches band b at fine S(b). It is taken from the four points that the bench runs as
+
+    S(b) = (f(b+1, 0) − f(b, 0) + f(b+1, 63) − f(b, 63)) / (s(b) + s(b+1)),    s(b) = (f(b, 63) − f(b, 0)) / 63
+
+which is the same as 63 less the overlap f(b, 63) − f(b+1, 0) over the mean fine slope of the two bands. The overlap lies in the middle of the weights that the two bands span, so the mean slope is that of the overlap wherever the frequency is a quadratic of the network's weight, and the estimate is then exact. On the tables of all three corners it lies within 0.11 code of the shift found on a quartic through fine 0, 16, 32, 48 and 63 of each band, which `tests/test_bands.py` checks. The logic's shift is off by S(b) − 42 at boundary b, and the largest difference between adjacent steps, |S(b+1) − S(b)|, must be at most 2 codes.
+
+## Band step under mismatch
+
+The deck of the network's operating point holds vreg with a source at its 3.0 GHz level, the vreg of the two points that bracket fine_word_3ghz taken on the line between them. Every line and en are high, so every element conducts, and the current of each element is read from its resistor. The head switch then carries the whole network, and its node sits lower than in any band. At typical with vreg at 0.27 V it sat at 0.681 V against 0.689 V with band 15 at fine 63, and the nominal ratio moved by under 1e-5 code (2026-12-21). Every transistor of the network takes a threshold shift (delvtrand) drawn from its device name and the seed, the same draw as in the duty bench, with the corner's vt_sigma (SIGNOFF_VT_SIGMA, 20 mV) for seeds 1 to mc_seeds (SIGNOFF_MC_SEEDS, 30). Note that a device takes the same sigma whatever its fins, so the 672-fin switch of a coarse element moves as much as a single fin.
+
+The element that switches on at boundary b is medium element b mod 8, or at a coarse boundary (b mod 8 = 7) coarse element b div 8 less the seven medium elements that switch off. The step is its current over the mean current of the fine elements that it replaces, which are f21 to f62 at the top rail and f0 to f41 at the bottom rail. Both rails are taken at every boundary. The deviation is the step of a seed less the nominal network's step at the same boundary and rail. If it exceeds 1 code, the logic must measure the step in place of taking the ratio.
+
+Each seed has a deck of its own, with its shifted copy of the network renamed (for example `wtrn_s07`). One deck of every seed took 4 CPU minutes at typical, nearly all of it in the ordering of the matrix by ngspice's default solver. The inner nodes get a `.nodeset` (gates low, the head 15 mV below the supply, each element's inner node where its resistor takes 90 % of the drop), because without it one seed ran through gmin and source stepping into a failed operating point. Every deck then converges in 6 iterations, and the 31 decks take about 3 CPU seconds.
+
+## Failures
+
+A point fails when ngspice exits with an error or prints one, when its waves stop short of the stop time or are missing or garbled, when tap swings less than 0.1 V, when fewer than four tap periods fall in the window, when ck does not reach 80 % and 20 % of the supply, when a ring period holds other than one ck rising edge, or when the drift persists over five runs. A mismatch point fails when ngspice fails to find the operating point or prints an error, or when the current of an element is missing, unreadable or not positive. The bench then exits with 1.
 
 ## Running
 
@@ -32,9 +50,10 @@ A point fails when ngspice exits with an error or prints one, when its waves sto
 | signoff | `signoff sim signoff/paltick.toml bands --corner tt_0p70v_25c --out build/signoff-NAME` |
 | outside signoff | `python3 bench/bands/bands.py --corner tt_0p70v_25c [--at cwire=0.3e-15]` |
 | tables for the logic bench | `python3 bench/bands/bands.py --table tt_0p70v_25c` |
+| band step under mismatch alone | `python3 bench/bands/bands.py --corner tt_0p70v_25c --mismatch 0.281` (vreg in V) |
 | tuning plots | `python3 bench/bands/plot.py` |
 
-Outside signoff the header comes from `bench/common/corner.py`, the leaves from `spice/`, and the run folders go under `runs/bands/` (`--folder`). At most two ngspice runs go at once (`--workers 1` for one). Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the start-up file of `$SPICE_USERINIT_DIR`, works in `$SIGNOFF_DIR`, and refuses `--corner`, `--table` and `--at`.
+Outside signoff the header comes from `bench/common/corner.py`, the leaves from `spice/`, and the run folders go under `runs/bands/` (`--folder`). At most two ngspice runs go at once (`--workers 1` or `BANDS_WORKERS=1` for one, the latter also under signoff). Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the start-up file of `$SPICE_USERINIT_DIR`, works in `$SIGNOFF_DIR`, and refuses `--corner`, `--table` and `--at`.
 
 `--table CORNER` runs every band at fine codes 0, 16, 32, 48 and 63 and writes `tests/cases/tables/dco_CORNER.csv`. Its first line names the command, and its rows are `band,fine,frequency_hz`. `plot.py` draws `doc/plots/tuning_CORNER.png` from each table.
 
@@ -52,7 +71,21 @@ Outside signoff the header comes from `bench/common/corner.py`, the leaves from 
 | fine_step_3ghz_mhz | step between those two codes |
 | pushing_code_3ghz | the fine code nearest fine_word_3ghz |
 | pushing_mhz_per_mv | frequency change from vdd − 5 mV to vdd + 5 mV at band_3ghz and pushing_code_3ghz, over 10 mV |
+| band_step_codes_bNN | S(NN), the band step at the rail from band NN to band NN + 1, in fine codes |
+| band_step_min_codes, band_step_max_codes | least and largest S(b) |
+| band_step_difference_codes | largest \|S(b+1) − S(b)\| |
+| band_step_difference_band | the band b + 1 that those two steps share |
+| mc_vreg_v, mc_sigma_mv, mc_seeds | held vreg, threshold sigma and seed count of the mismatch points |
+| mc_step_nominal_min_codes, mc_step_nominal_max_codes | least and largest step of the nominal network over boundaries and rails |
+| mc_step_min_codes, mc_step_max_codes | least and largest step over seeds, boundaries and rails |
+| mc_step_deviation_codes | largest \|deviation\| over seeds, boundaries and rails |
+| mc_step_deviation_signed_codes, mc_step_deviation_seed, mc_step_deviation_band | that deviation with its sign, its seed and its boundary b |
+| mc_step_deviation_medium_codes, mc_step_deviation_coarse_codes | largest \|deviation\| at medium and at coarse boundaries |
+| mc_step_sigma_medium_codes, mc_step_sigma_coarse_codes | rms deviation at medium and at coarse boundaries |
+| mc_step_difference_codes | largest \|S(b+1) − S(b)\| of one seed at one rail, over seeds |
+| mc_step_difference_seed, mc_step_difference_band | its seed and the band b + 1 that the two steps share |
 | runs, cpu_minutes, wall_minutes | points run, and the ngspice CPU time and elapsed time of the whole bench |
+| iterations, ms_per_iteration | Newton iterations of every ngspice run, and CPU time over them |
 
 A pair of bands touches 2.0 to 3.0 GHz when band b reaches 2.0 GHz at fine 63 and band b + 1 starts below 3.0 GHz at fine 0.
 
