@@ -93,6 +93,34 @@ A pair of bands touches 2.0 to 3.0 GHz when band b reaches 2.0 GHz at fine 63 an
 
 Schematic.
 
+### Band step
+
+The bench at each corner, run as `signoff sim signoff/paltick.toml bands --corner CORNER` with `BANDS_WORKERS=1` on 2026-12-21 between 22:45 and 23:08 UTC, while other runs kept the machine's load at 5 to 8. The mismatch figures are those of 30 seeds of 20 mV with vreg held at its 3.0 GHz level.
+
+| Corner | band_step_min_codes | band_step_max_codes | band_step_difference_codes (band) | mc_vreg_v | mc_step_nominal (codes) | mc_step_min to max (codes) |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 41.989 | 42.091 | 0.072 (23) | 0.2796 | 41.994 to 42.057 | 39.24 to 44.32 |
+| ss_0p665v_125c | 41.893 | 42.085 | 0.134 (11) | 0.3080 | 41.994 to 42.055 | 37.82 to 45.55 |
+| ff_0p735v_m40c | 41.973 | 42.081 | 0.102 (30) | 0.2700 | 41.994 to 42.057 | 40.30 to 43.46 |
+
+| Corner | deviation, medium (codes) | rms, medium (codes) | deviation, coarse (codes) | rms, coarse (codes) | worst seed (band) | mc_step_difference_codes (seed) |
+|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 0.30 | 0.11 | 2.82 | 1.02 | 3 (15) | 2.88 (22) |
+| ss_0p665v_125c | 0.45 | 0.17 | 4.24 | 1.56 | 3 (15) | 4.40 (22) |
+| ff_0p735v_m40c | 0.19 | 0.07 | 1.76 | 0.64 | 3 (15) | 1.77 (22) |
+
+| Corner | runs | cpu_minutes | iterations | ms_per_iteration |
+|---|---|---|---|---|
+| tt_0p70v_25c | 68 | 6.15 | 371,935 | 0.99 |
+| ss_0p665v_125c | 68 | 6.92 | 416,957 | 1.00 |
+| ff_0p735v_m40c | 69 | 5.49 | 310,941 | 1.06 |
+
+The band step at the rail is 41.89 to 42.09 fine codes at every corner, and adjacent steps differ by at most 0.13 code. The nominal network gives 41.99 to 42.06, so the ratio of 42 holds to 0.1 code without mismatch. The lowest step, 41.89 at ss between bands 10 and 11, lies 0.12 code below its neighbours, which is the size of the period's beat with the time grid at that corner.
+
+Mismatch moves the step at a medium boundary by at most 0.45 code, but at a coarse boundary (b = 7, 15 and 23) by up to 4.2 codes at ss, 2.8 at tt and 1.8 at ff. A coarse boundary switches a coarse element on and seven medium elements off, so its step is the difference of 336 and 294 fine elements, and 1 % of the coarse element's current is 3.4 codes (seed 3 takes 1.0 % from coarse element 1 at tt). The step therefore moves by more than 1 code at every corner, and the logic must measure the step at the coarse boundaries in place of taking the ratio. Note that every switch takes the sigma of one fin whatever its size, and that the resistors carry no mismatch.
+
+The 31 mismatch decks of each corner converge in 6 Newton iterations each (186 in all) and take under 1 s of ngspice analysis time.
+
 ### Crossings
 
 The same bench at the crossings of the corners, run through `python3 bench/margins/sweep.py crossings --only bands-CROSSING` (`signoff sim signoff/paltick.toml bands --corner CORNER --at ...`) on 2026-12-21 between 03:00 and 04:02 UTC, one crossing at a time with two ngspice runs each, while the doubled-wire sweep kept the machine's load at 10 to 13. The conditions of each crossing are those of `CROSSINGS` in `bench/margins/sweep.py`.
