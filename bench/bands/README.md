@@ -115,7 +115,7 @@ The bench at each corner, run as `signoff sim signoff/paltick.toml bands --corne
 | ss_0p665v_125c | 68 | 6.92 | 416,957 | 1.00 |
 | ff_0p735v_m40c | 69 | 5.49 | 310,941 | 1.06 |
 
-The band step at the rail is 41.89 to 42.09 fine codes at every corner, and adjacent steps differ by at most 0.13 code. The nominal network gives 41.99 to 42.06, so the ratio of 42 holds to 0.1 code without mismatch. The lowest step, 41.89 at ss between bands 10 and 11, lies 0.12 code below its neighbours, where 0.12 code is 0.39 MHz over the four frequencies, about 1e-4 of one of them and so within the settling tolerance on the period.
+The band step at the rail is 41.89 to 42.09 fine codes at every corner, and adjacent steps differ by at most 0.13 code. The nominal network gives 41.99 to 42.06, so the ratio of 42 holds to 0.1 code without mismatch. The lowest step, 41.89 at ss between bands 10 and 11, lies 0.12 code below its neighbours. There 0.12 code is 0.39 MHz, or 1.6e-4 of the frequency, shared among four points that each settle to 1e-4 in period, so the dip is within the bench's accuracy.
 
 Mismatch moves the step at a medium boundary by at most 0.45 code, but at a coarse boundary (b = 7, 15 and 23) by up to 4.2 codes at ss, 2.8 at tt and 1.8 at ff. A coarse boundary switches a coarse element on and seven medium elements off, so its step is the difference of 336 and 294 fine elements, and 1 % of the coarse element's current is 3.4 codes (seed 3 takes 1.0 % from coarse element 1 at tt). The step therefore moves by more than 1 code at every corner, and the logic must measure the step at the coarse boundaries in place of taking the ratio. Note that every switch takes the sigma of one fin whatever its size, and that the resistors carry no mismatch.
 
