@@ -22,7 +22,6 @@ import detector  # noqa: E402
 import divider  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
-import store  # noqa: E402
 import track  # noqa: E402
 import zdomain  # noqa: E402
 from model import deck  # noqa: E402
@@ -123,34 +122,6 @@ def stand_in_setup(setup, found):
                       cosim=setup.cosim, osdi=setup.osdi, max_step=COLD_STEP)
 
 
-def usable(found):
-    try:
-        stand_in_params(found)
-        return quantiser(found).lsb > 0
-    except (KeyError, TypeError, ValueError, IndexError, ArithmeticError):
-        return False
-
-
-def measured(setup, folder, vdd, ratio, workers, reuse=False):
-    """Blocks, cold start and the folder of the run that made them.
-
-    With reuse, a stored record of exactly these inputs (store.key) stands in for the runs. Either way a
-    fresh measurement is stored for later runs.
-    """
-    digest, names = store.key(setup, ratio, vdd)
-    if reuse:
-        record = store.read(digest)
-        if record and usable(record[0]):
-            found, cold, source = record
-            return found, cold, Path(source)
-    found = blocks(setup, folder, vdd, ratio, workers)
-    cold = behaviour.cold_start(stand_in_setup(setup, found), folder / "cold", ratio, vdd)[0]
-    # a record that can't be written costs the next loop run its own block runs, never a result
-    try:
-        store.write(digest, names, found, cold, folder)
-    except OSError as error:
-        print(f"block record not stored: {error}", file=sys.stderr)
-    return found, cold, folder
 
 
 def stand_in_params(found):
@@ -286,10 +257,8 @@ def main(argv=None):
     started = time.time()
     try:
         check_inputs(setup, args.bench, ratio)
-        # the model bench always measures, so that its rows show every change to a block
-        found, cold, source = measured(setup, folder, vdd, ratio, args.workers, reuse=args.bench == "loop")
-        if source != folder:
-            print(f"{args.bench}: blocks and cold start from {source}", file=sys.stderr)
+        found = blocks(setup, folder, vdd, ratio, args.workers)
+        cold = behaviour.cold_start(stand_in_setup(setup, found), folder / "cold", ratio, vdd)[0]
         model_setup = stand_in_setup(setup, found)
         if args.bench == "model":
             figures = model_figures(found, cold, ratio, folder, setup, args)
@@ -297,7 +266,6 @@ def main(argv=None):
         else:
             model_setup.max_step = BEHAVIOURAL_STEP
             figures, record = loop_figures(setup, model_setup, found, cold, folder, vdd)
-            record["blocks_from"] = str(source)
     except (deck.SimulationError, measure.MeasureError, ValueError, RuntimeError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

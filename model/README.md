@@ -34,7 +34,7 @@ The tap edge is sharp (`dco_sharp` 40, an edge of about 1 % of a cycle), because
 | Block | Runs | Fitted |
 |---|---|---|
 | bias | operating point | initial conditions of the oscillator and transistor decks |
-| oscillator | bias, bdco and clkbuf as transistors, ck loaded with 2 fF for the divider's and gate's clock inputs, lines held through 100 Ω, 4 ns to settle and 7 ns measured, at the transistor loop's cap (3 ps, 2 ps at the fast corner) | the curve and each band's three frequencies |
+| oscillator | bias, bdco and clkbuf as transistors, ck loaded with 2 fF for the divider's and gate's clock inputs, lines held through 100 Ω, 4 ns to settle and 7 ns measured, at the transistor loop's cap (3 ps, 2.5 ps at the fast corner) | the curve and each band's three frequencies |
 | pfd and tdc | one run of 20 set time errors at a 2.5 ns period, with the divider's output inverter driving fb | step positions of each sign and the lead flip |
 | div | a ck source at the ratio's rate, en raised once, the pfd as the load | ck to fb delay, first fb edge after en, division ratio |
 
@@ -58,7 +58,7 @@ The deck resets the logic, writes RATIO and CTRL (enable and relock) through the
 | k_fine_mhz, t_lsb_ps | the fine step at the lock point and the mean LSB |
 | cpu_min | CPU minutes of the bench's ngspice runs (the noise budget's runs apart) |
 
-`bench/model/pll.py model` exits non-zero when a run fails or stops short, a waveform or event file is missing or garbled, the oscillator does not settle or cannot reach the target, the tdc's codes do not fit a delay line, or the cold start does not lock within 12 µs. `model.json` in the run folder keeps the oscillator points, the step positions, the cold start's registers, and the CPU seconds, time points and load of every run. The bench also stores its block measurements and cold start in `build/store/blocks/` for the `loop` bench (`bench/loop/README.md`), and always makes its own runs.
+`bench/model/pll.py model` exits non-zero when a run fails or stops short, a waveform or event file is missing or garbled, the oscillator does not settle or cannot reach the target, the tdc's codes do not fit a delay line, or the cold start does not lock within 12 µs. `model.json` in the run folder keeps the oscillator points, the step positions, the cold start's registers, and the CPU seconds, time points and load of every run.
 
 ## Results
 
