@@ -245,13 +245,15 @@ def register_source(schedule, folder):
 LOGIC_OUT = (["c0", "c1", "c2"] + [f"m{i}" for i in range(7)] + [f"f{i}" for i in range(FINE_LINES)]
              + ["p0", "p1", "p2", "ben", "en", "oe", "qen"])
 LOGIC_IN = [f"t{i}" for i in range(TDC_LINES)] + ["lead", "q0", "q1"]
+DRIVER = ROOT / "bench" / "common" / "driver.sp"
 
 
 def logic_lines(setup, schedule, folder, behavioural):
     """paltick_logic in d_cosim with its register port driven from the schedule.
 
     In the behavioural loop the stand-ins talk to the logic in logic levels. On transistors the logic's
-    inputs pass through adc_bridge at half the supply and its lines through dac_bridge and 100 ohm.
+    inputs pass through adc_bridge at half the supply, and each of its lines leaves through a dac_bridge
+    that gives the line's complement to a logic_driver, which inverts it into the IP.
     """
     inputs = LOGIC_IN if behavioural else ["d" + name for name in LOGIC_IN]
     outputs = LOGIC_OUT if behavioural else ["l" + name for name in LOGIC_OUT]
@@ -274,8 +276,13 @@ def logic_lines(setup, schedule, folder, behavioural):
         # the bench holds ben high until bias_hold, so the bias stays at its operating point
         lines += ["abenhold [lben dhold] lbenheld logicor",
                   ".model logicor d_or rise_delay=1p fall_delay=1p input_load=0"]
-        lines += [f"aout{name} [l{name}{'held' if name == 'ben' else ''}] [x{name}] logicout" for name in LOGIC_OUT]
-        lines += [f"r{name} x{name} {name} {{100*rfactor}}" for name in LOGIC_OUT]
+
+        # the drivers sit on their own supply, so that vip carries only the IP's current
+        lines += [f".include {DRIVER}", supply("vdrive", "vdrive"),
+                  f".model logicinverse dac_bridge out_low={{vdd}} out_high=0 t_rise={LINE_EDGE:.3g}"
+                  f" t_fall={LINE_EDGE:.3g} input_load=0"]
+        lines += [f"aout{name} [l{name}{'held' if name == 'ben' else ''}] [x{name}] logicinverse" for name in LOGIC_OUT]
+        lines += [f"xdrive{name} vdrive 0 x{name} {name} logic_driver" for name in LOGIC_OUT]
     return lines
 
 
@@ -426,9 +433,11 @@ def run(deck, folder, timeout, name="run", wave=True):
     wall = time.monotonic() - started
     text = log.read_text(errors="replace")
     points = re.search(r"^Accepted timepoints = (\d+)", text, re.MULTILINE)
+    iterations = re.search(r"^Transient iterations = (\d+)", text, re.MULTILINE)
     (folder / f"{name}.cost.json").write_text(json.dumps({
         "cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": wall, "timepoints": int(points.group(1)) if points else None,
-        "load": load, "load_after": os.getloadavg()[0]}))
+        "iterations": int(iterations.group(1)) if iterations else None, "load": load,
+        "load_after": os.getloadavg()[0]}))
     if wall >= timeout:
         raise SimulationError(f"{path} ran past {timeout:.0f} s")
     if process.returncode != 0:

@@ -129,6 +129,7 @@ def test_decks_bridge_each_line_once(tmp_path):
     lines = transistors.splitlines()
     assert sum(line.startswith("aout") for line in lines) == len(deck.LOGIC_OUT)
     assert any(line.startswith("abenhold [lben dhold]") for line in lines)
+    assert "aoutben [lbenheld] [xben] logicinverse" in lines
     assert any(line.startswith("xpll vdd 0 ref ben en") for line in lines)
     behavioural = deck.loop_deck(deck.Setup(header=header, models=frozenset(deck.BLOCKS)), schedule,
                                  tmp_path / "b", 30e-9)
@@ -136,3 +137,24 @@ def test_decks_bridge_each_line_once(tmp_path):
     assert all(line in behavioural for line in deck.BEHAVIOURAL_TOP)
     with pytest.raises(ValueError):
         deck.loop_deck(deck.Setup(header=header, models=frozenset({"bdco"})), schedule, tmp_path / "m", 30e-9)
+
+
+def test_every_line_leaves_through_its_own_inverting_driver(tmp_path):
+    schedule = track.manual_schedule(band=13, word=698, gain=301, track_time=20e-9)
+    header = tmp_path / "header.spice"
+    header.write_text("")
+    lines = deck.loop_deck(deck.Setup(header=header), schedule, tmp_path, 30e-9).splitlines()
+    drivers = [line.split() for line in lines if line.startswith("xdrive")]
+    assert sorted(fields[4] for fields in drivers) == sorted(deck.LOGIC_OUT)
+    assert all(fields[1:4] == ["vdrive", "0", "x" + fields[4]] and fields[5] == "logic_driver" for fields in drivers)
+    bridges = {line.split()[2].strip("[]"): line.split()[3] for line in lines if line.startswith("aout")}
+    assert bridges == {"x" + name: "logicinverse" for name in deck.LOGIC_OUT}
+
+    # a low line puts the supply on the driver's input
+    model = next(line for line in lines if line.startswith(".model logicinverse"))
+    assert "dac_bridge out_low={vdd} out_high=0 " in model
+    assert f".include {deck.DRIVER}" in lines
+    assert any(line.startswith("vdrive vdrive 0 ") for line in lines)
+    assert not any(line.split()[0].lower().startswith("r") and len(line.split()) > 2
+                   and line.split()[2] in deck.LOGIC_OUT for line in lines if line.strip())
+    assert ".subckt logic_driver vdd vss in out" in deck.DRIVER.read_text()
