@@ -252,3 +252,67 @@ def test_cycle_errors_refuse_a_missing_divider_edge():
         measure.cycle_errors(ref, fb, 1e-9, 4, 4e-9)
     with pytest.raises(measure.MeasureError):
         measure.cycle_errors(ref, np.array([]), 1e-9, 4, 4e-9)
+
+
+# locked_rise.vcd: dref rises at 1 ns + k 4 ns for twelve cycles, and dlocked rises 10 ps after the eighth
+@pytest.fixture
+def rise():
+    signals = measure.read_vcd(CASES / "locked_rise.vcd", ["dref", "dlocked"])
+    times, levels = signals["dref"]
+    return times[levels == 1], signals["dlocked"]
+
+
+def test_locked_cycle_known_answer(rise):
+    ref, locked = rise
+    assert measure.locked_cycle(ref, locked, FIRST, PERIOD) == 7
+    assert measure.locked_cycle(ref, locked, FIRST + 3 * PERIOD, PERIOD) == 4
+
+
+def test_locked_cycle_takes_the_edge_before_the_rise():
+    ref = FIRST + PERIOD * np.arange(12)
+    for cycle in (0, 5, 11):
+        for delay in (1e-12, 0.5 * PERIOD, PERIOD - 1e-12):
+            locked = (np.array([0.0, ref[cycle] + delay]), np.array([0, 1]))
+            assert measure.locked_cycle(ref, locked, FIRST, PERIOD) == cycle
+
+
+def test_locked_cycle_refuses_a_loop_that_never_locks(rise):
+    ref, _ = rise
+    with pytest.raises(measure.MeasureError, match="did not rise"):
+        measure.locked_cycle(ref, (np.array([0.0, 1e-10]), np.array([-1, 0])), FIRST, PERIOD)
+
+
+def test_locked_cycle_refuses_a_rise_before_tracking(rise):
+    ref, locked = rise
+    with pytest.raises(measure.MeasureError, match="before the first tracking edge"):
+        measure.locked_cycle(ref, locked, FIRST + 9 * PERIOD, PERIOD)
+
+
+def test_locked_cycle_refuses_a_lock_that_falls_again(rise):
+    ref, (times, levels) = rise
+    fallen = (np.append(times, times[-1] + PERIOD), np.append(levels, 0))
+    with pytest.raises(measure.MeasureError, match="fell again"):
+        measure.locked_cycle(ref, fallen, FIRST, PERIOD)
+    again = (np.append(fallen[0], fallen[0][-1] + PERIOD), np.append(fallen[1], 1))
+    with pytest.raises(measure.MeasureError, match="fell again"):
+        measure.locked_cycle(ref, again, FIRST, PERIOD)
+
+
+def test_locked_cycle_refuses_missing_input(rise):
+    ref, locked = rise
+    with pytest.raises(measure.MeasureError):
+        measure.locked_cycle(ref, (np.array([]), np.array([])), FIRST, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.locked_cycle(np.array([]), locked, FIRST, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.locked_cycle(ref, (locked[0][::-1], locked[1][::-1]), FIRST, PERIOD)
+
+
+def test_rise_time_known_answer():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9])
+    value = np.array([0.0, 0.0, 0.0, 1.0, 1.0, 1.0])
+    assert measure.rise_time(time, value, 1.0, 0.5e-9) == pytest.approx(0.8e-9)
+    with pytest.raises(measure.MeasureError, match="no rise"):
+        measure.rise_time(time, value, 1.0, 3.5e-9)
+    with pytest.raises(measure.MeasureError, match="90 %"):
+        measure.rise_time(time, np.minimum(value, 0.5), 1.0, 0.0)

@@ -90,6 +90,45 @@ def drift(errors, last=10):
     return float(abs(np.polyfit(np.arange(last), tail, 1)[0]))
 
 
+def locked_cycle(ref_edges, locked, first, period):
+    """Reference cycle, counted from the first tracking edge as 0, whose edge raised `locked`.
+
+    locked is (times, levels) from read_vcd. It must rise once after the first tracking edge and stay high.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    tracking = ref_edges[ref_edges >= first - period / 4]
+    times, levels = (np.asarray(part) for part in locked)
+    if not len(tracking):
+        raise MeasureError(f"no reference edge from {first:.6g} s")
+    if not len(times) or np.any(np.diff(times) < 0):
+        raise MeasureError("locked has no changes in time order")
+    before = np.concatenate(([-1], levels[:-1]))
+    rises = times[(levels == 1) & (before != 1)]
+    if np.any(rises < tracking[0]):
+        raise MeasureError(f"locked rose at {rises[0]:.6g} s, before the first tracking edge at {tracking[0]:.6g} s")
+    if not len(rises):
+        raise MeasureError(f"locked did not rise in the {len(tracking)} reference cycles from the first tracking edge")
+    fallen = times[(times > rises[0]) & (levels != 1)]
+    if len(fallen):
+        raise MeasureError(f"locked rose at {rises[0]:.6g} s and fell again at {fallen[0]:.6g} s")
+    return int(np.searchsorted(tracking, rises[0], side="right")) - 1
+
+
+def rise_time(time, value, supply, after):
+    """10 to 90 % time of the first rise of value after time `after`."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    low = rising_edges(time, value, 0.1 * supply)
+    low = low[low >= after]
+    if not len(low):
+        raise MeasureError(f"no rise through 10 % of the supply after {after:.6g} s")
+    high = rising_edges(time, value, 0.9 * supply)
+    high = high[high > low[0]]
+    if not len(high):
+        raise MeasureError(f"no rise through 90 % of the supply after {low[0]:.6g} s")
+    return float(high[0] - low[0])
+
+
 def step_error(model, transistors, step, cycles=12):
     """rms difference of two time-error sequences over their first cycles, as a share of the step."""
     model = np.asarray(model, dtype=float)

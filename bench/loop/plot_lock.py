@@ -33,6 +33,9 @@ def main(argv=None):
     top.plot(cycles, model, "x--", markersize=3, linewidth=0.8, label="behavioural model")
     top.axhline(0, color="grey", linewidth=0.6)
     top.axvspan(len(errors) - 10.5, len(errors) - 0.5, color="grey", alpha=0.15, linewidth=0)
+    locked = record.get("figures", {}).get("locked_cycle")
+    if locked is not None:
+        top.axvline(locked, color="grey", linewidth=0.8, linestyle=":", label="locked rises")
     top.set_ylabel("fb − ref (ps)")
     top.legend(fontsize=8)
     top.set_title(args.title, fontsize=10)

@@ -51,7 +51,7 @@ def arguments(argv):
     parser.add_argument("--folder", type=Path, help="run folder outside signoff")
     parser.add_argument("--cosim", type=Path, default=ROOT / "build" / "cosim" / "paltick_logic.so")
     parser.add_argument("--max-step", type=float, help="time step cap of the transistor runs (3 ps, 2.5 ps at ff)")
-    parser.add_argument("--workers", type=int, choices=(1, 2), default=2,
+    parser.add_argument("--workers", type=int, choices=(1, 2), default=int(os.environ.get("PALTICK_WORKERS", 2)),
                         help="ngspice runs at once (the tdc and divider beside the oscillator runs)")
     parser.add_argument("--no-jitter", action="store_true", help="leave out the noise budget")
     return parser.parse_args(argv)
@@ -211,7 +211,10 @@ def loop_figures(setup, model_setup, found, cold, folder, vdd):
 
     # transistors
     runner = transistor_runner(setup, found["bias"], vdd, track.TIMEOUT)
-    track_time, last_fast, fb_period = track.place(runner, folder / "place", band, word, gain, vdd)
+    track_time, last_fast, fb_period, placed = track.place(runner, folder / "place", band, word, gain, vdd,
+                                                           ("v(ref)", "v(fb)", "v(en)"))
+    before_en = track.manual_schedule(band, word, gain, cycles=0).edges[track.EN_EDGE - 1]
+    en_rise = measure.rise_time(placed["wave"]["time"], placed["wave"]["v(en)"], vdd, before_en)
     vectors = ("v(ref)", "v(fb)", "i(vip)", "v(xpll.ck)")
     run, schedule, edges, errors = track.run_tracking(runner, folder / "track", band, word, gain, track_time,
                                                       last_fast, vectors)
@@ -220,22 +223,31 @@ def loop_figures(setup, model_setup, found, cold, folder, vdd):
     following = schedule.edges[track.TRACK_EDGE + track.CYCLES]
     ck = measure.rising_edges(wave["time"], wave["v(xpll.ck)"], vdd / 2)
     (_, spur), (tone_offset, tone) = measure.tones(ck[ck < following], deck.REF_PERIOD, TONE_CYCLES)
+    lines = measure.read_vcds(sorted((folder / "track").glob("logic*.vcd")),
+                              ["dlocked"] + [f"lf{i}" for i in range(deck.FINE_LINES)])
+    locked = measure.locked_cycle(run["ref"], lines["dlocked"], track_time, deck.REF_PERIOD)
+    fine = sum(measure.level_at(lines[f"lf{i}"], edges + 0.5e-9) for i in range(deck.FINE_LINES))
 
     # the same start and phase step on the behavioural loop
     model_runner = behavioural_runner(model_setup, vdd, track.TIMEOUT)
-    model_track, model_last, _ = track.place(model_runner, folder / "model_place", band, word, gain, vdd)
+    model_track, model_last, _, _ = track.place(model_runner, folder / "model_place", band, word, gain, vdd)
     model_track += track.TARGET_LAG - errors[0]
-    _, _, _, model_errors = track.run_tracking(model_runner, folder / "model_track", band, word, gain, model_track,
-                                               model_last, ("v(ref)", "v(fb)"))
+    model_run, _, _, model_errors = track.run_tracking(model_runner, folder / "model_track", band, word, gain,
+                                                       model_track, model_last, ("v(ref)", "v(fb)"))
     figures = {**result, "drift_ps": measure.drift(errors) * 1e12,
                "step_error_pct": 100 * measure.step_error(model_errors, errors, errors[0]),
-               "spur_dbc": spur, "tone_dbc": tone, "tone_mhz": tone_offset / 1e6}
-    lines = measure.read_vcds(sorted((folder / "track").glob("logic*.vcd")), [f"lf{i}" for i in range(deck.FINE_LINES)])
-    fine = sum(measure.level_at(lines[f"lf{i}"], edges + 0.5e-9) for i in range(deck.FINE_LINES))
+               "spur_dbc": spur, "tone_dbc": tone, "tone_mhz": tone_offset / 1e6, "locked_cycle": locked}
+
+    # the model's lock is kept for comparison only, so a model that does not lock leaves its reason
+    try:
+        model_lines = measure.read_vcds(sorted((folder / "model_track").glob("logic*.vcd")), ["dlocked"])
+        model_locked = measure.locked_cycle(model_run["ref"], model_lines["dlocked"], model_track, deck.REF_PERIOD)
+    except measure.MeasureError as error:
+        model_locked = str(error)
     record = {"edges": list(edges), "errors": list(errors), "model_errors": list(model_errors),
               "fine": [int(code) for code in fine], "word": word / 16, "track_time": track_time,
               "last_fast": last_fast, "model_track_time": model_track, "model_last_fast": model_last,
-              "fb_period": fb_period}
+              "fb_period": fb_period, "model_locked_cycle": model_locked, "en_rise": en_rise}
     return figures, record
 
 
@@ -286,7 +298,7 @@ def main(argv=None):
         if not math.isfinite(value):
             print(f"{args.bench}: figure {name} is not finite", file=sys.stderr)
             return 1
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     return 0
 
 

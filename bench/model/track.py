@@ -9,7 +9,7 @@ from model import deck
 CTRL_EDGE = 4
 EN_EDGE = CTRL_EDGE + 19
 TRACK_EDGE = CTRL_EDGE + 26
-CYCLES = 40
+CYCLES = 56
 FAST_PERIOD = 0.2e-9
 FIRST = 0.5e-9
 TARGET_LAG = 110e-12
@@ -102,7 +102,7 @@ def buffer_delay(run, schedule, stop, folder):
     return delay
 
 
-def place(run_deck, folder, band, word, gain, vdd):
+def place(run_deck, folder, band, word, gain, vdd, vectors=("v(ref)", "v(fb)")):
     """Last fast edge and tracking edge that put the divider edge TARGET_LAG behind the tracking edge.
 
     The run is the tracking run itself up to 2.6 nominal periods past the last fast edge. The edges before
@@ -111,7 +111,7 @@ def place(run_deck, folder, band, word, gain, vdd):
     schedule = manual_schedule(band, word, gain, cycles=0)
     en = schedule.edges[EN_EDGE]
     stop = schedule.edges[TRACK_EDGE - 1] + 2.6 * deck.REF_PERIOD
-    run = run_deck(schedule, Path(folder), stop, vectors=("v(ref)", "v(fb)"), name="place")
+    run = run_deck(schedule, Path(folder), stop, vectors=vectors, name="place")
     fb = np.asarray(run["fb"])
     delay = buffer_delay(run, schedule, stop, folder)
     last = last_fast_edge(fb - delay, en, schedule.edges[TRACK_EDGE - 1])
@@ -119,12 +119,12 @@ def place(run_deck, folder, band, word, gain, vdd):
     after = fb[fb > last + delay]
     if len(after) < 2:
         raise measure.MeasureError(f"{folder}: {len(after)} divider edges after the fast edges, two needed")
-    return tracking_edge(fast, fb, delay), last, float(after[1] - after[0])
+    return tracking_edge(fast, fb, delay), last, float(after[1] - after[0]), run
 
 
-def run_tracking(run_deck, folder, band, word, gain, track_time, last_fast, vectors):
-    schedule = manual_schedule(band, word, gain, track_time=track_time, last_fast=last_fast)
-    stop = schedule.edges[TRACK_EDGE + CYCLES] + 0.3e-9
+def run_tracking(run_deck, folder, band, word, gain, track_time, last_fast, vectors, cycles=CYCLES):
+    schedule = manual_schedule(band, word, gain, track_time=track_time, last_fast=last_fast, cycles=cycles)
+    stop = schedule.edges[TRACK_EDGE + cycles] + 0.3e-9
     run = run_deck(schedule, Path(folder), stop, vectors=vectors, name="track")
-    edges, errors = measure.cycle_errors(run["ref"], run["fb"], track_time, CYCLES, deck.REF_PERIOD)
+    edges, errors = measure.cycle_errors(run["ref"], run["fb"], track_time, cycles, deck.REF_PERIOD)
     return run, schedule, edges, errors

@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench closes the Paltick loop at N = 12 (3.0 GHz) with every analog block as transistors and the logic (`paltick_logic`, `build/cosim/paltick_logic.so`) co-simulated through d_cosim. It is the `loop` mode of `bench/model/pll.py`, the script of the `model` bench: it makes the same block runs and the same behavioural cold start, and goes on from the calibration that the cold start ends with (band, whole fine word, loop-gain scale) to the transistor deck. The deck starts from that state through the logic's manual mode, with the divider edge 100 to 120 ps behind the reference at the first tracking edge, and tracks for 40 reference cycles. The behavioural loop then takes the same start and the same phase step, and the two time-error sequences are compared.
+The loop bench closes the Paltick loop at N = 12 (3.0 GHz) with every analog block as transistors and the logic (`paltick_logic`, `build/cosim/paltick_logic.so`) co-simulated through d_cosim. It is the `loop` mode of `bench/model/pll.py`, the script of the `model` bench: it makes the same block runs and the same behavioural cold start in every run, and goes on from the calibration that the cold start ends with (band, whole fine word, loop-gain scale) to the transistor deck. The deck starts from that state through the logic's manual mode, with the divider edge 100 to 120 ps behind the reference at the first tracking edge, and tracks for CYCLES_N reference cycles, past the rise of the logic's `locked`. The behavioural loop then takes the same start and the same phase step, and the two time-error sequences are compared.
 
 ## Running
 
@@ -10,18 +10,7 @@ The loop bench closes the Paltick loop at N = 12 (3.0 GHz) with every analog blo
 | outside signoff | `python3 bench/model/pll.py loop --corner tt_0p70v_25c [--folder DIR]` |
 | lock plot | `python3 bench/loop/plot_lock.py DIR --out doc/plots/lock_tt.png` |
 
-Outside signoff the header comes from `bench/common/corner.py` and the blocks from `spice/`, and the run folder defaults to `runs/local/loop/CORNER_n12`. Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`, and drops the `.include` lines of `spice/bdco.sp` and `spice/paltick.sp`. Its entry in `signoff/paltick.toml` lists all eight leaves in `cell`, because the netlist holds only the listed cells. `make` must have built the logic (`cosim`) and the Verilog-A oscillator (`model`). At most two ngspice runs go at once (`--workers 1` for one).
-
-## Stored block measurements
-
-The bench takes its block measurements and cold start from a `model` run of the same inputs when one has stored them. Both modes of `bench/model/pll.py` write `build/store/blocks/KEY.json` once the cold start has locked, and only the loop mode reads it, so the `model` bench measures at every run. Under signoff a loop run finds the record of the `model` run at N = 12 and the same corner, when that run has stored it before the loop run starts. KEY is a sha256 over these inputs:
-
-- the header and the netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) with their comment lines left out, and the files they include
-- every `spice/*.sp`, `model/dco.va`, the files in `model/blocks/`, and the Python files under `bench/model`, `bench/common`, `bench/loop` and `model`
-- the logic library and `dco.osdi` as built, and `$SPICE_USERINIT_DIR/.spiceinit`
-- N, the supply, the time step cap and the output of `ngspice -v`
-
-The comment lines are left out because signoff starts both files with one that names the bench and the point. The number of workers is not part of the key, since each ngspice run gives the same result whichever run goes beside it. When any input differs, or the record cannot be parsed, lacks a field or holds steps that make no quantiser, the loop makes the runs itself and stores its own record. `loop.json` names the run that measured the blocks in `blocks_from`, and `cpu_min` then counts only the loop's own runs. Deleting `build/store` makes the next loop run measure.
+Outside signoff the header comes from `bench/common/corner.py` and the blocks from `spice/`, and the run folder defaults to `runs/local/loop/CORNER_n12`. Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`, and drops the `.include` lines of `spice/bdco.sp` and `spice/paltick.sp`. Its entry in `signoff/paltick.toml` lists all eight leaves in `cell`, because the netlist holds only the listed cells. `make` must have built the logic (`cosim`) and the Verilog-A oscillator (`model`). At most two ngspice runs go at once (`--workers 1` for one), the tdc and divider runs beside the oscillator runs. The bench reads no result of another bench and keeps nothing between runs, so `cpu_min` is its whole cost.
 
 ## Sequence
 
@@ -30,7 +19,7 @@ The comment lines are left out because signoff starts both files with one that n
 | Blocks | as the `model` bench (`model/README.md`) | bias operating point, oscillator curve, TDC step positions, divider delay |
 | Cold start | behavioural loop, 4 ps cap | RATIO and CTRL written, run to lock; BAND_NOW, WORD_NOW and GAIN_NOW read back |
 | Placement | transistor deck to 2.6 periods past the last fast edge | the first tracking edge is put 110 ps before a divider edge that finds the PFD idle |
-| Tracking | transistor deck, 40 cycles | time errors, power, tones |
+| Tracking | transistor deck, CYCLES_N cycles | time errors, power, tones, the cycle at which `locked` rises |
 | Model step | behavioural deck, 1 ps cap, placement and tracking | the same start error, the model's time errors |
 
 Both tracking decks run the logic's manual start. Two reference edges with rst_n low reset the logic, and from the fifth edge the port writes CTRL (enable, relock and manual), BAND, WORD and GAIN. ben rises three edges after the CTRL write, en nineteen after it with BAND and WORD on the lines, and the filter tracks from the twenty-seventh edge on the comparison of the twenty-sixth, which is the first tracking edge. Until then the logic only counts and the filter holds its preset, so the reference edges before the first tracking edge come 0.2 ns apart, and the cycle into that edge is stretched so that it holds one divider edge. The ring therefore runs for about 5 ns before tracking, which settles vreg (0.3 to 0.8 ns).
@@ -41,24 +30,27 @@ The bench holds ben high from the start with the bias nodes at their operating p
 
 The time step of every transistor run is capped at 3 ps, and at 2.5 ps at the fast corner, the oscillator runs included, because the oscillator's simulated frequency depends on the cap (0.39 of a fine code between 2 and 4 ps) and the preset is found on the same cap. At the fast corner the loop deck stopped on "timestep too small" at 4 ps at the start and at 3 ps in the first tracking cycles, with no node named. With the present blocks a 3 ps cap stops 0.12 ns into the placement run, also with `gmin=1e-15`, and 10.5 ns in with gear integration. A 3 ps cap costs about 5 % more Newton iterations a nanosecond than 4 ps (3.4 against 4.3 an accepted point), and 2 ps about 50 % more. At the fast corner the tracking run takes 68,397 points at 2.5 ps against 85,137 at 2 ps.
 
-The reference is a PWL source with 20 ps edges behind 100 Ω and two kit inverters on a supply of their own. The logic's lines leave d_cosim through dac_bridge (20 ps edges) and 100 Ω, one bridge a line, and its inputs enter through adc_bridge at half the supply. The output gate drives 20 fF.
+The reference is a PWL source with 20 ps edges behind 100 Ω and two kit inverters on a supply of their own. Every line from the logic into the IP (c0 to c2, m0 to m6, f0 to f62, p0 to p2, ben, en, oe and qen) is driven by its own `logic_driver` of `bench/common/driver.sp`, the output stage of the flow's port buffer, which inverts. A dac_bridge with 20 ps edges gives each driver the complement of its line, and the 80 drivers sit on a supply source of their own (`vdrive`), so `power_mw` is the IP's alone. Lines that hold still for the whole run are driven the same way. The logic's inputs enter through adc_bridge at half the supply, one bridge a line, and the output gate drives 20 fF.
+
+The drivers add 160 devices to the 871 of the deck. Into the 276 fF of btro's en pin a driver gives EN_EDGE_TEXT
 
 ## Figures
 
 | Figure | Definition |
 |---|---|
 | start_error_ps | fb crossing minus ref crossing of half the supply at the PFD inputs, at the first tracking edge (a lagging fb is positive) |
-| settled_error_ps | largest absolute time error over the last ten of the 40 cycles |
+| settled_error_ps | largest absolute time error over the last ten of the CYCLES_N cycles |
 | drift_ps | size of the slope of a least-squares line through the time errors of the last ten cycles, ps a cycle |
 | power_mw | mean power from the IP supply over the last ten cycles, reference buffer excluded |
 | step_error_pct | rms difference of the behavioural and the transistor time errors over the first 12 cycles, as a share of the transistor's start error, which the behavioural run is placed to match |
 | spur_dbc | sideband at the reference offset of the phase of ck over the last 16 cycles |
 | tone_dbc, tone_mhz | the largest other sideband over the same cycles and its offset |
+| locked_cycle | the reference cycle whose edge raised the logic's `locked` in the tracking run, counted from the first tracking edge as 0 |
 | band, fine_word, gain | the calibration that the cold start ended with, with which the deck starts |
 
 The phase of ck is the time of each rising edge less a least-squares line through them, so a steady frequency error is not a tone. A window of 16 cycles puts the reference offset and every tone of the modulator (multiples of f_ref/16, 15.6 MHz) on bins. The limit cycle near f_ref/6 falls between bins and can read up to about 4 dB low, and a loop still settling in the window shows as a tone at the first bin. Over 24 cycles at typical the first bin read −32 dBc, from the last of the settling, against −48 dBc over 16.
 
-The bench exits non-zero when ngspice fails or stops short, when a waveform or event file is missing or garbled, when an edge it needs is missing, when the oscillator runs do not settle or do not bracket the target, or when the cold start does not lock. `loop.json` in the run folder keeps the per-cycle errors of both loops, the fine codes, the block figures and the CPU seconds, time points and load of every run.
+The bench exits non-zero when ngspice fails or stops short, when a waveform or event file is missing or garbled, when an edge it needs is missing, when the oscillator runs do not settle or do not bracket the target, when the cold start does not lock, or when `locked` has not risen by the end of the tracking run or falls again after rising. It then prints no figure. `loop.json` in the run folder keeps the per-cycle errors of both loops, the fine codes, the block figures and the CPU seconds, time points, Newton iterations and load of every run.
 
 ## Results
 
