@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench closes the Paltick loop at N = 12 (3.0 GHz) with every analog block as transistors and the logic (`paltick_logic`, `build/cosim/paltick_logic.so`) co-simulated through d_cosim. It is the `loop` mode of `bench/model/pll.py`, the script of the `model` bench: it makes the same block runs and the same behavioural cold start in every run, and goes on from the calibration that the cold start ends with (band, whole fine word, loop-gain scale) to the transistor deck. The deck starts from that state through the logic's manual mode, with the divider edge 100 to 120 ps behind the reference at the first tracking edge, and tracks for CYCLES_N reference cycles, past the rise of the logic's `locked`. The behavioural loop then takes the same start and the same phase step, and the two time-error sequences are compared.
+The loop bench closes the Paltick loop at N = 12 (3.0 GHz) with every analog block as transistors and the logic (`paltick_logic`, `build/cosim/paltick_logic.so`) co-simulated through d_cosim. It is the `loop` mode of `bench/model/pll.py`, the script of the `model` bench: it makes the same block runs and the same behavioural cold start in every run, and goes on from the calibration that the cold start ends with (band, whole fine word, loop-gain scale) to the transistor deck. The deck starts from that state through the logic's manual mode, with the divider edge 100 to 120 ps behind the reference at the first tracking edge, and tracks for 56 reference cycles, past the rise of the logic's `locked`. The behavioural loop then takes the same start and the same phase step, and the two time-error sequences are compared.
 
 ## Running
 
@@ -10,7 +10,7 @@ The loop bench closes the Paltick loop at N = 12 (3.0 GHz) with every analog blo
 | outside signoff | `python3 bench/model/pll.py loop --corner tt_0p70v_25c [--folder DIR]` |
 | lock plot | `python3 bench/loop/plot_lock.py DIR --out doc/plots/lock_tt.png` |
 
-Outside signoff the header comes from `bench/common/corner.py` and the blocks from `spice/`, and the run folder defaults to `runs/local/loop/CORNER_n12`. Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`, and drops the `.include` lines of `spice/bdco.sp` and `spice/paltick.sp`. Its entry in `signoff/paltick.toml` lists all eight leaves in `cell`, because the netlist holds only the listed cells. `make` must have built the logic (`cosim`) and the Verilog-A oscillator (`model`). At most two ngspice runs go at once (`--workers 1` for one), the tdc and divider runs beside the oscillator runs. The bench reads no result of another bench and keeps nothing between runs, so `cpu_min` is its whole cost.
+Outside signoff the header comes from `bench/common/corner.py` and the blocks from `spice/`, and the run folder defaults to `runs/local/loop/CORNER_n12`. Under signoff the bench reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `$SIGNOFF_DIR`, and drops the `.include` lines of `spice/bdco.sp` and `spice/paltick.sp`. Its entry in `signoff/paltick.toml` lists all eight leaves in `cell`, because the netlist holds only the listed cells. `make` must have built the logic (`cosim`) and the Verilog-A oscillator (`model`). At most two ngspice runs go at once, the tdc and divider runs beside the oscillator runs. `--workers 1` gives one at a time, and so does `PALTICK_WORKERS=1` in the environment, which also reaches the script under signoff. The bench reads no result of another bench and keeps nothing between runs, so `cpu_min` is its whole cost.
 
 ## Sequence
 
@@ -19,7 +19,7 @@ Outside signoff the header comes from `bench/common/corner.py` and the blocks fr
 | Blocks | as the `model` bench (`model/README.md`) | bias operating point, oscillator curve, TDC step positions, divider delay |
 | Cold start | behavioural loop, 4 ps cap | RATIO and CTRL written, run to lock; BAND_NOW, WORD_NOW and GAIN_NOW read back |
 | Placement | transistor deck to 2.6 periods past the last fast edge | the first tracking edge is put 110 ps before a divider edge that finds the PFD idle |
-| Tracking | transistor deck, CYCLES_N cycles | time errors, power, tones, the cycle at which `locked` rises |
+| Tracking | transistor deck, 56 cycles | time errors, power, tones, the cycle at which `locked` rises |
 | Model step | behavioural deck, 1 ps cap, placement and tracking | the same start error, the model's time errors |
 
 Both tracking decks run the logic's manual start. Two reference edges with rst_n low reset the logic, and from the fifth edge the port writes CTRL (enable, relock and manual), BAND, WORD and GAIN. ben rises three edges after the CTRL write, en nineteen after it with BAND and WORD on the lines, and the filter tracks from the twenty-seventh edge on the comparison of the twenty-sixth, which is the first tracking edge. Until then the logic only counts and the filter holds its preset, so the reference edges before the first tracking edge come 0.2 ns apart, and the cycle into that edge is stretched so that it holds one divider edge. The ring therefore runs for about 5 ns before tracking, which settles vreg (0.3 to 0.8 ns).
@@ -39,7 +39,7 @@ The drivers add 160 devices to the 871 of the deck. Into the 276 fF of btro's en
 | Figure | Definition |
 |---|---|
 | start_error_ps | fb crossing minus ref crossing of half the supply at the PFD inputs, at the first tracking edge (a lagging fb is positive) |
-| settled_error_ps | largest absolute time error over the last ten of the CYCLES_N cycles |
+| settled_error_ps | largest absolute time error over the last ten of the 56 cycles |
 | drift_ps | size of the slope of a least-squares line through the time errors of the last ten cycles, ps a cycle |
 | power_mw | mean power from the IP supply over the last ten cycles, reference buffer excluded |
 | step_error_pct | rms difference of the behavioural and the transistor time errors over the first 12 cycles, as a share of the transistor's start error, which the behavioural run is placed to match |
