@@ -51,10 +51,13 @@ def arguments(argv):
     parser.add_argument("--folder", type=Path, help="run folder outside signoff")
     parser.add_argument("--cosim", type=Path, default=ROOT / "build" / "cosim" / "paltick_logic.so")
     parser.add_argument("--max-step", type=float, help="time step cap of the transistor runs (3 ps, 2.5 ps at ff)")
-    parser.add_argument("--workers", type=int, choices=(1, 2), default=int(os.environ.get("PALTICK_WORKERS", 2)),
+    parser.add_argument("--workers", type=int, choices=(1, 2), default=os.environ.get("PALTICK_WORKERS", "2"),
                         help="ngspice runs at once (the tdc and divider beside the oscillator runs)")
     parser.add_argument("--no-jitter", action="store_true", help="leave out the noise budget")
-    return parser.parse_args(argv)
+    args = parser.parse_args(argv)
+    if args.workers not in (1, 2):
+        parser.error(f"workers {args.workers} from PALTICK_WORKERS, 1 or 2 allowed")
+    return args
 
 
 def environment(args):
@@ -288,6 +291,13 @@ def main(argv=None):
                    "divider": found["divider"], "bias": found["bias"],
                    "cost": cost_table(folder), "wall_s": time.time() - started})
     (folder / f"{args.bench}.json").write_text(json.dumps(record, indent=1, default=jsonable))
+
+    # every ngspice run of this bench goes to the log, which signoff keeps
+    for name, row in record["cost"].items():
+        print(f"{args.bench}: ran {name.removesuffix('.cost.json')} in this run, {row['cpu_s']:.1f} CPU s, "
+              f"{row['timepoints']} points, {row['iterations']} iterations, load {row['load']:.1f}", file=sys.stderr)
+    if "en_rise" in record:
+        print(f"{args.bench}: en rises from 10 to 90 % in {record['en_rise'] * 1e12:.0f} ps", file=sys.stderr)
     print(f"band = {cold['band']}")
     print(f"fine_word = {cold['word']:.4f}")
     print(f"gain = {cold['gain']}")
