@@ -32,7 +32,7 @@ The time step of every transistor run is capped at 3 ps, and at 2.5 ps at the fa
 
 The reference is a PWL source with 20 ps edges behind 100 Ω and two kit inverters on a supply of their own. Every line from the logic into the IP (c0 to c2, m0 to m6, f0 to f62, p0 to p2, ben, en, oe and qen) is driven by its own `logic_driver` of `bench/common/driver.sp`, the output stage of the flow's port buffer, which inverts. A dac_bridge with 20 ps edges gives each driver the complement of its line, and the 80 drivers sit on a supply source of their own (`vdrive`), so `power_mw` is the IP's alone. Lines that hold still for the whole run are driven the same way. The logic's inputs enter through adc_bridge at half the supply, one bridge a line, and the output gate drives 20 fF.
 
-The drivers add 160 devices to the 871 of the deck. Into the 276 fF of btro's en pin a driver gives EN_EDGE_TEXT
+The drivers add 160 devices to the 871 of the deck. The en line is driven like the others, so its edge follows from the load on the en pin, and the bench reports it rather than assuming it: the log gives the 10 to 90 % rise of en in the placement run, and `loop.json` keeps it as `en_rise`. With btro's enable device on the pin, as in the run below, en rose in 1.24 ns at typical and crossed half the supply 0.29 ns after the reference edge that raised it.
 
 ## Figures
 
@@ -54,6 +54,23 @@ The bench exits non-zero when ngspice fails or stops short, when a waveform or e
 
 ## Results
 
+Schematic, on 2026-12-21 (UTC), `PALTICK_WORKERS=1 signoff sim signoff/paltick.toml loop --corner tt_0p70v_25c`, 56 tracking cycles, with the bench's own block runs and cold start (22:46 to 23:06):
+
+| Figure | tt_0p70v_25c |
+|---|---|
+| band, fine_word, gain | 12, 49.25, 243 |
+| k_fine_mhz, t_lsb_ps | 1.867, 7.455 |
+| start_error_ps | 110.1 |
+| settled_error_ps | 9.9 |
+| drift_ps | 0.36 |
+| power_mw | 5.29 |
+| step_error_pct | 1.4 |
+| spur_dbc | −79.2 |
+| tone_dbc (tone_mhz) | −44.3 (46.9) |
+| locked_cycle | 44 (43 in the behavioural loop) |
+
+The error crosses zero at cycle 16 and stays between −10.8 and −13.9 ps from cycle 22 to 45, with the fine code dithering between 49 and 50. It then eases to −6 to −10 ps over the last ten cycles, and the behavioural loop does the same (−6 to −10 ps), which is where `drift_ps` comes from. `locked` rose on the edge of cycle 44, so the run ends eleven cycles after it. The slow and fast corners have not been run with 56 cycles. The runs below tracked for 40 cycles.
+
 Schematic, final circuits and logic, on 2026-12-20 (UTC): at typical `python3 bench/model/pll.py loop --corner tt_0p70v_25c --workers 1` with its run folder outside the repository, at the slow and fast corners `signoff sim signoff/paltick.toml loop --corner CORNER`.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
@@ -71,6 +88,21 @@ Schematic, final circuits and logic, on 2026-12-20 (UTC): at typical `python3 be
 The error holds near −14 ps at typical over the last cycles with the fine code dithering between 49 and 50. The behavioural loop, started the same way with the same step, holds at −12 to −13 ps and follows the transistors within 2.5 ps over the first 12 cycles (`doc/plots/lock_tt.png`). The z-domain model with the typical corner's measured steps, fine step and calibrated gain holds at −13.0 ps over the last 16 of 40 cycles (`python3 model/zdomain.py --hold`), against −13.6 ps on transistors.
 
 ## Simulation cost
+
+The 56-cycle run at typical took 18.9 CPU minutes and 18.9 minutes wall, with the machine's one-minute load between 3.5 and 8.1.
+
+| Run | CPU s | points | Newton iterations | ms an iteration | load at start |
+|---|---|---|---|---|---|
+| bias operating point | 0.01 | | | | 3.5 |
+| oscillator runs, 4 | 48.5 | 3,675 each | 12,285 to 12,699 | 0.95 to 1.00 | 3.5 to 4.5 |
+| tdc run | 46.7 | 12,556 | 53,244 | 0.88 | 5.5 |
+| divider run | 6.1 | 3,901 | 11,049 | 0.55 | 6.0 |
+| behavioural cold start | 21.8 | 1,901,484 | 4,195,350 | 0.005 | 6.0 |
+| transistor placement | 59.3 | 6,008 | 20,308 | 2.92 | 6.5 |
+| transistor tracking | 946.6 | 79,123 | 300,134 | 3.15 | 6.1 |
+| behavioural placement and step | 2.2 | 253,039 | 527,530 | 0.004 | 5.9 |
+
+The tracking deck takes 44 % more Newton iterations for 56 cycles than for 40 (208,508 in the CI run below). Its cost an iteration was 3.15 ms here against 11 ms in that CI run at a similar load, so the cost of a run must be judged by its iterations and its ms an iteration together.
 
 CPU seconds are the ngspice child's user and system time, with the machine's one-minute load at the start of the run. The machine was shared. At typical the tracking deck ran at 9.9 ms an iteration, against about 5.1 ms in the CI run of the first loop (24.3 minutes for 288,413 iterations).
 
