@@ -4,6 +4,8 @@ The behavioural loop is Paltick with every analog block replaced by a stand-in o
 
 The `model` and `loop` benches (`bench/model/pll.py`) fit the stand-ins to their own block runs at the corner, run the behavioural loop from a cold start, and take the loop's figures from it and from the z-domain model in `zdomain.py`. The `loop` bench then compares the behavioural loop's phase-step response with the transistor loop's.
 
+Both benches write a line for each of their ngspice runs to stderr (CPU seconds, points, Newton iterations and the load at its start), which signoff keeps in the run's `command.log`. `PALTICK_WORKERS=1` in the environment holds either bench to one ngspice run at a time, under signoff as well as outside it.
+
 | File | Contents |
 |---|---|
 | `dco.va` | oscillator: a parabola through three frequencies of each band, phase integrated on an internal node, an optional supply lag, tap low at rest |
