@@ -270,6 +270,10 @@ def main(argv=None):
     args = arguments(argv)
     setup, folder, vdd, corner_name, ratio = environment(args)
     started = time.time()
+
+    # a reused folder keeps the cost records of an earlier run, which cpu_min must not count
+    for old in folder.rglob("*.cost.json"):
+        old.unlink()
     try:
         check_inputs(setup, args.bench, ratio)
         found = blocks(setup, folder, vdd, ratio, args.workers)
@@ -294,8 +298,10 @@ def main(argv=None):
 
     # every ngspice run of this bench goes to the log, which signoff keeps
     for name, row in record["cost"].items():
-        print(f"{args.bench}: ran {name.removesuffix('.cost.json')} in this run, {row['cpu_s']:.1f} CPU s, "
-              f"{row['timepoints']} points, {row['iterations']} iterations, load {row['load']:.1f}", file=sys.stderr)
+        steps = "operating point" if row["iterations"] is None else \
+            f"{row['timepoints']} points, {row['iterations']} iterations"
+        print(f"{args.bench}: ran {name.removesuffix('.cost.json')} in this run, {row['cpu_s']:.1f} CPU s, {steps}, "
+              f"load {row['load']:.1f}", file=sys.stderr)
     if "en_rise" in record:
         print(f"{args.bench}: en rises from 10 to 90 % in {record['en_rise'] * 1e12:.0f} ps", file=sys.stderr)
     print(f"band = {cold['band']}")

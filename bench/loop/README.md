@@ -89,7 +89,7 @@ The error holds near −14 ps at typical over the last cycles with the fine code
 
 ## Simulation cost
 
-The 56-cycle run at typical took 18.9 CPU minutes and 18.9 minutes wall, with the machine's one-minute load between 3.5 and 8.1.
+The 56-cycle run at typical took 18.9 CPU minutes and 18.9 minutes wall, with the machine's one-minute load between 3.5 and 8.1. A second run of the same command from 23:10 to 23:29 printed the same figures to the last digit and took 19.0 CPU minutes and 19.0 minutes wall at a load of 5.3 to 7.5, its tracking deck 945.5 s for the same 300,134 iterations.
 
 | Run | CPU s | points | Newton iterations | ms an iteration | load at start |
 |---|---|---|---|---|---|
