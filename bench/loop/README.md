@@ -85,11 +85,19 @@ Schematic, final circuits and logic, on 2026-12-20 (UTC): at typical `python3 be
 | tone_dbc (tone_mhz) | −45.5 (78.1) | −39.0 (31.3) | −39.7 (31.3) |
 | run | 19:14 to 19:59, `final_loop_tt` | 20:41 to 21:28, `signoff sim` | 22:30 to 23:33, the `signoff run` of `.ci/run` |
 
-The error holds near −14 ps at typical over the last cycles with the fine code dithering between 49 and 50. The behavioural loop, started the same way with the same step, holds at −12 to −13 ps and follows the transistors within 2.5 ps over the first 12 cycles (`doc/plots/lock_tt.png`). The z-domain model with the typical corner's measured steps, fine step and calibrated gain holds at −13.0 ps over the last 16 of 40 cycles (`python3 model/zdomain.py --hold`), against −13.6 ps on transistors.
+The error holds near −14 ps at typical over the last cycles with the fine code dithering between 49 and 50. The behavioural loop, started the same way with the same step, holds at −12 to −13 ps and follows the transistors within 2.5 ps over the first 12 cycles. The z-domain model with the typical corner's measured steps, fine step and calibrated gain holds at −13.0 ps over the last 16 of 40 cycles (`python3 model/zdomain.py --hold`), against −13.6 ps on transistors.
 
 ## Simulation cost
 
-The 56-cycle run at typical took 18.9 CPU minutes and 18.9 minutes wall, with the machine's one-minute load between 3.5 and 8.1. A second run of the same command from 23:10 to 23:29 printed the same figures to the last digit and took 19.0 CPU minutes and 19.0 minutes wall at a load of 5.3 to 7.5, its tracking deck 945.5 s for the same 300,134 iterations.
+The 56-cycle run at typical took 18.9 CPU minutes and 18.9 minutes wall, with the machine's one-minute load between 3.5 and 8.1. Two more runs of the same command printed the same figures to the last digit, with the same points and iterations in every ngspice run:
+
+| Run (UTC) | CPU min | wall min | load | tracking deck |
+|---|---|---|---|---|
+| 22:46 to 23:06 | 18.85 | 18.9 | 3.5 to 8.1 | 946.6 s, 3.15 ms an iteration |
+| 23:10 to 23:29 | 19.00 | 19.0 | 5.3 to 7.5 | 945.5 s, 3.15 ms an iteration |
+| 23:31 to 23:50 | 19.16 | 19.2 | 4.5 to 7.0 | 961.1 s, 3.20 ms an iteration |
+
+The last run is of the bench as it stands, and `doc/plots/lock_tt.png` comes from it (`python3 bench/loop/plot_lock.py`), with the rise of `locked` marked.
 
 | Run | CPU s | points | Newton iterations | ms an iteration | load at start |
 |---|---|---|---|---|---|
