@@ -22,7 +22,6 @@ import detector  # noqa: E402
 import divider  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
-import store  # noqa: E402
 import track  # noqa: E402
 import zdomain  # noqa: E402
 from model import deck  # noqa: E402
@@ -52,10 +51,13 @@ def arguments(argv):
     parser.add_argument("--folder", type=Path, help="run folder outside signoff")
     parser.add_argument("--cosim", type=Path, default=ROOT / "build" / "cosim" / "paltick_logic.so")
     parser.add_argument("--max-step", type=float, help="time step cap of the transistor runs (3 ps, 2.5 ps at ff)")
-    parser.add_argument("--workers", type=int, choices=(1, 2), default=2,
+    parser.add_argument("--workers", type=int, choices=(1, 2), default=os.environ.get("PALTICK_WORKERS", "2"),
                         help="ngspice runs at once (the tdc and divider beside the oscillator runs)")
     parser.add_argument("--no-jitter", action="store_true", help="leave out the noise budget")
-    return parser.parse_args(argv)
+    args = parser.parse_args(argv)
+    if args.workers not in (1, 2):
+        parser.error(f"workers {args.workers} from PALTICK_WORKERS, 1 or 2 allowed")
+    return args
 
 
 def environment(args):
@@ -123,34 +125,6 @@ def stand_in_setup(setup, found):
                       cosim=setup.cosim, osdi=setup.osdi, max_step=COLD_STEP)
 
 
-def usable(found):
-    try:
-        stand_in_params(found)
-        return quantiser(found).lsb > 0
-    except (KeyError, TypeError, ValueError, IndexError, ArithmeticError):
-        return False
-
-
-def measured(setup, folder, vdd, ratio, workers, reuse=False):
-    """Blocks, cold start and the folder of the run that made them.
-
-    With reuse, a stored record of exactly these inputs (store.key) stands in for the runs. Either way a
-    fresh measurement is stored for later runs.
-    """
-    digest, names = store.key(setup, ratio, vdd)
-    if reuse:
-        record = store.read(digest)
-        if record and usable(record[0]):
-            found, cold, source = record
-            return found, cold, Path(source)
-    found = blocks(setup, folder, vdd, ratio, workers)
-    cold = behaviour.cold_start(stand_in_setup(setup, found), folder / "cold", ratio, vdd)[0]
-    # a record that can't be written costs the next loop run its own block runs, never a result
-    try:
-        store.write(digest, names, found, cold, folder)
-    except OSError as error:
-        print(f"block record not stored: {error}", file=sys.stderr)
-    return found, cold, folder
 
 
 def stand_in_params(found):
@@ -240,7 +214,10 @@ def loop_figures(setup, model_setup, found, cold, folder, vdd):
 
     # transistors
     runner = transistor_runner(setup, found["bias"], vdd, track.TIMEOUT)
-    track_time, last_fast, fb_period = track.place(runner, folder / "place", band, word, gain, vdd)
+    track_time, last_fast, fb_period, placed = track.place(runner, folder / "place", band, word, gain, vdd,
+                                                           ("v(ref)", "v(fb)", "v(en)"))
+    before_en = track.manual_schedule(band, word, gain, cycles=0).edges[track.EN_EDGE - 1]
+    en_rise = measure.rise_time(placed["wave"]["time"], placed["wave"]["v(en)"], vdd, before_en)
     vectors = ("v(ref)", "v(fb)", "i(vip)", "v(xpll.ck)")
     run, schedule, edges, errors = track.run_tracking(runner, folder / "track", band, word, gain, track_time,
                                                       last_fast, vectors)
@@ -249,22 +226,31 @@ def loop_figures(setup, model_setup, found, cold, folder, vdd):
     following = schedule.edges[track.TRACK_EDGE + track.CYCLES]
     ck = measure.rising_edges(wave["time"], wave["v(xpll.ck)"], vdd / 2)
     (_, spur), (tone_offset, tone) = measure.tones(ck[ck < following], deck.REF_PERIOD, TONE_CYCLES)
+    lines = measure.read_vcds(sorted((folder / "track").glob("logic*.vcd")),
+                              ["dlocked"] + [f"lf{i}" for i in range(deck.FINE_LINES)])
+    locked = measure.locked_cycle(run["ref"], lines["dlocked"], track_time, deck.REF_PERIOD)
+    fine = sum(measure.level_at(lines[f"lf{i}"], edges + 0.5e-9) for i in range(deck.FINE_LINES))
 
     # the same start and phase step on the behavioural loop
     model_runner = behavioural_runner(model_setup, vdd, track.TIMEOUT)
-    model_track, model_last, _ = track.place(model_runner, folder / "model_place", band, word, gain, vdd)
+    model_track, model_last, _, _ = track.place(model_runner, folder / "model_place", band, word, gain, vdd)
     model_track += track.TARGET_LAG - errors[0]
-    _, _, _, model_errors = track.run_tracking(model_runner, folder / "model_track", band, word, gain, model_track,
-                                               model_last, ("v(ref)", "v(fb)"))
+    model_run, _, _, model_errors = track.run_tracking(model_runner, folder / "model_track", band, word, gain,
+                                                       model_track, model_last, ("v(ref)", "v(fb)"))
     figures = {**result, "drift_ps": measure.drift(errors) * 1e12,
                "step_error_pct": 100 * measure.step_error(model_errors, errors, errors[0]),
-               "spur_dbc": spur, "tone_dbc": tone, "tone_mhz": tone_offset / 1e6}
-    lines = measure.read_vcds(sorted((folder / "track").glob("logic*.vcd")), [f"lf{i}" for i in range(deck.FINE_LINES)])
-    fine = sum(measure.level_at(lines[f"lf{i}"], edges + 0.5e-9) for i in range(deck.FINE_LINES))
+               "spur_dbc": spur, "tone_dbc": tone, "tone_mhz": tone_offset / 1e6, "locked_cycle": locked}
+
+    # the model's lock is kept for comparison only, so a model that does not lock leaves its reason
+    try:
+        model_lines = measure.read_vcds(sorted((folder / "model_track").glob("logic*.vcd")), ["dlocked"])
+        model_locked = measure.locked_cycle(model_run["ref"], model_lines["dlocked"], model_track, deck.REF_PERIOD)
+    except measure.MeasureError as error:
+        model_locked = str(error)
     record = {"edges": list(edges), "errors": list(errors), "model_errors": list(model_errors),
               "fine": [int(code) for code in fine], "word": word / 16, "track_time": track_time,
               "last_fast": last_fast, "model_track_time": model_track, "model_last_fast": model_last,
-              "fb_period": fb_period}
+              "fb_period": fb_period, "model_locked_cycle": model_locked, "en_rise": en_rise}
     return figures, record
 
 
@@ -284,12 +270,14 @@ def main(argv=None):
     args = arguments(argv)
     setup, folder, vdd, corner_name, ratio = environment(args)
     started = time.time()
+
+    # a reused folder keeps the cost records of an earlier run, which cpu_min must not count
+    for old in folder.rglob("*.cost.json"):
+        old.unlink()
     try:
         check_inputs(setup, args.bench, ratio)
-        # the model bench always measures, so that its rows show every change to a block
-        found, cold, source = measured(setup, folder, vdd, ratio, args.workers, reuse=args.bench == "loop")
-        if source != folder:
-            print(f"{args.bench}: blocks and cold start from {source}", file=sys.stderr)
+        found = blocks(setup, folder, vdd, ratio, args.workers)
+        cold = behaviour.cold_start(stand_in_setup(setup, found), folder / "cold", ratio, vdd)[0]
         model_setup = stand_in_setup(setup, found)
         if args.bench == "model":
             figures = model_figures(found, cold, ratio, folder, setup, args)
@@ -297,7 +285,6 @@ def main(argv=None):
         else:
             model_setup.max_step = BEHAVIOURAL_STEP
             figures, record = loop_figures(setup, model_setup, found, cold, folder, vdd)
-            record["blocks_from"] = str(source)
     except (deck.SimulationError, measure.MeasureError, ValueError, RuntimeError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
@@ -308,6 +295,15 @@ def main(argv=None):
                    "divider": found["divider"], "bias": found["bias"],
                    "cost": cost_table(folder), "wall_s": time.time() - started})
     (folder / f"{args.bench}.json").write_text(json.dumps(record, indent=1, default=jsonable))
+
+    # every ngspice run of this bench goes to the log, which signoff keeps
+    for name, row in record["cost"].items():
+        steps = "operating point" if row["iterations"] is None else \
+            f"{row['timepoints']} points, {row['iterations']} iterations"
+        print(f"{args.bench}: ran {name.removesuffix('.cost.json')} in this run, {row['cpu_s']:.1f} CPU s, {steps}, "
+              f"load {row['load']:.1f}", file=sys.stderr)
+    if "en_rise" in record:
+        print(f"{args.bench}: en rises from 10 to 90 % in {record['en_rise'] * 1e12:.0f} ps", file=sys.stderr)
     print(f"band = {cold['band']}")
     print(f"fine_word = {cold['word']:.4f}")
     print(f"gain = {cold['gain']}")
@@ -318,7 +314,7 @@ def main(argv=None):
         if not math.isfinite(value):
             print(f"{args.bench}: figure {name} is not finite", file=sys.stderr)
             return 1
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
     return 0
 
 
