@@ -1,4 +1,6 @@
-module kcal (
+module kcal #(
+    parameter int BAND_STEP = 672  // band step in the word's 6.4 format
+) (
     input  logic               clk,
     input  logic               reset,
     input  logic               abort,
@@ -10,25 +12,15 @@ module kcal (
     input  logic               count_done,
     input  logic [12:0]        count,
     output logic               count_start,
-    output logic [1:0]         window,
 
     input  logic signed [6:0]  error,
     input  logic [5:0]         fine_sent,
-
-    input  logic               moved_up,
-    input  logic               moved_down,
-    input  logic               refresh,
-    input  logic [7:0]         refresh_step,
-    input  logic               clear_steps,
-    input  logic [4:0]         band_now,
 
     output logic [4:0]         band,
     output logic [9:0]         preset,
     output logic signed [4:0]  kick,
     output logic [11:0]        scale,
     output logic [15:0]        count_step,
-    output logic [7:0]         step_down,
-    output logic [7:0]         step_up,
     output logic               done,
     output logic               gain_done,
     output logic               fail,
@@ -38,10 +30,6 @@ module kcal (
     // plausible counts between fine codes 16 and 48 over 256 cycles (0.45 to 9.8 MHz a code)
     localparam logic signed [13:0] COUNT_STEP_MIN = 14'sd15;
     localparam logic signed [13:0] COUNT_STEP_MAX = 14'sd320;
-
-    // band steps of 20 to 63.75 fine codes, Q6.2
-    localparam logic [11:0] BAND_STEP_MIN = 12'd80;
-    localparam logic [11:0] BAND_STEP_MAX = 12'd255;
 
     // first scale from the count step, 256 * 62.26 / 12, where 62.26 counts is 1.90 MHz a code
     localparam logic [13:0] SCALE_PER_RATIO = 14'd1328;
@@ -58,41 +46,15 @@ module kcal (
     // kick reach in Q0.8, full reach being the 8-code kick with offsets of 0 to 7 codes
     localparam logic [12:0] REACH_FULL = 13'd256;
 
-    typedef enum logic [4:0] {
-        IDLE, COUNT_LOW, WAIT_LOW, COUNT_HIGH, WAIT_HIGH, CHECK,
-        NEIGHBOUR, WAIT_NEIGHBOUR, STEP, FINISH,
+    typedef enum logic [3:0] {
+        IDLE, COUNT_LOW, WAIT_LOW, COUNT_HIGH, WAIT_HIGH, CHECK, DIVIDE_WORD,
         DECIDE, DIVIDE_SCALE, KICKS_RUN, GAIN_CHECK, DIVIDE_GAIN
     } state_t;
 
-    // neighbours counted at calibration, in this order
-    typedef enum logic [1:0] {BELOW = 2'd0, ABOVE = 2'd1, SECOND_BELOW = 2'd2, SECOND_ABOVE = 2'd3} side_t;
-
     state_t state;
-    side_t side;
     logic [4:0] home;
     logic [12:0] count_low;
-    logic [12:0] count_high;
-    logic [12:0] count_down;
-    logic [12:0] count_up;
-    logic [12:0] count_down2;
-    logic [12:0] count_up2;
-    logic [7:0] step_down2;
-    logic [7:0] step_up2;
-    logic onward_counted;
-    logic moved_up_last;
-    logic word_pending;
-    logic step_pending;
-    logic step_bad;
-    side_t divided_side;
-    logic last_side;
-    logic upward;
-    logic present;
-    logic [4:0] neighbour;
-    logic [14:0] inner;
-    logic [14:0] outer;
-    logic signed [16:0] difference;
     logic signed [13:0] slope;
-    logic [14:0] middle;
     logic signed [14:0] word;
     logic stepped;
     logic [11:0] target;
@@ -125,42 +87,6 @@ module kcal (
     assign target_offset = $signed({2'd0, target}) - $signed({1'b0, count_low});
     assign magnitude = target_offset < 0 ? 14'(-target_offset) : 14'(target_offset);
 
-    // neighbour of this side, and the counts on both sides of its step (4 x 128-cycle counts)
-    assign upward = side == ABOVE || side == SECOND_ABOVE;
-    assign last_side = stepped || side == SECOND_ABOVE;
-    always_comb begin
-        case (side)
-            BELOW: begin
-                present = home != 5'd0;
-                neighbour = home - 5'd1;
-                inner = middle;
-            end
-            ABOVE: begin
-                present = home != 5'd31;
-                neighbour = home + 5'd1;
-                inner = middle;
-            end
-            SECOND_BELOW: begin
-                present = home > 5'd1;
-                neighbour = home - 5'd2;
-                inner = {count_down, 2'b00};
-            end
-            default: begin
-                present = home < 5'd30;
-                neighbour = home + 5'd2;
-                inner = {count_up, 2'b00};
-            end
-        endcase
-        case (side)
-            BELOW: outer = {count_down, 2'b00};
-            ABOVE: outer = {count_up, 2'b00};
-            SECOND_BELOW: outer = {count_down2, 2'b00};
-            default: outer = {count_up2, 2'b00};
-        endcase
-        difference = upward ? $signed({2'd0, outer}) - $signed({2'd0, inner})
-                            : $signed({2'd0, inner}) - $signed({2'd0, outer});
-    end
-
     // kicks alternate in sign, and a smaller kick of the other sign one cycle ahead moves the
     // phase by 0 to 7 codes, so the tdc quantiser is read at spread points. Without it the
     // slow corner reads a kick of about one lsb as exactly one lsb and the gain comes out low.
@@ -192,36 +118,18 @@ module kcal (
         if (reset) begin
             state <= IDLE;
             count_start <= 1'b0;
-            window <= 2'd2;
             band <= 5'd16;
             preset <= 10'd512;
             kick <= '0;
             scale <= 12'd256;
             count_step <= '0;
-            step_down <= '0;
-            step_up <= '0;
             done <= 1'b0;
             gain_done <= 1'b0;
             fail <= 1'b0;
             no_band <= 1'b0;
-            side <= BELOW;
             home <= 5'd16;
             count_low <= '0;
-            count_high <= '0;
-            count_down <= '0;
-            count_up <= '0;
-            count_down2 <= '0;
-            count_up2 <= '0;
-            step_down2 <= '0;
-            step_up2 <= '0;
-            onward_counted <= 1'b0;
-            moved_up_last <= 1'b0;
-            word_pending <= 1'b0;
-            step_pending <= 1'b0;
-            step_bad <= 1'b0;
-            divided_side <= BELOW;
             slope <= '0;
-            middle <= '0;
             word <= '0;
             stepped <= 1'b0;
             divide_start <= 1'b0;
@@ -241,59 +149,6 @@ module kcal (
             fail <= 1'b0;
             no_band <= 1'b0;
 
-            // band steps follow a band change in lock, band_now is still the old band here.
-            // The onward step is the counted second neighbour, and after that it is carried
-            // over from the step just taken.
-            if (clear_steps) begin
-                step_down <= '0;
-                step_up <= '0;
-                step_down2 <= '0;
-                step_up2 <= '0;
-                onward_counted <= 1'b0;
-            end else if (moved_up) begin
-                step_down <= step_up;
-                step_down2 <= step_down;
-                if (band_now == 5'd30) step_up <= '0;
-                else if (step_up2 != 0) step_up <= step_up2;
-                step_up2 <= '0;
-                onward_counted <= step_up2 != 0;
-                moved_up_last <= 1'b1;
-            end else if (moved_down) begin
-                step_up <= step_down;
-                step_up2 <= step_up;
-                if (band_now == 5'd1) step_down <= '0;
-                else if (step_down2 != 0) step_down <= step_down2;
-                step_down2 <= '0;
-                onward_counted <= step_down2 != 0;
-                moved_up_last <= 1'b0;
-            end else if (refresh) begin
-                if (moved_up_last) begin
-                    step_down <= refresh_step;
-                    if (!onward_counted) step_up <= band_now == 5'd31 ? 8'd0 : refresh_step;
-                end else begin
-                    step_up <= refresh_step;
-                    if (!onward_counted) step_down <= band_now == 5'd0 ? 8'd0 : refresh_step;
-                end
-            end
-
-            // the word and each band step are divided while the next count runs
-            if (divide_done && word_pending) begin
-                word_pending <= 1'b0;
-                if (overflow) word <= target_offset < 0 ? -15'sd4096 : 15'sd4096;
-                else if (target_offset < 0) word <= 15'sd256 - $signed({3'd0, quotient});
-                else word <= 15'sd256 + $signed({3'd0, quotient});
-            end
-            if (divide_done && step_pending) begin
-                step_pending <= 1'b0;
-                if (overflow || quotient < BAND_STEP_MIN || quotient > BAND_STEP_MAX) step_bad <= 1'b1;
-                else case (divided_side)
-                    BELOW: step_down <= quotient[7:0];
-                    ABOVE: step_up <= quotient[7:0];
-                    SECOND_BELOW: step_down2 <= quotient[7:0];
-                    default: step_up2 <= quotient[7:0];
-                endcase
-            end
-
             case (state)
                 IDLE: begin
                     if (start) begin
@@ -301,12 +156,6 @@ module kcal (
                         home <= band_start;
                         preset <= 10'd512;
                         stepped <= 1'b0;
-                        step_down2 <= '0;
-                        step_up2 <= '0;
-                        onward_counted <= 1'b0;
-                        word_pending <= 1'b0;
-                        step_pending <= 1'b0;
-                        step_bad <= 1'b0;
                         state <= COUNT_LOW;
                     end else if (gain_start) begin
                         slot <= '0;
@@ -323,7 +172,6 @@ module kcal (
                 // count step between fine codes 16 and 48
                 COUNT_LOW: begin
                     preset <= 10'd256;
-                    window <= 2'd2;
                     count_start <= 1'b1;
                     state <= WAIT_LOW;
                 end
@@ -343,7 +191,6 @@ module kcal (
 
                 WAIT_HIGH: begin
                     if (count_done) begin
-                        count_high <= count;
                         slope <= $signed({1'b0, count}) - $signed({1'b0, count_low});
                         state <= CHECK;
                     end
@@ -352,7 +199,6 @@ module kcal (
                 // fine word that the counts predict, 256 + 512 (target - count16) / slope
                 CHECK: begin
                     count_step <= 16'(slope);
-                    middle <= {2'd0, count_low} + {2'd0, count_high};
                     if (slope < COUNT_STEP_MIN || slope > COUNT_STEP_MAX) begin
                         fail <= 1'b1;
                         state <= IDLE;
@@ -360,81 +206,21 @@ module kcal (
                         dividend <= {3'd0, magnitude, 9'd0} + 26'(slope >>> 1);
                         divisor <= 18'(slope);
                         divide_start <= 1'b1;
-                        word_pending <= 1'b1;
-                        side <= BELOW;
-                        state <= NEIGHBOUR;
+                        state <= DIVIDE_WORD;
                     end
                 end
 
-                // neighbouring bands at fine code 32 over 128 cycles, first both sides, then the
-                // second neighbours, and after a band step only the new band's far side
-                NEIGHBOUR: begin
-                    if (!present) begin
-                        case (side)
-                            BELOW: step_down <= '0;
-                            ABOVE: step_up <= '0;
-                            SECOND_BELOW: step_down2 <= '0;
-                            default: step_up2 <= '0;
-                        endcase
-                        if (last_side) begin
-                            band <= home;
-                            state <= FINISH;
-                        end else begin
-                            side <= side_t'(side + 2'd1);
-                        end
-                    end else begin
-                        band <= neighbour;
-                        preset <= 10'd512;
-                        window <= 2'd1;
-                        count_start <= 1'b1;
-                        state <= WAIT_NEIGHBOUR;
-                    end
-                end
-
-                WAIT_NEIGHBOUR: begin
-                    if (count_done) begin
-                        case (side)
-                            BELOW: count_down <= count;
-                            ABOVE: count_up <= count;
-                            SECOND_BELOW: count_down2 <= count;
-                            default: count_up2 <= count;
-                        endcase
-                        state <= STEP;
-                    end
-                end
-
-                // step in Q6.2, 64 (inner - outer) / slope, inner and outer in 4 x 128-cycle counts.
-                // A step outside its window fails here, where no count is left running.
-                STEP: begin
-                    if (step_bad || difference <= 0) begin
-                        fail <= 1'b1;
-                        state <= IDLE;
-                    end else if (!word_pending && !step_pending) begin
-                        dividend <= 26'({difference, 6'd0}) + 26'(slope >>> 1);
-                        divisor <= 18'(slope);
-                        divide_start <= 1'b1;
-                        step_pending <= 1'b1;
-                        divided_side <= side;
-                        if (last_side) begin
-                            band <= home;
-                            state <= FINISH;
-                        end else begin
-                            side <= side_t'(side + 2'd1);
-                            state <= NEIGHBOUR;
-                        end
-                    end
-                end
-
-                FINISH: begin
-                    if (step_bad) begin
-                        fail <= 1'b1;
-                        state <= IDLE;
-                    end else if (!word_pending && !step_pending) begin
+                DIVIDE_WORD: begin
+                    if (divide_done) begin
+                        if (overflow) word <= target_offset < 0 ? -15'sd4096 : 15'sd4096;
+                        else if (target_offset < 0) word <= 15'sd256 - $signed({3'd0, quotient});
+                        else word <= 15'sd256 + $signed({3'd0, quotient});
                         state <= DECIDE;
                     end
                 end
 
-                // one band step when the word lies outside codes 6 to 57
+                // one band step when the word lies outside codes 6 to 57, shifted by the network's
+                // ratio and not counted again
                 DECIDE: begin
                     if (word >= 15'sd96 && word <= 15'sd912) begin
                         preset <= 10'(word);
@@ -442,28 +228,16 @@ module kcal (
                         divisor <= 18'(slope);
                         divide_start <= 1'b1;
                         state <= DIVIDE_SCALE;
-                    end else if (word > 15'sd912 && home != 5'd31 && !stepped && step_up != 0) begin
+                    end else if (word > 15'sd912 && home != 5'd31 && !stepped) begin
                         band <= home + 5'd1;
                         home <= home + 5'd1;
-                        word <= word - $signed({5'd0, step_up, 2'b00});
-                        step_down <= step_up;
-                        step_down2 <= step_down;
-                        step_up <= step_up2;
-                        count_up <= count_up2;
+                        word <= word - 15'(BAND_STEP);
                         stepped <= 1'b1;
-                        side <= SECOND_ABOVE;
-                        state <= NEIGHBOUR;
-                    end else if (word < 15'sd96 && home != 5'd0 && !stepped && step_down != 0) begin
+                    end else if (word < 15'sd96 && home != 5'd0 && !stepped) begin
                         band <= home - 5'd1;
                         home <= home - 5'd1;
-                        word <= word + $signed({5'd0, step_down, 2'b00});
-                        step_up <= step_down;
-                        step_up2 <= step_up;
-                        step_down <= step_down2;
-                        count_down <= count_down2;
+                        word <= word + 15'(BAND_STEP);
                         stepped <= 1'b1;
-                        side <= SECOND_BELOW;
-                        state <= NEIGHBOUR;
                     end else if (word >= 15'sd0 && word <= 15'sd1008) begin
                         preset <= 10'(word);
                         dividend <= 26'(SCALE_PER_RATIO * 14'(ratio)) + 26'(slope >>> 1);
@@ -554,8 +328,6 @@ module kcal (
             if (abort) begin
                 count_start <= 1'b0;
                 divide_start <= 1'b0;
-                word_pending <= 1'b0;
-                step_pending <= 1'b0;
                 kick <= '0;
                 done <= 1'b0;
                 gain_done <= 1'b0;

@@ -23,6 +23,10 @@ module paltick_logic #(
     output logic        locked
 );
 
+    // a medium element is 42 fine elements, 672 in the integral's 6.4 format and 168 in Q6.2
+    localparam int BAND_STEP = 672;
+    localparam logic [7:0] BAND_STEP_Q62 = 8'd168;
+
     logic [3:0] wdata_unused;
     logic [1:0] reset_sync;
     logic reset_n;
@@ -54,7 +58,6 @@ module paltick_logic #(
     logic cal_start;
     logic [4:0] cal_band;
     logic gain_start;
-    logic clear_steps;
     logic cal_done;
     logic gain_done;
     logic cal_fail;
@@ -63,11 +66,8 @@ module paltick_logic #(
     logic [9:0] cal_preset;
     logic [11:0] cal_scale;
     logic cal_count_start;
-    logic [1:0] cal_window;
     logic signed [4:0] kick;
     logic [15:0] count_step;
-    logic [7:0] step_down;
-    logic [7:0] step_up;
 
     logic hold;
     logic lock_ok;
@@ -75,8 +75,6 @@ module paltick_logic #(
     logic move_up;
     logic move_down;
     logic [9:0] move_preset;
-    logic refresh;
-    logic [7:0] refresh_step;
 
     logic [4:0] band_select;
     logic [9:0] preset_select;
@@ -143,7 +141,7 @@ module paltick_logic #(
         .word_now(integral_word),
         .count_step(count_step),
         .gain_now(scale_select),
-        .band_step({step_up, step_down}),
+        .band_step({BAND_STEP_Q62, BAND_STEP_Q62}),
         .enable(enable),
         .enable_next(enable_next),
         .relock(relock),
@@ -176,7 +174,6 @@ module paltick_logic #(
         .cal_start(cal_start),
         .cal_band(cal_band),
         .gain_start(gain_start),
-        .clear_steps(clear_steps),
         .cal_done(cal_done),
         .gain_done(gain_done),
         .cal_fail(cal_fail),
@@ -224,7 +221,7 @@ module paltick_logic #(
         .chosen(search_band)
     );
 
-    kcal calibration (
+    kcal #(.BAND_STEP(BAND_STEP)) calibration (
         .clk(ref_clk),
         .reset(reset),
         .abort(abort),
@@ -235,29 +232,20 @@ module paltick_logic #(
         .count_done(count_done),
         .count(frequency_count),
         .count_start(cal_count_start),
-        .window(cal_window),
         .error(error),
         .fine_sent(fine_sent),
-        .moved_up(move_up),
-        .moved_down(move_down),
-        .refresh(refresh),
-        .refresh_step(refresh_step),
-        .clear_steps(clear_steps),
-        .band_now(band_select),
         .band(cal_trial),
         .preset(cal_preset),
         .kick(kick),
         .scale(cal_scale),
         .count_step(count_step),
-        .step_down(step_down),
-        .step_up(step_up),
         .done(cal_done),
         .gain_done(gain_done),
         .fail(cal_fail),
         .no_band(cal_no_band)
     );
 
-    lock detector (
+    lock #(.BAND_STEP(BAND_STEP)) detector (
         .clk(ref_clk),
         .reset(reset),
         .tracking(counting),
@@ -266,16 +254,12 @@ module paltick_logic #(
         .lead(lead_sample),
         .integral(integral_word),
         .band_now(band_select),
-        .step_down(step_down),
-        .step_up(step_up),
         .hold(hold),
         .lock_ok(lock_ok),
         .lose(lose),
         .move_up(move_up),
         .move_down(move_down),
-        .move_preset(move_preset),
-        .refresh(refresh),
-        .refresh_step(refresh_step)
+        .move_preset(move_preset)
     );
 
     // frequency counter, the only logic in the q1 domain
@@ -290,7 +274,7 @@ module paltick_logic #(
         .reset(reset),
         .abort(abort),
         .start(search_count_start || cal_count_start),
-        .window(search_count_start ? 2'd0 : cal_window),
+        .window(search_count_start ? 2'd0 : 2'd2),
         .q0(q0),
         .q1(q1),
         .edges(q1_edges),
@@ -323,8 +307,13 @@ module paltick_logic #(
     assign fine_next = fine_kicked < 0 ? 6'd0 : fine_kicked > 8'sd63 ? 6'd63 : 6'(fine_kicked);
 
     // network lines, held while the gate closes
-    always_ff @(posedge ref_clk) begin
-        if (!keep_lines) begin
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fine_sent <= 6'd32;
+            f <= 63'((64'd1 << 32) - 64'd1);
+            c <= 3'b011;
+            m <= 7'd0;
+        end else if (!keep_lines) begin
             if (reset) begin
                 fine_sent <= 6'd32;
                 f <= 63'((64'd1 << 32) - 64'd1);

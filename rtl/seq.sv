@@ -22,7 +22,6 @@ module seq (
     output logic        cal_start,
     output logic [4:0]  cal_band,
     output logic        gain_start,
-    output logic        clear_steps,
     input  logic        cal_done,
     input  logic        gain_done,
     input  logic        cal_fail,
@@ -161,7 +160,6 @@ module seq (
             cal_start <= 1'b0;
             cal_band <= 5'd16;
             gain_start <= 1'b0;
-            clear_steps <= 1'b0;
             set_lost <= 1'b0;
             set_cal_fail <= 1'b0;
             set_no_band <= 1'b0;
@@ -171,7 +169,6 @@ module seq (
             search_start <= 1'b0;
             cal_start <= 1'b0;
             gain_start <= 1'b0;
-            clear_steps <= 1'b0;
             set_lost <= 1'b0;
             set_cal_fail <= 1'b0;
             set_no_band <= 1'b0;
@@ -220,7 +217,6 @@ module seq (
                             band_now <= band_register;
                             preset_now <= word_register;
                             load <= 1'b1;
-                            clear_steps <= 1'b1;
                         end
                     end
                     LOCKED: ;
@@ -241,7 +237,7 @@ module seq (
             if (state == RATIO && timer == 0) ratio_run <= ratio;
             if (next == RATIO && state != RATIO) manual_run <= manual;
 
-            // drift, one band step with the integral shifted by the measured step
+            // drift, one band step with the integral shifted by the band step
             if (state == LOCKED && next == LOCKED && (move_up || move_down)) begin
                 band_now <= move_up ? band_now + 5'd1 : band_now - 5'd1;
                 preset_now <= move_preset;
@@ -259,9 +255,14 @@ module seq (
     assign ben_request = !reset && running;
     assign en_request = !reset && powered;
 
-    always_ff @(posedge clk) begin
-        ben_delay <= {ben_delay[0], ben_request};
-        en_delay <= {en_delay[0], en_request};
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ben_delay <= 2'b00;
+            en_delay <= 2'b00;
+        end else begin
+            ben_delay <= {ben_delay[0], ben_request};
+            en_delay <= {en_delay[0], en_request};
+        end
     end
 
     assign ben = ben_delay[1];
@@ -270,7 +271,10 @@ module seq (
     // the lines keep their code at the first edge after oe falls and at the edge before en falls,
     // because the gate passes ck for about 1 ns after oe falls and a faster code would shorten
     // its last pulses
-    always_ff @(posedge clk) oe_last <= oe;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) oe_last <= 1'b0;
+        else oe_last <= oe;
+    end
 
     assign keep_lines = (oe_last && !oe) || (en_delay[0] && !en_request);
 

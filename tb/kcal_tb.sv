@@ -11,7 +11,6 @@ module kcal_tb;
     logic count_done = 1'b0;
     logic [12:0] count = '0;
     logic count_start;
-    logic [1:0] window;
     logic signed [6:0] error = 7'sd1;
     logic [5:0] fine_sent = 6'd32;
     logic [4:0] band;
@@ -19,13 +18,6 @@ module kcal_tb;
     logic signed [4:0] kick;
     logic [11:0] scale;
     logic [15:0] count_step;
-    logic [7:0] step_down;
-    logic [7:0] step_up;
-    logic moved_up = 1'b0;
-    logic moved_down = 1'b0;
-    logic refresh = 1'b0;
-    logic [7:0] refresh_step = '0;
-    logic [4:0] band_now = 5'd16;
     logic done;
     logic gain_done;
     logic fail;
@@ -44,22 +36,13 @@ module kcal_tb;
         .count_done(count_done),
         .count(count),
         .count_start(count_start),
-        .window(window),
         .error(error),
         .fine_sent(fine_sent),
-        .moved_up(moved_up),
-        .moved_down(moved_down),
-        .refresh(refresh),
-        .refresh_step(refresh_step),
-        .clear_steps(1'b0),
-        .band_now(band_now),
         .band(band),
         .preset(preset),
         .kick(kick),
         .scale(scale),
         .count_step(count_step),
-        .step_down(step_down),
-        .step_up(step_up),
         .done(done),
         .gain_done(gain_done),
         .fail(fail),
@@ -77,15 +60,8 @@ module kcal_tb;
     int counts_made;
     int counted[$];
 
-    real bend_hz = 0.0;
-
-    // bend_hz shortens the step from band 17 to 18
     function automatic real oscillator(input int b, input int code);
-        return centre_hz + (b - centre_band) * band_hz + (code - centre_code) * fine_hz - (b >= 18 ? bend_hz : 0.0);
-    endfunction
-
-    function automatic int cycles(input logic [1:0] choice);
-        return choice == 2'd0 ? 64 : choice == 2'd1 ? 128 : 256;
+        return centre_hz + (b - centre_band) * band_hz + (code - centre_code) * fine_hz;
     endfunction
 
     // counter stand-in, the count of the lines at the start over the window
@@ -102,7 +78,7 @@ module kcal_tb;
             counts_made++;
             counted.push_back(int'(band));
             fork
-                answer(int'(band), int'(preset) >> 4, cycles(window));
+                answer(int'(band), int'(preset) >> 4, 256);
             join_none
         end
     end
@@ -112,8 +88,8 @@ module kcal_tb;
             passed++;
         end else begin
             failed++;
-            $display("FAIL %s (band %0d, preset %0d, count step %0d, steps %0d %0d, scale %0d)",
-                     name, band, preset, count_step, step_down, step_up, scale);
+            $display("FAIL %s (band %0d, preset %0d, count step %0d, scale %0d)", name, band, preset, count_step,
+                     scale);
         end
     endtask
 
@@ -136,13 +112,9 @@ module kcal_tb;
         return int'($floor(length * 4.0e-9 * oscillator(b, code)));
     endfunction
 
-    // the word and steps that the integer counts give
+    // the word that the integer counts give
     real slope;
     real word_expected;
-    real down_expected;
-    real up_expected;
-    real down2_expected;
-    real up2_expected;
     int low;
     int high;
     outcome_t outcome;
@@ -152,30 +124,6 @@ module kcal_tb;
         high = count_of(b, 48, 256);
         slope = high - low;
         word_expected = 256.0 + 512.0 * (256 * n - low) / slope;
-        down_expected = b == 0 ? 0.0 : 64.0 * (low + high - 4 * count_of(b - 1, 32, 128)) / slope;
-        up_expected = b == 31 ? 0.0 : 64.0 * (4 * count_of(b + 1, 32, 128) - low - high) / slope;
-        down2_expected = b < 2 ? 0.0 : 256.0 * (count_of(b - 1, 32, 128) - count_of(b - 2, 32, 128)) / slope;
-        up2_expected = b > 29 ? 0.0 : 256.0 * (count_of(b + 2, 32, 128) - count_of(b + 1, 32, 128)) / slope;
-    endtask
-
-    // one band change in lock, seen by kcal as a one-cycle pulse with the old band on band_now
-    task automatic move(input bit up, input int from_band);
-        band_now = 5'(from_band);
-        @(negedge clk);
-        if (up) moved_up = 1'b1;
-        else moved_down = 1'b1;
-        @(negedge clk);
-        moved_up = 1'b0;
-        moved_down = 1'b0;
-        band_now = 5'(up ? from_band + 1 : from_band - 1);
-    endtask
-
-    task automatic refresh_with(input int step);
-        @(negedge clk);
-        refresh = 1'b1;
-        refresh_step = 8'(step);
-        @(negedge clk);
-        refresh = 1'b0;
     endtask
 
     // oscillator whose count step at ratio n gives the first scale 256 * 0.3351 / estimate,
@@ -232,44 +180,43 @@ module kcal_tb;
         check("typical count step", count_step == 16'(high - low));
         check("typical word", $abs(real'(preset) - word_expected) <= 1.0);
         check("typical word near 40", $abs(real'(preset) / 16.0 - 40.0) < 0.6);
-        check("typical step down", $abs(real'(step_down) - down_expected) <= 1.0);
-        check("typical step up", $abs(real'(step_up) - up_expected) <= 1.0);
-        check("typical steps near 43 codes", $abs(step_down / 4.0 - 43.0) < 1.0 && $abs(step_up / 4.0 - 43.0) < 1.0);
-        check("typical six counts, neighbours at code 32",
-              counts_made == 6 && counted[2] == 15 && counted[3] == 17 && counted[4] == 14 && counted[5] == 18);
-        check("typical second step down", $abs(real'(dut.step_down2) - down2_expected) <= 1.0);
-        check("typical second step up", $abs(real'(dut.step_up2) - up2_expected) <= 1.0);
+        check("typical two counts, both in the home band", counts_made == 2 && counted[0] == 16 && counted[1] == 16);
         check("typical first scale", $abs(real'(scale) - 1328.0 * 12.0 / slope) <= 1.0);
 
-        // target at word 60, one band up to word 17
+        // word 60 steps one band up and drops by 42 codes, with no further count
         centre_code = 60.0;
+        expect_counts(16, 12);
         calibrate(16, outcome);
-        check("word 60 steps up", outcome == DONE && band == 17);
-        check("word 60 shifted by the measured step", $abs(real'(preset) / 16.0 - 17.0) < 1.0);
-        check("word 60 seven counts, far neighbour 19", counts_made == 7 && counted[6] == 19);
-        check("word 60 step down is the old step up", $abs(step_down / 4.0 - 43.0) < 1.0);
-        check("word 60 steps above and second steps from the counts", $abs(step_up / 4.0 - 43.0) < 1.0
-              && $abs(dut.step_down2 / 4.0 - 43.0) < 1.0 && $abs(dut.step_up2 / 4.0 - 43.0) < 1.0);
+        check("word 60 steps up", outcome == DONE && band == 17 && counts_made == 2);
+        check("word 60 shifted by 42 codes", $abs(real'(preset) - (word_expected - 672.0)) <= 1.0);
+        check("word 60 keeps the home band's first scale", $abs(real'(scale) - 1328.0 * 12.0 / slope) <= 1.0);
 
-        // target at word 3, one band down to word 46
+        // word 3 steps one band down and rises by 42 codes
         centre_code = 3.0;
+        expect_counts(16, 12);
         calibrate(16, outcome);
-        check("word 3 steps down", outcome == DONE && band == 15 && counts_made == 7 && counted[6] == 13);
-        check("word 3 shifted by the measured step", $abs(real'(preset) / 16.0 - 46.0) < 1.0);
+        check("word 3 steps down", outcome == DONE && band == 15 && counts_made == 2);
+        check("word 3 shifted by 42 codes", $abs(real'(preset) - (word_expected + 672.0)) <= 1.0);
+
+        // one step only: a word two bands away is refused above and kept in range below
+        centre_code = 110.0;
+        calibrate(16, outcome);
+        check("word 110 steps once and finds no band", outcome == NO_BAND && band == 17 && counts_made == 2);
+        centre_code = -37.0;
+        expect_counts(16, 12);
+        calibrate(16, outcome);
+        check("word -37 steps once and keeps word 5", outcome == DONE && band == 15
+              && $abs(real'(preset) - (word_expected + 672.0)) <= 1.0 && preset < 10'd96);
 
         // band 31 with the target at word 60 is kept, at word 70 there is no band
         centre_band = 31;
         centre_code = 60.0;
         calibrate(31, outcome);
-        check("band 31 keeps word 60", outcome == DONE && band == 31 && step_up == 0 && dut.step_up2 == 0);
-        check("band 31 counts 30 and 29", counts_made == 4 && counted[2] == 30 && counted[3] == 29);
+        check("band 31 keeps word 60", outcome == DONE && band == 31 && $abs(real'(preset) / 16.0 - 60.0) < 0.6);
         centre_band = 30;
-        centre_code = 40.0;
         calibrate(30, outcome);
-        check("band 30 has no second band above", outcome == DONE && step_up != 0 && dut.step_up2 == 0
-              && counts_made == 5 && counted[4] == 28);
+        check("band 30 steps to band 31", outcome == DONE && band == 31 && counts_made == 2);
         centre_band = 31;
-        centre_code = 60.0;
         centre_code = 70.0;
         calibrate(31, outcome);
         check("no band above band 31", outcome == NO_BAND);
@@ -289,13 +236,6 @@ module kcal_tb;
         band_hz = 43.0 * fine_hz;
         calibrate(16, outcome);
         check("count step too large fails", outcome == FAILED);
-        fine_hz = 1.9e6;
-        band_hz = 10.0 * fine_hz;
-        calibrate(16, outcome);
-        check("band step of 10 codes fails", outcome == FAILED);
-        band_hz = 70.0 * fine_hz;
-        calibrate(16, outcome);
-        check("band step of 70 codes fails", outcome == FAILED);
 
         // N = 8 at the fast corner's step, first scale near 0.3
         band_hz = 43.0 * 4.3e6;
@@ -366,38 +306,6 @@ module kcal_tb;
         first_scale_for(0.3351, 12);
         measure(2.6, 0.3, outcome);
         check("gain 7.8 times the first scale's saturates and fails", outcome == FAILED);
-
-        // band steps in lock: the onward step is the counted second step, then carried over
-        centre_hz = 3.0e9;
-        ratio = 4'd12;
-        fine_hz = 1.9e6;
-        centre_band = 16;
-        centre_code = 40.0;
-        band_hz = 43.0 * fine_hz;
-        bend_hz = 13.0 * fine_hz;
-        expect_counts(16, 12);
-        calibrate(16, outcome);
-        check("unequal steps calibrate", outcome == DONE && $abs(step_up / 4.0 - 43.0) < 1.0
-              && $abs(dut.step_up2 / 4.0 - 30.0) < 1.0 && $abs(dut.step_down2 / 4.0 - 43.0) < 1.0);
-        move(1'b1, 16);
-        @(negedge clk);
-        check("up: step back is the step taken", $abs(step_down / 4.0 - 43.0) < 1.0);
-        check("up: onward step is the counted 30 codes", $abs(step_up / 4.0 - 30.0) < 1.0);
-        refresh_with(172);
-        @(negedge clk);
-        check("refresh sets the step back and keeps the counted onward step",
-              step_down == 8'd172 && $abs(step_up / 4.0 - 30.0) < 1.0);
-        move(1'b1, 17);
-        @(negedge clk);
-        check("second move up: back 30, onward carried over",
-              $abs(step_down / 4.0 - 30.0) < 1.0 && $abs(step_up / 4.0 - 30.0) < 1.0);
-        refresh_with(122);
-        @(negedge clk);
-        check("refresh after a carried step sets both", step_down == 8'd122 && step_up == 8'd122);
-        move(1'b0, 18);
-        @(negedge clk);
-        check("move back down: onward below is the counted one", step_up == 8'd122 && step_down == 8'd172);
-        bend_hz = 0.0;
 
         $display("kcal_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "kcal_tb failed");

@@ -187,18 +187,15 @@ module line_hold_tb;
         lines_kept("enable cleared");
         check("enable cleared: band 16 and code 32 once en falls", band_code() == 16 && $countones(f) == 32);
 
-        // reset between edges, oe at once, en and ben and the lines at the second edge
+        // reset between edges, oe, en, ben and the lines clear at once and stay cleared
         manual_lock("reset", ENABLE | RELOCK);
-        watch();
         @(posedge ref_clk);
         #1 rst_n = 1'b0;
-        #0.01 check("reset: oe falls at once", !oe && en && ben);
-        @(posedge ref_clk);
-        #0.1 check("reset: en, ben and band 14 after one edge", en && ben && band_code() == 14);
-        @(posedge ref_clk);
-        #0.1 check("reset: en and ben low after two edges", !en && !ben);
-        lines_kept("reset");
-        check("reset: band 16 and code 32 once en falls", band_code() == 16 && $countones(f) == 32);
+        #0.01 check("reset: oe, en and ben fall at once", !oe && !en && !ben);
+        check("reset: band 16 and code 32 at once", band_code() == 16 && $countones(f) == 32);
+        repeat (2) @(posedge ref_clk);
+        #0.1 check("reset: outputs and lines stay cleared over two edges",
+                   !oe && !en && !ben && band_code() == 16 && $countones(f) == 32);
         repeat (2) @(negedge ref_clk);
         rst_n = 1'b1;
 

@@ -10,22 +10,17 @@ module lock_tb;
     logic lead = 1'b0;
     logic [9:0] integral = 10'd512;
     logic [4:0] band_now = 5'd16;
-    logic [7:0] step_down = 8'd172;
-    logic [7:0] step_up = 8'd168;
     logic hold;
     logic lock_ok;
     logic lose;
     logic move_up;
     logic move_down;
     logic [9:0] move_preset;
-    logic refresh;
-    logic [7:0] refresh_step;
     int passed = 0;
     int failed = 0;
     int events;
     int moves_up;
     int moves_down;
-    int refreshes;
 
     lock dut (
         .clk(clk),
@@ -36,16 +31,12 @@ module lock_tb;
         .lead(lead),
         .integral(integral),
         .band_now(band_now),
-        .step_down(step_down),
-        .step_up(step_up),
         .hold(hold),
         .lock_ok(lock_ok),
         .lose(lose),
         .move_up(move_up),
         .move_down(move_down),
-        .move_preset(move_preset),
-        .refresh(refresh),
-        .refresh_step(refresh_step)
+        .move_preset(move_preset)
     );
 
     always #2 clk = ~clk;
@@ -55,7 +46,6 @@ module lock_tb;
         if (lose) events++;
         if (move_up) moves_up++;
         if (move_down) moves_down++;
-        if (refresh) refreshes++;
     end
 
     task automatic check(input string name, input bit ok);
@@ -85,11 +75,17 @@ module lock_tb;
         end
     endtask
 
+    // one cycle out of the locked state clears the rail and saturation runs
+    task automatic leave_lock;
+        locked_state = 1'b0;
+        cycles(1, 0);
+        locked_state = 1'b1;
+    endtask
+
     task automatic clear;
         events = 0;
         moves_up = 0;
         moves_down = 0;
-        refreshes = 0;
     endtask
 
     initial begin
@@ -156,36 +152,51 @@ module lock_tb;
         cycles(1, 0);
         locked_state = 1'b1;
 
-        // 16 cycles above code 57 step up by the measured step
+        // 16 cycles above code 57 step up, the integral lowered by 42 codes
         clear();
         integral = 10'd930;
         cycles(16, 1);
         check("no step after 16 cycles", moves_up == 0);
         cycles(1, 1);
         check("step up after 17", moves_up == 1 && move_preset == 10'd930 - 10'd672 && events == 0);
-        integral = 10'd260;
-        cycles(64, 1);
-        check("no refresh within 64 cycles", refreshes == 0);
-        cycles(2, 1);
-        check("refresh with the step taken", refreshes == 1 && refresh_step == 8'((930 - 260) >> 2));
-        check("one step only", moves_up == 1);
+        integral = 10'd258;
+        cycles(40, 1);
+        check("one step only", moves_up == 1 && moves_down == 0);
 
-        // 16 cycles under code 6 step down
+        // 16 cycles under code 6 step down, the integral raised by 42 codes
         clear();
         integral = 10'd80;
         cycles(17, 1);
-        check("step down", moves_down == 1 && move_preset == 10'd80 + 10'd688);
-        integral = 10'd760;
-        cycles(70, 1);
-        check("refresh after a step down", refreshes == 1 && refresh_step == 8'((760 - 80) >> 2));
+        check("step down", moves_down == 1 && move_preset == 10'd80 + 10'd672);
 
-        // a step off the measured range leaves the steps alone
+        // the rail run restarts after a step, so a loop still near the rail waits 16 more cycles
+        cycles(16, 1);
+        check("no second step within 16 cycles", moves_down == 1);
+        cycles(2, 1);
+        check("second step 18 cycles after the first", moves_down == 2 && move_preset == 10'd80 + 10'd672);
+
+        // the step is the same at the rails of the integral
+        integral = 10'd1008;
+        leave_lock();
         clear();
-        integral = 10'd930;
         cycles(17, 1);
-        integral = 10'd900;
-        cycles(70, 1);
-        check("implausible step is not stored", moves_up == 1 && refreshes == 0);
+        check("step up from the top rail", moves_up == 1 && move_preset == 10'd336 && events == 0);
+        integral = 10'd0;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("step down from the bottom rail", moves_down == 1 && move_preset == 10'd672 && events == 0);
+
+        // a lock that ends clears the rail run
+        integral = 10'd930;
+        leave_lock();
+        clear();
+        cycles(10, 1);
+        leave_lock();
+        cycles(16, 1);
+        check("rail run restarts after a loss", moves_up == 0);
+        cycles(1, 1);
+        check("then steps", moves_up == 1);
 
         // no band left: wait near the rail, lose at the rail
         clear();
@@ -207,14 +218,6 @@ module lock_tb;
         locked_state = 1'b0;
         cycles(1, 0);
         locked_state = 1'b1;
-
-        // no measured step, as in manual mode, means no band step
-        clear();
-        band_now = 5'd16;
-        step_up = 8'd0;
-        integral = 10'd1008;
-        cycles(20, 1);
-        check("no step without a measured step", moves_up == 0 && events >= 1);
 
         $display("lock_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "lock_tb failed");

@@ -50,6 +50,7 @@ module sequence_tb;
     int band_last;
     int band_on_lines;
     int oe_falls = 0;
+    int reset_falls = 0;
     int lines_moved = 0;
     logic [72:0] lines_held;
     realtime oe_fall_time;
@@ -103,9 +104,12 @@ module sequence_tb;
         band_last = band_on_lines;
     end
 
-    // lines at every rising edge within two reference cycles of a fall of oe, until en falls
+    // lines at every rising edge within two reference cycles of a fall of oe, until en falls. A fall
+    // on rst_n takes en and the lines with it and is only counted.
     always @(negedge oe) begin
-        if (en === 1'b1) begin
+        #0.01;
+        if (rst_n === 1'b0) reset_falls++;
+        else if (en === 1'b1) begin
             oe_falls++;
             oe_fall_time = $realtime;
             #0.1 lines_held = {c, m, f};
@@ -199,8 +203,7 @@ module sequence_tb;
         wait_lock(5000, cycles);
         recording = 1'b0;
         $display("cold start N = 12: %0d cycles, %0d counts, bands%s", cycles, counts, bands_seen);
-        check("bands on the lines: search, then band 14 and its neighbours",
-              bands_seen == " 16 8 12 14 15 14 13 15 12 16 14");
+        check("bands on the lines: search, then band 14", bands_seen == " 16 8 12 14 15 14");
         check("locks at N = 12", locked && oe);
         check("cold start within 10 us", cycles < 2500);
         read(BAND_NOW, value);
@@ -212,9 +215,7 @@ module sequence_tb;
         $display("count step %0d", value);
         check("count step near 68.8", value >= 67 && value <= 71);
         read(BAND_STEP, value);
-        $display("band steps %0d %0d", value & 255, value >> 8);
-        check("step down near 42.9 codes", (value & 255) >= 165 && (value & 255) <= 178);
-        check("step up near 42.9 codes", (value >> 8) >= 165 && (value >> 8) <= 178);
+        check("band steps read 42 codes each way", value == 16'hA8A8);
         read(GAIN_NOW, value);
         gain_expected = 256.0 * 0.3351 / loop_gain(12);
         $display("gain scale %0d, expected %0.1f", value, gain_expected);
@@ -248,7 +249,7 @@ module sequence_tb;
         wait_lock(5000, cycles);
         recording = 1'b0;
         $display("relock N = 8: %0d cycles, %0d counts, bands%s", cycles, counts, bands_seen);
-        check("bands on the lines after a ratio change", bands_seen == " 14 16 8 4 2 3 2 4 1 5 3");
+        check("bands on the lines after a ratio change", bands_seen == " 14 16 8 4 2 3");
         check("locks at N = 8", locked && oe);
         read(BAND_NOW, value);
         check("band 3 at N = 8", value == 3);
@@ -257,14 +258,12 @@ module sequence_tb;
         $display("gain scale %0d, expected %0.1f", value, gain_expected);
         check("gain scale within 10 % at N = 8", value > 0.9 * gain_expected && value < 1.1 * gain_expected);
 
-        // reset order, oe at once, en and ben on the second rising edge
+        // a reset clears oe, en and ben at once
         @(posedge ref_clk);
         #1 rst_n = 1'b0;
-        #0.01 check("oe falls at once on reset", !oe && en && ben);
-        @(posedge ref_clk);
-        #0.01 check("en still high after one edge", en && ben);
-        @(posedge ref_clk);
-        #0.01 check("en and ben low after two edges", !en && !ben);
+        #0.01 check("oe, en and ben fall at once on reset", !oe && !en && !ben);
+        repeat (2) @(posedge ref_clk);
+        #0.01 check("en and ben stay low over two edges", !en && !ben);
         repeat (2) @(negedge ref_clk);
         rst_n = 1'b1;
 
@@ -282,7 +281,7 @@ module sequence_tb;
         read(GAIN_NOW, value);
         check("manual gain in use", value == 232);
         read(BAND_STEP, value);
-        check("no band steps in manual mode", value == 0);
+        check("band steps in manual mode as well", value == 16'hA8A8);
 
         // clearing enable drops oe at once and en two edges later
         write(CTRL, RELOCK);
@@ -300,7 +299,7 @@ module sequence_tb;
         wait_lock(5000, cycles);
         $display("override: %0d cycles, %0d counts", cycles, counts);
         check("override locks at band 14", locked && c == 3'b001 && m == 7'b0111111);
-        check("override makes six counts", counts == 6);
+        check("override makes two counts", counts == 2);
 
         // drift walks the integral to the top rail, one band step holds lock
         oscillator.drift_hz = 0.0;
@@ -313,9 +312,9 @@ module sequence_tb;
         read(STATUS, value);
         check("no loss while drifting", (value & 16'h0002) == 0);
         repeat (100) @(posedge ref_clk);
-        read(BAND_STEP, value);
-        $display("band steps after the move %0d %0d", value & 255, value >> 8);
-        check("steps refreshed after the move", (value & 255) >= 160 && (value & 255) <= 184);
+        read(WORD_NOW, value);
+        $display("word after the move %0d/16", value);
+        check("word back inside codes 6 to 57 after the move", value >= 96 && value <= 912 && locked && oe);
         oscillator.drift_hz = 0.0;
 
         // a frequency jump of 150 MHz loses lock, and relock searches again for band 16
@@ -349,7 +348,7 @@ module sequence_tb;
         wait_lock(5000, cycles);
         read(BAND_NOW, value);
         $display("ratio change during calibration: %0d cycles, %0d counts", cycles, counts);
-        check("relocks at N = 8 after a change during calibration", locked && value == 3 && counts == 11);
+        check("relocks at N = 8 after a change during calibration", locked && value == 3 && counts == 7);
         restart();
         write(CTRL, ENABLE | RELOCK);
         do read(STATUS, value); while ((value >> 8) != 3);
@@ -413,8 +412,9 @@ module sequence_tb;
         check("cal_fail reported", (value & 16'h0004) != 0 && !oe);
         oscillator.fine_hz = 2.1e6;
 
-        $display("oe fell %0d times with the ring running, the lines moved at %0d edges", oe_falls, lines_moved);
-        check("lines keep their code while the gate closes", oe_falls >= 8 && lines_moved == 0);
+        $display("oe fell %0d times with the ring running, the lines moved at %0d edges, %0d falls on a reset",
+                 oe_falls, lines_moved, reset_falls);
+        check("lines keep their code while the gate closes", oe_falls >= 5 && lines_moved == 0);
 
         $display("sequence_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "sequence_tb failed");

@@ -31,10 +31,10 @@ def bench_output(failed=None, total=None, skip=None):
 
 
 def test_known_output_sums_the_cases():
-    text = bench_output({"drift_up_step30": 2, "cal_window_large": 1})
+    text = bench_output({"drift_up_step40": 2, "cal_window_large": 1})
     failures, cases = logic.parse_bench(text)
     assert failures == 3
-    assert cases["drift_up_step30"] == (12, 2)
+    assert cases["drift_up_step40"] == (12, 2)
     assert cases["cal_window_large"] == (12, 1)
     assert len(cases) == len(logic.EXPECTED_CASES)
 
@@ -63,7 +63,7 @@ def test_total_that_disagrees_with_the_cases_fails():
     ("failures = 0", "failures = none"),
     ("case ratio_refused: 12 checks, 0 failed", "case ratio_refused: 12 checks, O failed"),
     ("case ratio_refused: 12 checks, 0 failed", "case ratio_refused: 0 checks, 0 failed"),
-    ("cases = 24", "cases = 23"),
+    (f"cases = {len(logic.EXPECTED_CASES)}", f"cases = {len(logic.EXPECTED_CASES) - 1}"),
 ])
 def test_garbled_line_fails(old, new):
     text = bench_output()
@@ -74,7 +74,8 @@ def test_garbled_line_fails(old, new):
 
 def test_repeated_case_fails():
     text = bench_output()
-    text = text.replace("cases = 24", "case ratio_refused: 12 checks, 0 failed\ncases = 24")
+    total = f"cases = {len(logic.EXPECTED_CASES)}"
+    text = text.replace(total, f"case ratio_refused: 12 checks, 0 failed\n{total}")
     with pytest.raises(logic.BenchError, match="twice"):
         logic.parse_bench(text)
 

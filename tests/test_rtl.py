@@ -156,7 +156,7 @@ def test_default_gains_are_the_chosen_ones():
 
 @pytest.mark.parametrize("bench,top,sources,least", [
     ("tb/band_tb.sv", "band_tb", ["rtl/band.sv"], 900),
-    ("tb/kcal_tb.sv", "kcal_tb", ["rtl/kcal.sv", "rtl/divide.sv"], 71),
+    ("tb/kcal_tb.sv", "kcal_tb", ["rtl/kcal.sv", "rtl/divide.sv"], 56),
     ("tb/lock_tb.sv", "lock_tb", ["rtl/lock.sv"], 28),
     ("tb/regs_tb.sv", "regs_tb", ["rtl/regs.sv"], 61),
     ("tb/fmeter_tb.sv", "fmeter_tb", ["rtl/fmeter.sv", "rtl/qcount.sv"], 183),
@@ -166,11 +166,11 @@ def test_unit_bench(tmp_path, bench, top, sources, least):
 
 
 def test_sequence_bench(tmp_path):
-    assert run_bench(tmp_path, ["tb/sequence_tb.sv", "tb/plant.sv"], "sequence_tb", LOGIC, timeout=900) >= 51
+    assert run_bench(tmp_path, ["tb/sequence_tb.sv", "tb/plant.sv"], "sequence_tb", LOGIC, timeout=900) >= 49
 
 
 def test_line_hold_bench(tmp_path):
-    assert run_bench(tmp_path, ["tb/line_hold_tb.sv", "tb/plant.sv"], "line_hold_tb", LOGIC, timeout=300) >= 23
+    assert run_bench(tmp_path, ["tb/line_hold_tb.sv", "tb/plant.sv"], "line_hold_tb", LOGIC, timeout=300) >= 21
 
 
 def corner_run(tmp_path, ratio, fine_hz, lsb_s):
@@ -278,20 +278,19 @@ def test_logic_cosim_deck():
     en_rise = time[np.argmax(high[:, column["en"]])]
     assert abs(en_rise - ben_rise - 64e-9) < 1e-9
 
-    # eleven counts: five of 64 cycles, two of 256 and four of 128
+    # seven counts: five of 64 cycles for the search and two of 256 for the slope
     qen = high[:, column["qen_a"]].astype(int)
     rises, falls = np.nonzero(np.diff(qen) == 1)[0], np.nonzero(np.diff(qen) == -1)[0]
     widths = np.round((time[falls + 1] - time[rises + 1]) / 4e-9).astype(int).tolist()
-    assert widths == [64] * 5 + [256] * 2 + [128] * 4, widths
+    assert widths == [64] * 5 + [256] * 2, widths
 
     # band 12 (01100) at N = 11, on the lines and in BAND_NOW
     assert value(6.7e-6, "c", 3) == 0b001 and value(6.7e-6, "m", 7) == 0b0001111
     assert value(6.83e-6, "r", 16) == 12
 
-    # 32 fine codes of 2.1 MHz over 1.024 us, bands 43 codes apart
+    # 32 fine codes of 2.1 MHz over 1.024 us, and the band step of 42 codes both ways
     assert value(6.87e-6, "r", 16) in (68, 69)
-    steps = value(6.91e-6, "r", 16)
-    assert 168 <= steps & 255 <= 176 and 168 <= steps >> 8 <= 176
+    assert value(6.91e-6, "r", 16) == 0xA8A8
 
     # no tdc, so the loop-gain calibration fails, and the output never turns on
     assert value(6.95e-6, "r", 16) == 0x0A04

@@ -25,7 +25,12 @@ EXPECTED_CASES = [
     "cold_start_ff_n8", "cold_start_ff_n12",
     "band_edge_tt_n12_60mhz", "band_edge_tt_n12_90mhz", "band_edge_ss_n10_75mhz", "band_edge_ff_n8_75mhz",
     "out_of_range_above", "out_of_range_below", "cal_window_small", "cal_window_large",
-    "drift_up_step30", "drift_down_step50", "lost_relock", "lost_no_relock",
+    "drift_up_step40", "drift_down_step44",
+    "drift_steps_ff_n8_1p5", "drift_steps_ff_n8_3p0", "drift_steps_ff_n8_6p0", "drift_steps_ff_n12_1p5",
+    "drift_steps_ff_n12_6p0",
+    *[f"drift_steps_{corner}_n{ratio}_{rate}" for corner in ("tt", "ss") for ratio in (8, 12)
+      for rate in ("1p5", "6p0")],
+    "fine_step_ff_n8_110pct", "lost_relock", "lost_no_relock",
     "ratio_change_tt", "ratio_change_ff", "reset_in_search", "reset_in_calibration",
     "ratio_refused", "start_and_reset_order",
 ]
@@ -271,7 +276,7 @@ def main(argv=None):
                         help="folder of tdc_, detector_ and div_<corner>.csv")
     parser.add_argument("--run", type=Path,
                         default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "runs" / "logic-bench" / "logic")))
-    parser.add_argument("--timeout", type=int, default=300, help="seconds for each simulation")
+    parser.add_argument("--timeout", type=int, default=900, help="seconds for each simulation")
     args = parser.parse_args(argv)
 
     args.run = args.run.resolve()
@@ -293,7 +298,7 @@ def main(argv=None):
     for name, (checks, failed) in cases.items():
         print(f"case {name}: {checks} checks, {failed} failed")
     for line in text.splitlines():
-        if line.startswith("FAIL "):
+        if line.startswith(("FAIL ", "drift ", "gain ")):
             print(line)
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")

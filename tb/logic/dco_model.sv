@@ -11,6 +11,7 @@ module dco_model (
     real frequency [0:31][0:63];
     real drift_hz_per_ns = 0.0;
     real drift_start = 0.0;
+    real drift_base_hz = 0.0;
     real tau_ns = 0.4;
 
     int band = 0;
@@ -33,11 +34,23 @@ module dco_model (
 
     function automatic real target();
         real value;
-        value = frequency[band][fine];
+        value = frequency[band][fine] + drift_base_hz;
         if (drift_hz_per_ns != 0.0 && $realtime > drift_start)
             value = value + drift_hz_per_ns * ($realtime - drift_start);
         return value;
     endfunction
+
+    function automatic real drift_now();
+        if (drift_hz_per_ns == 0.0 || $realtime <= drift_start) return drift_base_hz;
+        return drift_base_hz + drift_hz_per_ns * ($realtime - drift_start);
+    endfunction
+
+    // the drift continues from where it stands at the new rate
+    task automatic set_drift(input real hz_per_ns);
+        drift_base_hz = drift_now();
+        drift_start = $realtime;
+        drift_hz_per_ns = hz_per_ns;
+    endtask
 
     // the ring restarts from rest and its supply settles with the network's time constant
     initial ck = 1'b0;
@@ -58,6 +71,7 @@ module dco_model (
 
     task automatic clear();
         drift_hz_per_ns = 0.0;
+        drift_base_hz = 0.0;
         unknown_lines = 0;
         first_unknown = -1.0;
     endtask

@@ -21,19 +21,23 @@ module paltick_logic (
     output logic        locked
 );
 
-    always_ff @(posedge ref_clk) begin
+    always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             reg_rdata <= '0;
-            c <= '0;
+            c <= 3'b011;
             m <= '0;
-            f <= '0;
+            f <= 63'((64'd1 << 32) - 64'd1);
             p <= '0;
             ben <= 1'b0;
             en <= 1'b0;
             oe <= 1'b0;
         end else begin
             reg_rdata <= {reg_wdata[11:0], reg_addr};
+            if (reg_we && reg_addr == 4'h0) en <= reg_wdata[0];
         end
+    end
+
+    always_ff @(posedge ref_clk) begin
         qen <= qen;
         locked <= locked;
     end
