@@ -246,7 +246,7 @@ module seq (
         end
     end
 
-    // output enable falls at once on reset, en and ben two edges later
+    // output enable falls at once on reset
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) oe <= 1'b0;
         else oe <= !reset && next == LOCKED;
@@ -255,6 +255,8 @@ module seq (
     assign ben_request = !reset && running;
     assign en_request = !reset && powered;
 
+    // en and ben follow their requests two edges later, so the gate closes ahead of a stop, but a
+    // reset clears them at once because ref_clk may be absent
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ben_delay <= 2'b00;
