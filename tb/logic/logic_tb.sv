@@ -1117,21 +1117,17 @@ module logic_tb;
                   $sformatf("en rose at %0.1f ns, lock at %0.1f ns, oe at %0.1f ns", en_rise, locked_rise, oe_rise));
             repeat (100) @(posedge ref_clk);
 
-            // reset while the output runs
+            // a reset while the output runs clears oe, en and ben at once, because ref_clk may be stopped then
             #1.3;
             rst_n = 1'b0;
             asserted = $realtime;
             #0.2;
-            check(oe === 1'b0, $sformatf("oe %b 0.2 ns after reset", oe));
-            check(en === 1'b1, "en fell within 0.2 ns of reset, before the gate could close");
-            while (en === 1'b1 && $realtime - asserted < 40.0) #0.1;
-            check(en_fall - asserted >= REF_PERIOD && en_fall - asserted <= 3 * REF_PERIOD,
-                  $sformatf("en fell %0.1f ns after reset, expected two reference cycles", en_fall - asserted));
-            check(!gate_open && clk_out === 1'b0, "output gate still open when en fell");
-            repeat (4) @(posedge ref_clk);
-            check(ben === 1'b0 && ben_fall >= en_fall,
-                  $sformatf("ben %b four cycles after en fell, ben fell at %0.1f ns, en at %0.1f ns", ben, ben_fall,
-                            en_fall));
+            check(oe === 1'b0 && en === 1'b0 && ben === 1'b0,
+                  $sformatf("oe %b, en %b and ben %b 0.2 ns after reset, expected all low", oe, en, ben));
+            repeat (2) @(posedge ref_clk);
+            check(!gate_open && clk_out === 1'b0, "output gate still open two cycles after reset");
+            check(en === 1'b0 && ben === 1'b0 && $countones(f) == 32 && c === 3'b011 && m === 7'd0,
+                  "en, ben and the lines not at their reset values two cycles after reset");
             #0.7;
             rst_n = 1'b1;
             release_cycle = cycle;
