@@ -25,7 +25,7 @@ EXPECTED_CASES = [
     "cold_start_ff_n8", "cold_start_ff_n12",
     "band_edge_tt_n12_60mhz", "band_edge_tt_n12_90mhz", "band_edge_ss_n10_75mhz", "band_edge_ff_n8_75mhz",
     "out_of_range_above", "out_of_range_below", "cal_window_small", "cal_window_large",
-    "drift_up_step40", "drift_down_step44",
+    "drift_up_step30", "drift_down_step50", "drift_up_step40", "drift_down_step44",
     "drift_steps_ff_n8_1p5", "drift_steps_ff_n8_3p0", "drift_steps_ff_n8_6p0", "drift_steps_ff_n12_1p5",
     "drift_steps_ff_n12_6p0",
     *[f"drift_steps_{corner}_n{ratio}_{rate}" for corner in ("tt", "ss") for ratio in (8, 12)

@@ -1184,6 +1184,8 @@ module logic_tb;
             refused_start("cal_window_large", 1.0, 16.0, 12, CAL_FAIL);
         end
         if (selected("drift")) begin
+            drift("drift_up_step30", 30.0, 16, 26.0, 1.5);
+            drift("drift_down_step50", 50.0, 15, 38.0, 1.5);
             drift("drift_up_step40", 40.0, 16, 26.0, 1.5);
             drift("drift_down_step44", 44.0, 15, 38.0, 1.5);
         end

@@ -2,7 +2,7 @@
 
 The loop logic (`rtl/paltick_logic.sv` and the modules listed in `rtl/logic.f`) runs on the reference clock, except for an 11-bit counter of q1 rising edges. The TDC lines and the lead flag are registered on the falling reference edge, half a cycle after the PFD starts. The loop filter and the modulator then settle within the half cycle, and the 63 fine lines are loaded from flops at the next rising edge. A time error measured at reference edge k therefore sets the DCO from edge k+1 and first moves the error at edge k+2. Every output comes from a flop.
 
-When oe falls with the ring running, the network lines keep their code until the second rising edge after the fall, which is the edge at which en falls on a stop or a reset. They are also held at the edge before en falls when oe is already low (a failure). clkgate passes ck for about 1 ns after oe falls, and a faster code on the lines would shorten its last pulses. On a reset the lines therefore load band 16 and code 32 together with en and ben at the second rising edge after rst_n falls, and at power-up from unknown flops they are known from that edge on.
+When oe falls with the ring running, the network lines keep their code until the second rising edge after the fall, which is the edge at which en falls on a stop or a reset. They are also held at the edge before en falls when oe is already low (a failure). clkgate passes ck for about 1 ns after oe falls, and a faster code on the lines would shorten its last pulses. A reset is the exception. rst_n clears oe, en, ben and the lines (band 16, code 32) at once, without a clock edge, because ref_clk may be stopped while rst_n is low, and at power-up every output is known from the first rising edge with rst_n low.
 
 ## Loop filter and modulator
 
@@ -33,6 +33,12 @@ The integral stops at 63.0 because the modulator already sends every word from 6
 ## Gains
 
 The gains come from `model/zdomain.py`, a model of the loop at the reference rate with the latency above, the ±(t + ½) quantiser, TDC saturation at 16 and the logic's own integer arithmetic (its `Logic` class, scale included). The proportional crossover is 5.11 MHz with the integral zero at a sixth of it, which puts the closed-loop −3 dB bandwidth of the phase transfer at 7.5 MHz with N = 12, 250 MHz reference and the typical corner's measured blocks: 1.90 MHz per fine code and a 7.56 ps TDC LSB. The loop gain G = K_fine / (N · f_ref² · t_lsb) is then 0.3351 TDC LSB per fine code held one cycle, and the loop-gain calibration scales Kp and Ki to bring every corner and ratio to that value.
+
+## Band steps
+
+The step between adjacent bands is the network's ratio: a medium element is 42 fine elements, and the measured tables give 41.9 to 42.1 fine codes at the rail in every band at every corner. A band step in calibration or in lock therefore shifts the word or the integral by 42 codes (672 in the 6.4 format), and BAND_STEP reads 0xA8A8, 42 codes each way in Q6.2. Calibration counts only the home band, at fine codes 16 and 48 over 256 cycles. When the predicted word lies outside codes 6 to 57, it takes one band step without a further count. In lock, 16 cycles with the integral within 6 codes of a rail step the band once, and the rail run then restarts.
+
+A step in lock reloads the integral with track low for one cycle, so that cycle has no proportional term. At the fast corner with N = 8 and a ramp of 6 codes a µs this is about 1.2 codes, which adds about 14 ps to the time error.
 
 ## Frequency counter
 
@@ -67,15 +73,15 @@ Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing. T
 | `dlf_dsm_tb.sv` | Icarus | modulator mean over 16 cycles for 64 words and from any state, saturation at 63, reset and track loading the preset, sign and size of the proportional step, no dead zone, trapezoid start, both integral clamps and no wind-up at 63, word saturation, integral slope, gain scale on both paths and its one-edge delay | 110 passed |
 | `dlf_vectors_tb.sv` | Icarus | word and fine code against `zdomain.Logic`, 4000 edges of resets, holds, rails and random TDC codes with the gain scale changed every segment (47 to 4095), then 3000 edges with Kp and Ki set to four times and a quarter of the chosen gains (scales 64, 256 and 1024) | 4000 passed, 3000 in each of the others |
 | `band_tb.sv` | Icarus | band search against 300 random monotonic count tables and ratios 8 to 12 (nearest bracketing band, first trial at 16, five or six counts), exact hits, a tie, targets below band 0 and above band 31 | 906 passed |
-| `kcal_tb.sv` | Icarus | count step, predicted word, band steps and second band steps against the integer counts of a linear oscillator, six counts in their order, a band step up and down with the new band's far side counted, band 30 and 31 without a second band above, no band above 31 or below 0, the four failure windows, the first scale at N = 8 and 12, the kick pattern at a nominal first scale (±8, offsets 0 to 7) and at the fast corner's (±4, offsets 0 to 3), the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, each after the count step that predicts it or 1.29 times less, failure below and above the window, and the band steps after moves in lock across an unequal step (onward step counted, then carried over, refresh) | 71 passed |
-| `lock_tb.sv` | Icarus | hold at 16 and lock at 32 cycles with \|t\| ≤ 2 and both lead signs, restart on \|t\| = 3, no hold or lock on 40 cycles of code 0 with one lead sign or 32 of code 1, hold at the first sign change, signs before \|t\| = 3 not counted, loss on the eighth saturated cycle, band steps up and down after 16 cycles near a rail with the integral shifted by the measured step, refresh of the steps 65 cycles later, no step without a measured step or band, loss at a rail with no band | 28 passed |
+| `kcal_tb.sv` | Icarus | count step and predicted word against the integer counts of a linear oscillator, two counts in the home band, a band step up and down that shifts the word by 42 codes with no further count, a word two bands away stepping once only, band 30 stepping to 31 and band 31 keeping word 60, no band above 31 or below 0, the failure windows of the count step, the first scale at N = 8 and 12, the kick pattern at a nominal first scale (±8, offsets 0 to 7) and at the fast corner's (±4, offsets 0 to 3), the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, each after the count step that predicts it or 1.29 times less, and failure below and above the window | 56 passed |
+| `lock_tb.sv` | Icarus | hold at 16 and lock at 32 cycles with \|t\| ≤ 2 and both lead signs, restart on \|t\| = 3, no hold or lock on 40 cycles of code 0 with one lead sign or 32 of code 1, hold at the first sign change, signs before \|t\| = 3 not counted, loss on the eighth saturated cycle, band steps up and down after 16 cycles near a rail with the integral shifted by 42 codes, one step only while the integral is back in range, a second step 18 cycles after the first while it stays near the rail, the same shift from either end of the integral, the rail run cleared when lock ends, loss at a rail with no band | 29 passed |
 | `regs_tb.sv` | Icarus | reset values, field widths, read-only and unmapped addresses, enable_next, every ratio 0 to 15 taken or refused, sticky bits set, cleared by writing one, and a set winning over a clear | 61 passed |
 | `fmeter_tb.sv` | Icarus | 60 counts at ck rates from 1.4 to 4.9 GHz and all three windows, equal to the gated ck edges exactly, qen open for exactly the window, and counts across the wrap of the q1 counter | 183 passed |
-| `sequence_tb.sv` | Icarus with `plant.sv` | cold start at N = 12 (band, word, count step, band steps, gain scale within 10 %, status, and the exact order of bands on the lines), refused ratios, a ratio change to N = 8 with oe before p and the order of bands on the lines, the reset order of oe, en and ben, manual mode, enable cleared, band override, a drift band step with lock held and the steps refreshed, a 150 MHz jump with loss and relock, hold without relock, a ratio change during calibration, a stop during the search, divider edges placed in the TDC blind spot at the start of acquisition and in manual mode (lock on the reference edge, no cal_fail), no band, cal_fail, and the lines unchanged at every edge after each of the eight falls of oe with the ring running until en falls or two edges have passed | 51 passed |
-| `line_hold_tb.sv` | Icarus with `plant.sv` | lines unchanged from the fall of oe until en falls or two edges have passed, from a manual lock, on enable cleared, on a reset between edges, on a ratio change with the integral 5 codes from WORD, on a loss with relock (BAND and WORD reloaded) and without it (the filter tracking), and from the entry to the failed state until en falls after a cal_fail; oe, en, ben and p at their edges, and band 16 and code 32 once en falls | 23 passed |
+| `sequence_tb.sv` | Icarus with `plant.sv` | cold start at N = 12 (band, word, count step, BAND_STEP reading 42 codes each way, gain scale within 10 %, status, and the exact order of bands on the lines), refused ratios, a ratio change to N = 8 with oe before p and the order of bands on the lines, oe, en and ben falling at once on reset, manual mode, enable cleared, band override, a drift band step with lock held and the word back inside codes 6 to 57, a 150 MHz jump with loss and relock, hold without relock, a ratio change during calibration, a stop during the search, divider edges placed in the TDC blind spot at the start of acquisition and in manual mode (lock on the reference edge, no cal_fail), no band, cal_fail, and the lines unchanged at every edge after each of the five falls of oe with the ring running (not those on a reset) until en falls or two edges have passed | 49 passed |
+| `line_hold_tb.sv` | Icarus with `plant.sv` | lines unchanged from the fall of oe until en falls or two edges have passed, from a manual lock, on enable cleared, on a ratio change with the integral 5 codes from WORD, on a loss with relock (BAND and WORD reloaded) and without it (the filter tracking), and from the entry to the failed state until en falls after a cal_fail; oe, en, ben and p at their edges, band 16 and code 32 once en falls, and on a reset between edges oe, en, ben and the lines cleared at once and kept over two edges | 21 passed |
 | `corner_tb.sv` | Icarus with `plant.sv` | cold start with a corner's fine step, TDC LSB and ratio given as plusargs, prints lock time and the calibration's results | slow corner at N = 12 and fast at N = 8 in the tests |
-| `reset_tb.sv` | Icarus | every flop unknown, rst_n from unknown to low for four edges, released with the logic disabled, each address read; prints `unknown_outputs = N` | run by `make -s logic-reset` |
-| `logic_smoke.cir` | ngspice with d_cosim | the library with an oscillator stand-in (`d_osc` driven by the lines) and a gated two-bit counter: register writes and reads, sequencer states, bias 16 cycles ahead of en, the eleven counts and their windows, band 12 at N = 11, count step, band steps, and cal_fail when the TDC reads 0 with a lead that alternates every cycle | passed, 17 s |
+| `reset_tb.sv` | Icarus | every flop unknown and rst_n from unknown to low with ref_clk stopped (ben, en, oe and the lines must be known), then four edges with rst_n low (every output known from the first), released with the logic disabled, each address read, enabled until en rises, and rst_n pulled low with ref_clk stopped again (ben, en, oe and the lines back at their reset values without an edge); prints `unknown_outputs = N`, the outputs that failed any of these | run by `make -s logic-reset` |
+| `logic_smoke.cir` | ngspice with d_cosim | the library with an oscillator stand-in (`d_osc` driven by the lines) and a gated two-bit counter: register writes and reads, sequencer states, bias 16 cycles ahead of en, the seven counts and their windows, band 12 at N = 11, count step, BAND_STEP, and cal_fail when the TDC reads 0 with a lead that alternates every cycle | passed, 17 s |
 
 `plant.sv` is a behavioural oscillator, divider, gated counter and TDC: the frequency is linear in band and fine code, the TDC quantises the time between the reference edge and the last divider edge into 16 steps, and the phase of the ring carries over every line change. With `blind_ns` set, a divider edge that comes less than `blind_ns` ahead of the sample reads 0 with lead low, as the transistor TDC does when the first edge of the next pair clears its samplers, and an edge just after the sample pairs with the next reference edge and reads early. `stretch_ns` delays the ring once, which the sequence bench uses to place the divider phase.
 

@@ -24,16 +24,18 @@ Every case starts from a reset with all enables low. Each check is an assertion 
 
 | Case | Runs | Checked |
 |---|---|---|
-| cold_start | tt, ss and ff at N = 8 and 12 | register reset values; lock within 10 µs of the CTRL write; oe within 2 µs of lock; clk_out edges over 256 reference cycles equal to N · 256 ± 1; the band in use spans the target; the fine word in use within one code of the table's; COUNT_STEP within 3 counts of the table's; both band steps within 3 codes of the table's; GAIN_NOW within a factor of 1.6 of the value that makes the loop gain nominal with the mean LSB (at the slow corner the first TDC step is 1.3 LSB wide, and the gain calibration reads the loop gain 1.3 times lower than the mean LSB gives); STATUS shows locked alone; lock held for 500 more cycles |
+| cold_start | tt, ss and ff at N = 8 and 12 | register reset values; lock within 10 µs of the CTRL write; oe within 2 µs of lock; clk_out edges over 256 reference cycles equal to N · 256 ± 1; the band in use spans the target; the fine word in use within one code of the table's; COUNT_STEP within 3 counts of the table's; BAND_STEP reading 42 codes each way; GAIN_NOW within a factor of 1.6 of the value that makes the loop gain nominal with the mean LSB (at the slow corner the first TDC step is 1.3 LSB wide, and the gain calibration reads the loop gain 1.3 times lower than the mean LSB gives); STATUS shows locked alone; lock held for 500 more cycles |
 | band_edge | tt at N = 12 with the target 60 and 90 MHz above a band's code 32, ss at N = 10 and ff at N = 8 with 75 MHz | as cold start, and the lock word lies inside codes 6 to 57 |
 | out_of_range | typical table scaled by 0.70 at N = 12 and by 1.45 at N = 8 | no_band within 10 µs; STATUS shows no_band alone and the sequencer state holds for 5 µs; no band line or qen change in those 5 µs; no fine code other than 16, 32 and 48 on the lines, so the loop never tracked; locked and oe never rise and clk_out never toggles |
 | cal_window | typical table with the fine slope scaled by 1/16 and by 16 about code 32 | as out_of_range with cal_fail, and COUNT_STEP reads the table's out-of-window count |
-| drift | typical table with the step from band 15 to 16 set to 30 codes (lock in band 16, drift up) and to 50 codes (lock in band 15, drift down), 1.5 fine codes a microsecond | lock in the named band; the step across the boundary measured within 3 codes; one band step across the boundary; the oscillator's move at the step equal to the move that the step read from BAND_STEP gives, within 1.5 codes (mean code on the lines over the 8 cycles before the change against the table frequency over the 2 cycles after it, before the loop can answer); no TDC code of 16 within 64 cycles of the step or during the drift; lock held; clk_out edges over the whole drift equal to N per cycle ± 1; the fine word after the step within 1.5 codes of the drifted table's |
+| drift | typical table with the step from band 15 to 16 set to 30 and 40 codes (lock in band 16, drift up) and to 50 and 44 codes (lock in band 15, drift down), 1.5 fine codes a µs | lock in the named band; BAND_STEP reading 42 codes; one band step across the boundary; the oscillator's move at the step equal to the move that the step of 42 codes gives, within 1.5 codes (mean code on the lines over the 8 cycles before the change against the table frequency over the 2 cycles after it, before the loop can answer); no TDC code of 16 within 64 cycles of the step or during the drift; lock held; clk_out edges over the whole drift equal to N per cycle ± 1; the fine word after the step within 1.5 codes of the drifted table's |
+| drift_steps | the measured tables, unmodified: ff at N = 8 (1.5, 3 and 6 fine codes a µs) and N = 12 (1.5 and 6), tt and ss at N = 8 and 12 (1.5 and 6) | from the lock band, a drift that steps three bands away from the nearer end of the band range, then back three bands, each leg given at most the time of four band steps; exactly three steps each way and no jump; the lock band again at the end; lock held; no saturated TDC sample; clk_out edges equal to N per cycle ± 1; STATUS shows locked alone. It prints a line with holds (1 or 0), the band steps made, the largest time error and the saturated samples |
+| fine_step | ff at N = 8 with the fine slope of every band 10 % steeper about code 32 | as cold start, and the gain scale above its floor of 47; prints the gain scale |
 | lost | a jump of every band by 20 % of the target, at tt N = 12 with relock and at ss N = 8 without | locked falls within 2 µs, oe three cycles later, lost set; with relock, a new lock within 10 µs of the loss in another band, output count, lost cleared by a write of 1; without relock, the output stays off, locked stays low and the band lines hold for 10 µs, and a new enable locks |
 | ratio_change | tt 8 to 12 to 8, ff 12 to 8 to 12 | oe falls after the RATIO write and before p moves, p moves once, lock within 10 µs of the write, oe after lock, RATIO reads back, the locked checks of cold start at the new ratio |
 | reset_during | tt during the band search, ss during the count at fine code 16 | STATUS busy before the reset; oe and locked low 0.5 ns into the reset; en, ben and qen low four cycles in; register reset values; a new enable locks as in cold start |
 | ratio_refused | tt, writes of 13 while disabled, and 7, 13, 0 and 15 in lock | ratio_refused set and cleared by a write of 1; RATIO reads 12; p stays 4; locked and oe never fall; output count after the writes |
-| start_and_reset_order | tt at N = 12 | ben after the enable write, en at least 52 ns after ben, lock after en, oe not before lock; on reset oe low within 0.2 ns, en high then and falling one to three reference cycles later with the gate shut, ben not before en; on a CTRL disable oe falls at least a cycle before en and ben not before en |
+| start_and_reset_order | tt at N = 12 | ben after the enable write, en at least 52 ns after ben, lock after en, oe not before lock; on reset oe, en and ben low within 0.2 ns, and two reference cycles later the gate shut and the lines at band 16 and code 32; on a CTRL disable oe falls at least a cycle before en and ben not before en |
 
 ## Tables
 
@@ -81,6 +83,6 @@ Run of `python3 bench/logic/logic.py` on 2026-12-20 at 19:41 UTC, with the DCO t
 | ratio_change tt (8 to 12, 12 to 8) and ff (12 to 8, 8 to 12) | 50 each | 0 | 8.32, 7.30 and 6.90, 6.70 |
 | reset_during search and calibration | 30 each | 0 | |
 | ratio_refused | 37 | 0 | |
-| start_and_reset_order | 25 | 0 | |
+| start_and_reset_order | tt at N = 12 | ben after the enable write, en at least 52 ns after ben, lock after en, oe not before lock; on reset oe, en and ben low within 0.2 ns, and two reference cycles later the gate shut and the lines at band 16 and code 32; on a CTRL disable oe falls at least a cycle before en and ben not before en |
 
 The bench was also run against copies of the logic with one slip each. A band step in lock by a fixed 43 codes failed both drift runs, p following RATIO at once failed both ratio changes, en without its two-edge delay failed the order case, an accepted ratio of 13 failed the refusal case, and a failed state that restarts at once failed both out-of-range runs. With the count-step window removed from the calibration both cal_window runs still passed, because the same tables also miss the band-step window of 20 to 63.75 codes and the calibration fails there before the loop tracks.
