@@ -68,21 +68,46 @@ Icarus is used because it is fast enough: 100 µs of a 3 GHz oscillator with its
 
 ## Results
 
-Run of `python3 bench/logic/logic.py` on 2026-12-20 at 19:41 UTC, with the DCO tables of the bands bench (18:44 to 19:33 UTC), the TDC tables of 18:17 and 18:28 UTC (tt, ss) and 16:34 UTC (ff) and the divider tables of 15:48 to 16:47 UTC, all made from the final `pfd`, `tdc` and `div` schematics, and the logic of 19:26 UTC. It printed `failures = 0` and `unknown_outputs = 0` over 24 runs and 670 checks, and took 41 CPU seconds on one core with a machine load near 7. `signoff sim signoff/paltick.toml logic --corner tt_0p70v_25c` at 19:39 UTC gave the same figures and met both rows.
+Run of `signoff sim signoff/paltick.toml logic` on 2026-12-21 at 23:03 UTC, with the tables in `tests/cases/tables/` and the logic of commit ad82fbe. It printed `failures = 14` and `unknown_outputs = 0` over 40 runs and 1050 checks, and took 52 CPU seconds on one core with a machine load near 7. The logic_reset row was met and the logic_bench row was missed.
 
 | Run | Checks | Failed | Lock (µs from the write) |
 |---|---|---|---|
-| cold_start tt, N = 8 and 12 | 28, 28 | 0, 0 | 8.11, 7.57 |
-| cold_start ss, N = 8 and 12 | 28, 28 | 0, 0 | 7.79, 7.91 |
-| cold_start ff, N = 8 and 12 | 28, 28 | 0, 0 | 6.85, 7.67 |
-| band_edge, four runs | 21 each | 0 | |
+| cold_start tt, N = 8 and 12 | 27, 27 | 0, 0 | 5.38, 5.33 |
+| cold_start ss, N = 8 and 12 | 27, 27 | 0, 0 | 5.41, 6.11 |
+| cold_start ff, N = 8 and 12 | 27, 27 | 0, 0 | 5.32, 5.39 |
+| band_edge, four runs | 20 each | 0 | |
 | out_of_range, two runs | 14 each | 0 | |
 | cal_window, two runs | 16 each | 0 | |
-| drift, 30 and 50 code steps | 31 each | 0 | band step after 12.7 and 12.3 µs of drift |
-| lost, with and without relock | 35, 39 | 0, 0 | relock 7.59 after the loss |
-| ratio_change tt (8 to 12, 12 to 8) and ff (12 to 8, 8 to 12) | 50 each | 0 | 8.32, 7.30 and 6.90, 6.70 |
-| reset_during search and calibration | 30 each | 0 | |
-| ratio_refused | 37 | 0 | |
-| start_and_reset_order | tt at N = 12 | ben after the enable write, en at least 52 ns after ben, lock after en, oe not before lock; on reset oe, en and ben low within 0.2 ns, and two reference cycles later the gate shut and the lines at band 16 and code 32; on a CTRL disable oe falls at least a cycle before en and ben not before en |
+| drift, 30 and 50 code steps | 30 each | 8, 0 | band step after 13.07 and 12.28 µs of drift |
+| drift, 40 and 44 code steps | 30 each | 0, 0 | band step after 12.54 and 12.28 µs of drift |
+| drift_steps, 13 runs | 25 each | 6 in ff at N = 8 and 6 codes a µs, 0 in the others | |
+| fine_step ff, N = 8 | 22 | 0 | 5.22 |
+| lost, with and without relock | 33, 37 | 0, 0 | relock 5.21 after the loss |
+| ratio_change tt (8 to 12, 12 to 8) and ff (12 to 8, 8 to 12) | 47 each | 0 | 5.41, 4.49 and 4.51, 5.80 |
+| reset_during search and calibration | 29 each | 0 | |
+| ratio_refused | 36 | 0 | |
+| start_and_reset_order | 23 | 0 | |
 
-The bench was also run against copies of the logic with one slip each. A band step in lock by a fixed 43 codes failed both drift runs, p following RATIO at once failed both ratio changes, en without its two-edge delay failed the order case, an accepted ratio of 13 failed the refusal case, and a failed state that restarts at once failed both out-of-range runs. With the count-step window removed from the calibration both cal_window runs still passed, because the same tables also miss the band-step window of 20 to 63.75 codes and the calibration fails there before the loop tracks.
+The drift_steps runs printed:
+
+| Run | Holds | Band steps down, up | Largest time error (ps) | Saturated samples |
+|---|---|---|---|---|
+| ff, N = 8, 1.5 codes a µs | 1 | 3, 3 | 29.6 | 0 |
+| ff, N = 8, 3 codes a µs | 1 | 3, 3 | 56.7 | 0 |
+| ff, N = 8, 6 codes a µs | 0 | 1, 2 | lost | 375 |
+| ff, N = 12, 1.5 codes a µs | 1 | 3, 3 | 11.2 | 0 |
+| ff, N = 12, 6 codes a µs | 1 | 3, 3 | 39.1 | 0 |
+| tt, N = 8, 1.5 codes a µs | 1 | 3, 3 | 21.6 | 0 |
+| tt, N = 8, 6 codes a µs | 1 | 3, 3 | 64.9 | 0 |
+| tt, N = 12, 1.5 codes a µs | 1 | 3, 3 | 10.1 | 0 |
+| tt, N = 12, 6 codes a µs | 1 | 3, 3 | 25.9 | 0 |
+| ss, N = 8, 1.5 codes a µs | 1 | 3, 3 | 15.4 | 0 |
+| ss, N = 8, 6 codes a µs | 1 | 3, 3 | 48.2 | 0 |
+| ss, N = 12, 1.5 codes a µs | 1 | 3, 3 | 3.4 | 0 |
+| ss, N = 12, 6 codes a µs | 1 | 3, 3 | 12.2 | 0 |
+
+The fine_step run locked with a gain scale of 49 (50 from the table), above the floor of 47.
+
+Two runs fail. drift_up_step30 loses lock at its band step, because a table step of 30 codes leaves the 42-code shift 12 codes off. drift_steps at ff, N = 8 and 6 codes a µs loses lock 12 cycles after its first band step. At that corner a fine code moves the phase about five times as far as at the nominal loop gain, so the calibration cuts the gains to about a fifth, and the ramp alone holds the time error near 80 ps, TDC code 14 of the 92 ps range. The missing proportional term in the cycle of the band step then adds about 14 ps, and the TDC saturates for more than 8 cycles. A copy of the testbench that ran the same case at lower rates held at 4.0 and 4.5 codes a µs with no saturated sample (largest errors 72.8 and 83.7 ps), at 5.0 it held with 2 saturated samples and at 5.5 it lost lock. A supply ramp of 5 mV a µs is about 2.9 codes a µs there.
+
+With the patch `tests/faults/seq_oe_in_hold.patch` applied to a copy of the logic, the same bench printed `failures = 17`, the three more in lost_no_relock (oe high three cycles after locked fell, output edges after the loss, oe high over two cycles after locked fell).
