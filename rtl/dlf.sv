@@ -8,6 +8,7 @@ module dlf #(
     input  logic [4:0]  count,
     input  logic        lead,
     input  logic [9:0]  preset,
+    input  logic signed [10:0] shift,
     input  logic [11:0] scale,
     output logic [9:0]  word,
     output logic [9:0]  integral_word
@@ -53,9 +54,9 @@ module dlf #(
     // doubled error, 2t + 1 with the sign of lead
     assign error = lead ? $signed({1'b0, count, 1'b1}) : -$signed({1'b0, count, 1'b1});
 
-    // trapezoidal integral
-    assign integral_next = clamp($signed({8'd0, integral}) + $signed({12'd0, ki_gain}) * (32'(error) + 32'(previous)),
-                                 INTEGRAL_MAX);
+    // trapezoidal integral, plus a band step's shift in the word's format while tracking
+    assign integral_next = clamp($signed({8'd0, integral}) + $signed({12'd0, ki_gain}) * (32'(error) + 32'(previous))
+                                 + (32'(shift) <<< (ACC_FRACTION - WORD_FRACTION)), INTEGRAL_MAX);
 
     assign proportional = ($signed({14'd0, kp_gain}) * 32'(error)) <<< (ACC_FRACTION - KP_FRACTION - 1);
 

@@ -75,6 +75,9 @@ module paltick_logic #(
     logic move_up;
     logic move_down;
     logic [9:0] move_preset;
+    logic shift_up;
+    logic shift_down;
+    logic signed [10:0] shift;
 
     logic [4:0] band_select;
     logic [9:0] preset_select;
@@ -191,6 +194,8 @@ module paltick_logic #(
         .preset_select(preset_select),
         .scale_select(scale_select),
         .track(track),
+        .shift_up(shift_up),
+        .shift_down(shift_down),
         .counting(counting),
         .locked_state(locked_state),
         .p(p),
@@ -283,6 +288,8 @@ module paltick_logic #(
         .count(frequency_count)
     );
 
+    assign shift = shift_up ? 11'(BAND_STEP) : shift_down ? -11'(BAND_STEP) : 11'sd0;
+
     dlf #(.KP(KP), .KI(KI)) filter (
         .clk(ref_clk),
         .rst_n(reset_n),
@@ -290,6 +297,7 @@ module paltick_logic #(
         .count(count),
         .lead(lead_sample),
         .preset(preset_select),
+        .shift(shift),
         .scale(scale_select),
         .word(word),
         .integral_word(integral_word)

@@ -41,6 +41,8 @@ module seq (
     output logic [9:0]  preset_select,
     output logic [11:0] scale_select,
     output logic        track,
+    output logic        shift_up,
+    output logic        shift_down,
     output logic        counting,
     output logic        locked_state,
     output logic [2:0]  p,
@@ -153,6 +155,8 @@ module seq (
             band_now <= 5'd16;
             preset_now <= 10'd512;
             load <= 1'b0;
+            shift_up <= 1'b0;
+            shift_down <= 1'b0;
             manual_run <= 1'b0;
             locked <= 1'b0;
             abort <= 1'b0;
@@ -166,6 +170,8 @@ module seq (
         end else begin
             state <= next;
             load <= 1'b0;
+            shift_up <= 1'b0;
+            shift_down <= 1'b0;
             search_start <= 1'b0;
             cal_start <= 1'b0;
             gain_start <= 1'b0;
@@ -237,11 +243,13 @@ module seq (
             if (state == RATIO && timer == 0) ratio_run <= ratio;
             if (next == RATIO && state != RATIO) manual_run <= manual;
 
-            // drift, one band step with the integral shifted by the band step
+            // Drift steps the band once and shifts the integral by the band step. The filter keeps
+            // tracking through the step, because a reload would drop the proportional term for a cycle.
             if (state == LOCKED && next == LOCKED && (move_up || move_down)) begin
                 band_now <= move_up ? band_now + 5'd1 : band_now - 5'd1;
                 preset_now <= move_preset;
-                load <= 1'b1;
+                shift_up <= move_down;
+                shift_down <= move_up;
             end
         end
     end

@@ -13,6 +13,7 @@ module dlf_dsm_tb;
     logic lead = 1'b1;
     logic [4:0] count = '0;
     logic [9:0] preset = 10'd512;
+    logic signed [10:0] shift = '0;
     logic [11:0] scale = 12'd256;
     logic [9:0] word;
     logic [9:0] integral_word;
@@ -28,6 +29,7 @@ module dlf_dsm_tb;
         .count(count),
         .lead(lead),
         .preset(preset),
+        .shift(shift),
         .scale(scale),
         .word(word),
         .integral_word(integral_word)
@@ -68,6 +70,8 @@ module dlf_dsm_tb;
 
     int total;
     int low;
+    logic [9:0] shifted_word;
+    logic [23:0] shifted_integral;
     real expected;
 
     initial begin
@@ -188,6 +192,24 @@ module dlf_dsm_tb;
         check("track low ignores the tdc", word == 10'd300 && filter.integral == 24'd300 << 14);
         cycle(0, 1, 1, 0);
         check("track high runs from the preset", word >= 10'd300 && word <= 10'd304);
+
+        // a band step's shift moves the word at once and the integral at the same edge, and tracking goes on
+        restart(880);
+        repeat (8) cycle(0, 1, 1, 3);
+        shifted_word = word;
+        @(posedge clk) #0.5;
+        shifted_integral = filter.integral;
+        restart(880);
+        repeat (7) cycle(0, 1, 1, 3);
+        @(posedge clk) #0.5 shift = -11'sd672;
+        cycle(0, 1, 1, 3);
+        check("shift moves the word by 42 codes", int'(word) == int'(shifted_word) - 672);
+        @(posedge clk) #0.5;
+        check("shift moves the integral by 42 codes", filter.integral == shifted_integral - (24'd672 << 14));
+        shift = 11'sd672;
+        cycle(0, 1, 1, 3);
+        check("shift up restores the word", word > shifted_word && int'(word) - int'(shifted_word) <= 4);
+        @(posedge clk) #0.5 shift = '0;
 
         // slope of the integral path, the first step is half because the trapezoid starts from zero
         restart(512);

@@ -11,6 +11,7 @@ module dlf_vectors_tb #(
     logic [4:0] count = '0;
     logic lead = 1'b0;
     logic [9:0] preset = '0;
+    logic signed [10:0] shift = '0;
     logic [11:0] scale = 12'd256;
     logic [9:0] word;
     logic [9:0] integral_word;
@@ -25,6 +26,7 @@ module dlf_vectors_tb #(
         .count(count),
         .lead(lead),
         .preset(preset),
+        .shift(shift),
         .scale(scale),
         .word(word),
         .integral_word(integral_word)

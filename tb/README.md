@@ -29,6 +29,7 @@ The integral stops at 63.0 because the modulator already sends every word from 6
 | rst_n low | integral and word load preset, the sample counts as no error | accumulator clears, no carry |
 | track low | integral and word load preset, the TDC is ignored | dithers the preset's fraction |
 | track high | runs | runs |
+| shift (track high) | the shift, in the word's 6.4 format, is added to the integral with the TDC term, and the word includes it at once | runs |
 
 ## Gains
 
@@ -38,7 +39,7 @@ The gains come from `model/zdomain.py`, a model of the loop at the reference rat
 
 The step between adjacent bands is the network's ratio: a medium element is 42 fine elements, and the measured tables give 41.9 to 42.1 fine codes at the rail in every band at every corner. A band step in calibration or in lock therefore shifts the word or the integral by 42 codes (672 in the 6.4 format), and BAND_STEP reads 0xA8A8, 42 codes each way in Q6.2. Calibration counts only the home band, at fine codes 16 and 48 over 256 cycles. When the predicted word lies outside codes 6 to 57, it takes one band step without a further count. In lock, 16 cycles with the integral within 6 codes of a rail step the band once, and the rail run then restarts.
 
-A step in lock reloads the integral with track low for one cycle, so that cycle has no proportional term. At the fast corner with N = 8 and a ramp of 6 codes a µs this is about 1.2 codes, which adds about 14 ps to the time error.
+A step in lock adds the shift to the integral while the filter keeps tracking (the filter's shift input), and the band lines and the shifted word reach the network at the same edge. A reload of the integral with track low would drop the proportional term for that cycle, about 1.2 codes and 14 ps of time error at the fast corner with N = 8 and a ramp of 6 codes a µs.
 
 ## Frequency counter
 
@@ -70,7 +71,7 @@ Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing. T
 
 | Bench | Tool | Checks | Result |
 |---|---|---|---|
-| `dlf_dsm_tb.sv` | Icarus | modulator mean over 16 cycles for 64 words and from any state, saturation at 63, reset and track loading the preset, sign and size of the proportional step, no dead zone, trapezoid start, both integral clamps and no wind-up at 63, word saturation, integral slope, gain scale on both paths and its one-edge delay | 110 passed |
+| `dlf_dsm_tb.sv` | Icarus | modulator mean over 16 cycles for 64 words and from any state, saturation at 63, reset and track loading the preset, sign and size of the proportional step, no dead zone, trapezoid start, both integral clamps and no wind-up at 63, word saturation, integral slope, gain scale on both paths and its one-edge delay, a band step's shift of 42 codes on the word at once and on the integral at the edge while tracking | 113 passed |
 | `dlf_vectors_tb.sv` | Icarus | word and fine code against `zdomain.Logic`, 4000 edges of resets, holds, rails and random TDC codes with the gain scale changed every segment (47 to 4095), then 3000 edges with Kp and Ki set to four times and a quarter of the chosen gains (scales 64, 256 and 1024) | 4000 passed, 3000 in each of the others |
 | `band_tb.sv` | Icarus | band search against 300 random monotonic count tables and ratios 8 to 12 (nearest bracketing band, first trial at 16, five or six counts), exact hits, a tie, targets below band 0 and above band 31 | 906 passed |
 | `kcal_tb.sv` | Icarus | count step and predicted word against the integer counts of a linear oscillator, two counts in the home band, a band step up and down that shifts the word by 42 codes with no further count, a word two bands away stepping once only, band 30 stepping to 31 and band 31 keeping word 60, no band above 31 or below 0, the failure windows of the count step, the first scale at N = 8 and 12, the kick pattern at a nominal first scale (±8, offsets 0 to 7) and at the fast corner's (±4, offsets 0 to 3), the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, each after the count step that predicts it or 1.29 times less, and failure below and above the window | 56 passed |

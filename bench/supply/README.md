@@ -1,6 +1,6 @@
 # Supply bench
 
-The oscillator's network is mostly resistor, so vreg is a divider of vdd and the oscillator's frequency follows the supply. The bands bench measured this pushing at 3.0 GHz as 3.762, 3.732 and 3.725 MHz a mV at the typical, slow and fast corners, about 0.125 % of the frequency a mV. The logic has no supply sensor. A supply change reaches it only as a phase error, which the loop must absorb through its integral path, and a drift beyond the fine range is followed by the band steps in lock (within 6 codes of a rail for 16 cycles, shifted by the band step that calibration measured).
+The oscillator's network is mostly resistor, so vreg is a divider of vdd and the oscillator's frequency follows the supply. The bands bench measured this pushing at 3.0 GHz as 3.762, 3.732 and 3.725 MHz a mV at the typical, slow and fast corners, about 0.125 % of the frequency a mV. The logic has no supply sensor. A supply change reaches it only as a phase error, which the loop must absorb through its integral path, and a drift beyond the fine range is followed by the band steps in lock (within 6 codes of a rail for 16 cycles, with the integral shifted by the network's ratio of 42 fine codes).
 
 This testbench runs the behavioural loop of `model/README.md` (stand-ins and `paltick_logic` through d_cosim) at N = 12 from a cold start to lock and then moves the supply, in one run a step and in another a slow ramp. The oscillator's frequency follows the supply through a pushing term in the Verilog-A model, and every other stand-in keeps its figures of the corner.
 
@@ -43,7 +43,7 @@ Time errors are fb minus ref at the stand-ins' logic-level edges, one a referenc
 | Figure | Definition |
 |---|---|
 | band, fine_word, gain | BAND_NOW, WORD_NOW and GAIN_NOW of the cold start that came with the blocks |
-| band_step_down_codes, band_step_up_codes | BAND_STEP of the same cold start, the steps that calibration measured |
+| band_step_down_codes, band_step_up_codes | BAND_STEP of the same cold start, the steps in use (42 codes each way) |
 | locked_error_ps | largest time error over the 100 cycles before the step |
 | step_up_locked, step_down_locked | 1 when the loop is locked at the supply edge; the figures of an edge that finds it unlocked are left out |
 | step_up_error_ps, step_down_error_ps | largest time error from the edge to the end of its hold, or to the loss of lock |
