@@ -88,4 +88,4 @@ Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing. T
 
 The kcal bench drives the kicks open loop with a phase that drifts by 0.012 LSB a cycle, as the closed loop's own wander does, because without any wander a kick of near one LSB reads as exactly one LSB at a fixed phase.
 
-Verilator lint with `-Wall` is clean for the wrapper and everything below it. A generic Yosys synthesis (`read_slang`, `synth -top paltick_logic`) maps the logic to 8,314 cells with 802 flops. It was not timed against the ASAP7 libraries here, and the half-cycle path from the falling-edge sample through the scaled filter to the fine lines is the one to watch in the flow.
+Verilator lint with `-Wall` is clean for the wrapper and everything below it. A generic Yosys synthesis (`read_slang`, `synth -top paltick_logic`) maps the logic to 6,484 cells with 644 flops. It was not timed against the ASAP7 libraries here, and the half-cycle path from the falling-edge sample through the scaled filter to the fine lines is the one to watch in the flow.

@@ -68,7 +68,7 @@ Icarus is used because it is fast enough: 100 µs of a 3 GHz oscillator with its
 
 ## Results
 
-Run of `signoff sim signoff/paltick.toml logic` on 2026-12-21 at 23:03 UTC, with the tables in `tests/cases/tables/` and the logic of commit ad82fbe. It printed `failures = 14` and `unknown_outputs = 0` over 40 runs and 1050 checks, and took 52 CPU seconds on one core with a machine load near 7. The logic_reset row was met and the logic_bench row was missed.
+Run of `signoff sim signoff/paltick.toml logic` on 2026-12-21 at 23:30 UTC, with the tables in `tests/cases/tables/` and the logic of commit bbc438e. It printed `failures = 14` and `unknown_outputs = 0` over 40 runs and 1050 checks, and took 51 CPU seconds on one core with a machine load near 6. The logic_reset row was met and the logic_bench row was missed.
 
 | Run | Checks | Failed | Lock (µs from the write) |
 |---|---|---|---|
@@ -92,22 +92,24 @@ The drift_steps runs printed:
 
 | Run | Holds | Band steps down, up | Largest time error (ps) | Saturated samples |
 |---|---|---|---|---|
-| ff, N = 8, 1.5 codes a µs | 1 | 3, 3 | 29.6 | 0 |
-| ff, N = 8, 3 codes a µs | 1 | 3, 3 | 56.7 | 0 |
-| ff, N = 8, 6 codes a µs | 0 | 1, 2 | lost | 375 |
-| ff, N = 12, 1.5 codes a µs | 1 | 3, 3 | 11.2 | 0 |
-| ff, N = 12, 6 codes a µs | 1 | 3, 3 | 39.1 | 0 |
-| tt, N = 8, 1.5 codes a µs | 1 | 3, 3 | 21.6 | 0 |
-| tt, N = 8, 6 codes a µs | 1 | 3, 3 | 64.9 | 0 |
-| tt, N = 12, 1.5 codes a µs | 1 | 3, 3 | 10.1 | 0 |
-| tt, N = 12, 6 codes a µs | 1 | 3, 3 | 25.9 | 0 |
-| ss, N = 8, 1.5 codes a µs | 1 | 3, 3 | 15.4 | 0 |
-| ss, N = 8, 6 codes a µs | 1 | 3, 3 | 48.2 | 0 |
-| ss, N = 12, 1.5 codes a µs | 1 | 3, 3 | 3.4 | 0 |
+| ff, N = 8, 1.5 codes a µs | 1 | 3, 3 | 28.3 | 0 |
+| ff, N = 8, 3 codes a µs | 1 | 3, 3 | 53.6 | 0 |
+| ff, N = 8, 6 codes a µs | 0 | 0, 2 | lost | 527 |
+| ff, N = 12, 1.5 codes a µs | 1 | 3, 3 | 11.1 | 0 |
+| ff, N = 12, 6 codes a µs | 1 | 3, 3 | 37.0 | 0 |
+| tt, N = 8, 1.5 codes a µs | 1 | 3, 3 | 21.3 | 0 |
+| tt, N = 8, 6 codes a µs | 1 | 3, 3 | 60.4 | 0 |
+| tt, N = 12, 1.5 codes a µs | 1 | 3, 3 | 10.2 | 0 |
+| tt, N = 12, 6 codes a µs | 1 | 3, 3 | 24.4 | 0 |
+| ss, N = 8, 1.5 codes a µs | 1 | 3, 3 | 15.3 | 0 |
+| ss, N = 8, 6 codes a µs | 1 | 3, 3 | 45.7 | 0 |
+| ss, N = 12, 1.5 codes a µs | 1 | 3, 3 | 3.5 | 0 |
 | ss, N = 12, 6 codes a µs | 1 | 3, 3 | 12.2 | 0 |
 
 The fine_step run locked with a gain scale of 49 (50 from the table), above the floor of 47.
 
-Two runs fail. drift_up_step30 loses lock at its band step, because a table step of 30 codes leaves the 42-code shift 12 codes off. drift_steps at ff, N = 8 and 6 codes a µs loses lock 12 cycles after its first band step. At that corner a fine code moves the phase about five times as far as at the nominal loop gain, so the calibration cuts the gains to about a fifth, and the ramp alone holds the time error near 80 ps, TDC code 14 of the 92 ps range. The missing proportional term in the cycle of the band step then adds about 14 ps, and the TDC saturates for more than 8 cycles. A copy of the testbench that ran the same case at lower rates held at 4.0 and 4.5 codes a µs with no saturated sample (largest errors 72.8 and 83.7 ps), at 5.0 it held with 2 saturated samples and at 5.5 it lost lock. A supply ramp of 5 mV a µs is about 2.9 codes a µs there.
+Two runs fail. drift_up_step30 loses lock at its band step, because a table step of 30 codes leaves the 42-code shift 12 codes off. drift_steps at ff, N = 8 and 6 codes a µs steps its first band cleanly and loses lock about 0.6 µs later. At that corner a fine code moves the phase about five times as far as at the nominal loop gain, so the calibration cuts the gains to about a fifth, and a type-2 loop on a frequency ramp holds a time error that grows with the ramp over the integral gain. Here it is 80 to 90 ps against the TDC's 92 ps range, and it reaches the range where the table's fine slope is lower. A copy of the testbench that ran the same case at lower rates held at 4.0, 4.5 and 5.0 codes a µs with no saturated sample (largest errors 68.7, 76.4 and 82.8 ps), and at 5.5 it held lock with 165 saturated samples. A supply ramp of 5 mV a µs is about 2.9 codes a µs there.
+
+Before the filter took the band step's shift while tracking, a band step in lock reloaded the integral with track low for one cycle. The same bench then gave largest errors 0 to 4.5 ps higher in the drift_steps runs at 3 and 6 codes a µs and within 1.3 ps at 1.5 codes a µs, and the ff run at N = 8 and 6 codes a µs lost lock 12 cycles after its first band step, when the missing proportional term added about 14 ps to a ramp error of about 80 ps. The copy of the testbench held at 4.0 and 4.5 codes a µs and saturated at 5.0.
 
 With the patch `tests/faults/seq_oe_in_hold.patch` applied to a copy of the logic, the same bench printed `failures = 17`, the three more in lost_no_relock (oe high three cycles after locked fell, output edges after the loss, oe high over two cycles after locked fell).
