@@ -112,38 +112,45 @@ Calibration sets the same loop dynamics at every corner, so a step gives nearly 
 
 ### Supply ramp of 5 mV a µs
 
+The ramp was run again with the logic that takes the band step as the network's ratio of 42 codes and shifts the integral while the filter keeps tracking (commit 759aa70), each corner in its own folder with its own block runs and cold start (`python3 bench/supply/supply.py --corner CORNER --test ramp --workers 1`), on 2026-12-21 between 23:12 and 23:30 UTC. The slow corner's separate cold start ran with the library of commit 7f49540, which differs only in the band step in lock.
+
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
 | path (V) | 0.700, 0.735, 0.665, 0.700 | 0.665, 0.735, 0.665 | 0.735, 0.665, 0.735 |
-| ramp_error_ps | 73.0 | 77.1 | 100 before the loss |
-| ramp_lost | 0 | 0 | 1, at 16.97 µs and 693 mV |
-| ramp_saturated_cycles | 0 | 0 | 9 |
-| bands while locked | 11 to 14 | 15 to 20 | 8 to 10 |
-| ramp_band_steps | 5 | 10 | 2 |
+| band, fine_word, gain | 12, 49.27, 232 | 20, 26.75, 674 | 8, 40.00, 121 |
+| ramp_error_ps | 51.0 | 33.1 | 62.2 |
+| ramp_lost | 0 | 0 | 0 |
+| ramp_saturated_cycles | 0 | 0 | 0 |
+| bands while locked | 11 to 14 | 15 to 20 | 8 to 11 |
+| ramp_band_steps | 5 | 10 | 6 |
 
-Away from band steps and turns the time error holds with the sign of the ramp, as a type-2 loop does on a frequency ramp, at a median of 29 ps at the slow corner, 39 ps at typical and 45 ps at the fast corner. Every band step shifts the integral by exactly the step in use (BAND_STEP read the cycle before, to within one cycle of integration), so the drift band step fires with the measured step. The error it leaves is set by how far that step lies from the step the stand-in's table needs:
+The loop holds lock through the whole ramp at every corner. Every band step shifts the integral by 42 codes, and WORD_NOW read the cycle before and the cycle after moves by 41.75 to 41.94 codes because the integral keeps tracking the ramp over that cycle. The step that the stand-in's table needs lies within 0.8 code of 42 everywhere except at the slow corner's crossings of band 16, the one band whose table points come from another run (40.75 and 44.17):
 
 | Corner | # | Time (µs) | Supply (mV) | Band | Shift | Step in use | Needed | Error (ps) | Largest code |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 13.20 | 724.4 | 12 to 11 | 43.50 | 43.50 | 41.43 | 73.0 | 9 |
-| tt | 1 | 19.05 | 716.4 | 11 to 12 | 39.50 | 39.50 | 41.29 | 35.8 | 4 |
-| tt | 2 | 23.37 | 694.7 | 12 to 13 | 41.06 | 41.00 | 41.61 | 43.0 | 5 |
-| tt | 3 | 27.23 | 675.4 | 13 to 14 | 38.75 | 38.75 | 42.03 | 45.0 | 6 |
-| tt | 4 | 32.74 | 682.1 | 14 to 13 | 38.31 | 38.25 | 42.04 | 45.0 | 5 |
-| ss | 0 | 10.13 | 672.3 | 20 to 19 | 44.06 | 44.00 | 41.82 | 57.1 | 5 |
-| ss | 1 | 12.70 | 685.1 | 19 to 18 | 46.56 | 46.50 | 41.82 | 77.1 | 7 |
-| ss | 2 | 15.47 | 699.0 | 18 to 17 | 38.69 | 38.75 | 41.95 | 33.1 | 3 |
-| ss | 3 | 18.38 | 713.5 | 17 to 16 | 37.19 | 37.25 | 41.68 | 29.1 | 2 |
-| ss | 4 | 21.77 | 730.5 | 16 to 15 | 36.81 | 36.75 | 40.75 | 21.1 | 1 |
-| ss | 5 | 25.01 | 723.3 | 15 to 16 | 37.00 | 37.00 | 41.42 | 22.9 | 2 |
-| ss | 6 | 28.04 | 708.2 | 16 to 17 | 36.75 | 36.75 | 44.17 | 34.9 | 3 |
-| ss | 7 | 31.02 | 693.3 | 17 to 18 | 38.00 | 38.00 | 41.96 | 30.9 | 2 |
-| ss | 8 | 33.76 | 679.6 | 18 to 19 | 37.06 | 37.00 | 41.96 | 30.9 | 2 |
-| ss | 9 | 36.26 | 667.1 | 19 to 20 | 36.56 | 36.50 | 42.25 | 34.9 | 3 |
-| ff | 0 | 11.51 | 720.8 | 8 to 9 | 39.25 | 39.25 | 41.23 | 40.8 | 7 |
-| ff | 1 | 16.89 | 693.9 | 9 to 10 | 36.06 | 36.00 | 42.01 | 100.0 before the loss | 16 |
+| tt | 0 | 11.37 | 724.4 | 12 to 11 | 41.88 | 42.00 | 41.43 | 45.0 | 6 |
+| tt | 1 | 17.23 | 716.4 | 11 to 12 | 41.88 | 42.00 | 41.29 | 51.0 | 6 |
+| tt | 2 | 21.55 | 694.7 | 12 to 13 | 41.94 | 42.00 | 41.60 | 49.0 | 6 |
+| tt | 3 | 25.41 | 675.4 | 13 to 14 | 41.88 | 42.00 | 42.03 | 49.0 | 6 |
+| tt | 4 | 30.92 | 682.1 | 14 to 13 | 41.94 | 42.00 | 42.04 | 45.0 | 6 |
+| ss | 0 | 7.96 | 672.3 | 20 to 19 | 41.75 | 42.00 | 41.82 | 33.1 | 3 |
+| ss | 1 | 10.53 | 685.1 | 19 to 18 | 41.75 | 42.00 | 41.83 | 33.1 | 3 |
+| ss | 2 | 13.30 | 699.0 | 18 to 17 | 41.88 | 42.00 | 41.95 | 33.1 | 3 |
+| ss | 3 | 16.21 | 713.5 | 17 to 16 | 41.75 | 42.00 | 41.68 | 33.1 | 3 |
+| ss | 4 | 19.60 | 730.5 | 16 to 15 | 41.94 | 42.00 | 40.75 | 33.1 | 3 |
+| ss | 5 | 22.84 | 723.3 | 15 to 16 | 41.81 | 42.00 | 41.42 | 26.9 | 2 |
+| ss | 6 | 25.87 | 708.2 | 16 to 17 | 41.88 | 42.00 | 44.17 | 30.9 | 3 |
+| ss | 7 | 28.84 | 693.3 | 17 to 18 | 41.88 | 42.00 | 41.95 | 30.9 | 3 |
+| ss | 8 | 31.59 | 679.6 | 18 to 19 | 41.69 | 42.00 | 41.96 | 30.9 | 3 |
+| ss | 9 | 34.09 | 667.1 | 19 to 20 | 41.75 | 42.00 | 42.24 | 30.9 | 3 |
+| ff | 0 | 9.17 | 720.8 | 8 to 9 | 41.94 | 42.00 | 41.22 | 62.2 | 11 |
+| ff | 1 | 14.55 | 693.9 | 9 to 10 | 41.94 | 42.00 | 42.01 | 50.2 | 9 |
+| ff | 2 | 19.43 | 669.5 | 10 to 11 | 41.88 | 42.00 | 42.02 | 54.2 | 9 |
+| ff | 3 | 22.77 | 677.2 | 11 to 10 | 41.88 | 42.00 | 42.02 | 51.8 | 9 |
+| ff | 4 | 27.76 | 702.1 | 10 to 9 | 41.94 | 42.00 | 42.02 | 47.8 | 8 |
+| ff | 5 | 33.37 | 730.2 | 9 to 8 | 41.94 | 42.00 | 42.13 | 39.8 | 7 |
 
-The first step on each side is the one that calibration counted next to the lock band, and it lies within 2.3 codes of the table's. The onward step after a first change is the counted second step, which read 48.75 codes below band 11 at typical, 46.50 below band 19 at the slow corner and 36.00 above band 9 at the fast corner, against 40.2 to 42.1 codes in the table, 5 to 8.5 codes off. At the fast corner this step (6 codes short, 17.5 MHz) came on top of the ramp's own 48 ps, saturated the TDC for 9 cycles, and lock was lost. A slower ramp would leave the same error at that band step. The steps refreshed 65 cycles after a change read 2.5 to 5 codes short during the ramp, because the integral drifts with the ramp over those 65 cycles (about 2.6 codes at typical and 4.6 at the slow corner at 5 mV a µs) and the refresh takes the drift for part of the step. At the rate used these errors stayed within the TDC's range at typical and at the slow corner.
+The error of a step row is the largest over the 100 cycles after the change, so at the slow corner it is mostly the ramp's own error. With the earlier logic, which counted each band step against the home band's slope, the fast corner lost lock at its second band step, where the counted step was 36.00 codes against 42.01 needed. The same logic but with the integral reloaded at a band step (track low for one cycle, the logic of commit 7f49540) gave 65.0 ps at the fast corner and 55.0 ps at typical, with the same band steps and no loss (runs at 22:56 and 23:05 UTC).
 
 The needed step comes from the stand-in's table, which away from the measured points (the lock band and band 16) follows the typical corner's shape, so it describes the model and not the transistor oscillator exactly.
 
@@ -155,6 +162,7 @@ CPU minutes are those of the ngspice runs (user and system time), with the machi
 |---|---|---|---|
 | step of 10 mV, 10 µs holds (28.3 to 28.7 µs) | 10.30, 10.4 min wall, load 12.5 to 11.1 | 11.50, 11.8 min wall, load 9.2 to 13.9 | 10.68, 10.9 min wall, load 12.4 to 14.3 |
 | ramp (37.3 to 37.7 µs) | 16.19, 16.5 min wall, load 11.2 to 11 | 17.00, 17.3 min wall, load 9.2 to 13.7 | 14.59, 15.0 min wall, load 12.2 to 16.9 |
+| ramp with its own blocks and cold start, 2026-12-21 23:12 to 23:30 UTC | 5.09 (ramp deck 3.11, 9.01 M time points, 0.021 ms each), 5.1 min wall, load 6.7 to 5.5 | 5.06 (ramp deck 3.03, 9.01 M time points, 0.020 ms each), 5.1 min wall, load 7.2 to 5.3 | 5.43 (ramp deck 3.08, 8.96 M time points, 0.021 ms each), 5.5 min wall, load 5.9 to 7.3 |
 | step with 3 µs holds (15.3 to 15.7 µs) | 3.68 to 4.30 | 3.80 to 4.12 | 3.68 |
 
 A µs of loop time cost about 0.43 CPU minutes with the 4 ps cap at this load, so each run's cold start to lock (7.3 to 7.7 µs) took about 3 CPU minutes of it.
