@@ -74,9 +74,8 @@ module lock #(
             if (move_up || move_down || !(near_low || near_high)) rail_run <= '0;
             else if (rail_run != 5'd16) rail_run <= rail_run + 5'd1;
 
-            // The band step is the network's ratio, a medium element being 42 fine elements. It
-            // holds to 0.1 code in every band at every corner, where a step counted against the
-            // home band's slope was up to 6.8 codes off.
+            // the band step is the network's ratio, a medium element being 42 fine elements, which
+            // the measured tables hold to 0.1 code in every band at every corner
             if (rail_run == 5'd16 && !move_up && !move_down) begin
                 if (near_high && band_now != 5'd31) begin
                     move_up <= 1'b1;
