@@ -12,6 +12,7 @@ module kcal #(
     input  logic               count_done,
     input  logic [12:0]        count,
     output logic               count_start,
+    output logic [1:0]         window,
 
     input  logic signed [6:0]  error,
     input  logic [5:0]         fine_sent,
@@ -21,6 +22,9 @@ module kcal #(
     output logic signed [4:0]  kick,
     output logic [11:0]        scale,
     output logic [15:0]        count_step,
+    output logic [4:0]         coarse_band,
+    output logic [9:0]         coarse_step,
+    output logic               coarse_default,
     output logic               done,
     output logic               gain_done,
     output logic               fail,
@@ -30,6 +34,10 @@ module kcal #(
     // plausible counts between fine codes 16 and 48 over 256 cycles (0.45 to 9.8 MHz a code)
     localparam logic signed [13:0] COUNT_STEP_MIN = 14'sd15;
     localparam logic signed [13:0] COUNT_STEP_MAX = 14'sd320;
+
+    // coarse band steps of 30 to 54 fine codes, 6.4
+    localparam logic [11:0] COARSE_STEP_MIN = 12'd480;
+    localparam logic [11:0] COARSE_STEP_MAX = 12'd864;
 
     // first scale from the count step, 256 * 62.26 / 12, where 62.26 counts is 1.90 MHz a code
     localparam logic [13:0] SCALE_PER_RATIO = 14'd1328;
@@ -48,7 +56,8 @@ module kcal #(
 
     typedef enum logic [3:0] {
         IDLE, COUNT_LOW, WAIT_LOW, COUNT_HIGH, WAIT_HIGH, CHECK, DIVIDE_WORD,
-        DECIDE, DIVIDE_SCALE, KICKS_RUN, GAIN_CHECK, DIVIDE_GAIN
+        DECIDE, DIVIDE_SCALE, COARSE_COUNT, COARSE_WAIT, COARSE_SLOPE, DIVIDE_COARSE,
+        KICKS_RUN, GAIN_CHECK, DIVIDE_GAIN
     } state_t;
 
     state_t state;
@@ -58,6 +67,14 @@ module kcal #(
     logic signed [14:0] word;
     logic stepped;
     logic [11:0] target;
+
+    logic [1:0] leg;
+    logic signed [14:0] coarse_rise;
+    logic signed [14:0] coarse_slope;
+    logic signed [14:0] coarse_operand;
+    logic coarse_subtract;
+    logic signed [14:0] coarse_sum;
+    logic [4:0] nearest;
 
     logic divide_start;
     logic [25:0] dividend;
@@ -86,6 +103,16 @@ module kcal #(
     assign target = {ratio, 8'd0};
     assign target_offset = $signed({2'd0, target}) - $signed({1'b0, count_low});
     assign magnitude = target_offset < 0 ? 14'(-target_offset) : 14'(target_offset);
+
+    // coarse boundary nearest the home band, 7|8, 15|16 or 23|24, named by its upper band
+    assign nearest = home >= 5'd20 ? 5'd24 : home >= 5'd12 ? 5'd16 : 5'd8;
+
+    // One adder serves both sums: the rise (upper band minus lower band) on the count's arrival
+    // and the slope (code 48 minus code 16) on the cycle after it.
+    assign coarse_operand = state == COARSE_SLOPE ? coarse_slope : coarse_rise;
+    assign coarse_subtract = state == COARSE_SLOPE ? !leg[0] : !leg[1];
+    assign coarse_sum = coarse_subtract ? coarse_operand - $signed({2'd0, count})
+                                        : coarse_operand + $signed({2'd0, count});
 
     // kicks alternate in sign, and a smaller kick of the other sign one cycle ahead moves the
     // phase by 0 to 7 codes, so the tdc quantiser is read at spread points. Without it the
@@ -118,11 +145,15 @@ module kcal #(
         if (reset) begin
             state <= IDLE;
             count_start <= 1'b0;
+            window <= 2'd2;
             band <= 5'd16;
             preset <= 10'd512;
             kick <= '0;
             scale <= 12'd256;
             count_step <= '0;
+            coarse_band <= 5'd16;
+            coarse_step <= 10'(BAND_STEP);
+            coarse_default <= 1'b1;
             done <= 1'b0;
             gain_done <= 1'b0;
             fail <= 1'b0;
@@ -132,6 +163,9 @@ module kcal #(
             slope <= '0;
             word <= '0;
             stepped <= 1'b0;
+            leg <= '0;
+            coarse_rise <= '0;
+            coarse_slope <= '0;
             divide_start <= 1'b0;
             dividend <= '0;
             divisor <= '0;
@@ -156,6 +190,8 @@ module kcal #(
                         home <= band_start;
                         preset <= 10'd512;
                         stepped <= 1'b0;
+                        coarse_step <= 10'(BAND_STEP);
+                        coarse_default <= 1'b1;
                         state <= COUNT_LOW;
                     end else if (gain_start) begin
                         slot <= '0;
@@ -172,6 +208,7 @@ module kcal #(
                 // count step between fine codes 16 and 48
                 COUNT_LOW: begin
                     preset <= 10'd256;
+                    window <= 2'd2;
                     count_start <= 1'b1;
                     state <= WAIT_LOW;
                 end
@@ -255,6 +292,61 @@ module kcal #(
                         if (overflow || quotient > SCALE_MAX) scale <= SCALE_MAX;
                         else if (quotient < SCALE_MIN) scale <= SCALE_MIN;
                         else scale <= quotient;
+                        coarse_band <= nearest;
+                        leg <= '0;
+                        coarse_rise <= '0;
+                        coarse_slope <= '0;
+                        state <= COARSE_COUNT;
+                    end
+                end
+
+                // Band step at the nearest coarse boundary, where one coarse element replaces seven
+                // medium ones and mismatch moves the step by up to 4 codes. Each band is counted at
+                // fine codes 16 and 48 over 128 cycles, lower band first.
+                COARSE_COUNT: begin
+                    band <= leg[1] ? coarse_band : coarse_band - 5'd1;
+                    preset <= leg[0] ? 10'd768 : 10'd256;
+                    window <= 2'd1;
+                    count_start <= 1'b1;
+                    state <= COARSE_WAIT;
+                end
+
+                COARSE_WAIT: begin
+                    if (count_done) begin
+                        coarse_rise <= coarse_sum;
+                        state <= COARSE_SLOPE;
+                    end
+                end
+
+                // step in 6.4, 512 rise / slope, the difference of the band centres over the mean
+                // slope of the two bands
+                COARSE_SLOPE: begin
+                    coarse_slope <= coarse_sum;
+                    leg <= leg + 2'd1;
+                    if (leg != 2'd3) begin
+                        state <= COARSE_COUNT;
+                    end else if (coarse_rise > 0 && coarse_sum > 0) begin
+                        dividend <= {3'd0, coarse_rise[13:0], 9'd0};
+                        divisor <= {4'd0, coarse_sum[13:0]};
+                        divide_start <= 1'b1;
+                        state <= DIVIDE_COARSE;
+                    end else begin
+                        band <= home;
+                        preset <= 10'(word);
+                        done <= 1'b1;
+                        state <= IDLE;
+                    end
+                end
+
+                // a step outside its window keeps the network's ratio
+                DIVIDE_COARSE: begin
+                    if (divide_done) begin
+                        if (!overflow && quotient >= COARSE_STEP_MIN && quotient <= COARSE_STEP_MAX) begin
+                            coarse_step <= quotient[9:0];
+                            coarse_default <= 1'b0;
+                        end
+                        band <= home;
+                        preset <= 10'(word);
                         done <= 1'b1;
                         state <= IDLE;
                     end

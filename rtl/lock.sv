@@ -1,5 +1,5 @@
 module lock #(
-    parameter int BAND_STEP = 672  // band step in the integral's 6.4 format
+    parameter int BAND_STEP = 672  // medium band step in the integral's 6.4 format
 ) (
     input  logic       clk,
     input  logic       reset,
@@ -9,6 +9,8 @@ module lock #(
     input  logic       lead,
     input  logic [9:0] integral,
     input  logic [4:0] band_now,
+    input  logic [4:0] coarse_band,
+    input  logic [9:0] coarse_step,
     output logic       hold,
     output logic       lock_ok,
     output logic       lose,
@@ -30,9 +32,17 @@ module lock #(
     logic [4:0] rail_run;
     logic near_low;
     logic near_high;
+    logic [4:0] upper_band;
+    logic [9:0] band_step;
 
     assign near_low = integral < RAIL_LOW;
     assign near_high = integral > RAIL_HIGH;
+
+    // The step between adjacent bands is the network's ratio, a medium element being 42 fine
+    // elements, and mismatch moves it by under half a code. Where a coarse element replaces
+    // seven medium ones it moves by up to 4.2 codes, so that boundary takes the measured step.
+    assign upper_band = near_high ? band_now + 5'd1 : band_now;
+    assign band_step = upper_band == coarse_band ? coarse_step : 10'(BAND_STEP);
     assign both_signs = seen_lead && seen_lag;
     assign hold = good_run >= 6'd16 && both_signs;
     assign lock_ok = good_run == 6'd32 && both_signs;
@@ -74,16 +84,13 @@ module lock #(
             if (move_up || move_down || !(near_low || near_high)) rail_run <= '0;
             else if (rail_run != 5'd16) rail_run <= rail_run + 5'd1;
 
-            // The band step is the network's ratio, a medium element being 42 fine elements. It
-            // holds to 0.1 code in every band at every corner, where a step counted against the
-            // home band's slope was up to 6.8 codes off.
             if (rail_run == 5'd16 && !move_up && !move_down) begin
                 if (near_high && band_now != 5'd31) begin
                     move_up <= 1'b1;
-                    move_preset <= integral - 10'(BAND_STEP);
+                    move_preset <= integral - band_step;
                 end else if (near_low && band_now != 5'd0) begin
                     move_down <= 1'b1;
-                    move_preset <= integral + 10'(BAND_STEP);
+                    move_preset <= integral + band_step;
                 end else if ((near_high && integral >= INTEGRAL_TOP) || (near_low && integral == 0)) begin
                     lose <= 1'b1;
                 end

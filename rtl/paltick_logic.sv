@@ -66,8 +66,12 @@ module paltick_logic #(
     logic [9:0] cal_preset;
     logic [11:0] cal_scale;
     logic cal_count_start;
+    logic [1:0] cal_window;
     logic signed [4:0] kick;
     logic [15:0] count_step;
+    logic [4:0] coarse_band;
+    logic [9:0] coarse_step;
+    logic coarse_default;
 
     logic hold;
     logic lock_ok;
@@ -142,6 +146,7 @@ module paltick_logic #(
         .count_step(count_step),
         .gain_now(scale_select),
         .band_step({BAND_STEP_Q62, BAND_STEP_Q62}),
+        .coarse_step({coarse_default, coarse_band, coarse_step}),
         .enable(enable),
         .enable_next(enable_next),
         .relock(relock),
@@ -232,6 +237,7 @@ module paltick_logic #(
         .count_done(count_done),
         .count(frequency_count),
         .count_start(cal_count_start),
+        .window(cal_window),
         .error(error),
         .fine_sent(fine_sent),
         .band(cal_trial),
@@ -239,6 +245,9 @@ module paltick_logic #(
         .kick(kick),
         .scale(cal_scale),
         .count_step(count_step),
+        .coarse_band(coarse_band),
+        .coarse_step(coarse_step),
+        .coarse_default(coarse_default),
         .done(cal_done),
         .gain_done(gain_done),
         .fail(cal_fail),
@@ -254,6 +263,8 @@ module paltick_logic #(
         .lead(lead_sample),
         .integral(integral_word),
         .band_now(band_select),
+        .coarse_band(coarse_band),
+        .coarse_step(coarse_step),
         .hold(hold),
         .lock_ok(lock_ok),
         .lose(lose),
@@ -274,7 +285,7 @@ module paltick_logic #(
         .reset(reset),
         .abort(abort),
         .start(search_count_start || cal_count_start),
-        .window(search_count_start ? 2'd0 : 2'd2),
+        .window(search_count_start ? 2'd0 : cal_window),
         .q0(q0),
         .q1(q1),
         .edges(q1_edges),

@@ -17,6 +17,7 @@ module regs (
     input  logic [15:0] count_step,
     input  logic [11:0] gain_now,
     input  logic [15:0] band_step,
+    input  logic [15:0] coarse_step,
 
     output logic        enable,
     output logic        enable_next,
@@ -40,6 +41,7 @@ module regs (
     localparam logic [3:0] COUNT_STEP = 4'hB;
     localparam logic [3:0] GAIN_NOW = 4'hC;
     localparam logic [3:0] BAND_STEP = 4'hD;
+    localparam logic [3:0] COARSE_STEP = 4'hE;
 
     logic lost;
     logic cal_fail;
@@ -108,6 +110,7 @@ module regs (
                 COUNT_STEP: rdata <= count_step;
                 GAIN_NOW: rdata <= {4'd0, gain_now};
                 BAND_STEP: rdata <= band_step;
+                COARSE_STEP: rdata <= coarse_step;
                 default: rdata <= '0;
             endcase
         end
