@@ -11,6 +11,7 @@ module kcal_tb;
     logic count_done = 1'b0;
     logic [12:0] count = '0;
     logic count_start;
+    logic [1:0] window;
     logic signed [6:0] error = 7'sd1;
     logic [5:0] fine_sent = 6'd32;
     logic [4:0] band;
@@ -18,6 +19,9 @@ module kcal_tb;
     logic signed [4:0] kick;
     logic [11:0] scale;
     logic [15:0] count_step;
+    logic [4:0] coarse_band;
+    logic [9:0] coarse_step;
+    logic coarse_default;
     logic done;
     logic gain_done;
     logic fail;
@@ -36,6 +40,7 @@ module kcal_tb;
         .count_done(count_done),
         .count(count),
         .count_start(count_start),
+        .window(window),
         .error(error),
         .fine_sent(fine_sent),
         .band(band),
@@ -43,6 +48,9 @@ module kcal_tb;
         .kick(kick),
         .scale(scale),
         .count_step(count_step),
+        .coarse_band(coarse_band),
+        .coarse_step(coarse_step),
+        .coarse_default(coarse_default),
         .done(done),
         .gain_done(gain_done),
         .fail(fail),
@@ -51,17 +59,30 @@ module kcal_tb;
 
     always #2 clk = ~clk;
 
-    // oscillator: f = 3 GHz at (centre band, centre code), band_hz a band and fine_hz a code
+    // oscillator: f = 3 GHz at (centre band, centre code), band_hz a band and fine_hz a code,
+    // and coarse_extra_hz more at each coarse boundary (7|8, 15|16, 23|24)
     real fine_hz = 1.9e6;
     real band_hz = 81.7e6;
+    real coarse_extra_hz = 0.0;
     real centre_hz = 3.0e9;
     int centre_band = 16;
     real centre_code = 40.0;
     int counts_made;
     int counted[$];
+    int windows[$];
+
+    function automatic int crossings(input int b);
+        int n = 0;
+        for (int k = 8; k <= 24; k += 8) begin
+            if (b >= k && centre_band < k) n++;
+            if (b < k && centre_band >= k) n--;
+        end
+        return n;
+    endfunction
 
     function automatic real oscillator(input int b, input int code);
-        return centre_hz + (b - centre_band) * band_hz + (code - centre_code) * fine_hz;
+        return centre_hz + (b - centre_band) * band_hz + crossings(b) * coarse_extra_hz
+               + (code - centre_code) * fine_hz;
     endfunction
 
     // counter stand-in, the count of the lines at the start over the window
@@ -77,8 +98,9 @@ module kcal_tb;
         if (count_start) begin
             counts_made++;
             counted.push_back(int'(band));
+            windows.push_back(window == 2'd1 ? 128 : window == 2'd0 ? 64 : 256);
             fork
-                answer(int'(band), int'(preset) >> 4, 256);
+                answer(int'(band), int'(preset) >> 4, windows[$]);
             join_none
         end
     end
@@ -98,6 +120,7 @@ module kcal_tb;
     task automatic calibrate(input int first_band, output outcome_t outcome);
         counts_made = 0;
         counted.delete();
+        windows.delete();
         band_start = 5'(first_band);
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
@@ -166,6 +189,36 @@ module kcal_tb;
         @(negedge clk);
     endtask
 
+    // Coarse boundary step of the given number of codes, all other steps 42 codes, the target at
+    // word 32 in the home band. The step is read from counts at codes 16 and 48 in both bands.
+    real coarse_codes;
+
+    task automatic coarse_case(input int home_band, input int upper, input real fine, input real codes);
+        string name;
+        name = $sformatf("home %0d, %0.2f MHz a code, coarse step %0.0f", home_band, fine / 1.0e6, codes);
+        fine_hz = fine;
+        band_hz = 42.0 * fine;
+        coarse_extra_hz = (codes - 42.0) * fine;
+        centre_hz = 3.0e9;
+        centre_band = home_band;
+        centre_code = 32.0;
+        ratio = 4'd12;
+        calibrate(home_band, outcome);
+        coarse_codes = real'(coarse_step) / 16.0;
+        $display("coarse step, %s: %0.3f codes", name, coarse_codes);
+        check({name, ": home band and word kept"}, outcome == DONE && band == 5'(home_band)
+              && $abs(real'(preset) / 16.0 - 32.0) < 0.6);
+        check({name, ": four counts of 128 cycles across the boundary"}, counts_made == 6
+              && counted[2] == upper - 1 && counted[3] == upper - 1 && counted[4] == upper && counted[5] == upper
+              && windows[2] == 128 && windows[3] == 128 && windows[4] == 128 && windows[5] == 128);
+        check({name, ": boundary"}, coarse_band == 5'(upper));
+        if (codes >= 30.0 && codes <= 54.0) begin
+            check({name, ": step within 1.5 codes"}, !coarse_default && $abs(coarse_codes - codes) <= 1.5);
+        end else begin
+            check({name, ": out of window, 42 codes kept"}, coarse_default && coarse_step == 10'd672);
+        end
+    endtask
+
     int kick_values[$];
     real gains[5] = '{0.134, 0.335, 0.65, 1.47, 1.75};
 
@@ -180,14 +233,17 @@ module kcal_tb;
         check("typical count step", count_step == 16'(high - low));
         check("typical word", $abs(real'(preset) - word_expected) <= 1.0);
         check("typical word near 40", $abs(real'(preset) / 16.0 - 40.0) < 0.6);
-        check("typical two counts, both in the home band", counts_made == 2 && counted[0] == 16 && counted[1] == 16);
+        check("typical two counts in the home band, then four at the boundary 15|16", counts_made == 6
+              && counted[0] == 16 && counted[1] == 16 && windows[0] == 256 && windows[1] == 256
+              && counted[2] == 15 && counted[3] == 15 && counted[4] == 16 && counted[5] == 16
+              && windows[2] == 128 && windows[5] == 128);
         check("typical first scale", $abs(real'(scale) - 1328.0 * 12.0 / slope) <= 1.0);
 
         // word 60 steps one band up and drops by 42 codes, with no further count
         centre_code = 60.0;
         expect_counts(16, 12);
         calibrate(16, outcome);
-        check("word 60 steps up", outcome == DONE && band == 17 && counts_made == 2);
+        check("word 60 steps up", outcome == DONE && band == 17 && counts_made == 6 && counted[1] == 16);
         check("word 60 shifted by 42 codes", $abs(real'(preset) - (word_expected - 672.0)) <= 1.0);
         check("word 60 keeps the home band's first scale", $abs(real'(scale) - 1328.0 * 12.0 / slope) <= 1.0);
 
@@ -195,7 +251,7 @@ module kcal_tb;
         centre_code = 3.0;
         expect_counts(16, 12);
         calibrate(16, outcome);
-        check("word 3 steps down", outcome == DONE && band == 15 && counts_made == 2);
+        check("word 3 steps down", outcome == DONE && band == 15 && counts_made == 6 && counted[1] == 16);
         check("word 3 shifted by 42 codes", $abs(real'(preset) - (word_expected + 672.0)) <= 1.0);
 
         // one step only: a word two bands away is refused above and kept in range below
@@ -215,7 +271,8 @@ module kcal_tb;
         check("band 31 keeps word 60", outcome == DONE && band == 31 && $abs(real'(preset) / 16.0 - 60.0) < 0.6);
         centre_band = 30;
         calibrate(30, outcome);
-        check("band 30 steps to band 31", outcome == DONE && band == 31 && counts_made == 2);
+        check("band 30 steps to band 31 and counts the boundary 23|24", outcome == DONE && band == 31
+              && counts_made == 6 && counted[2] == 23 && counted[5] == 24 && coarse_band == 24);
         centre_band = 31;
         centre_code = 70.0;
         calibrate(31, outcome);
@@ -224,6 +281,29 @@ module kcal_tb;
         centre_code = -10.0;
         calibrate(0, outcome);
         check("no band below band 0", outcome == NO_BAND);
+
+        // coarse boundary steps at the three corners' fine steps, on both sides of 42 codes
+        coarse_case(16, 16, 1.9e6, 46.0);
+        coarse_case(16, 16, 1.9e6, 38.0);
+        coarse_case(13, 16, 1.05e6, 46.0);
+        coarse_case(13, 16, 1.05e6, 38.0);
+        coarse_case(9, 8, 4.3e6, 46.0);
+        coarse_case(9, 8, 4.3e6, 38.0);
+        coarse_case(19, 16, 1.9e6, 42.0);
+
+        // the nearest boundary, ties going to the lower one, and the ends
+        coarse_case(11, 8, 1.9e6, 44.0);
+        coarse_case(12, 16, 1.9e6, 44.0);
+        coarse_case(20, 24, 1.9e6, 40.0);
+        coarse_case(2, 8, 1.9e6, 40.0);
+        coarse_case(30, 24, 1.9e6, 40.0);
+
+        // a step outside 30 to 54 codes keeps the network's ratio and is flagged, and the next
+        // calibration measures again
+        coarse_case(16, 16, 1.9e6, 60.0);
+        coarse_case(16, 16, 1.9e6, 24.0);
+        coarse_case(16, 16, 1.9e6, 46.0);
+        coarse_extra_hz = 0.0;
 
         // calibration failures
         centre_band = 16;

@@ -10,6 +10,8 @@ module lock_tb;
     logic lead = 1'b0;
     logic [9:0] integral = 10'd512;
     logic [4:0] band_now = 5'd16;
+    logic [4:0] coarse_band = 5'd8;
+    logic [9:0] coarse_step = 10'd608;
     logic hold;
     logic lock_ok;
     logic lose;
@@ -31,6 +33,8 @@ module lock_tb;
         .lead(lead),
         .integral(integral),
         .band_now(band_now),
+        .coarse_band(coarse_band),
+        .coarse_step(coarse_step),
         .hold(hold),
         .lock_ok(lock_ok),
         .lose(lose),
@@ -197,6 +201,62 @@ module lock_tb;
         check("rail run restarts after a loss", moves_up == 0);
         cycles(1, 1);
         check("then steps", moves_up == 1);
+
+        // the measured step at the coarse boundary 15|16 both ways, 42 codes at its neighbours
+        coarse_band = 5'd16;
+        coarse_step = 10'd736;
+        band_now = 5'd15;
+        integral = 10'd930;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("15 to 16 takes the measured step", moves_up == 1 && move_preset == 10'd930 - 10'd736);
+        band_now = 5'd16;
+        integral = 10'd80;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("16 to 15 takes the measured step", moves_down == 1 && move_preset == 10'd80 + 10'd736);
+        integral = 10'd930;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("16 to 17 takes 42 codes", moves_up == 1 && move_preset == 10'd930 - 10'd672);
+        band_now = 5'd15;
+        integral = 10'd80;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("15 to 14 takes 42 codes", moves_down == 1 && move_preset == 10'd80 + 10'd672);
+        band_now = 5'd14;
+        integral = 10'd930;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("14 to 15 takes 42 codes", moves_up == 1 && move_preset == 10'd930 - 10'd672);
+        band_now = 5'd17;
+        integral = 10'd80;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("17 to 16 takes 42 codes", moves_down == 1 && move_preset == 10'd80 + 10'd672);
+
+        // a short measured step, and the coarse boundary 7|8 from both sides
+        coarse_band = 5'd8;
+        coarse_step = 10'd608;
+        band_now = 5'd7;
+        integral = 10'd1008;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("7 to 8 from the top rail takes the measured step", moves_up == 1 && move_preset == 10'd400);
+        band_now = 5'd8;
+        integral = 10'd0;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("8 to 7 from the bottom rail takes the measured step", moves_down == 1 && move_preset == 10'd608);
+        band_now = 5'd16;
 
         // no band left: wait near the rail, lose at the rail
         clear();

@@ -23,7 +23,7 @@ module regs_tb;
     int passed = 0;
     int failed = 0;
     int value;
-    logic [3:0] unmapped[5] = '{4'h5, 4'h6, 4'h7, 4'hE, 4'hF};
+    logic [3:0] unmapped[4] = '{4'h5, 4'h6, 4'h7, 4'hF};
 
     regs dut (
         .clk(clk),
@@ -43,6 +43,7 @@ module regs_tb;
         .count_step(16'd68),
         .gain_now(12'd300),
         .band_step(16'hABAC),
+        .coarse_step(16'hC2E0),
         .enable(enable),
         .enable_next(enable_next),
         .relock(relock),
@@ -110,6 +111,11 @@ module regs_tb;
         check("GAIN_NOW", value == 300);
         read(4'hD, value);
         check("BAND_STEP", value == 16'hABAC);
+        read(4'hE, value);
+        check("COARSE_STEP", value == 16'hC2E0);
+        write(4'hE, 12'd5);
+        read(4'hE, value);
+        check("COARSE_STEP ignores a write", value == 16'hC2E0);
         write(4'h9, 12'd5);
         read(4'h9, value);
         check("BAND_NOW ignores a write", value == 22);
