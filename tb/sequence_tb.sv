@@ -12,6 +12,7 @@ module sequence_tb;
     localparam logic [3:0] WORD_NOW = 4'hA;
     localparam logic [3:0] COUNT_STEP = 4'hB;
     localparam logic [3:0] GAIN_NOW = 4'hC;
+    localparam logic [3:0] COARSE_STEP = 4'hE;
     localparam logic [3:0] BAND_STEP = 4'hD;
 
     localparam logic [15:0] ENABLE = 16'h0001;
@@ -195,7 +196,8 @@ module sequence_tb;
     endfunction
 
     initial begin
-        // cold start at N = 12, the target 3.0 GHz lies at band 14, fine word 51.0
+        // cold start at N = 12, the target 3.0 GHz lies at band 14, fine word 51.0, and the
+        // coarse boundary 15|16 is counted after the home band
         restart();
         counts = 0;
         record_bands();
@@ -203,7 +205,8 @@ module sequence_tb;
         wait_lock(5000, cycles);
         recording = 1'b0;
         $display("cold start N = 12: %0d cycles, %0d counts, bands%s", cycles, counts, bands_seen);
-        check("bands on the lines: search, then band 14", bands_seen == " 16 8 12 14 15 14");
+        check("bands on the lines: search, band 14, the boundary 15|16, band 14",
+              bands_seen == " 16 8 12 14 15 14 15 16 14");
         check("locks at N = 12", locked && oe);
         check("cold start within 10 us", cycles < 2500);
         read(BAND_NOW, value);
@@ -216,6 +219,10 @@ module sequence_tb;
         check("count step near 68.8", value >= 67 && value <= 71);
         read(BAND_STEP, value);
         check("band steps read 42 codes each way", value == 16'hA8A8);
+        read(COARSE_STEP, value);
+        $display("coarse step at band %0d %0d/16, default %0d", (value >> 10) & 31, value & 1023, value >> 15);
+        check("coarse step 42.9 codes measured at 15|16", (value >> 10) == 16
+              && $abs(real'(value & 1023) / 16.0 - 90.0 / 2.1) <= 1.5);
         read(GAIN_NOW, value);
         gain_expected = 256.0 * 0.3351 / loop_gain(12);
         $display("gain scale %0d, expected %0.1f", value, gain_expected);
@@ -249,7 +256,7 @@ module sequence_tb;
         wait_lock(5000, cycles);
         recording = 1'b0;
         $display("relock N = 8: %0d cycles, %0d counts, bands%s", cycles, counts, bands_seen);
-        check("bands on the lines after a ratio change", bands_seen == " 14 16 8 4 2 3");
+        check("bands on the lines after a ratio change", bands_seen == " 14 16 8 4 2 3 7 8 3");
         check("locks at N = 8", locked && oe);
         read(BAND_NOW, value);
         check("band 3 at N = 8", value == 3);
@@ -299,7 +306,7 @@ module sequence_tb;
         wait_lock(5000, cycles);
         $display("override: %0d cycles, %0d counts", cycles, counts);
         check("override locks at band 14", locked && c == 3'b001 && m == 7'b0111111);
-        check("override makes two counts", counts == 2);
+        check("override makes two counts and four at the boundary", counts == 6);
 
         // drift walks the integral to the top rail, one band step holds lock
         oscillator.drift_hz = 0.0;
@@ -348,7 +355,7 @@ module sequence_tb;
         wait_lock(5000, cycles);
         read(BAND_NOW, value);
         $display("ratio change during calibration: %0d cycles, %0d counts", cycles, counts);
-        check("relocks at N = 8 after a change during calibration", locked && value == 3 && counts == 7);
+        check("relocks at N = 8 after a change during calibration", locked && value == 3 && counts == 11);
         restart();
         write(CTRL, ENABLE | RELOCK);
         do read(STATUS, value); while ((value >> 8) != 3);
