@@ -5,16 +5,16 @@ paltick logic through d_cosim, bit map, register port and frequency counter
 * no tdc response: t all low and lead alternating every cycle, as a loop dithering at zero, so the
 * loop holds and the loop-gain calibration fails after the counts.
 * RATIO 11 is written over the edge at 21 ns and CTRL 3 over the edge at 29 ns. STATUS is read
-* throughout, then BAND_NOW, COUNT_STEP and BAND_STEP from 6.80 us.
+* throughout, then BAND_NOW, COUNT_STEP, BAND_STEP and COARSE_STEP from 9.20 us.
 vhi hi 0 {vdd}
 vlo lo 0 0
 vref ref 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
 vlead lead 0 pulse(0 {vdd} 1n 20p 20p 3.98n 8n)
 vrst rst_n 0 pwl(0 0 10n 0 10.02n {vdd})
 vwe we 0 pwl(0 0 19n 0 19.02n {vdd} 23n {vdd} 23.02n 0 27n 0 27.02n {vdd} 31n {vdd} 31.02n 0)
-va0 a0 0 pwl(0 0 19n 0 19.02n {vdd} 23n {vdd} 23.02n 0 6.80u 0 6.8002u {vdd} 6.92u {vdd} 6.9202u 0)
-va1 a1 0 pwl(0 0 6.84u 0 6.8402u {vdd} 6.88u {vdd} 6.8802u 0)
-va2 a2 0 pwl(0 0 6.88u 0 6.8802u {vdd} 6.92u {vdd} 6.9202u 0)
+va0 a0 0 pwl(0 0 19n 0 19.02n {vdd} 23n {vdd} 23.02n 0 9.20u 0 9.2002u {vdd} 9.32u {vdd} 9.3202u 0)
+va1 a1 0 pwl(0 0 9.24u 0 9.2402u {vdd} 9.28u {vdd} 9.2802u 0 9.32u 0 9.3202u {vdd} 9.36u {vdd} 9.3602u 0)
+va2 a2 0 pwl(0 0 9.28u 0 9.2802u {vdd} 9.36u {vdd} 9.3602u 0)
 va3 a3 0 pwl(0 0 31n 0 31.02n {vdd})
 vw0 w0 0 pwl(0 0 19n 0 19.02n {vdd} 31n {vdd} 31.02n 0)
 vw1 w1 0 pwl(0 0 19n 0 19.02n {vdd} 31n {vdd} 31.02n 0)
@@ -74,7 +74,7 @@ aq1 one q0b null null q1 q1n counter
 .model inverter d_inverter rise_delay=5p fall_delay=5p
 
 .control
-tran 0.5n 6.96u
+tran 0.5n 9.40u
 linearize
 set wr_singlescale
 set wr_vecnames

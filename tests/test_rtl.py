@@ -257,7 +257,7 @@ def run_deck(deck, output, stop):
 
 def test_logic_cosim_deck():
     build_cosim()
-    column, time, high = run_deck("tb/logic_smoke.cir", "build/cosim/logic_smoke.txt", 6.95e-6)
+    column, time, high = run_deck("tb/logic_smoke.cir", "build/cosim/logic_smoke.txt", 9.39e-6)
 
     def value(moment, prefix, width):
         index = np.searchsorted(time, moment)
@@ -271,28 +271,33 @@ def test_logic_cosim_deck():
     assert value(34e-9, "p", 3) == 3
 
     # sequencer states in STATUS[11:8], bias 16 cycles ahead of en
-    states = [value(moment, "r", 16) >> 8 & 15 for moment in np.arange(34e-9, 6.79e-6, 1e-9)]
+    states = [value(moment, "r", 16) >> 8 & 15 for moment in np.arange(34e-9, 9.19e-6, 1e-9)]
     order = [state for k, state in enumerate(states) if k == 0 or state != states[k - 1]]
     assert order == [0, 1, 2, 3, 4, 5, 6, 10], order
     ben_rise = time[np.argmax(high[:, column["ben"]])]
     en_rise = time[np.argmax(high[:, column["en"]])]
     assert abs(en_rise - ben_rise - 64e-9) < 1e-9
 
-    # seven counts: five of 64 cycles for the search and two of 256 for the slope
+    # eleven counts: five of 64 cycles for the search, two of 256 for the slope and four of 128
+    # across the coarse boundary
     qen = high[:, column["qen_a"]].astype(int)
     rises, falls = np.nonzero(np.diff(qen) == 1)[0], np.nonzero(np.diff(qen) == -1)[0]
     widths = np.round((time[falls + 1] - time[rises + 1]) / 4e-9).astype(int).tolist()
-    assert widths == [64] * 5 + [256] * 2, widths
+    assert widths == [64] * 5 + [256] * 2 + [128] * 4, widths
 
     # band 12 (01100) at N = 11, on the lines and in BAND_NOW
-    assert value(6.7e-6, "c", 3) == 0b001 and value(6.7e-6, "m", 7) == 0b0001111
-    assert value(6.83e-6, "r", 16) == 12
+    assert value(9.1e-6, "c", 3) == 0b001 and value(9.1e-6, "m", 7) == 0b0001111
+    assert value(9.23e-6, "r", 16) == 12
 
     # 32 fine codes of 2.1 MHz over 1.024 us, and the band step of 42 codes both ways
-    assert value(6.87e-6, "r", 16) in (68, 69)
-    assert value(6.91e-6, "r", 16) == 0xA8A8
+    assert value(9.27e-6, "r", 16) in (68, 69)
+    assert value(9.31e-6, "r", 16) == 0xA8A8
+
+    # the step at the boundary 15|16, 43 codes in the stand-in, measured and inside its window
+    coarse = value(9.35e-6, "r", 16)
+    assert coarse >> 10 == 16 and 480 <= coarse & 1023 <= 864, hex(coarse)
 
     # no tdc, so the loop-gain calibration fails, and the output never turns on
-    assert value(6.95e-6, "r", 16) == 0x0A04
-    assert not level(6.9e-6, "en") and not level(6.9e-6, "ben")
+    assert value(9.39e-6, "r", 16) == 0x0A04
+    assert not level(9.3e-6, "en") and not level(9.3e-6, "ben")
     assert not np.any(high[:, column["oe"]]) and not np.any(high[:, column["locked"]])
