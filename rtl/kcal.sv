@@ -35,9 +35,10 @@ module kcal #(
     localparam logic signed [13:0] COUNT_STEP_MIN = 14'sd15;
     localparam logic signed [13:0] COUNT_STEP_MAX = 14'sd320;
 
-    // coarse band steps of 30 to 54 fine codes, 6.4
-    localparam logic [11:0] COARSE_STEP_MIN = 12'd480;
-    localparam logic [11:0] COARSE_STEP_MAX = 12'd864;
+    // coarse band steps of 27 to 57 fine codes, 6.4. A shift of 57 codes from beyond either rail
+    // threshold still leaves the integral inside codes 0 to 63, and 27 lies as far below 42.
+    localparam logic [11:0] COARSE_STEP_MIN = 12'd432;
+    localparam logic [11:0] COARSE_STEP_MAX = 12'd912;
 
     // first scale from the count step, 256 * 62.26 / 12, where 62.26 counts is 1.90 MHz a code
     localparam logic [13:0] SCALE_PER_RATIO = 14'd1328;

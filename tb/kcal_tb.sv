@@ -212,7 +212,7 @@ module kcal_tb;
               && counted[2] == upper - 1 && counted[3] == upper - 1 && counted[4] == upper && counted[5] == upper
               && windows[2] == 128 && windows[3] == 128 && windows[4] == 128 && windows[5] == 128);
         check({name, ": boundary"}, coarse_band == 5'(upper));
-        if (codes >= 30.0 && codes <= 54.0) begin
+        if (codes >= 27.0 && codes <= 57.0) begin
             check({name, ": step within 1.5 codes"}, !coarse_default && $abs(coarse_codes - codes) <= 1.5);
         end else begin
             check({name, ": out of window, 42 codes kept"}, coarse_default && coarse_step == 10'd672);
@@ -298,8 +298,10 @@ module kcal_tb;
         coarse_case(2, 8, 1.9e6, 40.0);
         coarse_case(30, 24, 1.9e6, 40.0);
 
-        // a step outside 30 to 54 codes keeps the network's ratio and is flagged, and the next
-        // calibration measures again
+        // steps near the ends of 27 to 57 codes are taken, one outside keeps the network's ratio
+        // and is flagged, and the next calibration measures again
+        coarse_case(16, 16, 1.9e6, 29.0);
+        coarse_case(16, 16, 1.9e6, 55.0);
         coarse_case(16, 16, 1.9e6, 60.0);
         coarse_case(16, 16, 1.9e6, 24.0);
         coarse_case(16, 16, 1.9e6, 46.0);

@@ -256,6 +256,21 @@ module lock_tb;
         clear();
         cycles(17, 1);
         check("8 to 7 from the bottom rail takes the measured step", moves_down == 1 && move_preset == 10'd608);
+
+        // the longest step taken, 57 codes, keeps the integral in range from just past either threshold
+        coarse_step = 10'd912;
+        band_now = 5'd7;
+        integral = 10'd913;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("57 codes up from just above code 57", moves_up == 1 && move_preset == 10'd1);
+        band_now = 5'd8;
+        integral = 10'd95;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("57 codes down from just below code 6", moves_down == 1 && move_preset == 10'd1007);
         band_now = 5'd16;
 
         // no band left: wait near the rail, lose at the rail

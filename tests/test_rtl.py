@@ -156,9 +156,9 @@ def test_default_gains_are_the_chosen_ones():
 
 @pytest.mark.parametrize("bench,top,sources,least", [
     ("tb/band_tb.sv", "band_tb", ["rtl/band.sv"], 900),
-    ("tb/kcal_tb.sv", "kcal_tb", ["rtl/kcal.sv", "rtl/divide.sv"], 56),
-    ("tb/lock_tb.sv", "lock_tb", ["rtl/lock.sv"], 28),
-    ("tb/regs_tb.sv", "regs_tb", ["rtl/regs.sv"], 61),
+    ("tb/kcal_tb.sv", "kcal_tb", ["rtl/kcal.sv", "rtl/divide.sv"], 124),
+    ("tb/lock_tb.sv", "lock_tb", ["rtl/lock.sv"], 39),
+    ("tb/regs_tb.sv", "regs_tb", ["rtl/regs.sv"], 62),
     ("tb/fmeter_tb.sv", "fmeter_tb", ["rtl/fmeter.sv", "rtl/qcount.sv"], 183),
 ], ids=["band", "kcal", "lock", "regs", "fmeter"])
 def test_unit_bench(tmp_path, bench, top, sources, least):
@@ -166,7 +166,7 @@ def test_unit_bench(tmp_path, bench, top, sources, least):
 
 
 def test_sequence_bench(tmp_path):
-    assert run_bench(tmp_path, ["tb/sequence_tb.sv", "tb/plant.sv"], "sequence_tb", LOGIC, timeout=900) >= 49
+    assert run_bench(tmp_path, ["tb/sequence_tb.sv", "tb/plant.sv"], "sequence_tb", LOGIC, timeout=900) >= 50
 
 
 def test_line_hold_bench(tmp_path):
