@@ -43,6 +43,7 @@ module lock #(
     // seven medium ones it moves by up to 4.2 codes, so that boundary takes the measured step.
     assign upper_band = near_high ? band_now + 5'd1 : band_now;
     assign band_step = upper_band == coarse_band ? coarse_step : 10'(BAND_STEP);
+
     assign both_signs = seen_lead && seen_lag;
     assign hold = good_run >= 6'd16 && both_signs;
     assign lock_ok = good_run == 6'd32 && both_signs;
