@@ -66,8 +66,12 @@ module paltick_logic #(
     logic [9:0] cal_preset;
     logic [11:0] cal_scale;
     logic cal_count_start;
+    logic [1:0] cal_window;
     logic signed [4:0] kick;
     logic [15:0] count_step;
+    logic [4:0] coarse_band;
+    logic [9:0] coarse_step;
+    logic coarse_default;
 
     logic hold;
     logic lock_ok;
@@ -75,6 +79,7 @@ module paltick_logic #(
     logic move_up;
     logic move_down;
     logic [9:0] move_preset;
+    logic [9:0] move_step;
     logic shift_up;
     logic shift_down;
     logic signed [10:0] shift;
@@ -145,6 +150,7 @@ module paltick_logic #(
         .count_step(count_step),
         .gain_now(scale_select),
         .band_step({BAND_STEP_Q62, BAND_STEP_Q62}),
+        .coarse_step({coarse_default, coarse_band, coarse_step}),
         .enable(enable),
         .enable_next(enable_next),
         .relock(relock),
@@ -237,6 +243,7 @@ module paltick_logic #(
         .count_done(count_done),
         .count(frequency_count),
         .count_start(cal_count_start),
+        .window(cal_window),
         .error(error),
         .fine_sent(fine_sent),
         .band(cal_trial),
@@ -244,6 +251,9 @@ module paltick_logic #(
         .kick(kick),
         .scale(cal_scale),
         .count_step(count_step),
+        .coarse_band(coarse_band),
+        .coarse_step(coarse_step),
+        .coarse_default(coarse_default),
         .done(cal_done),
         .gain_done(gain_done),
         .fail(cal_fail),
@@ -259,12 +269,15 @@ module paltick_logic #(
         .lead(lead_sample),
         .integral(integral_word),
         .band_now(band_select),
+        .coarse_band(coarse_band),
+        .coarse_step(coarse_step),
         .hold(hold),
         .lock_ok(lock_ok),
         .lose(lose),
         .move_up(move_up),
         .move_down(move_down),
-        .move_preset(move_preset)
+        .move_preset(move_preset),
+        .move_step(move_step)
     );
 
     // frequency counter, the only logic in the q1 domain
@@ -279,7 +292,7 @@ module paltick_logic #(
         .reset(reset),
         .abort(abort),
         .start(search_count_start || cal_count_start),
-        .window(search_count_start ? 2'd0 : 2'd2),
+        .window(search_count_start ? 2'd0 : cal_window),
         .q0(q0),
         .q1(q1),
         .edges(q1_edges),
@@ -288,7 +301,7 @@ module paltick_logic #(
         .count(frequency_count)
     );
 
-    assign shift = shift_up ? 11'(BAND_STEP) : shift_down ? -11'(BAND_STEP) : 11'sd0;
+    assign shift = shift_up ? $signed({1'b0, move_step}) : shift_down ? -$signed({1'b0, move_step}) : 11'sd0;
 
     dlf #(.KP(KP), .KI(KI)) filter (
         .clk(ref_clk),

@@ -10,12 +10,15 @@ module lock_tb;
     logic lead = 1'b0;
     logic [9:0] integral = 10'd512;
     logic [4:0] band_now = 5'd16;
+    logic [4:0] coarse_band = 5'd8;
+    logic [9:0] coarse_step = 10'd608;
     logic hold;
     logic lock_ok;
     logic lose;
     logic move_up;
     logic move_down;
     logic [9:0] move_preset;
+    logic [9:0] move_step;
     int passed = 0;
     int failed = 0;
     int events;
@@ -31,12 +34,15 @@ module lock_tb;
         .lead(lead),
         .integral(integral),
         .band_now(band_now),
+        .coarse_band(coarse_band),
+        .coarse_step(coarse_step),
         .hold(hold),
         .lock_ok(lock_ok),
         .lose(lose),
         .move_up(move_up),
         .move_down(move_down),
-        .move_preset(move_preset)
+        .move_preset(move_preset),
+        .move_step(move_step)
     );
 
     always #2 clk = ~clk;
@@ -167,13 +173,13 @@ module lock_tb;
         clear();
         integral = 10'd80;
         cycles(17, 1);
-        check("step down", moves_down == 1 && move_preset == 10'd80 + 10'd672);
+        check("step down", moves_down == 1 && move_preset == 10'd80 + 10'd672 && move_step == 10'd672);
 
         // the rail run restarts after a step, so a loop still near the rail waits 16 more cycles
         cycles(16, 1);
         check("no second step within 16 cycles", moves_down == 1);
         cycles(2, 1);
-        check("second step 18 cycles after the first", moves_down == 2 && move_preset == 10'd80 + 10'd672);
+        check("second step 18 cycles after the first", moves_down == 2 && move_preset == 10'd80 + 10'd672 && move_step == 10'd672);
 
         // the step is the same at the rails of the integral
         integral = 10'd1008;
@@ -197,6 +203,77 @@ module lock_tb;
         check("rail run restarts after a loss", moves_up == 0);
         cycles(1, 1);
         check("then steps", moves_up == 1);
+
+        // the measured step at the coarse boundary 15|16 both ways, 42 codes at its neighbours
+        coarse_band = 5'd16;
+        coarse_step = 10'd736;
+        band_now = 5'd15;
+        integral = 10'd930;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("15 to 16 takes the measured step", moves_up == 1 && move_preset == 10'd930 - 10'd736 && move_step == 10'd736);
+        band_now = 5'd16;
+        integral = 10'd80;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("16 to 15 takes the measured step", moves_down == 1 && move_preset == 10'd80 + 10'd736 && move_step == 10'd736);
+        integral = 10'd930;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("16 to 17 takes 42 codes", moves_up == 1 && move_preset == 10'd930 - 10'd672 && move_step == 10'd672);
+        band_now = 5'd15;
+        integral = 10'd80;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("15 to 14 takes 42 codes", moves_down == 1 && move_preset == 10'd80 + 10'd672 && move_step == 10'd672);
+        band_now = 5'd14;
+        integral = 10'd930;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("14 to 15 takes 42 codes", moves_up == 1 && move_preset == 10'd930 - 10'd672 && move_step == 10'd672);
+        band_now = 5'd17;
+        integral = 10'd80;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("17 to 16 takes 42 codes", moves_down == 1 && move_preset == 10'd80 + 10'd672 && move_step == 10'd672);
+
+        // a short measured step, and the coarse boundary 7|8 from both sides
+        coarse_band = 5'd8;
+        coarse_step = 10'd608;
+        band_now = 5'd7;
+        integral = 10'd1008;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("7 to 8 from the top rail takes the measured step", moves_up == 1 && move_preset == 10'd400);
+        band_now = 5'd8;
+        integral = 10'd0;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("8 to 7 from the bottom rail takes the measured step", moves_down == 1 && move_preset == 10'd608);
+
+        // the longest step taken, 57 codes, keeps the integral in range from just past either threshold
+        coarse_step = 10'd912;
+        band_now = 5'd7;
+        integral = 10'd913;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("57 codes up from just above code 57", moves_up == 1 && move_preset == 10'd1);
+        band_now = 5'd8;
+        integral = 10'd95;
+        leave_lock();
+        clear();
+        cycles(17, 1);
+        check("57 codes down from just below code 6", moves_down == 1 && move_preset == 10'd1007);
+        band_now = 5'd16;
 
         // no band left: wait near the rail, lose at the rail
         clear();
