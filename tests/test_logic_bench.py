@@ -43,6 +43,30 @@ def test_clean_output_reads_zero():
     assert logic.parse_bench(bench_output())[0] == 0
 
 
+def test_listed_miss_counts_apart():
+    text = bench_output({"drift_steps_ff_n8_6p0": 6, "lost_relock": 1})
+    failures, missed = logic.split_misses(logic.parse_bench(text)[1])
+    assert failures == 1
+    assert missed == {"drift_steps_ff_n8_6p0": (12, 6)}
+
+
+def test_listed_case_that_holds_is_no_miss():
+    failures, missed = logic.split_misses(logic.parse_bench(bench_output())[1])
+    assert failures == 0 and missed == {}
+
+
+def test_only_the_ramp_limit_is_listed():
+    assert list(logic.LISTED_MISSES) == ["drift_steps_ff_n8_6p0"]
+    assert set(logic.LISTED_MISSES) <= set(logic.EXPECTED_CASES)
+
+
+def test_listed_miss_without_a_case_line_fails():
+    cases = logic.parse_bench(bench_output())[1]
+    del cases["drift_steps_ff_n8_6p0"]
+    with pytest.raises(logic.BenchError, match="listed misses"):
+        logic.split_misses(cases)
+
+
 def test_missing_case_line_fails():
     with pytest.raises(logic.BenchError, match="lost_relock"):
         logic.parse_bench(bench_output(skip="lost_relock"))
@@ -232,14 +256,20 @@ def test_bench_prints_no_figure_it_did_not_read(tmp_path, monkeypatch, capsys):
 def test_bench_prints_both_figures(tmp_path, monkeypatch, capsys):
     for corner in logic.CORNERS:
         write_corner_tables(tmp_path, corner)
-    outputs = iter([MODELS_PASS, bench_output({"ratio_change_ff": 2}), "unknown_outputs = 1\n"])
+    text = bench_output({"ratio_change_ff": 2, "drift_steps_ff_n8_6p0": 6})
+    text += ("drift drift_steps_ff_n8_6p0: holds 0, band steps 0 down 2 up, largest |time error| 91.0 ps, "
+             "saturated samples 527\n")
+    outputs = iter([MODELS_PASS, text, "unknown_outputs = 1\n"])
     monkeypatch.setattr(logic, "rtl_sources", lambda: [])
     monkeypatch.setattr(logic, "RESET_BENCH", tmp_path / f"dco_{CORNER}.csv")
     monkeypatch.setattr(logic, "simulate", lambda *args, **kwargs: next(outputs))
     status = logic.main(["--dco-tables", str(tmp_path), "--tables", str(tmp_path), "--run", str(tmp_path)])
     printed = capsys.readouterr().out.splitlines()
     assert status == 0
-    assert "failures = 2" in printed and "unknown_outputs = 1" in printed
+    assert "failures = 2" in printed and "unknown_outputs = 1" in printed and "misses = 1" in printed
+    missed = [line for line in printed if line.startswith("missed ")]
+    assert len(missed) == 1 and "drift_steps_ff_n8_6p0: 6 of 12 checks failed, holds 0" in missed[0]
+    assert "saturated samples 527" in missed[0]
 
 
 def test_transfer_steps_are_midpoints():

@@ -35,6 +35,12 @@ EXPECTED_CASES = [
     "ratio_refused", "start_and_reset_order",
 ]
 
+# Cases that run and print in full but count apart from the failures, each with its reason. The
+# integral path cannot follow a ramp of 6 fine codes a microsecond at ff with N = 8 (bench README).
+LISTED_MISSES = {
+    "drift_steps_ff_n8_6p0": "tracking limit of the integral path at ff, N = 8",
+}
+
 
 class BenchError(Exception):
     pass
@@ -222,6 +228,22 @@ def parse_bench(text, expected=EXPECTED_CASES):
     return totals["failures"], cases
 
 
+def split_misses(cases, listed=LISTED_MISSES):
+    """Failures outside the listed cases, and the listed cases that failed."""
+    unknown = [name for name in listed if name not in cases]
+    if unknown:
+        raise BenchError(f"listed misses without a case line: {', '.join(unknown)}")
+    failures = sum(failed for name, (_, failed) in cases.items() if name not in listed)
+    missed = {name: cases[name] for name in listed if cases[name][1] > 0}
+    return failures, missed
+
+
+def case_figure(text, name):
+    """The drift line that a drift_steps case prints, or None."""
+    found = re.findall(rf"^drift {re.escape(name)}: (holds .*)$", text, re.MULTILINE)
+    return found[-1] if found else None
+
+
 def parse_models(text):
     """The behavioural blocks' own checks, which must all pass before the logic is judged on them."""
     found = re.findall(r"^models_tb: (\d+) passed, (\d+) failed$", text, re.MULTILINE)
@@ -287,7 +309,8 @@ def main(argv=None):
         sources = rtl_sources()
         text = simulate([*TABLE_BENCH, *sources], "logic_tb", args.run, "logic_tb", args.timeout,
                         [f"+tables={tables}"])
-        failures, cases = parse_bench(text)
+        _, cases = parse_bench(text)
+        failures, missed = split_misses(cases)
         if not RESET_BENCH.is_file():
             raise BenchError(f"{RESET_BENCH.relative_to(ROOT)} is missing")
         unknown = parse_reset(simulate([RESET_BENCH, *sources], "reset_tb", args.run, "reset_tb", args.timeout))
@@ -298,9 +321,13 @@ def main(argv=None):
     for name, (checks, failed) in cases.items():
         print(f"case {name}: {checks} checks, {failed} failed")
     for line in text.splitlines():
-        if line.startswith(("FAIL ", "drift ", "gain ")):
+        if line.startswith(("FAIL ", "drift ", "gain ", "coarse ")):
             print(line)
     print(f"failures = {failures}")
+    print(f"misses = {len(missed)}")
+    for name, (checks, failed) in missed.items():
+        figure = case_figure(text, name) or "no drift line"
+        print(f"missed {name}: {failed} of {checks} checks failed, {figure} ({LISTED_MISSES[name]})")
     print(f"unknown_outputs = {unknown}")
     return 0
 

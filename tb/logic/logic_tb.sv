@@ -19,7 +19,7 @@ module logic_tb;
 
     localparam logic [3:0] CTRL = 4'h0, RATIO = 4'h1, BAND = 4'h2, WORD = 4'h3, GAIN = 4'h4;
     localparam logic [3:0] STATUS = 4'h8, BAND_NOW = 4'h9, WORD_NOW = 4'hA, COUNT_STEP = 4'hB;
-    localparam logic [3:0] GAIN_NOW = 4'hC, BAND_STEP = 4'hD;
+    localparam logic [3:0] GAIN_NOW = 4'hC, BAND_STEP = 4'hD, COARSE_STEP = 4'hE;
     localparam int LOCKED = 0, LOST = 1, CAL_FAIL = 2, NO_BAND = 3, RATIO_REFUSED = 4, BUSY = 5;
 
     // corner tables
@@ -584,6 +584,10 @@ module logic_tb;
 
         read_reg(BAND_STEP, value);
         check(value === 16'hA8A8, $sformatf("BAND_STEP reads %h, expected a8a8 (42 codes each way)", value));
+        read_reg(COARSE_STEP, value);
+        $display("coarse %s: COARSE_STEP %0.2f codes at %0d|%0d (%s), %0.2f from the table", case_name,
+                 value[9:0] / 16.0, value[14:10] - 1, value[14:10], value[15] ? "default" : "measured",
+                 coarse_table(value[14:10]));
 
         // the slope at the lock point sets the loop gain that calibration removes
         read_reg(GAIN_NOW, value);
@@ -723,8 +727,20 @@ module logic_tb;
         end_case();
     endtask
 
-    // case 5: drift across the coarse boundary between bands 15 and 16, whose step is set in codes
-    // and taken in lock as 42
+    // step at a boundary in codes, the rise of the two bands' mean over codes 16 and 48 against their
+    // mean slope, as the calibration counts it
+    function automatic real coarse_table(input int upper);
+        real rise, slope;
+        if (upper < 1 || upper > 31) return -1.0;
+        rise = (loop.dco.frequency[upper][16] + loop.dco.frequency[upper][48]
+                - loop.dco.frequency[upper - 1][16] - loop.dco.frequency[upper - 1][48]) / 2;
+        slope = (loop.dco.frequency[upper][48] - loop.dco.frequency[upper][16]
+                 + loop.dco.frequency[upper - 1][48] - loop.dco.frequency[upper - 1][16]) / 64;
+        return rise / slope;
+    endfunction
+
+    // case 5: drift across the coarse boundary between bands 15 and 16, whose step is set in codes,
+    // measured by the calibration and taken in lock from COARSE_STEP
     task automatic drift(input string name, input real step_codes, input int start_band, input real start_word,
                          input real codes_per_us);
         real lock_ns, shift, scale, k, drift_start, measured, measured_step, expected, seen;
@@ -748,9 +764,13 @@ module logic_tb;
         band_now = value[4:0];
         check(band_now == start_band, $sformatf("locked in band %0d, the case needs band %0d", band_now, start_band));
         read_reg(BAND_STEP, value);
-        measured_step = (start_band == 16 ? value[7:0] : value[15:8]) / 4.0;
-        check(measured_step == 42.0, $sformatf("BAND_STEP gives %0.2f codes across the boundary, expected 42",
-                                               measured_step));
+        check(value === 16'hA8A8, $sformatf("BAND_STEP reads %h, expected a8a8 (42 codes each way)", value));
+        read_reg(COARSE_STEP, value);
+        measured_step = value[9:0] / 16.0;
+        check(value[15] === 1'b0 && value[14:10] == 5'd16,
+              $sformatf("COARSE_STEP reads %h, expected a measured step at boundary 15|16", value));
+        $display("drift %s: COARSE_STEP %0.2f codes, %0.2f from the table", case_name, measured_step,
+                 coarse_table(16));
 
         // drift towards the rail that steps across the boundary
         falls = locked_falls;
@@ -776,12 +796,12 @@ module logic_tb;
         $display("band step %s after %0.2f us of drift, largest TDC code %0d in the next 64 cycles", case_name,
                  measured, largest_code);
         check(largest_code < 16, $sformatf("TDC code reached %0d within 64 cycles of the band step", largest_code));
-        // the integral must move by the step read from BAND_STEP before the drift, not by a nominal one
+        // the integral must move by the step read from COARSE_STEP before the drift, not by a nominal one
         expected = (table_at(band_after, before_word + (start_band == 16 ? measured_step : -measured_step))
                     - table_at(band_after, before_word)) / fine_step(band_after);
         seen = (after_hz - table_at(band_after, before_word)) / fine_step(band_after);
         check(band_jumped && after_samples == 2 && seen - expected <= 1.5 && expected - seen <= 1.5,
-              $sformatf("the integral moved by %0.2f codes at the band step, BAND_STEP gave %0.2f (+- 1.5)", seen,
+              $sformatf("the integral moved by %0.2f codes at the band step, COARSE_STEP gave %0.2f (+- 1.5)", seen,
                         expected));
         watch_jump = 1'b0;
         repeat (512) @(posedge ref_clk);
