@@ -96,9 +96,10 @@ def test_unlocked_start_fails():
         supply.disturbance(table, 0, 1)
 
 
-def reads_of(times, words, steps):
+def reads_of(times, words, steps, coarse=(1 << 15) | (16 << 10) | 672):
     return {deck.WORD_NOW: (np.asarray(times), np.asarray(words)),
-            deck.BAND_STEP: (np.array([0.0]), np.array([steps]))}
+            deck.BAND_STEP: (np.array([0.0]), np.array([steps])),
+            deck.COARSE_STEP: (np.array([0.0]), np.array([coarse]))}
 
 
 @pytest.mark.parametrize("up", [True, False])
@@ -116,6 +117,27 @@ def test_band_step_takes_the_step_of_its_direction(up):
     assert rows[0]["kcal_codes"] == pytest.approx(41.0 if up else 43.5)
     # the plan's table has 106 MHz a band and 2.2 MHz a code
     assert rows[0]["needed_codes"] == pytest.approx(106 / 2.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_band_step_at_the_coarse_boundary_takes_the_measured_step(up):
+    bands = [8] * 10 + [7] * 10 if not up else [7] * 10 + [8] * 10
+    table = supply.cycle_table(signals_of(20, [0] * 20, bands=bands))
+    sample = table["sample"]
+    reads = reads_of([sample[9], sample[10]], [56 * 16, 18 * 16] if up else [6 * 16, 44 * 16], (168 << 8) | 168,
+                     (8 << 10) | 610)
+    rows = supply.band_steps(table, reads, TABLE, [(0.0, 0.7), (1.0, 0.7)], 0.7, 0.0, TABLE["m12"], 0, 1)
+    assert rows[0]["coarse"] == 1
+    assert rows[0]["kcal_codes"] == pytest.approx(610 / 16)
+    assert rows[0]["shift_codes"] == pytest.approx(38.0)
+
+
+def test_band_step_beside_the_coarse_boundary_takes_the_ratio():
+    table = supply.cycle_table(signals_of(20, [0] * 20, bands=[8] * 10 + [9] * 10))
+    sample = table["sample"]
+    reads = reads_of([sample[9], sample[10]], [56 * 16, 14 * 16], (168 << 8) | 168, (8 << 10) | 610)
+    rows = supply.band_steps(table, reads, TABLE, [(0.0, 0.7), (1.0, 0.7)], 0.7, 0.0, TABLE["m12"], 0, 1)
+    assert rows[0]["coarse"] == 0 and rows[0]["kcal_codes"] == pytest.approx(42.0)
 
 
 def test_band_step_error_stops_at_a_loss():
@@ -173,6 +195,8 @@ def test_reads_alternate_with_the_integral():
     first = schedule.reads_from
     assert [schedule.address(first + k) for k in range(4)] == [deck.WORD_NOW, deck.BAND_STEP, deck.WORD_NOW,
                                                                  deck.BAND_NOW]
+    assert {schedule.address(first + k) for k in range(1, 20, 2)} == set(supply.ADDRESSES)
+    assert deck.COARSE_STEP in supply.ADDRESSES
     assert schedule.address(5) == deck.CTRL
 
 

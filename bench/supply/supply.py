@@ -50,7 +50,7 @@ AFTER_BAND_STEP = 100
 STAND_IN = ROOT / "model" / "blocks" / "bdco.sp"
 STAND_IN_MODEL = ".model dco paltick_dco tau={dco_tau} sharp={dco_sharp}"
 SUPPLY_LINE = "vip vdd 0 {vdd}"
-ADDRESSES = (deck.BAND_STEP, deck.BAND_NOW, deck.STATUS, deck.GAIN_NOW)
+ADDRESSES = (deck.BAND_STEP, deck.BAND_NOW, deck.STATUS, deck.GAIN_NOW, deck.COARSE_STEP)
 
 
 def arguments(argv):
@@ -290,6 +290,8 @@ def band_steps(table, reads, params, points, vdd, push, target, start, stop):
         before = read_before(reads, deck.WORD_NOW, table["sample"][k] + 1e-12) / 16
         after = read_after(reads, deck.WORD_NOW, table["sample"][k + 1] - 1e-12) / 16
         in_use = read_before(reads, deck.BAND_STEP, table["sample"][k] + 1e-12)
+        coarse = read_before(reads, deck.COARSE_STEP, table["sample"][k] + 1e-12)
+        at_coarse = (coarse >> 10) & 0x1F == max(old, new)
         frequency = target / (1 + push * (supply_at(points, table["edge"][k + 1]) - vdd))
         needed = model_word(params, old, frequency) - model_word(params, new, frequency)
         end = min(k + 1 + AFTER_BAND_STEP, len(table["edge"]))
@@ -298,7 +300,9 @@ def band_steps(table, reads, params, points, vdd, push, target, start, stop):
         errors = table["error"][following]
         rows.append({"time_us": float(table["edge"][k + 1]) * 1e6, "from": old, "to": new,
                      "shift_codes": (before - after) if up else (after - before),
-                     "kcal_codes": ((in_use >> 8) if up else (in_use & 0xFF)) / 4,
+                     "coarse": int(at_coarse),
+                     "kcal_codes": ((coarse & 0x3FF) / 16 if at_coarse
+                                    else ((in_use >> 8) if up else (in_use & 0xFF)) / 4),
                      "needed_codes": abs(needed),
                      "supply_mv": float(supply_at(points, table["edge"][k + 1])) * 1e3,
                      "error_ps": float(np.nanmax(np.abs(errors))) * 1e12 if np.any(np.isfinite(errors)) else math.nan,
@@ -387,8 +391,8 @@ def ramp_figures(result, points, params, push, vdd, target, rate):
 def band_lines(prefix, moves):
     lines = [f"{prefix}_band_steps = {len(moves)}"]
     for number, move in enumerate(moves):
-        for key in ("time_us", "from", "to", "supply_mv", "shift_codes", "kcal_codes", "needed_codes", "error_ps",
-                    "largest_code"):
+        for key in ("time_us", "from", "to", "supply_mv", "shift_codes", "coarse", "kcal_codes", "needed_codes",
+                    "error_ps", "largest_code"):
             value = move[key]
             if isinstance(value, float) and not math.isfinite(value):
                 raise measure.MeasureError(f"{prefix} band step {number}: {key} is not finite")
@@ -456,6 +460,10 @@ def main(argv=None):
         for name, result in results.items():
             points = cases[name][0]
             lines.append(f"{name}_lock_us = {(result['lock'] - result['enabled']) * 1e6:.3f}")
+            coarse = read_before(result["reads"], deck.COARSE_STEP, points[1][0])
+            lines += [f"{name}_coarse_upper_band = {(coarse >> 10) & 0x1F}",
+                      f"{name}_coarse_step_codes = {(coarse & 0x3FF) / 16:.2f}",
+                      f"{name}_coarse_measured = {0 if coarse >> 15 else 1}"]
             if name == "step":
                 figures, moves = step_figures(result, points, params, push, vdd, target)
             else:
