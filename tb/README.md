@@ -37,9 +37,19 @@ The gains come from `model/zdomain.py`, a model of the loop at the reference rat
 
 ## Band steps
 
-The step between adjacent bands is the network's ratio: a medium element is 42 fine elements, and the measured tables give 41.9 to 42.1 fine codes at the rail in every band at every corner. A band step in calibration or in lock therefore shifts the word or the integral by 42 codes (672 in the 6.4 format), and BAND_STEP reads 0xA8A8, 42 codes each way in Q6.2. Calibration counts only the home band, at fine codes 16 and 48 over 256 cycles. When the predicted word lies outside codes 6 to 57, it takes one band step without a further count. In lock, 16 cycles with the integral within 6 codes of a rail step the band once, and the rail run then restarts.
+The step between adjacent bands is the network's ratio: a medium element is 42 fine elements, and the measured tables give 41.9 to 42.1 fine codes at the rail in every band at every corner. A band step in calibration or in lock therefore shifts the word or the integral by 42 codes (672 in the 6.4 format), and BAND_STEP reads 0xA8A8, 42 codes each way in Q6.2. Calibration counts the home band at fine codes 16 and 48 over 256 cycles. When the predicted word lies outside codes 6 to 57, it takes one band step without a further count. In lock, 16 cycles with the integral within 6 codes of a rail step the band once, and the rail run then restarts.
 
-A step in lock adds the shift to the integral while the filter keeps tracking (the filter's shift input), and the band lines and the shifted word reach the network at the same edge. A reload of the integral with track low would drop the proportional term for that cycle, about 1.2 codes and 14 ps of time error at the fast corner with N = 8 and a ramp of 6 codes a µs.
+At a coarse boundary (7|8, 15|16 or 23|24) one coarse element replaces seven medium ones, and under 20 mV of threshold mismatch the step there moves by up to 4.2 codes at the slow corner. After the count step and the first gain scale, and before the kicks, kcal therefore counts both bands of the coarse boundary nearest the home band, each at fine codes 16 and 48 over 128 cycles (lower band first), and takes the difference of the two bands' sums over the sum of their slopes. The result, in the 6.4 format, is used only when it lies within 27 to 57 codes. 57 codes shifted from beyond either rail threshold still leave the integral inside codes 0 to 63, and 27 lies as far below 42. Otherwise, or when a slope or the rise is not positive, the step stays at 42 codes and is flagged as the default. COARSE_STEP (0xE) reads the result:
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 15 | default | 1 when the step is the network's ratio and not a measurement |
+| 14:10 | band | upper band of the boundary (8, 16 or 24) |
+| 9:0 | step | step in fine codes, 6.4 format |
+
+The nearest boundary is 7|8 for home bands 0 to 11, 15|16 for 12 to 19 and 23|24 for 20 to 31. The step is measured once in each calibration and is not refreshed while the loop drifts. In lock, a step into or out of the boundary's upper band across that boundary takes the measured step, and every other step takes 42 codes.
+
+A step in lock adds the shift to the integral while the filter keeps tracking (the filter's shift input), and the band lines and the shifted word reach the network at the same edge. lock registers the step it chose with the move (move_step), and the filter's shift is taken from that register in the next cycle, so the integral moves by the same step as the preset that lock computed. A reload of the integral with track low would drop the proportional term for that cycle, about 1.2 codes and 14 ps of time error at the fast corner with N = 8 and a ramp of 6 codes a µs.
 
 ## Frequency counter
 
@@ -74,15 +84,15 @@ Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing. T
 | `dlf_dsm_tb.sv` | Icarus | modulator mean over 16 cycles for 64 words and from any state, saturation at 63, reset and track loading the preset, sign and size of the proportional step, no dead zone, trapezoid start, both integral clamps and no wind-up at 63, word saturation, integral slope, gain scale on both paths and its one-edge delay, a band step's shift of 42 codes on the word at once and on the integral at the edge while tracking | 113 passed |
 | `dlf_vectors_tb.sv` | Icarus | word and fine code against `zdomain.Logic`, 4000 edges of resets, holds, rails and random TDC codes with the gain scale changed every segment (47 to 4095), then 3000 edges with Kp and Ki set to four times and a quarter of the chosen gains (scales 64, 256 and 1024) | 4000 passed, 3000 in each of the others |
 | `band_tb.sv` | Icarus | band search against 300 random monotonic count tables and ratios 8 to 12 (nearest bracketing band, first trial at 16, five or six counts), exact hits, a tie, targets below band 0 and above band 31 | 906 passed |
-| `kcal_tb.sv` | Icarus | count step and predicted word against the integer counts of a linear oscillator, two counts in the home band, a band step up and down that shifts the word by 42 codes with no further count, a word two bands away stepping once only, band 30 stepping to 31 and band 31 keeping word 60, no band above 31 or below 0, the failure windows of the count step, the first scale at N = 8 and 12, the kick pattern at a nominal first scale (±8, offsets 0 to 7) and at the fast corner's (±4, offsets 0 to 3), the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, each after the count step that predicts it or 1.29 times less, and failure below and above the window | 56 passed |
-| `lock_tb.sv` | Icarus | hold at 16 and lock at 32 cycles with \|t\| ≤ 2 and both lead signs, restart on \|t\| = 3, no hold or lock on 40 cycles of code 0 with one lead sign or 32 of code 1, hold at the first sign change, signs before \|t\| = 3 not counted, loss on the eighth saturated cycle, band steps up and down after 16 cycles near a rail with the integral shifted by 42 codes, one step only while the integral is back in range, a second step 18 cycles after the first while it stays near the rail, the same shift from either end of the integral, the rail run cleared when lock ends, loss at a rail with no band | 29 passed |
-| `regs_tb.sv` | Icarus | reset values, field widths, read-only and unmapped addresses, enable_next, every ratio 0 to 15 taken or refused, sticky bits set, cleared by writing one, and a set winning over a clear | 61 passed |
+| `kcal_tb.sv` | Icarus | count step and predicted word against the integer counts of a linear oscillator, two counts in the home band, a band step up and down that shifts the word by 42 codes with no further count, a word two bands away stepping once only, band 30 stepping to 31 and band 31 keeping word 60, no band above 31 or below 0, the failure windows of the count step, the first scale at N = 8 and 12, the kick pattern at a nominal first scale (±8, offsets 0 to 7) and at the fast corner's (±4, offsets 0 to 3), the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, each after the count step that predicts it or 1.29 times less, failure below and above the window, the four counts of 128 cycles at the coarse boundary nearest the home band after the two in the home band (ties to the lower boundary, and the ends of the band range), the measured step within 1.5 codes at the three corners' fine steps on both sides of 42 codes, steps near 27 and 57 codes taken, a step outside the window keeping 42 codes with the default flag, and a new measurement at the next calibration | 124 passed |
+| `lock_tb.sv` | Icarus | hold at 16 and lock at 32 cycles with \|t\| ≤ 2 and both lead signs, restart on \|t\| = 3, no hold or lock on 40 cycles of code 0 with one lead sign or 32 of code 1, hold at the first sign change, signs before \|t\| = 3 not counted, loss on the eighth saturated cycle, band steps up and down after 16 cycles near a rail with the integral shifted by 42 codes, one step only while the integral is back in range, a second step 18 cycles after the first while it stays near the rail, the same shift from either end of the integral, the rail run cleared when lock ends, loss at a rail with no band, the measured step both ways across the coarse boundary and 42 codes at the steps beside it, and the chosen step held in move_step with the preset | 39 passed |
+| `regs_tb.sv` | Icarus | reset values, field widths, read-only and unmapped addresses, enable_next, every ratio 0 to 15 taken or refused, sticky bits set, cleared by writing one, a set winning over a clear, and COARSE_STEP read back and ignoring a write | 62 passed |
 | `fmeter_tb.sv` | Icarus | 60 counts at ck rates from 1.4 to 4.9 GHz and all three windows, equal to the gated ck edges exactly, qen open for exactly the window, and counts across the wrap of the q1 counter | 183 passed |
-| `sequence_tb.sv` | Icarus with `plant.sv` | cold start at N = 12 (band, word, count step, BAND_STEP reading 42 codes each way, gain scale within 10 %, status, and the exact order of bands on the lines), refused ratios, a ratio change to N = 8 with oe before p and the order of bands on the lines, oe, en and ben falling at once on reset, manual mode, enable cleared, band override, a drift band step with lock held and the word back inside codes 6 to 57, a 150 MHz jump with loss and relock, hold without relock, a ratio change during calibration, a stop during the search, divider edges placed in the TDC blind spot at the start of acquisition and in manual mode (lock on the reference edge, no cal_fail), no band, cal_fail, and the lines unchanged at every edge after each of the five falls of oe with the ring running (not those on a reset) until en falls or two edges have passed | 49 passed |
+| `sequence_tb.sv` | Icarus with `plant.sv` | cold start at N = 12 (band, word, count step, BAND_STEP reading 42 codes each way, COARSE_STEP measured at 15\|16 within 1.5 codes of the plant's 42.9, gain scale within 10 %, status, and the exact order of bands on the lines, the boundary's two bands included), refused ratios, a ratio change to N = 8 with oe before p and the order of bands on the lines, oe, en and ben falling at once on reset, manual mode, enable cleared, band override, a drift band step with lock held and the word back inside codes 6 to 57, a 150 MHz jump with loss and relock, hold without relock, a ratio change during calibration, a stop during the search, divider edges placed in the TDC blind spot at the start of acquisition and in manual mode (lock on the reference edge, no cal_fail), no band, cal_fail, and the lines unchanged at every edge after each of the five falls of oe with the ring running (not those on a reset) until en falls or two edges have passed | 50 passed |
 | `line_hold_tb.sv` | Icarus with `plant.sv` | lines unchanged from the fall of oe until en falls or two edges have passed, from a manual lock, on enable cleared, on a ratio change with the integral 5 codes from WORD, on a loss with relock (BAND and WORD reloaded) and without it (the filter tracking), and from the entry to the failed state until en falls after a cal_fail; oe, en, ben and p at their edges, band 16 and code 32 once en falls, and on a reset between edges oe, en, ben and the lines cleared at once and kept over two edges | 21 passed |
 | `corner_tb.sv` | Icarus with `plant.sv` | cold start with a corner's fine step, TDC LSB and ratio given as plusargs, prints lock time and the calibration's results | slow corner at N = 12 and fast at N = 8 in the tests |
 | `reset_tb.sv` | Icarus | every flop unknown and rst_n from unknown to low with ref_clk stopped (ben, en, oe and the lines must be known), then four edges with rst_n low (every output known from the first), released with the logic disabled, each address read, enabled until en rises, and rst_n pulled low with ref_clk stopped again (ben, en, oe and the lines back at their reset values without an edge); prints `unknown_outputs = N`, the outputs that failed any of these | run by `make -s logic-reset` |
-| `logic_smoke.cir` | ngspice with d_cosim | the library with an oscillator stand-in (`d_osc` driven by the lines) and a gated two-bit counter: register writes and reads, sequencer states, bias 16 cycles ahead of en, the seven counts and their windows, band 12 at N = 11, count step, BAND_STEP, and cal_fail when the TDC reads 0 with a lead that alternates every cycle | passed, 17 s |
+| `logic_smoke.cir` | ngspice with d_cosim | the library with an oscillator stand-in (`d_osc` driven by the lines) and a gated two-bit counter: register writes and reads, sequencer states, bias 16 cycles ahead of en, the eleven counts and their windows (five of 64 cycles, two of 256 and four of 128), band 12 at N = 11, count step, BAND_STEP, COARSE_STEP measured at 15\|16 inside its window, and cal_fail when the TDC reads 0 with a lead that alternates every cycle | passed, 17 s |
 
 `plant.sv` is a behavioural oscillator, divider, gated counter and TDC: the frequency is linear in band and fine code, the TDC quantises the time between the reference edge and the last divider edge into 16 steps, and the phase of the ring carries over every line change. With `blind_ns` set, a divider edge that comes less than `blind_ns` ahead of the sample reads 0 with lead low, as the transistor TDC does when the first edge of the next pair clears its samplers, and an edge just after the sample pairs with the next reference edge and reads early. `stretch_ns` delays the ring once, which the sequence bench uses to place the divider phase.
 

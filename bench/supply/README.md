@@ -1,6 +1,6 @@
 # Supply bench
 
-The oscillator's network is mostly resistor, so vreg is a divider of vdd and the oscillator's frequency follows the supply. The bands bench measured this pushing at 3.0 GHz as 3.762, 3.732 and 3.725 MHz a mV at the typical, slow and fast corners, about 0.125 % of the frequency a mV. The logic has no supply sensor. A supply change reaches it only as a phase error, which the loop must absorb through its integral path, and a drift beyond the fine range is followed by the band steps in lock (within 6 codes of a rail for 16 cycles, with the integral shifted by the network's ratio of 42 fine codes).
+The oscillator's network is mostly resistor, so vreg is a divider of vdd and the oscillator's frequency follows the supply. The bands bench measured this pushing at 3.0 GHz as 3.762, 3.732 and 3.725 MHz a mV at the typical, slow and fast corners, about 0.125 % of the frequency a mV. The logic has no supply sensor. A supply change reaches it only as a phase error, which the loop must absorb through its integral path, and a drift beyond the fine range is followed by the band steps in lock (within 6 codes of a rail for 16 cycles, with the integral shifted by the network's ratio of 42 fine codes, or by the step that calibration measured when the step crosses the coarse boundary nearest the home band).
 
 This testbench runs the behavioural loop of `model/README.md` (stand-ins and `paltick_logic` through d_cosim) at N = 12 from a cold start to lock and then moves the supply, in one run a step and in another a slow ramp. The oscillator's frequency follows the supply through a pushing term in the Verilog-A model, and every other stand-in keeps its figures of the corner.
 
@@ -27,7 +27,7 @@ The model leaves out:
 
 ## Sequence
 
-The deck is the `model` bench's behavioural loop with the supply source `vip` turned into a PWL source and the oscillator stand-in taken from a copy of `model/blocks/bdco.sp` that passes `push` and `vnom`. Reset, the RATIO write and the CTRL write (enable and relock) are the cold start's. The register port then reads WORD_NOW every other cycle, and BAND_STEP, BAND_NOW, STATUS and GAIN_NOW in turn in the cycles between. The time step is capped at 4 ps, as in the cold start.
+The deck is the `model` bench's behavioural loop with the supply source `vip` turned into a PWL source and the oscillator stand-in taken from a copy of `model/blocks/bdco.sp` that passes `push` and `vnom`. Reset, the RATIO write and the CTRL write (enable and relock) are the cold start's. The register port then reads WORD_NOW every other cycle, and BAND_STEP, BAND_NOW, STATUS, GAIN_NOW and COARSE_STEP in turn in the cycles between. The time step is capped at 4 ps, as in the cold start.
 
 | Run | Supply after the settling time |
 |---|---|
@@ -44,6 +44,7 @@ Time errors are fb minus ref at the stand-ins' logic-level edges, one a referenc
 |---|---|
 | band, fine_word, gain | BAND_NOW, WORD_NOW and GAIN_NOW of the cold start that came with the blocks |
 | band_step_down_codes, band_step_up_codes | BAND_STEP of the same cold start, the steps in use (42 codes each way) |
+| *_coarse_upper_band, *_coarse_step_codes, *_coarse_measured | COARSE_STEP read before the supply moves: the upper band of the measured coarse boundary, its step, and 1 when the step was measured rather than left at 42 codes |
 | locked_error_ps | largest time error over the 100 cycles before the step |
 | step_up_locked, step_down_locked | 1 when the loop is locked at the supply edge; the figures of an edge that finds it unlocked are left out |
 | step_up_error_ps, step_down_error_ps | largest time error from the edge to the end of its hold, or to the loss of lock |
@@ -56,7 +57,8 @@ Time errors are fb minus ref at the stand-ins' logic-level edges, one a referenc
 | ramp_band_low, ramp_band_high | the lowest and highest band on the lines during the ramp |
 | step_band_steps, ramp_band_steps | band changes while locked on both sides of the change |
 | *_band_stepK_shift_codes | change of WORD_NOW across band change K, read the cycle before and the cycle after |
-| *_band_stepK_kcal_codes | the step in use for that direction, the BAND_STEP read before the change |
+| *_band_stepK_coarse | 1 when the change crosses the boundary that COARSE_STEP names |
+| *_band_stepK_kcal_codes | the step in use, from the COARSE_STEP read before the change when it crosses that boundary and from the BAND_STEP read before the change for that direction otherwise |
 | *_band_stepK_needed_codes | the step that the stand-in's table needs at the supply of that moment |
 | *_band_stepK_error_ps, *_band_stepK_largest_code | largest time error and TDC code over the 100 cycles after the change |
 | cpu_min | CPU minutes of the bench's ngspice runs |
@@ -112,43 +114,47 @@ Calibration sets the same loop dynamics at every corner, so a step gives nearly 
 
 ### Supply ramp of 5 mV a µs
 
-The ramp was run again with the logic that takes the band step as the network's ratio of 42 codes and shifts the integral while the filter keeps tracking (commit 759aa70), each corner in its own folder with its own block runs and cold start (`python3 bench/supply/supply.py --corner CORNER --test ramp --workers 1`), on 2026-12-21 between 23:12 and 23:30 UTC. The slow corner's separate cold start ran with the library of commit 7f49540, which differs only in the band step in lock.
+The ramp was run again with the logic that measures the step at the coarse boundary nearest the home band and shifts the integral by the chosen step while the filter keeps tracking (commit 48c54b9, with the bench of commit 1983dae), each corner in its own folder with its own block runs and cold start (`python3 bench/supply/supply.py --corner CORNER --test ramp --workers 1`), on 2026-12-21, ff from 23:40 to 23:46 UTC and tt and ss side by side from 23:46 to 23:53 UTC.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
 | path (V) | 0.700, 0.735, 0.665, 0.700 | 0.665, 0.735, 0.665 | 0.735, 0.665, 0.735 |
-| band, fine_word, gain | 12, 49.27, 232 | 20, 26.75, 674 | 8, 40.00, 121 |
-| ramp_error_ps | 51.0 | 33.1 | 62.2 |
+| band, fine_word, gain | 12, 49.25, 244 | 20, 26.75, 718 | 8, 40.00, 120 |
+| ramp_lock_us | 7.644 | 7.648 | 7.552 |
+| COARSE_STEP (boundary, codes, measured) | 15\|16, 42.44, 1 | 23\|24, 41.12, 1 | 7\|8, 39.75, 1 |
+| ramp_error_ps | 49.0 | 33.1 | 61.0 |
 | ramp_lost | 0 | 0 | 0 |
 | ramp_saturated_cycles | 0 | 0 | 0 |
 | bands while locked | 11 to 14 | 15 to 20 | 8 to 11 |
 | ramp_band_steps | 5 | 10 | 6 |
 
-The loop holds lock through the whole ramp at every corner. Every band step shifts the integral by 42 codes, and WORD_NOW read the cycle before and the cycle after moves by 41.75 to 41.94 codes because the integral keeps tracking the ramp over that cycle. The step that the stand-in's table needs lies within 0.8 code of 42 everywhere except at the slow corner's crossings of band 16, the one band whose table points come from another run (40.75 and 44.17):
+The loop holds lock through the whole ramp at every corner with no saturated sample. No band step of these ramps crosses the boundary that COARSE_STEP names, so every step took 42 codes, and the measured step is not exercised here. At typical the ramp stays in bands 11 to 14, at the slow corner it crosses 15\|16 but the measured boundary is 23\|24, and at the fast corner it stays above band 8. WORD_NOW read the cycle before and the cycle after a step moves by 41.69 to 41.94 codes because the integral keeps tracking the ramp over that cycle. The step that the stand-in's table needs lies within 0.8 code of 42 everywhere except at the slow corner's crossings of band 16, the one band whose table points come from another run (40.75 and 44.17):
 
 | Corner | # | Time (µs) | Supply (mV) | Band | Shift | Step in use | Needed | Error (ps) | Largest code |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 11.37 | 724.4 | 12 to 11 | 41.88 | 42.00 | 41.43 | 45.0 | 6 |
-| tt | 1 | 17.23 | 716.4 | 11 to 12 | 41.88 | 42.00 | 41.29 | 51.0 | 6 |
-| tt | 2 | 21.55 | 694.7 | 12 to 13 | 41.94 | 42.00 | 41.60 | 49.0 | 6 |
-| tt | 3 | 25.41 | 675.4 | 13 to 14 | 41.88 | 42.00 | 42.03 | 49.0 | 6 |
-| tt | 4 | 30.92 | 682.1 | 14 to 13 | 41.94 | 42.00 | 42.04 | 45.0 | 6 |
-| ss | 0 | 7.96 | 672.3 | 20 to 19 | 41.75 | 42.00 | 41.82 | 33.1 | 3 |
-| ss | 1 | 10.53 | 685.1 | 19 to 18 | 41.75 | 42.00 | 41.83 | 33.1 | 3 |
-| ss | 2 | 13.30 | 699.0 | 18 to 17 | 41.88 | 42.00 | 41.95 | 33.1 | 3 |
-| ss | 3 | 16.21 | 713.5 | 17 to 16 | 41.75 | 42.00 | 41.68 | 33.1 | 3 |
-| ss | 4 | 19.60 | 730.5 | 16 to 15 | 41.94 | 42.00 | 40.75 | 33.1 | 3 |
-| ss | 5 | 22.84 | 723.3 | 15 to 16 | 41.81 | 42.00 | 41.42 | 26.9 | 2 |
-| ss | 6 | 25.87 | 708.2 | 16 to 17 | 41.88 | 42.00 | 44.17 | 30.9 | 3 |
-| ss | 7 | 28.84 | 693.3 | 17 to 18 | 41.88 | 42.00 | 41.95 | 30.9 | 3 |
-| ss | 8 | 31.59 | 679.6 | 18 to 19 | 41.69 | 42.00 | 41.96 | 30.9 | 3 |
-| ss | 9 | 34.09 | 667.1 | 19 to 20 | 41.75 | 42.00 | 42.24 | 30.9 | 3 |
-| ff | 0 | 9.17 | 720.8 | 8 to 9 | 41.94 | 42.00 | 41.22 | 62.2 | 11 |
-| ff | 1 | 14.55 | 693.9 | 9 to 10 | 41.94 | 42.00 | 42.01 | 50.2 | 9 |
-| ff | 2 | 19.43 | 669.5 | 10 to 11 | 41.88 | 42.00 | 42.02 | 54.2 | 9 |
-| ff | 3 | 22.77 | 677.2 | 11 to 10 | 41.88 | 42.00 | 42.02 | 51.8 | 9 |
-| ff | 4 | 27.76 | 702.1 | 10 to 9 | 41.94 | 42.00 | 42.02 | 47.8 | 8 |
-| ff | 5 | 33.37 | 730.2 | 9 to 8 | 41.94 | 42.00 | 42.13 | 39.8 | 7 |
+| tt | 0 | 13.54 | 724.4 | 12 to 11 | 41.88 | 42.00 | 41.43 | 45.0 | 6 |
+| tt | 1 | 19.39 | 716.4 | 11 to 12 | 41.81 | 42.00 | 41.29 | 49.0 | 6 |
+| tt | 2 | 23.72 | 694.7 | 12 to 13 | 41.94 | 42.00 | 41.61 | 47.0 | 6 |
+| tt | 3 | 27.58 | 675.4 | 13 to 14 | 41.88 | 42.00 | 42.04 | 47.0 | 6 |
+| tt | 4 | 33.09 | 682.1 | 14 to 13 | 41.94 | 42.00 | 42.04 | 45.0 | 6 |
+| ss | 0 | 10.13 | 672.3 | 20 to 19 | 41.69 | 42.00 | 41.82 | 33.1 | 3 |
+| ss | 1 | 12.70 | 685.1 | 19 to 18 | 41.81 | 42.00 | 41.83 | 33.1 | 3 |
+| ss | 2 | 15.47 | 699.0 | 18 to 17 | 41.88 | 42.00 | 41.95 | 33.1 | 3 |
+| ss | 3 | 18.37 | 713.5 | 17 to 16 | 41.88 | 42.00 | 41.69 | 33.1 | 3 |
+| ss | 4 | 21.76 | 730.5 | 16 to 15 | 41.88 | 42.00 | 40.75 | 33.1 | 3 |
+| ss | 5 | 25.01 | 723.3 | 15 to 16 | 41.94 | 42.00 | 41.42 | 22.9 | 2 |
+| ss | 6 | 28.04 | 708.2 | 16 to 17 | 41.88 | 42.00 | 44.17 | 26.9 | 2 |
+| ss | 7 | 31.01 | 693.3 | 17 to 18 | 41.88 | 42.00 | 41.96 | 30.9 | 3 |
+| ss | 8 | 33.75 | 679.6 | 18 to 19 | 41.88 | 42.00 | 41.96 | 30.9 | 3 |
+| ss | 9 | 36.26 | 667.1 | 19 to 20 | 41.75 | 42.00 | 42.25 | 30.9 | 3 |
+| ff | 0 | 11.41 | 720.8 | 8 to 9 | 41.94 | 42.00 | 41.23 | 61.0 | 10 |
+| ff | 1 | 16.79 | 693.9 | 9 to 10 | 41.88 | 42.00 | 42.01 | 50.2 | 9 |
+| ff | 2 | 21.67 | 669.5 | 10 to 11 | 41.94 | 42.00 | 42.02 | 54.2 | 9 |
+| ff | 3 | 25.01 | 677.2 | 11 to 10 | 41.88 | 42.00 | 42.02 | 51.8 | 9 |
+| ff | 4 | 30.00 | 702.1 | 10 to 9 | 41.88 | 42.00 | 42.02 | 47.8 | 8 |
+| ff | 5 | 35.61 | 730.2 | 9 to 8 | 41.94 | 42.00 | 42.13 | 39.8 | 7 |
+
+The cold start now takes the four counts at the coarse boundary, so every band step comes 2.17 to 2.24 µs later on the run's time axis than in the earlier ramp runs. The figures are otherwise within 2 ps of the runs with the band step taken as 42 codes everywhere (commit 759aa70, 23:12 to 23:30 UTC: 51.0, 33.1 and 62.2 ps with the same band steps and no loss).
 
 The error of a step row is the largest over the 100 cycles after the change, so at the slow corner it is mostly the ramp's own error. With the earlier logic, which counted each band step against the home band's slope, the fast corner lost lock at its second band step, where the counted step was 36.00 codes against 42.01 needed. The same logic but with the integral reloaded at a band step (track low for one cycle, the logic of commit 7f49540) gave 65.0 ps at the fast corner and 55.0 ps at typical, with the same band steps and no loss (runs at 22:56 and 23:05 UTC).
 
@@ -163,6 +169,7 @@ CPU minutes are those of the ngspice runs (user and system time), with the machi
 | step of 10 mV, 10 µs holds (28.3 to 28.7 µs) | 10.30, 10.4 min wall, load 12.5 to 11.1 | 11.50, 11.8 min wall, load 9.2 to 13.9 | 10.68, 10.9 min wall, load 12.4 to 14.3 |
 | ramp (37.3 to 37.7 µs) | 16.19, 16.5 min wall, load 11.2 to 11 | 17.00, 17.3 min wall, load 9.2 to 13.7 | 14.59, 15.0 min wall, load 12.2 to 16.9 |
 | ramp with its own blocks and cold start, 2026-12-21 23:12 to 23:30 UTC | 5.09 (ramp deck 3.11, 9.01 M time points, 0.021 ms each), 5.1 min wall, load 6.7 to 5.5 | 5.06 (ramp deck 3.03, 9.01 M time points, 0.020 ms each), 5.1 min wall, load 7.2 to 5.3 | 5.43 (ramp deck 3.08, 8.96 M time points, 0.021 ms each), 5.5 min wall, load 5.9 to 7.3 |
+| ramp with its own blocks and cold start and the coarse boundary measured, 2026-12-21 23:40 to 23:53 UTC | 6.14, 6.2 min wall, load 6.3 to 6.2 (beside ss) | 6.12, 6.2 min wall, load 6.3 to 6.2 (beside tt) | 5.74, 5.8 min wall, load 5.7 to 6.4 (beside the logic bench) |
 | step with 3 µs holds (15.3 to 15.7 µs) | 3.68 to 4.30 | 3.80 to 4.12 | 3.68 |
 
 A µs of loop time cost about 0.43 CPU minutes with the 4 ps cap at this load, so each run's cold start to lock (7.3 to 7.7 µs) took about 3 CPU minutes of it.
