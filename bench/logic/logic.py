@@ -35,8 +35,7 @@ EXPECTED_CASES = [
     "ratio_refused", "start_and_reset_order",
 ]
 
-# Cases that run and print in full but count apart from the failures, each with its reason. The
-# integral path cannot follow a ramp of 6 fine codes a microsecond at ff with N = 8 (bench README).
+# cases that run and print in full but count apart from the failures, each with its reason
 LISTED_MISSES = {
     "drift_steps_ff_n8_6p0": "tracking limit of the integral path at ff, N = 8",
 }

@@ -135,7 +135,7 @@ The missed run locks in band 1 and steps up at 1.52 and 7.93 µs of drift. It lo
 
 The fine_step run locked with a gain scale of 48 (50 from the table), above the floor of 47.
 
-The tracking limit was found before the coarse step was measured, with the integral shifted by 42 codes while tracking. A copy of the testbench that ran the missed case at lower rates held at 4.0, 4.5 and 5.0 codes a µs with no saturated sample (largest errors 68.7, 76.4 and 82.8 ps), and at 5.5 it held lock with 165 saturated samples. Those runs step only between bands 1 and 4, where the step is still 42 codes, and they were not repeated with this logic. At that corner a fine code moves the phase about five times as far as at the nominal loop gain, so the calibration cuts the gains to about a fifth, and a type-2 loop on a frequency ramp holds a time error that grows with the ramp over the integral gain.
+A copy of the testbench under `/tmp` ran the missed case's table and corner at lower rates with this logic (`+case=drift_steps`, 23:56 UTC, 49 CPU seconds for the group). It held at 4.5 and 5.0 codes a µs with no saturated sample (largest errors 76.6 and 83.9 ps), and at 5.5 it held lock with 171 saturated samples. At that corner a fine code moves the phase about five times as far as at the nominal loop gain, so the calibration cuts the gains to about a fifth, and a type-2 loop on a frequency ramp holds a time error that grows with the ramp over the integral gain.
 
 Before the filter took the band step's shift while tracking, a band step in lock reloaded the integral with track low for one cycle. The same bench then gave largest errors 0 to 4.5 ps higher in the drift_steps runs at 3 and 6 codes a µs and within 1.3 ps at 1.5 codes a µs. With the band step taken as 42 codes at every boundary, drift_up_step30 lost lock at its band step, because a table step of 30 codes left the shift 12 codes off.
 
