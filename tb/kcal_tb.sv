@@ -19,13 +19,9 @@ module kcal_tb;
     logic signed [4:0] kick;
     logic [11:0] scale;
     logic [15:0] count_step;
-    logic [7:0] step_down;
-    logic [7:0] step_up;
-    logic moved_up = 1'b0;
-    logic moved_down = 1'b0;
-    logic refresh = 1'b0;
-    logic [7:0] refresh_step = '0;
-    logic [4:0] band_now = 5'd16;
+    logic [4:0] coarse_band;
+    logic [9:0] coarse_step;
+    logic coarse_default;
     logic done;
     logic gain_done;
     logic fail;
@@ -47,19 +43,14 @@ module kcal_tb;
         .window(window),
         .error(error),
         .fine_sent(fine_sent),
-        .moved_up(moved_up),
-        .moved_down(moved_down),
-        .refresh(refresh),
-        .refresh_step(refresh_step),
-        .clear_steps(1'b0),
-        .band_now(band_now),
         .band(band),
         .preset(preset),
         .kick(kick),
         .scale(scale),
         .count_step(count_step),
-        .step_down(step_down),
-        .step_up(step_up),
+        .coarse_band(coarse_band),
+        .coarse_step(coarse_step),
+        .coarse_default(coarse_default),
         .done(done),
         .gain_done(gain_done),
         .fail(fail),
@@ -68,24 +59,30 @@ module kcal_tb;
 
     always #2 clk = ~clk;
 
-    // oscillator: f = 3 GHz at (centre band, centre code), band_hz a band and fine_hz a code
+    // oscillator: f = 3 GHz at (centre band, centre code), band_hz a band and fine_hz a code,
+    // and coarse_extra_hz more at each coarse boundary (7|8, 15|16, 23|24)
     real fine_hz = 1.9e6;
     real band_hz = 81.7e6;
+    real coarse_extra_hz = 0.0;
     real centre_hz = 3.0e9;
     int centre_band = 16;
     real centre_code = 40.0;
     int counts_made;
     int counted[$];
+    int windows[$];
 
-    real bend_hz = 0.0;
-
-    // bend_hz shortens the step from band 17 to 18
-    function automatic real oscillator(input int b, input int code);
-        return centre_hz + (b - centre_band) * band_hz + (code - centre_code) * fine_hz - (b >= 18 ? bend_hz : 0.0);
+    function automatic int crossings(input int b);
+        int n = 0;
+        for (int k = 8; k <= 24; k += 8) begin
+            if (b >= k && centre_band < k) n++;
+            if (b < k && centre_band >= k) n--;
+        end
+        return n;
     endfunction
 
-    function automatic int cycles(input logic [1:0] choice);
-        return choice == 2'd0 ? 64 : choice == 2'd1 ? 128 : 256;
+    function automatic real oscillator(input int b, input int code);
+        return centre_hz + (b - centre_band) * band_hz + crossings(b) * coarse_extra_hz
+               + (code - centre_code) * fine_hz;
     endfunction
 
     // counter stand-in, the count of the lines at the start over the window
@@ -101,8 +98,9 @@ module kcal_tb;
         if (count_start) begin
             counts_made++;
             counted.push_back(int'(band));
+            windows.push_back(window == 2'd1 ? 128 : window == 2'd0 ? 64 : 256);
             fork
-                answer(int'(band), int'(preset) >> 4, cycles(window));
+                answer(int'(band), int'(preset) >> 4, windows[$]);
             join_none
         end
     end
@@ -112,8 +110,8 @@ module kcal_tb;
             passed++;
         end else begin
             failed++;
-            $display("FAIL %s (band %0d, preset %0d, count step %0d, steps %0d %0d, scale %0d)",
-                     name, band, preset, count_step, step_down, step_up, scale);
+            $display("FAIL %s (band %0d, preset %0d, count step %0d, scale %0d)", name, band, preset, count_step,
+                     scale);
         end
     endtask
 
@@ -122,6 +120,7 @@ module kcal_tb;
     task automatic calibrate(input int first_band, output outcome_t outcome);
         counts_made = 0;
         counted.delete();
+        windows.delete();
         band_start = 5'(first_band);
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
@@ -136,13 +135,9 @@ module kcal_tb;
         return int'($floor(length * 4.0e-9 * oscillator(b, code)));
     endfunction
 
-    // the word and steps that the integer counts give
+    // the word that the integer counts give
     real slope;
     real word_expected;
-    real down_expected;
-    real up_expected;
-    real down2_expected;
-    real up2_expected;
     int low;
     int high;
     outcome_t outcome;
@@ -152,30 +147,6 @@ module kcal_tb;
         high = count_of(b, 48, 256);
         slope = high - low;
         word_expected = 256.0 + 512.0 * (256 * n - low) / slope;
-        down_expected = b == 0 ? 0.0 : 64.0 * (low + high - 4 * count_of(b - 1, 32, 128)) / slope;
-        up_expected = b == 31 ? 0.0 : 64.0 * (4 * count_of(b + 1, 32, 128) - low - high) / slope;
-        down2_expected = b < 2 ? 0.0 : 256.0 * (count_of(b - 1, 32, 128) - count_of(b - 2, 32, 128)) / slope;
-        up2_expected = b > 29 ? 0.0 : 256.0 * (count_of(b + 2, 32, 128) - count_of(b + 1, 32, 128)) / slope;
-    endtask
-
-    // one band change in lock, seen by kcal as a one-cycle pulse with the old band on band_now
-    task automatic move(input bit up, input int from_band);
-        band_now = 5'(from_band);
-        @(negedge clk);
-        if (up) moved_up = 1'b1;
-        else moved_down = 1'b1;
-        @(negedge clk);
-        moved_up = 1'b0;
-        moved_down = 1'b0;
-        band_now = 5'(up ? from_band + 1 : from_band - 1);
-    endtask
-
-    task automatic refresh_with(input int step);
-        @(negedge clk);
-        refresh = 1'b1;
-        refresh_step = 8'(step);
-        @(negedge clk);
-        refresh = 1'b0;
     endtask
 
     // oscillator whose count step at ratio n gives the first scale 256 * 0.3351 / estimate,
@@ -218,6 +189,36 @@ module kcal_tb;
         @(negedge clk);
     endtask
 
+    // Coarse boundary step of the given number of codes, all other steps 42 codes, the target at
+    // word 32 in the home band. The step is read from counts at codes 16 and 48 in both bands.
+    real coarse_codes;
+
+    task automatic coarse_case(input int home_band, input int upper, input real fine, input real codes);
+        string name;
+        name = $sformatf("home %0d, %0.2f MHz a code, coarse step %0.0f", home_band, fine / 1.0e6, codes);
+        fine_hz = fine;
+        band_hz = 42.0 * fine;
+        coarse_extra_hz = (codes - 42.0) * fine;
+        centre_hz = 3.0e9;
+        centre_band = home_band;
+        centre_code = 32.0;
+        ratio = 4'd12;
+        calibrate(home_band, outcome);
+        coarse_codes = real'(coarse_step) / 16.0;
+        $display("coarse step, %s: %0.3f codes", name, coarse_codes);
+        check({name, ": home band and word kept"}, outcome == DONE && band == 5'(home_band)
+              && $abs(real'(preset) / 16.0 - 32.0) < 0.6);
+        check({name, ": four counts of 128 cycles across the boundary"}, counts_made == 6
+              && counted[2] == upper - 1 && counted[3] == upper - 1 && counted[4] == upper && counted[5] == upper
+              && windows[2] == 128 && windows[3] == 128 && windows[4] == 128 && windows[5] == 128);
+        check({name, ": boundary"}, coarse_band == 5'(upper));
+        if (codes >= 27.0 && codes <= 57.0) begin
+            check({name, ": step within 1.5 codes"}, !coarse_default && $abs(coarse_codes - codes) <= 1.5);
+        end else begin
+            check({name, ": out of window, 42 codes kept"}, coarse_default && coarse_step == 10'd672);
+        end
+    endtask
+
     int kick_values[$];
     real gains[5] = '{0.134, 0.335, 0.65, 1.47, 1.75};
 
@@ -232,44 +233,47 @@ module kcal_tb;
         check("typical count step", count_step == 16'(high - low));
         check("typical word", $abs(real'(preset) - word_expected) <= 1.0);
         check("typical word near 40", $abs(real'(preset) / 16.0 - 40.0) < 0.6);
-        check("typical step down", $abs(real'(step_down) - down_expected) <= 1.0);
-        check("typical step up", $abs(real'(step_up) - up_expected) <= 1.0);
-        check("typical steps near 43 codes", $abs(step_down / 4.0 - 43.0) < 1.0 && $abs(step_up / 4.0 - 43.0) < 1.0);
-        check("typical six counts, neighbours at code 32",
-              counts_made == 6 && counted[2] == 15 && counted[3] == 17 && counted[4] == 14 && counted[5] == 18);
-        check("typical second step down", $abs(real'(dut.step_down2) - down2_expected) <= 1.0);
-        check("typical second step up", $abs(real'(dut.step_up2) - up2_expected) <= 1.0);
+        check("typical two counts in the home band, then four at the boundary 15|16", counts_made == 6
+              && counted[0] == 16 && counted[1] == 16 && windows[0] == 256 && windows[1] == 256
+              && counted[2] == 15 && counted[3] == 15 && counted[4] == 16 && counted[5] == 16
+              && windows[2] == 128 && windows[5] == 128);
         check("typical first scale", $abs(real'(scale) - 1328.0 * 12.0 / slope) <= 1.0);
 
-        // target at word 60, one band up to word 17
+        // word 60 steps one band up and drops by 42 codes, with no further count
         centre_code = 60.0;
+        expect_counts(16, 12);
         calibrate(16, outcome);
-        check("word 60 steps up", outcome == DONE && band == 17);
-        check("word 60 shifted by the measured step", $abs(real'(preset) / 16.0 - 17.0) < 1.0);
-        check("word 60 seven counts, far neighbour 19", counts_made == 7 && counted[6] == 19);
-        check("word 60 step down is the old step up", $abs(step_down / 4.0 - 43.0) < 1.0);
-        check("word 60 steps above and second steps from the counts", $abs(step_up / 4.0 - 43.0) < 1.0
-              && $abs(dut.step_down2 / 4.0 - 43.0) < 1.0 && $abs(dut.step_up2 / 4.0 - 43.0) < 1.0);
+        check("word 60 steps up", outcome == DONE && band == 17 && counts_made == 6 && counted[1] == 16);
+        check("word 60 shifted by 42 codes", $abs(real'(preset) - (word_expected - 672.0)) <= 1.0);
+        check("word 60 keeps the home band's first scale", $abs(real'(scale) - 1328.0 * 12.0 / slope) <= 1.0);
 
-        // target at word 3, one band down to word 46
+        // word 3 steps one band down and rises by 42 codes
         centre_code = 3.0;
+        expect_counts(16, 12);
         calibrate(16, outcome);
-        check("word 3 steps down", outcome == DONE && band == 15 && counts_made == 7 && counted[6] == 13);
-        check("word 3 shifted by the measured step", $abs(real'(preset) / 16.0 - 46.0) < 1.0);
+        check("word 3 steps down", outcome == DONE && band == 15 && counts_made == 6 && counted[1] == 16);
+        check("word 3 shifted by 42 codes", $abs(real'(preset) - (word_expected + 672.0)) <= 1.0);
+
+        // one step only: a word two bands away is refused above and kept in range below
+        centre_code = 110.0;
+        calibrate(16, outcome);
+        check("word 110 steps once and finds no band", outcome == NO_BAND && band == 17 && counts_made == 2);
+        centre_code = -37.0;
+        expect_counts(16, 12);
+        calibrate(16, outcome);
+        check("word -37 steps once and keeps word 5", outcome == DONE && band == 15
+              && $abs(real'(preset) - (word_expected + 672.0)) <= 1.0 && preset < 10'd96);
 
         // band 31 with the target at word 60 is kept, at word 70 there is no band
         centre_band = 31;
         centre_code = 60.0;
         calibrate(31, outcome);
-        check("band 31 keeps word 60", outcome == DONE && band == 31 && step_up == 0 && dut.step_up2 == 0);
-        check("band 31 counts 30 and 29", counts_made == 4 && counted[2] == 30 && counted[3] == 29);
+        check("band 31 keeps word 60", outcome == DONE && band == 31 && $abs(real'(preset) / 16.0 - 60.0) < 0.6);
         centre_band = 30;
-        centre_code = 40.0;
         calibrate(30, outcome);
-        check("band 30 has no second band above", outcome == DONE && step_up != 0 && dut.step_up2 == 0
-              && counts_made == 5 && counted[4] == 28);
+        check("band 30 steps to band 31 and counts the boundary 23|24", outcome == DONE && band == 31
+              && counts_made == 6 && counted[2] == 23 && counted[5] == 24 && coarse_band == 24);
         centre_band = 31;
-        centre_code = 60.0;
         centre_code = 70.0;
         calibrate(31, outcome);
         check("no band above band 31", outcome == NO_BAND);
@@ -277,6 +281,31 @@ module kcal_tb;
         centre_code = -10.0;
         calibrate(0, outcome);
         check("no band below band 0", outcome == NO_BAND);
+
+        // coarse boundary steps at the three corners' fine steps, on both sides of 42 codes
+        coarse_case(16, 16, 1.9e6, 46.0);
+        coarse_case(16, 16, 1.9e6, 38.0);
+        coarse_case(13, 16, 1.05e6, 46.0);
+        coarse_case(13, 16, 1.05e6, 38.0);
+        coarse_case(9, 8, 4.3e6, 46.0);
+        coarse_case(9, 8, 4.3e6, 38.0);
+        coarse_case(19, 16, 1.9e6, 42.0);
+
+        // the nearest boundary, ties going to the lower one, and the ends
+        coarse_case(11, 8, 1.9e6, 44.0);
+        coarse_case(12, 16, 1.9e6, 44.0);
+        coarse_case(20, 24, 1.9e6, 40.0);
+        coarse_case(2, 8, 1.9e6, 40.0);
+        coarse_case(30, 24, 1.9e6, 40.0);
+
+        // steps near the ends of 27 to 57 codes are taken, one outside keeps the network's ratio
+        // and is flagged, and the next calibration measures again
+        coarse_case(16, 16, 1.9e6, 29.0);
+        coarse_case(16, 16, 1.9e6, 55.0);
+        coarse_case(16, 16, 1.9e6, 60.0);
+        coarse_case(16, 16, 1.9e6, 24.0);
+        coarse_case(16, 16, 1.9e6, 46.0);
+        coarse_extra_hz = 0.0;
 
         // calibration failures
         centre_band = 16;
@@ -289,13 +318,6 @@ module kcal_tb;
         band_hz = 43.0 * fine_hz;
         calibrate(16, outcome);
         check("count step too large fails", outcome == FAILED);
-        fine_hz = 1.9e6;
-        band_hz = 10.0 * fine_hz;
-        calibrate(16, outcome);
-        check("band step of 10 codes fails", outcome == FAILED);
-        band_hz = 70.0 * fine_hz;
-        calibrate(16, outcome);
-        check("band step of 70 codes fails", outcome == FAILED);
 
         // N = 8 at the fast corner's step, first scale near 0.3
         band_hz = 43.0 * 4.3e6;
@@ -366,38 +388,6 @@ module kcal_tb;
         first_scale_for(0.3351, 12);
         measure(2.6, 0.3, outcome);
         check("gain 7.8 times the first scale's saturates and fails", outcome == FAILED);
-
-        // band steps in lock: the onward step is the counted second step, then carried over
-        centre_hz = 3.0e9;
-        ratio = 4'd12;
-        fine_hz = 1.9e6;
-        centre_band = 16;
-        centre_code = 40.0;
-        band_hz = 43.0 * fine_hz;
-        bend_hz = 13.0 * fine_hz;
-        expect_counts(16, 12);
-        calibrate(16, outcome);
-        check("unequal steps calibrate", outcome == DONE && $abs(step_up / 4.0 - 43.0) < 1.0
-              && $abs(dut.step_up2 / 4.0 - 30.0) < 1.0 && $abs(dut.step_down2 / 4.0 - 43.0) < 1.0);
-        move(1'b1, 16);
-        @(negedge clk);
-        check("up: step back is the step taken", $abs(step_down / 4.0 - 43.0) < 1.0);
-        check("up: onward step is the counted 30 codes", $abs(step_up / 4.0 - 30.0) < 1.0);
-        refresh_with(172);
-        @(negedge clk);
-        check("refresh sets the step back and keeps the counted onward step",
-              step_down == 8'd172 && $abs(step_up / 4.0 - 30.0) < 1.0);
-        move(1'b1, 17);
-        @(negedge clk);
-        check("second move up: back 30, onward carried over",
-              $abs(step_down / 4.0 - 30.0) < 1.0 && $abs(step_up / 4.0 - 30.0) < 1.0);
-        refresh_with(122);
-        @(negedge clk);
-        check("refresh after a carried step sets both", step_down == 8'd122 && step_up == 8'd122);
-        move(1'b0, 18);
-        @(negedge clk);
-        check("move back down: onward below is the counted one", step_up == 8'd122 && step_down == 8'd172);
-        bend_hz = 0.0;
 
         $display("kcal_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "kcal_tb failed");

@@ -12,6 +12,7 @@ module sequence_tb;
     localparam logic [3:0] WORD_NOW = 4'hA;
     localparam logic [3:0] COUNT_STEP = 4'hB;
     localparam logic [3:0] GAIN_NOW = 4'hC;
+    localparam logic [3:0] COARSE_STEP = 4'hE;
     localparam logic [3:0] BAND_STEP = 4'hD;
 
     localparam logic [15:0] ENABLE = 16'h0001;
@@ -50,6 +51,7 @@ module sequence_tb;
     int band_last;
     int band_on_lines;
     int oe_falls = 0;
+    int reset_falls = 0;
     int lines_moved = 0;
     logic [72:0] lines_held;
     realtime oe_fall_time;
@@ -103,9 +105,12 @@ module sequence_tb;
         band_last = band_on_lines;
     end
 
-    // lines at every rising edge within two reference cycles of a fall of oe, until en falls
+    // lines at every rising edge within two reference cycles of a fall of oe, until en falls. A fall
+    // on rst_n takes en and the lines with it and is only counted.
     always @(negedge oe) begin
-        if (en === 1'b1) begin
+        #0.01;
+        if (rst_n === 1'b0) reset_falls++;
+        else if (en === 1'b1) begin
             oe_falls++;
             oe_fall_time = $realtime;
             #0.1 lines_held = {c, m, f};
@@ -191,7 +196,8 @@ module sequence_tb;
     endfunction
 
     initial begin
-        // cold start at N = 12, the target 3.0 GHz lies at band 14, fine word 51.0
+        // cold start at N = 12, the target 3.0 GHz lies at band 14, fine word 51.0, and the
+        // coarse boundary 15|16 is counted after the home band
         restart();
         counts = 0;
         record_bands();
@@ -199,8 +205,8 @@ module sequence_tb;
         wait_lock(5000, cycles);
         recording = 1'b0;
         $display("cold start N = 12: %0d cycles, %0d counts, bands%s", cycles, counts, bands_seen);
-        check("bands on the lines: search, then band 14 and its neighbours",
-              bands_seen == " 16 8 12 14 15 14 13 15 12 16 14");
+        check("bands on the lines: search, band 14, the boundary 15|16, band 14",
+              bands_seen == " 16 8 12 14 15 14 15 16 14");
         check("locks at N = 12", locked && oe);
         check("cold start within 10 us", cycles < 2500);
         read(BAND_NOW, value);
@@ -212,9 +218,11 @@ module sequence_tb;
         $display("count step %0d", value);
         check("count step near 68.8", value >= 67 && value <= 71);
         read(BAND_STEP, value);
-        $display("band steps %0d %0d", value & 255, value >> 8);
-        check("step down near 42.9 codes", (value & 255) >= 165 && (value & 255) <= 178);
-        check("step up near 42.9 codes", (value >> 8) >= 165 && (value >> 8) <= 178);
+        check("band steps read 42 codes each way", value == 16'hA8A8);
+        read(COARSE_STEP, value);
+        $display("coarse step at band %0d %0d/16, default %0d", (value >> 10) & 31, value & 1023, value >> 15);
+        check("coarse step 42.9 codes measured at 15|16", (value >> 10) == 16
+              && $abs(real'(value & 1023) / 16.0 - 90.0 / 2.1) <= 1.5);
         read(GAIN_NOW, value);
         gain_expected = 256.0 * 0.3351 / loop_gain(12);
         $display("gain scale %0d, expected %0.1f", value, gain_expected);
@@ -248,7 +256,7 @@ module sequence_tb;
         wait_lock(5000, cycles);
         recording = 1'b0;
         $display("relock N = 8: %0d cycles, %0d counts, bands%s", cycles, counts, bands_seen);
-        check("bands on the lines after a ratio change", bands_seen == " 14 16 8 4 2 3 2 4 1 5 3");
+        check("bands on the lines after a ratio change", bands_seen == " 14 16 8 4 2 3 7 8 3");
         check("locks at N = 8", locked && oe);
         read(BAND_NOW, value);
         check("band 3 at N = 8", value == 3);
@@ -257,14 +265,12 @@ module sequence_tb;
         $display("gain scale %0d, expected %0.1f", value, gain_expected);
         check("gain scale within 10 % at N = 8", value > 0.9 * gain_expected && value < 1.1 * gain_expected);
 
-        // reset order, oe at once, en and ben on the second rising edge
+        // a reset clears oe, en and ben at once
         @(posedge ref_clk);
         #1 rst_n = 1'b0;
-        #0.01 check("oe falls at once on reset", !oe && en && ben);
-        @(posedge ref_clk);
-        #0.01 check("en still high after one edge", en && ben);
-        @(posedge ref_clk);
-        #0.01 check("en and ben low after two edges", !en && !ben);
+        #0.01 check("oe, en and ben fall at once on reset", !oe && !en && !ben);
+        repeat (2) @(posedge ref_clk);
+        #0.01 check("en and ben stay low over two edges", !en && !ben);
         repeat (2) @(negedge ref_clk);
         rst_n = 1'b1;
 
@@ -282,7 +288,7 @@ module sequence_tb;
         read(GAIN_NOW, value);
         check("manual gain in use", value == 232);
         read(BAND_STEP, value);
-        check("no band steps in manual mode", value == 0);
+        check("band steps in manual mode as well", value == 16'hA8A8);
 
         // clearing enable drops oe at once and en two edges later
         write(CTRL, RELOCK);
@@ -300,7 +306,7 @@ module sequence_tb;
         wait_lock(5000, cycles);
         $display("override: %0d cycles, %0d counts", cycles, counts);
         check("override locks at band 14", locked && c == 3'b001 && m == 7'b0111111);
-        check("override makes six counts", counts == 6);
+        check("override makes two counts and four at the boundary", counts == 6);
 
         // drift walks the integral to the top rail, one band step holds lock
         oscillator.drift_hz = 0.0;
@@ -313,9 +319,9 @@ module sequence_tb;
         read(STATUS, value);
         check("no loss while drifting", (value & 16'h0002) == 0);
         repeat (100) @(posedge ref_clk);
-        read(BAND_STEP, value);
-        $display("band steps after the move %0d %0d", value & 255, value >> 8);
-        check("steps refreshed after the move", (value & 255) >= 160 && (value & 255) <= 184);
+        read(WORD_NOW, value);
+        $display("word after the move %0d/16", value);
+        check("word back inside codes 6 to 57 after the move", value >= 96 && value <= 912 && locked && oe);
         oscillator.drift_hz = 0.0;
 
         // a frequency jump of 150 MHz loses lock, and relock searches again for band 16
@@ -413,8 +419,9 @@ module sequence_tb;
         check("cal_fail reported", (value & 16'h0004) != 0 && !oe);
         oscillator.fine_hz = 2.1e6;
 
-        $display("oe fell %0d times with the ring running, the lines moved at %0d edges", oe_falls, lines_moved);
-        check("lines keep their code while the gate closes", oe_falls >= 8 && lines_moved == 0);
+        $display("oe fell %0d times with the ring running, the lines moved at %0d edges, %0d falls on a reset",
+                 oe_falls, lines_moved, reset_falls);
+        check("lines keep their code while the gate closes", oe_falls >= 5 && lines_moved == 0);
 
         $display("sequence_tb: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "sequence_tb failed");

@@ -19,7 +19,7 @@ module logic_tb;
 
     localparam logic [3:0] CTRL = 4'h0, RATIO = 4'h1, BAND = 4'h2, WORD = 4'h3, GAIN = 4'h4;
     localparam logic [3:0] STATUS = 4'h8, BAND_NOW = 4'h9, WORD_NOW = 4'hA, COUNT_STEP = 4'hB;
-    localparam logic [3:0] GAIN_NOW = 4'hC, BAND_STEP = 4'hD;
+    localparam logic [3:0] GAIN_NOW = 4'hC, BAND_STEP = 4'hD, COARSE_STEP = 4'hE;
     localparam int LOCKED = 0, LOST = 1, CAL_FAIL = 2, NO_BAND = 3, RATIO_REFUSED = 4, BUSY = 5;
 
     // corner tables
@@ -583,19 +583,11 @@ module logic_tb;
               $sformatf("COUNT_STEP %0d in band %0d, the table gives %0.1f (+- 3)", value, band_now, expected));
 
         read_reg(BAND_STEP, value);
-        step = fine_step(band_now);
-        if (band_now > 0) begin
-            expected = (loop.dco.frequency[band_now][32] - loop.dco.frequency[band_now - 1][32]) / step;
-            check(value[7:0] / 4.0 >= expected - 3 && value[7:0] / 4.0 <= expected + 3,
-                  $sformatf("step to the band below %0.2f codes in band %0d, the table gives %0.2f (+- 3)",
-                            value[7:0] / 4.0, band_now, expected));
-        end
-        if (band_now < 31) begin
-            expected = (loop.dco.frequency[band_now + 1][32] - loop.dco.frequency[band_now][32]) / step;
-            check(value[15:8] / 4.0 >= expected - 3 && value[15:8] / 4.0 <= expected + 3,
-                  $sformatf("step to the band above %0.2f codes in band %0d, the table gives %0.2f (+- 3)",
-                            value[15:8] / 4.0, band_now, expected));
-        end
+        check(value === 16'hA8A8, $sformatf("BAND_STEP reads %h, expected a8a8 (42 codes each way)", value));
+        read_reg(COARSE_STEP, value);
+        $display("coarse %s: COARSE_STEP %0.2f codes at %0d|%0d (%s), %0.2f from the table", case_name,
+                 value[9:0] / 16.0, value[14:10] - 1, value[14:10], value[15] ? "default" : "measured",
+                 coarse_table(value[14:10]));
 
         // the slope at the lock point sets the loop gain that calibration removes
         read_reg(GAIN_NOW, value);
@@ -604,6 +596,7 @@ module logic_tb;
              : (table_at(band_now, seen + 4.0) - table_at(band_now, seen - 4.0)) / 8.0;
         lsb = mean_lsb_ps();
         expected = 256.0 * (NOMINAL_FINE_HZ / step) * (lsb / NOMINAL_LSB_PS) * (ratio / NOMINAL_RATIO);
+        $display("gain %s: GAIN_NOW %0d, %0.0f from the table", case_name, value[11:0], expected);
         check(value[11:0] >= expected / GAIN_FACTOR && value[11:0] <= expected * GAIN_FACTOR,
               $sformatf("GAIN_NOW %0d, expected %0.0f within a factor %0.1f from %0.3f MHz a code, %0.2f ps LSB, N %0d",
                         value[11:0], expected, GAIN_FACTOR, step / 1e6, lsb, ratio));
@@ -642,6 +635,25 @@ module logic_tb;
         if (lock_ns >= 0) begin
             $display("lock %s %0.3f us", case_name, lock_ns / 1000.0);
             check_locked_run(ratio, 1'b0);
+            hold_lock(ratio, 500);
+        end
+        shutdown();
+        end_case();
+    endtask
+
+    // case 1b: cold start with the fine slope of every band scaled about code 32
+    task automatic cold_start_fine(input string corner_label, input int ratio, input real fine_scale);
+        real lock_ns;
+        logic [15:0] value;
+        begin_case($sformatf("fine_step_%s_n%0d_%0.0fpct", corner_label, ratio, 100 * fine_scale));
+        start_run(corner_label, 1.0, fine_scale, 32, 0.0);
+        enable(ratio, 1'b1, lock_ns);
+        if (lock_ns >= 0) begin
+            $display("lock %s %0.3f us", case_name, lock_ns / 1000.0);
+            check_locked_run(ratio, 1'b0);
+            read_reg(GAIN_NOW, value);
+            $display("gain %s: scale %0d against its floor of 47", case_name, value[11:0]);
+            check(value[11:0] > 12'd47, $sformatf("gain scale %0d at its floor of 47", value[11:0]));
             hold_lock(ratio, 500);
         end
         shutdown();
@@ -715,7 +727,20 @@ module logic_tb;
         end_case();
     endtask
 
-    // case 5: drift across the coarse boundary between bands 15 and 16, whose step is set in codes
+    // step at a boundary in codes, the rise of the two bands' mean over codes 16 and 48 against their
+    // mean slope, as the calibration counts it
+    function automatic real coarse_table(input int upper);
+        real rise, slope;
+        if (upper < 1 || upper > 31) return -1.0;
+        rise = (loop.dco.frequency[upper][16] + loop.dco.frequency[upper][48]
+                - loop.dco.frequency[upper - 1][16] - loop.dco.frequency[upper - 1][48]) / 2;
+        slope = (loop.dco.frequency[upper][48] - loop.dco.frequency[upper][16]
+                 + loop.dco.frequency[upper - 1][48] - loop.dco.frequency[upper - 1][16]) / 64;
+        return rise / slope;
+    endfunction
+
+    // case 5: drift across the coarse boundary between bands 15 and 16, whose step is set in codes,
+    // measured by the calibration and taken in lock from COARSE_STEP
     task automatic drift(input string name, input real step_codes, input int start_band, input real start_word,
                          input real codes_per_us);
         real lock_ns, shift, scale, k, drift_start, measured, measured_step, expected, seen;
@@ -739,9 +764,13 @@ module logic_tb;
         band_now = value[4:0];
         check(band_now == start_band, $sformatf("locked in band %0d, the case needs band %0d", band_now, start_band));
         read_reg(BAND_STEP, value);
-        measured_step = (start_band == 16 ? value[7:0] : value[15:8]) / 4.0;
-        check(measured_step >= step_codes - 3 && measured_step <= step_codes + 3,
-              $sformatf("step across the boundary reads %0.2f codes, the table gives %0.2f", measured_step, step_codes));
+        check(value === 16'hA8A8, $sformatf("BAND_STEP reads %h, expected a8a8 (42 codes each way)", value));
+        read_reg(COARSE_STEP, value);
+        measured_step = value[9:0] / 16.0;
+        check(value[15] === 1'b0 && value[14:10] == 5'd16,
+              $sformatf("COARSE_STEP reads %h, expected a measured step at boundary 15|16", value));
+        $display("drift %s: COARSE_STEP %0.2f codes, %0.2f from the table", case_name, measured_step,
+                 coarse_table(16));
 
         // drift towards the rail that steps across the boundary
         falls = locked_falls;
@@ -767,12 +796,12 @@ module logic_tb;
         $display("band step %s after %0.2f us of drift, largest TDC code %0d in the next 64 cycles", case_name,
                  measured, largest_code);
         check(largest_code < 16, $sformatf("TDC code reached %0d within 64 cycles of the band step", largest_code));
-        // the integral must move by the step read from BAND_STEP before the drift, not by a nominal one
+        // the integral must move by the step read from COARSE_STEP before the drift, not by a nominal one
         expected = (table_at(band_after, before_word + (start_band == 16 ? measured_step : -measured_step))
                     - table_at(band_after, before_word)) / fine_step(band_after);
         seen = (after_hz - table_at(band_after, before_word)) / fine_step(band_after);
         check(band_jumped && after_samples == 2 && seen - expected <= 1.5 && expected - seen <= 1.5,
-              $sformatf("the integral moved by %0.2f codes at the band step, BAND_STEP gave %0.2f (+- 1.5)", seen,
+              $sformatf("the integral moved by %0.2f codes at the band step, COARSE_STEP gave %0.2f (+- 1.5)", seen,
                         expected));
         watch_jump = 1'b0;
         repeat (512) @(posedge ref_clk);
@@ -790,6 +819,107 @@ module logic_tb;
                         measured));
         check_flags(5'b00001, "after the drift");
         loop.dco.drift_hz_per_ns = 0.0;
+        shutdown();
+        end_case();
+    endtask
+
+    // band steps in lock seen on the network lines, counted by direction while a multi-step drift runs
+    logic watch_steps = 1'b0;
+    int steps_down = 0;
+    int steps_up = 0;
+    int step_band = -1;
+    int step_jumps = 0;
+    real step_times [$];
+    real largest_error_ps = 0.0;
+
+    // the detector's span is the time error of the last comparison
+    always @(negedge ref_clk) if (watch_steps && loop.detector.span_ps > largest_error_ps)
+        largest_error_ps = loop.detector.span_ps;
+
+    always @(posedge ref_clk) begin
+        #0.5;
+        if (!watch_steps) begin
+            step_band = loop.dco.band;
+        end else if (loop.dco.band != step_band) begin
+            if (loop.dco.band == step_band - 1) steps_down++;
+            else if (loop.dco.band == step_band + 1) steps_up++;
+            else step_jumps++;
+            step_times.push_back($realtime);
+            step_band = loop.dco.band;
+        end
+    end
+
+    // case 5b: the measured table drifts until the loop has stepped three bands one way, then back
+    task automatic drift_steps(input string corner_label, input int ratio, input real codes_per_us,
+                               input string rate_label);
+        real lock_ns, k, rate, leg_start, leg_limit, drift_begin;
+        int band_start, falls, edges, cycles_before, largest, down_first, wanted_down, wanted_up;
+        logic [15:0] value;
+        begin_case($sformatf("drift_steps_%s_n%0d_%s", corner_label, ratio, rate_label));
+        start_run(corner_label, 1.0, 1.0, 32, 0.0);
+        enable(ratio, 1'b1, lock_ns);
+        if (lock_ns < 0) begin
+            shutdown();
+            end_case();
+            return;
+        end
+        check_locked_run(ratio, 1'b0);
+        read_reg(BAND_NOW, value);
+        band_start = value[4:0];
+
+        // a rising frequency walks the fine code down and steps the band down
+        down_first = band_start >= 3 ? 1 : 0;
+        k = fine_step(band_start);
+        rate = codes_per_us * k / 1000.0;
+        leg_limit = 1000.0 * 4 * 42 / codes_per_us;
+        falls = locked_falls;
+        saturated = 0;
+        largest_code = 0;
+        edges = clk_out_edges;
+        cycles_before = cycle;
+        steps_down = 0;
+        steps_up = 0;
+        step_jumps = 0;
+        step_times.delete();
+        largest_error_ps = 0.0;
+        watch_steps = 1'b1;
+        drift_begin = $realtime;
+
+        for (int leg = 0; leg < 2; leg++) begin
+            leg_start = $realtime;
+            loop.dco.set_drift((leg == 0) == (down_first == 1) ? rate : -rate);
+            wanted_down = down_first == 1 ? 3 : (leg == 1 ? 3 : 0);
+            wanted_up = down_first == 1 ? (leg == 1 ? 3 : 0) : 3;
+            while (!(steps_down >= wanted_down && steps_up >= wanted_up) && $realtime - leg_start < leg_limit
+                   && locked === 1'b1)
+                @(posedge ref_clk);
+            repeat (64) @(posedge ref_clk);
+        end
+        loop.dco.set_drift(0.0);
+        repeat (256) @(posedge ref_clk);
+        watch_steps = 1'b0;
+
+        $display("drift %s: band %0d, %0d steps down and %0d up over %0.1f us, largest TDC code %0d", case_name,
+                 band_start, steps_down, steps_up, ($realtime - drift_begin) / 1000.0, largest_code);
+        foreach (step_times[n]) $display("drift %s: band step %0d at %0.2f us", case_name, n,
+                                         (step_times[n] - drift_begin) / 1000.0);
+        $display("drift %s: holds %0d, band steps %0d down %0d up, largest |time error| %0.1f ps, saturated samples %0d",
+                 case_name, locked_falls == falls && locked === 1'b1 ? 1 : 0, steps_down, steps_up, largest_error_ps,
+                 saturated);
+        check(steps_down == 3 && steps_up == 3 && step_jumps == 0,
+              $sformatf("%0d band steps down, %0d up and %0d jumps, expected 3, 3 and none", steps_down, steps_up,
+                        step_jumps));
+        read_reg(BAND_NOW, value);
+        check(value[4:0] == 5'(band_start), $sformatf("band %0d after the drift, expected %0d", value[4:0], band_start));
+        check(locked_falls == falls && locked === 1'b1 && oe === 1'b1,
+              $sformatf("locked fell %0d times during the drift, locked %b oe %b at the end", locked_falls - falls,
+                        locked, oe));
+        check(saturated == 0, $sformatf("%0d saturated TDC samples during the drift", saturated));
+        check(clk_out_edges - edges >= ratio * (cycle - cycles_before) - 1
+              && clk_out_edges - edges <= ratio * (cycle - cycles_before) + 1,
+              $sformatf("%0d output edges over the %0d cycles of drift, expected %0d +- 1", clk_out_edges - edges,
+                        cycle - cycles_before, ratio * (cycle - cycles_before)));
+        check_flags(5'b00001, "after the drift");
         shutdown();
         end_case();
     endtask
@@ -1007,21 +1137,17 @@ module logic_tb;
                   $sformatf("en rose at %0.1f ns, lock at %0.1f ns, oe at %0.1f ns", en_rise, locked_rise, oe_rise));
             repeat (100) @(posedge ref_clk);
 
-            // reset while the output runs
+            // a reset while the output runs clears oe, en and ben at once, because ref_clk may be stopped then
             #1.3;
             rst_n = 1'b0;
             asserted = $realtime;
             #0.2;
-            check(oe === 1'b0, $sformatf("oe %b 0.2 ns after reset", oe));
-            check(en === 1'b1, "en fell within 0.2 ns of reset, before the gate could close");
-            while (en === 1'b1 && $realtime - asserted < 40.0) #0.1;
-            check(en_fall - asserted >= REF_PERIOD && en_fall - asserted <= 3 * REF_PERIOD,
-                  $sformatf("en fell %0.1f ns after reset, expected two reference cycles", en_fall - asserted));
-            check(!gate_open && clk_out === 1'b0, "output gate still open when en fell");
-            repeat (4) @(posedge ref_clk);
-            check(ben === 1'b0 && ben_fall >= en_fall,
-                  $sformatf("ben %b four cycles after en fell, ben fell at %0.1f ns, en at %0.1f ns", ben, ben_fall,
-                            en_fall));
+            check(oe === 1'b0 && en === 1'b0 && ben === 1'b0,
+                  $sformatf("oe %b, en %b and ben %b 0.2 ns after reset, expected all low", oe, en, ben));
+            repeat (2) @(posedge ref_clk);
+            check(!gate_open && clk_out === 1'b0, "output gate still open two cycles after reset");
+            check(en === 1'b0 && ben === 1'b0 && $countones(f) == 32 && c === 3'b011 && m === 7'd0,
+                  "en, ben and the lines not at their reset values two cycles after reset");
             #0.7;
             rst_n = 1'b1;
             release_cycle = cycle;
@@ -1046,6 +1172,8 @@ module logic_tb;
         shutdown();
         end_case();
     endtask
+
+    string drift_corners [2] = '{"tt", "ss"};
 
     initial begin
         string path;
@@ -1078,7 +1206,26 @@ module logic_tb;
         if (selected("drift")) begin
             drift("drift_up_step30", 30.0, 16, 26.0, 1.5);
             drift("drift_down_step50", 50.0, 15, 38.0, 1.5);
+            drift("drift_up_step40", 40.0, 16, 26.0, 1.5);
+            drift("drift_down_step44", 44.0, 15, 38.0, 1.5);
         end
+        if (selected("drift_steps")) begin
+            // At ff, N = 8 a fine code moves the phase about five times as far as nominal, so the calibration
+            // cuts the integral gain to a fifth and a ramp of 6 codes a us alone holds the tdc near code 14 of 16.
+            // 3 codes a us is run there as well, above the 2.8 that a supply ramp of 5 mV a us gives.
+            drift_steps("ff", 8, 1.5, "1p5");
+            drift_steps("ff", 8, 3.0, "3p0");
+            drift_steps("ff", 8, 6.0, "6p0");
+            drift_steps("ff", 12, 1.5, "1p5");
+            drift_steps("ff", 12, 6.0, "6p0");
+            foreach (drift_corners[n]) begin
+                drift_steps(drift_corners[n], 8, 1.5, "1p5");
+                drift_steps(drift_corners[n], 8, 6.0, "6p0");
+                drift_steps(drift_corners[n], 12, 1.5, "1p5");
+                drift_steps(drift_corners[n], 12, 6.0, "6p0");
+            end
+        end
+        if (selected("fine_step")) cold_start_fine("ff", 8, 1.1);
         if (selected("lost")) begin
             loss("lost_relock", "tt", 12, 1'b1, -0.2);
             loss("lost_no_relock", "ss", 8, 1'b0, 0.2);
