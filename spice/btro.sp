@@ -70,10 +70,42 @@ Cw5a a5 vss {cwire*cfactor}
 Cw5b b5 vss {cwire*cfactor}
 Cw5c c5 vss {cwire*cfactor}
 
-* enable and footer
-Nen vgnd en vfoot vss nmos_lvt l=40n nfin=4680          $ opens the ground path while en is low
-Nfoot vfoot vbn vss vss nmos_lvt l=40n nfin=4680        $ light starving, vgnd near 0.1 vreg at 3 ghz
+* footer
+* no enable device here: the network's head switch cuts vreg while en is low, and the hold below stops the ring
+Nfoot vgnd vbn vss vss nmos_lvt l=40n nfin=4680         $ light starving, vgnd near 0.1 vreg at 3 ghz
 Cwg vgnd vss {cwire*cfactor}
-Cwf vfoot vss {cwire*cfactor}
 Cwt tap vss {cwire*cfactor}
+
+* start hold
+* the network empties vreg while en is low, so the ring has nothing to hold then and the hold runs from vreg.
+* it cuts b1, the source of stage 1's pull-up, because a device on n1 would have to beat nfin=1248, and it
+* ties the boosted nodes of stages 2 to 5 that face their output, because those float in a static chain and
+* let it drift towards its symmetric point while vreg rises.
+Npi enb en vreg vreg pmos_slvt l=20n nfin=1           $ only this pair loads the en pin
+Nni enb en vss vss nmos_slvt l=20n nfin=1
+Npr enr enb vreg vreg pmos_slvt l=20n nfin=1
+Nnr enr enb vss vss nmos_slvt l=20n nfin=1
+Rlate enr late {100k*rfactor}                          $ releases 1 to 1.5 ns after en, once vreg is up
+Clate late vss {10f*cfactor}
+Npa wait enr vreg vreg pmos_slvt l=20n nfin=2
+Npb wait late vreg vreg pmos_slvt l=20n nfin=2
+Nna wait enr stack vss nmos_slvt l=20n nfin=4
+Nnb stack late vss vss nmos_slvt l=20n nfin=4
+Npm waitb wait vreg vreg pmos_slvt l=20n nfin=12      $ taper of about 5 a stage
+Nnm waitb wait vss vss nmos_slvt l=20n nfin=12
+Nph hold waitb vreg vreg pmos_slvt l=20n nfin=60
+Nnh hold waitb vss vss nmos_slvt l=20n nfin=60
+Nhb b1 hold vss vss nmos_slvt l=20n nfin=500           $ b1 within 0.15 v of vss against np1r at vreg 0.5 v
+Nhn n1 hold vss vss nmos_lvt l=20n nfin=40             $ lvt, so it stays off while n1 is boosted below vss
+Nh2 b2 waitb vreg vreg pmos_lvt l=20n nfin=100         $ lvt on the boosted nodes, which pass the rails by 0.4 vreg
+Nh3 c3 hold vgnd vss nmos_lvt l=20n nfin=100
+Nh4 b4 waitb vreg vreg pmos_lvt l=20n nfin=100
+Nh5 c5 hold vgnd vss nmos_lvt l=20n nfin=100
+Cwe1 enb vss {cwire*cfactor}
+Cwe2 enr vss {cwire*cfactor}
+Cwe3 late vss {cwire*cfactor}
+Cwe4 wait vss {cwire*cfactor}
+Cwe5 stack vss {cwire*cfactor}
+Cwe6 waitb vss {cwire*cfactor}
+Cwe7 hold vss {cwire*cfactor}
 .ends btro

@@ -81,16 +81,33 @@ Nn1u31 y1 x vss vss nmos_rvt l=40n nfin=3
 Np2 y2 y1 vdd vdd pmos_lvt l=20n nfin=2    $ restores y1 to full swing for the output stage
 Nn2 y2 y1 vss vss nmos_lvt l=20n nfin=2
 
-* output stage, a nor with enb so that ck rests low and the loop draws nothing while disabled
-Np5 o enb vdd vdd pmos_lvt l=20n nfin=8     $ stacked pair, 8 fins each, matches the 5-fin pull-down
+* output stage, a nor with stop so that ck rests low and the loop draws nothing while disabled
+Np5 o stop vdd vdd pmos_lvt l=20n nfin=8    $ stacked pair, 8 fins each, matches the 5-fin pull-down
 Np4 ck y2 o vdd pmos_lvt l=20n nfin=8
 Nn4 ck y2 vss vss nmos_lvt l=20n nfin=5      $ divider, output gate and rf on ck
-Nn5 ck enb vss vss nmos_lvt l=20n nfin=1      $ only holds ck low while disabled
+Nn5 ck stop vss vss nmos_lvt l=20n nfin=1     $ only holds ck low while stopped
 
 * enable and input clamp
 Npe enb en vdd vdd pmos_lvt l=20n nfin=1      $ enb is static while running
 Nne enb en vss vss nmos_lvt l=20n nfin=1
 Ncl x enb vss vss nmos_lvt l=20n nfin=2      $ holds x low while the ring is stopped
+
+* start hold
+* after en rises, ck stays low until the tap has risen once, and x is tied to y1 meanwhile so that it waits at
+* the array's trip point. otherwise rf meets a flat tap with ck free and the loop oscillates on its own.
+Nps wait en vdd vdd pmos_lvt l=20n nfin=1
+Nts wait tap pull vss nmos_slvt l=20n nfin=2   $ slvt, so the low tap of band 0 still trips it
+Nnk wait waitb pull vss nmos_lvt l=20n nfin=1
+Nes pull en vss vss nmos_lvt l=20n nfin=2
+Npk wait waitb vdd vdd pmos_lvt l=40n nfin=1   $ weak keeper, loses to the tap's first rise
+Npw waitb wait vdd vdd pmos_lvt l=20n nfin=1
+Nnw waitb wait vss vss nmos_lvt l=20n nfin=1
+Nst1 stop en vdd vdd pmos_lvt l=20n nfin=1
+Nst2 stop waitb vdd vdd pmos_lvt l=20n nfin=1
+Nst3 stop en stack vss nmos_lvt l=20n nfin=1
+Nst4 stack waitb vss vss nmos_lvt l=20n nfin=1
+Nsb1 x en link vss nmos_slvt l=20n nfin=2     $ with nsb2 about 1/20 of rf, so x waits within 10 mv of the trip
+Nsb2 link wait y1 vss nmos_slvt l=20n nfin=2
 
 Cw1 p vss {cwire*cfactor}
 Cw2 x vss {cwire*cfactor}
@@ -98,4 +115,10 @@ Cw3 y1 vss {cwire*cfactor}
 Cw4 y2 vss {cwire*cfactor}
 Cw5 o vss {cwire*cfactor}
 Cw6 enb vss {cwire*cfactor}
+Cw7 wait vss {cwire*cfactor}
+Cw8 waitb vss {cwire*cfactor}
+Cw9 pull vss {cwire*cfactor}
+Cw10 stop vss {cwire*cfactor}
+Cw11 stack vss {cwire*cfactor}
+Cw12 link vss {cwire*cfactor}
 .ends clkbuf
