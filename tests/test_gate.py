@@ -178,7 +178,11 @@ def test_schedule_follows_the_sequencer(schedule):
     assert len(oe) == 2 * gate.PHASES + 4
     assert [high for _, high in oe[:2 * gate.PHASES]] == [True, False] * gate.PHASES
     assert schedule.en[0][0] - schedule.ben[0][0] == pytest.approx(gate.BIAS_CYCLES * gate.REF_PERIOD)
-    assert oe[0][0] - schedule.en[0][0] == pytest.approx(gate.REF_PERIOD)
+    # oe rises no sooner than the logic can after en, at the first start and at the restart
+    assert oe[0][0] - schedule.en[0][0] == pytest.approx(gate.START_WAIT * gate.REF_PERIOD)
+    assert oe[-2][0] - schedule.en[2][0] == pytest.approx(gate.START_WAIT * gate.REF_PERIOD)
+    assert gate.START_WAIT * gate.REF_PERIOD > 150e-9
+    assert schedule.starts == [(schedule.en[0][0], oe[0][0]), (schedule.en[2][0], oe[-2][0])]
     # the fault drops en with oe high; the reset drops oe one reference cycle before en, ben and the lines
     assert schedule.en[1] == (schedule.stopped[0], False) and oe[-4][1] and oe[-4][0] < schedule.en[1][0]
     assert schedule.en[3][0] - oe[-1][0] == pytest.approx(gate.REF_PERIOD)
@@ -225,6 +229,19 @@ def test_runt_during_power_up_sets_the_figure_to_zero(schedule):
     assert result["runts"] == 1
     assert result["runt_peak_pct"] == pytest.approx(30, abs=1)
     assert result["powerup_peak_pct"] == pytest.approx(30, abs=1)
+
+
+def test_pulse_while_the_ring_starts_fails(schedule):
+    waves = ideal_run(schedule)
+    on = schedule.starts[1][0]
+    waves["v(clk_out)"] = waves["v(clk_out)"] + trace(waves["time"], [(on + 5e-9, on + 5.2e-9)])
+    with pytest.raises(pulses.MeasureError, match="while the ring started"):
+        pulses.figures(waves, schedule, VDD)
+
+
+def test_start_figures_of_a_quiet_start(schedule):
+    result = pulses.figures(ideal_run(schedule), schedule, VDD)
+    assert result["start_edges"] == 0 and result["start_peak_pct"] < 1
 
 
 def test_gate_that_does_not_open_fails(schedule):
@@ -312,19 +329,22 @@ def test_reset_returns_the_lines_to_band_16(schedule):
     assert switched == sorted(expected)
     c1 = next(line for line in deck.splitlines() if line.startswith("Vc1 "))
     reset = schedule.line_reset - split
-    assert f"pwl(0 0 {reset:.12g} 0 {reset + gate.EDGE:.12g} {{vdd}}" in c1
-    assert "Rf31 vdd f31 {1k*rfactor}" in deck and "Rf47 0 f47" in deck and "Rc0 vdd c0" in deck
-    assert "Ren ens en {100*rfactor}" in deck and "Roe oes oe {1k*rfactor}" in deck
-    assert "Vdd vdd 0 {vdd}" in deck and ".ic v(vbn)=0.45" in deck and "tran 2p" in deck
+    # the port buffer inverts, so its input falls where the line rises
+    assert f"pwl(0 {{vdd}} {reset:.12g} {{vdd}} {reset + gate.EDGE:.12g} 0" in c1
+    assert "Rf31 logic f31 {1k*rfactor}" in deck and "Rf47 0 f47" in deck and "Rc0 logic c0" in deck
+    assert "Xen logic 0 ens en logic_driver" in deck and "Xoe logic 0 oes oe logic_driver" in deck
+    assert "Vdd vdd 0 {vdd}" in deck and "Vlogic logic 0 {vdd}" in deck
+    assert ".ic v(vbn)=0.45" in deck and "tran 2p" in deck and "100*rfactor" not in deck
 
 
 def test_bias_start_keeps_the_ring_stopped(schedule):
     split = schedule.en[0][0] - gate.EN_LEAD
     deck = gate.part_deck(["* models"], 12, 47, schedule, 0.0, split)
     assert not any(line.startswith(("Vc", "Vm", "Vf")) for line in deck.splitlines())
-    assert "Ven ens 0 pwl(0 0 " in deck and f"pwl(0 0 {schedule.ben[0][0]:.12g} 0" in deck
+    assert "Ven ens 0 pwl(0 {vdd} " in deck and f"pwl(0 {{vdd}} {schedule.ben[0][0]:.12g} {{vdd}}" in deck
     en = next(line for line in deck.splitlines() if line.startswith("Ven "))
-    assert "{vdd}" not in en and "tran 20p" in deck and "pwl(0 0 5e-10 {vdd})" in deck
+    assert " 0 " not in en.split("pwl(")[1] and "tran 20p" in deck and "pwl(0 0 5e-10 {vdd})" in deck
+    assert "Vlogic logic 0 pwl(0 0 5e-10 {vdd})" in deck
     assert "write state.raw" in deck and ".ic" not in deck
 
 

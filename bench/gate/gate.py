@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,10 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "bench" / "common"))
 import corner  # noqa: E402
+import ngspice  # noqa: E402
 import pulses  # noqa: E402
+
+DRIVER = ROOT / "bench" / "common" / "driver.sp"
 
 CELLS = ("btro", "wtrn", "bias", "clkbuf", "clkgate")
 RATIO = 12
@@ -37,9 +39,10 @@ TAIL = 3e-9
 EDGE = 20e-12
 RESET_CODE = (16, 32)
 
-# a logic output leaves through about 1k, and en, which drives the ring's 4680-fin enable device,
-# through a strong buffer
-DRIVE = {"en": "100"}
+# the logic raises oe at the 41st reference edge after it raises en at the 2nd edge of START
+# (six more edges of START, then 32 good samples in SETTLE and oe's own flop), in manual mode, its
+# shortest sequence
+START_WAIT = 39
 
 # tuning runs start from the bias operating point with vreg near its running level
 TUNE_SETTLE = 4.5e-9
@@ -97,7 +100,7 @@ def setup(args):
         files = [folder / "corner.spice"] + [ROOT / "spice" / f"{cell}.sp" for cell in CELLS]
         table = corner.corners()[name]
         vdd, process = float(dict(overrides).get("vdd", table["vdd"])), table["process"]
-    missing = [str(path) for path in files if not path.is_file()]
+    missing = [str(path) for path in files + [DRIVER] if not path.is_file()]
     if missing:
         raise BenchError(f"missing {', '.join(missing)}")
     subckt = re.compile(r"^\s*\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
@@ -110,34 +113,18 @@ def setup(args):
     init = folder / ".spiceinit"
     if not init.is_file() or "num_threads=1" not in init.read_text():
         init.write_text(corner.spiceinit())
+    files.append(DRIVER)
     return folder, [f".include {path.resolve()}" for path in files], vdd, process
 
 
 def run(folder, name, deck, stop, names=VECTORS, timeout=TIMEOUT):
     """One ngspice run in folder; returns its table and CPU seconds."""
-    (folder / f"{name}.sp").write_text(deck)
-    table = folder / f"{name}.txt"
-    table.unlink(missing_ok=True)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT)
-        timer = threading.Timer(timeout, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    code = os.waitstatus_to_exitcode(status)
-    if code < 0:
-        raise BenchError(f"{folder / name}.sp: ngspice stopped by signal {-code}, limit {timeout} s")
-    if code != 0:
-        raise BenchError(f"{folder / name}.sp: ngspice exit code {code}, see {log}")
-    text = log.read_text(errors="replace")
-    failed = re.search(r"^(error.*|.*\baborted\b.*|.*timestep too small.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if failed:
-        raise BenchError(f"{folder / name}.sp: {failed.group(0).strip()}")
-    return pulses.read_table(table, names, stop), usage.ru_utime + usage.ru_stime
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    try:
+        _, cpu = ngspice.run(folder, name, deck, timeout)
+    except ngspice.RunError as error:
+        raise BenchError(str(error)) from None
+    return pulses.read_table(folder / f"{name}.txt", names, stop), cpu
 
 
 def names(stem, count):
@@ -169,12 +156,13 @@ def codes(band, fine, changes, start, stop):
             lines += levels(line, edges, start, stop, initial=on, wire=False)
         else:
             now = ([on] + [high for time, high in edges if time < start])[-1]
-            lines.append(f"R{line} {'vdd' if now else '0'} {line} {{1k*rfactor}}")
+            lines.append(f"R{line} {'logic' if now else '0'} {line} {{1k*rfactor}}")
     return lines
 
 
 def levels(name, edges, start, stop, initial=False, wire=True):
-    """A logic output over [start, stop): a PWL with 20 ps edges behind a logic cell's output resistance."""
+    """A logic output over [start, stop): the flow's port buffer on the logic supply, driven by a PWL
+    with 20 ps edges. The buffer inverts, so its input is the line's complement."""
     level = int(initial)
     for time, high in edges:
         if time < start:
@@ -185,8 +173,8 @@ def levels(name, edges, start, stop, initial=False, wire=True):
             points += [(time - start, level), (time - start + EDGE, int(high))]
             level = int(high)
     points.append((stop - start, level))
-    wave = " ".join(f"{time:.12g} {'{vdd}' if value else '0'}" for time, value in points)
-    lines = [f"V{name} {name}s 0 pwl({wave})", f"R{name} {name}s {name} {{{DRIVE.get(name, '1k')}*rfactor}}"]
+    wave = " ".join(f"{time:.12g} {'0' if value else '{vdd}'}" for time, value in points)
+    lines = [f"V{name} {name}s 0 pwl({wave})", f"X{name} logic 0 {name}s {name} logic_driver"]
     return lines + ([f"Cw{name} {name} 0 {{cwire*cfactor}}"] if wire else [])
 
 
@@ -239,7 +227,7 @@ def bias_point(folder, includes):
 def frequency(folder, includes, band, fine, vbn, vdd):
     """ck frequency and CPU seconds of a short run at one code."""
     deck = [f"* gate bench tuning, band {band}, fine {fine}", *includes,
-            "Vdd vdd 0 {vdd}", "Rben vdd ben {1k*rfactor}",
+            "Vdd vdd 0 {vdd}", "Vlogic logic 0 {vdd}", "Rben logic ben {1k*rfactor}",
             *levels("en", [(10e-12, True)], 0.0, TUNE_STOP), *codes(band, fine, [], 0.0, TUNE_STOP), "",
             *circuit(gate=False),
             f".ic v(vbn)={vbn:.6g} v(vreg)={TUNE_VREG}", *control(TUNE_STOP, ["v(ck)"], f"tune_b{band}_f{fine}.txt")]
@@ -300,7 +288,7 @@ def plan(period):
     # enable and disable phases; a step a little over 1/32 keeps a whole period covered when
     # the ring runs slightly off its tuned frequency
     spacing = (SPACING + PHASE_STEP) * period
-    sweep_start = ref[BIAS_CYCLES + 1]
+    sweep_start = en_on + START_WAIT * REF_PERIOD
     oe = [(sweep_start + k * spacing, k % 2 == 0) for k in range(2 * PHASES)]
 
     # fault: en falls with oe high, then oe falls while the ring is stopped
@@ -312,14 +300,15 @@ def plan(period):
     # fine 32) follow at the second reference edge, which comes one cycle later when rst_n falls just
     # before an edge
     restart = fault_off + REF_PERIOD
-    reset = restart + REF_PERIOD + RUN_CYCLES * period
-    oe += [(restart + REF_PERIOD, True), (reset, False)]
+    reset = restart + START_WAIT * REF_PERIOD + RUN_CYCLES * period
+    oe += [(restart + START_WAIT * REF_PERIOD, True), (reset, False)]
     en_off = reset + RESET_CYCLES * REF_PERIOD
     ben.append((en_off, False))
     en = [(en_on, True), (fault_off, False), (restart, True), (en_off, False)]
     stop = en_off + TAIL
     return pulses.Schedule(ben=ben, en=en, oe=oe, sweep=(sweep_start, fault_on), fault=(fault_on, restart),
-                           stopped=(fault_off, restart), restart=(restart, stop), line_reset=en_off, stop=stop)
+                           stopped=(fault_off, restart), restart=(restart, stop), line_reset=en_off, stop=stop,
+                           starts=[(en_on, sweep_start), (restart, restart + START_WAIT * REF_PERIOD)])
 
 
 def part_deck(includes, band, fine, schedule, start, stop, state=None):
@@ -327,7 +316,9 @@ def part_deck(includes, band, fine, schedule, start, stop, state=None):
     cold = state is None
     title = "bias start with the ring stopped" if cold else "ring, gate and logic from the end of the bias start"
     lines = [f"* output gate on the ring, {title}", *includes, "", "* supply and logic lines",
-             f"Vdd vdd 0 pwl(0 0 {RAMP:.6g} {{vdd}})" if cold else "Vdd vdd 0 {vdd}"]
+             f"Vdd vdd 0 pwl(0 0 {RAMP:.6g} {{vdd}})" if cold else "Vdd vdd 0 {vdd}",
+             "* the logic's own supply",
+             f"Vlogic logic 0 pwl(0 0 {RAMP:.6g} {{vdd}})" if cold else "Vlogic logic 0 {vdd}"]
     for name in ("ben", "en", "oe"):
         lines += levels(name, getattr(schedule, name), start, stop)
     lines += codes(band, fine, [(schedule.line_reset, *RESET_CODE)], start, stop) + [""] + circuit(gate=True)

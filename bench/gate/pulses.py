@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from bench.common import ngspice  # noqa: E402
 from bench.common.waves import crossings, rising as rising_edges  # noqa: E402
 
 # a runt is an excursion past this share of the supply that turns back before half supply
@@ -20,27 +21,10 @@ class MeasureError(Exception):
 
 def read_table(path, names, stop):
     """Columns of an ngspice wrdata table, which must reach the stop time."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    with open(path) as stream:
-        header = stream.readline().split()
-        try:
-            data = np.loadtxt(stream, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable ({error})") from None
-    if not header or data.shape[0] < 2 or data.shape[1] != len(header) or not np.isfinite(data).all():
-        raise MeasureError(f"{path}: garbled table")
-    columns = {name.lower(): data[:, k] for k, name in enumerate(header)}
-    missing = [name for name in ["time", *names] if name not in columns]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    time = columns["time"]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    if time[-1] < stop * (1 - 1e-9):
-        raise MeasureError(f"{path}: run stopped at {time[-1]:.6g} s, short of {stop:.6g} s")
-    return columns
+    try:
+        return ngspice.read_table(path, names, stop)
+    except ngspice.RunError as error:
+        raise MeasureError(str(error)) from None
 
 
 def rebound(excursion):
@@ -126,7 +110,8 @@ class Schedule:
 
     sweep runs from the first oe rise to the fault case's oe rise. fault runs from there to the
     restart, and the ring is stopped from the fault's en fall until then. restart runs to the end
-    and holds the reset. The network lines return to band 16 at line_reset.
+    and holds the reset. The network lines return to band 16 at line_reset. starts holds (en rise,
+    oe rise) of each start of the ring, over which clk_out must stay low.
     """
     ben: list
     en: list
@@ -137,6 +122,7 @@ class Schedule:
     restart: tuple
     line_reset: float
     stop: float
+    starts: list = field(default_factory=list)
 
 
 def figures(waves, schedule, vdd):
@@ -203,8 +189,18 @@ def figures(waves, schedule, vdd):
             raise MeasureError(f"no samples from {start:.6g} to {stop:.6g} s")
         return 100.0 * float(output[keep].max()) / vdd
 
+    # clk_out low from each rise of en until oe rises
+    if not schedule.starts:
+        raise MeasureError("the schedule has no start of the ring")
+    start_edges = sum(np.count_nonzero((out.edges >= on) & (out.edges < enable)) for on, enable in schedule.starts)
+    start_peak = max(peak(on, enable) for on, enable in schedule.starts)
+    if start_edges:
+        raise MeasureError(f"clk_out crossed half supply {start_edges} times while the ring started with oe low")
+
     fault_runts = out.runts_in(*schedule.fault)
     return {
+        "start_edges": int(start_edges),
+        "start_peak_pct": start_peak,
         "min_pulse_ps": shortest(pulses, runts),
         "min_high_ps": 1e12 * min(highs),
         "min_low_ps": 1e12 * min(lows),
