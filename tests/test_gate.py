@@ -175,19 +175,24 @@ def schedule():
 
 def test_schedule_follows_the_sequencer(schedule):
     oe = schedule.oe
+    sweep = oe[2:2 + 2 * gate.PHASES]
     assert len(oe) == 2 * gate.PHASES + 4
-    assert [high for _, high in oe[:2 * gate.PHASES]] == [True, False] * gate.PHASES
+    assert [high for _, high in sweep] == [True, False] * gate.PHASES
     assert schedule.en[0][0] - schedule.ben[0][0] == pytest.approx(gate.BIAS_CYCLES * gate.REF_PERIOD)
-    # oe rises no sooner than the logic can after en, at the first start and at the restart
-    assert oe[0][0] - schedule.en[0][0] == pytest.approx(gate.START_WAIT * gate.REF_PERIOD)
-    assert oe[-2][0] - schedule.en[2][0] == pytest.approx(gate.START_WAIT * gate.REF_PERIOD)
+    # the fault drops en with oe high, and oe falls while the ring is stopped
+    assert oe[0][0] - schedule.en[0][0] == pytest.approx(gate.START_CHECK * gate.REF_PERIOD)
+    assert schedule.en[1] == (schedule.stopped[0], False) and oe[0][1] and oe[0][0] < schedule.en[1][0]
+    assert schedule.stopped[0] < oe[1][0] < schedule.stopped[1] == schedule.en[2][0]
+    # after the restart oe rises no sooner than the logic can
+    assert sweep[0][0] - schedule.en[2][0] == pytest.approx(gate.START_WAIT * gate.REF_PERIOD)
     assert gate.START_WAIT * gate.REF_PERIOD > 150e-9
-    assert schedule.starts == [(schedule.en[0][0], oe[0][0]), (schedule.en[2][0], oe[-2][0])]
-    # the fault drops en with oe high; the reset drops oe one reference cycle before en, ben and the lines
-    assert schedule.en[1] == (schedule.stopped[0], False) and oe[-4][1] and oe[-4][0] < schedule.en[1][0]
+    assert schedule.starts == [(schedule.en[0][0], oe[0][0]), (schedule.en[2][0], sweep[0][0])]
+    assert schedule.sweep == (sweep[0][0], oe[-2][0])
+    # the reset drops oe one reference cycle before en, ben and the lines
+    assert oe[-2][1] and not oe[-1][1]
     assert schedule.en[3][0] - oe[-1][0] == pytest.approx(gate.REF_PERIOD)
     assert schedule.ben[1] == (schedule.en[3][0], False) and schedule.line_reset == schedule.en[3][0]
-    steps = np.diff([t for t, _ in oe[:2 * gate.PHASES]]) / PERIOD
+    steps = np.diff([t for t, _ in sweep]) / PERIOD
     assert np.allclose(steps, gate.SPACING + gate.PHASE_STEP)
 
 

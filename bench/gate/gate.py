@@ -41,8 +41,10 @@ RESET_CODE = (16, 32)
 
 # the logic raises oe at the 41st reference edge after it raises en at the 2nd edge of START
 # (six more edges of START, then 32 good samples in SETTLE and oe's own flop), in manual mode, its
-# shortest sequence
+# shortest sequence. The fault case, which the logic never drives, raises oe sooner, once the ring
+# has started.
 START_WAIT = 39
+START_CHECK = 5
 
 # tuning runs start from the bias operating point with vreg near its running level
 TUNE_SETTLE = 4.5e-9
@@ -285,30 +287,33 @@ def plan(period):
     ben = [(ref[0], True)]
     en_on = ref[BIAS_CYCLES]
 
+    # fault: oe rises once the ring has started, en falls with oe high, and oe falls while the ring
+    # is stopped
+    fault_on = en_on + START_CHECK * REF_PERIOD
+    fault_off = fault_on + FAULT_CYCLES * period
+    oe = [(fault_on, True), (fault_off + REF_PERIOD / 2, False)]
+
+    # restart with oe low; the sequencer raises oe START_WAIT reference cycles after en
+    restart = fault_off + REF_PERIOD
+    sweep_start = restart + START_WAIT * REF_PERIOD
+
     # enable and disable phases; a step a little over 1/32 keeps a whole period covered when
     # the ring runs slightly off its tuned frequency
     spacing = (SPACING + PHASE_STEP) * period
-    sweep_start = en_on + START_WAIT * REF_PERIOD
-    oe = [(sweep_start + k * spacing, k % 2 == 0) for k in range(2 * PHASES)]
+    oe += [(sweep_start + k * spacing, k % 2 == 0) for k in range(2 * PHASES)]
 
-    # fault: en falls with oe high, then oe falls while the ring is stopped
-    fault_on = sweep_start + 2 * PHASES * spacing
-    fault_off = fault_on + FAULT_CYCLES * period
-    oe += [(fault_on, True), (fault_off + REF_PERIOD / 2, False)]
-
-    # restart with oe low, then a reset. oe falls with rst_n, and en, ben and the lines (to band 16,
-    # fine 32) follow at the second reference edge, which comes one cycle later when rst_n falls just
-    # before an edge
-    restart = fault_off + REF_PERIOD
-    reset = restart + START_WAIT * REF_PERIOD + RUN_CYCLES * period
-    oe += [(restart + START_WAIT * REF_PERIOD, True), (reset, False)]
+    # reset while enabled. oe falls with rst_n, and en, ben and the lines (to band 16, fine 32) follow
+    # at the second reference edge, which comes one cycle later when rst_n falls just before an edge
+    reset_on = sweep_start + 2 * PHASES * spacing
+    reset = reset_on + RUN_CYCLES * period
+    oe += [(reset_on, True), (reset, False)]
     en_off = reset + RESET_CYCLES * REF_PERIOD
     ben.append((en_off, False))
     en = [(en_on, True), (fault_off, False), (restart, True), (en_off, False)]
     stop = en_off + TAIL
-    return pulses.Schedule(ben=ben, en=en, oe=oe, sweep=(sweep_start, fault_on), fault=(fault_on, restart),
+    return pulses.Schedule(ben=ben, en=en, oe=oe, sweep=(sweep_start, reset_on), fault=(fault_on, restart),
                            stopped=(fault_off, restart), restart=(restart, stop), line_reset=en_off, stop=stop,
-                           starts=[(en_on, sweep_start), (restart, restart + START_WAIT * REF_PERIOD)])
+                           starts=[(en_on, fault_on), (restart, sweep_start)])
 
 
 def part_deck(includes, band, fine, schedule, start, stop, state=None):

@@ -108,10 +108,11 @@ def shortest(pulses, runts):
 class Schedule:
     """Driven edges of ben, en and oe as (time, high), and the times that bound each case.
 
-    sweep runs from the first oe rise to the fault case's oe rise. fault runs from there to the
-    restart, and the ring is stopped from the fault's en fall until then. restart runs to the end
-    and holds the reset. The network lines return to band 16 at line_reset. starts holds (en rise,
-    oe rise) of each start of the ring, over which clk_out must stay low.
+    fault runs from the fault's oe rise to the restart, and the ring is stopped from the fault's en
+    fall until then. restart runs to the end and holds the sweep and the reset. sweep runs from the
+    first oe rise after the restart to the reset's oe rise. The network lines return to band 16 at
+    line_reset. starts holds (en rise, oe rise) of each start of the ring, over which clk_out must
+    stay low.
     """
     ben: list
     en: list
@@ -168,11 +169,13 @@ def figures(waves, schedule, vdd):
             (enable_phases if high else disable_phases).append((when - before[-1]) / period)
 
     # cases in operation, the fault case apart
-    restart_oe = [t for t in oe_times if schedule.restart[0] <= t < schedule.restart[1]]
-    if len(restart_oe) != 2:
-        raise MeasureError("the restart case needs one oe rise and one oe fall")
+    after_restart = (oe_times >= schedule.restart[0]) & (oe_times < schedule.restart[1])
+    restart_oe, restart_rising = oe_times[after_restart], oe_rising[after_restart]
+    if len(restart_oe) < 2 or list(restart_rising[-2:]) != [True, False]:
+        raise MeasureError("the reset case needs one oe rise and one oe fall after the restart")
+    reset_on = restart_oe[-2]
     first_oe = oe_times[0]
-    closed = restart_oe[1] + MAX_LATENCY * period
+    closed = restart_oe[-1] + MAX_LATENCY * period
     normal = [(0.0, schedule.fault[0]), (schedule.restart[0], schedule.stop)]
     pulses = [p for start, stop in normal for p in out.pulses(start, stop)]
     runts = [r for start, stop in normal for r in out.runts_in(start, stop)]
@@ -210,8 +213,7 @@ def figures(waves, schedule, vdd):
         "sweep_min_pulse_ps": shortest(out.pulses(*schedule.sweep), out.runts_in(*schedule.sweep)),
         "powerup_peak_pct": peak(0.0, first_oe),
         "restart_peak_pct": peak(schedule.restart[0], restart_oe[0]),
-        "reset_min_pulse_ps": shortest(out.pulses(restart_oe[0], schedule.stop),
-                                       out.runts_in(restart_oe[0], schedule.stop)),
+        "reset_min_pulse_ps": shortest(out.pulses(reset_on, schedule.stop), out.runts_in(reset_on, schedule.stop)),
         "reset_peak_pct": peak(closed, schedule.stop),
         "fault_min_pulse_ps": shortest(out.pulses(*schedule.fault), fault_runts),
         "fault_runts": len(fault_runts),
