@@ -2,8 +2,6 @@
 """Start of the ring and clkbuf from en: paltick on transistors, bias settled, en from a logic driver."""
 
 import argparse
-import re
-import resource
 import sys
 from pathlib import Path
 
@@ -15,6 +13,7 @@ sys.path.insert(0, str(ROOT / "bench" / "common"))
 sys.path.insert(0, str(ROOT / "bench" / "restart"))
 
 import corner as corners  # noqa: E402
+import ngspice  # noqa: E402
 import restart  # noqa: E402
 from bench.common.waves import edges as crossings  # noqa: E402
 from restart import BenchError  # noqa: E402
@@ -81,20 +80,11 @@ def startup_deck(folder, band, fine, bias, stop):
 
 
 def load(path, stop):
-    if not path.is_file():
-        raise BenchError(f"no waveform file {path}")
-    with open(path) as stream:
-        header = stream.readline().split()
-        try:
-            data = np.loadtxt(stream, ndmin=2)
-        except ValueError as error:
-            raise BenchError(f"unreadable waveform file: {error}") from error
-    wanted = ["time", *VECTORS.values()]
-    if [name.lower() for name in header] != wanted or data.shape[1] != len(wanted):
-        raise BenchError(f"waveform file has columns {header}, expected {wanted}")
-    if data[-1, 0] < stop * (1 - 1e-9):
-        raise BenchError(f"run stopped at {data[-1, 0] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
-    return {"time": data[:, 0], **{name: data[:, k + 1] for k, name in enumerate(VECTORS)}}
+    try:
+        table = ngspice.read_table(path, list(VECTORS.values()), stop)
+    except ngspice.RunError as error:
+        raise BenchError(str(error)) from None
+    return {"time": table["time"], **{name: table[vector] for name, vector in VECTORS.items()}}
 
 
 def analyse(waves, vdd):
@@ -161,12 +151,6 @@ def analyse(waves, vdd):
     return report, failures
 
 
-def iterations(log):
-    found = re.findall(r"^Transient iterations\s*=\s*(\d+)", log, re.MULTILINE)
-    points = re.findall(r"^Transient timepoints\s*=\s*(\d+)", log, re.MULTILINE)
-    return (int(found[-1]) if found else None), (int(points[-1]) if points else None)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner")
@@ -191,27 +175,29 @@ def main(argv=None):
     (folder / ".spiceinit").write_text(corners.spiceinit())
 
     stop = EN_RISE + RUN_AFTER
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = None
     if not args.no_run:
         bias = restart.bias_point(folder)
-        (folder / "startup.sp").write_text(startup_deck(folder, band, fine, bias, stop))
         (folder / "wave.txt").unlink(missing_ok=True)
-        restart.simulate(folder, "startup", TIMEOUT_S)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        try:
+            _, cpu = ngspice.run(folder, "startup", startup_deck(folder, band, fine, bias, stop), TIMEOUT_S)
+        except ngspice.RunError as error:
+            raise BenchError(str(error)) from None
     log = (folder / "startup.log").read_text(errors="replace") if (folder / "startup.log").is_file() else ""
-    count, points = iterations(log)
+    count, points = ngspice.counts(log)
 
     report, failures = analyse(load(folder / "wave.txt", stop), vdd)
     print(f"corner {args.corner}{' at ' + args.at if args.at else ''}, band {band}, fine {fine}, N = {RATIO}")
     for key, value in report.items():
         print(f"{key} = {' '.join(str(v) for v in value) if isinstance(value, list) else f'{value:.4g}'}")
-    if not args.no_run:
+    if cpu is not None:
         print(f"cpu_s = {cpu:.1f}")
-    if count is not None:
-        print(f"newton_iterations = {count}")
-    if points is not None:
-        print(f"timepoints = {points}")
+    if count is None or points is None:
+        raise BenchError(f"no iteration count in {folder / 'startup.log'}")
+    print(f"newton_iterations = {count}")
+    print(f"timepoints = {points}")
+    if cpu is not None:
+        print(f"ms_per_iteration = {1e3 * cpu / count:.2f}")
     for failure in failures:
         print(f"FAIL {failure}")
     return 1 if failures else 0

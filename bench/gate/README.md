@@ -18,7 +18,7 @@ The cell has 62 transistors. The output starts or stops at the third rising edge
 
 ## Testbench
 
-`gate.py` drives the gate from the ring as the IP does: `bias` sets vbn, `wtrn` supplies `btro` at the band and fine code that give 3.0 GHz (N = 12), and `clkbuf` restores the tap to ck. Besides the gate, ck carries 1.1 fF for the divider (the charge that `div` draws at its ck pin over half a 3 GHz period at typical) and a wire load. clk_out is loaded with 20 fF. Every capacitor scales with cfactor. The logic's outputs (ben, oe and the 73 network lines) are sources with 20 ps edges behind 1 kΩ, about the output resistance of a small logic cell. en drives the ring's enable device of 4680 fins and comes through 100 Ω. The supply ramps from zero in 0.5 ns.
+`gate.py` drives the gate from the ring as the IP does: `bias` sets vbn, `wtrn` supplies `btro` at the band and fine code that give 3.0 GHz (N = 12), and `clkbuf` restores the tap to ck. Besides the gate, ck carries 1.1 fF for the divider (the charge that `div` draws at its ck pin over half a 3 GHz period at typical) and a wire load. clk_out is loaded with 20 fF. Every capacitor scales with cfactor. Every logic output that moves in a run (ben, en, oe, and the network lines that the reset returns to band 16) comes from `logic_driver` of `bench/common/driver.sp`, the output stage of the flow's port buffer (BUFx2, 6 fins each way), on a supply of its own, driven by a source with 20 ps edges. The other network lines hold their level through 1 kΩ from the same supply or from ground. Both supplies ramp from zero in 0.5 ns.
 
 The band and fine code are found at the corner by short runs of the same circuit without the gate, at the same fixed step as the main run. Each run starts from the bias block's operating point with vreg at 0.29 V and en rising at once, and takes the ck frequency from 4.5 to 8 ns. A secant on the fine code, stepping a band where the code would leave 0 to 63, picks the code nearest 3.0 GHz, usually in one or two runs. The first guess depends only on the process letter.
 
@@ -27,18 +27,18 @@ The main run starts cold and follows the sequencer's timing on the reference gri
 | Case | What is driven |
 |---|---|
 | Power-up | ben rises at 1 ns with en and oe low. en rises 16 reference cycles later, after vbn has settled. |
-| Enable and disable | oe rises one reference cycle after en and then changes 32 times, 4 + 1/30 ck periods apart, so that 16 rising and 16 falling edges of oe step across the ck period. Each edge finds the gate settled. |
-| Fault | oe rises once more, and en falls 6.5 periods later with oe still high, which the sequencer never does. oe falls while the ring is stopped. |
-| Restart | en rises one reference cycle after the fault with oe low, and oe rises one reference cycle later. |
-| Reset | Eight periods later oe falls. One reference cycle after it en and ben fall and the network lines return to band 16, fine 32. The run ends 3 ns later. |
+| Fault | oe rises five reference cycles after en, once the ring has started, and en falls 6.5 periods later with oe still high, which the sequencer never does. oe falls while the ring is stopped. |
+| Restart | en rises one reference cycle after the fault with oe low. |
+| Enable and disable | oe rises 39 reference cycles after en and then changes 32 times, 4 + 1/30 ck periods apart, so that 16 rising and 16 falling edges of oe step across the ck period. Each edge finds the gate settled. |
+| Reset | oe rises once more, and eight periods later it falls. One reference cycle after it en and ben fall and the network lines return to band 16, fine 32. The run ends 3 ns later. |
 
-On reset the logic drops oe as soon as rst_n falls, and drops en and ben and returns the lines to band 16, fine 32 at the second reference edge after that. The bench takes the shortest spacing, one reference cycle, which occurs when rst_n falls just before an edge. The first enable comes one reference cycle after en, while `clkbuf` may still be settling, which is earlier than the sequencer allows. The oe edges are placed from the tuned period. Their actual phase is measured against the preceding ck edge at the gate, and the widest gap between the 16 phases of each kind is reported, because a ring a little off its tuned frequency stretches or shrinks the sweep.
+The sequencer raises en at the second reference edge of its start state and oe at the 41st, in manual mode, which is its shortest sequence: six more edges of the start state, 32 samples within the lock window in the settle state, and oe's own flop. The bench therefore raises oe 39 reference cycles (156 ns) after en. Only the fault case, which the logic never drives, raises oe sooner. On reset the logic drops oe as soon as rst_n falls, and drops en and ben and returns the lines to band 16, fine 32 at the second reference edge after that. The bench takes the shortest spacing, one reference cycle, which occurs when rst_n falls just before an edge. The oe edges are placed from the tuned period. Their actual phase is measured against the preceding ck edge at the gate, and the widest gap between the 16 phases of each kind is reported, because a ring a little off its tuned frequency stretches or shrinks the sweep.
 
 ### Measurement
 
 A pulse is the time between two successive crossings of half the supply at clk_out. A runt is an excursion past 10 % of the supply away from the rail that turns back before half supply. Within a low stretch of clk_out these are the samples above 10 % that are joined to neither crossing, and an edge that turns back by more than 10 % also counts. High stretches are read the same way. A runt counts as a pulse of no width, so any runt sets min_pulse_ps to zero. The fault case is reported apart and is left out of min_pulse_ps, because en falling with oe high is a fault of the logic that the logic bench checks for.
 
-The script exits non-zero, printing no figures, when a file or a cell of the netlist is missing, when ngspice fails, stops on a signal or its time limit, prints an error, an abort or a time step too small, or writes a table that stops short of the stop time or cannot be read. It does the same when an oe edge goes missing, when the gate does not open within five ck cycles of an oe rise or still runs five cycles after an oe fall, when a tuning run has not settled, and when no code is found within six tuning runs.
+The script exits non-zero, printing no figures, when a file or a cell of the netlist is missing, when ngspice fails, stops on a signal or its time limit, prints an error, an abort or a time step too small, or writes a table that stops short of the stop time or cannot be read. It does the same when clk_out crosses half supply between a rise of en and the next rise of oe, when an oe edge goes missing, when the gate does not open within five ck cycles of an oe rise or still runs five cycles after an oe fall, when a tuning run has not settled, and when no code is found within six tuning runs.
 
 The main run is split where en is about to rise. Until then only the bias moves, so the first part takes 20 ps steps. It writes the voltage of every node, device nodes included, and the second part holds all of them for its operating point and goes on with a fixed 2 ps step, which matched a 1 ps step to 0.03 ps in ck's high time in a 10 ns run at typical. An operating point from the circuit alone does not converge at the fast corner, because the cleared flops of the gate leave stack nodes that only leakage defines at −40 °C. The two parts must agree at the join within 1 mV on every recorded node. The truncation error control of ngspice was tried first. With a 10 ps cap it let the ring take 7 to 10 ps steps at the fast corner, and the run stopped with a time step too small. The tuning runs use the same fixed 2 ps step.
 
@@ -52,12 +52,13 @@ signoff sim signoff/paltick.toml gate --corner tt_0p70v_25c --out build/signoff-
 | Figure | Meaning |
 |---|---|
 | min_pulse_ps | shortest high or low pulse at clk_out over power-up, enable and disable, restart and reset, zero with any runt |
+| start_edges, start_peak_pct | crossings of half supply at clk_out from each rise of en to the next rise of oe (the bench fails on any), and the highest clk_out there as a share of the supply |
 | min_high_ps, min_low_ps | the same for each level, runts aside |
 | runts, runt_peak_pct | runts in the same cases, and the largest as a share of the supply |
 | stray_edges | rising edges of clk_out while the gate must be shut: before the first oe rise, after the restart until oe rises, and from five cycles after the reset |
-| sweep_min_pulse_ps | shortest pulse from the first oe rise to the fault case |
+| sweep_min_pulse_ps | shortest pulse from the first oe rise after the restart to the reset case's oe rise |
 | powerup_peak_pct, restart_peak_pct, reset_peak_pct | highest clk_out, as a share of the supply, while the gate is shut in each case |
-| reset_min_pulse_ps | shortest pulse from the restart's oe rise to the end |
+| reset_min_pulse_ps | shortest pulse from the reset case's oe rise to the end |
 | fault_min_pulse_ps, fault_runts | the same for the fault case |
 | latency_min_cycles, latency_max_cycles | rising edges of ck at the gate after an oe edge, up to the first pulse after a rise or the first missing pulse after a fall |
 | enable_phase_gap_pct, disable_phase_gap_pct | widest gap between the phases of the oe rises or falls in the sweep, as a share of the ck period |
