@@ -1,0 +1,28 @@
+# Input charge of the analog pins
+
+Every input of `paltick` that a logic output drives (ben, en, oe, qen, p0 to p2 and the 73 network lines) is driven here by an ideal source with 20 ps edges, and the charge that each source delivers in the 200 ps after each of its edges is integrated with `.meas`. The charge over the supply is the load that the pin puts on its logic output, and `flow/constraint.sdc` takes it, rounded up to 0.1 fF, as the port's `set_load`. The figure is the pin alone, without the wire from the logic.
+
+The deck runs `paltick` from `spice/paltick.sp` on transistors at the corner's code near 3.0 GHz (band 12, fine 48 at typical; 20, 25 at the slow corner; 8, 39 at the fast corner), N = 12, with the bias at its operating point from the start. en rises at 0.5 ns, and 4 ns later, with the ring running, every other pin in turn leaves its running level and returns, one edge every 200 ps. en falls last. oe is low while running, qen high, and ref is held low.
+
+```
+python3 bench/pins/pins.py tt_0p70v_25c [--at temp=-40] [--folder FOLDER]
+```
+
+The script prints `PIN_charge_fc` (the larger charge of the pin's two edges) and `PIN_load_ff` for every pin, the largest load of each group, and the run's CPU seconds, Newton iterations, time points and ms an iteration. It exits with 2 when ngspice fails or a measurement is missing or unreadable.
+
+## Results
+
+`python3 bench/pins/pins.py tt_0p70v_25c`, schematic, 2026-12-21, 167.8 CPU seconds, 61,679 Newton iterations (2.72 ms each), 19,118 time points, with the machine's load at 5 to 7.
+
+| Pin | Charge per edge (fC) | Load (fF) | set_load (fF) |
+|---|---|---|---|
+| en | 1.815 | 2.594 | 2.6 |
+| ben | 0.116 | 0.165 | 0.2 |
+| oe | 0.294 | 0.421 | 0.5 |
+| qen | 0.079 | 0.113 | 0.2 |
+| p0 to p2 | 0.065 to 0.105 | 0.093 to 0.151 | 0.2 |
+| c0 to c2 | 0.563 to 0.571 | 0.805 to 0.816 | 0.9 |
+| m0 to m6 | 0.163 | 0.233 | 0.3 |
+| f0 to f62 | 0.081 | 0.115 to 0.116 | 0.2 |
+
+en reaches the network's enable inverter (28 fins), the 2-fin input of btro's start hold, and the enable inputs of clkbuf, div and clkgate. Before btro's wide enable device was removed it drew 193 fC (276 fF).
