@@ -1,0 +1,39 @@
+# Start of the ring
+
+While en is low the network's head switch is off and vreg is pulled to vss, `clkbuf` clamps its input low and holds ck low, and the divider is reset. When en rises, vreg rises through the network, and `btro` holds the ring as an open chain: b1, the source of stage 1's pull-up, and n1 are held at vss, and the boosted nodes of stages 2 to 5 that face their outputs are tied to their rails, so every node sits at a defined level instead of drifting towards the ring's symmetric equilibrium. About 1 to 1.5 ns after en (an RC of 100 kΩ and 10 fF behind the enable inverters, which run from vreg) the hold lets go, and the ring starts with a single edge travelling from stage 1. `clkbuf` keeps ck low after en until the tap has risen once, and meanwhile ties its input x to the first stage's output, so that it waits at its own trip point.
+
+This testbench runs `paltick` from `spice/paltick.sp` on transistors at band 16, fine 32 (the code at which the sequencer enables the ring), N = 12, with the bias at its operating point. The supplies ramp in 0.2 ns, and en rises at 1 ns with a 20 ps edge. en, ben and ref come from `logic_driver` of `bench/common/driver.sp` on a supply of its own. The TDC outputs carry 0.5 fF each and clk_out 20 fF, with oe and qen low. The run lasts 14 ns after en with a fixed 2 ps step.
+
+```
+python3 bench/startup/startup.py ff_0p735v_m40c [--at temp=-40] [--code 16:32] [--folder FOLDER] [--no-run]
+```
+
+## Checks
+
+A ring edge is a rising crossing of the tap's mid level over the last 3 ns. The bench exits with 1 when a check fails and with 2 when ngspice fails, the run stops short, the ring is not running at the end, or an edge it needs is missing.
+
+| Check | Rule |
+|---|---|
+| quiet ck | no rising ck edge between en and the ring's first edge, and ck below 10 % of the supply there |
+| one ck a period | exactly one rising ck edge in every ring period after the first edge |
+| count | the first fb edge on the 5th ring edge after en (the divider's reset sets 5 for every N), then every 12 ring edges |
+
+| Figure | Meaning |
+|---|---|
+| ck_before_ring_mv | highest ck between en and the ring's first edge |
+| ring_edges_to_fb | ring edges from en to the first fb edge, and between the next fb edges |
+| first_ring_edge_ns, first_ck_ns, first_fb_ns | the first ring, ck and fb edges after en |
+| vreg_at_first_edge_pct | vreg at the first ring edge as a share of its final mean |
+| ring_ghz, vreg_v, tap_level_v | ring frequency, vreg and the tap's mid level over the last 3 ns |
+| cpu_s, newton_iterations, timepoints, ms_per_iteration | cost of the run |
+
+## Results
+
+Schematic, 2026-12-21, band 16, fine 32, N = 12, with the machine's load at 5 to 7.
+
+| Corner | ck before ring (mV) | ring edges to fb | first ring edge (ns) | first ck (ns) | first fb (ns) | vreg at first edge | ring (GHz) | CPU (s) | Newton iterations | ms an iteration |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_0p735v_m40c | 17.8 | 5, 12, 12 | 1.460 | 1.647 | 2.591 | 142.5 % | 3.786 | 72.8 | 24,468 | 2.98 |
+| ss_0p665v_125c | 20.1 | 5, 12, 12 | 3.018 | 3.336 | 4.583 | 132.4 % | 2.812 | 62.0 | 22,115 | 2.80 |
+
+Each run took 7,517 time points. The same deck with the former `btro` and `clkbuf` gave ck 0.03 to 0.07 ns after en, two to four ck edges before the ring's first, nine ck edges in the first ring period at the fast corner, and 1 and 6 (fast) or 1 and 10 (slow) ring edges to the first two fb edges. Its rings ran at 3.791 and 2.816 GHz at the end, against 3.786 and 2.812 GHz now.
