@@ -96,10 +96,10 @@ Ncl x enb vss vss nmos_lvt l=20n nfin=2      $ holds x low while the ring is sto
 * after en rises, ck stays low until the tap has risen once, and x is tied to y1 meanwhile so that it waits at
 * the array's trip point. otherwise rf meets a flat tap with ck free and the loop oscillates on its own.
 Nps wait en vdd vdd pmos_lvt l=20n nfin=1
-Nts wait tap pull vss nmos_slvt l=20n nfin=2   $ slvt, so the low tap of band 0 still trips it
+Nts wait detb pull vss nmos_lvt l=20n nfin=2    $ full swing from the detector, beats the keeper at once
 Nnk wait waitb pull vss nmos_lvt l=20n nfin=1
 Nes pull en vss vss nmos_lvt l=20n nfin=2
-Npk wait waitb vdd vdd pmos_lvt l=40n nfin=1   $ weak keeper, loses to the tap's first rise
+Npk wait waitb vdd vdd pmos_lvt l=40n nfin=1   $ weak keeper against leakage while the ring is held
 Npw waitb wait vdd vdd pmos_lvt l=20n nfin=1
 Nnw waitb wait vss vss nmos_lvt l=20n nfin=1
 Nst1 stop en vdd vdd pmos_lvt l=20n nfin=1
@@ -108,6 +108,15 @@ Nst3 stop en stack vss nmos_lvt l=20n nfin=1
 Nst4 stack waitb vss vss nmos_lvt l=20n nfin=1
 Nsb1 x en link vss nmos_slvt l=20n nfin=2     $ with nsb2 about 1/20 of rf, so x waits within 10 mv of the trip
 Nsb2 link wait y1 vss nmos_slvt l=20n nfin=2
+
+* tap detector
+* the tap's steady peak is only 0.29 v in band 0, so a device on the tap alone loses to the keeper. this
+* inverter trips at 0.15 to 0.21 v and is restored to full swing for nts.
+Npd1 dm tap vdd vdd pmos_rvt l=40n nfin=1     $ two weak pull-ups in series keep the trip low
+Npd2 det tap dm vdd pmos_rvt l=40n nfin=1
+Nnd det tap vss vss nmos_slvt l=20n nfin=4     $ trip 0.15 to 0.21 v over the corners and crossings
+Npv detb det vdd vdd pmos_lvt l=20n nfin=1
+Nnv detb det vss vss nmos_lvt l=20n nfin=1
 
 Cw1 p vss {cwire*cfactor}
 Cw2 x vss {cwire*cfactor}
@@ -121,4 +130,7 @@ Cw9 pull vss {cwire*cfactor}
 Cw10 stop vss {cwire*cfactor}
 Cw11 stack vss {cwire*cfactor}
 Cw12 link vss {cwire*cfactor}
+Cw13 dm vss {cwire*cfactor}
+Cw14 det vss {cwire*cfactor}
+Cw15 detb vss {cwire*cfactor}
 .ends clkbuf
