@@ -1,6 +1,6 @@
 # Start of the ring
 
-While en is low the network's head switch is off and vreg is pulled to vss, `clkbuf` clamps its input low and holds ck low, and the divider is reset. When en rises, vreg rises through the network, and `btro` holds the ring as an open chain: b1, the source of stage 1's pull-up, and n1 are held at vss, and the boosted nodes of stages 2 to 5 that face their outputs are tied to their rails, so every node sits at a defined level instead of drifting towards the ring's symmetric equilibrium. About 1 to 1.5 ns after en (an RC of 100 kΩ and 10 fF behind the enable inverters, which run from vreg) the hold lets go, and the ring starts with a single edge travelling from stage 1. `clkbuf` keeps ck low after en until the tap has risen once, and meanwhile ties its input x to the first stage's output, so that it waits at its own trip point.
+While en is low the network's head switch is off and vreg is pulled to vss, `clkbuf` clamps its input low and holds ck low, and the divider is reset. When en rises, vreg rises through the network, and `btro` holds the ring as an open chain: b1, the source of stage 1's pull-up, and n1 are held at vss, and the boosted nodes of stages 2 to 5 that face their outputs are tied to their rails, so every node sits at a defined level instead of drifting towards the ring's symmetric equilibrium. About 1 to 1.5 ns after en (an RC of 100 kΩ and 10 fF behind the enable inverters, which run from vreg) the hold lets go, and the ring starts with a single edge travelling from stage 1. `clkbuf` keeps ck low after en until the tap has risen once, and meanwhile ties its input x to the first stage's output, so that it waits at its own trip point. The tap's rise is sensed by an inverter that trips at 0.15 to 0.21 V, because the tap's steady peak is only 0.29 V in band 0 at typical. It drives a latch that the keeper holds against leakage until then.
 
 This testbench runs `paltick` from `spice/paltick.sp` on transistors at band 16, fine 32 (the code at which the sequencer enables the ring), N = 12, with the bias at its operating point. The supplies ramp in 0.2 ns, and en rises at 1 ns with a 20 ps edge. en, ben and ref come from `logic_driver` of `bench/common/driver.sp` on a supply of its own. The TDC outputs carry 0.5 fF each and clk_out 20 fF, with oe and qen low. The run lasts 14 ns after en with a fixed 2 ps step.
 
@@ -33,7 +33,7 @@ Schematic, 2026-12-21, band 16, fine 32, N = 12, with the machine's load at 5 to
 
 | Corner | ck before ring (mV) | ring edges to fb | first ring edge (ns) | first ck (ns) | first fb (ns) | vreg at first edge | ring (GHz) | CPU (s) | Newton iterations | ms an iteration |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_0p735v_m40c | 17.8 | 5, 12, 12 | 1.460 | 1.647 | 2.591 | 142.5 % | 3.786 | 72.8 | 24,468 | 2.98 |
-| ss_0p665v_125c | 20.1 | 5, 12, 12 | 3.018 | 3.336 | 4.583 | 132.4 % | 2.812 | 62.0 | 22,115 | 2.80 |
+| ff_0p735v_m40c | 17.8 | 5, 12, 12 | 1.460 | 1.648 | 2.591 | 142.5 % | 3.785 | 64.2 | 25,037 | 2.56 |
+| ss_0p665v_125c | 20.1 | 5, 12, 12 | 3.018 | 3.335 | 4.583 | 132.4 % | 2.812 | 66.4 | 22,319 | 2.97 |
 
-Each run took 7,517 time points. The same deck with the former `btro` and `clkbuf` gave ck 0.03 to 0.07 ns after en, two to four ck edges before the ring's first, nine ck edges in the first ring period at the fast corner, and 1 and 6 (fast) or 1 and 10 (slow) ring edges to the first two fb edges. Its rings ran at 3.791 and 2.816 GHz at the end, against 3.786 and 2.812 GHz now.
+Each run took 7,517 time points. A copy of the fast corner's deck with en low from 9 to 13 ns (27 ns, run by hand) started again from the hold: the first ring edge came 1.10 ns after en, because the hold's RC node kept 0.11 V through the 4 ns stop, ck stayed below 18 mV until then, and the ring edges to the fb edges were 5, 12 and 12. The same deck with the former `btro` and `clkbuf` gave ck 0.03 to 0.07 ns after en, two to four ck edges before the ring's first, nine ck edges in the first ring period at the fast corner, and 1 and 6 (fast) or 1 and 10 (slow) ring edges to the first two fb edges. Its rings ran at 3.791 and 2.816 GHz at the end, against 3.786 and 2.812 GHz now.
