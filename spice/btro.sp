@@ -72,7 +72,7 @@ Cw5c c5 vss {cwire*cfactor}
 
 * footer
 * no enable device here: the network's head switch cuts vreg while en is low, and the hold below stops the ring
-Nfoot vgnd vbn vss vss nmos_lvt l=40n nfin=2940         $ light starving, carries what the old enable and 4680-fin footer stack did at vgnd 30 mv
+Nfoot vgnd vbn vss vss nmos_lvt l=40n nfin=2940         $ light starving, vgnd near 0.1 vreg at 3 ghz, sized to keep the measured bands
 Cwg vgnd vss {cwire*cfactor}
 Cwt tap vss {cwire*cfactor}
 
