@@ -96,7 +96,7 @@ Nnm waitb wait vss vss nmos_slvt l=20n nfin=12
 Nph hold waitb vreg vreg pmos_slvt l=20n nfin=60
 Nnh hold waitb vss vss nmos_slvt l=20n nfin=60
 Nhb b1 hold vss vss nmos_slvt l=20n nfin=500           $ b1 within 0.15 v of vss against np1r at vreg 0.5 v
-Nhn n1 hold vss vss nmos_lvt l=20n nfin=40             $ lvt, so it stays off while n1 is boosted below vss
+Nhn n1 hold b1 vss nmos_lvt l=20n nfin=40              $ pulls n1 to the held b1; lvt stays off while n1 is boosted
 Nh2 b2 waitb vreg vreg pmos_lvt l=20n nfin=100         $ lvt on the boosted nodes, which pass the rails by 0.4 vreg
 Nh3 c3 hold vgnd vss nmos_lvt l=20n nfin=100
 Nh4 b4 waitb vreg vreg pmos_lvt l=20n nfin=100

@@ -19,10 +19,11 @@ SETTLE = 2.5e-9 + 1e-12
 
 def test_btro_devices_and_their_channel_nets():
     devices = {name: (drain, source) for name, drain, _, source in rn.subckt((ROOT / "spice" / "btro.sp").read_text(), "btro")}
-    assert len(devices) == 32
+    assert len(devices) == 49
     assert devices["np1a"] == ("a1", "vreg")
     assert devices["nn5o"] == ("tap", "c5")
-    assert devices["nfoot"] == ("vfoot", "vss")
+    assert devices["nfoot"] == ("vgnd", "vss")
+    assert devices["nhn"] == ("n1", "b1")
 
 
 def test_missing_subcircuit_fails():
