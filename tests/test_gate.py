@@ -348,7 +348,7 @@ def test_bias_start_keeps_the_ring_stopped(schedule):
     assert not any(line.startswith(("Vc", "Vm", "Vf")) for line in deck.splitlines())
     assert "Ven ens 0 pwl(0 {vdd} " in deck and f"pwl(0 {{vdd}} {schedule.ben[0][0]:.12g} {{vdd}}" in deck
     en = next(line for line in deck.splitlines() if line.startswith("Ven "))
-    assert " 0 " not in en.split("pwl(")[1] and "tran 20p" in deck and "pwl(0 0 5e-10 {vdd})" in deck
+    assert " 0 " not in en.split("pwl(")[1] and "tran 10p" in deck and "pwl(0 0 5e-10 {vdd})" in deck
     assert "Vlogic logic 0 pwl(0 0 5e-10 {vdd})" in deck
     assert "write state.raw" in deck and ".ic" not in deck
 

@@ -59,7 +59,9 @@ START = {"tt": (12, 49, 1.9), "ss": (20, 26, 1.05), "ff": (8, 40, 2.86)}
 # a fixed 2 ps step wherever the ring runs. With truncation error control and a 10 ps cap the ring
 # took 7 to 10 ps steps at the fast corner, and the run stopped with a time step too small.
 STEP = "2p"
-QUIET_STEP = "20p"
+# with the logic's port buffer on ben, a 20 ps cap stopped the bias start with a time step too small
+# during the supply ramp at the fast corner
+QUIET_STEP = "10p"
 EN_LEAD = 0.2e-9
 JOIN_TOLERANCE = 1e-3
 TIMEOUT = 1500

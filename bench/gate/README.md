@@ -40,7 +40,7 @@ A pulse is the time between two successive crossings of half the supply at clk_o
 
 The script exits non-zero, printing no figures, when a file or a cell of the netlist is missing, when ngspice fails, stops on a signal or its time limit, prints an error, an abort or a time step too small, or writes a table that stops short of the stop time or cannot be read. It does the same when clk_out crosses half supply between a rise of en and the next rise of oe, when an oe edge goes missing, when the gate does not open within five ck cycles of an oe rise or still runs five cycles after an oe fall, when a tuning run has not settled, and when no code is found within six tuning runs.
 
-The main run is split where en is about to rise. Until then only the bias moves, so the first part takes 20 ps steps. It writes the voltage of every node, device nodes included, and the second part holds all of them for its operating point and goes on with a fixed 2 ps step, which matched a 1 ps step to 0.03 ps in ck's high time in a 10 ns run at typical. An operating point from the circuit alone does not converge at the fast corner, because the cleared flops of the gate leave stack nodes that only leakage defines at −40 °C. The two parts must agree at the join within 1 mV on every recorded node. The truncation error control of ngspice was tried first. With a 10 ps cap it let the ring take 7 to 10 ps steps at the fast corner, and the run stopped with a time step too small. The tuning runs use the same fixed 2 ps step.
+The main run is split where en is about to rise. Until then only the bias moves, so the first part takes 10 ps steps. With 20 ps and the port buffer on ben, the fast corner stopped with a time step too small at ben during the supply ramp. It writes the voltage of every node, device nodes included, and the second part holds all of them for its operating point and goes on with a fixed 2 ps step, which matched a 1 ps step to 0.03 ps in ck's high time in a 10 ns run at typical. An operating point from the circuit alone does not converge at the fast corner, because the cleared flops of the gate leave stack nodes that only leakage defines at −40 °C. The two parts must agree at the join within 1 mV on every recorded node. The truncation error control of ngspice was tried first. With a 10 ps cap it let the ring take 7 to 10 ps steps at the fast corner, and the run stopped with a time step too small. The tuning runs use the same fixed 2 ps step.
 
 ```
 python3 bench/gate/gate.py --corner tt_0p70v_25c [--at cwire=0.3e-15] [--runs FOLDER] [--code 12:48]
