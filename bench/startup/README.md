@@ -33,7 +33,7 @@ Schematic, 2026-12-21, band 16, fine 32, N = 12, with the machine's load at 5 to
 
 | Corner | ck before ring (mV) | ring edges to fb | first ring edge (ns) | first ck (ns) | first fb (ns) | vreg at first edge | ring (GHz) | CPU (s) | Newton iterations | ms an iteration |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_0p735v_m40c | 17.8 | 5, 12, 12 | 1.460 | 1.648 | 2.591 | 142.5 % | 3.785 | 64.2 | 25,037 | 2.56 |
-| ss_0p665v_125c | 20.1 | 5, 12, 12 | 3.018 | 3.335 | 4.583 | 132.4 % | 2.812 | 66.4 | 22,319 | 2.97 |
+| ff_0p735v_m40c | 17.8 | 5, 12, 12 | 1.478 | 1.661 | 2.593 | 147.5 % | 3.785 | 65.8 | 25,050 | 2.63 |
+| ss_0p665v_125c | 20.0 | 5, 12, 12 | 3.032 | 3.348 | 4.587 | 134.1 % | 2.812 | 63.1 | 22,210 | 2.84 |
 
 Each run took 7,517 time points. A copy of the fast corner's deck with en low from 9 to 13 ns (27 ns, run by hand) started again from the hold: the first ring edge came 1.10 ns after en, because the hold's RC node kept 0.11 V through the 4 ns stop, ck stayed below 18 mV until then, and the ring edges to the fb edges were 5, 12 and 12. The same deck with the former `btro` and `clkbuf` gave ck 0.03 to 0.07 ns after en, two to four ck edges before the ring's first, nine ck edges in the first ring period at the fast corner, and 1 and 6 (fast) or 1 and 10 (slow) ring edges to the first two fb edges. Its rings ran at 3.791 and 2.816 GHz at the end, against 3.786 and 2.812 GHz now.
