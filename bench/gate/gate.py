@@ -234,7 +234,10 @@ def frequency(folder, includes, band, fine, vbn, vdd):
             "Vdd vdd 0 {vdd}", "Vlogic logic 0 {vdd}", "Rben logic ben {1k*rfactor}",
             *levels("en", [(10e-12, True)], 0.0, TUNE_STOP), *codes(band, fine, [], 0.0, TUNE_STOP), "",
             *circuit(gate=False),
-            f".ic v(vbn)={vbn:.6g} v(vreg)={TUNE_VREG}", *control(TUNE_STOP, ["v(ck)"], f"tune_b{band}_f{fine}.txt")]
+            # the ring's held nodes are set too, because the operating point with en low did not
+            # converge from vbn and vreg alone at the slow corner at -40 C
+            f".ic v(vbn)={vbn:.6g} v(vreg)={TUNE_VREG} v(xring.b1)=0 v(xring.n1)=0",
+            *control(TUNE_STOP, ["v(ck)"], f"tune_b{band}_f{fine}.txt")]
     waves, cpu = run(folder, f"tune_b{band}_f{fine}", "\n".join(deck) + "\n", TUNE_STOP, ["v(ck)"], TUNE_TIMEOUT)
     edges = pulses.rising_edges(waves["time"], waves["v(ck)"], vdd / 2)
     edges = edges[edges > TUNE_SETTLE]
