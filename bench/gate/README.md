@@ -71,6 +71,19 @@ A latency of 2 means that oe crossed half supply between a ck edge at the gate a
 
 ## Results
 
+With `btro` started from its hold, `clkbuf` holding ck until the tap's first rise, the port buffer on the logic lines and oe raised 39 reference cycles after en, `signoff sim signoff/paltick.toml gate --corner CORNER` gave the figures below (schematic, N = 12, 2026-12-21, 23:26 to 23:54 UTC, two runs at a time with the machine's load at 4 to 7). clk_out stayed below 0.06 % of the supply from every rise of en to the next rise of oe.
+
+| Corner | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | start_peak_pct | band, fine | ck_ghz | CPU (min) | Newton iterations of the main run | ms an iteration |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 163.93 | 163.93 | 163.94 | 100.94 | 0.033 | 12, 50 | 2.9978 | 9.3 | 368,842 | 1.40 |
+| ss_0p665v_125c | 163.62 | 163.62 | 163.63 | 163.62 | 0.028 | 20, 28 | 2.9971 | 8.9 | 356,554 | 1.37 |
+| ff_0p735v_m40c | 165.33 | 165.33 | 165.34 | 165.36 | 0.057 | 8, 41 | 2.9994 | 8.9 | 375,335 | 1.30 |
+| ss_0p665v_125c at temp=-40 | 159.38 | 159.38 | 159.39 | 159.37 | 0.022 | 18, 29 | 2.9953 | 9.1 | 364,180 | 1.29 |
+
+Every main run took 117,770 time points for its 235 ns. The slow and cold crossing now meets the 150 ps limit, because the first oe rise comes 156 ns after en, long after ck has settled. Its phase sweep covers the period less evenly (widest gap 17.2 %), because the ring runs 0.15 % slower after 156 ns than in the tuning run. In the fault case en falls while the gate is open, so the cut depends on the phase of en alone.
+
+The runs described below are of the former schedule, with oe one reference cycle after en and en through 100 Ω.
+
 In the sign-off run of commit a00bdcb (CI, 2026-12-21), with the logic holding the network lines until en falls, the bench gave the figures below. The tables further down are the runs of 2026-12-20 before that change of the logic, which the text after them explains.
 
 | Corner | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | runts | CPU (min) |
@@ -95,7 +108,7 @@ The same runs with the first `clkbuf` and gate sizes gave 156.25, 161.16 and 134
 
 ### Cost
 
-The plan allows 3 CPU minutes a corner, and the bench takes 8.5 to 10.3 with the machine loaded to 5 or 6 runs on 8 cores. One or two tuning runs take 0.6 to 1.5 minutes and the bias start 0.4 to 0.5. The rest simulates 71 ns of a circuit of 404 transistors at a fixed 2 ps step in 6.5 to 8.8 minutes, of which the 43 ns sweep is about 60 %.
+The plan allows 3 CPU minutes a corner. With the present schedule the bench takes 8.9 to 9.3 CPU minutes: up to five tuning runs of 0.4 to 1.0 minute in all, the bias start at a 10 ps cap in 0.3 minute, and 235 ns of a circuit of about 430 transistors at a fixed 2 ps step in 7.8 to 8.6 minutes, of which the 156 ns wait before oe is two thirds. The former schedule took 8.5 to 10.3 with the machine loaded to 5 or 6 runs on 8 cores. One or two tuning runs take 0.6 to 1.5 minutes and the bias start 0.4 to 0.5. The rest simulates 71 ns of a circuit of 404 transistors at a fixed 2 ps step in 6.5 to 8.8 minutes, of which the 43 ns sweep is about 60 %.
 
 ### Crossings
 
