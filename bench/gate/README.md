@@ -108,7 +108,7 @@ The same runs with the first `clkbuf` and gate sizes gave 156.25, 161.16 and 134
 
 ### Cost
 
-The plan allows 3 CPU minutes a corner. With the present schedule the bench takes 8.9 to 9.3 CPU minutes: up to five tuning runs of 0.4 to 1.0 minute in all, the bias start at a 10 ps cap in 0.3 minute, and 235 ns of a circuit of about 430 transistors at a fixed 2 ps step in 7.8 to 8.6 minutes, of which the 156 ns wait before oe is two thirds. The former schedule took 8.5 to 10.3 with the machine loaded to 5 or 6 runs on 8 cores. One or two tuning runs take 0.6 to 1.5 minutes and the bias start 0.4 to 0.5. The rest simulates 71 ns of a circuit of 404 transistors at a fixed 2 ps step in 6.5 to 8.8 minutes, of which the 43 ns sweep is about 60 %.
+The plan allows 3 CPU minutes a corner. With the present schedule the bench takes 8.9 to 9.3 CPU minutes: up to five tuning runs of 0.4 to 1.0 minute in all, the bias start at a 10 ps cap in 0.3 minute, and 235 ns of a circuit of about 430 transistors at a fixed 2 ps step in 7.8 to 8.6 minutes, of which the 156 ns wait before oe is two thirds. The former schedule took 8.5 to 10.3 with the machine loaded to 5 or 6 runs on 8 cores. There one or two tuning runs took 0.6 to 1.5 minutes and the bias start 0.4 to 0.5, and 71 ns of a circuit of 404 transistors took 6.5 to 8.8 minutes.
 
 ### Crossings
 
