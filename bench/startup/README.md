@@ -36,4 +36,6 @@ Schematic, 2026-12-21, band 16, fine 32, N = 12, with the machine's load at 5 to
 | ff_0p735v_m40c | 17.8 | 5, 12, 12 | 1.478 | 1.661 | 2.593 | 147.5 % | 3.785 | 65.8 | 25,050 | 2.63 |
 | ss_0p665v_125c | 20.0 | 5, 12, 12 | 3.032 | 3.348 | 4.587 | 134.1 % | 2.812 | 63.1 | 22,210 | 2.84 |
 
-Each run took 7,517 time points. A copy of the fast corner's deck with en low from 9 to 13 ns (27 ns, run by hand) started again from the hold: the first ring edge came 1.10 ns after en, because the hold's RC node kept 0.11 V through the 4 ns stop, ck stayed below 18 mV until then, and the ring edges to the fb edges were 5, 12 and 12. The same deck with the former `btro` and `clkbuf` gave ck 0.03 to 0.07 ns after en, two to four ck edges before the ring's first, nine ck edges in the first ring period at the fast corner, and 1 and 6 (fast) or 1 and 10 (slow) ring edges to the first two fb edges. Its rings ran at 3.791 and 2.816 GHz at the end, against 3.786 and 2.812 GHz now.
+Each run took 7,517 time points. A copy of the fast corner's deck with en low from 9 to 13 ns (27 ns, run by hand, 117 s, 42,820 Newton iterations) started again from the hold: the first ring edge came 1.08 ns after en, because the hold's RC node kept 0.11 V through the 4 ns stop, ck stayed below 18 mV until then, and the ring edges to the fb edges were 5, 12 and 12. The same deck with the former `btro` and `clkbuf` gave ck 0.03 to 0.07 ns after en, two to four ck edges before the ring's first, nine ck edges in the first ring period at the fast corner, and 1 and 6 (fast) or 1 and 10 (slow) ring edges to the first two fb edges. Its rings ran at 3.791 and 2.816 GHz at the end, against 3.786 and 2.812 GHz now.
+
+Band 0 at fine 0 (`--code 0:0`), where the ring is slowest, is too slow for three fb edges in 14 ns, so the bench stops with an error there. Its waveforms were read with two fb edges. At the fast corner (1.558 GHz, vreg 0.204 V, 55 s) ck came 4.05 ns after en with no edge before it, but the tap made two small excursions to 0.10 V, across its final mid level, before its first full rise to 0.50 V. The bench counts them as ring edges and reports 7 and 12 ring edges to the fb edges. The detector, which trips near 0.21 V there, ignores them, so ck starts on the first full rise. At the slow corner at −40 °C (1.365 GHz, vreg 0.198 V, 59 s) the hold's inverters, which run from vreg, took 9.25 ns to let the ring go. ck followed the first ring edge, and the first fb edge came on the fifth.
