@@ -86,7 +86,10 @@ def deck(folder, band, fine, bias, edges, stop):
         "cload clk_out 0 {20f*cfactor}",
     ]
     lines += [f"cb{name} {name} 0 {{0.5f*cfactor}}" for name in [f"t{i}" for i in range(16)] + ["lead"]]
-    lines += [".ic " + " ".join(f"v(xpll.{node})={value:.6g}" for node, value in bias.items()), ""]
+    # the ring's held nodes are set too, because the operating point with en low did not converge at
+    # the fast corner from the bias nodes alone
+    held = {"xdco.xring.b1": 0.0, "xdco.xring.n1": 0.0}
+    lines += [".ic " + " ".join(f"v(xpll.{node})={value:.6g}" for node, value in {**bias, **held}.items()), ""]
 
     # charge from each source over the window after each edge
     for k, (pin, when, high) in enumerate(edges):
