@@ -31,7 +31,10 @@ def test_deck_measures_every_edge(tmp_path):
     assert len(measures) == len(edges) == 2 * len(pins.PINS)
     assert "integ i(ven)" in measures[0]
     ven = next(line for line in deck.splitlines() if line.startswith("ven "))
-    assert ven.startswith("ven en 0 pwl(0 0 ")
+    assert ven.startswith(f"ven en 0 pwl(0 0 {pins.RAMP:.3g} 0 ")
+    assert f"vip vdd 0 pwl(0 0 {pins.RAMP:.3g} {{vdd}})" in deck
+    vben = next(line for line in deck.splitlines() if line.startswith("vben "))
+    assert vben.startswith(f"vben ben 0 pwl(0 0 {pins.RAMP:.3g} {{vdd}} ")
     assert "100*rfactor" not in deck and "xpll vdd 0 ref ben en oe qen p0 p1 p2" in deck
 
 

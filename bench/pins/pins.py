@@ -61,7 +61,7 @@ def plan(band, fine):
 
 def source(pin, start_high, edges):
     level = "{vdd}" if start_high else "0"
-    points = [f"0 {level}"]
+    points = ["0 0", f"{RAMP:.3g} {level}"]
     for _, when, high in edges:
         points.append(f"{when:.12g} {level}")
         level = "{vdd}" if high else "0"
@@ -73,7 +73,9 @@ def deck(folder, band, fine, bias, edges, stop):
     running = levels(band, fine)
     lines = ["* paltick analog inputs driven by ideal sources", f".include {folder / 'header.spice'}"]
     lines += restart.block_lines(folder)
-    lines += ["", "vip vdd 0 {vdd}", "vref ref 0 0", "", "* logic outputs"]
+    # supplies and lines ramp from zero, because an operating point with the gate's flops cleared
+    # does not converge at the fast corner
+    lines += ["", f"vip vdd 0 pwl(0 0 {RAMP:.3g} {{vdd}})", "vref ref 0 0", "", "* logic outputs"]
     for pin in PINS:
         own = [edge for edge in edges if edge[0] == pin]
         start_high = running[pin] if pin != "en" else False
@@ -86,10 +88,7 @@ def deck(folder, band, fine, bias, edges, stop):
         "cload clk_out 0 {20f*cfactor}",
     ]
     lines += [f"cb{name} {name} 0 {{0.5f*cfactor}}" for name in [f"t{i}" for i in range(16)] + ["lead"]]
-    # the ring's held nodes are set too, because the operating point with en low did not converge at
-    # the fast corner from the bias nodes alone
-    held = {"xdco.xring.b1": 0.0, "xdco.xring.n1": 0.0}
-    lines += [".ic " + " ".join(f"v(xpll.{node})={value:.6g}" for node, value in {**bias, **held}.items()), ""]
+    lines += [".ic " + " ".join(f"v(xpll.{node})={value:.6g}" for node, value in bias.items()), ""]
 
     # charge from each source over the window after each edge
     for k, (pin, when, high) in enumerate(edges):

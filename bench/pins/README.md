@@ -2,7 +2,7 @@
 
 Every input of `paltick` that a logic output drives (ben, en, oe, qen, p0 to p2 and the 73 network lines) is driven here by an ideal source with 20 ps edges, and the charge that each source delivers in the 200 ps after each of its edges is integrated with `.meas`. The charge over the supply is the load that the pin puts on its logic output, and `flow/constraint.sdc` takes it, rounded up to 0.1 fF, as the port's `set_load`. The figure is the pin alone, without the wire from the logic.
 
-The deck runs `paltick` from `spice/paltick.sp` on transistors at the corner's code near 3.0 GHz (band 12, fine 48 at typical; 20, 25 at the slow corner; 8, 39 at the fast corner), N = 12, with the bias at its operating point from the start. en rises at 0.5 ns, and 4 ns later, with the ring running, every other pin in turn leaves its running level and returns, one edge every 200 ps. en falls last. oe is low while running, qen high, and ref is held low.
+The deck runs `paltick` from `spice/paltick.sp` on transistors at the corner's code near 3.0 GHz (band 12, fine 48 at typical; 20, 25 at the slow corner; 8, 39 at the fast corner), N = 12, with the bias at its operating point from the start. The supply and every line ramp from zero in 0.2 ns, because an operating point with the gate's flops cleared does not converge at the fast corner. en rises at 0.5 ns, and 4 ns later, with the ring running, every other pin in turn leaves its running level and returns, one edge every 200 ps. en falls last. oe is low while running, qen high, and ref is held low.
 
 ```
 python3 bench/pins/pins.py tt_0p70v_25c [--at temp=-40] [--folder FOLDER]
