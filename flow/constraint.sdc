@@ -19,13 +19,14 @@ set port_driver [get_name [lindex [get_lib_cells */BUFx2_ASAP7_75t_*] 0]]
 set_driving_cell -lib_cell $port_driver -pin Y [all_inputs]
 set_load 2 [all_outputs]
 
-# analog inputs: the largest charge a pin draws on one edge, over vdd, rounded up (bench/pins, tt)
-set_load 2.6 [get_ports en]
+# analog inputs: the largest charge a pin draws on one edge, over vdd, at any corner, rounded up
+# (bench/pins, the fast corner sets every value)
+set_load 3.2 [get_ports en]
 set_load 0.2 [get_ports ben]
 set_load 0.5 [get_ports oe]
 set_load 0.2 [get_ports qen]
 set_load 0.2 [get_ports {p[*]}]
-set_load 0.9 [get_ports {c[*]}]
+set_load 1.0 [get_ports {c[*]}]
 set_load 0.3 [get_ports {m[*]}]
 set_load 0.2 [get_ports {f[*]}]
 
