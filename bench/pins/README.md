@@ -12,14 +12,14 @@ The script prints `PIN_charge_fc` (the larger charge of the pin's two edges) and
 
 ## Results
 
-`python3 bench/pins/pins.py CORNER`, schematic, 2026-12-21, with the machine's load at 4 to 7. The slow corner's run is of the deck before the ramp was added, which started from an operating point with the ring's held nodes given (its operating point converged there). The loads are charge over the corner's supply.
+`python3 bench/pins/pins.py CORNER`, schematic, 2026-12-21, with the machine's load at 4 to 7. The loads are charge over the corner's supply.
 
 | Pin | tt charge (fC) | tt load (fF) | ss charge (fC) | ss load (fF) | ff charge (fC) | ff load (fF) | set_load (fF) |
 |---|---|---|---|---|---|---|---|
 | en | 1.820 | 2.600 | 1.522 | 2.289 | 2.287 | 3.111 | 3.2 |
 | ben | 0.116 | 0.165 | 0.098 | 0.147 | 0.142 | 0.193 | 0.2 |
 | oe | 0.299 | 0.428 | 0.265 | 0.398 | 0.336 | 0.457 | 0.5 |
-| qen | 0.079 | 0.112 | 0.067 | 0.100 | 0.097 | 0.132 | 0.2 |
+| qen | 0.079 | 0.112 | 0.066 | 0.100 | 0.097 | 0.132 | 0.2 |
 | p0 to p2 | 0.065 to 0.105 | 0.093 to 0.151 | 0.055 to 0.090 | 0.082 to 0.135 | 0.082 to 0.139 | 0.112 to 0.189 | 0.2 |
 | c0 to c2 | 0.563 to 0.571 | 0.805 to 0.816 | 0.473 to 0.483 | 0.711 to 0.726 | 0.695 to 0.703 | 0.946 to 0.957 | 1.0 |
 | m0 to m6 | 0.163 | 0.233 | 0.138 | 0.207 | 0.201 | 0.273 to 0.274 | 0.3 |
@@ -28,7 +28,7 @@ The script prints `PIN_charge_fc` (the larger charge of the pin's two edges) and
 | Corner | CPU (s) | Newton iterations | ms an iteration | Time points |
 |---|---|---|---|---|
 | tt_0p70v_25c | 166.0 | 62,501 | 2.66 | 19,121 |
-| ss_0p665v_125c | 177.9 | 59,572 | 2.99 | 19,118 |
+| ss_0p665v_125c | 146.1 | 59,856 | 2.44 | 19,121 |
 | ff_0p735v_m40c | 167.2 | 64,115 | 2.61 | 19,121 |
 
 en reaches the network's enable inverter (28 fins), the 2-fin input of btro's start hold, and the enable inputs of clkbuf, div and clkgate. Before btro's wide enable device was removed it drew 193 fC (276 fF).
