@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from bench.common import ngspice  # noqa: E402
 from bench.common.waves import crossings, rising as rising_edges  # noqa: E402
 
 # a runt is an excursion past this share of the supply that turns back before half supply
@@ -20,27 +21,10 @@ class MeasureError(Exception):
 
 def read_table(path, names, stop):
     """Columns of an ngspice wrdata table, which must reach the stop time."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    with open(path) as stream:
-        header = stream.readline().split()
-        try:
-            data = np.loadtxt(stream, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable ({error})") from None
-    if not header or data.shape[0] < 2 or data.shape[1] != len(header) or not np.isfinite(data).all():
-        raise MeasureError(f"{path}: garbled table")
-    columns = {name.lower(): data[:, k] for k, name in enumerate(header)}
-    missing = [name for name in ["time", *names] if name not in columns]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    time = columns["time"]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    if time[-1] < stop * (1 - 1e-9):
-        raise MeasureError(f"{path}: run stopped at {time[-1]:.6g} s, short of {stop:.6g} s")
-    return columns
+    try:
+        return ngspice.read_table(path, names, stop)
+    except ngspice.RunError as error:
+        raise MeasureError(str(error)) from None
 
 
 def rebound(excursion):
@@ -124,9 +108,11 @@ def shortest(pulses, runts):
 class Schedule:
     """Driven edges of ben, en and oe as (time, high), and the times that bound each case.
 
-    sweep runs from the first oe rise to the fault case's oe rise. fault runs from there to the
-    restart, and the ring is stopped from the fault's en fall until then. restart runs to the end
-    and holds the reset. The network lines return to band 16 at line_reset.
+    fault runs from the fault's oe rise to the restart, and the ring is stopped from the fault's en
+    fall until then. restart runs to the end and holds the sweep and the reset. sweep runs from the
+    first oe rise after the restart to the reset's oe rise. The network lines return to band 16 at
+    line_reset. starts holds (en rise, oe rise) of each start of the ring, over which clk_out must
+    stay low.
     """
     ben: list
     en: list
@@ -137,6 +123,7 @@ class Schedule:
     restart: tuple
     line_reset: float
     stop: float
+    starts: list = field(default_factory=list)
 
 
 def figures(waves, schedule, vdd):
@@ -182,11 +169,13 @@ def figures(waves, schedule, vdd):
             (enable_phases if high else disable_phases).append((when - before[-1]) / period)
 
     # cases in operation, the fault case apart
-    restart_oe = [t for t in oe_times if schedule.restart[0] <= t < schedule.restart[1]]
-    if len(restart_oe) != 2:
-        raise MeasureError("the restart case needs one oe rise and one oe fall")
+    after_restart = (oe_times >= schedule.restart[0]) & (oe_times < schedule.restart[1])
+    restart_oe, restart_rising = oe_times[after_restart], oe_rising[after_restart]
+    if len(restart_oe) < 2 or list(restart_rising[-2:]) != [True, False]:
+        raise MeasureError("the reset case needs one oe rise and one oe fall after the restart")
+    reset_on = restart_oe[-2]
     first_oe = oe_times[0]
-    closed = restart_oe[1] + MAX_LATENCY * period
+    closed = restart_oe[-1] + MAX_LATENCY * period
     normal = [(0.0, schedule.fault[0]), (schedule.restart[0], schedule.stop)]
     pulses = [p for start, stop in normal for p in out.pulses(start, stop)]
     runts = [r for start, stop in normal for r in out.runts_in(start, stop)]
@@ -203,8 +192,18 @@ def figures(waves, schedule, vdd):
             raise MeasureError(f"no samples from {start:.6g} to {stop:.6g} s")
         return 100.0 * float(output[keep].max()) / vdd
 
+    # clk_out low from each rise of en until oe rises
+    if not schedule.starts:
+        raise MeasureError("the schedule has no start of the ring")
+    start_edges = sum(np.count_nonzero((out.edges >= on) & (out.edges < enable)) for on, enable in schedule.starts)
+    start_peak = max(peak(on, enable) for on, enable in schedule.starts)
+    if start_edges:
+        raise MeasureError(f"clk_out crossed half supply {start_edges} times while the ring started with oe low")
+
     fault_runts = out.runts_in(*schedule.fault)
     return {
+        "start_edges": int(start_edges),
+        "start_peak_pct": start_peak,
         "min_pulse_ps": shortest(pulses, runts),
         "min_high_ps": 1e12 * min(highs),
         "min_low_ps": 1e12 * min(lows),
@@ -214,8 +213,7 @@ def figures(waves, schedule, vdd):
         "sweep_min_pulse_ps": shortest(out.pulses(*schedule.sweep), out.runts_in(*schedule.sweep)),
         "powerup_peak_pct": peak(0.0, first_oe),
         "restart_peak_pct": peak(schedule.restart[0], restart_oe[0]),
-        "reset_min_pulse_ps": shortest(out.pulses(restart_oe[0], schedule.stop),
-                                       out.runts_in(restart_oe[0], schedule.stop)),
+        "reset_min_pulse_ps": shortest(out.pulses(reset_on, schedule.stop), out.runts_in(reset_on, schedule.stop)),
         "reset_peak_pct": peak(closed, schedule.stop),
         "fault_min_pulse_ps": shortest(out.pulses(*schedule.fault), fault_runts),
         "fault_runts": len(fault_runts),
