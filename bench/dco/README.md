@@ -6,7 +6,7 @@ The oscillator `bdco` is a five-stage bootstrapped ring (`btro`) supplied throug
 
 Each stage has an inverter that drives node a between vss and vreg, and two boost capacitors hang from a. When the input falls, a rises and lifts node b above vreg, and the output PMOS passes b to the output. When the input rises, a falls and pulls node c below vss, and the output NMOS passes c to the output. The output therefore swings from about −0.4 vreg to 1.4 vreg, so the next stage's devices are driven beyond the rails, and the devices that are off see a negative gate-source voltage. Node b is restored to vreg by a PMOS, and node c to the ring ground by an NMOS, both gated by the stage's own output. The restore devices are then off while their node is boosted, and they add a second pull-up or pull-down path while the output switches.
 
-Every transistor of the ring is 40 nm long for lower flicker noise. The stages use slvt devices, because an lvt ring stops oscillating near 0.25 V at the fast corner at −40 °C and rises steeply just above that, where band 0 of that corner would sit. The sizes are scaled together so that the ring draws 2.1 mW at 3 GHz. The stages return to vgnd, which reaches vss through two stacked NMOS devices. The lower one (Nfoot) is the light starving footer, biased by vbn from `bias`. It drops about 10 % of vreg at 3 GHz. The upper one (Nen) opens the ground path while en is low. The bias block sees the footer gate (4680 fins, nmos_lvt, 40 nm).
+Every transistor of the ring is 40 nm long for lower flicker noise. The stages use slvt devices, because an lvt ring stops oscillating near 0.25 V at the fast corner at −40 °C and rises steeply just above that, where band 0 of that corner would sit. The sizes are scaled together so that the ring draws 2.1 mW at 3 GHz. The stages return to vgnd, which reaches vss through the light starving footer (Nfoot), biased by vbn from `bias`. It drops about 10 % of vreg at 3 GHz. The bias block sees the footer gate (2940 fins, nmos_lvt, 40 nm). There is no enable device in the ground path: while en is low the network's head switch cuts vreg, and a hold holds b1 and n1 low and ties the boosted nodes of stages 2 to 5 to their rails. The hold lets go 1 to 1.5 ns after en, through an RC of 100 kΩ and 10 fF behind inverters that run from vreg, so the ring starts as an open chain with one edge. Only a 1-fin inverter pair loads en (2.3 to 3.1 fF over the corners, `bench/pins`).
 
 tap is the output of stage 5. It swings from −0.11 V to 0.40 V at 3 GHz at the typical corner (mean 0.14 V), from −0.10 V to 0.29 V at band 0 and up to 0.49 V at band 31. The model has no junction diodes, so the forward bias of the boosted nodes against their wells (up to 0.15 V) is not simulated.
 
