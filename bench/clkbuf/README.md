@@ -25,7 +25,7 @@ The swing at x is kept small on purpose. A shift of 1 mV in the mean of x then m
 
 The low-pass is needed because on low bands the tap is nearly square. With a flat x, Rf walks x back through the trip point within one half-period and ck toggles twice. This was seen at the slow corner at 2 GHz in a version without R1 and C1, where ck alternated between 45.6 % and 58.6 % duty.
 
-The output stage is a NOR of y2 and a stop line. While en is low, x is clamped to vss and ck is held low, and because both ends of Rf are low, the loop draws no current. After en rises, stop stays high and x is tied to y1 through two series slvt devices, so x waits within about 10 mV of the array's trip point, until the tap has risen once. A tap detector, an inverter with two 40 nm rvt pull-ups in series against a 4-fin slvt pull-down that trips at 0.15 to 0.21 V, then flips a small latch that releases stop and the tie. ck therefore makes no edge before the ring's first (`bench/startup`, at ff −40 °C and ss 125 °C), where the earlier output stage toggled by itself on a flat tap at 9.4 to 9.8 GHz. The duty-cycle settling figures below were measured before the hold was added: the duty cycle was within 0.5 % of its final value 3.4 to 5.2 ns after en rises at the corners and 2.1 to 8.3 ns at the crossings, far inside the start-up step of the sequencer, which enables the ring only after vbn has settled.
+The output stage is a NOR of y2 and a stop line. While en is low, x is clamped to vss and ck is held low, and because both ends of Rf are low, the loop draws no current. After en rises, stop stays high and x is tied to y1 through two series slvt devices, so x waits within about 10 mV of the array's trip point, until the tap has risen once. A tap detector, an inverter with two 40 nm rvt pull-ups in series against a 4-fin slvt pull-down that trips at 0.15 to 0.21 V, then flips a small latch that releases stop and the tie. ck therefore makes no edge before the ring's first (`bench/startup`, at ff −40 °C and ss 125 °C), where the earlier output stage toggled by itself on a flat tap at 9.4 to 9.8 GHz. The duty-cycle settling figures were measured before the hold was added: the duty cycle was within 0.5 % of its final value 3.4 to 5.2 ns after en rises at the corners and 2.1 to 8.3 ns at the crossings, far inside the start-up step of the sequencer, which enables the ring only after vbn has settled.
 
 The array sits at its trip point through most of every period, so it draws 70 to 105 µA continuously (DC, at the trip point). This is most of the restorer's 41 to 69 µW at the corners. At the crossings it ranges from 12 µW (slow and cold) to 79 µW (fast and hot). The cell has 73 transistors, three capacitors and two resistors. It loads the tap with 1.6 to 4.6 fF (2.2 fF at 3 GHz and 3.7 fF at 2 GHz at the typical corner), against about 0.5 fF for the earlier single-inverter restorer.
 
