@@ -205,7 +205,9 @@ class Quantiser:
     """TDC with measured step positions.
 
     late[k] and early[k] are the time errors (s, both positive) from which code k + 1 is read when fb
-    comes late (lead high) and early (lead low), and lead rises once theta exceeds flip.
+    comes late (lead high) and early (lead low), and lead rises once theta exceeds flip. The code is
+    read from the signed error on the side that lead names, so an error between zero and the flip
+    reads code 0 whichever side the flip lies on.
     """
     late: tuple
     early: tuple
@@ -217,8 +219,8 @@ class Quantiser:
             if steps.shape != (TDC_LINES,) or not np.all(np.isfinite(steps)) or steps[0] <= 0 \
                     or np.any(np.diff(steps) <= 0):
                 raise ValueError(f"{name} must hold {TDC_LINES} rising positive step positions")
-        if not math.isfinite(self.flip) or abs(self.flip) >= min(self.late[0], self.early[0]):
-            raise ValueError(f"lead flip {self.flip!r} must lie inside the first step")
+        if not (math.isfinite(self.flip) and -self.early[0] < self.flip < self.late[0]):
+            raise ValueError(f"lead flip {self.flip!r} must lie between the first steps of the two signs")
 
     @classmethod
     def uniform(cls, first, t_lsb, flip=0.0):
@@ -232,8 +234,8 @@ class Quantiser:
 
     def __call__(self, theta):
         lead = theta > self.flip
-        steps = self.late if lead else self.early
-        return int(np.searchsorted(steps, abs(theta), side="right")), lead
+        steps, distance = (self.late, theta) if lead else (self.early, -theta)
+        return int(np.searchsorted(steps, distance, side="right")), lead
 
 
 def simulate(loop, cycles, phase_step, preset=32.0, lock_code=None, dither=True, quantiser=None):

@@ -227,6 +227,20 @@ def test_quantiser_keeps_the_signs_apart():
     assert zdomain.Quantiser(early, late)(-8e-12) == (1, False)
 
 
+def test_quantiser_takes_a_flip_beyond_one_first_step():
+    # a detector skew of 3 ps moves the flip and both first steps by the same amount
+    late = tuple(9e-12 + 7.5e-12 * k for k in range(16))
+    early = tuple(2e-12 + 7.5e-12 * k for k in range(16))
+    quantiser = zdomain.Quantiser(late, early, 3e-12)
+    assert quantiser(2.5e-12) == (0, False)
+    assert quantiser(-1.9e-12) == (0, False)
+    assert quantiser(-2.1e-12) == (1, False)
+    assert quantiser(3.1e-12) == (0, True)
+    assert quantiser(9.1e-12) == (1, True)
+    with pytest.raises(ValueError):
+        zdomain.Quantiser(late, early, -2.5e-12)
+
+
 @pytest.mark.parametrize("late,flip", [((1e-12,) * 16, 0.0), (tuple(range(16, 0, -1)), 0.0),
                                        (tuple(8e-12 * (k + 1) for k in range(15)), 0.0),
                                        (tuple(8e-12 * (k + 1) for k in range(16)), 9e-12)])
