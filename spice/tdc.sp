@@ -8,12 +8,19 @@ Na3 ud dn vdd vdd pmos_lvt l=20n nfin=1
 Na4 sb up ud vdd pmos_lvt l=20n nfin=1
 Na5 sb up vss vss nmos_lvt l=20n nfin=2
 Na6 sb dn vss vss nmos_lvt l=20n nfin=2
-Nd1p sd1 sb vdd vdd pmos_rvt l=40n nfin=1       $ same kind as the window chain, so both track
-Nd1n sd1 sb vss vss nmos_rvt l=40n nfin=1
-Nd2p sd2 sd1 vdd vdd pmos_rvt l=40n nfin=1
-Nd2n sd2 sd1 vss vss nmos_rvt l=40n nfin=1
-Nd3p sd3 sd2 vdd vdd pmos_rvt l=40n nfin=1
-Nd3n sd3 sd2 vss vss nmos_rvt l=40n nfin=1
+Nd1p1 sd1 sb vdd vdd pmos_rvt l=40n nfin=1      $ same kind as the window chain, so both track
+Nd1p2 sd1 sb vdd vdd pmos_rvt l=40n nfin=1      $ two one-fin devices, which drive the four of sd2
+Nd1n sd1 sb vss vss nmos_rvt l=40n nfin=2
+Nd2p sd2 sd1 vdd vdd pmos_rvt l=40n nfin=4       $ four one-fin devices on the timed edge of this stage and the next, so their thresholds average
+Nd2n1 sd2 sd1 vss vss nmos_rvt l=40n nfin=1
+Nd2n2 sd2 sd1 vss vss nmos_rvt l=40n nfin=1
+Nd2n3 sd2 sd1 vss vss nmos_rvt l=40n nfin=1
+Nd2n4 sd2 sd1 vss vss nmos_rvt l=40n nfin=1
+Nd3p1 sd3 sd2 vdd vdd pmos_rvt l=40n nfin=1
+Nd3p2 sd3 sd2 vdd vdd pmos_rvt l=40n nfin=1
+Nd3p3 sd3 sd2 vdd vdd pmos_rvt l=40n nfin=1
+Nd3p4 sd3 sd2 vdd vdd pmos_rvt l=40n nfin=1
+Nd3n sd3 sd2 vss vss nmos_rvt l=40n nfin=4
 Nd4p sd4 sd3 vdd vdd pmos_lvt l=20n nfin=1      $ short lvt stage, so the start delay grows little with wire load
 Nd4n sd4 sd3 vss vss nmos_lvt l=20n nfin=1
 Nd5p l0 sd4 vdd vdd pmos_lvt l=40n nfin=2       $ drives the first stage
@@ -28,12 +35,21 @@ Nb5 qb dn vb vss nmos_lvt l=20n nfin=1
 Nb6 vb up vss vss nmos_lvt l=20n nfin=1
 Nq1p q1 qb vdd vdd pmos_rvt l=20n nfin=1        $ rvt, so the window grows at slow corners and with wire load as the samplers' setup does
 Nq1n q1 qb vss vss nmos_rvt l=20n nfin=1
-Nq2p q2 q1 vdd vdd pmos_rvt l=40n nfin=1        $ same kind as the start delay
-Nq2n q2 q1 vss vss nmos_rvt l=40n nfin=1
-Nq3p q3 q2 vdd vdd pmos_rvt l=40n nfin=1
-Nq3n q3 q2 vss vss nmos_rvt l=40n nfin=1
-Nq4p q4 q3 vdd vdd pmos_rvt l=40n nfin=1
-Nq4n q4 q3 vss vss nmos_rvt l=40n nfin=1
+Nq2p q2 q1 vdd vdd pmos_rvt l=40n nfin=4        $ same kind and size as the start delay
+Nq2n1 q2 q1 vss vss nmos_rvt l=40n nfin=1
+Nq2n2 q2 q1 vss vss nmos_rvt l=40n nfin=1
+Nq2n3 q2 q1 vss vss nmos_rvt l=40n nfin=1
+Nq2n4 q2 q1 vss vss nmos_rvt l=40n nfin=1
+Nq3p1 q3 q2 vdd vdd pmos_rvt l=40n nfin=1
+Nq3p2 q3 q2 vdd vdd pmos_rvt l=40n nfin=1
+Nq3p3 q3 q2 vdd vdd pmos_rvt l=40n nfin=1
+Nq3p4 q3 q2 vdd vdd pmos_rvt l=40n nfin=1
+Nq3n q3 q2 vss vss nmos_rvt l=40n nfin=4
+Nq4p q4 q3 vdd vdd pmos_rvt l=40n nfin=4
+Nq4n1 q4 q3 vss vss nmos_rvt l=40n nfin=1
+Nq4n2 q4 q3 vss vss nmos_rvt l=40n nfin=1
+Nq4n3 q4 q3 vss vss nmos_rvt l=40n nfin=1
+Nq4n4 q4 q3 vss vss nmos_rvt l=40n nfin=1
 Nq5p q5 q4 vdd vdd pmos_rvt l=20n nfin=3        $ sharp closing edge into 16 fins, rvt as q1
 Nq5n q5 q4 vss vss nmos_lvt l=20n nfin=2
 

@@ -51,8 +51,12 @@ def levels_for(copy, late, early):
     return found
 
 
+def transistors(text):
+    return sum(1 for line in text.splitlines() if line[:1] in ("N", "n"))
+
+
 def test_every_transistor_takes_a_shift():
-    for block, count in (("pfd", 46), ("tdc", 268)):
+    for block, count in (("pfd", transistors(PFD)), ("tdc", transistors(TDC))):
         text, shifted = mismatch.with_mismatch(subckt(None, block), block, 3, 0.02)
         assert shifted == count
         assert len(shifts(text)) == count
@@ -101,7 +105,7 @@ def test_deck_holds_every_copy(tmp_path):
     header.write_text(".param vdd=0.7\n")
     setup = deck.Setup(header=header)
     text, stop, shifted = mismatch.mismatch_deck(setup, tmp_path, [1, 2], 0.02)
-    assert shifted == 2 * (46 + 268)
+    assert shifted == 2 * (transistors(PFD) + transistors(TDC))
     assert stop == pytest.approx(mismatch.FIRST + 3 * mismatch.PERIOD)
     for copy in (0, 1, 2):
         assert f"xtdc_{copy} vdd 0 up_{copy} dn_{copy} " in text
