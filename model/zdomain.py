@@ -205,9 +205,9 @@ class Quantiser:
     """TDC with measured step positions.
 
     late[k] and early[k] are the time errors (s, both positive) from which code k + 1 is read when fb
-    comes late (lead high) and early (lead low), and lead rises once theta exceeds flip. The code is
-    read from the signed error on the side that lead names, so an error between zero and the flip
-    reads code 0 whichever side the flip lies on.
+    comes late and early, and lead rises once theta exceeds flip. As in the tdc stand-in, the code
+    follows the sign of theta and lead follows the flip, so under mismatch a flip beyond the other
+    side's first step gives a code with the lead of the other side near zero.
     """
     late: tuple
     early: tuple
@@ -219,8 +219,8 @@ class Quantiser:
             if steps.shape != (TDC_LINES,) or not np.all(np.isfinite(steps)) or steps[0] <= 0 \
                     or np.any(np.diff(steps) <= 0):
                 raise ValueError(f"{name} must hold {TDC_LINES} rising positive step positions")
-        if not (math.isfinite(self.flip) and -self.early[0] < self.flip < self.late[0]):
-            raise ValueError(f"lead flip {self.flip!r} must lie between the first steps of the two signs")
+        if not (math.isfinite(self.flip) and abs(self.flip) < max(self.late[0], self.early[0])):
+            raise ValueError(f"lead flip {self.flip!r} must lie inside the larger first step")
 
     @classmethod
     def uniform(cls, first, t_lsb, flip=0.0):
@@ -233,9 +233,8 @@ class Quantiser:
         return float(np.mean([(steps[-1] - steps[0]) / (TDC_LINES - 1) for steps in (self.late, self.early)]))
 
     def __call__(self, theta):
-        lead = theta > self.flip
-        steps, distance = (self.late, theta) if lead else (self.early, -theta)
-        return int(np.searchsorted(steps, distance, side="right")), lead
+        steps, distance = (self.late, theta) if theta > 0 else (self.early, -theta)
+        return int(np.searchsorted(steps, distance, side="right")), theta > self.flip
 
 
 def simulate(loop, cycles, phase_step, preset=32.0, lock_code=None, dither=True, quantiser=None):

@@ -237,13 +237,15 @@ def test_quantiser_takes_a_flip_beyond_one_first_step():
     assert quantiser(-2.1e-12) == (1, False)
     assert quantiser(3.1e-12) == (0, True)
     assert quantiser(9.1e-12) == (1, True)
-    with pytest.raises(ValueError):
-        zdomain.Quantiser(late, early, -2.5e-12)
+    # past the other side's first step the code comes with the lead of the other side
+    assert zdomain.Quantiser(early, late, 3e-12)(2.5e-12) == (1, False)
+    assert zdomain.Quantiser(late, early, -2.5e-12)(-2.2e-12) == (1, True)
 
 
 @pytest.mark.parametrize("late,flip", [((1e-12,) * 16, 0.0), (tuple(range(16, 0, -1)), 0.0),
                                        (tuple(8e-12 * (k + 1) for k in range(15)), 0.0),
-                                       (tuple(8e-12 * (k + 1) for k in range(16)), 9e-12)])
+                                       (tuple(8e-12 * (k + 1) for k in range(16)), 9e-12),
+                                       (tuple(8e-12 * (k + 1) for k in range(16)), float("nan"))])
 def test_garbled_quantiser_raises(late, flip):
     with pytest.raises(ValueError):
         zdomain.Quantiser(late, tuple(8e-12 * (k + 1) for k in range(16)), flip)
