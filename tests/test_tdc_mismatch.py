@@ -247,3 +247,38 @@ def test_seed_figures_fail_on_a_code_miss(monkeypatch, tmp_path):
     with pytest.raises(measure.MeasureError):
         mismatch.seed_figures(types.SimpleNamespace(header=tmp_path / "h"), tmp_path, {"steps": nominal_steps()},
                               lambda blocks, name, vdd: (7e6, 1.0))
+
+
+def test_model_figures_carry_the_extreme_seeds(monkeypatch, tmp_path):
+    import behaviour
+    import oscillator
+    import pll
+    import zdomain
+
+    monkeypatch.setenv("SIGNOFF_MC_SEEDS", "3")
+    monkeypatch.setenv("SIGNOFF_VT_SIGMA", "0.02")
+    monkeypatch.setattr(mismatch, "run", fake_run(seeded_steps()))
+    gains = {"cold_seed_low": 200, "cold_seed_high": 300}
+    calls = []
+
+    def cold_start(setup, folder, ratio, vdd):
+        calls.append((Path(folder).name, setup.params["tdc_late0"], vdd))
+        return {"gain": gains[Path(folder).name], "band": 12, "word": 37.25}, None, None
+
+    monkeypatch.setattr(behaviour, "cold_start", cold_start)
+    points = [{"band": band, "fine": fine, "freq": 250e6 * 12 * np.sqrt(deck.units(band, fine) / deck.units(12, 37.25))}
+              for band, fine in [(16, 32), (12, 16), (12, 32), (12, 48)]]
+    found = {"curve": oscillator.Curve(points), "k_fine": 1.9e6, "divider": {"delay": 15e-12},
+             "steps": nominal_steps(first=6 * PS)}
+    setup = types.SimpleNamespace(header=tmp_path / "header.spice", netlist=None, cosim=tmp_path / "logic.so",
+                                  osdi=tmp_path / "dco.osdi")
+    cold = {"gain": 256, "band": 12, "word": 37.25, "lock_s": 6e-6}
+    figures = pll.model_figures(found, cold, 12, tmp_path, setup, types.SimpleNamespace(no_jitter=True))
+
+    assert calls == [("cold_seed_low", pytest.approx(3 * PS), 0.7), ("cold_seed_high", pytest.approx(11 * PS), 0.7)]
+    for name, gain in (("low", 200), ("high", 300)):
+        seeded = {**found, "steps": mismatch.extremes(seeded_steps())[name]}
+        expected = zdomain.response(pll.calibrated_loop(seeded, gain, 12, found["curve"].fine_step(12, 37.25)))
+        assert figures[f"bw_seed_{name}_mhz"] == pytest.approx(expected[0] / 1e6)
+        assert figures[f"peaking_seed_{name}_db"] == pytest.approx(expected[1])
+    assert figures["bw_mismatch_max_mhz"] > figures["bw_mhz"] > figures["bw_mismatch_min_mhz"]

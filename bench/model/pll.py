@@ -201,6 +201,16 @@ def model_figures(found, cold, ratio, folder, setup, args):
     checked = swept_bandwidth(loop, quantiser(found), STIMULUS_LSB * t_lsb(found))
     figures = {"lock_us": cold["lock_s"] * 1e6, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking,
                "bw_check_mhz": checked / 1e6}
+
+    # the tdc's extreme mismatch seeds, each with the gain scale of its own behavioural cold start
+    import mismatch
+
+    def calibrate(seeded, name, vdd):
+        seed_cold = behaviour.cold_start(stand_in_setup(setup, seeded), folder / f"cold_{name}", ratio, vdd)[0]
+        return zdomain.response(calibrated_loop(seeded, seed_cold["gain"], ratio,
+                                                seeded["curve"].fine_step(seed_cold["band"], seed_cold["word"])))
+
+    figures.update(mismatch.seed_figures(setup, folder / "mismatch", found, calibrate)[0])
     if ratio == LOOP_RATIO and not args.no_jitter:
         import noise
         import ring_noise
