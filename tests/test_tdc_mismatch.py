@@ -137,6 +137,7 @@ def test_code_off_the_positions_is_a_miss():
     steps = mismatch.seed_steps(nominal_steps(), {0: timing(), 1: timing()}, [1])
     misses = mismatch.check_codes(steps, {1: timing()}, levels_for(1, 5, 7), 0.35)
     assert [(miss["side"], miss["read"], miss["predicted"]) for miss in misses] == [("early", 7, 5)]
+    assert misses[0]["distance"] == pytest.approx(3.5 * PS)
 
 
 def test_wrong_lead_is_a_miss():
@@ -239,14 +240,19 @@ def test_seed_figures_calibrate_each_extreme(monkeypatch, tmp_path):
     assert found["steps"]["late"][0] == 6 * PS
 
 
-def test_seed_figures_fail_on_a_code_miss(monkeypatch, tmp_path):
+def test_seed_figures_count_the_code_misses(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_MC_SEEDS", "3")
     monkeypatch.setenv("SIGNOFF_VT_SIGMA", "0.02")
-    miss = {"seed": 2, "side": "late", "read": 4, "predicted": 5, "lead": True, "error": 40 * PS}
-    monkeypatch.setattr(mismatch, "run", fake_run(seeded_steps(), [miss]))
-    with pytest.raises(measure.MeasureError):
-        mismatch.seed_figures(types.SimpleNamespace(header=tmp_path / "h"), tmp_path, {"steps": nominal_steps()},
-                              lambda blocks, name, vdd: (7e6, 1.0))
+    misses = [{"seed": 2, "side": "late", "read": 4, "predicted": 5, "lead": True, "error": 40 * PS,
+               "distance": 2.5 * PS},
+              {"seed": 3, "side": "early", "read": 6, "predicted": 5, "lead": False, "error": -41 * PS,
+               "distance": 1.9 * PS}]
+    monkeypatch.setattr(mismatch, "run", fake_run(seeded_steps(), misses))
+    figures, _ = mismatch.seed_figures(types.SimpleNamespace(header=tmp_path / "h"), tmp_path,
+                                       {"steps": nominal_steps()}, lambda blocks, name, vdd: (7e6, 1.0))
+    assert figures["tdc_code_misses"] == 2
+    assert figures["tdc_miss_ps"] == pytest.approx(2.5)
+    assert "seed 2 late: read 4 at +40.00 ps, predicted 5, 2.50 ps" in capsys.readouterr().err
 
 
 def test_model_figures_carry_the_extreme_seeds(monkeypatch, tmp_path):

@@ -18,7 +18,7 @@ Weak keepers (rvt, 40 nm, one fin) hold every dynamic node. The output nodes `bu
 
 ## TDC
 
-A NOR of `up` and `dn` starts the line on the first edge through a five-inverter start delay (three long-channel rvt inverters, a short lvt inverter and the line driver). Each of the 16 stages has two inverters, so every tap rises and the LSB is one stage delay. A NAND of `up` and `dn` marks the later edge and starts a five-inverter window chain. The sampling window `p` opens on the first edge and closes at the end of the window chain. Each tap has a latch that is written through a clocked footer by the tap and by its complement, which is the internal node of the next stage. The window opens on the first edge so that every latch is cleared before the line runs. Without this, the latches that flip from the last code load the line differently and the transfer shows hysteresis of about half an LSB. A mutual-exclusion latch on `up` and `dn` decides `lead`, and its outputs are sampled by a latch of the same kind. The start delay and the window chain use the same rvt long-channel inverters, so they track over corners.
+A NOR of `up` and `dn` starts the line on the first edge through a five-inverter start delay (three long-channel rvt inverters, a short lvt inverter and the line driver). The second and third inverters of the start delay and the second to fourth of the window chain are four fins wide, and their device on the timed edge is four one-fin devices in parallel, so that the threshold shifts of the four average (section Mismatch). The first inverter of the start delay has two fins, which keeps the two chains' delays alike. Each of the 16 stages has two inverters, so every tap rises and the LSB is one stage delay. A NAND of `up` and `dn` marks the later edge and starts a five-inverter window chain. The sampling window `p` opens on the first edge and closes at the end of the window chain. Each tap has a latch that is written through a clocked footer by the tap and by its complement, which is the internal node of the next stage. The window opens on the first edge so that every latch is cleared before the line runs. Without this, the latches that flip from the last code load the line differently and the transfer shows hysteresis of about half an LSB. A mutual-exclusion latch on `up` and `dn` decides `lead`, and its outputs are sampled by a latch of the same kind. The start delay and the window chain use the same rvt long-channel inverters, so they track over corners.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -32,7 +32,7 @@ The code and `lead` change only after the next first edge and are valid within 1
 | Block | Devices |
 |---|---|
 | pfd | 46 |
-| tdc | 268 (line 66, samplers 16 × 9 and 10 for lead, start, stop and window 40, mutual exclusion 8) |
+| tdc | 284 (line 66, samplers 16 × 9 and 10 for lead, start, stop and window 56, mutual exclusion 8) |
 
 ## Testbench
 
