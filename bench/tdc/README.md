@@ -116,6 +116,26 @@ The short sweep at the crossings of the corners, through `python3 bench/margins/
 
 The doubled-wire rows come from `python3 bench/margins/sweep.py wires --only tdc-CORNER`. Every run passes every check, and every one reaches code 16 well inside the sweep. The PFD pulse outlasts the window by 36 ps or more, and every output settles more than 1 ns before the sampling edge. The slow corner with doubled wire loads came closest to the first-step limit, so its first step was also swept in 1 ps steps with `--points` on the 6-fin TDC (3.0 CPU minutes). Code 1 started at 18.5 ps with fb late and at 17.5 ps with fb early (±0.5 ps), which is 1.48 and 1.40 LSB of that run's 12.53 ± 0.27 ps LSB, and up to 1.51 LSB within the LSB's own uncertainty. The same sweep at the fast corner with doubled wire loads (2.5 CPU minutes) put code 1 at 6.5 ps with fb late and 5.5 ps with fb early, 0.97 and 0.82 LSB. With the ten-fin window the same doubled-load sweeps (2026-12-21, 05:25 to 06:39 UTC, load 9 to 18) give a first step of 1.14, 1.12 and 0.90 LSB at tt, ss and ff, with the PFD pulse outlasting the window by 64, 104 and 41 ps, and every check passes. `doc/margins.rst` lists their figures.
 
+## Mismatch
+
+`bench/model/mismatch.py` runs the PFD and TDC of 30 fixed seeds side by side in one transient, each copy behind its own reference buffer and fb driver as in the model bench's detector run, with a threshold shift (delvtrand) of 20 mV sigma on every transistor of both blocks. The shift of each device is drawn from the seed and the block and device names, as in the duty bench. Copy 0 carries no shift. After one cycle at zero, fb comes 40 ps late and then 40 ps early, and every copy's tap times, window close and up and dn delays are read. A seed's step positions are the nominal positions of the detector run moved by what its tap times less its window close moved against copy 0, and its lead flip moves with the skew of its up and dn delays. The samplers' own offsets are taken as nominal. The code each copy read is checked against the one its positions predict, and a code further than 1.5 ps from a step that disagrees is listed as a miss.
+
+```
+python3 bench/model/mismatch.py tt_0p70v_25c --run runs/local/mismatch/tt_0p70v_25c
+```
+
+It prints every seed's first steps and lead flip, the mean, sigma, least and largest value of every step position of both signs, and the first step of each seed in its own LSB (the mean of both signs, which is what the calibrated loop gain follows, since the PFD's skew moves the two signs' first steps in opposite directions). The model bench makes the same run and gives bandwidth and peaking at the seeds with the smallest and the largest first step (`bench/model/pll.py`).
+
+With single-fin start and window chains the first step spread from 0.03 to 1.54 LSB at typical (sigma 0.33 LSB) and from 0 to 1.80 LSB at the slow corner (sigma 0.40 LSB), and seed 12 read code 1 from zero error on the fb-late side at both corners. Every long inverter of both chains contributed 0.5 to 0.9 ps a sigma, so the second and third inverters of the start delay and the second to fourth of the window chain are now four fins wide, with four one-fin devices on the timed edge. Note that the run gives every device 20 mV whatever its fin count, so a wider device averages only where its fins are separate devices. With the present `spice/tdc.sp`, on 2026-12-21 between 23:05 and 23:29 UTC at a load of 6 to 7:
+
+| Corner | LSB (ps) | Nominal first step (LSB) | Mean (LSB) | Sigma (LSB) | Least (LSB, seed) | Largest (LSB, seed) | Sigma of each position (ps) | Lead flip sigma (ps) | Misses | CPU (s) | Newton iterations |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 7.45 | 0.75 | 0.71 | 0.20 | 0.25 (12) | 1.14 (29) | 1.85 to 2.17 | 1.34 | 0 | 52 + 404 | 8,214 |
+| ss_0p665v_125c | 10.18 | 0.92 | 0.89 | 0.22 | 0.40 (12) | 1.36 (29) | 2.59 to 3.03 | 1.72 | 2 | 46 + 383 | 7,626 |
+| ff_0p735v_m40c | 5.72 | 0.66 | 0.62 | 0.17 | 0.19 (12) | 0.98 (29) | 1.37 to 1.63 | 1.13 | 1 | 57 + 482 | 9,888 |
+
+The CPU time is the nominal detector run and the 31-copy transient, about 49 ms a Newton iteration at that load. The misses were 2.0 and 2.7 ps from the nearest step at the slow corner and 1.6 ps at the fast corner, so the samplers' offsets reach that much and are not in the seeds' positions. The sigma of every position is close to that of the first, so the spread is an offset of the whole line against the window, and the line's own stages add little. The transfer and lead-flip tables above ran on the single-fin chains and were not repeated.
+
 ## Lead flip with the loop's edges
 
 `leadflip.py` finds the time error at which `lead` flips when the PFD sees the edges it sees in the loop. `leadflip.sp` is the deck of `tran.sp` with two changes. `ref` comes from the loop's reference buffer (`reference_lines` of `model/deck.py`, a source with 20 ps edges through 100 Ω and two kit inverters), and `fb` comes straight from the transistor divider (`spice/div.sp`, N = 12) clocked at 3 GHz by a source through a NAND with en and an inverter sized like clkbuf's output stage. The divider is held by en through the supply ramp, so its first fb edge is the fifth ck edge after en rises, and every later one is 12 ck periods on.
