@@ -126,7 +126,7 @@ python3 bench/model/mismatch.py tt_0p70v_25c --run runs/local/mismatch/tt_0p70v_
 
 It prints every seed's first steps and lead flip, the mean, sigma, least and largest value of every step position of both signs, and the first step of each seed in its own LSB (the mean of both signs, which is what the calibrated loop gain follows, since the PFD's skew moves the two signs' first steps in opposite directions). The model bench makes the same run and gives bandwidth and peaking at the seeds with the smallest and the largest first step (`bench/model/pll.py`).
 
-With single-fin start and window chains the first step spread from 0.03 to 1.54 LSB at typical (sigma 0.33 LSB) and from 0 to 1.80 LSB at the slow corner (sigma 0.40 LSB), and seed 12 read code 1 from zero error on the fb-late side at both corners. Every long inverter of both chains contributed 0.5 to 0.9 ps a sigma, so the second and third inverters of the start delay and the second to fourth of the window chain are now four fins wide, with four one-fin devices on the timed edge. Note that the run gives every device 20 mV whatever its fin count, so a wider device averages only where its fins are separate devices. With the present `spice/tdc.sp`, on 2026-12-21 between 23:05 and 23:29 UTC at a load of 6 to 7:
+With single-fin start and window chains the first step spread from 0.03 to 1.54 LSB at typical (sigma 0.33 LSB) and from 0 to 1.80 LSB at the slow corner (sigma 0.40 LSB), and seed 12 read code 1 from zero error on the fb-late side at both corners. A linear fit of the typical corner's first steps to the seeds' device shifts gave each long inverter of both chains 0.45 to 0.9 ps a sigma on its timed edge, and each other stage of the chains 0.3 to 0.7 ps, so the second and third inverters of the start delay and the second to fourth of the window chain are now four fins wide, with four one-fin devices on the timed edge. Note that the run gives every device 20 mV whatever its fin count, so a wider device averages only where its fins are separate devices. With the present `spice/tdc.sp`, on 2026-12-21 between 23:05 and 23:29 UTC at a load of 6 to 7:
 
 | Corner | LSB (ps) | Nominal first step (LSB) | Mean (LSB) | Sigma (LSB) | Least (LSB, seed) | Largest (LSB, seed) | Sigma of each position (ps) | Lead flip sigma (ps) | Misses | CPU (s) | Newton iterations |
 |---|---|---|---|---|---|---|---|---|---|---|---|
