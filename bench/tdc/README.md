@@ -124,7 +124,16 @@ The doubled-wire rows come from `python3 bench/margins/sweep.py wires --only tdc
 python3 bench/model/mismatch.py tt_0p70v_25c --run runs/local/mismatch/tt_0p70v_25c
 ```
 
-It prints every seed's first steps and lead flip, the mean, sigma, least and largest value of every step position of both signs, and the first step of each seed in its own LSB (the mean of both signs, which is what the calibrated loop gain follows, since the PFD's skew moves the two signs' first steps in opposite directions). The model bench makes the same run and gives bandwidth and peaking at the seeds with the smallest and the largest first step (`bench/model/pll.py`).
+It prints every seed's first steps and lead flip, the mean, sigma, least and largest value of every step position of both signs, and the first step of each seed in its own LSB (the mean of both signs, which is what the calibrated loop gain follows, since the PFD's skew moves the two signs' first steps in opposite directions). The model bench makes the same run in each of its runs and gives bandwidth and peaking at the seeds with the smallest and the largest first step (`bench/model/pll.py`). Each of the two seeds gets its own behavioural cold start with its step positions in the TDC stand-in, so kcal's loop-gain calibration reads that seed's quantiser and sets the gain scale, and the z-domain model then takes that scale, the fine step where that cold start locked and the seed's mean LSB. The figures are these.
+
+| Figure | Meaning |
+|---|---|
+| tdc_first_mean_lsb, tdc_first_sigma_lsb, tdc_first_min_lsb, tdc_first_max_lsb | first step of the seeds (mean of both signs, in each seed's own LSB) |
+| tdc_first_low_seed, tdc_first_high_seed | the seeds with the smallest and the largest first step |
+| bw_seed_low_mhz, peaking_seed_low_db, bw_seed_high_mhz, peaking_seed_high_db | bandwidth and peaking after calibration at those two seeds |
+| bw_mismatch_min_mhz, bw_mismatch_max_mhz, peaking_mismatch_db | the lower and higher of the two bandwidths and the larger peaking, for the bandwidth and peaking limits |
+| tdc_code_misses, tdc_miss_ps | codes that the seeds' positions do not explain, and the largest distance of such a code from its nearest step |
+
 
 With single-fin start and window chains the first step spread from 0.03 to 1.54 LSB at typical (sigma 0.33 LSB) and from 0 to 1.80 LSB at the slow corner (sigma 0.40 LSB), and seed 12 read code 1 from zero error on the fb-late side at both corners. A linear fit of the typical corner's first steps to the seeds' device shifts gave each long inverter of both chains 0.45 to 0.9 ps a sigma on its timed edge, and each other stage of the chains 0.3 to 0.7 ps, so the second and third inverters of the start delay and the second to fourth of the window chain are now four fins wide, with four one-fin devices on the timed edge. Note that the run gives every device 20 mV whatever its fin count, so a wider device averages only where its fins are separate devices. With the present `spice/tdc.sp`, on 2026-12-21 between 23:05 and 23:29 UTC at a load of 6 to 7:
 
