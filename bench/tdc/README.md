@@ -145,6 +145,15 @@ With single-fin start and window chains the first step spread from 0.03 to 1.54 
 
 The CPU time is the nominal detector run and the 31-copy transient, about 49 ms a Newton iteration at that load. The misses were 2.0 and 2.7 ps from the nearest step at the slow corner and 1.6 ps at the fast corner, so the samplers' offsets reach that much and are not in the seeds' positions. The sigma of every position is close to that of the first, so the spread is an offset of the whole line against the window, and the line's own stages add little. The transfer and lead-flip tables above ran on the single-fin chains and were not repeated.
 
+The model bench at typical (`python3 bench/model/pll.py model --corner tt_0p70v_25c --ratio N --workers 1 --no-jitter`, 2026-12-21 between 23:29 and 23:48 UTC at a load of 5 to 7) gives these figures. A smaller first step makes calibration read a larger loop gain, so it sets a lower bandwidth.
+
+| N | bw_mhz | peaking_db | Seed 12 (0.25 LSB): bandwidth (MHz), peaking (dB) | Seed 29 (1.14 LSB): bandwidth (MHz), peaking (dB) | Whole run (CPU min) | Added by the mismatch figures (CPU s) |
+|---|---|---|---|---|---|---|
+| 12 | 6.69 | 1.12 | 5.35, 1.30 | 9.34, 0.91 | 9.5 | 442 |
+| 8 | 7.03 | 1.08 | 6.17, 1.18 | 8.25, 0.98 | 9.7 | 449 |
+
+The added cost is the 31-copy transient (394 to 397 s, 8,214 Newton iterations at 48 ms each) and two behavioural cold starts (22 to 30 s each). The slow and fast corners were not run on the model bench.
+
 ## Lead flip with the loop's edges
 
 `leadflip.py` finds the time error at which `lead` flips when the PFD sees the edges it sees in the loop. `leadflip.sp` is the deck of `tran.sp` with two changes. `ref` comes from the loop's reference buffer (`reference_lines` of `model/deck.py`, a source with 20 ps edges through 100 Ω and two kit inverters), and `fb` comes straight from the transistor divider (`spice/div.sp`, N = 12) clocked at 3 GHz by a source through a NAND with en and an inverter sized like clkbuf's output stage. The divider is held by en through the supply ramp, so its first fb edge is the fifth ck edge after en rises, and every later one is 12 ck periods on.
