@@ -288,3 +288,13 @@ def test_model_figures_carry_the_extreme_seeds(monkeypatch, tmp_path):
         assert figures[f"bw_seed_{name}_mhz"] == pytest.approx(expected[0] / 1e6)
         assert figures[f"peaking_seed_{name}_db"] == pytest.approx(expected[1])
     assert figures["bw_mismatch_max_mhz"] > figures["bw_mhz"] > figures["bw_mismatch_min_mhz"]
+
+
+def test_subcircuits_come_from_the_signoff_netlist(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n" + PFD + "\n" + TDC)
+    setup = types.SimpleNamespace(netlist=netlist)
+    for block, text in (("pfd", PFD), ("tdc", TDC)):
+        found = mismatch.subckt_text(setup, block)
+        assert found.startswith(f".subckt {block} ") and found.endswith(f".ends {block}")
+        assert transistors(found) == transistors(text)
