@@ -152,7 +152,7 @@ The model bench at typical (`python3 bench/model/pll.py model --corner tt_0p70v_
 | 12 | 6.69 | 1.12 | 5.35, 1.30 | 9.34, 0.91 | 9.5 | 442 |
 | 8 | 7.03 | 1.08 | 6.17, 1.18 | 8.25, 0.98 | 9.7 | 449 |
 
-The added cost is the 31-copy transient (394 to 397 s, 8,214 Newton iterations at 48 ms each) and two behavioural cold starts (22 to 30 s each). The slow and fast corners were not run on the model bench.
+The added cost is the 31-copy transient (394 to 397 s, 8,214 Newton iterations at 48 ms each) and two behavioural cold starts (22 to 30 s each). The slow and fast corners were not run on the model bench at N = 8. With the planted fault `tests/faults/tdc_start_delay_rvt.patch` applied to a copy of the tree, the same command at typical and N = 12 (23:48 to 23:58 UTC, 9.9 CPU minutes) gives bw_mhz 15.36 with a gain scale of 437, and the seeds' first step moves out by 1.0 LSB (mean 1.71 LSB), so the bandwidth limit still catches that fault.
 
 ## Lead flip with the loop's edges
 
