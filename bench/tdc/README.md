@@ -153,7 +153,8 @@ The model bench (`python3 bench/model/pll.py model --corner CORNER --ratio N --w
 | tt_0p70v_25c | 8 | 7.03 | 1.08 | 6.17, 1.18 | 8.25, 0.98 | 9.7 | 449 |
 | ss_0p665v_125c | 12 | 8.20 | 0.98 | 3.97, 1.62 | 8.97, 0.93 | 9.5 | 425 |
 
-The added cost is the 31-copy transient (378 to 397 s, 7,626 to 8,214 Newton iterations at 48 to 50 ms each) and two behavioural cold starts (22 to 30 s each). At the slow corner seed 12 is below the 5 MHz limit. There the fine step is 1.06 MHz a code, so calibration's 8-code kick moves the phase by only about 1.1 LSB, and a first step of 0.40 LSB against the nominal 0.92 LSB roughly doubles the gain that calibration reads. Larger kicks at the slow corner, or a first step whose spread is smaller again, would be needed.
+The added cost is the 31-copy transient (378 to 397 s, 7,626 to 8,214 Newton iterations at 48 to 50 ms each) and two behavioural cold starts (22 to 30 s each). At the slow corner seed 12 is below the 5 MHz limit. There the fine step is 1.06 MHz a code, so calibration's 8-code kick moves the phase by only about 1.1 LSB, and with a first step of 0.40 LSB against the nominal 0.92 LSB calibration reads a gain large enough to bring the bandwidth down to 0.48 of the nominal figure. Larger kicks at the slow corner, or a first step whose spread is smaller again, would be needed.
+
 The slow and fast corners were not run at N = 8. With the planted fault `tests/faults/tdc_start_delay_rvt.patch` applied to a copy of the tree, the same command at typical and N = 12 (23:48 to 23:58 UTC, 9.9 CPU minutes) gives bw_mhz 15.36 with a gain scale of 437, and the seeds' first step moves out by 1.0 LSB (mean 1.71 LSB), so the bandwidth limit still catches that fault.
 
 ## Lead flip with the loop's edges
