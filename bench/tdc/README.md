@@ -145,15 +145,16 @@ With single-fin start and window chains the first step spread from 0.03 to 1.54 
 
 The CPU time is the nominal detector run and the 31-copy transient, about 49 ms a Newton iteration at that load. The misses were 2.0 and 2.7 ps from the nearest step at the slow corner and 1.6 ps at the fast corner, so the samplers' offsets reach that much and are not in the seeds' positions. The sigma of every position is close to that of the first, so the spread is an offset of the whole line against the window, and the line's own stages add little. The transfer and lead-flip tables above ran on the single-fin chains and were not repeated.
 
-The model bench (`python3 bench/model/pll.py model --corner CORNER --ratio N --workers 1 --no-jitter`, 2026-12-21 and 22 between 23:29 and 00:08 UTC at a load of 3 to 7) gives these figures. A smaller first step makes calibration read a larger loop gain, so it sets a lower bandwidth.
+The model bench (`python3 bench/model/pll.py model --corner CORNER --ratio N --workers 1 --no-jitter`, 2026-12-21 and 22 between 23:29 and 00:19 UTC at a load of 2 to 7) gives these figures. A smaller first step makes calibration read a larger loop gain, so it sets a lower bandwidth.
 
 | Corner | N | bw_mhz | peaking_db | Seed 12: bandwidth (MHz), peaking (dB) | Seed 29: bandwidth (MHz), peaking (dB) | Whole run (CPU min) | Added by the mismatch figures (CPU s) |
 |---|---|---|---|---|---|---|---|
 | tt_0p70v_25c | 12 | 6.69 | 1.12 | 5.35, 1.30 | 9.34, 0.91 | 9.5 | 442 |
 | tt_0p70v_25c | 8 | 7.03 | 1.08 | 6.17, 1.18 | 8.25, 0.98 | 9.7 | 449 |
 | ss_0p665v_125c | 12 | 8.20 | 0.98 | 3.97, 1.62 | 8.97, 0.93 | 9.5 | 425 |
+| ff_0p735v_m40c | 12 | 6.97 | 1.09 | 6.18, 1.17 | 7.90, 1.00 | 10.8 | 503 |
 
-The added cost is the 31-copy transient (378 to 397 s, 7,626 to 8,214 Newton iterations at 48 to 50 ms each) and two behavioural cold starts (22 to 30 s each). At the slow corner seed 12 is below the 5 MHz limit. There the fine step is 1.06 MHz a code, so calibration's 8-code kick moves the phase by only about 1.1 LSB, and with a first step of 0.40 LSB against the nominal 0.92 LSB calibration reads a gain large enough to bring the bandwidth down to 0.48 of the nominal figure. Larger kicks at the slow corner, or a first step whose spread is smaller again, would be needed.
+The added cost is the 31-copy transient (378 to 447 s, 7,626 to 9,888 Newton iterations at 45 to 50 ms each) and two behavioural cold starts (22 to 30 s each). At the slow corner seed 12 is below the 5 MHz limit. There the fine step is 1.06 MHz a code, so calibration's 8-code kick moves the phase by only about 1.1 LSB, and with a first step of 0.40 LSB against the nominal 0.92 LSB calibration reads a gain large enough to bring the bandwidth down to 0.48 of the nominal figure. Larger kicks at the slow corner, or a first step whose spread is smaller again, would be needed.
 
 The slow and fast corners were not run at N = 8. With the planted fault `tests/faults/tdc_start_delay_rvt.patch` applied to a copy of the tree, the same command at typical and N = 12 (23:48 to 23:58 UTC, 9.9 CPU minutes) gives bw_mhz 15.36 with a gain scale of 437, and the seeds' first step moves out by 1.0 LSB (mean 1.71 LSB), so the bandwidth limit still catches that fault.
 
