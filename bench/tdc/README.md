@@ -18,7 +18,7 @@ Weak keepers (rvt, 40 nm, one fin) hold every dynamic node. The output nodes `bu
 
 ## TDC
 
-A NOR of `up` and `dn` starts the line on the first edge through a five-inverter start delay (three long-channel rvt inverters, a short lvt inverter and the line driver). Each of the 16 stages has two inverters, so every tap rises and the LSB is one stage delay. A NAND of `up` and `dn` marks the later edge and starts a five-inverter window chain. The sampling window `p` opens on the first edge and closes at the end of the window chain. Each tap has a latch that is written through a clocked footer by the tap and by its complement, which is the internal node of the next stage. The window opens on the first edge so that every latch is cleared before the line runs. Without this, the latches that flip from the last code load the line differently and the transfer shows hysteresis of about half an LSB. A mutual-exclusion latch on `up` and `dn` decides `lead`, and its outputs are sampled by a latch of the same kind. The start delay and the window chain use the same rvt long-channel inverters, so they track over corners.
+A NOR of `up` and `dn` starts the line on the first edge through a five-inverter start delay (three long-channel rvt inverters, a short lvt inverter and the line driver). The second and third inverters of the start delay and the second to fourth of the window chain are four fins wide, and their device on the timed edge is four one-fin devices in parallel, so that the threshold shifts of the four average (section Mismatch). The first inverter of the start delay has two fins, which keeps the two chains' delays alike. Each of the 16 stages has two inverters, so every tap rises and the LSB is one stage delay. A NAND of `up` and `dn` marks the later edge and starts a five-inverter window chain. The sampling window `p` opens on the first edge and closes at the end of the window chain. Each tap has a latch that is written through a clocked footer by the tap and by its complement, which is the internal node of the next stage. The window opens on the first edge so that every latch is cleared before the line runs. Without this, the latches that flip from the last code load the line differently and the transfer shows hysteresis of about half an LSB. A mutual-exclusion latch on `up` and `dn` decides `lead`, and its outputs are sampled by a latch of the same kind. The start delay and the window chain use the same rvt long-channel inverters, so they track over corners.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -32,7 +32,7 @@ The code and `lead` change only after the next first edge and are valid within 1
 | Block | Devices |
 |---|---|
 | pfd | 46 |
-| tdc | 268 (line 66, samplers 16 × 9 and 10 for lead, start, stop and window 40, mutual exclusion 8) |
+| tdc | 284 (line 66, samplers 16 × 9 and 10 for lead, start, stop and window 56, mutual exclusion 8) |
 
 ## Testbench
 
@@ -115,6 +115,48 @@ The short sweep at the crossings of the corners, through `python3 bench/margins/
 | ff_0p735v_m40c, cwire=0.3e-15 | 6 fins | 6.67 | 6.0 ± 2.0 | 0.90 | 106 | 92 | 48 | 41 | 84 | 10.8 | 13.4 |
 
 The doubled-wire rows come from `python3 bench/margins/sweep.py wires --only tdc-CORNER`. Every run passes every check, and every one reaches code 16 well inside the sweep. The PFD pulse outlasts the window by 36 ps or more, and every output settles more than 1 ns before the sampling edge. The slow corner with doubled wire loads came closest to the first-step limit, so its first step was also swept in 1 ps steps with `--points` on the 6-fin TDC (3.0 CPU minutes). Code 1 started at 18.5 ps with fb late and at 17.5 ps with fb early (±0.5 ps), which is 1.48 and 1.40 LSB of that run's 12.53 ± 0.27 ps LSB, and up to 1.51 LSB within the LSB's own uncertainty. The same sweep at the fast corner with doubled wire loads (2.5 CPU minutes) put code 1 at 6.5 ps with fb late and 5.5 ps with fb early, 0.97 and 0.82 LSB. With the ten-fin window the same doubled-load sweeps (2026-12-21, 05:25 to 06:39 UTC, load 9 to 18) give a first step of 1.14, 1.12 and 0.90 LSB at tt, ss and ff, with the PFD pulse outlasting the window by 64, 104 and 41 ps, and every check passes. `doc/margins.rst` lists their figures.
+
+## Mismatch
+
+`bench/model/mismatch.py` runs the PFD and TDC of 30 fixed seeds side by side in one transient, each copy behind its own reference buffer and fb driver as in the model bench's detector run, with a threshold shift (delvtrand) of 20 mV sigma on every transistor of both blocks. The shift of each device is drawn from the seed and the block and device names, as in the duty bench. Copy 0 carries no shift. After one cycle at zero, fb comes 40 ps late and then 40 ps early, and every copy's tap times, window close and up and dn delays are read. A seed's step positions are the nominal positions of the detector run moved by what its tap times less its window close moved against copy 0, and its lead flip moves with the skew of its up and dn delays. The samplers' own offsets are taken as nominal. The code each copy read is checked against the one its positions predict, and a code further than 1.5 ps from a step that disagrees is listed as a miss.
+
+```
+python3 bench/model/mismatch.py tt_0p70v_25c --run runs/local/mismatch/tt_0p70v_25c
+```
+
+It prints every seed's first steps and lead flip, the mean, sigma, least and largest value of every step position of both signs, and the first step of each seed in its own LSB (the mean of both signs, which is what the calibrated loop gain follows, since the PFD's skew moves the two signs' first steps in opposite directions). The model bench makes the same run in each of its runs and gives bandwidth and peaking at the seeds with the smallest and the largest first step (`bench/model/pll.py`). Each of the two seeds gets its own behavioural cold start with its step positions in the TDC stand-in, so kcal's loop-gain calibration reads that seed's quantiser and sets the gain scale, and the z-domain model then takes that scale, the fine step where that cold start locked and the seed's mean LSB. The figures are these.
+
+| Figure | Meaning |
+|---|---|
+| tdc_first_mean_lsb, tdc_first_sigma_lsb, tdc_first_min_lsb, tdc_first_max_lsb | first step of the seeds (mean of both signs, in each seed's own LSB) |
+| tdc_first_low_seed, tdc_first_high_seed | the seeds with the smallest and the largest first step |
+| bw_seed_low_mhz, peaking_seed_low_db, bw_seed_high_mhz, peaking_seed_high_db | bandwidth and peaking after calibration at those two seeds |
+| bw_mismatch_min_mhz, bw_mismatch_max_mhz, peaking_mismatch_db | the lower and higher of the two bandwidths and the larger peaking, for the bandwidth and peaking limits |
+| tdc_code_misses, tdc_miss_ps | codes that the seeds' positions do not explain, and the largest distance of such a code from its nearest step |
+
+
+With single-fin start and window chains the first step spread from 0.03 to 1.54 LSB at typical (sigma 0.33 LSB) and from 0 to 1.80 LSB at the slow corner (sigma 0.40 LSB), and seed 12 read code 1 from zero error on the fb-late side at both corners. A linear fit of the typical corner's first steps to the seeds' device shifts gave each long inverter of both chains 0.45 to 0.9 ps a sigma on its timed edge, and each other stage of the chains 0.3 to 0.7 ps, so the second and third inverters of the start delay and the second to fourth of the window chain are now four fins wide, with four one-fin devices on the timed edge. Note that the run gives every device 20 mV whatever its fin count, so a wider device averages only where its fins are separate devices. With the present `spice/tdc.sp`, on 2026-12-21 between 23:05 and 23:29 UTC at a load of 6 to 7:
+
+| Corner | LSB (ps) | Nominal first step (LSB) | Mean (LSB) | Sigma (LSB) | Least (LSB, seed) | Largest (LSB, seed) | Sigma of each position (ps) | Lead flip sigma (ps) | Misses | CPU (s) | Newton iterations |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 7.45 | 0.75 | 0.71 | 0.20 | 0.25 (12) | 1.14 (29) | 1.85 to 2.17 | 1.34 | 0 | 52 + 404 | 8,214 |
+| ss_0p665v_125c | 10.18 | 0.92 | 0.89 | 0.22 | 0.40 (12) | 1.36 (29) | 2.59 to 3.03 | 1.72 | 2 | 46 + 383 | 7,626 |
+| ff_0p735v_m40c | 5.72 | 0.66 | 0.62 | 0.17 | 0.19 (12) | 0.98 (29) | 1.37 to 1.63 | 1.13 | 1 | 57 + 482 | 9,888 |
+
+The CPU time is the nominal detector run and the 31-copy transient, about 49 ms a Newton iteration at that load. The misses were 2.0 and 2.7 ps from the nearest step at the slow corner and 1.6 ps at the fast corner, so the samplers' offsets reach that much and are not in the seeds' positions. The sigma of every position is close to that of the first, so the spread is an offset of the whole line against the window, and the line's own stages add little. The transfer and lead-flip tables above ran on the single-fin chains and were not repeated.
+
+The model bench (`python3 bench/model/pll.py model --corner CORNER --ratio N --workers 1 --no-jitter`, 2026-12-21 and 22 between 23:29 and 00:19 UTC at a load of 2 to 7) gives these figures. A smaller first step makes calibration read a larger loop gain, so it sets a lower bandwidth.
+
+| Corner | N | bw_mhz | peaking_db | Seed 12: bandwidth (MHz), peaking (dB) | Seed 29: bandwidth (MHz), peaking (dB) | Whole run (CPU min) | Added by the mismatch figures (CPU s) |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 12 | 6.69 | 1.12 | 5.35, 1.30 | 9.34, 0.91 | 9.5 | 442 |
+| tt_0p70v_25c | 8 | 7.03 | 1.08 | 6.17, 1.18 | 8.25, 0.98 | 9.7 | 449 |
+| ss_0p665v_125c | 12 | 8.20 | 0.98 | 3.97, 1.62 | 8.97, 0.93 | 9.5 | 425 |
+| ff_0p735v_m40c | 12 | 6.97 | 1.09 | 6.18, 1.17 | 7.90, 1.00 | 10.8 | 503 |
+
+The added cost is the 31-copy transient (378 to 447 s, 7,626 to 9,888 Newton iterations at 45 to 50 ms each) and two behavioural cold starts (22 to 30 s each). At the slow corner seed 12 is below the 5 MHz limit. There the fine step is 1.06 MHz a code, so calibration's 8-code kick moves the phase by only about 1.1 LSB, and with a first step of 0.40 LSB against the nominal 0.92 LSB calibration reads a gain large enough to bring the bandwidth down to 0.48 of the nominal figure. Larger kicks at the slow corner, or a first step whose spread is smaller again, would be needed.
+
+The slow and fast corners were not run at N = 8. With the planted fault `tests/faults/tdc_start_delay_rvt.patch` applied to a copy of the tree, the same command at typical and N = 12 (23:48 to 23:58 UTC, 9.9 CPU minutes) gives bw_mhz 15.36 with a gain scale of 437, and the seeds' first step moves out by 1.0 LSB (mean 1.71 LSB), so the bandwidth limit still catches that fault.
 
 ## Lead flip with the loop's edges
 
