@@ -48,7 +48,7 @@ TABLE_CODES = (0, 16, 32, 48, 63)
 
 RING = [f"xdco.xring.{kind}{k}" for k in range(1, 6) for kind in "abc"] + [f"xdco.xring.n{k}" for k in range(1, 5)]
 RESTORER = ["xbuf.x", "xbuf.y1", "xbuf.y2", "xbuf.o", "ck"]
-STATE = RING + ["tap", "xdco.xring.vgnd", "xdco.xring.vfoot", "xdco.vreg", "vbn", "xbias.vp",
+STATE = RING + ["tap", "xdco.xring.vgnd", "xdco.vreg", "vbn", "xbias.vp",
                 "xbuf.p"] + RESTORER + ["ckdiv", "ckgate"]
 NETWORK = ["xdco.xnet.vsw", "xdco.xnet.xb"]
 VECTORS = ["v(tap)", "v(ck)", "v(xdco.vreg)", "v(xdco.xring.vgnd)", "v(vbn)", "i(vdd)"]
@@ -214,7 +214,7 @@ class Corner:
         old = nearest["state"]
         scale, lift = vreg / nearest["vreg"], ground / nearest["vgnd"]
         state = {node: old[node] * scale for node in RING + ["tap", "xbuf.p", "xdco.vreg"]}
-        state.update({node: old[node] * lift for node in ("xdco.xring.vgnd", "xdco.xring.vfoot")})
+        state["xdco.xring.vgnd"] = old["xdco.xring.vgnd"] * lift
         state.update({node: old[node] for node in RESTORER + ["ckdiv", "ckgate"]})
         state["xbuf.x"] = old["xbuf.x"] + 0.5 * (state["xbuf.p"] - old["xbuf.p"])
         base = self.bias[nearest["dv"]]
