@@ -22,10 +22,14 @@ FRACTION_BITS = zdomain.WORD_FRACTION
 DETECTOR_TRANSITIONS = 9
 GATE_LOAD = 0.5e-15
 
-# every output edge crosses two inverters in clkbuf and two gates in clkgate after the ring
-OUTPUT_TRANSITIONS = 4
+# every output edge crosses the nand and the driver of clkgate after ck
+GATE_TRANSITIONS = 2
+
+# clkbuf's two inverters, used only where no simulated record is given
+CLKBUF_TRANSITIONS = 2
 
 DCO_GROUPS = ("ring", "footer and bias", "network")
+KINDS = ("simulated", "computed", "assumed")
 
 
 class NoiseError(ValueError):
@@ -179,6 +183,49 @@ def output_path_noise(offset, loop, sigma):
     return phase_from_time(sampled_time_noise(offset, sigma ** 2, f_out), f_out)
 
 
+def check_buffer(record):
+    if not isinstance(record, dict) or any(key not in record for key in ("f0", "autocovariance", "flicker")):
+        raise NoiseError("clkbuf record lacks f0, its autocovariance or its flicker")
+    for key in ("f0", "flicker"):
+        value = record[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0 \
+                or (key == "f0" and value == 0):
+            raise NoiseError(f"clkbuf record has a bad {key}: {value!r}")
+    try:
+        values = np.asarray(record["autocovariance"], dtype=float)
+    except (TypeError, ValueError):
+        raise NoiseError("clkbuf autocovariance is not a list of numbers") from None
+    if values.ndim != 1 or len(values) < 1 or not np.all(np.isfinite(values)) or values[0] <= 0 \
+            or np.any(np.abs(values[1:]) > values[0] * (1 + 1e-9)):
+        raise NoiseError("garbled clkbuf autocovariance")
+
+
+def edge_spectrum(record, nu):
+    """Two-sided spectrum of the white part of the ck edge error sequence at normalised frequency nu (s^2 a cycle)."""
+    values = np.asarray(record["autocovariance"], dtype=float)
+    lags = np.arange(1, len(values))
+    nu = np.asarray(nu, dtype=float)
+    return values[0] + 2 * np.sum(values[1:, None] * np.cos(2 * np.pi * lags[:, None] * nu.ravel()[None, :]),
+                                  axis=0).reshape(nu.shape)
+
+
+def buffer_noise(offset, loop, record):
+    """Edge noise of clkbuf, which sits inside the loop because the divider counts ck.
+
+    Its content near the offset is cancelled within the loop's band, and the divider, which takes
+    every N-th edge, aliases the rest of its spectrum into the detector.
+    """
+    check_buffer(record)
+    f_out = loop.n * loop.f_ref
+    if abs(record["f0"] / f_out - 1) > 0.01:
+        raise NoiseError(f"clkbuf ran at {record['f0'] / 1e9:.4f} GHz, not near N f_ref = {f_out / 1e9:.4f} GHz")
+    nu = np.asarray(offset, dtype=float) / f_out
+    direct = 2 * edge_spectrum(record, nu) / f_out + record["flicker"] / np.asarray(offset, dtype=float)
+    aliases = sum(2 * edge_spectrum(record, k / loop.n + nu) / f_out for k in range(1, loop.n))
+    return phase_from_time(direct, f_out) * highpass(loop, offset) \
+        + phase_from_time(aliases, f_out) * lowpass(loop, offset) * hold(offset, loop.f_ref)
+
+
 def reference_noise(offset, loop, floor_dbc=REFERENCE_FLOOR):
     """Reference floor (dBc/Hz at f_ref), N^2 times larger at the output, within the loop's band."""
     return loop.n ** 2 * 10 ** (floor_dbc / 10) * lowpass(loop, offset) * hold(offset, loop.f_ref)
@@ -230,6 +277,11 @@ def tone_dbc(amplitude, f_out):
     return 20 * math.log10(max(math.pi * f_out * amplitude, 1e-30))
 
 
+def tone_rms(level_dbc, f_out):
+    """rms time deviation (s) of one tone of the given sideband level."""
+    return 10 ** (level_dbc / 20) / (math.pi * f_out) / math.sqrt(2)
+
+
 def tones(loop, fractions=32, cycles=5120, settle=1024):
     """Limit cycle and idle tones of the noise-free loop over lock codes between two fine codes.
 
@@ -262,10 +314,11 @@ def tones(loop, fractions=32, cycles=5120, settle=1024):
 
 # budget
 
-def budget(ring, loop, detector_sigma=None, temperature=None, floor_dbc=REFERENCE_FLOOR, points=801):
-    """Phase noise at the output by source, each integrated from 10 kHz to 100 MHz.
+def budget(ring, loop, buffer=None, detector_sigma=None, temperature=None, floor_dbc=REFERENCE_FLOOR, points=801):
+    """Phase noise at the output by source, each integrated from 10 kHz to 100 MHz, and the tones apart.
 
-    The gates' thermal jitter takes the ring record's temperature unless one is given.
+    buffer is clkbuf's simulated record; without it clkbuf takes the gate formula. The gates' thermal
+    jitter takes the ring record's temperature unless one is given.
     """
     check_ring(ring)
     temperature = ring.get("temperature") if temperature is None else temperature
@@ -277,6 +330,7 @@ def budget(ring, loop, detector_sigma=None, temperature=None, floor_dbc=REFERENC
     vdd = ring.get("vdd")
     if not isinstance(vdd, (int, float)) or not 0.3 < vdd < 1.5:
         raise NoiseError("ring record lacks a plausible vdd for the gate jitter")
+
     # one tdc lsb is one kit gate delay at the corner
     gate = gate_jitter(loop.t_lsb, GATE_LOAD, vdd, temperature)
     if detector_sigma is None:
@@ -291,17 +345,39 @@ def budget(ring, loop, detector_sigma=None, temperature=None, floor_dbc=REFERENC
         "tdc quantisation": tdc_quantisation(offset, loop),
         "modulator quantisation": modulator_quantisation(offset, loop),
         "divider, pfd and tdc devices": detector_noise(offset, loop, detector_sigma),
-        "clkbuf and clkgate": output_path_noise(offset, loop, math.sqrt(OUTPUT_TRANSITIONS) * gate),
-        "reference": reference_noise(offset, loop, floor_dbc),
     }
+    kinds = dict.fromkeys(("ring thermal", "ring flicker", "footer and bias", "network"), "simulated")
+    kinds.update({"tdc quantisation": "computed", "modulator quantisation": "computed",
+                  "divider, pfd and tdc devices": "assumed"})
+    if buffer is None:
+        spectra["clkbuf"] = output_path_noise(offset, loop, math.sqrt(CLKBUF_TRANSITIONS) * gate)
+        kinds["clkbuf"] = "assumed"
+    else:
+        spectra["clkbuf"] = buffer_noise(offset, loop, buffer)
+        kinds["clkbuf"] = "simulated"
+    spectra["clkgate"] = output_path_noise(offset, loop, math.sqrt(GATE_TRANSITIONS) * gate)
+    spectra["reference"] = reference_noise(offset, loop, floor_dbc)
+    kinds.update({"clkgate": "assumed", "reference": "assumed"})
+
     sources = {name: rms_jitter(offset, value, f_out) for name, value in spectra.items()}
     dco = sum(spectra[name] for name in ("ring thermal", "ring flicker", "footer and bias", "network"))
     total = sum(spectra.values())
-    return {"offset": offset, "spectra": spectra, "sources_s": sources,
+    random = rms_jitter(offset, total, f_out)
+    assumed = math.sqrt(sum(sources[name] ** 2 for name in sources if kinds[name] == "assumed"))
+
+    # the worst code's deterministic jitter holds both tones and their harmonics, but the two tones
+    # peak at different codes, so the larger of the two readings is taken
+    lines = tones(loop)
+    limit_cycle = tone_rms(lines["limit_cycle_dbc"], f_out)
+    tone = tone_rms(lines["idle_dbc"], f_out)
+    deterministic = max(lines["deterministic_s"], math.hypot(limit_cycle, tone))
+    return {"offset": offset, "spectra": spectra, "kinds": kinds, "sources_s": sources,
             "sources": {name: value * 1e12 for name, value in sources.items()},
             "dco_ps": rms_jitter(offset, dco, f_out) * 1e12,
-            "random_ps": rms_jitter(offset, total, f_out) * 1e12,
-            "gate_ps": gate * 1e12, "detector_sigma_ps": detector_sigma * 1e12, "tones": tones(loop)}
+            "random_ps": random * 1e12, "assumed_ps": assumed * 1e12,
+            "limit_cycle_ps": limit_cycle * 1e12, "tone_ps": tone * 1e12,
+            "deterministic_ps": deterministic * 1e12, "total_ps": math.hypot(random, deterministic) * 1e12,
+            "gate_ps": gate * 1e12, "detector_sigma_ps": detector_sigma * 1e12, "tones": lines}
 
 
 def calibrated(k_fine, t_lsb, n=12, f_ref=250e6):
@@ -310,6 +386,28 @@ def calibrated(k_fine, t_lsb, n=12, f_ref=250e6):
     probe = zdomain.Loop(1.0, 0.0, n, f_ref, k_fine, t_lsb)
     scale = nominal.gain / probe.gain
     return zdomain.Loop(nominal.kp * scale, nominal.ki * scale, n, f_ref, k_fine, t_lsb)
+
+
+def summary_record(result, loop, cpu_s=None):
+    """The budget without its spectra, with the loop it was taken on."""
+    keys = ("sources", "kinds", "dco_ps", "random_ps", "assumed_ps", "limit_cycle_ps", "tone_ps",
+            "deterministic_ps", "total_ps", "gate_ps", "detector_sigma_ps")
+    record = {key: result[key] for key in keys}
+    record["tones"] = {key: float(value) for key, value in result["tones"].items()}
+    record["loop"] = {"kp": loop.kp, "ki": loop.ki, "n": loop.n, "f_ref": loop.f_ref, "k_fine": loop.k_fine,
+                      "t_lsb": loop.t_lsb}
+    if cpu_s is not None:
+        record["cpu_s"] = cpu_s
+    return record
+
+
+def loop_of(record):
+    try:
+        values = record["loop"]
+        return zdomain.Loop(values["kp"], values["ki"], int(values["n"]), values["f_ref"], values["k_fine"],
+                            values["t_lsb"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise NoiseError(f"budget record has no usable loop ({error})") from None
 
 
 def load_ring(path):
@@ -324,12 +422,29 @@ def load_ring(path):
     return ring
 
 
+def load_buffer(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"no clkbuf record {path}")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise NoiseError(f"{path}: unreadable ({error})") from None
+    check_buffer(record)
+    return record
+
+
 def table(result):
-    lines = ["| Source | ps rms |", "|---|---|"]
+    lines = ["| Source | Kind | ps rms |", "|---|---|---|"]
     for name, value in result["sources"].items():
-        lines.append(f"| {name} | {value:.3f} |")
-    lines.append(f"| dco after the loop's high-pass | {result['dco_ps']:.3f} |")
-    lines.append(f"| random, sum of squares | {result['random_ps']:.3f} |")
+        lines.append(f"| {name} | {result['kinds'][name]} | {value:.3f} |")
+    lines += [f"| dco after the loop's high-pass | simulated | {result['dco_ps']:.3f} |",
+              f"| assumed terms together | assumed | {result['assumed_ps']:.3f} |",
+              f"| random, sum of squares | | {result['random_ps']:.3f} |",
+              f"| limit cycle near f_ref/6, worst code | deterministic | {result['limit_cycle_ps']:.3f} |",
+              f"| modulator tone at f_ref/16, worst code | deterministic | {result['tone_ps']:.3f} |",
+              f"| deterministic, worst code | deterministic | {result['deterministic_ps']:.3f} |",
+              f"| total, random and deterministic | | {result['total_ps']:.3f} |"]
     tone = result["tones"]
     lines += ["", "| Deterministic, noise-free z-domain loop | Value | Lock code |", "|---|---|---|",
               f"| deterministic jitter, worst code (ps rms) | {tone['deterministic_s'] * 1e12:.3f} | "
@@ -344,6 +459,8 @@ def table(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("ring", type=Path, help="ring_noise.json from model/ring_noise.py")
+    parser.add_argument("--buffer", type=Path, help="clkbuf_noise.json from model/clkbuf_noise.py "
+                        "(default: clkbuf from the gate formula)")
     parser.add_argument("--k-fine", type=float, default=1.05, help="MHz per fine code at the corner")
     parser.add_argument("--t-lsb", type=float, default=10.4, help="TDC LSB at the corner, ps")
     parser.add_argument("--kp", type=float, help="proportional gain in use (default: the calibrated gain)")
@@ -358,7 +475,8 @@ def main(argv=None):
             if args.kp is None or args.ki is None:
                 raise NoiseError("give both --kp and --ki")
             loop = zdomain.Loop(args.kp, args.ki, args.n, loop.f_ref, loop.k_fine, loop.t_lsb)
-        result = budget(ring, loop, temperature=args.temperature)
+        buffer = load_buffer(args.buffer) if args.buffer else None
+        result = budget(ring, loop, buffer, temperature=args.temperature)
     except (NoiseError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -366,6 +484,7 @@ def main(argv=None):
           f"t_lsb {loop.t_lsb * 1e12:.2f} ps, N {loop.n}, bandwidth {zdomain.response(loop)[0] / 1e6:.2f} MHz")
     print(table(result))
     print(f"jitter_ps = {result['random_ps']:.3f}")
+    print(f"jitter_total_ps = {result['total_ps']:.3f}")
     return 0
 
 

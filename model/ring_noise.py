@@ -17,6 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from bench.common.waves import crossing_index  # noqa: E402
+from model.deck import CK_LOAD  # noqa: E402
+
 LEAVES = ("btro", "wtrn", "bias", "clkbuf")
 STAGES = 5
 RING = "xdco.xring"
@@ -169,7 +171,7 @@ def oscillator(setup, band, fine, title, buffer=True):
               "+ " + " ".join(f"f{k}" for k in range(63)) + " tap bdco",
               "Cwvbn vbn 0 {cwire*cfactor}", "Cwtap tap 0 {cwire*cfactor}"]
     if buffer:
-        lines += ["xbuf vdd 0 en tap ck clkbuf", "Cwck ck 0 {cwire*cfactor}"]
+        lines += ["xbuf vdd 0 en tap ck clkbuf", "Cwck ck 0 {cwire*cfactor}", f"Cck ck 0 {CK_LOAD:.4g}"]
     return lines
 
 
@@ -393,12 +395,13 @@ def kick_lines(kicks):
     return [f"ik{role} 0 {node_path(role)} pwl(0 0 {' '.join(points)})" for role, points in sources.items()]
 
 
-def run_kicks(setup, bias, band, fine, start, period):
+def run_kicks(setup, bias, band, fine, start, period, extra=()):
     kicks, stop = schedule(period)
     folder = setup.folder / "kicks"
     lines = oscillator(setup, band, fine, "paltick ring with charge kicks")
     lines += kick_lines(kicks) + start_lines(bias, *start, setup.vdd)
-    control = ["wrdata waves.txt " + " ".join(f"v({node})" for node in wave_nodes()) + " i(vip)"]
+    nodes = wave_nodes() + [node for node in extra if node not in wave_nodes()]
+    control = ["wrdata waves.txt " + " ".join(f"v({node})" for node in nodes) + " i(vip)"]
     text, cap = retried(setup, folder, lines, control, "kicks", period / STEPS_A_CYCLE, stop)
     found = re.search(r"^Transient timepoints = (\d+)", text, re.MULTILINE)
     return read_table(folder / "waves.txt", stop), kicks, (int(found.group(1)) if found else None, cap)
@@ -805,15 +808,18 @@ def device_terms(setup, isf, phases, spectra, q_max, f0):
 
 # whole measurement
 
-def measure(header, folder, netlist=None, band=None, fine=None, target=3.0e9):
-    """Kicked transient and held .noise of the ring at its corner, returned and written as ring_noise.json."""
+def measure(header, folder, netlist=None, band=None, fine=None, target=3.0e9, extra=()):
+    """Kicked transient and held .noise of the ring at its corner, returned and written as ring_noise.json.
+
+    extra names more nodes for the kicked transient's waves, for clkbuf's plan of kicks.
+    """
     setup = Setup(header, folder, netlist)
     bias = bias_point(setup)
     start, tuning = (START_VREG, START_VGND), {}
     if band is None or fine is None:
         band, fine, start, tuning = find_codes(setup, bias, target)
 
-    waves, kicks, (timepoints, cap) = run_kicks(setup, bias, band, fine, start, 1 / target)
+    waves, kicks, (timepoints, cap) = run_kicks(setup, bias, band, fine, start, 1 / target, extra)
     f0 = frequency(waves, kicks[-1][1] + KICK_WIDTH)
     samples, tau, residual, series = sensitivities(waves, kicks, 1 / f0)
     delays = stage_delays(series)
@@ -830,7 +836,8 @@ def measure(header, folder, netlist=None, band=None, fine=None, target=3.0e9):
     time = waves["time"]
     late = time >= kicks[-1][1] + KICK_WIDTH
     power = -setup.vdd * float(np.trapezoid(waves["i(vip)"][late], time[late]) / (time[late][-1] - time[late][0]))
-    record = {"f0": f0, "band": band, "fine": fine, "vdd": setup.vdd, "temperature": setup.temperature,
+    record = {"f0": f0, "band": band, "fine": fine, "start": list(start), "first_kick": kicks[0][1],
+              "vdd": setup.vdd, "temperature": setup.temperature,
               "supply_power": power,
               "q_max": q_max, "node_capacitance": float(np.mean(capacitance)), "swing": swing,
               "tau_vreg": tau, "fit_residual": residual, "h_vreg": isf.vreg, "stage_delays": delays,

@@ -15,6 +15,11 @@ PERIOD = 1 / 3e9
 SETTLE = 2.5e-9 + 1e-12
 
 
+def relative(expected, rel=1e-6):
+    # pytest.approx would also pass anything within 1e-12, which is most of a time error in seconds
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
 # netlist
 
 def test_btro_devices_and_their_channel_nets():
@@ -141,12 +146,12 @@ def isf():
 def test_isf_of_a_device_is_source_minus_drain():
     table = isf()
     phase = np.array([0.5])
-    assert table.device("a1", "vreg", phase)[0] == pytest.approx(-7.0 - 2.0)
-    assert table.device("vgnd", "c2", phase)[0] == pytest.approx(4.0 - 5.0)
+    assert table.device("a1", "vreg", phase)[0] == relative(-7.0 - 2.0)
+    assert table.device("vgnd", "c2", phase)[0] == relative(4.0 - 5.0)
     assert table.node("vss", phase)[0] == 0
     # stage 3 lags stage 1 by 0.2 of a cycle
-    assert table.node("n3", np.array([0.2]))[0] == pytest.approx(table.node("n1", np.array([0.0]))[0])
-    assert table.node("tap", np.array([0.4]))[0] == pytest.approx(2.0)
+    assert table.node("n3", np.array([0.2]))[0] == relative(table.node("n1", np.array([0.0]))[0])
+    assert table.node("tap", np.array([0.4]))[0] == relative(2.0)
     with pytest.raises(rn.RingNoiseError):
         table.node("vbn", phase)
 
@@ -162,8 +167,8 @@ def test_term_of_a_constant_sensitivity():
     h, white, flicker = 100.0, 1e-21, 1e-16
     result = rn.term("n.x", "ring", [h] * 8, [white] * 8, [flicker] * 8, q_max, f0)
     gamma = 2 * math.pi * f0 * q_max * h
-    assert result["gamma_rms"] == pytest.approx(gamma)
-    assert result["gamma_dc"] == pytest.approx(gamma)
+    assert result["gamma_rms"] == relative(gamma)
+    assert result["gamma_dc"] == relative(gamma)
     assert result["density"] == white and result["coefficient"] == flicker
 
 
@@ -175,14 +180,14 @@ def test_term_weights_noise_by_phase():
     # a sensitivity of opposite signs cancels for flicker but not for thermal noise
     mixed = rn.term("n.x", "ring", [1, -1] * 4, [1e-21] * 8, [1e-16] * 8, q_max, f0)
     assert mixed["gamma_dc"] == pytest.approx(0, abs=1e-12)
-    assert mixed["gamma_rms"] == pytest.approx(2 * math.pi * f0 * q_max)
+    assert mixed["gamma_rms"] == relative(2 * math.pi * f0 * q_max)
 
 
 def test_baseband_term_keeps_the_spectrum_shape():
     spectra = [{"frequency": np.array([1e3, 1e6, 1e9]), "onoise_n.xbias.nn1": np.array([1e-8, 1e-9, 1e-12])}] * 4
     result = rn.baseband_term("n.xbias.nn1", "footer and bias", [10.0] * 4, spectra, 1e-13, 3e9)
-    assert result["density"] == pytest.approx([1e-16, 1e-18, 1e-24])
-    assert result["gamma_dc"] == pytest.approx([2 * math.pi * 3e9 * 1e-13 * 10.0] * 3)
+    assert result["density"] == relative([1e-16, 1e-18, 1e-24])
+    assert result["gamma_dc"] == relative([2 * math.pi * 3e9 * 1e-13 * 10.0] * 3)
 
 
 # ngspice output
@@ -207,10 +212,10 @@ def test_raw_files_are_read(tmp_path, binary):
     names = ["frequency", "onoise_n.x", "onoise_n.x_1overf"]
     write_raw(path, names, [(1e3, 2e-10, 1.9e-10), (1e9, 3e-11, 1.9e-13)], binary)
     data = rn.read_raw(path)
-    assert data["onoise_n.x"] == pytest.approx([2e-10, 3e-11])
+    assert data["onoise_n.x"] == relative([2e-10, 3e-11])
     white, coefficient = rn.densities(data, "n.x")
-    assert white == pytest.approx(9e-22 - 1.9e-13 ** 2)
-    assert coefficient == pytest.approx(1.9e-10 ** 2 * 1e3)
+    assert white == relative(9e-22 - 1.9e-13 ** 2)
+    assert coefficient == relative(1.9e-10 ** 2 * 1e3)
 
 
 def test_garbled_or_missing_raw_files_fail(tmp_path):
@@ -253,8 +258,8 @@ def test_short_or_garbled_wave_tables_fail(tmp_path):
 def test_jitter_growth_of_a_known_random_walk():
     rng = np.random.default_rng(3)
     walk = np.cumsum(0.4e-12 * rng.standard_normal(20000) + 1e-15)
-    assert rn.jitter_growth(walk, 1) == pytest.approx(0.4e-12, rel=0.03)
-    assert rn.jitter_growth(walk, 8) == pytest.approx(0.4e-12, rel=0.05)
+    assert rn.jitter_growth(walk, 1) == relative(0.4e-12, rel=0.03)
+    assert rn.jitter_growth(walk, 8) == relative(0.4e-12, rel=0.05)
     # alternating errors do not grow
     assert rn.jitter_growth(0.4e-12 * (-1.0) ** np.arange(2000), 8) == pytest.approx(0, abs=1e-18)
     with pytest.raises(rn.RingNoiseError):
@@ -263,6 +268,6 @@ def test_jitter_growth_of_a_known_random_walk():
 
 def test_predicted_period_jitter_of_a_flat_sensitivity():
     samples = [{"node": "n1", "phase": k / 12, "h": 100.0} for k in range(12)]
-    assert rn.predicted_period_jitter(samples, "n1", 4e-20) == pytest.approx(math.sqrt(4e-20) * 100.0)
+    assert rn.predicted_period_jitter(samples, "n1", 4e-20) == relative(math.sqrt(4e-20) * 100.0)
     with pytest.raises(rn.RingNoiseError):
         rn.predicted_period_jitter(samples, "a1", 4e-20)

@@ -202,14 +202,26 @@ def model_figures(found, cold, ratio, folder, setup, args):
     figures = {"lock_us": cold["lock_s"] * 1e6, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking,
                "bw_check_mhz": checked / 1e6}
     if ratio == LOOP_RATIO and not args.no_jitter:
+        import clkbuf_noise
         import noise
         import ring_noise
 
         ring = ring_noise.measure(setup.header, folder / "noise", netlist=setup.netlist, band=cold["band"],
-                                  fine=int(round(cold["word"])), target=ratio * REF_FREQUENCY)
-        budget = noise.budget(ring, loop)
+                                  fine=int(round(cold["word"])), target=ratio * REF_FREQUENCY,
+                                  extra=clkbuf_noise.wave_nodes(setup.netlist))
+        buffer = clkbuf_noise.measure(setup.header, folder / "noise", ring, netlist=setup.netlist)
+        budget = noise.budget(ring, loop, buffer)
         figures["jitter_ps"] = budget["random_ps"]
         figures["jitter_dco_ps"] = budget["dco_ps"]
+        figures["jitter_clkbuf_ps"] = budget["sources"]["clkbuf"]
+        figures["jitter_assumed_ps"] = budget["assumed_ps"]
+        figures["limit_cycle_ps"] = budget["limit_cycle_ps"]
+        figures["tone_ps"] = budget["tone_ps"]
+        figures["jitter_total_ps"] = budget["total_ps"]
+        cpu = sum(ring["cpu_s"].values()) + sum(buffer["cpu_s"].values())
+        figures["noise_cpu_min"] = cpu / 60
+        (folder / "noise").mkdir(parents=True, exist_ok=True)
+        (folder / "noise" / "budget.json").write_text(json.dumps(noise.summary_record(budget, loop, cpu), indent=1))
     return figures
 
 

@@ -1,0 +1,479 @@
+#!/usr/bin/env python3
+"""Edge noise of clkbuf on the running Paltick ring, from charge kicks in one transient and .noise at held bias points."""
+
+import argparse
+import json
+import math
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import ring_noise as ring  # noqa: E402
+
+BUFFER = "xbuf"
+PORTS = ("vdd", "vss", "en", "tap", "ck")
+RAILS = ("vdd", "vss", "0")
+
+# clkbuf's duty cycle settles 3.4 to 5.2 ns after en at the corners
+SETTLE = 6e-9
+SPACING = 5
+RESPONSE = 4
+KICK_WIDTH = 2e-12
+KICK_SHARE = 0.02
+HELD_PHASES = 64
+STEPS_A_CYCLE = 100
+RESIDUAL_LIMIT = 20e-15
+TIMEOUT = 1800
+
+# a net that moves less than this over a cycle is static and gets no kicks
+STATIC_SWING = 0.01
+
+# a net that rests within this share of vdd from both rails is held by its driver between edges
+RAIL_SHARE = 0.05
+
+# outside its measured window a rail net's sensitivity is taken at zero this many transition times from the crossing
+ANCHOR_BEFORE, ANCHOR_AFTER = 1.5, 1.0
+
+
+class BufferNoiseError(RuntimeError):
+    pass
+
+
+# netlist
+
+def elements(text, name="clkbuf"):
+    """Ports and noisy elements of one subcircuit: (name, first terminal, second terminal), nets lower case.
+
+    A transistor's terminals are its drain and source, a resistor's its two ends.
+    """
+    lines, inside, ports = [], False, None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and inside and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            inside, ports = True, words[2:]
+            continue
+        if inside and words[0] == ".ends":
+            break
+        if inside:
+            lines.append(line.lower())
+    if ports is None:
+        raise BufferNoiseError(f"no subcircuit {name}")
+    if tuple(ports) != PORTS:
+        raise BufferNoiseError(f"{name} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    noisy, nets = [], set()
+    for line in lines:
+        words = line.split()
+        kind = words[0][0]
+        if kind == "x":
+            raise BufferNoiseError(f"{name} calls a subcircuit ({words[0]}), whose devices are not read")
+        if kind in "nm" and len(words) >= 5:
+            noisy.append((words[0], words[1], words[3]))
+            nets.update(words[1:5])
+        elif kind == "r" and len(words) >= 4:
+            noisy.append((words[0], words[1], words[2]))
+            nets.update(words[1:3])
+        elif kind == "c" and len(words) >= 4:
+            nets.update(words[1:3])
+        elif kind not in "c":
+            raise BufferNoiseError(f"{name}: element {words[0]} of unknown kind")
+    if not noisy:
+        raise BufferNoiseError(f"{name} holds no devices")
+    internal = sorted(nets - set(PORTS) - set(RAILS))
+    return noisy, internal
+
+
+def path(net):
+    return net if net in ("tap", "ck") else f"{BUFFER}.{net}"
+
+
+def netlist_text(setup):
+    return "\n".join(Path(line.split(maxsplit=1)[1]).read_text(errors="replace") for line in setup.includes)
+
+
+def wave_nodes(netlist=None):
+    """Nodes of clkbuf that the ring's kicked transient must record for the plan of kicks."""
+    files = [Path(netlist)] if netlist else [ROOT / "spice" / "clkbuf.sp"]
+    _, internal = elements("\n".join(file.read_text(errors="replace") for file in files))
+    return ["ck"] + [path(net) for net in internal]
+
+
+# edges and nets in one cycle
+
+def cycle_of(waves, before):
+    """The last whole ck cycle that ends before the given time: (start, end) of two rising edges."""
+    time, ck = waves["time"], waves["v(ck)"]
+    edges = ring.crossings(time, ck, (ck.max() + ck.min()) / 2)
+    edges = edges[edges < before]
+    if len(edges) < 3:
+        raise BufferNoiseError(f"fewer than three ck edges before {before:.4g} s")
+    return edges[-2], edges[-1], edges
+
+
+def transitions(time, value, begin, end):
+    """Crossings of the net's mid level within the cycle, each with its lag before the cycle's end and its
+    20 to 80 % transition time."""
+    inside = (time >= begin) & (time <= end)
+    low, high = value[inside].min(), value[inside].max()
+    found = []
+    for rising in (True, False):
+        middle = ring.crossings(time, value, (low + high) / 2, rising)
+        middle = middle[(middle > begin) & (middle <= end)]
+        if len(middle) != 1:
+            raise BufferNoiseError(f"{len(middle)} {'rising' if rising else 'falling'} crossings in one cycle")
+        first = ring.crossings(time, value, low + 0.2 * (high - low), rising)
+        last = ring.crossings(time, value, low + 0.8 * (high - low), rising)
+        before = first[first <= middle[0]] if rising else last[last <= middle[0]]
+        after = last[last >= middle[0]] if rising else first[first >= middle[0]]
+        if not len(before) or not len(after):
+            raise BufferNoiseError("a transition without its 20 and 80 % levels")
+        found.append({"lag": float(end - middle[0]), "transition": float(max(after[0] - before[-1], 2e-12))})
+    return found, float(low), float(high)
+
+
+def shape(waves, before, nets, vdd):
+    """Swing, crossings and class of every clkbuf net in the last whole cycle before the given time."""
+    begin, end, _ = cycle_of(waves, before)
+    time = waves["time"]
+    nets_found = {}
+    for net in nets:
+        value = waves[f"v({path(net)})"]
+        inside = (time >= begin) & (time <= end)
+        swing = float(np.ptp(value[inside]))
+        if swing < STATIC_SWING:
+            nets_found[net] = {"swing": swing, "static": True}
+            continue
+        crossings, low, high = transitions(time, value, begin, end)
+        rail = low < RAIL_SHARE * vdd and high > (1 - RAIL_SHARE) * vdd
+        nets_found[net] = {"swing": swing, "static": False, "rail": bool(rail), "crossings": crossings}
+    return nets_found, end - begin
+
+
+# plan
+
+def lags(found, period):
+    """Lags before the ck edge at which a net is kicked: either side of each crossing, and mid plateau
+    for a net that is not held at a rail."""
+    chosen = []
+    for crossing in found["crossings"]:
+        chosen += [crossing["lag"] + 0.4 * crossing["transition"], crossing["lag"] - 0.2 * crossing["transition"]]
+    if not found["rail"]:
+        first, second = sorted(crossing["lag"] for crossing in found["crossings"])
+        chosen += [(first + second) / 2, (first + second + period) / 2]
+    return [float((lag - 1e-15) % period + 1e-15) for lag in chosen]
+
+
+def schedule(nets, period, first_edge, capacitance):
+    """Kick list (net, time, charge) with one kick every SPACING cycles, the nets taken in turn and the sign
+    alternating, so that the tails of kicks of one sign do not add up to a drift."""
+    per_net = {net: lags(found, period) for net, found in nets.items() if not found["static"]}
+    if not per_net:
+        raise BufferNoiseError("no clkbuf net moves")
+    order = []
+    for index in range(max(len(chosen) for chosen in per_net.values())):
+        order += [(net, chosen[index]) for net, chosen in per_net.items() if index < len(chosen)]
+    kicks = []
+    for slot, (net, lag) in enumerate(order):
+        charge = KICK_SHARE * nets[net]["swing"] * capacitance[net] * (1 if slot % 2 == 0 else -1)
+        edge = first_edge + (SPACING * slot + 1) * period
+        kicks.append((net, edge - lag - KICK_WIDTH / 2, charge))
+    stop = first_edge + (SPACING * len(order) + 2) * period
+    return kicks, stop
+
+
+def kick_lines(kicks):
+    sources = {}
+    for net, time, charge in kicks:
+        peak = 2 * charge / KICK_WIDTH
+        sources.setdefault(net, []).append(f"{time:.9e} 0 {time + KICK_WIDTH / 2:.9e} {peak:.6e} "
+                                           f"{time + KICK_WIDTH:.9e} 0")
+    lines = []
+    for index, (net, points) in enumerate(sources.items()):
+        lines.append(f"ikb{index} 0 {path(net)} pwl(0 0")
+        lines += [f"+ {point}" for point in points]
+        lines.append("+ )")
+    return lines
+
+
+# held bias points
+
+def held(setup, points, held_nets, read_nets, folder, capacitance=False):
+    """.noise of every held net's current at each bias point, and optionally each net's capacitance.
+
+    Every clkbuf net and the tap are held, so each bias point is its own operating point and one run
+    serves all of them.
+    """
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    names = {net: f"vh{index}" for index, net in enumerate(held_nets)}
+    lines = ["* paltick clkbuf at held bias points", f".include {setup.header}"] + setup.includes
+    lines += ["vip vdd 0 {vdd}", "ven en 0 {vdd}", "xbuf vdd 0 en tap ck clkbuf",
+              "Cwck ck 0 {cwire*cfactor}", f"Cck ck 0 {ring.CK_LOAD:.4g}", "vdum dum 0 dc 0 ac 1", "rdum dum 0 1k"]
+    lines += [f"{names[net]} {path(net)} 0 dc {points[0][net]:.6f} ac 0" for net in held_nets]
+    lines += [f"h{names[net]} s{names[net]} 0 {names[net]} 1" for net in read_nets]
+    lines += [".control", "set filetype=binary", "option sparse"]
+    for k, point in enumerate(points):
+        lines += [f"alter @{names[net]}[dc] = {point[net]:.6f}" for net in held_nets]
+        # every plot is destroyed once written, because ngspice slows down as noise plots pile up
+        for net in read_nets:
+            lines += [f"noise v(s{names[net]}) vdum lin 2 {ring.LOW:g} {ring.HIGH:g} 1", "setplot noise1",
+                      f"write p{k}_{names[net]}.raw", "destroy all"]
+    if capacitance:
+        for net in read_nets:
+            lines += [f"alter @{names[net]}[acmag] = 1", f"ac lin 1 {ring.HIGH:g} {ring.HIGH:g}",
+                      f"wrdata ac_{names[net]}.txt i({names[net]})", f"alter @{names[net]}[acmag] = 0", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    ring.ngspice(setup, folder, "\n".join(lines) + "\n", "held", TIMEOUT // 4, "buffer held")
+
+    spectra = [{net: ring.read_raw(folder / f"p{k}_{names[net]}.raw") for net in read_nets}
+               for k in range(len(points))]
+    if not capacitance:
+        return spectra, None
+    found = {}
+    for net in read_nets:
+        file = folder / f"ac_{names[net]}.txt"
+        words = file.read_text().split() if file.is_file() else []
+        if len(words) != 3:
+            raise BufferNoiseError(f"{file}: no admittance")
+        found[net] = -float(words[2]) / (2 * math.pi * float(words[0]))
+        if not found[net] > 0:
+            raise BufferNoiseError(f"capacitance of {net} not positive: {found[net]}")
+    return spectra, found
+
+
+def bias_points(waves, end, lags_held, nets):
+    time = waves["time"]
+    return [{net: float(np.interp(end - lag, time, waves[f"v({path(net)})"])) for net in nets} for lag in lags_held]
+
+
+# kicked transient
+
+def edge_delays(waves, start):
+    """Rising ck edges after start and their delay after the tap's rising edge before them."""
+    time = waves["time"]
+    ck, tap = waves["v(ck)"], waves["v(tap)"]
+    late = time >= start
+    ck_edges = ring.crossings(time, ck, (ck[late].max() + ck[late].min()) / 2)
+    tap_edges = ring.crossings(time, tap, (tap[late].max() + tap[late].min()) / 2)
+    ck_edges = ck_edges[ck_edges > max(start, tap_edges[0])]
+    if len(ck_edges) < 20:
+        raise BufferNoiseError(f"{len(ck_edges)} ck edges after {start:.4g} s")
+    before = np.searchsorted(tap_edges, ck_edges) - 1
+    return ck_edges, ck_edges - tap_edges[before]
+
+
+def fit(edges, delays, kicks):
+    """Least squares of the delays against RESPONSE edge shifts after each kick and a cubic drift.
+
+    Returns the shifts (kicks by RESPONSE, seconds), the first edge after each kick and the residual rms.
+    """
+    centres = np.array([time + KICK_WIDTH / 2 for _, time, _ in kicks])
+    first = np.searchsorted(edges, centres)
+    if np.any(first + RESPONSE > len(edges)):
+        raise BufferNoiseError("the run stops before the last kick's edges")
+    x = (edges - edges[0]) / (edges[-1] - edges[0])
+    columns = [np.ones_like(x), x, x ** 2, x ** 3]
+    for start in first:
+        for m in range(RESPONSE):
+            column = np.zeros_like(x)
+            column[start + m] = 1.0
+            columns.append(column)
+    matrix = np.column_stack(columns)
+    if matrix.shape[0] < matrix.shape[1] + 10:
+        raise BufferNoiseError(f"{matrix.shape[0]} edges for {matrix.shape[1]} unknowns")
+    scale = np.abs(matrix).max(axis=0)
+    centred = delays - delays.mean()
+    solution = ring.least_squares(matrix / scale, centred) / scale
+    residual = centred - matrix @ solution
+    shifts = solution[4:].reshape(len(kicks), RESPONSE)
+    return shifts, first, float(np.sqrt(np.mean(residual ** 2)))
+
+
+# sensitivities on the grid of held phases
+
+def net_response(points, period, anchors=()):
+    """Edge shift per charge against the lag from kick to edge, over RESPONSE cycles, as a function.
+
+    points holds (lag before the first edge, shifts of RESPONSE edges per charge); anchors are lags
+    where the shifts are taken as zero.
+    """
+    lag, value = [], []
+    for first, shifts in points:
+        for m, shift in enumerate(shifts):
+            lag.append(first + m * period)
+            value.append(shift)
+    for first in anchors:
+        for m in range(RESPONSE):
+            lag.append(first + m * period)
+            value.append(0.0)
+    order = np.argsort(lag)
+    lag, value = np.array(lag)[order], np.array(value)[order]
+    return lambda at: np.interp(at, lag, value)
+
+
+def sensitivities(nets, kicks, shifts, first, edges, period):
+    """Each moving net's shift per charge on the held phases' lags, as an array [m, phase]."""
+    grid = (np.arange(HELD_PHASES) + 0.5) * period / HELD_PHASES
+    table, samples = {}, []
+    for net, found in nets.items():
+        if found["static"]:
+            continue
+        points = []
+        for (name, time, charge), row, start in zip(kicks, shifts, first):
+            if name != net:
+                continue
+            lag = float(edges[start] - (time + KICK_WIDTH / 2))
+            points.append((lag, row / charge))
+            samples.append({"net": net, "lag": lag, "charge": charge, "shifts": [float(v) for v in row]})
+        if not points:
+            raise BufferNoiseError(f"no kick on {net}")
+        anchors = []
+        if found["rail"]:
+            for crossing in found["crossings"]:
+                anchors += [crossing["lag"] + ANCHOR_BEFORE * crossing["transition"],
+                            crossing["lag"] - ANCHOR_AFTER * crossing["transition"]]
+            anchors = [(lag - 1e-15) % period + 1e-15 for lag in anchors]
+        response = net_response(points, period, anchors)
+        table[net] = np.array([response(grid + m * period) for m in range(RESPONSE)])
+    return grid, table, samples
+
+
+def device_noise(spectra, device, home):
+    """White density (A^2/Hz) and flicker coefficient (A^2) of one element at every held phase."""
+    name = device
+    vector = f"{name[0]}.{BUFFER}.{name}"
+    white, flicker = zip(*(ring.densities(spectrum[home], vector) for spectrum in spectra))
+    return np.array(white), np.array(flicker)
+
+
+def assemble(devices, table, spectra, period):
+    """Autocovariance of the edge error over RESPONSE lags, its flicker coefficient, and each element's share."""
+    weight = period / HELD_PHASES
+    zero = np.zeros((RESPONSE, HELD_PHASES))
+    autocovariance = np.zeros(RESPONSE)
+    flicker, rows, left_out = 0.0, [], []
+    for name, first, second in devices:
+        moving = [net for net in (first, second) if net in table]
+        if not moving:
+            left_out.append(name)
+            continue
+        white, coefficient = device_noise(spectra, name, moving[0])
+        shift = table.get(second, zero) - table.get(first, zero)
+        mine = np.array([weight * np.sum(white / 2 * np.sum(shift[:RESPONSE - lag] * shift[lag:], axis=0))
+                         for lag in range(RESPONSE)])
+        summed = shift.sum(axis=0)
+        slow = float(weight * np.sum(summed * np.sqrt(coefficient))) ** 2
+        autocovariance += mine
+        flicker += slow
+        rows.append({"name": name, "nets": [first, second], "variance_s2": float(mine[0]),
+                     "low_s2": float(weight * np.sum(white / 2 * summed ** 2)), "flicker_s2": slow})
+    return autocovariance, flicker, rows, left_out
+
+
+# whole measurement
+
+def measure(header, folder, ring_record, netlist=None):
+    """Kicked transient of clkbuf on the ring at the ring record's codes, and .noise at its held bias points.
+
+    The ring's kicked transient in the same folder must hold clkbuf's nets (ring_noise.measure with
+    extra=wave_nodes()), because its cycle before the first ring kick places these kicks.
+    """
+    setup = ring.Setup(header, folder, netlist)
+    devices, internal = elements(netlist_text(setup))
+    bias = ring.bias_point(setup)
+    period = 1 / ring_record["f0"]
+
+    # plan from the ring's own run, whose deck is this one up to its first kick
+    first_kick = ring_record["first_kick"]
+    ring_waves = ring.read_table(setup.folder / "kicks" / "waves.txt", first_kick)
+    missing = [node for node in wave_nodes(netlist) if f"v({node})" not in ring_waves]
+    if missing:
+        raise BufferNoiseError(f"the ring's kicked transient lacks {', '.join(missing)}")
+    moving = ["ck"] + internal
+    plan_nets, _ = shape(ring_waves, first_kick, moving, setup.vdd)
+    _, last, _ = cycle_of(ring_waves, first_kick)
+    first_edge = last + math.ceil((SETTLE - last) / period) * period
+    plan_points = bias_points(ring_waves, last, [period / 2], ["tap"] + moving)
+    read = [net for net in moving if not plan_nets[net]["static"]]
+    _, capacitance = held(setup, plan_points, ["tap"] + moving, read, setup.folder / "buffer_size", capacitance=True)
+    kicks, stop = schedule(plan_nets, period, first_edge, capacitance)
+
+    # kicked transient
+    folder_run = setup.folder / "buffer"
+    lines = ring.oscillator(setup, ring_record["band"], ring_record["fine"], "paltick clkbuf with charge kicks")
+    lines += kick_lines(kicks) + ring.start_lines(bias, *ring_record["start"], setup.vdd)
+    nodes = ["tap"] + [path(net) for net in moving]
+    control = ["wrdata waves.txt " + " ".join(f"v({node})" for node in nodes)]
+    text, cap = ring.retried(setup, folder_run, lines, control, "buffer", period / STEPS_A_CYCLE, stop)
+    found = re.search(r"^Transient timepoints = (\d+)", text, re.MULTILINE)
+    waves = ring.read_table(folder_run / "waves.txt", stop)
+
+    nets, measured_period = shape(waves, kicks[0][1], moving, setup.vdd)
+    if any(nets[net]["static"] != plan_nets[net]["static"] for net in moving):
+        raise BufferNoiseError("a net that moved in the ring's run is static here, or the other way round")
+    edges, delays = edge_delays(waves, kicks[0][1] - 4 * period)
+    shifts, first, residual = fit(edges, delays, kicks)
+    if residual > RESIDUAL_LIMIT:
+        raise BufferNoiseError(f"kick fit residual {residual * 1e15:.1f} fs rms, the edges do not follow the model")
+    period = float(np.median(np.diff(edges)))
+    grid, table, samples = sensitivities(nets, kicks, shifts, first, edges, period)
+
+    # device noise at the held phases of the cycle before the first kick
+    _, end, _ = cycle_of(waves, kicks[0][1])
+    points = bias_points(waves, end, grid, ["tap"] + moving)
+    spectra, _ = held(setup, points, ["tap"] + moving, list(table), setup.folder / "buffer_held")
+    autocovariance, flicker, rows, left_out = assemble(devices, table, spectra, period)
+
+    record = {"f0": 1 / period, "band": ring_record["band"], "fine": ring_record["fine"],
+              "autocovariance": autocovariance.tolist(), "flicker": flicker,
+              "sigma_s": float(math.sqrt(autocovariance[0])),
+              "low_density": float(2 * (autocovariance[0] + 2 * autocovariance[1:].sum()) * period),
+              "devices": rows, "static_devices": left_out, "nets": nets, "capacitance": capacitance,
+              "kicks": samples, "fit_residual": residual, "timepoints": int(found.group(1)) if found else None,
+              "step_cap": cap, "cpu_s": {name: value for name, value in setup.cpu.items() if name.startswith("buffer")}}
+    (setup.folder / "clkbuf_noise.json").write_text(json.dumps(record, indent=1))
+    return record
+
+
+def summary(record):
+    lines = [f"f0 = {record['f0'] / 1e9:.5f} GHz at band {record['band']}, fine {record['fine']}",
+             f"edge sigma = {record['sigma_s'] * 1e15:.1f} fs",
+             f"low-offset density = {record['low_density']:.3e} s^2/Hz, flicker {record['flicker']:.3e} s^2",
+             f"fit residual = {record['fit_residual'] * 1e15:.1f} fs",
+             "", "| Element | Nets | Edge sigma (fs) | Low-offset share (fs rms in 1 Hz x f0) |", "|---|---|---|---|"]
+    for row in sorted(record["devices"], key=lambda row: -row["variance_s2"])[:12]:
+        lines.append(f"| {row['name']} | {' '.join(row['nets'])} | {math.sqrt(row['variance_s2']) * 1e15:.1f} | "
+                     f"{math.sqrt(row['low_s2']) * 1e15:.1f} |")
+    lines += ["", "| Run | CPU s |", "|---|---|"] + [f"| {name} | {value:.1f} |" for name, value in record["cpu_s"].items()]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", help="corner of signoff/paltick.limits.toml")
+    parser.add_argument("--folder", type=Path, help="run folder of model/ring_noise.py, runs/noise/CORNER by default")
+    args = parser.parse_args(argv)
+    folder = (args.folder or ROOT / "runs" / "noise" / args.corner).resolve()
+    try:
+        ring_record = json.loads((folder / "ring_noise.json").read_text())
+        record = measure(folder / "header.spice", folder, ring_record)
+    except (BufferNoiseError, ring.RingNoiseError, OSError, json.JSONDecodeError, KeyError) as error:
+        print(f"clkbuf_noise: {error}", file=sys.stderr)
+        return 1
+    print(summary(record))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
