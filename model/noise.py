@@ -437,7 +437,12 @@ def load_buffer(path):
 def table(result):
     lines = ["| Source | Kind | ps rms |", "|---|---|---|"]
     for name, value in result["sources"].items():
-        lines.append(f"| {name} | {result['kinds'][name]} | {value:.3f} |")
+        kind = result["kinds"][name]
+        if kind == "assumed":
+            kind += ", reference floor" if name == "reference" else ", gate formula"
+        elif kind == "computed":
+            kind += " from the measured step"
+        lines.append(f"| {name} | {kind} | {value:.3f} |")
     lines += [f"| dco after the loop's high-pass | simulated | {result['dco_ps']:.3f} |",
               f"| assumed terms together | assumed | {result['assumed_ps']:.3f} |",
               f"| random, sum of squares | | {result['random_ps']:.3f} |",

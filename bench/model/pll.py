@@ -222,6 +222,7 @@ def model_figures(found, cold, ratio, folder, setup, args):
         figures["noise_cpu_min"] = cpu / 60
         (folder / "noise").mkdir(parents=True, exist_ok=True)
         (folder / "noise" / "budget.json").write_text(json.dumps(noise.summary_record(budget, loop, cpu), indent=1))
+        print(noise.table(budget), file=sys.stderr)
     return figures
 
 
