@@ -18,13 +18,20 @@ import ring_noise as ring  # noqa: E402
 BUFFER = "xbuf"
 PORTS = ("vdd", "vss", "en", "tap", "ck")
 RAILS = ("vdd", "vss", "0")
+STILL_PORTS = ("en", "vdd", "vss", "0")
 
 # clkbuf's duty cycle settles 3.4 to 5.2 ns after en at the corners
 SETTLE = 6e-9
-SPACING = 5
-RESPONSE = 4
+# the averaging loop's memory (100 k into about 12 fF) lasts several cycles
+SPACING = 12
+RESPONSE = 10
 KICK_WIDTH = 2e-12
-KICK_SHARE = 0.02
+KICK_SHARE = 0.04
+UNIFORM_LAGS = 6
+
+# kicks at these shares of the transition time before (positive) and after each crossing
+CROSSING_SHARES = (1.0, 0.4, -0.2, -0.8)
+
 HELD_PHASES = 64
 STEPS_A_CYCLE = 100
 RESIDUAL_LIMIT = 20e-15
@@ -46,11 +53,8 @@ class BufferNoiseError(RuntimeError):
 
 # netlist
 
-def elements(text, name="clkbuf"):
-    """Ports and noisy elements of one subcircuit: (name, first terminal, second terminal), nets lower case.
-
-    A transistor's terminals are its drain and source, a resistor's its two ends.
-    """
+def body(text, name="clkbuf"):
+    """Element lines of one subcircuit, lower case, with continuations joined."""
     lines, inside, ports = [], False, None
     for raw in text.splitlines():
         line = raw.split("$")[0].strip()
@@ -71,8 +75,17 @@ def elements(text, name="clkbuf"):
         raise BufferNoiseError(f"no subcircuit {name}")
     if tuple(ports) != PORTS:
         raise BufferNoiseError(f"{name} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    noisy, nets = [], set()
-    for line in lines:
+    return lines
+
+
+def elements(text, name="clkbuf"):
+    """Noisy elements of one subcircuit as (name, first terminal, second terminal), its internal nets that
+    follow the ring, and those that stay still while it runs.
+
+    A transistor's terminals are its drain and source, a resistor's its two ends.
+    """
+    noisy, nets, gates = [], set(), {}
+    for line in body(text, name):
         words = line.split()
         kind = words[0][0]
         if kind == "x":
@@ -80,6 +93,7 @@ def elements(text, name="clkbuf"):
         if kind in "nm" and len(words) >= 5:
             noisy.append((words[0], words[1], words[3]))
             nets.update(words[1:5])
+            gates[words[0]] = words[2]
         elif kind == "r" and len(words) >= 4:
             noisy.append((words[0], words[1], words[2]))
             nets.update(words[1:3])
@@ -89,8 +103,20 @@ def elements(text, name="clkbuf"):
             raise BufferNoiseError(f"{name}: element {words[0]} of unknown kind")
     if not noisy:
         raise BufferNoiseError(f"{name} holds no devices")
-    internal = sorted(nets - set(PORTS) - set(RAILS))
-    return noisy, internal
+
+    # a net is still while running if every channel on it is gated by en, a rail or another still net
+    # (enb), so the few mV that edges couple onto it are not a signal to kick
+    still = set(STILL_PORTS)
+    changed = True
+    while changed:
+        changed = False
+        for net in nets - still - set(PORTS):
+            touching = [element for element in noisy if net in element[1:]]
+            if touching and all(element[0] in gates and gates[element[0]] in still for element in touching):
+                still.add(net)
+                changed = True
+    internal = sorted(nets - still - set(PORTS) - set(RAILS))
+    return noisy, internal, sorted(still - set(STILL_PORTS))
 
 
 def path(net):
@@ -104,8 +130,8 @@ def netlist_text(setup):
 def wave_nodes(netlist=None):
     """Nodes of clkbuf that the ring's kicked transient must record for the plan of kicks."""
     files = [Path(netlist)] if netlist else [ROOT / "spice" / "clkbuf.sp"]
-    _, internal = elements("\n".join(file.read_text(errors="replace") for file in files))
-    return ["ck"] + [path(net) for net in internal]
+    _, internal, still = elements("\n".join(file.read_text(errors="replace") for file in files))
+    return ["ck"] + [path(net) for net in internal + still]
 
 
 # edges and nets in one cycle
@@ -162,15 +188,16 @@ def shape(waves, before, nets, vdd):
 # plan
 
 def lags(found, period):
-    """Lags before the ck edge at which a net is kicked: either side of each crossing, and mid plateau
-    for a net that is not held at a rail."""
-    chosen = []
-    for crossing in found["crossings"]:
-        chosen += [crossing["lag"] + 0.4 * crossing["transition"], crossing["lag"] - 0.2 * crossing["transition"]]
-    if not found["rail"]:
-        first, second = sorted(crossing["lag"] for crossing in found["crossings"])
-        chosen += [(first + second) / 2, (first + second + period) / 2]
-    return [float((lag - 1e-15) % period + 1e-15) for lag in chosen]
+    """Lags before the ck edge at which a net is kicked: through and either side of each crossing, and on a
+    uniform grid over the cycle.
+
+    Sensitivities are interpolated between kicks, and a small node's sensitivity is a spike at the edge
+    that it helps to drive, so sparse kicks alone would spread that spike over the cycle.
+    """
+    chosen = [crossing["lag"] + share * crossing["transition"] for crossing in found["crossings"]
+              for share in CROSSING_SHARES]
+    chosen += list((np.arange(UNIFORM_LAGS) + 0.5) * period / UNIFORM_LAGS)
+    return sorted(float((lag - 1e-15) % period + 1e-15) for lag in chosen)
 
 
 def schedule(nets, period, first_edge, capacitance):
@@ -181,13 +208,18 @@ def schedule(nets, period, first_edge, capacitance):
         raise BufferNoiseError("no clkbuf net moves")
     order = []
     for index in range(max(len(chosen) for chosen in per_net.values())):
-        order += [(net, chosen[index]) for net, chosen in per_net.items() if index < len(chosen)]
+        order += [(net, chosen[index], index) for net, chosen in per_net.items() if index < len(chosen)]
+
+    # with an even count of nets the sign also flips every round, so that each net gets both signs
+    flip = len(per_net) % 2 == 0
     kicks = []
-    for slot, (net, lag) in enumerate(order):
-        charge = KICK_SHARE * nets[net]["swing"] * capacitance[net] * (1 if slot % 2 == 0 else -1)
+    for slot, (net, lag, index) in enumerate(order):
+        sign = -1 if (slot + (index if flip else 0)) % 2 else 1
+        charge = KICK_SHARE * nets[net]["swing"] * capacitance[net] * sign
         edge = first_edge + (SPACING * slot + 1) * period
         kicks.append((net, edge - lag - KICK_WIDTH / 2, charge))
-    stop = first_edge + (SPACING * len(order) + 2) * period
+    # whole picoseconds, so that the deck's six digits do not cut the stop short
+    stop = math.ceil((first_edge + (SPACING * len(order) + 2) * period) * 1e12) / 1e12
     return kicks, stop
 
 
@@ -234,7 +266,10 @@ def held(setup, points, held_nets, read_nets, folder, capacitance=False):
             lines += [f"alter @{names[net]}[acmag] = 1", f"ac lin 1 {ring.HIGH:g} {ring.HIGH:g}",
                       f"wrdata ac_{names[net]}.txt i({names[net]})", f"alter @{names[net]}[acmag] = 0", "destroy all"]
     lines += ["quit", ".endc", ".end"]
-    ring.ngspice(setup, folder, "\n".join(lines) + "\n", "held", TIMEOUT // 4, "buffer held")
+    text = ring.ngspice(setup, folder, "\n".join(lines) + "\n", "held", TIMEOUT // 4, "buffer held")
+    # a held point that Newton reaches only through gmin stepping has given another circuit's noise
+    if re.search(r"singular matrix|gmin stepping", text, re.IGNORECASE):
+        raise BufferNoiseError(f"{folder}: an operating point at a held point needed gmin stepping or failed")
 
     spectra = [{net: ring.read_raw(folder / f"p{k}_{names[net]}.raw") for net in read_nets}
                for k in range(len(points))]
@@ -390,7 +425,7 @@ def measure(header, folder, ring_record, netlist=None):
     extra=wave_nodes()), because its cycle before the first ring kick places these kicks.
     """
     setup = ring.Setup(header, folder, netlist)
-    devices, internal = elements(netlist_text(setup))
+    devices, internal, still = elements(netlist_text(setup))
     bias = ring.bias_point(setup)
     period = 1 / ring_record["f0"]
 
@@ -404,16 +439,19 @@ def measure(header, folder, ring_record, netlist=None):
     plan_nets, _ = shape(ring_waves, first_kick, moving, setup.vdd)
     _, last, _ = cycle_of(ring_waves, first_kick)
     first_edge = last + math.ceil((SETTLE - last) / period) * period
-    plan_points = bias_points(ring_waves, last, [period / 2], ["tap"] + moving)
+
+    # still nets are held as well, because Newton can settle enb at the wrong rail from a held point
+    held_nets = ["tap"] + moving + still
+    plan_points = bias_points(ring_waves, last, [period / 2], held_nets)
     read = [net for net in moving if not plan_nets[net]["static"]]
-    _, capacitance = held(setup, plan_points, ["tap"] + moving, read, setup.folder / "buffer_size", capacitance=True)
+    _, capacitance = held(setup, plan_points, held_nets, read, setup.folder / "buffer_size", capacitance=True)
     kicks, stop = schedule(plan_nets, period, first_edge, capacitance)
 
     # kicked transient
     folder_run = setup.folder / "buffer"
     lines = ring.oscillator(setup, ring_record["band"], ring_record["fine"], "paltick clkbuf with charge kicks")
     lines += kick_lines(kicks) + ring.start_lines(bias, *ring_record["start"], setup.vdd)
-    nodes = ["tap"] + [path(net) for net in moving]
+    nodes = ["tap"] + [path(net) for net in moving + still]
     control = ["wrdata waves.txt " + " ".join(f"v({node})" for node in nodes)]
     text, cap = ring.retried(setup, folder_run, lines, control, "buffer", period / STEPS_A_CYCLE, stop)
     found = re.search(r"^Transient timepoints = (\d+)", text, re.MULTILINE)
@@ -431,8 +469,8 @@ def measure(header, folder, ring_record, netlist=None):
 
     # device noise at the held phases of the cycle before the first kick
     _, end, _ = cycle_of(waves, kicks[0][1])
-    points = bias_points(waves, end, grid, ["tap"] + moving)
-    spectra, _ = held(setup, points, ["tap"] + moving, list(table), setup.folder / "buffer_held")
+    points = bias_points(waves, end, grid, held_nets)
+    spectra, _ = held(setup, points, held_nets, list(table), setup.folder / "buffer_held")
     autocovariance, flicker, rows, left_out = assemble(devices, table, spectra, period)
 
     record = {"f0": 1 / period, "band": ring_record["band"], "fine": ring_record["fine"],

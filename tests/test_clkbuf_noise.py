@@ -20,20 +20,27 @@ def relative(expected, rel=1e-6):
 # netlist
 
 def test_clkbuf_devices_and_nets():
-    devices, internal = cb.elements((ROOT / "spice" / "clkbuf.sp").read_text())
+    devices, internal, still = cb.elements((ROOT / "spice" / "clkbuf.sp").read_text())
     named = {name: (first, second) for name, first, second in devices}
     assert named["r1"] == ("tap", "p")
     assert named["rf"] == ("ck", "x")
     assert named["nn1u0"] == ("y1", "vss")
     assert not any(name.startswith("c") for name in named)
-    assert {"p", "x", "y1", "y2", "o", "enb"} <= set(internal)
-    assert not {"tap", "ck", "vdd", "vss", "en"} & set(internal)
+    assert set(internal) == {"p", "x", "y1", "y2", "o"}
+    assert still == ["enb"]
+
+
+def test_a_net_gated_only_by_the_enable_is_still():
+    text = (".subckt clkbuf vdd vss en tap ck\nNpe enb en vdd vdd pmos_lvt\nNne enb en vss vss nmos_lvt\n"
+            "Nf f enb vss vss nmos_lvt\nNp ck tap f vdd pmos_lvt\nNn ck tap vss vss nmos_lvt\n.ends\n")
+    _, internal, still = cb.elements(text)
+    assert internal == ["f"] and still == ["enb"]
 
 
 def test_wave_nodes_name_clkbuf_inside_the_ring_deck():
     nodes = cb.wave_nodes()
     assert nodes[0] == "ck"
-    assert "xbuf.x" in nodes and "tap" not in nodes
+    assert "xbuf.x" in nodes and "xbuf.enb" in nodes and "tap" not in nodes
 
 
 @pytest.mark.parametrize("text", [
@@ -75,7 +82,11 @@ def test_schedule_spaces_kicks_and_alternates_their_sign():
     capacitance = {"ck": 20e-15, "x": 8e-15}
     kicks, stop = cb.schedule(found, PERIOD, 10e-9, capacitance)
     assert {net for net, _, _ in kicks} == {"ck", "x"}
-    assert all(math.copysign(1, charge) == (1 if k % 2 == 0 else -1) for k, (_, _, charge) in enumerate(kicks))
+    signs = [math.copysign(1, charge) for _, _, charge in kicks]
+    assert not any(signs[k] == signs[k + 1] == signs[k + 2] for k in range(len(signs) - 2))
+    for net in ("ck", "x"):
+        mine = [math.copysign(1, charge) for name, _, charge in kicks if name == net]
+        assert len(mine) > 2 and abs(sum(mine)) <= 1
     times = np.array([time for _, time, _ in kicks])
     assert np.all(np.diff(times) > (cb.SPACING - 1) * PERIOD)
     assert stop > times[-1] + PERIOD
@@ -93,7 +104,7 @@ def test_a_buffer_without_moving_nets_fails():
 def test_fit_recovers_the_shifts_under_a_drift():
     edges = 5e-9 + np.arange(160) * PERIOD
     kicks = [("x", edges[10 + 20 * k] - 0.3 * PERIOD, 1e-17 * (-1) ** k) for k in range(6)]
-    truth = np.array([[1.0, 0.5, 0.2, 0.05]]) * 1e-13 * np.array([[(-1) ** k] for k in range(6)])
+    truth = 0.5 ** np.arange(cb.RESPONSE)[None, :] * 1e-13 * np.array([[(-1) ** k] for k in range(6)])
     delays = 20e-12 + 1e-13 * ((edges - edges[0]) / 50e-9) ** 2
     for k, (_, time, _) in enumerate(kicks):
         start = np.searchsorted(edges, time + cb.KICK_WIDTH / 2)
