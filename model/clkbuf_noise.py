@@ -27,7 +27,10 @@ SPACING = 12
 RESPONSE = 10
 KICK_WIDTH = 2e-12
 KICK_SHARE = 0.04
-UNIFORM_LAGS = 6
+UNIFORM_LAGS = 4
+
+# kicks closer than this on one net are merged
+MINIMUM_GAP = 1e-12
 
 # kicks at these shares of the transition time before (positive) and after each crossing
 CROSSING_SHARES = (1.0, 0.4, -0.2, -0.8)
@@ -187,34 +190,40 @@ def shape(waves, before, nets, vdd):
 
 # plan
 
-def lags(found, period):
-    """Lags before the ck edge at which a net is kicked: through and either side of each crossing, and on a
-    uniform grid over the cycle.
+def lags(found, period, output):
+    """Lags before the ck edge at which a net is kicked: through and either side of each of its own
+    crossings and of ck's, and on a uniform grid over the cycle.
 
-    Sensitivities are interpolated between kicks, and a small node's sensitivity is a spike at the edge
-    that it helps to drive, so sparse kicks alone would spread that spike over the cycle.
+    Sensitivities are interpolated between kicks, and a small node's sensitivity is a spike at the ck
+    edge that it helps to drive, so sparse kicks alone would spread that spike over the cycle.
     """
-    chosen = [crossing["lag"] + share * crossing["transition"] for crossing in found["crossings"]
+    chosen = [crossing["lag"] + share * crossing["transition"] for crossing in found["crossings"] + output["crossings"]
               for share in CROSSING_SHARES]
     chosen += list((np.arange(UNIFORM_LAGS) + 0.5) * period / UNIFORM_LAGS)
-    return sorted(float((lag - 1e-15) % period + 1e-15) for lag in chosen)
+    kept = []
+    for lag in sorted(float((lag - 1e-15) % period + 1e-15) for lag in chosen):
+        if not kept or lag - kept[-1] > MINIMUM_GAP:
+            kept.append(lag)
+    return kept
 
 
 def schedule(nets, period, first_edge, capacitance):
     """Kick list (net, time, charge) with one kick every SPACING cycles, the nets taken in turn and the sign
     alternating, so that the tails of kicks of one sign do not add up to a drift."""
-    per_net = {net: lags(found, period) for net, found in nets.items() if not found["static"]}
+    if "ck" not in nets or nets["ck"]["static"]:
+        raise BufferNoiseError("ck does not move")
+    per_net = {net: lags(found, period, nets["ck"]) for net, found in nets.items() if not found["static"]}
     if not per_net:
         raise BufferNoiseError("no clkbuf net moves")
     order = []
     for index in range(max(len(chosen) for chosen in per_net.values())):
-        order += [(net, chosen[index], index) for net, chosen in per_net.items() if index < len(chosen)]
+        members = [(net, chosen[index]) for net, chosen in per_net.items() if index < len(chosen)]
+        order += [(net, lag, index + position) for position, (net, lag) in enumerate(members)]
 
-    # with an even count of nets the sign also flips every round, so that each net gets both signs
-    flip = len(per_net) % 2 == 0
+    # the sign alternates within a round and flips for each net from round to round
     kicks = []
-    for slot, (net, lag, index) in enumerate(order):
-        sign = -1 if (slot + (index if flip else 0)) % 2 else 1
+    for slot, (net, lag, parity) in enumerate(order):
+        sign = -1 if parity % 2 else 1
         charge = KICK_SHARE * nets[net]["swing"] * capacitance[net] * sign
         edge = first_edge + (SPACING * slot + 1) * period
         kicks.append((net, edge - lag - KICK_WIDTH / 2, charge))
@@ -309,30 +318,29 @@ def edge_delays(waves, start):
 
 
 def fit(edges, delays, kicks):
-    """Least squares of the delays against RESPONSE edge shifts after each kick and a cubic drift.
+    """Shifts of the RESPONSE edges after each kick from the delays of the unkicked edges around them.
 
-    Returns the shifts (kicks by RESPONSE, seconds), the first edge after each kick and the residual rms.
+    The delay wanders by tens of fs over the run, more than a cubic follows, so the baseline is drawn
+    straight between the free edges on either side of each kick. Returns the shifts (kicks by RESPONSE,
+    seconds), the first edge after each kick and the rms error of that baseline at the free edges, each
+    left out in turn.
     """
     centres = np.array([time + KICK_WIDTH / 2 for _, time, _ in kicks])
     first = np.searchsorted(edges, centres)
-    if np.any(first + RESPONSE > len(edges)):
-        raise BufferNoiseError("the run stops before the last kick's edges")
-    x = (edges - edges[0]) / (edges[-1] - edges[0])
-    columns = [np.ones_like(x), x, x ** 2, x ** 3]
+    if np.any(first + RESPONSE > len(edges) - 1) or np.any(first < 1):
+        raise BufferNoiseError("the run has no free edge before the first kick or after the last kick's edges")
+    kicked = np.zeros(len(edges), dtype=bool)
     for start in first:
-        for m in range(RESPONSE):
-            column = np.zeros_like(x)
-            column[start + m] = 1.0
-            columns.append(column)
-    matrix = np.column_stack(columns)
-    if matrix.shape[0] < matrix.shape[1] + 10:
-        raise BufferNoiseError(f"{matrix.shape[0]} edges for {matrix.shape[1]} unknowns")
-    scale = np.abs(matrix).max(axis=0)
-    centred = delays - delays.mean()
-    solution = ring.least_squares(matrix / scale, centred) / scale
-    residual = centred - matrix @ solution
-    shifts = solution[4:].reshape(len(kicks), RESPONSE)
-    return shifts, first, float(np.sqrt(np.mean(residual ** 2)))
+        kicked[start:start + RESPONSE] = True
+    free = np.flatnonzero(~kicked)
+    if len(free) < len(kicks) + 3:
+        raise BufferNoiseError(f"{len(free)} free edges for {len(kicks)} kicks")
+    baseline = np.interp(edges, edges[free], delays[free])
+    shifts = np.array([delays[start:start + RESPONSE] - baseline[start:start + RESPONSE] for start in first])
+    inner = free[1:-1]
+    left_out = [np.interp(edges[k], edges[free[free != k]], delays[free[free != k]]) for k in inner]
+    residual = float(np.sqrt(np.mean((delays[inner] - np.array(left_out)) ** 2)))
+    return shifts, first, residual
 
 
 # sensitivities on the grid of held phases

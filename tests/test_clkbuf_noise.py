@@ -110,8 +110,9 @@ def test_fit_recovers_the_shifts_under_a_drift():
         start = np.searchsorted(edges, time + cb.KICK_WIDTH / 2)
         delays[start:start + cb.RESPONSE] += truth[k]
     shifts, first, residual = cb.fit(edges, delays, kicks)
-    assert np.allclose(shifts, truth, rtol=0, atol=1e-17)
-    assert residual < 1e-17
+    # a straight baseline across ten edges of a parabola is off by about 0.1 fs
+    assert np.allclose(shifts, truth, rtol=0, atol=3e-16)
+    assert residual < 3e-16
     assert list(first) == [10 + 20 * k for k in range(6)]
 
 
