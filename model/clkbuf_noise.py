@@ -212,10 +212,7 @@ def schedule(nets, period, first_edge, capacitance):
     alternating, so that the tails of kicks of one sign do not add up to a drift."""
     if "ck" not in nets or nets["ck"]["static"]:
         raise BufferNoiseError("ck does not move")
-    # every lag is kicked twice with opposite signs, and the pair's mean response per charge cancels the
-    # even-order part, which at ck's edge is as large as the linear one on a small node
-    per_net = {net: [lag for lag in lags(found, period, nets["ck"]) for _ in range(2)]
-               for net, found in nets.items() if not found["static"]}
+    per_net = {net: lags(found, period, nets["ck"]) for net, found in nets.items() if not found["static"]}
     if not per_net:
         raise BufferNoiseError("no clkbuf net moves")
     order = []
@@ -368,22 +365,6 @@ def net_response(points, period, anchors=()):
     return lambda at: np.interp(at, lag, value)
 
 
-def paired(points):
-    """Mean response per charge of each pair of opposite kicks at one lag: (lag, shifts per charge)."""
-    points = sorted(points, key=lambda point: point[0])
-    merged, index = [], 0
-    while index < len(points):
-        group = [points[index]]
-        while index + len(group) < len(points) and points[index + len(group)][0] - group[0][0] < MINIMUM_GAP / 2:
-            group.append(points[index + len(group)])
-        signs = {math.copysign(1, charge) for _, _, charge in group}
-        if len(group) != 2 or len(signs) != 2:
-            raise BufferNoiseError(f"{len(group)} kicks at lag {group[0][0] * 1e12:.2f} ps, not a pair of opposite signs")
-        merged.append((float(np.mean([lag for lag, _, _ in group])), np.mean([row for _, row, _ in group], axis=0)))
-        index += len(group)
-    return merged
-
-
 def sensitivities(nets, kicks, shifts, first, edges, period):
     """Each moving net's shift per charge on the held phases' lags, as an array [m, phase]."""
     grid = (np.arange(HELD_PHASES) + 0.5) * period / HELD_PHASES
@@ -396,11 +377,10 @@ def sensitivities(nets, kicks, shifts, first, edges, period):
             if name != net:
                 continue
             lag = float(edges[start] - (time + KICK_WIDTH / 2))
-            points.append((lag, row / charge, charge))
+            points.append((lag, row / charge))
             samples.append({"net": net, "lag": lag, "charge": charge, "shifts": [float(v) for v in row]})
         if not points:
             raise BufferNoiseError(f"no kick on {net}")
-        points = paired(points)
         anchors = []
         if found["rail"]:
             for crossing in found["crossings"]:

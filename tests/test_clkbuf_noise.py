@@ -165,32 +165,3 @@ def test_devices_on_static_nets_are_listed_apart():
     table = {"x": np.zeros((cb.RESPONSE, cb.HELD_PHASES))}
     _, _, rows, left_out = cb.assemble([("nne", "enb", "vss")], table, [{} for _ in range(cb.HELD_PHASES)], PERIOD)
     assert left_out == ["nne"] and not rows
-
-
-def test_pairs_of_opposite_kicks_cancel_the_even_part():
-    linear, even = np.array([2e3, 1e3]), np.array([5e-14, 1e-14])
-    points = []
-    for lag in (10e-12, 40e-12):
-        for charge in (2e-18, -2e-18):
-            points.append((lag + 1e-16 * (charge > 0), linear + even / charge, charge))
-    merged = cb.paired(points)
-    assert [round(lag * 1e12, 3) for lag, _ in merged] == [10.0, 40.0]
-    for _, row in merged:
-        assert np.allclose(row, linear, rtol=1e-12, atol=0)
-
-
-def test_a_kick_without_its_opposite_fails():
-    with pytest.raises(cb.BufferNoiseError):
-        cb.paired([(10e-12, np.zeros(2), 1e-18), (10e-12, np.zeros(2), 1e-18)])
-    with pytest.raises(cb.BufferNoiseError):
-        cb.paired([(10e-12, np.zeros(2), 1e-18)])
-
-
-def test_every_lag_is_kicked_with_both_signs():
-    found, _ = cb.shape(waves(), 5.5 * PERIOD, ["ck", "x", "enb"], 0.665)
-    kicks, _ = cb.schedule(found, PERIOD, 10e-9, {"ck": 20e-15, "x": 8e-15})
-    for net in ("ck", "x"):
-        mine = [(lag, charge) for name, lag, charge in kicks if name == net]
-        offsets = sorted((round((time - 10e-9) % PERIOD * 1e15), math.copysign(1, charge)) for time, charge in mine)
-        assert offsets[0::2] == [(lag, -1.0) for lag, _ in offsets[0::2]]
-        assert [lag for lag, _ in offsets[0::2]] == [lag for lag, _ in offsets[1::2]]
