@@ -583,7 +583,7 @@ class Isf:
         if role in ("a", "b", "c", "n") and stage:
             phases, values = self.table[role + "1"]
             return np.interp((phase - self.delays[stage - 1]) % 1.0, phases, values, period=1.0)
-        if role in ("vgnd", "vfoot"):
+        if role == "vgnd":
             phases, values = self.table["vgnd"]
             return np.interp(phase % 1.0, phases, values, period=1.0)
         if role == "vreg":
@@ -667,7 +667,7 @@ def run_held(setup, bias, band, fine, points, chosen):
         shutil.rmtree(folder)
     nets = held_nets()
     start = network_guess(setup, band, fine, points[0]["vreg"])
-    start.update({"vbn": bias["vbn"], "xbias.vp": bias["vp"], f"{RING}.vfoot": points[0]["vgnd"] / 2})
+    start.update({"vbn": bias["vbn"], "xbias.vp": bias["vp"]})
     capacitance = []
     for k, point in enumerate(points):
         # the buffer is left out because its ac-coupled input has no operating point with tap held

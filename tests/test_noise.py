@@ -470,6 +470,7 @@ def model_bench():
 @pytest.fixture
 def quiet_noise_runs(monkeypatch):
     import clkbuf_noise
+    import mismatch
     import ring_noise
 
     quiet = ring(density=1e-24)
@@ -478,6 +479,7 @@ def quiet_noise_runs(monkeypatch):
     monkeypatch.setattr(ring_noise, "measure", lambda *args, **kwargs: quiet)
     monkeypatch.setattr(clkbuf_noise, "measure", lambda *args, **kwargs: buffer)
     monkeypatch.setattr(clkbuf_noise, "wave_nodes", lambda netlist=None: ["ck"])
+    monkeypatch.setattr(mismatch, "seed_figures", lambda *args, **kwargs: ({}, {}))
     return quiet, buffer
 
 
