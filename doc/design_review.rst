@@ -119,3 +119,78 @@ Each finding below is kept with its failing case, its severity, the fix taken an
      - model fitted to the wrong oscillator
      - The ``bands`` and ``model`` benches load and bias the DCO as the loop does.
      - At the slow corner the ``bands`` bench finds band 20, fine word 26.20 for 3.0 GHz and the model bench's cold start locks at band 20, word 26.76. At typical they give 49.15 and 49.25.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop was reviewed after every row had been met at the three corners, by reading every netlist, the logic, the flow, the model, the noise budget and the benches, with short runs: the ring's start-up at the fast corner, ten mismatch seeds of the PFD and TDC, the enable pin's charge, clkbuf with resistor noise, multi-step drift cases in the logic bench on the measured corner tables, a hierarchical synthesis with power at the typical library, mutations of the noise budget, and short runs of the loop deck under different solver settings. Finding 33 came from the review of the supply-rejection plan and is kept here because it bears on finding 22. The runs named in this section are of 2026-12-21 and 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - kcal took each band step as a count difference over the home band's slope, while a fine code is worth a different frequency in each band. The step needed at the rail is 41.9 to 42.1 codes, and the steps used were 38 to 47 codes. At ff, N = 12, a drift of 6 codes a µs lost lock at its first band step, and the supply bench's 5 mV/µs ramp lost lock at ff at its second.
+     - loses lock under drift
+     - The band step is the network's ratio, 42 fine codes, at every medium boundary, and kcal's neighbour counts and step registers are gone. Under 30 seeds of 20 mV threshold mismatch of the network the step at a coarse boundary moves by up to 4.2 codes (ss), so kcal measures the coarse boundary nearest the home band (four counts of 128 cycles at fine 16 and 48, the difference over the mean slope, read back in COARSE_STEP) and never refreshes it. A band step in lock shifts the integral by the step while the filter keeps tracking.
+     - ``bands`` bench (wtrn operating point, 30 seeds at every corner): medium steps within 0.45 code, coarse steps 37.8 to 45.6 codes. ``logic`` bench: 13 drift cases at tt, ss and ff, N = 8 and 12, 1.5 to 6 codes a µs, each through three band steps each way with no saturated sample, except ff, N = 8 at 6 codes a µs, a tracking limit of the integral path kept as a listed miss (``signoff/pending``, drift_ff_n8_6codes). The measured step is within 1.8 codes of the tables' 42.05 because of the counter's resolution. ``bench/supply`` ramp at 5 mV/µs holds at tt, ss and ff (49.0, 33.1 and 61.0 ps, no saturated sample). ``tb/kcal_tb.sv``, ``tb/lock_tb.sv``.
+   * - 23
+     - The TDC's first step, on which the loop gain rests, had never been run under mismatch. Ten seeds at tt put the first step between 0.55 and 1.40 LSB.
+     - ``bandwidth`` unproven under mismatch
+     - A fixed-seed mismatch run of pfd and tdc in every model bench run (30 seeds side by side in one transient), whose extreme seeds each get their own cold start and calibration. The start and window chains were rebuilt from four-device stages, which took the first step's sigma from 0.33 to 0.20 LSB at tt.
+     - ``bench/model/mismatch.py`` and the ``model`` bench's bw_mismatch_min_mhz, bw_mismatch_max_mhz and peaking_mismatch_db. The worst seed gives 3.97 MHz at ss, N = 12, against 5 MHz, after two attempts (``doc/attempts/bandwidth-1.rst``, ``bandwidth-2.rst``). Open in ``signoff/pending`` (tdc_mismatch_bandwidth).
+   * - 24
+     - The ring started from its symmetric equilibrium. At ff, −40 °C, tap and n1 to n4 sat within 10 mV of each other for 1.1 ns after en while clkbuf, its input flat, oscillated by itself at 9.4 to 9.8 GHz, and the first fb counted three of those edges.
+     - undefined start
+     - btro holds b1 and n1 low and ties the boosted nodes of stages 2 to 5 to their rails until 1 to 1.5 ns after en, so the ring starts as an open chain with one edge. clkbuf holds ck low and x at its trip point until a tap detector sees the tap's first rise.
+     - ``bench/startup`` at ff −40 °C and ss 125 °C: no ck edge before the ring's first (17.8 and 20.0 mV peak on ck), the first fb on the divider's fifth ring edge and every twelfth after. The ``gate`` bench checks that clk_out stays low from every en rise to the next oe rise (start_edges, start_peak_pct) and raises oe 39 reference cycles after en, as the logic can at the soonest. Its shortest pulse at the slow process and −40 °C is 159.38 ps.
+   * - 25
+     - The en pin carried 276 fF (the 4,680-fin enable device of btro), the flow's constraints set 2 fF, and every bench drove en through 100 Ω.
+     - integration hazard
+     - The enable device is removed, since the network's head switch already cuts vreg while en is low, and the footer is resized to 2,940 fins to keep the ring's frequency (within 0.15 %). Only a one-fin inverter pair loads en. ``flow/constraint.sdc`` sets every output's load from the pin bench. The gate and loop benches drive every logic line from ``logic_driver``, the output stage of the flow's port buffer, on a supply of its own.
+     - ``bench/pins``: en draws 1.52 to 2.29 fC an edge (2.3 to 3.1 fF) at the three corners, every other pin 0.1 to 0.96 fF. ``gate`` and ``loop`` benches with the drivers.
+   * - 26
+     - The network makes vreg a divider of vdd (3.7 MHz a mV). A 10 mV step with a 1 ns edge loses lock at every corner.
+     - blocks use as an SoC clock
+     - A regulated mode, not built yet.
+     - Open in ``signoff/pending`` (supply_step).
+   * - 27
+     - The logic's power is a vectorless figure with every TDC line toggling, and the filter applies the sign before its multipliers.
+     - power misreported
+     - Power from a simulated VCD, and the filter's sign after its multipliers, not built yet.
+     - Open in ``signoff/pending`` (logic_power_vectorless).
+   * - 28
+     - The logic was 10,485 cells, kcal 4,211 of them with 317 of 802 flops.
+     - CI time
+     - kcal's neighbour counts and step registers were removed with finding 22, and the coarse step measurement added: kcal is 3,017 generic cells and 288 flops, the routed logic 8,725 cells before the coarse step measurement. One shared datapath in kcal and a flow that stops at negative slack after clock-tree synthesis are not built yet.
+     - ``python3 bench/flow/flow.py --cores 1`` (2026-12-21, 18.8 minutes): 8,725 cells, 1,118.0 µm², setup slack 0.1595 ns. Open in ``signoff/pending`` (faults_at_release).
+   * - 29
+     - The loop bench took its block runs and cold start from the model bench's store, keyed by a hash of the inputs.
+     - breaks the benches' independence
+     - The store and the reuse path are removed. The loop bench measures its own blocks and runs its own cold start, logs every ngspice run, and tracks 56 cycles, 11 past the rise of the logic's ``locked`` at cycle 44 at tt.
+     - ``signoff sim signoff/paltick.toml loop --corner tt_0p70v_25c`` (23:31 to 23:50): its log lists its own four oscillator runs, tdc, divider, cold start, placement and tracking, 19.2 CPU minutes in all.
+   * - 30
+     - Nothing tested how the noise budget was assembled, and every comparison in seconds passed by ``pytest.approx``'s default absolute tolerance.
+     - a wrong jitter figure would pass
+     - Known-answer tests on synthetic sources with absolute tolerance 0, and the budget's assembly checked term by term.
+     - ``tests/test_noise.py``: each of the review's mutations (DCO noise through the low-pass, the modulator through the low-pass, detector or output sigma doubled, ring flicker dropped, jitter taken from the DCO term, bandwidth at gain 256, TDC quantisation doubled) fails a named test, on a mutated copy.
+   * - 31
+     - The jitter was described as simulated while the divider, PFD, TDC, clkbuf and clkgate terms came from a gate formula, and clkbuf's two resistors alone move each edge by 0.27 to 0.36 ps rms.
+     - jitter figure's meaning
+     - clkbuf's noise is simulated by charge kicks at held bias points with ``.noise`` densities, and the budget names each term as simulated, computed or assumed, and gives the random part, the limit cycle and the modulator tone apart, and their total.
+     - The ``model`` bench's budget at every corner (``model/clkbuf_noise.py``). clkbuf's output pull-up terms at tt and ff respond with the same sign to kicks of both signs at ck's edge, so that term is high and on the safe side.
+   * - 32
+     - The loop deck costs 4.2 ms a Newton iteration on a quiet machine and 11 ms on a busy one, and ngspice keeps every vector.
+     - CI near its limit
+     - Costs are given in Newton iterations with the ms an iteration of the run. Save lines, fewer device evaluations and a flow that stops early are not built yet.
+     - Open in ``signoff/pending`` (loop_cpu).
+   * - 33
+     - If adjacent band steps differ, a step taken equal to its neighbour's is off by the difference.
+     - loses lock under drift if the steps are unequal
+     - The bands bench prints the largest difference between adjacent band steps.
+     - ``bands`` bench: band_step_difference_codes 0.072, 0.134 and 0.102 at tt, ss and ff on the nominal network. Under mismatch one seed's coarse boundary differs from its neighbours by up to 4.40 codes (ss), which the coarse step measurement of finding 22 covers.
