@@ -78,6 +78,15 @@ def subckt(text, name):
     raise RingNoiseError(f"no subcircuit {name}")
 
 
+def running(devices):
+    """Devices that carry the ring's current: gates on a ring net, and the footer on vbn.
+
+    The start hold's devices are gated by en and the nets behind it, which stand still while the ring
+    runs, so they are off or carry no ring current and are left out of the sums.
+    """
+    return [device for device in devices if stage_node(device[2])[1] or device[2] == "vbn"]
+
+
 def defined(text):
     return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE))
 
@@ -113,7 +122,7 @@ class Setup:
         missing = [leaf for leaf in LEAVES if leaf not in defined(text.lower())]
         if missing:
             raise RingNoiseError(f"the netlist lacks {', '.join(missing)}")
-        self.devices = subckt(text, "btro")
+        self.devices = running(subckt(text, "btro"))
         if not self.devices:
             raise RingNoiseError("btro holds no devices")
         bdco = self.folder / "bdco.sp"

@@ -56,6 +56,17 @@ def test_every_ring_device_touches_exactly_one_summed_net():
         assert len(touched) == (1 if rn.stage_node(drain)[1] or rn.stage_node(source)[1] else 0)
 
 
+def test_the_start_hold_is_left_out_of_the_running_ring():
+    devices = rn.subckt((ROOT / "spice" / "btro.sp").read_text(), "btro")
+    kept = {name for name, *_ in rn.running(devices)}
+    assert {"np1a", "nn5o", "nfoot"} <= kept
+    assert not kept & {"npi", "nni", "npr", "nnr", "npa", "npb", "nna", "nnb", "npm", "nnm", "nph", "nnh",
+                       "nhb", "nhn", "nh2", "nh3", "nh4", "nh5"}
+    assert len(kept) == len(devices) - 18
+    chosen = rn.outputs(rn.running(devices))
+    assert sorted(chosen) == sorted(f"{role}{k}" for role in "abc" for k in range(1, 6))
+
+
 def test_a_device_across_two_summed_nets_fails():
     devices = [("np1", "a1", "n0", "vreg"), ("nx", "a1", "n1", "b1"), ("ny", "b1", "n1", "vreg")]
     with pytest.raises(rn.RingNoiseError):
