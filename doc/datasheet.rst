@@ -109,9 +109,15 @@ Address  Name        Field                       Access  Reset  Function
 0xB      COUNT_STEP  [15:0]                      ro      0      DCO counts over 256 reference cycles between fine
                                                                 codes 16 and 48
 0xC      GAIN_NOW    [11:0]                      ro      256    Loop-gain scale in use, Q4.8
-0xD      BAND_STEP   [7:0], [15:8]               ro      0      Measured steps to the band below and above in fine
-                                                                codes, Q6.2. 0 where there is no band or no
-                                                                measurement
+0xD      BAND_STEP   [7:0], [15:8]               ro      0xA8A8 Steps to the band below and above in fine codes,
+                                                                Q6.2, the network's ratio of 42 codes
+0xE      COARSE_STEP [9:0] step                  ro      0x2A0  Band step at the coarse boundary nearest the lock
+                                                                band, in fine codes with 4 fraction bits,
+                                                                measured at calibration
+0xE      COARSE_STEP [14:10] band                ro      16     Upper band of that boundary (8, 16 or 24)
+0xE      COARSE_STEP [15] default                ro      1      Set while the step is the ratio of 42 codes,
+                                                                before a calibration or when the measurement fell
+                                                                outside 27 to 57 codes
 =======  ==========  ==========================  ======  =====  ==================================================
 
 cal_fail is set when a calibration count or the loop-gain measurement falls outside its window, or when acquisition or lock detection does not end within 1023 cycles. no_band is set when no band holds the target. Either leaves en, ben and oe low until a RATIO write of another N, or until enable is cleared and set again.
@@ -263,7 +269,7 @@ The tt, ss and ff columns are from the sign-off run of commit 2754bdd (``.ci/run
      - not run
      - 0.895
      - ``duty``, schematic
-   * - ``lock_typical``, largest time error over the last 10 of 40 cycles, transistor loop
+   * - ``lock_typical``, largest time error over the last 10 of 56 cycles, transistor loop
      - N = 12
      - ≤ 30 ps at tt
      - 13.7
@@ -399,17 +405,15 @@ Bias, ben alone                                        1      16                
 DCO start, en at band 16, code 32                      2      8                                 0.032
 Band search, counts over 64 cycles                     3      359 (five counts of 71), 430      1.44, 1.72      1.6
                                                               with a sixth
-Count-step calibration and the two bands on each side  4      1103, plus 152 after a band step  4.41, plus      2.1
-                                                                                                0.61
+Count-step calibration and the coarse boundary step    4      1116, plus 1 after a band step    4.46            2.1
+                                                                                                
 Acquisition                                            5      26 to 363 measured                0.10 to 1.45    0.6
 Loop-gain calibration, 32 kicks                        6      146                               0.58            0.5 with settling
 Lock detection                                         7      33                                0.13            0.13
-Total, CTRL write to locked                                   1693 to 1903 (tb/corner_tb.sv),   6.8 to 8.1,     5.3
-                                                              up to 2028 (logic testbench),     8.7 worst
-                                                              about 2180 worst
+Total, CTRL write to locked                                   1700 to 2050 (logic testbench)    6.8 to 8.2      5.3
 =====================================================  =====  ================================  ==============  ======================
 
-The count-step calibration is over its budget because it also counts the two bands on each side of the lock band (2.1 µs), which the band steps in lock need. The worst total adds the longest acquisition seen to a calibration with a band step.
+The count-step calibration is over its budget because it also counts the two bands on each side of the coarse boundary nearest the lock band, each at fine codes 16 and 48 over 128 cycles (about 540 cycles, 2.2 µs). Band steps in lock move the integral by the network's ratio of 42 fine codes at every medium boundary and by the measured COARSE_STEP at that coarse boundary, because threshold mismatch of the network moves the step at a coarse boundary by up to 4.2 codes and at a medium one by at most 0.45 code (``bands`` bench, 30 seeds at every corner). The step is measured once a calibration and never refreshed while the loop drifts. With 128-cycle counts the measured step is within 1.8 codes of the tables' 42.05 codes on the nominal tables (``logic`` bench). The cycle counts of state 4 and the total are from the smoke deck (``tb/logic_smoke.cir``) and the totals of the logic bench, and the rest of the table is unchanged from the sequencer's counts.
 
 The whole cold start, in µs from the CTRL write to the rise of locked, was measured in the sign-off run of a00bdcb by the ``model`` bench (ff in the sign-off run of 2754bdd) (the behavioural loop on the blocks measured at the corner) and by the ``logic`` bench (the logic closed around the corners' block tables, 06:07 to 06:09 UTC).
 
@@ -431,7 +435,7 @@ Supply and power
 
 The network is mostly resistor, so vreg is a divider of vdd and the DCO follows the supply. The pushing at 3.0 GHz, between vdd − 5 mV and vdd + 5 mV at the band and code for 3.0 GHz, is 3.76, 3.73 and 3.72 MHz a mV at tt, ss and ff (``bands`` bench, sign-off run of a00bdcb), and 3.39 to 4.49 MHz a mV at the crossings (``make crossings``). The logic has no supply sensor, so the loop sees a supply change only as a phase error.
 
-The supply bench (``bench/supply``) runs the behavioural loop at N = 12 with that pushing in the oscillator model, from a cold start to lock, and then moves the supply. Its runs were made on 2026-12-21 from 03:04 to 04:24 UTC with the block records of the ``model`` bench's CI run of 2026-12-20, which are of the TDC before its sampling window was trimmed, and were not repeated since.
+The supply bench (``bench/supply``) runs the behavioural loop at N = 12 with that pushing in the oscillator model, from a cold start to lock, and then moves the supply. Each run measures its own blocks. The step runs were made on 2026-12-21 from 03:04 to 04:24 UTC, with the TDC before its sampling window was trimmed and with band steps counted by kcal, and were not repeated since. The ramp runs were made on 2026-12-21 from 23:40 to 23:53 UTC (``--test ramp --workers 1``) with the band step taken as the network's ratio and the coarse step measured.
 
 The supply steps and the ramp gave the figures below.
 
@@ -444,12 +448,12 @@ Correction after relock (MHz)                 −37.11            −36.87      
 Largest step that held, 3 µs holds            2.5 mV            5 mV              2.5 mV, at 15 LSB
 Smallest step that was lost                   3.75 mV           7.5 mV            10 mV
 Error of the step that held, up / down (ps)   85.0 / 83.8       149.1 / 147.7     84.0 / 86.0
-5 mV a µs ramp, largest error (ps)            73.0              77.1              100, then lost
-Band steps in lock on the ramp                5                 10                2, lost at the
-                                                                                  second
+5 mV a µs ramp, largest error (ps)            49.0              33.1              61.0
+Band steps in lock on the ramp                5                 10                6
+Saturated TDC samples on the ramp             0                 0                 0
 ============================================  ================  ================  ====================
 
-A step of 3.75 mV at tt already drove the error to 125 ps, past the TDC's 16-code range, and lock is dropped after eight saturated cycles. Relock then runs the band search and both calibrations again with the output off. A supply that moves at 5 mV a µs was followed by band steps in lock at tt and ss. Fast supply steps at the IP's vdd must therefore stay within these figures.
+A step of 3.75 mV at tt already drove the error to 125 ps, past the TDC's 16-code range, and lock is dropped after eight saturated cycles. Relock then runs the band search and both calibrations again with the output off. A supply that moves at 5 mV a µs is followed by band steps in lock at every corner. Fast supply steps at the IP's vdd must therefore stay within these figures.
 
 The power at 3.0 GHz (N = 12) is given below for the whole IP and by block.
 
@@ -509,20 +513,20 @@ Integration
 
 **Output.** clk_out was loaded with 20 fF (scaled with cfactor) in the ``loop``, ``gate``, ``duty`` and ``bench/clkbuf`` benches. The gate's driver (14 and 12 fins) was sized for that load, and a larger load was not simulated. fb is for observation only.
 
-**Enables.** The SoC drives only the register port. The logic raises ben first and en 16 reference cycles later, because vbn settles 30 to 52 ns after ben over corners and crossings and a stalled ring would leave clkbuf's input at mid-rail. In the ``gate`` bench's power-up with this timing vbn settled 36.7 to 39.2 ns after ben, 24.8 to 27.3 ns before en (sign-off run of a00bdcb). oe rises and falls with locked, and falls at once when rst_n falls. On a stop or a reset, en and ben fall two edges after oe, so the gate shuts while ck still runs, and the network lines keep their code until en falls. The gate passes only whole ck pulses, and its output starts or stops on the second or third rising ck edge after oe changes.
+**Enables.** The SoC drives only the register port. The logic raises ben first and en 16 reference cycles later, because vbn settles 30 to 52 ns after ben over corners and crossings and a stalled ring would leave clkbuf's input at mid-rail. In the ``gate`` bench's power-up with this timing vbn settled 36.7 to 39.2 ns after ben, 24.8 to 27.3 ns before en (sign-off run of a00bdcb). oe rises and falls with locked, and falls at once when rst_n falls. On a stop, en and ben fall two edges after oe, so the gate shuts while ck still runs, and the network lines keep their code until en falls. The en pin draws 1.52 to 2.29 fC an edge (2.3 to 3.1 fF) over the corners, and no other pin more than 0.96 fF (``bench/pins``); ``flow/constraint.sdc`` sets these loads on the logic's outputs. While en is low the network's head switch cuts vreg. After en rises btro holds its first stage low for 1 to 1.5 ns while vreg rises, so the ring starts as an open chain with one edge, and clkbuf keeps ck low until the tap has risen once, so that no ck edge comes before the ring's first (``bench/startup`` at ff −40 °C and ss 125 °C). The gate passes only whole ck pulses, and its output starts or stops on the second or third rising ck edge after oe changes.
 
 **Ratio change.** A RATIO write of a new N while running drops oe at the next edge, moves p and the lines two edges later, and runs the search and both calibrations again before oe rises at lock. A write of the running N changes nothing. A write outside 8 to 12 sets ratio_refused and leaves RATIO, the running ratio and the output as they were.
 
 **Manual mode.** With CTRL.manual set, enable powers up as usual, puts BAND and WORD on the lines one edge before en, and tracks with the GAIN scale and no search or calibration. For a write of CTRL = 0x000B at rising edge w, ben rises at w+3, en at w+19 and the filter tracks from w+27. The transistor loop bench starts this way from the calibrated state read from BAND_NOW, WORD_NOW and GAIN_NOW after a cold start. In manual mode there is no timeout while the loop settles, and locked and oe still wait for the lock detector.
 
-**Reset.** rst_n low drops oe at once. en and ben fall, and the lines return to band 16, code 32, at the second rising reference edge after rst_n falls. en and ben are flops on the reference, so the reference must run during reset for the DCO to stop. The registers return to their reset values, and the Icarus reset test left no output unknown (``logic_reset``, sign-off run of a00bdcb). The frequency counter in the q1 domain is cleared by rst_n directly.
+**Reset.** rst_n low clears oe, en, ben and the line flops at once, without a reference edge, so the DCO stops and the lines return to band 16, code 32 even with the reference stopped. The registers return to their reset values, and reg_rdata, p, qen and locked follow at the first reference edge. The Icarus reset test checks every output from the first edge and with the reference stopped while rst_n is low (``logic_reset``). The frequency counter in the q1 domain is cleared by rst_n directly.
 
-**Loss of lock.** Lock is lost after 8 saturated TDC cycles, or when the integral reaches a rail with no band left. locked falls and lost is set. With CTRL.relock set (the reset value) the band search runs again with en kept on, and without it the loop holds with oe low until enable is cleared and set again or N is changed. In lock, 16 cycles with the integral within 6 codes of a rail step one band, and the integral moves by the band step measured at calibration, with the output on.
+**Loss of lock.** Lock is lost after 8 saturated TDC cycles, or when the integral reaches a rail with no band left. locked falls and lost is set. With CTRL.relock set (the reset value) the band search runs again with en kept on, and without it the loop holds with oe low until enable is cleared and set again or N is changed. In lock, 16 cycles with the integral within 6 codes of a rail step one band, and the integral moves by 42 fine codes, or by COARSE_STEP at the measured coarse boundary, while the filter keeps tracking, with the output on. Drift of 1.5 to 6 fine codes a µs through three band steps each way holds lock with no saturated TDC sample at tt, ss and ff at N = 8 and 12 (``logic`` bench), except 6 codes a µs at ff, N = 8 (26 MHz a µs), which the integral path cannot track (it holds up to 5.0 codes a µs).
 
 Limitations
 -----------
 
-The items below stand open in ``signoff/pending``, each a figure that is not met. The first three come from runs outside CI, and the last is a cost of verification.
+The items below stand open in ``signoff/pending``. The first two come from runs outside CI, and the last four are parts not built yet or a cost of verification.
 
 .. list-table::
    :header-rows: 1
@@ -531,18 +535,24 @@ The items below stand open in ``signoff/pending``, each a figure that is not met
    * - Item
      - Figure and cause
      - Best figure
-   * - crossing_gate_slow_cold
-     - At the slow process and −40 °C (ss, 0.665 V) the ``gate`` bench's shortest pulse is 142.4 ps against 150 ps (``make crossings``). The short pulses are ck's own low phases while the ring and clkbuf settle within 6.6 ns of en, and the bench raises oe 4.2 ns after en. The logic raises oe no sooner than 32 reference cycles after tracking starts. clkbuf's settling at this crossing is not mended.
-     - 159.3 ps with the first oe two reference cycles later (a copy of the bench, 8.9 CPU minutes)
    * - supply_step
      - A 10 mV supply step with a 1 ns edge loses lock at tt, ss and ff and relocks in 6.7 to 7.6 µs. The unregulated ring supply pushes 3.7 MHz a mV, so the TDC saturates in the third cycle and lock is dropped after eight saturated cycles.
      - 2.5 mV held at tt and ff, 5 mV at ss (``bench/supply``)
-   * - drift_ramp
-     - A 5 mV a µs supply ramp loses lock at ff at its second band step, because the counted second band step was 36.0 codes against about 42 needed.
-     - held at tt and ss through 5 and 10 band steps
+   * - drift_ff_n8_6codes
+     - A drift of 6 fine codes a µs (26 MHz a µs) at ff, N = 8, loses lock with saturated TDC samples. Calibration scales the integral gain to about a fifth there, and the loop holds an error of the ramp over the integral gain, 80 to 90 ps against the TDC's 92 ps range. The ``logic`` bench keeps the case as a listed miss.
+     - holds with no saturated sample up to 5.0 codes a µs (83.9 ps). A 5 mV a µs supply ramp is 2.9 codes a µs there and holds.
+   * - tdc_mismatch_bandwidth
+     - At the worst of 30 TDC mismatch seeds (first step 0.40 LSB against 0.92 nominal) calibration sets 3.97 MHz at ss, N = 12, against 5 MHz, because the 8-code calibration kick is only about 1.1 LSB at ss (``doc/attempts/bandwidth-1.rst``, ``bandwidth-2.rst``).
+     - 5.35 and 6.18 MHz at tt and ff, N = 12, and 6.17 MHz at tt, N = 8, at the worst seed
+   * - logic_power_vectorless, kcal_datapath
+     - The logic's power is the flow's vectorless figure, and kcal's counts still use parallel adders and comparators.
+     - −
+   * - faults_at_release
+     - The TDC and flow faults are planted only at a release, for CI's two hours.
+     - both caught in the CI run of 864514c
    * - loop_cpu
-     - The ``loop`` bench took 42.0, 41.9 and 52.0 CPU minutes at tt, ss and ff in the sign-off run of 2754bdd (load 1 to 8), with its block measurements taken from the ``model`` runs, over the 25 minutes a corner it should take.
-     - 48.4, 48.4 and 65.8 CPU minutes with its own block runs and a 2 ps cap at ff (sign-off run of a00bdcb, load 7 to 18)
+     - The ``loop`` bench measures its own blocks and cold start and tracks 56 cycles. It took 19.2 CPU minutes at tt under ``signoff sim`` on a quiet machine (tracking deck 300,134 Newton iterations at 3.20 ms). At the 11 ms an iteration of a loaded CI run the tracking deck alone would take 55 minutes, over the 25 minutes a corner that the bench should take.
+     - 19.2 CPU minutes at tt
 
 The loop-gain calibration accepts a gain scale of 47 to 1024, which is 5.45 to 0.25 times the nominal loop gain before scaling. At ff and N = 8 the sign-off run of 2754bdd chose a scale of 52 (53 at the former 2 ps step cap), so a loop gain 1.11 times higher there would fail calibration and leave the output off with STATUS.cal_fail. The other corners and ratios chose 94 to 667. Mismatch was not run on this margin.
 
@@ -551,7 +561,7 @@ The following were not simulated:
 - Layout of the analog blocks. Every local net carries an estimated wire load of 0.15 fF, and the doubled load of 0.30 fF stands in for extraction. The device model has no junction diodes, so the forward bias of the ring's boosted nodes against their wells (up to 0.15 V) is not simulated.
 - Device noise in transient. ngspice has no periodic noise analysis, so the jitter and phase noise are estimates from simulated impulse sensitivities and ``.noise`` of the devices. The kit's modelcards carry no noise parameters, so BSIM-CMG's defaults apply. A check against white current injected into one ring node put the estimate's period jitter 6 % high, so the DCO lines err high.
 - Supply noise, and a supply step on transistors. The supply figures above are from the behavioural loop with the measured pushing. clkbuf is estimated to move the ck edges by about 1 ps a mV of supply step until its averaging loop recovers.
-- A cold start, a ratio change and calibration on transistors. These run on the behavioural loop and the logic testbench. The transistor loop runs 40 reference cycles at N = 12 from the calibrated state.
+- A cold start, a ratio change and calibration on transistors. These run on the behavioural loop and the logic testbench. The transistor loop runs 56 reference cycles at N = 12 from the calibrated state.
 - The loop rows at the crossings. The crossings were run with the ``bands``, ``gate``, TDC, bias, divider and clkbuf benches only.
 - The loop at N = 9, 10 and 11, outside the divider bench and the logic testbench (one band_edge case at N = 10).
 - Threshold mismatch of the PFD, TDC and divider, and a metastability analysis of the gate's synchroniser.

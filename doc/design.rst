@@ -432,7 +432,7 @@ The limit cycle of the ±½-code centre bin and the modulator's idle tone are de
 Closed loop
 -----------
 
-The ``loop`` bench (``bench/model/pll.py loop``, ``bench/loop/README.md``) makes the model bench's block runs and cold start at N = 12, and goes on from the calibrated state (band, whole fine word and gain scale read from the logic) to the whole transistor deck: every analog block as transistors and the logic in d_cosim, started in manual mode with fb 100 to 120 ps behind the reference at the first tracking edge, for 40 reference cycles. The behavioural loop then takes the same start and phase step, and ``step_error_pct`` is the rms difference of the two time-error sequences over the first 12 cycles after the step, as a share of the step.
+The ``loop`` bench (``bench/model/pll.py loop``, ``bench/loop/README.md``) makes the model bench's block runs and cold start at N = 12, and goes on from the calibrated state (band, whole fine word and gain scale read from the logic) to the whole transistor deck: every analog block as transistors and the logic in d_cosim, started in manual mode with fb 100 to 120 ps behind the reference at the first tracking edge, for 56 reference cycles, 11 past the rise of the logic's locked at typical. It measures its own blocks and runs its own cold start in every run, and reads no result of another bench. The behavioural loop then takes the same start and phase step, and ``step_error_pct`` is the rms difference of the two time-error sequences over the first 12 cycles after the step, as a share of the step.
 
 .. list-table:: The ``loop`` runs of the ``signoff run`` of ``.ci/run`` on a clean clone of a00bdcb, 2026-12-21 (the run ended at 07:08 UTC)
    :header-rows: 1
