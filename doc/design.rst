@@ -135,7 +135,7 @@ The logic is SystemVerilog in ``rtl/`` (file list ``rtl/logic.f``), clocked by t
    * - ``band``
      - Successive approximation over the 32 bands at fine code 32, one count of 64 cycles a trial, target 64·N. The last passing and the last failing trial bracket the target, and the nearer of the two is taken (the lower on a tie). A sixth count is made only when every trial failed, because band 0 is then the one band not counted.
    * - ``kcal``
-     - Count-step calibration: counts at fine codes 16 and 48 over 256 cycles (COUNT_STEP), the word they predict for the target 256·N, and the neighbouring bands at code 32 over 128 cycles, first one band on each side (BAND_STEP) and then the second band on each side. Each division runs while the next count does. A word outside codes 6 to 57 moves one band, shifted by the measured step, and the new band's far side is counted. Then a first gain scale from the count step and N, and the loop-gain calibration.
+     - Count-step calibration: counts at fine codes 16 and 48 over 256 cycles (COUNT_STEP) and the word they predict for the target 256·N. A word outside codes 6 to 57 moves one band, shifted by 42 codes. Then a first gain scale from the count step and N, four counts of 128 cycles at the coarse boundary nearest the home band (the lower and the upper band, each at fine codes 16 and 48) whose step goes to COARSE_STEP, and the loop-gain calibration.
    * - ``lock``
      - Hold after 16 and lock after 32 cycles with \|t\| ≤ 2 in which the lead flag has taken both signs. While locked: loss after 8 saturated cycles, a band step after 16 cycles with the integral within 6 codes of a rail, and loss at a rail with no band left.
    * - ``regs``
@@ -175,12 +175,12 @@ On the z-domain model (80 trials a case, lock code random in 20 to 44, start pha
 
 The TDC has a blind spot about half a reference period from lock. When the divider edge comes 80 to 173 ps (fast to slow corner) ahead of the falling reference edge at which t is sampled, it opens the next pair and clears the samplers, and t reads 0 with an unchanged lead flag for as long as the phase takes to cross that window. Hold and lock therefore also need both lead signs in their run of small codes. A loop in lock dithers across zero with the ±(t + ½) quantiser, while a cleared code keeps one sign. On the z-domain model (200 trials at each corner and ratio, random phase, preset within ±1.5 codes) every acquisition held, in at most 277 cycles against 216 without the sign condition, and lock detection after the kicks took 32 to 36 cycles.
 
-cal_fail is set when the count step lies outside 15 to 320 counts, a band step outside 20 to 63.75 codes, the loop does not hold within 1023 cycles of tracking, a kick's response saturates the TDC or has the wrong sign, the gain scale falls outside 47 to 1024, or lock is not reached within 1023 cycles after the loop-gain calibration. no_band is set when the word lies outside codes 0 to 63 in the last band that may be tried. Either failure turns en and ben off and leaves the output off. A RATIO write or clearing enable starts again, and there is no relock loop.
+cal_fail is set when the count step lies outside 15 to 320 counts, the loop does not hold within 1023 cycles of tracking, a kick's response saturates the TDC or has the wrong sign, the gain scale falls outside 47 to 1024, or lock is not reached within 1023 cycles after the loop-gain calibration. no_band is set when the word lies outside codes 0 to 63 in the last band that may be tried. Either failure turns en and ben off and leaves the output off. A RATIO write or clearing enable starts again, and there is no relock loop.
 
 Band steps in lock
 ~~~~~~~~~~~~~~~~~~
 
-While locked, 16 cycles with the integral within 6 codes of a rail step one band, and the integral is shifted by that band's step measured at calibration, never by a nominal one. The neighbouring bands cannot be counted while locked without moving the oscillator off frequency with the output on, so the calibration counts two bands on each side. After a band change the step back is the step just taken and the onward step is the counted second step, and 65 cycles later the step back is set to the step actually taken, measured as the change of the settled integral. From the third band change in one direction the onward step is carried over from the last change. On the logic bench's drift table (a 30-code step between bands 15 and 16, 43 codes elsewhere), continuing the drift to a second band change left the largest TDC code at 4 with lock held, where a carried-over step had lost lock.
+While locked, 16 cycles with the integral within 6 codes of a rail step one band, and the filter's integral is shifted by the band step while it keeps tracking, so the proportional path is never dropped for a cycle. The step is the network's ratio, 42 fine codes, because a medium element is 42 fine elements and the ideal resistors carry about 90 % of each element with the switches scaled alike. The ``bands`` bench measures 41.89 to 42.09 codes at the rail in every band at every corner, with adjacent steps within 0.13 code of each other. Under 30 seeds of 20 mV threshold mismatch on every transistor of the network (an operating point of wtrn with vreg held at its 3.0 GHz level) a medium step moves by at most 0.45 code, but a coarse step, where one coarse element of 336 fine replaces seven medium ones, moves by up to 4.2 codes at ss, 2.8 at tt and 1.8 at ff. kcal therefore measures the step at the coarse boundary nearest the home band once a calibration, as the difference of the two bands' mean counts over their mean slope, and lock takes it at that boundary and 42 codes at every other. A drift of three or four bands from home crosses at most that one coarse boundary. A 128-cycle count resolves one DCO period over 512 ns, which is 1.95 MHz or one to two fine codes, so the measured step lies within 1.8 codes of the tables' 42.05 codes on the nominal tables, about the size of the mismatch it corrects at tt. The step is never refreshed while the loop drifts. The bench at the coarse boundary was first built with a floor of 30 codes on the measured step, and the drift table with a 30-code step measured 29.44 codes and fell back to 42 codes, so the accepted window is 27 to 57 codes, 57 being the largest shift that keeps the integral inside codes 0 to 63 from beyond either rail threshold.
 
 Sequences
 ~~~~~~~~~
@@ -201,8 +201,8 @@ Sequences
    * - Band search
      - 359 (5 counts of 71), 430 with the sixth
      - one count is 3.9 MHz
-   * - Count-step calibration
-     - 1103, plus 152 after a band step
+   * - Count-step calibration and the coarse step
+     - 1116, plus 1 after a band step
      - 2 counts of 263 and 4 of 133, the divisions run during the counts
    * - Acquisition
      - 26 to 363 measured
@@ -214,10 +214,10 @@ Sequences
      - 33
      - fails after 1023
    * - Total from the CTRL write
-     - 1693 to 1903 on ``tb/corner_tb.sv``, up to 2028 on the logic bench, about 2180 worst
-     - 6.8 to 8.1 µs measured, 8.7 µs worst
+     - 1700 to 2050 on the logic bench
+     - 6.8 to 8.2 µs measured
 
-The measured totals are from ``tb/corner_tb.sv`` (behavioural oscillator and TDC) with the slow, typical and fast corners' fine steps and TDC LSBs at N = 8 and 12, and from the logic bench's cold starts. The worst total adds the longest acquisition seen (363 cycles) to a calibration with a band step. The neighbouring bands take 2.1 µs of it.
+The measured totals are from the logic bench's cold starts at tt, ss and ff, N = 8 and 12 (7.44 / 6.82, 7.63 / 6.85 and 6.83 / 8.20 µs, ``signoff sim signoff/paltick.toml logic``, 2026-12-21 23:40 UTC). The coarse step's four counts take about 2.2 µs of it.
 
 A RATIO write of a new N while running is a ratio change: oe falls at the edge after the write, p and the lines move two edges later, and the band search and both calibrations run again (about 1,700 to 1,950 cycles on the logic bench) before oe rises at lock. A write of the running N changes nothing, and a write outside 8 to 12 is refused and sets ratio_refused, leaving RATIO, the running ratio and the output untouched. A loss clears locked and sets lost. With relock set, the band search runs again with en kept on; without it the loop holds with oe low.
 
