@@ -180,7 +180,7 @@ cal_fail is set when the count step lies outside 15 to 320 counts, the loop does
 Band steps in lock
 ~~~~~~~~~~~~~~~~~~
 
-While locked, 16 cycles with the integral within 6 codes of a rail step one band, and the filter's integral is shifted by the band step while it keeps tracking, so the proportional path is never dropped for a cycle. The step is the network's ratio, 42 fine codes, because a medium element is 42 fine elements and the ideal resistors carry about 90 % of each element with the switches scaled alike. The ``bands`` bench measures 41.89 to 42.09 codes at the rail in every band at every corner, with adjacent steps within 0.13 code of each other. Under 30 seeds of 20 mV threshold mismatch on every transistor of the network (an operating point of wtrn with vreg held at its 3.0 GHz level) a medium step moves by at most 0.45 code, but a coarse step, where one coarse element of 336 fine replaces seven medium ones, moves by up to 4.2 codes at ss, 2.8 at tt and 1.8 at ff. kcal therefore measures the step at the coarse boundary nearest the home band once a calibration, as the difference of the two bands' mean counts over their mean slope, and lock takes it at that boundary and 42 codes at every other. A drift of three or four bands from home crosses at most that one coarse boundary. A 128-cycle count resolves one DCO period over 512 ns, which is 1.95 MHz or one to two fine codes, so the measured step lies within 1.8 codes of the tables' 42.05 codes on the nominal tables, about the size of the mismatch it corrects at tt. The step is never refreshed while the loop drifts. The bench at the coarse boundary was first built with a floor of 30 codes on the measured step, and the drift table with a 30-code step measured 29.44 codes and fell back to 42 codes, so the accepted window is 27 to 57 codes, 57 being the largest shift that keeps the integral inside codes 0 to 63 from beyond either rail threshold.
+While locked, 16 cycles with the integral within 6 codes of a rail step one band, and the filter's integral is shifted by the band step while it keeps tracking, so the proportional path is never dropped for a cycle. The step is the network's ratio, 42 fine codes, because a medium element is 42 fine elements and the ideal resistors carry about 90 % of each element with the switches scaled alike. The ``bands`` bench measures 41.89 to 42.09 codes at the rail in every band at every corner, with adjacent steps within 0.13 code of each other. Under 30 seeds of 20 mV threshold mismatch on every transistor of the network (an operating point of wtrn with vreg held at its 3.0 GHz level) a medium step moves by at most 0.45 code, but a coarse step, where one coarse element of 336 fine replaces seven medium ones, moves by up to 4.2 codes at ss, 2.8 at tt and 1.8 at ff. kcal therefore measures the step at the coarse boundary nearest the home band once a calibration, as the difference of the two bands' mean counts over their mean slope, and lock takes it at that boundary and 42 codes at every other. A drift of three or four bands from home crosses at most that one coarse boundary. A 128-cycle count resolves one DCO period over 512 ns, which is 1.95 MHz or one to two fine codes, so the measured step lies within 1.8 codes of the tables' 42.05 codes on the nominal tables, about the size of the mismatch it corrects at tt. The step is never refreshed while the loop drifts. The measurement was first built with a floor of 30 codes, and the logic bench's drift table with a 30-code step measured 29.44 codes and fell back to 42 codes, so the accepted window is 27 to 57 codes, 57 being the largest shift that keeps the integral inside codes 0 to 63 from beyond either rail threshold.
 
 Sequences
 ~~~~~~~~~
