@@ -34,6 +34,21 @@ DCO (btro, wtrn)
    * - A bands point at the fast corner (band 18, fine 16) stopped on "timestep too small" at its start.
      - The operating point under ``.ic`` settled on a false solution with the network's head node near ground and the base element's inner node thousands of volts below it.
      - A ``.nodeset`` on those two nodes from the nearest run. A ``.nodeset`` on every element node made another point fail to converge.
+   * - The ring started from its symmetric equilibrium. At ff, −40 °C, the tap and n1 to n4 sat within 10 mV of each other for 1.1 ns after en.
+     - Nothing set the ring's first edge, so every stage rose with vreg towards the same level.
+     - btro holds b1 and n1 low and ties the boosted nodes of stages 2 to 5 to their rails until 1 to 1.5 ns after en (an RC of 100 kΩ and 10 fF behind inverters on vreg), so the ring starts as an open chain with one edge (``bench/startup``).
+   * - The en pin carried 276 fF, nearly all of it the 4,680-fin enable device in the ring's ground path.
+     - The enable device was sized to pass the whole ring current with a small drop. A driver inside btro could swing only to vreg, which would have moved the frequency.
+     - The enable device is removed, since the network's head switch cuts vreg while en is low. The pin is 2.3 to 3.1 fF (``bench/pins``).
+   * - With the enable device removed the ring ran 1.3 % faster at the same code.
+     - The enable device carried 35 to 38 % of the ground path's resistance.
+     - The footer is cut from 4,680 to 2,940 fins, so it alone drops what the stack did. The ring is within 0.15 % of its former frequency at the same code.
+   * - The bands bench stopped on "no final value of xdco.xring.a1" after the enable device was removed.
+     - Its state list still named the removed footer node, and ngspice printed none of the list's values.
+     - The node is dropped from the bands bench's and the ring noise run's state.
+   * - The model bench exited 1 at ss with "n.xdco.xring.npi: flicker does not fall as 1/f".
+     - The ring noise run summed every device of btro, and the start hold's devices, which stand still while the ring runs, carry no ring current, so their noise vectors held numerical residue.
+     - Only devices gated by a ring net, and the footer on vbn, are summed (``model/ring_noise.py``).
 
 PFD and TDC
 -----------
@@ -90,6 +105,12 @@ PFD and TDC
    * - The restart deck stopped on "timestep too small" at the idle reference buffer with a 50 or 100 ps step cap, with gear, or with the default tolerances.
      - Not found. It is numerical, at quiet nodes.
      - A 20 ps cap with the TDC bench's ``chgtol=1e-16 trtol=1``, so a 1 µs stop costs about 70,000 timepoints.
+   * - Under 20 mV of threshold mismatch on every transistor the TDC's first step spread from 0.03 to 1.54 LSB at tt and 0 to 1.80 LSB at ss over 30 seeds, and one seed read code 1 from zero phase error.
+     - Single-fin long-channel rvt inverters in the start delay and the window chain, each 0.45 to 0.9 ps a sigma on its timed edge.
+     - Four-device timed edges in the start delay's second and third inverters and the window chain's second to fourth, and a two-fin first start-delay inverter. The first step's sigma fell from 0.33 to 0.20 LSB at tt (``bench/model/mismatch.py``). The worst seed still sets 3.97 MHz at ss, N = 12 (``doc/attempts/bandwidth-2.rst``).
+   * - The model's quantiser refused a mismatch seed whose lead flip lay past one side's first step.
+     - Its check assumed the flip lies inside both first steps.
+     - The code is taken from the sign of the error and the lead from the flip, as the TDC stand-in does.
 
 Divider
 -------
@@ -163,6 +184,15 @@ Bias, clock restorer and output gate
    * - The gate bench stopped on "timestep too small" at the ring start at the fast corner with the final clkbuf.
      - The truncation error control (trtol 0.3, 10 ps cap) let the ring take 7 to 10 ps steps at its start.
      - The run is split where en is about to rise. The bias start runs at a 20 ps step, and the ring runs from its saved node voltages at a fixed 2 ps step, with the join checked to 1 mV.
+   * - clkbuf oscillated by itself at 9.4 to 9.8 GHz while the ring's tap was flat after en.
+     - Its feedback resistor walks x back through the trip point within a half-period of its own output when the input does not move.
+     - ck is held low and x tied to y1 at the array's trip point until the tap has risen once.
+   * - After a restart at ff, −40 °C, ck never started (gate bench, "ck does not run during the sweep").
+     - A steady tap peaks at only 0.29 to 0.39 V, and the slvt device on the tap could not beat the hold latch's keeper. The first start had worked only because of the ring's start overshoot.
+     - A tap detector (two 40 nm rvt pull-ups in series against a 4-fin slvt pull-down, trip at 0.15 to 0.21 V) drives the latch at full swing.
+   * - The gate bench's bias start stopped on "timestep too small" at ben at the fast corner with a 20 ps cap.
+     - ben now comes from the stiff output stage of the logic's port buffer while the supply ramps.
+     - A 10 ps cap on the bias start. The tuning runs start from the held ring's b1 and n1, without which the operating point failed at the cold slow crossing.
 
 Logic and co-simulation
 -----------------------
@@ -198,6 +228,21 @@ Logic and co-simulation
    * - A reset at the fast corner left an output pulse of 134.5 ps, under the 150 ps of ``gate_pulse``.
      - oe fell at once, but the lines loaded band 16 and code 32 at the next reference edge. The gate passes ck for about 1 ns after oe falls, while vreg moved towards band 16 (3.79 GHz) with a 0.27 ns time constant.
      - The line flops keep their code from the fall of oe until en falls, two reference edges later (``tb/line_hold_tb.sv``). The gate bench then gave 165.3 ps at the fast corner.
+   * - At ff, N = 12, a drift of 6 codes a µs lost lock at its first band step, and at N = 8 a drift of 1.5 codes a µs did.
+     - kcal took each band step as a count difference over the home band's slope, up to 6.8 codes off the step needed at the rail.
+     - The band step is the network's ratio, 42 codes, and kcal's neighbour counts and step registers are removed.
+   * - drift_up_step30 lost lock at its band step after the step was taken as 42 codes.
+     - Threshold mismatch of the network moves the step at a coarse boundary by up to 4.2 codes, and this table's step is 30 codes.
+     - kcal measures the coarse boundary nearest the home band (COARSE_STEP), and lock shifts the integral by it there.
+   * - With the coarse step merged, the filter's shift stayed at 672 while lock's preset used the measured step.
+     - The shift was a constant in the top level.
+     - lock registers the step it chose (move_step) and the filter shifts by it.
+   * - A band step in lock dropped the proportional term for one cycle (about 14 ps more error at ff, N = 8, 6 codes a µs).
+     - The step reloaded the integral with tracking off for a cycle.
+     - The filter takes a shift input and keeps tracking through the step.
+   * - With ref_clk stopped while rst_n was low, en, ben, oe and the lines kept their values.
+     - Those flops had a synchronous reset only.
+     - An asynchronous clear from rst_n on ben's and en's delay flops, oe_last and the line flops (``tb/reset_tb.sv``).
 
 Closed loop
 -----------
