@@ -87,7 +87,7 @@ def elements(text, name="clkbuf"):
 
     A transistor's terminals are its drain and source, a resistor's its two ends.
     """
-    noisy, nets, gates = [], set(), {}
+    noisy, nets, gates, couplings = [], set(), {}, []
     for line in body(text, name):
         words = line.split()
         kind = words[0][0]
@@ -102,22 +102,36 @@ def elements(text, name="clkbuf"):
             nets.update(words[1:3])
         elif kind == "c" and len(words) >= 4:
             nets.update(words[1:3])
+            couplings.append((words[1], words[2]))
         elif kind not in "c":
             raise BufferNoiseError(f"{name}: element {words[0]} of unknown kind")
     if not noisy:
         raise BufferNoiseError(f"{name} holds no devices")
 
-    # a net is still while running if every channel on it is gated by en, a rail or another still net
-    # (enb), so the few mV that edges couple onto it are not a signal to kick
-    still = set(STILL_PORTS)
+    # a net follows the ring if a resistor, a coupling capacitor or a channel joins it to a net that
+    # follows the ring, or a channel gated by such a net joins it to a rail. a switch whose gate moves
+    # between two held nets moves neither (the start hold's latch), and the few mV that edges couple
+    # onto a held net are not a signal to kick
+    moving = {"tap", "ck"}
     changed = True
     while changed:
         changed = False
-        for net in nets - still - set(PORTS):
-            touching = [element for element in noisy if net in element[1:]]
-            if touching and all(element[0] in gates and gates[element[0]] in still for element in touching):
-                still.add(net)
-                changed = True
+        for element in noisy:
+            ends = element[1:]
+            gate = gates.get(element[0])
+            for here, there in (ends, ends[::-1]):
+                if here in moving or here in RAILS:
+                    continue
+                if there in moving or (gate in moving and there in RAILS):
+                    moving.add(here)
+                    changed = True
+        for first, second in couplings:
+            for here, there in ((first, second), (second, first)):
+                if here not in moving and here not in RAILS and there in moving and first not in RAILS \
+                        and second not in RAILS:
+                    moving.add(here)
+                    changed = True
+    still = (nets - moving - set(RAILS)) | set(STILL_PORTS)
     internal = sorted(nets - still - set(PORTS) - set(RAILS))
     return noisy, internal, sorted(still - set(STILL_PORTS))
 

@@ -26,8 +26,18 @@ def test_clkbuf_devices_and_nets():
     assert named["rf"] == ("ck", "x")
     assert named["nn1u0"] == ("y1", "vss")
     assert not any(name.startswith("c") for name in named)
-    assert set(internal) == {"p", "x", "y1", "y2", "o"}
-    assert still == ["enb"]
+    assert set(internal) == {"p", "x", "y1", "y2", "o", "link", "det", "detb", "dm"}
+    assert still == ["enb", "pull", "stack", "stop", "wait", "waitb"]
+
+
+def test_a_switch_gated_by_the_ring_between_two_held_nets_moves_neither():
+    text = (".subckt clkbuf vdd vss en tap ck\nNd det tap vss vss nmos_lvt\nNu det tap vdd vdd pmos_lvt\n"
+            "Nt hold det pull vss nmos_lvt\nNe pull en vss vss nmos_lvt\nNk hold en vdd vdd pmos_lvt\n"
+            "Np ck tap vdd vdd pmos_lvt\nNn ck tap vss vss nmos_lvt\n.ends\n")
+    _, internal, still = cb.elements(text)
+    assert internal == ["det"] and still == ["hold", "pull"]
+    _, internal, _ = cb.elements(text.replace("Ne pull en vss", "Ne pull det vss"))
+    assert "pull" in internal and "hold" in internal
 
 
 def test_a_net_gated_only_by_the_enable_is_still():

@@ -470,8 +470,10 @@ def model_bench():
 @pytest.fixture
 def quiet_noise_runs(monkeypatch):
     import clkbuf_noise
-    import mismatch
     import ring_noise
+
+    model_bench()
+    import mismatch
 
     quiet = ring(density=1e-24)
     buffer = {"f0": F0, "autocovariance": [1e-26, 0.0], "flicker": 0.0, "cpu_s": {"buffer": 60.0}}
