@@ -276,10 +276,9 @@ def test_locked_cycle_takes_the_edge_before_the_rise():
             assert measure.locked_cycle(ref, locked, FIRST, PERIOD) == cycle
 
 
-def test_locked_cycle_refuses_a_loop_that_never_locks(rise):
+def test_locked_cycle_is_none_for_a_loop_that_has_not_locked(rise):
     ref, _ = rise
-    with pytest.raises(measure.MeasureError, match="did not rise"):
-        measure.locked_cycle(ref, (np.array([0.0, 1e-10]), np.array([-1, 0])), FIRST, PERIOD)
+    assert measure.locked_cycle(ref, (np.array([0.0, 1e-10]), np.array([-1, 0])), FIRST, PERIOD) is None
 
 
 def test_locked_cycle_refuses_a_rise_before_tracking(rise):

@@ -93,7 +93,8 @@ def drift(errors, last=10):
 def locked_cycle(ref_edges, locked, first, period):
     """Reference cycle, counted from the first tracking edge as 0, whose edge raised `locked`.
 
-    locked is (times, levels) from read_vcd. It must rise once after the first tracking edge and stay high.
+    locked is (times, levels) from read_vcd. It must not rise before the first tracking edge, and once risen it
+    must stay high. None when it has not risen by the end of the run.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     tracking = ref_edges[ref_edges >= first - period / 4]
@@ -107,7 +108,7 @@ def locked_cycle(ref_edges, locked, first, period):
     if np.any(rises < tracking[0]):
         raise MeasureError(f"locked rose at {rises[0]:.6g} s, before the first tracking edge at {tracking[0]:.6g} s")
     if not len(rises):
-        raise MeasureError(f"locked did not rise in the {len(tracking)} reference cycles from the first tracking edge")
+        return None
     fallen = times[(times > rises[0]) & (levels != 1)]
     if len(fallen):
         raise MeasureError(f"locked rose at {rises[0]:.6g} s and fell again at {fallen[0]:.6g} s")

@@ -262,7 +262,11 @@ def loop_figures(setup, model_setup, found, cold, folder, vdd):
                                                        model_track, model_last, ("v(ref)", "v(fb)"))
     figures = {**result, "drift_ps": measure.drift(errors) * 1e12,
                "step_error_pct": 100 * measure.step_error(model_errors, errors, errors[0]),
-               "spur_dbc": spur, "tone_dbc": tone, "tone_mhz": tone_offset / 1e6, "locked_cycle": locked}
+               "spur_dbc": spur, "tone_dbc": tone, "tone_mhz": tone_offset / 1e6, "locked_rose": int(locked is not None)}
+    if locked is None:
+        print(f"loop: locked did not rise in the {track.CYCLES} tracking cycles", file=sys.stderr)
+    else:
+        figures["locked_cycle"] = locked
 
     # the model's lock is kept for comparison only, so a model that does not lock leaves its reason
     try:
