@@ -42,7 +42,7 @@ On 2026-12-21 it took 1 min 56 s of wall time and 1.93 CPU minutes with the buil
 
 ## Status
 
-The loop finds its own band, calibrates its fine step and loop gain, and locks from a cold start at every corner and ratio on the behavioural loop, which runs the same SystemVerilog as the chip. The transistor loop, started from the state that calibration chose, locks and settles at every corner, with nominal and with doubled wire loads. The logic is placed and routed by the stock ASAP7 flow with positive setup and hold slack at the slow and fast libraries and no routing violation. Every row of the specification is met. Four planted faults, a circuit slip, a TDC slip that moves the model's bandwidth, a logic slip and a flow slip, are each caught by their row. CI plants the circuit and logic slips, and the TDC and flow slips are planted at a release. `doc/datasheet.rst` is the IP's reference manual. `signoff/pending` lists what stays open, a gate case at one crossing, the supply step and ramp, the two faults planted only at a release, and the loop bench's cost, each with its reason, and CI prints it.
+The loop finds its own band, calibrates its fine step, the step at its nearest coarse band boundary and its loop gain, and locks from a cold start at every corner and ratio on the behavioural loop, which runs the same SystemVerilog as the chip. The transistor loop, started from the state that calibration chose, locks and settles at every corner. The ring starts as an open chain with one edge, clkbuf gives no ck edge before the ring's first, and the en pin is 2.3 to 3.1 fF. Band steps in lock take the network's ratio of 42 fine codes, and the coarse boundary's measured step, so drift through three band steps each way holds lock at every corner and ratio, up to 6 fine codes a µs except at the fast corner with N = 8, where the loop tracks up to 5 codes a µs. The logic is placed and routed by the stock ASAP7 flow with positive setup and hold slack at the slow and fast libraries and no routing violation. Every row of the specification is met. Four planted faults, a circuit slip, a TDC slip that moves the model's bandwidth, a logic slip and a flow slip, are each caught by their row. CI plants the circuit and logic slips, and the TDC and flow slips are planted at a release. `doc/datasheet.rst` is the IP's reference manual. `signoff/pending` lists what stays open, each with its reason, and CI prints it: the supply step, the fast corner's 6-code drift at N = 8, the bandwidth at the TDC's worst mismatch seed at the slow corner, the transistor loop's lock flag at the fast corner, the logic's power and kcal's datapath, the two faults planted only at a release, and the loop bench's cost.
 
 ## Results
 
