@@ -106,7 +106,7 @@ The figures of the gate, logic and TDC slips are from patched copies of the pres
 
 At the crossings the bands still cover 2.0 to 3.0 GHz with an overlap of at least 31.4 % (fmin 1.14 to 1.79 GHz, fmax 3.72 to 4.18 GHz), the TDC's first step stays within 0.83 to 1.14 LSB with the PFD pulse outlasting its window by at least 36 ps, the divider counts right at N = 12 at 4.0 and 6.0 GHz, above the top band of every crossing, and clkbuf holds the duty cycle within 49.9 to 51.9 %. At the slow process and −40 °C the gate's shortest pulse was 142.4 ps in `make crossings`, ck's own low phases in the first 6.6 ns after en, which the gate bench then reached by raising oe 4.2 ns after en. The gate bench now raises oe 39 reference cycles after en, as soon as the logic can, and checks apart that clk_out stays low through start-up, and btro and clkbuf start cleanly. At that crossing it gives 159.38 ps (`signoff sim signoff/paltick.toml gate --corner ss_0p665v_125c --at temp=-40`, 2026-12-21, 9.1 CPU minutes). The other crossings of `doc/margins.rst` were not rerun with the present blocks.
 
-The supply bench (`bench/supply`) runs the behavioural loop with the measured pushing. A 10 mV supply step with a 1 ns edge loses lock at every corner and relocks in 6.7 to 7.6 µs, and the largest step that holds is 2.5 to 7.5 mV depending on the corner. A ramp of 5 mV a µs across the ±5 % range holds lock at tt and ss through 5 and 10 drift band steps, and loses it at ff at its second band step, whose counted band step is 6 codes short. Both stand in `signoff/pending` as limitations.
+The supply bench (`bench/supply`) runs the behavioural loop with the measured pushing. A 10 mV supply step with a 1 ns edge loses lock at every corner and relocks in 6.7 to 7.6 µs, and the largest step that holds is 2.5 to 7.5 mV depending on the corner (runs of 2026-12-21, 03:04 to 04:24 UTC, before the band step was taken as the network's ratio, not repeated). It stands in `signoff/pending`. A ramp of 5 mV a µs across the ±5 % range holds lock at every corner with no saturated TDC sample, through 5, 10 and 6 band steps at tt, ss and ff with largest errors of 49.0, 33.1 and 61.0 ps (2026-12-21, 23:40 to 23:53 UTC, each corner measuring its own blocks).
 
 ## Sign-off
 
