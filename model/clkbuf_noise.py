@@ -83,7 +83,7 @@ def body(text, name="clkbuf"):
 
 def elements(text, name="clkbuf"):
     """Noisy elements of one subcircuit as (name, first terminal, second terminal), its internal nets that
-    follow the ring, and those that stay still while it runs.
+    follow the ring into ck, and those that are held while it runs (still, or off the path into ck).
 
     A transistor's terminals are its drain and source, a resistor's its two ends.
     """
@@ -131,7 +131,29 @@ def elements(text, name="clkbuf"):
                         and second not in RAILS:
                     moving.add(here)
                     changed = True
-    still = (nets - moving - set(RAILS)) | set(STILL_PORTS)
+
+    # of those, only nets with a path of moving nets into ck can move its edges: a net joined to such a net,
+    # or gating a channel on one. the tap detector drives only the held latch, so it is held too
+    reach = {"ck"}
+    changed = True
+    while changed:
+        changed = False
+        for element in noisy:
+            ends = element[1:]
+            gate = gates.get(element[0])
+            if not any(end in reach for end in ends):
+                continue
+            for net in (*ends, gate):
+                if net in moving and net not in reach and net != "tap":
+                    reach.add(net)
+                    changed = True
+        for first, second in couplings:
+            if first in reach or second in reach:
+                for net in (first, second):
+                    if net in moving and net not in reach and net != "tap":
+                        reach.add(net)
+                        changed = True
+    still = (nets - reach - set(RAILS) - {"tap"}) | set(STILL_PORTS)
     internal = sorted(nets - still - set(PORTS) - set(RAILS))
     return noisy, internal, sorted(still - set(STILL_PORTS))
 

@@ -26,8 +26,8 @@ def test_clkbuf_devices_and_nets():
     assert named["rf"] == ("ck", "x")
     assert named["nn1u0"] == ("y1", "vss")
     assert not any(name.startswith("c") for name in named)
-    assert set(internal) == {"p", "x", "y1", "y2", "o", "link", "det", "detb", "dm"}
-    assert still == ["enb", "pull", "stack", "stop", "wait", "waitb"]
+    assert set(internal) == {"p", "x", "y1", "y2", "o", "link"}
+    assert still == ["det", "detb", "dm", "enb", "pull", "stack", "stop", "wait", "waitb"]
 
 
 def test_a_switch_gated_by_the_ring_between_two_held_nets_moves_neither():
@@ -35,9 +35,10 @@ def test_a_switch_gated_by_the_ring_between_two_held_nets_moves_neither():
             "Nt hold det pull vss nmos_lvt\nNe pull en vss vss nmos_lvt\nNk hold en vdd vdd pmos_lvt\n"
             "Np ck tap vdd vdd pmos_lvt\nNn ck tap vss vss nmos_lvt\n.ends\n")
     _, internal, still = cb.elements(text)
-    assert internal == ["det"] and still == ["hold", "pull"]
-    _, internal, _ = cb.elements(text.replace("Ne pull en vss", "Ne pull det vss"))
-    assert "pull" in internal and "hold" in internal
+    assert internal == [] and still == ["det", "hold", "pull"]
+    wired = text.replace("Np ck tap vdd vdd pmos_lvt", "Np ck hold vdd vdd pmos_lvt").replace("Ne pull en vss", "Ne pull det vss")
+    _, internal, _ = cb.elements(wired)
+    assert {"pull", "hold", "det"} <= set(internal)
 
 
 def test_a_net_gated_only_by_the_enable_is_still():
