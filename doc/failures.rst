@@ -308,6 +308,12 @@ Closed loop
    * - eprvcd refused the event list.
      - ngspice takes at most 93 nodes an eprvcd.
      - Files of 60 nodes.
+   * - The model bench exited 1 at tt and ss with "2 rising crossings in one cycle" after clkbuf gained its start latch.
+     - The noise run took every net that is not gated by en alone as a signal to kick, and the latch's held nets (wait, waitb, stop, stack) move 17 to 53 mV a cycle by coupling from the tap detector.
+     - A net follows the ring only through a resistor, a coupling capacitor or a channel from a moving net, or a channel gated by one to a rail, and only nets with a moving path into ck are kicked. The latch and the tap detector are held (``model/clkbuf_noise.py``).
+   * - The loop bench exited 1 at ff, "locked did not rise in the 57 reference cycles".
+     - After the 110 ps start the error parks at −14 to −17 ps on the integral's slow tail, a code of −3 at the fast corner's 5.72 ps LSB, and the lock detector waits for 32 cycles with \|t\| ≤ 2.
+     - The bench prints locked_rose and gives locked_cycle only where locked rose. The late lock flag at ff stays open in ``signoff/pending`` (loop_locked_ff).
 
 Wire loads, crossings and supply
 --------------------------------
