@@ -240,6 +240,23 @@ def test_seed_figures_calibrate_each_extreme(monkeypatch, tmp_path):
     assert found["steps"]["late"][0] == 6 * PS
 
 
+def test_a_seed_that_does_not_lock_is_counted_and_left_out_of_the_bandwidth(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_MC_SEEDS", "3")
+    monkeypatch.setenv("SIGNOFF_VT_SIGMA", "0.02")
+    monkeypatch.setattr(mismatch, "run", fake_run(seeded_steps()))
+
+    def calibrate(blocks, name, vdd):
+        return None if name == "seed_low" else (11e6, 1.9)
+
+    figures, _ = mismatch.seed_figures(types.SimpleNamespace(header=tmp_path / "h"), tmp_path,
+                                       {"steps": nominal_steps()}, calibrate)
+    assert figures["seed_low_locked"] == 0 and figures["seed_high_locked"] == 1
+    assert figures["seeds_without_lock"] == 1
+    assert "bw_seed_low_mhz" not in figures
+    assert figures["bw_mismatch_min_mhz"] == pytest.approx(11.0)
+    assert figures["tdc_first_low_seed"] == 2
+
+
 def test_seed_figures_count_the_code_misses(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_MC_SEEDS", "3")
     monkeypatch.setenv("SIGNOFF_VT_SIGMA", "0.02")

@@ -341,14 +341,20 @@ def seed_figures(setup, folder, found, calibrate):
                "tdc_miss_ps": max([miss["distance"] for miss in record["misses"]], default=0.0) * 1e12}
     results = {}
     for name, chosen in extremes(steps).items():
-        bandwidth, peaking = calibrate({**found, "steps": chosen}, f"seed_{name}", record["vdd"])
         figures[f"tdc_first_{name}_seed"] = chosen["seed"]
+        response = calibrate({**found, "steps": chosen}, f"seed_{name}", record["vdd"])
+        figures[f"seed_{name}_locked"] = int(response is not None)
+        if response is None:
+            continue
+        bandwidth, peaking = response
         figures[f"bw_seed_{name}_mhz"] = bandwidth / 1e6
         figures[f"peaking_seed_{name}_db"] = peaking
         results[name] = (bandwidth, peaking)
-    figures["bw_mismatch_min_mhz"] = min(value[0] for value in results.values()) / 1e6
-    figures["bw_mismatch_max_mhz"] = max(value[0] for value in results.values()) / 1e6
-    figures["peaking_mismatch_db"] = max(value[1] for value in results.values())
+    figures["seeds_without_lock"] = len(extremes(steps)) - len(results)
+    if results:
+        figures["bw_mismatch_min_mhz"] = min(value[0] for value in results.values()) / 1e6
+        figures["bw_mismatch_max_mhz"] = max(value[0] for value in results.values()) / 1e6
+        figures["peaking_mismatch_db"] = max(value[1] for value in results.values())
     return figures, record
 
 

@@ -180,7 +180,14 @@ def model_figures(found, cold, ratio, folder, setup, args):
     import mismatch
 
     def calibrate(seeded, name, vdd):
-        seed_cold = behaviour.cold_start(stand_in_setup(setup, seeded), folder / f"cold_{name}", ratio, vdd)[0]
+        # a seed whose cold start does not lock is a finding of the mismatch run, printed as such
+        try:
+            seed_cold = behaviour.cold_start(stand_in_setup(setup, seeded), folder / f"cold_{name}", ratio, vdd)[0]
+        except measure.MeasureError as error:
+            if not str(error).startswith("no lock"):
+                raise
+            print(f"model: the cold start at the {name.replace('_', ' ')} did not lock: {error}", file=sys.stderr)
+            return None
         return zdomain.response(calibrated_loop(seeded, seed_cold["gain"], ratio,
                                                 seeded["curve"].fine_step(seed_cold["band"], seed_cold["word"])))
 
