@@ -373,61 +373,100 @@ The slowest cold start, 8.00 µs at typical and N = 8, keeps 2.0 µs to the 10 �
 Jitter
 ------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``). The ring's impulse sensitivity is read from small charge kicks in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle. The impulse sensitivity function turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply. At the slow corner and 3.0 GHz the model bench gives 1.19 ps rms from 10 kHz to 100 MHz against the 5 ps row.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``, ``model/clkbuf_noise.py``). The ring's impulse sensitivity is read from small charge kicks in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle. clkbuf's edges are read the same way, from kicks on each net that has a moving path into ck, in a transient of the ring and clkbuf, and from ``.noise`` at 64 held phases. Its start latch and tap detector stand still or reach only the latch while the ring runs, so they are held and not kicked. The impulse sensitivity function turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply.
 
-.. list-table:: Budget at 3.0 GHz, 10 kHz to 100 MHz, ps rms, from the ring records of the ``model`` runs in the ``signoff run`` of ``.ci/run`` (22:05 to 22:30 UTC), with each corner's calibrated gain scale, fine step and mean LSB (``python3 model/noise.py RING --kp KP --ki KI --k-fine MHZ --t-lsb PS``)
+The ring, its footer and bias, the network and clkbuf are simulated. The TDC and modulator quantisation are computed from the TDC steps and the fine step measured in the same run. The divider, PFD and TDC devices and clkgate are assumed, from a gate formula with a 0.5 fF load, and so is the reference, a −150 dBc/Hz floor. The random part (``jitter_ps``) is the sum of squares of these. The limit cycle of the ±½-code centre bin and the modulator's idle tone are deterministic, taken at the worst lock code on the noise-free z-domain loop, and are given apart and in the total (``jitter_total_ps``). The ``jitter`` row is judged at the slow corner, where the random part is 1.33 ps against 5 ps.
+
+.. list-table:: Budget at 3.0 GHz (N = 12), 10 kHz to 100 MHz, ps rms, from the ``model`` runs of the ``signoff run`` of ``.ci/run`` on a clean clone of 4a5b02e (2026-12-22, from 01:34 UTC), each with its corner's calibrated gain scale, fine step and mean LSB
    :header-rows: 1
 
    * - Source
+     - Basis
      - ss
      - tt
      - ff
    * - ring thermal
-     - 0.523
-     - 0.529
-     - 0.454
+     - simulated
+     - 0.530
+     - 0.551
+     - 0.537
    * - ring flicker
-     - 0.022
-     - 0.019
-     - 0.023
+     - simulated
+     - 0.024
+     - 0.020
+     - 0.020
    * - footer and bias
-     - 0.296
-     - 0.227
-     - 0.263
+     - simulated
+     - 0.501
+     - 0.441
+     - 0.355
    * - network (vreg)
-     - 0.111
-     - 0.112
-     - 0.103
+     - simulated
+     - 0.113
+     - 0.115
+     - 0.105
    * - DCO after the loop's high-pass
-     - 0.612
-     - 0.586
-     - 0.535
+     - simulated
+     - 0.739
+     - 0.715
+     - 0.652
    * - TDC quantisation
-     - 0.919
-     - 0.622
-     - 0.473
+     - computed from the measured step
+     - 0.904
+     - 0.613
+     - 0.472
    * - modulator quantisation
-     - 0.342
-     - 0.599
-     - 0.937
+     - computed from the measured step
+     - 0.338
+     - 0.596
+     - 0.935
+   * - clkbuf
+     - simulated
+     - 0.469
+     - 1.562
+     - 5.537
    * - divider, PFD and TDC devices
-     - 0.252
-     - 0.140
+     - assumed, gate formula with 0.5 fF
+     - 0.248
+     - 0.138
      - 0.090
-   * - clkbuf and clkgate
-     - 0.139
-     - 0.084
-     - 0.054
-   * - reference (−150 dBc/Hz)
-     - 0.099
-     - 0.092
+   * - clkgate
+     - assumed, gate formula
+     - 0.098
+     - 0.059
+     - 0.038
+   * - reference
+     - assumed, −150 dBc/Hz floor
+     - 0.098
+     - 0.091
      - 0.091
    * - random, sum of squares (``jitter_ps``)
-     - 1.195
-     - 1.061
-     - 1.187
+     - 
+     - 1.334
+     - 1.927
+     - 5.674
+   * - limit cycle near f_ref/6, worst code
+     - deterministic
+     - 0.701
+     - 0.881
+     - 1.080
+   * - modulator tone at f_ref/16, worst code
+     - deterministic
+     - 0.222
+     - 0.211
+     - 0.759
+   * - deterministic, worst code
+     - deterministic
+     - 0.975
+     - 1.225
+     - 2.090
+   * - total, random and deterministic (``jitter_total_ps``)
+     - 
+     - 1.652
+     - 2.283
+     - 6.047
 
-The limit cycle of the ±½-code centre bin and the modulator's idle tone are deterministic and are counted apart. On the noise-free z-domain loop with the slow corner's calibrated gains, over the lock codes between 32 and 33, the worst in-band deterministic jitter is 1.02 ps rms and the largest line −39.1 dBc at 39.0 MHz, with the idle tone at f_ref/16 at −50.1 dBc. At the fast corner the limit cycle reaches −36.8 dBc at 41.7 MHz and the deterministic jitter 2.10 ps. A check of the impulse sensitivity against white current injected into one ring node (an earlier clkbuf, 17:54 UTC) put its period jitter 6 % high, so the DCO lines err high. ``doc/plots/phase_noise_ss.png`` is drawn from the slow corner's record of the same run (``python3 model/plot_noise.py RING --k-fine 1.0552 --t-lsb 10.184``), with the z-domain model's own calibrated gains, so its total (1.17 ps) differs slightly from the bench's.
+The clkbuf term at tt and ff is believed high. Kicks of both signs on the output stage's pull-up node at ck's edge delay the edge alike, an even-order response that the linear sensitivity takes as noise, and no brute-force transient noise run has checked it. It stands in ``signoff/pending`` (clkbuf_noise_ff). At the slow corner the largest deterministic line is −40.3 dBc at 46.9 MHz and the limit cycle −40.6 dBc at 39.1 MHz, and at the fast corner the limit cycle reaches −36.8 dBc at 41.7 MHz. ``doc/plots/phase_noise_ss.png`` is drawn from the slow corner's record of the same run (``python3 model/plot_noise.py FOLDER``).
 
 Closed loop
 -----------
