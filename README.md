@@ -38,7 +38,7 @@ cpu_min = 0.47
 wall_min = 0.47
 ```
 
-On 2026-12-22 at 02:12 UTC it took 28 s of wall time with the build in place, beside the CI run. The lock is 0.34 µs later than the 7.300 µs of the logic that counted two bands on each side of the lock band, because the four counts at the coarse boundary take about 2.2 µs where those counts took about 2.1 µs, and acquisition differs. The transistor loop at typical is `make loop` (`signoff sim signoff/paltick.toml loop --corner tt_0p70v_25c`), 19.2 CPU minutes under `signoff sim` on 2026-12-21 at a load of 4.5 to 7.
+On 2026-12-22 at 02:12 UTC it took 28 s of wall time with the build in place, beside the CI run. The lock is 0.34 µs later than the 7.300 µs of the logic that counted two bands on each side of the lock band. The transistor loop at typical is `make loop` (`signoff sim signoff/paltick.toml loop --corner tt_0p70v_25c`), 19.2 CPU minutes under `signoff sim` on 2026-12-21 at a load of 4.5 to 7.
 
 ## Status
 
