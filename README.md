@@ -46,34 +46,36 @@ The loop finds its own band, calibrates its fine step, the step at its nearest c
 
 ## Results
 
-Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit 2754bdd, on 2026-12-21 from 17:28 to 19:10 UTC, unless another run is named. The fast corner's transistor runs take a 2.5 ps step cap since that commit, against 2 ps before, and its `model` and `loop` figures moved (in the CI run of 864514c they were 6.39 / 7.64 µs, 7.10 / 7.30 MHz, 1.07 / 1.05 dB, 15.1 ps settled, 0.21 ps a cycle, 110.0 ps, 2.9 % and −68.0 dBc). Every other row gave the same figure as in the CI runs of a00bdcb and 864514c. Figures at doubled wire loads and at the crossings are in `doc/margins.rst`.
+Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit 4a5b02e, on 2026-12-22 from 01:31 UTC (CI run below), unless another run is named. In that run the model bench at ff, N = 8 stopped before its figures, because the behavioural cold start with the TDC's worst mismatch seed did not lock (`signoff/pending`, tdc_mismatch_bandwidth), so cold_lock, bandwidth and peaking have no figure at ff, N = 8 and the sign-off failed on them. The bench now prints such a seed as a figure and goes on, and `python3 bench/model/pll.py model --corner ff_0p735v_m40c --ratio 8 --workers 2` on the present commit (2026-12-22, 02:11 to 02:23 UTC, outside signoff, 13.7 CPU minutes) gave the figures in parentheses, with a gain scale of 50 against the window's floor of 47 and `seeds_without_lock = 1`.
 
 | Row | Limit | Figure (tt, ss, ff) | Run | Status |
 |---|---|---|---|---|
-| bands_low | at most 2.0 GHz | 1.429, 1.378, 1.560 GHz | `bands` | met |
-| bands_high | at least 3.0 GHz | 4.104, 3.431, 4.839 GHz | `bands` | met |
-| bands_overlap | at least 5 % | 32.1, 32.1, 31.9 % | `bands` | met |
-| cold_lock | at most 10 µs, N = 8 and 12 | 8.00 / 7.30, 6.78 / 7.67, 6.23 / 7.51 µs | `model` | met |
-| bandwidth | 5 to 12 MHz, N = 8 and 12 | 7.19 / 7.04, 7.41 / 8.16, 6.95 / 7.23 MHz | `model` | met |
-| peaking | at most 3 dB, N = 8 and 12 | 1.06 / 1.08, 1.04 / 0.98, 1.09 / 1.06 dB | `model` | met |
-| jitter | at most 5 ps at the slow corner, 3.0 GHz | 1.19 ps (estimate) | `model`, ss | met |
-| jitter_stretch | at most 4 ps (stretch) | 1.19 ps (estimate) | as above | met |
-| gate_pulse | at least 150 ps | 163.7, 163.3, 165.3 ps | `gate` | met |
-| duty | 47 to 53 %, 30 seeds, N = 8 and 12 | 48.59 to 52.11 % over all 180 | `duty` | met |
-| lock_typical | at most 30 ps over the last ten cycles | 13.7 ps | `loop`, tt | met |
-| lock_every_corner | at most 30 ps | 13.7, 13.6, 14.2 ps | `loop` | met |
-| lock_settled | slope at most 1 ps a cycle | 0.07, 0.19, 0.27 ps | `loop` | met |
-| lock_start | at least 100 ps | 110.0, 110.0, 110.3 ps | `loop` | met |
-| power | at most 30 mW at typical, 3.0 GHz | 5.25 mW analog, 13.3 mW with the logic's 8.04 mW | `loop`, tt, and `flow` | met |
-| model_agreement | at most 20 % over the first 12 cycles | 1.0, 1.1, 3.2 % | `loop` | met |
-| spur_stretch | at most −35 dBc (stretch) | −70.5, −85.9, −73.7 dBc | `loop` | met |
-| logic_bench | no failure | 0 failures | `logic` | met |
+| bands_low | at most 2.0 GHz | 1.426, 1.373, 1.558 GHz | `bands` | met |
+| bands_high | at least 3.0 GHz | 4.093, 3.424, 4.822 GHz | `bands` | met |
+| bands_overlap | at least 5 % | 32.1, 32.1, 32.0 % | `bands` | met |
+| cold_lock | at most 10 µs, N = 8 and 12 | 7.34 / 7.65, 7.64 / 7.54, (6.81) / 7.49 µs | `model` | met at five points in CI, ff N = 8 outside it |
+| bandwidth | 5 to 12 MHz, N = 8 and 12 | 7.09 / 6.82, 6.66 / 8.12, (6.67) / 6.88 MHz | `model` | met at five points in CI, ff N = 8 outside it |
+| peaking | at most 3 dB, N = 8 and 12 | 1.07 / 1.10, 1.12 / 0.99, (1.12) / 1.09 dB | `model` | met at five points in CI, ff N = 8 outside it |
+| jitter | at most 5 ps at the slow corner, 3.0 GHz | 1.33 ps (estimate) | `model`, ss | met |
+| jitter_stretch | at most 4 ps (stretch) | 1.33 ps (estimate) | as above | met |
+| gate_pulse | at least 150 ps | 163.9, 163.6, 165.3 ps | `gate` | met |
+| duty | 47 to 53 %, 30 seeds, N = 8 and 12 | 48.61 to 52.07 % over all 180 | `duty` | met |
+| lock_typical | at most 30 ps over the last ten cycles | 9.3 ps | `loop`, tt | met |
+| lock_every_corner | at most 30 ps | 9.3, 11.2, 14.4 ps | `loop` | met |
+| lock_settled | slope at most 1 ps a cycle | 0.00, 0.29, 0.62 ps | `loop` | met |
+| lock_start | at least 100 ps | 110.1, 110.0, 108.4 ps | `loop` | met |
+| power | at most 30 mW at typical, 3.0 GHz | 5.30 mW analog, 11.76 mW with the logic's 6.46 mW (vectorless) | `loop`, tt, and `flow` | met |
+| model_agreement | at most 20 % over the first 12 cycles | 3.1, 1.1, 2.3 % | `loop` | met |
+| spur_stretch | at most −35 dBc (stretch) | −68.7, −64.3, −71.2 dBc | `loop` | met |
+| logic_bench | no failure | 0 failures, 1 listed miss | `logic` | met |
 | logic_reset | no unknown output after reset | 0 | `logic` | met |
-| setup_slack | at least 0 ns, SS and FF libraries, 5 % derate | 0.1455 ns (SS 0.1455, FF 0.5554) | `flow`, see below | met |
-| hold_slack | at least 0 ns, as above | 0.0185 ns (SS 0.0477, FF 0.0185) | `flow`, see below | met |
-| route_violations | none | 0 | `flow`, see below | met |
+| setup_slack | at least 0 ns, SS and FF libraries, 5 % derate | 0.1519 ns (SS 0.1519, FF 0.5622) | `flow` | met |
+| hold_slack | at least 0 ns, as above | 0.0176 ns (SS 0.0464, FF 0.0176) | `flow` | met |
+| route_violations | none | 0 | `flow` | met |
 
-The analog power is the mean drawn from the IP's supply over the last ten cycles of the transistor loop at typical: ring, network, bias, PFD, TDC, divider, clkbuf and clkgate into 20 fF. The logic's 8.04 mW is the flow's vectorless estimate at the typical library (0.70 V), with every data input toggling 0.1 times a reference cycle and q1 at 1.25 GHz throughout. It was not compared with the switching of a simulated lock. The flow figures are from `python3 bench/flow/flow.py --cores 4` on a clone of commit 51ec27f with the flow files of commit 864514c, on 2026-12-21 from 10:33 to 11:10 UTC (37.4 minutes wall, 107.5 CPU minutes, load 2 to 6).
+The logic bench's listed miss is the drift of 6 fine codes a µs at ff, N = 8 (`signoff/pending`, drift_ff_n8_6codes). The transistor loop's `locked` rose at cycle 44 at tt and 41 at ss, and had not risen after 56 cycles at ff (`signoff/pending`, loop_locked_ff). The model bench's figures at the TDC's extreme mismatch seeds (bw_mismatch_min_mhz) are 5.33 / 6.15 at tt, 3.94 / 5.84 at ss and 6.16 at ff, N = 12 (N = 12 / N = 8). The slow corner's 3.94 MHz is under the bandwidth row's 5 MHz, and at ff, N = 8 the seed with the smallest first step fails its loop-gain calibration and does not lock (`signoff/pending`, tdc_mismatch_bandwidth).
+
+The analog power is the mean drawn from the IP's supply over the last ten cycles of the transistor loop at typical: ring, network, bias, PFD, TDC, divider, clkbuf and clkgate into 20 fF. The logic's 6.46 mW is the flow's vectorless estimate at the typical library (0.70 V), with every data input toggling 0.1 times a reference cycle and q1 at 1.25 GHz throughout. It was not compared with the switching of a simulated lock (`signoff/pending`, logic_power_vectorless). The flow figures are from the flow bench of the CI run, which placed and routed 8,971 cells in 1,158 µm².
 
 The DCO's supply pushing at 3.0 GHz is 3.76, 3.73 and 3.72 MHz a mV at tt, ss and ff (`bands`). The network is mostly resistor, so vreg is a divider of vdd, and a 10 mV step on the supply moves the output by about 37 MHz, which the loop must absorb. A regulated ring supply would be a mode beyond this design.
 
@@ -85,7 +87,7 @@ Block figures, with the bench and corner of each, are in `doc/design.rst`. The t
 
 ## Logic flow
 
-`make flow` takes every module of `rtl/` through the stock OpenROAD-flow-scripts on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, and times the routed block at the SS and FF libraries with a 5 % derate. The reference domain is constrained at 250 MHz and the frequency counter's q1 domain at 800 ps, faster than the 826 ps that the fastest DCO of any corner (4.839 GHz at ff) gives at q1, with the crossing from q1 to the reference declared. Synthesis uses the super-low-Vt cells and leaves the arithmetic to ABC, because the filter's half-cycle path from the falling-edge TDC sample to the fine lines misses the slow library otherwise. The logic has 10104 cells in 1312 µm² on a 60 µm square die. The same script is the `flow` bench. `bench/flow/README.md` has the constraints and the runs, and `doc/plots/logic_layout.png` the routed block.
+`make flow` takes every module of `rtl/` through the stock OpenROAD-flow-scripts on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, and times the routed block at the SS and FF libraries with a 5 % derate. The reference domain is constrained at 250 MHz and the frequency counter's q1 domain at 800 ps, faster than the 826 ps that the fastest DCO of any corner (4.839 GHz at ff) gives at q1, with the crossing from q1 to the reference declared. Synthesis uses the super-low-Vt cells and leaves the arithmetic to ABC, because the filter's half-cycle path from the falling-edge TDC sample to the fine lines misses the slow library otherwise. The logic has 8,971 cells in 1,158 µm² on a 60 µm square die (CI run of 4a5b02e). The same script is the `flow` bench. `bench/flow/README.md` has the constraints and the runs, and `doc/plots/logic_layout.png` the routed block.
 
 ## Planted faults
 
