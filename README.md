@@ -136,23 +136,22 @@ The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator, Ic
 
 ## Run cost
 
-CPU minutes are user and system time of one bench at one corner, both ratios where the bench runs two, on this machine of 8 cores, with the one-minute load while it ran. The CI run of a00bdcb shared the machine with the doubled-load and crossing sweeps. Other runs shared the machine, which raises the cost of a Newton iteration: the loop's tracking deck took 9.9 ms an iteration at typical at a load of 6 to 10, against 5.1 ms in the first loop's CI run.
+CPU minutes are user and system time of one bench at one corner, both ratios where the bench runs two, as each bench prints them, on this machine of 8 cores, with the one-minute load while it ran. The CI run of 4a5b02e ran its rows at a load of 7 to 10, where the loop's tracking deck took 4.1 ms a Newton iteration.
 
-| Bench | tt | ss | ff | Load | Run |
-|---|---|---|---|---|---|
-| `bands` | 25.1 (27.3 wall) | 28.9 (31.3) | 21.4 (23.5) | 7 to 18 | the CI run of a00bdcb |
-| `gate` | 8.4 | 9.3 | 9.5 | 7 to 18 | as above |
-| `duty`, 30 seeds, N = 8 + 12 | 13.8 + 11.2 | 15.1 + 10.4 | 15.1 + 12.0 | 7 to 18 | as above |
-| `model`, N = 8 + 12, tdc and divider beside the oscillator runs | 9.4 + 9.6 | 11.9 + 10.1 | 11.5 + 9.6 | 8 to 17 | the CI run of 2754bdd |
-| `loop`, blocks and cold start from the `model` runs | 42.0 | 41.9 | 52.0 | 1 to 8 | as above |
-| `logic`, no corner | 0.9 (0.9) | | | 5.0 to 5.4 | 2026-12-20, 21:00 to 21:01 |
-| `flow`, no corner, four threads | 107.5 (37.4 wall) | | | 2 to 6 | 2026-12-21, 10:33 to 11:10 |
-| `make lock`, behavioural cold start | 1.93 (1.93 wall) | | | 4 | 2026-12-21, 09:23 |
-| `make wires`, every bench with doubled loads | 48.5 loop, 22.4 model, 25.0 duty, 21.5 bands, 9.8 gate, 11.9 tdc | 46.9, 25.6, 27.4, 25.0, 9.9, 11.2 | 67.7, 28.5, 26.5, 20.7, 9.3, 13.6 | 9 to 18 | 2026-12-21, 02:58 to 07:00 (`doc/margins.rst`) |
-| `make crossings`, 24 jobs | | | | 7 to 20 | 226 CPU minutes in all, 03:00 to 06:50 (`doc/margins.rst`) |
-| `bench/supply`, step and ramp | 10.3 + 16.2 | 11.5 + 17.0 | 10.7 + 14.6 | 9 to 17 | 2026-12-21, 03:04 to 04:32 (`bench/supply/README.md`) |
+| Bench | tt | ss | ff | Run |
+|---|---|---|---|---|
+| `bands` | 9.7 (7.9 wall), 425,230 iterations at 1.36 ms | 10.6 (8.7), 471,801 at 1.35 ms | 7.7 (6.5), 334,981 at 1.39 ms | the CI run of 4a5b02e |
+| `gate` | 10.4 | 9.9 | 10.2 | as above |
+| `duty`, 30 seeds, N = 8 + 12 | 4.4 + 3.4 | 4.5 + 3.3 | 4.8 + 3.6 | as above |
+| `model`, N = 8 + 12, without the noise runs | 11.9 + 11.7 | 11.6 + 11.4 | 13.7 (outside CI) + 12.8 | as above |
+| `model` noise runs, N = 12 | 11.6 | 11.0 | 12.8 | as above |
+| `loop`, its own blocks and cold start, 56 cycles | 23.1, tracking 281,721 iterations at 4.08 ms | 22.9, 275,000 at 4.14 ms | 27.7, 344,746 at 4.07 ms | as above |
+| `logic`, no corner | 0.9 | | | `signoff sim`, 2026-12-21 23:40 |
+| `flow`, no corner, one thread | 18.8 (18.8 wall) | | | `python3 bench/flow/flow.py --cores 1`, 2026-12-21, before the coarse step measurement |
+| `make lock`, behavioural cold start | 0.47 | | | 2026-12-22, 02:12 |
+| `bench/supply`, ramp | 6.1 | 6.1 | 5.7 | 2026-12-21, 23:40 to 23:53 |
 
-The wall time of `.ci/run` is under Continuous integration below. The loop bench is over the 25 CPU minutes a corner that it should take, and `signoff/pending` keeps it open (`loop_cpu`). Its transistor deck needs about 229,000 Newton iterations at typical for placement and tracking at a 3 ps step cap (2.5 ps at the fast process), against 288,413 for the first loop's deck at 2 ps. At the 5.1 ms an iteration of the first loop's CI run it would take about 23 minutes at typical. The benches `bands` and `gate` are also over their planned 4 and 3 minutes a corner, and `model` over its 8 minutes a ratio, because every point of the ring needs about 2.5 ns of simulated time at 5 to 7 CPU seconds a nanosecond, and the gate bench's 32 phases each need the ring running. The plan put the whole of CI at 40 minutes on 8 cores.
+The model bench's runs include the TDC's 31-copy mismatch transient (7,626 to 9,888 Newton iterations at 45 to 50 ms, about 7 minutes) and two more behavioural cold starts, and at N = 12 the noise runs of the ring and clkbuf. The loop bench is over the 25 CPU minutes a corner that it should take at the fast corner, and `signoff/pending` keeps it open (`loop_cpu`). The benches `bands`, `gate` and `model` are over their planned 4, 3 and 8 minutes.
 
 ## Continuous integration
 
