@@ -141,7 +141,7 @@ CPU minutes are user and system time of one bench at one corner, both ratios whe
 | Bench | tt | ss | ff | Run |
 |---|---|---|---|---|
 | `bands` | 9.7 (7.9 wall), 425,230 iterations at 1.36 ms | 10.6 (8.7), 471,801 at 1.35 ms | 7.7 (6.5), 334,981 at 1.39 ms | the CI run of 4a5b02e |
-| `gate` | 10.4 | 9.9 | 10.2 | as above |
+| `gate` | 10.4 | 9.9 | 10.1 | as above |
 | `duty`, 30 seeds, N = 8 + 12 | 4.4 + 3.4 | 4.5 + 3.3 | 4.8 + 3.6 | as above |
 | `model`, N = 8 + 12, without the noise runs | 11.9 + 11.7 | 11.6 + 11.4 | 13.7 (outside CI) + 12.8 | as above |
 | `model` noise runs, N = 12 | 11.6 | 11.0 | 12.8 | as above |
