@@ -153,7 +153,7 @@ The crossings of these ranges are run for each block's shortest bench: slow proc
 Electrical characteristics
 --------------------------
 
-The tt, ss and ff columns are from the sign-off run of commit 2754bdd (``.ci/run`` on a clean clone, 2026-12-21, from 17:28 UTC). Its tt and ss figures equal those of the sign-off run of a00bdcb. The ff transistor runs take a 2.5 ps step cap since 2754bdd, against 2 ps in the doubled and crossings runs. The doubled column is from ``make wires`` (every local net at 0.30 fF, 2026-12-21, 02:58 to 07:00 UTC), in the order tt, ss, ff, and the crossings column is from ``make crossings`` (2026-12-21, 03:00 to 06:50 UTC), both as recorded in ``doc/margins.rst``. Figures are in the unit of the limit, and the margin is the least distance to the limit over the three corners at nominal wire loads. Two figures separated by a slash are N = 8 / N = 12. The run column names the bench and whether its figure comes from the schematic or from the model, the behavioural loop fitted to the block benches at the corner. A dash marks a corner at which the row does not run.
+The tt, ss and ff columns are from the sign-off run of commit 4a5b02e (``.ci/run`` on a clean clone, 2026-12-22, from 01:31 UTC), except the model rows at ff, N = 8, which that run did not give because the cold start at the TDC's worst mismatch seed did not lock, and which are from ``python3 bench/model/pll.py model --corner ff_0p735v_m40c --ratio 8`` on a later commit (2026-12-22, 02:11 to 02:23 UTC), and the logic rows, which are from ``signoff sim`` of the logic bench (2026-12-21, 23:40 UTC) and the same CI run. The doubled and crossings columns are from ``make wires`` (every local net at 0.30 fF, 2026-12-21, 02:58 to 07:00 UTC, in the order tt, ss, ff) and ``make crossings`` (2026-12-21, 03:00 to 06:50 UTC), as recorded in ``doc/margins.rst``. They were run on the blocks and logic before the ring's start hold, the clkbuf start latch, the four-device TDC chains and the measured coarse step, and were not repeated, except the gate at the slow process and −40 °C, 159.38 ps with the present blocks. Figures are in the unit of the limit, and the margin is the least distance to the limit over the three corners at nominal wire loads. Two figures separated by a slash are N = 8 / N = 12. The run column names the bench and whether its figure comes from the schematic or from the model, the behavioural loop fitted to the block benches at the corner. A dash marks a corner at which the row does not run.
 
 .. list-table::
    :header-rows: 1
@@ -172,29 +172,29 @@ The tt, ss and ff columns are from the sign-off run of commit 2754bdd (``.ci/run
    * - ``bands_low``, lowest DCO frequency (band 0, fine code 0)
      -
      - ≤ 2.0 GHz
-     - 1.429
-     - 1.378
-     - 1.560
+     - 1.426
+     - 1.373
+     - 1.558
      - 1.427, 1.376, 1.559
      - 1.136 to 1.785
-     - 0.440
+     - 0.442
      - ``bands``, schematic
    * - ``bands_high``, highest DCO frequency (band 31, fine code 63)
      -
      - ≥ 3.0 GHz
-     - 4.104
-     - 3.431
-     - 4.839
+     - 4.093
+     - 3.424
+     - 4.822
      - 4.101, 3.428, 4.837
      - 3.719 to 4.180
-     - 0.431
+     - 0.424
      - ``bands``, schematic
    * - ``bands_overlap``, least overlap of adjacent bands in 2.0 to 3.0 GHz, share of the fine span
      -
      - ≥ 5 %
      - 32.1
      - 32.1
-     - 31.9
+     - 32.0
      - 32.1, 32.1, 31.9
      - 31.4 to 32.4
      - 26.95
@@ -202,144 +202,144 @@ The tt, ss and ff columns are from the sign-off run of commit 2754bdd (``.ci/run
    * - ``cold_lock``, CTRL write to locked from every enable low
      - N = 8, 12
      - ≤ 10 µs
-     - 8.00 / 7.30
-     - 6.78 / 7.67
-     - 6.23 / 7.51
+     - 7.34 / 7.65
+     - 7.64 / 7.54
+     - 6.81 / 7.49
      - 7.48, 7.53, 8.03 (worst of both N)
      - not run
-     - 2.00
+     - 2.35
      - ``model``, model
    * - ``bandwidth``, closed-loop −3 dB bandwidth after calibration
      - N = 8, 12
      - 5 to 12 MHz
-     - 7.19 / 7.04
-     - 7.41 / 8.16
-     - 6.95 / 7.23
+     - 7.09 / 6.82
+     - 6.66 / 8.12
+     - 6.67 / 6.88
      - 7.40 / 7.80, 8.58 / 7.07, 6.99 / 7.03
      - not run
-     - 1.954
+     - 1.66
      - ``model``, model
    * - ``peaking``, closed-loop peaking after calibration
      - N = 8, 12
      - ≤ 3 dB
-     - 1.06 / 1.08
-     - 1.04 / 0.98
-     - 1.09 / 1.06
+     - 1.07 / 1.10
+     - 1.12 / 0.99
+     - 1.12 / 1.09
      - 1.04, 1.08, 1.08 (worst of both N)
      - not run
-     - 1.915
+     - 1.88
      - ``model``, model
    * - ``jitter``, random jitter 10 kHz to 100 MHz at 3.0 GHz, estimate
      - N = 12
      - ≤ 5 ps rms at ss
      - −
-     - 1.19
+     - 1.33
      - −
      - 1.32 at ss
      - not run
-     - 3.81
+     - 3.67
      - ``model``, model estimate
    * - ``jitter_stretch`` (stretch), the same
      - N = 12
      - ≤ 4 ps rms at ss
      - −
-     - 1.19
+     - 1.33
      - −
      - 1.32 at ss
      - not run
-     - 2.81
+     - 2.67
      - ``model``, model estimate
    * - ``gate_pulse``, shortest clk_out pulse while oe rises or falls, at power-up, restart and reset
      - N = 12
      - ≥ 150 ps
-     - 163.7
-     - 163.3
+     - 163.9
+     - 163.6
      - 165.3
      - 163.6, 163.0, 165.3
      - 142.4 (slow_cold, missed) to 166.0
-     - 13.3
+     - 13.6
      - ``gate``, schematic
    * - ``duty``, clk_out duty cycle under threshold mismatch, untrimmed, 30 seeds
      - N = 8, 12
      - 47 to 53 %
-     - 49.41 to 52.11
-     - 49.11 to 51.83
-     - 48.59 to 51.81
+     - 49.43 to 52.07
+     - 49.14 to 51.96
+     - 48.61 to 51.80
      - worst 52.09, 51.99, 51.82
      - not run
-     - 0.895
+     - 1.61
      - ``duty``, schematic
    * - ``lock_typical``, largest time error over the last 10 of 56 cycles, transistor loop
      - N = 12
      - ≤ 30 ps at tt
-     - 13.7
+     - 9.3
      - −
      - −
      - 13.6 at tt
      - not run
-     - 16.3
+     - 20.7
      - ``loop``, schematic
    * - ``lock_every_corner``, the same at every corner
      - N = 12
      - ≤ 30 ps
-     - 13.7
-     - 13.6
-     - 14.2
+     - 9.3
+     - 11.2
+     - 14.4
      - 13.6, 19.8, 16.2
      - not run
-     - 15.8
+     - 15.6
      - ``loop``, schematic
    * - ``lock_settled``, slope of the time error over the last 10 cycles
      - N = 12
      - ≤ 1 ps a cycle
-     - 0.07
-     - 0.19
-     - 0.27
+     - 0.00
+     - 0.29
+     - 0.62
      - 0.19, 0.06, 0.19
      - not run
-     - 0.73
+     - 0.38
      - ``loop``, schematic
    * - ``lock_start``, time error at the first tracking edge
      - N = 12
      - ≥ 100 ps
+     - 110.1
      - 110.0
-     - 110.0
-     - 110.3
+     - 108.4
      - 110.0, 110.0, 110.0
      - not run
-     - 9.98
+     - 8.4
      - ``loop``, schematic
    * - ``power``, supply power locked at 3.0 GHz, logic excluded
      - N = 12
      - ≤ 30 mW at tt
-     - 5.25
+     - 5.30
      - −
      - −
      - 5.27 at tt
      - not run
-     - 24.75
+     - 24.70
      - ``loop``, schematic
    * - ``model_agreement``, rms difference of the model's and the transistors' step responses, first 12 cycles, share of the step
      - N = 12
      - ≤ 20 %
-     - 1.0
+     - 3.1
      - 1.1
-     - 3.2
+     - 2.3
      - 1.3, 1.8, 2.0
      - not run
-     - 16.8
+     - 16.9
      - ``loop``, schematic and model
    * - ``spur_stretch`` (stretch), reference spur of the locked transistor loop
      - N = 12
      - ≤ −35 dBc
-     - −70.5
-     - −85.9
-     - −73.7
+     - −68.7
+     - −64.3
+     - −71.2
      - −69.7, −69.3, −64.5
      - not run
-     - 35.5
+     - 29.3
      - ``loop``, schematic
-   * - ``logic_bench``, failed checks of the logic testbench (24 runs, 670 checks, tables of every corner)
+   * - ``logic_bench``, failed checks of the logic testbench (40 runs, 1054 checks, tables of every corner), one listed miss counted apart
      -
      - 0
      - 0
@@ -363,22 +363,22 @@ The tt, ss and ff columns are from the sign-off run of commit 2754bdd (``.ci/run
    * - ``setup_slack``, worst setup slack of the routed logic, SS and FF libraries, 5 % derate
      -
      - ≥ 0 ns
-     - 0.1455 (SS 0.1455, FF 0.5554)
+     - 0.1519 (SS 0.1519, FF 0.5622)
      - −
      - −
      - −
      - −
-     - 0.1455
+     - 0.1519
      - ``flow``, routed logic, ``python3 bench/flow/flow.py --cores 4`` on a clone of commit 51ec27f with the flow files of commit 864514c, 2026-12-21, 10:33 to 11:10 UTC
    * - ``hold_slack``, worst hold slack of the routed logic, SS and FF libraries, 5 % derate
      -
      - ≥ 0 ns
-     - 0.0185 (SS 0.0477, FF 0.0185)
+     - 0.0176 (SS 0.0464, FF 0.0176)
      - −
      - −
      - −
      - −
-     - 0.0185
+     - 0.0176
      - ``flow``, routed logic, ``python3 bench/flow/flow.py --cores 4`` on a clone of commit 51ec27f with the flow files of commit 864514c, 2026-12-21, 10:33 to 11:10 UTC
    * - ``route_violations``, violations left by the detailed router
      -
@@ -391,7 +391,7 @@ The tt, ss and ff columns are from the sign-off run of commit 2754bdd (``.ci/run
      - 0
      - ``flow``, routed logic, ``python3 bench/flow/flow.py --cores 4`` on a clone of commit 51ec27f with the flow files of commit 864514c, 2026-12-21, 10:33 to 11:10 UTC
 
-Every row is met at the three corners, and at doubled wire loads every row holds at every corner. The lock_start row bounds the test and not the IP, because the transistor loop must start at least 100 ps from lock for its settling to be seen. In the same sign-off run the model bench also printed 1.06 ps of jitter at tt and 1.19 ps at ff. The largest tone of the locked transistor loop besides the reference spur was −45.4 dBc at 15.6 MHz at tt and −40.2 and −41.2 dBc at 31.3 MHz (twice f_ref/16, a modulator tone) at ss and ff.
+Every row is met at the three corners. The lock_start row bounds the test and not the IP, because the transistor loop must start at least 100 ps from lock for its settling to be seen. In the same sign-off run the model bench printed 1.93 ps of random jitter at tt and 5.67 ps at ff, where the clkbuf term (1.56 and 5.54 ps) is believed high (``doc/design.rst``, Jitter, and ``signoff/pending``, clkbuf_noise_ff). The largest tone of the locked transistor loop besides the reference spur was −42.5 dBc at 15.6 MHz at tt, −52.7 dBc at 62.5 MHz at ss and −39.3 dBc at 31.3 MHz at ff. The logic's locked rose 44 and 41 reference cycles after the first tracking edge at tt and ss, and had not risen after 56 at ff.
 
 Cold start
 ----------
