@@ -415,17 +415,17 @@ Total, CTRL write to locked                                   1700 to 2050 (logi
 
 The count-step calibration is over its budget because it also counts the two bands on each side of the coarse boundary nearest the lock band, each at fine codes 16 and 48 over 128 cycles (about 540 cycles, 2.2 µs). Band steps in lock move the integral by the network's ratio of 42 fine codes at every medium boundary and by the measured COARSE_STEP at that coarse boundary, because threshold mismatch of the network moves the step at a coarse boundary by up to 4.2 codes and at a medium one by at most 0.45 code (``bands`` bench, 30 seeds at every corner). The step is measured once a calibration and never refreshed while the loop drifts. With 128-cycle counts the measured step is within 1.8 codes of the tables' 42.05 codes on the nominal tables (``logic`` bench). The cycle counts of state 4 and the total are from the smoke deck (``tb/logic_smoke.cir``) and the totals of the logic bench, and the rest of the table is unchanged from the sequencer's counts.
 
-The whole cold start, in µs from the CTRL write to the rise of locked, was measured in the sign-off run of a00bdcb by the ``model`` bench (ff in the sign-off run of 2754bdd) (the behavioural loop on the blocks measured at the corner) and by the ``logic`` bench (the logic closed around the corners' block tables, 06:07 to 06:09 UTC).
+The whole cold start, in µs from the CTRL write to the rise of locked, was measured in the sign-off run of 4a5b02e by the ``model`` bench (the behavioural loop on the blocks measured at the corner; ff at N = 8 from the later model run named above) and by the ``logic`` bench (the logic closed around the corners' block tables, ``signoff sim``, 2026-12-21, 23:40 UTC).
 
 ======  ===  ===========  ===========
 Corner  N    model bench  logic bench
 ======  ===  ===========  ===========
-tt      8    8.00         8.11
-tt      12   7.30         7.57
-ss      8    6.78         7.77
-ss      12   7.67         7.86
-ff      8    6.23         6.85
-ff      12   7.51         7.67
+tt      8    7.34         7.44
+tt      12   7.65         6.82
+ss      8    7.64         7.63
+ss      12   7.54         6.85
+ff      8    6.81         6.83
+ff      12   7.49         8.20
 ======  ===  ===========  ===========
 
 oe rises at the same reference edge as locked, and clk_out starts on the second or third rising ck edge after oe at the gate (``gate`` bench, latency 2 to 3 cycles, sign-off run of a00bdcb). In the same logic run a ratio change relocked in 6.70 to 8.29 µs from the RATIO write, and a loss of lock with relock set relocked in 7.59 µs.
@@ -460,8 +460,8 @@ The power at 3.0 GHz (N = 12) is given below for the whole IP and by block.
 ==============  ====================================  ========================================
 Part            Power                                 Run
 ==============  ====================================  ========================================
-Whole IP        5.25 mW at tt (4.81 at ss, 5.93 at    ``loop`` bench, sign-off runs of a00bdcb
-                ff), locked, logic excluded, clk_out  and 2754bdd, mean over the last ten cycles
+Whole IP        5.30 mW at tt (4.86 at ss, 5.94 at    ``loop`` bench, sign-off run of
+                ff), locked, logic excluded, clk_out  4a5b02e, mean over the last ten cycles
                 into 20 fF
 btro with wtrn  5.18, 4.74, 5.82 mW at tt, ss, ff     ``bench/dco``
 btro alone      2.07, 2.20, 2.14 mW                   ``bench/dco``
@@ -475,7 +475,7 @@ pfd and tdc     7.9 µW at tt, 7.5 and 9.1 µW at ss    ``bench/tdc``, 2026-12-2
                 and ff, near zero error               2026-12-21, 04:00 to 04:40 UTC (ss, ff)
 ==============  ====================================  ========================================
 
-The logic is not in the figures above. The flow puts it at 8.04 mW at the typical library (0.70 V), of which 7.10 mW is combinational, 0.50 mW the clock tree and 0.15 mW leakage, with 10104 cells in 1312 µm² (``flow`` run above). That is a vectorless estimate: every data input toggles 0.1 times a reference cycle, q1 runs at 1.25 GHz throughout, and OpenSTA propagates the activity through the logic. It was not compared with the switching of a simulated lock. With it the IP draws about 13.3 mW at tt, against the limit of 30 mW for the power row.
+The logic is not in the figures above. The flow puts it at 6.46 mW at the typical library (0.70 V), with 8,971 cells in 1,158 µm² (``flow`` bench of the sign-off run of 4a5b02e). That is a vectorless estimate: every data input toggles 0.1 times a reference cycle, q1 runs at 1.25 GHz throughout, and OpenSTA propagates the activity through the logic. It was not compared with the switching of a simulated lock (``signoff/pending``, logic_power_vectorless). With it the IP draws about 11.8 mW at tt, against the limit of 30 mW for the power row.
 
 The block figures come from each block's own bench with its own drive and load, so they do not add up exactly to the whole. Most of the power is dropped across the network, because the ring reaches 3.0 GHz at a vreg near 0.28 V at tt.
 

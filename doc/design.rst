@@ -322,7 +322,7 @@ The registers are 16 bits wide in the reference domain. A write holds reg_we, re
      - ro
      - steps to the bands below and above in fine codes, Q6.2; 0 where there is no band or no measurement
 
-A generic Yosys synthesis (``read_slang`` of ``rtl/logic.f``, ``synth -top paltick_logic``) maps the logic to 8,314 cells with 802 flops, 17 of them on the falling edge and 11 in the q1 domain. The stock ASAP7 flow (``make flow``, ``bench/flow/README.md``) maps it to 10,104 super-low-Vt cells in 1312 µm². The half-cycle path from the falling-edge TDC sample through the scaled filter to the fine lines sets the setup slack, 0.1455 ns at the SS library with a 5 % derate, and the worst hold slack is 0.0185 ns at the FF library (flow run of 2026-12-21, 10:33 to 11:10 UTC).
+A generic Yosys synthesis (``read_slang`` of ``rtl/logic.f``, ``synth -top paltick_logic``) maps the logic to 6,992 cells with 699 flops, kcal 3,017 of them with 288 flops, where it was 8,314 cells with 802 flops before kcal's neighbour counts were replaced by the network's ratio and the coarse step measurement. The stock ASAP7 flow (``make flow``, ``bench/flow/README.md``) maps it to 8,971 super-low-Vt cells in 1,158 µm². The half-cycle path from the falling-edge TDC sample through the scaled filter to the fine lines sets the setup slack, 0.1519 ns at the SS library with a 5 % derate, and the worst hold slack is 0.0176 ns at the FF library (``flow`` bench of the sign-off run of 4a5b02e).
 
 Model
 -----
