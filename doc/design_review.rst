@@ -143,7 +143,7 @@ The calibrated loop was reviewed after every row had been met at the three corne
      - The TDC's first step, on which the loop gain rests, had never been run under mismatch. Ten seeds at tt put the first step between 0.55 and 1.40 LSB.
      - ``bandwidth`` unproven under mismatch
      - A fixed-seed mismatch run of pfd and tdc in every model bench run (30 seeds side by side in one transient), whose extreme seeds each get their own cold start and calibration. The start and window chains were rebuilt from four-device stages, which took the first step's sigma from 0.33 to 0.20 LSB at tt.
-     - ``bench/model/mismatch.py`` and the ``model`` bench's bw_mismatch_min_mhz, bw_mismatch_max_mhz and peaking_mismatch_db. The worst seed gives 3.97 MHz at ss, N = 12, against 5 MHz, after two attempts (``doc/attempts/bandwidth-1.rst``, ``bandwidth-2.rst``). Open in ``signoff/pending`` (tdc_mismatch_bandwidth).
+     - ``bench/model/mismatch.py`` and the ``model`` bench's bw_mismatch_min_mhz, bw_mismatch_max_mhz and peaking_mismatch_db. In the CI run of 4a5b02e the worst seed gives 3.94 MHz at ss, N = 12, against 5 MHz, and at ff, N = 8 its cold start fails the loop-gain calibration and does not lock, after two attempts (``doc/attempts/bandwidth-1.rst``, ``bandwidth-2.rst``). tt holds at 5.33 and 6.15 MHz, ss at N = 8 at 5.84 MHz and ff at N = 12 at 6.16 MHz. Open in ``signoff/pending`` (tdc_mismatch_bandwidth).
    * - 24
      - The ring started from its symmetric equilibrium. At ff, −40 °C, tap and n1 to n4 sat within 10 mV of each other for 1.1 ns after en while clkbuf, its input flat, oscillated by itself at 9.4 to 9.8 GHz, and the first fb counted three of those edges.
      - undefined start
@@ -173,7 +173,7 @@ The calibrated loop was reviewed after every row had been met at the three corne
      - The loop bench took its block runs and cold start from the model bench's store, keyed by a hash of the inputs.
      - breaks the benches' independence
      - The store and the reuse path are removed. The loop bench measures its own blocks and runs its own cold start, logs every ngspice run, and tracks 56 cycles, 11 past the rise of the logic's ``locked`` at cycle 44 at tt.
-     - ``signoff sim signoff/paltick.toml loop --corner tt_0p70v_25c`` (23:31 to 23:50): its log lists its own four oscillator runs, tdc, divider, cold start, placement and tracking, 19.2 CPU minutes in all.
+     - ``signoff sim signoff/paltick.toml loop --corner tt_0p70v_25c`` (23:31 to 23:50): its log lists its own four oscillator runs, tdc, divider, cold start, placement and tracking, 19.2 CPU minutes in all. In the CI run of 4a5b02e it took 23.1, 22.9 and 27.7 CPU minutes at tt, ss and ff, and locked rose at cycles 44 and 41 at tt and ss and not by cycle 56 at ff (``signoff/pending``, loop_locked_ff).
    * - 30
      - Nothing tested how the noise budget was assembled, and every comparison in seconds passed by ``pytest.approx``'s default absolute tolerance.
      - a wrong jitter figure would pass
@@ -183,7 +183,7 @@ The calibrated loop was reviewed after every row had been met at the three corne
      - The jitter was described as simulated while the divider, PFD, TDC, clkbuf and clkgate terms came from a gate formula, and clkbuf's two resistors alone move each edge by 0.27 to 0.36 ps rms.
      - jitter figure's meaning
      - clkbuf's noise is simulated by charge kicks at held bias points with ``.noise`` densities, and the budget names each term as simulated, computed or assumed, and gives the random part, the limit cycle and the modulator tone apart, and their total.
-     - The ``model`` bench's budget at every corner (``model/clkbuf_noise.py``). clkbuf's output pull-up terms at tt and ff respond with the same sign to kicks of both signs at ck's edge, so that term is high and on the safe side.
+     - The ``model`` bench's budget at every corner (``model/clkbuf_noise.py``, table in ``doc/design.rst``): random 1.33, 1.93 and 5.67 ps and total 1.65, 2.28 and 6.05 ps at ss, tt and ff in the CI run of 4a5b02e. clkbuf's term, 0.47, 1.56 and 5.54 ps, takes an even-order response of its output pull-up node at ck's edge as noise and is believed high at tt and ff, unchecked by a brute-force run (``signoff/pending``, clkbuf_noise_ff).
    * - 32
      - The loop deck costs 4.2 ms a Newton iteration on a quiet machine and 11 ms on a busy one, and ngspice keeps every vector.
      - CI near its limit
