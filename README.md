@@ -155,9 +155,9 @@ The model bench's runs include the TDC's 31-copy mismatch transient (7,626 to 9,
 
 ## Continuous integration
 
-`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, then runs the tests beside `signoff run` of every configuration in `signoff/`, and prints the tests' log and `signoff/pending`. On a clean clone of commit 2754bdd with an empty HOME, on 2026-12-21 from 17:28 to 19:10 UTC on this machine (load 0 to 17), it took 102 minutes of wall time. The 587 tests passed (641 s beside the sign-off), all 20 rows were met (4947 s), the two faults planted in CI were caught (1144 s: gate_pulse 43.7 to 66.0 ps at the three corners, and 3 logic failures), and the sign-off ended SIGNOFF PASS. The three loop runs took their block measurements and cold start from the model runs and started 25 to 30 minutes into the rows, and the loop at the fast corner set the end of the rows at 52.3 minutes wall.
+`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, then runs the tests beside `signoff run` of every configuration in `signoff/`, and prints the tests' log and `signoff/pending`. On a clean clone of commit ac90679 with an empty HOME, on 2026-12-22 from 02:26 UTC on this machine (load 7 to 10), the whole run took 64 minutes of wall time and 307 CPU minutes: the 700 tests passed beside the sign-off, all 20 rows were met (2814 s), the two faults planted in CI were caught (1023 s), and the sign-off ended SIGNOFF PASS. The loop's tracking decks took 3.54 to 3.59 ms a Newton iteration in that run (19.8 to 24.6 CPU minutes a corner for the whole loop bench).
 
-The CI run of commit 864514c (11:11 to 13:47 UTC, 155 minutes, SIGNOFF PASS) planted all four faults and caught each of them (bandwidth 16.394 MHz at tt, N = 12, for `tdc_start_delay_rvt`, and setup slack −0.5308 ns for `flow_adder_map`), but the project's CI stops at two hours, and it stopped that run in its faults. `doc/failures.rst` gives the causes and what was changed. The commits after 2754bdd change only documents, the wording of two lines of `signoff/pending` that signoff does not read (`faults_at_release`, `loop_cpu`), a comment of `signoff/paltick.toml` and a help string of `bench/model/pll.py`. `.ci/run` was not repeated on them, and `make test` on a clean clone of 587b17b passed the 587 tests.
+The run before it, on a clean clone of commit 4a5b02e from 01:31 UTC, met 17 of the 20 rows in 2966 s. Its model bench at ff, N = 8 stopped before printing its figures, because the behavioural cold start at the TDC's worst mismatch seed did not lock, so cold_lock, bandwidth and peaking had no figure there. The bench now prints such a seed as a figure (`seeds_without_lock`) and goes on. That run was stopped in its faults. The commits after ac90679 change only documents and `signoff/pending`.
 
 ## Repository
 
