@@ -83,17 +83,17 @@ Cwt tap vss {cwire*cfactor}
 * let it drift towards its symmetric point while vreg rises.
 Npi enb en vreg vreg pmos_slvt l=20n nfin=1           $ only this pair loads the en pin
 Nni enb en vss vss nmos_slvt l=20n nfin=1
-Npr enr enb vreg vreg pmos_slvt l=20n nfin=1
+Npr enr enb vreg vreg pmos_slvt l=20n nfin=1           $ minimum inverter, drives only the rc and the first nand
 Nnr enr enb vss vss nmos_slvt l=20n nfin=1
 Rlate enr late {100k*rfactor}                          $ releases 1 to 1.5 ns after en, once vreg is up
 Clate late vss {10f*cfactor}
-Npa wait enr vreg vreg pmos_slvt l=20n nfin=2
+Npa wait enr vreg vreg pmos_slvt l=20n nfin=2          $ nand of enr and late, 2 fins so wait rises within the ring hold
 Npb wait late vreg vreg pmos_slvt l=20n nfin=2
-Nna wait enr stack vss nmos_slvt l=20n nfin=4
+Nna wait enr stack vss nmos_slvt l=20n nfin=4          $ 4-fin stack matches the 2-fin pull-ups
 Nnb stack late vss vss nmos_slvt l=20n nfin=4
 Npm waitb wait vreg vreg pmos_slvt l=20n nfin=12      $ taper of about 5 a stage
 Nnm waitb wait vss vss nmos_slvt l=20n nfin=12
-Nph hold waitb vreg vreg pmos_slvt l=20n nfin=60
+Nph hold waitb vreg vreg pmos_slvt l=20n nfin=60       $ 60 fins drive the 500-fin hold device and the ties
 Nnh hold waitb vss vss nmos_slvt l=20n nfin=60
 Nhb b1 hold vss vss nmos_slvt l=20n nfin=500           $ b1 within 0.15 v of vss against np1r at vreg 0.5 v
 Nhn n1 hold b1 vss nmos_lvt l=20n nfin=40              $ pulls n1 to the held b1; lvt stays off while n1 is boosted

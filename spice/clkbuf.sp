@@ -95,14 +95,14 @@ Ncl x enb vss vss nmos_lvt l=20n nfin=2      $ holds x low while the ring is sto
 * start hold
 * after en rises, ck stays low until the tap has risen once, and x is tied to y1 meanwhile so that it waits at
 * the array's trip point. otherwise rf meets a flat tap with ck free and the loop oscillates on its own.
-Nps wait en vdd vdd pmos_lvt l=20n nfin=1
+Nps wait en vdd vdd pmos_lvt l=20n nfin=1              $ minimum fins, wait and its keeper move once a start
 Nts wait detb pull vss nmos_lvt l=20n nfin=2    $ full swing from the detector, beats the keeper at once
 Nnk wait waitb pull vss nmos_lvt l=20n nfin=1
 Nes pull en vss vss nmos_lvt l=20n nfin=2
 Npk wait waitb vdd vdd pmos_lvt l=40n nfin=1   $ weak keeper against leakage while the ring is held
-Npw waitb wait vdd vdd pmos_lvt l=20n nfin=1
+Npw waitb wait vdd vdd pmos_lvt l=20n nfin=1           $ minimum inverter, loads only wait
 Nnw waitb wait vss vss nmos_lvt l=20n nfin=1
-Nst1 stop en vdd vdd pmos_lvt l=20n nfin=1
+Nst1 stop en vdd vdd pmos_lvt l=20n nfin=1             $ minimum nand of en and waitb, drives the 1-fin nn5 and np5
 Nst2 stop waitb vdd vdd pmos_lvt l=20n nfin=1
 Nst3 stop en stack vss nmos_lvt l=20n nfin=1
 Nst4 stack waitb vss vss nmos_lvt l=20n nfin=1
@@ -115,7 +115,7 @@ Nsb2 link wait y1 vss nmos_slvt l=20n nfin=2
 Npd1 dm tap vdd vdd pmos_rvt l=40n nfin=1     $ two weak pull-ups in series keep the trip low
 Npd2 det tap dm vdd pmos_rvt l=40n nfin=1
 Nnd det tap vss vss nmos_slvt l=20n nfin=4     $ trip 0.15 to 0.21 v over the corners and crossings
-Npv detb det vdd vdd pmos_lvt l=20n nfin=1
+Npv detb det vdd vdd pmos_lvt l=20n nfin=1             $ minimum inverter restores det for nts
 Nnv detb det vss vss nmos_lvt l=20n nfin=1
 
 Cw1 p vss {cwire*cfactor}
