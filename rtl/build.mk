@@ -4,7 +4,7 @@ LOGIC_COSIM_SOURCES := $(LOGIC_SOURCES) rtl/paltick_logic_cosim.sv
 COSIM_FLAGS ?=
 NGSPICE ?= ngspice
 
-.PHONY: cosim logic-reset FORCE
+.PHONY: cosim logic-reset size FORCE
 
 cosim: $(COSIM_DIR)/paltick_logic.so
 
@@ -29,3 +29,7 @@ logic-reset: $(LOGIC_SOURCES) tb/reset_tb.sv rtl/logic.f
 	@mkdir -p build/logic
 	@iverilog -g2012 -o build/logic/reset_tb tb/reset_tb.sv $(LOGIC_SOURCES)
 	@vvp -n build/logic/reset_tb
+
+# cells and flops of every module, generic yosys mapping with the hierarchy kept
+size:
+	@python3 bench/logic/size.py

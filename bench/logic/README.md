@@ -78,6 +78,10 @@ The script reads and checks every corner's tables and writes them as `tables.txt
 
 Icarus is used because it is fast enough: 100 µs of a 3 GHz oscillator with its divider and counter take 2.7 s on one core.
 
+## Size
+
+`make size` runs `bench/logic/size.py`, which reads the sources of `rtl/logic.f` into Yosys with `read_slang --keep-hierarchy`, maps them to Yosys's generic gates with `synth -top paltick_logic` (hierarchy kept) and prints a table of cells and flops for every module instance, each on its own and with the modules below it, then `logic_cells`, `logic_flops` and the Yosys warnings. A flop is one bit of any generic flip-flop or latch. The generic count is not the ASAP7 cell count of the flow, which maps to the platform's library.
+
 ## Results
 
 Run of `signoff sim signoff/paltick.toml logic` on 2026-12-21 from 23:40:33 to 23:41:28 UTC, with the tables in `tests/cases/tables/` and the logic that measures the coarse boundary's step and shifts the integral by it while tracking (commit 48c54b9, bench of the commit after it). It printed `failures = 0`, `misses = 1` and `unknown_outputs = 0` over 40 runs and 1054 checks, and took 54 CPU seconds on one core with a machine load near 6. The logic_reset and logic_bench rows were met.
