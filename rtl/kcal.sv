@@ -78,8 +78,8 @@ module kcal #(
     } a_source_t;
 
     typedef enum logic [3:0] {
-        B_ZERO, B_COUNT, B_TARGET, B_ACCUMULATOR, B_SECOND, B_SAVED, B_LOW, B_QUOTIENT, B_BAND_STEP,
-        B_SCALE_PER_RATIO, B_ERROR, B_FINE_HELD, B_FINE_SENT, B_HALF_SCALE
+        B_ZERO, B_COUNT, B_TARGET, B_ACCUMULATOR, B_SAVED, B_LOW, B_QUOTIENT, B_BAND_STEP,
+        B_SCALE_PER_RATIO, B_ERROR, B_FINE_HELD, B_HALF_SCALE
     } b_source_t;
 
     state_t state;
@@ -103,7 +103,7 @@ module kcal #(
     // the fine sum; saved holds the word and then the error sum's magnitude
     logic signed [14:0] accumulator;
     logic signed [14:0] second;
-    logic signed [14:0] saved;
+    logic [12:0] saved;
     logic [8:0] low;
     logic [5:0] fine_held;
 
@@ -161,21 +161,19 @@ module kcal #(
             B_COUNT: b_operand = 15'(count);
             B_TARGET: b_operand = 15'({ratio, 8'd0});
             B_ACCUMULATOR: b_operand = accumulator;
-            B_SECOND: b_operand = second;
-            B_SAVED: b_operand = saved;
+            B_SAVED: b_operand = 15'(saved);
             B_LOW: b_operand = 15'(low);
             B_QUOTIENT: b_operand = 15'(quotient_held);
             B_BAND_STEP: b_operand = 15'(BAND_STEP);
             B_SCALE_PER_RATIO: b_operand = SCALE_PER_RATIO;
             B_ERROR: b_operand = 15'(error);
             B_FINE_HELD: b_operand = 15'(fine_held);
-            B_FINE_SENT: b_operand = 15'(fine_sent);
             B_HALF_SCALE: b_operand = 15'(half_scale);
             default: b_operand = '0;
         endcase
     end
 
-    assign sum = subtract ? a_operand - b_operand : a_operand + b_operand;
+    assign sum = a_operand + (b_operand ^ {15{subtract}}) + 15'(subtract);
     assign less = sum < bound;
 
     // operands of each step
@@ -295,8 +293,9 @@ module kcal #(
                 bound = COARSE_STEP_MAX + 15'sd1;
             end
 
-            // The error sum takes the responses at phases 0 and 2. The fine code sent at phase 2 is
-            // held and added at phase 1 of the next slot, whose sign is the other one.
+            // The error sum takes the responses at phases 0 and 2. The fine codes sent at phases 2
+            // and 3 are each held for a cycle and added at phases 3 and 1, the second of them in the
+            // next slot, whose sign is the other one.
             KICKS_RUN: begin
                 case (phase)
                     2'd0: begin
@@ -316,7 +315,7 @@ module kcal #(
                     end
                     default: begin
                         a_source = A_SECOND;
-                        b_source = B_FINE_SENT;
+                        b_source = B_FINE_HELD;
                         subtract = negative;
                     end
                 endcase
@@ -334,9 +333,13 @@ module kcal #(
             end
 
             GAIN_MULTIPLY: begin
-                a_source = A_ACCUMULATOR;
-                if (index == ROUNDING_STEP) b_source = B_SAVED;
-                else if (gain_bit) b_source = B_SECOND;
+                b_source = B_ACCUMULATOR;
+                if (index == ROUNDING_STEP) begin
+                    a_source = A_ACCUMULATOR;
+                    b_source = B_SAVED;
+                end else if (gain_bit) begin
+                    a_source = A_SECOND;
+                end
             end
 
             default: ;
@@ -514,7 +517,7 @@ module kcal #(
                 DECIDE: begin
                     if (!under && !over) begin
                         preset <= accumulator[9:0];
-                        saved <= accumulator;
+                        saved <= accumulator[12:0];
                         state <= SCALE_START;
                     end else if (over && home != 5'd31 && !stepped) begin
                         band <= home + 5'd1;
@@ -536,7 +539,7 @@ module kcal #(
                 DECIDE_WIDE: begin
                     if (accumulator >= 0 && less) begin
                         preset <= accumulator[9:0];
-                        saved <= accumulator;
+                        saved <= accumulator[12:0];
                         state <= SCALE_START;
                     end else begin
                         no_band <= 1'b1;
@@ -690,6 +693,7 @@ module kcal #(
 
                         default: begin
                             second <= sum;
+                            fine_held <= fine_sent;
                             if (slot == 5'(KICKS - 1)) kick <= '0;
                             else kick <= negative ? -$signed({1'b0, offset_size}) : $signed({1'b0, offset_size});
                         end
@@ -713,7 +717,7 @@ module kcal #(
                 end
 
                 GAIN_NEGATE: begin
-                    saved <= sum;
+                    saved <= sum[12:0];
                     accumulator <= '0;
                     index <= '0;
                     state <= GAIN_MULTIPLY;
