@@ -74,7 +74,7 @@ module kcal #(
     } state_t;
 
     typedef enum logic [2:0] {
-        A_ZERO, A_ACCUMULATOR, A_SECOND, A_CENTRE, A_SCALE
+        A_ZERO, A_ACCUMULATOR, A_SECOND, A_CODE_16, A_SCALE
     } a_source_t;
 
     typedef enum logic [3:0] {
@@ -98,9 +98,9 @@ module kcal #(
     logic [4:0] nearest;
     logic signed [13:0] slope;
 
-    // shared registers: the accumulator holds the low count, the word, the boundary rise, the error
-    // sum and the high part of each product; second holds the count step, the boundary slope sum and
-    // the fine sum; saved holds the word and then the error sum's magnitude
+    // Each register serves several steps in turn. The accumulator holds the low count, the word,
+    // the boundary rise, the error sum and the high part of each product, second the count step,
+    // the boundary slope sum and the fine sum, and saved the word and then the error magnitude.
     logic signed [14:0] accumulator;
     logic signed [14:0] second;
     logic [12:0] saved;
@@ -122,7 +122,7 @@ module kcal #(
     logic divide_done;
     logic [11:0] quotient;
     logic overflow;
-    logic [11:0] quotient_held;
+    logic [11:0] quotient_saturated;
 
     logic [4:0] slot;
     logic [1:0] phase;
@@ -147,13 +147,13 @@ module kcal #(
     assign half_scale = scale[11:1];
 
     // an overflow reads as the largest quotient, which every window refuses
-    assign quotient_held = quotient | {12{overflow}};
+    assign quotient_saturated = quotient | {12{overflow}};
 
     always_comb begin
         case (a_source)
             A_ACCUMULATOR: a_operand = accumulator;
             A_SECOND: a_operand = second;
-            A_CENTRE: a_operand = 15'sd256;
+            A_CODE_16: a_operand = 15'sd256;
             A_SCALE: a_operand = 15'(scale);
             default: a_operand = '0;
         endcase
@@ -163,7 +163,7 @@ module kcal #(
             B_ACCUMULATOR: b_operand = accumulator;
             B_SAVED: b_operand = 15'(saved);
             B_LOW: b_operand = 15'(low);
-            B_QUOTIENT: b_operand = 15'(quotient_held);
+            B_QUOTIENT: b_operand = 15'(quotient_saturated);
             B_BAND_STEP: b_operand = 15'(BAND_STEP);
             B_SCALE_PER_RATIO: b_operand = SCALE_PER_RATIO;
             B_ERROR: b_operand = 15'(error);
@@ -183,7 +183,7 @@ module kcal #(
         subtract = 1'b0;
         bound = '0;
         case (state)
-            // reach of the kicks, 1.5 times the scale up to the full reach
+            // kick reach, 1.5 times the scale up to the full reach, taken with gain_start
             IDLE: begin
                 a_source = A_SCALE;
                 b_source = B_HALF_SCALE;
@@ -218,7 +218,7 @@ module kcal #(
             end
 
             DIVIDE_WORD: begin
-                a_source = A_CENTRE;
+                a_source = A_CODE_16;
                 b_source = B_QUOTIENT;
                 subtract = below;
             end
@@ -705,8 +705,8 @@ module kcal #(
                     state <= GAIN_CHECK;
                 end
 
-                // gain scale, (10981 fine sum + 32 e) / 64 e with e the error sum's magnitude,
-                // taken as (10981 fine sum / 32 + e) / 2 e
+                // gain scale, (10981 fine sum + 32 e) / 64 e with e the error sum's magnitude. The
+                // dividend is taken over 32 and the divisor is 2 e, which gives the same quotient.
                 GAIN_CHECK: begin
                     if (saturated || accumulator >= 0 || less) begin
                         fail <= 1'b1;
