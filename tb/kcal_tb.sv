@@ -149,6 +149,26 @@ module kcal_tb;
         word_expected = 256.0 + 512.0 * (256 * n - low) / slope;
     endtask
 
+    // the integer results that the counts give, each quotient rounded as the logic rounds it
+    function automatic int exact_word(input int n);
+        int offset = 256 * n - low;
+        int quotient = (512 * (offset < 0 ? -offset : offset) + (high - low) / 2) / (high - low);
+        return offset < 0 ? 256 - quotient : 256 + quotient;
+    endfunction
+
+    function automatic int exact_scale(input int n);
+        return (1328 * n + (high - low) / 2) / (high - low);
+    endfunction
+
+    function automatic int exact_coarse_step(input int upper);
+        int lower_low = count_of(upper - 1, 16, 128);
+        int lower_high = count_of(upper - 1, 48, 128);
+        int upper_low = count_of(upper, 16, 128);
+        int upper_high = count_of(upper, 48, 128);
+        return 512 * (upper_low + upper_high - lower_low - lower_high)
+               / (lower_high - lower_low + upper_high - upper_low);
+    endfunction
+
     // oscillator whose count step at ratio n gives the first scale 256 * 0.3351 / estimate,
     // with the target at band 16, code 40
     task automatic first_scale_for(input real estimate, input int n);
@@ -214,6 +234,7 @@ module kcal_tb;
         check({name, ": boundary"}, coarse_band == 5'(upper));
         if (codes >= 27.0 && codes <= 57.0) begin
             check({name, ": step within 1.5 codes"}, !coarse_default && $abs(coarse_codes - codes) <= 1.5);
+            check({name, ": step exact"}, int'(coarse_step) == exact_coarse_step(upper));
         end else begin
             check({name, ": out of window, 42 codes kept"}, coarse_default && coarse_step == 10'd672);
         end
@@ -238,6 +259,7 @@ module kcal_tb;
               && counted[2] == 15 && counted[3] == 15 && counted[4] == 16 && counted[5] == 16
               && windows[2] == 128 && windows[5] == 128);
         check("typical first scale", $abs(real'(scale) - 1328.0 * 12.0 / slope) <= 1.0);
+        check("typical word and first scale exact", int'(preset) == exact_word(12) && int'(scale) == exact_scale(12));
 
         // word 60 steps one band up and drops by 42 codes, with no further count
         centre_code = 60.0;
@@ -329,6 +351,7 @@ module kcal_tb;
         check("N = 8 calibrates", outcome == DONE && band == 16);
         check("N = 8 word", $abs(real'(preset) - word_expected) <= 1.0);
         check("N = 8 first scale", $abs(real'(scale) - 1328.0 * 8.0 / slope) <= 1.0);
+        check("N = 8 word and first scale exact", int'(preset) == exact_word(8) && int'(scale) == exact_scale(8));
 
         // the kick and its offsets follow the first scale above 1.5 times nominal: at 75, 8 x 1.5 x 75 / 256
         fork

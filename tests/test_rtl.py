@@ -156,7 +156,7 @@ def test_default_gains_are_the_chosen_ones():
 
 @pytest.mark.parametrize("bench,top,sources,least", [
     ("tb/band_tb.sv", "band_tb", ["rtl/band.sv"], 900),
-    ("tb/kcal_tb.sv", "kcal_tb", ["rtl/kcal.sv", "rtl/divide.sv"], 124),
+    ("tb/kcal_tb.sv", "kcal_tb", ["rtl/kcal.sv", "rtl/divide.sv"], 141),
     ("tb/lock_tb.sv", "lock_tb", ["rtl/lock.sv"], 39),
     ("tb/regs_tb.sv", "regs_tb", ["rtl/regs.sv"], 62),
     ("tb/fmeter_tb.sv", "fmeter_tb", ["rtl/fmeter.sv", "rtl/qcount.sv"], 183),

@@ -51,6 +51,29 @@ The nearest boundary is 7|8 for home bands 0 to 11, 15|16 for 12 to 19 and 23|24
 
 A step in lock adds the shift to the integral while the filter keeps tracking (the filter's shift input), and the band lines and the shifted word reach the network at the same edge. lock registers the step it chose with the move (move_step), and the filter's shift is taken from that register in the next cycle, so the integral moves by the same step as the preset that lock computed. A reload of the integral with track low would drop the proportional term for that cycle, about 1.2 codes and 14 ps of time error at the fast corner with N = 8 and a ramp of 6 codes a µs.
 
+## Calibration arithmetic
+
+kcal computes with one 15-bit adder and subtracter and one comparator, which compares the adder's result with a constant. Its state machine steps them between the counts, one operation a cycle, and the serial divider beside them takes a 23-bit dividend and a 14-bit divisor and gives 12 quotient bits in 13 cycles, the first of which is the overflow flag. An overflow reads as the largest quotient, which every window refuses. The registers are shared in turn:
+
+| Register | Bits | Holds |
+|---|---|---|
+| accumulator | 15 | the negated count at code 16, the word, the boundary rise, the error sum, and the high part of each product and dividend |
+| second | 15 | the count step, the boundary slope sum, the fine sum |
+| low | 9 | the low part of each dividend |
+| saved | 13 | the word during the boundary counts, then the magnitude e of the error sum |
+| fine_held | 6 | the fine code of the cycle before, during the kicks |
+
+| Result | Dividend | Divisor | Formed |
+|---|---|---|---|
+| word | 512 · \|target − count16\| + slope / 2 | slope | the magnitude in the accumulator, slope / 2 in low |
+| first scale | 1328 · ratio + slope / 2 | slope | shift and add over the ratio's bits, starting from slope / 2 (9 cycles) |
+| coarse step | 512 · rise | slope sum | the rise in the accumulator, low cleared |
+| gain scale | (10981 · fine sum + 32 e) / 32 | 2 e | shift and add over the 14 bits of 10981, with e added in a step of its own at weight 32 (15 cycles) |
+
+Every quotient is truncated. The gain scale is (10981 · fine sum + 32 e) / 64 e, and taking the dividend over 32 with the divisor 2 e gives the same quotient and the same overflow in 23 bits. During the kicks each cycle of a slot makes one addition: the responses at phases 0 and 2 go to the error sum, and the fine codes sent at phases 2 and 3 are held a cycle and added at phases 3 and 1, the second of them in the next slot. The kick reach (1.5 times the scale, at most 256) is taken in the cycle that sees gain_start.
+
+The steps cost time. A copy of `kcal_tb.sv` that timed every calibration of the bench and of 1,500 random ones against kcal's earlier parallel arithmetic, with the same counts and TDC codes, gave the same results with 22 to 25 reference cycles more to done and 19 more to gain_done, about 0.17 µs of a cold start.
+
 ## Frequency counter
 
 A count opens qen on a rising reference edge for 64, 128 or 256 cycles and closes it on another. The divider's gated two-bit counter {q1,q0} counts ck while qen is high, and `qcount` counts q1 rising edges. Two reference edges after qen falls, the q1-domain count and {q1,q0} are static and are read in the reference domain. The count in ck cycles is four times the change of the q1 count plus the change of ({q1,q0} + 2) mod 4, both taken against the values read before qen rose, so neither counter needs a reset between counts. One count over 64 cycles is 3.9 MHz.
@@ -84,7 +107,7 @@ Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing. T
 | `dlf_dsm_tb.sv` | Icarus | modulator mean over 16 cycles for 64 words and from any state, saturation at 63, reset and track loading the preset, sign and size of the proportional step, no dead zone, trapezoid start, both integral clamps and no wind-up at 63, word saturation, integral slope, gain scale on both paths and its one-edge delay, a band step's shift of 42 codes on the word at once and on the integral at the edge while tracking | 113 passed |
 | `dlf_vectors_tb.sv` | Icarus | word and fine code against `zdomain.Logic`, 4000 edges of resets, holds, rails and random TDC codes with the gain scale changed every segment (47 to 4095), then 3000 edges with Kp and Ki set to four times and a quarter of the chosen gains (scales 64, 256 and 1024) | 4000 passed, 3000 in each of the others |
 | `band_tb.sv` | Icarus | band search against 300 random monotonic count tables and ratios 8 to 12 (nearest bracketing band, first trial at 16, five or six counts), exact hits, a tie, targets below band 0 and above band 31 | 906 passed |
-| `kcal_tb.sv` | Icarus | count step and predicted word against the integer counts of a linear oscillator, two counts in the home band, a band step up and down that shifts the word by 42 codes with no further count, a word two bands away stepping once only, band 30 stepping to 31 and band 31 keeping word 60, no band above 31 or below 0, the failure windows of the count step, the first scale at N = 8 and 12, the kick pattern at a nominal first scale (±8, offsets 0 to 7) and at the fast corner's (±4, offsets 0 to 3), the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, each after the count step that predicts it or 1.29 times less, failure below and above the window, the four counts of 128 cycles at the coarse boundary nearest the home band after the two in the home band (ties to the lower boundary, and the ends of the band range), the measured step within 1.5 codes at the three corners' fine steps on both sides of 42 codes, steps near 27 and 57 codes taken, a step outside the window keeping 42 codes with the default flag, and a new measurement at the next calibration | 124 passed |
+| `kcal_tb.sv` | Icarus | count step and predicted word against the integer counts of a linear oscillator, two counts in the home band, a band step up and down that shifts the word by 42 codes with no further count, a word two bands away stepping once only, band 30 stepping to 31 and band 31 keeping word 60, no band above 31 or below 0, the failure windows of the count step, the first scale at N = 8 and 12, the kick pattern at a nominal first scale (±8, offsets 0 to 7) and at the fast corner's (±4, offsets 0 to 3), the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, each after the count step that predicts it or 1.29 times less, failure below and above the window, the four counts of 128 cycles at the coarse boundary nearest the home band after the two in the home band (ties to the lower boundary, and the ends of the band range), the measured step within 1.5 codes at the three corners' fine steps on both sides of 42 codes, steps near 27 and 57 codes taken, a step outside the window keeping 42 codes with the default flag, a new measurement at the next calibration, and the word, the first scale and the measured step equal to the integers that the counts give with the logic's rounding | 141 passed |
 | `lock_tb.sv` | Icarus | hold at 16 and lock at 32 cycles with \|t\| ≤ 2 and both lead signs, restart on \|t\| = 3, no hold or lock on 40 cycles of code 0 with one lead sign or 32 of code 1, hold at the first sign change, signs before \|t\| = 3 not counted, loss on the eighth saturated cycle, band steps up and down after 16 cycles near a rail with the integral shifted by 42 codes, one step only while the integral is back in range, a second step 18 cycles after the first while it stays near the rail, the same shift from either end of the integral, the rail run cleared when lock ends, loss at a rail with no band, the measured step both ways across the coarse boundary and 42 codes at the steps beside it, and the chosen step held in move_step with the preset | 39 passed |
 | `regs_tb.sv` | Icarus | reset values, field widths, read-only and unmapped addresses, enable_next, every ratio 0 to 15 taken or refused, sticky bits set, cleared by writing one, a set winning over a clear, and COARSE_STEP read back and ignoring a write | 62 passed |
 | `fmeter_tb.sv` | Icarus | 60 counts at ck rates from 1.4 to 4.9 GHz and all three windows, equal to the gated ck edges exactly, qen open for exactly the window, and counts across the wrap of the q1 counter | 183 passed |
@@ -98,4 +121,4 @@ Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing. T
 
 The kcal bench drives the kicks open loop with a phase that drifts by 0.012 LSB a cycle, as the closed loop's own wander does, because without any wander a kick of near one LSB reads as exactly one LSB at a fixed phase.
 
-Verilator lint with `-Wall` is clean for the wrapper and everything below it. A generic Yosys synthesis (`read_slang`, `synth -top paltick_logic`) maps the logic to 6,484 cells with 644 flops. It was not timed against the ASAP7 libraries here, and the half-cycle path from the falling-edge sample through the scaled filter to the fine lines is the one to watch in the flow.
+Verilator lint with `-Wall` is clean for the wrapper and everything below it. `make size` prints the cells and flops of every module from a generic Yosys synthesis with the hierarchy kept (`bench/logic/size.py`). The logic maps to 5,778 cells with 620 flops, of which kcal with its divider is 1,581 cells and 197 flops (1,418 and 164 in kcal, 163 and 33 in the divider). The half-cycle path from the falling-edge sample through the scaled filter to the fine lines is the one to watch in the flow.
