@@ -84,63 +84,65 @@ Icarus is used because it is fast enough: 100 µs of a 3 GHz oscillator with its
 
 ## Results
 
-Run of `signoff sim signoff/paltick.toml logic` on 2026-12-21 from 23:40:33 to 23:41:28 UTC, with the tables in `tests/cases/tables/` and the logic that measures the coarse boundary's step and shifts the integral by it while tracking (commit 48c54b9, bench of the commit after it). It printed `failures = 0`, `misses = 1` and `unknown_outputs = 0` over 40 runs and 1054 checks, and took 54 CPU seconds on one core with a machine load near 6. The logic_reset and logic_bench rows were met.
+Run of `signoff sim signoff/paltick.toml logic` on 2026-12-22 from 05:03:36 to 05:04:28 UTC, with the tables in `tests/cases/tables/` and the kcal that steps one shared adder and comparator between its counts (commit 3a8972d). It printed `failures = 0`, `misses = 1` and `unknown_outputs = 0` over 40 runs and 1054 checks, and took 52 CPU seconds on one core with a machine load near 9. The logic_reset and logic_bench rows were met.
 
 | Run | Checks | Failed | Lock (µs from the write) |
 |---|---|---|---|
-| cold_start tt, N = 8 and 12 | 27, 27 | 0, 0 | 7.44, 6.82 |
-| cold_start ss, N = 8 and 12 | 27, 27 | 0, 0 | 7.63, 6.85 |
-| cold_start ff, N = 8 and 12 | 27, 27 | 0, 0 | 6.83, 8.20 |
+| cold_start tt, N = 8 and 12 | 27, 27 | 0, 0 | 7.73, 7.89 |
+| cold_start ss, N = 8 and 12 | 27, 27 | 0, 0 | 7.83, 7.82 |
+| cold_start ff, N = 8 and 12 | 27, 27 | 0, 0 | 6.96, 6.97 |
 | band_edge, four runs | 20 each | 0 | |
 | out_of_range, two runs | 14 each | 0 | |
 | cal_window, two runs | 16 each | 0 | |
 | drift, 30 and 50 code steps | 31 each | 0, 0 | band step after 12.67 and 12.28 µs of drift |
 | drift, 40 and 44 code steps | 31 each | 0, 0 | band step after 12.54 and 12.28 µs of drift |
 | drift_steps, 13 runs | 25 each | 6 in ff at N = 8 and 6 codes a µs (the listed miss), 0 in the others | |
-| fine_step ff, N = 8 | 22 | 0 | 6.81 |
-| lost, with and without relock | 33, 37 | 0, 0 | relock 7.72 after the loss |
-| ratio_change tt (8 to 12, 12 to 8) and ff (12 to 8, 8 to 12) | 47 each | 0 | 7.56, 7.57 and 7.45, 7.66 |
+| fine_step ff, N = 8 | 22 | 0 | 7.37 |
+| lost, with and without relock | 33, 37 | 0, 0 | relock 8.15 after the loss |
+| ratio_change tt (8 to 12, 12 to 8) and ff (12 to 8, 8 to 12) | 47 each | 0 | 7.61, 8.21 and 7.66, 8.04 |
 | reset_during search and calibration | 29 each | 0 | |
 | ratio_refused | 36 | 0 | |
 | start_and_reset_order | 23 | 0 | |
 
-The four counts of 128 cycles at the coarse boundary lengthen every cold start by about 2 µs, so lock now comes 6.8 to 8.2 µs after the write, against the limit of 10 µs.
+The four counts of 128 cycles at the coarse boundary lengthen every cold start by about 2 µs, and kcal's sequential arithmetic by about 0.17 µs, so lock comes 7.0 to 8.2 µs after the write, against the limit of 10 µs.
+
+The same bench on commit b7b79eb, whose kcal computed in parallel and reached done 22 to 25 cycles and gain_done 19 cycles sooner with the same results for the same counts, printed the same failures, misses and checks. Its lock times lay within 6.8 to 8.2 µs, and single runs differ from those above by −1.23 to +1.07 µs. COARSE_STEP differs by −1.88 to +2.37 codes and GAIN_NOW by −6 to +4 % between the two runs. Because kcal gives the same results for the same counts and TDC codes, these differences come from the counts and codes that the loop delivers at other times.
 
 The drift runs read these coarse steps, and the integral's move at the band step matched each within 1.5 codes:
 
 | Run | Table step at 15\|16 (codes) | COARSE_STEP (codes) |
 |---|---|---|
-| drift_up_step30 | 30.01 | 29.44 |
+| drift_up_step30 | 30.01 | 30.69 |
 | drift_down_step50 | 50.01 | 49.19 |
-| drift_up_step40 | 40.01 | 39.50 |
-| drift_down_step44 | 44.01 | 43.06 |
+| drift_up_step40 | 40.01 | 40.94 |
+| drift_down_step44 | 44.01 | 44.50 |
 
-In the cold starts on the measured tables, COARSE_STEP read 42.50 and 42.81 codes at tt (boundaries 7\|8 and 15\|16 against 42.05 and 42.06 from the table), 41.25 and 40.25 at ss (7\|8 and 23\|24 against 42.05) and 41.12 and 42.50 at ff (7\|8 against 42.05). The largest difference from the table was 1.80 codes, at ss with N = 12.
+In the cold starts on the measured tables, COARSE_STEP read 42.38 and 42.62 codes at tt (boundaries 7\|8 and 15\|16 against 42.05 and 42.06 from the table), 41.25 and 42.62 at ss (7\|8 and 23\|24 against 42.05) and 42.50 and 41.75 at ff (7\|8 against 42.05). Over all 41 prints of the run, the largest difference from the table was 1.12 codes (band_edge at tt, N = 12, 90 MHz), and GAIN_NOW lay within 0.929 to 1.022 of the value from the table.
 
 The drift_steps runs printed:
 
 | Run | Holds | Band steps down, up | Largest time error (ps) | Saturated samples |
 |---|---|---|---|---|
-| ff, N = 8, 1.5 codes a µs | 1 | 3, 3 | 28.3 | 0 |
-| ff, N = 8, 3 codes a µs | 1 | 3, 3 | 53.3 | 0 |
-| ff, N = 8, 6 codes a µs (listed miss) | 0 | 0, 3 and 4 jumps | 4086.5, after the loss | 643 |
-| ff, N = 12, 1.5 codes a µs | 1 | 3, 3 | 20.3 | 0 |
-| ff, N = 12, 6 codes a µs | 1 | 3, 3 | 47.8 | 0 |
-| tt, N = 8, 1.5 codes a µs | 1 | 3, 3 | 21.1 | 0 |
-| tt, N = 8, 6 codes a µs | 1 | 3, 3 | 60.5 | 0 |
-| tt, N = 12, 1.5 codes a µs | 1 | 3, 3 | 10.0 | 0 |
-| tt, N = 12, 6 codes a µs | 1 | 3, 3 | 24.1 | 0 |
-| ss, N = 8, 1.5 codes a µs | 1 | 3, 3 | 15.3 | 0 |
-| ss, N = 8, 6 codes a µs | 1 | 3, 3 | 47.0 | 0 |
-| ss, N = 12, 1.5 codes a µs | 1 | 3, 3 | 3.5 | 0 |
-| ss, N = 12, 6 codes a µs | 1 | 3, 3 | 12.2 | 0 |
+| ff, N = 8, 1.5 codes a µs | 1 | 3, 3 | 28.7 | 0 |
+| ff, N = 8, 3 codes a µs | 1 | 3, 3 | 54.5 | 0 |
+| ff, N = 8, 6 codes a µs (listed miss) | 0 | 1, 2 and 4 jumps | 3905.7, after the loss | 547 |
+| ff, N = 12, 1.5 codes a µs | 1 | 3, 3 | 10.4 | 0 |
+| ff, N = 12, 6 codes a µs | 1 | 3, 3 | 36.2 | 0 |
+| tt, N = 8, 1.5 codes a µs | 1 | 3, 3 | 21.2 | 0 |
+| tt, N = 8, 6 codes a µs | 1 | 3, 3 | 61.8 | 0 |
+| tt, N = 12, 1.5 codes a µs | 1 | 3, 3 | 10.2 | 0 |
+| tt, N = 12, 6 codes a µs | 1 | 3, 3 | 24.6 | 0 |
+| ss, N = 8, 1.5 codes a µs | 1 | 3, 3 | 15.2 | 0 |
+| ss, N = 8, 6 codes a µs | 1 | 3, 3 | 46.0 | 0 |
+| ss, N = 12, 1.5 codes a µs | 1 | 3, 3 | 3.4 | 0 |
+| ss, N = 12, 6 codes a µs | 1 | 3, 3 | 12.1 | 0 |
 
-The missed run locks in band 1 and steps up at 1.52 and 7.93 µs of drift. It loses lock in its first leg, near 8.6 µs, and the band changes on the lines after that, 0.3 µs apart, are the relock's band search, which the bench counts as further steps and jumps. Its failed checks are the band steps, the band at the end, lock held, the saturated samples, the output edge count and STATUS (lost instead of locked).
+The missed run locks in band 1 and steps up at 1.52 µs of drift. It loses lock in its first leg, and the band changes on the lines from 4.54 µs on, 0.29 µs apart, are the relock's band search, which the bench counts as further steps and jumps. Its failed checks are the band steps, the band at the end, lock held, the saturated samples, the output edge count and STATUS (lost instead of locked).
 
-The fine_step run locked with a gain scale of 48 (50 from the table), above the floor of 47.
+The fine_step run locked with a gain scale of 49 (50 from the table), above the floor of 47.
 
-A copy of the testbench under `/tmp` ran the missed case's table and corner at lower rates with this logic (`+case=drift_steps`, 23:56 UTC, 49 CPU seconds for the group). It held at 4.5 and 5.0 codes a µs with no saturated sample (largest errors 76.6 and 83.9 ps), and at 5.5 it held lock with 171 saturated samples. At that corner a fine code moves the phase about five times as far as at the nominal loop gain, so the calibration cuts the gains to about a fifth, and a type-2 loop on a frequency ramp holds a time error that grows with the ramp over the integral gain.
+A copy of the testbench under `/tmp` ran the missed case's table and corner at lower rates with this logic (`+case=drift_steps`, 2026-12-22 near 05:10 UTC, 5 CPU seconds for the group). It held at 4.0, 4.5 and 5.0 codes a µs with no saturated sample (largest errors 70.4, 79.8 and 87.2 ps), and at 5.5 it lost lock with 671 saturated samples. At that corner a fine code moves the phase about five times as far as at the nominal loop gain, so the calibration cuts the gains to about a fifth, and a type-2 loop on a frequency ramp holds a time error that grows with the ramp over the integral gain.
 
-Before the filter took the band step's shift while tracking, a band step in lock reloaded the integral with track low for one cycle. The same bench then gave largest errors 0 to 4.5 ps higher in the drift_steps runs at 3 and 6 codes a µs and within 1.3 ps at 1.5 codes a µs. With the band step taken as 42 codes at every boundary, drift_up_step30 lost lock at its band step, because a table step of 30 codes left the shift 12 codes off.
+Before the filter took the band step's shift while tracking, a band step in lock reloaded the integral with track low for one cycle. The same bench on the logic of that time gave largest errors 0 to 4.5 ps higher in the drift_steps runs at 3 and 6 codes a µs and within 1.3 ps at 1.5 codes a µs. With the band step taken as 42 codes at every boundary, drift_up_step30 lost lock at its band step, because a table step of 30 codes left the shift 12 codes off.
 
-With the patch `tests/faults/seq_oe_in_hold.patch` applied to a copy of this logic under `/tmp` (`python3 bench/logic/logic.py`, 23:45:06 to 23:46:01 UTC, 55 CPU seconds), the bench printed `failures = 3` and `misses = 1`. The three failures are in lost_no_relock (oe high three cycles after locked fell, output edges after the loss, oe high over two cycles after locked fell). The patch applies at its own line numbers.
+With the patch `tests/faults/seq_oe_in_hold.patch` applied to a copy of this logic under `/tmp` (`python3 bench/logic/logic.py`, 2026-12-22 from 05:04:57 to 05:05:48 UTC, 51 CPU seconds), the bench printed `failures = 3` and `misses = 1`. The three failures are in lost_no_relock (oe high three cycles after locked fell, output edges after the loss, oe high over two cycles after locked fell). The patch applies at its own line numbers.
