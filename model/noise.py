@@ -382,7 +382,8 @@ def budget(ring, loop, buffer=None, detector_sigma=None, temperature=None, floor
 
 def calibrated(k_fine, t_lsb, n=12, f_ref=250e6):
     """Nominal gains scaled so that the loop gain equals the typical corner's, as the calibration does."""
-    nominal = zdomain.Loop(0.3831, 0.008194, n, f_ref, zdomain.K_FINE_TYPICAL, zdomain.T_LSB_TYPICAL)
+    kp, ki = zdomain.from_fixed(zdomain.KP_NOMINAL, zdomain.KI_NOMINAL)
+    nominal = zdomain.Loop(kp, ki, n, f_ref, zdomain.K_FINE_TYPICAL, zdomain.T_LSB_TYPICAL)
     probe = zdomain.Loop(1.0, 0.0, n, f_ref, k_fine, t_lsb)
     scale = nominal.gain / probe.gain
     return zdomain.Loop(nominal.kp * scale, nominal.ki * scale, n, f_ref, k_fine, t_lsb)

@@ -22,7 +22,7 @@ K_FINE_TYPICAL = 1.90e6
 T_LSB_TYPICAL = 7.56e-12
 
 # nominal gains of the loop filter (rtl/dlf.sv), Q2.12 and Q0.16
-KP_NOMINAL, KI_NOMINAL = 1569, 537
+KP_NOMINAL, KI_NOMINAL = 1586, 537
 
 # typical corner as the loop bench ran it (runs/model-loop/final_loop_tt): measured tdc steps and lead
 # flip, fine step at the lock point, the word and the gain scale of the behavioural cold start
@@ -61,8 +61,13 @@ class Loop:
         return Loop(self.kp, self.ki, self.n, self.f_ref, self.k_fine * k_fine, self.t_lsb * t_lsb)
 
 
+def proportional(loop):
+    """Real part of the filter on the unit circle, Kp less the -Ki/2 of Ki/(z-1)."""
+    return loop.kp - loop.ki / 2
+
+
 def crossover(loop):
-    return loop.kp * loop.gain * loop.f_ref / (2 * math.pi)
+    return proportional(loop) * loop.gain * loop.f_ref / (2 * math.pi)
 
 
 def design(f_c, zero_ratio=6.0, n=12, f_ref=250e6, k_fine=2.2e6, t_lsb=8e-12):
@@ -70,15 +75,16 @@ def design(f_c, zero_ratio=6.0, n=12, f_ref=250e6, k_fine=2.2e6, t_lsb=8e-12):
     if not (math.isfinite(f_c) and f_c > 0 and math.isfinite(zero_ratio) and zero_ratio > 0):
         raise ValueError("crossover and zero ratio must be positive")
     probe = Loop(1.0, 0.0, n, f_ref, k_fine, t_lsb)
-    kp = 2 * math.pi * f_c / (probe.gain * f_ref)
-    ki = kp * 2 * math.pi * (f_c / zero_ratio) / f_ref
-    return Loop(kp, ki, n, f_ref, k_fine, t_lsb)
+    real = 2 * math.pi * f_c / (probe.gain * f_ref)
+    ki = real * 2 * math.pi * (f_c / zero_ratio) / f_ref
+    return Loop(real + ki / 2, ki, n, f_ref, k_fine, t_lsb)
 
 
 def characteristic(loop):
-    # L(z) = G (Kp + Ki/2 (z+1)/(z-1)) / (z (z-1)), one cycle from sample to code and one of integration
+    # L(z) = G (Kp + Ki/(z-1)) / (z (z-1)), one cycle from sample to code, the word taken from
+    # the registered integral
     g = loop.gain
-    return np.array([1.0, -2.0, 1.0 + g * (loop.kp + loop.ki / 2), -g * (loop.kp - loop.ki / 2)])
+    return np.array([1.0, -2.0, 1.0 + g * loop.kp, -g * (loop.kp - loop.ki)])
 
 
 def stable(loop):
@@ -87,7 +93,7 @@ def stable(loop):
 
 def loop_gain(loop, freq):
     z = np.exp(2j * np.pi * np.asarray(freq, dtype=float) / loop.f_ref)
-    filter_gain = loop.kp + loop.ki / 2 * (z + 1) / (z - 1)
+    filter_gain = loop.kp + loop.ki / (z - 1)
     return loop.gain * filter_gain / (z * (z - 1))
 
 
@@ -164,7 +170,6 @@ class Logic:
         self.scale = scale
         self.kp_gain, self.ki_gain = self.scaled_gains()
         self.integral = preset << (ACC_FRACTION - WORD_FRACTION)
-        self.previous = 0
         self.sigma = 0
 
     def scaled_gains(self):
@@ -177,15 +182,13 @@ class Logic:
         if reset or not track:
             word = self.preset
             self.integral = self.preset << (ACC_FRACTION - WORD_FRACTION)
-            self.previous = 0
         else:
-            error = 2 * min(count, TDC_LINES) + 1
-            if not lead:
-                error = -error
-            self.integral = min(max(self.integral + self.ki_gain * (error + self.previous), 0), ACC_MAX)
-            total = self.integral + (self.kp_gain * error << (ACC_FRACTION - KP_FRACTION - 1))
-            word = min(max(total, 0), SUM_MAX) >> (ACC_FRACTION - WORD_FRACTION)
-            self.previous = error
+            magnitude = 2 * min(count, TDC_LINES) + 1
+            sign = 1 if lead else -1
+            proportional = self.kp_gain * magnitude << (ACC_FRACTION - KP_FRACTION - 1)
+            increment = self.ki_gain * magnitude << (ACC_FRACTION - KI_FRACTION - 1)
+            word = min(max(self.integral + sign * proportional, 0), SUM_MAX) >> (ACC_FRACTION - WORD_FRACTION)
+            self.integral = min(max(self.integral + sign * increment, 0), ACC_MAX)
         self.kp_gain, self.ki_gain = self.scaled_gains()
 
         fraction = word & ((1 << WORD_FRACTION) - 1)
@@ -293,12 +296,11 @@ def tone_response(loop, freq, amplitude, cycles, quantiser=None, lock_code=31.5,
 def linear_step(loop, cycles):
     """Time error after a unit phase step with no quantiser or modulator, as a share of the step."""
     errors, codes = np.empty(cycles), np.zeros(cycles)
-    theta, integral, previous = 1.0, 0.0, 0.0
+    theta, integral = 1.0, 0.0
     for k in range(cycles):
         errors[k] = theta
-        integral += loop.ki * (theta + previous) / 2
-        previous = theta
         codes[k] = integral + loop.kp * theta
+        integral += loop.ki * theta
 
         # a code from edge k moves the error at edge k + 2
         if k >= 1:

@@ -1,5 +1,5 @@
 module dlf #(
-    parameter int KP = 1569,  // Q2.12, fine codes per tdc lsb
+    parameter int KP = 1586,  // Q2.12, fine codes per tdc lsb
     parameter int KI = 537    // Q0.16, fine codes per tdc lsb and cycle
 ) (
     input  logic        clk,
@@ -15,6 +15,7 @@ module dlf #(
 );
 
     localparam int KP_FRACTION = 12;
+    localparam int KI_FRACTION = 16;
     localparam int ACC_FRACTION = 18;
     localparam int WORD_FRACTION = 4;
     localparam int SCALE_FRACTION = 8;
@@ -25,13 +26,16 @@ module dlf #(
     localparam logic signed [31:0] SUM_MAX = (32'sd64 <<< ACC_FRACTION) - 32'sd1;
 
     logic hold;
-    logic signed [6:0] error;
-    logic signed [6:0] previous;
-    logic [23:0] integral;
-    logic [23:0] integral_next;
+    logic [5:0] magnitude;
     logic [17:0] kp_gain;
     logic [19:0] ki_gain;
+    logic [23:0] kp_product;
+    logic [25:0] ki_product;
     logic signed [31:0] proportional;
+    logic signed [31:0] increment;
+    logic [23:0] integral;
+    logic [23:0] base;
+    logic [23:0] integral_next;
 
     function automatic logic [23:0] clamp(input logic signed [31:0] value, input logic signed [31:0] limit);
         if (value < 0) return '0;
@@ -51,28 +55,30 @@ module dlf #(
         ki_gain <= 20'((KI * 32'(scale) + (1 << (SCALE_FRACTION - 1))) >> SCALE_FRACTION);
     end
 
-    // doubled error, 2t + 1 with the sign of lead
-    assign error = lead ? $signed({1'b0, count, 1'b1}) : -$signed({1'b0, count, 1'b1});
+    // doubled error magnitude 2t + 1, the sign of lead is applied after the multipliers
+    assign magnitude = {count, 1'b1};
+    assign kp_product = 24'(kp_gain) * 24'(magnitude);
+    assign ki_product = 26'(ki_gain) * 26'(magnitude);
+    assign proportional = $signed({8'd0, kp_product}) <<< (ACC_FRACTION - KP_FRACTION - 1);
+    assign increment = $signed({6'd0, ki_product}) <<< (ACC_FRACTION - KI_FRACTION - 1);
 
-    // trapezoidal integral, plus a band step's shift in the word's format while tracking
-    assign integral_next = clamp($signed({8'd0, integral}) + $signed({12'd0, ki_gain}) * (32'(error) + 32'(previous))
-                                 + (32'(shift) <<< (ACC_FRACTION - WORD_FRACTION)), INTEGRAL_MAX);
+    // The band step's shift comes from a register, so it joins the integral before the
+    // falling-edge sample. The word sees it at once, as the band lines do.
+    assign base = clamp($signed({8'd0, integral}) + (32'(shift) <<< (ACC_FRACTION - WORD_FRACTION)), INTEGRAL_MAX);
 
-    assign proportional = ($signed({14'd0, kp_gain}) * 32'(error)) <<< (ACC_FRACTION - KP_FRACTION - 1);
+    // Forward-Euler integral from the registered value. Its real part on the unit circle
+    // is -KI/2 at every frequency, so KP carries the half sample of the bilinear form.
+    assign integral_next = clamp(lead ? $signed({8'd0, base}) + increment : $signed({8'd0, base}) - increment,
+                                 INTEGRAL_MAX);
 
-    // the word is left unregistered so that the fine lines load it at the same
-    // rising edge as the integral, one cycle after the falling-edge sample
-    assign word = hold ? preset : saturate($signed({8'd0, integral_next}) + proportional);
+    // only the proportional term and the saturation follow the falling-edge sample
+    assign word = hold ? preset : saturate(lead ? $signed({8'd0, base}) + proportional
+                                                : $signed({8'd0, base}) - proportional);
     assign integral_word = integral[23 -: 10];
 
     always_ff @(posedge clk) begin
-        if (hold) begin
-            integral <= 24'(preset) << (ACC_FRACTION - WORD_FRACTION);
-            previous <= '0;
-        end else begin
-            integral <= integral_next;
-            previous <= error;
-        end
+        if (hold) integral <= 24'(preset) << (ACC_FRACTION - WORD_FRACTION);
+        else integral <= integral_next;
     end
 
 endmodule

@@ -1,5 +1,5 @@
 module paltick_logic #(
-    parameter int KP = 1569,
+    parameter int KP = 1586,
     parameter int KI = 537
 ) (
     input  logic        ref_clk,

@@ -17,7 +17,7 @@
 // | 41:26 | reg_wdata[15:0] | 80    | locked          |
 // |       |                 | 96:81 | reg_rdata[15:0] |
 module paltick_logic_cosim #(
-    parameter int KP = 1569,
+    parameter int KP = 1586,
     parameter int KI = 537
 ) (
     input  logic [7:0] in0,

@@ -2,7 +2,7 @@
 
 module dlf_dsm_tb;
 
-    localparam real KP = 1569.0 / 4096.0;
+    localparam real KP = 1586.0 / 4096.0;
     localparam real KI = 537.0 / 65536.0;
     localparam int WORD_MAX = 1023;
     localparam logic [23:0] INTEGRAL_TOP = 24'd63 << 18;
@@ -129,15 +129,18 @@ module dlf_dsm_tb;
         cycle(1, 1, 0, 16);
         check("tdc ignored in reset", word == 10'd517);
 
-        // sign of the correction
+        // sign of the correction, the integral reaching the word one edge later
         restart(512);
         cycle(0, 1, 1, 4);
-        expected = 512.0 + 16.0 * (KP * 4.5 + KI * 4.5 / 2.0);
+        expected = 512.0 + 16.0 * KP * 4.5;
         check("lead raises the word", word > 10'd512);
         check("proportional step size", $abs(real'(word) - expected) <= 1.0);
+        cycle(0, 1, 0, 0);
+        expected = 512.0 + 16.0 * (KI * 4.5 - KP * 0.5);
+        check("integral joins the word at the next edge", $abs(real'(word) - expected) <= 1.0);
         restart(512);
         cycle(0, 1, 0, 4);
-        expected = 512.0 - 16.0 * (KP * 4.5 + KI * 4.5 / 2.0);
+        expected = 512.0 - 16.0 * KP * 4.5;
         check("lag lowers the word", word < 10'd512);
         check("proportional step size, lag", $abs(real'(word) - expected) <= 1.0);
 
@@ -149,13 +152,13 @@ module dlf_dsm_tb;
         repeat (40) cycle(0, 1, 0, 0);
         check("half lsb lag integrates down", filter.integral < 24'd512 << 14);
 
-        // alternating half lsb leaves the integral in place
+        // alternating half lsb leaves the integral in place, read before the last lag is taken
         restart(512);
         repeat (20) begin
             cycle(0, 1, 1, 0);
             cycle(0, 1, 0, 0);
         end
-        check("alternating half lsb holds", filter.integral == (24'd512 << 14) + 24'd537);
+        check("alternating half lsb holds", filter.integral == (24'd512 << 14) + 24'd1074);
 
         // integral clamps at the top and the word saturates
         restart(1000);
@@ -211,11 +214,11 @@ module dlf_dsm_tb;
         check("shift up restores the word", word > shifted_word && int'(word) - int'(shifted_word) <= 4);
         @(posedge clk) #0.5 shift = '0;
 
-        // slope of the integral path, the first step is half because the trapezoid starts from zero
+        // slope of the integral path
         restart(512);
         repeat (64) cycle(0, 1, 1, 2);
         @(posedge clk) #0.5;
-        expected = (32.0 + 63.5 * KI * 2.5) * 262144.0;
+        expected = (32.0 + 64.0 * KI * 2.5) * 262144.0;
         check("integral slope", $abs(real'(filter.integral) - expected) < 1.0);
 
         // gain scale, Q4.8, acts on both paths from the second edge after it changes
@@ -223,14 +226,14 @@ module dlf_dsm_tb;
             scale = k == 0 ? 12'd256 : k == 1 ? 12'd512 : 12'd64;
             restart(512);
             cycle(0, 1, 1, 4);
-            expected = 512.0 + 16.0 * (KP * 4.5 + KI * 4.5 / 2.0) * real'(scale) / 256.0;
+            expected = 512.0 + 16.0 * KP * 4.5 * real'(scale) / 256.0;
             check($sformatf("proportional step at scale %0d", scale), $abs(real'(word) - expected) <= 1.0);
         end
         scale = 12'd256;
         restart(512);
         scale = 12'd1024;
         cycle(0, 1, 1, 4);
-        expected = 512.0 + 16.0 * (KP * 4.5 + KI * 4.5 / 2.0) * 4.0;
+        expected = 512.0 + 16.0 * KP * 4.5 * 4.0;
         check("a new scale acts after the next edge", $abs(real'(word) - expected) <= 1.0);
         scale = 12'd256;
         restart(512);

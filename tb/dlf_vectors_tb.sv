@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module dlf_vectors_tb #(
-    parameter int KP = 1569,
+    parameter int KP = 1586,
     parameter int KI = 537
 );
 

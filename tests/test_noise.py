@@ -154,7 +154,8 @@ def test_highpass_of_a_type_two_loop_rises_at_40_db_a_decade():
 
 def test_calibration_brings_the_slow_corner_to_the_typical_loop_gain():
     loop = slow_loop()
-    typical = zdomain.Loop(0.3831, 0.008194, 12, 250e6, zdomain.K_FINE_TYPICAL, zdomain.T_LSB_TYPICAL)
+    kp, ki = zdomain.from_fixed(zdomain.KP_NOMINAL, zdomain.KI_NOMINAL)
+    typical = zdomain.Loop(kp, ki, 12, 250e6, zdomain.K_FINE_TYPICAL, zdomain.T_LSB_TYPICAL)
     assert loop.kp * loop.gain == relative(typical.kp * typical.gain, rel=1e-12)
     assert loop.kp / typical.kp == pytest.approx(2.49, abs=0.02)
     assert zdomain.response(loop)[0] == relative(7.5e6, rel=0.01)

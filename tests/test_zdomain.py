@@ -21,15 +21,14 @@ def second_order_bandwidth(f_c, zero_ratio):
 def linear_errors(loop, cycles, step):
     """Time error of the unquantised loop, written out step by step."""
     theta = step / loop.t_lsb
-    integral = previous = code = 0.0
+    integral = code = 0.0
     errors = []
     for _ in range(cycles):
         error = theta
         errors.append(error)
         theta -= loop.gain * code
-        integral += loop.ki * (error + previous) / 2
-        previous = error
         code = integral + loop.kp * error
+        integral += loop.ki * error
     return np.array(errors) * loop.t_lsb
 
 
@@ -65,6 +64,27 @@ def test_transfer_matches_the_recursion():
         measured = np.sum(errors * z ** -np.arange(errors.size))
         expected = 80e-12 * z / ((z - 1) * (1 + zdomain.loop_gain(loop, freq)))
         assert abs(measured - expected) < 1e-6 * abs(expected)
+
+
+def test_registered_integral_is_the_bilinear_form_with_half_ki_less():
+    # Ki/(z-1) is Ki/2 (z+1)/(z-1) - Ki/2 at every z
+    loop = zdomain.choose()
+    for freq in (0.3e6, 5e6, 60e6):
+        z = np.exp(2j * np.pi * freq / loop.f_ref)
+        bilinear = (loop.kp - loop.ki / 2) + loop.ki / 2 * (z + 1) / (z - 1)
+        assert zdomain.loop_gain(loop, freq) == pytest.approx(loop.gain * bilinear / (z * (z - 1)), rel=1e-12)
+    assert zdomain.crossover(loop) == pytest.approx(zdomain.proportional(loop) * loop.gain * loop.f_ref / (2 * math.pi))
+
+
+def test_logic_integral_reaches_the_word_one_edge_later():
+    first, second = [], []
+    for ki_code in (537, 5000):
+        logic = zdomain.Logic(1586, ki_code, 512)
+        first.append(logic.step(4, True)[0])
+        assert logic.integral == (512 << 14) + (ki_code * 9 << 1)
+        second.append(logic.step(0, True)[0])
+    assert first[0] == first[1] == 512 + (1586 * 9 << 5 >> 14)
+    assert second[1] > second[0] + 3
 
 
 def test_quantised_run_follows_the_linear_loop():

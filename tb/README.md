@@ -6,16 +6,18 @@ When oe falls with the ring running, the network lines keep their code until the
 
 ## Loop filter and modulator
 
-The TDC count t (the number of high lines, so a bubble counts as a one) is taken as e = +(t + ½) while lead is high and −(t + ½) while it is low. A lead means that the reference edge came first, the DCO is slow, and the fine code must rise. The filter is the trapezoidal PI form
+The TDC count t (the number of high lines, so a bubble counts as a one) is taken as e = +(t + ½) while lead is high and −(t + ½) while it is low. A lead means that the reference edge came first, the DCO is slow, and the fine code must rise. The filter is a PI filter whose word is formed from the registered integral
 
-    I(k) = I(k-1) + Ki (e(k) + e(k-1)) / 2
-    word(k) = I(k) + Kp e(k)
+    word(k) = I(k-1) + Kp e(k)
+    I(k) = I(k-1) + Ki e(k)
 
-with the integral clamped to the fine range and the word saturated.
+with the integral clamped to the fine range and the word saturated. Both multipliers take the magnitude 2t + 1 and their scaled gain, and the product is then added or subtracted according to lead, so a lead flip changes only the sign of the two adds and not the products. The ones count, the proportional multiply, one add and the saturation follow the falling-edge sample. The integral's multiply and clamp have the whole cycle.
+
+On the unit circle Ki/(z − 1) is the bilinear integrator Ki/2 · (z + 1)/(z − 1) less Ki/2 at every frequency. The filter is therefore the bilinear PI filter with a proportional gain of Kp − Ki/2, and KP carries the extra half sample (1586 against 1569 for the bilinear form with the same Ki). The loop's dynamics are those of the bilinear filter with the same one cycle from sample to code.
 
 | Quantity | Format | Value |
 |---|---|---|
-| Kp (parameter KP) | unsigned Q2.12 | 1569, 0.38306 fine codes per TDC LSB |
+| Kp (parameter KP) | unsigned Q2.12 | 1586, 0.38721 fine codes per TDC LSB |
 | Ki (parameter KI) | unsigned Q0.16 | 537, 0.0081940 fine codes per TDC LSB and cycle |
 | Gain scale (input scale) | unsigned Q4.8 | Kp and Ki are multiplied by it, rounded, and registered |
 | Integral | 6.18, clamped to 0 and 63.0 | 14 guard bits below the word |
@@ -29,11 +31,11 @@ The integral stops at 63.0 because the modulator already sends every word from 6
 | rst_n low | integral and word load preset, the sample counts as no error | accumulator clears, no carry |
 | track low | integral and word load preset, the TDC is ignored | dithers the preset's fraction |
 | track high | runs | runs |
-| shift (track high) | the shift, in the word's 6.4 format, is added to the integral with the TDC term, and the word includes it at once | runs |
+| shift (track high) | the shift, in the word's 6.4 format, is added to the registered integral ahead of the falling-edge sample, so the word includes it at once and the integral keeps it from that edge | runs |
 
 ## Gains
 
-The gains come from `model/zdomain.py`, a model of the loop at the reference rate with the latency above, the ±(t + ½) quantiser, TDC saturation at 16 and the logic's own integer arithmetic (its `Logic` class, scale included). The proportional crossover is 5.11 MHz with the integral zero at a sixth of it, which puts the closed-loop −3 dB bandwidth of the phase transfer at 7.5 MHz with N = 12, 250 MHz reference and the typical corner's measured blocks: 1.90 MHz per fine code and a 7.56 ps TDC LSB. The loop gain G = K_fine / (N · f_ref² · t_lsb) is then 0.3351 TDC LSB per fine code held one cycle, and the loop-gain calibration scales Kp and Ki to bring every corner and ratio to that value.
+The gains come from `model/zdomain.py`, a model of the loop at the reference rate with the latency above, the ±(t + ½) quantiser, TDC saturation at 16 and the logic's own integer arithmetic (its `Logic` class, scale included). The proportional crossover, from Kp − Ki/2, is 5.11 MHz with the integral zero at a sixth of it, which puts the closed-loop −3 dB bandwidth of the phase transfer at 7.5 MHz with N = 12, 250 MHz reference and the typical corner's measured blocks: 1.90 MHz per fine code and a 7.56 ps TDC LSB. The loop gain G = K_fine / (N · f_ref² · t_lsb) is then 0.3351 TDC LSB per fine code held one cycle, and the loop-gain calibration scales Kp and Ki to bring every corner and ratio to that value.
 
 ## Band steps
 
@@ -81,7 +83,7 @@ Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing. T
 
 | Bench | Tool | Checks | Result |
 |---|---|---|---|
-| `dlf_dsm_tb.sv` | Icarus | modulator mean over 16 cycles for 64 words and from any state, saturation at 63, reset and track loading the preset, sign and size of the proportional step, no dead zone, trapezoid start, both integral clamps and no wind-up at 63, word saturation, integral slope, gain scale on both paths and its one-edge delay, a band step's shift of 42 codes on the word at once and on the integral at the edge while tracking | 113 passed |
+| `dlf_dsm_tb.sv` | Icarus | modulator mean over 16 cycles for 64 words and from any state, saturation at 63, reset and track loading the preset, sign and size of the proportional step, the integral reaching the word one edge later, no dead zone, alternating half LSB errors, both integral clamps and no wind-up at 63, word saturation, integral slope, gain scale on both paths and its one-edge delay, a band step's shift of 42 codes on the word at once and on the integral at the edge while tracking | 114 passed |
 | `dlf_vectors_tb.sv` | Icarus | word and fine code against `zdomain.Logic`, 4000 edges of resets, holds, rails and random TDC codes with the gain scale changed every segment (47 to 4095), then 3000 edges with Kp and Ki set to four times and a quarter of the chosen gains (scales 64, 256 and 1024) | 4000 passed, 3000 in each of the others |
 | `band_tb.sv` | Icarus | band search against 300 random monotonic count tables and ratios 8 to 12 (nearest bracketing band, first trial at 16, five or six counts), exact hits, a tie, targets below band 0 and above band 31 | 906 passed |
 | `kcal_tb.sv` | Icarus | count step and predicted word against the integer counts of a linear oscillator, two counts in the home band, a band step up and down that shifts the word by 42 codes with no further count, a word two bands away stepping once only, band 30 stepping to 31 and band 31 keeping word 60, no band above 31 or below 0, the failure windows of the count step, the first scale at N = 8 and 12, the kick pattern at a nominal first scale (±8, offsets 0 to 7) and at the fast corner's (±4, offsets 0 to 3), the gain scale within 6 % for loop gains of 0.4 to 5.2 times nominal at four phases, each after the count step that predicts it or 1.29 times less, failure below and above the window, the four counts of 128 cycles at the coarse boundary nearest the home band after the two in the home band (ties to the lower boundary, and the ends of the band range), the measured step within 1.5 codes at the three corners' fine steps on both sides of 42 codes, steps near 27 and 57 codes taken, a step outside the window keeping 42 codes with the default flag, and a new measurement at the next calibration | 124 passed |
