@@ -156,7 +156,8 @@ class Logic:
     """Integer arithmetic of dlf and dsm, one call per rising reference edge.
 
     scale is the loop-gain scale register (Q4.8). The filter registers its scaled gains,
-    so a new scale acts from the second edge after it is set, as in the logic.
+    so a new scale acts from the second edge after it is set, as in the logic. The integral
+    takes a sample's step in the cycle after it, with the integral gain of that cycle.
     """
 
     def __init__(self, kp_code, ki_code, preset, scale=1 << SCALE_FRACTION):
@@ -169,7 +170,8 @@ class Logic:
         self.preset = preset
         self.scale = scale
         self.kp_gain, self.ki_gain = self.scaled_gains()
-        self.integral = preset << (ACC_FRACTION - WORD_FRACTION)
+        self.stored = preset << (ACC_FRACTION - WORD_FRACTION)
+        self.last = 0
         self.sigma = 0
 
     def scaled_gains(self):
@@ -177,18 +179,25 @@ class Logic:
         return ((self.kp_code * self.scale + half) >> SCALE_FRACTION,
                 (self.ki_code * self.scale + half) >> SCALE_FRACTION)
 
+    @property
+    def integral(self):
+        """Integral up to the last sample, the word's base at the next edge."""
+        step = self.ki_gain * abs(self.last) << (ACC_FRACTION - KI_FRACTION - 1)
+        return min(max(self.stored + (step if self.last > 0 else -step), 0), ACC_MAX)
+
     def step(self, count, lead, reset=False, track=True):
         """Word and dithered fine code loaded at this edge from the sample of the last falling edge."""
         if reset or not track:
             word = self.preset
-            self.integral = self.preset << (ACC_FRACTION - WORD_FRACTION)
+            self.stored = self.preset << (ACC_FRACTION - WORD_FRACTION)
+            self.last = 0
         else:
             magnitude = 2 * min(count, TDC_LINES) + 1
             sign = 1 if lead else -1
             proportional = self.kp_gain * magnitude << (ACC_FRACTION - KP_FRACTION - 1)
-            increment = self.ki_gain * magnitude << (ACC_FRACTION - KI_FRACTION - 1)
-            word = min(max(self.integral + sign * proportional, 0), SUM_MAX) >> (ACC_FRACTION - WORD_FRACTION)
-            self.integral = min(max(self.integral + sign * increment, 0), ACC_MAX)
+            self.stored = self.integral
+            word = min(max(self.stored + sign * proportional, 0), SUM_MAX) >> (ACC_FRACTION - WORD_FRACTION)
+            self.last = sign * magnitude
         self.kp_gain, self.ki_gain = self.scaled_gains()
 
         fraction = word & ((1 << WORD_FRACTION) - 1)

@@ -33,9 +33,11 @@ module dlf #(
     logic [25:0] ki_product;
     logic signed [31:0] proportional;
     logic signed [31:0] increment;
+    logic [23:0] stored;
+    logic [5:0] last_magnitude;
+    logic last_lead;
     logic [23:0] integral;
     logic [23:0] base;
-    logic [23:0] integral_next;
 
     function automatic logic [23:0] clamp(input logic signed [31:0] value, input logic signed [31:0] limit);
         if (value < 0) return '0;
@@ -58,27 +60,36 @@ module dlf #(
     // doubled error magnitude 2t + 1, the sign of lead is applied after the multipliers
     assign magnitude = {count, 1'b1};
     assign kp_product = 24'(kp_gain) * 24'(magnitude);
-    assign ki_product = 26'(ki_gain) * 26'(magnitude);
     assign proportional = $signed({8'd0, kp_product}) <<< (ACC_FRACTION - KP_FRACTION - 1);
+
+    // Forward-Euler integral. The last sample's step is taken in the cycle after it, from
+    // registers, so neither the integral's multiply nor its clamp follows the falling-edge
+    // sample. Its real part on the unit circle is -KI/2 at every frequency, so KP carries
+    // the half sample of the bilinear form.
+    assign ki_product = 26'(ki_gain) * 26'(last_magnitude);
     assign increment = $signed({6'd0, ki_product}) <<< (ACC_FRACTION - KI_FRACTION - 1);
+    assign integral = clamp(last_lead ? $signed({8'd0, stored}) + increment : $signed({8'd0, stored}) - increment,
+                            INTEGRAL_MAX);
 
-    // The band step's shift comes from a register, so it joins the integral before the
-    // falling-edge sample. The word sees it at once, as the band lines do.
+    // a band step's shift comes from a register and reaches the word at once, as the band lines do
     assign base = clamp($signed({8'd0, integral}) + (32'(shift) <<< (ACC_FRACTION - WORD_FRACTION)), INTEGRAL_MAX);
-
-    // Forward-Euler integral from the registered value. Its real part on the unit circle
-    // is -KI/2 at every frequency, so KP carries the half sample of the bilinear form.
-    assign integral_next = clamp(lead ? $signed({8'd0, base}) + increment : $signed({8'd0, base}) - increment,
-                                 INTEGRAL_MAX);
 
     // only the proportional term and the saturation follow the falling-edge sample
     assign word = hold ? preset : saturate(lead ? $signed({8'd0, base}) + proportional
                                                 : $signed({8'd0, base}) - proportional);
     assign integral_word = integral[23 -: 10];
 
+    // a zero magnitude after a hold leaves the preset in place
     always_ff @(posedge clk) begin
-        if (hold) integral <= 24'(preset) << (ACC_FRACTION - WORD_FRACTION);
-        else integral <= integral_next;
+        if (hold) begin
+            stored <= 24'(preset) << (ACC_FRACTION - WORD_FRACTION);
+            last_magnitude <= '0;
+            last_lead <= 1'b0;
+        end else begin
+            stored <= base;
+            last_magnitude <= magnitude;
+            last_lead <= lead;
+        end
     end
 
 endmodule
