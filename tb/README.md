@@ -11,7 +11,7 @@ The TDC count t (the number of high lines, so a bubble counts as a one) is taken
     word(k) = I(k-1) + Kp e(k)
     I(k) = I(k-1) + Ki e(k)
 
-with the integral clamped to the fine range and the word saturated. Both multipliers take the magnitude 2t + 1 and their scaled gain, and the product is then added or subtracted according to lead, so a lead flip changes only the sign of the two adds and not the products. The ones count, the proportional multiply, one add and the saturation follow the falling-edge sample. The integral's multiply and clamp have the whole cycle.
+with the integral clamped to the fine range and the word saturated. Both multipliers take the magnitude 2t + 1 and their scaled gain, and the product is then added or subtracted according to lead, so a lead flip changes only the sign of the two adds and not the products. The integral takes a sample's step in the cycle after it, from the registered magnitude and lead and with the integral gain of that cycle, and the word adds the proportional term to that result. Only the ones count, the proportional multiply, one add and the saturation therefore follow the falling-edge sample, and the integral's multiply, its clamp and the band step's shift run from rising-edge registers.
 
 On the unit circle Ki/(z − 1) is the bilinear integrator Ki/2 · (z + 1)/(z − 1) less Ki/2 at every frequency. The filter is therefore the bilinear PI filter with a proportional gain of Kp − Ki/2, and KP carries the extra half sample (1586 against 1569 for the bilinear form with the same Ki). The loop's dynamics are those of the bilinear filter with the same one cycle from sample to code.
 
