@@ -1173,10 +1173,39 @@ module logic_tb;
         end_case();
     endtask
 
+    // case 11: the logic's switching in a cold start or in a held lock, dumped for the flow's power
+    // analysis. It runs only with +case=power, and +window picks the part that is dumped.
+    task automatic power_window(input string window, input string path);
+        real lock_ns, oe_ns, start;
+        begin_case($sformatf("power_%s_tt_n12", window));
+        check(window == "cold" || window == "locked", $sformatf("unknown power window %s", window));
+        check(path != "", "no dump file given with +vcd");
+        start_run("tt", 1.0, 1.0, 32, 0.0);
+        target_hz = 12 * REF_HZ;
+        $dumpfile(path);
+        start = $realtime;
+        if (window == "cold") $dumpvars(0, dut);
+        write_reg(CTRL, 16'h0003);
+        wait_for(0, lock_ns);
+        check(lock_ns >= 0, $sformatf("no lock within %0.0f ns of enable at N 12", LOCK_LIMIT_NS));
+        if (lock_ns >= 0 && window == "locked") begin
+            wait_for(1, oe_ns);
+            check(oe_ns >= 0 && oe_ns <= OE_AFTER_LOCK_NS,
+                  $sformatf("oe rose %0.1f ns after lock, expected within %0.0f ns", oe_ns, OE_AFTER_LOCK_NS));
+            repeat (64) @(posedge ref_clk);
+            start = $realtime;
+            $dumpvars(0, dut);
+            hold_lock(12, 1000);
+        end
+        $dumpflush;
+        $display("window %s: %0.3f to %0.3f ns", case_name, start, $realtime);
+        end_case();
+    endtask
+
     string drift_corners [2] = '{"tt", "ss"};
 
     initial begin
-        string path;
+        string path, window, dump_path;
         if (!$value$plusargs("tables=%s", path)) path = "tables.txt";
         void'($value$plusargs("case=%s", filter));
         read_tables(path);
@@ -1240,6 +1269,11 @@ module logic_tb;
         end
         if (selected("ratio_refused")) ratio_refused();
         if (selected("order")) start_and_reset_order();
+        if (filter == "power") begin
+            if (!$value$plusargs("window=%s", window)) window = "";
+            if (!$value$plusargs("vcd=%s", dump_path)) dump_path = "";
+            power_window(window, dump_path);
+        end
 
         $display("cases = %0d", cases_run);
         $display("checks = %0d", total_checks);
