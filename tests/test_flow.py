@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -96,7 +97,9 @@ def test_drc_report_counts_each_violation():
 
 
 def test_power_total_in_milliwatts():
-    assert flow.parse_power(read("power_normal.rpt")) == pytest.approx(6.644118)
+    power = flow.parse_power(read("power_normal.rpt"))
+    assert power["total_mw"] == pytest.approx(6.644118)
+    assert power["leakage_mw"] == pytest.approx(0.1503269)
 
 
 def test_garbled_power_fails():
@@ -114,3 +117,189 @@ def test_cell_usage_that_does_not_add_up_fails():
     text = read("timing_normal.rpt").replace("Inverter                                630", "Inverter                                603")
     with pytest.raises(flow.FlowError, match="add up"):
         flow.parse_timing(text)
+
+
+def test_cells_by_threshold():
+    figures = flow.parse_timing(read("timing_route.rpt"))
+    assert figures["cells"] == 8971
+    assert figures["cells_slvt"] == 8971
+    text = read("timing_normal.rpt").replace("cells SL 10512", "cells SL 6000\ncells L 4000\ncells R 512")
+    figures = flow.parse_timing(text)
+    assert (figures["cells_slvt"], figures["cells_lvt"], figures["cells_rvt"]) == (6000, 4000, 512)
+
+
+def test_threshold_counts_that_miss_cells_fail():
+    text = read("timing_normal.rpt").replace("cells SL 10512", "cells SL 10000")
+    with pytest.raises(flow.FlowError, match="threshold"):
+        flow.parse_timing(text)
+
+
+def test_missing_threshold_section_fails():
+    text = read("timing_normal.rpt").replace("section threshold\ncells SL 10512\n", "")
+    with pytest.raises(flow.FlowError, match="section threshold is missing"):
+        flow.parse_timing(text)
+
+
+def test_unknown_threshold_fails():
+    text = read("timing_normal.rpt").replace("cells SL 10512", "cells XL 10512")
+    with pytest.raises(flow.FlowError, match="unreadable"):
+        flow.parse_timing(text)
+
+
+def test_power_from_a_vcd_gives_its_annotation():
+    text = read("power_vcd.rpt")
+    assert flow.parse_power(text)["total_mw"] == pytest.approx(2.268193)
+    assert flow.parse_annotation(text) == (833, 30652)
+
+
+def test_vcd_that_annotated_nothing_fails():
+    text = read("power_vcd.rpt").replace("Annotated 833", "Annotated 0").replace("vcd           833", "vcd 0")
+    with pytest.raises(flow.FlowError, match="annotated no pin"):
+        flow.parse_annotation(text)
+
+
+def test_missing_annotation_fails():
+    text = read("power_vcd.rpt").replace("section annotation\n", "")
+    with pytest.raises(flow.FlowError, match="section annotation is missing"):
+        flow.parse_annotation(text)
+    text = read("power_vcd.rpt").replace("vcd           833\n", "")
+    with pytest.raises(flow.FlowError, match="no single count"):
+        flow.parse_annotation(text)
+
+
+def test_annotation_counts_that_disagree_fail():
+    text = read("power_vcd.rpt").replace("vcd           833", "vcd           832")
+    with pytest.raises(flow.FlowError, match="disagree"):
+        flow.parse_annotation(text)
+
+
+def window_output(failed=0, window_line=True):
+    lines = ["VCD info: dumpfile locked.vcd opened for output."]
+    if window_line:
+        lines.append("window power_locked_tt_n12: 7134.000 to 11134.000 ns")
+    lines += [f"case power_locked_tt_n12: 13 checks, {failed} failed", "cases = 1", "checks = 13",
+              f"failures = {failed}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_power_window_length():
+    assert flow.parse_window(window_output(), "locked") == pytest.approx(4000.0)
+
+
+def test_power_window_with_failed_checks_fails():
+    with pytest.raises(flow.FlowError, match="failed checks"):
+        flow.parse_window(window_output(failed=1), "locked")
+
+
+def test_power_window_without_its_line_fails():
+    with pytest.raises(flow.FlowError, match="window line"):
+        flow.parse_window(window_output(window_line=False), "locked")
+    with pytest.raises(flow.FlowError, match="no line for cases"):
+        flow.parse_window(window_output(), "cold")
+
+
+def test_registers_of_the_netlist():
+    registers = flow.netlist_registers(read("netlist_registers.v"))
+    assert registers == {"filter.integral[0]$_SDFFE_PN0P_": "Q", "filter.integral[2]$_DFFE_PN1N_": "QN",
+                         "filter.sign$_DFF_N_": "Q", "sequencer.state[7]$_DFF_P_": "Q"}
+    assert flow.register_signal("filter.integral[2]$_DFFE_PN1N_") == (["filter", "integral"], 2)
+    assert flow.register_signal("filter.sign$_DFF_N_") == (["filter", "sign"], None)
+    assert flow.register_signal("_123_") is None
+
+
+def changes_by_pin(text):
+    """Value changes of each variable of a one-bit VCD, as (time, level) lists by name."""
+    names = dict(re.findall(r"^\$var wire 1 (\S+) (\S+) \$end$", text, re.M))
+    changes = {name: [] for name in names.values()}
+    now = None
+    for line in text.split("$enddefinitions $end")[1].split():
+        if line.startswith("#"):
+            now = int(line[1:])
+        else:
+            changes[names[line[1:]]].append((now, line[0]))
+    return changes
+
+
+def test_bench_vcd_in_netlist_names():
+    registers = flow.netlist_registers(read("netlist_registers.v"))
+    text, found, missing = flow.netlist_vcd(read("bench_dump.vcd"), registers)
+    assert found == 3
+    assert missing == ["sequencer.state[7]$_DFF_P_"]
+    changes = changes_by_pin(text)
+    assert changes["ref_clk"] == [(0, "0"), (2000, "1"), (4000, "0"), (6000, "1")]
+    assert changes["p[1]"] == [(0, "0")]
+    assert changes["p[2]"] == [(0, "0"), (2000, "1")]
+    assert changes["filter.integral[0]$_SDFFE_PN0P_/Q"] == [(0, "1")]
+    assert changes["filter.integral[2]$_DFFE_PN1N_/QN"] == [(0, "0"), (4000, "1")]
+    assert changes["filter.sign$_DFF_N_/Q"] == [(0, "1"), (4000, "0")]
+    assert "clamp" not in text
+    assert text.rstrip().endswith("#6000\n1!\n#8000")
+
+
+def test_vcd_without_the_logic_fails():
+    text = read("bench_dump.vcd").replace("module dut", "module other")
+    with pytest.raises(flow.FlowError, match="no variable"):
+        flow.netlist_vcd(text, {})
+
+
+def test_garbled_vcd_fails():
+    text = read("bench_dump.vcd").replace("#5000", "#5000\n?!")
+    with pytest.raises(flow.FlowError, match="unreadable value change"):
+        flow.netlist_vcd(text, {})
+
+
+class FakeFlow:
+    """The flow's steps, with the slack after the tree given and every call recorded."""
+
+    def __init__(self, monkeypatch, cts_slack, routed=None):
+        self.targets = []
+        self.cts_slack = cts_slack
+        monkeypatch.setattr(flow, "simulate_windows", lambda folder: ({}, {"cold": 6800.0, "locked": 4000.0}))
+        monkeypatch.setattr(flow, "make", lambda cores, target=None: self.targets.append(target))
+        monkeypatch.setattr(flow, "environment_of", lambda results: {})
+        monkeypatch.setattr(flow, "stage_timing", self.timing)
+        monkeypatch.setattr(flow, "measure_routed", routed or (lambda environment, dumps: {"setup_slack_ns": 0.15}))
+
+    def timing(self, stage, environment):
+        assert stage == "cts"
+        text = read("timing_normal.rpt").replace("70.42 (MET)", f"{self.cts_slack * 1000:.2f} "
+                                                 f"({'MET' if self.cts_slack >= 0 else 'VIOLATED'})")
+        return flow.parse_timing(text)
+
+
+def test_negative_slack_after_the_tree_stops_the_flow(monkeypatch):
+    fake = FakeFlow(monkeypatch, -0.25)
+    stage, figures, _ = flow.run(2)
+    assert stage == "cts"
+    assert fake.targets == ["cts"]
+    assert figures["setup_slack_ns"] == pytest.approx(-0.25)
+
+
+def test_positive_slack_after_the_tree_goes_on_to_routing(monkeypatch):
+    fake = FakeFlow(monkeypatch, 0.1)
+    stage, figures, _ = flow.run(2)
+    assert stage == "route"
+    assert fake.targets == ["cts", None]
+    assert figures["cts_setup_slack_ns"] == pytest.approx(0.1)
+
+
+def test_stop_at_the_tree_prints_the_slack_and_the_stage(monkeypatch, capsys, tmp_path):
+    FakeFlow(monkeypatch, -0.5308)
+    monkeypatch.setattr(flow, "WORK", tmp_path / "flow")
+    assert flow.main_with(["--cores", "2"]) == 0
+    output = capsys.readouterr().out
+    assert "setup_slack_ns = -0.5308" in output
+    assert "setup slack from stage cts" in output
+    assert "hold_slack_ns" not in output and "violations" not in output
+
+
+def test_missing_report_section_fails_the_bench(monkeypatch, capsys, tmp_path):
+    def routed(environment, dumps):
+        return flow.parse_timing(read("timing_normal.rpt").replace("section threshold\n", ""))
+
+    FakeFlow(monkeypatch, 0.1, routed)
+    monkeypatch.setattr(flow, "WORK", tmp_path / "flow")
+    assert flow.main_with(["--cores", "2"]) == 1
+    captured = capsys.readouterr()
+    assert "section threshold is missing" in captured.err
+    assert " = " not in captured.out

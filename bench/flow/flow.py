@@ -284,7 +284,7 @@ def netlist_vcd(text, registers, scope=BENCH_SCOPE):
     lines += [f"$var wire 1 {identifier} {name} $end" for (name, _, _, _), identifier in zip(pins, identifiers)]
     lines += ["$upscope $end", "$enddefinitions $end"]
     levels = [None] * len(pins)
-    start = now = None
+    start = now = written = None
     changes = {}
     for kind, value, code in vcd_changes(body):
         if kind == "time":
@@ -292,6 +292,7 @@ def netlist_vcd(text, registers, scope=BENCH_SCOPE):
                 lines.append(f"#{now - start}")
                 lines += [f"{changes[index]}{identifiers[index]}" for index in sorted(changes)]
                 changes.clear()
+                written = now
             now = value
             start = value if start is None else start
             continue
@@ -310,7 +311,8 @@ def netlist_vcd(text, registers, scope=BENCH_SCOPE):
                 changes[index] = level
     if start is None:
         raise FlowError("the VCD has no time step")
-    if changes:
+    # the last time step ends the window even where nothing changed in it
+    if changes or written != now:
         lines.append(f"#{now - start}")
         lines += [f"{changes[index]}{identifiers[index]}" for index in sorted(changes)]
     return "\n".join(lines) + "\n", len(registers) - len(missing), missing
@@ -503,11 +505,11 @@ def run(cores, measure_only=False):
     return "route", figures, lengths
 
 
-def main():
+def main_with(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "2")))
     parser.add_argument("--measure-only", action="store_true", help="read the last run in build/flow")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
     start = time.monotonic()
     try:
         if not args.measure_only:
@@ -550,4 +552,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main_with(sys.argv[1:]))
