@@ -205,6 +205,7 @@ def test_registers_of_the_netlist():
     assert flow.register_signal("filter.integral[2]$_DFFE_PN1N_") == (["filter", "integral"], 2)
     assert flow.register_signal("filter.sign$_DFF_N_") == (["filter", "sign"], None)
     assert flow.register_signal("_123_") is None
+    assert flow.registers_by_module({**registers, "locked$_DFF_P_": "Q"}) == {"filter": 3, "sequencer": 1, "top": 1}
 
 
 def changes_by_pin(text):

@@ -234,6 +234,15 @@ def netlist_registers(text):
     return registers
 
 
+def registers_by_module(registers):
+    """Flops and latches of each instance below the top, by the first part of their names."""
+    counts = {}
+    for instance in registers:
+        module = instance.split(".")[0] if "." in instance.split("$")[0] else "top"
+        counts[module] = counts.get(module, 0) + 1
+    return dict(sorted(counts.items()))
+
+
 def register_signal(instance):
     """RTL path and bit of the register that synthesis named an instance after, or None."""
     match = re.match(r"^(.+?)(?:\[(\d+)\])?\$_\w+_(?:_\d+)?$", instance)
@@ -461,6 +470,7 @@ def measure_routed(environment, dumps):
         if corner == "typical":
             figures["power_vectorless_mw"] = power["total_mw"]
     registers = netlist_registers((results / "6_final.v").read_text())
+    figures["registers"] = registers_by_module(registers)
     for window, dump in dumps.items():
         text, found, missing = netlist_vcd(dump.read_text(), registers)
         if not found:
@@ -546,6 +556,8 @@ def main_with(argv):
     for name in sorted(name for name in figures if name.startswith("cells_")):
         print(f"{name} = {figures[name]}")
     print(f"area_um2 = {figures['area_um2']:.1f}")
+    if "registers" in figures:
+        print("registers by instance: " + ", ".join(f"{name} {count}" for name, count in figures["registers"].items()))
     print(f"flow_wall_min = {wall:.2f}")
     print(f"flow_cpu_min = {cpu:.2f}")
     return 0
