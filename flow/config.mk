@@ -9,9 +9,12 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export PALTICK_SDC = $(SDC_FILE)
 
+# Regular-vt is the primary library, so it sets the tap, tie, filler and hold cells. Synthesis
+# maps to all three, and every repair swaps cells to a lower threshold where setup needs it.
+export ASAP7_USE_VT = RVT LVT SLVT
+
 # The filter's half-cycle path from the falling-edge tdc sample to the fine lines misses the
-# slow corner with regular-vt cells and with the platform's ripple full-adder mapping.
-export ASAP7_USE_VT = SLVT
+# slow corner with the platform's ripple full-adder mapping.
 export ADDER_MAP_FILE =
 
 # the platform's default corner is the fast one

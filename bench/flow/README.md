@@ -1,19 +1,30 @@
 # Logic flow
 
-`paltick_logic` and every module below it (the sources of `rtl/logic.f`, without the cosimulation wrapper) are synthesised, placed and routed by the stock OpenROAD-flow-scripts on ASAP7. `make flow` runs `bench/flow/flow.py`, which starts the flow's Makefile with `DESIGN_CONFIG=flow/config.mk` and `WORK_HOME=build/flow`, times the routed block and prints its figures. The same script is the `flow` bench of signoff. Every run starts from an empty `build/flow`, so the figures always belong to the sources in the tree.
+`paltick_logic` and every module below it (the sources of `rtl/logic.f`, without the cosimulation wrapper) are synthesised, placed and routed by the stock OpenROAD-flow-scripts on ASAP7. `make flow` runs `bench/flow/flow.py`, which starts the flow's Makefile with `DESIGN_CONFIG=flow/config.mk` and `WORK_HOME=build/flow`, times the block after clock tree synthesis and after routing, takes its power and prints its figures. The same script is the `flow` bench of signoff. Every run starts from an empty `build/flow`, so the figures always belong to the sources in the tree.
 
 | File | Contents |
 |---|---|
-| `flow/config.mk` | design, sources, floorplan, corners and repair settings |
+| `flow/config.mk` | design, sources, threshold voltages, floorplan, corners and repair settings |
 | `flow/constraint.sdc` | clocks, port delays, exceptions and derates (ps and fF) |
 | `flow/post_cts.tcl` | timing repair once the clock tree is built |
-| `flow/sta.tcl` | setup and hold of the routed block at both library corners |
-| `flow/power.tcl` | power at the typical library |
+| `flow/sta.tcl` | setup and hold at both library corners after the tree or after routing, cell usage and cells by threshold voltage |
+| `flow/power.tcl` | power at one library, vectorless or from a VCD |
 | `bench/flow/plot_layout.py` | draws `doc/plots/logic_layout.png` from the routed GDS |
 
 ## Synthesis
 
-Yosys reads the SystemVerilog with its built-in slang frontend (`SYNTH_HDL_FRONTEND = slang`) and maps to the slow library (`CORNER = WC`), because the platform's default corner is the fast one. The cells are the super-low-Vt library (`ASAP7_USE_VT = SLVT`), and the platform's full-adder mapping is turned off (`ADDER_MAP_FILE` empty) so that ABC maps the arithmetic itself. Both are needed for the filter's half-cycle path. The TDC code is sampled on the falling reference edge, and the ones count, both multiplies of the PI filter, the clamps, the modulator and the calibration kick must settle before the next rising edge, where the fine lines load. With regular-Vt cells that path took 6.3 ns at the slow library against 1.95 ns available, and with super-low-Vt cells and ripple full adders it still missed by 0.68 ns (synthesis netlists with ideal clocks).
+Yosys reads the SystemVerilog with its built-in slang frontend (`SYNTH_HDL_FRONTEND = slang`) and maps to the slow library (`CORNER = WC`), because the platform's default corner is the fast one. The platform's full-adder mapping is turned off (`ADDER_MAP_FILE` empty) so that ABC maps the arithmetic itself. The TDC code is sampled on the falling reference edge, and the ones count, both multiplies of the PI filter, the clamps, the modulator and the calibration kick must settle before the next rising edge, where the fine lines load. With ripple full adders that path misses the slow corner by about 0.6 ns even in super-low-Vt cells.
+
+## Threshold voltages
+
+The block is built from three libraries: regular-Vt (the platform's primary library, which sets the tap, tie, filler and hold-buffer cells), low-Vt and super-low-Vt (`ASAP7_USE_VT = RVT LVT SLVT`). Synthesis maps to all three, and every timing repair may swap a cell to a lower threshold where setup needs it (the resizer's Vt swap, on by default). The half-cycle path from the falling-edge TDC sample therefore gets fast cells, and the rest of the logic mostly regular-Vt cells, which leak far less.
+
+| Library | Slow (SS) | Typical (TT) | Fast (FF) |
+|---|---|---|---|
+| Voltage | 0.63 V | 0.70 V | 0.77 V |
+| Temperature | 100 °C | 25 °C | 0 °C |
+
+The platform has no library at 125 °C, so the slow leakage is given at the SS library's 100 °C.
 
 ## Floorplan and routing
 
@@ -22,7 +33,6 @@ Yosys reads the SystemVerilog with its built-in slang frontend (`SYNTH_HDL_FRONT
 | Core utilisation | 40 % |
 | Aspect ratio | 1 |
 | Core margin | 2 µm |
-| Die | 60.3 µm square |
 | Placement density | 0.60 |
 | Routing layers | M2 to M7, clocks from M4 (platform) |
 | Power grid | platform default (M1, M2, M5, M6) |
@@ -54,31 +64,55 @@ Two exceptions are declared, each with a bound.
 
 ## Timing repair
 
-The flow repairs against two library corners at once: `CORNERS = slow fast`, with the platform's SS libraries (0.63 V, 100 °C) for slow and FF (0.77 V, 25 °C) for fast. Hold is repaired to a margin of 20 ps and setup to 100 ps. The setup margin leaves room for the step from the global router's parasitic estimate to the extraction of the finished routing.
+The flow repairs against two library corners at once: `CORNERS = slow fast`, with the platform's SS and FF libraries. Hold is repaired to a margin of 20 ps and setup to 100 ps. The setup margin leaves room for the step from the global router's parasitic estimate to the extraction of the finished routing.
+
+## Stop after the clock tree
+
+The bench first runs the flow up to clock tree synthesis (`make cts`, which includes the repair of `flow/post_cts.tcl`) and times `4_cts.odb` with `flow/sta.tcl`, with the wires estimated from the placement with the platform's layer values (`setRC.tcl`, `estimate_parasitics -placement`). When the worst setup slack of the two corners is negative there, the bench stops. It prints that slack as `setup_slack_ns`, with the line `setup slack from stage cts`, the cells, the area and the run's cost, and exits with status 0 so that the setup row judges the slack. Routing, hold, violations and power are then not printed, so their rows fail as well. A design whose slack after the tree is zero or more is routed as before, and its figures are those of the routed block (`setup slack from stage route`).
+
+## Power
+
+`flow/power.tcl` reads the routed block with the TT libraries and the flow's extraction and runs `report_power` three times, each in its own session.
+
+| Figure | Activity |
+|---|---|
+| power_vectorless_mw | Data inputs toggle 0.1 times a reference cycle and q1 runs at 1.25 GHz throughout. OpenSTA propagates the activity through the logic, so every TDC line and everything behind it toggles as if the loop never settled. |
+| power_vcd_cold_mw | switching of a cold start, from the CTRL write to the rise of locked |
+| power_vcd_mw | switching of 1,000 reference cycles in lock, starting 64 cycles after oe rose |
+
+The switching comes from the bench's own simulation. Before the flow starts, the script runs the logic bench's testbench (`tb/logic/logic_tb.sv` with the sources of `rtl/logic.f`, in Icarus) with `+case=power` at tt and N = 12, once for each window, and the testbench dumps `paltick_logic` over that window alone (`+window=cold` or `+window=locked`, `+vcd=FILE`). The window is a checked case of the logic bench: the run must lock within 10 µs, raise oe within 2 µs and hold lock over the 1,000 cycles, or the bench fails.
+
+`read_vcd` annotates pins and not nets, and the flattened netlist keeps the RTL hierarchy only in the names of its registers (`filter.integral[3]$_DFFE_PN0P_`). The script therefore writes a second VCD in the netlist's names, with the ports of the block and the output pin of every flop whose name leads back to a signal in the dump (QN inverted), and time counted from the start of the dump, because `read_vcd` takes activities over the absolute end time. Registers that synthesis re-encoded (the sequencer's one-hot states) are left to propagation, and their count is printed. Every other net takes the activity that OpenSTA propagates from the annotated pins, without glitches. q1 is read as a plain input in these sessions, because OpenSTA takes a clock's activity from its SDC period and q1 runs only while the counter counts.
+
+The leakage is the Leakage column of the vectorless report at the TT library (25 °C) and at the SS library (100 °C).
 
 ## Figures
 
-The bench times `6_final.odb` in one OpenSTA session of its own (`flow/sta.tcl`) with the SS and FF libraries as the platform lists them, the flow's extraction `6_final.spef` at both corners, and `flow/constraint.sdc` read after the tree. The corners are taken from the platform and not from `flow/config.mk`, so that a slip in the flow's corner set-up shows in the figures.
-
 | Figure | Source |
 |---|---|
-| setup_slack_ns | least setup slack over every path group at both corners, in ns |
-| hold_slack_ns | least hold slack, likewise |
+| setup_slack_ns | least setup slack over every path group at both corners, in ns, after routing or, when negative there, after the tree |
+| cts_setup_slack_ns | the same after the tree, for a routed block |
+| hold_slack_ns | least hold slack of the routed block, likewise |
 | setup_slack_slow_ns and the like | the same at one corner |
 | violations | the detailed router's last violation count in `5_2_route.log`, which must agree with `5_route_drc.rpt` where that exists |
-| power_mw | `report_power` with the TT libraries (0.70 V) and the flow's extraction. Data inputs toggle 0.1 times a reference cycle and q1 runs at 1.25 GHz throughout, although the counter only counts during a measurement window. |
+| power_vectorless_mw, power_vcd_cold_mw, power_vcd_mw | total power at the TT library (above), in mW |
+| window_cold_ns, window_locked_ns | the length of each window |
+| vcd_pins_cold, unannotated_pins_cold and the like | pins annotated from the VCD (`read_vcd` and `report_activity_annotation`, which must agree) and pins left to propagation |
+| vcd_registers_cold, unmapped_registers_cold and the like | registers of the netlist found in the dump and not found |
+| leakage_typical_uw, leakage_slow_uw | leakage at the TT and SS libraries, in µW |
 | cells, area_um2 | standard cells without fillers and taps, and their area |
+| cells_rvt, cells_lvt, cells_slvt | the same cells by threshold voltage (the suffix of the master's name) |
+| flow_wall_min, flow_cpu_min | the run's wall time and the CPU time of all its child processes, in minutes |
 
-The bench fails when the flow fails, when a report or a section of it is missing, and when a line in a timing section cannot be read.
+The script also prints the registers of each instance below the top, counted from the flop names. Synthesis is flat, so its report gives no cell count by module.
+
+The bench fails when the flow fails, when a report or a section of it is missing, when a line in a timing or threshold section cannot be read, when the cells by threshold do not add up to the cell usage, when a power window fails a check or writes no VCD, and when a VCD annotates no pin.
 
 ## Runs
 
-| Run | Cores | Wall | CPU | Load | setup_slack_ns | hold_slack_ns | violations | power_mw | cells | area_um2 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| `python3 bench/flow/flow.py --cores 4` in a clean clone with these flow files, 2026-12-21, 10:33 to 11:10 UTC | 4 | 37.4 min | 107.5 min | 2 to 6 | 0.1455 | 0.0185 | 0 | 8.035 | 10104 | 1312.0 |
-| `FLOW_CORES=1 signoff sim signoff/paltick.toml flow --out build/signoff-flow`, 2026-12-21, 09:55 to 11:27 UTC | 1 | 92.0 min | 90.7 min | 3.8 to 11.8 | 0.1455 | 0.0185 | 0 | 8.035 | 10104 | 1312.0 |
-| the planted fault `flow_adder_map` on a clean clone, `FLOW_CORES=1 python3 bench/flow/flow.py`, 2026-12-21, 09:55 to 11:18 UTC | 1 | 83.4 min | 81.9 min | 3.8 to 11 | −0.5308 | 0.0174 | 0 | 8.567 | 8931 | 1113.0 |
+Every run below is `python3 bench/flow/flow.py --cores 2` in a copy of the tree, on 2026-12-22 on the design machine with six other jobs sharing its 8 cores. The logic is that of commit b7b79eb.
 
-At the slow corner the setup slack is 0.1455 ns and the hold slack 0.0477 ns, and at the fast corner 0.5554 and 0.0185 ns. The detailed router took 19.5 min of wall time and 72 CPU minutes of it, and left no violation and no antenna violation. On one thread the detailed router took 73 of the 92 minutes, 24 of them in its first pass, so the bench runs the flow on four threads unless FLOW_CORES says otherwise. The three runs of the same sources gave the same figures. The worst setup path runs from the falling-edge TDC sample through the filter to fine line f[10] at the slow library, and the worst hold path ends at meter.phase_before[1] at the fast library, at the 20 ps repair margin.
-
-The power is a vectorless estimate from the activities above, which OpenSTA propagates through the logic. It has not been compared with the switching of a simulated lock, so it is an estimate of the logic's power and not a measurement.
+| Run | Wall | CPU | Stage | setup_slack_ns | hold_slack_ns | violations | cells | area_um2 |
+|---|---|---|---|---|---|---|---|---|
+| the flow before the stop at the tree, all cells super-low-Vt | 11.2 min | 20.2 min | route | 0.1519 | 0.0176 | 0 | 8971 | 1158.0 |
+| the planted fault `flow_adder_map`, all cells super-low-Vt | 2.8 min | 3.2 min | cts | −0.5850 | | | 8186 | 995.0 |
