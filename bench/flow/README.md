@@ -110,9 +110,34 @@ The bench fails when the flow fails, when a report or a section of it is missing
 
 ## Runs
 
-Every run below is `python3 bench/flow/flow.py --cores 2` in a copy of the tree, on 2026-12-22 on the design machine with six other jobs sharing its 8 cores. The logic is that of commit b7b79eb.
+Every run below is `python3 bench/flow/flow.py --cores 2`, in the tree or in a copy of it, on 2026-12-22 on the design machine while six other jobs shared its 8 cores (load 7 to 10). The logic is that of commit b7b79eb. The CPU time is that of all the run's child processes.
 
-| Run | Wall | CPU | Stage | setup_slack_ns | hold_slack_ns | violations | cells | area_um2 |
+| Run | Wall | CPU | Stage | setup_slack_ns | hold_slack_ns | violations | cells (RVT, LVT, SLVT) | area_um2 |
 |---|---|---|---|---|---|---|---|---|
-| the flow before the stop at the tree, all cells super-low-Vt | 11.2 min | 20.2 min | route | 0.1519 | 0.0176 | 0 | 8971 | 1158.0 |
-| the planted fault `flow_adder_map`, all cells super-low-Vt | 2.8 min | 3.2 min | cts | −0.5850 | | | 8186 | 995.0 |
+| this configuration, 05:25 to 05:45 UTC | 19.9 min | 26.5 min | route | 0.1383 | 0.0203 | 0 | 9211 (6854, 763, 1594) | 1192.0 |
+| the planted fault `flow_adder_map` on this configuration, 05:19 to 05:24 UTC | 4.6 min | 5.0 min | cts | −0.6854 | | | 7846 (5915, 469, 1462) | 970.0 |
+| every cell super-low-Vt (`ASAP7_USE_VT = SLVT`), before the stop at the tree, 04:40 to 04:52 UTC | 11.2 min | 20.2 min | route | 0.1519 | 0.0176 | 0 | 8971 (0, 0, 8971) | 1158.0 |
+| the planted fault with every cell super-low-Vt, 04:57 to 05:00 UTC | 2.8 min | 3.2 min | cts | −0.5850 | | | 8186 (0, 0, 8186) | 995.0 |
+
+The routed runs printed:
+
+| Figure | This configuration | Every cell super-low-Vt |
+|---|---|---|
+| cts_setup_slack_ns | 0.1002 | 0.1001 |
+| setup_slack_slow_ns, setup_slack_fast_ns | 0.1383, 0.4957 | 0.1519, 0.5622 |
+| hold_slack_slow_ns, hold_slack_fast_ns | 0.0615, 0.0203 | 0.0464, 0.0176 |
+| power_vectorless_mw | 6.553 | 6.459 |
+| power_vcd_cold_mw (6,828 ns) | 1.560 | 1.807 |
+| power_vcd_mw (4,000 ns in lock) | 1.919 | 2.268 |
+| leakage_typical_uw | 20.5 | 132.5 |
+| leakage_slow_uw | 136.9 | 818.5 |
+| vcd_pins, unannotated_pins | 833, 31,920 | 833, 30,652 |
+| vcd_registers, unmapped_registers | 694, 17 | 694, 17 |
+
+The super-low-Vt power figures were measured afterwards on that run's routed block with `--measure-only`. In both windows 833 pins were annotated: the 139 port bits and 694 of the 711 registers, whose output pins carry the dump's switching. The 17 registers left to propagation are state bits that synthesis re-encoded, 12 of calibration, 2 of meter and 3 of search (listed in `paltick_unmapped_cold.txt` of the reports).
+
+The registers by instance were calibration 288, sequencer 57, registers 55, search 54, meter 45, detector 40, filter 60, q1_counter 11, modulator 4 and 97 at the top.
+
+The stage times of this configuration's run were 36 s for synthesis, 98 s for the floorplan and placement, 82 s for the tree and its repair, 174 s for global routing and its repair and 696 s for detailed routing. The detailed router takes most of the run, so a design that fails at the tree costs a quarter of a routed run. The wall times above were taken at a load of 7 to 10 and are longer than on a quiet machine: the same flow with every cell super-low-Vt took 8 minutes on four threads in the CI run of ac90679.
+
+The worst setup path of this configuration ends at the fine line register f[1] at the slow library (138 ps), with 222 ps left in the q1 counter and 1000 ps on the bounded crossing into the meter.
