@@ -256,8 +256,7 @@ def netlist_vcd(text, registers, scope=BENCH_SCOPE):
 
     read_vcd annotates pins only, and the flattened netlist keeps the RTL hierarchy only in the
     names of its registers. Every port and every register output of the logic becomes a one-bit
-    variable named after its pin (QN inverted). Time counts from the start of the dump, because
-    read_vcd takes activities over the absolute end time."""
+    variable named after its pin (QN inverted), and time counts from the start of the dump."""
     header, _, body = text.partition("$enddefinitions")
     timescale = re.search(r"\$timescale\s+(\S+)\s*(\S*)\s+\$end", header)
     if not body or not timescale:

@@ -82,7 +82,7 @@ The bench first runs the flow up to clock tree synthesis (`make cts`, which incl
 
 The switching comes from the bench's own simulation. Before the flow starts, the script runs the logic bench's testbench (`tb/logic/logic_tb.sv` with the sources of `rtl/logic.f`, in Icarus) with `+case=power` at tt and N = 12, once for each window, and the testbench dumps `paltick_logic` over that window alone (`+window=cold` or `+window=locked`, `+vcd=FILE`). The window is a checked case of the logic bench: the run must lock within 10 µs, raise oe within 2 µs and hold lock over the 1,000 cycles, or the bench fails.
 
-`read_vcd` annotates pins and not nets, and the flattened netlist keeps the RTL hierarchy only in the names of its registers (`filter.integral[3]$_DFFE_PN0P_`). The script therefore writes a second VCD in the netlist's names, with the ports of the block and the output pin of every flop whose name leads back to a signal in the dump (QN inverted), and time counted from the start of the dump, because `read_vcd` takes activities over the absolute end time. Registers that synthesis re-encoded (the sequencer's one-hot states) are left to propagation, and their count is printed. Every other net takes the activity that OpenSTA propagates from the annotated pins, without glitches. q1 is read as a plain input in these sessions, because OpenSTA takes a clock's activity from its SDC period and q1 runs only while the counter counts.
+`read_vcd` annotates pins and not nets, and the flattened netlist keeps the RTL hierarchy only in the names of its registers (`filter.integral[3]$_DFFE_PN0P_`). The script therefore writes a second VCD in the netlist's names, with the ports of the block and the output pin of every flop whose name leads back to a signal in the dump (QN inverted), and time counted from the start of the dump. Registers that synthesis re-encoded (the sequencer's one-hot states) are left to propagation, and their count is printed. Every other net takes the activity that OpenSTA propagates from the annotated pins, without glitches. q1 is read as a plain input in these sessions, because OpenSTA takes a clock's activity from its SDC period and q1 runs only while the counter counts.
 
 The leakage is the Leakage column of the vectorless report at the TT library (25 °C) and at the SS library (100 °C).
 
