@@ -74,7 +74,7 @@ python3 bench/logic/logic.py                           # both runs, prints failu
 python3 bench/logic/logic.py --run /tmp/logic          # another run folder
 ```
 
-The script reads and checks every corner's tables and writes them as `tables.txt` into the run folder (`$SIGNOFF_DIR` under signoff). It runs `models_tb` first and stops if a behavioural block fails its own checks. It then builds `tb/logic/*.sv` with the sources listed in `rtl/logic.f` in Icarus (`iverilog -g2012`), runs it, then builds and runs `tb/reset_tb.sv` the same way. It fails with a non-zero exit when a tool or table is missing or garbled, a build fails, a run exits with an error or runs out of its time, or a line that it expects is missing or unreadable. Every case must print its line, and the totals must agree with the case lines. The testbench takes `+case=GROUP` (for example `+case=drift`) and `+trace` when it is run by hand.
+The script reads and checks every corner's tables and writes them as `tables.txt` into the run folder (`$SIGNOFF_DIR` under signoff). It runs `models_tb` first and stops if a behavioural block fails its own checks. It then builds `tb/logic/*.sv` with the sources listed in `rtl/logic.f` in Icarus (`iverilog -g2012`), runs it, then builds and runs `tb/reset_tb.sv` the same way. It fails with a non-zero exit when a tool or table is missing or garbled, a build fails, a run exits with an error or runs out of its time, or a line that it expects is missing or unreadable. Every case must print its line, and the totals must agree with the case lines. The testbench takes `+case=GROUP` (for example `+case=drift`) and `+trace` when it is run by hand. `+case=power` with `+window=cold` or `+window=locked` and `+vcd=FILE` runs a cold start at tt, N = 12, and dumps the logic from the CTRL write to lock or over 1,000 cycles in lock. Only the flow bench runs it, for its power from switching, and it is not one of this bench's cases.
 
 Icarus is used because it is fast enough: 100 µs of a 3 GHz oscillator with its divider and counter take 2.7 s on one core.
 
