@@ -118,6 +118,7 @@ Every run below is `python3 bench/flow/flow.py --cores 2`, in the tree or in a c
 | the planted fault `flow_adder_map` on this configuration, 05:19 to 05:24 UTC | 4.6 min | 5.0 min | cts | −0.6854 | | | 7846 (5915, 469, 1462) | 970.0 |
 | every cell super-low-Vt (`ASAP7_USE_VT = SLVT`), before the stop at the tree, 04:40 to 04:52 UTC | 11.2 min | 20.2 min | route | 0.1519 | 0.0176 | 0 | 8971 (0, 0, 8971) | 1158.0 |
 | the planted fault with every cell super-low-Vt, 04:57 to 05:00 UTC | 2.8 min | 3.2 min | cts | −0.5850 | | | 8186 (0, 0, 8186) | 995.0 |
+| every cell low-Vt (`ASAP7_USE_VT = LVT`), 05:46 to 05:56 UTC | 9.8 min | 11.1 min | cts | −0.0833 | | | 9571 (0, 9571, 0) | 1210.0 |
 
 The routed runs printed:
 
@@ -133,6 +134,8 @@ The routed runs printed:
 | leakage_slow_uw | 136.9 | 818.5 |
 | vcd_pins, unannotated_pins | 833, 31,920 | 833, 30,652 |
 | vcd_registers, unmapped_registers | 694, 17 | 694, 17 |
+
+With every cell low-Vt the repair after the tree left the fine line f[60] 83 ps short at the slow library, so the flow stopped there, after 7 minutes of repair. The three libraries together meet setup with 138 ps and leak a sixth of the super-low-Vt block.
 
 The super-low-Vt power figures were measured afterwards on that run's routed block with `--measure-only`. In both windows 833 pins were annotated: the 139 port bits and 694 of the 711 registers, whose output pins carry the dump's switching. The 17 registers left to propagation are state bits that synthesis re-encoded, 12 of calibration, 2 of meter and 3 of search (listed in `paltick_unmapped_cold.txt` of the reports).
 
