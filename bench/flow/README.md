@@ -135,7 +135,7 @@ The routed runs printed:
 | vcd_pins, unannotated_pins | 833, 31,920 | 833, 30,652 |
 | vcd_registers, unmapped_registers | 694, 17 | 694, 17 |
 
-With every cell low-Vt the repair after the tree left the fine line f[60] 83 ps short at the slow library, so the flow stopped there, after 7 minutes of repair. The three libraries together meet setup with 138 ps and leak a sixth of the super-low-Vt block.
+With every cell low-Vt the repair after the tree left the fine line f[60] 83 ps short at the slow library, so the flow stopped there, after 7.6 minutes in the tree and its repair. The three libraries together meet setup with 138 ps and leak a sixth of the super-low-Vt block.
 
 The super-low-Vt power figures were measured afterwards on that run's routed block with `--measure-only`. In both windows 833 pins were annotated: the 139 port bits and 694 of the 711 registers, whose output pins carry the dump's switching. The 17 registers left to propagation are state bits that synthesis re-encoded, 12 of calibration, 2 of meter and 3 of search (listed in `paltick_unmapped_cold.txt` of the reports).
 
