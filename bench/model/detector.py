@@ -17,10 +17,13 @@ OUTPUTS = [f"t{i}" for i in range(deck.TDC_LINES)] + ["lead"]
 # time errors of the run, ps. Those of each sign put the latch decision at points of a step spread well
 # enough to bound the latch offset within about 1 ps for any lsb from 5.5 to 11 ps (a search over such
 # sets); those near zero bound the lead flip, and reach 12 ps below zero because the fb driver lags the
-# reference buffer by 2 to 4 ps, and by 7 ps at the slow corner with the wire loads doubled.
-STEPPED = (27.0, 57.4, 58.3, 70.6, 72.7, 74.6, 76.7, 78.4)
+# reference buffer by 2 to 4 ps, and by 7 ps at the slow corner with the wire loads doubled. Five of
+# the eight stepped errors of that search are kept: at the three corners the bound is unchanged and
+# every step position moves by less than 0.05 ps without the other three.
+STEPPED = (27.0, 70.6, 74.6, 76.7, 78.4)
 NEAR_ZERO = (-12.0, -9.5, -7.0, -4.5, -2.0, 0.5, 3.0)
-TAPS = [f"xtdc.l{k}" for k in range(1, deck.TDC_LINES + 1)]
+# taps of the front and of the tail of the line, the two halves of the tdc
+TAPS = [f"xtdc.xfront.l{k}" if k <= 3 else f"xtdc.xtail.l{k}" for k in range(1, deck.TDC_LINES + 1)]
 WINDOW_NODE = "xtdc.p"
 
 
@@ -60,11 +63,12 @@ def detector_deck(setup, folder, errors):
     ]
     lines += [f"Cw{node} {node} 0 {{cwire*cfactor}}" for node in ("refin", "refmid", "ref", "fbin", "fbmid", "fb",
                                                                    "up", "dn")]
+    vectors = f"v(ref) v(fb) v(up) v(dn) v({WINDOW_NODE}) " + " ".join(f"v({name})" for name in OUTPUTS + TAPS)
+
     # tighter charge and truncation limits: at the defaults a floating stack node stops the run
     lines += [".option reltol=1e-3 chgtol=1e-16 trtol=1", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=12", f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g} uic", "rusage all",
-              f"wrdata {folder.resolve() / 'wave.txt'} v(ref) v(fb) v(up) v(dn) v({WINDOW_NODE}) "
-              + " ".join(f"v({name})" for name in OUTPUTS + TAPS), "quit", ".endc", ".end"]
+              "set wr_vecnames", "option numdgt=12", "save " + vectors, f"tran {STEP:.3g} {stop:.9g} 0 {STEP:.3g} uic",
+              "rusage all", f"wrdata {folder.resolve() / 'wave.txt'} {vectors}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
