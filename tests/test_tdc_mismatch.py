@@ -27,7 +27,7 @@ def shifts(text):
 
 def subckt(text, block):
     setup = types.SimpleNamespace(netlist=None)
-    return mismatch.subckt_text(setup, block) if text is None else text
+    return mismatch.subckt_text(setup, block, mismatch.SUBCIRCUITS[block]) if text is None else text
 
 
 def nominal_steps(first=6 * PS, lsb=7.5 * PS, flip=1 * PS):
@@ -35,8 +35,8 @@ def nominal_steps(first=6 * PS, lsb=7.5 * PS, flip=1 * PS):
     return {"late": list(steps), "early": list(steps), "flip": flip}
 
 
-def timing(moved=0.0, skew=0.0, error=40 * PS):
-    relative = np.arange(1, deck.TDC_LINES + 1) * 7.5 * PS - 30 * PS
+def timing(moved=0.0, skew=0.0, error=15 * PS):
+    relative = np.arange(1, mismatch.FRONT_STAGES + 1) * 7.5 * PS - 30 * PS
     return {side: {"error": sign * error, "relative": relative + moved, "skew": skew}
             for side, sign in (("late", 1), ("early", -1))}
 
@@ -55,8 +55,20 @@ def transistors(text):
     return sum(1 for line in text.splitlines() if line[:1] in ("N", "n"))
 
 
+FRONT = subckt(None, "tdc")
+
+
+def test_front_and_tail_hold_every_transistor_of_the_tdc_once():
+    tail = mismatch.subckt_text(types.SimpleNamespace(netlist=None), "tdc", "tdc_tail")
+    names = [line.split()[0] for text in (FRONT, tail) for line in text.splitlines() if line[:1] == "N"]
+    assert sorted(names) == sorted(line.split()[0] for line in TDC.splitlines() if line[:1] == "N")
+    assert len(names) == len(set(names)) == 284
+    whole = mismatch.subckt_text(types.SimpleNamespace(netlist=None), "tdc")
+    assert "tdc_front" in whole and "tdc_tail" in whole and transistors(whole) == 0
+
+
 def test_every_transistor_takes_a_shift():
-    for block, count in (("pfd", transistors(PFD)), ("tdc", transistors(TDC))):
+    for block, count in (("pfd", transistors(PFD)), ("tdc", transistors(FRONT))):
         text, shifted = mismatch.with_mismatch(subckt(None, block), block, 3, 0.02)
         assert shifted == count
         assert len(shifts(text)) == count
@@ -105,11 +117,13 @@ def test_deck_holds_every_copy(tmp_path):
     header.write_text(".param vdd=0.7\n")
     setup = deck.Setup(header=header)
     text, stop, shifted = mismatch.mismatch_deck(setup, tmp_path, [1, 2], 0.02)
-    assert shifted == 2 * (transistors(PFD) + transistors(TDC))
-    assert stop == pytest.approx(mismatch.FIRST + 3 * mismatch.PERIOD)
+    assert shifted == 2 * (transistors(PFD) + transistors(FRONT))
+    assert stop == pytest.approx(mismatch.FIRST + 2 * mismatch.PERIOD)
     for copy in (0, 1, 2):
-        assert f"xtdc_{copy} vdd 0 up_{copy} dn_{copy} " in text
-        assert f".meas tran late_t15_{copy} " in text and f".meas tran early_lead_{copy} " in text
+        assert f"xtdc_{copy} vdd 0 up_{copy} dn_{copy} p_{copy} " in text
+        assert f".meas tran late_t2_{copy} " in text and f".meas tran early_lead_{copy} " in text
+        assert f"late_t3_{copy}" not in text
+    assert "tdc_front\n" in text
     assert "pfd_seed2" in text and "tdc_seed1" in text
     copies = (tmp_path / "copies.sp").read_text()
     assert copies.count(".subckt pfd_seed") == 2 and copies.count(".subckt tdc_seed") == 2
@@ -120,6 +134,7 @@ def test_seed_steps_move_by_the_timing():
     timings = {0: timing(), 1: timing(moved=2 * PS, skew=1 * PS), 2: timing(moved=-1 * PS)}
     steps = mismatch.seed_steps(nominal, timings, [1, 2])
     assert steps[0]["seed"] == 1
+    assert len(steps[0]["late"]) == deck.TDC_LINES
     assert np.allclose(steps[0]["late"], np.array(nominal["late"]) + 2 * PS)
     assert np.allclose(steps[1]["early"], np.array(nominal["early"]) - 1 * PS)
     assert steps[0]["flip"] == pytest.approx(nominal["flip"] + 1 * PS)
@@ -128,29 +143,34 @@ def test_seed_steps_move_by_the_timing():
 
 def test_codes_that_follow_the_positions_pass():
     steps = mismatch.seed_steps(nominal_steps(), {0: timing(), 1: timing()}, [1])
-    # 40 ps lies between 36 ps (step 5) and 43.5 ps (step 6)
-    levels = levels_for(1, 5, 5)
-    assert mismatch.check_codes(steps, {1: timing()}, levels, 0.35) == []
+    # 17 ps lies between 13.5 ps (step 2) and 21 ps (step 3)
+    levels = levels_for(1, 2, 2)
+    assert mismatch.check_codes(steps, {1: timing(error=17 * PS)}, levels, 0.35) == []
+
+
+def test_codes_past_the_front_read_as_its_full_code():
+    steps = mismatch.seed_steps(nominal_steps(), {0: timing(), 1: timing()}, [1])
+    assert mismatch.check_codes(steps, {1: timing(error=40 * PS)}, levels_for(1, 5, 5), 0.35) == []
 
 
 def test_code_off_the_positions_is_a_miss():
     steps = mismatch.seed_steps(nominal_steps(), {0: timing(), 1: timing()}, [1])
-    misses = mismatch.check_codes(steps, {1: timing()}, levels_for(1, 5, 7), 0.35)
-    assert [(miss["side"], miss["read"], miss["predicted"]) for miss in misses] == [("early", 7, 5)]
+    misses = mismatch.check_codes(steps, {1: timing(error=17 * PS)}, levels_for(1, 2, 3), 0.35)
+    assert [(miss["side"], miss["read"], miss["predicted"]) for miss in misses] == [("early", 3, 2)]
     assert misses[0]["distance"] == pytest.approx(3.5 * PS)
 
 
 def test_wrong_lead_is_a_miss():
     steps = mismatch.seed_steps(nominal_steps(), {0: timing(), 1: timing()}, [1])
-    levels = levels_for(1, 5, 5)
+    levels = levels_for(1, 2, 2)
     levels["late_lead_1"] = 0.0
-    assert len(mismatch.check_codes(steps, {1: timing()}, levels, 0.35)) == 1
+    assert len(mismatch.check_codes(steps, {1: timing(error=17 * PS)}, levels, 0.35)) == 1
 
 
 def test_code_near_a_step_is_tolerated():
-    # 40 ps sits 0.5 ps past step 6 at 39.5 ps, within the samplers' tolerance
-    steps = mismatch.seed_steps(nominal_steps(first=2 * PS), {0: timing(), 1: timing()}, [1])
-    assert mismatch.check_codes(steps, {1: timing()}, levels_for(1, 5, 6), 0.35) == []
+    # 17 ps sits 0.5 ps past step 3 at 16.5 ps, within the samplers' tolerance
+    steps = mismatch.seed_steps(nominal_steps(first=1.5 * PS), {0: timing(), 1: timing()}, [1])
+    assert mismatch.check_codes(steps, {1: timing(error=17 * PS)}, levels_for(1, 2, 3), 0.35) == []
 
 
 def test_extremes_rank_by_the_first_step_in_lsb():
@@ -311,7 +331,8 @@ def test_subcircuits_come_from_the_signoff_netlist(tmp_path):
     netlist = tmp_path / "cells.sp"
     netlist.write_text("* cells\n" + PFD + "\n" + TDC)
     setup = types.SimpleNamespace(netlist=netlist)
-    for block, text in (("pfd", PFD), ("tdc", TDC)):
-        found = mismatch.subckt_text(setup, block)
-        assert found.startswith(f".subckt {block} ") and found.endswith(f".ends {block}")
+    for block, text in (("pfd", PFD), ("tdc", FRONT)):
+        name = mismatch.SUBCIRCUITS[block]
+        found = mismatch.subckt_text(setup, block, name)
+        assert found.startswith(f".subckt {name} ") and found.endswith(f".ends {name}")
         assert transistors(found) == transistors(text)

@@ -22,6 +22,13 @@ import zdomain  # noqa: E402
 from model import deck  # noqa: E402
 
 BLOCKS = ("pfd", "tdc")
+
+# the tdc's front (start and window chains, every sampler footer, the lead sampler and the first
+# stages) is the part of the block that sets the first step, so the run holds only that subcircuit
+SUBCIRCUITS = {"pfd": "pfd", "tdc": "tdc_front"}
+FRONT_STAGES = 3
+FRONT_PORTS = ["p", f"m{FRONT_STAGES + 1}"] + [f"y{k}" for k in range(FRONT_STAGES + 1, deck.TDC_LINES + 1)]
+CODES = [f"t{i}" for i in range(FRONT_STAGES)]
 PERIOD = detector.PERIOD
 FIRST = detector.FIRST
 EDGE = detector.EDGE
@@ -29,11 +36,12 @@ STEP = detector.STEP
 READ_AFTER = detector.READ_AFTER
 TIMEOUT = 2400
 
-# one warm-up cycle at zero, then fb late and fb early by the same error. 40 ps puts the window's
-# close between taps 3 and 8 at every corner, so every copy reads a code on both sides
-ERROR = 40e-12
-CYCLES = (0.0, ERROR, -ERROR)
-SIDES = {"late": 1, "early": 2}
+# fb late, then fb early by the same error, with no warm-up cycle: the first steps move by less than
+# 0.005 lsb without one. 12 ps puts the window's close between taps 1 and 3 at every corner, so every
+# copy reads a code of the front on both sides
+ERROR = 12e-12
+CYCLES = (ERROR, -ERROR)
+SIDES = {"late": 0, "early": 1}
 
 # a copy's code may differ from the one its timing predicts where the window's close lies this near a
 # tap, because the samplers' own offsets are taken as nominal. Codes further off are listed as misses
@@ -44,16 +52,18 @@ OPTIONS = ".option reltol=1e-3 chgtol=1e-16 trtol=1"
 
 
 def copy_name(block, copy):
-    return block if copy == 0 else f"{block}_seed{copy}"
+    return SUBCIRCUITS[block] if copy == 0 else f"{block}_seed{copy}"
 
 
-def subckt_text(setup, block):
-    """The block's subcircuit as the run simulates it: from the signoff netlist, or spice/BLOCK.sp."""
+def subckt_text(setup, block, name=None):
+    """Subcircuit `name` (default the block's own) as the run simulates it: from the signoff netlist, or
+    spice/BLOCK.sp."""
+    name = name or block
     source = Path(setup.netlist) if setup.netlist is not None else ROOT / "spice" / f"{block}.sp"
     text = source.read_text(errors="replace")
-    found = re.search(rf"^\.subckt\s+{block}\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not found:
-        raise measure.MeasureError(f"{source} holds no subcircuit {block}")
+        raise measure.MeasureError(f"{source} holds no subcircuit {name}")
     return found.group(0)
 
 
@@ -89,9 +99,8 @@ def node(name, copy):
 
 
 def probes(copy):
-    stems = ["ref", "fb", "up", "dn"]
-    return ([f"v({node(stem, copy)})" for stem in stems] + [f"v(xtdc_{copy}.p)"]
-            + [f"v(xtdc_{copy}.l{k})" for k in range(1, deck.TDC_LINES + 1)])
+    stems = ["ref", "fb", "up", "dn", "p"]
+    return [f"v({node(stem, copy)})" for stem in stems] + [f"v(xtdc_{copy}.l{k})" for k in range(1, FRONT_STAGES + 1)]
 
 
 def read_times():
@@ -99,7 +108,7 @@ def read_times():
 
 
 def mismatch_deck(setup, folder, seeds, sigma):
-    """Every seed's pfd and tdc side by side, each behind its own reference buffer and fb driver."""
+    """Every seed's pfd and tdc front side by side, each behind its own reference buffer and fb driver."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     ref_points, fb_points = ["0 0"], ["0 0"]
@@ -114,7 +123,7 @@ def mismatch_deck(setup, folder, seeds, sigma):
     copies, shifted = "", 0
     for seed in seeds:
         for block in BLOCKS:
-            text, count = with_mismatch(subckt_text(setup, block), block, seed, sigma)
+            text, count = with_mismatch(subckt_text(setup, block, SUBCIRCUITS[block]), block, seed, sigma)
             copies += text
             shifted += count
     (folder / "copies.sp").write_text(copies)
@@ -132,7 +141,7 @@ def mismatch_deck(setup, folder, seeds, sigma):
     ]
     for copy in [0] + list(seeds):
         ref, fb, up, dn = (node(stem, copy) for stem in ("ref", "fb", "up", "dn"))
-        outputs = " ".join(node(f"t{i}", copy) for i in range(deck.TDC_LINES)) + " " + node("lead", copy)
+        outputs = " ".join(node(name, copy) for name in FRONT_PORTS + CODES + ["lead"])
         lines += [
             "",
             f"rref_{copy} refsrc refin_{copy} {{100*rfactor}}",
@@ -155,12 +164,12 @@ def mismatch_deck(setup, folder, seeds, sigma):
     lines.append("")
     for side, time in read_times().items():
         for copy in [0] + list(seeds):
-            for name in [f"t{i}" for i in range(deck.TDC_LINES)] + ["lead"]:
+            for name in CODES + ["lead"]:
                 lines.append(f".meas tran {side}_{name}_{copy} find v({node(name, copy)}) at={time:.12g}")
 
     vectors = ["v(vdd)"] + [probe for copy in [0] + list(seeds) for probe in probes(copy)]
     kept = [f"v({node(name, copy)})" for copy in [0] + list(seeds)
-            for name in [f"t{i}" for i in range(deck.TDC_LINES)] + ["lead"]]
+            for name in CODES + ["lead"]]
     # tighter charge and truncation limits: at the defaults a floating stack node stops the run
     lines += [OPTIONS, ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12", "save " + " ".join(vectors + kept),
@@ -201,11 +210,11 @@ def copy_timing(wave, copy, half):
                     f"up of copy {copy}")
         dn = single(measure.rising_edges(time, wave[f"v({node('dn', copy)})"], half), first, first + PERIOD / 3,
                     f"dn of copy {copy}")
-        close = single(measure.rising_edges(time, -wave[f"v(xtdc_{copy}.p)"], -half), later, later + PERIOD / 3,
+        close = single(measure.rising_edges(time, -wave[f"v({node('p', copy)})"], -half), later, later + PERIOD / 3,
                        f"the window close of copy {copy}")
         taps = np.array([single(measure.rising_edges(time, wave[f"v(xtdc_{copy}.l{k})"], half), first,
                                 first + PERIOD / 3, f"tap {k} of copy {copy}") - first
-                         for k in range(1, deck.TDC_LINES + 1)])
+                         for k in range(1, FRONT_STAGES + 1)])
         result[side] = {"error": fb - ref, "relative": taps - (close - later), "skew": (up - ref) - (dn - fb)}
     return result
 
@@ -214,6 +223,7 @@ def seed_steps(nominal, timings, seeds):
     """Step positions and lead flip of each seed, the nominal steps moved by what the seed's timing moves.
 
     Copy 0 carries no shift, so its timing is the reference that the nominal sweep's positions belong to.
+    Taps past the front move with its last tap, as the stages behind it are run without mismatch.
     """
     reference = timings[0]
     skew = np.mean([reference[side]["skew"] for side in SIDES])
@@ -222,7 +232,8 @@ def seed_steps(nominal, timings, seeds):
         timing = timings[seed]
         found = {"seed": seed}
         for side in SIDES:
-            moved = timing[side]["relative"] - reference[side]["relative"]
+            moved = np.asarray(timing[side]["relative"]) - np.asarray(reference[side]["relative"])
+            moved = np.concatenate([moved, np.full(len(nominal[side]) - len(moved), moved[-1])])
             found[side] = [float(value) for value in np.asarray(nominal[side]) + moved]
         found["flip"] = float(nominal["flip"] + np.mean([timing[side]["skew"] for side in SIDES]) - skew)
         result.append(found)
@@ -236,9 +247,9 @@ def check_codes(steps, timings, levels, half):
         copy = found["seed"]
         for side, sign in (("late", 1), ("early", -1)):
             error = timings[copy][side]["error"]
-            read = sum(levels[f"{side}_t{i}_{copy}"] > half for i in range(deck.TDC_LINES))
+            read = sum(levels[f"{side}_{name}_{copy}"] > half for name in CODES)
             lead = levels[f"{side}_lead_{copy}"] > half
-            positions = np.asarray(found[side])
+            positions = np.asarray(found[side])[:len(CODES)]
             predicted = int(np.searchsorted(positions, abs(error), side="right"))
             near = np.min(np.abs(positions - abs(error))) < CODE_TOLERANCE
             if lead != (sign > 0) or (read != predicted and not near):
@@ -280,7 +291,7 @@ def run(setup, folder, nominal, seeds, sigma):
             if sign * timings[copy][side]["error"] <= 0:
                 raise measure.MeasureError(f"copy {copy}: the {side} cycle has fb on the wrong side of ref")
     names = [f"{side}_{name}_{copy}" for side in SIDES for copy in copies
-             for name in [f"t{i}" for i in range(deck.TDC_LINES)] + ["lead"]]
+             for name in CODES + ["lead"]]
     levels = measured_levels(folder / "mismatch.log", names)
     steps = seed_steps(nominal, timings, seeds)
     misses = check_codes(steps, timings, levels, half)
