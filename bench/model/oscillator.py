@@ -5,12 +5,14 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import ngspice
 from model import deck
 
 SETTLE = 4e-9
 WINDOW = 7e-9
 DRIFT = 2e-4
 TIMEOUT = 900
+VECTORS = ["v(ck)", "v(xdco.vreg)", "v(xdco.xring.vgnd)"]
 
 # typical ring supply and ground against the network's fine units, for the ring's starting levels
 TYPICAL_START = np.array([
@@ -38,8 +40,9 @@ def point(setup, folder, bias, band, fine, vdd, start, timeout=TIMEOUT):
     for again in (False, True):
         sub = Path(folder) / f"dco_b{band:02d}_f{fine:02d}{'_again' if again else ''}"
         stop = settle + WINDOW
-        path = deck.run(deck.dco_deck(setup, band, fine, sub, stop, bias, start), sub, timeout, "dco")
-        wave = measure.read_wave(path, ["v(ck)", "v(xdco.vreg)", "v(xdco.xring.vgnd)"])
+        text = deck.dco_deck(setup, band, fine, sub, stop, bias, start)
+        path = deck.run(ngspice.before_run(text, ["save " + " ".join(VECTORS)]), sub, timeout, "dco")
+        wave = measure.read_wave(path, VECTORS)
         measure.check_stop(wave, stop, path)
         edges = measure.rising_edges(wave["time"], wave["v(ck)"], vdd / 2)
         edges = edges[edges >= settle]
