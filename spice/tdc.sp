@@ -1,5 +1,5 @@
 * delay-line time-to-digital converter
-.subckt tdc_front vdd vss up dn p m4 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 t0 t1 t2 lead
+.subckt tdc_front vdd vss up dn p m2 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 t0 lead
 
 * start on the first edge
 Na1 ua up vdd vdd pmos_lvt l=20n nfin=1         $ both stack orders, so up and dn start alike
@@ -102,41 +102,14 @@ Nj1n n1 o1 vss vss nmos_lvt l=20n nfin=1
 Nt1p t0 n1 vdd vdd pmos_lvt l=20n nfin=1        $ keeps the bridge load off the latch
 Nt1n t0 n1 vss vss nmos_lvt l=20n nfin=1
 
-* stage 2
+* first inverter of stage 2, the complement of tap 1 for its sampler
 Ni2p m2 l1 vdd vdd pmos_lvt l=20n nfin=3
 Ni2n m2 l1 vss vss nmos_lvt l=20n nfin=3
-Nl2p l2 m2 vdd vdd pmos_lvt l=20n nfin=4
-Nl2n l2 m2 vss vss nmos_lvt l=20n nfin=4
+
+* footers of the samplers of stages 2 to 16, here so that the front alone carries the
+* whole load of the window
 Nw2 y2 p vss vss nmos_lvt l=20n nfin=3
-Nf2 n2 l2 y2 vss nmos_lvt l=20n nfin=3
-Ng2 o2 m3 y2 vss nmos_lvt l=20n nfin=3
-Nh2p o2 n2 vdd vdd pmos_lvt l=20n nfin=1
-Nh2n o2 n2 vss vss nmos_lvt l=20n nfin=1
-Nj2p n2 o2 vdd vdd pmos_lvt l=20n nfin=1
-Nj2n n2 o2 vss vss nmos_lvt l=20n nfin=1
-Nt2p t1 n2 vdd vdd pmos_lvt l=20n nfin=1
-Nt2n t1 n2 vss vss nmos_lvt l=20n nfin=1
-
-* stage 3
-Ni3p m3 l2 vdd vdd pmos_lvt l=20n nfin=3
-Ni3n m3 l2 vss vss nmos_lvt l=20n nfin=3
-Nl3p l3 m3 vdd vdd pmos_lvt l=20n nfin=4
-Nl3n l3 m3 vss vss nmos_lvt l=20n nfin=4
 Nw3 y3 p vss vss nmos_lvt l=20n nfin=3
-Nf3 n3 l3 y3 vss nmos_lvt l=20n nfin=3
-Ng3 o3 m4 y3 vss nmos_lvt l=20n nfin=3
-Nh3p o3 n3 vdd vdd pmos_lvt l=20n nfin=1
-Nh3n o3 n3 vss vss nmos_lvt l=20n nfin=1
-Nj3p n3 o3 vdd vdd pmos_lvt l=20n nfin=1
-Nj3n n3 o3 vss vss nmos_lvt l=20n nfin=1
-Nt3p t2 n3 vdd vdd pmos_lvt l=20n nfin=1
-Nt3n t2 n3 vss vss nmos_lvt l=20n nfin=1
-
-* first inverter of stage 4, the complement of tap 3 for its sampler
-Ni4p m4 l3 vdd vdd pmos_lvt l=20n nfin=3
-Ni4n m4 l3 vss vss nmos_lvt l=20n nfin=3
-
-* footers of the samplers of stages 4 to 16
 Nw4 y4 p vss vss nmos_lvt l=20n nfin=3
 Nw5 y5 p vss vss nmos_lvt l=20n nfin=3
 Nw6 y6 p vss vss nmos_lvt l=20n nfin=3
@@ -188,18 +161,8 @@ Cw33 o1 vss {cwire*cfactor}
 Cw34 y1 vss {cwire*cfactor}
 Cw35 t0 vss {cwire*cfactor}
 Cw36 m2 vss {cwire*cfactor}
-Cw37 l2 vss {cwire*cfactor}
-Cw38 n2 vss {cwire*cfactor}
-Cw39 o2 vss {cwire*cfactor}
 Cw40 y2 vss {cwire*cfactor}
-Cw41 t1 vss {cwire*cfactor}
-Cw42 m3 vss {cwire*cfactor}
-Cw43 l3 vss {cwire*cfactor}
-Cw44 n3 vss {cwire*cfactor}
-Cw45 o3 vss {cwire*cfactor}
 Cw46 y3 vss {cwire*cfactor}
-Cw47 t2 vss {cwire*cfactor}
-Cw48 m4 vss {cwire*cfactor}
 Cw52 y4 vss {cwire*cfactor}
 Cw58 y5 vss {cwire*cfactor}
 Cw64 y6 vss {cwire*cfactor}
@@ -215,10 +178,38 @@ Cw118 y15 vss {cwire*cfactor}
 Cw124 y16 vss {cwire*cfactor}
 .ends tdc_front
 
-* stages 4 to 16 of the line
-.subckt tdc_tail vdd vss m4 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+* stages 2 to 16 of the line
+.subckt tdc_tail vdd vss m2 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+
+* stage 2
+Nl2p l2 m2 vdd vdd pmos_lvt l=20n nfin=4
+Nl2n l2 m2 vss vss nmos_lvt l=20n nfin=4
+Nf2 n2 l2 y2 vss nmos_lvt l=20n nfin=3
+Ng2 o2 m3 y2 vss nmos_lvt l=20n nfin=3
+Nh2p o2 n2 vdd vdd pmos_lvt l=20n nfin=1
+Nh2n o2 n2 vss vss nmos_lvt l=20n nfin=1
+Nj2p n2 o2 vdd vdd pmos_lvt l=20n nfin=1
+Nj2n n2 o2 vss vss nmos_lvt l=20n nfin=1
+Nt2p t1 n2 vdd vdd pmos_lvt l=20n nfin=1
+Nt2n t1 n2 vss vss nmos_lvt l=20n nfin=1
+
+* stage 3
+Ni3p m3 l2 vdd vdd pmos_lvt l=20n nfin=3
+Ni3n m3 l2 vss vss nmos_lvt l=20n nfin=3
+Nl3p l3 m3 vdd vdd pmos_lvt l=20n nfin=4
+Nl3n l3 m3 vss vss nmos_lvt l=20n nfin=4
+Nf3 n3 l3 y3 vss nmos_lvt l=20n nfin=3
+Ng3 o3 m4 y3 vss nmos_lvt l=20n nfin=3
+Nh3p o3 n3 vdd vdd pmos_lvt l=20n nfin=1
+Nh3n o3 n3 vss vss nmos_lvt l=20n nfin=1
+Nj3p n3 o3 vdd vdd pmos_lvt l=20n nfin=1
+Nj3n n3 o3 vss vss nmos_lvt l=20n nfin=1
+Nt3p t2 n3 vdd vdd pmos_lvt l=20n nfin=1
+Nt3n t2 n3 vss vss nmos_lvt l=20n nfin=1
 
 * stage 4
+Ni4p m4 l3 vdd vdd pmos_lvt l=20n nfin=3
+Ni4n m4 l3 vss vss nmos_lvt l=20n nfin=3
 Nl4p l4 m4 vdd vdd pmos_lvt l=20n nfin=4
 Nl4n l4 m4 vss vss nmos_lvt l=20n nfin=4
 Nf4 n4 l4 y4 vss nmos_lvt l=20n nfin=3
@@ -403,6 +394,16 @@ Ni17p m17 l16 vdd vdd pmos_lvt l=20n nfin=3
 Ni17n m17 l16 vss vss nmos_lvt l=20n nfin=3
 
 * wire loads
+Cw37 l2 vss {cwire*cfactor}
+Cw38 n2 vss {cwire*cfactor}
+Cw39 o2 vss {cwire*cfactor}
+Cw41 t1 vss {cwire*cfactor}
+Cw42 m3 vss {cwire*cfactor}
+Cw43 l3 vss {cwire*cfactor}
+Cw44 n3 vss {cwire*cfactor}
+Cw45 o3 vss {cwire*cfactor}
+Cw47 t2 vss {cwire*cfactor}
+Cw48 m4 vss {cwire*cfactor}
 Cw49 l4 vss {cwire*cfactor}
 Cw50 n4 vss {cwire*cfactor}
 Cw51 o4 vss {cwire*cfactor}
@@ -470,7 +471,8 @@ Cw125 t15 vss {cwire*cfactor}
 Cw126 m17 vss {cwire*cfactor}
 .ends tdc_tail
 
+* the mismatch run of the model bench simulates the front alone
 .subckt tdc vdd vss up dn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 lead
-xfront vdd vss up dn p m4 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 t0 t1 t2 lead tdc_front
-xtail vdd vss m4 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tdc_tail
+xfront vdd vss up dn p m2 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 t0 lead tdc_front
+xtail vdd vss m2 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tdc_tail
 .ends tdc
