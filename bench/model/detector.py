@@ -17,13 +17,11 @@ OUTPUTS = [f"t{i}" for i in range(deck.TDC_LINES)] + ["lead"]
 # time errors of the run, ps. Those of each sign put the latch decision at points of a step spread well
 # enough to bound the latch offset within about 1 ps for any lsb from 5.5 to 11 ps (a search over such
 # sets); those near zero bound the lead flip, and reach 12 ps below zero because the fb driver lags the
-# reference buffer by 2 to 4 ps, and by 7 ps at the slow corner with the wire loads doubled. Five of
-# the eight stepped errors of that search are kept: at the three corners the bound is unchanged and
-# every step position moves by less than 0.05 ps without the other three.
-STEPPED = (27.0, 70.6, 74.6, 76.7, 78.4)
+# reference buffer by 2 to 4 ps, and by 7 ps at the slow corner with the wire loads doubled.
+STEPPED = (27.0, 57.4, 58.3, 70.6, 72.7, 74.6, 76.7, 78.4)
 NEAR_ZERO = (-12.0, -9.5, -7.0, -4.5, -2.0, 0.5, 3.0)
 # taps of the front and of the tail of the line, the two halves of the tdc
-TAPS = [f"xtdc.xfront.l{k}" if k <= 3 else f"xtdc.xtail.l{k}" for k in range(1, deck.TDC_LINES + 1)]
+TAPS = [f"xtdc.xfront.l{k}" if k == 1 else f"xtdc.xtail.l{k}" for k in range(1, deck.TDC_LINES + 1)]
 WINDOW_NODE = "xtdc.p"
 
 
