@@ -118,11 +118,13 @@ def test_deck_holds_every_copy(tmp_path):
     setup = deck.Setup(header=header)
     text, stop, shifted = mismatch.mismatch_deck(setup, tmp_path, [1, 2], 0.02)
     assert shifted == 2 * (transistors(PFD) + transistors(FRONT))
-    assert stop == pytest.approx(mismatch.FIRST + 2 * mismatch.PERIOD)
+    assert stop == pytest.approx(mismatch.FIRST + mismatch.PERIOD + mismatch.ERROR + mismatch.READ_AFTER
+                                 + mismatch.AFTER_READ)
+    last = mismatch.FRONT_STAGES - 1
     for copy in (0, 1, 2):
         assert f"xtdc_{copy} vdd 0 up_{copy} dn_{copy} p_{copy} " in text
-        assert f".meas tran late_t2_{copy} " in text and f".meas tran early_lead_{copy} " in text
-        assert f"late_t3_{copy}" not in text
+        assert f".meas tran late_t{last}_{copy} " in text and f".meas tran early_lead_{copy} " in text
+        assert f"late_t{last + 1}_{copy}" not in text
     assert "tdc_front\n" in text
     assert "pfd_seed2" in text and "tdc_seed1" in text
     copies = (tmp_path / "copies.sp").read_text()
@@ -155,9 +157,10 @@ def test_codes_past_the_front_read_as_its_full_code():
 
 def test_code_off_the_positions_is_a_miss():
     steps = mismatch.seed_steps(nominal_steps(), {0: timing(), 1: timing()}, [1])
-    misses = mismatch.check_codes(steps, {1: timing(error=17 * PS)}, levels_for(1, 2, 3), 0.35)
-    assert [(miss["side"], miss["read"], miss["predicted"]) for miss in misses] == [("early", 3, 2)]
-    assert misses[0]["distance"] == pytest.approx(3.5 * PS)
+    # 4 ps lies before step 1 at 6 ps
+    misses = mismatch.check_codes(steps, {1: timing(error=4 * PS)}, levels_for(1, 0, 1), 0.35)
+    assert [(miss["side"], miss["read"], miss["predicted"]) for miss in misses] == [("early", 1, 0)]
+    assert misses[0]["distance"] == pytest.approx(2 * PS)
 
 
 def test_wrong_lead_is_a_miss():
@@ -168,9 +171,9 @@ def test_wrong_lead_is_a_miss():
 
 
 def test_code_near_a_step_is_tolerated():
-    # 17 ps sits 0.5 ps past step 3 at 16.5 ps, within the samplers' tolerance
-    steps = mismatch.seed_steps(nominal_steps(first=1.5 * PS), {0: timing(), 1: timing()}, [1])
-    assert mismatch.check_codes(steps, {1: timing(error=17 * PS)}, levels_for(1, 2, 3), 0.35) == []
+    # 6.5 ps sits 0.5 ps past step 1 at 6 ps, within the samplers' tolerance
+    steps = mismatch.seed_steps(nominal_steps(), {0: timing(), 1: timing()}, [1])
+    assert mismatch.check_codes(steps, {1: timing(error=6.5 * PS)}, levels_for(1, 0, 1), 0.35) == []
 
 
 def test_extremes_rank_by_the_first_step_in_lsb():

@@ -24,22 +24,25 @@ from model import deck  # noqa: E402
 BLOCKS = ("pfd", "tdc")
 
 # the tdc's front (start and window chains, every sampler footer, the lead sampler and the first
-# stages) is the part of the block that sets the first step, so the run holds only that subcircuit
+# stage) is the part of the block that sets the first step, so the run holds only that subcircuit
 SUBCIRCUITS = {"pfd": "pfd", "tdc": "tdc_front"}
-FRONT_STAGES = 3
+FRONT_STAGES = 1
 FRONT_PORTS = ["p", f"m{FRONT_STAGES + 1}"] + [f"y{k}" for k in range(FRONT_STAGES + 1, deck.TDC_LINES + 1)]
 CODES = [f"t{i}" for i in range(FRONT_STAGES)]
 PERIOD = detector.PERIOD
 FIRST = detector.FIRST
 EDGE = detector.EDGE
-STEP = detector.STEP
+# the first steps move by less than 0.002 lsb with this step cap between edges instead of the sweep's
+STEP = 50e-12
 READ_AFTER = detector.READ_AFTER
 TIMEOUT = 2400
 
 # fb late, then fb early by the same error, with no warm-up cycle: the first steps move by less than
-# 0.005 lsb without one. 12 ps puts the window's close between taps 1 and 3 at every corner, so every
-# copy reads a code of the front on both sides
-ERROR = 12e-12
+# 0.005 lsb without one. The tap and window timing depends on the error by a few tenths of a ps, so it
+# is timed at 40 ps, inside the sweep's range, where the front reads its full code
+ERROR = 40e-12
+# the run ends this long after the last read
+AFTER_READ = 50e-12
 CYCLES = (ERROR, -ERROR)
 SIDES = {"late": 0, "early": 1}
 
@@ -118,7 +121,7 @@ def mismatch_deck(setup, folder, seeds, sigma):
             rise = edge - EDGE / 2
             points += [f"{rise:.12g} 0", f"{rise + EDGE:.12g} {{vdd}}", f"{rise + PERIOD / 2:.12g} {{vdd}}",
                        f"{rise + PERIOD / 2 + EDGE:.12g} 0"]
-    stop = FIRST + len(CYCLES) * PERIOD
+    stop = max(read_times().values()) + AFTER_READ
 
     copies, shifted = "", 0
     for seed in seeds:
