@@ -149,3 +149,53 @@ def test_table_finds_the_band_and_its_three_codes(monkeypatch, scale, target):
     assert {(band, code) for code in (16, 32, 48)} <= set(runs)
     assert len(runs) <= 6
     assert curve.at(band, 40) == pytest.approx(scale * square_root_law(band, 40), rel=1e-4)
+
+
+class Stopped(Exception):
+    pass
+
+
+def deck_text(monkeypatch, run_deck):
+    """The text of the first deck a block run hands to ngspice."""
+    written = []
+
+    def run(text, *args, **kwargs):
+        written.append(text)
+        raise Stopped
+
+    monkeypatch.setattr(deck, "run", run)
+    with pytest.raises(Stopped):
+        run_deck()
+    return written[0]
+
+
+def saved(text):
+    return [line.split()[1:] for line in text.splitlines() if line.startswith("save ")]
+
+
+def test_oscillator_run_saves_what_it_reads(monkeypatch, tmp_path):
+    setup = deck.Setup(header=tmp_path / "header.spice")
+    text = deck_text(monkeypatch, lambda: oscillator.point(setup, tmp_path, {}, 16, 32, 0.7, (0.3, 0.03)))
+    assert saved(text) == [oscillator.VECTORS]
+    assert text.index("save ") < text.index("\ntran ")
+
+
+def test_detector_and_divider_runs_save_what_they_read(monkeypatch, tmp_path):
+    import divider
+
+    setup = deck.Setup(header=tmp_path / "header.spice")
+    text = deck_text(monkeypatch, lambda: detector.codes(setup, tmp_path / "tdc", [40 * PS], 0.7))
+    assert saved(text) == [["v(ref)", "v(fb)", "v(up)", "v(dn)", f"v({detector.WINDOW_NODE})"]
+                           + [f"v({name})" for name in detector.OUTPUTS + detector.TAPS]]
+    assert detector.TAPS[0] == "xtdc.xfront.l1" and detector.TAPS[-1] == "xtdc.xtail.l16"
+    text = deck_text(monkeypatch, lambda: divider.delays(setup, tmp_path / "div", 12, 0.7))
+    assert saved(text) == [["v(ck)", "v(fb)"]]
+
+
+def test_detector_taps_are_nets_of_the_tdc():
+    import mismatch
+
+    for tap in detector.TAPS:
+        _, part, net = tap.split(".")
+        text = mismatch.subckt_text(type("Setup", (), {"netlist": None}), "tdc", "tdc_" + part[1:])
+        assert any(net in line.split()[1:5] for line in text.splitlines() if line.startswith("N")), tap

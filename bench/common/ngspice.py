@@ -78,11 +78,3 @@ def read_table(path, names, stop):
     if time[-1] < stop * (1 - 1e-9):
         raise RunError(f"{path}: run stopped at {time[-1]:.6g} s, short of {stop:.6g} s")
     return columns
-
-
-def before_run(deck, lines):
-    """The deck with control lines put first in its .control block, such as a save list or an option."""
-    head, found, tail = deck.partition("\n.control\n")
-    if not found:
-        raise RunError("the deck has no .control block")
-    return head + found + "".join(f"{line}\n" for line in lines) + tail
