@@ -120,7 +120,7 @@ The doubled-wire rows come from `python3 bench/margins/sweep.py wires --only tdc
 
 `bench/model/mismatch.py` runs the PFD and the TDC's front of 30 fixed seeds side by side in one transient, each copy behind its own reference buffer and fb driver as in the model bench's detector run, with a threshold shift (delvtrand) of 20 mV sigma on every transistor of both. The front (`tdc_front` in `spice/tdc.sp`) holds the start and window chains, the direction latch and its sampler, the first stage of the line with its sampler, the first inverter of the second stage and the footers of all 17 samplers, so the window carries its whole load. It has 104 of the TDC's 284 transistors, and `tdc` is the front and the rest of the line (`tdc_tail`). The shift of each device is drawn from the seed and the block and device names, as in the duty bench, so a front device takes the shift it had when the whole TDC was run. Copy 0 carries no shift. fb comes 40 ps late and then 40 ps early, with no cycle before them, and every copy's first tap time, window close and up and dn delays are read. A seed's step positions are the nominal positions of the detector run moved by what its first tap time less its window close moved against copy 0, and its lead flip moves with the skew of its up and dn delays. The stages after the first carry no mismatch in this run, so every later position moves with the first. The samplers' own offsets are taken as nominal. The code that each copy's front read (0 or 1) and its lead are checked against those its positions predict, and a code further than 1.5 ps from a step that disagrees is listed as a miss.
 
-In the model bench at tt, ss and ff (`signoff sim signoff/paltick.toml model --corner CORNER`, 2026-12-22, 05:19 to 06:18 UTC), the mean, least and largest first step of the 30 seeds moved by at most 0.005 LSB against the whole TDC timed after a cycle at zero (the CI run of ac90679), and the same two seeds stayed the extremes. The run took 61 to 67 CPU seconds (3,317 to 3,942 Newton iterations at 17 to 19 ms, load 6.7 to 11), against 7.5 to 9 CPU minutes for the whole TDC. The code check now sees only the first sampler and the lead, so the one or two codes a corner listed as misses before (ss and ff, 1.6 ps or less from a later step) are no longer seen.
+In the model bench at tt, ss and ff (`signoff sim signoff/paltick.toml model --corner CORNER`, 2026-12-22, 05:19 to 06:18 UTC), the mean, least and largest first step of the 30 seeds moved by at most 0.005 LSB against the whole TDC timed after a cycle at zero (the CI run of ac90679), and the same two seeds stayed the extremes. The run took 61 to 67 CPU seconds (3,317 to 3,942 Newton iterations at 17 to 19 ms, load 6.7 to 11), against 7.5 to 9 CPU minutes for the whole TDC. The code check now sees only the first sampler and the lead, so the codes listed as misses before (one at ff and two at ss, 1.6 to 2.7 ps from the nearest step) are no longer seen.
 
 ```
 python3 bench/model/mismatch.py tt_0p70v_25c --run runs/local/mismatch/tt_0p70v_25c
