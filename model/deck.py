@@ -138,6 +138,11 @@ def control_lines(setup, stop, vectors, folder, events=(), stop_on_lock=None):
     if "bdco" in setup.models:
         lines.append(f"pre_osdi {setup.osdi}")
     lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    # keep only what is written out, because ngspice otherwise stores every node and branch. an empty
+    # save aborts the run, so a deck that writes no vector keeps them all
+    kept = list(vectors) + (["v(locked)"] if stop_on_lock else [])
+    if kept:
+        lines.append(f"save {' '.join(dict.fromkeys(kept))}")
     if stop_on_lock:
         level, extra = stop_on_lock
         lines.append(f"stop when v(locked) > {level:.6g}")
@@ -332,6 +337,10 @@ def loop_deck(setup, schedule, folder, stop, bias=None, vectors=("v(ref)", "v(fb
         ]
     lines.append("")
     lines += initial_lines({f"xpll.{node}": value for node, value in (bias or {}).items()}) + options()
+    if not behavioural:
+        # the bridges and the logic make ngspice cut trtol to 1 for the whole deck. xtrtol puts back the
+        # default of 7, because the bridges hold no analog state
+        lines.append(".option xtrtol=7")
     lines += control_lines(setup, stop, list(vectors), folder, events(behavioural), stop_on_lock)
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -407,7 +416,8 @@ def bias_point(setup, folder, timeout=300):
 def run(deck, folder, timeout, name="run", wave=True):
     """Run one deck in its folder with one thread. Raises SimulationError on any failure.
 
-    The CPU time of the ngspice process, its timepoints and the machine's load go to NAME.cost.json.
+    The CPU time of the ngspice process, its timepoints, Newton iterations and largest resident size, and
+    the machine's load go to NAME.cost.json.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -437,7 +447,8 @@ def run(deck, folder, timeout, name="run", wave=True):
     iterations = re.search(r"^Transient iterations = (\d+)", text, re.MULTILINE)
     (folder / f"{name}.cost.json").write_text(json.dumps({
         "cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": wall, "timepoints": int(points.group(1)) if points else None,
-        "iterations": int(iterations.group(1)) if iterations else None, "load": load,
+        "iterations": int(iterations.group(1)) if iterations else None, "max_rss_mb": usage.ru_maxrss / 1024,
+        "load": load,
         "load_after": os.getloadavg()[0]}))
     if wall >= timeout:
         raise SimulationError(f"{path} ran past {timeout:.0f} s")
