@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -158,3 +159,58 @@ def test_every_line_leaves_through_its_own_inverting_driver(tmp_path):
     assert not any(line.split()[0].lower().startswith("r") and len(line.split()) > 2
                    and line.split()[2] in deck.LOGIC_OUT for line in lines if line.strip())
     assert ".subckt logic_driver vdd vss in out" in deck.DRIVER.read_text()
+
+
+def control_of(text):
+    lines = text.splitlines()
+    return lines[lines.index(".control"):]
+
+
+def test_transistor_decks_save_what_they_write(tmp_path):
+    schedule = track.manual_schedule(band=13, word=698, gain=301, track_time=20e-9)
+    header = tmp_path / "header.spice"
+    header.write_text("")
+    vectors = ("v(ref)", "v(fb)", "i(vip)", "v(xpll.ck)")
+    text = deck.loop_deck(deck.Setup(header=header), schedule, tmp_path / "t", 30e-9, vectors=vectors)
+    control = control_of(text)
+    saves = [line.split()[1:] for line in control if line.startswith("save ")]
+    written = [line.split()[2:] for line in control if line.startswith("wrdata ")]
+    assert saves == [list(vectors)] and written == [list(vectors)]
+    assert control.index(next(line for line in control if line.startswith("save "))) < \
+        control.index(next(line for line in control if line.startswith("tran ")))
+    assert ".option xtrtol=7" in text.splitlines()
+
+
+def test_behavioural_decks_keep_their_tolerances(tmp_path):
+    schedule = track.manual_schedule(band=13, word=698, gain=301, track_time=20e-9)
+    header = tmp_path / "header.spice"
+    header.write_text("")
+    setup = deck.Setup(header=header, models=frozenset(deck.BLOCKS))
+    text = deck.loop_deck(setup, schedule, tmp_path / "b", 30e-9, vectors=())
+    assert "xtrtol" not in text
+    assert not any(line.startswith("save") for line in control_of(text))
+
+    # a run that stops on lock keeps the node it stops on
+    stopping = deck.loop_deck(setup, schedule, tmp_path / "s", 30e-9, vectors=(), stop_on_lock=(0.35, 4e-9))
+    assert [line for line in control_of(stopping) if line.startswith("save")] == ["save v(locked)"]
+
+
+def small_deck(folder, vectors):
+    setup = deck.Setup(header=folder / "none.spice", max_step=10e-12)
+    lines = ["* saved vectors", "vin in 0 pulse(0 0.7 0 10p 10p 1n 2n)", "rin in out 1k", "cout out 0 1p"]
+    lines += deck.control_lines(setup, 4e-9, list(vectors), folder) + [".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_vector_the_deck_does_not_hold_fails_the_run(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is needed")
+    good = tmp_path / "good"
+    wave = deck.run(small_deck(good, ["v(out)", "i(vin)"]), good, 60, "saved")
+    read = measure.read_wave(wave, ["v(out)", "i(vin)"])
+    assert read["v(out)"].max() > 0.5 and list(read) == ["time", "v(out)", "i(vin)"]
+
+    # ngspice saves a missing node silently and then reports it to wrdata, which the run must refuse
+    bad = tmp_path / "bad"
+    with pytest.raises(deck.SimulationError, match="no such vector"):
+        deck.run(small_deck(bad, ["v(out)", "v(nowhere)"]), bad, 60, "saved")
