@@ -121,6 +121,8 @@ def param_lines(setup):
 
 
 def options():
+    # the bridges leave trtol at 1. xtrtol=7 saved under 0.4 % of the loop deck's iterations and moved
+    # the fast corner's drift by 0.4 ps, so it is not set
     return [".option reltol=1e-3"]
 
 
@@ -337,10 +339,6 @@ def loop_deck(setup, schedule, folder, stop, bias=None, vectors=("v(ref)", "v(fb
         ]
     lines.append("")
     lines += initial_lines({f"xpll.{node}": value for node, value in (bias or {}).items()}) + options()
-    if not behavioural:
-        # the bridges and the logic make ngspice cut trtol to 1 for the whole deck. xtrtol puts back the
-        # default of 7, because the bridges hold no analog state
-        lines.append(".option xtrtol=7")
     lines += control_lines(setup, stop, list(vectors), folder, events(behavioural), stop_on_lock)
     lines.append(".end")
     return "\n".join(lines) + "\n"

@@ -178,16 +178,14 @@ def test_transistor_decks_save_what_they_write(tmp_path):
     assert saves == [list(vectors)] and written == [list(vectors)]
     assert control.index(next(line for line in control if line.startswith("save "))) < \
         control.index(next(line for line in control if line.startswith("tran ")))
-    assert ".option xtrtol=7" in text.splitlines()
 
 
-def test_behavioural_decks_keep_their_tolerances(tmp_path):
+def test_behavioural_decks_save_only_what_they_stop_on(tmp_path):
     schedule = track.manual_schedule(band=13, word=698, gain=301, track_time=20e-9)
     header = tmp_path / "header.spice"
     header.write_text("")
     setup = deck.Setup(header=header, models=frozenset(deck.BLOCKS))
     text = deck.loop_deck(setup, schedule, tmp_path / "b", 30e-9, vectors=())
-    assert "xtrtol" not in text
     assert not any(line.startswith("save") for line in control_of(text))
 
     # a run that stops on lock keeps the node it stops on

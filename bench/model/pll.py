@@ -34,7 +34,8 @@ LOOP_RATIO = 12
 STIMULUS_LSB = 4
 
 # time step cap of every transistor run: at the fast process the loop deck stops on "timestep too
-# small" at 4 ps and at 3 ps (0.12 ns into the run, and 10.5 ns in with gear)
+# small" at 4 ps and at 3 ps (0.12 ns into the run, and 10.5 ns in with gear). at 4 ps the typical and
+# slow corners take about a fifth fewer iterations, but their spur moves by over a quarter of its margin
 MAX_STEP = {"ff": 2.5e-12}
 DEFAULT_STEP = 3e-12
 
