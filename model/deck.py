@@ -414,8 +414,8 @@ def bias_point(setup, folder, timeout=300):
 def run(deck, folder, timeout, name="run", wave=True):
     """Run one deck in its folder with one thread. Raises SimulationError on any failure.
 
-    The CPU time of the ngspice process, its timepoints, Newton iterations and largest resident size, and
-    the machine's load go to NAME.cost.json.
+    The CPU time of the ngspice process, its timepoints, Newton iterations and peak program size, and the
+    machine's load go to NAME.cost.json.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -443,11 +443,12 @@ def run(deck, folder, timeout, name="run", wave=True):
     text = log.read_text(errors="replace")
     points = re.search(r"^Accepted timepoints = (\d+)", text, re.MULTILINE)
     iterations = re.search(r"^Transient iterations = (\d+)", text, re.MULTILINE)
+    # ngspice's own peak size, because the child's rusage also counts the Python parent it was forked from
+    size = re.search(r"^Maximum ngspice program size =\s*([\d.]+) MB", text, re.MULTILINE)
     (folder / f"{name}.cost.json").write_text(json.dumps({
         "cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": wall, "timepoints": int(points.group(1)) if points else None,
-        "iterations": int(iterations.group(1)) if iterations else None, "max_rss_mb": usage.ru_maxrss / 1024,
-        "load": load,
-        "load_after": os.getloadavg()[0]}))
+        "iterations": int(iterations.group(1)) if iterations else None,
+        "program_mb": float(size.group(1)) if size else None, "load": load, "load_after": os.getloadavg()[0]}))
     if wall >= timeout:
         raise SimulationError(f"{path} ran past {timeout:.0f} s")
     if process.returncode != 0:

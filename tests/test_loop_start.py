@@ -1,3 +1,4 @@
+import json
 import shutil
 import sys
 from pathlib import Path
@@ -207,6 +208,8 @@ def test_a_vector_the_deck_does_not_hold_fails_the_run(tmp_path):
     wave = deck.run(small_deck(good, ["v(out)", "i(vin)"]), good, 60, "saved")
     read = measure.read_wave(wave, ["v(out)", "i(vin)"])
     assert read["v(out)"].max() > 0.5 and list(read) == ["time", "v(out)", "i(vin)"]
+    cost = json.loads((good / "saved.cost.json").read_text())
+    assert cost["iterations"] > 0 and cost["program_mb"] > 0
 
     # ngspice saves a missing node silently and then reports it to wrdata, which the run must refuse
     bad = tmp_path / "bad"

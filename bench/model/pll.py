@@ -336,9 +336,9 @@ def main(argv=None):
         steps = "operating point" if not row["iterations"] else \
             f"{row['timepoints']} points, {row['iterations']} iterations, " \
             f"{1000 * row['cpu_s'] / row['iterations']:.2f} ms an iteration"
-        resident = f"{row['max_rss_mb']:.0f} MB resident, " if "max_rss_mb" in row else ""
+        size = f"{row['program_mb']:.0f} MB peak size, " if row.get("program_mb") else ""
         print(f"{args.bench}: ran {name.removesuffix('.cost.json')} in this run, {row['cpu_s']:.1f} CPU s, {steps}, "
-              f"{resident}load {row['load']:.1f}", file=sys.stderr)
+              f"{size}load {row['load']:.1f}", file=sys.stderr)
     if "en_rise" in record:
         print(f"{args.bench}: en rises from 10 to 90 % in {record['en_rise'] * 1e12:.0f} ps", file=sys.stderr)
     print(f"band = {cold['band']}")
