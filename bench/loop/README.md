@@ -28,7 +28,7 @@ A divider edge that falls within the PFD's reset pulse just before a reference e
 
 The bench holds ben high from the start with the bias nodes at their operating point, and ORs its hold with the logic's ben. With ben from the logic alone, vbn fell from 0.46 to 0.26 V in the 2 ns before ben rose, was still 60 mV low 12 ns later, and the oscillator ran 30 MHz slow. The supplies rise from zero with a 30 ps time constant, because the dynamic PFD has no operating point of its own. A 0.2 ns linear ramp sagged vbn by 6 mV, and a linear ramp of any length stopped the fast corner at its end; the exponential rise sags vbn by 2 mV, which recovers to 0.8 mV by 10 ns.
 
-The time step of every transistor run is capped at 3 ps, and at 2.5 ps at the fast corner, the oscillator runs included, because the oscillator's simulated frequency depends on the cap (0.39 of a fine code between 2 and 4 ps) and the preset is found on the same cap. At the fast corner the loop deck stopped on "timestep too small" at 4 ps at the start and at 3 ps in the first tracking cycles, with no node named. With the present blocks a 3 ps cap stops 0.12 ns into the placement run, also with `gmin=1e-15`, and 10.5 ns in with gear integration. A 3 ps cap costs about 5 % more Newton iterations a nanosecond than 4 ps (3.4 against 4.3 an accepted point), and 2 ps about 50 % more. At the fast corner the tracking run takes 68,397 points at 2.5 ps against 85,137 at 2 ps.
+The time step of every transistor run is capped at 3 ps, and at 2.5 ps at the fast corner, the oscillator runs included, because the oscillator's simulated frequency depends on the cap (0.39 of a fine code between 2 and 4 ps) and the preset is found on the same cap. At the fast corner the loop deck stopped on "timestep too small" at 4 ps at the start and at 3 ps in the first tracking cycles, with no node named. With the present blocks a 3 ps cap stops 0.12 ns into the placement run, also with `gmin=1e-15`, and 10.5 ns in with gear integration. A 3 ps cap costs about 5 % more Newton iterations a nanosecond than 4 ps (3.4 against 4.3 an accepted point), and 2 ps about 50 % more. At the fast corner the tracking run takes 68,397 points at 2.5 ps against 85,137 at 2 ps. Over whole runs a 4 ps cap took about a fifth fewer Newton iterations at the typical and slow corners, but moved their spur by up to 0.41 of its margin, and it stopped the fast corner 0.63 ns into the placement run, so the cap stays at 3 ps (section Simulation cost).
 
 The reference is a PWL source with 20 ps edges behind 100 Ω and two kit inverters on a supply of their own. Every line from the logic into the IP (c0 to c2, m0 to m6, f0 to f62, p0 to p2, ben, en, oe and qen) is driven by its own `logic_driver` of `bench/common/driver.sp`, the output stage of the flow's port buffer, which inverts. A dac_bridge with 20 ps edges gives each driver the complement of its line, and the 80 drivers sit on a supply source of their own (`vdrive`), so `power_mw` is the IP's alone. Lines that hold still for the whole run are driven the same way. The logic's inputs enter through adc_bridge at half the supply, one bridge a line, and the output gate drives 20 fF.
 
@@ -89,6 +89,40 @@ Schematic, final circuits and logic, on 2026-12-20 (UTC): at typical `python3 be
 The error holds near −14 ps at typical over the last cycles with the fine code dithering between 49 and 50. The behavioural loop, started the same way with the same step, holds at −12 to −13 ps and follows the transistors within 2.5 ps over the first 12 cycles. The z-domain model with the typical corner's measured steps, fine step and calibrated gain holds at −13.0 ps over the last 16 of 40 cycles (`python3 model/zdomain.py --hold`), against −13.6 ps on transistors.
 
 ## Simulation cost
+
+### Saved vectors, tolerances and the step cap
+
+Every transistor run saves only the vectors that it writes out, which for the tracking deck are v(ref), v(fb), i(vip) and v(xpll.ck). A run that stops on lock also saves v(locked). Without a save line ngspice keeps every node voltage and branch current of the deck, about 22 kB an accepted point, or 1.6 GB for a tracking deck. ngspice drops a vector from the save line without a message when the deck does not hold it, but wrdata then reports it as missing and the run fails. The behavioural decks that write no vector keep them all, because an empty save aborts the run.
+
+The whole bench was run with `PALTICK_WORKERS=1 signoff sim signoff/paltick.toml loop --corner CORNER` on 2026-12-22 (UTC), three corners at once on the shared machine, with the cap of the section Sequence (3 ps, 2.5 ps at the fast corner) unless the row says otherwise. The first row is the CI run of ac90679, which had no save line. Costs are those of the tracking deck, with ngspice's peak program size and the one-minute load at its start.
+
+| Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| CI run of ac90679 | 281,721 iterations, 3.59 ms, 2,214 MB (8.6) | 275,000 iterations, 3.54 ms, 2,290 MB (7.1) | 344,746 iterations, 3.59 ms, 2,627 MB (7.3) |
+| save line | TTC_COST | SSC_COST | 344,746 iterations, 3.07 ms, 514 MB (9.0) |
+| save line, `option xtrtol=7` | 281,462 iterations, 3.04 ms, 385 MB (7.0) | 274,591 iterations, 3.04 ms, 321 MB (7.0) | 343,398 iterations, 3.04 ms, 514 MB (7.2) |
+| save line, xtrtol=7, 4 ps cap | 230,989 iterations, 2.95 ms, 512 MB (8.7) | 216,125 iterations, 2.99 ms, 512 MB (8.8) | stopped on "timestep too small" 0.63 ns into the placement run |
+| whole bench, CPU min, in the row order above | 20.45, TTC_CPU, 17.44, 14.09 | 19.80, SSC_CPU, 17.20, 13.37 | 24.64, 21.06, 21.03, stopped |
+
+The save line moved no figure and no iteration count at any corner: the save-line runs print the figures of the CI run to the last digit. On the placement deck at typical, which holds 6,018 points, the resident size of ngspice fell from 158 to 24 MB with the save line, at 57.8 against 56.5 CPU s (load 10 to 11).
+
+Any XSPICE device makes ngspice cut trtol to 1 for the whole deck, and `option xtrtol=7` puts back the default. It saved 0.1 to 0.4 % of the tracking deck's iterations. At the typical and slow corners it moved no figure by more than 0.015 of its margin, but at the fast corner the fine code of cycle 19 came out 41 instead of 42, the dither ran in another order from there, the error differed by up to 3.6 ps, and drift_ps moved from 0.617 to 0.219 and spur_dbc from −71.2 to −82.7 dBc. The deck therefore keeps trtol at 1.
+
+The 4 ps cap was measured against the row with the same save line and xtrtol. The cap changes the oscillator runs too, so the cold start ended elsewhere (fine_word 51.56 against 51.20 at typical, 32.13 against 31.30 at slow).
+
+| Figure, margin | tt, 3 ps | tt, 4 ps | ss, 3 ps | ss, 4 ps |
+|---|---|---|---|---|
+| settled_error_ps, 30 at most | 9.306 | 13.134 (0.19 of the margin) | 11.222 | 11.437 (0.01) |
+| drift_ps, 1.0 at most | 0.001 | 0.349 (0.35) | 0.291 | 0.296 (0.01) |
+| start_error_ps, 100 at least | 110.072 | 110.228 (0.02) | 110.030 | 109.149 (0.09) |
+| power_mw, 30 at most | 5.301 | 5.302 (0.00) | 4.860 | 4.862 (0.00) |
+| step_error_pct, 20 at most | 3.013 | 2.316 (0.04) | 1.074 | 0.659 (0.02) |
+| spur_dbc, −35 at most | −68.738 | −82.422 (0.41) | −64.779 | −72.831 (0.27) |
+| locked_cycle | 44 | 44 | 41 | 41 |
+
+### Device evaluations
+
+The tracking deck holds 1,082 BSIM-CMG instances: 918 in the IP (tdc 284, wtrn 224, div 149, clkbuf 91, clkgate 62, btro 49, pfd 46, bias 13), 160 in the line drivers and 4 in the reference buffer. ngspice evaluates every OSDI instance at every Newton iteration, because its device bypass does not reach OSDI models. With `option bypass=1` the placement deck at typical gave the same waveform to the last digit in the same 18,958 iterations (54.6 against 56.5 CPU s at load 11), so the option is not set. The drivers of the lines that hold still during tracking (c0 to c2, m0 to m6, p0 to p2, ben, en, oe and qen, 34 devices) switch before it, and the en edge they give is a reported figure, so they stay in the deck.
 
 The 56-cycle run at typical took 18.9 CPU minutes and 18.9 minutes wall, with the machine's one-minute load between 3.5 and 8.1. Two more runs of the same command printed the same figures to the last digit, with the same points and iterations in every ngspice run:
 
