@@ -92,17 +92,17 @@ The error holds near −14 ps at typical over the last cycles with the fine code
 
 ### Saved vectors, tolerances and the step cap
 
-Every transistor run saves only the vectors that it writes out, which for the tracking deck are v(ref), v(fb), i(vip) and v(xpll.ck). A run that stops on lock also saves v(locked). Without a save line ngspice keeps every node voltage and branch current of the deck, about 22 kB an accepted point, or 1.6 GB for a tracking deck. ngspice drops a vector from the save line without a message when the deck does not hold it, but wrdata then reports it as missing and the run fails. The behavioural decks that write no vector keep them all, because an empty save aborts the run.
+Every transistor run saves only the vectors that it writes out, which for the tracking deck are v(ref), v(fb), i(vip) and v(xpll.ck). A run that stops on lock also saves v(locked). Without a save line ngspice keeps every node voltage and branch current of the deck, about 22 kB an accepted point, or about 1.8 GB for a tracking deck of 80,000 points. ngspice drops a vector from the save line without a message when the deck does not hold it, but wrdata then reports it as missing and the run fails. The behavioural decks that write no vector keep them all, because an empty save aborts the run.
 
 The whole bench was run with `PALTICK_WORKERS=1 signoff sim signoff/paltick.toml loop --corner CORNER` on 2026-12-22 (UTC), three corners at once on the shared machine, with the cap of the section Sequence (3 ps, 2.5 ps at the fast corner) unless the row says otherwise. The first row is the CI run of ac90679, which had no save line. Costs are those of the tracking deck, with ngspice's peak program size and the one-minute load at its start.
 
 | Run | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
 | CI run of ac90679 | 281,721 iterations, 3.59 ms, 2,214 MB (8.6) | 275,000 iterations, 3.54 ms, 2,290 MB (7.1) | 344,746 iterations, 3.59 ms, 2,627 MB (7.3) |
-| save line | TTC_COST | SSC_COST | 344,746 iterations, 3.07 ms, 514 MB (9.0) |
-| save line, `option xtrtol=7` | 281,462 iterations, 3.04 ms, 385 MB (7.0) | 274,591 iterations, 3.04 ms, 321 MB (7.0) | 343,398 iterations, 3.04 ms, 514 MB (7.2) |
-| save line, xtrtol=7, 4 ps cap | 230,989 iterations, 2.95 ms, 512 MB (8.7) | 216,125 iterations, 2.99 ms, 512 MB (8.8) | stopped on "timestep too small" 0.63 ns into the placement run |
-| whole bench, CPU min, in the row order above | 20.45, TTC_CPU, 17.44, 14.09 | 19.80, SSC_CPU, 17.20, 13.37 | 24.64, 21.06, 21.03, stopped |
+| save line (05:16 to 05:59) | 281,721 iterations, 2.95 ms, 449 MB (11.3) | 275,000 iterations, 2.96 ms, 449 MB (11.3) | 344,746 iterations, 3.07 ms, 514 MB (9.0) |
+| save line, `option xtrtol=7` (04:46 to 05:09) | 281,462 iterations, 3.04 ms, 385 MB (7.0) | 274,591 iterations, 3.04 ms, 321 MB (7.0) | 343,398 iterations, 3.04 ms, 514 MB (7.2) |
+| save line, xtrtol=7, 4 ps cap (05:11 to 05:30) | 230,989 iterations, 2.95 ms, 512 MB (8.7) | 216,125 iterations, 2.99 ms, 512 MB (8.8) | stopped on "timestep too small" 0.63 ns into the placement run |
+| whole bench, CPU min, in the row order above | 20.45, 17.02, 17.44, 14.09 | 19.80, 16.80, 17.20, 13.37 | 24.64, 21.06, 21.03, stopped |
 
 The save line moved no figure and no iteration count at any corner: the save-line runs print the figures of the CI run to the last digit. On the placement deck at typical, which holds 6,018 points, the resident size of ngspice fell from 158 to 24 MB with the save line, at 57.8 against 56.5 CPU s (load 10 to 11).
 
@@ -122,7 +122,9 @@ The 4 ps cap was measured against the row with the same save line and xtrtol. Th
 
 ### Device evaluations
 
-The tracking deck holds 1,082 BSIM-CMG instances: 918 in the IP (tdc 284, wtrn 224, div 149, clkbuf 91, clkgate 62, btro 49, pfd 46, bias 13), 160 in the line drivers and 4 in the reference buffer. ngspice evaluates every OSDI instance at every Newton iteration, because its device bypass does not reach OSDI models. With `option bypass=1` the placement deck at typical gave the same waveform to the last digit in the same 18,958 iterations (54.6 against 56.5 CPU s at load 11), so the option is not set. The drivers of the lines that hold still during tracking (c0 to c2, m0 to m6, p0 to p2, ben, en, oe and qen, 34 devices) switch before it, and the en edge they give is a reported figure, so they stay in the deck.
+The tracking deck holds 1,082 BSIM-CMG instances: 918 in the IP (tdc 284, wtrn 224, div 149, clkbuf 91, clkgate 62, btro 49, pfd 46, bias 13), 160 in the line drivers and 4 in the reference buffer. ngspice evaluates every OSDI instance at every Newton iteration, because its device bypass does not reach OSDI models. With `option bypass=1` the placement deck at typical gave the same waveform to the last digit in the same 18,958 iterations (54.6 against 56.5 CPU s at load 11), so the option is not set. Most drivers of the lines that hold still during tracking (c0 to c2, m0 to m6, p0 to p2, ben, en and qen) switch before it, and the en edge they give is a reported figure. At typical seven of those lines (c2, m4 to m6, p0, p1 and qen) never switched in the whole run, but their 14 devices are 1.3 % of the deck, less than the 3 % by which the CPU time of one tracking deck varied between runs, so they stay in the deck. oe rises during tracking, when the loop locks.
+
+### Earlier runs
 
 The 56-cycle run at typical took 18.9 CPU minutes and 18.9 minutes wall, with the machine's one-minute load between 3.5 and 8.1. Two more runs of the same command printed the same figures to the last digit, with the same points and iterations in every ngspice run:
 
@@ -132,7 +134,7 @@ The 56-cycle run at typical took 18.9 CPU minutes and 18.9 minutes wall, with th
 | 23:10 to 23:29 | 19.00 | 19.0 | 5.3 to 7.5 | 945.5 s, 3.15 ms an iteration |
 | 23:31 to 23:50 | 19.16 | 19.2 | 4.5 to 7.0 | 961.1 s, 3.20 ms an iteration |
 
-The last run is of the bench as it stands, and `doc/plots/lock_tt.png` comes from it (`python3 bench/loop/plot_lock.py`), with the rise of `locked` marked.
+`doc/plots/lock_tt.png` comes from the last of these runs (`python3 bench/loop/plot_lock.py`), with the rise of `locked` marked.
 
 | Run | CPU s | points | Newton iterations | ms an iteration | load at start |
 |---|---|---|---|---|---|
