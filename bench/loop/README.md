@@ -122,7 +122,7 @@ The 4 ps cap was measured against the row with the same save line and xtrtol. Th
 
 ### Device evaluations
 
-The tracking deck holds 1,082 BSIM-CMG instances: 918 in the IP (tdc 284, wtrn 224, div 149, clkbuf 91, clkgate 62, btro 49, pfd 46, bias 13), 160 in the line drivers and 4 in the reference buffer. ngspice evaluates every OSDI instance at every Newton iteration, because its device bypass does not reach OSDI models. With `option bypass=1` the placement deck at typical gave the same waveform to the last digit in the same 18,958 iterations (54.6 against 56.5 CPU s at load 11), so the option is not set. Most drivers of the lines that hold still during tracking (c0 to c2, m0 to m6, p0 to p2, ben, en and qen) switch before it, and the en edge they give is a reported figure. At typical seven of those lines (c2, m4 to m6, p0, p1 and qen) never switched in the whole run, but their 14 devices are 1.3 % of the deck, less than the 3 % by which the CPU time of one tracking deck varied between runs, so they stay in the deck. oe rises during tracking, when the loop locks.
+The tracking deck holds 1,082 BSIM-CMG instances: 918 in the IP (tdc 284, wtrn 224, div 149, clkbuf 91, clkgate 62, btro 49, pfd 46, bias 13), 160 in the line drivers and 4 in the reference buffer. ngspice evaluates every OSDI instance at every Newton iteration, because its device bypass does not reach OSDI models. With `option bypass=1` the placement deck at typical gave the same waveform to the last digit in the same 18,958 iterations (54.6 against 56.5 CPU s at load 11), so the option is not set. Most drivers of the lines that hold still during tracking (c0 to c2, m0 to m6, p0 to p2, ben, en and qen) switch before it, and the en edge they give is a reported figure. At typical seven of those lines (c2, m4 to m6, p0, p1 and qen) never switched in the whole run, but their 14 devices are 1.3 % of the deck, well inside the spread of the cost an iteration between runs of the same deck (2.95 to 3.59 ms), so they stay in the deck. oe rises during tracking, when the loop locks.
 
 ### Earlier runs
 
