@@ -104,7 +104,7 @@ The whole bench was run with `PALTICK_WORKERS=1 signoff sim signoff/paltick.toml
 | save line, xtrtol=7, 4 ps cap (05:11 to 05:30) | 230,989 iterations, 2.95 ms, 512 MB (8.7) | 216,125 iterations, 2.99 ms, 512 MB (8.8) | stopped on "timestep too small" 0.63 ns into the placement run |
 | whole bench, CPU min, in the row order above | 20.45, 17.02, 17.44, 14.09 | 19.80, 16.80, 17.20, 13.37 | 24.64, 21.06, 21.03, stopped |
 
-The save line moved no figure and no iteration count at any corner: the save-line runs print the figures of the CI run to the last digit. On the placement deck at typical, which holds 6,018 points, the resident size of ngspice fell from 158 to 24 MB with the save line, at 57.8 against 56.5 CPU s (load 10 to 11).
+The save line moved no figure and no iteration count at any corner, and the save-line runs print the figures of the CI run to the last digit. The tracking deck of the save-line run at typical was run twice more side by side (06:01 to 06:15, load 5.2), once as written and once without its save line. Both wrote the same waveform and event files in 281,721 iterations. The peak resident size of ngspice (VmHWM, sampled every 10 s) was 28 MB with the save line against 1.82 GB without it, and the CPU time 805 against 790 s. The save line therefore saves memory and not time, and the lower cost an iteration of the save-line rows against the CI run is the machine's.
 
 Any XSPICE device makes ngspice cut trtol to 1 for the whole deck, and `option xtrtol=7` puts back the default. It saved 0.1 to 0.4 % of the tracking deck's iterations. At the typical and slow corners it moved no figure by more than 0.015 of its margin, but at the fast corner the fine code of cycle 19 came out 41 instead of 42, the dither ran in another order from there, the error differed by up to 3.6 ps, and drift_ps moved from 0.617 to 0.219 and spur_dbc from −71.2 to −82.7 dBc. The deck therefore keeps trtol at 1.
 
