@@ -121,6 +121,8 @@ def param_lines(setup):
 
 
 def options():
+    # the bridges leave trtol at 1. xtrtol=7 saved under 0.4 % of the loop deck's iterations and moved
+    # the fast corner's drift by 0.4 ps, so it is not set
     return [".option reltol=1e-3"]
 
 
@@ -138,6 +140,11 @@ def control_lines(setup, stop, vectors, folder, events=(), stop_on_lock=None):
     if "bdco" in setup.models:
         lines.append(f"pre_osdi {setup.osdi}")
     lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    # keep only what is written out, because ngspice otherwise stores every node and branch. an empty
+    # save aborts the run, so a deck that writes no vector keeps them all
+    kept = list(vectors) + (["v(locked)"] if stop_on_lock else [])
+    if kept:
+        lines.append(f"save {' '.join(dict.fromkeys(kept))}")
     if stop_on_lock:
         level, extra = stop_on_lock
         lines.append(f"stop when v(locked) > {level:.6g}")
@@ -407,7 +414,8 @@ def bias_point(setup, folder, timeout=300):
 def run(deck, folder, timeout, name="run", wave=True):
     """Run one deck in its folder with one thread. Raises SimulationError on any failure.
 
-    The CPU time of the ngspice process, its timepoints and the machine's load go to NAME.cost.json.
+    The CPU time of the ngspice process, its timepoints, Newton iterations and peak program size, and the
+    machine's load go to NAME.cost.json.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -435,10 +443,12 @@ def run(deck, folder, timeout, name="run", wave=True):
     text = log.read_text(errors="replace")
     points = re.search(r"^Accepted timepoints = (\d+)", text, re.MULTILINE)
     iterations = re.search(r"^Transient iterations = (\d+)", text, re.MULTILINE)
+    # ngspice's own peak size, because the child's rusage also counts the Python parent it was forked from
+    size = re.search(r"^Maximum ngspice program size =\s*([\d.]+) MB", text, re.MULTILINE)
     (folder / f"{name}.cost.json").write_text(json.dumps({
         "cpu_s": usage.ru_utime + usage.ru_stime, "wall_s": wall, "timepoints": int(points.group(1)) if points else None,
-        "iterations": int(iterations.group(1)) if iterations else None, "load": load,
-        "load_after": os.getloadavg()[0]}))
+        "iterations": int(iterations.group(1)) if iterations else None,
+        "program_mb": float(size.group(1)) if size else None, "load": load, "load_after": os.getloadavg()[0]}))
     if wall >= timeout:
         raise SimulationError(f"{path} ran past {timeout:.0f} s")
     if process.returncode != 0:

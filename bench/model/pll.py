@@ -34,7 +34,8 @@ LOOP_RATIO = 12
 STIMULUS_LSB = 4
 
 # time step cap of every transistor run: at the fast process the loop deck stops on "timestep too
-# small" at 4 ps and at 3 ps (0.12 ns into the run, and 10.5 ns in with gear)
+# small" at 4 ps and at 3 ps (0.12 ns into the run, and 10.5 ns in with gear). at 4 ps the typical and
+# slow corners take about a fifth fewer iterations, but their spur moves by over a quarter of its margin
 MAX_STEP = {"ff": 2.5e-12}
 DEFAULT_STEP = 3e-12
 
@@ -332,10 +333,12 @@ def main(argv=None):
 
     # every ngspice run of this bench goes to the log, which signoff keeps
     for name, row in record["cost"].items():
-        steps = "operating point" if row["iterations"] is None else \
-            f"{row['timepoints']} points, {row['iterations']} iterations"
+        steps = "operating point" if not row["iterations"] else \
+            f"{row['timepoints']} points, {row['iterations']} iterations, " \
+            f"{1000 * row['cpu_s'] / row['iterations']:.2f} ms an iteration"
+        size = f"{row['program_mb']:.0f} MB peak size, " if row.get("program_mb") else ""
         print(f"{args.bench}: ran {name.removesuffix('.cost.json')} in this run, {row['cpu_s']:.1f} CPU s, {steps}, "
-              f"load {row['load']:.1f}", file=sys.stderr)
+              f"{size}load {row['load']:.1f}", file=sys.stderr)
     if "en_rise" in record:
         print(f"{args.bench}: en rises from 10 to 90 % in {record['en_rise'] * 1e12:.0f} ps", file=sys.stderr)
     print(f"band = {cold['band']}")
