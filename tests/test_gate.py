@@ -327,7 +327,8 @@ def test_unknown_corner_fails(monkeypatch, tmp_path):
 
 def test_reset_returns_the_lines_to_band_16(schedule):
     split = schedule.en[0][0] - gate.EN_LEAD
-    deck = gate.part_deck(["* models"], 12, 47, schedule, split, schedule.stop, {"v(vbn)": 0.45})
+    deck = gate.part_deck(["* models"], 12, 47, schedule, split, schedule.stop,
+                          {"v(vbn)": 0.45, "v(n.xbias.nn1#di)": 0.1})
     switched = sorted(line.split()[0][1:] for line in deck.splitlines()
                       if line.startswith(("Vc", "Vm", "Vf")))
     expected = ["c1"] + [f"m{k}" for k in range(4)] + [f"f{k}" for k in range(32, 47)]
@@ -339,7 +340,8 @@ def test_reset_returns_the_lines_to_band_16(schedule):
     assert "Rf31 logic f31 {1k*rfactor}" in deck and "Rf47 0 f47" in deck and "Rc0 logic c0" in deck
     assert "Xen logic 0 ens en logic_driver" in deck and "Xoe logic 0 oes oe logic_driver" in deck
     assert "Vdd vdd 0 {vdd}" in deck and "Vlogic logic 0 {vdd}" in deck
-    assert ".ic v(vbn)=0.45" in deck and "tran 2p" in deck and "100*rfactor" not in deck
+    assert ".ic v(vbn)=0.45" in deck and "#di" not in deck and "100*rfactor" not in deck
+    assert f"tran {gate.STEP} " in deck and f".save {' '.join(gate.VECTORS)}" in deck
 
 
 def test_bias_start_keeps_the_ring_stopped(schedule):
@@ -350,7 +352,7 @@ def test_bias_start_keeps_the_ring_stopped(schedule):
     en = next(line for line in deck.splitlines() if line.startswith("Ven "))
     assert " 0 " not in en.split("pwl(")[1] and "tran 10p" in deck and "pwl(0 0 5e-10 {vdd})" in deck
     assert "Vlogic logic 0 pwl(0 0 5e-10 {vdd})" in deck
-    assert "write state.raw" in deck and ".ic" not in deck
+    assert "write state.raw" in deck and ".ic" not in deck and ".save" not in deck
 
 
 def test_netlist_without_the_gate_fails(monkeypatch, tmp_path):

@@ -56,9 +56,9 @@ BAND_CODES = 43
 # first guesses of band, fine code and MHz a code at 3.0 GHz; the runs correct them
 START = {"tt": (12, 49, 1.9), "ss": (20, 26, 1.05), "ff": (8, 40, 2.86)}
 
-# a fixed 2 ps step wherever the ring runs. With truncation error control and a 10 ps cap the ring
-# took 7 to 10 ps steps at the fast corner, and the run stopped with a time step too small.
-STEP = "2p"
+# a 4 ps cap wherever the ring runs, which binds at nearly every point. A 6 ps cap stopped with a time
+# step too small at the fast corner 21 ns after en rose, and an 8 ps cap at the rise of en.
+STEP = "4p"
 # with the logic's port buffer on ben, a 20 ps cap stopped the bias start with a time step too small
 # during the supply ramp at the fast corner
 QUIET_STEP = "10p"
@@ -208,8 +208,10 @@ def circuit(gate=True):
 
 
 def control(stop, vectors, table, step=STEP, state=None):
-    lines = [".options method=trap reltol=1e-3", ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran {step} {stop:.12g} 0 {step}", "rusage all", f"wrdata {table} {' '.join(vectors)}"]
+    # a run that hands on its state keeps every node, the others only what is read
+    lines = [".options method=trap reltol=1e-3"] + ([] if state else [f".save {' '.join(vectors)}"])
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step} {stop:.12g} 0 {step}", "rusage all", f"wrdata {table} {' '.join(vectors)}"]
     return lines + ([f"write {state}"] if state else []) + ["quit", ".endc", ".end"]
 
 
@@ -335,9 +337,10 @@ def part_deck(includes, band, fine, schedule, start, stop, state=None):
     if cold:
         lines += control(stop - start, VECTORS, "start.txt", QUIET_STEP, state="state.raw")
     else:
-        # every node, device nodes included, is held at the end of the bias start for the operating
-        # point, which does not converge at the fast corner from the circuit alone
-        nodes = sorted(state.items())
+        # every circuit node is held at the end of the bias start for the operating point, which does
+        # not converge at the fast corner from the circuit alone. ngspice ignores an .ic on a device's
+        # own nodes (n.xbias.nn1#di), so those are left out.
+        nodes = sorted((name, value) for name, value in state.items() if "#" not in name)
         lines += [".ic " + " ".join(f"{name}={value:.9g}" for name, value in nodes[k:k + 6])
                   for k in range(0, len(nodes), 6)]
         lines += control(stop - start, VECTORS, "gate.txt", STEP)
