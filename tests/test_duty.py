@@ -184,3 +184,13 @@ def test_hierarchical_nodes():
     assert duty.internal_nodes(table, "pair", "x1.") == ["x1.m", "x1.xa.q", "x1.xb.q"]
     with pytest.raises(duty.BenchError):
         duty.parse_subckts(".subckt odd a b\nQ1 a b 0 npn\n.ends odd\n")
+
+
+def test_deck_saves_what_it_reads():
+    nodes = ["tap", "xdco.vreg", "xgate.q1"]
+    text = duty.deck(12, 40, 5e-9, {"tap": 0.0}, 2e-12, nodes)
+    saved = [word for line in text.splitlines() if line.startswith(".save") for word in line.split()[1:]]
+    assert saved == duty.PROBES + ["v(xdco.vreg)", "v(xgate.q1)"]
+    assert "print v(tap)[k] v(xdco.vreg)[k] v(xgate.q1)[k]" in text
+    seed = duty.deck(12, 40, 5e-9, {"tap": 0.0}, 3e-12)
+    assert [line for line in seed.splitlines() if line.startswith(".save")] == [".save " + " ".join(duty.PROBES)]

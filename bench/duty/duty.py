@@ -253,6 +253,9 @@ def deck(band, fine, stop, start, step, state_nodes=()):
     for first in range(0, len(start), 8):
         chunk = list(start.items())[first:first + 8]
         lines.append(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in chunk))
+    saved = PROBES + [f"v({node})" for node in state_nodes if f"v({node})" not in PROBES]
+    for first in range(0, len(saved), 8):
+        lines.append(".save " + " ".join(saved[first:first + 8]))
     lines += ["", ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.3g} {stop:.9g} 0 {step:.3g}", f"wrdata waves.txt {' '.join(PROBES)}"]
     if state_nodes:
