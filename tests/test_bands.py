@@ -433,3 +433,12 @@ def test_band_step_agrees_with_a_quartic_through_five_codes(name):
         top = 63 - grid[np.argmin(np.abs(upper - freq[(band, 63)]))]
         bottom = grid[np.argmin(np.abs(lower - freq[(band + 1, 0)]))]
         assert abs(steps[band] - top) < 0.11 and abs(steps[band] - bottom) < 0.11, f"band {band} of {name}"
+
+
+def test_point_deck_saves_what_it_reads():
+    text = bands.Corner.deck(None)
+    saved = next(line for line in text.splitlines() if line.startswith(".save ")).split()[1:]
+    assert saved[:len(bands.VECTORS)] == bands.VECTORS
+    assert sorted(saved[len(bands.VECTORS):]) == sorted(f"v({node})" for node in bands.STATE + bands.NETWORK
+                                                         if f"v({node})" not in bands.VECTORS)
+    assert f"wrdata waves.txt {' '.join(bands.VECTORS)}" in text and "{" not in text.split(".control")[1]

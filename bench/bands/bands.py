@@ -234,7 +234,8 @@ class Corner:
 
     def deck(self):
         control = ["let last = length(time) - 1", "print " + " ".join(f"v({node})[last]" for node in STATE + NETWORK)]
-        text = TEMPLATE.read_text().replace("{vectors}", " ".join(VECTORS))
+        saved = VECTORS + [f"v({node})" for node in STATE + NETWORK if f"v({node})" not in VECTORS]
+        text = TEMPLATE.read_text().replace("{vectors}", " ".join(VECTORS)).replace("{saved}", " ".join(saved))
         return text.replace("rusage all\n", "rusage all\n" + "\n".join(control) + "\n")
 
     def final_state(self, text, folder):

@@ -33,6 +33,7 @@ Cwdiv ckdiv 0 {cwire*cfactor}
 Cwgate ckgate 0 {cwire*cfactor}
 
 .options method=trap
+.save {saved}
 .control
 set wr_singlescale
 set wr_vecnames
