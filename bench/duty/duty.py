@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import threading
 import time
@@ -20,6 +19,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "bench" / "common"))
 import corner as corners  # noqa: E402
 import dutycycle  # noqa: E402
+import ngspice as runner  # noqa: E402
 
 CELLS = ("btro", "wtrn", "bias", "clkbuf", "clkgate")
 REFERENCE = 250e6
@@ -112,6 +112,7 @@ class Setup:
         if missing:
             raise BenchError(f"the netlist lacks {', '.join(missing)}")
         self.cpu = 0.0
+        self.iterations = 0
         self.lock = threading.Lock()
 
 
@@ -272,28 +273,16 @@ def ngspice(setup, folder, text, cells, name="run"):
     (folder / "duty_header.spice").write_text(setup.header.read_text())
     (folder / "cells.spice").write_text(cells)
     (folder / "bdco.sp").write_text(strip_includes(ROOT / "spice" / "bdco.sp"))
-    (folder / f"{name}.sp").write_text(text)
     (folder / "waves.txt").unlink(missing_ok=True)
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-        timer = threading.Timer(TIMEOUT, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    seconds = usage.ru_utime + usage.ru_stime
+    try:
+        log, seconds = runner.run(folder, name, text, TIMEOUT)
+    except runner.RunError as error:
+        raise BenchError(str(error)) from None
     (folder / f"{name}.cpu").write_text(f"{seconds:.2f}\n")
+    iterations, _ = runner.counts(log)
     with setup.lock:
         setup.cpu += seconds
-    code = os.waitstatus_to_exitcode(status)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"{folder}: ngspice exited with {code}")
-    failed = re.search(r"^(Error|.*\baborted\b|.*[Tt]imestep too small).*$", log, re.MULTILINE)
-    if failed:
-        raise BenchError(f"{folder}: {failed.group(0).strip()}")
+        setup.iterations += iterations or 0
     return log
 
 
@@ -462,6 +451,9 @@ def main(argv=None):
         print(f"duty_low_pct = {min(values):.3f}")
         print(f"duty_high_pct = {max(values):.3f}")
     print(f"cpu_min = {setup.cpu / 60:.2f}")
+    print(f"iterations = {setup.iterations}")
+    if setup.iterations:
+        print(f"ms_per_iteration = {1e3 * setup.cpu / setup.iterations:.3f}")
     print(f"wall_min = {(time.time() - began) / 60:.2f}")
     return 1 if failed or len(values) != len(setup.seeds) else 0
 

@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -219,10 +218,12 @@ def bias_point(folder, includes):
     deck = ["* gate bench bias point", *includes,
             "Vdd vdd 0 {vdd}", "Vben ben 0 {vdd}", "Xbias vdd 0 ben vbn bias", "Cwvbn vbn 0 {cwire*cfactor}",
             ".control", "op", "print v(vbn)", "quit", ".endc", ".end"]
-    (folder / "bias_op.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "bias_op.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    found = re.search(r"^v\(vbn\) = (\S+)$", result.stdout, re.MULTILINE)
-    if result.returncode != 0 or not found:
+    try:
+        log, _ = ngspice.run(folder, "bias_op", "\n".join(deck) + "\n", 300)
+    except ngspice.RunError as error:
+        raise BenchError(str(error)) from None
+    found = re.search(r"^v\(vbn\) = (\S+)$", log, re.MULTILINE)
+    if not found:
         raise BenchError(f"{folder / 'bias_op.sp'}: no operating point")
     vbn = float(found.group(1))
     if not 0.1 < vbn < 0.7:
@@ -414,7 +415,7 @@ def main(argv=None):
         waves, bias_cpu, cpu = main_run(folder, includes, band, fine, schedule)
         result = pulses.figures(waves, schedule, vdd)
         vbn, settle, margin = bias_settling(waves, schedule)
-    except (BenchError, pulses.MeasureError, subprocess.TimeoutExpired, OSError, KeyError) as error:
+    except (BenchError, pulses.MeasureError, OSError, KeyError) as error:
         print(f"gate: {error}", file=sys.stderr)
         return 1
     result.update({"band": band, "fine": fine, "tuning_runs": runs, "vbn_v": vbn, "vbn_settle_ns": settle,
