@@ -40,7 +40,7 @@ A pulse is the time between two successive crossings of half the supply at clk_o
 
 The script exits non-zero, printing no figures, when a file or a cell of the netlist is missing, when ngspice fails, stops on a signal or its time limit, prints an error, an abort or a time step too small, or writes a table that stops short of the stop time or cannot be read. It does the same when clk_out crosses half supply between a rise of en and the next rise of oe, when an oe edge goes missing, when the gate does not open within five ck cycles of an oe rise or still runs five cycles after an oe fall, when a tuning run has not settled, and when no code is found within six tuning runs.
 
-The main run is split where en is about to rise. Until then only the bias moves, so the first part takes 10 ps steps. With 20 ps and the port buffer on ben, the fast corner stopped with a time step too small at ben during the supply ramp. It writes the voltage of every node, device nodes included, and the second part holds all of them for its operating point and goes on with a fixed 2 ps step, which matched a 1 ps step to 0.03 ps in ck's high time in a 10 ns run at typical. An operating point from the circuit alone does not converge at the fast corner, because the cleared flops of the gate leave stack nodes that only leakage defines at −40 °C. The two parts must agree at the join within 1 mV on every recorded node. The truncation error control of ngspice was tried first. With a 10 ps cap it let the ring take 7 to 10 ps steps at the fast corner, and the run stopped with a time step too small. The tuning runs use the same fixed 2 ps step.
+The main run is split where en is about to rise. Until then only the bias moves, so the first part takes 10 ps steps. With 20 ps and the port buffer on ben, the fast corner stopped with a time step too small at ben during the supply ramp. It writes the voltage of every node, and the second part holds every circuit node for its operating point. ngspice ignores an initial condition on a device's own nodes (such as `n.xbias.nn1#di`), so those are left out. An operating point from the circuit alone does not converge at the fast corner, because the cleared flops of the gate leave stack nodes that only leakage defines at −40 °C. The two parts must agree at the join within 1 mV on every recorded node. The second part and the tuning runs cap the step at 4 ps, which binds at nearly every point (59,009 points for the 235 ns at typical). Over the first 30 ns after en, a run at the former 2 ps cap and one at 4 ps gave clk_out low phases of 163.94 and 163.97 ps at typical and 165.36 and 165.30 ps at the fast corner, and the 2 ps cap had matched a 1 ps step to 0.03 ps in ck's high time. A 6 ps cap stopped with a time step too small 21 ns after en at the fast corner, and an 8 ps cap at the rise of en, although an 8 ps cap still held the low phase to 1.1 ps at typical. Every run but the bias start saves only the vectors it reads, because ngspice otherwise keeps every node at every point (1.1 GB for the main run at a 2 ps cap).
 
 ```
 python3 bench/gate/gate.py --corner tt_0p70v_25c [--at cwire=0.3e-15] [--runs FOLDER] [--code 12:48]
@@ -70,6 +70,18 @@ signoff sim signoff/paltick.toml gate --corner tt_0p70v_25c --out build/signoff-
 A latency of 2 means that oe crossed half supply between a ck edge at the gate and the flops' own clock two inverters later, so that edge still sampled it.
 
 ## Results
+
+With the step capped at 4 ps and only the vectors read saved, `signoff sim -j 1 signoff/paltick.toml gate --corner CORNER` gave the figures below (schematic, N = 12, 2026-12-22, 04:55 to 05:11 UTC, one run at a time with the machine's load at 6 to 9). Against the runs at a 2 ps cap in the next table, min_pulse_ps moved by −0.11, −0.17 and −0.03 ps, and the Newton iterations of the bench fell by 42 to 44 %. The iterations and ms an iteration are those of all its runs.
+
+| Corner | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | start_peak_pct | band, fine | ck_ghz | CPU (min) | Newton iterations | of the main run | ms an iteration |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 163.82 | 163.82 | 163.88 | 109.11 | 0.033 | 12, 51 | 2.9990 | 5.0 | 236,529 | 209,810 | 1.27 |
+| ss_0p665v_125c | 163.45 | 163.45 | 163.63 | 163.63 | 0.028 | 20, 29 | 2.9967 | 4.3 | 221,218 | 195,922 | 1.17 |
+| ff_0p735v_m40c | 165.30 | 165.30 | 165.34 | 165.30 | 0.055 | 8, 41 | 2.9987 | 4.9 | 249,520 | 221,943 | 1.18 |
+
+Every main run took 59,009 time points. The tuning settled on fine 51 at typical and 29 at the slow corner, one code above the runs at a 2 ps cap, because the ring runs about 0.03 % slower at the larger step.
+
+The table below is of the same schedule at a fixed 2 ps step.
 
 With `btro` started from its hold, `clkbuf` holding ck until the tap's first rise, the port buffer on the logic lines and oe raised 39 reference cycles after en, `signoff sim signoff/paltick.toml gate --corner CORNER` gave the figures below (schematic, N = 12, 2026-12-21, 23:26 to 23:54 UTC, two runs at a time with the machine's load at 4 to 7). clk_out stayed below 0.06 % of the supply from every rise of en to the next rise of oe.
 
@@ -108,7 +120,7 @@ The same runs with the first `clkbuf` and gate sizes gave 156.25, 161.16 and 134
 
 ### Cost
 
-The plan allows 3 CPU minutes a corner. With the present schedule the bench takes 8.9 to 9.3 CPU minutes: up to five tuning runs of 0.4 to 1.0 minute in all, the bias start at a 10 ps cap in 0.3 minute, and 235 ns of a circuit of about 430 transistors at a fixed 2 ps step in 7.8 to 8.6 minutes, of which the 156 ns wait before oe is two thirds. The former schedule took 8.5 to 10.3 with the machine loaded to 5 or 6 runs on 8 cores. There one or two tuning runs took 0.6 to 1.5 minutes and the bias start 0.4 to 0.5, and 71 ns of a circuit of 404 transistors took 6.5 to 8.8 minutes.
+The plan allows 3 CPU minutes a corner. At the 4 ps cap the bench takes 4.3 to 5.0 CPU minutes (221,218 to 249,520 Newton iterations at 1.17 to 1.27 ms): two tuning runs of 0.23 to 0.26 minute in all, the bias start at a 10 ps cap in 0.26 minute, and 235 ns of a circuit of about 430 transistors in 3.8 to 4.5 minutes, of which the 156 ns wait before oe is two thirds. At a fixed 2 ps step, in the CI run of ac90679, it took 9.5 to 10.3 CPU minutes (392,538 to 413,455 iterations at 1.41 to 1.53 ms). The wait sets the remaining cost, and the fast corner does not run at a larger cap. Solver settings gave little on 30 ns after en at typical: KLU took 5 % less CPU for the same iterations, reltol=2e-3 took 2.7 % fewer iterations, and vntol=1e-5 with abstol=1e-10 5 % fewer, and none of them was adopted. The decks hold no XSPICE device, so ngspice keeps its default trtol of 7 and `option xtrtol` changes nothing here. The former schedule took 8.5 to 10.3 with the machine loaded to 5 or 6 runs on 8 cores. There one or two tuning runs took 0.6 to 1.5 minutes and the bias start 0.4 to 0.5, and 71 ns of a circuit of 404 transistors took 6.5 to 8.8 minutes.
 
 ### Crossings
 
