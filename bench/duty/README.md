@@ -39,6 +39,7 @@ python3 bench/duty/duty.py --corner ss_0p665v_125c --ratio 12 [--seeds 8] [--blo
 | duty_low_pct, duty_high_pct | lowest and highest seed |
 | band, fine, dco_ghz | codes and frequency of the nominal operating point |
 | cpu_min, wall_min | ngspice CPU time and elapsed time of the whole bench |
+| iterations, ms_per_iteration | Newton iterations of every ngspice run, and CPU time over them |
 
 ## Results
 
