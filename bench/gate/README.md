@@ -40,7 +40,7 @@ A pulse is the time between two successive crossings of half the supply at clk_o
 
 The script exits non-zero, printing no figures, when a file or a cell of the netlist is missing, when ngspice fails, stops on a signal or its time limit, prints an error, an abort or a time step too small, or writes a table that stops short of the stop time or cannot be read. It does the same when clk_out crosses half supply between a rise of en and the next rise of oe, when an oe edge goes missing, when the gate does not open within five ck cycles of an oe rise or still runs five cycles after an oe fall, when a tuning run has not settled, and when no code is found within six tuning runs.
 
-The main run is split where en is about to rise. Until then only the bias moves, so the first part takes 10 ps steps. With 20 ps and the port buffer on ben, the fast corner stopped with a time step too small at ben during the supply ramp. It writes the voltage of every node, and the second part holds every circuit node for its operating point. ngspice ignores an initial condition on a device's own nodes (such as `n.xbias.nn1#di`), so those are left out. An operating point from the circuit alone does not converge at the fast corner, because the cleared flops of the gate leave stack nodes that only leakage defines at −40 °C. The two parts must agree at the join within 1 mV on every recorded node. The second part and the tuning runs cap the step at 4 ps, which binds at nearly every point (59,009 points for the 235 ns at typical). Over the first 30 ns after en, a run at the former 2 ps cap and one at 4 ps gave clk_out low phases of 163.94 and 163.97 ps at typical and 165.36 and 165.30 ps at the fast corner, and the 2 ps cap had matched a 1 ps step to 0.03 ps in ck's high time. A 6 ps cap stopped with a time step too small 21 ns after en at the fast corner, and an 8 ps cap at the rise of en, although an 8 ps cap still held the low phase to 1.1 ps at typical. Every run but the bias start saves only the vectors it reads, because ngspice otherwise keeps every node at every point (1.1 GB for the main run at a 2 ps cap).
+The main run is split where en is about to rise. Until then only the bias moves, so the first part takes 10 ps steps. With 20 ps and the port buffer on ben, the fast corner stopped with a time step too small at ben during the supply ramp. It writes the voltage of every node, and the second part holds every circuit node for its operating point. ngspice ignores an initial condition on a device's own nodes (such as `n.xbias.nn1#di`), so those are left out. An operating point from the circuit alone does not converge at the fast corner, because the cleared flops of the gate leave stack nodes that only leakage defines at −40 °C. The two parts must agree at the join within 1 mV on every recorded node. The second part and the tuning runs cap the step at 4 ps, which binds at nearly every point (59,009 points for the 235 ns at typical). Over the first 30 ns after en, a run at the former 2 ps cap and one at 4 ps gave clk_out low phases of 163.94 and 163.97 ps at typical and 165.36 and 165.30 ps at the fast corner, and the 2 ps cap had matched a 1 ps step to 0.03 ps in ck's high time. A 6 ps cap stopped with a time step too small 21 ns after en at the fast corner, and an 8 ps cap at the rise of en, although an 8 ps cap still held the low phase to 1.1 ps at typical. Every run but the bias start saves only the vectors it reads, because ngspice otherwise keeps every node at every point (about 1,200 vectors at each of the 117,770 points of the main run at a 2 ps cap).
 
 ```
 python3 bench/gate/gate.py --corner tt_0p70v_25c [--at cwire=0.3e-15] [--runs FOLDER] [--code 12:48]
