@@ -192,5 +192,6 @@ def test_deck_saves_what_it_reads():
     saved = [word for line in text.splitlines() if line.startswith(".save") for word in line.split()[1:]]
     assert saved == duty.PROBES + ["v(xdco.vreg)", "v(xgate.q1)"]
     assert "print v(tap)[k] v(xdco.vreg)[k] v(xgate.q1)[k]" in text
+    assert "rusage all" in text.split("tran ", 1)[1]
     seed = duty.deck(12, 40, 5e-9, {"tap": 0.0}, 3e-12)
     assert [line for line in seed.splitlines() if line.startswith(".save")] == [".save " + " ".join(duty.PROBES)]

@@ -258,7 +258,7 @@ def deck(band, fine, stop, start, step, state_nodes=()):
     for first in range(0, len(saved), 8):
         lines.append(".save " + " ".join(saved[first:first + 8]))
     lines += ["", ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step:.3g} {stop:.9g} 0 {step:.3g}", f"wrdata waves.txt {' '.join(PROBES)}"]
+              f"tran {step:.3g} {stop:.9g} 0 {step:.3g}", "rusage all", f"wrdata waves.txt {' '.join(PROBES)}"]
     if state_nodes:
         lines.append("let k = length(time) - 1")
         for first in range(0, len(state_nodes), 8):
@@ -280,6 +280,8 @@ def ngspice(setup, folder, text, cells, name="run"):
         raise BenchError(str(error)) from None
     (folder / f"{name}.cpu").write_text(f"{seconds:.2f}\n")
     iterations, _ = runner.counts(log)
+    if iterations is None and any(line.startswith("tran ") for line in text.splitlines()):
+        raise BenchError(f"{folder}: no transient iteration count in {name}.log")
     with setup.lock:
         setup.cpu += seconds
         setup.iterations += iterations or 0
