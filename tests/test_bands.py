@@ -1,4 +1,5 @@
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -442,3 +443,19 @@ def test_point_deck_saves_what_it_reads():
     assert sorted(saved[len(bands.VECTORS):]) == sorted(f"v({node})" for node in bands.STATE + bands.NETWORK
                                                          if f"v({node})" not in bands.VECTORS)
     assert f"wrdata waves.txt {' '.join(bands.VECTORS)}" in text and "{" not in text.split(".control")[1]
+
+
+def test_a_batch_starts_from_the_batches_before_it_with_one_worker():
+    bench = object.__new__(bands.Corner)
+    bench.workers, bench.results, bench.lock = 1, {}, threading.Lock()
+    bench.operating_point = lambda dv: None
+    seen = {}
+
+    def run(band, fine, dv=0.0, known=None):
+        seen[(band, fine)] = set(known)
+        bench.results[(band, fine, dv)] = {"freq": 1e9 + band}
+
+    bench.run = run
+    bench.measure([(0, 0), (0, 63), (1, 0), (1, 63)])
+    assert seen[(0, 0)] == seen[(1, 0)] == set()
+    assert seen[(0, 63)] == seen[(1, 63)] == {(0, 0, 0.0), (1, 0, 0.0)}

@@ -170,16 +170,15 @@ class Corner:
         self.bias[dv] = point
         return point
 
-    def start(self, band, fine, dv):
-        """Initial state and expected frequency of a point, scaled from the nearest points already run."""
+    def start(self, band, fine, dv, known):
+        """Initial state and expected frequency of a point, scaled from the nearest of the known points."""
         bias = self.bias[dv]
         weight = units(band, fine)
-        with self.lock:
-            done = [(units(b, k), r) for (b, k, d), r in self.results.items() if d == dv]
-            factor = 1.0
-            if not done:
-                done = [(units(b, k), r) for (b, k, d), r in self.results.items() if d == 0]
-                factor = (self.vdd + dv) / self.vdd
+        done = [(units(b, k), r) for (b, k, d), r in known.items() if d == dv]
+        factor = 1.0
+        if not done:
+            done = [(units(b, k), r) for (b, k, d), r in known.items() if d == 0]
+            factor = (self.vdd + dv) / self.vdd
         if not done:
             vreg, freq, ground = (float(np.interp(weight, TYPICAL[:, 0], TYPICAL[:, k])) for k in (1, 2, 3))
             state = {f"xdco.xring.n{k}": (vreg if k % 2 == 0 else 0.0) for k in range(1, 5)}
@@ -247,10 +246,12 @@ class Corner:
             state[node] = float(found.group(1))
         return state
 
-    def run(self, band, fine, dv=0.0):
+    def run(self, band, fine, dv=0.0, known=None):
         """One point, continued from its own final state until its frequency holds."""
         name = f"b{band:02d}_f{fine:02d}" + (f"_{dv * 1e3:+.0f}mv" if dv else "")
-        state, guess, lowest = self.start(band, fine, dv)
+        with self.lock:
+            known = dict(self.results if known is None else known)
+        state, guess, lowest = self.start(band, fine, dv, known)
         settle, seconds, history = SETTLE, 0.0, []
         window = max(WINDOW, (WINDOW_PERIODS + 1.2) / lowest)
         for attempt in range(RUNS):
@@ -320,7 +321,11 @@ class Corner:
             self.operating_point(dv)
         with ThreadPoolExecutor(self.workers) as pool:
             for first in range(0, len(points), BATCH):
-                jobs = [pool.submit(self.run, *point) for point in points[first:first + BATCH]]
+                # a batch starts from the points before it alone, also with one worker, where the second
+                # run would otherwise see the first
+                with self.lock:
+                    known = dict(self.results)
+                jobs = [pool.submit(self.run, *point, known) for point in points[first:first + BATCH]]
                 for job in jobs:
                     job.result()
         return {point if point[2] else point[:2]: self.results[point]["freq"] for point in points}
