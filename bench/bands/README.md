@@ -17,7 +17,7 @@ The bands testbench measures the oscillator as the loop runs it. `bdco` (the rin
 
 The ck load is made of kit transistors in place of the divider and the gate themselves, because those two blocks are not cells of this bench and the divider's ports are about to change. Its gate fins are those of the devices on ck in `spice/div.sp` and `spice/clkgate.sp`.
 
-The bias nodes start at their operating point, which an `op` run of `bias` and `clkbuf` gives at each supply. The first point of a corner starts the ring mid-cycle from a typical table of vreg and the ring ground. Every later point starts from the final state of the nearest point already run, with vreg and the ring ground set from a quadratic fit in the square root of the network weight through the four nearest points of the same coarse group. vbn is carried over from that point as well, because it settles through the large footer gate with a time constant of tens of nanoseconds. The points run in order of network weight, two at a time, and each pair starts only from the pairs before it, so the figures depend neither on which run ends first nor on the number of workers. With one worker the second point of a pair once started from the first, which changed the band steps by up to 0.02 code and at the fast corner stopped band 10 at fine 63 in its operating point (gmin stepping failed). The fast corner with one worker now gives the figures and iterations of two workers exactly.
+The bias nodes start at their operating point, which an `op` run of `bias` and `clkbuf` gives at each supply. The first point of a corner starts the ring mid-cycle from a typical table of vreg and the ring ground. Every later point starts from the final state of the nearest point already run, with vreg and the ring ground set from a quadratic fit in the square root of the network weight through the four nearest points of the same coarse group. vbn is carried over from that point as well, because it settles through the large footer gate with a time constant of tens of nanoseconds. The points run in order of network weight, two at a time, and each pair starts only from the pairs before it, so the figures depend neither on which run ends first nor on the number of workers. With one worker the second point of a pair once started from the first, which changed the band steps by up to 0.019 code at typical and 0.034 at the slow corner, and at the fast corner stopped band 10 at fine 63 in its operating point (gmin stepping failed). The fast corner with one worker now gives the figures and iterations of two workers exactly.
 
 A run lasts 1.0 ns of settling and a window of at least 1.5 ns and 4.2 expected periods. The frequency is the mean over the rising crossings of tap's mid level inside the window, each placed on the cubic through the two samples either side. The point has settled when twice the relative change of vreg's mean from the first half of the window to the second is under 2e-5 (the frequency moves with vreg at a log slope under 2) and the mean period changes by less than 1e-4 between the halves. Otherwise it is continued from its own final state for another window, at most five runs in all. The period is not used for the fine test, because with a fixed step it beats with the time grid: one period differs from the next by up to 2e-5 at typical and 7e-5 at the slow corner (band 7, fine 63, 2.29 GHz), in a pattern that repeats every 6 to 12 periods. The time step is capped at 2 ps with trap integration. A 4 ps cap moved the frequency of a point by −2.6e-4 at typical and −2.4e-4 at the slow corner and took 53 to 58 % of its iterations, but a 3 or 4 ps cap stopped with a time step too small 0.2 to 0.4 ns into band 31 at fine 63 at the fast corner (4.8 GHz), so the cap stays at 2 ps. Half the settling (0.5 ns) sent 36 of the first 40 points at typical into a second run, against 27 of all 68 with 1.0 ns, so it costs more than it saves. A run saves only the vectors of its table and the nodes of its final state, because ngspice otherwise keeps every node at every point.
 
