@@ -121,6 +121,18 @@ Mismatch moves the step at a medium boundary by at most 0.45 code, but at a coar
 
 The 31 mismatch decks of each corner converge in 6 Newton iterations each (186 in all) and take under 1 s of ngspice analysis time.
 
+### Cost
+
+Run as `BANDS_WORKERS=1 signoff sim -j 1 signoff/paltick.toml bands --corner CORNER` on 2026-12-22 between 05:57 and 06:18 UTC, one run at a time with the machine's load at 3 to 9, the bench printed the figures of the CI run of ac90679 (two workers) exactly, with the same Newton iterations.
+
+| Corner | runs | Newton iterations | CPU (min) | ms an iteration | CI run of ac90679: CPU (min), ms an iteration |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 68 | 425,230 | 6.96 | 0.98 | 10.37, 1.46 |
+| ss_0p665v_125c | 69 | 471,801 | 7.73 | 0.98 | 11.42, 1.45 |
+| ff_0p735v_m40c | 68 | 334,981 | 5.39 | 0.96 | 8.25, 1.48 |
+
+The plan allows 5 CPU minutes a corner, which is about 300,000 iterations at 1 ms. The first run of every point, 1.0 ns of settling and 1.5 ns or more of window at the 2 ps cap, takes about 4,200 transient iterations, and the first runs are 62 to 87 % of the bench's iterations. The remainder are the second and third runs of the points that had not settled (2 runs at the fast corner, 27 at typical and 40 at the slow corner) and the operating points under `.ic` that start every run (34,000 to 55,000 iterations in all). A larger cap, the lever that halved the gate bench's cost, stops the fast corner's top band, and a shorter settling costs more in second runs than it saves, so the bench stays above its plan at typical and at the slow corner.
+
 ### Crossings
 
 The same bench at the crossings of the corners, run through `python3 bench/margins/sweep.py crossings --only bands-CROSSING` (`signoff sim signoff/paltick.toml bands --corner CORNER --at ...`) on 2026-12-21 between 03:00 and 04:02 UTC, one crossing at a time with two ngspice runs each, while the doubled-wire sweep kept the machine's load at 10 to 13. The conditions of each crossing are those of `CROSSINGS` in `bench/margins/sweep.py`.
