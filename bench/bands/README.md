@@ -131,7 +131,7 @@ Run as `BANDS_WORKERS=1 signoff sim -j 1 signoff/paltick.toml bands --corner COR
 | ss_0p665v_125c | 69 | 471,801 | 7.73 | 0.98 | 11.42, 1.45 |
 | ff_0p735v_m40c | 68 | 334,981 | 5.39 | 0.96 | 8.25, 1.48 |
 
-The plan allows 5 CPU minutes a corner, which is about 300,000 iterations at 1 ms. The first run of every point, 1.0 ns of settling and 1.5 ns or more of window at the 2 ps cap, takes about 4,200 transient iterations, and the first runs are 62 to 87 % of the bench's iterations. The remainder are the second and third runs of the points that had not settled (2 runs at the fast corner, 27 at typical and 40 at the slow corner) and the operating points under `.ic` that start every run (34,000 to 55,000 iterations in all). A larger cap, the lever that halved the gate bench's cost, stops the fast corner's top band, and a shorter settling costs more in second runs than it saves, so the bench stays above its plan at typical and at the slow corner.
+The plan allows 5 CPU minutes a corner, which is about 300,000 iterations at 1 ms. The first run of every point, 1.0 ns of settling and 1.5 ns or more of window at the 2 ps cap, takes about 4,200 transient iterations, and the first runs are 62 to 87 % of the bench's iterations. The remainder are the second and third runs of the points that had not settled (2 runs at the fast corner, 27 at typical and 40 at the slow corner) and the operating points under `.ic` that start every run (34,000 to 55,000 iterations in all). A larger cap, the lever that halved the gate bench's cost, stops the fast corner's top band, and a shorter settling costs more in second runs than it saves, so the bench stays above its plan at every corner, by 8 % at the fast corner and 55 % at the slow corner.
 
 ### Crossings
 
