@@ -56,18 +56,18 @@ Schematic, `signoff sim signoff/paltick.toml duty --corner CORNER`, 2026-12-20, 
 
 All 180 seeds lie within 48.59 and 52.11 %. Each corner took 11.5 to 12.5 minutes of elapsed time, with the two ratios running side by side. The CPU time of a ratio is 8.8 to 12.3 minutes against a budget of 10 (Paltick architecture, Budgets). The ratio 8 runs take longer because their periods are longer.
 
-The decks save only the probes and, in the runs that hand on their state, the nodes of that state. Run as `signoff sim -j 1 signoff/paltick.toml duty --corner CORNER` on 2026-12-22, one run at a time with the machine's load at 8 to 10, the bench printed the same figures, seed for seed, as the CI run of ac90679 at every corner and ratio, at the cost below.
+The decks save only the probes and, in the runs that hand on their state, the nodes of that state. Run as `signoff sim -j 1 signoff/paltick.toml duty --corner CORNER` on 2026-12-22, one run at a time with the machine's load at 3 to 10, the bench printed the same figures, seed for seed, as the CI run of ac90679 at every corner and ratio, at the cost below.
 
 | Corner | N | Newton iterations | CPU (min) | ms an iteration | CPU in the CI run of ac90679 (min) |
 |---|---|---|---|---|---|
-| tt_0p70v_25c | 8 | TT8IT | TT8CPU | TT8MS | 4.08 |
-| tt_0p70v_25c | 12 | TT12IT | TT12CPU | TT12MS | 3.35 |
+| tt_0p70v_25c | 8 | 177,809 | 3.31 | 1.12 | 4.08 |
+| tt_0p70v_25c | 12 | 141,808 | 2.65 | 1.12 | 3.35 |
 | ss_0p665v_125c | 8 | 190,461 | 3.54 | 1.12 | 4.41 |
 | ss_0p665v_125c | 12 | 135,950 | 2.59 | 1.15 | 3.09 |
 | ff_0p735v_m40c | 8 | 198,213 | 3.64 | 1.10 | 4.65 |
 | ff_0p735v_m40c | 12 | 149,013 | 2.80 | 1.13 | 3.47 |
 
-A corner, both ratios, takes 5.9 to 6.4 CPU minutes against the plan's 10. The CI run kept about eight jobs on eight cores, so its CPU minutes include that load, and it printed no iterations.
+A corner, both ratios, takes 6.0 to 6.4 CPU minutes (319,617 to 347,226 iterations) against the plan's 10. The CI run kept about eight jobs on eight cores, so its CPU minutes include that load, and it printed no iterations.
 
 The same seeds split into the duty cycle of ck and what the gate adds to it (ck read over the same periods at vdd/2):
 
