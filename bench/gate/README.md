@@ -79,7 +79,7 @@ With the step capped at 4 ps and only the vectors read saved, `signoff sim -j 1 
 | ss_0p665v_125c | 163.45 | 163.45 | 163.63 | 163.63 | 0.028 | 20, 29 | 2.9967 | 4.3 | 221,218 | 195,922 | 1.17 |
 | ff_0p735v_m40c | 165.30 | 165.30 | 165.34 | 165.30 | 0.055 | 8, 41 | 2.9987 | 4.9 | 249,520 | 221,943 | 1.18 |
 
-Every main run took 59,009 time points. With the planted fault `clkgate_latch_phase` applied to a copy (the enable latch clocked on the wrong phase), the same command at typical gave min_pulse_ps = 59.80 ps, so the row gate_pulse is missed as it must be (sweep_min_pulse_ps 59.80, reset_min_pulse_ps 60.00, no runt, 4.7 CPU minutes). The tuning settled on fine 51 at typical and 29 at the slow corner, one code above the runs at a 2 ps cap, because the ring runs about 0.03 % slower at the larger step.
+Every main run took 59,009 time points. The typical corner, run again at 06:24 UTC on the final script (the bias operating point through the common ngspice runner), gave the same figures and iterations in 4.8 CPU minutes (1.21 ms an iteration). With the planted fault `clkgate_latch_phase` applied to a copy (the enable latch clocked on the wrong phase), the same command at typical gave min_pulse_ps = 59.80 ps, so the row gate_pulse is missed as it must be (sweep_min_pulse_ps 59.80, reset_min_pulse_ps 60.00, no runt, 4.7 CPU minutes). The tuning settled on fine 51 at typical and 29 at the slow corner, one code above the runs at a 2 ps cap, because the ring runs about 0.03 % slower at the larger step.
 
 The table below is of the same schedule at a fixed 2 ps step.
 
