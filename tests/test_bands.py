@@ -1,4 +1,5 @@
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -433,3 +434,28 @@ def test_band_step_agrees_with_a_quartic_through_five_codes(name):
         top = 63 - grid[np.argmin(np.abs(upper - freq[(band, 63)]))]
         bottom = grid[np.argmin(np.abs(lower - freq[(band + 1, 0)]))]
         assert abs(steps[band] - top) < 0.11 and abs(steps[band] - bottom) < 0.11, f"band {band} of {name}"
+
+
+def test_point_deck_saves_what_it_reads():
+    text = bands.Corner.deck(None)
+    saved = next(line for line in text.splitlines() if line.startswith(".save ")).split()[1:]
+    assert saved[:len(bands.VECTORS)] == bands.VECTORS
+    assert sorted(saved[len(bands.VECTORS):]) == sorted(f"v({node})" for node in bands.STATE + bands.NETWORK
+                                                         if f"v({node})" not in bands.VECTORS)
+    assert f"wrdata waves.txt {' '.join(bands.VECTORS)}" in text and "{" not in text.split(".control")[1]
+
+
+def test_a_batch_starts_from_the_batches_before_it_with_one_worker():
+    bench = object.__new__(bands.Corner)
+    bench.workers, bench.results, bench.lock = 1, {}, threading.Lock()
+    bench.operating_point = lambda dv: None
+    seen = {}
+
+    def run(band, fine, dv=0.0, known=None):
+        seen[(band, fine)] = set(known)
+        bench.results[(band, fine, dv)] = {"freq": 1e9 + band}
+
+    bench.run = run
+    bench.measure([(0, 0), (0, 63), (1, 0), (1, 63)])
+    assert seen[(0, 0)] == seen[(1, 0)] == set()
+    assert seen[(0, 63)] == seen[(1, 63)] == {(0, 0, 0.0), (1, 0, 0.0)}

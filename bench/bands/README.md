@@ -17,9 +17,9 @@ The bands testbench measures the oscillator as the loop runs it. `bdco` (the rin
 
 The ck load is made of kit transistors in place of the divider and the gate themselves, because those two blocks are not cells of this bench and the divider's ports are about to change. Its gate fins are those of the devices on ck in `spice/div.sp` and `spice/clkgate.sp`.
 
-The bias nodes start at their operating point, which an `op` run of `bias` and `clkbuf` gives at each supply. The first point of a corner starts the ring mid-cycle from a typical table of vreg and the ring ground. Every later point starts from the final state of the nearest point already run, with vreg and the ring ground set from a quadratic fit in the square root of the network weight through the four nearest points of the same coarse group. vbn is carried over from that point as well, because it settles through the large footer gate with a time constant of tens of nanoseconds. The points run in order of network weight, two at a time, and each pair starts only from the pairs before it, so the figures do not depend on which run ends first.
+The bias nodes start at their operating point, which an `op` run of `bias` and `clkbuf` gives at each supply. The first point of a corner starts the ring mid-cycle from a typical table of vreg and the ring ground. Every later point starts from the final state of the nearest point already run, with vreg and the ring ground set from a quadratic fit in the square root of the network weight through the four nearest points of the same coarse group. vbn is carried over from that point as well, because it settles through the large footer gate with a time constant of tens of nanoseconds. The points run in order of network weight, two at a time, and each pair starts only from the pairs before it, so the figures depend neither on which run ends first nor on the number of workers. With one worker the second point of a pair once started from the first, which changed the band steps by up to 0.019 code at typical and 0.034 at the slow corner, and at the fast corner stopped band 10 at fine 63 in its operating point (gmin stepping failed). The fast corner with one worker now gives the figures and iterations of two workers exactly.
 
-A run lasts 1.0 ns of settling and a window of at least 1.5 ns and 4.2 expected periods. The frequency is the mean over the rising crossings of tap's mid level inside the window, each placed on the cubic through the two samples either side. The point has settled when twice the relative change of vreg's mean from the first half of the window to the second is under 2e-5 (the frequency moves with vreg at a log slope under 2) and the mean period changes by less than 1e-4 between the halves. Otherwise it is continued from its own final state for another window, at most five runs in all. The period is not used for the fine test, because with a fixed step it beats with the time grid: one period differs from the next by up to 2e-5 at typical and 7e-5 at the slow corner (band 7, fine 63, 2.29 GHz), in a pattern that repeats every 6 to 12 periods. The time step is capped at 2 ps with trap integration.
+A run lasts 1.0 ns of settling and a window of at least 1.5 ns and 4.2 expected periods. The frequency is the mean over the rising crossings of tap's mid level inside the window, each placed on the cubic through the two samples either side. The point has settled when twice the relative change of vreg's mean from the first half of the window to the second is under 2e-5 (the frequency moves with vreg at a log slope under 2) and the mean period changes by less than 1e-4 between the halves. Otherwise it is continued from its own final state for another window, at most five runs in all. The period is not used for the fine test, because with a fixed step it beats with the time grid: one period differs from the next by up to 2e-5 at typical and 7e-5 at the slow corner (band 7, fine 63, 2.29 GHz), in a pattern that repeats every 6 to 12 periods. The time step is capped at 2 ps with trap integration. A 4 ps cap moved the frequency of a point by −2.6e-4 at typical and −2.4e-4 at the slow corner and took 53 to 58 % of its iterations, but a 3 or 4 ps cap stopped with a time step too small 0.2 to 0.4 ns into band 31 at fine 63 at the fast corner (4.8 GHz), so the cap stays at 2 ps. Half the settling (0.5 ns) sent 36 of the first 40 points at typical into a second run, against 27 of all 68 with 1.0 ns, so it costs more than it saves. A run saves only the vectors of its table and the nodes of its final state, because ngspice otherwise keeps every node at every point.
 
 The head node of the network (vsw) and the base element's inner node (xb) get a `.nodeset` from the nearest run. Without it the operating point under `.ic` once settled on a false solution with vsw near ground and xb thousands of volts below it (fast corner, band 18, fine 16). A `.nodeset` on every element node made one continuation fail to converge, so only these two are set.
 
@@ -120,6 +120,18 @@ The band step at the rail is 41.89 to 42.09 fine codes at every corner, and adja
 Mismatch moves the step at a medium boundary by at most 0.45 code, but at a coarse boundary (b = 7, 15 and 23) by up to 4.2 codes at ss, 2.8 at tt and 1.8 at ff. A coarse boundary switches a coarse element on and seven medium elements off, so its step is the difference of 336 and 294 fine elements, and 1 % of the coarse element's current is 3.4 codes (seed 3 takes 1.0 % from coarse element 1 at tt). The step therefore moves by more than 1 code at every corner, and the logic must measure the step at the coarse boundaries in place of taking the ratio. Note that every switch takes the sigma of one fin whatever its size, and that the resistors carry no mismatch.
 
 The 31 mismatch decks of each corner converge in 6 Newton iterations each (186 in all) and take under 1 s of ngspice analysis time.
+
+### Cost
+
+Run as `BANDS_WORKERS=1 signoff sim -j 1 signoff/paltick.toml bands --corner CORNER` on 2026-12-22 between 05:57 and 06:18 UTC, one run at a time with the machine's load at 3 to 9, the bench printed the figures of the CI run of ac90679 (two workers) exactly, with the same Newton iterations.
+
+| Corner | runs | Newton iterations | CPU (min) | ms an iteration | CI run of ac90679: CPU (min), ms an iteration |
+|---|---|---|---|---|---|
+| tt_0p70v_25c | 68 | 425,230 | 6.96 | 0.98 | 10.37, 1.46 |
+| ss_0p665v_125c | 69 | 471,801 | 7.73 | 0.98 | 11.42, 1.45 |
+| ff_0p735v_m40c | 68 | 334,981 | 5.39 | 0.96 | 8.25, 1.48 |
+
+The plan allows 5 CPU minutes a corner, which is about 300,000 iterations at 1 ms. The first run of every point, 1.0 ns of settling and 1.5 ns or more of window at the 2 ps cap, takes about 4,200 transient iterations, and the first runs are 62 to 87 % of the bench's iterations. The remainder are the second and third runs of the points that had not settled (2 runs at the fast corner, 27 at typical and 40 at the slow corner) and the operating points under `.ic` that start every run (34,000 to 55,000 iterations in all). A larger cap, the lever that halved the gate bench's cost, stops the fast corner's top band, and a shorter settling costs more in second runs than it saves, so the bench stays above its plan at every corner, by 8 % at the fast corner and 55 % at the slow corner.
 
 ### Crossings
 
