@@ -36,7 +36,6 @@ def divider_deck(setup, folder, ratio, period, stop):
     lines += [f"Cw{node} {node} 0 {{cwire*cfactor}}" for node in ("ckin", "ckmid", "ck", "en", "fb", "q0", "q1")]
     lines += deck.options()
     lines += deck.control_lines(setup, stop, ["v(ck)", "v(fb)"], folder)
-    lines.insert(lines.index(".control") + 1, "save v(ck) v(fb)")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

@@ -40,7 +40,6 @@ def point(setup, folder, bias, band, fine, vdd, start, timeout=TIMEOUT):
         sub = Path(folder) / f"dco_b{band:02d}_f{fine:02d}{'_again' if again else ''}"
         stop = settle + WINDOW
         text = deck.dco_deck(setup, band, fine, sub, stop, bias, start)
-        text = text.replace("\n.control\n", f"\n.control\nsave {' '.join(VECTORS)}\n", 1)
         path = deck.run(text, sub, timeout, "dco")
         wave = measure.read_wave(path, VECTORS)
         measure.check_stop(wave, stop, path)
