@@ -23,17 +23,21 @@ STILL_PORTS = ("en", "vdd", "vss", "0")
 # clkbuf's duty cycle settles 3.4 to 5.2 ns after en at the corners
 SETTLE = 6e-9
 # the averaging loop's memory (100 k into about 12 fF) lasts several cycles
-SPACING = 12
-RESPONSE = 10
-KICK_WIDTH = 2e-12
+SPACING = 9
+RESPONSE = 7
+# a kick is a triangle over two steps of the run's grid
+KICK_STEPS = 2
+
+# harmonics of the tap that drive clkbuf on its own
+HARMONICS = 11
 KICK_SHARE = 0.04
-UNIFORM_LAGS = 4
+UNIFORM_LAGS = 2
 
 # kicks closer than this on one net are merged
 MINIMUM_GAP = 1e-12
 
 # kicks at these shares of the transition time before (positive) and after each crossing
-CROSSING_SHARES = (1.0, 0.4, -0.2, -0.8)
+CROSSING_SHARES = (0.8, -0.4)
 
 HELD_PHASES = 64
 STEPS_A_CYCLE = 100
@@ -243,12 +247,36 @@ def lags(found, period, output):
     return kept
 
 
-def schedule(nets, period, first_edge, capacitance):
-    """Kick list (net, time, charge) with one kick every SPACING cycles, the nets taken in turn and the sign
-    alternating, so that the tails of kicks of one sign do not add up to a drift."""
+def ties(size, step):
+    """Nets whose charge runs onto one other moving net within the given time, each with that net.
+
+    A kick on such a net moves the charge of the net it is tied to. Its own kicks would be a few
+    hundred zC, whose edge shifts sit at the run's timing noise, and that noise divided by so small
+    a charge would stand for its sensitivity.
+    """
+    tied = {}
+    for net in sorted(size["capacitance"], key=size["capacitance"].get):
+        row = size["conductance"][net]
+        others = {other: value for other, value in row.items() if other != "self" and other not in tied}
+        if not others:
+            continue
+        target = max(others, key=others.get)
+        if others[target] > 0.5 * row["self"] and size["capacitance"][net] < others[target] * step:
+            tied[net] = target
+    return tied
+
+
+def schedule(nets, period, first_edge, capacitance, tied=()):
+    """Kick list (net, start, charge) with one kick every SPACING cycles, the nets taken in turn and the sign
+    alternating, so that the tails of kicks of one sign do not add up to a drift.
+
+    Every kick starts on the grid of STEPS_A_CYCLE steps a cycle from time zero, so that its corners
+    fall on the steps that the run takes without it.
+    """
     if "ck" not in nets or nets["ck"]["static"]:
         raise BufferNoiseError("ck does not move")
-    per_net = {net: lags(found, period, nets["ck"]) for net, found in nets.items() if not found["static"]}
+    per_net = {net: lags(found, period, nets["ck"]) for net, found in nets.items()
+               if not found["static"] and net not in tied}
     if not per_net:
         raise BufferNoiseError("no clkbuf net moves")
     order = []
@@ -257,26 +285,30 @@ def schedule(nets, period, first_edge, capacitance):
         order += [(net, lag, index + position) for position, (net, lag) in enumerate(members)]
 
     # the sign alternates within a round and flips for each net from round to round
+    step = period / STEPS_A_CYCLE
     kicks = []
     for slot, (net, lag, parity) in enumerate(order):
         sign = -1 if parity % 2 else 1
         charge = KICK_SHARE * nets[net]["swing"] * capacitance[net] * sign
         edge = first_edge + (SPACING * slot + 1) * period
-        kicks.append((net, edge - lag - KICK_WIDTH / 2, charge))
-    # whole picoseconds, so that the deck's six digits do not cut the stop short
-    stop = math.ceil((first_edge + (SPACING * len(order) + 2) * period) * 1e12) / 1e12
+        centre = round((edge - lag) / step) * step
+        kicks.append((net, centre - KICK_STEPS * step / 2, charge))
+    # on the grid, so that the last step is a whole one
+    stop = math.ceil(first_edge / step + (SPACING * len(order) + 2) * STEPS_A_CYCLE) * step
     return kicks, stop
 
 
-def kick_lines(kicks):
+def kick_lines(kicks, width):
     sources = {}
     for net, time, charge in kicks:
-        peak = 2 * charge / KICK_WIDTH
-        sources.setdefault(net, []).append(f"{time:.9e} 0 {time + KICK_WIDTH / 2:.9e} {peak:.6e} "
-                                           f"{time + KICK_WIDTH:.9e} 0")
+        peak = 2 * charge / width
+        sources.setdefault(net, []).append(f"{time:.12e} 0 {time + width / 2:.12e} {peak:.6e} "
+                                           f"{time + width:.12e} 0")
+    # a first corner one step in sets the grid of the run's start-up steps
+    step = width / KICK_STEPS
     lines = []
     for index, (net, points) in enumerate(sources.items()):
-        lines.append(f"ikb{index} 0 {path(net)} pwl(0 0")
+        lines.append(f"ikb{index} 0 {path(net)} pwl(0 0 {step:.12e} 0")
         lines += [f"+ {point}" for point in points]
         lines.append("+ )")
     return lines
@@ -307,9 +339,10 @@ def held(setup, points, held_nets, read_nets, folder, capacitance=False):
             lines += [f"noise v(s{names[net]}) vdum lin 2 {ring.LOW:g} {ring.HIGH:g} 1", "setplot noise1",
                       f"write p{k}_{names[net]}.raw", "destroy all"]
     if capacitance:
+        currents = " ".join(f"i({names[net]})" for net in read_nets)
         for net in read_nets:
             lines += [f"alter @{names[net]}[acmag] = 1", f"ac lin 1 {ring.HIGH:g} {ring.HIGH:g}",
-                      f"wrdata ac_{names[net]}.txt i({names[net]})", f"alter @{names[net]}[acmag] = 0", "destroy all"]
+                      f"wrdata ac_{names[net]}.txt {currents}", f"alter @{names[net]}[acmag] = 0", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     text = ring.ngspice(setup, folder, "\n".join(lines) + "\n", "held", TIMEOUT // 4, "buffer held")
     # a held point that Newton reaches only through gmin stepping has given another circuit's noise
@@ -320,16 +353,20 @@ def held(setup, points, held_nets, read_nets, folder, capacitance=False):
                for k in range(len(points))]
     if not capacitance:
         return spectra, None
-    found = {}
+    found, conductance = {}, {}
     for net in read_nets:
         file = folder / f"ac_{names[net]}.txt"
         words = file.read_text().split() if file.is_file() else []
-        if len(words) != 3:
+        if len(words) != 3 * len(read_nets):
             raise BufferNoiseError(f"{file}: no admittance")
-        found[net] = -float(words[2]) / (2 * math.pi * float(words[0]))
+        row = {other: (float(words[3 * k + 1]), float(words[3 * k + 2])) for k, other in enumerate(read_nets)}
+        found[net] = -row[net][1] / (2 * math.pi * float(words[0]))
         if not found[net] > 0:
             raise BufferNoiseError(f"capacitance of {net} not positive: {found[net]}")
-    return spectra, found
+        # the current into another held net is its conductance to this one
+        conductance[net] = {other: value[0] for other, value in row.items() if other != net}
+        conductance[net]["self"] = -row[net][0]
+    return spectra, {"capacitance": found, "conductance": conductance}
 
 
 def bias_points(waves, end, lags_held, nets):
@@ -353,7 +390,7 @@ def edge_delays(waves, start):
     return ck_edges, ck_edges - tap_edges[before]
 
 
-def fit(edges, delays, kicks):
+def fit(edges, delays, kicks, width):
     """Shifts of the RESPONSE edges after each kick from the delays of the unkicked edges around them.
 
     The delay wanders by tens of fs over the run, more than a cubic follows, so the baseline is drawn
@@ -361,7 +398,7 @@ def fit(edges, delays, kicks):
     seconds), the first edge after each kick and the rms error of that baseline at the free edges, each
     left out in turn.
     """
-    centres = np.array([time + KICK_WIDTH / 2 for _, time, _ in kicks])
+    centres = np.array([time + width / 2 for _, time, _ in kicks])
     first = np.searchsorted(edges, centres)
     if np.any(first + RESPONSE > len(edges) - 1) or np.any(first < 1):
         raise BufferNoiseError("the run has no free edge before the first kick or after the last kick's edges")
@@ -401,18 +438,22 @@ def net_response(points, period, anchors=()):
     return lambda at: np.interp(at, lag, value)
 
 
-def sensitivities(nets, kicks, shifts, first, edges, period):
-    """Each moving net's shift per charge on the held phases' lags, as an array [m, phase]."""
+def sensitivities(nets, kicks, shifts, first, edges, period, width, tied=None):
+    """Each moving net's shift per charge on the held phases' lags, as an array [m, phase].
+
+    A tied net takes the sensitivity of the net it is tied to.
+    """
     grid = (np.arange(HELD_PHASES) + 0.5) * period / HELD_PHASES
     table, samples = {}, []
+    tied = tied or {}
     for net, found in nets.items():
-        if found["static"]:
+        if found["static"] or net in tied:
             continue
         points = []
         for (name, time, charge), row, start in zip(kicks, shifts, first):
             if name != net:
                 continue
-            lag = float(edges[start] - (time + KICK_WIDTH / 2))
+            lag = float(edges[start] - (time + width / 2))
             points.append((lag, row / charge))
             samples.append({"net": net, "lag": lag, "charge": charge, "shifts": [float(v) for v in row]})
         if not points:
@@ -425,6 +466,9 @@ def sensitivities(nets, kicks, shifts, first, edges, period):
             anchors = [(lag - 1e-15) % period + 1e-15 for lag in anchors]
         response = net_response(points, period, anchors)
         table[net] = np.array([response(grid + m * period) for m in range(RESPONSE)])
+    for net, target in tied.items():
+        if not nets[net]["static"]:
+            table[net] = table[target]
     return grid, table, samples
 
 
@@ -462,18 +506,46 @@ def assemble(devices, table, spectra, period):
 
 # whole measurement
 
+def tap_source(waves, before):
+    """Sources in series that repeat the last whole tap cycle before the given time as a sum of
+    harmonics, that cycle's start and its period.
+
+    A piecewise-linear tap would cut the run's steps to a fifth of the cap at every corner.
+    """
+    time, tap = waves["time"], waves["v(tap)"]
+    level = (tap.max() + tap.min()) / 2
+    edges = ring.crossings(time, tap, level)
+    edges = edges[edges < before]
+    if len(edges) < 2:
+        raise BufferNoiseError(f"no whole tap cycle before {before:.4g} s")
+    begin, end = edges[-2], edges[-1]
+    period = end - begin
+    samples = 8 * HARMONICS
+    values = np.interp(begin + np.arange(samples) * period / samples, time, tap)
+    spectrum = np.fft.rfft(values) / samples
+    lines, node = [], "tap"
+    for k in range(1, HARMONICS + 1):
+        following = f"tap{k}" if k < HARMONICS else "0"
+        offset = spectrum[0].real if k == 1 else 0.0
+        phase = math.degrees(np.angle(spectrum[k])) + 90
+        lines.append(f"vtap{k} {node} {following} sin({offset:.9e} {2 * abs(spectrum[k]):.9e} "
+                     f"{k / period:.12e} 0 0 {phase:.9f})")
+        node = following
+    return lines, float(begin), float(period)
+
+
 def measure(header, folder, ring_record, netlist=None):
-    """Kicked transient of clkbuf on the ring at the ring record's codes, and .noise at its held bias points.
+    """Kicked transient of clkbuf on the ring's tap, and .noise at its held bias points.
 
     The ring's kicked transient in the same folder must hold clkbuf's nets (ring_noise.measure with
-    extra=wave_nodes()), because its cycle before the first ring kick places these kicks.
+    extra=wave_nodes()). Its last tap cycle before the first ring kick drives clkbuf alone here,
+    repeated, and its state then starts clkbuf. A kick on clkbuf that pulls the tap moves the ring's
+    edges and ck's alike, which the delay of ck after the tap does not see, so the ring is left out.
     """
     setup = ring.Setup(header, folder, netlist)
     devices, internal, still = elements(netlist_text(setup))
-    bias = ring.bias_point(setup)
-    period = 1 / ring_record["f0"]
 
-    # plan from the ring's own run, whose deck is this one up to its first kick
+    # plan from the ring's own run
     first_kick = ring_record["first_kick"]
     ring_waves = ring.read_table(setup.folder / "kicks" / "waves.txt", first_kick)
     missing = [node for node in wave_nodes(netlist) if f"v({node})" not in ring_waves]
@@ -481,22 +553,30 @@ def measure(header, folder, ring_record, netlist=None):
         raise BufferNoiseError(f"the ring's kicked transient lacks {', '.join(missing)}")
     moving = ["ck"] + internal
     plan_nets, _ = shape(ring_waves, first_kick, moving, setup.vdd)
+    source, begin, period = tap_source(ring_waves, first_kick)
     _, last, _ = cycle_of(ring_waves, first_kick)
-    first_edge = last + math.ceil((SETTLE - last) / period) * period
+    first_edge = last - begin + math.ceil((SETTLE - last) / period) * period
 
     # still nets are held as well, because Newton can settle enb at the wrong rail from a held point
     held_nets = ["tap"] + moving + still
     plan_points = bias_points(ring_waves, last, [period / 2], held_nets)
     read = [net for net in moving if not plan_nets[net]["static"]]
-    _, capacitance = held(setup, plan_points, held_nets, read, setup.folder / "buffer_size", capacitance=True)
-    kicks, stop = schedule(plan_nets, period, first_edge, capacitance)
+    _, size = held(setup, plan_points, held_nets, read, setup.folder / "buffer_size", capacitance=True)
+    tied = ties(size, period / HELD_PHASES)
+    kicks, stop = schedule(plan_nets, period, first_edge, size["capacitance"], tied)
+    width = KICK_STEPS * period / STEPS_A_CYCLE
 
-    # kicked transient
+    # kicked transient, from clkbuf's state at the start of the repeated cycle
     folder_run = setup.folder / "buffer"
-    lines = ring.oscillator(setup, ring_record["band"], ring_record["fine"], "paltick clkbuf with charge kicks")
-    lines += kick_lines(kicks) + ring.start_lines(bias, *ring_record["start"], setup.vdd)
-    nodes = ["tap"] + [path(net) for net in moving + still]
-    control = ["wrdata waves.txt " + " ".join(f"v({node})" for node in nodes)]
+    lines = ["* paltick clkbuf on a repeated tap cycle with charge kicks", f".include {setup.header}"] + setup.includes
+    lines += ["vip vdd 0 {vdd}", "ven en 0 {vdd}", "xbuf vdd 0 en tap ck clkbuf", "Cwck ck 0 {cwire*cfactor}",
+              f"Cck ck 0 {ring.CK_LOAD:.4g}"] + source + kick_lines(kicks, width)
+    nodes = [path(net) for net in moving + still]
+    lines.append(".ic " + " ".join(f"v({node})={np.interp(begin, ring_waves['time'], ring_waves[f'v({node})']):.6g}"
+                                   for node in nodes))
+    written = " ".join(f"v({node})" for node in ["tap"] + nodes)
+    lines.append(f".save {written}")
+    control = [f"wrdata waves.txt {written}"]
     text, cap = ring.retried(setup, folder_run, lines, control, "buffer", period / STEPS_A_CYCLE, stop)
     found = re.search(r"^Transient timepoints = (\d+)", text, re.MULTILINE)
     waves = ring.read_table(folder_run / "waves.txt", stop)
@@ -505,11 +585,11 @@ def measure(header, folder, ring_record, netlist=None):
     if any(nets[net]["static"] != plan_nets[net]["static"] for net in moving):
         raise BufferNoiseError("a net that moved in the ring's run is static here, or the other way round")
     edges, delays = edge_delays(waves, kicks[0][1] - 4 * period)
-    shifts, first, residual = fit(edges, delays, kicks)
+    shifts, first, residual = fit(edges, delays, kicks, width)
     if residual > RESIDUAL_LIMIT:
         raise BufferNoiseError(f"kick fit residual {residual * 1e15:.1f} fs rms, the edges do not follow the model")
     period = float(np.median(np.diff(edges)))
-    grid, table, samples = sensitivities(nets, kicks, shifts, first, edges, period)
+    grid, table, samples = sensitivities(nets, kicks, shifts, first, edges, period, width, tied)
 
     # device noise at the held phases of the cycle before the first kick
     _, end, _ = cycle_of(waves, kicks[0][1])
@@ -521,7 +601,8 @@ def measure(header, folder, ring_record, netlist=None):
               "autocovariance": autocovariance.tolist(), "flicker": flicker,
               "sigma_s": float(math.sqrt(autocovariance[0])),
               "low_density": float(2 * (autocovariance[0] + 2 * autocovariance[1:].sum()) * period),
-              "devices": rows, "static_devices": left_out, "nets": nets, "capacitance": capacitance,
+              "devices": rows, "static_devices": left_out, "nets": nets, "capacitance": size["capacitance"],
+              "conductance": size["conductance"], "tied": tied,
               "kicks": samples, "fit_residual": residual, "timepoints": int(found.group(1)) if found else None,
               "step_cap": cap, "cpu_s": {name: value for name, value in setup.cpu.items() if name.startswith("buffer")}}
     (setup.folder / "clkbuf_noise.json").write_text(json.dumps(record, indent=1))

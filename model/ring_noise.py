@@ -29,10 +29,10 @@ BIAS = "xbias"
 KICKS = {"n1": 2e-15, "a1": 10e-15, "b1": 4e-15, "c1": 4e-15, "vgnd": 20e-15}
 SUPPLY_CHARGE = 50e-15
 SUPPLY_KICKS = 2
-PHASES_KICKED = 12
+PHASES_KICKED = 8
 KICK_WIDTH = 4e-12
 SPACING = 2
-SETTLE = 3.5e-9
+SETTLE = 2.5e-9
 TAIL_CYCLES = 6
 EXCLUDE = 0.5
 STEPS_A_CYCLE = 100
@@ -320,7 +320,7 @@ def retried(setup, folder, lines, control, name, step, stop):
     """
     for cap in (step, step / 2):
         deck = lines + [".options method=trap", ".control", "option sparse", "set wr_singlescale", "set wr_vecnames",
-                        "option numdgt=12", f"tran {cap:.4g} {stop:.6g} 0 {cap:.4g}", "rusage all"]
+                        "option numdgt=12", f"tran {cap:.12e} {stop:.12e} 0 {cap:.12e}", "rusage all"]
         deck += control + ["quit", ".endc", ".end"]
         try:
             return ngspice(setup, folder, "\n".join(deck) + "\n", name, TIMEOUT), cap
@@ -410,8 +410,9 @@ def run_kicks(setup, bias, band, fine, start, period, extra=()):
     lines = oscillator(setup, band, fine, "paltick ring with charge kicks")
     lines += kick_lines(kicks) + start_lines(bias, *start, setup.vdd)
     nodes = wave_nodes() + [node for node in extra if node not in wave_nodes()]
-    control = ["wrdata waves.txt " + " ".join(f"v({node})" for node in nodes) + " i(vip)"]
-    text, cap = retried(setup, folder, lines, control, "kicks", period / STEPS_A_CYCLE, stop)
+    written = " ".join(f"v({node})" for node in nodes) + " i(vip)"
+    lines.append(f".save {written}")
+    text, cap = retried(setup, folder, lines, [f"wrdata waves.txt {written}"], "kicks", period / STEPS_A_CYCLE, stop)
     found = re.search(r"^Transient timepoints = (\d+)", text, re.MULTILINE)
     return read_table(folder / "waves.txt", stop), kicks, (int(found.group(1)) if found else None, cap)
 
@@ -666,10 +667,11 @@ def network_guess(setup, band, fine, vreg):
 
 
 def run_held(setup, bias, band, fine, points, chosen):
-    """.noise at each held phase, one ngspice run a phase.
+    """.noise at every held phase in one ngspice run, from an operating point found once.
 
-    Newton starts from a guess of the network and bias nets, and each phase starts afresh: at the
-    fast corner an operating point that converged for one output failed for the next in one run.
+    Every analysis finds its own operating point, and from a guess of the network alone each took
+    gmin stepping (about 500 iterations). The first phase's solution, taken from a short run, starts
+    Newton at every node instead.
     """
     folder = setup.folder / "held"
     if folder.exists():
@@ -677,25 +679,43 @@ def run_held(setup, bias, band, fine, points, chosen):
     nets = held_nets()
     start = network_guess(setup, band, fine, points[0]["vreg"])
     start.update({"vbn": bias["vbn"], "xbias.vp": bias["vp"]})
-    capacitance = []
+
+    # the buffer is left out because its ac-coupled input has no operating point with tap held
+    lines = oscillator(setup, band, fine, "paltick ring noise at held bias points", buffer=False)
+    lines += ["vdum dum 0 dc 0 ac 1", "rdum dum 0 1k"]
+    lines += [f"vh{net} {held_path(net)} 0 dc {points[0][net]:.6f} ac 0" for net in nets]
+    # the summed nets' currents add in a chain of ccvs, so one analysis reads every ring device
+    chain = ["0"] + [f"s{net}" for net in chosen]
+    lines += [f"hs{net} {chain[index + 1]} {chain[index]} vh{net} 1" for index, net in enumerate(chosen)]
+    lines += ["hsvgnd svgnd 0 vhvgnd 1", "hsvreg svreg 0 vhvreg 1"]
+
+    # operating point of the first phase
+    guess = [".nodeset " + " ".join(f"v({node})={value:.5g}" for node, value in start.items())]
+    control = [".control", "set filetype=binary", "option sparse", "op", "write op.raw", "quit", ".endc", ".end"]
+    ngspice(setup, folder, "\n".join(lines + guess + control) + "\n", "op", TIMEOUT // 4, "held")
+    solution = read_raw(folder / "op.raw")
+    forced = {held_path(net) for net in nets} | set(chain) | {"svgnd", "svreg", "dum"}
+    nodes = {name[2:-1]: value[0] for name, value in solution.items() if name.startswith("v(") and "#" not in name}
+    known = {name: value for name, value in nodes.items()
+             if name not in forced and name.startswith(("xdco.", "xbias.", "vbn"))}
+    if not known:
+        raise RingNoiseError(f"{folder}/op.raw: no node voltages")
+
+    control = [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in known.items()),
+               ".control", "set filetype=binary", "option sparse"]
     for k, point in enumerate(points):
-        # the buffer is left out because its ac-coupled input has no operating point with tap held
-        lines = oscillator(setup, band, fine, "paltick ring noise at a held bias point", buffer=False)
-        lines += ["vdum dum 0 dc 0 ac 1", "rdum dum 0 1k"]
-        lines += [f"vh{net} {held_path(net)} 0 dc {point[net]:.6f} ac 0" for net in nets]
-        # the summed nets' currents add in a chain of ccvs, so one analysis reads every ring device
-        chain = ["0"] + [f"s{net}" for net in chosen]
-        lines += [f"hs{net} {chain[index + 1]} {chain[index]} vh{net} 1" for index, net in enumerate(chosen)]
-        lines += ["hsvgnd svgnd 0 vhvgnd 1", "hsvreg svreg 0 vhvreg 1"]
-        lines += [".nodeset " + " ".join(f"v({node})={value:.5g}" for node, value in start.items())]
-        lines += [".control", "set filetype=binary", "option sparse"]
+        control += [f"alter @vh{net}[dc] = {point[net]:.6f}" for net in nets]
         # every plot is destroyed once written, because ngspice slows down as noise plots pile up
         for output, node in (("ring", chain[-1]), ("vgnd", "svgnd"), ("vreg", "svreg")):
             sweep = f"lin 2 {LOW:g} {HIGH:g}" if output == "ring" else f"dec {BASEBAND_POINTS} {LOW:g} {HIGH:g}"
-            lines += [f"noise v({node}) vdum {sweep} 1", "setplot noise1", f"write p{k}_{output}.raw", "destroy all"]
-        lines += ["alter @vhn1[acmag] = 1", f"ac lin 1 {HIGH:g} {HIGH:g}", f"wrdata ac{k}.txt i(vhn1)",
-                  "quit", ".endc", ".end"]
-        ngspice(setup, folder, "\n".join(lines) + "\n", f"held{k}", TIMEOUT // 4, "held")
+            control += [f"noise v({node}) vdum {sweep} 1", "setplot noise1", f"write p{k}_{output}.raw", "destroy all"]
+        control += ["alter @vhn1[acmag] = 1", f"ac lin 1 {HIGH:g} {HIGH:g}", f"wrdata ac{k}.txt i(vhn1)",
+                    "alter @vhn1[acmag] = 0", "destroy all"]
+    control += ["quit", ".endc", ".end"]
+    ngspice(setup, folder, "\n".join(lines + control) + "\n", "held", TIMEOUT // 4, "held")
+
+    capacitance = []
+    for k in range(len(points)):
         path = folder / f"ac{k}.txt"
         words = path.read_text().split() if path.is_file() else []
         if len(words) != 3:
