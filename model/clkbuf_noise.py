@@ -25,7 +25,8 @@ SETTLE = 6e-9
 # the averaging loop's memory (100 k into about 12 fF) lasts several cycles
 SPACING = 9
 RESPONSE = 7
-# a kick is a triangle over two steps of the run's grid
+# a kick is a gaussian pulse of current whose rms width is a step of the run, well sampled by the
+# trapezoidal rule, and which spans about two steps
 KICK_STEPS = 2
 
 # harmonics of the tap that drive clkbuf on its own
@@ -268,11 +269,7 @@ def ties(size, step):
 
 def schedule(nets, period, first_edge, capacitance, tied=()):
     """Kick list (net, start, charge) with one kick every SPACING cycles, the nets taken in turn and the sign
-    alternating, so that the tails of kicks of one sign do not add up to a drift.
-
-    Every kick starts on the grid of STEPS_A_CYCLE steps a cycle from time zero, so that its corners
-    fall on the steps that the run takes without it.
-    """
+    alternating, so that the tails of kicks of one sign do not add up to a drift."""
     if "ck" not in nets or nets["ck"]["static"]:
         raise BufferNoiseError("ck does not move")
     per_net = {net: lags(found, period, nets["ck"]) for net, found in nets.items()
@@ -285,32 +282,36 @@ def schedule(nets, period, first_edge, capacitance, tied=()):
         order += [(net, lag, index + position) for position, (net, lag) in enumerate(members)]
 
     # the sign alternates within a round and flips for each net from round to round
-    step = period / STEPS_A_CYCLE
+    width = KICK_STEPS * period / STEPS_A_CYCLE
     kicks = []
     for slot, (net, lag, parity) in enumerate(order):
         sign = -1 if parity % 2 else 1
         charge = KICK_SHARE * nets[net]["swing"] * capacitance[net] * sign
         edge = first_edge + (SPACING * slot + 1) * period
-        centre = round((edge - lag) / step) * step
-        kicks.append((net, centre - KICK_STEPS * step / 2, charge))
-    # on the grid, so that the last step is a whole one
-    stop = math.ceil(first_edge / step + (SPACING * len(order) + 2) * STEPS_A_CYCLE) * step
+        kicks.append((net, edge - lag - width / 2, charge))
+    # whole picoseconds, so that the deck's digits do not cut the stop short
+    stop = math.ceil((first_edge + (SPACING * len(order) + 2) * period) * 1e12) / 1e12
     return kicks, stop
 
 
 def kick_lines(kicks, width):
+    """Behavioural current sources, one a net, each a sum of gaussian pulses centred half a width after
+    each kick's start.
+
+    A pulse made of line segments sets breakpoints, after which ngspice cuts the step and takes one
+    backward Euler step. Near a ck edge that alone moved the edge by about 0.3 ps for a kick of either
+    sign, which on a net of 0.5 fF read as a sensitivity a hundred times too large.
+    """
+    sigma = width / KICK_STEPS
     sources = {}
     for net, time, charge in kicks:
-        peak = 2 * charge / width
-        sources.setdefault(net, []).append(f"{time:.12e} 0 {time + width / 2:.12e} {peak:.6e} "
-                                           f"{time + width:.12e} 0")
-    # a first corner one step in sets the grid of the run's start-up steps
-    step = width / KICK_STEPS
+        peak = charge / (sigma * math.sqrt(2 * math.pi))
+        sources.setdefault(net, []).append(f"{peak:.6e}*exp(-0.5*((time-{time + width / 2:.12e})/{sigma:.6e})^2)")
     lines = []
-    for index, (net, points) in enumerate(sources.items()):
-        lines.append(f"ikb{index} 0 {path(net)} pwl(0 0 {step:.12e} 0")
-        lines += [f"+ {point}" for point in points]
-        lines.append("+ )")
+    for index, (net, terms) in enumerate(sources.items()):
+        lines.append(f"bkb{index} 0 {path(net)} i={{{terms[0]}")
+        lines += [f"+ +{term}" for term in terms[1:]]
+        lines.append("+ }")
     return lines
 
 
@@ -500,7 +501,8 @@ def assemble(devices, table, spectra, period):
         autocovariance += mine
         flicker += slow
         rows.append({"name": name, "nets": [first, second], "variance_s2": float(mine[0]),
-                     "low_s2": float(weight * np.sum(white / 2 * summed ** 2)), "flicker_s2": slow})
+                     "low_s2": float(weight * np.sum(white / 2 * summed ** 2)), "flicker_s2": slow,
+                     "white": white.tolist()})
     return autocovariance, flicker, rows, left_out
 
 
@@ -534,6 +536,18 @@ def tap_source(waves, before):
     return lines, float(begin), float(period)
 
 
+def alone(setup, ring_waves, first_kick, nodes, title):
+    """Deck lines of clkbuf on the repeated tap cycle, started from its state in the ring's run at the
+    start of that cycle, with the cycle's start in the ring's run and its period."""
+    source, begin, period = tap_source(ring_waves, first_kick)
+    lines = [f"* {title}", f".include {setup.header}"] + setup.includes
+    lines += ["vip vdd 0 {vdd}", "ven en 0 {vdd}", "xbuf vdd 0 en tap ck clkbuf", "Cwck ck 0 {cwire*cfactor}",
+              f"Cck ck 0 {ring.CK_LOAD:.4g}"] + source
+    lines.append(".ic " + " ".join(f"v({node})={np.interp(begin, ring_waves['time'], ring_waves[f'v({node})']):.6g}"
+                                   for node in nodes))
+    return lines, begin, period
+
+
 def measure(header, folder, ring_record, netlist=None):
     """Kicked transient of clkbuf on the ring's tap, and .noise at its held bias points.
 
@@ -553,7 +567,8 @@ def measure(header, folder, ring_record, netlist=None):
         raise BufferNoiseError(f"the ring's kicked transient lacks {', '.join(missing)}")
     moving = ["ck"] + internal
     plan_nets, _ = shape(ring_waves, first_kick, moving, setup.vdd)
-    source, begin, period = tap_source(ring_waves, first_kick)
+    nodes = [path(net) for net in moving + still]
+    lines, begin, period = alone(setup, ring_waves, first_kick, nodes, "paltick clkbuf on a repeated tap cycle with charge kicks")
     _, last, _ = cycle_of(ring_waves, first_kick)
     first_edge = last - begin + math.ceil((SETTLE - last) / period) * period
 
@@ -566,14 +581,9 @@ def measure(header, folder, ring_record, netlist=None):
     kicks, stop = schedule(plan_nets, period, first_edge, size["capacitance"], tied)
     width = KICK_STEPS * period / STEPS_A_CYCLE
 
-    # kicked transient, from clkbuf's state at the start of the repeated cycle
+    # kicked transient
     folder_run = setup.folder / "buffer"
-    lines = ["* paltick clkbuf on a repeated tap cycle with charge kicks", f".include {setup.header}"] + setup.includes
-    lines += ["vip vdd 0 {vdd}", "ven en 0 {vdd}", "xbuf vdd 0 en tap ck clkbuf", "Cwck ck 0 {cwire*cfactor}",
-              f"Cck ck 0 {ring.CK_LOAD:.4g}"] + source + kick_lines(kicks, width)
-    nodes = [path(net) for net in moving + still]
-    lines.append(".ic " + " ".join(f"v({node})={np.interp(begin, ring_waves['time'], ring_waves[f'v({node})']):.6g}"
-                                   for node in nodes))
+    lines += kick_lines(kicks, width)
     written = " ".join(f"v({node})" for node in ["tap"] + nodes)
     lines.append(f".save {written}")
     control = [f"wrdata waves.txt {written}"]
@@ -609,6 +619,57 @@ def measure(header, folder, ring_record, netlist=None):
     return record
 
 
+def injection_check(header, folder, ring_record, record, element, cycles=150, seed=1):
+    """Edge jitter of ck with a seeded white current across one element, read against a run without it,
+    and the kicks' figure for the same element.
+
+    The current follows the element's white density over the cycle as independent normal samples on the
+    run's grid, whose two-sided density is their variance times the step.
+    """
+    row = next((row for row in record["devices"] if row["name"] == element), None)
+    if row is None:
+        raise BufferNoiseError(f"no element {element} in the clkbuf record")
+    setup = ring.Setup(header, folder)
+    _, internal, still = elements(netlist_text(setup))
+    first_kick = ring_record["first_kick"]
+    ring_waves = ring.read_table(setup.folder / "kicks" / "waves.txt", first_kick)
+    nodes = [path(net) for net in ["ck"] + internal + still]
+    lines, begin, period = alone(setup, ring_waves, first_kick, nodes, "paltick clkbuf with an injected white current")
+    step = period / STEPS_A_CYCLE
+    settle = math.ceil((SETTLE - begin) / period) * period
+    stop = settle + cycles * period
+    control = ["wrdata waves.txt v(tap) v(ck)"]
+
+    # run without the current first, whose ck edges place the element's density over the cycle
+    found = {}
+    first, second = (net if net in PORTS[:3] else path(net) for net in row["nets"])
+    first, second = ("0" if net == "vss" else net for net in (first, second))
+    for name in ("quiet", "inject"):
+        points = []
+        if name == "inject":
+            times = np.arange(round(settle / step), round(stop / step)) * step
+            after = np.searchsorted(found["quiet"], times)
+            lag = found["quiet"][np.minimum(after, len(found["quiet"]) - 1)] - times
+            phase = np.clip((lag / period * HELD_PHASES).astype(int), 0, HELD_PHASES - 1)
+            sigma = np.sqrt(np.asarray(row["white"])[phase] / (2 * step))
+            rng = np.random.default_rng(seed)
+            values = sigma * rng.standard_normal(len(times))
+            points = [f"{t:.12e} {v:.6e}" for t, v in zip(times, values)]
+        # both runs hold the source, so that both take the same grid of steps from the start
+        deck = list(lines) + [".save v(tap) v(ck)", f"iinj {first} {second} pwl(0 0 {step:.12e} 0"]
+        deck += ["+ " + " ".join(points[k:k + 6]) for k in range(0, len(points), 6)] + ["+ )"]
+        ring.retried(setup, setup.folder / "check" / name, deck, control, name, step, stop)
+        waves = ring.read_table(setup.folder / "check" / name / "waves.txt", stop)
+        ck = waves["v(ck)"]
+        found[name] = ring.crossings(waves["time"], ck, (ck.max() + ck.min()) / 2)
+    late = [edges[(edges > settle + 2 * period) & (edges < stop - period)] for edges in found.values()]
+    count = min(len(edges) for edges in late)
+    deviation = late[1][:count] - late[0][:count]
+    return {"element": element, "edges": count, "sigma_s": float(np.std(deviation)),
+            "predicted_s": math.sqrt(row["variance_s2"]),
+            "cpu_s": setup.cpu["quiet"] + setup.cpu["inject"]}
+
+
 def summary(record):
     lines = [f"f0 = {record['f0'] / 1e9:.5f} GHz at band {record['band']}, fine {record['fine']}",
              f"edge sigma = {record['sigma_s'] * 1e15:.1f} fs",
@@ -626,10 +687,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", help="corner of signoff/paltick.limits.toml")
     parser.add_argument("--folder", type=Path, help="run folder of model/ring_noise.py, runs/noise/CORNER by default")
+    parser.add_argument("--check", metavar="ELEMENT", help="inject white current across ELEMENT instead, "
+                        "using the clkbuf_noise.json already in the folder")
     args = parser.parse_args(argv)
     folder = (args.folder or ROOT / "runs" / "noise" / args.corner).resolve()
     try:
         ring_record = json.loads((folder / "ring_noise.json").read_text())
+        if args.check:
+            record = json.loads((folder / "clkbuf_noise.json").read_text())
+            result = injection_check(folder / "header.spice", folder, ring_record, record, args.check)
+            print(f"element = {result['element']}\nedges = {result['edges']}\nsigma_fs = {result['sigma_s'] * 1e15:.1f}\n"
+                  f"predicted_fs = {result['predicted_s'] * 1e15:.1f}\ncpu_s = {result['cpu_s']:.0f}")
+            return 0
         record = measure(folder / "header.spice", folder, ring_record)
     except (BufferNoiseError, ring.RingNoiseError, OSError, json.JSONDecodeError, KeyError) as error:
         print(f"clkbuf_noise: {error}", file=sys.stderr)

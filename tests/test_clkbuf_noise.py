@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import clkbuf_noise as cb  # noqa: E402
 
 PERIOD = 1 / 3e9
+WIDTH = cb.KICK_STEPS * PERIOD / cb.STEPS_A_CYCLE
 
 
 def relative(expected, rel=1e-6):
@@ -105,6 +106,40 @@ def test_schedule_spaces_kicks_and_alternates_their_sign():
     assert charge["x"] == relative(cb.KICK_SHARE * found["x"]["swing"] * 8e-15)
 
 
+def test_a_net_tied_by_a_closed_switch_is_kicked_through_its_neighbour():
+    found, _ = cb.shape(waves(), 5.5 * PERIOD, ["ck", "x", "enb"], 0.665)
+    found["link"] = dict(found["x"])
+    step = PERIOD / cb.HELD_PHASES
+    size = {"capacitance": {"ck": 2e-15, "x": 12e-15, "link": 0.2e-15},
+            "conductance": {"ck": {"x": 8e-6, "link": 0.0, "self": 4e-5},
+                            "x": {"ck": 8e-6, "link": 2e-4, "self": 2.1e-4},
+                            "link": {"ck": 0.0, "x": 2e-4, "self": 2e-4}}}
+    tied = cb.ties(size, step)
+    assert tied == {"link": "x"}
+    kicks, _ = cb.schedule(found, PERIOD, 10e-9, size["capacitance"], tied)
+    assert {net for net, _, _ in kicks} == {"ck", "x"}
+
+    # a slow switch, or one that carries under half of the net's conductance, ties nothing
+    size["conductance"]["link"]["x"] = 1e-6
+    assert cb.ties(size, step) == {}
+    size["conductance"]["link"].update(x=2e-4, self=5e-4)
+    assert cb.ties(size, step) == {}
+
+
+def test_tap_source_repeats_the_cycle_as_harmonics():
+    time = np.arange(4000) * PERIOD / 400
+    tap = 0.15 + 0.26 * np.sin(2 * np.pi * time / PERIOD) + 0.07 * np.sin(6 * np.pi * time / PERIOD + 0.4)
+    lines, begin, period = cb.tap_source({"time": time, "v(tap)": tap}, 8.2 * PERIOD)
+    assert period == relative(PERIOD, rel=1e-4)
+    assert len(lines) == cb.HARMONICS and lines[-1].split()[2] == "0"
+    rebuilt = np.zeros(200)
+    at = np.arange(200) * period / 200
+    for line in lines:
+        offset, amplitude, frequency, _, _, phase = (float(word) for word in line.split("(")[1].rstrip(")").split())
+        rebuilt += offset + amplitude * np.sin(2 * np.pi * frequency * at + math.radians(phase))
+    assert np.allclose(rebuilt, np.interp(begin + at, time, tap), rtol=0, atol=2e-3)
+
+
 def test_a_buffer_without_moving_nets_fails():
     with pytest.raises(cb.BufferNoiseError):
         cb.schedule({"enb": {"swing": 0.0, "static": True}}, PERIOD, 10e-9, {})
@@ -118,9 +153,9 @@ def test_fit_recovers_the_shifts_under_a_drift():
     truth = 0.5 ** np.arange(cb.RESPONSE)[None, :] * 1e-13 * np.array([[(-1) ** k] for k in range(6)])
     delays = 20e-12 + 1e-13 * ((edges - edges[0]) / 50e-9) ** 2
     for k, (_, time, _) in enumerate(kicks):
-        start = np.searchsorted(edges, time + cb.KICK_WIDTH / 2)
+        start = np.searchsorted(edges, time + WIDTH / 2)
         delays[start:start + cb.RESPONSE] += truth[k]
-    shifts, first, residual = cb.fit(edges, delays, kicks)
+    shifts, first, residual = cb.fit(edges, delays, kicks, WIDTH)
     # a straight baseline across ten edges of a parabola is off by about 0.1 fs
     assert np.allclose(shifts, truth, rtol=0, atol=3e-16)
     assert residual < 3e-16
@@ -131,7 +166,7 @@ def test_fit_of_a_run_that_stops_early_fails():
     edges = 5e-9 + np.arange(40) * PERIOD
     kicks = [("x", edges[38] - 0.3 * PERIOD, 1e-17)]
     with pytest.raises(cb.BufferNoiseError):
-        cb.fit(edges, np.zeros_like(edges), kicks)
+        cb.fit(edges, np.zeros_like(edges), kicks, WIDTH)
 
 
 # assembly
