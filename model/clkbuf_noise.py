@@ -306,11 +306,11 @@ def kick_lines(kicks, width):
     sources = {}
     for net, time, charge in kicks:
         peak = charge / (sigma * math.sqrt(2 * math.pi))
-        sources.setdefault(net, []).append(f"{peak:.6e}*exp(-0.5*((time-{time + width / 2:.12e})/{sigma:.6e})^2)")
+        sources.setdefault(net, []).append(f"{peak:+.6e}*exp(-0.5*((time-{time + width / 2:.12e})/{sigma:.6e})^2)")
     lines = []
     for index, (net, terms) in enumerate(sources.items()):
         lines.append(f"bkb{index} 0 {path(net)} i={{{terms[0]}")
-        lines += [f"+ +{term}" for term in terms[1:]]
+        lines += [f"+ {term}" for term in terms[1:]]
         lines.append("+ }")
     return lines
 

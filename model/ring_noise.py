@@ -7,15 +7,14 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from bench.common import ngspice as runner  # noqa: E402
 from bench.common.waves import crossing_index  # noqa: E402
 from model.deck import CK_LOAD  # noqa: E402
 
@@ -206,30 +205,22 @@ def wave_nodes():
 
 
 def ngspice(setup, folder, deck, name, timeout, label=None):
+    """One batch run in its folder. Its CPU time, steps and the machine's load go to NAME.cost.json,
+    which the model bench's cost table reads."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(setup.spiceinit)
-    (folder / f"{name}.sp").write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        timer = threading.Timer(timeout, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    code = os.waitstatus_to_exitcode(status)
-    seconds = usage.ru_utime + usage.ru_stime
+    load = os.getloadavg()[0]
+    try:
+        text, seconds = runner.run(folder, name, deck, timeout)
+    except runner.RunError as error:
+        raise RingNoiseError(str(error)) from None
+    iterations, timepoints = runner.counts(text)
+    (folder / f"{name}.cost.json").write_text(json.dumps({
+        "cpu_s": seconds, "timepoints": timepoints, "iterations": iterations, "load": load,
+        "load_after": os.getloadavg()[0]}))
     label = label or name
     setup.cpu[label] = setup.cpu.get(label, 0.0) + seconds
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if code != 0:
-        raise RingNoiseError(f"{folder / name}.sp: ngspice exit code {code} (killed after {timeout} s if negative)")
-    failed = re.search(r"^(Error|.*\baborted\b|.*[Tt]imestep too small).*$", text, re.MULTILINE)
-    if failed:
-        raise RingNoiseError(f"{folder / name}.sp: {failed.group(0).strip()}")
     return text
 
 

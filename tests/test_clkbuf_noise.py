@@ -211,3 +211,17 @@ def test_devices_on_static_nets_are_listed_apart():
     table = {"x": np.zeros((cb.RESPONSE, cb.HELD_PHASES))}
     _, _, rows, left_out = cb.assemble([("nne", "enb", "vss")], table, [{} for _ in range(cb.HELD_PHASES)], PERIOD)
     assert left_out == ["nne"] and not rows
+
+
+def test_kicks_are_gaussian_pulses_of_their_charge():
+    kicks = [("x", 10e-9, 2e-17), ("x", 14e-9, -2e-17), ("ck", 12e-9, 5e-17)]
+    lines = cb.kick_lines(kicks, WIDTH)
+    assert "pwl" not in " ".join(lines).lower()
+    sources = " ".join(line.removeprefix("+ ") for line in lines).split("bkb")[1:]
+    assert len(sources) == 2
+    for text, (net, start, charge) in zip(sources, [kicks[0], kicks[2]]):
+        expression = text.split("i={")[1].split("}")[0].replace("^", "**")
+        time = np.linspace(start - 5 * WIDTH, start + 6 * WIDTH, 4001)
+        current = eval(expression, {"exp": np.exp, "time": time})
+        assert np.trapezoid(current, time) == relative(charge, rel=1e-6)
+        assert time[np.argmax(np.abs(current))] == pytest.approx(start + WIDTH / 2, abs=WIDTH / 100)
