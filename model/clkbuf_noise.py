@@ -23,17 +23,22 @@ STILL_PORTS = ("en", "vdd", "vss", "0")
 # clkbuf's duty cycle settles 3.4 to 5.2 ns after en at the corners
 SETTLE = 6e-9
 # the averaging loop's memory (100 k into about 12 fF) lasts several cycles
-SPACING = 12
-RESPONSE = 10
-KICK_WIDTH = 2e-12
+SPACING = 9
+RESPONSE = 7
+# a kick is a gaussian pulse of current whose rms width is a step of the run, well sampled by the
+# trapezoidal rule, and which spans about two steps
+KICK_STEPS = 2
+
+# harmonics of the tap that drive clkbuf on its own
+HARMONICS = 11
 KICK_SHARE = 0.04
-UNIFORM_LAGS = 4
+UNIFORM_LAGS = 2
 
 # kicks closer than this on one net are merged
 MINIMUM_GAP = 1e-12
 
 # kicks at these shares of the transition time before (positive) and after each crossing
-CROSSING_SHARES = (1.0, 0.4, -0.2, -0.8)
+CROSSING_SHARES = (0.8, -0.4)
 
 HELD_PHASES = 64
 STEPS_A_CYCLE = 100
@@ -243,12 +248,32 @@ def lags(found, period, output):
     return kept
 
 
-def schedule(nets, period, first_edge, capacitance):
-    """Kick list (net, time, charge) with one kick every SPACING cycles, the nets taken in turn and the sign
+def ties(size, step):
+    """Nets whose charge runs onto one other moving net within the given time, each with that net.
+
+    A kick on such a net moves the charge of the net it is tied to. Its own kicks would be a few
+    hundred zC, whose edge shifts sit at the run's timing noise, and that noise divided by so small
+    a charge would stand for its sensitivity.
+    """
+    tied = {}
+    for net in sorted(size["capacitance"], key=size["capacitance"].get):
+        row = size["conductance"][net]
+        others = {other: value for other, value in row.items() if other != "self" and other not in tied}
+        if not others:
+            continue
+        target = max(others, key=others.get)
+        if others[target] > 0.5 * row["self"] and size["capacitance"][net] < others[target] * step:
+            tied[net] = target
+    return tied
+
+
+def schedule(nets, period, first_edge, capacitance, tied=()):
+    """Kick list (net, start, charge) with one kick every SPACING cycles, the nets taken in turn and the sign
     alternating, so that the tails of kicks of one sign do not add up to a drift."""
     if "ck" not in nets or nets["ck"]["static"]:
         raise BufferNoiseError("ck does not move")
-    per_net = {net: lags(found, period, nets["ck"]) for net, found in nets.items() if not found["static"]}
+    per_net = {net: lags(found, period, nets["ck"]) for net, found in nets.items()
+               if not found["static"] and net not in tied}
     if not per_net:
         raise BufferNoiseError("no clkbuf net moves")
     order = []
@@ -257,28 +282,36 @@ def schedule(nets, period, first_edge, capacitance):
         order += [(net, lag, index + position) for position, (net, lag) in enumerate(members)]
 
     # the sign alternates within a round and flips for each net from round to round
+    width = KICK_STEPS * period / STEPS_A_CYCLE
     kicks = []
     for slot, (net, lag, parity) in enumerate(order):
         sign = -1 if parity % 2 else 1
         charge = KICK_SHARE * nets[net]["swing"] * capacitance[net] * sign
         edge = first_edge + (SPACING * slot + 1) * period
-        kicks.append((net, edge - lag - KICK_WIDTH / 2, charge))
-    # whole picoseconds, so that the deck's six digits do not cut the stop short
+        kicks.append((net, edge - lag - width / 2, charge))
+    # whole picoseconds, so that the deck's digits do not cut the stop short
     stop = math.ceil((first_edge + (SPACING * len(order) + 2) * period) * 1e12) / 1e12
     return kicks, stop
 
 
-def kick_lines(kicks):
+def kick_lines(kicks, width):
+    """Behavioural current sources, one a net, each a sum of gaussian pulses centred half a width after
+    each kick's start.
+
+    A pulse made of line segments sets breakpoints, after which ngspice cuts the step and takes one
+    backward Euler step. Near a ck edge that alone moved the edge by about 0.3 ps for a kick of either
+    sign, which on a net of 0.5 fF read as a sensitivity a hundred times too large.
+    """
+    sigma = width / KICK_STEPS
     sources = {}
     for net, time, charge in kicks:
-        peak = 2 * charge / KICK_WIDTH
-        sources.setdefault(net, []).append(f"{time:.9e} 0 {time + KICK_WIDTH / 2:.9e} {peak:.6e} "
-                                           f"{time + KICK_WIDTH:.9e} 0")
+        peak = charge / (sigma * math.sqrt(2 * math.pi))
+        sources.setdefault(net, []).append(f"{peak:+.6e}*exp(-0.5*((time-{time + width / 2:.12e})/{sigma:.6e})^2)")
     lines = []
-    for index, (net, points) in enumerate(sources.items()):
-        lines.append(f"ikb{index} 0 {path(net)} pwl(0 0")
-        lines += [f"+ {point}" for point in points]
-        lines.append("+ )")
+    for index, (net, terms) in enumerate(sources.items()):
+        lines.append(f"bkb{index} 0 {path(net)} i={{{terms[0]}")
+        lines += [f"+ {term}" for term in terms[1:]]
+        lines.append("+ }")
     return lines
 
 
@@ -307,9 +340,10 @@ def held(setup, points, held_nets, read_nets, folder, capacitance=False):
             lines += [f"noise v(s{names[net]}) vdum lin 2 {ring.LOW:g} {ring.HIGH:g} 1", "setplot noise1",
                       f"write p{k}_{names[net]}.raw", "destroy all"]
     if capacitance:
+        currents = " ".join(f"i({names[net]})" for net in read_nets)
         for net in read_nets:
             lines += [f"alter @{names[net]}[acmag] = 1", f"ac lin 1 {ring.HIGH:g} {ring.HIGH:g}",
-                      f"wrdata ac_{names[net]}.txt i({names[net]})", f"alter @{names[net]}[acmag] = 0", "destroy all"]
+                      f"wrdata ac_{names[net]}.txt {currents}", f"alter @{names[net]}[acmag] = 0", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     text = ring.ngspice(setup, folder, "\n".join(lines) + "\n", "held", TIMEOUT // 4, "buffer held")
     # a held point that Newton reaches only through gmin stepping has given another circuit's noise
@@ -320,16 +354,20 @@ def held(setup, points, held_nets, read_nets, folder, capacitance=False):
                for k in range(len(points))]
     if not capacitance:
         return spectra, None
-    found = {}
+    found, conductance = {}, {}
     for net in read_nets:
         file = folder / f"ac_{names[net]}.txt"
         words = file.read_text().split() if file.is_file() else []
-        if len(words) != 3:
+        if len(words) != 3 * len(read_nets):
             raise BufferNoiseError(f"{file}: no admittance")
-        found[net] = -float(words[2]) / (2 * math.pi * float(words[0]))
+        row = {other: (float(words[3 * k + 1]), float(words[3 * k + 2])) for k, other in enumerate(read_nets)}
+        found[net] = -row[net][1] / (2 * math.pi * float(words[0]))
         if not found[net] > 0:
             raise BufferNoiseError(f"capacitance of {net} not positive: {found[net]}")
-    return spectra, found
+        # the current into another held net is its conductance to this one
+        conductance[net] = {other: value[0] for other, value in row.items() if other != net}
+        conductance[net]["self"] = -row[net][0]
+    return spectra, {"capacitance": found, "conductance": conductance}
 
 
 def bias_points(waves, end, lags_held, nets):
@@ -353,7 +391,7 @@ def edge_delays(waves, start):
     return ck_edges, ck_edges - tap_edges[before]
 
 
-def fit(edges, delays, kicks):
+def fit(edges, delays, kicks, width):
     """Shifts of the RESPONSE edges after each kick from the delays of the unkicked edges around them.
 
     The delay wanders by tens of fs over the run, more than a cubic follows, so the baseline is drawn
@@ -361,7 +399,7 @@ def fit(edges, delays, kicks):
     seconds), the first edge after each kick and the rms error of that baseline at the free edges, each
     left out in turn.
     """
-    centres = np.array([time + KICK_WIDTH / 2 for _, time, _ in kicks])
+    centres = np.array([time + width / 2 for _, time, _ in kicks])
     first = np.searchsorted(edges, centres)
     if np.any(first + RESPONSE > len(edges) - 1) or np.any(first < 1):
         raise BufferNoiseError("the run has no free edge before the first kick or after the last kick's edges")
@@ -401,18 +439,22 @@ def net_response(points, period, anchors=()):
     return lambda at: np.interp(at, lag, value)
 
 
-def sensitivities(nets, kicks, shifts, first, edges, period):
-    """Each moving net's shift per charge on the held phases' lags, as an array [m, phase]."""
+def sensitivities(nets, kicks, shifts, first, edges, period, width, tied=None):
+    """Each moving net's shift per charge on the held phases' lags, as an array [m, phase].
+
+    A tied net takes the sensitivity of the net it is tied to.
+    """
     grid = (np.arange(HELD_PHASES) + 0.5) * period / HELD_PHASES
     table, samples = {}, []
+    tied = tied or {}
     for net, found in nets.items():
-        if found["static"]:
+        if found["static"] or net in tied:
             continue
         points = []
         for (name, time, charge), row, start in zip(kicks, shifts, first):
             if name != net:
                 continue
-            lag = float(edges[start] - (time + KICK_WIDTH / 2))
+            lag = float(edges[start] - (time + width / 2))
             points.append((lag, row / charge))
             samples.append({"net": net, "lag": lag, "charge": charge, "shifts": [float(v) for v in row]})
         if not points:
@@ -425,6 +467,9 @@ def sensitivities(nets, kicks, shifts, first, edges, period):
             anchors = [(lag - 1e-15) % period + 1e-15 for lag in anchors]
         response = net_response(points, period, anchors)
         table[net] = np.array([response(grid + m * period) for m in range(RESPONSE)])
+    for net, target in tied.items():
+        if not nets[net]["static"]:
+            table[net] = table[target]
     return grid, table, samples
 
 
@@ -456,24 +501,65 @@ def assemble(devices, table, spectra, period):
         autocovariance += mine
         flicker += slow
         rows.append({"name": name, "nets": [first, second], "variance_s2": float(mine[0]),
-                     "low_s2": float(weight * np.sum(white / 2 * summed ** 2)), "flicker_s2": slow})
+                     "low_s2": float(weight * np.sum(white / 2 * summed ** 2)), "flicker_s2": slow,
+                     "white": white.tolist()})
     return autocovariance, flicker, rows, left_out
 
 
 # whole measurement
 
+def tap_source(waves, before):
+    """Sources in series that repeat the last whole tap cycle before the given time as a sum of
+    harmonics, that cycle's start and its period.
+
+    A piecewise-linear tap would cut the run's steps to a fifth of the cap at every corner.
+    """
+    time, tap = waves["time"], waves["v(tap)"]
+    level = (tap.max() + tap.min()) / 2
+    edges = ring.crossings(time, tap, level)
+    edges = edges[edges < before]
+    if len(edges) < 2:
+        raise BufferNoiseError(f"no whole tap cycle before {before:.4g} s")
+    begin, end = edges[-2], edges[-1]
+    period = end - begin
+    samples = 8 * HARMONICS
+    values = np.interp(begin + np.arange(samples) * period / samples, time, tap)
+    spectrum = np.fft.rfft(values) / samples
+    lines, node = [], "tap"
+    for k in range(1, HARMONICS + 1):
+        following = f"tap{k}" if k < HARMONICS else "0"
+        offset = spectrum[0].real if k == 1 else 0.0
+        phase = math.degrees(np.angle(spectrum[k])) + 90
+        lines.append(f"vtap{k} {node} {following} sin({offset:.9e} {2 * abs(spectrum[k]):.9e} "
+                     f"{k / period:.12e} 0 0 {phase:.9f})")
+        node = following
+    return lines, float(begin), float(period)
+
+
+def alone(setup, ring_waves, first_kick, nodes, title):
+    """Deck lines of clkbuf on the repeated tap cycle, started from its state in the ring's run at the
+    start of that cycle, with the cycle's start in the ring's run and its period."""
+    source, begin, period = tap_source(ring_waves, first_kick)
+    lines = [f"* {title}", f".include {setup.header}"] + setup.includes
+    lines += ["vip vdd 0 {vdd}", "ven en 0 {vdd}", "xbuf vdd 0 en tap ck clkbuf", "Cwck ck 0 {cwire*cfactor}",
+              f"Cck ck 0 {ring.CK_LOAD:.4g}"] + source
+    lines.append(".ic " + " ".join(f"v({node})={np.interp(begin, ring_waves['time'], ring_waves[f'v({node})']):.6g}"
+                                   for node in nodes))
+    return lines, begin, period
+
+
 def measure(header, folder, ring_record, netlist=None):
-    """Kicked transient of clkbuf on the ring at the ring record's codes, and .noise at its held bias points.
+    """Kicked transient of clkbuf on the ring's tap, and .noise at its held bias points.
 
     The ring's kicked transient in the same folder must hold clkbuf's nets (ring_noise.measure with
-    extra=wave_nodes()), because its cycle before the first ring kick places these kicks.
+    extra=wave_nodes()). Its last tap cycle before the first ring kick drives clkbuf alone here,
+    repeated, and its state then starts clkbuf. A kick on clkbuf that pulls the tap moves the ring's
+    edges and ck's alike, which the delay of ck after the tap does not see, so the ring is left out.
     """
     setup = ring.Setup(header, folder, netlist)
     devices, internal, still = elements(netlist_text(setup))
-    bias = ring.bias_point(setup)
-    period = 1 / ring_record["f0"]
 
-    # plan from the ring's own run, whose deck is this one up to its first kick
+    # plan from the ring's own run
     first_kick = ring_record["first_kick"]
     ring_waves = ring.read_table(setup.folder / "kicks" / "waves.txt", first_kick)
     missing = [node for node in wave_nodes(netlist) if f"v({node})" not in ring_waves]
@@ -481,22 +567,26 @@ def measure(header, folder, ring_record, netlist=None):
         raise BufferNoiseError(f"the ring's kicked transient lacks {', '.join(missing)}")
     moving = ["ck"] + internal
     plan_nets, _ = shape(ring_waves, first_kick, moving, setup.vdd)
+    nodes = [path(net) for net in moving + still]
+    lines, begin, period = alone(setup, ring_waves, first_kick, nodes, "paltick clkbuf on a repeated tap cycle with charge kicks")
     _, last, _ = cycle_of(ring_waves, first_kick)
-    first_edge = last + math.ceil((SETTLE - last) / period) * period
+    first_edge = last - begin + math.ceil((SETTLE - last) / period) * period
 
     # still nets are held as well, because Newton can settle enb at the wrong rail from a held point
     held_nets = ["tap"] + moving + still
     plan_points = bias_points(ring_waves, last, [period / 2], held_nets)
     read = [net for net in moving if not plan_nets[net]["static"]]
-    _, capacitance = held(setup, plan_points, held_nets, read, setup.folder / "buffer_size", capacitance=True)
-    kicks, stop = schedule(plan_nets, period, first_edge, capacitance)
+    _, size = held(setup, plan_points, held_nets, read, setup.folder / "buffer_size", capacitance=True)
+    tied = ties(size, period / HELD_PHASES)
+    kicks, stop = schedule(plan_nets, period, first_edge, size["capacitance"], tied)
+    width = KICK_STEPS * period / STEPS_A_CYCLE
 
     # kicked transient
     folder_run = setup.folder / "buffer"
-    lines = ring.oscillator(setup, ring_record["band"], ring_record["fine"], "paltick clkbuf with charge kicks")
-    lines += kick_lines(kicks) + ring.start_lines(bias, *ring_record["start"], setup.vdd)
-    nodes = ["tap"] + [path(net) for net in moving + still]
-    control = ["wrdata waves.txt " + " ".join(f"v({node})" for node in nodes)]
+    lines += kick_lines(kicks, width)
+    written = " ".join(f"v({node})" for node in ["tap"] + nodes)
+    lines.append(f".save {written}")
+    control = [f"wrdata waves.txt {written}"]
     text, cap = ring.retried(setup, folder_run, lines, control, "buffer", period / STEPS_A_CYCLE, stop)
     found = re.search(r"^Transient timepoints = (\d+)", text, re.MULTILINE)
     waves = ring.read_table(folder_run / "waves.txt", stop)
@@ -505,11 +595,11 @@ def measure(header, folder, ring_record, netlist=None):
     if any(nets[net]["static"] != plan_nets[net]["static"] for net in moving):
         raise BufferNoiseError("a net that moved in the ring's run is static here, or the other way round")
     edges, delays = edge_delays(waves, kicks[0][1] - 4 * period)
-    shifts, first, residual = fit(edges, delays, kicks)
+    shifts, first, residual = fit(edges, delays, kicks, width)
     if residual > RESIDUAL_LIMIT:
         raise BufferNoiseError(f"kick fit residual {residual * 1e15:.1f} fs rms, the edges do not follow the model")
     period = float(np.median(np.diff(edges)))
-    grid, table, samples = sensitivities(nets, kicks, shifts, first, edges, period)
+    grid, table, samples = sensitivities(nets, kicks, shifts, first, edges, period, width, tied)
 
     # device noise at the held phases of the cycle before the first kick
     _, end, _ = cycle_of(waves, kicks[0][1])
@@ -521,11 +611,63 @@ def measure(header, folder, ring_record, netlist=None):
               "autocovariance": autocovariance.tolist(), "flicker": flicker,
               "sigma_s": float(math.sqrt(autocovariance[0])),
               "low_density": float(2 * (autocovariance[0] + 2 * autocovariance[1:].sum()) * period),
-              "devices": rows, "static_devices": left_out, "nets": nets, "capacitance": capacitance,
+              "devices": rows, "static_devices": left_out, "nets": nets, "capacitance": size["capacitance"],
+              "conductance": size["conductance"], "tied": tied,
               "kicks": samples, "fit_residual": residual, "timepoints": int(found.group(1)) if found else None,
               "step_cap": cap, "cpu_s": {name: value for name, value in setup.cpu.items() if name.startswith("buffer")}}
     (setup.folder / "clkbuf_noise.json").write_text(json.dumps(record, indent=1))
     return record
+
+
+def injection_check(header, folder, ring_record, record, element, cycles=150, seed=1):
+    """Edge jitter of ck with a seeded white current across one element, read against a run without it,
+    and the kicks' figure for the same element.
+
+    The current follows the element's white density over the cycle as independent normal samples on the
+    run's grid, whose two-sided density is their variance times the step.
+    """
+    row = next((row for row in record["devices"] if row["name"] == element), None)
+    if row is None:
+        raise BufferNoiseError(f"no element {element} in the clkbuf record")
+    setup = ring.Setup(header, folder)
+    _, internal, still = elements(netlist_text(setup))
+    first_kick = ring_record["first_kick"]
+    ring_waves = ring.read_table(setup.folder / "kicks" / "waves.txt", first_kick)
+    nodes = [path(net) for net in ["ck"] + internal + still]
+    lines, begin, period = alone(setup, ring_waves, first_kick, nodes, "paltick clkbuf with an injected white current")
+    step = period / STEPS_A_CYCLE
+    settle = math.ceil((SETTLE - begin) / period) * period
+    stop = settle + cycles * period
+    control = ["wrdata waves.txt v(tap) v(ck)"]
+
+    # run without the current first, whose ck edges place the element's density over the cycle
+    found = {}
+    first, second = (net if net in PORTS[:3] else path(net) for net in row["nets"])
+    first, second = ("0" if net == "vss" else net for net in (first, second))
+    for name in ("quiet", "inject"):
+        points = []
+        if name == "inject":
+            times = np.arange(round(settle / step), round(stop / step)) * step
+            after = np.searchsorted(found["quiet"], times)
+            lag = found["quiet"][np.minimum(after, len(found["quiet"]) - 1)] - times
+            phase = np.clip((lag / period * HELD_PHASES).astype(int), 0, HELD_PHASES - 1)
+            sigma = np.sqrt(np.asarray(row["white"])[phase] / (2 * step))
+            rng = np.random.default_rng(seed)
+            values = sigma * rng.standard_normal(len(times))
+            points = [f"{t:.12e} {v:.6e}" for t, v in zip(times, values)]
+        # both runs hold the source, so that both take the same grid of steps from the start
+        deck = list(lines) + [".save v(tap) v(ck)", f"iinj {first} {second} pwl(0 0 {step:.12e} 0"]
+        deck += ["+ " + " ".join(points[k:k + 6]) for k in range(0, len(points), 6)] + ["+ )"]
+        ring.retried(setup, setup.folder / "check" / name, deck, control, name, step, stop)
+        waves = ring.read_table(setup.folder / "check" / name / "waves.txt", stop)
+        ck = waves["v(ck)"]
+        found[name] = ring.crossings(waves["time"], ck, (ck.max() + ck.min()) / 2)
+    late = [edges[(edges > settle + 2 * period) & (edges < stop - period)] for edges in found.values()]
+    count = min(len(edges) for edges in late)
+    deviation = late[1][:count] - late[0][:count]
+    return {"element": element, "edges": count, "sigma_s": float(np.std(deviation)),
+            "predicted_s": math.sqrt(row["variance_s2"]),
+            "cpu_s": setup.cpu["quiet"] + setup.cpu["inject"]}
 
 
 def summary(record):
@@ -545,10 +687,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", help="corner of signoff/paltick.limits.toml")
     parser.add_argument("--folder", type=Path, help="run folder of model/ring_noise.py, runs/noise/CORNER by default")
+    parser.add_argument("--check", metavar="ELEMENT", help="inject white current across ELEMENT instead, "
+                        "using the clkbuf_noise.json already in the folder")
     args = parser.parse_args(argv)
     folder = (args.folder or ROOT / "runs" / "noise" / args.corner).resolve()
     try:
         ring_record = json.loads((folder / "ring_noise.json").read_text())
+        if args.check:
+            record = json.loads((folder / "clkbuf_noise.json").read_text())
+            result = injection_check(folder / "header.spice", folder, ring_record, record, args.check)
+            print(f"element = {result['element']}\nedges = {result['edges']}\nsigma_fs = {result['sigma_s'] * 1e15:.1f}\n"
+                  f"predicted_fs = {result['predicted_s'] * 1e15:.1f}\ncpu_s = {result['cpu_s']:.0f}")
+            return 0
         record = measure(folder / "header.spice", folder, ring_record)
     except (BufferNoiseError, ring.RingNoiseError, OSError, json.JSONDecodeError, KeyError) as error:
         print(f"clkbuf_noise: {error}", file=sys.stderr)
