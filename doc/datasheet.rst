@@ -1,7 +1,7 @@
 Paltick datasheet
 =================
 
-Paltick is an all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.7 V. It multiplies a 250 MHz reference by an integer N from 8 to 12, which gives 2.0 to 3.0 GHz in 250 MHz steps. The oscillator is a five-stage bootstrapped ring whose supply vreg comes from a weighted thermometer network of PMOS switches with 3 coarse, 7 medium and 63 fine lines, and a first-order 4-bit delta-sigma modulator, clocked by the reference, dithers the fine LSB. A dynamic PFD and a 16-stage delay-line TDC measure the phase error, and the logic, clocked by the reference, filters it with a bilinear PI filter and drives the network. The logic also finds the band, calibrates the fine step and the loop gain, detects lock and gates the output. The design is pre-layout. Every analog block is a SPICE schematic on predictive models, and the logic is synthesisable SystemVerilog.
+Paltick is an all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.7 V. It multiplies a 250 MHz reference by an integer N from 8 to 12, which gives 2.0 to 3.0 GHz in 250 MHz steps. The oscillator is a five-stage bootstrapped ring whose supply vreg comes from a weighted thermometer network of PMOS switches with 3 coarse, 7 medium and 63 fine lines, and a first-order 4-bit delta-sigma modulator, clocked by the reference, dithers the fine LSB. A dynamic PFD and a 16-stage delay-line TDC measure the phase error, and the logic, clocked by the reference, filters it with a PI filter and drives the network. The logic also finds the band, calibrates the fine step and the loop gain, detects lock and gates the output. The design is pre-layout. Every analog block is a SPICE schematic on predictive models, and the logic is synthesisable SystemVerilog.
 
 ::
 
@@ -77,48 +77,48 @@ Registers
 
 The registers are 16 bits wide in the reference domain. A write holds reg_we, reg_addr and reg_wdata over a rising reference edge. Writes to read-only addresses are ignored, and unused addresses read 0.
 
-=======  ==========  ==========================  ======  =====  ==================================================
-Address  Name        Field                       Access  Reset  Function
-=======  ==========  ==========================  ======  =====  ==================================================
-0x0      CTRL        [0] enable                  rw      0      Runs the start sequence. Clearing it drops oe at
-                                                                once and en and ben two edges later
-0x0      CTRL        [1] relock                  rw      1      After a loss of lock, search and calibrate again
-0x0      CTRL        [2] band_override           rw      0      Use BAND instead of the band search, then
-                                                                calibrate as usual
-0x0      CTRL        [3] manual                  rw      0      After power-up, load BAND, WORD and GAIN and
-                                                                track, with no search or calibration
-0x1      RATIO       [3:0] N                     rw      12     A write outside 8 to 12 is refused and sets
-                                                                ratio_refused. A new N while running starts a
-                                                                ratio change
-0x2      BAND        [4:0]                       rw      16     Band for band_override and manual
-0x3      WORD        [9:0]                       rw      512    Fine word for manual, 6 integer and 4 fraction
-                                                                bits (512 is code 32)
-0x4      GAIN        [11:0]                      rw      256    Loop-gain scale for manual, Q4.8 (256 is 1.0)
-0x8      STATUS      [0] locked                  ro      0      Locked, with oe high
-0x8      STATUS      [1] lost, [2] cal_fail,     w1c     0      Sticky. Writing 1 clears a bit, and an event at
-                     [3] no_band, [4]                           the same edge wins
-                     ratio_refused
-0x8      STATUS      [5] busy, [11:8] state      ro      0      State 0 off, 1 bias, 2 start, 3 search, 4
-                                                                count-step calibration, 5 acquisition, 6 loop-gain
-                                                                calibration, 7 lock detection, 8 locked, 9 holding
-                                                                after a loss, 10 failed, 11 ratio change, 12
-                                                                stopping
-0x9      BAND_NOW    [4:0]                       ro      16     Band on the lines
-0xA      WORD_NOW    [9:0]                       ro      512    Integral of the loop filter, 6 integer and 4
-                                                                fraction bits
-0xB      COUNT_STEP  [15:0]                      ro      0      DCO counts over 256 reference cycles between fine
-                                                                codes 16 and 48
-0xC      GAIN_NOW    [11:0]                      ro      256    Loop-gain scale in use, Q4.8
-0xD      BAND_STEP   [7:0], [15:8]               ro      0xA8A8 Steps to the band below and above in fine codes,
-                                                                Q6.2, the network's ratio of 42 codes
-0xE      COARSE_STEP [9:0] step                  ro      0x2A0  Band step at the coarse boundary nearest the lock
-                                                                band, in fine codes with 4 fraction bits,
-                                                                measured at calibration
-0xE      COARSE_STEP [14:10] band                ro      16     Upper band of that boundary (8, 16 or 24)
-0xE      COARSE_STEP [15] default                ro      1      Set while the step is the ratio of 42 codes,
-                                                                before a calibration or when the measurement fell
-                                                                outside 27 to 57 codes
-=======  ==========  ==========================  ======  =====  ==================================================
+=======  ===========  ==========================  ======  ======  ==================================================
+Address  Name         Field                       Access  Reset   Function
+=======  ===========  ==========================  ======  ======  ==================================================
+0x0      CTRL         [0] enable                  rw      0       Runs the start sequence. Clearing it drops oe at
+                                                                  once and en and ben two edges later
+0x0      CTRL         [1] relock                  rw      1       After a loss of lock, search and calibrate again
+0x0      CTRL         [2] band_override           rw      0       Use BAND instead of the band search, then
+                                                                  calibrate as usual
+0x0      CTRL         [3] manual                  rw      0       After power-up, load BAND, WORD and GAIN and
+                                                                  track, with no search or calibration
+0x1      RATIO        [3:0] N                     rw      12      A write outside 8 to 12 is refused and sets
+                                                                  ratio_refused. A new N while running starts a
+                                                                  ratio change
+0x2      BAND         [4:0]                       rw      16      Band for band_override and manual
+0x3      WORD         [9:0]                       rw      512     Fine word for manual, 6 integer and 4 fraction
+                                                                  bits (512 is code 32)
+0x4      GAIN         [11:0]                      rw      256     Loop-gain scale for manual, Q4.8 (256 is 1.0)
+0x8      STATUS       [0] locked                  ro      0       Locked, with oe high
+0x8      STATUS       [1] lost, [2] cal_fail,     w1c     0       Sticky. Writing 1 clears a bit, and an event at
+                      [3] no_band, [4]                            the same edge wins
+                      ratio_refused
+0x8      STATUS       [5] busy, [11:8] state      ro      0       State 0 off, 1 bias, 2 start, 3 search, 4
+                                                                  count-step calibration, 5 acquisition, 6 loop-gain
+                                                                  calibration, 7 lock detection, 8 locked, 9 holding
+                                                                  after a loss, 10 failed, 11 ratio change, 12
+                                                                  stopping
+0x9      BAND_NOW     [4:0]                       ro      16      Band on the lines
+0xA      WORD_NOW     [9:0]                       ro      512     Integral of the loop filter, 6 integer and 4
+                                                                  fraction bits
+0xB      COUNT_STEP   [15:0]                      ro      0       DCO counts over 256 reference cycles between fine
+                                                                  codes 16 and 48
+0xC      GAIN_NOW     [11:0]                      ro      256     Loop-gain scale in use, Q4.8
+0xD      BAND_STEP    [7:0], [15:8]               ro      0xA8A8  Steps to the band below and above in fine codes,
+                                                                  Q6.2, the network's ratio of 42 codes
+0xE      COARSE_STEP  [9:0] step                  ro      0x2A0   Band step at the coarse boundary nearest the lock
+                                                                  band, in fine codes with 4 fraction bits,
+                                                                  measured at calibration
+0xE      COARSE_STEP  [14:10] band                ro      16      Upper band of that boundary (8, 16 or 24)
+0xE      COARSE_STEP  [15] default                ro      1       Set while the step is the ratio of 42 codes,
+                                                                  before a calibration or when the measurement fell
+                                                                  outside 27 to 57 codes
+=======  ===========  ==========================  ======  ======  ==================================================
 
 cal_fail is set when a calibration count or the loop-gain measurement falls outside its window, or when acquisition or lock detection does not end within 1023 cycles. no_band is set when no band holds the target. Either leaves en, ben and oe low until a RATIO write of another N, or until enable is cleared and set again.
 
@@ -153,7 +153,7 @@ The crossings of these ranges are run for each block's shortest bench: slow proc
 Electrical characteristics
 --------------------------
 
-The tt, ss and ff columns are from the sign-off run of commit 4a5b02e (``.ci/run`` on a clean clone, 2026-12-22, from 01:31 UTC), except the model rows at ff, N = 8, which that run did not give because the cold start at the TDC's worst mismatch seed did not lock, and which are from ``python3 bench/model/pll.py model --corner ff_0p735v_m40c --ratio 8`` on a later commit (2026-12-22, 02:11 to 02:23 UTC), and the logic rows, which are from ``signoff sim`` of the logic bench (2026-12-21, 23:40 UTC) and the same CI run. The doubled and crossings columns are from ``make wires`` (every local net at 0.30 fF, 2026-12-21, 02:58 to 07:00 UTC, in the order tt, ss, ff) and ``make crossings`` (2026-12-21, 03:00 to 06:50 UTC), as recorded in ``doc/margins.rst``. They were run on the blocks and logic before the ring's start hold, the clkbuf start latch, the four-device TDC chains and the measured coarse step, and were not repeated, except the gate at the slow process and −40 °C, 159.38 ps with the present blocks. Figures are in the unit of the limit, and the margin is the least distance to the limit over the three corners at nominal wire loads. Two figures separated by a slash are N = 8 / N = 12. The run column names the bench and whether its figure comes from the schematic or from the model, the behavioural loop fitted to the block benches at the corner. A dash marks a corner at which the row does not run.
+The tt, ss and ff columns are from the sign-off run of commit 2637649 (``.ci/run`` on a clean clone, 2026-12-22, from 06:44 UTC). The doubled and crossings columns are from ``make wires`` (every local net at 0.30 fF, 2026-12-21, 02:58 to 07:00 UTC, in the order tt, ss, ff) and ``make crossings`` (2026-12-21, 03:00 to 06:50 UTC), as recorded in ``doc/margins.rst``. They were run on the blocks and logic before the ring's start hold, the clkbuf start latch, the four-device TDC chains and the measured coarse step, and were not repeated, except the gate at the slow process and −40 °C, 159.38 ps with the present blocks. Figures are in the unit of the limit, and the margin is the least distance to the limit over the three corners at nominal wire loads. Two figures separated by a slash are N = 8 / N = 12. The run column names the bench and whether its figure comes from the schematic or from the model, the behavioural loop fitted to the block benches at the corner. A dash marks a corner at which the row does not run.
 
 .. list-table::
    :header-rows: 1
@@ -202,42 +202,42 @@ The tt, ss and ff columns are from the sign-off run of commit 4a5b02e (``.ci/run
    * - ``cold_lock``, CTRL write to locked from every enable low
      - N = 8, 12
      - ≤ 10 µs
-     - 7.34 / 7.65
-     - 7.64 / 7.54
-     - 6.81 / 7.49
+     - 7.78 / 8.25
+     - 6.95 / 8.50
+     - 8.25 / 7.65
      - 7.48, 7.53, 8.03 (worst of both N)
      - not run
-     - 2.35
+     - 1.50
      - ``model``, model
    * - ``bandwidth``, closed-loop −3 dB bandwidth after calibration
      - N = 8, 12
      - 5 to 12 MHz
-     - 7.09 / 6.82
-     - 6.66 / 8.12
-     - 6.67 / 6.88
+     - 7.09 / 6.53
+     - 7.19 / 8.25
+     - 6.83 / 7.02
      - 7.40 / 7.80, 8.58 / 7.07, 6.99 / 7.03
      - not run
-     - 1.66
+     - 1.53
      - ``model``, model
    * - ``peaking``, closed-loop peaking after calibration
      - N = 8, 12
      - ≤ 3 dB
-     - 1.07 / 1.10
-     - 1.12 / 0.99
-     - 1.12 / 1.09
+     - 1.07 / 1.13
+     - 1.06 / 0.98
+     - 1.10 / 1.08
      - 1.04, 1.08, 1.08 (worst of both N)
      - not run
-     - 1.88
+     - 1.87
      - ``model``, model
    * - ``jitter``, random jitter 10 kHz to 100 MHz at 3.0 GHz, estimate
      - N = 12
      - ≤ 5 ps rms at ss
      - −
-     - 1.33
+     - 1.27
      - −
      - 1.32 at ss
      - not run
-     - 3.67
+     - 3.73
      - ``model``, model estimate
    * - ``jitter_stretch`` (stretch), the same
      - N = 12
@@ -252,12 +252,12 @@ The tt, ss and ff columns are from the sign-off run of commit 4a5b02e (``.ci/run
    * - ``gate_pulse``, shortest clk_out pulse while oe rises or falls, at power-up, restart and reset
      - N = 12
      - ≥ 150 ps
-     - 163.9
-     - 163.6
+     - 163.8
+     - 163.4
      - 165.3
      - 163.6, 163.0, 165.3
      - 142.4 (slow_cold, missed) to 166.0
-     - 13.6
+     - 13.4
      - ``gate``, schematic
    * - ``duty``, clk_out duty cycle under threshold mismatch, untrimmed, 30 seeds
      - N = 8, 12
@@ -272,32 +272,32 @@ The tt, ss and ff columns are from the sign-off run of commit 4a5b02e (``.ci/run
    * - ``lock_typical``, largest time error over the last 10 of 56 cycles, transistor loop
      - N = 12
      - ≤ 30 ps at tt
-     - 9.3
+     - 12.1
      - −
      - −
      - 13.6 at tt
      - not run
-     - 20.7
+     - 17.9
      - ``loop``, schematic
    * - ``lock_every_corner``, the same at every corner
      - N = 12
      - ≤ 30 ps
-     - 9.3
-     - 11.2
-     - 14.4
+     - 12.1
+     - 10.4
+     - 13.1
      - 13.6, 19.8, 16.2
      - not run
-     - 15.6
+     - 16.9
      - ``loop``, schematic
    * - ``lock_settled``, slope of the time error over the last 10 cycles
      - N = 12
      - ≤ 1 ps a cycle
-     - 0.00
-     - 0.29
-     - 0.62
+     - 0.32
+     - 0.20
+     - 0.20
      - 0.19, 0.06, 0.19
      - not run
-     - 0.38
+     - 0.68
      - ``loop``, schematic
    * - ``lock_start``, time error at the first tracking edge
      - N = 12
@@ -322,12 +322,12 @@ The tt, ss and ff columns are from the sign-off run of commit 4a5b02e (``.ci/run
    * - ``model_agreement``, rms difference of the model's and the transistors' step responses, first 12 cycles, share of the step
      - N = 12
      - ≤ 20 %
-     - 3.1
-     - 1.1
      - 2.3
+     - 1.0
+     - 2.4
      - 1.3, 1.8, 2.0
      - not run
-     - 16.9
+     - 17.6
      - ``loop``, schematic and model
    * - ``spur_stretch`` (stretch), reference spur of the locked transistor loop
      - N = 12
@@ -363,23 +363,23 @@ The tt, ss and ff columns are from the sign-off run of commit 4a5b02e (``.ci/run
    * - ``setup_slack``, worst setup slack of the routed logic, SS and FF libraries, 5 % derate
      -
      - ≥ 0 ns
-     - 0.1519 (SS 0.1519, FF 0.5622)
+     - 0.1672 (SS 0.1672, FF 0.4903)
      - −
      - −
      - −
      - −
-     - 0.1519
-     - ``flow``, routed logic, ``python3 bench/flow/flow.py --cores 4`` on a clone of commit 51ec27f with the flow files of commit 864514c, 2026-12-21, 10:33 to 11:10 UTC
+     - 0.1672
+     - ``flow``, routed logic
    * - ``hold_slack``, worst hold slack of the routed logic, SS and FF libraries, 5 % derate
      -
      - ≥ 0 ns
-     - 0.0176 (SS 0.0464, FF 0.0176)
+     - 0.0200 (SS 0.0634, FF 0.0200)
      - −
      - −
      - −
      - −
-     - 0.0176
-     - ``flow``, routed logic, ``python3 bench/flow/flow.py --cores 4`` on a clone of commit 51ec27f with the flow files of commit 864514c, 2026-12-21, 10:33 to 11:10 UTC
+     - 0.0200
+     - ``flow``, routed logic
    * - ``route_violations``, violations left by the detailed router
      -
      - 0
@@ -389,9 +389,9 @@ The tt, ss and ff columns are from the sign-off run of commit 4a5b02e (``.ci/run
      - −
      - −
      - 0
-     - ``flow``, routed logic, ``python3 bench/flow/flow.py --cores 4`` on a clone of commit 51ec27f with the flow files of commit 864514c, 2026-12-21, 10:33 to 11:10 UTC
+     - ``flow``, routed logic
 
-Every row is met at the three corners. The lock_start row bounds the test and not the IP, because the transistor loop must start at least 100 ps from lock for its settling to be seen. In the same sign-off run the model bench printed 1.93 ps of random jitter at tt and 5.67 ps at ff, where the clkbuf term (1.56 and 5.54 ps) is believed high (``doc/design.rst``, Jitter, and ``signoff/pending``, clkbuf_noise_ff). The largest tone of the locked transistor loop besides the reference spur was −42.5 dBc at 15.6 MHz at tt, −52.7 dBc at 62.5 MHz at ss and −39.3 dBc at 31.3 MHz at ff. The logic's locked rose 44 and 41 reference cycles after the first tracking edge at tt and ss, and had not risen after 56 at ff.
+Every row is met at the three corners. The lock_start row bounds the test and not the IP, because the transistor loop must start at least 100 ps from lock for its settling to be seen. In the same sign-off run the model bench printed 1.21 ps of random jitter at tt and 1.30 ps at ff. The largest tone of the locked transistor loop besides the reference spur was −46.4 dBc at 31.3 MHz at tt, −39.7 dBc at 15.6 MHz at ss and −40.2 dBc at 46.9 MHz at ff. The logic's locked rose 44, 41 and 45 reference cycles after the first tracking edge at tt, ss and ff.
 
 Cold start
 ----------
@@ -405,30 +405,30 @@ Bias, ben alone                                        1      16                
 DCO start, en at band 16, code 32                      2      8                                 0.032
 Band search, counts over 64 cycles                     3      359 (five counts of 71), 430      1.44, 1.72      1.6
                                                               with a sixth
-Count-step calibration and the coarse boundary step    4      1116, plus 1 after a band step    4.46            2.1
-                                                                                                
+Count-step calibration and the coarse boundary step    4      1138 to 1141, plus 1 after a      4.56            2.1
+                                                              band step
 Acquisition                                            5      26 to 363 measured                0.10 to 1.45    0.6
-Loop-gain calibration, 32 kicks                        6      146                               0.58            0.5 with settling
+Loop-gain calibration, 32 kicks                        6      165                               0.66            0.5 with settling
 Lock detection                                         7      33                                0.13            0.13
-Total, CTRL write to locked                                   1700 to 2050 (logic testbench)    6.8 to 8.2      5.3
+Total, CTRL write to locked                                   1740 to 1974 (logic testbench)    6.96 to 7.89    5.3
 =====================================================  =====  ================================  ==============  ======================
 
-The count-step calibration is over its budget because it also counts the two bands on each side of the coarse boundary nearest the lock band, each at fine codes 16 and 48 over 128 cycles (about 540 cycles, 2.2 µs). Band steps in lock move the integral by the network's ratio of 42 fine codes at every medium boundary and by the measured COARSE_STEP at that coarse boundary, because threshold mismatch of the network moves the step at a coarse boundary by up to 4.2 codes and at a medium one by at most 0.45 code (``bands`` bench, 30 seeds at every corner). The step is measured once a calibration and never refreshed while the loop drifts. With 128-cycle counts the measured step is within 1.8 codes of the tables' 42.05 codes on the nominal tables (``logic`` bench). The cycle counts of state 4 and the total are from the smoke deck (``tb/logic_smoke.cir``) and the totals of the logic bench, and the rest of the table is unchanged from the sequencer's counts.
+The count-step calibration is over its budget because it also counts the two bands on each side of the coarse boundary nearest the lock band, each at fine codes 16 and 48 over 128 cycles (about 540 cycles, 2.2 µs). Band steps in lock move the integral by the network's ratio of 42 fine codes at every medium boundary and by the measured COARSE_STEP at that coarse boundary, because threshold mismatch of the network moves the step at a coarse boundary by up to 4.2 codes and at a medium one by at most 0.45 code (``bands`` bench, 30 seeds at every corner). The step is measured once a calibration and never refreshed while the loop drifts. With 128-cycle counts the measured step is within 1.8 codes of the tables' 42.05 codes on the nominal tables (``logic`` bench). The shared adder of kcal adds 22 to 25 cycles to state 4 and 19 to state 6 against parallel arithmetic. The cycle counts of state 4 and the total are from the smoke deck (``tb/logic_smoke.cir``) and the totals of the logic bench, and the rest of the table is unchanged from the sequencer's counts.
 
-The whole cold start, in µs from the CTRL write to the rise of locked, was measured in the sign-off run of 4a5b02e by the ``model`` bench (the behavioural loop on the blocks measured at the corner; ff at N = 8 from the later model run named above) and by the ``logic`` bench (the logic closed around the corners' block tables, ``signoff sim``, 2026-12-21, 23:40 UTC).
+The whole cold start, in µs from the CTRL write to the rise of locked, was measured in the sign-off run of 2637649 by the ``model`` bench (the behavioural loop on the blocks measured at the corner) and by the ``logic`` bench (the logic closed around the corners' block tables).
 
 ======  ===  ===========  ===========
 Corner  N    model bench  logic bench
 ======  ===  ===========  ===========
-tt      8    7.34         7.44
-tt      12   7.65         6.82
-ss      8    7.64         7.63
-ss      12   7.54         6.85
-ff      8    6.81         6.83
-ff      12   7.49         8.20
+tt      8    7.78         7.73
+tt      12   8.25         7.89
+ss      8    6.95         7.83
+ss      12   8.50         7.80
+ff      8    8.25         6.96
+ff      12   7.65         6.97
 ======  ===  ===========  ===========
 
-oe rises at the same reference edge as locked, and clk_out starts on the second or third rising ck edge after oe at the gate (``gate`` bench, latency 2 to 3 cycles, sign-off run of a00bdcb). In the same logic run a ratio change relocked in 6.70 to 8.29 µs from the RATIO write, and a loss of lock with relock set relocked in 7.59 µs.
+oe rises at the same reference edge as locked, and clk_out starts on the second or third rising ck edge after oe at the gate (``gate`` bench, latency 2 to 3 cycles, sign-off run of a00bdcb). In the same logic run a ratio change relocked in 7.58 to 8.22 µs from the RATIO write, and a loss of lock with relock set relocked in 8.16 µs.
 
 Supply and power
 ----------------
@@ -460,8 +460,8 @@ The power at 3.0 GHz (N = 12) is given below for the whole IP and by block.
 ==============  ====================================  ========================================
 Part            Power                                 Run
 ==============  ====================================  ========================================
-Whole IP        5.30 mW at tt (4.86 at ss, 5.94 at    ``loop`` bench, sign-off run of
-                ff), locked, logic excluded, clk_out  4a5b02e, mean over the last ten cycles
+Whole IP        5.30 mW at tt (4.86 at ss, 5.97 at    ``loop`` bench, sign-off run of
+                ff), locked, logic excluded, clk_out  2637649, mean over the last ten cycles
                 into 20 fF
 btro with wtrn  5.18, 4.74, 5.82 mW at tt, ss, ff     ``bench/dco``
 btro alone      2.07, 2.20, 2.14 mW                   ``bench/dco``
@@ -475,7 +475,7 @@ pfd and tdc     7.9 µW at tt, 7.5 and 9.1 µW at ss    ``bench/tdc``, 2026-12-2
                 and ff, near zero error               2026-12-21, 04:00 to 04:40 UTC (ss, ff)
 ==============  ====================================  ========================================
 
-The logic is not in the figures above. The flow puts it at 6.46 mW at the typical library (0.70 V), with 8,971 cells in 1,158 µm² (``flow`` bench of the sign-off run of 4a5b02e). That is a vectorless estimate: every data input toggles 0.1 times a reference cycle, q1 runs at 1.25 GHz throughout, and OpenSTA propagates the activity through the logic. It was not compared with the switching of a simulated lock (``signoff/pending``, logic_power_vectorless). With it the IP draws about 11.8 mW at tt, against the limit of 30 mW for the power row.
+The logic is not in the figures above. Its power comes from its own switching: the ``flow`` bench simulates a cold start and 1,000 locked reference cycles of the logic at tt, N = 12, and reads each window's VCD in OpenSTA's power analysis on the routed netlist with its parasitics at the TT library (0.70 V). In the sign-off run of 2637649 it drew 0.471 mW in lock and 0.888 mW over the cold start, and leaked 18.1 µW at the TT library (25 °C) and 119.5 µW at the SS library (100 °C, the platform's hottest; no 125 °C library is installed). The routed logic has 6,922 cells in 916 µm². With the logic in lock the IP draws 5.77 mW at tt, against the limit of 30 mW for the power row. The flow's vectorless estimate, with every data input toggling 0.1 a reference cycle and q1 at 1.25 GHz throughout, is 4.96 mW, which would make 10.26 mW.
 
 The block figures come from each block's own bench with its own drive and load, so they do not add up exactly to the whole. Most of the power is dropped across the network, because the ring reaches 3.0 GHz at a vreg near 0.28 V at tt.
 
@@ -526,7 +526,7 @@ Integration
 Limitations
 -----------
 
-The items below stand open in ``signoff/pending``. The first two come from runs outside CI, and the last four are parts not built yet or a cost of verification.
+The items below stand open in ``signoff/pending``. The first comes from runs outside CI, the second is a listed miss of the logic bench, the third a figure that no row judges, and the last three are costs of verification.
 
 .. list-table::
    :header-rows: 1
@@ -539,22 +539,19 @@ The items below stand open in ``signoff/pending``. The first two come from runs 
      - A 10 mV supply step with a 1 ns edge loses lock at tt, ss and ff and relocks in 6.7 to 7.6 µs. The unregulated ring supply pushes 3.7 MHz a mV, so the TDC saturates in the third cycle and lock is dropped after eight saturated cycles.
      - 2.5 mV held at tt and ff, 5 mV at ss (``bench/supply``)
    * - drift_ff_n8_6codes
-     - A drift of 6 fine codes a µs (26 MHz a µs) at ff, N = 8, loses lock with saturated TDC samples. Calibration scales the integral gain to about a fifth there, and the loop holds an error of the ramp over the integral gain, 80 to 90 ps against the TDC's 92 ps range. The ``logic`` bench keeps the case as a listed miss.
-     - holds with no saturated sample up to 5.0 codes a µs (83.9 ps). A 5 mV a µs supply ramp is 2.9 codes a µs there and holds.
+     - A drift of 6 fine codes a µs (26 MHz a µs) at ff, N = 8, loses lock with saturated TDC samples. Calibration scales the integral gain to about a fifth there, and the loop holds an error of the ramp over the integral gain, near the TDC's 92 ps range. The ``logic`` bench keeps the case as a listed miss.
+     - holds with no saturated sample up to 5.0 codes a µs (87.2 ps). A 5 mV a µs supply ramp is 2.9 codes a µs there.
    * - tdc_mismatch_bandwidth
-     - At the worst of 30 TDC mismatch seeds (first step 0.40 LSB against 0.92 nominal) calibration sets 3.97 MHz at ss, N = 12, against 5 MHz, because the 8-code calibration kick is only about 1.1 LSB at ss (``doc/attempts/bandwidth-1.rst``, ``bandwidth-2.rst``).
-     - 5.35 and 6.18 MHz at tt and ff, N = 12, and 6.17 MHz at tt, N = 8, at the worst seed
-   * - logic_power_vectorless, kcal_datapath
-     - The logic's power is the flow's vectorless figure, and kcal's counts still use parallel adders and comparators.
-     - −
-   * - faults_at_release
-     - The TDC and flow faults are planted only at a release, for CI's two hours.
-     - both caught in the CI run of 864514c
-   * - loop_cpu
-     - The ``loop`` bench measures its own blocks and cold start and tracks 56 cycles. It took 19.2 CPU minutes at tt under ``signoff sim`` on a quiet machine (tracking deck 300,134 Newton iterations at 3.20 ms). At the 11 ms an iteration of a loaded CI run the tracking deck alone would take 55 minutes, over the 25 minutes a corner that the bench should take.
-     - 19.2 CPU minutes at tt
+     - At the worst of 30 TDC mismatch seeds (first step 0.40 LSB against 0.89 nominal) calibration sets 4.18 MHz at ss, N = 12, against 5 MHz, because the 8-code calibration kick is only about 1.1 LSB at ss (``doc/attempts/bandwidth-1.rst``, ``bandwidth-2.rst``).
+     - 5.16 to 6.24 MHz at the other five points at the worst seed, every seed locked (sign-off run of 2637649)
+   * - loop_cpu, model_cpu
+     - The ``loop`` bench takes 16.4 to 19.8 CPU minutes a corner at 2.8 ms a Newton iteration, about 22 to 27 at 4.2 ms, against 15. The ``model`` bench takes 3.7 to 5.7 CPU minutes a ratio and corner against 2, because shorter block runs move the calibrated gain and the bandwidth by more than a tenth of its margin.
+     - sign-off run of 2637649
+   * - ci_wall
+     - ``.ci/run`` with all four planted faults took 42.8 minutes at 2.8 ms a Newton iteration, about 64 scaled to 4.2 ms, against 40.
+     - 42.8 minutes (CI run of 2637649)
 
-The loop-gain calibration accepts a gain scale of 47 to 1024, which is 5.45 to 0.25 times the nominal loop gain before scaling. At ff and N = 8 the sign-off run of 2754bdd chose a scale of 52 (53 at the former 2 ps step cap), so a loop gain 1.11 times higher there would fail calibration and leave the output off with STATUS.cal_fail. The other corners and ratios chose 94 to 667. Mismatch was not run on this margin.
+The loop-gain calibration accepts a gain scale of 47 to 1024, which is 5.45 to 0.25 times the nominal loop gain before scaling. At ff and N = 8 the sign-off run of 2637649 chose a scale of 51, so a loop gain 1.09 times higher there would fail calibration and leave the output off with STATUS.cal_fail. The other corners and ratios chose 93 to 679. At that point the cold start with the TDC's worst mismatch seed locked in the same run (6.24 MHz); its scale is not recorded.
 
 The following were not simulated:
 

@@ -135,7 +135,7 @@ The logic is SystemVerilog in ``rtl/`` (file list ``rtl/logic.f``), clocked by t
    * - ``band``
      - Successive approximation over the 32 bands at fine code 32, one count of 64 cycles a trial, target 64·N. The last passing and the last failing trial bracket the target, and the nearer of the two is taken (the lower on a tie). A sixth count is made only when every trial failed, because band 0 is then the one band not counted.
    * - ``kcal``
-     - Count-step calibration: counts at fine codes 16 and 48 over 256 cycles (COUNT_STEP) and the word they predict for the target 256·N. A word outside codes 6 to 57 moves one band, shifted by 42 codes. Then a first gain scale from the count step and N, four counts of 128 cycles at the coarse boundary nearest the home band (the lower and the upper band, each at fine codes 16 and 48) whose step goes to COARSE_STEP, and the loop-gain calibration.
+     - Count-step calibration: counts at fine codes 16 and 48 over 256 cycles (COUNT_STEP) and the word they predict for the target 256·N. A word outside codes 6 to 57 moves one band, shifted by 42 codes. Then a first gain scale from the count step and N, four counts of 128 cycles at the coarse boundary nearest the home band (the lower and the upper band, each at fine codes 16 and 48) whose step goes to COARSE_STEP, and the loop-gain calibration. Every sum, difference and comparison goes through one 15-bit adder and subtracter and one comparator, stepped by the state machine between counts, and the products by the ratio and the nominal gain are formed by shift and add.
    * - ``lock``
      - Hold after 16 and lock after 32 cycles with \|t\| ≤ 2 in which the lead flag has taken both signs. While locked: loss after 8 saturated cycles, a band step after 16 cycles with the integral within 6 codes of a rail, and loss at a rail with no band left.
    * - ``regs``
@@ -143,11 +143,11 @@ The logic is SystemVerilog in ``rtl/`` (file list ``rtl/logic.f``), clocked by t
    * - ``fmeter``, ``qcount``
      - Frequency counter: qen, the q1-edge counter and the count arithmetic.
    * - ``divide``
-     - Restoring divider shared by kcal, 12 quotient bits in 13 cycles.
+     - Serial divider of kcal that shifts its remainder, 23-bit dividend and 14-bit divisor, 13 cycles, the first quotient bit being the overflow.
    * - ``dlf``, ``dsm``
      - Loop filter with a run-time gain scale, and the modulator.
 
-``dlf`` is a trapezoidal PI filter that takes the TDC code as +(t + ½) when lead is high and −(t + ½) when it is low, so there is no dead zone. Its integral is clamped to 0 to 63.0, because the modulator sends any word from 63.0 up to code 63 and a higher clamp winds up. Its word has 6 integer and 4 fraction bits. ``dsm`` is a first-order 4-bit modulator whose carry is added to the fine integer, saturating at 63. Kp and Ki are the nominal gains below times the gain scale GAIN_NOW/256.
+``dlf`` is a PI filter that takes the TDC code as the magnitude t + ½ and the sign of lead, so there is no dead zone. The magnitude is multiplied by the registered proportional and integral gains, and each unsigned product is added or subtracted according to lead, so a lead flip changes only the last adder's direction. The integral takes each sample's step in the cycle after the sample, from registers, and the word is the registered integral plus the proportional term, so only the ones count, one multiply, one add and the saturation follow the falling-edge sample before the fine lines load. The integral is clamped to 0 to 63.0, because the modulator sends any word from 63.0 up to code 63 and a higher clamp winds up. Its word has 6 integer and 4 fraction bits. ``dsm`` is a first-order 4-bit modulator whose carry is added to the fine integer, saturating at 63. Kp and Ki are the nominal gains below times the gain scale GAIN_NOW/256.
 
 .. list-table:: Nominal gains, ``python3 model/zdomain.py``
    :header-rows: 1
@@ -156,13 +156,13 @@ The logic is SystemVerilog in ``rtl/`` (file list ``rtl/logic.f``), clocked by t
      - Value
      - Format
    * - Kp
-     - 0.3831 fine codes per TDC LSB
-     - Q2.12, 1569
+     - 0.3872 fine codes per TDC LSB
+     - Q2.12, 1586
    * - Ki
      - 0.008194 fine codes per TDC LSB and cycle
      - Q0.16, 537
 
-The nominal gains give a proportional crossover of 5.11 MHz with the integral zero at a sixth of it, and 7.50 MHz closed-loop bandwidth with 1.04 dB of peaking on the z-domain model, at a loop gain of 0.3351 TDC LSB per fine code held one cycle (the typical corner's 1.90 MHz a fine code and 7.56 ps LSB at N = 12). The loop gain is K_fine / (N · f_ref² · t_lsb). It is 0.40 of nominal at the slow corner and 1.95 times nominal at the fast corner at N = 12, and at N = 8 near 2.0 GHz the fine step is about 1.7 times the one near 3.0 GHz, so the fast corner reaches about 4.4 times nominal. The calibration removes this spread.
+The forward integral Ki/(z − 1) equals the bilinear Ki/2 · (z + 1)/(z − 1) less Ki/2, so these gains give the same loop as a bilinear filter with Kp = 0.3831: a proportional crossover of 5.11 MHz (from Kp − Ki/2) with the integral zero at a sixth of it, and 7.50 MHz closed-loop bandwidth with 1.04 dB of peaking on the z-domain model, at a loop gain of 0.3351 TDC LSB per fine code held one cycle (the typical corner's 1.90 MHz a fine code and 7.56 ps LSB at N = 12). The loop gain is K_fine / (N · f_ref² · t_lsb). It is 0.40 of nominal at the slow corner and 1.95 times nominal at the fast corner at N = 12, and at N = 8 near 2.0 GHz the fine step is about 1.7 times the one near 3.0 GHz, so the fast corner reaches about 4.4 times nominal. The calibration removes this spread.
 
 Calibration
 ~~~~~~~~~~~
@@ -322,14 +322,14 @@ The registers are 16 bits wide in the reference domain. A write holds reg_we, re
      - ro
      - steps to the bands below and above in fine codes, Q6.2; 0 where there is no band or no measurement
 
-A generic Yosys synthesis (``read_slang`` of ``rtl/logic.f``, ``synth -top paltick_logic``) maps the logic to 6,992 cells with 699 flops, kcal 3,017 of them with 288 flops, where it was 8,314 cells with 802 flops before kcal's neighbour counts were replaced by the network's ratio and the coarse step measurement. The stock ASAP7 flow (``make flow``, ``bench/flow/README.md``) maps it to 8,971 super-low-Vt cells in 1,158 µm². The half-cycle path from the falling-edge TDC sample through the scaled filter to the fine lines sets the setup slack, 0.1519 ns at the SS library with a 5 % derate, and the worst hold slack is 0.0176 ns at the FF library (``flow`` bench of the sign-off run of 4a5b02e).
+A generic Yosys synthesis with the hierarchy kept (``make size``, ``bench/logic/size.py``) maps the logic to 5,701 cells with 620 flops, kcal with its divider 1,573 of them with 197 flops and dlf 2,035 with 60. Before kcal shared its datapath it was 3,011 cells with 288 flops, and the logic 7,209 with 711. The stock ASAP7 flow (``make flow``, ``bench/flow/README.md``) maps it to regular-, low- and super-low-Vt cells, and repair moves a cell to a lower threshold only where setup needs it. In the ``flow`` bench of the sign-off run of 2637649 it routed 6,922 cells (5,037 RVT, 487 LVT, 1,398 SLVT) in 916 µm². The half-cycle path from the falling-edge TDC sample through the ones count, one multiply and one add to the fine lines sets the setup slack, 0.1027 ns after the tree and 0.1672 ns routed at the SS library with a 5 % derate, and the worst hold slack is 0.0200 ns at the FF library. The logic draws 0.471 mW in lock and 0.888 mW over a cold start at the TT library, from VCDs of its own simulated switching, and leaks 18.1 µW at TT and 119.5 µW at SS (100 °C).
 
 Model
 -----
 
 The ``model`` bench (``bench/model/pll.py model``, ``model/README.md``) measures the blocks at the corner through the netlist that signoff gives it: the oscillator as the loop runs it (bias block on vbn, clkbuf on the tap, ck loaded), the TDC's step positions of each sign and its lead flip, and the divider's delay and restart. It fits the Verilog-A oscillator and the XSPICE stand-ins to them and runs the behavioural loop with the same SystemVerilog (d_cosim, Verilator) from a cold start with every enable low. The quantiser takes the measured step positions, not ideal ones. The bandwidth and peaking are those of the z-domain model with the gain scale that calibration chose, and a second figure from a reference phase tone of 4 LSB through the quantised z-domain loop stands beside them.
 
-.. list-table:: The ``model`` runs of the ``signoff run`` of ``.ci/run`` on 2026-12-21 (05:21 to 06:04 UTC)
+.. list-table:: The ``model`` runs of the ``signoff run`` of ``.ci/run`` on a clean clone of 2637649 (2026-12-22, from 06:44 UTC)
    :header-rows: 1
 
    * - Corner, N
@@ -338,46 +338,46 @@ The ``model`` bench (``bench/model/pll.py model``, ``model/README.md``) measures
      - peaking (dB)
      - band, fine word, gain scale
    * - tt, 8
-     - 8.00
+     - 7.78
+     - 7.09
+     - 1.07
+     - 3, 23.69, 93
+   * - tt, 12
+     - 8.25
+     - 6.53
+     - 1.13
+     - 12, 51.19, 228
+   * - ss, 8
+     - 6.95
      - 7.19
      - 1.06
-     - 3, 22.88, 94
-   * - tt, 12
-     - 7.30
-     - 7.04
-     - 1.08
-     - 12, 49.25, 243
-   * - ss, 8
-     - 6.78
-     - 7.41
-     - 1.04
-     - 4, 46.06, 187
+     - 4, 47.81, 183
    * - ss, 12
-     - 7.67
-     - 8.16
+     - 8.50
+     - 8.25
      - 0.98
-     - 20, 26.76, 667
+     - 20, 31.29, 679
    * - ff, 8
-     - 6.39
-     - 7.10
-     - 1.07
-     - 1, 49.13, 53
+     - 8.25
+     - 6.83
+     - 1.10
+     - 1, 49.62, 51
    * - ff, 12
-     - 7.64
-     - 7.30
-     - 1.05
-     - 8, 40.00, 123
+     - 7.65
+     - 7.02
+     - 1.08
+     - 8, 41.38, 119
 
-The slowest cold start, 8.00 µs at typical and N = 8, keeps 2.0 µs to the 10 µs row. The calibrated gain scales hold the bandwidth at 7.0 to 8.2 MHz over corners and ratios, where the loop gain before calibration spreads from 0.40 to 4.4 times nominal. The figures before the TDC's window was trimmed (2026-12-20) were within 0.8 MHz of these.
+The slowest cold start, 8.50 µs at the slow corner and N = 12, keeps 1.5 µs to the 10 µs row. The calibrated gain scales hold the bandwidth at 6.5 to 8.3 MHz over corners and ratios, where the loop gain before calibration spreads from 0.40 to 4.4 times nominal. The gain scale that calibration reads moves by a few per cent with small changes of when the loop delivers its counts and codes (kcal's shared adder took the bandwidth at ss, N = 12 from 8.12 to 8.25 MHz and at tt, N = 12 from 6.82 to 6.53 MHz with the same blocks), so the bandwidth carries that spread.
 
 Jitter
 ------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``, ``model/clkbuf_noise.py``). The ring's impulse sensitivity is read from small charge kicks in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle. clkbuf's edges are read the same way, from kicks on each net that has a moving path into ck, in a transient of the ring and clkbuf, and from ``.noise`` at 64 held phases. Its start latch and tap detector stand still or reach only the latch while the ring runs, so they are held and not kicked. The impulse sensitivity function turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an estimate (``model/noise.py``, ``model/ring_noise.py``, ``model/clkbuf_noise.py``). The ring's impulse sensitivity is read from small charge kicks at eight phases in one transient of bdco with the bias block and clkbuf, and the device noise from ``.noise`` with every ring net held at eight phases of the cycle, all eight in one run from one operating point. clkbuf's edges are read the same way, from smooth gaussian kicks on each net that has a moving path into ck, in a transient of clkbuf alone driven by 11 harmonics of the ring's last tap cycle and started from its state in the ring's run, and from ``.noise`` at 64 held phases. A net that a closed switch ties to another (link, tied to x) is kicked through that net. Its start latch and tap detector stand still or reach only the latch while the ring runs, so they are held and not kicked. The impulse sensitivity function turns them into the free-running phase noise, and the z-domain loop shapes it and the TDC, modulator, divider, PFD, gate and reference noise. The kit's modelcards carry no noise parameters, so the BSIM-CMG defaults apply.
 
-The ring, its footer and bias, the network and clkbuf are simulated. The TDC and modulator quantisation are computed from the TDC steps and the fine step measured in the same run. The divider, PFD and TDC devices and clkgate are assumed, from a gate formula with a 0.5 fF load, and so is the reference, a −150 dBc/Hz floor. The random part (``jitter_ps``) is the sum of squares of these. The limit cycle of the ±½-code centre bin and the modulator's idle tone are deterministic, taken at the worst lock code on the noise-free z-domain loop, and are given apart and in the total (``jitter_total_ps``). The ``jitter`` row is judged at the slow corner, where the random part is 1.33 ps against 5 ps.
+The ring, its footer and bias, the network and clkbuf are simulated. The TDC and modulator quantisation are computed from the TDC steps and the fine step measured in the same run. The divider, PFD and TDC devices and clkgate are assumed, from a gate formula with a 0.5 fF load, and so is the reference, a −150 dBc/Hz floor. The random part (``jitter_ps``) is the sum of squares of these. The limit cycle of the ±½-code centre bin and the modulator's idle tone are deterministic, taken at the worst lock code on the noise-free z-domain loop, and are given apart and in the total (``jitter_total_ps``). The ``jitter`` row is judged at the slow corner, where the random part is 1.27 ps against 5 ps. The noise runs take 1.2 to 1.3 CPU minutes a corner.
 
-.. list-table:: Budget at 3.0 GHz (N = 12), 10 kHz to 100 MHz, ps rms, from the ``model`` runs of the ``signoff run`` of ``.ci/run`` on a clean clone of 4a5b02e (2026-12-22, from 01:34 UTC), each with its corner's calibrated gain scale, fine step and mean LSB
+.. list-table:: Budget at 3.0 GHz (N = 12), 10 kHz to 100 MHz, ps rms, from the ``model`` runs of the ``signoff run`` of ``.ci/run`` on a clean clone of 2637649 (2026-12-22, from 06:44 UTC), each with its corner's calibrated gain scale, fine step and mean LSB
    :header-rows: 1
 
    * - Source
@@ -387,86 +387,91 @@ The ring, its footer and bias, the network and clkbuf are simulated. The TDC and
      - ff
    * - ring thermal
      - simulated
-     - 0.530
-     - 0.551
-     - 0.537
+     - 0.526
+     - 0.652
+     - 0.531
    * - ring flicker
      - simulated
-     - 0.024
-     - 0.020
-     - 0.020
+     - 0.021
+     - 0.017
+     - 0.014
    * - footer and bias
      - simulated
-     - 0.501
-     - 0.441
-     - 0.355
-   * - network (vreg)
+     - 0.516
+     - 0.504
+     - 0.510
+   * - network
      - simulated
-     - 0.113
-     - 0.115
-     - 0.105
-   * - DCO after the loop's high-pass
-     - simulated
-     - 0.739
-     - 0.715
-     - 0.652
-   * - TDC quantisation
+     - 0.114
+     - 0.118
+     - 0.106
+   * - tdc quantisation
      - computed from the measured step
-     - 0.904
-     - 0.613
-     - 0.472
+     - 0.911
+     - 0.601
+     - 0.477
    * - modulator quantisation
      - computed from the measured step
      - 0.338
-     - 0.596
-     - 0.935
+     - 0.595
+     - 0.936
+   * - divider, pfd and tdc devices
+     - assumed, gate formula
+     - 0.250
+     - 0.136
+     - 0.090
    * - clkbuf
      - simulated
-     - 0.469
-     - 1.562
-     - 5.537
-   * - divider, PFD and TDC devices
-     - assumed, gate formula with 0.5 fF
-     - 0.248
-     - 0.138
-     - 0.090
+     - 0.188
+     - 0.126
+     - 0.093
    * - clkgate
      - assumed, gate formula
      - 0.098
      - 0.059
      - 0.038
    * - reference
-     - assumed, −150 dBc/Hz floor
-     - 0.098
-     - 0.091
-     - 0.091
+     - assumed, reference floor
+     - 0.099
+     - 0.089
+     - 0.092
+   * - dco after the loop's high-pass
+     - simulated
+     - 0.746
+     - 0.833
+     - 0.744
+   * - assumed terms together
+     - assumed
+     - 0.286
+     - 0.173
+     - 0.134
    * - random, sum of squares (``jitter_ps``)
      - 
-     - 1.334
-     - 1.927
-     - 5.674
+     - 1.272
+     - 1.206
+     - 1.298
    * - limit cycle near f_ref/6, worst code
      - deterministic
-     - 0.701
-     - 0.881
-     - 1.080
+     - 0.821
+     - 0.882
+     - 1.070
    * - modulator tone at f_ref/16, worst code
      - deterministic
-     - 0.222
-     - 0.211
-     - 0.759
+     - 0.231
+     - 0.171
+     - 0.763
    * - deterministic, worst code
      - deterministic
-     - 0.975
-     - 1.225
+     - 1.009
+     - 1.226
      - 2.090
    * - total, random and deterministic (``jitter_total_ps``)
      - 
-     - 1.652
-     - 2.283
-     - 6.047
+     - 1.623
+     - 1.719
+     - 2.460
 
-The clkbuf term at tt and ff is believed high. Kicks of both signs on the output stage's pull-up node at ck's edge delay the edge alike, an even-order response that the linear sensitivity takes as noise, and no brute-force transient noise run has checked it. It stands in ``signoff/pending`` (clkbuf_noise_ff). At the slow corner the largest deterministic line is −40.3 dBc at 46.9 MHz and the limit cycle −40.6 dBc at 39.1 MHz, and at the fast corner the limit cycle reaches −36.8 dBc at 41.7 MHz. ``doc/plots/phase_noise_ss.png`` is drawn from the slow corner's record of the same run (``python3 model/plot_noise.py FOLDER``).
+clkbuf's term was once 1.56 and 5.54 ps at tt and ff. Tiny kicks on link read the run's own timing wander as sensitivity, and piecewise-linear kicks forced short steps that moved ck's edge whatever their sign. With the tie and smooth kicks it is 0.13 and 0.09 ps, and white current injected across single devices at ff agrees within 5 % (np5 15.2 fs injected, 14.5 fs kicked; rf 172.9 and 175.5 fs, ``python3 model/clkbuf_noise.py ff_0p735v_m40c --check ELEMENT``, 2026-12-22). At the slow corner the limit cycle is the largest deterministic line, −39.2 dBc at 39.0 MHz, with the modulator's idle tone at −50.2 dBc, and at the fast corner the limit cycle reaches −36.9 dBc at 41.6 MHz. ``doc/plots/phase_noise_ss.png`` is drawn from the slow corner's record of the same run (``python3 model/plot_noise.py FOLDER``).
 
 Closed loop
 -----------

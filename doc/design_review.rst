@@ -160,20 +160,20 @@ The calibrated loop was reviewed after every row had been met at the three corne
      - A regulated mode, not built yet.
      - Open in ``signoff/pending`` (supply_step).
    * - 27
-     - The logic's power is a vectorless figure with every TDC line toggling, and the filter applies the sign before its multipliers.
+     - The logic's power was a vectorless figure with every TDC line toggling, and the filter applied the sign before its multipliers, so every lead flip toggled both products and the 24-bit sum.
      - power misreported
-     - Power from a simulated VCD, and the filter's sign after its multipliers, not built yet.
-     - Open in ``signoff/pending`` (logic_power_vectorless).
+     - The filter multiplies the magnitude t + ½ by the registered gains and adds or subtracts each product by lead, takes the integral's step in the cycle after the sample, and forms the word from the registered integral and the proportional term (Kp 1586 for the same loop). The flow bench simulates a cold start and 1,000 locked cycles of the logic under Icarus at tt, N = 12, writes the flops and ports into the routed netlist's pin names, and reads each window's VCD in OpenSTA's power analysis at the TT library with the routed parasitics. Leakage is given at the TT library and at the SS library, characterised at 100 °C, the hottest of the platform.
+     - ``flow`` bench of the CI run of 2637649: 0.471 mW in lock and 0.888 mW over the cold start from the VCDs (754 pins annotated, 615 flops found, 5 not), against 4.96 mW vectorless; leakage 18.1 µW at TT and 119.5 µW at SS. Logic bench 0 failures; model bench bandwidth within 0.05 MHz of the former filter at tt and ss with the same calibration (``signoff sim`` 2026-12-22, 04:58 to 06:00); loop at tt settled 9.29 ps against 9.30 ps.
    * - 28
-     - The logic was 10,485 cells, kcal 4,211 of them with 317 of 802 flops.
-     - CI time
-     - kcal's neighbour counts and step registers were removed with finding 22, and the coarse step measurement added: kcal is 3,017 generic cells and 288 flops, the routed logic 8,725 cells before the coarse step measurement. One shared datapath in kcal and a flow that stops at negative slack after clock-tree synthesis are not built yet.
-     - ``python3 bench/flow/flow.py --cores 1`` (2026-12-21, 18.8 minutes): 8,725 cells, 1,118.0 µm², setup slack 0.1595 ns. Open in ``signoff/pending`` (faults_at_release).
+     - The logic was 10,485 cells, kcal 4,211 of them with 317 of 802 flops, and two flows ran in the faults check.
+     - CI time; a planted fault held back from CI
+     - kcal steps one 15-bit adder and subtracter and one comparator over its counts, forms the products by the ratio and the nominal gain by shift and add, and keeps a serial divider that shifts its remainder. The flow offers regular-, low- and super-low-Vt cells, and the flow bench stops once the setup slack after clock-tree synthesis is negative, printing it as its figure with the stage. ``make size`` prints cells and flops by module.
+     - ``make size``: 5,701 generic cells and 620 flops, kcal with its divider 1,573 and 197 (3,011 and 288 before); kcal gives the same words, scales and steps as the parallel form for the same counts and codes (differential testbench, 1,552 calibrations and 1,524 gain runs, not committed). ``flow`` bench of the CI run of 2637649: 6,922 cells (5,037 RVT, 487 LVT, 1,398 SLVT) in 916 µm², setup 0.1672 ns, hold 0.0200 ns, 10.6 minutes wall and 17.3 CPU minutes on two threads. The flow fault stops at the tree with −0.0438 ns in 3.4 minutes (flow bench on a patched copy, 2026-12-22 06:07); in the faults check of the same CI run it failed setup_slack with −0.0438 ns, and all four faults took 821 s.
    * - 29
      - The loop bench took its block runs and cold start from the model bench's store, keyed by a hash of the inputs.
      - breaks the benches' independence
      - The store and the reuse path are removed. The loop bench measures its own blocks and runs its own cold start, logs every ngspice run, and tracks 56 cycles, 11 past the rise of the logic's ``locked`` at cycle 44 at tt.
-     - ``signoff sim signoff/paltick.toml loop --corner tt_0p70v_25c`` (23:31 to 23:50): its log lists its own four oscillator runs, tdc, divider, cold start, placement and tracking, 19.2 CPU minutes in all. In the CI run of 4a5b02e it took 23.1, 22.9 and 27.7 CPU minutes at tt, ss and ff, and locked rose at cycles 44 and 41 at tt and ss and not by cycle 56 at ff (``signoff/pending``, loop_locked_ff).
+     - ``signoff sim signoff/paltick.toml loop --corner tt_0p70v_25c`` (23:31 to 23:50): its log lists its own four oscillator runs, tdc, divider, cold start, placement and tracking, 19.2 CPU minutes in all. In the CI run of 2637649 it took 16.4, 16.4 and 19.8 CPU minutes at tt, ss and ff, and locked rose at cycles 44, 41 and 45.
    * - 30
      - Nothing tested how the noise budget was assembled, and every comparison in seconds passed by ``pytest.approx``'s default absolute tolerance.
      - a wrong jitter figure would pass
@@ -182,13 +182,13 @@ The calibrated loop was reviewed after every row had been met at the three corne
    * - 31
      - The jitter was described as simulated while the divider, PFD, TDC, clkbuf and clkgate terms came from a gate formula, and clkbuf's two resistors alone move each edge by 0.27 to 0.36 ps rms.
      - jitter figure's meaning
-     - clkbuf's noise is simulated by charge kicks at held bias points with ``.noise`` densities, and the budget names each term as simulated, computed or assumed, and gives the random part, the limit cycle and the modulator tone apart, and their total.
-     - The ``model`` bench's budget at every corner (``model/clkbuf_noise.py``, table in ``doc/design.rst``): random 1.33, 1.93 and 5.67 ps and total 1.65, 2.28 and 6.05 ps at ss, tt and ff in the CI run of 4a5b02e. clkbuf's term, 0.47, 1.56 and 5.54 ps, takes an even-order response of its output pull-up node at ck's edge as noise and is believed high at tt and ff, unchecked by a brute-force run (``signoff/pending``, clkbuf_noise_ff).
+     - clkbuf's noise is simulated by smooth charge kicks at held bias points with ``.noise`` densities, a net tied to another by a closed switch being kicked through that net, and the budget names each term as simulated, computed or assumed, and gives the random part, the limit cycle and the modulator tone apart, and their total. The first kicks, piecewise-linear and on every net, put clkbuf's term at 1.56 and 5.54 ps at tt and ff, two artefacts (``doc/failures.rst``).
+     - The ``model`` bench's budget at every corner (table in ``doc/design.rst``), CI run of 2637649: random 1.27, 1.21 and 1.30 ps and total 1.62, 1.72 and 2.46 ps at ss, tt and ff, clkbuf 0.19, 0.13 and 0.09 ps. White current injected across single clkbuf devices at ff agrees with the kicks within 5 % (``python3 model/clkbuf_noise.py ff_0p735v_m40c --check ELEMENT``, 2026-12-22).
    * - 32
      - The loop deck costs 4.2 ms a Newton iteration on a quiet machine and 11 ms on a busy one, and ngspice keeps every vector.
      - CI near its limit
-     - Costs are given in Newton iterations with the ms an iteration of the run. Save lines, fewer device evaluations and a flow that stops early are not built yet.
-     - Open in ``signoff/pending`` (loop_cpu).
+     - Costs are given in Newton iterations with the ms an iteration of the run (README, Run cost). Every tracking, oscillator, TDC, divider, gate, bands and duty deck saves only what its bench reads. The model bench's mismatch run simulates only the TDC's front (104 of 284 devices) for 31 seeds, its noise runs hold the ring's eight points in one run and kick clkbuf alone, and the gate bench runs at a 4 ps cap. ``option xtrtol=7`` and a 4 ps cap on the loop deck were measured over whole runs at every corner and not adopted: each moved a figure at ff by more than a tenth of its margin, and the cap stopped the ff placement run. The flow stops at negative setup slack after the tree, and all four faults run in every CI run.
+     - CI run of 2637649: 42.8 minutes wall and 204.5 CPU minutes with all four faults (rows 1731 s, faults 821 s) at 2.80 to 2.85 ms an iteration, against 64 minutes with two faults in the CI run of ac90679 at 3.5 ms. The tracking deck's peak size is 513 MB against 2.2 GB with the same iterations. The model bench is 3.7 to 5.7 CPU minutes a ratio and corner against 11.4 to 14.5 plus 11 to 13 for noise, and the gate bench 4.4 to 5.1 against about 10. Scaled to 4.2 ms the run would take about 64 minutes, over the 40 planned; open in ``signoff/pending`` (ci_wall, loop_cpu, model_cpu).
    * - 33
      - If adjacent band steps differ, a step taken equal to its neighbour's is off by the difference.
      - loses lock under drift if the steps are unequal

@@ -49,6 +49,9 @@ DCO (btro, wtrn)
    * - The model bench exited 1 at ss with "n.xdco.xring.npi: flicker does not fall as 1/f".
      - The ring noise run summed every device of btro, and the start hold's devices, which stand still while the ring runs, carry no ring current, so their noise vectors held numerical residue.
      - Only devices gated by a ring net, and the footer on vbn, are summed (``model/ring_noise.py``).
+   * - The bands bench at ff with one worker failed the operating point of band 10, fine 63 (gmin stepping failed).
+     - With one worker the second point of a batch started from the first point's final state, so the figures depended on the worker count.
+     - Each batch of points starts only from the batches before it (``bands`` bench at tt, ss and ff, 2026-12-22, every figure as in the CI run of ac90679).
 
 PFD and TDC
 -----------
@@ -193,6 +196,15 @@ Bias, clock restorer and output gate
    * - The gate bench's bias start stopped on "timestep too small" at ben at the fast corner with a 20 ps cap.
      - ben now comes from the stiff output stage of the logic's port buffer while the supply ramps.
      - A 10 ps cap on the bias start. The tuning runs start from the held ring's b1 and n1, without which the operating point failed at the cold slow crossing.
+   * - The duty bench printed ``iterations = 0`` for its first run at tt.
+     - Its decks printed no iteration count, and the bench read a missing count as zero.
+     - The decks print ``rusage all``, and a transient run with no iteration count fails the bench.
+   * - The gate deck stopped on "timestep too small" at ff 21 ns after en with a 6 ps step cap, and at the rise of en with 8 ps.
+     - The cap is too coarse for the fast corner's edges.
+     - The gate bench runs at a 4 ps cap at every corner, 221,218 to 249,520 Newton iterations against 392,538 to 413,455 at 2 ps, with the shortest pulse within 0.17 ps.
+   * - The model bench's clkbuf noise term was 5.54 ps at ff and 1.56 ps at tt against 0.47 ps at ss.
+     - Two artefacts of the kicks. The net link, 0.2 fF joined to x by the closed switch nsb1, took kicks of 0.33 aC whose response was the run's own timing wander of tens of fs, and piecewise-linear kicks put breakpoints that forced short backward-Euler steps and moved ck's edge by about 0.3 ps whatever the kick's sign.
+     - A net that a closed switch ties to another is kicked through that net, and the kicks are smooth gaussian pulses. White current injected across one device at ff agrees with the kicks (np5 15.2 fs injected, 14.5 fs kicked; rf 172.9 and 175.5 fs), and the term is 0.09 ps at ff.
 
 Logic and co-simulation
 -----------------------
@@ -243,6 +255,9 @@ Logic and co-simulation
    * - With ref_clk stopped while rst_n was low, en, ben, oe and the lines kept their values.
      - Those flops had a synchronous reset only.
      - An asynchronous clear from rst_n on ben's and en's delay flops, oe_last and the line flops (``tb/reset_tb.sv``).
+   * - With the filter's sign moved after its multipliers, the integral's multiply and clamp still followed the falling-edge sample on their way to the integral flops.
+     - The integral flops loaded integral + Ki·e at the rising edge after the sample.
+     - The sample is registered as magnitude and lead, and the integral takes its step in the next cycle from registers, so the path from the sample to any flop holds one multiply and one add (45 generic gate levels against 102).
 
 Closed loop
 -----------
@@ -313,7 +328,13 @@ Closed loop
      - A net follows the ring only through a resistor, a coupling capacitor or a channel from a moving net, or a channel gated by one to a rail, and only nets with a moving path into ck are kicked. The latch and the tap detector are held (``model/clkbuf_noise.py``).
    * - The loop bench exited 1 at ff, "locked did not rise in the 57 reference cycles".
      - After the 110 ps start the error parks at −14 to −17 ps on the integral's slow tail, a code of −3 at the fast corner's 5.72 ps LSB, and the lock detector waits for 32 cycles with \|t\| ≤ 2.
-     - The bench prints locked_rose and gives locked_cycle only where locked rose. The late lock flag at ff stays open in ``signoff/pending`` (loop_locked_ff).
+     - The bench prints locked_rose and gives locked_cycle only where locked rose. At ff locked rose at cycle 45 in the CI run of 2637649, with the filter's integral step taken from registers and kcal's shared datapath.
+   * - The loop deck at ff with a 4 ps step cap stopped on "timestep too small" 0.628 ns into its placement run.
+     - The cap is too coarse for the fast corner.
+     - The cap stays at 3 ps (2.5 ps at ff). At tt and ss 4 ps saved 18 to 21 % of the tracking deck's iterations but moved the spur by 0.27 to 0.41 of its margin, so it is not used.
+   * - With ``option xtrtol=7`` the loop deck at ff sent fine code 41 instead of 42 at cycle 19, and drift_ps went from 0.617 to 0.219 ps and the spur from −71.2 to −82.7 dBc.
+     - A looser truncation tolerance at the bridges moves an edge enough to change one quantiser decision, and the run diverges from there.
+     - trtol stays at 1 in the loop deck, whose saving with xtrtol=7 was under 0.4 % of its iterations.
 
 Wire loads, crossings and supply
 --------------------------------
@@ -363,6 +384,9 @@ Logic flow
    * - On one thread the detailed router took 73 minutes, 24 of them in its first pass, and the whole flow 92 minutes.
      - About 10,000 cells on ASAP7, with 1,668 violations left after the first pass to be repaired.
      - The bench runs the flow on four threads (37.4 minutes wall, 107.5 CPU minutes).
+   * - A flow with low-Vt cells only missed setup after clock-tree synthesis by 0.0833 ns (a fine line, on the logic before the filter's change).
+     - The half-cycle path from the falling-edge TDC sample to the fine lines.
+     - Regular-, low- and super-low-Vt cells are all offered, and repair lowers the threshold only where setup needs it.
 
 Continuous integration
 ----------------------
@@ -377,3 +401,6 @@ Continuous integration
    * - At the fast corner the loop deck stopped on "timestep too small" 0.12 ns into the placement run with a 3 ps cap. With ``gmin=1e-15`` it stopped at the same time, and with gear integration 10.5 ns in.
      - Not found. It is numerical and falls at fixed times of the step grid, with no node named.
      - A 2.5 ps cap, which ran the whole bench (68,397 tracking points against 85,137 at 2 ps). It settled at 14.2 ps against 15.1 ps at 2 ps, and the model bench's rows moved by under 3 % (``python3 bench/model/pll.py loop`` and ``model`` at ff with ``--max-step 2.5e-12``, 2026-12-21, 16:35 to 17:28 UTC, and the same figures in the CI run of 2754bdd).
+   * - After the oscillator and loop decks were given save lines in two places, the oscillator and divider decks held two save lines and two tests failed.
+     - The decks' own save line and the save line that the deck writer derives from the written vectors.
+     - Only the deck writer's save line is kept.

@@ -1,6 +1,6 @@
 # Paltick
 
-Paltick is a 2.0 to 3.0 GHz all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.7 V. A 250 MHz reference and integer division by 8 to 12 give outputs in 250 MHz steps. Its oscillator is a five-stage bootstrapped ring whose supply comes from a weighted thermometer network of PMOS switches, with coarse, medium and fine lines, and a first-order 4-bit delta-sigma modulator dithers the fine LSB. A dynamic PFD, a 16-stage delay-line TDC, a bilinear PI loop filter, a TSPC divider, a bias block and a glitch-free output gate complete it. It is a pre-layout design on predictive models: every analog block is a hand-written SPICE schematic, and the logic is SystemVerilog.
+Paltick is a 2.0 to 3.0 GHz all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.7 V. A 250 MHz reference and integer division by 8 to 12 give outputs in 250 MHz steps. Its oscillator is a five-stage bootstrapped ring whose supply comes from a weighted thermometer network of PMOS switches, with coarse, medium and fine lines, and a first-order 4-bit delta-sigma modulator dithers the fine LSB. A dynamic PFD, a 16-stage delay-line TDC, a PI loop filter, a TSPC divider, a bias block and a glitch-free output gate complete it. It is a pre-layout design on predictive models: every analog block is a hand-written SPICE schematic, and the logic is SystemVerilog.
 
 ```
          +-----+ up  +-----+ t, lead +----------------+ c, m, f +------+ vreg +------+ tap +--------+ ck
@@ -30,56 +30,56 @@ builds the Python environment, the logic's co-simulation library and the DCO's V
 ```
 $ make lock
 cold start of the behavioural loop at tt_0p70v_25c, N = 12, block figures from bench/model/lock_tt_0p70v_25c.txt
-lock_us = 7.644
+lock_us = 7.780
 band = 12
-fine_word = 49.2500
-gain = 244
-cpu_min = 0.47
-wall_min = 0.47
+fine_word = 49.2946
+gain = 256
+cpu_min = 0.37
+wall_min = 0.38
 ```
 
-On 2026-12-22 at 02:12 UTC it took 28 s of wall time with the build in place, beside the CI run. The lock is 0.34 µs later than the 7.300 µs of the logic that counted two bands on each side of the lock band. The transistor loop at typical is `make loop` (`signoff sim signoff/paltick.toml loop --corner tt_0p70v_25c`), 19.2 CPU minutes under `signoff sim` on 2026-12-21 at a load of 4.5 to 7.
+On 2026-12-22 at 07:17 UTC it took 23 s of wall time with the build in place, beside the CI run's faults. The lock is 0.14 µs later than with kcal's former parallel arithmetic, because the shared adder takes 41 to 44 more reference cycles through the calibrations. The transistor loop at typical is `make loop` (`signoff sim signoff/paltick.toml loop --corner tt_0p70v_25c`), 16.4 CPU minutes in the CI run of 2637649.
 
 ## Status
 
-The loop finds its own band, calibrates its fine step, the step at its nearest coarse band boundary and its loop gain, and locks from a cold start at every corner and ratio on the behavioural loop, which runs the same SystemVerilog as the chip. The transistor loop, started from the state that calibration chose, locks and settles at every corner. The ring starts as an open chain with one edge, clkbuf gives no ck edge before the ring's first, and the en pin is 2.3 to 3.1 fF. Band steps in lock take the network's ratio of 42 fine codes, and the coarse boundary's measured step, so drift through three band steps each way holds lock at every corner and ratio, up to 6 fine codes a µs except at the fast corner with N = 8, where the loop tracks up to 5 codes a µs. The logic is placed and routed by the stock ASAP7 flow with positive setup and hold slack at the slow and fast libraries and no routing violation. Every row of the specification is met. Four planted faults, a circuit slip, a TDC slip that moves the model's bandwidth, a logic slip and a flow slip, are each caught by their row. CI plants the circuit and logic slips, and the TDC and flow slips are planted at a release. `doc/datasheet.rst` is the IP's reference manual. `signoff/pending` lists what stays open, each with its reason, and CI prints it: the supply step, the fast corner's 6-code drift at N = 8, the bandwidth at the TDC's worst mismatch seed at the slow corner, the transistor loop's lock flag at the fast corner, the logic's power and kcal's datapath, the two faults planted only at a release, and the loop bench's cost.
+The loop finds its own band, calibrates its fine step, the step at its nearest coarse band boundary and its loop gain, and locks from a cold start at every corner and ratio on the behavioural loop, which runs the same SystemVerilog as the chip. The transistor loop, started from the state that calibration chose, locks and settles at every corner, and the logic's locked rises within its 56 cycles at every corner. The ring starts as an open chain with one edge, clkbuf gives no ck edge before the ring's first, and the en pin is 2.3 to 3.1 fF. Band steps in lock take the network's ratio of 42 fine codes, and the coarse boundary's measured step, so drift through three band steps each way holds lock at every corner and ratio, up to 6 fine codes a µs except at the fast corner with N = 8, where the loop tracks up to 5 codes a µs. kcal steps one shared adder and comparator over its counts, and the filter applies its sign after its multipliers and forms its word from the registered integral. The logic is placed and routed by the stock ASAP7 flow from regular-, low- and super-low-Vt cells with positive setup and hold slack at the slow and fast libraries and no routing violation, and its power is taken from its own simulated switching. Every row of the specification is met. Four planted faults, a circuit slip, a TDC slip that moves the model's bandwidth, a logic slip and a flow slip, are each caught by their row in every CI run. `doc/datasheet.rst` is the IP's reference manual. `signoff/pending` lists what stays open, each with its reason, and CI prints it: the supply step, the fast corner's 6-code drift at N = 8, the bandwidth at the TDC's worst mismatch seed at the slow corner, and the cost of the loop and model benches and of CI.
 
 ## Results
 
-Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit 4a5b02e, on 2026-12-22 from 01:31 UTC (CI run below), unless another run is named. In that run the model bench at ff, N = 8 stopped before its figures, because the behavioural cold start with the TDC's worst mismatch seed did not lock (`signoff/pending`, tdc_mismatch_bandwidth), so cold_lock, bandwidth and peaking have no figure at ff, N = 8 and the sign-off failed on them. The bench now prints such a seed as a figure and goes on, and `python3 bench/model/pll.py model --corner ff_0p735v_m40c --ratio 8 --workers 2` on the present commit (2026-12-22, 02:11 to 02:23 UTC, outside signoff, 13.7 CPU minutes) gave the figures in parentheses, with a gain scale of 50 against the window's floor of 47 and `seeds_without_lock = 1`.
+Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit 2637649, on 2026-12-22 from 06:44 UTC (CI run below), unless another run is named.
 
 | Row | Limit | Figure (tt, ss, ff) | Run | Status |
 |---|---|---|---|---|
 | bands_low | at most 2.0 GHz | 1.426, 1.373, 1.558 GHz | `bands` | met |
 | bands_high | at least 3.0 GHz | 4.093, 3.424, 4.822 GHz | `bands` | met |
 | bands_overlap | at least 5 % | 32.1, 32.1, 32.0 % | `bands` | met |
-| cold_lock | at most 10 µs, N = 8 and 12 | 7.34 / 7.65, 7.64 / 7.54, (6.81) / 7.49 µs | `model` | met at five points in CI, ff N = 8 outside it |
-| bandwidth | 5 to 12 MHz, N = 8 and 12 | 7.09 / 6.82, 6.66 / 8.12, (6.67) / 6.88 MHz | `model` | met at five points in CI, ff N = 8 outside it |
-| peaking | at most 3 dB, N = 8 and 12 | 1.07 / 1.10, 1.12 / 0.99, (1.12) / 1.09 dB | `model` | met at five points in CI, ff N = 8 outside it |
-| jitter | at most 5 ps at the slow corner, 3.0 GHz | 1.33 ps (estimate) | `model`, ss | met |
-| jitter_stretch | at most 4 ps (stretch) | 1.33 ps (estimate) | as above | met |
-| gate_pulse | at least 150 ps | 163.9, 163.6, 165.3 ps | `gate` | met |
+| cold_lock | at most 10 µs, N = 8 and 12 | 7.78 / 8.25, 6.95 / 8.50, 8.25 / 7.65 µs | `model` | met |
+| bandwidth | 5 to 12 MHz, N = 8 and 12 | 7.09 / 6.53, 7.19 / 8.25, 6.83 / 7.02 MHz | `model` | met |
+| peaking | at most 3 dB, N = 8 and 12 | 1.07 / 1.13, 1.06 / 0.98, 1.10 / 1.08 dB | `model` | met |
+| jitter | at most 5 ps at the slow corner, 3.0 GHz | 1.27 ps (estimate) | `model`, ss | met |
+| jitter_stretch | at most 4 ps (stretch) | 1.27 ps (estimate) | as above | met |
+| gate_pulse | at least 150 ps | 163.8, 163.4, 165.3 ps | `gate` | met |
 | duty | 47 to 53 %, 30 seeds, N = 8 and 12 | 48.61 to 52.07 % over all 180 | `duty` | met |
-| lock_typical | at most 30 ps over the last ten cycles | 9.3 ps | `loop`, tt | met |
-| lock_every_corner | at most 30 ps | 9.3, 11.2, 14.4 ps | `loop` | met |
-| lock_settled | slope at most 1 ps a cycle | 0.00, 0.29, 0.62 ps | `loop` | met |
+| lock_typical | at most 30 ps over the last ten cycles | 12.1 ps | `loop`, tt | met |
+| lock_every_corner | at most 30 ps | 12.1, 10.4, 13.1 ps | `loop` | met |
+| lock_settled | slope at most 1 ps a cycle | 0.32, 0.20, 0.20 ps | `loop` | met |
 | lock_start | at least 100 ps | 110.1, 110.0, 108.4 ps | `loop` | met |
-| power | at most 30 mW at typical, 3.0 GHz | 5.30 mW analog, 11.76 mW with the logic's 6.46 mW (vectorless) | `loop`, tt, and `flow` | met |
-| model_agreement | at most 20 % over the first 12 cycles | 3.1, 1.1, 2.3 % | `loop` | met |
-| spur_stretch | at most −35 dBc (stretch) | −68.7, −64.3, −71.2 dBc | `loop` | met |
+| power | at most 30 mW at typical, 3.0 GHz | 5.30 mW analog, 5.77 mW with the logic's 0.47 mW from its switching in lock | `loop`, tt, and `flow` | met |
+| model_agreement | at most 20 % over the first 12 cycles | 2.3, 1.0, 2.4 % | `loop` | met |
+| spur_stretch | at most −35 dBc (stretch) | −67.4, −80.0, −91.0 dBc | `loop` | met |
 | logic_bench | no failure | 0 failures, 1 listed miss | `logic` | met |
 | logic_reset | no unknown output after reset | 0 | `logic` | met |
-| setup_slack | at least 0 ns, SS and FF libraries, 5 % derate | 0.1519 ns (SS 0.1519, FF 0.5622) | `flow` | met |
-| hold_slack | at least 0 ns, as above | 0.0176 ns (SS 0.0464, FF 0.0176) | `flow` | met |
+| setup_slack | at least 0 ns, SS and FF libraries, 5 % derate | 0.1672 ns (SS 0.1672, FF 0.4903) | `flow` | met |
+| hold_slack | at least 0 ns, as above | 0.0200 ns (SS 0.0634, FF 0.0200) | `flow` | met |
 | route_violations | none | 0 | `flow` | met |
 
-The logic bench's listed miss is the drift of 6 fine codes a µs at ff, N = 8 (`signoff/pending`, drift_ff_n8_6codes). The transistor loop's `locked` rose at cycle 44 at tt and 41 at ss, and had not risen after 56 cycles at ff (`signoff/pending`, loop_locked_ff). The model bench's figures at the TDC's extreme mismatch seeds (bw_mismatch_min_mhz) are 5.33 / 6.15 at tt, 3.94 / 5.84 at ss and 6.16 at ff, N = 12 (N = 12 / N = 8). The slow corner's 3.94 MHz is under the bandwidth row's 5 MHz, and at ff, N = 8 the seed with the smallest first step fails its loop-gain calibration and does not lock (`signoff/pending`, tdc_mismatch_bandwidth).
+The logic bench's listed miss is the drift of 6 fine codes a µs at ff, N = 8 (`signoff/pending`, drift_ff_n8_6codes). The transistor loop's `locked` rose at cycles 44, 41 and 45 at tt, ss and ff. The model bench's figures at the TDC's extreme mismatch seeds (bw_seed_low_mhz) are 6.02 / 5.16 at tt, 5.67 / 4.18 at ss and 6.24 / 5.99 at ff (N = 8 / N = 12), and every seed locks. The slow corner's 4.18 MHz at N = 12 is under the bandwidth row's 5 MHz (`signoff/pending`, tdc_mismatch_bandwidth).
 
-The analog power is the mean drawn from the IP's supply over the last ten cycles of the transistor loop at typical: ring, network, bias, PFD, TDC, divider, clkbuf and clkgate into 20 fF. The logic's 6.46 mW is the flow's vectorless estimate at the typical library (0.70 V), with every data input toggling 0.1 times a reference cycle and q1 at 1.25 GHz throughout. It was not compared with the switching of a simulated lock (`signoff/pending`, logic_power_vectorless). The flow figures are from the flow bench of the CI run, which placed and routed 8,971 cells in 1,158 µm².
+The analog power is the mean drawn from the IP's supply over the last ten cycles of the transistor loop at typical: ring, network, bias, PFD, TDC, divider, clkbuf and clkgate into 20 fF. The logic's 0.47 mW is its power in lock at the TT library (0.70 V) from a VCD of 1,000 locked reference cycles that the flow bench simulates in its own run, read by OpenSTA on the routed netlist with its parasitics; over the cold start it draws 0.89 mW. The flow's vectorless estimate, with every data input toggling 0.1 a reference cycle and q1 at 1.25 GHz throughout, is 4.96 mW, which would make 10.26 mW in all. The logic leaks 18.1 µW at TT and 119.5 µW at SS, 100 °C.
 
-The DCO's supply pushing at 3.0 GHz is 3.76, 3.73 and 3.72 MHz a mV at tt, ss and ff (`bands`). The network is mostly resistor, so vreg is a divider of vdd, and a 10 mV step on the supply moves the output by about 37 MHz, which the loop must absorb. A regulated ring supply would be a mode beyond this design.
+The DCO's supply pushing at 3.0 GHz is 3.78, 3.76 and 3.73 MHz a mV at tt, ss and ff (`bands`). The network is mostly resistor, so vreg is a divider of vdd, and a 10 mV step on the supply moves the output by about 37 MHz, which the loop must absorb. A regulated ring supply would be a mode beyond this design.
 
-The jitter is an estimate from simulated impulse sensitivities and `.noise` of the devices (the kit's modelcards carry no noise parameters, so BSIM-CMG's defaults apply), shaped by the z-domain loop. The limit cycle and the modulator's tone are counted apart from it. The loop's largest tone besides the reference spur is −45.4 dBc at 15.6 MHz (f_ref/16, a modulator tone) at typical, −40.2 dBc at 31.3 MHz (twice f_ref/16) at the slow corner and −38.9 dBc at 15.6 MHz at the fast corner.
+The jitter is an estimate from simulated impulse sensitivities and `.noise` of the devices (the kit's modelcards carry no noise parameters, so BSIM-CMG's defaults apply), shaped by the z-domain loop. The limit cycle and the modulator's tone are counted apart from it. The transistor loop's largest tone besides the reference spur is −46.4 dBc at 31.3 MHz (twice f_ref/16, a modulator tone) at typical, −39.7 dBc at 15.6 MHz at the slow corner and −40.2 dBc at 46.9 MHz at the fast corner. The noise budget at every corner, with each term named as simulated, computed or assumed, is in `doc/design.rst`.
 
 At typical the transistor loop holds near −14 ps with the fine code dithering between 49 and 50 (the run of 2026-12-20). This is the slow tail of the integral path under the TDC's coarse code, and the z-domain model with the typical corner's measured steps holds at −13.0 ps (`python3 model/zdomain.py --hold`). The PFD and TDC flip their lead flag within 0.4 to 1.5 ps of zero with the loop's own edges (`python3 bench/tdc/leadflip.py CORNER`).
 
@@ -87,20 +87,20 @@ Block figures, with the bench and corner of each, are in `doc/design.rst`. The t
 
 ## Logic flow
 
-`make flow` takes every module of `rtl/` through the stock OpenROAD-flow-scripts on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, and times the routed block at the SS and FF libraries with a 5 % derate. The reference domain is constrained at 250 MHz and the frequency counter's q1 domain at 800 ps, faster than the 826 ps that the fastest DCO of any corner (4.839 GHz at ff) gives at q1, with the crossing from q1 to the reference declared. Synthesis uses the super-low-Vt cells and leaves the arithmetic to ABC, because the filter's half-cycle path from the falling-edge TDC sample to the fine lines misses the slow library otherwise. The logic has 8,971 cells in 1,158 µm² on a 60 µm square die (CI run of 4a5b02e). The same script is the `flow` bench. `bench/flow/README.md` has the constraints and the runs, and `doc/plots/logic_layout.png` the routed block.
+`make flow` takes every module of `rtl/` through the stock OpenROAD-flow-scripts on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, and times the block at the SS and FF libraries with a 5 % derate. The reference domain is constrained at 250 MHz and the frequency counter's q1 domain at 800 ps, faster than the 826 ps that the fastest DCO of any corner (4.839 GHz at ff) gives at q1, with the crossing from q1 to the reference declared. Synthesis offers regular-, low- and super-low-Vt cells and leaves the arithmetic to ABC, and repair lowers a cell's threshold only where setup needs it. The flow stops after clock-tree synthesis when the setup slack there is negative, and prints that slack as its figure with the stage, so a design that misses setup never routes. In the CI run of 2637649 it routed 6,922 cells (5,037 RVT, 487 LVT, 1,398 SLVT) in 916 µm² on two threads in 10.6 minutes of wall time and 17.3 CPU minutes, with 0.1027 ns of setup slack after the tree and 0.1672 ns routed. The logic's power comes from its own switching: the flow bench simulates a cold start and 1,000 locked reference cycles of the logic at tt, N = 12, under Icarus, and reads each window's VCD in OpenSTA's power analysis on the routed netlist at the TT library. In that run it gave 0.471 mW in lock and 0.888 mW over the cold start, against 4.96 mW vectorless with every data input toggling 0.1 a cycle, and leakage of 18.1 µW at TT (25 °C) and 119.5 µW at SS (100 °C, the platform's hottest library; no 125 °C library is installed). `make size` prints the generic cells and flops of every module (5,701 cells and 620 flops, kcal 1,573 and 197). The same script is the `flow` bench. `bench/flow/README.md` has the constraints and the runs, and `doc/plots/logic_layout.png` the routed block of the CI run of 2637649 (`bench/flow/plot_layout.py`).
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. It must turn a row that passes into one that fails. `signoff run` plants `clkgate_latch_phase` and `seq_oe_in_hold` in every CI run. `tdc_start_delay_rvt` and `flow_adder_map` are planted only by `signoff run signoff/paltick.toml --release`, because on the two cores that signoff gives each fault they take about half an hour each (the model bench at six points and a second flow), which took CI past its two hours. `signoff/pending` lists them (`faults_at_release`).
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. It must turn a row that passes into one that fails. `signoff run` plants all four in every CI run, each on two cores, after the rows.
 
 | Fault | Slip | Row caught | Figure on the patched copy |
 |---|---|---|---|
-| `clkgate_latch_phase` | the enable latch of clkgate clocked on the wrong phase | gate_pulse | 59.16 ps at tt, against at least 150 ps |
-| `tdc_start_delay_rvt` | the TDC's last start-delay stages written rvt like the stages before them | bandwidth | 15.36 MHz at tt, N = 12, against at most 12 MHz |
-| `seq_oe_in_hold` | the sequencer keeps oe high in HOLD after a loss of lock | logic_bench | 3 failures in the lost case without relock |
-| `flow_adder_map` | the override of the platform's full-adder mapping misspelt in the flow configuration | setup_slack | −0.5308 ns at the SS library |
+| `clkgate_latch_phase` | the enable latch of clkgate clocked on the wrong phase | gate_pulse | 44.3 to 65.9 ps at the three corners, against at least 150 ps |
+| `tdc_start_delay_rvt` | the TDC's last start-delay stages written rvt like the stages before them | bandwidth | 15.71 MHz at tt, N = 12 (three of six points outside), against at most 12 MHz |
+| `seq_oe_in_hold` | the sequencer keeps oe high in HOLD after a loss of lock | logic_bench | 3 failures |
+| `flow_adder_map` | the override of the platform's full-adder mapping misspelt in the flow configuration | setup_slack | −0.0438 ns at the SS library after clock-tree synthesis, where the flow stops |
 
-The figures of the gate, logic and TDC slips are from patched copies of the present blocks and logic on 2026-12-21: the gate bench at tt under `signoff sim` (9.8 CPU minutes), the logic bench (`python3 bench/logic/logic.py`, 23:45 to 23:46 UTC), and the model bench at tt, N = 12 (`python3 bench/model/pll.py model --corner tt_0p70v_25c --ratio 12 --workers 1 --no-jitter`, 23:48 to 23:58 UTC), where the patched TDC also moved the mismatch seeds' mean first step out by 1.0 LSB. The flow slip's figure is from the flow bench on a patched clone of commit 5a2909a (one thread, 09:55 to 11:18 UTC). The TDC slip was not run at ss and ff with the present TDC.
+The figures are from the faults check of the CI run of 2637649, which took 821 s for all four. The flow slip's margin is small: with the filter's integral off the half-cycle path and three threshold voltages offered, the ripple adders miss by 44 ps, where they missed by 585 ps on the former filter with super-low-Vt cells only (flow bench on patched copies, 2026-12-22).
 
 ## Margins
 
@@ -123,9 +123,10 @@ The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator, Ic
 | Command | What it does |
 |---|---|
 | `make lock` | set-up, then a cold start of the behavioural loop at typical, N = 12 (about 2 minutes) |
-| `make loop` | set-up, then the transistor loop at typical under `signoff sim` (about 48 CPU minutes) |
+| `make loop` | set-up, then the transistor loop at typical under `signoff sim` (about 17 CPU minutes) |
 | `make test` | set-up, then the tests (`pytest tests`) |
-| `make flow` | the logic through the stock ASAP7 flow, then its slack, violations and power (about 37 minutes on four threads) |
+| `make flow` | the logic through the stock ASAP7 flow, then its slack, violations and power from its switching (about 11 minutes on two threads) |
+| `make size` | generic Yosys synthesis with the hierarchy kept, cells and flops by module (a few seconds) |
 | `make sim BENCH=loop CORNER=ss_0p665v_125c` | one bench at one corner |
 | `make signoff` | `signoff run signoff/paltick.toml`, every row at every corner |
 | `signoff run signoff/paltick.toml --release` | the release run, with all four planted faults; it fails while `signoff/pending` holds open rows |
@@ -136,28 +137,25 @@ The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator, Ic
 
 ## Run cost
 
-CPU minutes are user and system time of one bench at one corner, both ratios where the bench runs two, as each bench prints them, on this machine of 8 cores, with the one-minute load while it ran. The CI run of 4a5b02e ran its rows at a load of 7 to 10, where the loop's tracking deck took 4.1 ms a Newton iteration.
+CPU minutes are user and system time of one bench at one corner, both ratios where the bench runs two, as each bench prints them, on this machine of 8 cores, from the CI run of 2637649 unless another run is named. That run ran its rows at a load of 1 to 14, where the loop's tracking deck took 2.80 to 2.85 ms a Newton iteration. Plans are in Newton iterations, because the same deck runs at 2.8 to 4.2 ms an iteration here and at 11 ms on a busy machine.
 
-| Bench | tt | ss | ff | Run |
+| Bench | tt | ss | ff | Plan |
 |---|---|---|---|---|
-| `bands` | 9.7 (7.9 wall), 425,230 iterations at 1.36 ms | 10.6 (8.7), 471,801 at 1.35 ms | 7.7 (6.5), 334,981 at 1.39 ms | the CI run of 4a5b02e |
-| `gate` | 10.4 | 9.9 | 10.1 | as above |
-| `duty`, 30 seeds, N = 8 + 12 | 4.4 + 3.4 | 4.5 + 3.3 | 4.8 + 3.6 | as above |
-| `model`, N = 8 + 12, without the noise runs | 11.9 + 11.7 | 11.6 + 11.4 | 13.7 (outside CI) + 12.8 | as above |
-| `model` noise runs, N = 12 | 11.6 | 11.0 | 12.8 | as above |
-| `loop`, its own blocks and cold start, 56 cycles | 23.1, tracking 281,721 iterations at 4.08 ms | 22.9, 275,000 at 4.14 ms | 27.7, 344,746 at 4.07 ms | as above |
-| `logic`, no corner | 0.9 | | | `signoff sim`, 2026-12-21 23:40 |
-| `flow`, no corner, one thread | 18.8 (18.8 wall) | | | `python3 bench/flow/flow.py --cores 1`, 2026-12-21, before the coarse step measurement |
-| `make lock`, behavioural cold start | 0.47 | | | 2026-12-22, 02:12 |
-| `bench/supply`, ramp | 6.1 | 6.1 | 5.7 | 2026-12-21, 23:40 to 23:53 |
+| `bands` | 7.0, 425,230 iterations at 0.99 ms | 7.9, 471,801 at 1.00 ms | 5.5, 334,981 at 0.99 ms | 5 |
+| `gate` | 5.0 | 4.4 | 5.1 | 3 |
+| `duty`, 30 seeds, N = 8 + 12 | 3.5 + 2.9, 319,617 at 1.19 to 1.21 ms | 3.8 + 2.7, 326,411 | 4.0 + 3.0, 347,226 | 10 |
+| `model`, N = 8 + 12, with the noise runs at N = 12 | 3.7 + 5.1 (noise 1.2) | 4.1 + 5.1 (noise 1.2) | 4.4 + 5.7 (noise 1.3) | 2 a ratio |
+| `loop`, its own blocks and cold start, 56 cycles | 16.4, tracking 281,714 iterations at 2.81 ms | 16.4, 274,937 at 2.85 ms | 19.8, 344,963 at 2.80 ms | 15 at 4.2 ms |
+| `logic`, no corner | 0.9 (`signoff sim`, 2026-12-22, 05:03) | | | |
+| `flow`, no corner, two threads | 17.3 (10.6 wall) | | | 10 wall |
+| `make lock`, behavioural cold start | 0.37 (2026-12-22, 07:17) | | | |
+| `bench/supply`, ramp | 6.1 | 6.1 | 5.7 | outside CI (2026-12-21, 23:40 to 23:53) |
 
-The model bench's runs include the TDC's 31-copy mismatch transient (7,626 to 9,888 Newton iterations at 45 to 50 ms, about 7 minutes) and two more behavioural cold starts, and at N = 12 the noise runs of the ring and clkbuf. The loop bench is over the 25 CPU minutes a corner that it should take at the fast corner, and `signoff/pending` keeps it open (`loop_cpu`). The benches `bands`, `gate` and `model` are over their planned 4, 3 and 8 minutes.
+The model bench's runs are the TDC sweep (about 45 s, 54,000 iterations at 0.83 ms), four oscillator runs (12 to 14 s each, 11,900 iterations), the divider (5 s), the nominal cold start and one for each of the TDC's two extreme mismatch seeds (about 22 s each, 4.3 to 4.8 million iterations of the behavioural loop at 5 µs), and the mismatch run of the TDC's front, 31 copies of its start and window chains, first stages and samplers (about 62 s, 3,600 iterations at 17 ms). The noise runs at N = 12 are the ring's held points in one run, the ring's kicked run (10,240 points, 0.94 ms an iteration) and clkbuf alone on the ring's tap cycle (51,000 points, 0.23 ms). The tracking deck of the loop writes only the vectors that the bench reads (`save`), which keeps it at 513 MB peak against 2.2 GB, and costs the same time. `option xtrtol=7` and a 4 ps step cap were measured over whole loop runs at every corner and not adopted (`bench/loop/README.md`). The `loop` and `model` benches stay over their plans (`signoff/pending`, loop_cpu and model_cpu), and `gate` and `bands` over theirs.
 
 ## Continuous integration
 
-`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, then runs the tests beside `signoff run` of every configuration in `signoff/`, and prints the tests' log and `signoff/pending`. On a clean clone of commit ac90679 with an empty HOME, on 2026-12-22 from 02:26 UTC on this machine (load 7 to 10), the whole run took 64 minutes of wall time and 307 CPU minutes: the 700 tests passed beside the sign-off, all 20 rows were met (2814 s), the two faults planted in CI were caught (1023 s), and the sign-off ended SIGNOFF PASS. The loop's tracking decks took 3.54 to 3.59 ms a Newton iteration in that run (19.8 to 24.6 CPU minutes a corner for the whole loop bench).
-
-The run before it, on a clean clone of commit 4a5b02e from 01:31 UTC, met 17 of the 20 rows in 2966 s. Its model bench at ff, N = 8 stopped before printing its figures, because the behavioural cold start at the TDC's worst mismatch seed did not lock, so cold_lock, bandwidth and peaking had no figure there. The bench now prints such a seed as a figure (`seeds_without_lock`) and goes on. That run was stopped in its faults. The commits after ac90679 change only documents and `signoff/pending`.
+`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, then runs the tests beside `signoff run` of every configuration in `signoff/`, and prints the tests' log and `signoff/pending`. On a clean clone of commit 2637649 with an empty HOME, on 2026-12-22 from 06:44 UTC on this machine, the whole run took 42.8 minutes of wall time and 204.5 CPU minutes: the 738 tests passed beside the sign-off, all 20 rows were met (1731 s), all four planted faults were caught (821 s), and the sign-off ended SIGNOFF PASS. The loop's tracking decks took 2.80 to 2.85 ms a Newton iteration. The three loop runs started 10 minutes into the rows, once the band, model, gate and duty runs had freed their slots, and ended the rows 19 minutes later, and the model fault's six model runs, two at a time, set the faults' 821 s. Scaled to 4.2 ms an iteration, with every simulation slowed alike, the run would take about 64 minutes, over the 40 minutes planned (`signoff/pending`, ci_wall).
 
 ## Repository
 

@@ -175,4 +175,4 @@ In the `signoff run` of `.ci/run` on a clean clone of 2754bdd (2026-12-21, loop 
 
 The transistor deck needs 229,000 Newton iterations at typical for placement and tracking, against 288,413 for the first loop's tracking deck alone at a 2 ps cap, because the edges before tracking come every 0.2 ns while the logic only counts, and the cap is 3 ps. At the CI run's cost an iteration, the whole bench would take about 23 CPU minutes at typical; on this machine at its load of the day it took 44. A two-run form (a settling run with behavioural oscillator and divider, and ten transistor cycles started in lock) was estimated from its device counts and run lengths at about 34 CPU minutes on the same machine and was not built, because it would not reach 25 minutes either and shows less than the whole loop.
 
-At the fast corner (`signoff sim signoff/paltick.toml loop --corner ff_0p735v_m40c`, 2026-12-22, 00:33 to 00:54 UTC) `locked` had not risen by the end of the 56 cycles. After the 110 ps start the error parks at −14 to −17 ps from cycle 25 to 45 and eases to −9 ps by the end, while the lock detector waits for 32 cycles with |t| ≤ 2 in which the lead flag has taken both signs, and the fast corner's LSB is 5.72 ps, so −14 ps is a code of −3. The park is the slow tail of the integral path after the large start step, which a cold start does not have. The bench prints `locked_rose = 0` there, and `signoff/pending` keeps it open (loop_locked_ff).
+At the fast corner (`signoff sim signoff/paltick.toml loop --corner ff_0p735v_m40c`, 2026-12-22, 00:33 to 00:54 UTC) `locked` had not risen by the end of the 56 cycles. After the 110 ps start the error parks at −14 to −17 ps from cycle 25 to 45 and eases to −9 ps by the end, while the lock detector waits for 32 cycles with |t| ≤ 2 in which the lead flag has taken both signs, and the fast corner's LSB is 5.72 ps, so −14 ps is a code of −3. The park is the slow tail of the integral path after the large start step, which a cold start does not have. The bench printed `locked_rose = 0` there. With the present filter and kcal, locked rose at cycles 44, 41 and 45 at tt, ss and ff in the CI run of 2637649 (settled errors 12.1, 10.4 and 13.1 ps).
