@@ -1,7 +1,7 @@
 Paltick datasheet
 =================
 
-Paltick is an all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.7 V. It multiplies a 250 MHz reference by an integer N from 8 to 12, which gives 2.0 to 3.0 GHz in 250 MHz steps. The oscillator is a five-stage bootstrapped ring whose supply vreg comes from a weighted thermometer network of PMOS switches with 3 coarse, 7 medium and 63 fine lines, and a first-order 4-bit delta-sigma modulator, clocked by the reference, dithers the fine LSB. A dynamic PFD and a 16-stage delay-line TDC measure the phase error, and the logic, clocked by the reference, filters it with a PI filter and drives the network. The logic also finds the band, calibrates the fine step and the loop gain, detects lock and gates the output. The design is pre-layout. Every analog block is a SPICE schematic on predictive models, and the logic is synthesisable SystemVerilog.
+Paltick is an all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.7 V. It multiplies a 250 MHz reference by an integer N from 8 to 12, which gives 2.0 to 3.0 GHz in 250 MHz steps. The oscillator is a five-stage bootstrapped ring whose supply vreg comes from a weighted thermometer network of PMOS switches with 3 coarse, 7 medium and 63 fine lines, and a first-order 4-bit delta-sigma modulator, clocked by the reference, dithers the fine LSB. A dynamic PFD and a 16-stage delay-line TDC measure the phase error, and the logic, clocked by the reference, filters it with a bilinear PI filter and drives the network. The logic also finds the band, calibrates the fine step and the loop gain, detects lock and gates the output. The design is pre-layout. Every analog block is a SPICE schematic on predictive models, and the logic is synthesisable SystemVerilog.
 
 ::
 

@@ -147,7 +147,7 @@ The logic is SystemVerilog in ``rtl/`` (file list ``rtl/logic.f``), clocked by t
    * - ``dlf``, ``dsm``
      - Loop filter with a run-time gain scale, and the modulator.
 
-``dlf`` is a PI filter that takes the TDC code as the magnitude t + ½ and the sign of lead, so there is no dead zone. The magnitude is multiplied by the registered proportional and integral gains, and each unsigned product is added or subtracted according to lead, so a lead flip changes only the last adder's direction. The integral takes each sample's step in the cycle after the sample, from registers, and the word is the registered integral plus the proportional term, so only the ones count, one multiply, one add and the saturation follow the falling-edge sample before the fine lines load. The integral is clamped to 0 to 63.0, because the modulator sends any word from 63.0 up to code 63 and a higher clamp winds up. Its word has 6 integer and 4 fraction bits. ``dsm`` is a first-order 4-bit modulator whose carry is added to the fine integer, saturating at 63. Kp and Ki are the nominal gains below times the gain scale GAIN_NOW/256.
+``dlf`` is a bilinearly mapped PI filter that takes the TDC code as the magnitude t + ½ and the sign of lead, so there is no dead zone. The magnitude is multiplied by the registered proportional and integral gains, and each unsigned product is added or subtracted according to lead, so a lead flip changes only the last adder's direction. The integral takes each sample's step in the cycle after the sample, from registers, and the word is the registered integral plus the proportional term, so only the ones count, one multiply, one add and the saturation follow the falling-edge sample before the fine lines load. The integral is clamped to 0 to 63.0, because the modulator sends any word from 63.0 up to code 63 and a higher clamp winds up. Its word has 6 integer and 4 fraction bits. ``dsm`` is a first-order 4-bit modulator whose carry is added to the fine integer, saturating at 63. Kp and Ki are the nominal gains below times the gain scale GAIN_NOW/256.
 
 .. list-table:: Nominal gains, ``python3 model/zdomain.py``
    :header-rows: 1
@@ -162,7 +162,7 @@ The logic is SystemVerilog in ``rtl/`` (file list ``rtl/logic.f``), clocked by t
      - 0.008194 fine codes per TDC LSB and cycle
      - Q0.16, 537
 
-The forward integral Ki/(z − 1) equals the bilinear Ki/2 · (z + 1)/(z − 1) less Ki/2, so these gains give the same loop as a bilinear filter with Kp = 0.3831: a proportional crossover of 5.11 MHz (from Kp − Ki/2) with the integral zero at a sixth of it, and 7.50 MHz closed-loop bandwidth with 1.04 dB of peaking on the z-domain model, at a loop gain of 0.3351 TDC LSB per fine code held one cycle (the typical corner's 1.90 MHz a fine code and 7.56 ps LSB at N = 12). The loop gain is K_fine / (N · f_ref² · t_lsb). It is 0.40 of nominal at the slow corner and 1.95 times nominal at the fast corner at N = 12, and at N = 8 near 2.0 GHz the fine step is about 1.7 times the one near 3.0 GHz, so the fast corner reaches about 4.4 times nominal. The calibration removes this spread.
+The forward integral Ki/(z − 1) equals the bilinear Ki/2 · (z + 1)/(z − 1) less Ki/2, so with Kp raised by Ki/2 the filter has exactly the transfer function of the bilinear PI filter with Kp = 0.3831, built as a forward integral so that the integral's step leaves the half-cycle path. These gains give a proportional crossover of 5.11 MHz (from Kp − Ki/2) with the integral zero at a sixth of it, and 7.50 MHz closed-loop bandwidth with 1.04 dB of peaking on the z-domain model, at a loop gain of 0.3351 TDC LSB per fine code held one cycle (the typical corner's 1.90 MHz a fine code and 7.56 ps LSB at N = 12). The loop gain is K_fine / (N · f_ref² · t_lsb). It is 0.40 of nominal at the slow corner and 1.95 times nominal at the fast corner at N = 12, and at N = 8 near 2.0 GHz the fine step is about 1.7 times the one near 3.0 GHz, so the fast corner reaches about 4.4 times nominal. The calibration removes this spread.
 
 Calibration
 ~~~~~~~~~~~

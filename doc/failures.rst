@@ -202,6 +202,9 @@ Bias, clock restorer and output gate
    * - The gate deck stopped on "timestep too small" at ff 21 ns after en with a 6 ps step cap, and at the rise of en with 8 ps.
      - The cap is too coarse for the fast corner's edges.
      - The gate bench runs at a 4 ps cap at every corner, 221,218 to 249,520 Newton iterations against 392,538 to 413,455 at 2 ps, with the shortest pulse within 0.17 ps.
+   * - With the ring's noise kicks spaced one cycle apart, the ring's thermal term at ss went from 0.53 to 2.24 ps.
+     - Not confirmed. The breakpoints of the piecewise-linear kicks are the likely cause, as in clkbuf's kicks, and a smooth kick in the ring's run was not tried.
+     - The kicks stay two cycles apart, with eight phases instead of twelve and a 2.5 ns settle.
    * - The model bench's clkbuf noise term was 5.54 ps at ff and 1.56 ps at tt against 0.47 ps at ss.
      - Two artefacts of the kicks. The net link, 0.2 fF joined to x by the closed switch nsb1, took kicks of 0.33 aC whose response was the run's own timing wander of tens of fs, and piecewise-linear kicks put breakpoints that forced short backward-Euler steps and moved ck's edge by about 0.3 ps whatever the kick's sign.
      - A net that a closed switch ties to another is kicked through that net, and the kicks are smooth gaussian pulses. White current injected across one device at ff agrees with the kicks (np5 15.2 fs injected, 14.5 fs kicked; rf 172.9 and 175.5 fs), and the term is 0.09 ps at ff.

@@ -108,7 +108,7 @@ Ni2n m2 l1 vss vss nmos_lvt l=20n nfin=3
 
 * footers of the samplers of stages 2 to 16, here so that the front alone carries the
 * whole load of the window
-Nw2 y2 p vss vss nmos_lvt l=20n nfin=3
+Nw2 y2 p vss vss nmos_lvt l=20n nfin=3          $ as nw1, one for each sampler
 Nw3 y3 p vss vss nmos_lvt l=20n nfin=3
 Nw4 y4 p vss vss nmos_lvt l=20n nfin=3
 Nw5 y5 p vss vss nmos_lvt l=20n nfin=3
@@ -178,7 +178,7 @@ Cw118 y15 vss {cwire*cfactor}
 Cw124 y16 vss {cwire*cfactor}
 .ends tdc_front
 
-* stages 2 to 16 of the line
+* stages 2 to 16 of the line, each with the sizes and reasons of stage 1
 .subckt tdc_tail vdd vss m2 y2 y3 y4 y5 y6 y7 y8 y9 y10 y11 y12 y13 y14 y15 y16 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 
 * stage 2

@@ -1,8 +1,8 @@
 """Runs the benches with the wire loads doubled (wires) or at the crossings (crossings).
 
 Each job is one bench at one condition, in its own folder runs/SET/NAME/, with the command,
-its exit status, times, CPU seconds and the machine's load in job.json. A job whose job.json
-shows exit 0 is not run again unless --again is given.
+its exit status, times, CPU seconds and the machine's load in job.json. Every job runs
+in every sweep; --only picks jobs by name.
 """
 
 import argparse
@@ -118,13 +118,9 @@ def sources():
     return {path.name: hashlib.sha256(path.read_bytes()).hexdigest()[:16] for path in sorted((ROOT / "spice").glob("*.sp"))}
 
 
-def run(job, base, again):
+def run(job, base):
     folder = base / job.name
     record_path = folder / "job.json"
-    if record_path.exists() and not again:
-        old = json.loads(record_path.read_text())
-        if old.get("exit") == 0:
-            return old
     folder.mkdir(parents=True, exist_ok=True)
     argv = job.argv(folder)
     record = {"name": job.name, "bench": job.bench, "corner": job.corner, "at": job.at,
@@ -148,7 +144,6 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=None, help="base folder (default runs/SET)")
     parser.add_argument("--jobs", type=int, default=4, help="jobs at once; a job may run two ngspice processes")
     parser.add_argument("--only", default="", help="job names, with commas between them")
-    parser.add_argument("--again", action="store_true", help="rerun jobs that already passed")
     parser.add_argument("--list", action="store_true", help="print the jobs and their commands only")
     args = parser.parse_args(argv)
 
@@ -165,7 +160,7 @@ def main(argv=None):
         return 0
 
     with ThreadPoolExecutor(args.jobs) as pool:
-        records = list(pool.map(lambda job: run(job, base, args.again), jobs))
+        records = list(pool.map(lambda job: run(job, base), jobs))
     failed = [record["name"] for record in records if record["exit"] != 0]
     if failed:
         print(f"failed: {', '.join(failed)}", file=sys.stderr)

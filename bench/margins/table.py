@@ -247,7 +247,7 @@ def block_tables(jobs, base):
             folder = base / job.name
             record = job_record(folder)
             if record["exit"] != "not run" and record.get("sources") != sweep.sources():
-                raise TableError(f"{folder} ran on other block files than spice/ holds now; run it again (--again)")
+                raise TableError(f"{folder} ran on other block files than spice/ holds now; run the sweep again")
             found = figures((folder / "job.log").read_text(), folder) if (folder / "job.log").exists() and record["exit"] != "not run" else []
             if record["exit"] not in (0, "not run"):
                 failed.append(job.name)

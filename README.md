@@ -1,6 +1,6 @@
 # Paltick
 
-Paltick is a 2.0 to 3.0 GHz all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.7 V. A 250 MHz reference and integer division by 8 to 12 give outputs in 250 MHz steps. Its oscillator is a five-stage bootstrapped ring whose supply comes from a weighted thermometer network of PMOS switches, with coarse, medium and fine lines, and a first-order 4-bit delta-sigma modulator dithers the fine LSB. A dynamic PFD, a 16-stage delay-line TDC, a PI loop filter, a TSPC divider, a bias block and a glitch-free output gate complete it. It is a pre-layout design on predictive models: every analog block is a hand-written SPICE schematic, and the logic is SystemVerilog.
+Paltick is a 2.0 to 3.0 GHz all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.7 V. A 250 MHz reference and integer division by 8 to 12 give outputs in 250 MHz steps. Its oscillator is a five-stage bootstrapped ring whose supply comes from a weighted thermometer network of PMOS switches, with coarse, medium and fine lines, and a first-order 4-bit delta-sigma modulator dithers the fine LSB. A dynamic PFD, a 16-stage delay-line TDC, a bilinear PI loop filter, a TSPC divider, a bias block and a glitch-free output gate complete it. It is a pre-layout design on predictive models: every analog block is a hand-written SPICE schematic, and the logic is SystemVerilog.
 
 ```
          +-----+ up  +-----+ t, lead +----------------+ c, m, f +------+ vreg +------+ tap +--------+ ck
@@ -83,7 +83,7 @@ The jitter is an estimate from simulated impulse sensitivities and `.noise` of t
 
 At typical the transistor loop holds near −14 ps with the fine code dithering between 49 and 50 (the run of 2026-12-20). This is the slow tail of the integral path under the TDC's coarse code, and the z-domain model with the typical corner's measured steps holds at −13.0 ps (`python3 model/zdomain.py --hold`). The PFD and TDC flip their lead flag within 0.4 to 1.5 ps of zero with the loop's own edges (`python3 bench/tdc/leadflip.py CORNER`).
 
-Block figures, with the bench and corner of each, are in `doc/design.rst`. The tuning curves are `doc/plots/tuning_CORNER.png`, the lock transient at typical is `doc/plots/lock_tt.png` (drawn by `bench/loop/plot_lock.py` from the typical loop run of the CI run of a00bdcb), the behavioural cold start at the slow corner is `doc/plots/lock_ss.png`, and the phase noise by source at the slow corner is `doc/plots/phase_noise_ss.png`.
+Block figures, with the bench and corner of each, are in `doc/design.rst`. The tuning curves are `doc/plots/tuning_CORNER.png`, the lock transient at typical is `doc/plots/lock_tt.png` (drawn by `bench/loop/plot_lock.py` from the typical loop run of the CI run of 2637649), the behavioural cold start at the slow corner is `doc/plots/lock_ss.png`, and the phase noise by source at the slow corner is `doc/plots/phase_noise_ss.png`.
 
 ## Logic flow
 
