@@ -155,7 +155,7 @@ The model bench's runs are the TDC sweep (about 45 s, 54,000 iterations at 0.83 
 
 ## Continuous integration
 
-`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, then runs the tests beside `signoff run` of every configuration in `signoff/`, and prints the tests' log and `signoff/pending`. On a clean clone of commit 2637649 with an empty HOME, on 2026-12-22 from 06:44 UTC on this machine, the whole run took 42.8 minutes of wall time and 204.5 CPU minutes: the 738 tests passed beside the sign-off, all 20 rows were met (1731 s), all four planted faults were caught (821 s), and the sign-off ended SIGNOFF PASS. The loop's tracking decks took 2.80 to 2.85 ms a Newton iteration. The three loop runs started 10 minutes into the rows, once the band, model, gate and duty runs had freed their slots, and ended the rows 19 minutes later, and the model fault's six model runs, two at a time, set the faults' 821 s. Scaled to 4.2 ms an iteration, with every simulation slowed alike, the run would take about 64 minutes, over the 40 minutes planned (`signoff/pending`, ci_wall).
+`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, then runs the tests beside `signoff run` of every configuration in `signoff/`, and prints the tests' log and `signoff/pending`. On a clean clone of commit 2637649 with an empty HOME, on 2026-12-22 from 06:44 UTC on this machine, the whole run took 42.8 minutes of wall time and 204.5 CPU minutes: the 738 tests passed beside the sign-off, all 20 rows were met (1731 s), all four planted faults were caught (821 s), and the sign-off ended SIGNOFF PASS. The loop's tracking decks took 2.80 to 2.85 ms a Newton iteration. The three loop runs started 10 minutes into the rows, once the band, model, gate and duty runs had freed their slots, and ended the rows 19 minutes later, and the model fault's six model runs, two at a time, set the faults' 821 s. Scaled to 4.2 ms an iteration, with every simulation slowed alike, the run would take about 64 minutes, over the 40 minutes planned (`signoff/pending`, ci_wall). The same run on a clean clone of commit f972ce3 (which changes only documents, comments, the margins sweep outside CI and a plot), from 07:38 UTC, ended SIGNOFF PASS with the same figures in 42.4 minutes of wall time and 205.2 CPU minutes (rows 1753 s, faults 778 s, 738 tests), the tracking decks at 2.84 to 2.92 ms an iteration.
 
 ## Repository
 
