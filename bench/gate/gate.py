@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Output gate driven by the ring through clkbuf: enable and disable phases, fault, restart and reset."""
+"""Output gate driven by the ring through clkbuf: reset at four phases, stop, restart, enable and disable phases."""
 
 import argparse
+import math
 import os
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -31,17 +33,22 @@ BIAS_CYCLES = 16
 PHASES = 16
 SPACING = 4
 PHASE_STEP = 1 / 30
-FAULT_CYCLES = 6.5
 RUN_CYCLES = 8
-RESET_CYCLES = 1
-TAIL = 3e-9
+STOP_CYCLES = 2
+RESTART_CYCLES = 4
+RESETS = 4
+BRANCH_LEAD = 0.3e-9
+TAIL = 5e-9
 EDGE = 20e-12
+
+# line codes after a reset and after a stop
 RESET_CODE = (16, 32)
+STOP_CODE = (16, 32)
 
 # the logic raises oe at the 41st reference edge after it raises en at the 2nd edge of START
 # (six more edges of START, then 32 good samples in SETTLE and oe's own flop), in manual mode, its
-# shortest sequence. The fault case, which the logic never drives, raises oe sooner, once the ring
-# has started.
+# shortest sequence. A reset can come at any time, so the reset runs branch off soon after an
+# earlier oe rise, once the ring has started.
 START_WAIT = 39
 START_CHECK = 5
 
@@ -67,6 +74,9 @@ TIMEOUT = 1500
 TUNE_TIMEOUT = 300
 
 VECTORS = ["v(ck)", "v(oe)", "v(en)", "v(clk_out)", "v(vbn)", "v(tap)"]
+
+
+Cost = namedtuple("Cost", "cpu iterations timepoints")
 
 
 class BenchError(Exception):
@@ -121,13 +131,13 @@ def setup(args):
 
 
 def run(folder, name, deck, stop, names=VECTORS, timeout=TIMEOUT):
-    """One ngspice run in folder; returns its table and CPU seconds."""
+    """One ngspice run in folder; returns its table and its cost."""
     (folder / f"{name}.txt").unlink(missing_ok=True)
     try:
-        _, cpu = ngspice.run(folder, name, deck, timeout)
+        log, cpu = ngspice.run(folder, name, deck, timeout)
     except ngspice.RunError as error:
         raise BenchError(str(error)) from None
-    return pulses.read_table(folder / f"{name}.txt", names, stop), cpu
+    return pulses.read_table(folder / f"{name}.txt", names, stop), Cost(cpu, *ngspice.counts(log))
 
 
 def names(stem, count):
@@ -232,7 +242,7 @@ def bias_point(folder, includes):
 
 
 def frequency(folder, includes, band, fine, vbn, vdd):
-    """ck frequency and CPU seconds of a short run at one code."""
+    """ck frequency and cost of a short run at one code."""
     deck = [f"* gate bench tuning, band {band}, fine {fine}", *includes,
             "Vdd vdd 0 {vdd}", "Vlogic logic 0 {vdd}", "Rben logic ben {1k*rfactor}",
             *levels("en", [(10e-12, True)], 0.0, TUNE_STOP), *codes(band, fine, [], 0.0, TUNE_STOP), "",
@@ -241,7 +251,7 @@ def frequency(folder, includes, band, fine, vbn, vdd):
             # converge from vbn and vreg alone at the slow corner at -40 C
             f".ic v(vbn)={vbn:.6g} v(vreg)={TUNE_VREG} v(xring.b1)=0 v(xring.n1)=0",
             *control(TUNE_STOP, ["v(ck)"], f"tune_b{band}_f{fine}.txt")]
-    waves, cpu = run(folder, f"tune_b{band}_f{fine}", "\n".join(deck) + "\n", TUNE_STOP, ["v(ck)"], TUNE_TIMEOUT)
+    waves, cost = run(folder, f"tune_b{band}_f{fine}", "\n".join(deck) + "\n", TUNE_STOP, ["v(ck)"], TUNE_TIMEOUT)
     edges = pulses.rising_edges(waves["time"], waves["v(ck)"], vdd / 2)
     edges = edges[edges > TUNE_SETTLE]
     if len(edges) < 7:
@@ -251,7 +261,7 @@ def frequency(folder, includes, band, fine, vbn, vdd):
     second = (edges[-1] - edges[half]) / (len(edges) - 1 - half)
     if abs(second / first - 1) > 2e-3:
         raise BenchError(f"band {band}, fine {fine}: period still moving, {first:.5g} then {second:.5g} s")
-    return (len(edges) - 1) / (edges[-1] - edges[0]), cpu
+    return (len(edges) - 1) / (edges[-1] - edges[0]), cost
 
 
 def tune(folder, includes, process, vdd):
@@ -259,11 +269,11 @@ def tune(folder, includes, process, vdd):
     band, fine, step = START.get(process.lower(), (13, 32, 2.0))
     slope = step * 1e6
     vbn = bias_point(folder, includes)
-    measured, cpu = {}, 0.0
+    measured, costs = {}, []
     for _ in range(TUNE_RUNS):
-        value, seconds = frequency(folder, includes, band, fine, vbn, vdd)
+        value, cost = frequency(folder, includes, band, fine, vbn, vdd)
         measured[(band, fine)] = value
-        cpu += seconds
+        costs.append(cost)
         same = sorted((code, f) for (b, code), f in measured.items() if b == band)
         if len(same) > 1:
             nearest = sorted(same, key=lambda point: abs(point[0] - fine))[:2]
@@ -286,65 +296,68 @@ def tune(folder, includes, process, vdd):
     else:
         raise BenchError(f"tuning did not settle within {TUNE_RUNS} runs: {measured}")
     band, fine = min(measured, key=lambda point: abs(measured[point] - TARGET))
-    return band, fine, measured[(band, fine)], len(measured), cpu
+    return band, fine, measured[(band, fine)], len(measured), costs
 
 
 def plan(period):
-    """Edges of ben, en and oe for a ck period, and the bounds of each case."""
-    ref = [REF_FIRST + k * REF_PERIOD for k in range(BIAS_CYCLES + 2)]
-    ben = [(ref[0], True)]
-    en_on = ref[BIAS_CYCLES]
+    """Edges of ben, en, oe and the lines for a ck period, the reset instants, and the bounds of each case."""
+    ref = [REF_FIRST + k * REF_PERIOD for k in range(BIAS_CYCLES + 1)]
+    ben_on, en_on = ref[0], ref[BIAS_CYCLES]
 
-    # fault: oe rises once the ring has started, en falls with oe high, and oe falls while the ring
-    # is stopped
-    fault_on = en_on + START_CHECK * REF_PERIOD
-    fault_off = fault_on + FAULT_CYCLES * period
-    oe = [(fault_on, True), (fault_off + REF_PERIOD / 2, False)]
+    # reset runs branch off while the gate is open and ck runs, and reset at four phases of ck
+    check = en_on + START_CHECK * REF_PERIOD
+    branch = check + RUN_CYCLES * period - BRANCH_LEAD
+    resets = [branch + BRANCH_LEAD + k * period / RESETS for k in range(RESETS)]
 
-    # restart with oe low; the sequencer raises oe START_WAIT reference cycles after en
-    restart = fault_off + REF_PERIOD
+    # the main run stops at the next reference edge with ben kept, so the restart needs no bias wait
+    stop_off = REF_FIRST + (math.floor((branch - REF_FIRST) / REF_PERIOD) + 1) * REF_PERIOD
+    en_off = stop_off + STOP_CYCLES * REF_PERIOD
+    restart = en_off + RESTART_CYCLES * REF_PERIOD
     sweep_start = restart + START_WAIT * REF_PERIOD
+    oe = [(check, True), (stop_off, False)]
 
     # enable and disable phases; a step a little over 1/32 keeps a whole period covered when
     # the ring runs slightly off its tuned frequency
     spacing = (SPACING + PHASE_STEP) * period
     oe += [(sweep_start + k * spacing, k % 2 == 0) for k in range(2 * PHASES)]
 
-    # reset while enabled. oe falls with rst_n, and en, ben and the lines (to band 16, fine 32) follow
-    # at the second reference edge, which comes one cycle later when rst_n falls just before an edge
-    reset_on = sweep_start + 2 * PHASES * spacing
-    reset = reset_on + RUN_CYCLES * period
-    oe += [(reset_on, True), (reset, False)]
-    en_off = reset + RESET_CYCLES * REF_PERIOD
-    ben.append((en_off, False))
-    en = [(en_on, True), (fault_off, False), (restart, True), (en_off, False)]
-    stop = en_off + TAIL
-    return pulses.Schedule(ben=ben, en=en, oe=oe, sweep=(sweep_start, reset_on), fault=(fault_on, restart),
-                           stopped=(fault_off, restart), restart=(restart, stop), line_reset=en_off, stop=stop,
-                           starts=[(en_on, fault_on), (restart, sweep_start)])
+    # the final stop: en and ben fall and the lines return at the second reference edge after oe falls
+    final_on = sweep_start + 2 * PHASES * spacing
+    final_off = final_on + RUN_CYCLES * period
+    final_en_off = final_off + STOP_CYCLES * REF_PERIOD
+    oe += [(final_on, True), (final_off, False)]
+    stop = final_en_off + TAIL
+    return pulses.Schedule(ben=[(ben_on, True), (final_en_off, False)],
+                           en=[(en_on, True), (en_off, False), (restart, True), (final_en_off, False)],
+                           oe=oe, lines=[(final_en_off, *STOP_CODE)], sweep=(sweep_start, final_on),
+                           starts=[(en_on, check), (restart, sweep_start)],
+                           stops=[(check, stop_off, restart), (final_on, final_off, stop)],
+                           branch=branch, resets=resets, reset_code=RESET_CODE, tail=TAIL, stop=stop)
 
 
-def part_deck(includes, band, fine, schedule, start, stop, state=None):
-    """The main run from start to stop, with its own time starting at zero."""
+def part_deck(includes, band, fine, drive, start, stop, state=None, name="gate", write=None):
+    """One part of the run from start to stop, with its own time starting at zero.
+
+    Without state the part starts cold with the supplies ramping. With write it keeps every node and
+    writes them to that raw file.
+    """
     cold = state is None
-    title = "bias start with the ring stopped" if cold else "ring, gate and logic from the end of the bias start"
+    title = "bias start with the ring stopped" if cold else "ring, gate and logic from the state of an earlier part"
     lines = [f"* output gate on the ring, {title}", *includes, "", "* supply and logic lines",
              f"Vdd vdd 0 pwl(0 0 {RAMP:.6g} {{vdd}})" if cold else "Vdd vdd 0 {vdd}",
              "* the logic's own supply",
              f"Vlogic logic 0 pwl(0 0 {RAMP:.6g} {{vdd}})" if cold else "Vlogic logic 0 {vdd}"]
-    for name in ("ben", "en", "oe"):
-        lines += levels(name, getattr(schedule, name), start, stop)
-    lines += codes(band, fine, [(schedule.line_reset, *RESET_CODE)], start, stop) + [""] + circuit(gate=True)
-    if cold:
-        lines += control(stop - start, VECTORS, "start.txt", QUIET_STEP, state="state.raw")
-    else:
-        # every circuit node is held at the end of the bias start for the operating point, which does
-        # not converge at the fast corner from the circuit alone. ngspice ignores an .ic on a device's
-        # own nodes (n.xbias.nn1#di), so those are left out.
-        nodes = sorted((name, value) for name, value in state.items() if "#" not in name)
-        lines += [".ic " + " ".join(f"{name}={value:.9g}" for name, value in nodes[k:k + 6])
+    for line in ("ben", "en", "oe"):
+        lines += levels(line, getattr(drive, line), start, stop)
+    lines += codes(band, fine, drive.lines, start, stop) + [""] + circuit(gate=True)
+    if not cold:
+        # every circuit node is held at the state for the operating point, which does not converge
+        # at the fast corner from the circuit alone. ngspice ignores an .ic on a device's own nodes
+        # (n.xbias.nn1#di), so those are left out.
+        nodes = sorted((node, value) for node, value in state.items() if "#" not in node)
+        lines += [".ic " + " ".join(f"{node}={value:.9g}" for node, value in nodes[k:k + 6])
                   for k in range(0, len(nodes), 6)]
-        lines += control(stop - start, VECTORS, "gate.txt", STEP)
+    lines += control(stop - start, VECTORS, f"{name}.txt", QUIET_STEP if cold else STEP, state=write)
     return "\n".join(lines) + "\n"
 
 
@@ -369,26 +382,55 @@ def read_state(path):
     return {name: float(value) for name, value in zip(names, last) if name.startswith("v(")}
 
 
-def main_run(folder, includes, band, fine, schedule):
-    """The whole schedule in two runs joined where en is about to rise.
+def joined(first, second, label):
+    """Two tables in order, which must agree where the second starts."""
+    for vector in VECTORS:
+        if abs(second[vector][0] - first[vector][-1]) > JOIN_TOLERANCE:
+            raise BenchError(f"{label}: {vector} starts at {second[vector][0]:.4g} V, "
+                             f"the run before ended at {first[vector][-1]:.4g} V")
+    return {name: np.concatenate((first[name], second[name][1:])) for name in ["time", *VECTORS]}
 
-    Until then only the bias moves, so the first run takes large steps. The second starts with every
-    node where the first ended.
+
+def part(folder, includes, band, fine, drive, start, stop, state, name, write=None):
+    """Run one part and shift its table to the schedule's time."""
+    deck = part_deck(includes, band, fine, drive, start, stop, state, name, write)
+    table, cost = run(folder, name, deck, stop - start)
+    table["time"] = table["time"] + start
+    return table, cost
+
+
+def handed_on(folder, name):
+    state = read_state(folder / name)
+    (folder / name).unlink()
+    return state
+
+
+def main_run(folder, includes, band, fine, schedule):
+    """The main run in three parts and the reset runs that branch off it.
+
+    Until en is about to rise only the bias moves, so the first part takes large steps. The second
+    runs to the branch, where the ring runs with the gate open. The third part and every reset run
+    start with every node where the second ended, and carry the second's table before their own.
     """
     split = schedule.en[0][0] - EN_LEAD
-    (folder / "state.raw").unlink(missing_ok=True)
-    bias, bias_cpu = run(folder, "start", part_deck(includes, band, fine, schedule, 0.0, split), split)
-    state = read_state(folder / "state.raw")
-    (folder / "state.raw").unlink()
-    rest, rest_cpu = run(folder, "gate", part_deck(includes, band, fine, schedule, split, schedule.stop, state),
-                         schedule.stop - split)
-    rest["time"] = rest["time"] + split
-    for name in VECTORS:
-        if abs(rest[name][0] - bias[name][-1]) > JOIN_TOLERANCE:
-            raise BenchError(f"{name} starts the second run at {rest[name][0]:.4g} V, "
-                             f"the first ended at {bias[name][-1]:.4g} V")
-    waves = {name: np.concatenate((bias[name], rest[name][1:])) for name in ["time", *VECTORS]}
-    return waves, bias_cpu, rest_cpu
+    for name in ("start.raw", "branch.raw"):
+        (folder / name).unlink(missing_ok=True)
+    costs = {}
+    bias, costs["start"] = part(folder, includes, band, fine, schedule, 0.0, split, None, "start", "start.raw")
+    state = handed_on(folder, "start.raw")
+    rest, costs["branch"] = part(folder, includes, band, fine, schedule, split, schedule.branch, state, "branch",
+                                 "branch.raw")
+    state = handed_on(folder, "branch.raw")
+    lead = joined(bias, rest, "branch")
+
+    resets = []
+    for k in range(len(schedule.resets)):
+        case = schedule.reset_case(k)
+        table, costs[f"reset{k}"] = part(folder, includes, band, fine, case, schedule.branch, case.stop, state,
+                                         f"reset{k}")
+        resets.append(joined(rest, table, f"reset{k}"))
+    table, costs["gate"] = part(folder, includes, band, fine, schedule, schedule.branch, schedule.stop, state, "gate")
+    return joined(lead, table, "gate"), resets, costs
 
 
 def bias_settling(waves, schedule, window=2e-9, band=0.01):
@@ -402,27 +444,43 @@ def bias_settling(waves, schedule, window=2e-9, band=0.01):
     return final, 1e9 * (settled - ben), 1e9 * (en - settled)
 
 
+def total(costs, field):
+    values = [getattr(cost, field) for cost in costs]
+    return None if any(value is None for value in values) else sum(values)
+
+
 def main(argv=None):
     args = arguments(argv)
     try:
         folder, includes, vdd, process = setup(args)
         if args.code:
-            band, fine = (int(part) for part in args.code.split(":"))
-            tuned, runs, tune_cpu = TARGET, 0, 0.0
+            band, fine = (int(value) for value in args.code.split(":"))
+            tuned, runs, tuning = TARGET, 0, []
         else:
-            band, fine, tuned, runs, tune_cpu = tune(folder, includes, process, vdd)
+            band, fine, tuned, runs, tuning = tune(folder, includes, process, vdd)
         schedule = plan(1 / tuned)
-        waves, bias_cpu, cpu = main_run(folder, includes, band, fine, schedule)
-        result = pulses.figures(waves, schedule, vdd)
+        waves, resets, costs = main_run(folder, includes, band, fine, schedule)
+        result = pulses.figures(waves, schedule, vdd, resets)
         vbn, settle, margin = bias_settling(waves, schedule)
     except (BenchError, pulses.MeasureError, OSError, KeyError) as error:
         print(f"gate: {error}", file=sys.stderr)
         return 1
+    reset_costs = [cost for name, cost in costs.items() if name.startswith("reset")]
+    every = tuning + list(costs.values())
     result.update({"band": band, "fine": fine, "tuning_runs": runs, "vbn_v": vbn, "vbn_settle_ns": settle,
-                   "en_after_settle_ns": margin, "tuning_cpu_s": tune_cpu, "start_cpu_s": bias_cpu,
-                   "gate_cpu_s": cpu, "cpu_s": tune_cpu + bias_cpu + cpu})
+                   "en_after_settle_ns": margin, "tuning_cpu_s": total(tuning, "cpu"),
+                   "start_cpu_s": costs["start"].cpu, "gate_cpu_s": costs["branch"].cpu + costs["gate"].cpu,
+                   "reset_cpu_s": total(reset_costs, "cpu"), "cpu_s": total(every, "cpu")})
     if runs:
         result["tuned_ghz"] = 1e-9 * tuned
+
+    # solver effort of each run, where ngspice reports it
+    groups = [("tuning", tuning)] + [(name, [cost]) for name, cost in costs.items()] + [("all", every)]
+    for name, group in groups:
+        for field in ("iterations", "timepoints"):
+            value = total(group, field)
+            if value is not None:
+                result[field if name == "all" else f"{name}_{field}"] = value
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,7 +1,7 @@
 """Edges, pulses and runts of the gated clock, and the figures of each gate case."""
 
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -106,48 +106,159 @@ def shortest(pulses, runts):
 
 @dataclass
 class Schedule:
-    """Driven edges of ben, en and oe as (time, high), and the times that bound each case.
+    """Driven edges of ben, en and oe as (time, high), line codes as (time, band, fine), and the
+    times that bound each case of the main run and of the reset runs.
 
-    fault runs from the fault's oe rise to the restart, and the ring is stopped from the fault's en
-    fall until then. restart runs to the end and holds the sweep and the reset. sweep runs from the
-    first oe rise after the restart to the reset's oe rise. The network lines return to band 16 at
-    line_reset. starts holds (en rise, oe rise) of each start of the ring, over which clk_out must
-    stay low.
+    starts holds (en rise, oe rise) of each start of the ring, over which clk_out must stay low.
+    stops holds (oe rise, oe fall, end) of each stop, whose gate must be shut from the oe fall to
+    end. sweep runs from the first oe rise of the sweep to the last stop's oe rise. Every reset run
+    continues the main run from branch, and its oe, en, ben and lines change together at its own
+    entry of resets, after which it runs for tail.
     """
     ben: list
     en: list
     oe: list
+    lines: list
     sweep: tuple
-    fault: tuple
-    stopped: tuple
-    restart: tuple
-    line_reset: float
+    starts: list
+    stops: list
+    branch: float
+    resets: list
+    reset_code: tuple
+    tail: float
     stop: float
-    starts: list = field(default_factory=list)
+
+    def reset_case(self, index):
+        """The drive of one reset run, from the start of the main run to the end of its tail."""
+        when = self.resets[index]
+
+        def kept(edges):
+            return [edge for edge in edges if edge[0] < self.branch]
+
+        return replace(self, ben=kept(self.ben) + [(when, False)], en=kept(self.en) + [(when, False)],
+                       oe=kept(self.oe) + [(when, False)], lines=kept(self.lines) + [(when, *self.reset_code)],
+                       resets=[when], stop=when + self.tail)
 
 
-def figures(waves, schedule, vdd):
-    """Every figure of the gate bench from one run."""
+def oe_edges(waves, edges, vdd, label):
+    """Half-supply crossings of oe, which must match the driven edges inside the run."""
+    time = waves["time"]
+    times, rising = crossings(time, waves["v(oe)"], vdd / 2)
+    expected = [high for when, high in edges if time[0] <= when < time[-1]]
+    if len(times) != len(expected):
+        raise MeasureError(f"{label}: oe crossed half supply {len(times)} times for {len(expected)} driven edges")
+    if list(rising) != expected:
+        raise MeasureError(f"{label}: oe edges arrived out of order")
+    return times, rising
+
+
+def shut_from(times, rising, when):
+    """Start of the shut gate after an oe fall at when, from the crossings of ck and their directions.
+
+    The window starts at the MAX_LATENCY-th ck rise after when. A ring that stops sooner cannot run
+    the gate, so the window then starts at the last ck edge after when, or at when if ck is still.
+    """
+    after = times > when
+    rises = times[after & rising]
+    if len(rises) >= MAX_LATENCY:
+        return rises[MAX_LATENCY - 1]
+    moves = times[after]
+    return moves[-1] if len(moves) else when
+
+
+def peak(time, output, wave, start, stop, vdd):
+    """Highest output over [start, stop) as a share of the supply, in percent.
+
+    A pulse that is high at start, or a fall that is still under way there, began before the window,
+    so the peak is taken from where the output stops falling.
+    """
+    before = np.count_nonzero(wave.edges < start)
+    if before and wave.rising[before - 1]:
+        if before == len(wave.edges):
+            raise MeasureError(f"clk_out stays high from {start:.6g} s to the end")
+        start = wave.edges[before]
+    keep = (time >= start) & (time < stop)
+    if not keep.any():
+        raise MeasureError(f"no samples from {start:.6g} to {stop:.6g} s")
+    values = output[keep]
+    turn = np.nonzero(np.diff(values) > 0)[0]
+    return 100.0 * float(values[turn[0]:].max() if len(turn) else values[-1]) / vdd
+
+
+def reset_figures(waves, schedule, index, period, vdd):
+    """Pulses, runts, phase, stray edges and peak of one reset run.
+
+    The run carries the end of the main run before the branch, so the pulse that spans the branch is
+    whole. Pulses count from that one on, and runts from the branch.
+    """
+    label = f"reset run {index}"
+    case = schedule.reset_case(index)
+    time = waves["time"]
+    if not time[0] < schedule.branch < time[-1]:
+        raise MeasureError(f"{label} does not span the branch at {schedule.branch:.6g} s")
+    oe_times, oe_rising = oe_edges(waves, case.oe, vdd, label)
+    if len(oe_times) == 0 or oe_rising[-1]:
+        raise MeasureError(f"{label}: oe does not fall at the reset")
+    reset = oe_times[-1]
+
+    ck_times, ck_rising = crossings(time, waves["v(ck)"], vdd / 2)
+    ck = ck_times[ck_rising]
+    before = ck[ck < reset]
+    if len(before) == 0:
+        raise MeasureError(f"{label}: ck is not running before the reset at {reset:.6g} s")
+
+    output = waves["v(clk_out)"]
+    out = analyse(time, output, vdd)
+    earlier = out.edges[out.edges < schedule.branch]
+    found = out.pulses(earlier[-1] if len(earlier) else schedule.branch)
+    runts = out.runts_in(schedule.branch)
+    if not found and not runts:
+        raise MeasureError(f"{label}: no whole output pulse")
+    shut = shut_from(ck_times, ck_rising, reset)
+    return {
+        "pulses": found,
+        "runts": runts,
+        "phase": (reset - before[-1]) / period,
+        "stray": int(np.count_nonzero(out.edges[out.rising] >= shut)),
+        "peak": peak(time, output, out, shut, np.inf, vdd),
+    }
+
+
+def figures(waves, schedule, vdd, resets):
+    """Every figure of the gate bench from the main run and the reset runs."""
     time = waves["time"]
     output = waves["v(clk_out)"]
     out = analyse(time, output, vdd)
     rises = out.edges[out.rising]
-    ck = rising_edges(time, waves["v(ck)"], vdd / 2)
-    oe_times, oe_rising = crossings(time, waves["v(oe)"], vdd / 2)
+    ck_times, ck_rising = crossings(time, waves["v(ck)"], vdd / 2)
+    ck = ck_times[ck_rising]
+    oe_times, oe_rising = oe_edges(waves, schedule.oe, vdd, "main run")
     if len(oe_times) != len(schedule.oe):
-        raise MeasureError(f"oe crossed half supply {len(oe_times)} times for {len(schedule.oe)} driven edges")
-    if list(oe_rising) != [high for _, high in schedule.oe]:
-        raise MeasureError("oe edges arrived out of order")
+        raise MeasureError(f"main run: oe crossed half supply {len(oe_times)} times for {len(schedule.oe)} driven edges")
+    driven = [when for when, _ in schedule.oe]
+
+    def measured(when):
+        return oe_times[driven.index(when)]
+
     sweep_ck = ck[(ck >= schedule.sweep[0]) & (ck < schedule.sweep[1])]
     if len(sweep_ck) < 3:
         raise MeasureError("ck does not run during the sweep")
     period = (sweep_ck[-1] - sweep_ck[0]) / (len(sweep_ck) - 1)
 
+    # clk_out low from each rise of en until oe rises
+    if not schedule.starts:
+        raise MeasureError("the schedule has no start of the ring")
+    starts = [(on, measured(enable)) for on, enable in schedule.starts]
+    start_edges = sum(np.count_nonzero((out.edges >= on) & (out.edges < enable)) for on, enable in starts)
+    if start_edges:
+        raise MeasureError(f"clk_out crossed half supply {start_edges} times while the ring started with oe low")
+    start_peaks = [peak(time, output, out, on, enable, vdd) for on, enable in starts]
+    if len(start_peaks) < 2:
+        raise MeasureError("the schedule has no restart")
+
     # every oe edge must start or stop the output within MAX_LATENCY ck cycles
     latencies, enable_phases, disable_phases = [], [], []
     for k, (when, high) in enumerate(zip(oe_times, oe_rising)):
-        if schedule.stopped[0] <= when < schedule.stopped[1]:
-            continue
         following = oe_times[k + 1] if k + 1 < len(oe_times) else schedule.stop
         before, after = ck[ck < when], ck[ck > when]
         if len(before) == 0 or len(after) < MAX_LATENCY:
@@ -168,58 +279,58 @@ def figures(waves, schedule, vdd):
         if schedule.sweep[0] <= when < schedule.sweep[1]:
             (enable_phases if high else disable_phases).append((when - before[-1]) / period)
 
-    # cases in operation, the fault case apart
-    after_restart = (oe_times >= schedule.restart[0]) & (oe_times < schedule.restart[1])
-    restart_oe, restart_rising = oe_times[after_restart], oe_rising[after_restart]
-    if len(restart_oe) < 2 or list(restart_rising[-2:]) != [True, False]:
-        raise MeasureError("the reset case needs one oe rise and one oe fall after the restart")
-    reset_on = restart_oe[-2]
+    # gate shut before the first start, during each start and after each stop
+    if not schedule.stops:
+        raise MeasureError("the schedule has no stop")
+    stopped = [(shut_from(ck_times, ck_rising, measured(off)), end) for _, off, end in schedule.stops]
     first_oe = oe_times[0]
-    closed = restart_oe[-1] + MAX_LATENCY * period
-    normal = [(0.0, schedule.fault[0]), (schedule.restart[0], schedule.stop)]
-    pulses = [p for start, stop in normal for p in out.pulses(start, stop)]
-    runts = [r for start, stop in normal for r in out.runts_in(start, stop)]
+    shut = [(0.0, first_oe)] + starts + stopped
+    stray = sum(np.count_nonzero((rises >= start) & (rises < stop)) for start, stop in shut)
+    stop_pulses = [p for on, _, end in schedule.stops for p in out.pulses(measured(on), end)]
+    stop_runts = [r for on, _, end in schedule.stops for r in out.runts_in(measured(on), end)]
+
+    # reset runs
+    if len(resets) != len(schedule.resets):
+        raise MeasureError(f"{len(resets)} reset runs for {len(schedule.resets)} resets")
+    cases = [reset_figures(run, schedule, k, period, vdd) for k, run in enumerate(resets)]
+    if not cases:
+        raise MeasureError("the schedule has no reset")
+    reset_pulses = [p for case in cases for p in case["pulses"]]
+    reset_runts = [r for case in cases for r in case["runts"]]
+
+    pulses = out.pulses() + reset_pulses
+    runts = out.runts + reset_runts
     highs = [width for _, width, high in pulses if high]
     lows = [width for _, width, high in pulses if not high]
     if not highs or not lows:
         raise MeasureError("no whole output pulse")
-    shut = [(0.0, first_oe), (schedule.restart[0], restart_oe[0]), (closed, schedule.stop)]
-    stray = sum(np.count_nonzero((rises >= start) & (rises < stop)) for start, stop in shut)
-
-    def peak(start, stop):
-        keep = (time >= start) & (time < stop)
-        if not keep.any():
-            raise MeasureError(f"no samples from {start:.6g} to {stop:.6g} s")
-        return 100.0 * float(output[keep].max()) / vdd
-
-    # clk_out low from each rise of en until oe rises
-    if not schedule.starts:
-        raise MeasureError("the schedule has no start of the ring")
-    start_edges = sum(np.count_nonzero((out.edges >= on) & (out.edges < enable)) for on, enable in schedule.starts)
-    start_peak = max(peak(on, enable) for on, enable in schedule.starts)
-    if start_edges:
-        raise MeasureError(f"clk_out crossed half supply {start_edges} times while the ring started with oe low")
-
-    fault_runts = out.runts_in(*schedule.fault)
-    return {
+    result = {
         "start_edges": int(start_edges),
-        "start_peak_pct": start_peak,
+        "start_peak_pct": max(start_peaks),
         "min_pulse_ps": shortest(pulses, runts),
         "min_high_ps": 1e12 * min(highs),
         "min_low_ps": 1e12 * min(lows),
         "runts": len(runts),
         "runt_peak_pct": 100.0 * max((size for _, size, _ in runts), default=0.0),
-        "stray_edges": int(stray),
+        "stray_edges": int(stray + sum(case["stray"] for case in cases)),
         "sweep_min_pulse_ps": shortest(out.pulses(*schedule.sweep), out.runts_in(*schedule.sweep)),
-        "powerup_peak_pct": peak(0.0, first_oe),
-        "restart_peak_pct": peak(schedule.restart[0], restart_oe[0]),
-        "reset_min_pulse_ps": shortest(out.pulses(reset_on, schedule.stop), out.runts_in(reset_on, schedule.stop)),
-        "reset_peak_pct": peak(closed, schedule.stop),
-        "fault_min_pulse_ps": shortest(out.pulses(*schedule.fault), fault_runts),
-        "fault_runts": len(fault_runts),
+        "stop_min_pulse_ps": shortest(stop_pulses, stop_runts),
+        "reset_min_pulse_ps": shortest(reset_pulses, reset_runts),
+    }
+    for k, case in enumerate(cases):
+        result[f"reset{k}_min_pulse_ps"] = shortest(case["pulses"], case["runts"])
+    for k, case in enumerate(cases):
+        result[f"reset_phase{k}_pct"] = 100.0 * case["phase"]
+    result.update({
+        "reset_phase_gap_pct": 100.0 * widest_gap([case["phase"] for case in cases]),
+        "powerup_peak_pct": peak(time, output, out, 0.0, first_oe, vdd),
+        "restart_peak_pct": max(start_peaks[1:]),
+        "stop_peak_pct": max(peak(time, output, out, start, stop, vdd) for start, stop in stopped),
+        "reset_peak_pct": max(case["peak"] for case in cases),
         "latency_min_cycles": min(latencies),
         "latency_max_cycles": max(latencies),
         "enable_phase_gap_pct": 100.0 * widest_gap(enable_phases),
         "disable_phase_gap_pct": 100.0 * widest_gap(disable_phases),
         "ck_ghz": 1e-9 / period,
-    }
+    })
+    return result

@@ -18,29 +18,37 @@ The cell has 62 transistors. The output starts or stops at the third rising edge
 
 ## Testbench
 
-`gate.py` drives the gate from the ring as the IP does: `bias` sets vbn, `wtrn` supplies `btro` at the band and fine code that give 3.0 GHz (N = 12), and `clkbuf` restores the tap to ck. Besides the gate, ck carries 1.1 fF for the divider (the charge that `div` draws at its ck pin over half a 3 GHz period at typical) and a wire load. clk_out is loaded with 20 fF. Every capacitor scales with cfactor. Every logic output that moves in a run (ben, en, oe, and the network lines that the reset returns to band 16) comes from `logic_driver` of `bench/common/driver.sp`, the output stage of the flow's port buffer (BUFx2, 6 fins each way), on a supply of its own, driven by a source with 20 ps edges. The other network lines hold their level through 1 kΩ from the same supply or from ground. Both supplies ramp from zero in 0.5 ns.
+`gate.py` drives the gate from the ring as the IP does: `bias` sets vbn, `wtrn` supplies `btro` at the band and fine code that give 3.0 GHz (N = 12), and `clkbuf` restores the tap to ck. Besides the gate, ck carries 1.1 fF for the divider (the charge that `div` draws at its ck pin over half a 3 GHz period at typical) and a wire load. clk_out is loaded with 20 fF. Every capacitor scales with cfactor. Every logic output that moves in a run (ben, en, oe, and the network lines that a reset or the final stop changes) comes from `logic_driver` of `bench/common/driver.sp`, the output stage of the flow's port buffer (BUFx2, 6 fins each way), on a supply of its own, driven by a source with 20 ps edges. The other network lines hold their level through 1 kΩ from the same supply or from ground. Both supplies ramp from zero in 0.5 ns.
 
 The band and fine code are found at the corner by short runs of the same circuit without the gate, at the same fixed step as the main run. Each run starts from the bias block's operating point with vreg at 0.29 V, b1 and n1 of the held ring at 0 V (without them the operating point did not converge at the slow corner at −40 °C), and en rising at once, and takes the ck frequency from 4.5 to 8 ns. A secant on the fine code, stepping a band where the code would leave 0 to 63, picks the code nearest 3.0 GHz, usually in one or two runs. The first guess depends only on the process letter.
 
-The main run starts cold and follows the sequencer's timing on the reference grid (4 ns).
+The main run starts cold and follows the sequencer's timing on the reference grid (4 ns). Four reset runs branch off it while the gate is open.
 
 | Case | What is driven |
 |---|---|
 | Power-up | ben rises at 1 ns with en and oe low. en rises 16 reference cycles later, after vbn has settled. |
-| Fault | oe rises five reference cycles after en, once the ring has started, and en falls 6.5 periods later with oe still high, which the sequencer never does. oe falls while the ring is stopped. |
-| Restart | en rises one reference cycle after the fault with oe low. |
+| First enable | oe rises five reference cycles after en, once the ring has started. The branch point lies eight ck periods later, less 0.3 ns. |
+| Reset (four runs) | Each run starts from the state at the branch point. oe, en and ben fall and the network lines go to band 16, fine 32 at the same instant, 0.3 ns plus 0, 1/4, 1/2 or 3/4 of the tuned period after the branch point. The run ends 5 ns after its reset. |
+| Stop | The main run goes on from the branch point. oe falls at the next reference edge, and en falls two reference cycles later. ben stays high and the lines keep their code. |
+| Restart | en rises four reference cycles after it fell, with oe low. |
 | Enable and disable | oe rises 39 reference cycles after en and then changes 32 times, 4 + 1/30 ck periods apart, so that 16 rising and 16 falling edges of oe step across the ck period. Each edge finds the gate settled. |
-| Reset | oe rises once more, and eight periods later it falls. One reference cycle after it en and ben fall and the network lines return to band 16, fine 32. The run ends 3 ns later. |
+| Final stop | oe rises once more, and eight periods later it falls. Two reference cycles after it en and ben fall and the network lines return to band 16, fine 32. The run ends 5 ns later. |
 
-The sequencer raises en at the second reference edge of its start state and oe at the 41st, in manual mode, which is its shortest sequence: six more edges of the start state, 32 samples within the lock window in the settle state, and oe's own flop. The bench therefore raises oe 39 reference cycles (156 ns) after en. Only the fault case, which the logic never drives, raises oe sooner. On reset the logic drops oe as soon as rst_n falls, and drops en and ben and returns the lines to band 16, fine 32 at the second reference edge after that. The bench takes the shortest spacing, one reference cycle, which occurs when rst_n falls just before an edge. The oe edges are placed from the tuned period. Their actual phase is measured against the preceding ck edge at the gate, and the widest gap between the 16 phases of each kind is reported, because a ring a little off its tuned frequency stretches or shrinks the sweep.
+The sequencer raises en at the second reference edge of its start state and oe at the 41st, in manual mode, which is its shortest sequence: six more edges of the start state, 32 samples within the lock window in the settle state, and oe's own flop. The bench therefore raises oe 39 reference cycles (156 ns) after the restart's en. A reset can come at any time, so the reset runs follow the earliest enable, five reference cycles after en. On reset the logic drops oe, en and ben as soon as rst_n falls and returns the network lines to their reset code at the same instant, with no reference edge, because the reference may be absent while rst_n is low. The reset runs drive exactly that, through the same port buffers and 20 ps edges as every other logic line. The reset code is `RESET_CODE` in `gate.py` and the final stop's code is `STOP_CODE`, both band 16, fine 32 for the present logic. On a stop the sequencer drops oe at a reference edge and en and ben two edges later, and keeps the lines until en falls. The stop in the middle of the run keeps ben high so that the restart needs no bias wait. The logic keeps en low for at least 17 reference cycles after a stop. The bench takes four (16 ns), so that a ring whose enables are held for a few nanoseconds after en falls has stopped before the restart.
+
+The oe edges are placed from the tuned period. Their actual phase is measured against the preceding ck edge at the gate, and the widest gap between the 16 phases of each kind is reported, because a ring a little off its tuned frequency stretches or shrinks the sweep. The four reset instants are measured the same way, where oe crosses half supply at the gate.
 
 ### Measurement
 
-A pulse is the time between two successive crossings of half the supply at clk_out. A runt is an excursion past 10 % of the supply away from the rail that turns back before half supply. Within a low stretch of clk_out these are the samples above 10 % that are joined to neither crossing, and an edge that turns back by more than 10 % also counts. High stretches are read the same way. A runt counts as a pulse of no width, so any runt sets min_pulse_ps to zero. The fault case is reported apart and is left out of min_pulse_ps, because en falling with oe high is a fault of the logic that the logic bench checks for.
+A pulse is the time between two successive crossings of half the supply at clk_out. A runt is an excursion past 10 % of the supply away from the rail that turns back before half supply. Within a low stretch of clk_out these are the samples above 10 % that are joined to neither crossing, and an edge that turns back by more than 10 % also counts. High stretches are read the same way. A runt counts as a pulse of no width, so any runt sets min_pulse_ps to zero. min_pulse_ps takes every pulse of the main run and of the four reset runs.
 
-The script exits non-zero, printing no figures, when a file or a cell of the netlist is missing, when ngspice fails, stops on a signal or its time limit, prints an error, an abort or a time step too small, or writes a table that stops short of the stop time or cannot be read. It does the same when clk_out crosses half supply between a rise of en and the next rise of oe, when an oe edge goes missing, when the gate does not open within five ck cycles of an oe rise or still runs five cycles after an oe fall, when a tuning run has not settled, and when no code is found within six tuning runs.
+The gate must be shut before the first oe rise, from each rise of en until oe rises, from the fifth ck rise after each stop's oe fall until en rises again or the run ends, and in each reset run from the fifth ck rise after the reset to its end. Edges of ck are counted rather than a time, because after a reset the ring may slow towards its slowest band. A ring that stops sooner cannot run the gate, so the window then starts at the last ck edge after the reset, or at the reset if ck does not move again. A rising edge of clk_out in these windows is a stray edge. A pulse that is high when a window starts, or a fall still under way there, began before the window, so the highest clk_out is taken from where clk_out stops falling.
 
-The main run is split where en is about to rise. Until then only the bias moves, so the first part takes 10 ps steps. With 20 ps and the port buffer on ben, the fast corner stopped with a time step too small at ben during the supply ramp. It writes the voltage of every node, and the second part holds every circuit node for its operating point. ngspice ignores an initial condition on a device's own nodes (such as `n.xbias.nn1#di`), so those are left out. An operating point from the circuit alone does not converge at the fast corner, because the cleared flops of the gate leave stack nodes that only leakage defines at −40 °C. The two parts must agree at the join within 1 mV on every recorded node. The second part and the tuning runs cap the step at 4 ps, which binds at nearly every point (59,009 points for the 235 ns at typical). Over the first 30 ns after en, a run at the former 2 ps cap and one at 4 ps gave clk_out low phases of 163.94 and 163.97 ps at typical and 165.36 and 165.30 ps at the fast corner, and the 2 ps cap had matched a 1 ps step to 0.03 ps in ck's high time. A 6 ps cap stopped with a time step too small 21 ns after en at the fast corner, and an 8 ps cap at the rise of en, although an 8 ps cap still held the low phase to 1.1 ps at typical. Every run but the bias start saves only the vectors it reads, because ngspice otherwise keeps every node at every point (about 1,200 vectors at each of the 117,770 points of the main run at a 2 ps cap).
+The script exits non-zero, printing no figures, when a file or a cell of the netlist is missing, when ngspice fails, stops on a signal or its time limit, prints an error, an abort or a time step too small, or writes a table that stops short of the stop time or cannot be read. It does the same when two parts of a run disagree at their join, when clk_out crosses half supply between a rise of en and the next rise of oe, when an oe edge goes missing in the main run or in a reset run, when ck does not run before a reset, when the gate does not open within five ck cycles of an oe rise or still runs five cycles after an oe fall, when clk_out stays high to the end of a run, when a tuning run has not settled, and when no code is found within six tuning runs. The reset runs' oe falls are left out of the latencies, because en falls with them.
+
+The main run is split where en is about to rise and again at the branch point. Until en rises only the bias moves, so the first part takes 10 ps steps. With 20 ps and the port buffer on ben, the fast corner stopped with a time step too small at ben during the supply ramp. The second part runs from there to the branch point (about 23 ns). Both write the voltage of every node, and each later part holds every circuit node at those voltages for its operating point. ngspice ignores an initial condition on a device's own nodes (such as `n.xbias.nn1#di`), so those are left out. An operating point from the circuit alone does not converge at the fast corner, because the cleared flops of the gate leave stack nodes that only leakage defines at −40 °C. The third part and the four reset runs start from the state at the branch point, and each carries the second part's table ahead of its own, so a pulse that spans the branch point is measured whole. In a reset run pulses count from that one on and runts from the branch point. Every join must agree within 1 mV on every recorded node. Every part after the first and the tuning runs cap the step at 4 ps, which binds at nearly every point. Over the first 30 ns after en, a run at the former 2 ps cap and one at 4 ps gave clk_out low phases of 163.94 and 163.97 ps at typical and 165.36 and 165.30 ps at the fast corner, and the 2 ps cap had matched a 1 ps step to 0.03 ps in ck's high time. A 6 ps cap stopped with a time step too small 21 ns after en at the fast corner, and an 8 ps cap at the rise of en, although an 8 ps cap still held the low phase to 1.1 ps at typical. The runs after the branch point save only the vectors they read, because ngspice otherwise keeps about 1,200 vectors at every point.
+
+The branch point is taken while ck runs. `ngspice -b` on a copy of the typical corner's `branch.sp` (band 12, fine 51) with its stop moved 1.5 ns later, on 2026-12-22 at 16:52 UTC, crossed half supply at ck and clk_out within 0.06 ps of the third part over the first nine crossings after the branch point.
 
 ```
 python3 bench/gate/gate.py --corner tt_0p70v_25c [--at cwire=0.3e-15] [--runs FOLDER] [--code 12:48]
@@ -51,25 +59,100 @@ signoff sim signoff/paltick.toml gate --corner tt_0p70v_25c --out build/signoff-
 
 | Figure | Meaning |
 |---|---|
-| min_pulse_ps | shortest high or low pulse at clk_out over power-up, enable and disable, restart and reset, zero with any runt |
+| min_pulse_ps | shortest high or low pulse at clk_out over power-up, the reset runs, the stop, the restart, the sweep and the final stop, zero with any runt |
 | start_edges, start_peak_pct | crossings of half supply at clk_out from each rise of en to the next rise of oe (the bench fails on any), and the highest clk_out there as a share of the supply |
-| min_high_ps, min_low_ps | the same for each level, runts aside |
+| min_high_ps, min_low_ps | the same as min_pulse_ps for each level, runts aside |
 | runts, runt_peak_pct | runts in the same cases, and the largest as a share of the supply |
-| stray_edges | rising edges of clk_out while the gate must be shut: before the first oe rise, after the restart until oe rises, and from five cycles after the reset |
-| sweep_min_pulse_ps | shortest pulse from the first oe rise after the restart to the reset case's oe rise |
-| powerup_peak_pct, restart_peak_pct, reset_peak_pct | highest clk_out, as a share of the supply, while the gate is shut in each case |
-| reset_min_pulse_ps | shortest pulse from the reset case's oe rise to the end |
-| fault_min_pulse_ps, fault_runts | the same for the fault case |
-| latency_min_cycles, latency_max_cycles | rising edges of ck at the gate after an oe edge, up to the first pulse after a rise or the first missing pulse after a fall |
+| stray_edges | rising edges of clk_out while the gate must be shut, in the main run and the reset runs |
+| sweep_min_pulse_ps | shortest pulse from the first oe rise of the sweep to the final stop's oe rise |
+| stop_min_pulse_ps | shortest pulse from each stop's oe rise until en rises again or the run ends |
+| reset_min_pulse_ps | shortest pulse over the four reset runs |
+| reset0_min_pulse_ps to reset3_min_pulse_ps | the same for each reset run |
+| reset_phase0_pct to reset_phase3_pct | the reset instant at the gate against the preceding ck rise, as a share of the ck period |
+| reset_phase_gap_pct | widest gap between the four reset phases |
+| powerup_peak_pct, restart_peak_pct, stop_peak_pct, reset_peak_pct | highest clk_out, as a share of the supply, while the gate is shut before the first oe rise, after the restart, after the stops and after the resets |
+| latency_min_cycles, latency_max_cycles | rising edges of ck at the gate after an oe edge of the main run, up to the first pulse after a rise or the first missing pulse after a fall |
 | enable_phase_gap_pct, disable_phase_gap_pct | widest gap between the phases of the oe rises or falls in the sweep, as a share of the ck period |
 | ck_ghz | ck frequency over the sweep |
 | band, fine, tuning_runs, tuned_ghz | the code used and how it was found |
 | vbn_v, vbn_settle_ns, en_after_settle_ns | vbn before en rises, the time from ben until vbn stays within 10 mV of it, and the margin before en |
-| tuning_cpu_s, start_cpu_s, gate_cpu_s, cpu_s | ngspice CPU time of the tuning runs, of the two parts of the main run, and of all |
+| tuning_cpu_s, start_cpu_s, gate_cpu_s, reset_cpu_s, cpu_s | ngspice CPU time of the tuning runs, of the first part, of the second and third parts, of the four reset runs, and of all |
+| NAME_iterations, NAME_timepoints | Newton iterations and time points of each run as ngspice reports them (tuning for all tuning runs, then start, branch, reset0 to reset3 and gate), and iterations and timepoints for all runs |
 
 A latency of 2 means that oe crossed half supply between a ck edge at the gate and the flops' own clock two inverters later, so that edge still sampled it.
 
 ## Results
+
+The runs below are of today's circuit, in which a reset cuts the pulse in flight, so the row gate_pulse (150 ps) is missed at every corner. `PDK_ROOT=/opt/pdk python3 bench/gate/gate.py --corner CORNER --runs /tmp/gate-runs/CORNER` was run at the three corners at once, one ngspice thread each, on 2026-12-22 between 16:54 and 17:04 UTC (schematic, N = 12), while another worker's ngspice runs kept the machine's load at 3 to 5. The table holds every printed figure.
+
+On reset, en clears the gate and stops `clkbuf` at the instant oe falls, so a ck high phase in flight reaches clk_out cut short. The shortest pulse came from the reset at 99.9 % of the ck period at typical (10.9 ps, oe crossed 0.3 ps before a ck rise that the gate still passed), at 3.0 % at the slow corner (22.9 ps) and at 9.8 % at the fast corner (53.4 ps). Resets while ck was low left whole pulses. Every enable, disable and stop gave whole pulses of 163.46 ps or longer, with no runt and no stray edge. ck did not rise after any reset apart from that rise 0.3 ps after it at typical, and it stayed below 1 % of the supply from 0.3 ns after every reset.
+
+The bench took 268,260, 252,102 and 282,676 Newton iterations at typical, slow and fast, 13 to 14 % more than the runs at the 4 ps cap in the next table, because the main run covers 28 ns more (a stop and restart 22 ns longer than the former fault case, and a final stop 6 ns longer) and the reset runs add 22 ns. The typical run's last tuning deck, run again alone (17:05 UTC, load 2.5), took 2.09 ms an iteration for the same 6,769 iterations, so the machine ran slower than for the next table, and the CPU minutes of the two tables do not compare.
+
+| Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
+|---|---|---|---|
+| run (UTC) | 16:54 to 17:03 | 16:54 to 17:02 | 16:54 to 17:03 |
+| start_edges | 0 | 0 | 0 |
+| start_peak_pct | 0.0330356 | 0.0284321 | 0.0553067 |
+| min_pulse_ps | 10.8789 | 22.9256 | 53.4035 |
+| min_high_ps | 10.8789 | 22.9256 | 53.4035 |
+| min_low_ps | 163.838 | 163.461 | 165.26 |
+| runts | 0 | 0 | 0 |
+| runt_peak_pct | 0 | 0 | 0 |
+| stray_edges | 0 | 0 | 0 |
+| sweep_min_pulse_ps | 163.838 | 163.461 | 165.26 |
+| stop_min_pulse_ps | 163.85 | 163.585 | 165.298 |
+| reset_min_pulse_ps | 10.8789 | 22.9256 | 53.4035 |
+| reset0_min_pulse_ps | 163.913 | 22.9256 | 136.902 |
+| reset1_min_pulse_ps | 10.8789 | 125.795 | 165.429 |
+| reset2_min_pulse_ps | 108.807 | 163.697 | 165.429 |
+| reset3_min_pulse_ps | 163.913 | 163.697 | 53.4035 |
+| reset_phase0_pct | 74.9266 | 3.03211 | 34.768 |
+| reset_phase1_pct | 99.9148 | 27.7869 | 59.8574 |
+| reset_phase2_pct | 24.7939 | 52.7629 | 84.8469 |
+| reset_phase3_pct | 49.7819 | 77.9113 | 9.77765 |
+| reset_phase_gap_pct | 25.1447 | 25.1484 | 25.0893 |
+| powerup_peak_pct | 0.6842 | 0.69631 | 0.771592 |
+| restart_peak_pct | 0.0328702 | 0.0284321 | 0.0547898 |
+| stop_peak_pct | 0.0327975 | 0.0276816 | 0.0547672 |
+| reset_peak_pct | 0.0166861 | 0.00803099 | 0.0190873 |
+| latency_min_cycles | 2 | 2 | 2 |
+| latency_max_cycles | 3 | 3 | 3 |
+| enable_phase_gap_pct | 6.38081 | 11.6969 | 6.49641 |
+| disable_phase_gap_pct | 6.38536 | 11.6616 | 6.43232 |
+| ck_ghz | 2.99896 | 2.99666 | 2.99869 |
+| band | 12 | 20 | 8 |
+| fine | 51 | 29 | 41 |
+| tuning_runs | 2 | 2 | 2 |
+| vbn_v | 0.458821 | 0.454819 | 0.446344 |
+| vbn_settle_ns | 26.885 | 25.515 | 26.485 |
+| en_after_settle_ns | 37.115 | 38.485 | 37.515 |
+| tuning_cpu_s | 25.4091 | 22.9993 | 25.8407 |
+| start_cpu_s | 27.6973 | 26.9611 | 27.7597 |
+| gate_cpu_s | 496.953 | 430.114 | 488.858 |
+| reset_cpu_s | 27.8424 | 25.3997 | 27.0072 |
+| cpu_s | 577.901 | 505.474 | 569.465 |
+| tuned_ghz | 3.0004 | 2.99957 | 2.99993 |
+| tuning_iterations | 13530 | 12201 | 14394 |
+| tuning_timepoints | 4031 | 4028 | 4040 |
+| start_iterations | 13189 | 13095 | 13183 |
+| start_timepoints | 6497 | 6497 | 6497 |
+| branch_iterations | 19658 | 18242 | 20977 |
+| branch_timepoints | 5662 | 5662 | 5662 |
+| reset0_iterations | 3009 | 2997 | 3138 |
+| reset0_timepoints | 1339 | 1339 | 1339 |
+| reset1_iterations | 3088 | 3068 | 3347 |
+| reset1_timepoints | 1360 | 1360 | 1363 |
+| reset2_iterations | 3268 | 3141 | 3317 |
+| reset2_timepoints | 1381 | 1381 | 1381 |
+| reset3_iterations | 3271 | 3212 | 3454 |
+| reset3_timepoints | 1402 | 1402 | 1402 |
+| gate_iterations | 209247 | 196146 | 220866 |
+| gate_timepoints | 60314 | 60313 | 60314 |
+| iterations | 268260 | 252102 | 282676 |
+| timepoints | 81986 | 81982 | 81998 |
+| CPU (min) | 9.6 | 8.4 | 9.5 |
+| ms an iteration | 2.15 | 2.01 | 2.01 |
 
 With the step capped at 4 ps and only the vectors read saved, `signoff sim -j 1 signoff/paltick.toml gate --corner CORNER` gave the figures below (schematic, N = 12, 2026-12-22, 04:55 to 05:11 UTC, one run at a time with the machine's load at 6 to 9). Against the runs at a 2 ps cap in the next table, min_pulse_ps moved by −0.11, −0.17 and −0.03 ps, and the Newton iterations of the bench fell by 42 to 44 %. The iterations and ms an iteration are those of all its runs.
 
