@@ -8,9 +8,9 @@ Paltick is an all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.
                  +-----+ up, dn +-----+   t, lead   +---------------+ c, m, f +------+ vreg +------+ tap +--------+ ck
     ref ---+---->| pfd |------->| tdc |------------>|               |-------->| wtrn |----->| btro |---->| clkbuf |---+
            | fb->|     |        +-----+             |               |         +------+      +------+     +--------+   |
-           |     +-----+                            |               | ben     +------+ vbn     ^                      |
-           +------------------------------ ref_clk->|               |-------->| bias |---------+                      |
-    rst_n ----------------------------------------->|               |         +------+                                |
+           |     +-----+                            |               |ben +-------+  +------+vbn^                      |
+           +------------------------------ ref_clk->|               |--->| coast |->| bias |---+                      |
+    rst_n ----------------------------------------->|               |    +-------+  +------+                          |
     reg_we, reg_addr, reg_wdata ------------------->| paltick_logic |                                                 |
     reg_rdata, locked <-----------------------------|               | p, qen  +-----+                                 |
                                                     |               |-------->|     |<--------------------------------+
@@ -62,10 +62,14 @@ c[2:0], m[6:0], f[62:0]  logic to wtrn     Coarse, medium and fine lines. Band b
                                            (m lines high), and the fine code is the number of f lines
                                            high
 p[2:0]                   logic to div      N = 8 + p
-ben                      logic to bias     Bias enable
-en                       logic to wtrn,    DCO, restorer, divider and gate enable. While it is low the
-                         btro, clkbuf,     ring stops, ck rests low, the divider holds its reset state
-                         div and clkgate   and the gate is cleared
+ben                      logic to coast    Bias enable. coast passes it on to bias as ben_held, which
+                                           rises with ben and falls about 1.5 times as long after it as
+                                           en_held after en
+en                       logic to coast    DCO, restorer, divider and gate enable. The divider holds its
+                         and div           reset state while en is low. coast passes en on to wtrn, btro,
+                                           clkbuf and clkgate as en_held, which rises with en and falls
+                                           5 to 11 ns after it. While en_held is low the ring stops, ck
+                                           rests low and the gate is cleared
 qen                      logic to div      Frequency counter gate
 oe                       logic to clkgate  Output enable, any phase to ck
 =======================  ================  ============================================================
@@ -249,7 +253,7 @@ The tt, ss and ff columns are from the sign-off run of commit 2637649 (``.ci/run
      - not run
      - 2.67
      - ``model``, model estimate
-   * - ``gate_pulse``, shortest clk_out pulse while oe rises or falls, at power-up, restart and reset
+   * - ``gate_pulse``, shortest clk_out pulse while oe rises or falls, at power-up, stop, restart and reset
      - N = 12
      - ≥ 150 ps
      - 163.8
@@ -513,13 +517,13 @@ Integration
 
 **Output.** clk_out was loaded with 20 fF (scaled with cfactor) in the ``loop``, ``gate``, ``duty`` and ``bench/clkbuf`` benches. The gate's driver (14 and 12 fins) was sized for that load, and a larger load was not simulated. fb is for observation only.
 
-**Enables.** The SoC drives only the register port. The logic raises ben first and en 16 reference cycles later, because vbn settles 30 to 52 ns after ben over corners and crossings and a stalled ring would leave clkbuf's input at mid-rail. In the ``gate`` bench's power-up with this timing vbn settled 36.7 to 39.2 ns after ben, 24.8 to 27.3 ns before en (sign-off run of a00bdcb). oe rises and falls with locked, and falls at once when rst_n falls. On a stop, en and ben fall two edges after oe, so the gate shuts while ck still runs, and the network lines keep their code until en falls. The en pin draws 1.52 to 2.29 fC an edge (2.3 to 3.1 fF) over the corners, and no other pin more than 0.96 fF (``bench/pins``); ``flow/constraint.sdc`` sets these loads on the logic's outputs. While en is low the network's head switch cuts vreg. After en rises btro holds its first stage low for 1 to 1.5 ns while vreg rises, so the ring starts as an open chain with one edge, and clkbuf keeps ck low until the tap has risen once, so that no ck edge comes before the ring's first (``bench/startup`` at ff −40 °C and ss 125 °C). The gate passes only whole ck pulses, and its output starts or stops on the second or third rising ck edge after oe changes.
+**Enables.** The SoC drives only the register port. The logic raises ben first and en 16 reference cycles later, because vbn settles 30 to 52 ns after ben over corners and crossings and a stalled ring would leave clkbuf's input at mid-rail. In the ``gate`` bench's power-up with this timing vbn settled 36.7 to 39.2 ns after ben, 24.8 to 27.3 ns before en (sign-off run of a00bdcb). oe rises and falls with locked, and falls at once when rst_n falls. On a stop, en and ben fall two edges after oe, so the gate shuts while ck still runs, and the network lines keep their code until en falls. ben and en reach the bias, the network, the ring, clkbuf and the gate through ``coast``, whose ben_held and en_held rise with them and hold each fall for 5 to 11 ns (en_held) and about 1.5 times as long (ben_held), RC holds that scale with the corner's passives. The divider takes en itself. The en pin draws 0.38 to 0.57 fC an edge (0.57 to 0.77 fF) over the corners, and no other pin more than 0.96 fF (``bench/pins``, 2026-12-22); ``flow/constraint.sdc`` sets these loads on the logic's outputs and keeps 3.2 fF on en. While en_held is low the network's head switch cuts vreg. After en_held rises btro holds its first stage low for 1 to 1.5 ns while vreg rises, so the ring starts as an open chain with one edge, and clkbuf keeps ck low until the tap has risen once, so that no ck edge comes before the ring's first (``bench/startup`` at ff −40 °C and ss 125 °C). The gate passes only whole ck pulses, and its output starts or stops on the second or third rising ck edge after oe changes.
 
 **Ratio change.** A RATIO write of a new N while running drops oe at the next edge, moves p and the lines two edges later, and runs the search and both calibrations again before oe rises at lock. A write of the running N changes nothing. A write outside 8 to 12 sets ratio_refused and leaves RATIO, the running ratio and the output as they were.
 
 **Manual mode.** With CTRL.manual set, enable powers up as usual, puts BAND and WORD on the lines one edge before en, and tracks with the GAIN scale and no search or calibration. For a write of CTRL = 0x000B at rising edge w, ben rises at w+3, en at w+19 and the filter tracks from w+27. The transistor loop bench starts this way from the calibrated state read from BAND_NOW, WORD_NOW and GAIN_NOW after a cold start. In manual mode there is no timeout while the loop settles, and locked and oe still wait for the lock detector.
 
-**Reset.** rst_n low clears oe, en, ben and the line flops at once, without a reference edge, so the DCO stops and the lines return to band 16, code 32 even with the reference stopped. The registers return to their reset values, and reg_rdata, p, qen and locked follow at the first reference edge. The Icarus reset test checks every output from the first edge and with the reference stopped while rst_n is low (``logic_reset``). The frequency counter in the q1 domain is cleared by rst_n directly.
+**Reset.** rst_n low clears oe, en, ben and the line flops at once, without a reference edge, so the DCO stops even with the reference stopped, and the lines go to band 0, code 0, the slowest code. Because ``coast`` holds the enables of the bias, the network, the ring, clkbuf and the gate, the gate closes through oe on its synchroniser while ck still runs, and the ring only slows meanwhile, so a reset at any phase of ck leaves whole pulses on clk_out (the ``gate`` bench resets at four phases of ck at every corner). The lines return to band 16, code 32 at the first reference edge after the release. The registers return to their reset values, and reg_rdata, p, qen and locked follow at the first reference edge. The Icarus reset test checks every output from the first edge and with the reference stopped while rst_n is low (``logic_reset``). The frequency counter in the q1 domain is cleared by rst_n directly.
 
 **Loss of lock.** Lock is lost after 8 saturated TDC cycles, or when the integral reaches a rail with no band left. locked falls and lost is set. With CTRL.relock set (the reset value) the band search runs again with en kept on, and without it the loop holds with oe low until enable is cleared and set again or N is changed. In lock, 16 cycles with the integral within 6 codes of a rail step one band, and the integral moves by 42 fine codes, or by COARSE_STEP at the measured coarse boundary, while the filter keeps tracking, with the output on. Drift of 1.5 to 6 fine codes a µs through three band steps each way holds lock with no saturated TDC sample at tt, ss and ff at N = 8 and 12 (``logic`` bench), except 6 codes a µs at ff, N = 8 (26 MHz a µs), which the integral path cannot track (it holds up to 5.0 codes a µs).
 

@@ -40,6 +40,10 @@ Blocks
      - vdd vss en vbn
      - 13
      - vbn 0.459 / 0.455 / 0.447 V at tt / ss / ff, 18.2 µW at tt (``bench/bias``)
+   * - coast
+     - vdd vss ben en ben_held en_held
+     - 20
+     - en_held rises with en and holds a fall of en for 5 to 11 ns, ben_held about 1.5 times as long, set by 500 kΩ and 750 kΩ with 20 fF (``gate`` bench)
    * - clkbuf
      - vdd vss en tap ck
      - 73
@@ -131,7 +135,7 @@ The logic is SystemVerilog in ``rtl/`` (file list ``rtl/logic.f``), clocked by t
    * - Module
      - Function
    * - ``seq``
-     - Sequencer: start-up, ratio change, stop, loss and relock, and the line sources in each state. Drives ben, en, oe, p and locked. oe falls at once on reset and at the edge that clears enable, and en and ben fall two rising edges later, so the gate closes while ck still runs. The network lines keep their code at the first rising edge after oe falls and at the edge before en falls. The search and the calibration take their start one edge after the sequencer enters them, so for that cycle the sequencer puts their first band (16, or the chosen band) and code 32 on the lines itself.
+     - Sequencer: start-up, ratio change, stop, loss and relock, and the line sources in each state. Drives ben, en, oe, p and locked. oe falls at the edge that clears enable, and en and ben fall two rising edges later, so the gate closes while ck still runs. A reset clears oe, en and ben at once, and ``coast`` keeps the oscillator running while the gate closes. The network lines keep their code at the first rising edge after oe falls and at the edge before en falls. The search and the calibration take their start one edge after the sequencer enters them, so for that cycle the sequencer puts their first band (16, or the chosen band) and code 32 on the lines itself.
    * - ``band``
      - Successive approximation over the 32 bands at fine code 32, one count of 64 cycles a trial, target 64·N. The last passing and the last failing trial bracket the target, and the nearer of the two is taken (the lower on a tie). A sixth count is made only when every trial failed, because band 0 is then the one band not counted.
    * - ``kcal``
@@ -221,7 +225,7 @@ The measured totals are from the logic bench's cold starts at tt, ss and ff, N =
 
 A RATIO write of a new N while running is a ratio change: oe falls at the edge after the write, p and the lines move two edges later, and the band search and both calibrations run again (about 1,700 to 1,950 cycles on the logic bench) before oe rises at lock. A write of the running N changes nothing, and a write outside 8 to 12 is refused and sets ratio_refused, leaving RATIO, the running ratio and the output untouched. A loss clears locked and sets lost. With relock set, the band search runs again with en kept on; without it the loop holds with oe low.
 
-When oe falls with the ring running, the lines keep their code until the second rising edge after the fall. clkgate passes ck for about 1 ns after oe falls, through its two-flop synchroniser, and vreg follows a new code within that time (0.27 ns time constant at the fast corner), so a faster band would shorten the last output pulses. On a stop or a reset the lines load band 16 and code 32 at the edge where en and ben fall, the second rising edge after rst_n falls on a reset. On a ratio change p and the lines move at the same second edge, and on a loss the search or the filter takes the lines over there.
+When oe falls with the ring running, the lines keep their code until the second rising edge after the fall. clkgate passes ck for about 1 ns after oe falls, through its two-flop synchroniser, and vreg follows a new code within that time (0.27 ns time constant at the fast corner), so a faster band would shorten the last output pulses. On a stop the lines load band 16 and code 32 at the edge where en and ben fall. A reset clears them at once to band 0, code 0, the slowest code, because the ring keeps running on the held enables while the gate closes, and they load band 16, code 32 at the first rising edge after the release. On a ratio change p and the lines move at the same second edge, and on a loss the search or the filter takes the lines over there.
 
 Manual mode (CTRL.manual) powers up as usual, puts BAND and WORD on the lines one edge before en, and tracks with the GAIN scale and no search or calibration. With a write of CTRL = 0x000B at rising edge w, ben rises at edge w+3, the lines are loaded at w+18, en rises at w+19, the integral is loaded with WORD again at w+26 and the filter tracks from w+27. The transistor loop bench starts this way from the calibrated state.
 

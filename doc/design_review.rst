@@ -194,3 +194,8 @@ The calibrated loop was reviewed after every row had been met at the three corne
      - loses lock under drift if the steps are unequal
      - The bands bench prints the largest difference between adjacent band steps.
      - ``bands`` bench: band_step_difference_codes 0.072, 0.134 and 0.102 at tt, ss and ff on the nominal network. Under mismatch one seed's coarse boundary differs from its neighbours by up to 4.40 codes (ss), which the coarse step measurement of finding 22 covers.
+   * - –
+     - A reset drops oe, en and ben together and cut a clk_out pulse to 10.9 ps.
+     - misses ``gate_pulse``
+     - ``coast`` holds the enables 5 to 11 ns; reset parks the lines at band 0.
+     - ``gate`` bench, reset at four phases

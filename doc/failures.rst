@@ -208,6 +208,9 @@ Bias, clock restorer and output gate
    * - The model bench's clkbuf noise term was 5.54 ps at ff and 1.56 ps at tt against 0.47 ps at ss.
      - Two artefacts of the kicks. The net link, 0.2 fF joined to x by the closed switch nsb1, took kicks of 0.33 aC whose response was the run's own timing wander of tens of fs, and piecewise-linear kicks put breakpoints that forced short backward-Euler steps and moved ck's edge by about 0.3 ps whatever the kick's sign.
      - A net that a closed switch ties to another is kicked through that net, and the kicks are smooth gaussian pulses. White current injected across one device at ff agrees with the kicks (np5 15.2 fs injected, 14.5 fs kicked; rf 172.9 and 175.5 fs), and the term is 0.09 ps at ff.
+   * - A reset while clk_out ran left pulses of 10.9, 22.9 and 53.4 ps at tt, ss and ff (``gate`` bench with oe, en, ben and the lines driven together at four phases of ck, 2026-12-22, 16:54 to 17:04 UTC). The bench had dropped en one reference cycle after oe and passed.
+     - rst_n clears oe, en, ben and the network lines at the same instant, because the reference may be absent. en stopped clkbuf and cleared the gate at once and cut the ck pulse in flight, and ben and en each stop the ring within 1 to 3 ns (bias off, or the network's head switch and discharge), about the time the gate takes to close through oe, after which clkbuf runs by itself at 50 to 90 ps pulses (transients of the bias, network, ring and clkbuf cut by hand at 2 and 3 GHz and every corner). The lines' reset code, band 16, code 32, would also have raised the ring to 3.27 and 3.79 GHz at tt and ff meanwhile (the ``bands`` tables).
+     - ``coast`` passes ben and en to the bias, network, ring, clkbuf and gate and holds each fall by an RC for 5 to 11 ns, so the gate closes through oe on its synchroniser while the ring still runs. A reset parks the lines at band 0, code 0, so the ring only slows meanwhile.
 
 Logic and co-simulation
 -----------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-BLOCKS = ("bdco", "pfd", "tdc", "div", "bias", "clkbuf", "clkgate")
+BLOCKS = ("bdco", "pfd", "tdc", "div", "bias", "coast", "clkbuf", "clkgate")
 LEAVES = {"bdco": ("btro", "wtrn")}
 
 REF_PERIOD = 4e-9
@@ -302,14 +302,15 @@ def events(behavioural):
 
 
 BEHAVIOURAL_TOP = [
-    "xbias vdd 0 ben vbn bias",
-    f"xdco vdd 0 vbn en c0 c1 c2 {names('m', 7)}",
+    "xcoast vdd 0 ben en ben_held en_held coast",
+    "xbias vdd 0 ben_held vbn bias",
+    f"xdco vdd 0 vbn en_held c0 c1 c2 {names('m', 7)}",
     f"+ {names('f', FINE_LINES)} tap bdco",
-    "xbuf vdd 0 en tap ck clkbuf",
+    "xbuf vdd 0 en_held tap ck clkbuf",
     "xdiv vdd 0 en ck p0 p1 p2 qen fb q0 q1 div",
     "xpfd vdd 0 ref fb up dn pfd",
     f"xtdc vdd 0 up dn {names('t', TDC_LINES)} lead tdc",
-    "xgate vdd 0 en ck oe clk_out clkgate",
+    "xgate vdd 0 en_held ck oe clk_out clkgate",
 ]
 
 

@@ -327,19 +327,21 @@ module paltick_logic #(
     assign fine_kicked = $signed({2'b00, fine}) + 8'(kick);
     assign fine_next = fine_kicked < 0 ? 6'd0 : fine_kicked > 8'sd63 ? 6'd63 : 6'(fine_kicked);
 
-    // network lines, held while the gate closes
+    // network lines, held while the gate closes. A reset parks them at band 0, code 0, the slowest
+    // code, because the analog side keeps the ring running for a few ns after en falls so that the
+    // gate can close, and a faster code would shorten the pulses that the gate still passes.
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            fine_sent <= 6'd32;
-            f <= 63'((64'd1 << 32) - 64'd1);
-            c <= 3'b011;
-            m <= 7'd0;
+            fine_sent <= 6'd0;
+            f <= '0;
+            c <= '0;
+            m <= '0;
         end else if (!keep_lines) begin
             if (reset) begin
-                fine_sent <= 6'd32;
-                f <= 63'((64'd1 << 32) - 64'd1);
-                c <= 3'b011;
-                m <= 7'd0;
+                fine_sent <= 6'd0;
+                f <= '0;
+                c <= '0;
+                m <= '0;
             end else begin
                 fine_sent <= fine_next;
                 for (int i = 0; i < 63; i++) f[i] <= fine_next > 6'(i);

@@ -192,10 +192,10 @@ module line_hold_tb;
         @(posedge ref_clk);
         #1 rst_n = 1'b0;
         #0.01 check("reset: oe, en and ben fall at once", !oe && !en && !ben);
-        check("reset: band 16 and code 32 at once", band_code() == 16 && $countones(f) == 32);
+        check("reset: band 0 and code 0 at once", band_code() == 0 && $countones(f) == 0);
         repeat (2) @(posedge ref_clk);
         #0.1 check("reset: outputs and lines stay cleared over two edges",
-                   !oe && !en && !ben && band_code() == 16 && $countones(f) == 32);
+                   !oe && !en && !ben && band_code() == 0 && $countones(f) == 0);
         repeat (2) @(negedge ref_clk);
         rst_n = 1'b1;
 

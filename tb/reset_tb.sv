@@ -64,7 +64,7 @@ module reset_tb;
 
     // ports that are unknown or away from their reset value
     function automatic bit [9:0] uncleared_ports();
-        return {1'b0, c !== 3'b011, m !== 7'd0, f !== 63'((64'd1 << 32) - 64'd1), 1'b0,
+        return {1'b0, c !== 3'd0, m !== 7'd0, f !== 63'd0, 1'b0,
                 ben !== 1'b0, en !== 1'b0, oe !== 1'b0, 2'b00};
     endfunction
 

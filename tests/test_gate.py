@@ -14,6 +14,8 @@ VDD = 0.7
 PERIOD = 1 / 3e9
 EDGE = 5e-12
 DELAY = 30e-12
+HELD_DELAY = 80e-12
+HELD_HOLD = 6e-9
 # ck starts a little off the reference grid, so that no driven edge lands on a ck edge
 CK_START = 1e-9 + 0.1 * PERIOD
 
@@ -58,7 +60,11 @@ def ideal_run(schedule, period=PERIOD, truncate=True, skip_enable=None, glitch=N
         where, height = runt
         out += height * VDD * np.clip(1 - np.abs(time - where) / 40e-12, 0, 1)
     oe = np.interp(time, *zip(*gate_levels(schedule.oe, schedule.stop)))
-    return {"time": time, "v(ck)": trace(time, ck_highs), "v(clk_out)": out, "v(oe)": oe}
+    en = np.interp(time, *zip(*gate_levels(schedule.en, schedule.stop)))
+    held = [(t + (HELD_DELAY if high else HELD_HOLD), high) for t, high in schedule.en]
+    en_held = np.interp(time, *zip(*gate_levels(held, schedule.stop + HELD_HOLD)))
+    return {"time": time, "v(ck)": trace(time, ck_highs), "v(clk_out)": out, "v(oe)": oe, "v(en)": en,
+            "v(en_held)": en_held}
 
 
 def ideal_resets(schedule, truncate=True):
@@ -543,7 +549,7 @@ def test_bias_start_keeps_the_ring_stopped(schedule):
     assert not any(line.startswith(("Vc", "Vm", "Vf")) for line in deck.splitlines())
     assert "Ven ens 0 pwl(0 {vdd} " in deck and f"pwl(0 {{vdd}} {schedule.ben[0][0]:.12g} {{vdd}}" in deck
     en = next(line for line in deck.splitlines() if line.startswith("Ven "))
-    assert " 0 " not in en.split("pwl(")[1] and "tran 10p" in deck and "pwl(0 0 5e-10 {vdd})" in deck
+    assert " 0 " not in en.split("pwl(")[1] and f"tran {gate.QUIET_STEP} " in deck and "pwl(0 0 5e-10 {vdd})" in deck
     assert "Vlogic logic 0 pwl(0 0 5e-10 {vdd})" in deck
     assert "write start.raw" in deck and ".ic" not in deck and ".save" not in deck
 
@@ -572,7 +578,10 @@ def test_branch_deck_hands_on_every_node(schedule):
 
 
 def test_reset_decks_drive_every_line_from_the_same_instant(schedule):
-    expected = ["ben", "en", "oe", "c1"] + [f"m{k}" for k in range(4)] + [f"f{k}" for k in range(32, 47)]
+    running, reset_code = gate.code_levels(12, 47), gate.code_levels(*gate.RESET_CODE)
+    moved = [line for line in running if running[line] != reset_code[line]]
+    assert moved == ["c0"] + [f"m{k}" for k in range(4)] + [f"f{k}" for k in range(47)]
+    expected = ["ben", "en", "oe"] + moved
     for k, when in enumerate(schedule.resets):
         case = schedule.reset_case(k)
         deck = gate.part_deck(["* models"], 12, 47, case, schedule.branch, case.stop, STATE, f"reset{k}")
@@ -584,7 +593,7 @@ def test_reset_decks_drive_every_line_from_the_same_instant(schedule):
             assert times == pytest.approx([0, reset, reset + gate.EDGE, case.stop - schedule.branch]), name
         # the port buffer inverts, so its input rises where the line falls
         assert sources["oe"][1][1] == sources["en"][1][1] == sources["ben"][1][1] == "0"
-        assert sources["oe"][2][1] == "{vdd}" and sources["c1"][2][1] == "0"
+        assert sources["oe"][2][1] == "{vdd}" and sources["c0"][2][1] == "{vdd}" and sources["f0"][2][1] == "{vdd}"
         assert f".save {' '.join(gate.VECTORS)}" in deck and "write" not in deck
         assert f"wrdata reset{k}.txt" in deck and ".ic v(vbn)=0.45" in deck
 
@@ -687,7 +696,7 @@ def test_script_prints_every_run_cost(monkeypatch, capsys, schedule, tmp_path):
 
 def test_netlist_without_the_gate_fails(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in ("btro", "wtrn", "bias", "clkbuf")))
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in ("btro", "wtrn", "bias", "coast", "clkbuf")))
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
     for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": tmp_path,
@@ -725,3 +734,26 @@ def test_broken_state_fails(tmp_path):
         gate.read_state(raw_file(tmp_path / "c.raw", names, [[0, 0.1]], flags="complex"))
     with pytest.raises(gate.BenchError, match="finite"):
         gate.read_state(raw_file(tmp_path / "d.raw", names, [[0, float("nan")]]))
+
+
+# enable hold
+
+def test_hold_figures_of_a_known_hold(schedule):
+    result = pulses.hold_figures(ideal_run(schedule), schedule, VDD)
+    assert result["en_held_delay_ps"] == pytest.approx(1e12 * HELD_DELAY, abs=0.1)
+    assert result["en_hold_ns"] == pytest.approx(1e9 * HELD_HOLD, abs=1e-4)
+
+
+@pytest.mark.parametrize("hold", [2e-9, 9e-9])
+def test_hold_follows_the_middle_stop(schedule, hold):
+    waves = ideal_run(schedule)
+    held = [(t + (HELD_DELAY if high else hold), high) for t, high in schedule.en]
+    waves["v(en_held)"] = np.interp(waves["time"], *zip(*gate_levels(held, schedule.stop + hold)))
+    assert pulses.hold_figures(waves, schedule, VDD)["en_hold_ns"] == pytest.approx(1e9 * hold, abs=1e-4)
+
+
+def test_held_enable_that_never_falls_fails(schedule):
+    waves = ideal_run(schedule)
+    waves["v(en_held)"] = np.where(waves["time"] > schedule.en[0][0] + 1e-9, VDD, 0.0)
+    with pytest.raises(pulses.MeasureError, match="en_held"):
+        pulses.hold_figures(waves, schedule, VDD)

@@ -21,7 +21,7 @@ import pulses  # noqa: E402
 
 DRIVER = ROOT / "bench" / "common" / "driver.sp"
 
-CELLS = ("btro", "wtrn", "bias", "clkbuf", "clkgate")
+CELLS = ("btro", "wtrn", "bias", "coast", "clkbuf", "clkgate")
 RATIO = 12
 REF_PERIOD = 4e-9
 TARGET = RATIO / REF_PERIOD
@@ -42,7 +42,7 @@ TAIL = 5e-9
 EDGE = 20e-12
 
 # line codes after a reset and after a stop
-RESET_CODE = (16, 32)
+RESET_CODE = (0, 0)
 STOP_CODE = (16, 32)
 
 # the logic raises oe at the 41st reference edge after it raises en at the 2nd edge of START
@@ -66,14 +66,15 @@ START = {"tt": (12, 49, 1.9), "ss": (20, 26, 1.05), "ff": (8, 40, 2.86)}
 # step too small at the fast corner 21 ns after en rose, and an 8 ps cap at the rise of en.
 STEP = "4p"
 # with the logic's port buffer on ben, a 20 ps cap stopped the bias start with a time step too small
-# during the supply ramp at the fast corner
-QUIET_STEP = "10p"
+# during the supply ramp at the fast corner, and with only the enable hold on ben a 10 ps cap stopped
+# it where ben rises
+QUIET_STEP = "5p"
 EN_LEAD = 0.2e-9
 JOIN_TOLERANCE = 1e-3
 TIMEOUT = 1500
 TUNE_TIMEOUT = 300
 
-VECTORS = ["v(ck)", "v(oe)", "v(en)", "v(clk_out)", "v(vbn)", "v(tap)"]
+VECTORS = ["v(ck)", "v(oe)", "v(en)", "v(en_held)", "v(clk_out)", "v(vbn)", "v(tap)"]
 
 
 Cost = namedtuple("Cost", "cpu iterations timepoints")
@@ -193,16 +194,19 @@ def levels(name, edges, start, stop, initial=False, wire=True):
 
 def circuit(gate=True):
     lines = [
-        "* oscillator with its bias",
-        "Xbias vdd 0 ben vbn bias",
-        f"Xnet vdd 0 vreg en c0 c1 c2 {names('m', 7)}",
+        "* held enables, oscillator with its bias",
+        "Xcoast vdd 0 ben en ben_held en_held coast",
+        "Cwbenheld ben_held 0 {cwire*cfactor}",
+        "Cwenheld en_held 0 {cwire*cfactor}",
+        "Xbias vdd 0 ben_held vbn bias",
+        f"Xnet vdd 0 vreg en_held c0 c1 c2 {names('m', 7)}",
         f"+ {names('f', 63)} wtrn",
-        "Xring vreg 0 vbn en tap btro",
+        "Xring vreg 0 vbn en_held tap btro",
         "Cwvbn vbn 0 {cwire*cfactor}",
         "Cwtap tap 0 {cwire*cfactor}",
         "",
         "* restorer, divider load and gate",
-        "Xbuf vdd 0 en tap ck clkbuf",
+        "Xbuf vdd 0 en_held tap ck clkbuf",
     ]
     # the charge that div draws at its ck pin over half a 3 ghz period at typical
     lines += [
@@ -210,7 +214,7 @@ def circuit(gate=True):
         "Cwck ck 0 {cwire*cfactor}",
     ]
     if gate:
-        lines += ["Xgate vdd 0 en ck oe clk_out clkgate",
+        lines += ["Xgate vdd 0 en_held ck oe clk_out clkgate",
                   "Cload clk_out 0 {20f*cfactor}",
                   "Cwout clk_out 0 {cwire*cfactor}"]
     return lines
@@ -461,6 +465,7 @@ def main(argv=None):
         schedule = plan(1 / tuned)
         waves, resets, costs = main_run(folder, includes, band, fine, schedule)
         result = pulses.figures(waves, schedule, vdd, resets)
+        result.update(pulses.hold_figures(waves, schedule, vdd))
         vbn, settle, margin = bias_settling(waves, schedule)
     except (BenchError, pulses.MeasureError, OSError, KeyError) as error:
         print(f"gate: {error}", file=sys.stderr)

@@ -334,3 +334,27 @@ def figures(waves, schedule, vdd, resets):
         "ck_ghz": 1e-9 / period,
     })
     return result
+
+
+def hold_figures(waves, schedule, vdd):
+    """Delay of en_held after the first rise of en, and its hold after en falls in the middle stop.
+
+    Both are read where the nets cross half supply.
+    """
+    time, half = waves["time"], vdd / 2
+    figures = {}
+    for label, index, rising in (("en_held_delay_ps", 0, True), ("en_hold_ns", 1, False)):
+        driven, high = schedule.en[index]
+        if high != rising:
+            raise MeasureError(f"en edge {index} of the schedule is not a {'rise' if rising else 'fall'}")
+        following = schedule.en[index + 1][0] if index + 1 < len(schedule.en) else schedule.stop
+        edges = {}
+        for name in ("v(en)", "v(en_held)"):
+            times, rises = crossings(time, waves[name], half)
+            found = times[(rises == rising) & (times >= driven) & (times < following)]
+            if len(found) == 0:
+                raise MeasureError(f"{name} does not {'rise' if rising else 'fall'} after the driven edge at {driven:.6g} s")
+            edges[name] = found[0]
+        delay = edges["v(en_held)"] - edges["v(en)"]
+        figures[label] = delay * (1e12 if rising else 1e9)
+    return figures

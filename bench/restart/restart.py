@@ -27,7 +27,7 @@ FIRST_COUNT = 5            # ck edges from en rising to the first fb edge, set b
 STOP_EDGE = 2              # en falls after this reference edge and rises 1 us later
 RUN_AFTER = 3              # reference cycles run after en rises
 EN_DELAY = 0.1e-9          # en follows a rising reference edge, as from the sequencer's flop
-SETTLE = 0.5e-9            # allowed after en falls for ck and fb to come to rest
+SETTLE = 12e-9             # coast holds the oscillator 5 to 11 ns after en falls, then ck and fb rest
 LEAD_DEADBAND = 2e-12
 TIMEOUT_S = 3600
 
@@ -53,7 +53,7 @@ def plan(stop_length=1e-6):
     return dict(off=off, on=on, stop=end)
 
 
-LEAVES = ("btro", "wtrn", "pfd", "tdc", "div", "bias", "clkbuf", "clkgate")
+LEAVES = ("btro", "wtrn", "pfd", "tdc", "div", "bias", "coast", "clkbuf", "clkgate")
 BIAS_NODES = ("vbn", "xbias.vp")
 
 

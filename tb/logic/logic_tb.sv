@@ -1146,7 +1146,7 @@ module logic_tb;
                   $sformatf("oe %b, en %b and ben %b 0.2 ns after reset, expected all low", oe, en, ben));
             repeat (2) @(posedge ref_clk);
             check(!gate_open && clk_out === 1'b0, "output gate still open two cycles after reset");
-            check(en === 1'b0 && ben === 1'b0 && $countones(f) == 32 && c === 3'b011 && m === 7'd0,
+            check(en === 1'b0 && ben === 1'b0 && f === 63'd0 && c === 3'd0 && m === 7'd0,
                   "en, ben and the lines not at their reset values two cycles after reset");
             #0.7;
             rst_n = 1'b1;

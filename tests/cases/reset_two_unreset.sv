@@ -24,9 +24,9 @@ module paltick_logic (
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             reg_rdata <= '0;
-            c <= 3'b011;
+            c <= '0;
             m <= '0;
-            f <= 63'((64'd1 << 32) - 64'd1);
+            f <= '0;
             p <= '0;
             ben <= 1'b0;
             en <= 1'b0;

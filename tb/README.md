@@ -2,7 +2,7 @@
 
 The loop logic (`rtl/paltick_logic.sv` and the modules listed in `rtl/logic.f`) runs on the reference clock, except for an 11-bit counter of q1 rising edges. The TDC lines and the lead flag are registered on the falling reference edge, half a cycle after the PFD starts. The loop filter and the modulator then settle within the half cycle, and the 63 fine lines are loaded from flops at the next rising edge. A time error measured at reference edge k therefore sets the DCO from edge k+1 and first moves the error at edge k+2. Every output comes from a flop.
 
-When oe falls with the ring running, the network lines keep their code until the second rising edge after the fall, which is the edge at which en falls on a stop or a reset. They are also held at the edge before en falls when oe is already low (a failure). clkgate passes ck for about 1 ns after oe falls, and a faster code on the lines would shorten its last pulses. A reset is the exception. rst_n clears oe, en, ben and the lines (band 16, code 32) at once, without a clock edge, because ref_clk may be stopped while rst_n is low, and at power-up every output is known from the first rising edge with rst_n low.
+When oe falls with the ring running, the network lines keep their code until the second rising edge after the fall, which is the edge at which en falls on a stop or a reset. They are also held at the edge before en falls when oe is already low (a failure). clkgate passes ck for about 1 ns after oe falls, and a faster code on the lines would shorten its last pulses. A reset is the exception. rst_n clears oe, en, ben and the lines (band 0, code 0, the slowest code) at once, without a clock edge, because ref_clk may be stopped while rst_n is low, and at power-up every output is known from the first rising edge with rst_n low.
 
 ## Loop filter and modulator
 
@@ -114,7 +114,7 @@ Every bench is run by `tests/test_rtl.py`, which fails when a tool is missing. T
 | `regs_tb.sv` | Icarus | reset values, field widths, read-only and unmapped addresses, enable_next, every ratio 0 to 15 taken or refused, sticky bits set, cleared by writing one, a set winning over a clear, and COARSE_STEP read back and ignoring a write | 62 passed |
 | `fmeter_tb.sv` | Icarus | 60 counts at ck rates from 1.4 to 4.9 GHz and all three windows, equal to the gated ck edges exactly, qen open for exactly the window, and counts across the wrap of the q1 counter | 183 passed |
 | `sequence_tb.sv` | Icarus with `plant.sv` | cold start at N = 12 (band, word, count step, BAND_STEP reading 42 codes each way, COARSE_STEP measured at 15\|16 within 1.5 codes of the plant's 42.9, gain scale within 10 %, status, and the exact order of bands on the lines, the boundary's two bands included), refused ratios, a ratio change to N = 8 with oe before p and the order of bands on the lines, oe, en and ben falling at once on reset, manual mode, enable cleared, band override, a drift band step with lock held and the word back inside codes 6 to 57, a 150 MHz jump with loss and relock, hold without relock, a ratio change during calibration, a stop during the search, divider edges placed in the TDC blind spot at the start of acquisition and in manual mode (lock on the reference edge, no cal_fail), no band, cal_fail, and the lines unchanged at every edge after each of the five falls of oe with the ring running (not those on a reset) until en falls or two edges have passed | 50 passed |
-| `line_hold_tb.sv` | Icarus with `plant.sv` | lines unchanged from the fall of oe until en falls or two edges have passed, from a manual lock, on enable cleared, on a ratio change with the integral 5 codes from WORD, on a loss with relock (BAND and WORD reloaded) and without it (the filter tracking), and from the entry to the failed state until en falls after a cal_fail; oe, en, ben and p at their edges, band 16 and code 32 once en falls, and on a reset between edges oe, en, ben and the lines cleared at once and kept over two edges | 21 passed |
+| `line_hold_tb.sv` | Icarus with `plant.sv` | lines unchanged from the fall of oe until en falls or two edges have passed, from a manual lock, on enable cleared, on a ratio change with the integral 5 codes from WORD, on a loss with relock (BAND and WORD reloaded) and without it (the filter tracking), and from the entry to the failed state until en falls after a cal_fail; oe, en, ben and p at their edges, band 16 and code 32 once en falls, and on a reset between edges oe, en, ben and the lines (band 0, code 0) cleared at once and kept over two edges | 21 passed |
 | `corner_tb.sv` | Icarus with `plant.sv` | cold start with a corner's fine step, TDC LSB and ratio given as plusargs, prints lock time and the calibration's results | slow corner at N = 12 and fast at N = 8 in the tests |
 | `reset_tb.sv` | Icarus | every flop unknown and rst_n from unknown to low with ref_clk stopped (ben, en, oe and the lines must be known), then four edges with rst_n low (every output known from the first), released with the logic disabled, each address read, enabled until en rises, and rst_n pulled low with ref_clk stopped again (ben, en, oe and the lines back at their reset values without an edge); prints `unknown_outputs = N`, the outputs that failed any of these | run by `make -s logic-reset` |
 | `logic_smoke.cir` | ngspice with d_cosim | the library with an oscillator stand-in (`d_osc` driven by the lines) and a gated two-bit counter: register writes and reads, sequencer states, bias 16 cycles ahead of en, the eleven counts and their windows (five of 64 cycles, two of 256 and four of 128), band 12 at N = 11, count step, BAND_STEP, COARSE_STEP measured at 15\|16 inside its window, and cal_fail when the TDC reads 0 with a lead that alternates every cycle | passed, 17 s |

@@ -2,7 +2,7 @@
 
 `clkgate` passes the restored ring clock ck to clk_out while oe is high and holds clk_out low otherwise. The enable oe comes from the logic in the reference domain and has no fixed phase to ck. It passes two flops clocked by ck and then a latch that is open while ck is low. The latch output g drives a NAND with ck, followed by the output driver. Because g can only move while ck is low, every output pulse is a whole ck high phase.
 
-While en is low the flops and the latch are cleared and clk_out is held low, so a ring that stops never leaves the gate open and the next start begins with the gate shut. A gate that is open when the ring stops still passes the last ck pulse, which `clkbuf` cuts short when it clamps its input. The reset sequence must therefore drop oe before en.
+While en is low the flops and the latch are cleared and clk_out is held low, so a ring that stops never leaves the gate open and the next start begins with the gate shut. A gate that is open when its en falls passes the ck pulse in flight, which `clkbuf` cuts short when the same enable stops it. In the IP the gate, the ring, its network and bias and `clkbuf` therefore take their enables from `coast`, whose en_held and ben_held fall 5 to 11 ns after the logic's en and ben. A reset drops oe, en and ben at the same instant, and the gate closes through oe on its synchroniser while ck still runs. The logic parks the network lines at band 0, code 0 on a reset, so the ring can only slow down while the gate closes.
 
 The flops are static master-slave flops with transmission gates and clocked feedback. They are clocked from c and cd, which are ck delayed by two and three inverters, while the latch is clocked from ck and cb, so the latch is shut before the second flop's output can move. The NAND has ck on the transistor next to its output and g on the one next to vss. The NAND and the driver are sized together so that the gate moves the duty cycle by no more than −0.2 to +0.3 % at any corner, at 2 and 3 GHz. The first sizing (driver 10/9 fins, NAND 3/5) shortened the high phase by 1.2 % at the slow corner and 3 GHz, because the driver's rise was about 3.5 ps slower than its fall there. Both figures come from the gate alone, driven from two kit inverters with an ideal 50 % clock, in runs outside the testbench.
 
@@ -18,7 +18,7 @@ The cell has 62 transistors. The output starts or stops at the third rising edge
 
 ## Testbench
 
-`gate.py` drives the gate from the ring as the IP does: `bias` sets vbn, `wtrn` supplies `btro` at the band and fine code that give 3.0 GHz (N = 12), and `clkbuf` restores the tap to ck. Besides the gate, ck carries 1.1 fF for the divider (the charge that `div` draws at its ck pin over half a 3 GHz period at typical) and a wire load. clk_out is loaded with 20 fF. Every capacitor scales with cfactor. Every logic output that moves in a run (ben, en, oe, and the network lines that a reset or the final stop changes) comes from `logic_driver` of `bench/common/driver.sp`, the output stage of the flow's port buffer (BUFx2, 6 fins each way), on a supply of its own, driven by a source with 20 ps edges. The other network lines hold their level through 1 kΩ from the same supply or from ground. Both supplies ramp from zero in 0.5 ns.
+`gate.py` drives the gate from the ring as the IP does: `coast` holds the enables, `bias` sets vbn, `wtrn` supplies `btro` at the band and fine code that give 3.0 GHz (N = 12), and `clkbuf` restores the tap to ck. Besides the gate, ck carries 1.1 fF for the divider (the charge that `div` draws at its ck pin over half a 3 GHz period at typical) and a wire load. clk_out is loaded with 20 fF. Every capacitor scales with cfactor. Every logic output that moves in a run (ben, en, oe, and the network lines that a reset or the final stop changes) comes from `logic_driver` of `bench/common/driver.sp`, the output stage of the flow's port buffer (BUFx2, 6 fins each way), on a supply of its own, driven by a source with 20 ps edges. The other network lines hold their level through 1 kΩ from the same supply or from ground. Both supplies ramp from zero in 0.5 ns.
 
 The band and fine code are found at the corner by short runs of the same circuit without the gate, at the same fixed step as the main run. Each run starts from the bias block's operating point with vreg at 0.29 V, b1 and n1 of the held ring at 0 V (without them the operating point did not converge at the slow corner at −40 °C), and en rising at once, and takes the ck frequency from 4.5 to 8 ns. A secant on the fine code, stepping a band where the code would leave 0 to 63, picks the code nearest 3.0 GHz, usually in one or two runs. The first guess depends only on the process letter.
 
@@ -28,13 +28,13 @@ The main run starts cold and follows the sequencer's timing on the reference gri
 |---|---|
 | Power-up | ben rises at 1 ns with en and oe low. en rises 16 reference cycles later, after vbn has settled. |
 | First enable | oe rises five reference cycles after en, once the ring has started. The branch point lies eight ck periods later, less 0.3 ns. |
-| Reset (four runs) | Each run starts from the state at the branch point. oe, en and ben fall and the network lines go to band 16, fine 32 at the same instant, 0.3 ns plus 0, 1/4, 1/2 or 3/4 of the tuned period after the branch point. The run ends 5 ns after its reset. |
+| Reset (four runs) | Each run starts from the state at the branch point. oe, en and ben fall and the network lines go to band 0, fine 0 at the same instant, 0.3 ns plus 0, 1/4, 1/2 or 3/4 of the tuned period after the branch point. The run ends 5 ns after its reset. |
 | Stop | The main run goes on from the branch point. oe falls at the next reference edge, and en falls two reference cycles later. ben stays high and the lines keep their code. |
 | Restart | en rises four reference cycles after it fell, with oe low. |
 | Enable and disable | oe rises 39 reference cycles after en and then changes 32 times, 4 + 1/30 ck periods apart, so that 16 rising and 16 falling edges of oe step across the ck period. Each edge finds the gate settled. |
 | Final stop | oe rises once more, and eight periods later it falls. Two reference cycles after it en and ben fall and the network lines return to band 16, fine 32. The run ends 5 ns later. |
 
-The sequencer raises en at the second reference edge of its start state and oe at the 41st, in manual mode, which is its shortest sequence: six more edges of the start state, 32 samples within the lock window in the settle state, and oe's own flop. The bench therefore raises oe 39 reference cycles (156 ns) after the restart's en. A reset can come at any time, so the reset runs follow the earliest enable, five reference cycles after en. On reset the logic drops oe, en and ben as soon as rst_n falls and returns the network lines to their reset code at the same instant, with no reference edge, because the reference may be absent while rst_n is low. The reset runs drive exactly that, through the same port buffers and 20 ps edges as every other logic line. The reset code is `RESET_CODE` in `gate.py` and the final stop's code is `STOP_CODE`, both band 16, fine 32 for the present logic. On a stop the sequencer drops oe at a reference edge and en and ben two edges later, and keeps the lines until en falls. The stop in the middle of the run keeps ben high so that the restart needs no bias wait. The logic keeps en low for at least 17 reference cycles after a stop. The bench takes four (16 ns), so that a ring whose enables are held for a few nanoseconds after en falls has stopped before the restart.
+The sequencer raises en at the second reference edge of its start state and oe at the 41st, in manual mode, which is its shortest sequence: six more edges of the start state, 32 samples within the lock window in the settle state, and oe's own flop. The bench therefore raises oe 39 reference cycles (156 ns) after the restart's en. A reset can come at any time, so the reset runs follow the earliest enable, five reference cycles after en. On reset the logic drops oe, en and ben as soon as rst_n falls and returns the network lines to their reset code at the same instant, with no reference edge, because the reference may be absent while rst_n is low. The reset runs drive exactly that, through the same port buffers and 20 ps edges as every other logic line. The reset code is `RESET_CODE` in `gate.py`, band 0, fine 0, and the final stop's code is `STOP_CODE`, band 16, fine 32. On a stop the sequencer drops oe at a reference edge and en and ben two edges later, and keeps the lines until en falls. The stop in the middle of the run keeps ben high so that the restart needs no bias wait. The logic keeps en low for at least 17 reference cycles after a stop. The bench takes four (16 ns), so that a ring whose enables are held for a few nanoseconds after en falls has stopped before the restart.
 
 The oe edges are placed from the tuned period. Their actual phase is measured against the preceding ck edge at the gate, and the widest gap between the 16 phases of each kind is reported, because a ring a little off its tuned frequency stretches or shrinks the sweep. The four reset instants are measured the same way, where oe crosses half supply at the gate.
 
@@ -71,6 +71,8 @@ signoff sim signoff/paltick.toml gate --corner tt_0p70v_25c --out build/signoff-
 | reset_phase0_pct to reset_phase3_pct | the reset instant at the gate against the preceding ck rise, as a share of the ck period |
 | reset_phase_gap_pct | widest gap between the four reset phases |
 | powerup_peak_pct, restart_peak_pct, stop_peak_pct, reset_peak_pct | highest clk_out, as a share of the supply, while the gate is shut before the first oe rise, after the restart, after the stops and after the resets |
+| en_held_delay_ps | from the first rise of en to the rise of en_held, both at half supply |
+| en_hold_ns | from the fall of en in the stop of the main run to the fall of en_held, both at half supply |
 | latency_min_cycles, latency_max_cycles | rising edges of ck at the gate after an oe edge of the main run, up to the first pulse after a rise or the first missing pulse after a fall |
 | enable_phase_gap_pct, disable_phase_gap_pct | widest gap between the phases of the oe rises or falls in the sweep, as a share of the ck period |
 | ck_ghz | ck frequency over the sweep |
@@ -83,141 +85,42 @@ A latency of 2 means that oe crossed half supply between a ck edge at the gate a
 
 ## Results
 
-The runs below are of today's circuit, in which a reset cuts the pulse in flight, so the row gate_pulse (150 ps) is missed at every corner. `PDK_ROOT=/opt/pdk python3 bench/gate/gate.py --corner CORNER --runs /tmp/gate-runs/CORNER` was run at the three corners at once, one ngspice thread each, on 2026-12-22 between 16:54 and 17:04 UTC (schematic, N = 12), while another worker's ngspice runs kept the machine's load at 3 to 5. The table holds every printed figure.
-
-On reset, en clears the gate and stops `clkbuf` at the instant oe falls, so a ck high phase in flight reaches clk_out cut short. The shortest pulse came from the reset at 99.9 % of the ck period at typical (10.9 ps, oe crossed 0.3 ps before a ck rise that the gate still passed), at 3.0 % at the slow corner (22.9 ps) and at 9.8 % at the fast corner (53.4 ps). Resets while ck was low left whole pulses. Every enable, disable and stop gave whole pulses of 163.46 ps or longer, with no runt and no stray edge. ck did not rise after any reset apart from that rise 0.3 ps after it at typical, and it stayed below 1 % of the supply from 0.3 ns after every reset.
-
-The bench took 268,260, 252,102 and 282,676 Newton iterations at typical, slow and fast, 13 to 14 % more than the runs at the 4 ps cap in the next table, because the main run covers 28 ns more (a stop and restart 22 ns longer than the former fault case, and a final stop 6 ns longer) and the reset runs add 22 ns. The typical run's last tuning deck, run again alone (17:05 UTC, load 2.5), took 2.09 ms an iteration for the same 6,769 iterations, so the machine ran slower than for the next table, and the CPU minutes of the two tables do not compare.
+`signoff sim signoff/paltick.toml gate --corner CORNER --out FOLDER` (schematic, N = 12), 2026-12-22, three runs at once beside other runs with the machine's load at 3 to 8. The typical and slow runs (17:15 to 17:28 UTC) took the bias start at a 10 ps cap and printed no en_held figures; the fast run (17:18 to 17:32) has the present script.
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| run (UTC) | 16:54 to 17:03 | 16:54 to 17:02 | 16:54 to 17:03 |
-| start_edges | 0 | 0 | 0 |
-| start_peak_pct | 0.0330356 | 0.0284321 | 0.0553067 |
-| min_pulse_ps | 10.8789 | 22.9256 | 53.4035 |
-| min_high_ps | 10.8789 | 22.9256 | 53.4035 |
-| min_low_ps | 163.838 | 163.461 | 165.26 |
-| runts | 0 | 0 | 0 |
-| runt_peak_pct | 0 | 0 | 0 |
-| stray_edges | 0 | 0 | 0 |
-| sweep_min_pulse_ps | 163.838 | 163.461 | 165.26 |
-| stop_min_pulse_ps | 163.85 | 163.585 | 165.298 |
-| reset_min_pulse_ps | 10.8789 | 22.9256 | 53.4035 |
-| reset0_min_pulse_ps | 163.913 | 22.9256 | 136.902 |
-| reset1_min_pulse_ps | 10.8789 | 125.795 | 165.429 |
-| reset2_min_pulse_ps | 108.807 | 163.697 | 165.429 |
-| reset3_min_pulse_ps | 163.913 | 163.697 | 53.4035 |
-| reset_phase0_pct | 74.9266 | 3.03211 | 34.768 |
-| reset_phase1_pct | 99.9148 | 27.7869 | 59.8574 |
-| reset_phase2_pct | 24.7939 | 52.7629 | 84.8469 |
-| reset_phase3_pct | 49.7819 | 77.9113 | 9.77765 |
-| reset_phase_gap_pct | 25.1447 | 25.1484 | 25.0893 |
-| powerup_peak_pct | 0.6842 | 0.69631 | 0.771592 |
-| restart_peak_pct | 0.0328702 | 0.0284321 | 0.0547898 |
-| stop_peak_pct | 0.0327975 | 0.0276816 | 0.0547672 |
-| reset_peak_pct | 0.0166861 | 0.00803099 | 0.0190873 |
-| latency_min_cycles | 2 | 2 | 2 |
-| latency_max_cycles | 3 | 3 | 3 |
-| enable_phase_gap_pct | 6.38081 | 11.6969 | 6.49641 |
-| disable_phase_gap_pct | 6.38536 | 11.6616 | 6.43232 |
-| ck_ghz | 2.99896 | 2.99666 | 2.99869 |
-| band | 12 | 20 | 8 |
-| fine | 51 | 29 | 41 |
-| tuning_runs | 2 | 2 | 2 |
-| vbn_v | 0.458821 | 0.454819 | 0.446344 |
-| vbn_settle_ns | 26.885 | 25.515 | 26.485 |
-| en_after_settle_ns | 37.115 | 38.485 | 37.515 |
-| tuning_cpu_s | 25.4091 | 22.9993 | 25.8407 |
-| start_cpu_s | 27.6973 | 26.9611 | 27.7597 |
-| gate_cpu_s | 496.953 | 430.114 | 488.858 |
-| reset_cpu_s | 27.8424 | 25.3997 | 27.0072 |
-| cpu_s | 577.901 | 505.474 | 569.465 |
-| tuned_ghz | 3.0004 | 2.99957 | 2.99993 |
-| tuning_iterations | 13530 | 12201 | 14394 |
-| tuning_timepoints | 4031 | 4028 | 4040 |
-| start_iterations | 13189 | 13095 | 13183 |
-| start_timepoints | 6497 | 6497 | 6497 |
-| branch_iterations | 19658 | 18242 | 20977 |
-| branch_timepoints | 5662 | 5662 | 5662 |
-| reset0_iterations | 3009 | 2997 | 3138 |
-| reset0_timepoints | 1339 | 1339 | 1339 |
-| reset1_iterations | 3088 | 3068 | 3347 |
-| reset1_timepoints | 1360 | 1360 | 1363 |
-| reset2_iterations | 3268 | 3141 | 3317 |
-| reset2_timepoints | 1381 | 1381 | 1381 |
-| reset3_iterations | 3271 | 3212 | 3454 |
-| reset3_timepoints | 1402 | 1402 | 1402 |
-| gate_iterations | 209247 | 196146 | 220866 |
-| gate_timepoints | 60314 | 60313 | 60314 |
-| iterations | 268260 | 252102 | 282676 |
-| timepoints | 81986 | 81982 | 81998 |
-| CPU (min) | 9.6 | 8.4 | 9.5 |
-| ms an iteration | 2.15 | 2.01 | 2.01 |
+| min_pulse_ps | 163.756 | 163.027 | 165.206 |
+| sweep_min_pulse_ps | 163.756 | 163.621 | 165.206 |
+| stop_min_pulse_ps | 163.837 | 163.585 | 165.281 |
+| reset0 to reset3_min_pulse_ps | 163.928, 163.778, 163.886, 163.928 | 163.515, 163.717, 163.702, 163.027 | 165.49 each |
+| reset phases (% of the period) | 48.3, 73.4, 98.4, 23.2 | 59.5, 84.5, 9.3, 34.3 | 19.0, 44.0, 69.1, 94.1 |
+| reset_phase_gap_pct | 25.10 | 25.19 | 25.09 |
+| runts, stray_edges, start_edges | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| reset_peak_pct, start_peak_pct, powerup_peak_pct | 0.032, 0.033, 0.672 | 0.027, 0.028, 0.697 | 0.054, 0.055, 0.760 |
+| latency_min_cycles, latency_max_cycles | 2, 3 | 2, 3 | 2, 3 |
+| en_held_delay_ps, en_hold_ns | not printed | not printed | 56.0, 5.11 |
+| band, fine, ck_ghz | 12, 51, 2.9990 | 20, 29, 2.9967 | 8, 41, 2.9987 |
+| vbn_settle_ns | 26.96 | 25.66 | 26.52 |
+| CPU (s) | 814.3 | 727.4 | 831.7 |
+| Newton iterations | 278,310 | 262,881 | 305,245 |
 
-With the step capped at 4 ps and only the vectors read saved, `signoff sim -j 1 signoff/paltick.toml gate --corner CORNER` gave the figures below (schematic, N = 12, 2026-12-22, 04:55 to 05:11 UTC, one run at a time with the machine's load at 6 to 9). Against the runs at a 2 ps cap in the next table, min_pulse_ps moved by −0.11, −0.17 and −0.03 ps, and the Newton iterations of the bench fell by 42 to 44 %. The iterations and ms an iteration are those of all its runs.
-
-| Corner | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | start_peak_pct | band, fine | ck_ghz | CPU (min) | Newton iterations | of the main run | ms an iteration |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 163.82 | 163.82 | 163.88 | 109.11 | 0.033 | 12, 51 | 2.9990 | 5.0 | 236,529 | 209,810 | 1.27 |
-| ss_0p665v_125c | 163.45 | 163.45 | 163.63 | 163.63 | 0.028 | 20, 29 | 2.9967 | 4.3 | 221,218 | 195,922 | 1.17 |
-| ff_0p735v_m40c | 165.30 | 165.30 | 165.34 | 165.30 | 0.055 | 8, 41 | 2.9987 | 4.9 | 249,520 | 221,943 | 1.18 |
-
-Every main run took 59,009 time points. The typical corner, run again at 06:24 UTC on the final script (the bias operating point through the common ngspice runner), gave the same figures and iterations in 4.8 CPU minutes (1.21 ms an iteration). With the planted fault `clkgate_latch_phase` applied to a copy (the enable latch clocked on the wrong phase), the same command at typical gave min_pulse_ps = 59.80 ps, so the row gate_pulse is missed as it must be (sweep_min_pulse_ps 59.80, reset_min_pulse_ps 60.00, no runt, 4.7 CPU minutes). The tuning settled on fine 51 at typical and 29 at the slow corner, one code above the runs at a 2 ps cap, because the ring runs about 0.03 % slower at the larger step.
-
-The table below is of the same schedule at a fixed 2 ps step.
-
-With `btro` started from its hold, `clkbuf` holding ck until the tap's first rise, the port buffer on the logic lines and oe raised 39 reference cycles after en, `signoff sim signoff/paltick.toml gate --corner CORNER` gave the figures below (schematic, N = 12, 2026-12-21, 23:26 to 23:54 UTC, two runs at a time with the machine's load at 4 to 7). clk_out stayed below 0.06 % of the supply from every rise of en to the next rise of oe.
-
-| Corner | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | start_peak_pct | band, fine | ck_ghz | CPU (min) | Newton iterations of the main run | ms an iteration |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 163.93 | 163.93 | 163.94 | 100.94 | 0.033 | 12, 50 | 2.9978 | 9.3 | 368,842 | 1.40 |
-| ss_0p665v_125c | 163.62 | 163.62 | 163.63 | 163.62 | 0.028 | 20, 28 | 2.9971 | 8.9 | 356,554 | 1.37 |
-| ff_0p735v_m40c | 165.33 | 165.33 | 165.34 | 165.36 | 0.057 | 8, 41 | 2.9994 | 8.9 | 375,335 | 1.30 |
-| ss_0p665v_125c at temp=-40 | 159.38 | 159.38 | 159.39 | 159.37 | 0.022 | 18, 29 | 2.9953 | 9.1 | 364,180 | 1.29 |
-
-Every main run took 117,770 time points for its 235 ns. The slow and cold crossing now meets the 150 ps limit, because the first oe rise comes 156 ns after en, long after ck has settled. Its phase sweep covers the period less evenly (widest gap 17.2 %), because the ring runs 0.15 % slower after 156 ns than in the tuning run. In the fault case en falls while the gate is open, so the cut depends on the phase of en alone.
-
-The runs described below are of the former schedule, with oe one reference cycle after en and en through 100 Ω.
-
-In the sign-off run of commit a00bdcb (CI, 2026-12-21), with the logic holding the network lines until en falls, the bench gave the figures below. The tables further down are the runs of 2026-12-20 before that change of the logic, which the text after them explains.
-
-| Corner | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | runts | CPU (min) |
-|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 163.73 | 163.73 | 163.84 | 163.86 | 0 | 8.4 |
-| ss_0p665v_125c | 163.30 | 163.30 | 163.65 | 146.30 | 0 | 9.3 |
-| ff_0p735v_m40c | 165.27 | 165.27 | 165.28 | 141.77 | 0 | 9.5 |
-
-Schematic, N = 12, from `signoff sim signoff/paltick.toml gate --corner CORNER --out build/signoff-gate`, with the final `clkbuf` (73 transistors) and the gate as sized above, 19:32 to 20:00 UTC on 2026-12-20.
-
-| Corner | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | runts | band, fine | ck_ghz | CPU (min) | Load |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 158.94 | 163.72 | 158.94 | 163.86 | 0 | 12, 49 | 3.0000 | 8.8 | 6 |
-| ss_0p665v_125c | 163.30 | 163.30 | 163.65 | 146.30 | 0 | 20, 25 | 2.9992 | 8.5 | 5 to 6 |
-| ff_0p735v_m40c | 133.73 | 165.27 | 133.73 | 141.77 | 0 | 8, 40 | 3.0004 | 10.3 | 5 to 6 |
-
-The specification's limit is 150 ps, and the fast corner misses it. Every enable and disable through oe gives whole ck pulses, 163.3 ps or longer at every corner. The short pulses come from the reset. The gate passes ck for about 1 ns after oe falls, while vreg already moves towards band 16 with a time constant of 0.3 to 0.7 ns. Band 16 at fine 32 runs at 3.27 GHz at typical and 3.79 GHz at the fast corner, so the last pulses through the gate shrink towards 152 ps and 131 ps. At the slow corner band 16 is slower than 3.0 GHz. With the lines held until en falls and nothing else changed, the fast corner gave 166.23 ps (first `clkbuf` and gate sizes), so the fix belongs in the logic (`doc/attempts/gate_pulse-1.rst`).
-
-In the fault case en falls while the gate is open, and the gate cuts the pulse in flight. The cut depends only on the phase of en. It left 146.3 ps at the slow corner and 141.8 ps at the fast corner, and at typical en fell while ck was low. With the first `clkbuf` the slow corner showed a runt that reached 32 % of the supply.
-
-The same runs with the first `clkbuf` and gate sizes gave 156.25, 161.16 and 134.53 ps at typical, slow and fast, and doubling the wire loads (`--at cwire=0.3e-15`) moved them by +0.23, +0.09 and −0.11 ps.
+Every reset left whole pulses. The gate closed through oe on the second or third rising ck edge, the ring slowed towards band 0 meanwhile, and clk_out stayed below 0.06 % of the supply from the fifth ck edge after the reset to the end of each run.
 
 ### Cost
 
-The plan allows 3 CPU minutes a corner. At the 4 ps cap the bench takes 4.3 to 5.0 CPU minutes (221,218 to 249,520 Newton iterations at 1.17 to 1.27 ms): two tuning runs of 0.23 to 0.26 minute in all, the bias start at a 10 ps cap in 0.26 minute, and 235 ns of a circuit of about 430 transistors in 3.8 to 4.5 minutes, of which the 156 ns wait before oe is two thirds. At a fixed 2 ps step, in the CI run of ac90679, it took 9.5 to 10.3 CPU minutes (392,538 to 413,455 iterations at 1.41 to 1.53 ms). The wait sets the remaining cost, and the fast corner does not run at a larger cap. Solver settings gave little on 30 ns after en at typical: KLU took 5 % less CPU for the same iterations, reltol=2e-3 took 2.7 % fewer iterations, and vntol=1e-5 with abstol=1e-10 5 % fewer, and none of them was adopted. The decks hold no XSPICE device, so ngspice keeps its default trtol of 7 and `option xtrtol` changes nothing here. The former schedule took 8.5 to 10.3 with the machine loaded to 5 or 6 runs on 8 cores. There one or two tuning runs took 0.6 to 1.5 minutes and the bias start 0.4 to 0.5, and 71 ns of a circuit of 404 transistors took 6.5 to 8.8 minutes.
+The plan allows 3 CPU minutes a corner. The runs above took 262,881 to 305,245 Newton iterations, 12 to 14 CPU minutes at 2.7 to 2.9 ms an iteration on the loaded machine: two tuning runs (12,174 to 14,293 iterations), the bias start (13,186 iterations at a 10 ps cap, 26,171 at 5 ps), the part up to the branch point (5,662 time points), four reset runs of 1,339 to 1,402 time points each, and the main continuation (60,314 time points, 202,000 to 225,000 iterations), of which the 156 ns wait before the sweep is about two thirds. The 4 ps cap binds at nearly every point of the ring's runs. Solver settings gave little on 30 ns after en at typical: KLU took 5 % less CPU for the same iterations, reltol=2e-3 took 2.7 % fewer iterations, and vntol=1e-5 with abstol=1e-10 5 % fewer, and none of them was adopted. The decks hold no XSPICE device, so ngspice keeps its default trtol of 7 and `option xtrtol` changes nothing here.
 
 ### Crossings
 
-The crossings of the corners were run through `python3 bench/margins/sweep.py crossings --only gate-CROSSING` (`signoff sim signoff/paltick.toml gate --corner CORNER --at ...`) on 2026-12-21 between 04:02 and 04:57 UTC, one at a time with the machine's load at 10 to 19. The conditions of each crossing are those of `CROSSINGS` in `bench/margins/sweep.py`.
+The crossings of the corners were run with `signoff sim signoff/paltick.toml gate --corner CORNER --at ...` on 2026-12-22 from 17:33 UTC, four at once with the machine's load at 6 to 8. The conditions of each crossing are those of `CROSSINGS` in `bench/margins/sweep.py`.
 
-| Crossing | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | fault_min_pulse_ps | runts | band, fine | ck_ghz | CPU (min) |
-|---|---|---|---|---|---|---|---|---|
-| slow_cold (ss_0p665v_125c, temp=-40) | 142.44 | 142.44 | 159.33 | 130.05 | 0 | 18, 24 | 3.0055 | 10.7 |
-| fast_hot (ff_0p735v_m40c, temp=125, vdd=0.665) | 166.03 | 166.03 | 166.05 | 96.89 | 0 | 9, 41 | 2.9988 | 11.5 |
-| slow_passives_low (ss_0p665v_125c, rfactor=cfactor=0.8) | 163.24 | 163.24 | 163.27 | 163.29 | 0 | 12, 47 | 3.0001 | 13.4 |
-| fast_passives_high (ff_0p735v_m40c, rfactor=cfactor=1.2) | 163.36 | 163.36 | 165.36 | 78.14 | 0 | 15, 27 | 2.9989 | 12.4 |
+| Crossing | min_pulse_ps | sweep_min_pulse_ps | reset_min_pulse_ps | stop_min_pulse_ps | runts | en_hold_ns | en_held_delay_ps | band, fine | CPU (min) | Newton iterations |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold (ss_0p665v_125c, temp=-40) | 159.05 | 159.34 | 159.05 | 159.36 | 0 | 11.11 | 130.4 | 18, 29 | 10.6 | 315,362 |
+| fast_hot (ff_0p735v_m40c, temp=125, vdd=0.665) | 165.75 | 165.75 | 165.87 | 165.79 | 0 | 5.14 | 71.0 | 9, 44 | 10.3 | 296,663 |
+| slow_passives_low (ss_0p665v_125c, rfactor=cfactor=0.8) | 163.03 | 163.04 | 163.03 | 163.17 | 0 | 5.09 | 110.8 | 12, 48 | 10.7 | 300,942 |
+| fast_passives_high (ff_0p735v_m40c, rfactor=cfactor=1.2) | 165.13 | 165.40 | 165.13 | 165.45 | 0 | 11.23 | 74.0 | 15, 37 | 11.6 | 332,327 |
 
-The slow and cold crossing misses the 150 ps limit. Its three short pulses (142.4, 150.3 and 154.7 ps, all low phases) are the first three after the first oe rise, which the testbench places one reference cycle after en. At that crossing ck is still settling 5 ns after en. Its period grows from 318 to 333 ps and its low phase from 143 to 160 ps between 5.0 and 6.6 ns after en, as the ring's supply and the restorer settle (the restorer alone takes 6.1 ns at 3 GHz there). Every later pulse of the sweep is 159.25 ps or longer, and the gate passes whole ck pulses throughout. A copy of the testbench with the first oe rise two reference cycles later, at the same code (`--code 18:24`, 8.9 CPU minutes), gave 159.33 ps with no runt. The sequencer raises oe only in lock, long after ck has settled, so the short pulses need the testbench's early enable.
-
-The fault case cuts the pulse in flight wherever en happens to fall, down to 78.1 ps at the fast crossing with passives high.
+Every crossing meets the 150 ps limit, with whole pulses after every reset. The shortest hold of en_held, 5.09 ns with the slow transistors and the passives at −20 %, still outlasts the gate's closing, which ends on the second or third rising ck edge after the reset.
 
 Not run: threshold mismatch (the duty bench covers the gate under mismatch), and a metastability analysis of the synchroniser.

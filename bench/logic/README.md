@@ -35,7 +35,7 @@ Every case starts from a reset with all enables low. Each check is an assertion 
 | ratio_change | tt 8 to 12 to 8, ff 12 to 8 to 12 | oe falls after the RATIO write and before p moves, p moves once, lock within 10 µs of the write, oe after lock, RATIO reads back, the locked checks of cold start at the new ratio |
 | reset_during | tt during the band search, ss during the count at fine code 16 | STATUS busy before the reset; oe and locked low 0.5 ns into the reset; en, ben and qen low four cycles in; register reset values; a new enable locks as in cold start |
 | ratio_refused | tt, writes of 13 while disabled, and 7, 13, 0 and 15 in lock | ratio_refused set and cleared by a write of 1; RATIO reads 12; p stays 4; locked and oe never fall; output count after the writes |
-| start_and_reset_order | tt at N = 12 | ben after the enable write, en at least 52 ns after ben, lock after en, oe not before lock; on reset oe, en and ben low within 0.2 ns, and two reference cycles later the gate shut and the lines at band 16 and code 32; on a CTRL disable oe falls at least a cycle before en and ben not before en |
+| start_and_reset_order | tt at N = 12 | ben after the enable write, en at least 52 ns after ben, lock after en, oe not before lock; on reset oe, en and ben low within 0.2 ns, and two reference cycles later the gate shut and the lines at band 0 and code 0; on a CTRL disable oe falls at least a cycle before en and ben not before en |
 
 Every locked run also prints COARSE_STEP (the step that calibration measured at the coarse boundary nearest the home band) beside the step that the table gives there, the rise of the two bands' mean over codes 16 and 48 against their mean slope. The print is a figure and not a check.
 

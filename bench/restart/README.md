@@ -1,6 +1,6 @@
 # Restart after a stop
 
-When the sequencer drops en, the ring stops, clkbuf clamps ck low and the divider stops with fb high, while the reference keeps running. This testbench checks that the detector, the TDC and the divider come out of such a stop in a defined state. It runs `paltick` from `spice/paltick.sp` on transistors at fixed codes near 3.0 GHz and N = 12, with the bias enabled throughout, so the ring, clkbuf and every block between ck and the TDC outputs are the real ones.
+When the sequencer drops en, the divider stops at once with fb high, and the ring stops and clkbuf clamps ck low once `coast` lets en_held fall 5 to 11 ns later, while the reference keeps running. This testbench checks that the detector, the TDC and the divider come out of such a stop in a defined state. It runs `paltick` from `spice/paltick.sp` on transistors at fixed codes near 3.0 GHz and N = 12, with the bias enabled throughout, so the ring, clkbuf and every block between ck and the TDC outputs are the real ones.
 
 ## Sequence
 
@@ -20,7 +20,7 @@ The bench exits with 1 when a check fails and with 2 when ngspice fails, the run
 
 | Check | Rule |
 |---|---|
-| stop | no ck edge and no falling fb edge from 0.5 ns after en falls until en rises, and fb within 10 % of the supply |
+| stop | no ck edge and no falling fb edge from 12 ns after en falls until en rises, and fb within 10 % of the supply |
 | count | the first fb edge on the 5th ck edge after en rises, then every 12 ck edges |
 | detector | every rising edge of up and dn matches an edge of a three-state detector fed with the measured ref and fb edges, from the first reset of the transistor detector, and no other edge occurs |
 | code | for every comparison, lead gives the sign of dt beyond 2 ps, and the code is within one of the code expected from the TDC's measured first step and LSB at that corner |
@@ -39,11 +39,11 @@ The run folder defaults to `runs/local/restart/CORNER`. The time step is capped 
 
 ## Results
 
-Schematic, final blocks, on 2026-12-20 (UTC), one thread each, with the default 1 µs stop. Every check passed at both conditions, and the bench exited 0.
+Schematic, 2026-12-22, one thread each, beside other runs with the machine's load at 3 to 8.
 
-| Condition | Command | ck after restart (GHz) | shortest ck period (ps) | first count | fb sag (mV) | dn during the stop (mV) | timepoints | ngspice analysis (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | `python3 bench/restart/restart.py tt_0p70v_25c`, ended 20:21 | 2.998 | 146.3 | 5 | 0.0 | 0.9 | 79,578 | 2,003 |
-| ff_0p735v_m40c at 125 °C | `python3 bench/restart/restart.py ff_0p735v_m40c --at temp=125`, ended 18:55 | 3.130 | 113.6 | 5 | 0.1 | 1.2 | 77,245 | 1,912 |
+| Condition | Command | ck after restart (GHz) | first ck (ns) | shortest ck period (ps) | first count | fb sag (mV) | dn during the stop (mV) | timepoints | ngspice analysis (s) | checks |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c, 1 µs stop | `python3 bench/restart/restart.py tt_0p70v_25c`, 16:56 to 17:19 UTC | 2.9947 | 2.741 | 234.5 | 5 | 0.0 | 0.0 | 83,671 | 1,342 | three failed |
+| tt_0p70v_25c, 20 ns stop | `python3 bench/restart/restart.py tt_0p70v_25c --stop-length 20e-9`, 17:34 to 17:42 UTC | 2.9945 | 2.547 | 212.4 | 5 | 0.0 | 0.0 | 22,086 | 418 | all passed |
 
-The slow corner's run was not finished. The shortest ck period comes from the first cycles after en, before the ring has slowed to its running frequency, and the divider counted those edges right (5, then 12) at both conditions.
+After the 1 µs stop the divider's edges came 34 to 40 ps before the reference edges, inside the PFD's 90 ps reset, and the bench paired each reference edge with the divider edge 3.96 ns after it. It reported an up pulse missing after the restart and code 4 with lead 0 where it expected 16 with lead 1. A code of 4 with lead 0 is what a divider edge 34 ps ahead gives, so the pairing of the bench, and not the detector, is at fault there. The item stays open in `signoff/pending` (restart_pairing). The ring started 2.5 to 2.7 ns after en, ck stayed at rest from the end of the enable hold to the restart, and the divider counted 5 and then 12 ring edges in both runs. The slow and fast corners were not run.
