@@ -157,7 +157,7 @@ The crossings of these ranges are run for each block's shortest bench: slow proc
 Electrical characteristics
 --------------------------
 
-The tt, ss and ff columns are from the sign-off run of commit 2637649 (``.ci/run`` on a clean clone, 2026-12-22, from 06:44 UTC). The doubled and crossings columns are from ``make wires`` (every local net at 0.30 fF, 2026-12-21, 02:58 to 07:00 UTC, in the order tt, ss, ff) and ``make crossings`` (2026-12-21, 03:00 to 06:50 UTC), as recorded in ``doc/margins.rst``. They were run on the blocks and logic before the ring's start hold, the clkbuf start latch, the four-device TDC chains and the measured coarse step, and were not repeated, except the gate at the slow process and −40 °C, 159.38 ps with the present blocks. Figures are in the unit of the limit, and the margin is the least distance to the limit over the three corners at nominal wire loads. Two figures separated by a slash are N = 8 / N = 12. The run column names the bench and whether its figure comes from the schematic or from the model, the behavioural loop fitted to the block benches at the corner. A dash marks a corner at which the row does not run.
+The tt, ss and ff columns are from the sign-off run of commit 40bc557 (``.ci/run`` on a clean clone, 2026-12-22, from 17:55 UTC). The doubled and crossings columns are from ``make wires`` (every local net at 0.30 fF, 2026-12-21, 02:58 to 07:00 UTC, in the order tt, ss, ff) and ``make crossings`` (2026-12-21, 03:00 to 06:50 UTC), as recorded in ``doc/margins.rst``. They were run on the blocks and logic before the ring's start hold, the clkbuf start latch, the four-device TDC chains and the measured coarse step, and were not repeated, except the gate bench at the four crossings with the present blocks (``signoff sim``, 2026-12-22 from 17:33 UTC). Figures are in the unit of the limit, and the margin is the least distance to the limit over the three corners at nominal wire loads. Two figures separated by a slash are N = 8 / N = 12. The run column names the bench and whether its figure comes from the schematic or from the model, the behavioural loop fitted to the block benches at the corner. A dash marks a corner at which the row does not run.
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +206,9 @@ The tt, ss and ff columns are from the sign-off run of commit 2637649 (``.ci/run
    * - ``cold_lock``, CTRL write to locked from every enable low
      - N = 8, 12
      - ≤ 10 µs
-     - 7.78 / 8.25
+     - 7.77 / 8.24
      - 6.95 / 8.50
-     - 8.25 / 7.65
+     - 8.23 / 7.65
      - 7.48, 7.53, 8.03 (worst of both N)
      - not run
      - 1.50
@@ -216,19 +216,19 @@ The tt, ss and ff columns are from the sign-off run of commit 2637649 (``.ci/run
    * - ``bandwidth``, closed-loop −3 dB bandwidth after calibration
      - N = 8, 12
      - 5 to 12 MHz
-     - 7.09 / 6.53
-     - 7.19 / 8.25
-     - 6.83 / 7.02
+     - 7.09 / 6.56
+     - 7.15 / 7.45
+     - 6.83 / 6.82
      - 7.40 / 7.80, 8.58 / 7.07, 6.99 / 7.03
      - not run
-     - 1.53
+     - 1.56
      - ``model``, model
    * - ``peaking``, closed-loop peaking after calibration
      - N = 8, 12
      - ≤ 3 dB
      - 1.07 / 1.13
-     - 1.06 / 0.98
-     - 1.10 / 1.08
+     - 1.07 / 1.04
+     - 1.10 / 1.10
      - 1.04, 1.08, 1.08 (worst of both N)
      - not run
      - 1.87
@@ -237,31 +237,31 @@ The tt, ss and ff columns are from the sign-off run of commit 2637649 (``.ci/run
      - N = 12
      - ≤ 5 ps rms at ss
      - −
-     - 1.27
+     - 1.26
      - −
      - 1.32 at ss
      - not run
-     - 3.73
+     - 3.74
      - ``model``, model estimate
    * - ``jitter_stretch`` (stretch), the same
      - N = 12
      - ≤ 4 ps rms at ss
      - −
-     - 1.33
+     - 1.26
      - −
      - 1.32 at ss
      - not run
-     - 2.67
+     - 2.74
      - ``model``, model estimate
    * - ``gate_pulse``, shortest clk_out pulse while oe rises or falls, at power-up, stop, restart and reset
      - N = 12
      - ≥ 150 ps
      - 163.8
-     - 163.4
-     - 165.3
+     - 163.0
+     - 165.2
      - 163.6, 163.0, 165.3
-     - 142.4 (slow_cold, missed) to 166.0
-     - 13.4
+     - 159.05 (slow_cold) to 165.75
+     - 13.0
      - ``gate``, schematic
    * - ``duty``, clk_out duty cycle under threshold mismatch, untrimmed, 30 seeds
      - N = 8, 12
@@ -276,42 +276,42 @@ The tt, ss and ff columns are from the sign-off run of commit 2637649 (``.ci/run
    * - ``lock_typical``, largest time error over the last 10 of 56 cycles, transistor loop
      - N = 12
      - ≤ 30 ps at tt
-     - 12.1
+     - 11.0
      - −
      - −
      - 13.6 at tt
      - not run
-     - 17.9
+     - 19.0
      - ``loop``, schematic
    * - ``lock_every_corner``, the same at every corner
      - N = 12
      - ≤ 30 ps
-     - 12.1
-     - 10.4
-     - 13.1
+     - 11.0
+     - 11.5
+     - 13.2
      - 13.6, 19.8, 16.2
      - not run
-     - 16.9
+     - 16.8
      - ``loop``, schematic
    * - ``lock_settled``, slope of the time error over the last 10 cycles
      - N = 12
      - ≤ 1 ps a cycle
-     - 0.32
-     - 0.20
-     - 0.20
+     - 0.39
+     - 0.15
+     - 0.42
      - 0.19, 0.06, 0.19
      - not run
-     - 0.68
+     - 0.58
      - ``loop``, schematic
    * - ``lock_start``, time error at the first tracking edge
      - N = 12
      - ≥ 100 ps
-     - 110.1
      - 110.0
-     - 108.4
+     - 110.1
+     - 108.3
      - 110.0, 110.0, 110.0
      - not run
-     - 8.4
+     - 8.3
      - ``loop``, schematic
    * - ``power``, supply power locked at 3.0 GHz, logic excluded
      - N = 12
@@ -326,22 +326,22 @@ The tt, ss and ff columns are from the sign-off run of commit 2637649 (``.ci/run
    * - ``model_agreement``, rms difference of the model's and the transistors' step responses, first 12 cycles, share of the step
      - N = 12
      - ≤ 20 %
-     - 2.3
-     - 1.0
-     - 2.4
+     - 2.5
+     - 1.3
+     - 1.7
      - 1.3, 1.8, 2.0
      - not run
-     - 17.6
+     - 17.5
      - ``loop``, schematic and model
    * - ``spur_stretch`` (stretch), reference spur of the locked transistor loop
      - N = 12
      - ≤ −35 dBc
-     - −68.7
-     - −64.3
-     - −71.2
+     - −70.5
+     - −61.3
+     - −71.0
      - −69.7, −69.3, −64.5
      - not run
-     - 29.3
+     - 26.3
      - ``loop``, schematic
    * - ``logic_bench``, failed checks of the logic testbench (40 runs, 1054 checks, tables of every corner), one listed miss counted apart
      -
@@ -367,22 +367,22 @@ The tt, ss and ff columns are from the sign-off run of commit 2637649 (``.ci/run
    * - ``setup_slack``, worst setup slack of the routed logic, SS and FF libraries, 5 % derate
      -
      - ≥ 0 ns
-     - 0.1672 (SS 0.1672, FF 0.4903)
+     - 0.1892 (SS 0.1892, FF 0.4897)
      - −
      - −
      - −
      - −
-     - 0.1672
+     - 0.1892
      - ``flow``, routed logic
    * - ``hold_slack``, worst hold slack of the routed logic, SS and FF libraries, 5 % derate
      -
      - ≥ 0 ns
-     - 0.0200 (SS 0.0634, FF 0.0200)
+     - 0.0211 (SS 0.0643, FF 0.0211)
      - −
      - −
      - −
      - −
-     - 0.0200
+     - 0.0211
      - ``flow``, routed logic
    * - ``route_violations``, violations left by the detailed router
      -
@@ -395,7 +395,7 @@ The tt, ss and ff columns are from the sign-off run of commit 2637649 (``.ci/run
      - 0
      - ``flow``, routed logic
 
-Every row is met at the three corners. The lock_start row bounds the test and not the IP, because the transistor loop must start at least 100 ps from lock for its settling to be seen. In the same sign-off run the model bench printed 1.21 ps of random jitter at tt and 1.30 ps at ff. The largest tone of the locked transistor loop besides the reference spur was −46.4 dBc at 31.3 MHz at tt, −39.7 dBc at 15.6 MHz at ss and −40.2 dBc at 46.9 MHz at ff. The logic's locked rose 44, 41 and 45 reference cycles after the first tracking edge at tt, ss and ff.
+Every row is met at the three corners. The lock_start row bounds the test and not the IP, because the transistor loop must start at least 100 ps from lock for its settling to be seen. In the same sign-off run the model bench printed 1.21 ps of random jitter at tt and 1.30 ps at ff. The largest tone of the locked transistor loop besides the reference spur was −44.2 dBc at 31.3 MHz at tt, −38.3 dBc at 15.6 MHz at ss and −41.0 dBc at 31.3 MHz at ff. The logic's locked rose 44, 42 and 45 reference cycles after the first tracking edge at tt, ss and ff.
 
 Cold start
 ----------
@@ -465,7 +465,7 @@ The power at 3.0 GHz (N = 12) is given below for the whole IP and by block.
 Part            Power                                 Run
 ==============  ====================================  ========================================
 Whole IP        5.30 mW at tt (4.86 at ss, 5.97 at    ``loop`` bench, sign-off run of
-                ff), locked, logic excluded, clk_out  2637649, mean over the last ten cycles
+                ff), locked, logic excluded, clk_out  40bc557, mean over the last ten cycles
                 into 20 fF
 btro with wtrn  5.18, 4.74, 5.82 mW at tt, ss, ff     ``bench/dco``
 btro alone      2.07, 2.20, 2.14 mW                   ``bench/dco``
@@ -479,7 +479,7 @@ pfd and tdc     7.9 µW at tt, 7.5 and 9.1 µW at ss    ``bench/tdc``, 2026-12-2
                 and ff, near zero error               2026-12-21, 04:00 to 04:40 UTC (ss, ff)
 ==============  ====================================  ========================================
 
-The logic is not in the figures above. Its power comes from its own switching: the ``flow`` bench simulates a cold start and 1,000 locked reference cycles of the logic at tt, N = 12, and reads each window's VCD in OpenSTA's power analysis on the routed netlist with its parasitics at the TT library (0.70 V). In the sign-off run of 2637649 it drew 0.471 mW in lock and 0.888 mW over the cold start, and leaked 18.1 µW at the TT library (25 °C) and 119.5 µW at the SS library (100 °C, the platform's hottest; no 125 °C library is installed). The routed logic has 6,922 cells in 916 µm². With the logic in lock the IP draws 5.77 mW at tt, against the limit of 30 mW for the power row. The flow's vectorless estimate, with every data input toggling 0.1 a reference cycle and q1 at 1.25 GHz throughout, is 4.96 mW, which would make 10.26 mW.
+The logic is not in the figures above. Its power comes from its own switching: the ``flow`` bench simulates a cold start and 1,000 locked reference cycles of the logic at tt, N = 12, and reads each window's VCD in OpenSTA's power analysis on the routed netlist with its parasitics at the TT library (0.70 V). In the sign-off run of 40bc557 it drew 0.514 mW in lock and 0.790 mW over the cold start, and leaked 18.0 µW at the TT library (25 °C) and 119.1 µW at the SS library (100 °C, the platform's hottest; no 125 °C library is installed). The routed logic has 6,955 cells in 922 µm². With the logic in lock the IP draws 5.81 mW at tt, against the limit of 30 mW for the power row. The flow's vectorless estimate, with every data input toggling 0.1 a reference cycle and q1 at 1.25 GHz throughout, is 3.80 mW, which would make 9.10 mW.
 
 The block figures come from each block's own bench with its own drive and load, so they do not add up exactly to the whole. Most of the power is dropped across the network, because the ring reaches 3.0 GHz at a vreg near 0.28 V at tt.
 
@@ -546,14 +546,17 @@ The items below stand open in ``signoff/pending``. The first comes from runs out
      - A drift of 6 fine codes a µs (26 MHz a µs) at ff, N = 8, loses lock with saturated TDC samples. Calibration scales the integral gain to about a fifth there, and the loop holds an error of the ramp over the integral gain, near the TDC's 92 ps range. The ``logic`` bench keeps the case as a listed miss.
      - holds with no saturated sample up to 5.0 codes a µs (87.2 ps). A 5 mV a µs supply ramp is 2.9 codes a µs there.
    * - tdc_mismatch_bandwidth
-     - At the worst of 30 TDC mismatch seeds (first step 0.40 LSB against 0.89 nominal) calibration sets 4.18 MHz at ss, N = 12, against 5 MHz, because the 8-code calibration kick is only about 1.1 LSB at ss (``doc/attempts/bandwidth-1.rst``, ``bandwidth-2.rst``).
-     - 5.16 to 6.24 MHz at the other five points at the worst seed, every seed locked (sign-off run of 2637649)
+     - At the worst of 30 TDC mismatch seeds (first step 0.40 LSB against 0.89 nominal) calibration sets 4.11 MHz at ss, N = 12 (sign-off run of 40bc557), against 5 MHz, because the 8-code calibration kick is only about 1.1 LSB at ss (``doc/attempts/bandwidth-1.rst``, ``bandwidth-2.rst``).
+     - 5.24 to 7.60 MHz at the other five points, every seed locked (sign-off run of 40bc557)
    * - loop_cpu, model_cpu
      - The ``loop`` bench takes 16.4 to 19.8 CPU minutes a corner at 2.8 ms a Newton iteration, about 22 to 27 at 4.2 ms, against 15. The ``model`` bench takes 3.7 to 5.7 CPU minutes a ratio and corner against 2, because shorter block runs move the calibrated gain and the bandwidth by more than a tenth of its margin.
      - sign-off run of 2637649
    * - ci_wall
      - ``.ci/run`` with all four planted faults took 42.8 minutes at 2.8 ms a Newton iteration, about 64 scaled to 4.2 ms, against 40.
      - 42.8 minutes (CI run of 2637649)
+   * - restart_pairing
+     - After a 1 µs stop at tt the divider's edges come 34 to 40 ps before the reference edges, inside the PFD's 90 ps reset, and the restart bench, which pairs each reference edge with the next divider edge, reports a missing up pulse and a code it did not expect. The code seen (4, lead 0) is the one a divider edge 34 ps ahead gives.
+     - the same bench with a 20 ns stop passes every check (``bench/restart``, 2026-12-22)
 
 The loop-gain calibration accepts a gain scale of 47 to 1024, which is 5.45 to 0.25 times the nominal loop gain before scaling. At ff and N = 8 the sign-off run of 2637649 chose a scale of 51, so a loop gain 1.09 times higher there would fail calibration and leave the output off with STATUS.cal_fail. The other corners and ratios chose 93 to 679. At that point the cold start with the TDC's worst mismatch seed locked in the same run (6.24 MHz); its scale is not recorded.
 

@@ -43,7 +43,7 @@ Blocks
    * - coast
      - vdd vss ben en ben_held en_held
      - 20
-     - en_held rises with en and holds a fall of en for 5 to 11 ns, ben_held about 1.5 times as long, set by 500 kΩ and 750 kΩ with 20 fF (``gate`` bench)
+     - en_held rises with en and holds a fall of en for 5 to 11 ns, ben_held about 1.5 times as long, set by 500 kΩ and 750 kΩ with 20 fF (``gate`` bench, CI run of 40bc557 and crossings: 5.09 to 11.23 ns)
    * - clkbuf
      - vdd vss en tap ck
      - 73
@@ -51,7 +51,7 @@ Blocks
    * - clkgate
      - vdd vss en ck oe clk_out
      - 62
-     - shortest output pulse 163.7 / 163.3 / 165.3 ps at tt / ss / ff over 16 enable and 16 disable phases, a reset, a restart and power-up, driven by the ring through clkbuf (``gate`` bench); own duty shift −0.19 to +0.28 %, 39 to 41 µW at 3 GHz
+     - shortest output pulse 163.8 / 163.0 / 165.2 ps at tt / ss / ff over 16 enable and 16 disable phases, a reset at four phases of ck, two stops, a restart and power-up, driven by the ring through clkbuf and held by coast (``gate`` bench, CI run of 40bc557); own duty shift −0.19 to +0.28 %, 39 to 41 µW at 3 GHz
 
 The devices count transistors only. The wtrn port list carries vss, which the element drivers and the decoupling capacitor need.
 

@@ -1,15 +1,15 @@
 # Paltick
 
-Paltick is a 2.0 to 3.0 GHz all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.7 V. A 250 MHz reference and integer division by 8 to 12 give outputs in 250 MHz steps. Its oscillator is a five-stage bootstrapped ring whose supply comes from a weighted thermometer network of PMOS switches, with coarse, medium and fine lines, and a first-order 4-bit delta-sigma modulator dithers the fine LSB. A dynamic PFD, a 16-stage delay-line TDC, a bilinear PI loop filter, a TSPC divider, a bias block and a glitch-free output gate complete it. It is a pre-layout design on predictive models: every analog block is a hand-written SPICE schematic, and the logic is SystemVerilog.
+Paltick is a 2.0 to 3.0 GHz all-digital PLL for SoC clocking on the ASAP7 predictive PDK at 0.7 V. A 250 MHz reference and integer division by 8 to 12 give outputs in 250 MHz steps. Its oscillator is a five-stage bootstrapped ring whose supply comes from a weighted thermometer network of PMOS switches, with coarse, medium and fine lines, and a first-order 4-bit delta-sigma modulator dithers the fine LSB. A dynamic PFD, a 16-stage delay-line TDC, a bilinear PI loop filter, a TSPC divider, a bias block and a glitch-free output gate complete it, and an enable hold (`coast`) keeps the oscillator running for 5 to 11 ns after the logic drops its enables, so that the gate closes on whole pulses when a reset drops oe, en and ben together. It is a pre-layout design on predictive models: every analog block is a hand-written SPICE schematic, and the logic is SystemVerilog.
 
 ```
          +-----+ up  +-----+ t, lead +----------------+ c, m, f +------+ vreg +------+ tap +--------+ ck
   ref -->| pfd |---->| tdc |-------->| logic          |-------->| wtrn |----->| btro |---->| clkbuf |--+
   fb  -->|     |---->|     |         | (ref clock)    |         +------+      +------+     +--------+  |
          +-----+ dn  +-----+         |                |                        ^ vbn                  |
-                                     |                |                     +------+                  |
-                                     |                |                     | bias |                  |
-                                     +----------------+                     +------+                  |
+                                     |                | ben, en +-------+   +------+                  |
+                                     |                |-------->| coast |-->| bias |                  |
+                                     +----------------+         +-------+   +------+                  |
                                       | p, qen  ^ q0, q1   | oe                                       |
                                       v         |          v                                          |
                                      +----------------+   +---------+                                 |
@@ -42,44 +42,44 @@ On 2026-12-22 at 07:17 UTC it took 23 s of wall time with the build in place, be
 
 ## Status
 
-The loop finds its own band, calibrates its fine step, the step at its nearest coarse band boundary and its loop gain, and locks from a cold start at every corner and ratio on the behavioural loop, which runs the same SystemVerilog as the chip. The transistor loop, started from the state that calibration chose, locks and settles at every corner, and the logic's locked rises within its 56 cycles at every corner. The ring starts as an open chain with one edge, clkbuf gives no ck edge before the ring's first, and the en pin is 2.3 to 3.1 fF. Band steps in lock take the network's ratio of 42 fine codes, and the coarse boundary's measured step, so drift through three band steps each way holds lock at every corner and ratio, up to 6 fine codes a µs except at the fast corner with N = 8, where the loop tracks up to 5 codes a µs. kcal steps one shared adder and comparator over its counts, and the filter applies its sign after its multipliers and forms its word from the registered integral. The logic is placed and routed by the stock ASAP7 flow from regular-, low- and super-low-Vt cells with positive setup and hold slack at the slow and fast libraries and no routing violation, and its power is taken from its own simulated switching. Every row of the specification is met. Four planted faults, a circuit slip, a TDC slip that moves the model's bandwidth, a logic slip and a flow slip, are each caught by their row in every CI run. `doc/datasheet.rst` is the IP's reference manual. `signoff/pending` lists what stays open, each with its reason, and CI prints it: the supply step, the fast corner's 6-code drift at N = 8, the bandwidth at the TDC's worst mismatch seed at the slow corner, and the cost of the loop and model benches and of CI.
+The loop finds its own band, calibrates its fine step, the step at its nearest coarse band boundary and its loop gain, and locks from a cold start at every corner and ratio on the behavioural loop, which runs the same SystemVerilog as the chip. The transistor loop, started from the state that calibration chose, locks and settles at every corner, and the logic's locked rises within its 56 cycles at every corner. The ring starts as an open chain with one edge, clkbuf gives no ck edge before the ring's first, and the en pin is 0.57 to 0.77 fF. A reset at any phase of ck leaves whole pulses on clk_out at every corner and crossing. Band steps in lock take the network's ratio of 42 fine codes, and the coarse boundary's measured step, so drift through three band steps each way holds lock at every corner and ratio, up to 6 fine codes a µs except at the fast corner with N = 8, where the loop tracks up to 5 codes a µs. kcal steps one shared adder and comparator over its counts, and the filter applies its sign after its multipliers and forms its word from the registered integral. The logic is placed and routed by the stock ASAP7 flow from regular-, low- and super-low-Vt cells with positive setup and hold slack at the slow and fast libraries and no routing violation, and its power is taken from its own simulated switching. Every row of the specification is met. Four planted faults, a circuit slip, a TDC slip that moves the model's bandwidth, a logic slip and a flow slip, are each caught by their row in every CI run. `doc/datasheet.rst` is the IP's reference manual. `signoff/pending` lists what stays open, each with its reason, and CI prints it: the supply step, the fast corner's 6-code drift at N = 8, the bandwidth at the TDC's worst mismatch seed at the slow corner, the cost of the loop and model benches and of CI, and the restart bench's edge pairing after its 1 µs stop.
 
 ## Results
 
-Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit 2637649, on 2026-12-22 from 06:44 UTC (CI run below), unless another run is named.
+Every figure is from the schematic, from the `signoff run` of `.ci/run` on a clean clone of commit 40bc557, on 2026-12-22 from 17:55 UTC (CI run below), unless another run is named.
 
 | Row | Limit | Figure (tt, ss, ff) | Run | Status |
 |---|---|---|---|---|
 | bands_low | at most 2.0 GHz | 1.426, 1.373, 1.558 GHz | `bands` | met |
 | bands_high | at least 3.0 GHz | 4.093, 3.424, 4.822 GHz | `bands` | met |
 | bands_overlap | at least 5 % | 32.1, 32.1, 32.0 % | `bands` | met |
-| cold_lock | at most 10 µs, N = 8 and 12 | 7.78 / 8.25, 6.95 / 8.50, 8.25 / 7.65 µs | `model` | met |
-| bandwidth | 5 to 12 MHz, N = 8 and 12 | 7.09 / 6.53, 7.19 / 8.25, 6.83 / 7.02 MHz | `model` | met |
-| peaking | at most 3 dB, N = 8 and 12 | 1.07 / 1.13, 1.06 / 0.98, 1.10 / 1.08 dB | `model` | met |
-| jitter | at most 5 ps at the slow corner, 3.0 GHz | 1.27 ps (estimate) | `model`, ss | met |
-| jitter_stretch | at most 4 ps (stretch) | 1.27 ps (estimate) | as above | met |
-| gate_pulse | at least 150 ps | 163.8, 163.4, 165.3 ps | `gate` | met |
+| cold_lock | at most 10 µs, N = 8 and 12 | 7.77 / 8.24, 6.95 / 8.50, 8.23 / 7.65 µs | `model` | met |
+| bandwidth | 5 to 12 MHz, N = 8 and 12 | 7.09 / 6.56, 7.15 / 7.45, 6.83 / 6.82 MHz | `model` | met |
+| peaking | at most 3 dB, N = 8 and 12 | 1.07 / 1.13, 1.07 / 1.04, 1.10 / 1.10 dB | `model` | met |
+| jitter | at most 5 ps at the slow corner, 3.0 GHz | 1.26 ps (estimate) | `model`, ss | met |
+| jitter_stretch | at most 4 ps (stretch) | 1.26 ps (estimate) | as above | met |
+| gate_pulse | at least 150 ps, reset at four phases of ck | 163.8, 163.0, 165.2 ps | `gate` | met |
 | duty | 47 to 53 %, 30 seeds, N = 8 and 12 | 48.61 to 52.07 % over all 180 | `duty` | met |
-| lock_typical | at most 30 ps over the last ten cycles | 12.1 ps | `loop`, tt | met |
-| lock_every_corner | at most 30 ps | 12.1, 10.4, 13.1 ps | `loop` | met |
-| lock_settled | slope at most 1 ps a cycle | 0.32, 0.20, 0.20 ps | `loop` | met |
-| lock_start | at least 100 ps | 110.1, 110.0, 108.4 ps | `loop` | met |
-| power | at most 30 mW at typical, 3.0 GHz | 5.30 mW analog, 5.77 mW with the logic's 0.47 mW from its switching in lock | `loop`, tt, and `flow` | met |
-| model_agreement | at most 20 % over the first 12 cycles | 2.3, 1.0, 2.4 % | `loop` | met |
-| spur_stretch | at most −35 dBc (stretch) | −67.4, −80.0, −91.0 dBc | `loop` | met |
+| lock_typical | at most 30 ps over the last ten cycles | 11.0 ps | `loop`, tt | met |
+| lock_every_corner | at most 30 ps | 11.0, 11.5, 13.2 ps | `loop` | met |
+| lock_settled | slope at most 1 ps a cycle | 0.39, 0.15, 0.42 ps | `loop` | met |
+| lock_start | at least 100 ps | 110.0, 110.1, 108.3 ps | `loop` | met |
+| power | at most 30 mW at typical, 3.0 GHz | 5.30 mW analog, 5.81 mW with the logic's 0.51 mW from its switching in lock | `loop`, tt, and `flow` | met |
+| model_agreement | at most 20 % over the first 12 cycles | 2.5, 1.3, 1.7 % | `loop` | met |
+| spur_stretch | at most −35 dBc (stretch) | −70.5, −61.3, −71.0 dBc | `loop` | met |
 | logic_bench | no failure | 0 failures, 1 listed miss | `logic` | met |
 | logic_reset | no unknown output after reset | 0 | `logic` | met |
-| setup_slack | at least 0 ns, SS and FF libraries, 5 % derate | 0.1672 ns (SS 0.1672, FF 0.4903) | `flow` | met |
-| hold_slack | at least 0 ns, as above | 0.0200 ns (SS 0.0634, FF 0.0200) | `flow` | met |
+| setup_slack | at least 0 ns, SS and FF libraries, 5 % derate | 0.1892 ns (SS 0.1892, FF 0.4897) | `flow` | met |
+| hold_slack | at least 0 ns, as above | 0.0211 ns (SS 0.0643, FF 0.0211) | `flow` | met |
 | route_violations | none | 0 | `flow` | met |
 
-The logic bench's listed miss is the drift of 6 fine codes a µs at ff, N = 8 (`signoff/pending`, drift_ff_n8_6codes). The transistor loop's `locked` rose at cycles 44, 41 and 45 at tt, ss and ff. The model bench's figures at the TDC's extreme mismatch seeds (bw_seed_low_mhz) are 6.02 / 5.16 at tt, 5.67 / 4.18 at ss and 6.24 / 5.99 at ff (N = 8 / N = 12), and every seed locks. The slow corner's 4.18 MHz at N = 12 is under the bandwidth row's 5 MHz (`signoff/pending`, tdc_mismatch_bandwidth).
+The logic bench's listed miss is the drift of 6 fine codes a µs at ff, N = 8 (`signoff/pending`, drift_ff_n8_6codes). The transistor loop's `locked` rose at cycles 44, 42 and 45 at tt, ss and ff. The model bench's figures at the TDC's extreme mismatch seeds (bw_seed_low_mhz) are 5.93 / 5.24 at tt, 5.35 / 4.11 at ss and 7.60 (the lowest of the seeds) / 5.93 at ff (N = 8 / N = 12), and every seed locks. The slow corner's 4.11 MHz at N = 12 is under the bandwidth row's 5 MHz (`signoff/pending`, tdc_mismatch_bandwidth).
 
-The analog power is the mean drawn from the IP's supply over the last ten cycles of the transistor loop at typical: ring, network, bias, PFD, TDC, divider, clkbuf and clkgate into 20 fF. The logic's 0.47 mW is its power in lock at the TT library (0.70 V) from a VCD of 1,000 locked reference cycles that the flow bench simulates in its own run, read by OpenSTA on the routed netlist with its parasitics; over the cold start it draws 0.89 mW. The flow's vectorless estimate, with every data input toggling 0.1 a reference cycle and q1 at 1.25 GHz throughout, is 4.96 mW, which would make 10.26 mW in all. The logic leaks 18.1 µW at TT and 119.5 µW at SS, 100 °C.
+The analog power is the mean drawn from the IP's supply over the last ten cycles of the transistor loop at typical: ring, network, bias, enable hold, PFD, TDC, divider, clkbuf and clkgate into 20 fF. The logic's 0.51 mW is its power in lock at the TT library (0.70 V) from a VCD of 1,000 locked reference cycles that the flow bench simulates in its own run, read by OpenSTA on the routed netlist with its parasitics; over the cold start it draws 0.79 mW. The flow's vectorless estimate, with every data input toggling 0.1 a reference cycle and q1 at 1.25 GHz throughout, is 3.80 mW, which would make 9.10 mW in all. The logic leaks 18.0 µW at TT and 119.1 µW at SS, 100 °C.
 
 The DCO's supply pushing at 3.0 GHz is 3.78, 3.76 and 3.73 MHz a mV at tt, ss and ff (`bands`). The network is mostly resistor, so vreg is a divider of vdd, and a 10 mV step on the supply moves the output by about 37 MHz, which the loop must absorb. A regulated ring supply would be a mode beyond this design.
 
-The jitter is an estimate from simulated impulse sensitivities and `.noise` of the devices (the kit's modelcards carry no noise parameters, so BSIM-CMG's defaults apply), shaped by the z-domain loop. The limit cycle and the modulator's tone are counted apart from it. The transistor loop's largest tone besides the reference spur is −46.4 dBc at 31.3 MHz (twice f_ref/16, a modulator tone) at typical, −39.7 dBc at 15.6 MHz at the slow corner and −40.2 dBc at 46.9 MHz at the fast corner. The noise budget at every corner, with each term named as simulated, computed or assumed, is in `doc/design.rst`.
+The jitter is an estimate from simulated impulse sensitivities and `.noise` of the devices (the kit's modelcards carry no noise parameters, so BSIM-CMG's defaults apply), shaped by the z-domain loop. The limit cycle and the modulator's tone are counted apart from it. The transistor loop's largest tone besides the reference spur is −44.2 dBc at 31.3 MHz (twice f_ref/16, a modulator tone) at typical, −38.3 dBc at 15.6 MHz at the slow corner and −41.0 dBc at 31.3 MHz at the fast corner. The noise budget at every corner, with each term named as simulated, computed or assumed, is in `doc/design.rst`.
 
 At typical the transistor loop holds near −14 ps with the fine code dithering between 49 and 50 (the run of 2026-12-20). This is the slow tail of the integral path under the TDC's coarse code, and the z-domain model with the typical corner's measured steps holds at −13.0 ps (`python3 model/zdomain.py --hold`). The PFD and TDC flip their lead flag within 0.4 to 1.5 ps of zero with the loop's own edges (`python3 bench/tdc/leadflip.py CORNER`).
 
@@ -87,7 +87,7 @@ Block figures, with the bench and corner of each, are in `doc/design.rst`. The t
 
 ## Logic flow
 
-`make flow` takes every module of `rtl/` through the stock OpenROAD-flow-scripts on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, and times the block at the SS and FF libraries with a 5 % derate. The reference domain is constrained at 250 MHz and the frequency counter's q1 domain at 800 ps, faster than the 826 ps that the fastest DCO of any corner (4.839 GHz at ff) gives at q1, with the crossing from q1 to the reference declared. Synthesis offers regular-, low- and super-low-Vt cells and leaves the arithmetic to ABC, and repair lowers a cell's threshold only where setup needs it. The flow stops after clock-tree synthesis when the setup slack there is negative, and prints that slack as its figure with the stage, so a design that misses setup never routes. In the CI run of 2637649 it routed 6,922 cells (5,037 RVT, 487 LVT, 1,398 SLVT) in 916 µm² on two threads in 10.6 minutes of wall time and 17.3 CPU minutes, with 0.1027 ns of setup slack after the tree and 0.1672 ns routed. The logic's power comes from its own switching: the flow bench simulates a cold start and 1,000 locked reference cycles of the logic at tt, N = 12, under Icarus, and reads each window's VCD in OpenSTA's power analysis on the routed netlist at the TT library. In that run it gave 0.471 mW in lock and 0.888 mW over the cold start, against 4.96 mW vectorless with every data input toggling 0.1 a cycle, and leakage of 18.1 µW at TT (25 °C) and 119.5 µW at SS (100 °C, the platform's hottest library; no 125 °C library is installed). `make size` prints the generic cells and flops of every module (5,701 cells and 620 flops, kcal 1,573 and 197). The same script is the `flow` bench. `bench/flow/README.md` has the constraints and the runs, and `doc/plots/logic_layout.png` the routed block of the CI run of 2637649 (`bench/flow/plot_layout.py`).
+`make flow` takes every module of `rtl/` through the stock OpenROAD-flow-scripts on ASAP7 (`flow/config.mk`, `flow/constraint.sdc`) into `build/flow`, and times the block at the SS and FF libraries with a 5 % derate. The reference domain is constrained at 250 MHz and the frequency counter's q1 domain at 800 ps, faster than the 826 ps that the fastest DCO of any corner (4.839 GHz at ff) gives at q1, with the crossing from q1 to the reference declared. Synthesis offers regular-, low- and super-low-Vt cells and leaves the arithmetic to ABC, and repair lowers a cell's threshold only where setup needs it. The flow stops after clock-tree synthesis when the setup slack there is negative, and prints that slack as its figure with the stage, so a design that misses setup never routes. In the CI run of 40bc557 it routed 6,955 cells (5,058 RVT, 517 LVT, 1,380 SLVT) in 922 µm² on two threads in 18.9 minutes of wall time and 31.5 CPU minutes beside the other benches, with 0.1532 ns of setup slack after the tree and 0.1892 ns routed. The logic's power comes from its own switching: the flow bench simulates a cold start and 1,000 locked reference cycles of the logic at tt, N = 12, under Icarus, and reads each window's VCD in OpenSTA's power analysis on the routed netlist at the TT library. In that run it gave 0.514 mW in lock and 0.790 mW over the cold start, against 3.80 mW vectorless with every data input toggling 0.1 a cycle, and leakage of 18.0 µW at TT (25 °C) and 119.1 µW at SS (100 °C, the platform's hottest library; no 125 °C library is installed). `make size` prints the generic cells and flops of every module (5,701 cells and 620 flops, kcal 1,573 and 197). The same script is the `flow` bench. `bench/flow/README.md` has the constraints and the runs, and `doc/plots/logic_layout.png` the routed block of the CI run of 2637649 (`bench/flow/plot_layout.py`).
 
 ## Planted faults
 
@@ -95,20 +95,20 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Fault | Slip | Row caught | Figure on the patched copy |
 |---|---|---|---|
-| `clkgate_latch_phase` | the enable latch of clkgate clocked on the wrong phase | gate_pulse | 44.3 to 65.9 ps at the three corners, against at least 150 ps |
-| `tdc_start_delay_rvt` | the TDC's last start-delay stages written rvt like the stages before them | bandwidth | 15.71 MHz at tt, N = 12 (three of six points outside), against at most 12 MHz |
+| `clkgate_latch_phase` | the enable latch of clkgate clocked on the wrong phase | gate_pulse | 44.3 to 65.8 ps at the three corners, against at least 150 ps |
+| `tdc_start_delay_rvt` | the TDC's last start-delay stages written rvt like the stages before them | bandwidth | 12.63 MHz at ss, N = 8 (two of six points outside), against at most 12 MHz |
 | `seq_oe_in_hold` | the sequencer keeps oe high in HOLD after a loss of lock | logic_bench | 3 failures |
-| `flow_adder_map` | the override of the platform's full-adder mapping misspelt in the flow configuration | setup_slack | −0.0438 ns at the SS library after clock-tree synthesis, where the flow stops |
+| `flow_adder_map` | the override of the platform's full-adder mapping misspelt in the flow configuration | setup_slack | −0.141 ns at the SS library after clock-tree synthesis, where the flow stops |
 
-The figures are from the faults check of the CI run of 2637649, which took 821 s for all four. The flow slip's margin is small: with the filter's integral off the half-cycle path and three threshold voltages offered, the ripple adders miss by 44 ps, where they missed by 585 ps on the former filter with super-low-Vt cells only (flow bench on patched copies, 2026-12-22).
+The figures are from the faults check of the CI run of 40bc557, which took 1484 s for all four. With the filter's integral off the half-cycle path and three threshold voltages offered, the ripple adders miss by 141 ps after the tree, and by 44 ps in the CI run of 2637649, whose logic cleared the lines to band 16 on reset. The TDC slip moves the bandwidth past 12 MHz at two of the six points, against three in that run.
 
 ## Margins
 
 `doc/margins.rst` gives every row at nominal wire loads and with the wire load of every local net doubled to 0.30 fF, each with its margin and the move, and each block's shortest bench at the four crossings of the specification's ranges (slow process at −40 °C, fast process at 125 °C and 0.665 V, and the passives at −20 % and +20 % against the slow and fast transistors). It is generated by `make wires` and `make crossings` from their runs. With the wire loads doubled every row holds at every corner. The transistor loop locks and settles at 13.6, 19.8 and 16.2 ps at tt, ss and ff with a slope of at most 0.19 ps a cycle, and agrees with the model within 1.3 to 2.0 %. The largest losses of margin are the slow corner's settled error (13.6 ps nominal, 19.8 ps doubled, against 30 ps) and the fast corner's reference spur (−64.5 dBc). The bands move by under 0.1 %, the bandwidth stays within 6.99 to 8.58 MHz, the jitter at the slow corner rises to 1.32 ps, the gate's shortest pulse moves by under 0.4 ps, and the duty cycle stays within 48.61 to 52.09 %. No binding row keeps less than a tenth of its nominal margin. The TDC's first step, a block figure, reached 1.63 LSB at the slow corner before the TDC's sampling window was made to track the samplers' setup, and it is 0.72 to 1.31 LSB since.
 
-The sweeps of `doc/margins.rst` were run on the blocks and logic before the ring's start hold, the clkbuf start latch, the four-device TDC chains and the measured coarse step (2026-12-21), and were not repeated on the present design, except the gate bench at the slow process and −40 °C given below.
+The sweeps of `doc/margins.rst` were run on the blocks and logic before the ring's start hold, the clkbuf start latch, the four-device TDC chains and the measured coarse step (2026-12-21), and were not repeated on the present design, except the gate bench at the four crossings given below.
 
-At the crossings the bands still cover 2.0 to 3.0 GHz with an overlap of at least 31.4 % (fmin 1.14 to 1.79 GHz, fmax 3.72 to 4.18 GHz), the TDC's first step stays within 0.83 to 1.14 LSB with the PFD pulse outlasting its window by at least 36 ps, the divider counts right at N = 12 at 4.0 and 6.0 GHz, above the top band of every crossing, and clkbuf holds the duty cycle within 49.9 to 51.9 %. At the slow process and −40 °C the gate's shortest pulse was 142.4 ps in `make crossings`, ck's own low phases in the first 6.6 ns after en, which the gate bench then reached by raising oe 4.2 ns after en. The gate bench now raises oe 39 reference cycles after en, as soon as the logic can, and checks apart that clk_out stays low through start-up, and btro and clkbuf start cleanly. At that crossing it gives 159.38 ps (`signoff sim signoff/paltick.toml gate --corner ss_0p665v_125c --at temp=-40`, 2026-12-21, 9.1 CPU minutes). The other crossings of `doc/margins.rst` were not rerun with the present blocks.
+At the crossings the bands still cover 2.0 to 3.0 GHz with an overlap of at least 31.4 % (fmin 1.14 to 1.79 GHz, fmax 3.72 to 4.18 GHz), the TDC's first step stays within 0.83 to 1.14 LSB with the PFD pulse outlasting its window by at least 36 ps, the divider counts right at N = 12 at 4.0 and 6.0 GHz, above the top band of every crossing, and clkbuf holds the duty cycle within 49.9 to 51.9 %. With `coast` and the reset at four phases of ck, the gate bench gives 159.05 ps at the slow process and −40 °C, 165.75 ps at the fast process, 125 °C and 0.665 V, and 163.03 and 165.13 ps with the passives at −20 % and +20 % against the slow and fast transistors (`signoff sim signoff/paltick.toml gate --corner CORNER --at ...`, 2026-12-22 from 17:33 UTC, `bench/gate/README.md`), where en_held holds 5.09 to 11.23 ns. The other benches' crossings of `doc/margins.rst` were not rerun with the present blocks.
 
 The supply bench (`bench/supply`) runs the behavioural loop with the measured pushing. A 10 mV supply step with a 1 ns edge loses lock at every corner and relocks in 6.7 to 7.6 µs, and the largest step that holds is 2.5 to 7.5 mV depending on the corner (runs of 2026-12-21, 03:04 to 04:24 UTC, before the band step was taken as the network's ratio, not repeated). It stands in `signoff/pending`. A ramp of 5 mV a µs across the ±5 % range holds lock at every corner with no saturated TDC sample, through 5, 10 and 6 band steps at tt, ss and ff with largest errors of 49.0, 33.1 and 61.0 ps (2026-12-21, 23:40 to 23:53 UTC, each corner measuring its own blocks).
 
@@ -137,17 +137,17 @@ The project needs ngspice 45 with XSPICE and its `vlnggen` script, Verilator, Ic
 
 ## Run cost
 
-CPU minutes are user and system time of one bench at one corner, both ratios where the bench runs two, as each bench prints them, on this machine of 8 cores, from the CI run of 2637649 unless another run is named. That run ran its rows at a load of 1 to 14, where the loop's tracking deck took 2.80 to 2.85 ms a Newton iteration. Plans are in Newton iterations, because the same deck runs at 2.8 to 4.2 ms an iteration here and at 11 ms on a busy machine.
+CPU minutes are user and system time of one bench at one corner, both ratios where the bench runs two, as each bench prints them, on this machine of 8 cores, from the CI run of 40bc557 unless another run is named. In that run the loop's tracking deck took 5.18 to 5.19 ms a Newton iteration for the same iterations that took 2.80 to 2.85 ms in the CI run of 2637649, so the machine ran about 1.8 times slower, and every bench's CPU minutes with it. Plans are in Newton iterations, because the same deck runs at 2.8 to 4.2 ms an iteration here and at 11 ms on a busy machine.
 
 | Bench | tt | ss | ff | Plan |
 |---|---|---|---|---|
-| `bands` | 7.0, 425,230 iterations at 0.99 ms | 7.9, 471,801 at 1.00 ms | 5.5, 334,981 at 0.99 ms | 5 |
-| `gate` | 5.0 | 4.4 | 5.1 | 3 |
-| `duty`, 30 seeds, N = 8 + 12 | 3.5 + 2.9, 319,617 at 1.19 to 1.21 ms | 3.8 + 2.7, 326,411 | 4.0 + 3.0, 347,226 | 10 |
-| `model`, N = 8 + 12, with the noise runs at N = 12 | 3.7 + 5.1 (noise 1.2) | 4.1 + 5.1 (noise 1.2) | 4.4 + 5.7 (noise 1.3) | 2 a ratio |
-| `loop`, its own blocks and cold start, 56 cycles | 16.4, tracking 281,714 iterations at 2.81 ms | 16.4, 274,937 at 2.85 ms | 19.8, 344,963 at 2.80 ms | 15 at 4.2 ms |
+| `bands` | 12.1, 425,230 iterations at 1.71 ms | 13.6, 471,801 at 1.74 ms | 9.7, 334,981 at 1.73 ms | 5 |
+| `gate`, four reset runs | 10.6, 291,262 iterations at 2.18 ms | 9.4, 275,902 at 2.05 ms | 10.4, 305,245 at 2.03 ms | 3 |
+| `duty`, 30 seeds, N = 8 + 12 | 5.7 + 4.6, 319,617 at 1.92 to 1.93 ms | 6.0 + 4.4, 326,411 | 6.2 + 4.7, 347,226 | 10 |
+| `model`, N = 8 + 12, with the noise runs at N = 12 | 7.2 + 9.7 (noise 2.2) | 7.8 + 9.6 (noise 2.1) | 8.9 + 9.8 (noise 2.0) | 2 a ratio |
+| `loop`, its own blocks and cold start, 56 cycles | 29.6, tracking 281,413 iterations at 5.19 ms | 29.2, 274,759 at 5.18 ms | 36.0, 343,978 at 5.19 ms | 15 at 4.2 ms |
 | `logic`, no corner | 0.9 (`signoff sim`, 2026-12-22, 05:03) | | | |
-| `flow`, no corner, two threads | 17.3 (10.6 wall) | | | 10 wall |
+| `flow`, no corner, two threads | 31.5 (18.9 wall) | | | 10 wall |
 | `make lock`, behavioural cold start | 0.37 (2026-12-22, 07:17) | | | |
 | `bench/supply`, ramp | 6.1 | 6.1 | 5.7 | outside CI (2026-12-21, 23:40 to 23:53) |
 
@@ -155,7 +155,7 @@ The model bench's runs are the TDC sweep (about 45 s, 54,000 iterations at 0.83 
 
 ## Continuous integration
 
-`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, then runs the tests beside `signoff run` of every configuration in `signoff/`, and prints the tests' log and `signoff/pending`. On a clean clone of commit 2637649 with an empty HOME, on 2026-12-22 from 06:44 UTC on this machine, the whole run took 42.8 minutes of wall time and 204.5 CPU minutes: the 738 tests passed beside the sign-off, all 20 rows were met (1731 s), all four planted faults were caught (821 s), and the sign-off ended SIGNOFF PASS. The loop's tracking decks took 2.80 to 2.85 ms a Newton iteration. The three loop runs started 10 minutes into the rows, once the band, model, gate and duty runs had freed their slots, and ended the rows 19 minutes later, and the model fault's six model runs, two at a time, set the faults' 821 s. Scaled to 4.2 ms an iteration, with every simulation slowed alike, the run would take about 64 minutes, over the 40 minutes planned (`signoff/pending`, ci_wall). The same run on a clean clone of commit f972ce3 (which changes only documents, comments, the margins sweep outside CI and a plot), from 07:38 UTC, ended SIGNOFF PASS with the same figures in 42.4 minutes of wall time and 205.2 CPU minutes (rows 1753 s, faults 778 s, 738 tests), the tracking decks at 2.84 to 2.92 ms an iteration.
+`.ci/run` checks for the tools it needs, installs the system packages it uses, builds the Python environment and the co-simulation library, then runs the tests beside `signoff run` of every configuration in `signoff/`, and prints the tests' log and `signoff/pending`. On a clean clone of commit 40bc557 with an empty HOME, on 2026-12-22 from 17:55 to 19:13 UTC on this machine, the whole run took 78 minutes of wall time: the 766 tests passed beside the sign-off, all 20 rows were met (3168 s), all four planted faults were caught (1484 s), and the sign-off ended SIGNOFF PASS. The loop's tracking decks took 5.18 to 5.19 ms a Newton iteration, against 2.80 to 2.85 ms for the same decks in the CI run of 2637649 (42.8 minutes of wall time, rows 1731 s, faults 821 s), so the machine ran about 1.8 times slower. Scaled to 4.2 ms an iteration, with every simulation slowed alike, the run would take about 63 minutes, over the 40 minutes planned (`signoff/pending`, ci_wall). The gate bench, now with its four reset runs and a stop and restart in place of the former fault case, takes 22 to 25 % more iterations than in the CI run of 2637649.
 
 ## Repository
 

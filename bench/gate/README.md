@@ -85,30 +85,30 @@ A latency of 2 means that oe crossed half supply between a ck edge at the gate a
 
 ## Results
 
-`signoff sim signoff/paltick.toml gate --corner CORNER --out FOLDER` (schematic, N = 12), 2026-12-22, three runs at once beside other runs with the machine's load at 3 to 8. The typical and slow runs (17:15 to 17:28 UTC) took the bias start at a 10 ps cap and printed no en_held figures; the fast run (17:18 to 17:32) has the present script.
+From the sign-off run of `.ci/run` on a clean clone of commit 40bc557 (schematic, N = 12, 2026-12-22, the three corners side by side with the other benches from 17:57 to 18:16 UTC).
 
 | Figure | tt_0p70v_25c | ss_0p665v_125c | ff_0p735v_m40c |
 |---|---|---|---|
-| min_pulse_ps | 163.756 | 163.027 | 165.206 |
-| sweep_min_pulse_ps | 163.756 | 163.621 | 165.206 |
+| min_pulse_ps | 163.755 | 163.027 | 165.206 |
+| sweep_min_pulse_ps | 163.755 | 163.621 | 165.206 |
 | stop_min_pulse_ps | 163.837 | 163.585 | 165.281 |
 | reset0 to reset3_min_pulse_ps | 163.928, 163.778, 163.886, 163.928 | 163.515, 163.717, 163.702, 163.027 | 165.49 each |
 | reset phases (% of the period) | 48.3, 73.4, 98.4, 23.2 | 59.5, 84.5, 9.3, 34.3 | 19.0, 44.0, 69.1, 94.1 |
 | reset_phase_gap_pct | 25.10 | 25.19 | 25.09 |
 | runts, stray_edges, start_edges | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| reset_peak_pct, start_peak_pct, powerup_peak_pct | 0.032, 0.033, 0.672 | 0.027, 0.028, 0.697 | 0.054, 0.055, 0.760 |
+| reset_peak_pct, start_peak_pct, powerup_peak_pct | 0.032, 0.033, 0.681 | 0.027, 0.028, 0.699 | 0.054, 0.055, 0.760 |
 | latency_min_cycles, latency_max_cycles | 2, 3 | 2, 3 | 2, 3 |
-| en_held_delay_ps, en_hold_ns | not printed | not printed | 56.0, 5.11 |
+| en_held_delay_ps, en_hold_ns | 92.0, 7.80 | 148.1, 11.17 | 56.0, 5.11 |
 | band, fine, ck_ghz | 12, 51, 2.9990 | 20, 29, 2.9967 | 8, 41, 2.9987 |
-| vbn_settle_ns | 26.96 | 25.66 | 26.52 |
-| CPU (s) | 814.3 | 727.4 | 831.7 |
-| Newton iterations | 278,310 | 262,881 | 305,245 |
+| vbn_settle_ns, en_after_settle_ns | 26.96, 37.04 | 25.65, 38.35 | 26.52, 37.48 |
+| CPU (s) | 633.6 | 565.5 | 621.1 |
+| Newton iterations | 291,262 | 275,902 | 305,245 |
 
 Every reset left whole pulses. The gate closed through oe on the second or third rising ck edge, the ring slowed towards band 0 meanwhile, and clk_out stayed below 0.06 % of the supply from the fifth ck edge after the reset to the end of each run.
 
 ### Cost
 
-The plan allows 3 CPU minutes a corner. The runs above took 262,881 to 305,245 Newton iterations, 12 to 14 CPU minutes at 2.7 to 2.9 ms an iteration on the loaded machine: two tuning runs (12,174 to 14,293 iterations), the bias start (13,186 iterations at a 10 ps cap, 26,171 at 5 ps), the part up to the branch point (5,662 time points), four reset runs of 1,339 to 1,402 time points each, and the main continuation (60,314 time points, 202,000 to 225,000 iterations), of which the 156 ns wait before the sweep is about two thirds. The 4 ps cap binds at nearly every point of the ring's runs. Solver settings gave little on 30 ns after en at typical: KLU took 5 % less CPU for the same iterations, reltol=2e-3 took 2.7 % fewer iterations, and vntol=1e-5 with abstol=1e-10 5 % fewer, and none of them was adopted. The decks hold no XSPICE device, so ngspice keeps its default trtol of 7 and `option xtrtol` changes nothing here.
+The plan allows 3 CPU minutes a corner. In the CI run above the bench took 275,902 to 305,245 Newton iterations, 9.4 to 10.6 CPU minutes at 2.0 to 2.2 ms an iteration: two tuning runs (12,174 to 14,293 iterations), the bias start at a 5 ps cap (26,145 to 26,171), the part up to the branch point (5,662 time points, 18,207 to 20,953 iterations), four reset runs of 1,339 to 1,402 time points each, and the main continuation (60,314 time points, 201,661 to 225,044 iterations), of which the 156 ns wait before the sweep is about two thirds. The 4 ps cap binds at nearly every point of the ring's runs. Solver settings gave little on 30 ns after en at typical: KLU took 5 % less CPU for the same iterations, reltol=2e-3 took 2.7 % fewer iterations, and vntol=1e-5 with abstol=1e-10 5 % fewer, and none of them was adopted. The decks hold no XSPICE device, so ngspice keeps its default trtol of 7 and `option xtrtol` changes nothing here.
 
 ### Crossings
 
