@@ -211,6 +211,15 @@ Bias, clock restorer and output gate
    * - A reset while clk_out ran left pulses of 10.9, 22.9 and 53.4 ps at tt, ss and ff (``gate`` bench with oe, en, ben and the lines driven together at four phases of ck, 2026-12-22, 16:54 to 17:04 UTC). The bench had dropped en one reference cycle after oe and passed.
      - rst_n clears oe, en, ben and the network lines at the same instant, because the reference may be absent. en stopped clkbuf and cleared the gate at once and cut the ck pulse in flight, and ben and en each stop the ring within 1 to 3 ns (bias off, or the network's head switch and discharge), about the time the gate takes to close through oe, after which clkbuf runs by itself at 50 to 90 ps pulses (transients of the bias, network, ring and clkbuf cut by hand at 2 and 3 GHz and every corner). The lines' reset code, band 16, code 32, would also have raised the ring to 3.27 and 3.79 GHz at tt and ff meanwhile (the ``bands`` tables).
      - ``coast`` passes ben and en to the bias, network, ring, clkbuf and gate and holds each fall by an RC for 5 to 11 ns, so the gate closes through oe on its synchroniser while the ring still runs. A reset parks the lines at band 0, code 0, so the ring only slows meanwhile.
+   * - With ``coast`` in the gate bench, the bias start stopped on "timestep too small" where ben rises at the fast corner with a 10 ps cap.
+     - The logic's port buffer now drives only coast's one-fin input on ben, a much lighter load than the bias's enable.
+     - The bias start runs at a 5 ps cap at every corner (26,145 to 26,171 iterations against 13,186).
+   * - The first gate decks with ``coast`` failed with "device already exists" at the tuning runs.
+     - The wire load of en_held was named Cwen, the name the deck writer gives en's own wire load.
+     - The held enables' wire loads are Cwenheld and Cwbenheld, in the bench and in ``spice/paltick.sp``.
+   * - The restart bench failed "ck ran while en was low" (tt, 20 ns stop).
+     - It allowed ck 0.5 ns to stop after en fell, and ``coast`` now holds the ring 5 to 11 ns.
+     - The bench checks for rest from 12 ns after en falls. Its edge pairing after the 1 µs stop is still wrong when the divider's edge lands inside the PFD's reset (``signoff/pending``, restart_pairing).
 
 Logic and co-simulation
 -----------------------
